@@ -1,0 +1,442 @@
+# Setup-hold contour
+
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from . import deck as decks
+from . import ngspice
+from .deck import PS, Task, FIXED, FROM_ANCHOR, SETUP_AXIS, HOLD_AXIS
+from .errors import ContourError
+
+
+@dataclass
+class Arc:
+    cell: str
+    pin: str
+    captured: int
+    corner: str
+    constrained: float
+    related: float
+
+    @property
+    def name(self):
+        return f"{self.cell}/{self.pin}/c{self.captured}/{self.constrained:g}_{self.related:g}"
+
+
+@dataclass
+class Contour:
+    arc: Arc
+    reference: float = 0.0
+    s_ind: float = 0.0
+    h_ind: float = 0.0
+    anchor: tuple = (0.0, 0.0)
+    rays: dict = field(default_factory=dict)       # angle -> (u_fail, u_pass, s_pass, h_pass, steps)
+    evaluations: list = field(default_factory=list)
+    knee: tuple = None
+    knee_angle: float = None
+    written: tuple = None
+    transients: int = 0
+    decks: int = 0
+    full: bool = True
+
+    def points(self):
+        """Traced crossings (pass ends) in order of angle."""
+        return [(angle, value[2], value[3]) for angle, value in sorted(self.rays.items())]
+
+    def summary(self):
+        return {
+            "arc": self.arc.name,
+            "reference_ps": self.reference / PS,
+            "s_ind_ps": self.s_ind / PS,
+            "h_ind_ps": self.h_ind / PS,
+            "anchor_ps": [x / PS for x in self.anchor],
+            "points_ps": [[a, s / PS, h / PS] for a, s, h in self.points()],
+            "brackets_ps": [[a, v[0] / PS, v[1] / PS, v[4]] for a, v in sorted(self.rays.items())],
+            "knee_ps": [x / PS for x in self.knee] if self.knee else None,
+            "knee_angle": self.knee_angle,
+            "written_ps": [x / PS for x in self.written] if self.written else None,
+            "transients": self.transients,
+            "decks": self.decks,
+            "full": self.full,
+        }
+
+
+# Deck set-up
+
+def deck_values(kit, spec, cell, arc, tasks, s_ind=0.0, h_ind=0.0, dry=False, netlist=None):
+    contour = spec["contour"]
+    cellspec = spec["cells"][cell]
+    corner = spec["corner"][arc.corner]
+    ports = kit.present[cell]
+    nets = []
+    for port in ports:
+        if port == cellspec["clock"]:
+            nets.append("clk")
+        elif port == arc.pin:
+            nets.append("data")
+        else:
+            nets.append(port.lower())
+    held = []
+    for port in ports:
+        if port in (cellspec["clock"], arc.pin, "VDD", "VSS") or port in cellspec["outputs"]:
+            continue
+        if port in cellspec["held"]:
+            level = corner["vdd"] if cellspec["held"][port] else 0.0
+        elif port in cellspec["data"]:
+            level = 0.0 if arc.captured else corner["vdd"]
+        else:
+            raise ContourError(f"{cell}: pin {port} has no level in the spec")
+        held.append(f"V_{port} {port.lower()} 0 {level}")
+    _, template = kit.template("delay")
+    load = template["index_2"][contour["load_index"] - 1] * kit.load_unit
+    loads = [f"C_{port} {port.lower()} 0 {decks.number(load)}" for port in cellspec["outputs"]]
+
+    clock_ramp = decks.ramps(kit, arc.related)
+    data_ramp = decks.ramps(kit, arc.constrained)
+    relax = max(clock_ramp, data_ramp) + contour["relax_ns"] * 1e-9
+    rising = cellspec["edge"] == "rising"
+    if not rising:
+        raise ContourError(f"{cell}: falling-edge cells are not built yet")
+    # pad every task vector by one entry, because compose makes a scalar of a single value
+    vector = lambda name: " ".join(decks.number(getattr(t, name)) for t in tasks) + " 0"
+    return {
+        "CELL": cell,
+        "CORNER": arc.corner,
+        "CAPTURED": arc.captured,
+        "MODELS": kit.model_library,
+        "PROCESS": corner["process"],
+        "NETLIST": netlist or kit.netlist,
+        "TEMP": corner["temp"],
+        "VDD": corner["vdd"],
+        "HELD": "\n".join(held),
+        "PORTS": " ".join(nets),
+        "LOADS": "\n".join(loads),
+        "OUTPUT": cellspec["measured"].lower(),
+        "CLOCK_RAMP": decks.number(clock_ramp),
+        "DATA_RAMP": decks.number(data_ramp),
+        "CLOCK_FRACTION": decks.crossing_fraction(kit, True),
+        "DATA_FRACTION_1": decks.crossing_fraction(kit, bool(arc.captured)),
+        "DATA_FRACTION_2": decks.crossing_fraction(kit, not arc.captured),
+        "OUTPUT_THRESHOLD": decks.number(corner["vdd"] * kit.header["output_threshold_pct_rise"] / 100.0),
+        "RELAX": decks.number(relax),
+        "CLOCK_HIGH": decks.number(contour["clock_high_ns"] * 1e-9),
+        "CLOCK_LOW": decks.number(contour["clock_low_ns"] * 1e-9),
+        "PUSHOUT": spec["criterion"]["pushout_pct"] / 100.0,
+        "SETTLE": contour["settle_delays"],
+        "FINAL_LEVEL": spec["criterion"]["final_level_pct"] / 100.0,
+        "TOLERANCE": decks.number(contour["tolerance_ps"] * PS),
+        "MAX_STEPS": contour["max_steps"],
+        "MAX_EXPANSIONS": contour["max_expansions"],
+        "STEP": decks.number(contour["step_ps"] * PS),
+        "ANCHOR_OFFSET": decks.number(contour["anchor_offset_ps"] * PS),
+        "DRY": 1 if dry else 0,
+        "ANALYTIC": dry or "0",
+        "S_IND": decks.number(s_ind),
+        "H_IND": decks.number(h_ind),
+        "NTASK": len(tasks),
+        "T_KIND": vector("kind"),
+        "T_S0": vector("s0"),
+        "T_H0": vector("h0"),
+        "T_DS": vector("ds"),
+        "T_DH": vector("dh"),
+        "T_LO": vector("lo"),
+        "T_HI": vector("hi"),
+        "T_KNOWN": vector("known"),
+        "T_AXIS": vector("axis"),
+    }, relax
+
+
+# Geometry
+
+def fan(count):
+    """Angles in degrees spread evenly in the open quarter."""
+    return [90.0 * i / (count + 1) for i in range(1, count + 1)]
+
+
+def outer_distance(angle, spec):
+    contour = spec["contour"]
+    reach = (contour["anchor_offset_ps"] + contour["outer_margin_ps"]) * PS
+    theta = math.radians(angle)
+    return reach / min(math.cos(theta), math.sin(theta))
+
+
+def converged(point, tolerance, max_steps):
+    width_s = abs(point.s_pass - point.s_fail)
+    width_h = abs(point.h_pass - point.h_fail)
+    return width_s <= tolerance * (1 + 1e-9) and width_h <= tolerance * (1 + 1e-9) and point.steps <= max_steps
+
+
+def check_point(point, evaluations, anchor, tolerance, max_steps, source):
+    """Python's own check: both ends simulated, inner failed, outer passed, narrow enough."""
+    close = lambda e, s, h: abs(e.s - s) < 2e-18 + 1e-9 * abs(s) and abs(e.h - h) < 2e-18 + 1e-9 * abs(h)
+    failing = [e for e in evaluations if close(e, point.s_fail, point.h_fail) and not e.passed]
+    passing = [e for e in evaluations if close(e, point.s_pass, point.h_pass) and e.passed]
+    if not failing:
+        raise ContourError(f"{source}: task {point.task}: inner end ({point.s_fail / PS:.3f}, {point.h_fail / PS:.3f}) ps was not simulated failing")
+    if not passing:
+        raise ContourError(f"{source}: task {point.task}: outer end ({point.s_pass / PS:.3f}, {point.h_pass / PS:.3f}) ps was not simulated passing")
+    if not converged(point, tolerance, max_steps):
+        raise ContourError(
+            f"{source}: task {point.task} did not converge: bracket {abs(point.s_pass - point.s_fail) / PS:.4f} x "
+            f"{abs(point.h_pass - point.h_fail) / PS:.4f} ps after {point.steps} steps")
+
+
+def angle_of(anchor, s, h):
+    return math.degrees(math.atan2(h - anchor[1], s - anchor[0]))
+
+
+def check_order(contour):
+    """Traced points follow each other in angle, and the polyline does not cross itself."""
+    points = contour.points()
+    for (a1, s1, h1), (a2, s2, h2) in zip(points, points[1:]):
+        if not angle_of(contour.anchor, s1, h1) < angle_of(contour.anchor, s2, h2):
+            raise ContourError(f"{contour.arc.name}: points at {a1:.3f} and {a2:.3f} degrees are out of angular order")
+    segments = [((s1, h1), (s2, h2)) for (_, s1, h1), (_, s2, h2) in zip(points, points[1:])]
+    for i, first in enumerate(segments):
+        for second in segments[i + 2:]:
+            if segments_cross(first, second):
+                raise ContourError(f"{contour.arc.name}: the traced contour crosses itself")
+
+
+def segments_cross(first, second):
+    (p1, p2), (q1, q2) = first, second
+
+    def side(a, b, c):
+        return (b[0] - a[0]) * (c[1] - a[1]) - (b[1] - a[1]) * (c[0] - a[0])
+
+    d1, d2 = side(q1, q2, p1), side(q1, q2, p2)
+    d3, d4 = side(p1, p2, q1), side(p1, p2, q2)
+    return d1 * d2 < 0 and d3 * d4 < 0
+
+
+def chord_gap(point, left, right):
+    """Distance of a point from the chord between its neighbours."""
+    (s, h), (s1, h1), (s2, h2) = point, left, right
+    length = math.hypot(s2 - s1, h2 - h1)
+    if length == 0:
+        return math.hypot(s - s1, h - h1)
+    return abs((s2 - s1) * (h1 - h) - (s1 - s) * (h2 - h1)) / length
+
+
+def polyline(contour, far=1e-6):
+    """Traced points with the asymptotes continued far out, from the hold axis round to the setup axis."""
+    points = contour.points()
+    line = [(contour.s_ind, far)]
+    line += [(s, h) for _, s, h in reversed(points)]
+    line += [(far, contour.h_ind)]
+    return line
+
+
+def distance_to_polyline(point, line):
+    best = float("inf")
+    x, y = point
+    for (x1, y1), (x2, y2) in zip(line, line[1:]):
+        dx, dy = x2 - x1, y2 - y1
+        length = dx * dx + dy * dy
+        t = 0.0 if length == 0 else max(0.0, min(1.0, ((x - x1) * dx + (y - y1) * dy) / length))
+        best = min(best, math.hypot(x - (x1 + t * dx), y - (y1 + t * dy)))
+    return best
+
+
+def knee_angle(points):
+    """Angle of least S + H from a parabola through the three lowest traced points."""
+    if len(points) < 3:
+        raise ContourError("a knee needs three traced points")
+    ordered = sorted(points, key=lambda p: (p[1] + p[2], p[0]))[:3]
+    angles = np.array([p[0] for p in ordered])
+    widths = np.array([(p[1] + p[2]) / PS for p in ordered])
+    low, high = angles.min(), angles.max()
+    coefficients = np.polyfit(angles, widths, 2)
+    if coefficients[0] <= 0:
+        return ordered[0][0]
+    vertex = -coefficients[1] / (2 * coefficients[0])
+    return float(min(max(vertex, low), high))
+
+
+def safe_pair(knee, contour):
+    """Setup and hold that hold together for every longer skew: the knee pushed out of every dip."""
+    s_written = max(knee[0], contour.s_ind)
+    h_written = max(knee[1], contour.h_ind)
+    points = [(s, h) for _, s, h in contour.points()]
+    for _ in range(len(points) + 2):
+        s_next = max([s_written] + [s for s, h in points if h >= h_written])
+        h_next = max([h_written] + [h for s, h in points if s >= s_next])
+        if (s_next, h_next) == (s_written, h_written):
+            break
+        s_written, h_written = s_next, h_next
+    return s_written, h_written
+
+
+# Runs
+
+class Tracer:
+    """Runs contour decks for one arc, round after round, and keeps what they found."""
+
+    def __init__(self, kit, spec, cell, arc, folder, cache, netlist=None, files=None):
+        self.kit = kit
+        self.spec = spec
+        self.cell = cell
+        self.arc = arc
+        self.folder = folder
+        self.cache = cache
+        self.netlist = netlist
+        self.files = files if files is not None else kit.loaded_files()
+        self.digests = kit.digests() if files is None else None
+        self.contour = Contour(arc)
+        self.round = 0
+        self.reused = 0
+
+    def run(self, tasks, s_ind=0.0, h_ind=0.0, dry=False):
+        values, relax = deck_values(self.kit, self.spec, self.cell, self.arc, tasks, s_ind, h_ind, dry, self.netlist)
+        text = decks.render("contour.sp", values)
+        folder = self.folder / f"round{self.round}"
+        self.round += 1
+        lines, key, reused = ngspice.run(text, folder, self.kit.spiceinit, decks.CONTOUR_TAGS,
+                                         self.files, self.digests, self.cache)
+        self.reused += reused
+        result = decks.parse_contour(lines, str(folder))
+        if not dry:
+            contour = self.spec["contour"]
+            anchor_evals = [e for e in result.evaluations if e.mode == 4]
+            for point in result.points:
+                check_point(point, result.evaluations, result.anchor, contour["tolerance_ps"] * PS,
+                            contour["max_steps"], str(folder))
+            if anchor_evals and anchor_evals[0].passed:
+                raise ContourError(f"{folder}: anchor passes")
+        self.contour.transients += result.count
+        self.contour.decks += 1
+        self.contour.evaluations += result.evaluations
+        return result, relax
+
+    def record(self, result, tasks):
+        for point in result.points:
+            task = tasks[point.task]
+            if task.axis == SETUP_AXIS:
+                self.contour.s_ind = point.s_pass
+            elif task.axis == HOLD_AXIS:
+                self.contour.h_ind = point.h_pass
+            else:
+                u_fail = (point.s_fail - task.s0) / task.ds if abs(task.ds) > 1e-3 else (point.h_fail - task.h0) / task.dh
+                u_pass = (point.s_pass - task.s0) / task.ds if abs(task.ds) > 1e-3 else (point.h_pass - task.h0) / task.dh
+                self.contour.rays[task.angle] = (u_fail, u_pass, point.s_pass, point.h_pass, point.steps)
+        self.contour.reference = result.reference
+        if result.anchor is not None:
+            self.contour.anchor = result.anchor
+
+    def axis_tasks(self, relax, previous=None):
+        warm = self.spec["contour"]["warm_bracket_ps"] * PS
+        if previous is None:
+            setup = Task(FIXED, 0.0, relax, 1.0, 0.0, -relax, relax, 0, SETUP_AXIS)
+            hold = Task(FIXED, relax, 0.0, 0.0, 1.0, -relax, relax, 0, HOLD_AXIS)
+        else:
+            setup = Task(FIXED, 0.0, relax, 1.0, 0.0, previous.s_ind - warm, previous.s_ind + warm, 0, SETUP_AXIS)
+            hold = Task(FIXED, relax, 0.0, 0.0, 1.0, previous.h_ind - warm, previous.h_ind + warm, 0, HOLD_AXIS)
+        return [setup, hold]
+
+    def ray_tasks(self, angles, previous=None):
+        warm = self.spec["contour"]["warm_bracket_ps"] * PS
+        tasks = []
+        for angle in angles:
+            if previous is not None and previous.rays:
+                u = interpolate_distance(previous, angle)
+                lo = max(0.0, u - warm)
+                tasks.append(decks.ray(angle, lo, u + warm, known=1 if lo == 0.0 else 0))
+            else:
+                tasks.append(decks.ray(angle, 0.0, outer_distance(angle, self.spec), known=1))
+        return tasks
+
+    def relax(self):
+        _, relax = deck_values(self.kit, self.spec, self.cell, self.arc, [decks.ray(45, 0, 1)])
+        return relax
+
+    def first_round(self, angles, previous=None):
+        tasks = self.axis_tasks(self.relax(), previous) + self.ray_tasks(angles, previous)
+        result, _ = self.run(tasks)
+        self.record(result, tasks)
+
+    def more_rays(self, angles, previous=None):
+        if not angles:
+            return
+        tasks = self.ray_tasks(angles, previous)
+        result, _ = self.run(tasks, self.contour.s_ind, self.contour.h_ind)
+        if result.anchor is not None and not anchors_equal(result.anchor, self.contour.anchor):
+            raise ContourError(f"{self.arc.name}: anchor moved between rounds")
+        self.record(result, tasks)
+
+    def refine(self, previous=None):
+        """Rays between neighbours whose chord misses, and towards an axis until its asymptote holds."""
+        contour_spec = self.spec["contour"]
+        chord = contour_spec["chord_ps"] * PS
+        pending = set()
+        angles = sorted(self.contour.rays)
+        pending.update(zip(angles, angles[1:]))
+        while True:
+            points = {a: (v[2], v[3]) for a, v in self.contour.rays.items()}
+            new = []
+            for left, right in sorted(pending):
+                new.append((left + right) / 2)
+            ordered = sorted(points)
+            low, high = ordered[0], ordered[-1]
+            if abs(points[low][1] - self.contour.h_ind) > chord:
+                new.append(low / 2)
+            if abs(points[high][0] - self.contour.s_ind) > chord:
+                new.append((high + 90.0) / 2)
+            room = contour_spec["max_rays"] - len(points)
+            new = sorted(set(a for a in new if a not in points))[:max(room, 0)]
+            if not new:
+                return
+            self.more_rays(new, previous)
+            points = {a: (v[2], v[3]) for a, v in self.contour.rays.items()}
+            ordered = sorted(points)
+            pending = set()
+            for angle in new:
+                index = ordered.index(angle)
+                if 0 < index < len(ordered) - 1:
+                    left, right = ordered[index - 1], ordered[index + 1]
+                    if chord_gap(points[angle], points[left], points[right]) > chord:
+                        pending.update({(left, angle), (angle, right)})
+
+    def place_knee(self, previous=None):
+        points = self.contour.points()
+        angle = round(knee_angle(points), 6)
+        if angle not in self.contour.rays:
+            self.more_rays([angle], previous if previous is not None else None)
+        value = self.contour.rays[angle]
+        self.contour.knee = (value[2], value[3])
+        self.contour.knee_angle = angle
+        self.contour.written = safe_pair(self.contour.knee, self.contour)
+
+    def full(self, previous=None):
+        angles = sorted(previous.rays) if previous is not None else fan(self.spec["contour"]["rays"])
+        self.first_round(angles, previous)
+        self.refine(previous)
+        check_order(self.contour)
+        self.place_knee(previous)
+        check_order(self.contour)
+        return self.contour
+
+    def knee_only(self, previous):
+        spread = self.spec["contour"]["knee_spread_deg"]
+        count = self.spec["contour"]["knee_rays"]
+        centre = previous.knee_angle
+        angles = [centre + spread * (i - (count - 1) / 2) / ((count - 1) / 2) for i in range(count)]
+        angles = [round(min(max(a, 1.0), 89.0), 6) for a in angles]
+        self.first_round(sorted(set(angles)), previous)
+        self.contour.full = False
+        check_order(self.contour)
+        self.place_knee(previous)
+        check_order(self.contour)
+        return self.contour
+
+
+def anchors_equal(first, second):
+    return abs(first[0] - second[0]) < 1e-15 and abs(first[1] - second[1]) < 1e-15
+
+
+def interpolate_distance(contour, angle):
+    """Distance from the anchor to a contour at an angle, linear in angle between traced rays."""
+    angles = sorted(contour.rays)
+    distances = [contour.rays[a][1] for a in angles]
+    return float(np.interp(angle, angles, distances))

@@ -1,0 +1,147 @@
+# Deck rendering and parsing
+
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from .errors import NgspiceError
+
+DECKS = Path(__file__).resolve().parent.parent / "decks"
+PS = 1e-12
+
+# task kinds of the contour deck
+FIXED = 0
+FROM_ANCHOR = 2
+
+# axis marks of the contour deck
+NO_AXIS = 0
+SETUP_AXIS = 1
+HOLD_AXIS = 2
+
+
+def render(template, values):
+    text = (DECKS / template).read_text()
+    for key, value in values.items():
+        text = text.replace(f"@{key}@", str(value))
+    left = re.findall(r"@[A-Z_0-9]+@", text)
+    if left:
+        raise ValueError(f"{template}: placeholders left unset: {sorted(set(left))}")
+    return text
+
+
+def number(value):
+    return f"{value:.12g}"
+
+
+def ramps(kit, transition):
+    """Full 0-100% ramp time in seconds for a table transition in library units."""
+    header = kit.header
+    lower = header["slew_lower_threshold_pct_rise"]
+    upper = header["slew_upper_threshold_pct_rise"]
+    if (lower, upper) != (header["slew_lower_threshold_pct_fall"], header["slew_upper_threshold_pct_fall"]):
+        raise NgspiceError("rise and fall slew thresholds differ; straight ramps cannot serve both")
+    return transition * kit.time_unit * header["slew_derate_from_library"] / ((upper - lower) / 100.0)
+
+
+def crossing_fraction(kit, rising, output=False):
+    prefix = "output" if output else "input"
+    if rising:
+        return kit.header[f"{prefix}_threshold_pct_rise"] / 100.0
+    return 1.0 - kit.header[f"{prefix}_threshold_pct_fall"] / 100.0
+
+
+@dataclass
+class Task:
+    kind: int
+    s0: float
+    h0: float
+    ds: float
+    dh: float
+    lo: float
+    hi: float
+    known: int = 0
+    axis: int = NO_AXIS
+    angle: float = float("nan")
+
+
+def ray(angle_deg, lo, hi, known=0, origin=None):
+    theta = math.radians(angle_deg)
+    kind = FROM_ANCHOR if origin is None else FIXED
+    s0, h0 = origin if origin is not None else (0.0, 0.0)
+    return Task(kind, s0, h0, math.cos(theta), math.sin(theta), lo, hi, known, NO_AXIS, angle_deg)
+
+
+def split_value(integer, fraction):
+    return (float(integer) + float(fraction)) * PS
+
+
+@dataclass
+class Evaluation:
+    task: int
+    step: int
+    mode: int
+    s: float
+    h: float
+    delay: float
+    final: float
+    passed: bool
+
+
+@dataclass
+class Point:
+    task: int
+    steps: int
+    s_fail: float
+    h_fail: float
+    s_pass: float
+    h_pass: float
+
+
+@dataclass
+class ContourRun:
+    reference: float
+    evaluations: list
+    points: list
+    anchor: tuple
+    count: int
+
+
+def parse_contour(lines, source):
+    evaluations, points = [], []
+    reference = None
+    anchor = None
+    count = None
+    for line in lines:
+        fields = line.split()
+        try:
+            if fields[0] == "EVAL" and len(fields) == 12:
+                task, step, mode = (int(float(x)) for x in fields[1:4])
+                s = split_value(fields[4], fields[5])
+                h = split_value(fields[6], fields[7])
+                delay = split_value(fields[8], fields[9])
+                passed = int(float(fields[11]))
+                if passed not in (0, 1):
+                    raise ValueError("pass flag")
+                evaluations.append(Evaluation(task, step, mode, s, h, delay, float(fields[10]), bool(passed)))
+            elif fields[0] == "POINT" and len(fields) == 11:
+                values = [split_value(fields[i], fields[i + 1]) for i in (3, 5, 7, 9)]
+                points.append(Point(int(float(fields[1])), int(float(fields[2])), *values))
+            elif fields[0] == "REF" and len(fields) == 3:
+                reference = split_value(fields[1], fields[2])
+            elif fields[0] == "ANCHOR" and len(fields) == 5:
+                anchor = (split_value(fields[1], fields[2]), split_value(fields[3], fields[4]))
+            elif fields[0] == "DONE" and len(fields) == 2:
+                count = int(float(fields[1]))
+            else:
+                raise ValueError("unknown form")
+        except (ValueError, IndexError) as error:
+            raise NgspiceError(f"{source}: cannot read line {line!r} ({error})") from error
+    if reference is None or count is None:
+        raise NgspiceError(f"{source}: no reference delay or no closing count")
+    if count != len(evaluations):
+        raise NgspiceError(f"{source}: {len(evaluations)} evaluations read, {count} made")
+    return ContourRun(reference, evaluations, points, anchor, count)
+
+
+CONTOUR_TAGS = ("EVAL", "POINT", "REF", "ANCHOR", "DONE", "PWL", "PWLPOINT")

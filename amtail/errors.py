@@ -1,0 +1,29 @@
+# Amtail errors
+
+
+class AmtailError(Exception):
+    """A run that cannot go on: bad input, a failed job or a missed gate."""
+
+
+class SpecError(AmtailError):
+    pass
+
+
+class KitError(AmtailError):
+    pass
+
+
+class LibertyError(AmtailError):
+    pass
+
+
+class NgspiceError(AmtailError):
+    pass
+
+
+class ContourError(AmtailError):
+    pass
+
+
+class GateError(AmtailError):
+    pass

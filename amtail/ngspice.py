@@ -1,0 +1,128 @@
+# ngspice batch runs
+
+import functools
+import hashlib
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from .errors import NgspiceError
+from .kit import KIT, sha256
+
+# lines that ngspice prints on the way and that mean nothing is wrong
+HARMLESS = [
+    re.compile(r"^\s*$"),
+    re.compile(r"^Note: "),
+    re.compile(r"^Circuit: "),
+    re.compile(r"^Doing analysis at TEMP"),
+    re.compile(r"^Using SPARSE"),
+    re.compile(r"^Initial Transient Solution"),
+    re.compile(r"^-+$"),
+    re.compile(r"^Node\s+Voltage"),
+    re.compile(r"^----\s+-------"),
+    re.compile(r"^\S+\s+[-+0-9.eE]+$"),
+    re.compile(r"^ Reference value"),
+    re.compile(r"^No\. of Data Rows"),
+    re.compile(r"^\S+\s+=\s+[-+0-9.eE]+(\s+(at|from|targ|trig)=\s*[-+0-9.eE]+)*\s*$"),
+    re.compile(r"^ngspice-\S+ done"),
+    re.compile(r"^\s*Reference value"),
+    re.compile(r"^Warning: .*has no DC value"),
+    re.compile(r"^Supplies reduced|^Source Stepping|^Transient op started|^Transient op finished"),
+    re.compile(r"^(Trying|gmin|Gmin|Starting|Completed) "),
+]
+FATAL = re.compile(r"error|fatal|abort|too small|singular|not found|no such|cannot|failed|invalid|unknown", re.I)
+
+
+@functools.cache
+def executable():
+    path = shutil.which("ngspice")
+    if not path:
+        raise NgspiceError("ngspice is not on PATH; install ngspice 45")
+    return Path(path)
+
+
+@functools.cache
+def version():
+    result = subprocess.run([str(executable()), "-v"], capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    match = re.search(r"ngspice-(\d+)", result.stdout + result.stderr)
+    if not match:
+        raise NgspiceError("cannot read the ngspice version")
+    return f"ngspice-{match.group(1)}"
+
+
+@functools.cache
+def executable_digest():
+    return sha256(executable())
+
+
+def job_key(deck, files, file_digests=None):
+    """Digest of everything a run depends on: the deck, every file it reads, and the simulator."""
+    digest = hashlib.sha256()
+    digest.update(deck.encode())
+    digest.update(version().encode())
+    digest.update(executable_digest().encode())
+    known = file_digests or {}
+    for path in sorted(str(p) for p in files):
+        digest.update(path.encode())
+        digest.update((known.get(path) or sha256(path)).encode())
+    return digest.hexdigest()
+
+
+def environment():
+    env = dict(os.environ)
+    env["PDK"] = KIT
+    env["OMP_NUM_THREADS"] = "1"
+    return env
+
+
+def check_output(text, tags, source):
+    """Protocol lines of the deck, with every other line harmless or a reason to fail."""
+    lines = []
+    finished = False
+    for number, line in enumerate(text.splitlines(), 1):
+        stripped = line.strip()
+        head = stripped.split(" ", 1)[0]
+        if head in tags:
+            lines.append(stripped)
+            continue
+        if head == "AMTAIL_END":
+            finished = True
+            continue
+        if head == "AMTAIL_ERROR":
+            raise NgspiceError(f"{source}:{number}: the deck stopped: {stripped}")
+        if FATAL.search(stripped) and not any(p.match(line) for p in HARMLESS[:1]):
+            raise NgspiceError(f"{source}:{number}: {stripped}")
+    if not finished:
+        raise NgspiceError(f"{source}: the deck did not reach its end")
+    return lines
+
+
+def run(deck, folder, spiceinit, tags, files=(), file_digests=None, cache=None):
+    """Run one deck in its own folder, reusing a finished run with the same key."""
+    folder = Path(folder)
+    key = job_key(deck, files, file_digests)
+    if cache is not None:
+        stored = Path(cache) / f"{key}.out"
+        if stored.is_file():
+            return check_output(stored.read_text(), tags, str(stored)), key, True
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text(deck)
+    shutil.copyfile(spiceinit, folder / ".spiceinit")
+    result = subprocess.run(
+        [str(executable()), "-b", "deck.sp"],
+        cwd=folder, env=environment(), capture_output=True, text=True, stdin=subprocess.DEVNULL,
+    )
+    text = result.stdout + "\n" + result.stderr
+    (folder / "ngspice.log").write_text(text)
+    if result.returncode != 0:
+        tail = " | ".join(text.strip().splitlines()[-3:])
+        raise NgspiceError(f"{folder}/ngspice.log: ngspice exited with {result.returncode}: {tail}")
+    lines = check_output(text, tags, str(folder / "ngspice.log"))
+    if cache is not None:
+        Path(cache).mkdir(parents=True, exist_ok=True)
+        temporary = Path(cache) / f"{key}.tmp{os.getpid()}"
+        temporary.write_text(text)
+        temporary.replace(Path(cache) / f"{key}.out")
+    return lines, key, False

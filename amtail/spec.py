@@ -1,0 +1,185 @@
+# Specification file
+
+import hashlib
+import tomllib
+from pathlib import Path
+
+from .errors import SpecError
+
+INF = float("inf")
+
+# section -> key -> (type, least, greatest)
+SCHEMA = {
+    "criterion": {
+        "pushout_pct": (float, 0.1, 100.0),
+        "final_level_pct": (float, 0.1, 49.0),
+    },
+    "contour": {
+        "tolerance_ps": (float, 0.001, 10.0),
+        "max_steps": (int, 1, 60),
+        "rays": (int, 3, 64),
+        "max_rays": (int, 3, 128),
+        "chord_ps": (float, 0.001, 100.0),
+        "anchor_offset_ps": (float, 1.0, 1000.0),
+        "outer_margin_ps": (float, 1.0, 5000.0),
+        "warm_bracket_ps": (float, 0.1, 1000.0),
+        "max_expansions": (int, 0, 30),
+        "knee_rays": (int, 3, 9),
+        "knee_spread_deg": (float, 0.5, 40.0),
+        "load_index": (int, 1, 20),
+        "step_ps": (float, 0.1, 50.0),
+        "relax_ns": (float, 0.1, 20.0),
+        "clock_high_ns": (float, 0.05, 20.0),
+        "clock_low_ns": (float, 0.05, 20.0),
+        "settle_delays": (float, 1.0, 20.0),
+    },
+    "grid": {
+        "constraint_extra_ns": (list, 0.0, 100.0),
+    },
+    "verify": {
+        "contour_ps": (float, 0.01, 100.0),
+        "interp_pct": (float, 0.1, 100.0),
+        "interp_ps": (float, 0.01, 100.0),
+        "kit_median_pct": (float, 0.1, 100.0),
+        "kit_floor_ps": (float, 0.1, 1000.0),
+        "clearance_ps": (float, 0.0, 10.0),
+    },
+    "arcs": {
+        "interp_pct": (float, 0.1, 100.0),
+        "interp_ps": (float, 0.01, 100.0),
+        "max_refinements": (int, 0, 20),
+    },
+    "paths": {
+        "tolerance_pct": (float, 0.1, 100.0),
+        "clock_period_ns": (float, 0.1, 1000.0),
+        "input_transition_ns": (float, 0.001, 10.0),
+    },
+}
+
+CORNER = {
+    "process": (str, None, None),
+    "vdd": (float, 0.5, 5.0),
+    "temp": (float, -60.0, 200.0),
+    "liberty": (str, None, None),
+}
+
+CELL = {
+    "kind": (str, None, None),
+    "clock": (str, None, None),
+    "edge": (str, None, None),
+    "data": (list, None, None),
+    "outputs": (list, None, None),
+    "measured": (str, None, None),
+    "held": (dict, None, None),
+    "state": (list, None, None),
+    "next_state": (str, None, None),
+    "clear": (str, None, None),
+    "functions": (dict, None, None),
+}
+CELL_OPTIONAL = {"clear"}
+
+PROFILE = {
+    "cells": (list, None, None),
+    "corners": (list, None, None),
+    "constraint_index_1": (list, 0.0, 100.0),
+    "constraint_index_2": (list, 0.0, 100.0),
+    "full_contours": ((list, str), None, None),
+    "offgrid": ((list, str), None, None),
+}
+
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+
+
+def check_value(where, value, rule):
+    kind, least, greatest = rule
+    if kind is float and isinstance(value, int) and not isinstance(value, bool):
+        value = float(value)
+    if isinstance(value, bool) or not isinstance(value, kind):
+        raise SpecError(f"{where}: expected {kind}, found {type(value).__name__} {value!r}")
+    numbers = []
+    if isinstance(value, (int, float)):
+        numbers = [value]
+    elif isinstance(value, list) and least is not None:
+        for item in value:
+            flat = item if isinstance(item, list) else [item]
+            for number in flat:
+                if isinstance(number, bool) or not isinstance(number, (int, float)):
+                    raise SpecError(f"{where}: expected numbers, found {number!r}")
+                numbers.append(float(number))
+    for number in numbers:
+        if least is not None and number < least or greatest is not None and number > greatest:
+            raise SpecError(f"{where}: {number} is outside {least} to {greatest}")
+    return value
+
+
+def check_table(where, table, rules, optional=()):
+    if not isinstance(table, dict):
+        raise SpecError(f"{where}: expected a table")
+    for key in table:
+        if key not in rules:
+            raise SpecError(f"{where}.{key}: unknown key")
+    checked = {}
+    for key, rule in rules.items():
+        if key not in table:
+            if key in optional:
+                continue
+            raise SpecError(f"{where}.{key}: missing")
+        checked[key] = check_value(f"{where}.{key}", table[key], rule)
+    return checked
+
+
+def load(path="spec/amtail.toml"):
+    path = Path(path)
+    if not path.is_file():
+        raise SpecError(f"{path}: no such specification file")
+    raw = path.read_bytes()
+    try:
+        data = tomllib.loads(raw.decode())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise SpecError(f"{path}: {error}") from error
+    known = set(SCHEMA) | {"corner", "cells", "profiles"}
+    for key in data:
+        if key not in known:
+            raise SpecError(f"{path}: {key}: unknown key")
+
+    spec = {}
+    for section, rules in SCHEMA.items():
+        spec[section] = check_table(f"{path}: {section}", data.get(section), rules)
+
+    spec["corner"] = {}
+    for name, table in data.get("corner", {}).items():
+        corner = check_table(f"{path}: corner.{name}", table, CORNER)
+        if corner["process"] not in PROCESSES:
+            raise SpecError(f"{path}: corner.{name}.process: {corner['process']!r} is not one of {PROCESSES}")
+        spec["corner"][name] = corner
+
+    spec["cells"] = {}
+    for name, table in data.get("cells", {}).items():
+        cell = check_table(f"{path}: cells.{name}", table, CELL, CELL_OPTIONAL)
+        if cell["kind"] not in ("flop",):
+            raise SpecError(f"{path}: cells.{name}.kind: {cell['kind']!r} is not built yet")
+        if cell["edge"] not in ("rising", "falling"):
+            raise SpecError(f"{path}: cells.{name}.edge: {cell['edge']!r}")
+        spec["cells"][name] = cell
+
+    spec["profiles"] = {}
+    for name, table in data.get("profiles", {}).items():
+        profile = check_table(f"{path}: profiles.{name}", table, PROFILE)
+        for cell in profile["cells"]:
+            if cell not in spec["cells"]:
+                raise SpecError(f"{path}: profiles.{name}.cells: {cell} has no cells entry")
+        for corner in profile["corners"]:
+            if corner not in spec["corner"]:
+                raise SpecError(f"{path}: profiles.{name}.corners: {corner} has no corner entry")
+        for axis in ("constraint_index_1", "constraint_index_2"):
+            values = profile[axis]
+            if len(values) < 2 or any(b <= a for a, b in zip(values, values[1:])):
+                raise SpecError(f"{path}: profiles.{name}.{axis}: needs two or more increasing values")
+        spec["profiles"][name] = profile
+
+    contour = spec["contour"]
+    if contour["max_rays"] < contour["rays"]:
+        raise SpecError(f"{path}: contour.max_rays: {contour['max_rays']} is below contour.rays")
+    spec["digest"] = hashlib.sha256(raw).hexdigest()
+    spec["path"] = str(path)
+    return spec

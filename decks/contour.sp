@@ -1,0 +1,443 @@
+* Amtail setup-hold contour: @CELL@ @CORNER@ captured @CAPTURED@
+.lib @MODELS@ mos_@PROCESS@
+.include @NETLIST@
+.temp @TEMP@
+.options num_threads=1
+
+VDD vdd 0 @VDD@
+VSS vss 0 0
+VCLK clk 0 pwl(0 0 1 0)
+VDATA data 0 pwl(0 0 1 0)
+@HELD@
+XDUT @PORTS@ @CELL@
+@LOADS@
+
+.control
+set noinit
+
+* deck settings
+let vdd = @VDD@
+let cap = @CAPTURED@
+let tc = @CLOCK_RAMP@
+let td = @DATA_RAMP@
+let fc = @CLOCK_FRACTION@
+let fd1 = @DATA_FRACTION_1@
+let fd2 = @DATA_FRACTION_2@
+let qhalf = @OUTPUT_THRESHOLD@
+let relax = @RELAX@
+let chigh = @CLOCK_HIGH@
+let clow = @CLOCK_LOW@
+let push = @PUSHOUT@
+let settle = @SETTLE@
+let final = @FINAL_LEVEL@
+let tol = @TOLERANCE@
+let maxstep = @MAX_STEPS@
+let maxexp = @MAX_EXPANSIONS@
+let tstep = @STEP@
+let offset = @ANCHOR_OFFSET@
+let dry = @DRY@
+
+* levels of the data pulse
+let base = vdd*(1 - cap)
+let peak = vdd*cap
+
+* tasks: kind 0 from a fixed origin, kind 2 from the anchor
+let ntask = @NTASK@
+compose t_kind values @T_KIND@
+compose t_s0 values @T_S0@
+compose t_h0 values @T_H0@
+compose t_ds values @T_DS@
+compose t_dh values @T_DH@
+compose t_lo values @T_LO@
+compose t_hi values @T_HI@
+compose t_known values @T_KNOWN@
+compose t_axis values @T_AXIS@
+
+* state
+let dref = 0
+let mode = 0
+let k = 0
+let lo = 0
+let hi = 0
+let width = 0
+let known = 0
+let expand = 0
+let steps = 0
+let s0 = 0
+let h0 = 0
+let ds = 0
+let dh = 0
+let anchor_done = 0
+let anchor_s = 0
+let anchor_h = 0
+let s_ind = @S_IND@
+let h_ind = @H_IND@
+let neval = 0
+let running = 1
+let u = 0
+
+while running > 0
+
+  * choose the point
+  if mode = 0
+    let s = relax
+    let h = relax
+  end
+  if mode = 4
+    let s = anchor_s
+    let h = anchor_h
+  end
+  if mode = 1
+    let u = hi
+  end
+  if mode = 2
+    let u = lo
+  end
+  if mode = 3
+    let u = (lo + hi)/2
+  end
+  if mode > 0 and mode < 4
+    let s = s0 + u*ds
+    let h = h0 + u*dh
+  end
+
+  * timeline of this evaluation
+  let tp0 = tc
+  let tp50 = tp0 + fc*tc
+  let tf0 = tp0 + tc + chigh
+  let tlow = tf0 + tc
+  let tmin = tp50 + relax
+  if tlow > tmin
+    let tmin = tlow
+  end
+  let tc50 = tmin + s + fd1*td
+  if tlow + clow + fc*tc > tc50
+    let tc50 = tlow + clow + fc*tc
+  end
+  let tc0 = tc50 - fc*tc
+  let a1 = tc50 - s - fd1*td
+  let a2 = tc50 + h - fd2*td
+  let tlast = tc0 + tc
+  if a2 + td > tlast
+    let tlast = a2 + td
+  end
+  if mode = 0
+    let tend = tlast + relax
+  else
+    let tend = tlast + settle*dref
+  end
+
+  * clock with its preparatory cycle
+  let pc = vector(14)
+  let pc[0] = 0
+  let pc[1] = 0
+  let pc[2] = tp0
+  let pc[3] = 0
+  let pc[4] = tp0 + tc
+  let pc[5] = vdd
+  let pc[6] = tf0
+  let pc[7] = vdd
+  let pc[8] = tf0 + tc
+  let pc[9] = 0
+  let pc[10] = tc0
+  let pc[11] = 0
+  let pc[12] = tc0 + tc
+  let pc[13] = vdd
+  alter @vclk[pwl] = pc
+
+  * data pulse, a runt triangle where its ramps overlap
+  if a2 > a1 + td
+    let pd = vector(12)
+    let pd[0] = 0
+    let pd[1] = base
+    let pd[2] = a1
+    let pd[3] = base
+    let pd[4] = a1 + td
+    let pd[5] = peak
+    let pd[6] = a2
+    let pd[7] = peak
+    let pd[8] = a2 + td
+    let pd[9] = base
+    let pd[10] = tend
+    let pd[11] = base
+  else
+    let level = (td + a2 - a1)/(2*td)
+    if level*td > 1e-15
+      let pd = vector(10)
+      let pd[0] = 0
+      let pd[1] = base
+      let pd[2] = a1
+      let pd[3] = base
+      let pd[4] = a1 + level*td
+      let pd[5] = base + level*(peak - base)
+      let pd[6] = a2 + td
+      let pd[7] = base
+      let pd[8] = tend
+      let pd[9] = base
+    else
+      let pd = vector(4)
+      let pd[0] = 0
+      let pd[1] = base
+      let pd[2] = tend
+      let pd[3] = base
+    end
+  end
+  alter @vdata[pwl] = pd
+
+  * simulate and judge
+  if dry > 0
+    let npd = length(pd)
+    echo "PWL $&mode $&neval $&npd"
+    let i = 0
+    while i < npd
+      let pt = pd[i]*1e12
+      let pv = pd[i + 1]
+      let pti = floor(pt)
+      let ptf = pt - pti
+      echo "PWLPOINT $&pti $&ptf $&pv"
+      let i = i + 2
+    end
+    let delay = 1e-10
+    let fin = peak
+    let pass = 1
+    if mode > 0
+      let pass = 0
+      if @ANALYTIC@
+        let pass = 1
+      end
+    end
+  else
+    tran $&tstep $&tend
+    let last = length(time) - 1
+    let tsim = time[last]
+    let short = 0
+    if tsim < tend - tstep/2
+      let short = 1
+    end
+    let fin = v(@OUTPUT@)[last]
+    meas tran qstart find v(@OUTPUT@) at=$&tc50
+    meas tran qtop max v(@OUTPUT@) from=$&tc50 to=$&tend
+    meas tran qbottom min v(@OUTPUT@) from=$&tc50 to=$&tend
+    let crossed = 0
+    if cap > 0 and qtop > qhalf
+      let crossed = 1
+      meas tran tq when v(@OUTPUT@)=$&qhalf rise=1 td=$&tc50
+    end
+    if cap < 1 and qbottom < qhalf
+      let crossed = 1
+      meas tran tq when v(@OUTPUT@)=$&qhalf fall=1 td=$&tc50
+    end
+    let delay = -1
+    if crossed > 0
+      let delay = tq - tc50
+    end
+    let qs = qstart
+    set r_tsim = "$&tsim"
+    set r_fin = "$&fin"
+    set r_delay = "$&delay"
+    set r_qs = "$&qs"
+    set r_short = "$&short"
+    setplot const
+    destroy all
+    let tsim = $r_tsim
+    let fin = $r_fin
+    let delay = $r_delay
+    let qs = $r_qs
+    let short = $r_short
+    if short > 0
+      echo "AMTAIL_ERROR transient stopped at $&tsim of $&tend"
+      quit 1
+    end
+    let startgap = qs - base
+    if startgap < 0
+      let startgap = -startgap
+    end
+    if startgap > final*vdd
+      echo "AMTAIL_ERROR preparatory cycle left the output at $&qs"
+      quit 1
+    end
+    let gap = fin - peak
+    if gap < 0
+      let gap = -gap
+    end
+    let pass = 0
+    if delay > 0 and gap <= final*vdd
+      if mode = 0
+        let pass = 1
+      else
+        if delay <= (1 + push)*dref
+          let pass = 1
+        end
+      end
+    end
+  end
+  let neval = neval + 1
+
+  * print the evaluation
+  let sps = s*1e12
+  let hps = h*1e12
+  let dps = delay*1e12
+  let si = floor(sps)
+  let sf = sps - si
+  let hi_ = floor(hps)
+  let hf = hps - hi_
+  let di = floor(dps)
+  let df = dps - di
+  echo "EVAL $&k $&steps $&mode $&si $&sf $&hi_ $&hf $&di $&df $&fin $&pass"
+
+  * reference delay
+  if mode = 0
+    if pass < 1
+      echo "AMTAIL_ERROR reference evaluation did not capture"
+      quit 1
+    end
+    let dref = delay
+    echo "REF $&di $&df"
+    let mode = 1
+    let k = -1
+    let next = 1
+  else
+    let next = 0
+  end
+
+  * anchor must fail
+  if mode = 4
+    if pass > 0
+      echo "AMTAIL_ERROR anchor passes"
+      quit 1
+    end
+    let anchor_done = 1
+    let mode = 1
+    let u = 0
+    let next = 2
+  end
+
+  * outer end must pass, widening outwards
+  if mode = 1 and next < 1 and k >= 0
+    if pass > 0
+      if known > 0
+        let mode = 3
+      else
+        let mode = 2
+      end
+    else
+      if expand >= maxexp
+        echo "AMTAIL_ERROR outer end of task $&k fails after $&expand widenings"
+        quit 1
+      end
+      let lo = hi
+      let known = 1
+      let hi = hi + 2*width
+      let width = 2*width
+      let expand = expand + 1
+    end
+    let next = 2
+  end
+
+  * inner end must fail, widening inwards
+  if mode = 2 and next < 1
+    if pass < 1
+      let mode = 3
+    else
+      if expand >= maxexp
+        echo "AMTAIL_ERROR inner end of task $&k passes after $&expand widenings"
+        quit 1
+      end
+      let hi = lo
+      let lo = lo - 2*width
+      let width = 2*width
+      if t_kind[k] = 2 and lo <= 0
+        let lo = 0
+        let known = 1
+        let mode = 3
+      end
+      let expand = expand + 1
+    end
+    let next = 2
+  end
+
+  * bisection
+  if mode = 3 and next < 1
+    if pass > 0
+      let hi = u
+    else
+      let lo = u
+    end
+    let steps = steps + 1
+  end
+
+  * convergence of the current task
+  if mode = 3 and k >= 0
+    let ws = (hi - lo)*abs(ds)
+    let wh = (hi - lo)*abs(dh)
+    let done = 0
+    if ws <= tol and wh <= tol
+      let done = 1
+    end
+    if steps >= maxstep
+      let done = 1
+    end
+    if done > 0
+      let sl = (s0 + lo*ds)*1e12
+      let hl = (h0 + lo*dh)*1e12
+      let su = (s0 + hi*ds)*1e12
+      let hu = (h0 + hi*dh)*1e12
+      let sli = floor(sl)
+      let slf = sl - sli
+      let hli = floor(hl)
+      let hlf = hl - hli
+      let sui = floor(su)
+      let suf = su - sui
+      let hui = floor(hu)
+      let huf = hu - hui
+      echo "POINT $&k $&steps $&sli $&slf $&hli $&hlf $&sui $&suf $&hui $&huf"
+      if t_axis[k] = 1
+        let s_ind = s0 + hi*ds
+      end
+      if t_axis[k] = 2
+        let h_ind = h0 + hi*dh
+      end
+      let next = 3
+    end
+  end
+
+  * start the next task
+  if next = 1 or next = 3
+    let k = k + 1
+    if k >= ntask
+      let running = 0
+    else
+      let steps = 0
+      let expand = 0
+      let lo = t_lo[k]
+      let hi = t_hi[k]
+      let width = hi - lo
+      let known = t_known[k]
+      let ds = t_ds[k]
+      let dh = t_dh[k]
+      let s0 = t_s0[k]
+      let h0 = t_h0[k]
+      let mode = 1
+      if t_kind[k] = 2
+        if anchor_done < 1
+          let anchor_s = s_ind - offset
+          let anchor_h = h_ind - offset
+          let ai = floor(anchor_s*1e12)
+          let af = anchor_s*1e12 - ai
+          let bi = floor(anchor_h*1e12)
+          let bf = anchor_h*1e12 - bi
+          echo "ANCHOR $&ai $&af $&bi $&bf"
+          let mode = 4
+        end
+        let s0 = anchor_s
+        let h0 = anchor_h
+      end
+    end
+  end
+end
+
+echo "DONE $&neval"
+echo "AMTAIL_END"
+quit 0
+.endc
+.end
