@@ -38,6 +38,7 @@ class Contour:
     knee_angle: float = None
     written: tuple = None
     transients: int = 0
+    search_transients: int = 0
     decks: int = 0
     full: bool = True
 
@@ -57,7 +58,8 @@ class Contour:
             "knee_ps": [x / PS for x in self.knee] if self.knee else None,
             "knee_angle": self.knee_angle,
             "written_ps": [x / PS for x in self.written] if self.written else None,
-            "transients": self.transients,
+            "transients": self.search_transients,
+            "all_transients": self.transients,
             "decks": self.decks,
             "full": self.full,
         }
@@ -99,8 +101,11 @@ def deck_values(kit, spec, cell, arc, tasks, s_ind=0.0, h_ind=0.0, dry=False, ne
     rising = cellspec["edge"] == "rising"
     if not rising:
         raise ContourError(f"{cell}: falling-edge cells are not built yet")
-    # pad every task vector by one entry, because compose makes a scalar of a single value
-    vector = lambda name: " ".join(decks.number(getattr(t, name)) for t in tasks) + " 0"
+    # compose reads "a -b" as a difference, so every entry is set on its own line
+    lines = []
+    for name in ("kind", "s0", "h0", "ds", "dh", "lo", "hi", "known", "axis"):
+        lines.append(f"let t_{name} = vector({len(tasks) + 1})")
+        lines += [f"let t_{name}[{index}] = {decks.number(getattr(task, name))}" for index, task in enumerate(tasks)]
     return {
         "CELL": cell,
         "CORNER": arc.corner,
@@ -136,19 +141,13 @@ def deck_values(kit, spec, cell, arc, tasks, s_ind=0.0, h_ind=0.0, dry=False, ne
         "S_IND": decks.number(s_ind),
         "H_IND": decks.number(h_ind),
         "NTASK": len(tasks),
-        "T_KIND": vector("kind"),
-        "T_S0": vector("s0"),
-        "T_H0": vector("h0"),
-        "T_DS": vector("ds"),
-        "T_DH": vector("dh"),
-        "T_LO": vector("lo"),
-        "T_HI": vector("hi"),
-        "T_KNOWN": vector("known"),
-        "T_AXIS": vector("axis"),
+        "TASKS": "\n".join(lines),
     }, relax
 
 
 # Geometry
+
+MIN_SPACING_DEG = 0.05
 
 def fan(count):
     """Angles in degrees spread evenly in the open quarter."""
@@ -366,37 +365,32 @@ class Tracer:
         self.record(result, tasks)
 
     def refine(self, previous=None):
-        """Rays between neighbours whose chord misses, and towards an axis until its asymptote holds."""
+        """Rays either side of every point that lies off its neighbours' chord, and towards an axis
+        until its asymptote holds."""
         contour_spec = self.spec["contour"]
         chord = contour_spec["chord_ps"] * PS
-        pending = set()
-        angles = sorted(self.contour.rays)
-        pending.update(zip(angles, angles[1:]))
         while True:
             points = {a: (v[2], v[3]) for a, v in self.contour.rays.items()}
-            new = []
-            for left, right in sorted(pending):
-                new.append((left + right) / 2)
             ordered = sorted(points)
+            wanted = {}
+            for index in range(1, len(ordered) - 1):
+                left, angle, right = ordered[index - 1], ordered[index], ordered[index + 1]
+                gap = chord_gap(points[angle], points[left], points[right])
+                if gap > chord:
+                    for a, b in ((left, angle), (angle, right)):
+                        if b - a >= 2 * MIN_SPACING_DEG:
+                            middle = round((a + b) / 2, 6)
+                            wanted[middle] = max(wanted.get(middle, 0.0), gap)
             low, high = ordered[0], ordered[-1]
-            if abs(points[low][1] - self.contour.h_ind) > chord:
-                new.append(low / 2)
-            if abs(points[high][0] - self.contour.s_ind) > chord:
-                new.append((high + 90.0) / 2)
+            if abs(points[low][1] - self.contour.h_ind) > chord and low >= 2 * MIN_SPACING_DEG:
+                wanted[round(low / 2, 6)] = float("inf")
+            if abs(points[high][0] - self.contour.s_ind) > chord and 90.0 - high >= 2 * MIN_SPACING_DEG:
+                wanted[round((high + 90.0) / 2, 6)] = float("inf")
             room = contour_spec["max_rays"] - len(points)
-            new = sorted(set(a for a in new if a not in points))[:max(room, 0)]
+            new = sorted(wanted, key=lambda a: (-wanted[a], a))[:max(room, 0)]
             if not new:
                 return
-            self.more_rays(new, previous)
-            points = {a: (v[2], v[3]) for a, v in self.contour.rays.items()}
-            ordered = sorted(points)
-            pending = set()
-            for angle in new:
-                index = ordered.index(angle)
-                if 0 < index < len(ordered) - 1:
-                    left, right = ordered[index - 1], ordered[index + 1]
-                    if chord_gap(points[angle], points[left], points[right]) > chord:
-                        pending.update({(left, angle), (angle, right)})
+            self.more_rays(sorted(new), previous)
 
     def place_knee(self, previous=None):
         points = self.contour.points()
@@ -415,6 +409,7 @@ class Tracer:
         check_order(self.contour)
         self.place_knee(previous)
         check_order(self.contour)
+        self.contour.search_transients = self.contour.transients
         return self.contour
 
     def knee_only(self, previous):
@@ -428,6 +423,7 @@ class Tracer:
         check_order(self.contour)
         self.place_knee(previous)
         check_order(self.contour)
+        self.contour.search_transients = self.contour.transients
         return self.contour
 
 

@@ -12,6 +12,7 @@ PS = 1e-12
 
 # task kinds of the contour deck
 FIXED = 0
+SINGLE = 1
 FROM_ANCHOR = 2
 
 # axis marks of the contour deck

@@ -174,6 +174,16 @@ class Kit:
             else:
                 self.absent[cell] = ("no subcircuit in the kit netlist" if not ports else "no cell in the kit Liberty")
 
+    def area(self, cell):
+        """Cell area in square micrometres from the kit LEF's SIZE."""
+        lef = self.root / STDCELL / "lef/sg13g2_stdcell.lef"
+        if not lef.is_file():
+            raise KitError(f"{lef}: kit file is missing")
+        match = re.search(rf"^MACRO {re.escape(cell)}\s*$.*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", lef.read_text(), re.M | re.S)
+        if not match:
+            raise KitError(f"{lef}: no SIZE for {cell}")
+        return round(float(match.group(1)) * float(match.group(2)), 6)
+
     def template(self, kind):
         """The kit's constraint or delay template, found by its variables."""
         wanted = {

@@ -77,9 +77,15 @@ CELL = {
     "functions": (dict, None, None),
 }
 CELL_OPTIONAL = {"clear"}
+LOGIC_CELL = {
+    "kind": (str, None, None),
+    "outputs": (list, None, None),
+    "functions": (dict, None, None),
+}
 
 PROFILE = {
     "cells": (list, None, None),
+    "combinational": (list, None, None),
     "corners": (list, None, None),
     "constraint_index_1": (list, 0.0, 100.0),
     "constraint_index_2": (list, 0.0, 100.0),
@@ -155,6 +161,9 @@ def load(path="spec/amtail.toml"):
 
     spec["cells"] = {}
     for name, table in data.get("cells", {}).items():
+        if isinstance(table, dict) and table.get("kind") == "logic":
+            spec["cells"][name] = check_table(f"{path}: cells.{name}", table, LOGIC_CELL)
+            continue
         cell = check_table(f"{path}: cells.{name}", table, CELL, CELL_OPTIONAL)
         if cell["kind"] not in ("flop",):
             raise SpecError(f"{path}: cells.{name}.kind: {cell['kind']!r} is not built yet")
@@ -165,7 +174,7 @@ def load(path="spec/amtail.toml"):
     spec["profiles"] = {}
     for name, table in data.get("profiles", {}).items():
         profile = check_table(f"{path}: profiles.{name}", table, PROFILE)
-        for cell in profile["cells"]:
+        for cell in profile["cells"] + profile["combinational"]:
             if cell not in spec["cells"]:
                 raise SpecError(f"{path}: profiles.{name}.cells: {cell} has no cells entry")
         for corner in profile["corners"]:

@@ -41,17 +41,9 @@ let dry = @DRY@
 let base = vdd*(1 - cap)
 let peak = vdd*cap
 
-* tasks: kind 0 from a fixed origin, kind 2 from the anchor
+* tasks: kind 0 from a fixed origin, 1 a single point, 2 from the anchor
 let ntask = @NTASK@
-compose t_kind values @T_KIND@
-compose t_s0 values @T_S0@
-compose t_h0 values @T_H0@
-compose t_ds values @T_DS@
-compose t_dh values @T_DH@
-compose t_lo values @T_LO@
-compose t_hi values @T_HI@
-compose t_known values @T_KNOWN@
-compose t_axis values @T_AXIS@
+@TASKS@
 
 * state
 let dref = 0
@@ -310,6 +302,13 @@ while running > 0
     let mode = 1
     let u = 0
     let next = 2
+  end
+
+  * single evaluations are judged by the caller
+  if mode = 1 and next < 1 and k >= 0
+    if t_kind[k] = 1
+      let next = 3
+    end
   end
 
   * outer end must pass, widening outwards

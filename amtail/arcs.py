@@ -1,0 +1,544 @@
+# Delay arcs and pin capacitance
+
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import deck as decks
+from . import ngspice
+from .errors import AmtailError, NgspiceError
+
+NS = 1e-9
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+DELAY_TAGS = ("ARC", "DONE")
+CAPACITANCE_TAGS = ("CAP", "DONE")
+
+# inputs start this long after the operating point
+LEAD_NS = 0.1
+
+# data edges keep this much more than one ramp away from either clock edge
+MARGIN_NS = 1.0
+
+# first output window after the measured input ramp, widened by doubling
+WINDOW_NS = 0.3
+WINDOW_OHMS = 20e3
+EXTENSIONS = 3
+
+# an output counts as settled within this fraction of the supply from its rail
+NEAR = 0.1
+
+# quiet time after each capacitance ramp, inside the integral
+SETTLE_NS = 1.0
+
+# cells without a spec entry, with the sense of each output against the related pin
+COMBINATIONAL = {
+    "sg13g2_inv_1": {"related": "A", "outputs": {"Y": True}},
+}
+
+
+@dataclass
+class Output:
+    pin: str
+    net: str
+    inverted: bool
+
+
+@dataclass
+class Setup:
+    cell: str
+    flop: bool
+    related: str
+    data: list
+    held: dict
+    outputs: list
+    inputs: list
+    ports: list
+    timing_type: str
+    timing_sense: str
+
+
+def setup(kit, spec, cell):
+    """Pins of one cell and how each is driven."""
+    if cell not in kit.present:
+        raise AmtailError(f"{cell}: not in the kit")
+    ports = kit.present[cell]
+    supplies = {"VDD", "VSS"}
+    facts = spec["cells"].get(cell)
+    if facts is not None and facts["kind"] == "flop":
+        if facts["edge"] != "rising":
+            raise AmtailError(f"{cell}: falling-edge cells are not built yet")
+        outputs = []
+        for pin in facts["outputs"]:
+            state = facts["functions"][pin]
+            if state not in facts["state"]:
+                raise AmtailError(f"{cell}: output {pin} follows {state}, which is no state variable")
+            outputs.append(Output(pin, pin.lower(), facts["state"].index(state) == 1))
+        inputs = [p for p in ports if p not in supplies and p not in facts["outputs"]]
+        for pin in inputs:
+            if pin != facts["clock"] and pin not in facts["data"] and pin not in facts["held"]:
+                raise AmtailError(f"{cell}: pin {pin} has no level in the spec")
+        return Setup(cell, True, facts["clock"], list(facts["data"]), dict(facts["held"]), outputs, inputs,
+                     ports, "rising_edge", "non_unate")
+
+    # read the sense of a one-input gate from its function (Y = "!A")
+    if facts is not None and facts["kind"] == "logic":
+        senses, related = {}, set()
+        for pin in facts["outputs"]:
+            function = facts["functions"][pin].replace(" ", "")
+            senses[pin] = function.startswith("!")
+            related.add(function.lstrip("!"))
+    elif facts is None and cell in COMBINATIONAL:
+        senses = dict(COMBINATIONAL[cell]["outputs"])
+        related = {COMBINATIONAL[cell]["related"]}
+    else:
+        raise AmtailError(f"{cell}: no spec entry that delay arcs can use")
+    inputs = [p for p in ports if p not in supplies and p not in senses]
+    if len(related) != 1 or inputs != list(related):
+        raise AmtailError(f"{cell}: only one-input gates are handled yet")
+    related = related.pop()
+    if len(set(senses.values())) != 1:
+        raise AmtailError(f"{cell}: outputs of mixed sense are not handled yet")
+    outputs = [Output(pin, pin.lower(), inverted) for pin, inverted in senses.items()]
+    sense = "negative_unate" if outputs[0].inverted else "positive_unate"
+    return Setup(cell, False, related, [], {}, outputs, inputs, ports, "combinational", sense)
+
+
+def corner_values(kit, spec, corner_name, cell):
+    corner = spec["corner"][corner_name]
+    return {
+        "CELL": cell,
+        "CORNER": corner_name,
+        "MODELS": kit.model_library,
+        "PROCESS": corner["process"],
+        "NETLIST": kit.netlist,
+        "TEMP": corner["temp"],
+        "VDD": corner["vdd"],
+    }
+
+
+def vector(values):
+    # compose makes a scalar of a single value, so pad every vector
+    return " ".join(decks.number(v) for v in values) + " 0"
+
+
+# Table lookup
+
+def interval(index, value):
+    if value < index[0] or value > index[-1]:
+        raise ValueError(f"{value} is outside the table ({index[0]} to {index[-1]})")
+    for i in range(len(index) - 1):
+        if value <= index[i + 1]:
+            return i
+    return len(index) - 2
+
+
+def bilinear(index_1, index_2, values, x, y):
+    """Bilinear interpolation of a table with rows along index_1 and columns along index_2."""
+    if len(index_1) < 2 or len(index_2) < 2:
+        raise ValueError("a table needs two or more values on each axis")
+    i = interval(index_1, x)
+    j = interval(index_2, y)
+    u = (x - index_1[i]) / (index_1[i + 1] - index_1[i])
+    v = (y - index_2[j]) / (index_2[j + 1] - index_2[j])
+    return ((1 - u) * (1 - v) * values[i][j] + u * (1 - v) * values[i + 1][j]
+            + (1 - u) * v * values[i][j + 1] + u * v * values[i + 1][j + 1])
+
+
+def within(direct, interpolated, pct, ps):
+    """Error of an interpolated value and whether it lies within pct percent or ps, whichever is larger."""
+    error = abs(interpolated - direct)
+    limit = max(abs(direct) * pct / 100.0, ps * 1e-3)
+    return error, limit, error <= limit
+
+
+# Delay decks
+
+def delay_values(kit, spec, corner_name, cells, tasks, name):
+    corner = spec["corner"][corner_name]
+    vdd = corner["vdd"]
+    header = kit.header
+    _, template = kit.template("delay")
+
+    nets = []
+    held = []
+    for port in cells.ports:
+        if port == cells.related:
+            nets.append("clk")
+        elif port in cells.data:
+            nets.append("data")
+        else:
+            nets.append(port.lower())
+        if port in cells.held:
+            held.append(f"V_{port} {port.lower()} 0 {vdd if cells.held[port] else 0.0}")
+
+    # both outputs carry the same load, so one transient serves the Q and Q_N tables at a point
+    loads = [f"C_{o.pin} {o.net} 0 1e-15" for o in cells.outputs]
+    alters = [f"  alter c_{o.net} = cl" for o in cells.outputs]
+
+    checks, measures = [], []
+    for number, output in enumerate(cells.outputs):
+        n = output.net
+        checks += [
+            f"    let up_{n} = {'1 - value' if output.inverted else 'value'}",
+            f"    meas tran s_{n} find v({n}) at=$&tm0",
+            f"    if abs(s_{n} - (1 - up_{n})*vdd) > near*vdd",
+            f'      echo "AMTAIL_ERROR task $&k output {output.pin} starts at $&s_{n}"',
+            "      quit 1",
+            "    end",
+            f"    if abs(v({n})[last] - up_{n}*vdd) > near*vdd",
+            "      let reached = 0",
+            "    end",
+        ]
+        measures += [
+            f"      let t50_{n} = up_{n}*o50r + (1 - up_{n})*o50f",
+            f"      let tl_{n} = up_{n}*olr + (1 - up_{n})*olf",
+            f"      let tu_{n} = up_{n}*our + (1 - up_{n})*ouf",
+            f"      meas tran c50_{n} when v({n})=$&t50_{n} cross=1 td=$&tm0",
+            f"      meas tran cl_{n} when v({n})=$&tl_{n} cross=1 td=$&tm0",
+            f"      meas tran cu_{n} when v({n})=$&tu_{n} cross=1 td=$&tm0",
+            f"      let d_{n} = (c50_{n} - tm50)*1e12",
+            f"      let l_{n} = (cl_{n} - tm50)*1e12",
+            f"      let u_{n} = (cu_{n} - tm50)*1e12",
+            f"      let di_{n} = floor(d_{n})",
+            f"      let df_{n} = d_{n} - di_{n}",
+            f"      let li_{n} = floor(l_{n})",
+            f"      let lf_{n} = l_{n} - li_{n}",
+            f"      let ui_{n} = floor(u_{n})",
+            f"      let uf_{n} = u_{n} - ui_{n}",
+            f'      echo "ARC $&k {number} $&up_{n} $&di_{n} $&df_{n} $&li_{n} $&lf_{n} $&ui_{n} $&uf_{n}"',
+        ]
+
+    data_ramp = decks.ramps(kit, template["index_1"][0])
+    windows = [WINDOW_NS * NS + 0.5 * ramp + WINDOW_OHMS * load for ramp, load, _ in tasks]
+    level = lambda key: decks.number(vdd * header[key] / 100.0)
+    return {
+        **corner_values(kit, spec, corner_name, cells.cell),
+        "NAME": name,
+        "DATA": "VDATA data 0 pwl(0 0 1 0)" if cells.flop else "",
+        "HELD": "\n".join(held),
+        "PORTS": " ".join(nets),
+        "LOADS": "\n".join(loads),
+        "ALTER_LOADS": "\n".join(alters),
+        "CHECK_OUTPUTS": "\n".join(checks),
+        "MEASURE_OUTPUTS": "\n".join(measures),
+        "FLOP": 1 if cells.flop else 0,
+        "RISE_FRACTION": decks.crossing_fraction(kit, True),
+        "FALL_FRACTION": decks.crossing_fraction(kit, False),
+        "DATA_RAMP": decks.number(data_ramp),
+        "MARGIN": decks.number(MARGIN_NS * NS),
+        "CLOCK_HIGH": decks.number(spec["contour"]["clock_high_ns"] * NS),
+        "CLOCK_LOW": decks.number(spec["contour"]["clock_low_ns"] * NS),
+        "LEAD": decks.number(LEAD_NS * NS),
+        "STEP": decks.number(spec["contour"]["step_ps"] * decks.PS),
+        "EXTENSIONS": EXTENSIONS,
+        "NEAR": NEAR,
+        "OUTPUT_RISE": level("output_threshold_pct_rise"),
+        "OUTPUT_FALL": level("output_threshold_pct_fall"),
+        "LOWER_RISE": level("slew_lower_threshold_pct_rise"),
+        "LOWER_FALL": level("slew_lower_threshold_pct_fall"),
+        "UPPER_RISE": level("slew_upper_threshold_pct_rise"),
+        "UPPER_FALL": level("slew_upper_threshold_pct_fall"),
+        "NTASK": len(tasks),
+        "T_RAMP": vector([t[0] for t in tasks]),
+        "T_LOAD": vector([t[1] for t in tasks]),
+        "T_VALUE": vector([t[2] for t in tasks]),
+        "T_WINDOW": vector(windows),
+    }
+
+
+def parse_delay(lines, tasks, outputs, source):
+    """Crossing times per task and output: (rising, delay, lower, upper) in seconds after the input threshold."""
+    found = {}
+    count = None
+    for line in lines:
+        fields = line.split()
+        try:
+            if fields[0] == "ARC" and len(fields) == 10:
+                task, output, rising = (int(x) for x in fields[1:4])
+                if not 0 <= task < len(tasks) or not 0 <= output < len(outputs) or rising not in (0, 1):
+                    raise ValueError("task, output or direction out of range")
+                if (task, output) in found:
+                    raise ValueError("repeated")
+                crossings = [decks.split_value(fields[i], fields[i + 1]) for i in (4, 6, 8)]
+                found[(task, output)] = (bool(rising), *crossings)
+            elif fields[0] == "DONE" and len(fields) == 2 and count is None:
+                count = int(fields[1])
+            else:
+                raise ValueError("unknown form")
+        except (ValueError, IndexError) as error:
+            raise NgspiceError(f"{source}: cannot read line {line!r} ({error})") from error
+    if count is None:
+        raise NgspiceError(f"{source}: no closing count")
+    missing = [(t, o) for t in range(len(tasks)) for o in range(len(outputs)) if (t, o) not in found]
+    if missing:
+        raise NgspiceError(f"{source}: no result for task and output {missing[0]}")
+    if count < len(tasks):
+        raise NgspiceError(f"{source}: {count} transients for {len(tasks)} tasks")
+    return found, count
+
+
+def tables_at(kit, found, task, value, outputs, source):
+    """Delay and transition of every output from one transient, in ns."""
+    derate = kit.header["slew_derate_from_library"]
+    result = {}
+    for number, output in enumerate(outputs):
+        rising, delay, lower, upper = found[(task, number)]
+        if rising != (bool(value) != output.inverted):
+            raise NgspiceError(f"{source}: task {task} output {output.pin} switched the wrong way")
+        transition = (upper - lower) if rising else (lower - upper)
+        if transition <= 0:
+            raise NgspiceError(f"{source}: task {task} output {output.pin} crossed its slew thresholds out of order")
+        edge = "rise" if rising else "fall"
+        result[output.pin] = {f"cell_{edge}": delay / kit.time_unit,
+                              f"{edge}_transition": transition / derate / kit.time_unit}
+    return result
+
+
+class Runner:
+    """Runs the decks of one cell and counts what they cost."""
+
+    def __init__(self, kit, spec, cell, corner_name, folder, cache=None):
+        self.kit = kit
+        self.spec = spec
+        self.cell = cell
+        self.corner_name = corner_name
+        self.folder = folder
+        self.cache = cache
+        self.cells = setup(kit, spec, cell)
+        self.files = kit.loaded_files()
+        self.digests = kit.digests()
+        self.runs = []
+
+    def run(self, template, values, name, tags):
+        text = decks.render(template, values)
+        start = time.perf_counter()
+        lines, key, reused = ngspice.run(text, self.folder / name, self.kit.spiceinit, tags,
+                                         self.files, self.digests, self.cache)
+        seconds = time.perf_counter() - start
+        return lines, {"deck": name, "key": key, "reused": reused, "seconds": round(seconds, 3)}
+
+    def points(self, points, name):
+        """Every table of every output at each (transition ns, load pF) point."""
+        tasks = []
+        for x, y in points:
+            for value in (1, 0):
+                tasks.append((decks.ramps(self.kit, x), y * self.kit.load_unit, value))
+        values = delay_values(self.kit, self.spec, self.corner_name, self.cells, tasks, name)
+        lines, record = self.run("delay.sp", values, name, DELAY_TAGS)
+        source = str(self.folder / name)
+        found, count = parse_delay(lines, tasks, self.cells.outputs, source)
+        record.update({"points": len(points), "transients": count})
+        self.runs.append(record)
+
+        results = {}
+        for number, point in enumerate(points):
+            merged = {o.pin: {} for o in self.cells.outputs}
+            for task in (2 * number, 2 * number + 1):
+                for pin, tables in tables_at(self.kit, found, task, tasks[task][2], self.cells.outputs, source).items():
+                    merged[pin].update(tables)
+            results[key(point)] = merged
+        return results
+
+    def capacitance(self):
+        """Rise and fall capacitance of every input pin, in pF."""
+        kit = self.kit
+        cells = self.cells
+        vdd = self.spec["corner"][self.corner_name]["vdd"]
+        _, template = kit.template("delay")
+
+        nets = [p.lower() for p in cells.ports]
+        sources = [f"V_{p} {p.lower()} 0 pwl(0 0 1 0)" for p in cells.inputs]
+        loads = [f"C_{o.pin} {o.net} 0 {decks.number(template['index_2'][0] * kit.load_unit)}" for o in cells.outputs]
+
+        # levels of the pins that are not driven: clock low, data low, the rest at their held level
+        levels = {}
+        for pin in cells.inputs:
+            row = []
+            for driven in cells.inputs:
+                if pin == driven:
+                    row.append(0.0)
+                elif pin in cells.held:
+                    row.append(vdd if cells.held[pin] else 0.0)
+                else:
+                    row.append(0.0)
+            levels[pin] = row
+
+        alters, integrals = [], []
+        for number, pin in enumerate(cells.inputs):
+            n = pin.lower()
+            alters += [
+                f"  if driven = {number}",
+                f"    alter @v_{n}[pwl] = pw",
+                "  else",
+                "    let pl = vector(4)",
+                "    let pl[0] = 0",
+                f"    let pl[1] = l_{n}[k]",
+                "    let pl[2] = tend",
+                f"    let pl[3] = l_{n}[k]",
+                f"    alter @v_{n}[pwl] = pl",
+                "  end",
+            ]
+            integrals += [
+                f"  if driven = {number}",
+                f"    meas tran qrise integ i(v_{n}) from=$&t3 to=$&t4",
+                f"    meas tran qfall integ i(v_{n}) from=$&t4 to=$&tend",
+                "  end",
+            ]
+        values = {
+            **corner_values(kit, self.spec, self.corner_name, self.cell),
+            "SOURCES": "\n".join(sources),
+            "PORTS": " ".join(nets),
+            "LOADS": "\n".join(loads),
+            "RAMP": decks.number(decks.ramps(kit, template["index_1"][0])),
+            "SETTLE": decks.number(SETTLE_NS * NS),
+            "LEAD": decks.number(LEAD_NS * NS),
+            "STEP": decks.number(self.spec["contour"]["step_ps"] * decks.PS),
+            "NTASK": len(cells.inputs),
+            "T_PIN": vector(range(len(cells.inputs))),
+            "LEVELS": "\n".join(f"compose l_{p.lower()} values {vector(levels[p])}" for p in cells.inputs),
+            "ALTER_SOURCES": "\n".join(alters),
+            "INTEGRATE": "\n".join(integrals),
+        }
+        lines, record = self.run("capacitance.sp", values, "capacitance", CAPACITANCE_TAGS)
+        pins, count = parse_capacitance(lines, cells.inputs, str(self.folder / "capacitance"))
+        record.update({"points": len(cells.inputs), "transients": count})
+        self.runs.append(record)
+        return pins
+
+
+def parse_capacitance(lines, inputs, source):
+    pins = {}
+    count = None
+    for line in lines:
+        fields = line.split()
+        try:
+            if fields[0] == "CAP" and len(fields) == 7:
+                task, driven = int(fields[1]), int(fields[2])
+                if task != driven or not 0 <= task < len(inputs) or inputs[task] in pins:
+                    raise ValueError("task out of order")
+                rise = (float(fields[3]) + float(fields[4])) * 1e-3
+                fall = (float(fields[5]) + float(fields[6])) * 1e-3
+                if rise <= 0 or fall <= 0:
+                    raise ValueError("capacitance is not positive")
+                pins[inputs[task]] = {"rise_capacitance": rise, "fall_capacitance": fall}
+            elif fields[0] == "DONE" and len(fields) == 2 and count is None:
+                count = int(fields[1])
+            else:
+                raise ValueError("unknown form")
+        except (ValueError, IndexError) as error:
+            raise NgspiceError(f"{source}: cannot read line {line!r} ({error})") from error
+    if count is None:
+        raise NgspiceError(f"{source}: no closing count")
+    if list(pins) != list(inputs):
+        raise NgspiceError(f"{source}: capacitance of {[p for p in inputs if p not in pins]} is missing")
+    return pins, count
+
+
+# Grid refinement
+
+def key(point):
+    return (round(point[0], 9), round(point[1], 9))
+
+
+def middles(index):
+    return [(a + b) / 2 for a, b in zip(index, index[1:])]
+
+
+def check_points(index_1, index_2):
+    """Middle of every interval of each axis, against every value of the other axis."""
+    points = []
+    for i, x in enumerate(middles(index_1)):
+        points += [(1, i, (x, y)) for y in index_2]
+    for j, y in enumerate(middles(index_2)):
+        points += [(2, j, (x, y)) for x in index_1]
+    return points
+
+
+def table(results, index_1, index_2, pin, name):
+    return [[results[key((x, y))][pin][name] for y in index_2] for x in index_1]
+
+
+def judge(results, index_1, index_2, outputs, spec, round_number):
+    limits = spec["arcs"]
+    checks = []
+    for axis, interval_number, point in check_points(index_1, index_2):
+        for pin in outputs:
+            for name in TABLES:
+                values = table(results, index_1, index_2, pin, name)
+                direct = results[key(point)][pin][name]
+                interpolated = bilinear(index_1, index_2, values, *point)
+                error, limit, good = within(direct, interpolated, limits["interp_pct"], limits["interp_ps"])
+                checks.append({
+                    "round": round_number, "pin": pin, "table": name, "axis": axis,
+                    "interval": interval_number, "index_1": point[0], "index_2": point[1],
+                    "direct": direct, "interpolated": interpolated, "error": error, "limit": limit,
+                    "pass": good,
+                })
+    return checks
+
+
+def refine(runner, index_1, index_2):
+    """Simulate the grid, then add the middle of every interval that interpolates badly."""
+    spec = runner.spec
+    outputs = [o.pin for o in runner.cells.outputs]
+    index_1, index_2 = list(index_1), list(index_2)
+    results = runner.points([(x, y) for x in index_1 for y in index_2], "table")
+
+    checks = []
+    misses = []
+    for round_number in range(spec["arcs"]["max_refinements"] + 1):
+        wanted = [(x, y) for x in index_1 for y in index_2] + [p for _, _, p in check_points(index_1, index_2)]
+        missing = list(dict.fromkeys(p for p in wanted if key(p) not in results))
+        if missing:
+            results.update(runner.points(missing, f"round{round_number}"))
+        found = judge(results, index_1, index_2, outputs, spec, round_number)
+        checks += found
+        failed = [c for c in found if not c["pass"]]
+        if not failed:
+            break
+        if round_number == spec["arcs"]["max_refinements"]:
+            misses = failed
+            break
+        rows = sorted({c["interval"] for c in failed if c["axis"] == 1})
+        columns = sorted({c["interval"] for c in failed if c["axis"] == 2})
+        index_1 = sorted(index_1 + [middles(index_1)[i] for i in rows])
+        index_2 = sorted(index_2 + [middles(index_2)[j] for j in columns])
+    return index_1, index_2, results, checks, misses
+
+
+# Cell characterisation
+
+def characterise(kit, spec, cell, corner_name, folder, cache=None):
+    """Delay arcs, their interpolation checks and input pin capacitance of one cell at one corner."""
+    runner = Runner(kit, spec, cell, corner_name, Path(folder), cache)
+    cells = runner.cells
+    _, template = kit.template("delay")
+
+    pins = runner.capacitance()
+    index_1, index_2, results, checks, misses = refine(runner, template["index_1"], template["index_2"])
+
+    arcs = []
+    for output in cells.outputs:
+        arc = {
+            "pin": output.pin,
+            "related_pin": cells.related,
+            "timing_type": cells.timing_type,
+            "timing_sense": cells.timing_sense,
+            "index_1": index_1,
+            "index_2": index_2,
+        }
+        for name in TABLES:
+            arc[name] = table(results, index_1, index_2, output.pin, name)
+        arcs.append(arc)
+
+    return {
+        "cell": cell,
+        "corner": corner_name,
+        "pins": pins,
+        "arcs": arcs,
+        "checks": checks,
+        "misses": misses,
+        "transients": sum(r["transients"] for r in runner.runs),
+        "decks": len(runner.runs),
+        "runs": runner.runs,
+    }

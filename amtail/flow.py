@@ -1,0 +1,226 @@
+# Characterisation flow
+
+import csv
+import json
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import contour as contours
+from . import kit as kits
+from . import verify
+from .contour import Arc, Tracer
+from .deck import PS
+from .errors import AmtailError, GateError
+from .jobs import Job, run_all
+
+
+@dataclass
+class Traced:
+    contour: object
+    tracer: object = None
+
+
+@dataclass
+class Checked:
+    contour: object
+    verification: list = field(default_factory=list)
+    written: list = field(default_factory=list)
+
+
+def write_json(path, data):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_suffix(path.suffix + ".tmp")
+    temporary.write_text(json.dumps(data, indent=1))
+    temporary.replace(path)
+
+
+def grid_points(profile):
+    index_1 = profile["constraint_index_1"]
+    index_2 = profile["constraint_index_2"]
+    return [(i, j) for i in range(len(index_1)) for j in range(len(index_2))]
+
+
+def predecessor(i, j):
+    if i > 0:
+        return (i - 1, j)
+    if j > 0:
+        return (i, j - 1)
+    return None
+
+
+def full_points(profile, kit):
+    index_1 = profile["constraint_index_1"]
+    index_2 = profile["constraint_index_2"]
+    if profile["full_contours"] == "kit":
+        _, template = kit.template("constraint")
+        wanted = [(x, y) for x in template["index_1"] for y in template["index_2"]]
+    else:
+        wanted = [tuple(p) for p in profile["full_contours"]]
+    points = set()
+    for x, y in wanted:
+        if x not in index_1 or y not in index_2:
+            raise AmtailError(f"full contour at ({x}, {y}) is not on the profile's constraint grid")
+        points.add((index_1.index(x), index_2.index(y)))
+    return points
+
+
+def offgrid_points(profile):
+    if profile["offgrid"] == "middles":
+        index_1 = profile["constraint_index_1"]
+        index_2 = profile["constraint_index_2"]
+        points = [((a + b) / 2, index_2[0]) for a, b in zip(index_1, index_1[1:])]
+        points += [(index_1[0], (a + b) / 2) for a, b in zip(index_2, index_2[1:])]
+        return points
+    return [tuple(p) for p in profile["offgrid"]]
+
+
+def offgrid_predecessor(profile, x, y):
+    index_1 = profile["constraint_index_1"]
+    index_2 = profile["constraint_index_2"]
+    i = max(k for k, value in enumerate(index_1) if value <= x)
+    j = max(k for k, value in enumerate(index_2) if value <= y)
+    return i, j
+
+
+class Flow:
+    def __init__(self, spec, profile_name, corner_name, build="build", workers=1, cache=True, log=print):
+        self.spec = spec
+        self.profile_name = profile_name
+        self.profile = spec["profiles"][profile_name]
+        self.corner_name = corner_name
+        self.build = Path(build)
+        self.workers = workers
+        self.cache = self.build / "cache" if cache else None
+        self.log = log
+        self.kit = kits.Kit(spec["corner"][corner_name])
+        self.runs = self.build / "runs" / f"{profile_name}-{corner_name}"
+        self.results = self.build / "results" / corner_name
+        self.stage_seconds = {}
+
+    def arc(self, cell, pin, captured, x, y):
+        return Arc(cell, pin, captured, self.corner_name, x, y)
+
+    def trace_job(self, cell, pin, captured, x, y, full, tag, after=None):
+        arc = self.arc(cell, pin, captured, x, y)
+        folder = self.runs / cell / f"{tag}_c{captured}_{x:g}_{y:g}"
+
+        def work(previous):
+            tracer = Tracer(self.kit, self.spec, cell, arc, folder, self.cache)
+            previous_contour = previous.contour if previous is not None else None
+            if full or previous_contour is None:
+                contour = tracer.full(previous_contour)
+            else:
+                contour = tracer.knee_only(previous_contour)
+            return Traced(contour, tracer)
+
+        return Job(f"{cell} {arc.name}", "contour", work, after)
+
+    def check_job(self, trace, verify_rays):
+        def work(traced):
+            tracer, contour = traced.tracer, traced.contour
+            rows = verify.verify_contour(tracer, contour, self.spec) if verify_rays else []
+            written = verify.check_written(tracer, contour, tracer.relax())
+            return Checked(contour, rows, written)
+
+        return Job(trace.name, "verify", work, trace)
+
+    def contour_jobs(self, cell, pin):
+        """Trace jobs in fixed waves: each grid point starts from its fixed predecessor."""
+        profile = self.profile
+        index_1 = profile["constraint_index_1"]
+        index_2 = profile["constraint_index_2"]
+        full = full_points(profile, self.kit)
+        traces, checks, offgrid = {}, {}, {}
+        for captured in (1, 0):
+            for i, j in sorted(grid_points(profile), key=lambda p: (p[0] + p[1], p)):
+                before = predecessor(i, j)
+                after = traces[(captured, before)] if before is not None else None
+                job = self.trace_job(cell, pin, captured, index_1[i], index_2[j], (i, j) in full, "grid", after)
+                traces[(captured, (i, j))] = job
+                checks[(captured, (i, j))] = self.check_job(job, (i, j) in full)
+            for x, y in offgrid_points(profile):
+                before = offgrid_predecessor(profile, x, y)
+                job = self.trace_job(cell, pin, captured, x, y, False, "offgrid", traces[(captured, before)])
+                offgrid[(captured, (x, y))] = job
+        return traces, checks, offgrid
+
+    def run(self, arcs_module=None):
+        start = time.time()
+        self.build.mkdir(parents=True, exist_ok=True)
+        self.kit.write(self.build / "kit.json")
+        for cell, reason in self.kit.absent.items():
+            self.log(f"kit: {cell} is absent ({reason})")
+
+        jobs = []
+        plan = {}
+        for cell in self.profile["cells"]:
+            if cell not in self.kit.present:
+                raise AmtailError(f"{cell} is in the profile but absent from the kit")
+            for pin in self.spec["cells"][cell]["data"]:
+                traces, checks, offgrid = self.contour_jobs(cell, pin)
+                plan[(cell, pin)] = (traces, checks, offgrid)
+                jobs += list(traces.values()) + list(checks.values()) + list(offgrid.values())
+        arc_jobs = {}
+        if arcs_module is not None:
+            for cell in self.profile["cells"] + self.profile["combinational"]:
+                folder = self.runs / cell / "arcs"
+                arc_jobs[cell] = Job(cell, "arcs", lambda _, c=cell, f=folder: arcs_module.characterise(
+                    self.kit, self.spec, c, self.corner_name, f, self.cache))
+            jobs = list(arc_jobs.values()) + jobs
+        run_all(jobs, self.workers, log=_Writer(self.log))
+
+        for job in jobs:
+            self.stage_seconds[job.stage] = self.stage_seconds.get(job.stage, 0.0) + job.seconds
+        self.wall_seconds = time.time() - start
+        return self.collect(plan, arc_jobs)
+
+    def collect(self, plan, arc_jobs):
+        results = {"cells": {}, "arcs": {}}
+        for (cell, pin), (traces, checks, offgrid) in plan.items():
+            entry = {"pin": pin, "grid": [], "offgrid": []}
+            for (captured, (i, j)), job in sorted(checks.items()):
+                checked = job.result
+                entry["grid"].append({
+                    "captured": captured, "i": i, "j": j,
+                    "constrained": checked.contour.arc.constrained, "related": checked.contour.arc.related,
+                    "contour": checked.contour.summary(),
+                    "verification": checked.verification,
+                    "written_trials": checked.written,
+                })
+            for (captured, (x, y)), job in sorted(offgrid.items()):
+                contour = job.result.contour
+                entry["offgrid"].append({"captured": captured, "constrained": x, "related": y,
+                                         "contour": contour.summary()})
+            results["cells"].setdefault(cell, {})[pin] = entry
+            folder = self.results / cell
+            write_json(folder / "contour.json", results["cells"][cell])
+            self.write_evaluations(folder / "evaluations.csv", list(traces.values()) + list(offgrid.values()))
+        for cell, job in arc_jobs.items():
+            results["arcs"][cell] = job.result
+            write_json(self.results / cell / "arcs.json", job.result)
+        return results
+
+    def write_evaluations(self, path, jobs):
+        path.parent.mkdir(parents=True, exist_ok=True)
+        with open(path, "w", newline="") as handle:
+            writer = csv.writer(handle)
+            writer.writerow(["arc", "task", "step", "mode", "s_ps", "h_ps", "delay_ps", "final_v", "pass"])
+            for job in jobs:
+                contour = job.result.contour
+                for e in contour.evaluations:
+                    writer.writerow([contour.arc.name, e.task, e.step, e.mode, f"{e.s / PS:.4f}",
+                                     f"{e.h / PS:.4f}", f"{e.delay / PS:.4f}", f"{e.final:.4f}", int(e.passed)])
+
+
+class _Writer:
+    def __init__(self, log):
+        self.log = log
+
+    def write(self, text):
+        if text.strip():
+            self.log(text.rstrip("\n"))
+
+    def flush(self):
+        pass

@@ -1,0 +1,126 @@
+# Accuracy gates
+
+from dataclasses import dataclass
+
+from . import libread
+from .deck import PS
+from .errors import GateError
+from .liberty import CONSTRAINT_TABLES
+from .verify import bilinear, kit_error, median, within
+
+
+@dataclass
+class Gate:
+    name: str
+    figure: float
+    limit: float
+    unit: str
+    passed: bool
+    detail: str = ""
+
+    def line(self):
+        verdict = "pass" if self.passed else "MISS"
+        return f"{verdict:4}  {self.name}: {self.figure:.3f} {self.unit} (limit {self.limit:g} {self.unit}) {self.detail}"
+
+
+def contour_gate(cell, entry, spec):
+    """Worst distance of a verification crossing from its traced contour, for every verified contour."""
+    limit = spec["verify"]["contour_ps"]
+    gates = []
+    for point in entry["grid"]:
+        rows = point["verification"]
+        if not rows:
+            continue
+        worst = max(row["error_ps"] for row in rows)
+        gates.append(Gate(f"contour {point['contour']['arc']}", worst, limit, "ps", worst <= limit,
+                          f"over {len(rows)} unseen rays"))
+    if not gates:
+        raise GateError(f"{cell}: no contour was verified")
+    return gates
+
+
+def written_gate(cell, entry):
+    """Every written pair, and each of its values with the other skew relaxed, must capture in time."""
+    failed = []
+    count = 0
+    for point in entry["grid"]:
+        trials = point["written_trials"]
+        if len(trials) != 3:
+            raise GateError(f"{point['contour']['arc']}: {len(trials)} written-pair trials instead of 3")
+        count += len(trials)
+        failed += [f"{point['contour']['arc']} {t['trial']}" for t in trials if not t["passed"]]
+    return Gate(f"written pairs {cell}", len(failed), 0, "failed trials", not failed,
+                f"of {count}: " + ", ".join(failed) if failed else f"of {count}")
+
+
+def kit_constraint_tables(kit, cell, pin, related):
+    group = kit.library.one("cell", cell).one("pin", pin)
+    tables = {}
+    for timing in group.find("timing"):
+        if timing.attributes.get("related_pin", "").strip('"') != related:
+            continue
+        kind = timing.attributes.get("timing_type")
+        for table in timing.groups:
+            tables[(kind, table.kind)] = libread.table(table)
+    return tables
+
+
+def kit_median_gate(kit, cell, pin, related, entry, spec):
+    """Independent setup and hold against the kit's own tables, as the median error."""
+    floor = spec["verify"]["kit_floor_ps"] * PS
+    limit = spec["verify"]["kit_median_pct"]
+    tables = kit_constraint_tables(kit, cell, pin, related)
+    errors = []
+    rows = []
+    for point in entry["grid"]:
+        setup_table, hold_table = CONSTRAINT_TABLES[point["captured"]]
+        summary = point["contour"]
+        for kind, table_name, ours in (("setup_rising", setup_table, summary["s_ind_ps"]),
+                                       ("hold_rising", hold_table, summary["h_ind_ps"])):
+            if (kind, table_name) not in tables:
+                raise GateError(f"kit Liberty has no {kind} {table_name} on {cell}/{pin}")
+            index_1, index_2, values = tables[(kind, table_name)]
+            reference = bilinear(index_1, index_2, values, point["constrained"], point["related"]) * kit.time_unit
+            error = kit_error(ours * PS, reference, floor)
+            errors.append(error)
+            rows.append((summary["arc"], kind, table_name, ours, reference / PS, error * 100))
+    figure = median(errors) * 100
+    return Gate(f"kit median {cell}/{pin}", figure, limit, "%", figure <= limit,
+                f"over {len(errors)} independent values"), rows
+
+
+def written_tables(liberty_path, cell, pin, related):
+    library = libread.read(liberty_path)
+    group = library.one("cell", cell).one("pin", pin)
+    tables = {}
+    for timing in group.find("timing"):
+        if timing.attributes.get("related_pin", "").strip('"') != related:
+            continue
+        for table in timing.groups:
+            tables[(timing.attributes.get("timing_type"), table.kind)] = libread.table(table)
+    return library, tables
+
+
+def offgrid_gate(liberty_path, cell, pin, related, entry, spec, time_unit):
+    """Knees found directly between grid points against the written table's interpolation."""
+    pct = spec["verify"]["interp_pct"]
+    floor = spec["verify"]["interp_ps"]
+    _, tables = written_tables(liberty_path, cell, pin, related)
+    rows = []
+    for point in entry["offgrid"]:
+        setup_table, hold_table = CONSTRAINT_TABLES[point["captured"]]
+        written = point["contour"]["written_ps"]
+        for kind, table_name, direct in (("setup_rising", setup_table, written[0]),
+                                         ("hold_rising", hold_table, written[1])):
+            if (kind, table_name) not in tables:
+                raise GateError(f"{liberty_path}: no {kind} {table_name} on {cell}/{pin}")
+            index_1, index_2, values = tables[(kind, table_name)]
+            estimate = bilinear(index_1, index_2, values, point["constrained"], point["related"]) * time_unit / PS
+            rows.append((point["contour"]["arc"], kind, direct, estimate, abs(estimate - direct),
+                         within(direct, estimate, pct, floor)))
+    if not rows:
+        raise GateError(f"{cell}: no knee was checked off the grid")
+    failed = [r for r in rows if not r[5]]
+    worst = max(r[4] for r in rows)
+    return Gate(f"off-grid knees {cell}/{pin}", worst, floor, "ps", not failed,
+                f"worst gap over {len(rows)} values; bound is {pct:g}% or {floor:g} ps"), rows

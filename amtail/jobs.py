@@ -1,0 +1,60 @@
+# Job control
+
+import os
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor, FIRST_COMPLETED, wait
+
+
+def cores():
+    try:
+        return len(os.sched_getaffinity(0))
+    except AttributeError:
+        return os.cpu_count() or 1
+
+
+class Job:
+    def __init__(self, name, stage, function, after=None):
+        self.name = name
+        self.stage = stage
+        self.function = function
+        self.after = after
+        self.result = None
+        self.seconds = 0.0
+
+    def __call__(self):
+        # one job runs one ngspice at a time, so its wall time is its core time
+        start = time.time()
+        self.result = self.function(self.after.result if self.after is not None else None)
+        self.seconds = time.time() - start
+        return self
+
+
+def run_all(jobs, workers, log=sys.stdout):
+    """Run jobs on a pool, each once its predecessor is done; the first failure stops the run."""
+    pending = list(jobs)
+    done = set()
+    running = {}
+    total = len(jobs)
+    finished = 0
+    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+        while pending or running:
+            ready = [j for j in pending if j.after is None or id(j.after) in done]
+            for job in ready:
+                pending.remove(job)
+                running[pool.submit(job)] = job
+            if not running:
+                raise RuntimeError("jobs wait on predecessors that never run")
+            finished_now, _ = wait(list(running), return_when=FIRST_COMPLETED)
+            for future in finished_now:
+                job = running.pop(future)
+                error = future.exception()
+                if error is not None:
+                    for other in running:
+                        other.cancel()
+                    print(f"[{finished + 1}/{total}] {job.stage} {job.name} FAILED: {error}", file=log, flush=True)
+                    raise error
+                finished += 1
+                done.add(id(job))
+                print(f"[{finished}/{total}] {job.stage} {job.name} done in {job.seconds:.1f} s", file=log, flush=True)
+    return jobs

@@ -1,0 +1,119 @@
+# Contour verification
+
+import math
+
+import numpy as np
+
+from . import contour as contours
+from . import deck as decks
+from .deck import PS, Task, SINGLE
+from .errors import ContourError, GateError
+
+
+def verification_angles(contour):
+    """Angles midway between traced rays, and one beyond each outermost ray."""
+    angles = sorted(contour.rays)
+    middles = [(a + b) / 2 for a, b in zip(angles, angles[1:])]
+    return [round(angles[0] / 2, 6)] + [round(a, 6) for a in middles] + [round((angles[-1] + 90.0) / 2, 6)]
+
+
+def distance_to_ray(anchor, angle, point):
+    theta = math.radians(angle)
+    ds, dh = math.cos(theta), math.sin(theta)
+    vs, vh = point[0] - anchor[0], point[1] - anchor[1]
+    along = vs * ds + vh * dh
+    if along < 0:
+        return math.hypot(vs, vh)
+    return abs(vs * dh - vh * ds)
+
+
+def check_clearance(contour, angles, clearance):
+    """No point the search evaluated may lie on a verification ray, the shared anchor aside."""
+    for angle in angles:
+        for evaluation in contour.evaluations:
+            if evaluation.mode in (0, 4):
+                continue
+            gap = distance_to_ray(contour.anchor, angle, (evaluation.s, evaluation.h))
+            if gap < clearance:
+                raise ContourError(
+                    f"{contour.arc.name}: search point ({evaluation.s / PS:.3f}, {evaluation.h / PS:.3f}) ps "
+                    f"lies {gap / PS:.4f} ps from verification ray {angle}")
+
+
+def contour_errors(contour, verified):
+    """Distance of each verified crossing from the traced contour."""
+    line = contours.polyline(contour)
+    return [(angle, s, h, contours.distance_to_polyline((s, h), line)) for angle, s, h in verified]
+
+
+def verify_contour(tracer, contour, spec):
+    """Trace fresh rays from the same anchor and measure their distance from the contour."""
+    angles = verification_angles(contour)
+    check_clearance(contour, angles, spec["verify"]["clearance_ps"] * PS)
+    tasks = [decks.ray(angle, 0.0, contours.outer_distance(angle, spec), known=1) for angle in angles]
+    result, _ = tracer.run(tasks, contour.s_ind, contour.h_ind)
+    if result.anchor is None or not contours.anchors_equal(result.anchor, contour.anchor):
+        raise ContourError(f"{contour.arc.name}: verification anchor differs from the search anchor")
+    found = {}
+    for point in result.points:
+        found[tasks[point.task].angle] = (point.s_pass, point.h_pass)
+    missing = [a for a in angles if a not in found]
+    if missing:
+        raise ContourError(f"{contour.arc.name}: verification rays {missing} gave no point")
+    rows = contour_errors(contour, [(a, *found[a]) for a in angles])
+    return [{"angle": a, "s_ps": s / PS, "h_ps": h / PS, "error_ps": e / PS} for a, s, h, e in rows]
+
+
+def check_written(tracer, contour, relax):
+    """The written pair must pass, and so must each value with the other skew relaxed."""
+    s_written, h_written = contour.written
+    trials = [("pair", s_written, h_written), ("setup", s_written, relax), ("hold", relax, h_written)]
+    tasks = [Task(SINGLE, s, h, 0.0, 0.0, 0.0, 0.0) for _, s, h in trials]
+    result, _ = tracer.run(tasks, contour.s_ind, contour.h_ind)
+    rows = []
+    for index, (name, s, h) in enumerate(trials):
+        found = [e for e in result.evaluations if e.task == index and e.mode == 1]
+        if len(found) != 1:
+            raise ContourError(f"{contour.arc.name}: written-pair trial {name} was not simulated once")
+        rows.append({"trial": name, "s_ps": s / PS, "h_ps": h / PS, "passed": found[0].passed,
+                     "delay_ps": found[0].delay / PS})
+    return rows
+
+
+def worst(values):
+    if not values:
+        raise GateError("no value to judge")
+    return max(values)
+
+
+def bilinear(index_1, index_2, values, x, y):
+    """Bilinear interpolation inside a table; a point outside it is an error."""
+    index_1 = np.asarray(index_1, float)
+    index_2 = np.asarray(index_2, float)
+    values = np.asarray(values, float)
+    if values.shape != (len(index_1), len(index_2)):
+        raise GateError(f"table of shape {values.shape} does not fit its indices")
+    if not (index_1[0] <= x <= index_1[-1] and index_2[0] <= y <= index_2[-1]):
+        raise GateError(f"({x}, {y}) lies outside the table")
+    i = min(max(int(np.searchsorted(index_1, x, side="right")) - 1, 0), len(index_1) - 2)
+    j = min(max(int(np.searchsorted(index_2, y, side="right")) - 1, 0), len(index_2) - 2)
+    tx = (x - index_1[i]) / (index_1[i + 1] - index_1[i])
+    ty = (y - index_2[j]) / (index_2[j + 1] - index_2[j])
+    return float((1 - tx) * (1 - ty) * values[i, j] + tx * (1 - ty) * values[i + 1, j]
+                 + (1 - tx) * ty * values[i, j + 1] + tx * ty * values[i + 1, j + 1])
+
+
+def within(direct, estimate, pct, floor):
+    """True when the estimate lies within pct of the direct value or within floor, whichever is larger."""
+    return abs(estimate - direct) <= max(abs(direct) * pct / 100.0, floor)
+
+
+def kit_error(ours, kit, floor):
+    """Relative error against the kit, divided by the kit value or the floor, whichever is larger in size."""
+    return abs(ours - kit) / max(abs(kit), floor)
+
+
+def median(values):
+    if not values:
+        raise GateError("no value for a median")
+    return float(np.median(values))

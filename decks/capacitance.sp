@@ -1,0 +1,91 @@
+* Amtail pin capacitance: @CELL@ @CORNER@
+.lib @MODELS@ mos_@PROCESS@
+.include @NETLIST@
+.temp @TEMP@
+.options num_threads=1
+
+VDD vdd 0 @VDD@
+VSS vss 0 0
+@SOURCES@
+XDUT @PORTS@ @CELL@
+@LOADS@
+
+.control
+set noinit
+
+* deck settings
+let vdd = @VDD@
+let tc = @RAMP@
+let settle = @SETTLE@
+let lead = @LEAD@
+let tstep = @STEP@
+
+* tasks, each padded with a dummy entry
+let ntask = @NTASK@
+compose t_pin values @T_PIN@
+@LEVELS@
+
+* edges: a preparatory pulse, then the measured rise and fall
+let t1 = lead
+let t2 = t1 + tc + settle
+let t3 = t2 + tc + settle
+let t4 = t3 + tc + settle
+let tend = t4 + tc + settle
+let pw = vector(18)
+let pw[0] = 0
+let pw[1] = 0
+let pw[2] = t1
+let pw[3] = 0
+let pw[4] = t1 + tc
+let pw[5] = vdd
+let pw[6] = t2
+let pw[7] = vdd
+let pw[8] = t2 + tc
+let pw[9] = 0
+let pw[10] = t3
+let pw[11] = 0
+let pw[12] = t3 + tc
+let pw[13] = vdd
+let pw[14] = t4
+let pw[15] = vdd
+let pw[16] = t4 + tc
+let pw[17] = 0
+
+let k = 0
+let ntran = 0
+while k < ntask
+  let driven = t_pin[k]
+
+  * drive one pin and hold the others
+@ALTER_SOURCES@
+
+  * simulate
+  tran $&tstep $&tend
+  let last = length(time) - 1
+  let tsim = time[last]
+  if tsim < tend - tstep/2
+    echo "AMTAIL_ERROR task $&k transient stopped at $&tsim of $&tend"
+    quit 1
+  end
+
+  * integrate the charge of each measured edge
+@INTEGRATE@
+  let crise = -qrise/vdd*1e15
+  let cfall = qfall/vdd*1e15
+  let ri = floor(crise)
+  let rf = crise - ri
+  let fi = floor(cfall)
+  let ff = cfall - fi
+  echo "CAP $&k $&driven $&ri $&rf $&fi $&ff"
+
+  setplot const
+  destroy all
+  let ntran = ntran + 1
+  let k = k + 1
+end
+
+echo "DONE $&ntran"
+echo "AMTAIL_END"
+quit 0
+.endc
+.end
