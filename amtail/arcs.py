@@ -16,15 +16,13 @@ CAPACITANCE_TAGS = ("CAP", "DONE")
 # inputs start this long after the operating point
 LEAD_NS = 0.1
 
-# data edges keep this much more than one ramp away from either clock edge
-MARGIN_NS = 1.0
-
 # first output window after the measured input ramp, widened by doubling
 WINDOW_NS = 0.3
 WINDOW_OHMS = 20e3
 EXTENSIONS = 3
 
-# an output counts as settled within this fraction of the supply from its rail
+# an output counts as settled within these fractions of the supply from its rail, before and after
+NEAR_START = 0.02
 NEAR = 0.1
 
 # quiet time after each capacitance ramp, inside the integral
@@ -181,11 +179,10 @@ def delay_values(kit, spec, corner_name, cells, tasks, name):
         checks += [
             f"    let up_{n} = {'1 - value' if output.inverted else 'value'}",
             f"    meas tran s_{n} find v({n}) at=$&tm0",
-            f"    if abs(s_{n} - (1 - up_{n})*vdd) > near*vdd",
-            f'      echo "AMTAIL_ERROR task $&k output {output.pin} starts at $&s_{n}"',
-            "      quit 1",
+            f"    if abs(s_{n} - (1 - up_{n})*supply) > nearstart*supply",
+            "      let reached = 0",
             "    end",
-            f"    if abs(v({n})[last] - up_{n}*vdd) > near*vdd",
+            f"    if abs(v({n})[last] - up_{n}*supply) > near*supply",
             "      let reached = 0",
             "    end",
         ]
@@ -225,13 +222,14 @@ def delay_values(kit, spec, corner_name, cells, tasks, name):
         "RISE_FRACTION": decks.crossing_fraction(kit, True),
         "FALL_FRACTION": decks.crossing_fraction(kit, False),
         "DATA_RAMP": decks.number(data_ramp),
-        "MARGIN": decks.number(MARGIN_NS * NS),
+        "MARGIN": decks.number(spec["contour"]["relax_ns"] * NS),
         "CLOCK_HIGH": decks.number(spec["contour"]["clock_high_ns"] * NS),
         "CLOCK_LOW": decks.number(spec["contour"]["clock_low_ns"] * NS),
         "LEAD": decks.number(LEAD_NS * NS),
         "STEP": decks.number(spec["contour"]["step_ps"] * decks.PS),
         "EXTENSIONS": EXTENSIONS,
         "NEAR": NEAR,
+        "NEAR_START": NEAR_START,
         "OUTPUT_RISE": level("output_threshold_pct_rise"),
         "OUTPUT_FALL": level("output_threshold_pct_fall"),
         "LOWER_RISE": level("slew_lower_threshold_pct_rise"),
@@ -336,7 +334,7 @@ class Runner:
             for task in (2 * number, 2 * number + 1):
                 for pin, tables in tables_at(self.kit, found, task, tasks[task][2], self.cells.outputs, source).items():
                     merged[pin].update(tables)
-            results[key(point)] = merged
+            results[grid_key(point)] = merged
         return results
 
     def capacitance(self):
@@ -346,6 +344,7 @@ class Runner:
         vdd = self.spec["corner"][self.corner_name]["vdd"]
         _, template = kit.template("delay")
 
+        # drive with the fastest table transition into the lightest table load
         nets = [p.lower() for p in cells.ports]
         sources = [f"V_{p} {p.lower()} 0 pwl(0 0 1 0)" for p in cells.inputs]
         loads = [f"C_{o.pin} {o.net} 0 {decks.number(template['index_2'][0] * kit.load_unit)}" for o in cells.outputs]
@@ -436,7 +435,7 @@ def parse_capacitance(lines, inputs, source):
 
 # Grid refinement
 
-def key(point):
+def grid_key(point):
     return (round(point[0], 9), round(point[1], 9))
 
 
@@ -455,7 +454,7 @@ def check_points(index_1, index_2):
 
 
 def table(results, index_1, index_2, pin, name):
-    return [[results[key((x, y))][pin][name] for y in index_2] for x in index_1]
+    return [[results[grid_key((x, y))][pin][name] for y in index_2] for x in index_1]
 
 
 def judge(results, index_1, index_2, outputs, spec, round_number):
@@ -465,7 +464,7 @@ def judge(results, index_1, index_2, outputs, spec, round_number):
         for pin in outputs:
             for name in TABLES:
                 values = table(results, index_1, index_2, pin, name)
-                direct = results[key(point)][pin][name]
+                direct = results[grid_key(point)][pin][name]
                 interpolated = bilinear(index_1, index_2, values, *point)
                 error, limit, good = within(direct, interpolated, limits["interp_pct"], limits["interp_ps"])
                 checks.append({
@@ -488,7 +487,7 @@ def refine(runner, index_1, index_2):
     misses = []
     for round_number in range(spec["arcs"]["max_refinements"] + 1):
         wanted = [(x, y) for x in index_1 for y in index_2] + [p for _, _, p in check_points(index_1, index_2)]
-        missing = list(dict.fromkeys(p for p in wanted if key(p) not in results))
+        missing = list(dict.fromkeys(p for p in wanted if grid_key(p) not in results))
         if missing:
             results.update(runner.points(missing, f"round{round_number}"))
         found = judge(results, index_1, index_2, outputs, spec, round_number)

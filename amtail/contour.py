@@ -39,6 +39,7 @@ class Contour:
     written: tuple = None
     transients: int = 0
     search_transients: int = 0
+    reused: int = 0
     decks: int = 0
     full: bool = True
 
@@ -67,7 +68,7 @@ class Contour:
 
 # Deck set-up
 
-def deck_values(kit, spec, cell, arc, tasks, s_ind=0.0, h_ind=0.0, dry=False, netlist=None):
+def deck_values(kit, spec, cell, arc, tasks, s_ind=0.0, h_ind=0.0, analytic=None, netlist=None):
     contour = spec["contour"]
     cellspec = spec["cells"][cell]
     corner = spec["corner"][arc.corner]
@@ -136,8 +137,8 @@ def deck_values(kit, spec, cell, arc, tasks, s_ind=0.0, h_ind=0.0, dry=False, ne
         "MAX_EXPANSIONS": contour["max_expansions"],
         "STEP": decks.number(contour["step_ps"] * PS),
         "ANCHOR_OFFSET": decks.number(contour["anchor_offset_ps"] * PS),
-        "DRY": 1 if dry else 0,
-        "ANALYTIC": dry or "0",
+        "DRY": 1 if analytic else 0,
+        "ANALYTIC": analytic or "0",
         "S_IND": decks.number(s_ind),
         "H_IND": decks.number(h_ind),
         "NTASK": len(tasks),
@@ -260,8 +261,8 @@ def safe_pair(knee, contour):
     h_written = max(knee[1], contour.h_ind)
     points = [(s, h) for _, s, h in contour.points()]
     for _ in range(len(points) + 2):
-        s_next = max([s_written] + [s for s, h in points if h >= h_written])
-        h_next = max([h_written] + [h for s, h in points if s >= s_next])
+        s_next = max([s_written] + [s for s, h in points if h > h_written])
+        h_next = max([h_written] + [h for s, h in points if s > s_next])
         if (s_next, h_next) == (s_written, h_written):
             break
         s_written, h_written = s_next, h_next
@@ -273,8 +274,9 @@ def safe_pair(knee, contour):
 class Tracer:
     """Runs contour decks for one arc, round after round, and keeps what they found."""
 
-    def __init__(self, kit, spec, cell, arc, folder, cache, netlist=None, files=None):
+    def __init__(self, kit, spec, cell, arc, folder, cache, netlist=None, files=None, analytic=None):
         self.kit = kit
+        self.analytic = analytic
         self.spec = spec
         self.cell = cell
         self.arc = arc
@@ -285,31 +287,32 @@ class Tracer:
         self.digests = kit.digests() if files is None else None
         self.contour = Contour(arc)
         self.round = 0
-        self.reused = 0
 
-    def run(self, tasks, s_ind=0.0, h_ind=0.0, dry=False):
-        values, relax = deck_values(self.kit, self.spec, self.cell, self.arc, tasks, s_ind, h_ind, dry, self.netlist)
+    def run(self, tasks, s_ind=0.0, h_ind=0.0):
+        values, relax = deck_values(self.kit, self.spec, self.cell, self.arc, tasks, s_ind, h_ind,
+                                    self.analytic, self.netlist)
         text = decks.render("contour.sp", values)
         folder = self.folder / f"round{self.round}"
         self.round += 1
         lines, key, reused = ngspice.run(text, folder, self.kit.spiceinit, decks.CONTOUR_TAGS,
                                          self.files, self.digests, self.cache)
-        self.reused += reused
+        self.contour.reused += reused
         result = decks.parse_contour(lines, str(folder))
-        if not dry:
-            contour = self.spec["contour"]
-            anchor_evals = [e for e in result.evaluations if e.mode == 4]
-            for point in result.points:
-                check_point(point, result.evaluations, result.anchor, contour["tolerance_ps"] * PS,
-                            contour["max_steps"], str(folder))
-            if anchor_evals and anchor_evals[0].passed:
-                raise ContourError(f"{folder}: anchor passes")
+        contour = self.spec["contour"]
+        anchor_evals = [e for e in result.evaluations if e.mode == 4]
+        for point in result.points:
+            check_point(point, result.evaluations, result.anchor, contour["tolerance_ps"] * PS,
+                        contour["max_steps"], str(folder))
+        if anchor_evals and anchor_evals[0].passed:
+            raise ContourError(f"{folder}: anchor passes")
         self.contour.transients += result.count
         self.contour.decks += 1
         self.contour.evaluations += result.evaluations
         return result, relax
 
     def record(self, result, tasks):
+        if result.anchor is not None:
+            self.contour.anchor = result.anchor
         for point in result.points:
             task = tasks[point.task]
             if task.axis == SETUP_AXIS:
@@ -317,12 +320,11 @@ class Tracer:
             elif task.axis == HOLD_AXIS:
                 self.contour.h_ind = point.h_pass
             else:
-                u_fail = (point.s_fail - task.s0) / task.ds if abs(task.ds) > 1e-3 else (point.h_fail - task.h0) / task.dh
-                u_pass = (point.s_pass - task.s0) / task.ds if abs(task.ds) > 1e-3 else (point.h_pass - task.h0) / task.dh
+                s0, h0 = self.contour.anchor if task.kind == FROM_ANCHOR else (task.s0, task.h0)
+                u_fail = math.hypot(point.s_fail - s0, point.h_fail - h0)
+                u_pass = math.hypot(point.s_pass - s0, point.h_pass - h0)
                 self.contour.rays[task.angle] = (u_fail, u_pass, point.s_pass, point.h_pass, point.steps)
         self.contour.reference = result.reference
-        if result.anchor is not None:
-            self.contour.anchor = result.anchor
 
     def axis_tasks(self, relax, previous=None):
         warm = self.spec["contour"]["warm_bracket_ps"] * PS

@@ -106,6 +106,7 @@ class ContourRun:
     points: list
     anchor: tuple
     count: int
+    waveforms: list
 
 
 def parse_contour(lines, source):
@@ -113,6 +114,7 @@ def parse_contour(lines, source):
     reference = None
     anchor = None
     count = None
+    waveforms = []
     for line in lines:
         fields = line.split()
         try:
@@ -132,6 +134,10 @@ def parse_contour(lines, source):
                 reference = split_value(fields[1], fields[2])
             elif fields[0] == "ANCHOR" and len(fields) == 5:
                 anchor = (split_value(fields[1], fields[2]), split_value(fields[3], fields[4]))
+            elif fields[0] == "PWL" and len(fields) == 4:
+                waveforms.append((int(float(fields[2])), int(float(fields[3])) // 2, []))
+            elif fields[0] == "PWLPOINT" and len(fields) == 4 and waveforms:
+                waveforms[-1][2].append((split_value(fields[1], fields[2]), float(fields[3])))
             elif fields[0] == "DONE" and len(fields) == 2:
                 count = int(float(fields[1]))
             else:
@@ -142,7 +148,10 @@ def parse_contour(lines, source):
         raise NgspiceError(f"{source}: no reference delay or no closing count")
     if count != len(evaluations):
         raise NgspiceError(f"{source}: {len(evaluations)} evaluations read, {count} made")
-    return ContourRun(reference, evaluations, points, anchor, count)
+    for index, size, points_read in waveforms:
+        if len(points_read) != size:
+            raise NgspiceError(f"{source}: waveform {index} has {len(points_read)} of {size} points")
+    return ContourRun(reference, evaluations, points, anchor, count, waveforms)
 
 
 CONTOUR_TAGS = ("EVAL", "POINT", "REF", "ANCHOR", "DONE", "PWL", "PWLPOINT")

@@ -85,7 +85,8 @@ def offgrid_predecessor(profile, x, y):
 
 
 class Flow:
-    def __init__(self, spec, profile_name, corner_name, build="build", workers=1, cache=True, log=print):
+    def __init__(self, spec, profile_name, corner_name, build="build", workers=1, cache=True, log=print, analytic=None):
+        self.analytic = analytic
         self.spec = spec
         self.profile_name = profile_name
         self.profile = spec["profiles"][profile_name]
@@ -107,7 +108,7 @@ class Flow:
         folder = self.runs / cell / f"{tag}_c{captured}_{x:g}_{y:g}"
 
         def work(previous):
-            tracer = Tracer(self.kit, self.spec, cell, arc, folder, self.cache)
+            tracer = Tracer(self.kit, self.spec, cell, arc, folder, self.cache, analytic=self.analytic)
             previous_contour = previous.contour if previous is not None else None
             if full or previous_contour is None:
                 contour = tracer.full(previous_contour)
@@ -171,8 +172,14 @@ class Flow:
             jobs = list(arc_jobs.values()) + jobs
         run_all(jobs, self.workers, log=_Writer(self.log))
 
+        self.decks = 0
+        self.reused = 0
         for job in jobs:
             self.stage_seconds[job.stage] = self.stage_seconds.get(job.stage, 0.0) + job.seconds
+            contour = getattr(job.result, "contour", None)
+            if contour is not None and job.stage == "contour":
+                self.decks += contour.decks
+                self.reused += contour.reused
         self.wall_seconds = time.time() - start
         return self.collect(plan, arc_jobs)
 

@@ -14,7 +14,9 @@ XDUT @PORTS@ @CELL@
 set noinit
 
 * deck settings
-let vdd = @VDD@
+* The supply level is not called vdd, because after a transient that name
+* reads the node voltage of the tran plot instead.
+let supply = @VDD@
 let tc = @RAMP@
 let settle = @SETTLE@
 let lead = @LEAD@
@@ -25,29 +27,32 @@ let ntask = @NTASK@
 compose t_pin values @T_PIN@
 @LEVELS@
 
-* edges: a preparatory pulse, then the measured rise and fall
+* edges of the driven pin, a preparatory pulse and then the measured rise and fall
 let t1 = lead
 let t2 = t1 + tc + settle
 let t3 = t2 + tc + settle
 let t4 = t3 + tc + settle
-let tend = t4 + tc + settle
+
+* end the transient off the step grid, because ngspice can stop with
+* "timestep too small" when the stop time falls on a multiple of half a step
+let tend = (ceil((t4 + tc + settle)/tstep) + 0.37)*tstep
 let pw = vector(18)
 let pw[0] = 0
 let pw[1] = 0
 let pw[2] = t1
 let pw[3] = 0
 let pw[4] = t1 + tc
-let pw[5] = vdd
+let pw[5] = supply
 let pw[6] = t2
-let pw[7] = vdd
+let pw[7] = supply
 let pw[8] = t2 + tc
 let pw[9] = 0
 let pw[10] = t3
 let pw[11] = 0
 let pw[12] = t3 + tc
-let pw[13] = vdd
+let pw[13] = supply
 let pw[14] = t4
-let pw[15] = vdd
+let pw[15] = supply
 let pw[16] = t4 + tc
 let pw[17] = 0
 
@@ -70,8 +75,8 @@ while k < ntask
 
   * integrate the charge of each measured edge
 @INTEGRATE@
-  let crise = -qrise/vdd*1e15
-  let cfall = qfall/vdd*1e15
+  let crise = -qrise/supply*1e15
+  let cfall = qfall/supply*1e15
   let ri = floor(crise)
   let rf = crise - ri
   let fi = floor(cfall)

@@ -1,0 +1,232 @@
+# Amtail command
+
+import argparse
+import datetime
+import json
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+from . import gates as gatelib
+from . import liberty
+from . import ngspice
+from . import spec as speclib
+from .errors import AmtailError
+from .flow import Flow, write_json
+from .jobs import cores
+
+
+def git_commit():
+    try:
+        result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True)
+    except OSError:
+        return "unknown"
+    if result.returncode != 0:
+        return "unknown"
+    return result.stdout.strip() + ("+changes" if dirty.stdout.strip() else "")
+
+
+def log(text):
+    print(text, flush=True)
+
+
+def constraint_points(entry):
+    """Directly simulated written pairs at every grid point, for OpenSTA's reading of the tables."""
+    points = []
+    for point in entry["grid"]:
+        written = point["contour"]["written_ps"]
+        points.append({"constrained_ns": point["constrained"], "related_ns": point["related"],
+                       "captured": point["captured"], "setup_ps": written[0], "hold_ps": written[1]})
+    return points
+
+
+def judge_contours(spec, kit, results):
+    """Gates that need only the contour and arc results."""
+    found = []
+    kit_rows = []
+    for cell, pins in results["cells"].items():
+        related = spec["cells"][cell]["clock"]
+        for pin, entry in pins.items():
+            found += gatelib.contour_gate(cell, entry, spec)
+            found.append(gatelib.written_gate(cell, entry))
+            gate, rows = gatelib.kit_median_gate(kit, cell, pin, related, entry, spec)
+            found.append(gate)
+            kit_rows += rows
+    for cell, result in results["arcs"].items():
+        misses = result.get("misses", [])
+        found.append(gatelib.Gate(f"delay grid {cell}", len(misses), 0, "misses", not misses,
+                                  f"after {len(result.get('checks', []))} interval checks"))
+    return found, kit_rows
+
+
+def write_library(spec, kit, profile_name, corner, results, build):
+    library = Path(build) / "lib" / corner / f"amtail_{corner}.lib"
+    generator = (f"Written by amtail from the {profile_name} profile at commit {git_commit()} "
+                 f"with {ngspice.version()} on {datetime.date.today().isoformat()}")
+    liberty.write(library, kit, spec, corner, spec["profiles"][profile_name], results["cells"],
+                  results["arcs"], generator)
+    log(f"amtail: wrote {library}")
+    return library
+
+
+def judge_library(spec, kit, results, library, folder, stage_seconds):
+    """Gates that read the written Liberty through the project's reader, OpenSTA and Yosys."""
+    from . import paths as paths_module
+
+    found, offgrid_rows, sta_rows = [], [], []
+    paths_module.check_read(library, folder / "read")
+    for cell, pins in results["cells"].items():
+        related = spec["cells"][cell]["clock"]
+        for pin, entry in pins.items():
+            gate, rows = gatelib.offgrid_gate(library, cell, pin, related, entry, spec, kit.time_unit)
+            found.append(gate)
+            offgrid_rows += rows
+            sta = paths_module.sta_constraints(library, cell, constraint_points(entry),
+                                               folder / f"constraints_{cell}_{pin}",
+                                               spec["verify"]["interp_pct"], spec["verify"]["interp_ps"])
+            failed = [r for r in sta if not r["pass"]]
+            worst = max(max(abs(r["setup_error_ps"]), abs(r["hold_error_ps"])) for r in sta)
+            found.append(gatelib.Gate(f"OpenSTA constraints {cell}/{pin}", worst, spec["verify"]["interp_ps"],
+                                      "ps", not failed, f"worst gap over {len(sta)} points"))
+            sta_rows += sta
+    started = time.time()
+    timed = paths_module.timed_paths(kit, spec, library, folder / "shift3")
+    stage_seconds["paths"] = time.time() - started
+    found.append(gatelib.Gate("timed paths", timed["worst_error_pct"], spec["paths"]["tolerance_pct"], "%",
+                              timed["passed"], f"worst on {timed['worst_path']}"))
+    return found, offgrid_rows, sta_rows, timed
+
+
+def verdict(found):
+    for gate in found:
+        log("amtail: " + gate.line())
+    missed = [g for g in found if not g.passed]
+    if missed:
+        log(f"amtail: {len(missed)} accuracy gates missed")
+        return 1
+    log("amtail: every accuracy gate passed")
+    return 0
+
+
+def run(arguments):
+    from . import arcs as arcs_module
+    from . import report as report_module
+
+    spec = speclib.load(arguments.spec)
+    if arguments.profile not in spec["profiles"]:
+        raise AmtailError(f"{arguments.spec}: no profile {arguments.profile}")
+    corners = arguments.corner or spec["profiles"][arguments.profile]["corners"]
+    build = Path(arguments.build)
+    started = time.time()
+    status = 0
+    for corner in corners:
+        log(f"amtail: {arguments.profile}-{corner} with {arguments.jobs} jobs, build folder {build}")
+        flow = Flow(spec, arguments.profile, corner, build, arguments.jobs, cache=not arguments.no_cache, log=log)
+        results = flow.run(arcs_module)
+        found, kit_rows = judge_contours(spec, flow.kit, results)
+        library = write_library(spec, flow.kit, arguments.profile, corner, results, build)
+        more, offgrid_rows, sta_rows, timed = judge_library(spec, flow.kit, results, library,
+                                                             build / "paths" / corner, flow.stage_seconds)
+        found += more
+
+        # report
+        identity = {"profile": arguments.profile, "corner": corner, "jobs": arguments.jobs,
+                    "commit": git_commit(), "ngspice": ngspice.version(),
+                    "date": datetime.date.today().isoformat(), "spec_digest": spec["digest"],
+                    "cache": not arguments.no_cache, "decks": flow.decks, "reused_decks": flow.reused}
+        summary = {"identity": identity, "gates": [g.__dict__ for g in found], "kit_rows": kit_rows,
+                   "offgrid_rows": offgrid_rows, "sta_rows": sta_rows, "timed": timed,
+                   "stage_seconds": flow.stage_seconds, "wall_seconds": time.time() - started,
+                   "library": str(library)}
+        write_json(build / "results" / corner / "gates.json", summary)
+        report_module.write(build / "report" / corner, results, summary, spec)
+        if arguments.publish:
+            report_module.write(Path(arguments.publish), results, summary, spec)
+        status = max(status, verdict(found))
+    return status
+
+
+def load_results(build, corner, profile):
+    results = {"cells": {}, "arcs": {}}
+    folder = Path(build) / "results" / corner
+    for cell in profile["cells"]:
+        path = folder / cell / "contour.json"
+        if not path.is_file():
+            raise AmtailError(f"{path}: no contour results; run amtail run first")
+        results["cells"][cell] = json.loads(path.read_text())
+    for cell in profile["cells"] + profile["combinational"]:
+        path = folder / cell / "arcs.json"
+        if not path.is_file():
+            raise AmtailError(f"{path}: no arc results; run amtail run first")
+        results["arcs"][cell] = json.loads(path.read_text())
+    return results
+
+
+def liberty_command(arguments):
+    """Write the Liberty again from stored results, and judge what reads it."""
+    from .kit import Kit
+
+    spec = speclib.load(arguments.spec)
+    profile = spec["profiles"][arguments.profile]
+    status = 0
+    for corner in arguments.corner or profile["corners"]:
+        kit = Kit(spec["corner"][corner])
+        results = load_results(arguments.build, corner, profile)
+        library = write_library(spec, kit, arguments.profile, corner, results, arguments.build)
+        if arguments.check:
+            found, _, _, _ = judge_library(spec, kit, results, library,
+                                           Path(arguments.build) / "paths" / f"{corner}-check", {})
+            status = max(status, verdict(found))
+    return status
+
+
+def kit_command(arguments):
+    from .kit import Kit, REQUIRED_CELLS
+    spec = speclib.load(arguments.spec)
+    for corner in arguments.corner or ["tt"]:
+        kit = Kit(spec["corner"][corner], REQUIRED_CELLS + list(arguments.cell or []))
+        path = Path(arguments.build) / f"kit_{corner}.json"
+        kit.write(path)
+        log(f"amtail: {corner}: {len(kit.present)} cells confirmed, written to {path}")
+        for cell, reason in kit.absent.items():
+            log(f"amtail: {corner}: {cell} is absent: {reason}")
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="amtail", description="Setup-hold contours of the SG13G2 sequential cells")
+    parser.add_argument("--spec", default="spec/amtail.toml")
+    parser.add_argument("--build", default="build")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    run_parser = commands.add_parser("run", help="characterise a profile and write its Liberty")
+    run_parser.add_argument("--profile", default="ci")
+    run_parser.add_argument("--corner", action="append")
+    run_parser.add_argument("--jobs", type=int, default=cores())
+    run_parser.add_argument("--no-cache", action="store_true")
+    run_parser.add_argument("--publish", help="also write the short report to this folder")
+    run_parser.set_defaults(handler=run)
+
+    liberty_parser = commands.add_parser("liberty", help="write the Liberty again from stored results")
+    liberty_parser.add_argument("--profile", default="ci")
+    liberty_parser.add_argument("--corner", action="append")
+    liberty_parser.add_argument("--check", action="store_true", help="also judge it with OpenSTA and Yosys")
+    liberty_parser.set_defaults(handler=liberty_command)
+
+    kit_parser = commands.add_parser("kit", help="confirm the cells in the kit and record its facts")
+    kit_parser.add_argument("--corner", action="append")
+    kit_parser.add_argument("--cell", action="append")
+    kit_parser.set_defaults(handler=kit_command)
+
+    arguments = parser.parse_args(argv)
+    try:
+        return arguments.handler(arguments)
+    except AmtailError as error:
+        print(f"amtail: error: {error}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,66 @@
+# Register-to-register arrivals
+
+proc setting {name} {
+    if {![info exists ::env($name)]} {
+        puts "AMTAIL_ERROR $name is not set"
+        exit 1
+    }
+    return $::env($name)
+}
+
+set liberty [setting AMTAIL_LIBERTY]
+set mode [setting AMTAIL_MODE]
+
+# read the library, and stop there for a read check
+read_liberty $liberty
+if {$mode eq "read"} {
+    puts "AMTAIL_END"
+    exit 0
+}
+
+set netlist [setting AMTAIL_NETLIST]
+set top [setting AMTAIL_TOP]
+set clock_port [setting AMTAIL_CLOCK]
+set period [setting AMTAIL_PERIOD]
+set transition [setting AMTAIL_TRANSITION]
+set report [setting AMTAIL_REPORT]
+
+# read and link the mapped netlist
+read_verilog $netlist
+link_design $top
+set_cmd_units -time ns -digits 6
+
+# ideal clock and input ramps
+create_clock -name clk -period $period [get_ports $clock_port]
+set_clock_transition $transition [get_clocks clk]
+set_input_transition $transition [delete_from_list [all_inputs] [get_ports $clock_port]]
+
+# no wire capacitance or wire-load model
+set_wire_load_mode top
+set_load 0 [get_nets *]
+
+# collect every register-to-register path first
+# Path ends are dropped when the search runs again, so pin names are kept instead.
+set pairs {}
+foreach path_end [find_timing_paths -path_delay max -group_path_count 1000 -endpoint_path_count 1] {
+    set start [get_full_name [get_property $path_end startpoint]]
+    set end [get_full_name [get_property $path_end endpoint]]
+    lappend pairs [list $start $end]
+}
+if {[llength $pairs] == 0} {
+    puts "AMTAIL_ERROR no register-to-register path found"
+    exit 1
+}
+
+# print the arrival at each capturing pin
+foreach pair $pairs {
+    lassign $pair start end
+    set pin [get_pins $end]
+    set rise [get_property $pin arrival_max_rise]
+    set fall [get_property $pin arrival_max_fall]
+    puts "AMTAIL_ARRIVAL $start $end $rise $fall"
+}
+
+# keep the full report beside the run
+report_checks -path_delay max -format full -digits 6 -group_path_count 1000 -fields {slew cap} > $report
+puts "AMTAIL_END"

@@ -1,0 +1,234 @@
+# Contour search tests
+
+import copy
+import math
+
+import pytest
+
+from amtail import contour as contours
+from amtail import deck as decks
+from amtail import kit as kits
+from amtail import spec as specs
+from amtail.contour import Arc, Contour, Tracer
+from amtail.deck import PS, SINGLE, Task
+from amtail.errors import ContourError, NgspiceError
+
+# A hyperbola: the knee is at S = 130 ps, H = 10 ps
+HYPERBOLA = "s > 100e-12 and h > -20e-12 and (s - 100e-12)*(h + 20e-12) > 9e-22"
+CELL = "sg13g2_dfrbp_1"
+
+
+@pytest.fixture(scope="module")
+def spec():
+    return specs.load()
+
+
+@pytest.fixture(scope="module")
+def kit(spec):
+    return kits.Kit(spec["corner"]["tt"])
+
+
+def tracer(kit, spec, folder, analytic, captured=1, constrained=0.0186, related=0.0186):
+    arc = Arc(CELL, "D", captured, "tt", constrained, related)
+    return Tracer(kit, spec, CELL, arc, folder, None, analytic=analytic)
+
+
+def product(s, h):
+    return (s / PS - 100.0) * (h / PS + 20.0)
+
+
+def test_analytic_contour_is_traced_within_its_brackets(kit, spec, tmp_path):
+    print("tracing a hyperbola through the real deck")
+    contour = tracer(kit, spec, tmp_path, HYPERBOLA).full()
+    assert len(contour.rays) >= spec["contour"]["rays"]
+    for angle, (u_fail, u_pass, s, h, steps) in contour.rays.items():
+        theta = math.radians(angle)
+        s_fail = contour.anchor[0] + u_fail * math.cos(theta)
+        h_fail = contour.anchor[1] + u_fail * math.sin(theta)
+        inside = s_fail / PS <= 100 or h_fail / PS <= -20 or product(s_fail, h_fail) <= 900
+        assert inside, f"fail end of ray {angle} lies outside the contour"
+        assert s / PS > 100 and h / PS > -20 and product(s, h) > 900, f"pass end of ray {angle} lies inside"
+        assert steps <= spec["contour"]["max_steps"]
+    assert contour.s_ind / PS == pytest.approx(100 + 900 / (contour.h_ind / PS + 20 + 1e9), abs=1.0)
+    assert contour.knee[0] / PS == pytest.approx(130.0, abs=1.0)
+    assert contour.knee[1] / PS == pytest.approx(10.0, abs=1.0)
+
+
+def test_independent_values_of_the_hyperbola(kit, spec, tmp_path):
+    contour = tracer(kit, spec, tmp_path, HYPERBOLA).full()
+    _, relax = contours.deck_values(kit, spec, CELL, contour.arc, [decks.ray(45, 0, 1)])
+    expected_s = 100 + 900 / (relax / PS + 20)
+    expected_h = -20 + 900 / (relax / PS - 100)
+    tolerance = spec["contour"]["tolerance_ps"]
+    assert 0 <= contour.s_ind / PS - expected_s <= tolerance
+    assert 0 <= contour.h_ind / PS - expected_h <= tolerance
+
+
+def test_ray_count_stops_at_its_limit(kit, spec, tmp_path):
+    tight = copy.deepcopy(spec)
+    tight["contour"]["max_rays"] = spec["contour"]["rays"] + 2
+    contour = tracer(kit, tight, tmp_path / "tight", HYPERBOLA).full()
+    knee_extra = 0 if contour.knee_angle in contours.fan(spec["contour"]["rays"]) else 1
+    assert len(contour.rays) <= tight["contour"]["max_rays"] + knee_extra
+    wide = tracer(kit, spec, tmp_path / "wide", HYPERBOLA).full()
+    assert len(wide.rays) > len(contour.rays)
+
+
+def test_step_limit_leaves_a_point_unconverged(kit, spec, tmp_path):
+    short = copy.deepcopy(spec)
+    short["contour"]["max_steps"] = 5
+    with pytest.raises(ContourError, match="did not converge"):
+        tracer(kit, short, tmp_path, HYPERBOLA).full()
+
+
+def test_outer_end_that_fails_stops_the_deck(kit, spec, tmp_path):
+    # a contour that closes again: far points fail, so no ray can end outside it
+    closed = HYPERBOLA + " and s < 150e-12"
+    with pytest.raises(NgspiceError, match="outer end"):
+        tracer(kit, spec, tmp_path, closed).full()
+
+
+def test_anchor_that_passes_stops_the_deck(kit, spec, tmp_path):
+    # everything beyond S = -1 ns passes, so the anchor does too
+    with pytest.raises(NgspiceError, match="anchor passes|inner end"):
+        tracer(kit, spec, tmp_path, "s > -1e-9").full()
+
+
+def point(steps, width_s, width_h):
+    return decks.Point(0, steps, 100 * PS, 10 * PS, 100 * PS + width_s, 10 * PS + width_h)
+
+
+def test_bracket_width_limit(spec):
+    tolerance = spec["contour"]["tolerance_ps"] * PS
+    assert contours.converged(point(10, tolerance, tolerance), tolerance, 20)
+    assert not contours.converged(point(10, tolerance * 1.01, 0), tolerance, 20)
+    assert not contours.converged(point(10, 0, tolerance * 1.01), tolerance, 20)
+
+
+def test_step_count_limit():
+    tolerance = 0.1 * PS
+    assert contours.converged(point(20, 0, 0), tolerance, 20)
+    assert not contours.converged(point(21, 0, 0), tolerance, 20)
+
+
+def test_check_point_needs_both_ends_simulated():
+    tolerance = 0.1 * PS
+    found = point(5, 0.05 * PS, 0.05 * PS)
+    failing = decks.Evaluation(0, 4, 3, found.s_fail, found.h_fail, -1, 1.2, False)
+    passing = decks.Evaluation(0, 5, 3, found.s_pass, found.h_pass, 2e-10, 1.2, True)
+    contours.check_point(found, [failing, passing], None, tolerance, 20, "test")
+    with pytest.raises(ContourError, match="inner end"):
+        contours.check_point(found, [passing], None, tolerance, 20, "test")
+    with pytest.raises(ContourError, match="outer end"):
+        contours.check_point(found, [failing], None, tolerance, 20, "test")
+    reversed_ends = decks.Evaluation(0, 5, 3, found.s_fail, found.h_fail, 2e-10, 1.2, True)
+    with pytest.raises(ContourError):
+        contours.check_point(found, [reversed_ends, passing], None, tolerance, 20, "test")
+
+
+def made_contour(points, s_ind=100 * PS, h_ind=-20 * PS):
+    contour = Contour(Arc(CELL, "D", 1, "tt", 0.0186, 0.0186))
+    contour.anchor = (s_ind - 50 * PS, h_ind - 50 * PS)
+    contour.s_ind, contour.h_ind = s_ind, h_ind
+    for angle, s, h in points:
+        contour.rays[angle] = (0.0, 1.0, s * PS, h * PS, 10)
+    return contour
+
+
+def test_angular_order_catches_a_reversal():
+    good = made_contour([(20, 200, -15), (45, 130, 10), (70, 103, 100)])
+    contours.check_order(good)
+    swapped = made_contour([(20, 130, 10), (45, 200, -15), (70, 103, 100)])
+    with pytest.raises(ContourError, match="angular order"):
+        contours.check_order(swapped)
+
+
+def test_self_crossing_is_caught():
+    first = ((0.0, 0.0), (2.0, 2.0))
+    second = ((0.0, 2.0), (2.0, 0.0))
+    assert contours.segments_cross(first, second)
+    assert not contours.segments_cross(first, ((3.0, 0.0), (4.0, 1.0)))
+
+
+def test_knee_does_not_jump_on_a_tie():
+    # two traced points tie within 0.1 ps on S + H; the knee follows the parabola, not the lower point
+    left = [(40.0, 130.05, 10.0), (50.0, 125.0, 15.0), (60.0, 121.0, 30.0)]
+    right = [(40.0, 129.95, 10.0), (50.0, 125.0, 15.05), (60.0, 121.0, 30.0)]
+    lowest_left = min(left, key=lambda p: p[1] + p[2])[0]
+    lowest_right = min(right, key=lambda p: p[1] + p[2])[0]
+    assert lowest_left != lowest_right
+    assert abs(contours.knee_angle([(a, s * PS, h * PS) for a, s, h in left])
+               - contours.knee_angle([(a, s * PS, h * PS) for a, s, h in right])) < 1.0
+
+
+def test_knee_angle_of_a_parabola():
+    points = [(a, (130 + 0.01 * (a - 47) ** 2) * PS, 0.0) for a in (30.0, 40.0, 50.0, 60.0)]
+    assert contours.knee_angle(points) == pytest.approx(47.0, abs=1e-6)
+
+
+def test_safe_pair_leaves_the_dip():
+    # the dip of the real cell: S_ind 114 ps, yet 112 ps passes at H = 20 ps
+    contour = made_contour([(30, 180, -10), (50, 125, 5), (60, 112, 20), (70, 113.5, 40), (80, 114.1, 80)],
+                           s_ind=114 * PS, h_ind=-30 * PS)
+    s_written, h_written = contours.safe_pair((112 * PS, 20 * PS), contour)
+    assert s_written / PS == pytest.approx(114.1)
+    assert h_written / PS == pytest.approx(20.0)
+    s_written, h_written = contours.safe_pair((125 * PS, 5 * PS), contour)
+    assert (s_written / PS, h_written / PS) == pytest.approx((125.0, 5.0))
+
+
+def test_chord_gap_and_polyline_distance_by_hand():
+    assert contours.chord_gap((1.0, 1.0), (0.0, 0.0), (2.0, 0.0)) == pytest.approx(1.0)
+    assert contours.chord_gap((1.0, -3.0), (0.0, 0.0), (2.0, 0.0)) == pytest.approx(3.0)
+    line = [(0.0, 10.0), (0.0, 0.0), (10.0, 0.0)]
+    assert contours.distance_to_polyline((3.0, 4.0), line) == pytest.approx(3.0)
+    assert contours.distance_to_polyline((4.0, 3.0), line) == pytest.approx(3.0)
+    assert contours.distance_to_polyline((-1.0, -1.0), line) == pytest.approx(math.sqrt(2))
+
+
+def single(s, h):
+    return Task(SINGLE, s, h, 0.0, 0.0, 0.0, 0.0)
+
+
+def test_data_pulse_at_and_past_its_ramp(kit, spec, tmp_path):
+    print("building data pulses in the deck's own PWL builder")
+    runner = tracer(kit, spec, tmp_path, "0", captured=1, constrained=0.0186, related=0.0186)
+    ramp = decks.ramps(kit, 0.0186)
+    cases = [single(ramp / 2, ramp / 2), single(ramp / 2, ramp / 2 + 1e-14), single(ramp / 4, ramp / 4),
+             single(-ramp / 2, -ramp / 2 - 1e-13)]
+    result, _ = runner.run(cases)
+    waveforms = [w for w in result.waveforms if w[0] > 0]
+    assert len(waveforms) == len(cases)
+    vdd = spec["corner"]["tt"]["vdd"]
+    for _, _, points in waveforms:
+        times = [t for t, _ in points]
+        assert all(b > a for a, b in zip(times, times[1:])), "PWL times must increase"
+    exact, past, runt, flat = (w[2] for w in waveforms)
+    assert len(exact) == 5 and max(v for _, v in exact) == pytest.approx(vdd)
+    assert len(past) == 6 and max(v for _, v in past) == pytest.approx(vdd)
+    assert len(runt) == 5 and max(v for _, v in runt) == pytest.approx(0.75 * vdd, rel=1e-6)
+    assert len(flat) == 2 and max(v for _, v in flat) == 0.0
+
+
+def test_captured_zero_pulse_is_low(kit, spec, tmp_path):
+    runner = tracer(kit, spec, tmp_path, "0", captured=0)
+    ramp = decks.ramps(kit, 0.0186)
+    result, _ = runner.run([single(ramp, ramp)])
+    _, _, points = [w for w in result.waveforms if w[0] > 0][0]
+    vdd = spec["corner"]["tt"]["vdd"]
+    assert points[0][1] == pytest.approx(vdd) and min(v for _, v in points) == 0.0
+
+
+def test_garbled_deck_lines_fail():
+    good = ["EVAL 0 0 0 1 0.5 1 0.5 200 0.1 1.2 1", "REF 200 0.1", "DONE 1"]
+    assert decks.parse_contour(good, "test").reference == pytest.approx(200.1 * PS)
+    with pytest.raises(NgspiceError):
+        decks.parse_contour(["EVAL 0 0 0 1 0.5 1 0.5 200 x 1.2 1", "REF 200 0.1", "DONE 1"], "test")
+    with pytest.raises(NgspiceError):
+        decks.parse_contour(["EVAL 0 0 0 1 0.5 1 0.5 200 0.1 1.2 2", "REF 200 0.1", "DONE 1"], "test")
+    with pytest.raises(NgspiceError, match="closing count"):
+        decks.parse_contour(good[:2], "test")
+    with pytest.raises(NgspiceError, match="evaluations read"):
+        decks.parse_contour(good[:2] + ["DONE 2"], "test")
+    with pytest.raises(NgspiceError):
+        decks.parse_contour(good + ["POINT 0 1 2"], "test")

@@ -1,0 +1,159 @@
+# Spec, kit and job-key tests
+
+import shutil
+from pathlib import Path
+
+import pytest
+
+from amtail import kit as kits
+from amtail import libread
+from amtail import ngspice
+from amtail import spec as specs
+from amtail.errors import KitError, LibertyError, SpecError
+
+SPEC = Path("spec/amtail.toml")
+
+
+def edited(tmp_path, old, new):
+    text = SPEC.read_text()
+    assert old in text
+    path = tmp_path / "amtail.toml"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+def test_spec_loads():
+    spec = specs.load(SPEC)
+    assert spec["criterion"]["pushout_pct"] == 10.0
+    assert spec["profiles"]["ci"]["cells"] == ["sg13g2_dfrbp_1"]
+
+
+@pytest.mark.parametrize("old, new, key", [
+    ("pushout_pct = 10.0", "pushout_pct = 10.0\npushout_percent = 3", "pushout_percent"),
+    ("max_steps = 20", 'max_steps = "20"', "max_steps"),
+    ("max_steps = 20", "max_steps = 61", "max_steps"),
+    ("tolerance_ps = 0.1", "tolerance_ps = 0.0009", "tolerance_ps"),
+    ("max_rays = 17", "max_rays = 6", "max_rays"),
+    ('process = "tt"', 'process = "xx"', "process"),
+    ("[criterion]", "[criterium]", "criterium"),
+])
+def test_spec_errors_name_the_key(tmp_path, old, new, key):
+    with pytest.raises(SpecError, match=key):
+        specs.load(edited(tmp_path, old, new))
+
+
+def test_spec_limits_just_inside_pass(tmp_path):
+    assert specs.load(edited(tmp_path, "max_steps = 20", "max_steps = 60"))["contour"]["max_steps"] == 60
+    assert specs.load(edited(tmp_path, "tolerance_ps = 0.1", "tolerance_ps = 0.001"))["contour"]["tolerance_ps"] == 0.001
+
+
+def test_missing_or_garbled_spec_fails(tmp_path):
+    with pytest.raises(SpecError, match="no such"):
+        specs.load(tmp_path / "none.toml")
+    broken = tmp_path / "broken.toml"
+    broken.write_text("[criterion\npushout_pct = 10")
+    with pytest.raises(SpecError):
+        specs.load(broken)
+
+
+def test_absent_cell_is_listed():
+    spec = specs.load(SPEC)
+    kit = kits.Kit(spec["corner"]["tt"], kits.REQUIRED_CELLS + ["nokit"])
+    assert "nokit" in kit.absent
+    for cell in kits.REQUIRED_CELLS:
+        assert cell in kit.present, f"{cell} should be in the kit"
+
+
+def test_missing_pdk_root_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(KitError, match="PDK_ROOT"):
+        kits.pdk_root()
+
+
+def test_header_is_read_from_the_kit():
+    spec = specs.load(SPEC)
+    kit = kits.Kit(spec["corner"]["tt"])
+    assert kit.time_unit == 1e-9
+    assert kit.load_unit == 1e-12
+    name, template = kit.template("constraint")
+    assert template["variable_1"] == "constrained_pin_transition"
+    assert len(template["index_1"]) >= 2
+
+
+def test_missing_header_key_fails():
+    text = 'library (x) { time_unit : "1ns"; capacitive_load_unit (1, pf); }'
+    with pytest.raises(KitError, match="voltage_unit"):
+        kits.header(libread.parse(text))
+
+
+@pytest.mark.parametrize("text", [
+    "library (x) { time_unit : ; }",
+    "library (x) { cell (a) { area : 1; }",
+    "cell (a) { }",
+    'library (x) { values ("1, 2", }',
+    "library (x) { area 1; }",
+])
+def test_garbled_liberty_fails(text):
+    with pytest.raises(LibertyError):
+        libread.parse(text)
+
+
+def test_liberty_numbers_must_be_numbers():
+    with pytest.raises(LibertyError):
+        libread.numbers("0.1, x")
+
+
+def test_missing_liberty_fails(tmp_path):
+    with pytest.raises(LibertyError, match="no such"):
+        libread.read(tmp_path / "none.lib")
+
+
+def test_kit_loaded_files_hold_startup_files():
+    spec = specs.load(SPEC)
+    kit = kits.Kit(spec["corner"]["tt"])
+    files = [str(p) for p in kit.loaded_files()]
+    assert str(kit.spiceinit) in files
+    osdi = [f for f in files if f.endswith(".osdi")]
+    assert osdi, "the OSDI models that .spiceinit loads must be in the job key"
+    assert any(f.endswith("sg13g2_moslv_mod.lib") for f in files)
+
+
+def test_job_key_follows_every_file(tmp_path):
+    spec = specs.load(SPEC)
+    kit = kits.Kit(spec["corner"]["tt"])
+    netlist = tmp_path / "cells.spice"
+    shutil.copyfile(kit.netlist, netlist)
+    init = tmp_path / "spiceinit"
+    shutil.copyfile(kit.spiceinit, init)
+    osdi = tmp_path / "psp.osdi"
+    osdi.write_bytes(b"model one")
+    files = [netlist, init, osdi]
+    deck = "* deck\n.end\n"
+    first = ngspice.job_key(deck, files)
+    assert ngspice.job_key(deck, files) == first
+
+    # change L of the master latch's clocked gate in the copy
+    text = netlist.read_text()
+    line = next(x for x in text.splitlines() if x.startswith("XN4 Db clkneg net6"))
+    netlist.write_text(text.replace(line, line.replace("l=130.00n", "l=260.00n"), 1))
+    second = ngspice.job_key(deck, files)
+    assert second != first
+
+    init.write_text(init.read_text() + "\noption klu\n")
+    third = ngspice.job_key(deck, files)
+    assert third != second
+
+    osdi.write_bytes(b"model two")
+    assert ngspice.job_key(deck, files) != third
+    assert ngspice.job_key(deck + "*\n", files) != ngspice.job_key(deck, files)
+
+
+def test_ngspice_output_check():
+    lines = ngspice.check_output("EVAL 1\nAMTAIL_END\n", ("EVAL",), "test")
+    assert lines == ["EVAL 1"]
+    with pytest.raises(Exception, match="did not reach"):
+        ngspice.check_output("EVAL 1\n", ("EVAL",), "test")
+    with pytest.raises(Exception, match="Error"):
+        ngspice.check_output("EVAL 1\nError: no such vector tq\nAMTAIL_END\n", ("EVAL",), "test")
+    with pytest.raises(Exception, match="stopped"):
+        ngspice.check_output("AMTAIL_ERROR anchor passes\nAMTAIL_END\n", ("EVAL",), "test")
