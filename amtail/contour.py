@@ -337,11 +337,18 @@ class Tracer:
         return [setup, hold]
 
     def ray_tasks(self, angles, previous=None):
+        """Rays with warm brackets from this contour's own neighbours, else from the predecessor, else cold."""
         warm = self.spec["contour"]["warm_bracket_ps"] * PS
+        own = sorted(self.contour.rays)
         tasks = []
         for angle in angles:
-            if previous is not None and previous.rays:
-                u = interpolate_distance(previous, angle)
+            source = None
+            if len(own) >= 2 and own[0] < angle < own[-1]:
+                source = self.contour
+            elif previous is not None and previous.rays:
+                source = previous
+            if source is not None:
+                u = interpolate_distance(source, angle)
                 lo = max(0.0, u - warm)
                 tasks.append(decks.ray(angle, lo, u + warm, known=1 if lo == 0.0 else 0))
             else:
@@ -395,10 +402,15 @@ class Tracer:
             self.more_rays(sorted(new), previous)
 
     def place_knee(self, previous=None):
-        points = self.contour.points()
-        angle = round(knee_angle(points), 6)
-        if angle not in self.contour.rays:
-            self.more_rays([angle], previous if previous is not None else None)
+        """Rays at the parabola's vertex until it lands on a traced ray, up to the spec's count."""
+        angle = None
+        for _ in range(self.spec["contour"]["knee_iterations"]):
+            angle = round(knee_angle(self.contour.points()), 6)
+            traced = [a for a in self.contour.rays if abs(a - angle) < MIN_SPACING_DEG]
+            if traced:
+                angle = traced[0]
+                break
+            self.more_rays([angle], previous)
         value = self.contour.rays[angle]
         self.contour.knee = (value[2], value[3])
         self.contour.knee_angle = angle

@@ -25,6 +25,7 @@ SCHEMA = {
         "warm_bracket_ps": (float, 0.1, 1000.0),
         "max_expansions": (int, 0, 30),
         "knee_rays": (int, 3, 9),
+        "knee_iterations": (int, 1, 10),
         "knee_spread_deg": (float, 0.5, 40.0),
         "load_index": (int, 1, 20),
         "step_ps": (float, 0.1, 50.0),

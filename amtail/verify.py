@@ -27,17 +27,39 @@ def distance_to_ray(anchor, angle, point):
     return abs(vs * dh - vh * ds)
 
 
+def nearest_search_point(contour, angle):
+    """The search evaluation closest to a ray from the anchor, the shared anchor aside."""
+    best = (float("inf"), None)
+    for evaluation in contour.evaluations:
+        if evaluation.mode in (0, 4):
+            continue
+        gap = distance_to_ray(contour.anchor, angle, (evaluation.s, evaluation.h))
+        best = min(best, (gap, evaluation), key=lambda item: item[0])
+    return best
+
+
 def check_clearance(contour, angles, clearance):
-    """No point the search evaluated may lie on a verification ray, the shared anchor aside."""
+    """No point the search evaluated may lie on a verification ray."""
     for angle in angles:
-        for evaluation in contour.evaluations:
-            if evaluation.mode in (0, 4):
-                continue
-            gap = distance_to_ray(contour.anchor, angle, (evaluation.s, evaluation.h))
-            if gap < clearance:
-                raise ContourError(
-                    f"{contour.arc.name}: search point ({evaluation.s / PS:.3f}, {evaluation.h / PS:.3f}) ps "
-                    f"lies {gap / PS:.4f} ps from verification ray {angle}")
+        gap, evaluation = nearest_search_point(contour, angle)
+        if gap < clearance:
+            raise ContourError(
+                f"{contour.arc.name}: search point ({evaluation.s / PS:.3f}, {evaluation.h / PS:.3f}) ps "
+                f"lies {gap / PS:.4f} ps from verification ray {angle}")
+
+
+def clear_angles(contour, angles, clearance, step=0.02, tries=20):
+    """Turn a verification ray by small steps until no search point lies on it."""
+    cleared = []
+    for angle in angles:
+        for k in range(tries + 1):
+            candidate = round(angle + step * ((k + 1) // 2) * (1 if k % 2 else -1), 6) if k else angle
+            if nearest_search_point(contour, candidate)[0] >= clearance:
+                cleared.append(candidate)
+                break
+        else:
+            raise ContourError(f"{contour.arc.name}: no clear verification ray near {angle} degrees")
+    return cleared
 
 
 def contour_errors(contour, verified):
@@ -48,8 +70,9 @@ def contour_errors(contour, verified):
 
 def verify_contour(tracer, contour, spec):
     """Trace fresh rays from the same anchor and measure their distance from the contour."""
-    angles = verification_angles(contour)
-    check_clearance(contour, angles, spec["verify"]["clearance_ps"] * PS)
+    clearance = spec["verify"]["clearance_ps"] * PS
+    angles = clear_angles(contour, verification_angles(contour), clearance)
+    check_clearance(contour, angles, clearance)
     tasks = [decks.ray(angle, 0.0, contours.outer_distance(angle, spec), known=1) for angle in angles]
     result, _ = tracer.run(tasks, contour.s_ind, contour.h_ind)
     if result.anchor is None or not contours.anchors_equal(result.anchor, contour.anchor):

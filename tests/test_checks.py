@@ -211,3 +211,12 @@ def test_offgrid_gate_reads_the_written_file(kit, spec, tmp_path):
     doubled = {"offgrid": [dict(direct["offgrid"][0], contour={"arc": "off", "written_ps": [242.0, -15.0]})]}
     gate, _ = gates.offgrid_gate(path, "sg13g2_dfrbp_1", "D", "CLK", doubled, spec, kit.time_unit)
     assert not gate.passed
+
+
+def test_verification_ray_turns_off_a_search_point():
+    contour = sample_contour()
+    contour.evaluations = [Evaluation(0, 1, 3, 1060 * PS, 920 * PS, 1e-10, 1.2, True)]
+    angles = verify.clear_angles(contour, [45.0, 30.0], 0.1 * PS)
+    assert angles[1] == 30.0
+    assert angles[0] != 45.0 and abs(angles[0] - 45.0) <= 0.2
+    verify.check_clearance(contour, angles, 0.1 * PS)

@@ -33,7 +33,7 @@ def test_spec_loads():
     ("max_steps = 20", 'max_steps = "20"', "max_steps"),
     ("max_steps = 20", "max_steps = 61", "max_steps"),
     ("tolerance_ps = 0.1", "tolerance_ps = 0.0009", "tolerance_ps"),
-    ("max_rays = 17", "max_rays = 6", "max_rays"),
+    ("max_rays = 27", "max_rays = 6", "max_rays"),
     ('process = "tt"', 'process = "xx"', "process"),
     ("[criterion]", "[criterium]", "criterium"),
 ])
