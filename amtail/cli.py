@@ -148,19 +148,22 @@ def run(arguments):
     return status
 
 
+def read_result(path):
+    if not path.is_file():
+        raise AmtailError(f"{path}: no results; run amtail run first")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise AmtailError(f"{path}: cannot be read: {error}") from error
+
+
 def load_results(build, corner, profile):
     results = {"cells": {}, "arcs": {}}
     folder = Path(build) / "results" / corner
     for cell in profile["cells"]:
-        path = folder / cell / "contour.json"
-        if not path.is_file():
-            raise AmtailError(f"{path}: no contour results; run amtail run first")
-        results["cells"][cell] = json.loads(path.read_text())
+        results["cells"][cell] = read_result(folder / cell / "contour.json")
     for cell in profile["cells"] + profile["combinational"]:
-        path = folder / cell / "arcs.json"
-        if not path.is_file():
-            raise AmtailError(f"{path}: no arc results; run amtail run first")
-        results["arcs"][cell] = json.loads(path.read_text())
+        results["arcs"][cell] = read_result(folder / cell / "arcs.json")
     return results
 
 

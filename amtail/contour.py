@@ -36,6 +36,7 @@ class Contour:
     evaluations: list = field(default_factory=list)
     knee: tuple = None
     knee_angle: float = None
+    written_angle: float = None
     written: tuple = None
     transients: int = 0
     search_transients: int = 0
@@ -58,6 +59,7 @@ class Contour:
             "brackets_ps": [[a, v[0] / PS, v[1] / PS, v[4]] for a, v in sorted(self.rays.items())],
             "knee_ps": [x / PS for x in self.knee] if self.knee else None,
             "knee_angle": self.knee_angle,
+            "written_angle": self.written_angle,
             "written_ps": [x / PS for x in self.written] if self.written else None,
             "transients": self.search_transients,
             "all_transients": self.transients,
@@ -345,7 +347,7 @@ class Tracer:
             source = None
             if len(own) >= 2 and own[0] < angle < own[-1]:
                 source = self.contour
-            elif previous is not None and previous.rays:
+            elif previous is not None and len(previous.rays) >= 2 and min(previous.rays) <= angle <= max(previous.rays):
                 source = previous
             if source is not None:
                 u = interpolate_distance(source, angle)
@@ -414,29 +416,41 @@ class Tracer:
         value = self.contour.rays[angle]
         self.contour.knee = (value[2], value[3])
         self.contour.knee_angle = angle
-        self.contour.written = safe_pair(self.contour.knee, self.contour)
+
+    def place_written(self, previous=None):
+        """The written pair lies on the ray at the knee angle of the table's first point, out of any dip."""
+        angle = previous.written_angle if previous is not None else self.contour.knee_angle
+        if angle not in self.contour.rays:
+            self.more_rays([angle], previous)
+        value = self.contour.rays[angle]
+        self.contour.written_angle = angle
+        self.contour.written = safe_pair((value[2], value[3]), self.contour)
 
     def full(self, previous=None):
-        angles = sorted(previous.rays) if previous is not None else fan(self.spec["contour"]["rays"])
+        if previous is not None and previous.full:
+            angles = sorted(previous.rays)
+        else:
+            angles = fan(self.spec["contour"]["rays"])
         self.first_round(angles, previous)
         self.refine(previous)
         check_order(self.contour)
         self.place_knee(previous)
+        self.place_written(previous)
         check_order(self.contour)
         self.contour.search_transients = self.contour.transients
         return self.contour
 
-    def knee_only(self, previous):
+    def local(self, previous):
+        """Independent values and the rays either side of the written angle, without a whole contour."""
         spread = self.spec["contour"]["knee_spread_deg"]
         count = self.spec["contour"]["knee_rays"]
-        centre = previous.knee_angle
+        centre = previous.written_angle
         angles = [centre + spread * (i - (count - 1) / 2) / ((count - 1) / 2) for i in range(count)]
-        angles = [round(min(max(a, 1.0), 89.0), 6) for a in angles]
-        self.first_round(sorted(set(angles)), previous)
+        angles = sorted(set(round(min(max(a, 1.0), 89.0), 6) for a in angles) | {centre})
+        self.first_round(angles, previous)
         self.contour.full = False
         check_order(self.contour)
-        self.place_knee(previous)
-        check_order(self.contour)
+        self.place_written(previous)
         self.contour.search_transients = self.contour.transients
         return self.contour
 

@@ -93,7 +93,10 @@ class Flow:
         self.corner_name = corner_name
         self.build = Path(build)
         self.workers = workers
-        self.cache = self.build / "cache" if cache else None
+        if cache is True:
+            self.cache = self.build / "cache"
+        else:
+            self.cache = Path(cache) if cache else None
         self.log = log
         self.kit = kits.Kit(spec["corner"][corner_name])
         self.runs = self.build / "runs" / f"{profile_name}-{corner_name}"
@@ -113,7 +116,7 @@ class Flow:
             if full or previous_contour is None:
                 contour = tracer.full(previous_contour)
             else:
-                contour = tracer.knee_only(previous_contour)
+                contour = tracer.local(previous_contour)
             return Traced(contour, tracer)
 
         return Job(f"{cell} {arc.name}", "contour", work, after)

@@ -83,10 +83,13 @@ def write(folder, results, summary, spec):
                 converged += rays
                 rows.append([contour["arc"], "full" if contour["full"] else "knee",
                              f"{contour['s_ind_ps']:.2f}", f"{contour['h_ind_ps']:.2f}",
+                             "" if contour["knee_ps"] is None else
                              f"{contour['knee_ps'][0]:.2f} / {contour['knee_ps'][1]:.2f}",
+                             f"{contour['written_angle']:.2f}",
                              f"{contour['written_ps'][0]:.2f} / {contour['written_ps'][1]:.2f}",
                              "" if worst is None else f"{worst:.3f}", contour["transients"], rays])
-            lines += table(["arc", "traced", "S_ind (ps)", "H_ind (ps)", "knee S / H (ps)", "written S / H (ps)",
+            lines += table(["arc", "traced", "S_ind (ps)", "H_ind (ps)", "knee S / H (ps)", "written angle (deg)",
+                            "written S / H (ps)",
                             "worst unseen-ray error (ps)", "transients", "converged points"], rows)
             lines.append("")
     histogram_figure(folder / "contour_errors.png", errors, limit,

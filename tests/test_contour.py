@@ -68,8 +68,8 @@ def test_ray_count_stops_at_its_limit(kit, spec, tmp_path):
     tight = copy.deepcopy(spec)
     tight["contour"]["max_rays"] = spec["contour"]["rays"] + 2
     contour = tracer(kit, tight, tmp_path / "tight", HYPERBOLA).full()
-    knee_extra = 0 if contour.knee_angle in contours.fan(spec["contour"]["rays"]) else 1
-    assert len(contour.rays) <= tight["contour"]["max_rays"] + knee_extra
+    # the knee search may add its own rays beyond the refinement's limit
+    assert len(contour.rays) <= tight["contour"]["max_rays"] + tight["contour"]["knee_iterations"]
     wide = tracer(kit, spec, tmp_path / "wide", HYPERBOLA).full()
     assert len(wide.rays) > len(contour.rays)
 
@@ -232,3 +232,13 @@ def test_garbled_deck_lines_fail():
         decks.parse_contour(good[:2] + ["DONE 2"], "test")
     with pytest.raises(NgspiceError):
         decks.parse_contour(good + ["POINT 0 1 2"], "test")
+
+
+def test_later_points_write_on_the_first_points_angle(kit, spec, tmp_path):
+    first = tracer(kit, spec, tmp_path / "first", HYPERBOLA).full()
+    later = tracer(kit, spec, tmp_path / "later", HYPERBOLA, constrained=0.0966).local(first)
+    assert first.written_angle == first.knee_angle
+    assert later.written_angle == first.written_angle
+    assert not later.full and later.knee is None
+    s, h = later.written
+    assert s / PS > 100 and h / PS > -20 and 900 < product(s, h) < 915

@@ -1,0 +1,124 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it and were given only the requirements and the plan. Findings R1 to R13 come from that review and from a probe made while the plan was fixed. Findings S1 to S5 come from a second reading of the plan and the specification. Findings F1 to F4 were found in the first CI-profile runs of this project. Where the covering test belongs to a part that is not built yet, the row says so, and the part stands on the pending list (``signoff/pending``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 7 30 26
+
+   * - #
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covering test or run
+   * - R1
+     - The CI budget was priced at 0.4 s a transient (a 2 ns window). With real windows and 110 to 220 transients a contour, the CI list took about two hours on two cores.
+     - high
+     - Each evaluation has its own timeline and the reference its own transient. CI traces full contours at two grid points of a 3 x 3 sub-grid and knees elsewhere. Core-seconds per stage go into every report.
+     - ``.ci/run`` on a clean clone restricted to two cores, with its stage times in the CI report. The blockade part of the budget comes with that part.
+   * - R2
+     - The overnight profile was stated as 15 core-hours. Recounted it is 80 to 100 core-hours.
+     - high
+     - The budget is restated in the plan. The overnight profile is not run yet.
+     - The first overnight run, which comes with the all-cells issue, logs core-seconds per stage.
+   * - R3
+     - Sign-off never saw ss, ff or five of the six cells.
+     - high
+     - CI lists ``amtail:liberty:ss/present`` and ``amtail:liberty:ff/present`` as pending. ``signoff/library.toml`` for the committed library is not built yet and is listed.
+     - CI's sign-off report names ss and ff as open items.
+   * - R4
+     - The job cache missed the copied netlist and the ngspice binary, so a changed device length reused a stale result.
+     - high
+     - The key holds the rendered deck, the digest of every file the deck reads (start-up files, model files after ``.include`` and ``.lib``, the netlist), the ngspice version and the executable's digest.
+     - ``tests/test_inputs.py::test_job_key_follows_every_file`` changes L of XN4 in a copied netlist. The doubled-transmission-gate fault comes with the variation part.
+   * - R5
+     - One capture failure among the exceedances puts a floor under P(X > x), so the 4 to 6 sigma delays had no solution.
+     - high
+     - Not built yet. The pending row of the tail model carries the rule.
+     - Comes with the tail model.
+   * - R6
+     - The pass test asked for a crossing after the closing edge, so every latch evaluation failed.
+     - medium
+     - Not built yet. The latch criterion of the plan is in the pending rows of both latches.
+     - Comes with the latches.
+   * - R7
+     - Warm brackets from whichever neighbour finished first, and a knee at the lowest traced point, made the Liberty value depend on job order.
+     - medium
+     - Grid points are traced from fixed predecessors. The knee is placed by a parabola through the three lowest points, confirmed by a ray at its vertex.
+     - ``tests/test_contour.py::test_knee_does_not_jump_on_a_tie``. ``tests/test_flow.py::test_job_count_does_not_change_results`` reruns the CI contours with one and with eight jobs, and every deck must equal the CI run's.
+   * - R8
+     - Both profiles shared one baseline, so a CI tail would be flagged against an overnight tail.
+     - medium
+     - Not built yet. The summaries and diff stand on the pending list.
+     - Comes with the diff.
+   * - R9
+     - On the kit's 4 x 4 grid the knee tables bow between points by about 6.8 ps.
+     - medium
+     - The constraint axes gain 0.0966, 0.174 and 0.3294 ns. CI uses 0.0186, 0.0966 and 0.174 ns on both axes and checks its off-grid points at 0.0576 ns, inside a refined interval.
+     - The off-grid knee gate of the CI run.
+   * - R10
+     - A diff threshold of one bootstrap spread let the 6 sigma delay move fourfold unflagged.
+     - medium
+     - Not built yet.
+     - Comes with the diff and the tail model.
+   * - R11
+     - A tail weight equal to the tail count made the CI classifier differ from the overnight one.
+     - low
+     - Not built yet.
+     - Comes with the blockade filter.
+   * - R12
+     - The kit comparison divided a negative kit hold by 20 ps.
+     - low
+     - The error is divided by the kit value or 20 ps, whichever is larger in size.
+     - ``tests/test_checks.py::test_kit_error_divides_by_size`` (-400 against -414.72 gives 3.5%, 5 against 10 gives 25%).
+   * - R13
+     - The contour is not monotonic near the setup asymptote, and lines parallel to an axis can cross it twice.
+     - high
+     - The anchor's failure and every outer end's pass are simulated. The angular-order check without self-crossing replaces a monotonic check. Verification uses rays from the anchor only.
+     - ``tests/test_flow.py::test_fastest_point_is_traced_through_its_dip`` on the CI run's contour, and ``tests/test_contour.py::test_angular_order_catches_a_reversal``.
+   * - S1
+     - A kit drop that replaces only an OSDI model, or an option in ``.spiceinit``, left every job key unchanged, so no job ran again.
+     - high
+     - The key holds ``.spiceinit`` and every OSDI file it loads. Naming the changed file as the cause belongs to the diff, which is not built yet.
+     - ``tests/test_inputs.py::test_kit_loaded_files_hold_startup_files`` and ``test_job_key_follows_every_file``.
+   * - S2
+     - A knee in the dip (S below S_ind) passes only for short holds, yet Liberty promises every longer hold.
+     - high
+     - The written pair is the knee pushed out of the dip: setup at least every contour S above the written hold, hold likewise, both at least their independent values. The pair, and each value with the other skew relaxed, are simulated at every grid point.
+     - ``tests/test_contour.py::test_safe_pair_leaves_the_dip`` and the written-pair gate of the CI run.
+   * - S3
+     - Delay quantiles that leave out capture failures report an optimistic sigma.
+     - medium
+     - Not built yet. The pending row of the tail model carries P(X > x) = [1 - F(t)][f + (1 - f)(1 - G(x - t))].
+     - Comes with the tail model.
+   * - S4
+     - Setup and hold written too large (doubled, or in picoseconds) pass sign-off, because ``differs`` only checks that the cell works at them.
+     - high
+     - OpenSTA reads the written setup and hold at every grid point, and each must lie within 5% or 2 ps of the directly simulated pair.
+     - Faults ``constraint_slip`` and ``doubled_constraints`` in ``signoff/amtail.toml``, and ``tests/test_paths.py``.
+   * - S5
+     - The kit-median limit was only recorded for setup and hold, so a 60% error would pass.
+     - medium
+     - The median of the independent values against the kit's tables is a gate at 25% (plain netlists).
+     - The kit-median gate of the CI run.
+   * - F1
+     - ``compose v values a -b`` in an ngspice control script reads as a difference, so every task vector with a negative entry was shifted.
+     - high
+     - Each task entry is set on its own ``let`` line.
+     - ``tests/test_contour.py::test_independent_values_of_the_hyperbola``.
+   * - F2
+     - With 17 rays, the contour of captured 0 at 0.174/0.174 ns missed a verification ray near the hold asymptote by 3.98 ps.
+     - high
+     - The refinement adds rays on both sides of every point that lies off its neighbours' chord, largest gap first, and the ray limit is 27.
+     - The contour gate of the CI run.
+   * - F3
+     - A knee from three rays 12 degrees apart on an asymmetric valley was biased, and the off-grid knee missed the table by 3.3 ps in hold.
+     - medium
+     - The knee rays are 8 degrees apart and the vertex is searched again up to three times.
+     - The off-grid knee gate of the CI run.
+   * - F4
+     - The hold-axis search of a slow grid point evaluated a point within 0.02 ps of a verification ray.
+     - low
+     - A verification ray is turned by 0.02 degree steps until no search point lies within 0.1 ps of it.
+     - ``tests/test_checks.py::test_verification_ray_turns_off_a_search_point``.

@@ -1,0 +1,57 @@
+# Tests on the CI run's own results
+
+import json
+from pathlib import Path
+
+import pytest
+
+from amtail import arcs
+from amtail import cli
+from amtail import spec as specs
+from amtail.errors import AmtailError
+from amtail.flow import Flow
+
+BUILD = Path("build")
+CONTOUR = BUILD / "results/tt/sg13g2_dfrbp_1/contour.json"
+pytestmark = pytest.mark.flow
+
+
+def stored():
+    if not CONTOUR.is_file():
+        pytest.fail(f"{CONTOUR} is missing: run the CI profile first (make flow)")
+    return json.loads(CONTOUR.read_text())
+
+
+def test_fastest_point_is_traced_through_its_dip():
+    entry = stored()["D"]
+    fastest = [g for g in entry["grid"] if g["i"] == 0 and g["j"] == 0 and g["captured"] == 1][0]
+    contour = fastest["contour"]
+    dip = [p for p in contour["points_ps"] if p[1] < contour["s_ind_ps"]]
+    print(f"S_ind {contour['s_ind_ps']:.2f} ps; points left of it: {dip}")
+    assert dip, "the contour of the fastest point should dip below S_ind"
+    near = [r for r in fastest["verification"] if 5.0 <= r["h_ps"] <= 60.0]
+    assert near, "verification rays should cross the dip"
+    assert max(r["error_ps"] for r in near) <= 2.0
+
+
+@pytest.mark.parametrize("workers", [1, 8])
+def test_job_count_does_not_change_results(tmp_path, workers):
+    print(f"rerunning the CI profile's contours with {workers} jobs against the job cache")
+    spec = specs.load()
+    flow = Flow(spec, "ci", "tt", tmp_path, workers=workers, cache=BUILD / "cache", log=lambda _: None)
+    results = flow.run(arcs)
+    assert flow.decks > 0
+    assert flow.reused == flow.decks, f"{flow.decks - flow.reused} decks differ from the CI run's"
+    again = json.loads(json.dumps(results["cells"]["sg13g2_dfrbp_1"]))
+    assert again == stored()
+
+
+def test_missing_or_garbled_results_fail(tmp_path):
+    profile = specs.load()["profiles"]["ci"]
+    with pytest.raises(AmtailError, match="no results"):
+        cli.load_results(tmp_path, "tt", profile)
+    folder = tmp_path / "results/tt/sg13g2_dfrbp_1"
+    folder.mkdir(parents=True)
+    (folder / "contour.json").write_text('{"D": ')
+    with pytest.raises(AmtailError, match="cannot be read"):
+        cli.load_results(tmp_path, "tt", profile)
