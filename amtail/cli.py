@@ -142,8 +142,6 @@ def run(arguments):
                    "library": str(library)}
         write_json(build / "results" / corner / "gates.json", summary)
         report_module.write(build / "report" / corner, results, summary, spec)
-        if arguments.publish:
-            report_module.write(Path(arguments.publish), results, summary, spec)
         status = max(status, verdict(found))
     return status
 
@@ -185,6 +183,23 @@ def liberty_command(arguments):
     return status
 
 
+def publish_command(arguments):
+    """Write the short report of the last run, with signoff's verdict and figures, to a committed folder."""
+    from . import report as report_module
+
+    spec = speclib.load(arguments.spec)
+    profile = spec["profiles"][arguments.profile]
+    for corner in arguments.corner or profile["corners"]:
+        results = load_results(arguments.build, corner, profile)
+        summary = read_result(Path(arguments.build) / "results" / corner / "gates.json")
+        signoff = read_result(Path(arguments.build) / "signoff" / "amtail" / "report.json")
+        summary["signoff"] = {"verdict": signoff["verdict"], "figures": signoff["figures"]}
+        target = Path(arguments.to) / f"{arguments.profile}-{corner}"
+        report_module.write(target, results, summary, spec)
+        log(f"amtail: report written to {target}")
+    return 0
+
+
 def kit_command(arguments):
     from .kit import Kit, REQUIRED_CELLS
     spec = speclib.load(arguments.spec)
@@ -209,7 +224,6 @@ def main(argv=None):
     run_parser.add_argument("--corner", action="append")
     run_parser.add_argument("--jobs", type=int, default=cores())
     run_parser.add_argument("--no-cache", action="store_true")
-    run_parser.add_argument("--publish", help="also write the short report to this folder")
     run_parser.set_defaults(handler=run)
 
     liberty_parser = commands.add_parser("liberty", help="write the Liberty again from stored results")
@@ -217,6 +231,12 @@ def main(argv=None):
     liberty_parser.add_argument("--corner", action="append")
     liberty_parser.add_argument("--check", action="store_true", help="also judge it with OpenSTA and Yosys")
     liberty_parser.set_defaults(handler=liberty_command)
+
+    publish_parser = commands.add_parser("publish", help="write the short report with the sign-off figures")
+    publish_parser.add_argument("--profile", default="ci")
+    publish_parser.add_argument("--corner", action="append")
+    publish_parser.add_argument("--to", default="reports")
+    publish_parser.set_defaults(handler=publish_command)
 
     kit_parser = commands.add_parser("kit", help="confirm the cells in the kit and record its facts")
     kit_parser.add_argument("--corner", action="append")

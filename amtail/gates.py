@@ -24,7 +24,7 @@ class Gate:
 
 
 def contour_gate(cell, entry, spec):
-    """Worst distance of a verification crossing from its traced contour, for every verified contour."""
+    """Worst distance of a verification crossing from its traced contour, for every contour with verification rays."""
     limit = spec["verify"]["contour_ps"]
     gates = []
     for point in entry["grid"]:
@@ -35,7 +35,7 @@ def contour_gate(cell, entry, spec):
         gates.append(Gate(f"contour {point['contour']['arc']}", worst, limit, "ps", worst <= limit,
                           f"over {len(rows)} unseen rays"))
     if not gates:
-        raise GateError(f"{cell}: no contour was verified")
+        raise GateError(f"{cell}: no contour has verification rays")
     return gates
 
 
@@ -122,5 +122,5 @@ def offgrid_gate(liberty_path, cell, pin, related, entry, spec, time_unit):
         raise GateError(f"{cell}: no knee was checked off the grid")
     failed = [r for r in rows if not r[5]]
     worst = max(r[4] for r in rows)
-    return Gate(f"off-grid knees {cell}/{pin}", worst, floor, "ps", not failed,
+    return Gate(f"off-grid pairs {cell}/{pin}", worst, floor, "ps", not failed,
                 f"worst gap over {len(rows)} values; bound is {pct:g}% or {floor:g} ps"), rows

@@ -19,6 +19,12 @@ def contour_figure(path, entries, title):
         axes.plot([r["s_ps"] for r in rows], [r["h_ps"] for r in rows], "x", color=line.get_color(), ms=4)
         written = summary["written_ps"]
         axes.plot([written[0]], [written[1]], "o", mfc="none", color=line.get_color(), ms=8)
+    # show the knee region, because the outer rays run far along the asymptotes
+    all_s = [p[1] for point in entries for p in point["contour"]["points_ps"]]
+    all_h = [p[2] for point in entries for p in point["contour"]["points_ps"]]
+    if all_s:
+        axes.set_xlim(min(all_s) - 20, min(all_s) + 300)
+        axes.set_ylim(min(all_h) - 20, min(all_h) + 300)
     axes.set_xlabel("setup skew S (ps)")
     axes.set_ylabel("hold skew H (ps)")
     axes.set_title(title, fontsize=9)
@@ -81,15 +87,17 @@ def write(folder, results, summary, spec):
                 rays = len(contour["points_ps"]) + 2
                 transients.append(contour["transients"])
                 converged += rays
-                rows.append([contour["arc"], "full" if contour["full"] else "knee",
+                rows.append([contour["arc"], "full" if contour["full"] else "local",
                              f"{contour['s_ind_ps']:.2f}", f"{contour['h_ind_ps']:.2f}",
                              "" if contour["knee_ps"] is None else
                              f"{contour['knee_ps'][0]:.2f} / {contour['knee_ps'][1]:.2f}",
                              f"{contour['written_angle']:.2f}",
+                             "" if contour["knee_ps"] is None else
+                             f"{sum(contour['written_ps']) - sum(contour['knee_ps']):.2f}",
                              f"{contour['written_ps'][0]:.2f} / {contour['written_ps'][1]:.2f}",
                              "" if worst is None else f"{worst:.3f}", contour["transients"], rays])
             lines += table(["arc", "traced", "S_ind (ps)", "H_ind (ps)", "knee S / H (ps)", "written angle (deg)",
-                            "written S / H (ps)",
+                            "written window over the knee's (ps)", "written S / H (ps)",
                             "worst unseen-ray error (ps)", "transients", "converged points"], rows)
             lines.append("")
     histogram_figure(folder / "contour_errors.png", errors, limit,
@@ -119,6 +127,13 @@ def write(folder, results, summary, spec):
     lines += table(["path", "edge", "OpenSTA (ns)", "ngspice (ns)", "error (%)", "verdict"],
                    [[r["path"], r["edge"], f"{r['sta_ns']:.4f}", f"{r['spice_ns']:.4f}", f"{r['error_pct']:.2f}",
                      "pass" if r["pass"] else "MISS"] for r in summary["timed"]["rows"]])
+    signoff = summary.get("signoff")
+    if signoff:
+        lines += ["", "## Sign-off", "",
+                  f"`signoff run signoff/amtail.toml` ended with {signoff['verdict']} on this build.", ""]
+        lines += table(["figure", "value"], [[k, f"{v:.2f}"] for k, v in sorted(signoff["figures"].items())])
+        lines += ["", "The constraint median compares the written knee values with the kit's tables, whose setup and "
+                  "hold are defined differently, so it is a figure and not a gate."]
     lines += ["", "## Cost", ""]
     lines += table(["stage", "core-seconds"], [[k, f"{v:.0f}"] for k, v in summary["stage_seconds"].items()])
     lines += ["", f"The run took {summary['wall_seconds']:.0f} s of wall time.", ""]

@@ -62,10 +62,10 @@ def clear_angles(contour, angles, clearance, step=0.02, tries=20):
     return cleared
 
 
-def contour_errors(contour, verified):
-    """Distance of each verified crossing from the traced contour."""
+def contour_errors(contour, crossings):
+    """Distance of each verification crossing from the traced contour."""
     line = contours.polyline(contour)
-    return [(angle, s, h, contours.distance_to_polyline((s, h), line)) for angle, s, h in verified]
+    return [(angle, s, h, contours.distance_to_polyline((s, h), line)) for angle, s, h in crossings]
 
 
 def verify_contour(tracer, contour, spec):
