@@ -258,17 +258,25 @@ def knee_angle(points):
 
 
 def safe_pair(knee, contour):
-    """Setup and hold that hold together for every longer skew: the knee pushed out of every dip."""
+    """Setup and hold that hold together for every longer skew: the crossing pushed out of every dip.
+
+    The pair is first raised to the independent values. While a traced point lies strictly above and
+    beyond it, the coordinate that needs the smaller raise to clear that point is raised, so a dip on
+    either side costs the least window."""
     s_written = max(knee[0], contour.s_ind)
     h_written = max(knee[1], contour.h_ind)
     points = [(s, h) for _, s, h in contour.points()]
-    for _ in range(len(points) + 2):
-        s_next = max([s_written] + [s for s, h in points if h > h_written])
-        h_next = max([h_written] + [h for s, h in points if s > s_next])
-        if (s_next, h_next) == (s_written, h_written):
-            break
-        s_written, h_written = s_next, h_next
-    return s_written, h_written
+    for _ in range(len(points) + 1):
+        inside = [(s, h) for s, h in points if s > s_written and h > h_written]
+        if not inside:
+            return s_written, h_written
+        raises = [(s - s_written, 0, s) for s, h in inside] + [(h - h_written, 1, h) for s, h in inside]
+        _, axis, value = min(raises)
+        if axis == 0:
+            s_written = value
+        else:
+            h_written = value
+    raise ContourError(f"{contour.arc.name}: the written pair did not settle outside the contour")
 
 
 # Runs

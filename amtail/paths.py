@@ -435,6 +435,13 @@ def path_passes(sta_ns, spice_ns, tolerance_pct):
     return abs(path_error_pct(sta_ns, spice_ns)) <= tolerance_pct
 
 
+def worst_row(rows):
+    """The path whose error is largest in size, whatever its sign."""
+    if not rows:
+        raise FlowError("no register-to-register path to judge")
+    return max(rows, key=lambda row: abs(row["error_pct"]))
+
+
 def timed_paths(kit, spec, liberty_path, folder):
     """OpenSTA's register-to-register arrivals in the shift register against ngspice."""
     folder = Path(folder)
@@ -472,7 +479,7 @@ def timed_paths(kit, spec, liberty_path, folder):
                          "error_pct": error, "pass": abs(error) <= tolerance})
             print(f"paths: {name} {direction}: OpenSTA {sta_ns:.4f} ns, ngspice {spice_ns:.4f} ns, "
                   f"{error:+.2f}%", flush=True)
-    worst = max(rows, key=lambda row: abs(row["error_pct"]))
+    worst = worst_row(rows)
     return {
         "liberty": str(liberty_path),
         "netlist": str(netlist_path),

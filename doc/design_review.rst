@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and were given only the requirements and the plan. Findings R1 to R13 come from that review and from a probe made while the plan was fixed. Findings S1 to S5 come from a second reading of the plan and the specification. Findings F1 to F4 were found in the first CI-profile runs of this project. Where the covering test belongs to a part that is not built yet, the row says so, and the part stands on the pending list (``signoff/pending``).
+The plan was reviewed before any design work by reviewers who had no part in it and were given only the requirements and the plan. Findings R1 to R13 come from that review and from a probe made while the plan was fixed. Findings S1 to S5 come from a second reading of the plan and the specification. Findings F1 to F5 were found in the first CI-profile runs of this project. Finding F5 changed the plan, and the change was reviewed once more by one reviewer who was given only the requirements, the plan and the change. That review gave findings C1 to C8. Where the covering test belongs to a part that is not built yet, the row says so, and the part stands on the pending list (``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -122,3 +122,48 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - low
      - A verification ray is turned by 0.02 degree steps until no search point lies within 0.1 ps of it.
      - ``tests/test_checks.py::test_verification_ray_turns_off_a_search_point``.
+   * - F5
+     - S + H is flat near the knee. At 0.0966 ns data and 0.0186 ns clock (captured 1) it changed by 0.2 ps between 50.6 and 53.4 degrees while S and H each moved by about 5 ps, and the off-grid knee missed the table by 3.85 ps in hold.
+     - high
+     - The knee is still found and reported at full contours, but the written pair of every point of a table lies on the ray at the knee angle of the table's fastest point, from that point's own anchor, pushed out of any dip. The CI run measured the written window 0.28 ps (captured 0) and 3.18 ps (captured 1) over the knee's at 0.174/0.174 ns.
+     - ``tests/test_contour.py::test_later_points_write_on_the_first_points_angle`` and the off-grid gate of the CI run.
+   * - C1
+     - The written angle comes from the ill-conditioned knee of the fastest point. A 0.05 ps change of the contour can turn it by 0.7 degrees and move every written setup and hold by about 1.25 ps, which a diff would report as moves.
+     - high
+     - Not built yet. The pending rows of the summary and the diff carry the rule: the baseline holds the written angle and later runs reuse it, and the knee is judged by its S + H only.
+     - Comes with the summaries and the diff.
+   * - C2
+     - The push-out raised setup first for every traced point above the written hold. A point far up the setup asymptote, or a hold-side dip, could raise one side by hundreds of picoseconds where the other needed less than a picosecond.
+     - high
+     - The pair is raised to the independent values first. Then, while a traced point lies strictly above and beyond it, the side that needs the smaller raise to clear that point is raised.
+     - ``tests/test_contour.py::test_safe_pair_raises_the_cheaper_side`` and ``test_safe_pair_leaves_no_point_inside``.
+   * - C3
+     - The anchor lies on every verification ray, so turning a ray could never clear it, and the turning had no count limit.
+     - medium
+     - Already handled: the anchor is left out of the distance test, and the turning stops after 20 steps with an error.
+     - ``tests/test_checks.py::test_verification_ray_turns_off_a_search_point``.
+   * - C4
+     - A written value taken at the middle of a bracket would fail its own capture check about half the time.
+     - medium
+     - Already handled: every written value, S_ind and H_ind included, is the passing end of its bracket.
+     - The written-pair gate of the CI run.
+   * - C5
+     - The off-grid check accepts an interpolated hold up to 2 ps under the direct value, and that interpolated pair is never simulated, so the table can promise a failing pair between grid points.
+     - medium
+     - Still open and listed (``checks:interpolated_pair``).
+     - None yet.
+   * - C6
+     - Warm brackets of rays that the predecessor never traced were undefined, and an order-dependent choice would break the job-count test.
+     - low
+     - Already handled: every grid and off-grid point has a named predecessor, and a ray outside the traced range of both the contour and its predecessor starts from the full range.
+     - ``tests/test_flow.py::test_job_count_does_not_change_results``.
+   * - C7
+     - The sign-off reason for ``differs`` still said that the written values are knees.
+     - low
+     - The reason now says that they are a joint crossing at a fixed angle, never below the independent values.
+     - ``signoff/amtail.toml``.
+   * - C8
+     - The CI budget was not measured again after the ray limit rose to 27.
+     - low
+     - Measured on a clean clone restricted to two cores. The figure is in the committed report folder.
+     - ``reports/ci-tt/budget.md``.

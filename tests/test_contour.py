@@ -171,10 +171,27 @@ def test_safe_pair_leaves_the_dip():
     contour = made_contour([(30, 180, -10), (50, 125, 5), (60, 112, 20), (70, 113.5, 40), (80, 114.1, 80)],
                            s_ind=114 * PS, h_ind=-30 * PS)
     s_written, h_written = contours.safe_pair((112 * PS, 20 * PS), contour)
-    assert s_written / PS == pytest.approx(114.1)
-    assert h_written / PS == pytest.approx(20.0)
+    assert (s_written / PS, h_written / PS) == pytest.approx((114.1, 20.0))
     s_written, h_written = contours.safe_pair((125 * PS, 5 * PS), contour)
     assert (s_written / PS, h_written / PS) == pytest.approx((125.0, 5.0))
+
+
+def test_safe_pair_raises_the_cheaper_side():
+    # a setup-side point far up the asymptote costs 0.4 ps of setup, not 280 ps of hold
+    contour = made_contour([(50, 125, 5), (60, 112, 20), (70, 113.5, 40), (85, 114.4, 300)],
+                           s_ind=114 * PS, h_ind=10 * PS)
+    assert [x / PS for x in contours.safe_pair((112 * PS, 20 * PS), contour)] == pytest.approx([114.4, 20.0])
+    # a hold-side point far out costs 0.5 ps of hold, not 50 ps of setup
+    contour = made_contour([(10, 250, -29.5), (30, 200, -35), (60, 150, 10)], s_ind=140 * PS, h_ind=-30 * PS)
+    assert [x / PS for x in contours.safe_pair((200 * PS, -35 * PS), contour)] == pytest.approx([200.0, -29.5])
+
+
+def test_safe_pair_leaves_no_point_inside():
+    points = [(10, 400, -29), (30, 220, -20), (45, 160, 5), (60, 131, 30), (75, 128, 90), (85, 129, 400)]
+    contour = made_contour(points, s_ind=127 * PS, h_ind=-31 * PS)
+    s_written, h_written = contours.safe_pair((160 * PS, 5 * PS), contour)
+    assert not [p for p in points if p[1] * PS > s_written and p[2] * PS > h_written]
+    assert s_written >= 160 * PS and h_written >= 5 * PS
 
 
 def test_chord_gap_and_polyline_distance_by_hand():

@@ -254,3 +254,12 @@ def test_sta_reads_the_written_tables(tmp_path):
     for row in rows:
         assert abs(row["setup_error_ps"]) < 0.01
         assert abs(row["hold_error_ps"]) < 0.01
+
+
+def test_worst_path_in_both_orders():
+    small = {"path": "a", "error_pct": 3.0}
+    large = {"path": "b", "error_pct": -7.5}
+    assert paths.worst_row([small, large])["path"] == "b"
+    assert paths.worst_row([large, small])["path"] == "b"
+    with pytest.raises(paths.FlowError):
+        paths.worst_row([])
