@@ -4,10 +4,8 @@ import pytest
 
 from amtail import contour as contours
 from amtail import gates
-from amtail import kit as kits
 from amtail import libread
 from amtail import liberty
-from amtail import spec as specs
 from amtail import verify
 from amtail.contour import Arc, Contour
 from amtail.deck import PS, Evaluation
@@ -132,16 +130,6 @@ def test_contour_error_uses_asymptotes():
     assert contours.distance_to_polyline((113 * PS, 500 * PS), line) / PS == pytest.approx(1.0, abs=0.01)
     assert contours.distance_to_polyline((900 * PS, -27 * PS), line) / PS == pytest.approx(1.0, abs=0.01)
     assert contours.distance_to_polyline((110 * PS, 9.5e5 * PS), line) / PS < 0.3
-
-
-@pytest.fixture(scope="module")
-def spec():
-    return specs.load()
-
-
-@pytest.fixture(scope="module")
-def kit(spec):
-    return kits.Kit(spec["corner"]["tt"])
 
 
 def written_entry(values):

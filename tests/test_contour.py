@@ -7,8 +7,6 @@ import pytest
 
 from amtail import contour as contours
 from amtail import deck as decks
-from amtail import kit as kits
-from amtail import spec as specs
 from amtail.contour import Arc, Contour, Tracer
 from amtail.deck import PS, SINGLE, Task
 from amtail.errors import ContourError, NgspiceError
@@ -16,16 +14,6 @@ from amtail.errors import ContourError, NgspiceError
 # A hyperbola: the knee is at S = 130 ps, H = 10 ps
 HYPERBOLA = "s > 100e-12 and h > -20e-12 and (s - 100e-12)*(h + 20e-12) > 9e-22"
 CELL = "sg13g2_dfrbp_1"
-
-
-@pytest.fixture(scope="module")
-def spec():
-    return specs.load()
-
-
-@pytest.fixture(scope="module")
-def kit(spec):
-    return kits.Kit(spec["corner"]["tt"])
 
 
 def tracer(kit, spec, folder, analytic, captured=1, constrained=0.0186, related=0.0186):
