@@ -39,9 +39,10 @@ The setup and hold values are written at the contour's knee, so they are longer 
 |---|---|
 | `python3 -m amtail run --profile ci --jobs N` | characterise, write the Liberty, run the gates and write `build/report/CORNER/report.md` |
 | `python3 -m amtail liberty --profile ci [--check]` | write the Liberty again from stored results, and with `--check` run the gates that read it |
+| `python3 -m amtail publish --to reports` | write the short report of the last run, with signoff's verdict and figures, to `reports/PROFILE-CORNER/` |
 | `python3 -m amtail kit` | confirm the cells of the requirements in the kit and record its facts in `build/kit_tt.json` |
 
-Add `--publish reports/NAME` to `run` to write the short report to a committed folder. A rerun reuses every ngspice job whose deck and input files are unchanged. Use `--no-cache` to simulate everything again.
+A rerun reuses every ngspice job whose deck and input files are unchanged. Use `--no-cache` to simulate everything again.
 
 ## Accuracy gates
 
