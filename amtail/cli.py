@@ -13,6 +13,8 @@ from . import liberty
 from . import ngspice
 from . import spec as speclib
 from .errors import AmtailError
+from . import verify
+from .contour import Arc, Tracer
 from .flow import Flow, write_json
 from .jobs import cores
 
@@ -71,11 +73,22 @@ def write_library(spec, kit, profile_name, corner, results, build):
     return library
 
 
-def judge_library(spec, kit, results, library, folder, stage_seconds):
-    """Gates that read the written Liberty through the project's reader, OpenSTA and Yosys."""
+def simulate_pairs(spec, kit, corner, cell, pin, related, entry, library, folder, cache):
+    """Simulate the pair that the written tables give between grid points, as STA will use it."""
+    rows = []
+    for point, s_pair, h_pair in gatelib.interpolated_pairs(library, cell, pin, related, entry, kit.time_unit):
+        arc = Arc(cell, pin, point["captured"], corner, point["constrained"], point["related"])
+        tracer = Tracer(kit, spec, cell, arc, folder / arc.name.replace("/", "_"), cache)
+        for row in verify.pair_trials(tracer, s_pair, h_pair, tracer.relax()):
+            rows.append(dict(row, arc=arc.name))
+    return rows
+
+
+def judge_library(spec, kit, corner, results, library, folder, stage_seconds, cache=None):
+    """Gates that read the written Liberty through the project's reader, OpenSTA, Yosys and ngspice."""
     from . import paths as paths_module
 
-    found, offgrid_rows, sta_rows = [], [], []
+    found, offgrid_rows, sta_rows, pair_rows = [], [], [], []
     paths_module.check_read(library, folder / "read")
     for cell, pins in results["cells"].items():
         related = spec["cells"][cell]["clock"]
@@ -83,6 +96,9 @@ def judge_library(spec, kit, results, library, folder, stage_seconds):
             gate, rows = gatelib.offgrid_gate(library, cell, pin, related, entry, spec, kit.time_unit)
             found.append(gate)
             offgrid_rows += rows
+            rows = simulate_pairs(spec, kit, corner, cell, pin, related, entry, library, folder / "pairs", cache)
+            found.append(gatelib.pair_gate(cell, pin, rows))
+            pair_rows += rows
             sta = paths_module.sta_constraints(library, cell, constraint_points(entry),
                                                folder / f"constraints_{cell}_{pin}",
                                                spec["verify"]["interp_pct"], spec["verify"]["interp_ps"])
@@ -96,17 +112,23 @@ def judge_library(spec, kit, results, library, folder, stage_seconds):
     stage_seconds["paths"] = time.time() - started
     found.append(gatelib.Gate("timed paths", timed["worst_error_pct"], spec["paths"]["tolerance_pct"], "%",
                               timed["passed"], f"worst on {timed['worst_path']}"))
-    return found, offgrid_rows, sta_rows, timed
+    return found, offgrid_rows, sta_rows, pair_rows, timed
 
 
-def verdict(found):
+def verdict(found, pending="signoff/pending"):
+    """Every accuracy gate must pass; a miss of one of the project's further checks must stand on the pending list."""
     for gate in found:
         log("amtail: " + gate.line())
-    missed = [g for g in found if not g.passed]
-    if missed:
-        log(f"amtail: {len(missed)} accuracy gates missed")
+    missed = [g for g in found if not g.passed and not g.listed]
+    keys = gatelib.listed_rows(pending)
+    unlisted = [g for g in found if not g.passed and g.listed and g.listed not in keys]
+    for gate in unlisted:
+        log(f"amtail: {gate.name} missed and {gate.listed} is not on {pending}")
+    if missed or unlisted:
+        log(f"amtail: {len(missed)} accuracy gates missed, {len(unlisted)} misses not listed")
         return 1
-    log("amtail: every accuracy gate passed")
+    listed = [g for g in found if not g.passed]
+    log("amtail: every accuracy gate passed" + (f"; {len(listed)} listed misses" if listed else ""))
     return 0
 
 
@@ -127,8 +149,8 @@ def run(arguments):
         results = flow.run(arcs_module)
         found, kit_rows = judge_contours(spec, flow.kit, results)
         library = write_library(spec, flow.kit, arguments.profile, corner, results, build)
-        more, offgrid_rows, sta_rows, timed = judge_library(spec, flow.kit, results, library,
-                                                             build / "paths" / corner, flow.stage_seconds)
+        more, offgrid_rows, sta_rows, pair_rows, timed = judge_library(
+            spec, flow.kit, corner, results, library, build / "paths" / corner, flow.stage_seconds, flow.cache)
         found += more
 
         # report
@@ -137,7 +159,7 @@ def run(arguments):
                     "date": datetime.date.today().isoformat(), "spec_digest": spec["digest"],
                     "cache": not arguments.no_cache, "decks": flow.decks, "reused_decks": flow.reused}
         summary = {"identity": identity, "gates": [g.__dict__ for g in found], "kit_rows": kit_rows,
-                   "offgrid_rows": offgrid_rows, "sta_rows": sta_rows, "timed": timed,
+                   "offgrid_rows": offgrid_rows, "sta_rows": sta_rows, "pair_rows": pair_rows, "timed": timed,
                    "stage_seconds": flow.stage_seconds, "wall_seconds": time.time() - started,
                    "library": str(library)}
         write_json(build / "results" / corner / "gates.json", summary)
@@ -177,8 +199,9 @@ def liberty_command(arguments):
         results = load_results(arguments.build, corner, profile)
         library = write_library(spec, kit, arguments.profile, corner, results, arguments.build)
         if arguments.check:
-            found, _, _, _ = judge_library(spec, kit, results, library,
-                                           Path(arguments.build) / "paths" / f"{corner}-check", {})
+            found, _, _, _, _ = judge_library(spec, kit, corner, results, library,
+                                              Path(arguments.build) / "paths" / f"{corner}-check", {},
+                                              Path(arguments.build) / "cache")
             status = max(status, verdict(found))
     return status
 

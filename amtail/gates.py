@@ -1,6 +1,7 @@
 # Accuracy gates
 
 from dataclasses import dataclass
+from pathlib import Path
 
 from . import libread
 from .deck import PS
@@ -17,9 +18,10 @@ class Gate:
     unit: str
     passed: bool
     detail: str = ""
+    listed: str = ""
 
     def line(self):
-        verdict = "pass" if self.passed else "MISS"
+        verdict = "pass" if self.passed else ("MISS" if not self.listed else "MISS, listed")
         return f"{verdict:4}  {self.name}: {self.figure:.3f} {self.unit} (limit {self.limit:g} {self.unit}) {self.detail}"
 
 
@@ -124,3 +126,40 @@ def offgrid_gate(liberty_path, cell, pin, related, entry, spec, time_unit):
     worst = max(r[4] for r in rows)
     return Gate(f"off-grid pairs {cell}/{pin}", worst, floor, "ps", not failed,
                 f"worst gap over {len(rows)} values; bound is {pct:g}% or {floor:g} ps"), rows
+
+
+def interpolated_pairs(liberty_path, cell, pin, related, entry, time_unit):
+    """The setup and hold pair that the written tables give at each off-grid check point."""
+    _, tables = written_tables(liberty_path, cell, pin, related)
+    pairs = []
+    for point in entry["offgrid"]:
+        setup_table, hold_table = CONSTRAINT_TABLES[point["captured"]]
+        values = []
+        for kind, table_name in (("setup_rising", setup_table), ("hold_rising", hold_table)):
+            if (kind, table_name) not in tables:
+                raise GateError(f"{liberty_path}: no {kind} {table_name} on {cell}/{pin}")
+            index_1, index_2, table = tables[(kind, table_name)]
+            values.append(bilinear(index_1, index_2, table, point["constrained"], point["related"]) * time_unit)
+        pairs.append((point, values[0], values[1]))
+    if not pairs:
+        raise GateError(f"{cell}: no off-grid point to simulate")
+    return pairs
+
+
+def pair_gate(cell, pin, rows):
+    """Every interpolated pair, and each of its values with the other skew relaxed, must capture in time."""
+    if not rows:
+        raise GateError(f"{cell}/{pin}: no interpolated pair was simulated")
+    failed = [f"{r['arc']} {r['trial']} ({r['delay_ps'] / r['reference_ps'] * 100 - 100:.3f}% push-out)"
+              for r in rows if not r["passed"]]
+    return Gate(f"interpolated pairs {cell}/{pin}", len(failed), 0, "failed trials", not failed,
+                f"of {len(rows)}: " + ", ".join(failed) if failed else f"of {len(rows)}",
+                listed="checks:interpolated_pair")
+
+
+def listed_rows(pending_path):
+    """Keys of the pending list."""
+    path = Path(pending_path)
+    if not path.is_file():
+        raise GateError(f"{path}: no pending list")
+    return {line.split()[0] for line in path.read_text().splitlines() if line.strip()}

@@ -118,6 +118,13 @@ def write(folder, results, summary, spec):
     lines += table(["arc", "timing type", "direct (ps)", "table (ps)", "gap (ps)", "verdict"],
                    [[a, k, f"{d:.2f}", f"{e:.2f}", f"{g:.2f}", "pass" if ok else "MISS"]
                     for a, k, d, e, g, ok in summary["offgrid_rows"]])
+    lines += ["", "## Interpolated pairs between grid points", "",
+              "Each pair is read from the written tables at an off-grid check point and simulated, alone and "
+              "with the other skew relaxed. It passes when the output captures within the criterion.", ""]
+    lines += table(["arc", "trial", "S (ps)", "H (ps)", "delay (ps)", "reference (ps)", "verdict"],
+                   [[r["arc"], r["trial"], f"{r['s_ps']:.2f}", f"{r['h_ps']:.2f}", f"{r['delay_ps']:.2f}",
+                     f"{r['reference_ps']:.2f}", "pass" if r["passed"] else "MISS"]
+                    for r in summary.get("pair_rows", [])])
     lines += ["", "## OpenSTA reading of the written constraints", ""]
     lines += table(["point", "captured", "setup direct / STA (ps)", "hold direct / STA (ps)", "verdict"],
                    [[f"{r['constrained_ns']:g}/{r['related_ns']:g}", r["captured"],

@@ -87,20 +87,23 @@ def verify_contour(tracer, contour, spec):
     return [{"angle": a, "s_ps": s / PS, "h_ps": h / PS, "error_ps": e / PS} for a, s, h, e in rows]
 
 
-def check_written(tracer, contour, relax):
-    """The written pair must pass, and so must each value with the other skew relaxed."""
-    s_written, h_written = contour.written
-    trials = [("pair", s_written, h_written), ("setup", s_written, relax), ("hold", relax, h_written)]
+def pair_trials(tracer, s_pair, h_pair, relax):
+    """A setup and hold pair must capture in time, and so must each value with the other skew relaxed."""
+    trials = [("pair", s_pair, h_pair), ("setup", s_pair, relax), ("hold", relax, h_pair)]
     tasks = [Task(SINGLE, s, h, 0.0, 0.0, 0.0, 0.0) for _, s, h in trials]
-    result, _ = tracer.run(tasks, contour.s_ind, contour.h_ind)
+    result, _ = tracer.run(tasks)
     rows = []
     for index, (name, s, h) in enumerate(trials):
         found = [e for e in result.evaluations if e.task == index and e.mode == 1]
         if len(found) != 1:
-            raise ContourError(f"{contour.arc.name}: written-pair trial {name} was not simulated once")
+            raise ContourError(f"{tracer.arc.name}: pair trial {name} was not simulated once")
         rows.append({"trial": name, "s_ps": s / PS, "h_ps": h / PS, "passed": found[0].passed,
-                     "delay_ps": found[0].delay / PS})
+                     "delay_ps": found[0].delay / PS, "reference_ps": result.reference / PS})
     return rows
+
+
+def check_written(tracer, contour, relax):
+    return pair_trials(tracer, *contour.written, relax)
 
 
 def worst(values):

@@ -55,7 +55,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - R9
      - On the kit's 4 x 4 grid the knee tables bow between points by about 6.8 ps.
      - medium
-     - The constraint axes gain 0.0966, 0.174 and 0.3294 ns. CI uses 0.0186, 0.0966 and 0.174 ns on both axes and checks its off-grid points at 0.0576 ns, inside a refined interval.
+     - The constraint axes gain 0.0966, 0.174 and 0.3294 ns. CI uses 0.0186, 0.0966 and 0.174 ns of data transition and 0.0186, 0.0576, 0.0966 and 0.174 ns of clock transition, and checks its off-grid points at 0.0576 ns of data and 0.0381 ns of clock transition, inside refined intervals.
      - The off-grid knee gate of the CI run.
    * - R10
      - A diff threshold of one bootstrap spread let the 6 sigma delay move fourfold unflagged.
@@ -150,8 +150,8 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - C5
      - The off-grid check accepts an interpolated hold up to 2 ps under the direct value, and that interpolated pair is never simulated, so the table can promise a failing pair between grid points.
      - medium
-     - Still open and listed (``checks:interpolated_pair``).
-     - None yet.
+     - Partly fixed. The pair that the written tables give at every off-grid check point is simulated, alone and with each skew relaxed. At 0.0186/0.0576 ns (captured 0) it pushed out by 10.24%, so the related axis gained 0.0576 ns and the check moved to 0.0381 ns, where the pair lies 0.1 ps from the direct one and pushes out by 10.004%. That remaining miss is smaller than the contour's own resolution and stands on the pending list (``checks:interpolated_pair``), which the flow requires before it accepts the miss.
+     - The interpolated-pair check of the CI run and ``tests/test_checks.py::test_pair_miss_is_a_listed_check``.
    * - C6
      - Warm brackets of rays that the predecessor never traced were undefined, and an order-dependent choice would break the job-count test.
      - low

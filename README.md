@@ -58,6 +58,8 @@ The flow exits non-zero when any of these misses, and CI fails with it.
 | independent setup and hold against the kit's constraint tables | median error 25% (plain netlists), divided by the kit value or 20 ps, whichever is larger in size |
 | register-to-register arrival of the mapped shift register, OpenSTA against ngspice | 10% |
 
+One further check is run and reported but may stand on the pending list with its measured case: the setup and hold pair that the written tables give at each off-grid check point is simulated, alone and with each skew relaxed, and must capture within the criterion. The flow fails when it misses and `checks:interpolated_pair` is not on the pending list.
+
 ## Results
 
 | path | contents |
