@@ -61,7 +61,8 @@ def write(folder, results, summary, spec):
     lines = [f"# Amtail run {identity['profile']}-{identity['corner']}", "",
              f"This report was made by `amtail run --profile {identity['profile']} --corner {identity['corner']} "
              f"--jobs {identity['jobs']}` at commit {identity['commit']} on {identity['date']}, "
-             f"with {identity['ngspice']} and the job cache {'on' if identity['cache'] else 'off'}. "
+             f"with {identity['ngspice']} and the job cache {'on' if identity['cache'] else 'off'} "
+             f"({identity.get('reused_decks', 0)} of {identity.get('decks', 0)} contour decks reused). "
              f"The library is `{summary['library']}`.", "", "## Gates", ""]
     lines += table(["gate", "figure", "limit", "verdict", "note"],
                    [[g["name"], f"{g['figure']:.3f} {g['unit']}", f"{g['limit']:g} {g['unit']}",

@@ -1,6 +1,6 @@
 # Amtail run ci-tt
 
-This report was made by `amtail run --profile ci --corner tt --jobs 2` at commit 67ad0a0 on 2026-12-19, with ngspice-45 and the job cache on. The library is `build/lib/tt/amtail_tt.lib`.
+This report was made by `amtail run --profile ci --corner tt --jobs 2` at commit 67ad0a0 on 2026-12-19, with ngspice-45 and the job cache on (0 of 77 contour decks reused). The library is `build/lib/tt/amtail_tt.lib`.
 
 ## Gates
 
