@@ -66,7 +66,8 @@ def write(folder, results, summary, spec):
              f"The library is `{summary['library']}`.", "", "## Gates", ""]
     lines += table(["gate", "figure", "limit", "verdict", "note"],
                    [[g["name"], f"{g['figure']:.3f} {g['unit']}", f"{g['limit']:g} {g['unit']}",
-                     "pass" if g["passed"] else "MISS", g["detail"]] for g in summary["gates"]])
+                     "pass" if g["passed"] else ("MISS, listed" if g.get("listed") else "MISS"), g["detail"]]
+                    for g in summary["gates"]])
 
     lines += ["", "## Contours", ""]
     errors = []
@@ -115,7 +116,7 @@ def write(folder, results, summary, spec):
     lines += table(["arc", "timing type", "table", "ours (ps)", "kit (ps)", "error (%)"],
                    [[a, k, t, f"{o:.2f}", f"{r:.2f}", f"{e:.1f}"] for a, k, t, o, r, e in summary["kit_rows"]])
     lines += ["", "The error is divided by the kit value or 20 ps, whichever is larger in size.", "",
-              "## Knees between grid points", ""]
+              "## Written pairs between grid points", ""]
     lines += table(["arc", "timing type", "direct (ps)", "table (ps)", "gap (ps)", "verdict"],
                    [[a, k, f"{d:.2f}", f"{e:.2f}", f"{g:.2f}", "pass" if ok else "MISS"]
                     for a, k, d, e, g, ok in summary["offgrid_rows"]])

@@ -15,7 +15,7 @@ This report was made by `amtail run --profile ci --corner tt --jobs 2` at commit
 | delay grid sg13g2_dfrbp_1 | 0.000 misses | 0 misses | pass | after 2328 interval checks |
 | delay grid sg13g2_inv_1 | 0.000 misses | 0 misses | pass | after 1292 interval checks |
 | off-grid pairs sg13g2_dfrbp_1/D | 1.325 ps | 2 ps | pass | worst gap over 8 values; bound is 5% or 2 ps |
-| interpolated pairs sg13g2_dfrbp_1/D | 1.000 failed trials | 0 failed trials | MISS | of 12: sg13g2_dfrbp_1/D/c0/0.0186_0.0381 pair (10.004% push-out) |
+| interpolated pairs sg13g2_dfrbp_1/D | 1.000 failed trials | 0 failed trials | MISS, listed | of 12: sg13g2_dfrbp_1/D/c0/0.0186_0.0381 pair (10.004% push-out) |
 | OpenSTA constraints sg13g2_dfrbp_1/D | 0.001 ps | 2 ps | pass | worst gap over 24 points |
 | timed paths | -0.472 % | 10 % | pass | worst on r0->r1 rise |
 
@@ -112,7 +112,7 @@ The search spent 2808 transients on 227 converged points, 12.4 transients a poin
 
 The error is divided by the kit value or 20 ps, whichever is larger in size.
 
-## Knees between grid points
+## Written pairs between grid points
 
 | arc | timing type | direct (ps) | table (ps) | gap (ps) | verdict |
 |---|---|---|---|---|---|
