@@ -1,12 +1,6 @@
 # Register-to-register arrivals
 
-proc setting {name} {
-    if {![info exists ::env($name)]} {
-        puts "AMTAIL_ERROR $name is not set"
-        exit 1
-    }
-    return $::env($name)
-}
+source [file join [file dirname [info script]] settings.tcl]
 
 set liberty [setting AMTAIL_LIBERTY]
 set mode [setting AMTAIL_MODE]
