@@ -12,9 +12,9 @@ from . import gates as gatelib
 from . import liberty
 from . import ngspice
 from . import spec as speclib
-from .errors import AmtailError
 from . import verify
 from .contour import Arc, Tracer
+from .errors import AmtailError
 from .flow import Flow, write_json
 from .jobs import cores
 
@@ -57,9 +57,7 @@ def judge_contours(spec, kit, results):
             found.append(gate)
             kit_rows += rows
     for cell, result in results["arcs"].items():
-        misses = result.get("misses", [])
-        found.append(gatelib.Gate(f"delay grid {cell}", len(misses), 0, "misses", not misses,
-                                  f"after {len(result.get('checks', []))} interval checks"))
+        found.append(gatelib.delay_gate(cell, result))
     return found, kit_rows
 
 
@@ -88,6 +86,7 @@ def judge_library(spec, kit, corner, results, library, folder, stage_seconds, ca
     """Gates that read the written Liberty through the project's reader, OpenSTA, Yosys and ngspice."""
     from . import paths as paths_module
 
+    started = time.time()
     found, offgrid_rows, sta_rows, pair_rows = [], [], [], []
     paths_module.check_read(library, folder / "read")
     for cell, pins in results["cells"].items():
@@ -102,14 +101,10 @@ def judge_library(spec, kit, corner, results, library, folder, stage_seconds, ca
             sta = paths_module.sta_constraints(library, cell, constraint_points(entry),
                                                folder / f"constraints_{cell}_{pin}",
                                                spec["verify"]["interp_pct"], spec["verify"]["interp_ps"])
-            failed = [r for r in sta if not r["pass"]]
-            worst = max(max(abs(r["setup_error_ps"]), abs(r["hold_error_ps"])) for r in sta)
-            found.append(gatelib.Gate(f"OpenSTA constraints {cell}/{pin}", worst, spec["verify"]["interp_ps"],
-                                      "ps", not failed, f"worst gap over {len(sta)} points"))
+            found.append(gatelib.sta_gate(cell, pin, sta, spec))
             sta_rows += sta
-    started = time.time()
     timed = paths_module.timed_paths(kit, spec, library, folder / "shift3")
-    stage_seconds["paths"] = time.time() - started
+    stage_seconds["library checks"] = time.time() - started
     found.append(gatelib.Gate("timed paths", timed["worst_error_pct"], spec["paths"]["tolerance_pct"], "%",
                               timed["passed"], f"worst on {timed['worst_path']}"))
     return found, offgrid_rows, sta_rows, pair_rows, timed

@@ -163,3 +163,22 @@ def listed_rows(pending_path):
     if not path.is_file():
         raise GateError(f"{path}: no pending list")
     return {line.split()[0] for line in path.read_text().splitlines() if line.strip()}
+
+
+def delay_gate(cell, result):
+    """Delay and slew tables must interpolate within bound at every interval's middle, after refinement."""
+    misses = result.get("misses")
+    checks = result.get("checks")
+    if misses is None or not checks:
+        raise GateError(f"{cell}: the arc results hold no interval checks")
+    return Gate(f"delay grid {cell}", len(misses), 0, "misses", not misses, f"after {len(checks)} interval checks")
+
+
+def sta_gate(cell, pin, rows, spec):
+    """OpenSTA's reading of the written setup and hold against the directly simulated pairs."""
+    if not rows:
+        raise GateError(f"{cell}/{pin}: OpenSTA read no constraint point")
+    worst = max(max(abs(r["setup_error_ps"]), abs(r["hold_error_ps"])) for r in rows)
+    failed = [r for r in rows if not r["pass"]]
+    return Gate(f"OpenSTA constraints {cell}/{pin}", worst, spec["verify"]["interp_ps"], "ps", not failed,
+                f"worst gap over {len(rows)} points")

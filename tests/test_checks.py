@@ -232,3 +232,25 @@ def test_pair_miss_is_a_listed_check(tmp_path):
         cli.verdict([missed], tmp_path / "none")
     with pytest.raises(GateError):
         gates.pair_gate("c", "D", [])
+
+
+def sta_row(setup, hold, passed=True):
+    return {"setup_error_ps": setup, "hold_error_ps": hold, "pass": passed}
+
+
+def test_sta_gate_takes_the_worst_gap_in_both_orders(spec):
+    first = [sta_row(0.5, -1.5), sta_row(-0.2, 0.1)]
+    assert gates.sta_gate("c", "D", first, spec).figure == pytest.approx(1.5)
+    assert gates.sta_gate("c", "D", first[::-1], spec).figure == pytest.approx(1.5)
+    assert not gates.sta_gate("c", "D", [sta_row(0.1, 0.1), sta_row(2.5, 0.0, False)], spec).passed
+    with pytest.raises(GateError):
+        gates.sta_gate("c", "D", [], spec)
+
+
+def test_delay_gate_needs_its_checks():
+    assert gates.delay_gate("c", {"misses": [], "checks": [{}]}).passed
+    assert not gates.delay_gate("c", {"misses": [{}], "checks": [{}]}).passed
+    with pytest.raises(GateError):
+        gates.delay_gate("c", {"misses": [], "checks": []})
+    with pytest.raises(GateError):
+        gates.delay_gate("c", {})
