@@ -247,26 +247,17 @@ def delay_values(kit, spec, corner_name, cells, tasks, name):
 def parse_delay(lines, tasks, outputs, source):
     """Crossing times per task and output: (rising, delay, lower, upper) in seconds after the input threshold."""
     found = {}
-    count = None
-    for line in lines:
-        fields = line.split()
-        try:
-            if fields[0] == "ARC" and len(fields) == 10:
-                task, output, rising = (int(x) for x in fields[1:4])
-                if not 0 <= task < len(tasks) or not 0 <= output < len(outputs) or rising not in (0, 1):
-                    raise ValueError("task, output or direction out of range")
-                if (task, output) in found:
-                    raise ValueError("repeated")
-                crossings = [decks.split_value(fields[i], fields[i + 1]) for i in (4, 6, 8)]
-                found[(task, output)] = (bool(rising), *crossings)
-            elif fields[0] == "DONE" and len(fields) == 2 and count is None:
-                count = int(fields[1])
-            else:
-                raise ValueError("unknown form")
-        except (ValueError, IndexError) as error:
-            raise NgspiceError(f"{source}: cannot read line {line!r} ({error})") from error
-    if count is None:
-        raise NgspiceError(f"{source}: no closing count")
+
+    def arc(fields):
+        task, output, rising = (int(x) for x in fields[1:4])
+        if not 0 <= task < len(tasks) or not 0 <= output < len(outputs) or rising not in (0, 1):
+            raise ValueError("task, output or direction out of range")
+        if (task, output) in found:
+            raise ValueError("repeated")
+        crossings = [decks.split_value(fields[i], fields[i + 1]) for i in (4, 6, 8)]
+        found[(task, output)] = (bool(rising), *crossings)
+
+    count = decks.read_lines(lines, source, {"ARC": (10, arc)})
     missing = [(t, o) for t in range(len(tasks)) for o in range(len(outputs)) if (t, o) not in found]
     if missing:
         raise NgspiceError(f"{source}: no result for task and output {missing[0]}")
@@ -407,27 +398,18 @@ class Runner:
 
 def parse_capacitance(lines, inputs, source):
     pins = {}
-    count = None
-    for line in lines:
-        fields = line.split()
-        try:
-            if fields[0] == "CAP" and len(fields) == 7:
-                task, driven = int(fields[1]), int(fields[2])
-                if task != driven or not 0 <= task < len(inputs) or inputs[task] in pins:
-                    raise ValueError("task out of order")
-                rise = (float(fields[3]) + float(fields[4])) * 1e-3
-                fall = (float(fields[5]) + float(fields[6])) * 1e-3
-                if rise <= 0 or fall <= 0:
-                    raise ValueError("capacitance is not positive")
-                pins[inputs[task]] = {"rise_capacitance": rise, "fall_capacitance": fall}
-            elif fields[0] == "DONE" and len(fields) == 2 and count is None:
-                count = int(fields[1])
-            else:
-                raise ValueError("unknown form")
-        except (ValueError, IndexError) as error:
-            raise NgspiceError(f"{source}: cannot read line {line!r} ({error})") from error
-    if count is None:
-        raise NgspiceError(f"{source}: no closing count")
+
+    def capacitance(fields):
+        task, driven = int(fields[1]), int(fields[2])
+        if task != driven or not 0 <= task < len(inputs) or inputs[task] in pins:
+            raise ValueError("task out of order")
+        rise = (float(fields[3]) + float(fields[4])) * 1e-3
+        fall = (float(fields[5]) + float(fields[6])) * 1e-3
+        if rise <= 0 or fall <= 0:
+            raise ValueError("capacitance is not positive")
+        pins[inputs[task]] = {"rise_capacitance": rise, "fall_capacitance": fall}
+
+    count = decks.read_lines(lines, source, {"CAP": (7, capacitance)})
     if list(pins) != list(inputs):
         raise NgspiceError(f"{source}: capacitance of {[p for p in inputs if p not in pins]} is missing")
     return pins, count

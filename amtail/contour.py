@@ -170,7 +170,7 @@ def converged(point, tolerance, max_steps):
     return width_s <= tolerance * (1 + 1e-9) and width_h <= tolerance * (1 + 1e-9) and point.steps <= max_steps
 
 
-def check_point(point, evaluations, anchor, tolerance, max_steps, source):
+def check_point(point, evaluations, tolerance, max_steps, source):
     """Python's own check: both ends simulated, inner failed, outer passed, narrow enough."""
     close = lambda e, s, h: abs(e.s - s) < 2e-18 + 1e-9 * abs(s) and abs(e.h - h) < 2e-18 + 1e-9 * abs(h)
     failing = [e for e in evaluations if close(e, point.s_fail, point.h_fail) and not e.passed]
@@ -311,7 +311,7 @@ class Tracer:
         contour = self.spec["contour"]
         anchor_evals = [e for e in result.evaluations if e.mode == 4]
         for point in result.points:
-            check_point(point, result.evaluations, result.anchor, contour["tolerance_ps"] * PS,
+            check_point(point, result.evaluations, contour["tolerance_ps"] * PS,
                         contour["max_steps"], str(folder))
         if anchor_evals and anchor_evals[0].passed:
             raise ContourError(f"{folder}: anchor passes")

@@ -109,49 +109,68 @@ class ContourRun:
     waveforms: list
 
 
-def parse_contour(lines, source):
-    evaluations, points = [], []
-    reference = None
-    anchor = None
+def read_lines(lines, source, handlers):
+    """Hand each protocol line to the handler of its tag and return the closing count.
+
+    handlers maps a tag to (field count, function of the fields). A line of another tag or length, a
+    handler that raises ValueError or IndexError, a second closing count or none at all fails."""
     count = None
-    waveforms = []
     for line in lines:
         fields = line.split()
         try:
-            if fields[0] == "EVAL" and len(fields) == 12:
-                task, step, mode = (int(float(x)) for x in fields[1:4])
-                s = split_value(fields[4], fields[5])
-                h = split_value(fields[6], fields[7])
-                delay = split_value(fields[8], fields[9])
-                passed = int(float(fields[11]))
-                if passed not in (0, 1):
-                    raise ValueError("pass flag")
-                evaluations.append(Evaluation(task, step, mode, s, h, delay, float(fields[10]), bool(passed)))
-            elif fields[0] == "POINT" and len(fields) == 11:
-                values = [split_value(fields[i], fields[i + 1]) for i in (3, 5, 7, 9)]
-                points.append(Point(int(float(fields[1])), int(float(fields[2])), *values))
-            elif fields[0] == "REF" and len(fields) == 3:
-                reference = split_value(fields[1], fields[2])
-            elif fields[0] == "ANCHOR" and len(fields) == 5:
-                anchor = (split_value(fields[1], fields[2]), split_value(fields[3], fields[4]))
-            elif fields[0] == "PWL" and len(fields) == 4:
-                waveforms.append((int(float(fields[2])), int(float(fields[3])) // 2, []))
-            elif fields[0] == "PWLPOINT" and len(fields) == 4 and waveforms:
-                waveforms[-1][2].append((split_value(fields[1], fields[2]), float(fields[3])))
-            elif fields[0] == "DONE" and len(fields) == 2:
+            if fields[0] == "DONE" and len(fields) == 2 and count is None:
                 count = int(float(fields[1]))
+            elif fields[0] in handlers and len(fields) == handlers[fields[0]][0]:
+                handlers[fields[0]][1](fields)
             else:
                 raise ValueError("unknown form")
         except (ValueError, IndexError) as error:
             raise NgspiceError(f"{source}: cannot read line {line!r} ({error})") from error
-    if reference is None or count is None:
-        raise NgspiceError(f"{source}: no reference delay or no closing count")
+    if count is None:
+        raise NgspiceError(f"{source}: no closing count")
+    return count
+
+
+def parse_contour(lines, source):
+    evaluations, points, waveforms = [], [], []
+    found = {}
+
+    def evaluation(fields):
+        task, step, mode = (int(float(x)) for x in fields[1:4])
+        s = split_value(fields[4], fields[5])
+        h = split_value(fields[6], fields[7])
+        delay = split_value(fields[8], fields[9])
+        passed = int(float(fields[11]))
+        if passed not in (0, 1):
+            raise ValueError("pass flag")
+        evaluations.append(Evaluation(task, step, mode, s, h, delay, float(fields[10]), bool(passed)))
+
+    def point(fields):
+        values = [split_value(fields[i], fields[i + 1]) for i in (3, 5, 7, 9)]
+        points.append(Point(int(float(fields[1])), int(float(fields[2])), *values))
+
+    def waveform_point(fields):
+        if not waveforms:
+            raise ValueError("waveform point before its waveform")
+        waveforms[-1][2].append((split_value(fields[1], fields[2]), float(fields[3])))
+
+    handlers = {
+        "EVAL": (12, evaluation),
+        "POINT": (11, point),
+        "REF": (3, lambda f: found.update(reference=split_value(f[1], f[2]))),
+        "ANCHOR": (5, lambda f: found.update(anchor=(split_value(f[1], f[2]), split_value(f[3], f[4])))),
+        "PWL": (4, lambda f: waveforms.append((int(float(f[2])), int(float(f[3])) // 2, []))),
+        "PWLPOINT": (4, waveform_point),
+    }
+    count = read_lines(lines, source, handlers)
+    if "reference" not in found:
+        raise NgspiceError(f"{source}: no reference delay")
     if count != len(evaluations):
         raise NgspiceError(f"{source}: {len(evaluations)} evaluations read, {count} made")
     for index, size, points_read in waveforms:
         if len(points_read) != size:
             raise NgspiceError(f"{source}: waveform {index} has {len(points_read)} of {size} points")
-    return ContourRun(reference, evaluations, points, anchor, count, waveforms)
+    return ContourRun(found["reference"], evaluations, points, found.get("anchor"), count, waveforms)
 
 
 CONTOUR_TAGS = ("EVAL", "POINT", "REF", "ANCHOR", "DONE", "PWL", "PWLPOINT")

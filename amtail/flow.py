@@ -151,7 +151,6 @@ class Flow:
         return traces, checks, offgrid
 
     def run(self, arcs_module=None):
-        start = time.time()
         self.build.mkdir(parents=True, exist_ok=True)
         self.kit.write(self.build / "kit.json")
         for cell, reason in self.kit.absent.items():
@@ -183,7 +182,6 @@ class Flow:
             if contour is not None and job.stage == "contour":
                 self.decks += contour.decks
                 self.reused += contour.reused
-        self.wall_seconds = time.time() - start
         return self.collect(plan, arc_jobs)
 
     def collect(self, plan, arc_jobs):

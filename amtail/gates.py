@@ -7,6 +7,7 @@ from . import libread
 from .deck import PS
 from .errors import GateError
 from .liberty import CONSTRAINT_TABLES
+from . import verify
 from .verify import bilinear, kit_error, median, within
 
 
@@ -33,7 +34,7 @@ def contour_gate(cell, entry, spec):
         rows = point["verification"]
         if not rows:
             continue
-        worst = max(row["error_ps"] for row in rows)
+        worst = verify.worst([row["error_ps"] for row in rows])
         gates.append(Gate(f"contour {point['contour']['arc']}", worst, limit, "ps", worst <= limit,
                           f"over {len(rows)} unseen rays"))
     if not gates:
@@ -123,7 +124,7 @@ def offgrid_gate(liberty_path, cell, pin, related, entry, spec, time_unit):
     if not rows:
         raise GateError(f"{cell}: no knee was checked off the grid")
     failed = [r for r in rows if not r[5]]
-    worst = max(r[4] for r in rows)
+    worst = verify.worst([r[4] for r in rows])
     return Gate(f"off-grid pairs {cell}/{pin}", worst, floor, "ps", not failed,
                 f"worst gap over {len(rows)} values; bound is {pct:g}% or {floor:g} ps"), rows
 
@@ -178,7 +179,7 @@ def sta_gate(cell, pin, rows, spec):
     """OpenSTA's reading of the written setup and hold against the directly simulated pairs."""
     if not rows:
         raise GateError(f"{cell}/{pin}: OpenSTA read no constraint point")
-    worst = max(max(abs(r["setup_error_ps"]), abs(r["hold_error_ps"])) for r in rows)
+    worst = verify.worst([max(abs(r["setup_error_ps"]), abs(r["hold_error_ps"])) for r in rows])
     failed = [r for r in rows if not r["pass"]]
     return Gate(f"OpenSTA constraints {cell}/{pin}", worst, spec["verify"]["interp_ps"], "ps", not failed,
                 f"worst gap over {len(rows)} points")

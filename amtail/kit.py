@@ -101,13 +101,6 @@ def subckt_ports(netlist_text, cell):
     return match.group(1).split() if match else None
 
 
-def subckt_body(netlist_text, cell):
-    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s.*?^\.ends", netlist_text, re.M | re.I | re.S)
-    if not match:
-        raise KitError(f"{cell}: no subcircuit in the kit netlist")
-    return match.group(0)
-
-
 def header(library):
     facts = {}
     for key in HEADER_KEYS:

@@ -104,14 +104,14 @@ def test_check_point_needs_both_ends_simulated():
     found = point(5, 0.05 * PS, 0.05 * PS)
     failing = decks.Evaluation(0, 4, 3, found.s_fail, found.h_fail, -1, 1.2, False)
     passing = decks.Evaluation(0, 5, 3, found.s_pass, found.h_pass, 2e-10, 1.2, True)
-    contours.check_point(found, [failing, passing], None, tolerance, 20, "test")
+    contours.check_point(found, [failing, passing], tolerance, 20, "test")
     with pytest.raises(ContourError, match="inner end"):
-        contours.check_point(found, [passing], None, tolerance, 20, "test")
+        contours.check_point(found, [passing], tolerance, 20, "test")
     with pytest.raises(ContourError, match="outer end"):
-        contours.check_point(found, [failing], None, tolerance, 20, "test")
+        contours.check_point(found, [failing], tolerance, 20, "test")
     reversed_ends = decks.Evaluation(0, 5, 3, found.s_fail, found.h_fail, 2e-10, 1.2, True)
     with pytest.raises(ContourError):
-        contours.check_point(found, [reversed_ends, passing], None, tolerance, 20, "test")
+        contours.check_point(found, [reversed_ends, passing], tolerance, 20, "test")
 
 
 def made_contour(points, s_ind=100 * PS, h_ind=-20 * PS):
@@ -247,3 +247,15 @@ def test_later_points_write_on_the_first_points_angle(kit, spec, tmp_path):
     assert not later.full and later.knee is None
     s, h = later.written
     assert s / PS > 100 and h / PS > -20 and 900 < product(s, h) < 915
+
+
+def test_protocol_reader_refuses_a_second_count_and_a_short_line():
+    taken = []
+    handlers = {"ARC": (3, taken.append)}
+    assert decks.read_lines(["ARC 1 2", "DONE 1"], "test", handlers) == 1 and len(taken) == 1
+    with pytest.raises(NgspiceError, match="cannot read"):
+        decks.read_lines(["ARC 1 2", "DONE 1", "DONE 1"], "test", handlers)
+    with pytest.raises(NgspiceError, match="cannot read"):
+        decks.read_lines(["ARC 1", "DONE 1"], "test", handlers)
+    with pytest.raises(NgspiceError, match="closing count"):
+        decks.read_lines(["ARC 1 2"], "test", handlers)
