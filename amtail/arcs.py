@@ -6,6 +6,7 @@ from pathlib import Path
 
 from . import deck as decks
 from . import ngspice
+from . import tables
 from .errors import AmtailError, NgspiceError
 
 NS = 1e-9
@@ -117,36 +118,6 @@ def corner_values(kit, spec, corner_name, cell):
 def vector(values):
     # compose makes a scalar of a single value, so pad every vector
     return " ".join(decks.number(v) for v in values) + " 0"
-
-
-# Table lookup
-
-def interval(index, value):
-    if value < index[0] or value > index[-1]:
-        raise ValueError(f"{value} is outside the table ({index[0]} to {index[-1]})")
-    for i in range(len(index) - 1):
-        if value <= index[i + 1]:
-            return i
-    return len(index) - 2
-
-
-def bilinear(index_1, index_2, values, x, y):
-    """Bilinear interpolation of a table with rows along index_1 and columns along index_2."""
-    if len(index_1) < 2 or len(index_2) < 2:
-        raise ValueError("a table needs two or more values on each axis")
-    i = interval(index_1, x)
-    j = interval(index_2, y)
-    u = (x - index_1[i]) / (index_1[i + 1] - index_1[i])
-    v = (y - index_2[j]) / (index_2[j + 1] - index_2[j])
-    return ((1 - u) * (1 - v) * values[i][j] + u * (1 - v) * values[i + 1][j]
-            + (1 - u) * v * values[i][j + 1] + u * v * values[i + 1][j + 1])
-
-
-def within(direct, interpolated, pct, ps):
-    """Error of an interpolated value and whether it lies within pct percent or ps, whichever is larger."""
-    error = abs(interpolated - direct)
-    limit = max(abs(direct) * pct / 100.0, ps * 1e-3)
-    return error, limit, error <= limit
 
 
 # Delay decks
@@ -323,8 +294,8 @@ class Runner:
         for number, point in enumerate(points):
             merged = {o.pin: {} for o in self.cells.outputs}
             for task in (2 * number, 2 * number + 1):
-                for pin, tables in tables_at(self.kit, found, task, tasks[task][2], self.cells.outputs, source).items():
-                    merged[pin].update(tables)
+                for pin, values in tables_at(self.kit, found, task, tasks[task][2], self.cells.outputs, source).items():
+                    merged[pin].update(values)
             results[grid_key(point)] = merged
         return results
 
@@ -439,16 +410,19 @@ def table(results, index_1, index_2, pin, name):
     return [[results[grid_key((x, y))][pin][name] for y in index_2] for x in index_1]
 
 
-def judge(results, index_1, index_2, outputs, spec, round_number):
-    limits = spec["arcs"]
+def judge(results, index_1, index_2, outputs, spec, round_number, time_unit):
+    pct = spec["verify"]["interp_pct"]
+    floor = spec["verify"]["interp_ps"] * decks.PS / time_unit
     checks = []
     for axis, interval_number, point in check_points(index_1, index_2):
         for pin in outputs:
             for name in TABLES:
                 values = table(results, index_1, index_2, pin, name)
                 direct = results[grid_key(point)][pin][name]
-                interpolated = bilinear(index_1, index_2, values, *point)
-                error, limit, good = within(direct, interpolated, limits["interp_pct"], limits["interp_ps"])
+                interpolated = tables.bilinear(index_1, index_2, values, *point)
+                error = abs(interpolated - direct)
+                limit = tables.bound(direct, pct, floor)
+                good = error <= limit
                 checks.append({
                     "round": round_number, "pin": pin, "table": name, "axis": axis,
                     "interval": interval_number, "index_1": point[0], "index_2": point[1],
@@ -472,7 +446,7 @@ def refine(runner, index_1, index_2):
         missing = list(dict.fromkeys(p for p in wanted if grid_key(p) not in results))
         if missing:
             results.update(runner.points(missing, f"round{round_number}"))
-        found = judge(results, index_1, index_2, outputs, spec, round_number)
+        found = judge(results, index_1, index_2, outputs, spec, round_number, runner.kit.time_unit)
         checks += found
         failed = [c for c in found if not c["pass"]]
         if not failed:

@@ -8,7 +8,8 @@ from .deck import PS
 from .errors import GateError
 from .liberty import CONSTRAINT_TABLES
 from . import verify
-from .verify import bilinear, kit_error, median, within
+from .tables import bilinear, within
+from .verify import kit_error, median
 
 
 @dataclass

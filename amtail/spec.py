@@ -46,8 +46,6 @@ SCHEMA = {
         "clearance_ps": (float, 0.0, 10.0),
     },
     "arcs": {
-        "interp_pct": (float, 0.1, 100.0),
-        "interp_ps": (float, 0.01, 100.0),
         "max_refinements": (int, 0, 20),
     },
     "paths": {

@@ -112,28 +112,6 @@ def worst(values):
     return max(values)
 
 
-def bilinear(index_1, index_2, values, x, y):
-    """Bilinear interpolation inside a table; a point outside it is an error."""
-    index_1 = np.asarray(index_1, float)
-    index_2 = np.asarray(index_2, float)
-    values = np.asarray(values, float)
-    if values.shape != (len(index_1), len(index_2)):
-        raise GateError(f"table of shape {values.shape} does not fit its indices")
-    if not (index_1[0] <= x <= index_1[-1] and index_2[0] <= y <= index_2[-1]):
-        raise GateError(f"({x}, {y}) lies outside the table")
-    i = min(max(int(np.searchsorted(index_1, x, side="right")) - 1, 0), len(index_1) - 2)
-    j = min(max(int(np.searchsorted(index_2, y, side="right")) - 1, 0), len(index_2) - 2)
-    tx = (x - index_1[i]) / (index_1[i + 1] - index_1[i])
-    ty = (y - index_2[j]) / (index_2[j + 1] - index_2[j])
-    return float((1 - tx) * (1 - ty) * values[i, j] + tx * (1 - ty) * values[i + 1, j]
-                 + (1 - tx) * ty * values[i, j + 1] + tx * ty * values[i + 1, j + 1])
-
-
-def within(direct, estimate, pct, floor):
-    """True when the estimate lies within pct of the direct value or within floor, whichever is larger."""
-    return abs(estimate - direct) <= max(abs(direct) * pct / 100.0, floor)
-
-
 def kit_error(ours, kit, floor):
     """Relative error against the kit, divided by the kit value or the floor, whichever is larger in size."""
     return abs(ours - kit) / max(abs(kit), floor)

@@ -11,49 +11,12 @@ import pytest
 from amtail import arcs, ngspice
 from amtail.errors import NgspiceError
 
-INDEX_1 = [0.0, 1.0, 3.0]
-INDEX_2 = [0.0, 2.0, 4.0]
-VALUES = [[1.0, 2.0, 4.0], [3.0, 5.0, 9.0], [7.0, 11.0, 20.0]]
-
-
-# Table lookup
-
-def test_bilinear_inside_the_table():
-    assert arcs.bilinear(INDEX_1, INDEX_2, VALUES, 0.5, 1.0) == pytest.approx(2.75)
-    assert arcs.bilinear(INDEX_1, INDEX_2, VALUES, 2.0, 3.0) == pytest.approx(11.25)
-    assert arcs.bilinear(INDEX_1, INDEX_2, VALUES, 2.5, 2.5) == pytest.approx(11.4375)
-    assert arcs.bilinear(INDEX_1, INDEX_2, VALUES, 1.0, 3.0) == pytest.approx(7.0)
-    assert arcs.bilinear(INDEX_1, INDEX_2, VALUES, 3.0, 4.0) == pytest.approx(20.0)
-
-
-@pytest.mark.parametrize("x, y", [(3.1, 1.0), (-0.1, 1.0), (1.0, 4.5), (1.0, -1e-9)])
-def test_bilinear_refuses_points_outside(x, y):
-    with pytest.raises(ValueError):
-        arcs.bilinear(INDEX_1, INDEX_2, VALUES, x, y)
-
-
-# Refinement decision
-
-def test_limit_in_percent():
-    assert not arcs.within(0.100, 0.100 + 0.00501, 5.0, 2.0)[2]
-    assert arcs.within(0.100, 0.100 + 0.00499, 5.0, 2.0)[2]
-
-
-def test_limit_is_the_larger_of_the_two():
-    # 5 % of 20 ps is 1 ps, so the 2 ps floor applies
-    assert arcs.within(0.020, 0.0215, 5.0, 2.0)[2]
-    assert not arcs.within(0.020, 0.02201, 5.0, 2.0)[2]
-
-    # 5 % of 100 ps is 5 ps, which is larger than the floor
-    assert arcs.within(0.100, 0.103, 5.0, 2.0)[2]
-    assert not arcs.within(0.100, 0.1051, 5.0, 2.0)[2]
-
-
 class CurvedRunner:
     """Stands in for the simulator with a table curved along index_1 only."""
 
     def __init__(self, refinements):
-        self.spec = {"arcs": {"interp_pct": 5.0, "interp_ps": 2.0, "max_refinements": refinements}}
+        self.spec = {"verify": {"interp_pct": 5.0, "interp_ps": 2.0}, "arcs": {"max_refinements": refinements}}
+        self.kit = SimpleNamespace(time_unit=1e-9)
         self.cells = SimpleNamespace(outputs=[SimpleNamespace(pin="Y")])
         self.calls = []
 

@@ -4,61 +4,11 @@ import pytest
 
 from amtail import contour as contours
 from amtail import gates
-from amtail import libread
 from amtail import liberty
 from amtail import verify
 from amtail.contour import Arc, Contour
 from amtail.deck import PS, Evaluation
 from amtail.errors import ContourError, GateError
-
-INDEX_1 = [0.0, 1.0, 3.0]
-INDEX_2 = [0.0, 2.0, 6.0]
-# every corner of every interval differs
-TABLE = [[1.0, 2.0, 4.0],
-         [3.0, 7.0, 5.0],
-         [6.0, 9.0, 13.0]]
-
-
-def test_bilinear_on_the_grid():
-    assert verify.bilinear(INDEX_1, INDEX_2, TABLE, 1.0, 2.0) == pytest.approx(7.0)
-    assert verify.bilinear(INDEX_1, INDEX_2, TABLE, 3.0, 6.0) == pytest.approx(13.0)
-
-
-def test_bilinear_off_the_grid_in_each_axis():
-    # halfway along index_1 between 0 and 1 at index_2 = 0: (1 + 3) / 2
-    assert verify.bilinear(INDEX_1, INDEX_2, TABLE, 0.5, 0.0) == pytest.approx(2.0)
-    # halfway along index_2 between 0 and 2 at index_1 = 0: (1 + 2) / 2
-    assert verify.bilinear(INDEX_1, INDEX_2, TABLE, 0.0, 1.0) == pytest.approx(1.5)
-    # inside the first cell: 0.25 0.75 weights by hand
-    expected = 0.75 * 0.5 * 1.0 + 0.25 * 0.5 * 3.0 + 0.75 * 0.5 * 2.0 + 0.25 * 0.5 * 7.0
-    assert verify.bilinear(INDEX_1, INDEX_2, TABLE, 0.25, 1.0) == pytest.approx(expected)
-
-
-def test_bilinear_in_the_last_interval():
-    # x = 2 is halfway in [1, 3], y = 5 is three quarters of [2, 6]
-    expected = 0.5 * 0.25 * 7.0 + 0.5 * 0.25 * 9.0 + 0.5 * 0.75 * 5.0 + 0.5 * 0.75 * 13.0
-    assert verify.bilinear(INDEX_1, INDEX_2, TABLE, 2.0, 5.0) == pytest.approx(expected)
-
-
-def test_bilinear_outside_or_misfit_fails():
-    with pytest.raises(GateError):
-        verify.bilinear(INDEX_1, INDEX_2, TABLE, 3.5, 1.0)
-    with pytest.raises(GateError):
-        verify.bilinear(INDEX_1, INDEX_2, TABLE, 1.0, -0.1)
-    with pytest.raises(GateError):
-        verify.bilinear(INDEX_1, INDEX_2, TABLE[:2], 1.0, 1.0)
-
-
-def test_within_takes_the_larger_bound():
-    # 5% of 100 ps is 5 ps, larger than 2 ps
-    assert verify.within(100.0, 104.99, 5.0, 2.0)
-    assert not verify.within(100.0, 105.01, 5.0, 2.0)
-    # 5% of 10 ps is 0.5 ps, so 2 ps holds
-    assert verify.within(10.0, 11.99, 5.0, 2.0)
-    assert not verify.within(10.0, 12.01, 5.0, 2.0)
-    assert verify.within(-10.0, -11.99, 5.0, 2.0)
-    assert not verify.within(-100.0, -94.9, 5.0, 2.0)
-
 
 def test_kit_error_divides_by_size():
     assert verify.kit_error(-400.0, -414.72, 20.0) * 100 == pytest.approx(3.549, abs=0.01)
