@@ -12,8 +12,10 @@ from . import gates as gatelib
 from . import liberty
 from . import ngspice
 from . import spec as speclib
+from . import tables
 from . import verify
 from .contour import Arc, Tracer
+from .deck import PS
 from .errors import AmtailError
 from .flow import Flow, write_json
 from .jobs import cores
@@ -72,14 +74,19 @@ def write_library(spec, kit, profile_name, corner, results, build):
 
 
 def simulate_pairs(spec, kit, corner, cell, pin, related, entry, library, folder, cache):
-    """Simulate the pair that the written tables give between grid points, as STA will use it."""
-    rows = []
+    """Simulate the pair that the written tables give between grid points, as STA will use it, and measure
+    how far the contour-pair table lies from the contour there."""
+    rows, bows = [], []
+    pairs = gatelib.contour_tables(entry)
     for point, s_pair, h_pair in gatelib.interpolated_pairs(library, cell, pin, related, entry, kit.time_unit):
         arc = Arc(cell, pin, point["captured"], corner, point["constrained"], point["related"])
         tracer = Tracer(kit, spec, cell, arc, folder / arc.name.replace("/", "_"), cache)
         for row in verify.pair_trials(tracer, s_pair, h_pair, tracer.relax()):
             rows.append(dict(row, arc=arc.name))
-    return rows
+        pair = [tables.bilinear(*pairs[(point["captured"], kind)], point["constrained"], point["related"]) * PS
+                for kind in ("setup", "hold")]
+        bows.append(dict(verify.bow(tracer, point["contour"], pair), arc=arc.name))
+    return rows, bows
 
 
 def judge_library(spec, kit, corner, results, library, folder, stage_seconds, cache=None):
@@ -87,17 +94,20 @@ def judge_library(spec, kit, corner, results, library, folder, stage_seconds, ca
     from . import paths as paths_module
 
     started = time.time()
-    found, offgrid_rows, sta_rows, pair_rows = [], [], [], []
+    found, offgrid_rows, sta_rows, pair_rows, bow_rows = [], [], [], [], []
     paths_module.check_read(library, folder / "read")
     for cell, pins in results["cells"].items():
         related = spec["cells"][cell]["clock"]
         for pin, entry in pins.items():
-            gate, rows = gatelib.offgrid_gate(library, cell, pin, related, entry, spec, kit.time_unit)
-            found.append(gate)
+            rows = gatelib.offgrid_rows(library, cell, pin, related, entry, kit.time_unit)
+            found.append(gatelib.offgrid_gate(cell, pin, rows, spec))
+            found.append(gatelib.margin_gate(cell, pin, entry, rows, spec))
             offgrid_rows += rows
-            rows = simulate_pairs(spec, kit, corner, cell, pin, related, entry, library, folder / "pairs", cache)
+            rows, bows = simulate_pairs(spec, kit, corner, cell, pin, related, entry, library, folder / "pairs", cache)
             found.append(gatelib.pair_gate(cell, pin, rows))
+            found += gatelib.bow_gates(cell, pin, bows, spec, corner)
             pair_rows += rows
+            bow_rows += bows
             sta = paths_module.sta_constraints(library, cell, constraint_points(entry),
                                                folder / f"constraints_{cell}_{pin}",
                                                spec["verify"]["interp_pct"], spec["verify"]["interp_ps"])
@@ -106,8 +116,8 @@ def judge_library(spec, kit, corner, results, library, folder, stage_seconds, ca
     timed = paths_module.timed_paths(kit, spec, library, folder / "shift3")
     stage_seconds["library checks"] = time.time() - started
     found.append(gatelib.Gate("timed paths", timed["worst_error_pct"], spec["paths"]["tolerance_pct"], "%",
-                              timed["passed"], f"worst on {timed['worst_path']}"))
-    return found, offgrid_rows, sta_rows, pair_rows, timed
+                              timed["passed"], f"worst on {timed['worst_path']}", key="checks:timed_paths"))
+    return found, offgrid_rows, sta_rows, pair_rows, bow_rows, timed
 
 
 def verdict(found, pending="signoff/pending"):
@@ -144,7 +154,7 @@ def run(arguments):
         results = flow.run(arcs_module)
         found, kit_rows = judge_contours(spec, flow.kit, results)
         library = write_library(spec, flow.kit, arguments.profile, corner, results, build)
-        more, offgrid_rows, sta_rows, pair_rows, timed = judge_library(
+        more, offgrid_rows, sta_rows, pair_rows, bow_rows, timed = judge_library(
             spec, flow.kit, corner, results, library, build / "paths" / corner, flow.stage_seconds, flow.cache)
         found += more
 
@@ -154,7 +164,8 @@ def run(arguments):
                     "date": datetime.date.today().isoformat(), "spec_digest": spec["digest"],
                     "cache": not arguments.no_cache, "decks": flow.decks, "reused_decks": flow.reused}
         summary = {"identity": identity, "gates": [g.__dict__ for g in found], "kit_rows": kit_rows,
-                   "offgrid_rows": offgrid_rows, "sta_rows": sta_rows, "pair_rows": pair_rows, "timed": timed,
+                   "offgrid_rows": offgrid_rows, "sta_rows": sta_rows, "pair_rows": pair_rows, "bow_rows": bow_rows,
+                   "timed": timed,
                    "stage_seconds": flow.stage_seconds, "wall_seconds": time.time() - started,
                    "library": str(library)}
         write_json(build / "results" / corner / "gates.json", summary)
@@ -194,7 +205,7 @@ def liberty_command(arguments):
         results = load_results(arguments.build, corner, profile)
         library = write_library(spec, kit, arguments.profile, corner, results, arguments.build)
         if arguments.check:
-            found, _, _, _, _ = judge_library(spec, kit, corner, results, library,
+            found, _, _, _, _, _ = judge_library(spec, kit, corner, results, library,
                                               Path(arguments.build) / "paths" / f"{corner}-check", {},
                                               Path(arguments.build) / "cache")
             status = max(status, verdict(found))

@@ -37,6 +37,7 @@ class Contour:
     knee: tuple = None
     knee_angle: float = None
     written_angle: float = None
+    pair: tuple = None
     written: tuple = None
     transients: int = 0
     search_transients: int = 0
@@ -60,6 +61,7 @@ class Contour:
             "knee_ps": [x / PS for x in self.knee] if self.knee else None,
             "knee_angle": self.knee_angle,
             "written_angle": self.written_angle,
+            "pair_ps": [x / PS for x in self.pair] if self.pair else None,
             "written_ps": [x / PS for x in self.written] if self.written else None,
             "transients": self.search_transients,
             "all_transients": self.transients,
@@ -279,6 +281,20 @@ def safe_pair(knee, contour):
     raise ContourError(f"{contour.arc.name}: the written pair did not settle outside the contour")
 
 
+def margin(spec, corner):
+    """Written margin of a corner in seconds; a corner without a measured margin cannot be written."""
+    value = spec["corner"][corner].get("margin_ps")
+    if value is None:
+        raise ContourError(f"{spec.get('path', 'spec')}: corner.{corner}.margin_ps: no measured margin for this corner")
+    return value * PS
+
+
+def with_margin(pair, angle, distance):
+    """The pair moved a distance further out along the ray at its angle."""
+    theta = math.radians(angle)
+    return pair[0] + distance * math.cos(theta), pair[1] + distance * math.sin(theta)
+
+
 # Runs
 
 class Tracer:
@@ -432,7 +448,8 @@ class Tracer:
             self.more_rays([angle], previous)
         value = self.contour.rays[angle]
         self.contour.written_angle = angle
-        self.contour.written = safe_pair((value[2], value[3]), self.contour)
+        self.contour.pair = safe_pair((value[2], value[3]), self.contour)
+        self.contour.written = with_margin(self.contour.pair, angle, margin(self.spec, self.arc.corner))
 
     def full(self, previous=None):
         if previous is not None and previous.full:

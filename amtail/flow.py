@@ -2,16 +2,14 @@
 
 import csv
 import json
-import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import contour as contours
 from . import kit as kits
 from . import verify
 from .contour import Arc, Tracer
 from .deck import PS
-from .errors import AmtailError, GateError
+from .errors import AmtailError
 from .jobs import Job, run_all
 
 
@@ -67,13 +65,28 @@ def full_points(profile, kit):
 
 
 def offgrid_points(profile):
+    index_1 = profile["constraint_index_1"]
+    index_2 = profile["constraint_index_2"]
     if profile["offgrid"] == "middles":
-        index_1 = profile["constraint_index_1"]
-        index_2 = profile["constraint_index_2"]
         points = [((a + b) / 2, index_2[0]) for a, b in zip(index_1, index_1[1:])]
         points += [(index_1[0], (a + b) / 2) for a, b in zip(index_2, index_2[1:])]
-        return points
-    return [tuple(p) for p in profile["offgrid"]]
+    else:
+        points = [tuple(p) for p in profile["offgrid"]]
+    check_coverage(index_1, index_2, points)
+    return points
+
+
+def check_coverage(index_1, index_2, points):
+    """Every interval of each axis must hold an off-grid check point inside it."""
+    for x, y in points:
+        if not (index_1[0] <= x <= index_1[-1] and index_2[0] <= y <= index_2[-1]):
+            raise AmtailError(f"off-grid point ({x}, {y}) lies outside the constraint grid")
+        if x in index_1 and y in index_2:
+            raise AmtailError(f"off-grid point ({x}, {y}) lies on the constraint grid")
+    for axis, index, values in ((1, index_1, [p[0] for p in points]), (2, index_2, [p[1] for p in points])):
+        for low, high in zip(index, index[1:]):
+            if not any(low < value < high for value in values):
+                raise AmtailError(f"no off-grid point lies between {low} and {high} ns on constraint axis {axis}")
 
 
 def offgrid_predecessor(profile, x, y):

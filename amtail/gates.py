@@ -8,6 +8,7 @@ from .deck import PS
 from .errors import GateError
 from .liberty import CONSTRAINT_TABLES
 from . import verify
+from . import tables
 from .tables import bilinear, within
 from .verify import kit_error, median
 
@@ -21,6 +22,7 @@ class Gate:
     passed: bool
     detail: str = ""
     listed: str = ""
+    key: str = ""
 
     def line(self):
         verdict = "pass" if self.passed else ("MISS" if not self.listed else "MISS, listed")
@@ -37,7 +39,7 @@ def contour_gate(cell, entry, spec):
             continue
         worst = verify.worst([row["error_ps"] for row in rows])
         gates.append(Gate(f"contour {point['contour']['arc']}", worst, limit, "ps", worst <= limit,
-                          f"over {len(rows)} unseen rays"))
+                          f"over {len(rows)} unseen rays", key="checks:contour"))
     if not gates:
         raise GateError(f"{cell}: no contour has verification rays")
     return gates
@@ -54,7 +56,7 @@ def written_gate(cell, entry):
         count += len(trials)
         failed += [f"{point['contour']['arc']} {t['trial']}" for t in trials if not t["passed"]]
     return Gate(f"written pairs {cell}", len(failed), 0, "failed trials", not failed,
-                f"of {count}: " + ", ".join(failed) if failed else f"of {count}")
+                f"of {count}: " + ", ".join(failed) if failed else f"of {count}", key="checks:written_pair")
 
 
 def kit_constraint_tables(kit, cell, pin, related):
@@ -90,7 +92,7 @@ def kit_median_gate(kit, cell, pin, related, entry, spec):
             rows.append((summary["arc"], kind, table_name, ours, reference / PS, error * 100))
     figure = median(errors) * 100
     return Gate(f"kit median {cell}/{pin}", figure, limit, "%", figure <= limit,
-                f"over {len(errors)} independent values"), rows
+                f"over {len(errors)} independent values", key="checks:kit_median"), rows
 
 
 def written_tables(liberty_path, cell, pin, related):
@@ -105,29 +107,102 @@ def written_tables(liberty_path, cell, pin, related):
     return library, tables
 
 
-def offgrid_gate(liberty_path, cell, pin, related, entry, spec, time_unit):
-    """Knees found directly between grid points against the written table's interpolation."""
-    pct = spec["verify"]["interp_pct"]
-    floor = spec["verify"]["interp_ps"]
-    _, tables = written_tables(liberty_path, cell, pin, related)
+def contour_tables(entry, name="pair_ps"):
+    """Setup and hold tables of one pin from the stored grid, per captured value, in ps."""
+    found = {}
+    for point in entry["grid"]:
+        values = point["contour"].get(name)
+        if values is None:
+            raise GateError(f"{point['contour']['arc']}: no {name}")
+        for kind, value in zip(("setup", "hold"), values):
+            found.setdefault((point["captured"], kind), {})[(point["constrained"], point["related"])] = value
+    tables = {}
+    for key, cells in found.items():
+        index_1 = sorted({x for x, _ in cells})
+        index_2 = sorted({y for _, y in cells})
+        missing = [(x, y) for x in index_1 for y in index_2 if (x, y) not in cells]
+        if missing:
+            raise GateError(f"captured {key[0]} {key[1]}: grid point {missing[0]} is missing")
+        tables[key] = (index_1, index_2, [[cells[(x, y)] for y in index_2] for x in index_1])
+    return tables
+
+
+def offgrid_rows(liberty_path, cell, pin, related, entry, time_unit):
+    """At each off-grid point: the written table, the contour-pair table and the direct pair, in ps."""
+    _, written = written_tables(liberty_path, cell, pin, related)
+    pairs = contour_tables(entry)
     rows = []
     for point in entry["offgrid"]:
+        x, y = point["constrained"], point["related"]
         setup_table, hold_table = CONSTRAINT_TABLES[point["captured"]]
-        written = point["contour"]["written_ps"]
-        for kind, table_name, direct in (("setup_rising", setup_table, written[0]),
-                                         ("hold_rising", hold_table, written[1])):
-            if (kind, table_name) not in tables:
+        direct = point["contour"]["pair_ps"]
+        for index, (kind, table_name) in enumerate((("setup_rising", setup_table), ("hold_rising", hold_table))):
+            if (kind, table_name) not in written:
                 raise GateError(f"{liberty_path}: no {kind} {table_name} on {cell}/{pin}")
-            index_1, index_2, values = tables[(kind, table_name)]
-            estimate = bilinear(index_1, index_2, values, point["constrained"], point["related"]) * time_unit / PS
-            rows.append((point["contour"]["arc"], kind, direct, estimate, abs(estimate - direct),
-                         within(direct, estimate, pct, floor)))
+            index_1, index_2, values = written[(kind, table_name)]
+            table = bilinear(index_1, index_2, values, x, y) * time_unit / PS
+            pair = bilinear(*pairs[(point["captured"], ("setup", "hold")[index])], x, y)
+            rows.append({"arc": point["contour"]["arc"], "captured": point["captured"], "kind": kind,
+                         "direct_ps": direct[index], "table_ps": table, "pair_table_ps": pair,
+                         "gap_ps": table - direct[index], "pair_gap_ps": pair - direct[index]})
     if not rows:
         raise GateError(f"{cell}: no knee was checked off the grid")
-    failed = [r for r in rows if not r[5]]
-    worst = verify.worst([r[4] for r in rows])
+    return rows
+
+
+def offgrid_gate(cell, pin, rows, spec):
+    """Written tables between grid points against the contour pair found there, margin included."""
+    pct = spec["verify"]["interp_pct"]
+    floor = spec["verify"]["interp_ps"]
+    if not rows:
+        raise GateError(f"{cell}/{pin}: no off-grid value to judge")
+    failed = [r for r in rows if not within(r["direct_ps"], r["table_ps"], pct, floor)]
+    worst = verify.worst([abs(r["gap_ps"]) for r in rows])
     return Gate(f"off-grid pairs {cell}/{pin}", worst, floor, "ps", not failed,
-                f"worst gap over {len(rows)} values; bound is {pct:g}% or {floor:g} ps"), rows
+                f"worst gap over {len(rows)} values, margin included; bound is {pct:g}% or {floor:g} ps",
+                key="checks:offgrid_pair")
+
+
+def margin_gate(cell, pin, entry, rows, spec):
+    """Margin, bracket and the worst passing-side bow must fit the bound of every written value."""
+    pct = spec["verify"]["interp_pct"]
+    floor = spec["verify"]["interp_ps"]
+    tolerance = spec["contour"]["tolerance_ps"]
+    if not rows:
+        raise GateError(f"{cell}/{pin}: no off-grid value gives a bow")
+    worst, least, failed = 0.0, float("inf"), []
+    for point in entry["grid"]:
+        summary = point["contour"]
+        for index, kind in enumerate(("setup_rising", "hold_rising")):
+            bows = [r["pair_gap_ps"] for r in rows if r["captured"] == point["captured"] and r["kind"] == kind]
+            if not bows:
+                raise GateError(f"{cell}/{pin}: no off-grid {kind} value for captured {point['captured']}")
+            value = summary["written_ps"][index]
+            error = (value - summary["pair_ps"][index]) + tolerance + max(0.0, max(bows))
+            limit = tables.bound(value, pct, floor)
+            worst, least = max(worst, error), min(least, limit)
+            if error > limit:
+                failed.append(f"{summary['arc']} {kind}")
+    return Gate(f"margin budget {cell}/{pin}", worst, least, "ps", not failed,
+                "margin, bracket and worst passing-side bow" + (": " + ", ".join(failed) if failed else ""),
+                key="checks:margin")
+
+
+def bow_gates(cell, pin, rows, spec, corner):
+    """The contour-pair table may lie inside the contour by the spec's bow at most, and the margin covers it."""
+    if not rows:
+        raise GateError(f"{cell}/{pin}: no bow was measured")
+    limit = spec["verify"]["bow_ps"]
+    spread = spec["verify"]["spread_ps"]
+    margin = spec["corner"][corner].get("margin_ps")
+    if margin is None:
+        raise GateError(f"corner {corner} has no margin_ps")
+    inside = max(0.0, -min(r["bow_ps"] for r in rows))
+    return [Gate(f"failing-side bow {cell}/{pin}", inside, limit, "ps", inside <= limit,
+                 f"over {len(rows)} off-grid pairs, along each pair's own ray", key="checks:bow"),
+            Gate(f"margin cover {cell}/{pin}", inside + spread, margin, "ps", inside + spread <= margin,
+                 f"failing-side bow plus {spread:g} ps of testbench spread against the written margin",
+                 key="checks:margin")]
 
 
 def interpolated_pairs(liberty_path, cell, pin, related, entry, time_unit):
@@ -156,7 +231,32 @@ def pair_gate(cell, pin, rows):
               for r in rows if not r["passed"]]
     return Gate(f"interpolated pairs {cell}/{pin}", len(failed), 0, "failed trials", not failed,
                 f"of {len(rows)}: " + ", ".join(failed) if failed else f"of {len(rows)}",
-                listed="checks:interpolated_pair")
+                key="checks:interpolated_pair")
+
+
+# the project's accuracy checks, which never stand on the pending list
+ACCURACY_CHECKS = {
+    "checks:contour": "contour against direct bisection along unseen rays",
+    "checks:written_pair": "written pairs at grid points",
+    "checks:interpolated_pair": "interpolated pairs at off-grid points",
+    "checks:offgrid_pair": "written tables against the direct pair between grid points",
+    "checks:bow": "failing-side bow of the contour-pair table",
+    "checks:margin": "written margin against the bow and the accuracy bound",
+    "checks:sta_constraints": "OpenSTA's reading of the written setup and hold",
+    "checks:kit_median": "independent setup and hold against the kit's tables",
+    "checks:delay_grid": "delay and slew tables between grid points",
+    "checks:timed_paths": "timed paths of the mapped design",
+}
+
+
+def listed_accuracy(pending_path):
+    """Rows of the pending list that name one of the project's accuracy checks."""
+    found = []
+    for key in sorted(listed_rows(pending_path)):
+        for check in ACCURACY_CHECKS:
+            if key == check or key.startswith(check + ":") or key.startswith(check + "/"):
+                found.append(key)
+    return found
 
 
 def listed_rows(pending_path):
@@ -173,7 +273,8 @@ def delay_gate(cell, result):
     checks = result.get("checks")
     if misses is None or not checks:
         raise GateError(f"{cell}: the arc results hold no interval checks")
-    return Gate(f"delay grid {cell}", len(misses), 0, "misses", not misses, f"after {len(checks)} interval checks")
+    return Gate(f"delay grid {cell}", len(misses), 0, "misses", not misses, f"after {len(checks)} interval checks",
+                key="checks:delay_grid")
 
 
 def sta_gate(cell, pin, rows, spec):
@@ -183,4 +284,4 @@ def sta_gate(cell, pin, rows, spec):
     worst = verify.worst([max(abs(r["setup_error_ps"]), abs(r["hold_error_ps"])) for r in rows])
     failed = [r for r in rows if not r["pass"]]
     return Gate(f"OpenSTA constraints {cell}/{pin}", worst, spec["verify"]["interp_ps"], "ps", not failed,
-                f"worst gap over {len(rows)} points")
+                f"worst gap over {len(rows)} points", key="checks:sta_constraints")

@@ -58,6 +58,7 @@ def write(folder, results, summary, spec):
     folder.mkdir(parents=True, exist_ok=True)
     identity = summary["identity"]
     limit = spec["verify"]["contour_ps"]
+    margin = spec["corner"][identity["corner"]]["margin_ps"]
     lines = [f"# Amtail run {identity['profile']}-{identity['corner']}", "",
              f"This report was made by `amtail run --profile {identity['profile']} --corner {identity['corner']} "
              f"--jobs {identity['jobs']}` at commit {identity['commit']} on {identity['date']}, "
@@ -116,10 +117,23 @@ def write(folder, results, summary, spec):
     lines += table(["arc", "timing type", "table", "ours (ps)", "kit (ps)", "error (%)"],
                    [[a, k, t, f"{o:.2f}", f"{r:.2f}", f"{e:.1f}"] for a, k, t, o, r, e in summary["kit_rows"]])
     lines += ["", "The error is divided by the kit value or 20 ps, whichever is larger in size.", "",
-              "## Written pairs between grid points", ""]
-    lines += table(["arc", "timing type", "direct (ps)", "table (ps)", "gap (ps)", "verdict"],
-                   [[a, k, f"{d:.2f}", f"{e:.2f}", f"{g:.2f}", "pass" if ok else "MISS"]
-                    for a, k, d, e, g, ok in summary["offgrid_rows"]])
+              "## Written pairs between grid points", "",
+              f"The written pair of every grid point lies {margin:g} ps beyond the contour along its ray. At each "
+              "off-grid check point the written tables are compared with the contour pair found there directly, "
+              "so the margin counts against the bound. The contour-pair column interpolates the grid's pairs "
+              "without the margin, and its gap is the bow of the table between grid points.", ""]
+    lines += table(["arc", "timing type", "direct pair (ps)", "written table (ps)", "gap (ps)",
+                    "contour-pair table (ps)", "bow (ps)"],
+                   [[r["arc"], r["kind"], f"{r['direct_ps']:.2f}", f"{r['table_ps']:.2f}", f"{r['gap_ps']:+.2f}",
+                     f"{r['pair_table_ps']:.2f}", f"{r['pair_gap_ps']:+.2f}"] for r in summary["offgrid_rows"]])
+    lines += ["", "## Bow of the contour between grid points", "",
+              "The contour-pair table is read at each off-grid check point, and a ray from that point's own "
+              "anchor through the pair is bisected on the kit netlist. A negative bow means the table lies "
+              "inside the contour, on the failing side.", ""]
+    lines += table(["arc", "angle (deg)", "table pair S / H (ps)", "crossing S / H (ps)", "bow (ps)"],
+                   [[r["arc"], f"{r['angle']:.2f}", f"{r['s_ps']:.2f} / {r['h_ps']:.2f}",
+                     f"{r['crossing_s_ps']:.2f} / {r['crossing_h_ps']:.2f}", f"{r['bow_ps']:+.3f}"]
+                    for r in summary.get("bow_rows", [])])
     lines += ["", "## Interpolated pairs between grid points", "",
               "Each pair is read from the written tables at an off-grid check point and simulated, alone and "
               "with the other skew relaxed. It passes when the output captures within the criterion.", ""]
@@ -141,7 +155,7 @@ def write(folder, results, summary, spec):
         lines += ["", "## Sign-off", "",
                   f"`signoff run signoff/amtail.toml` ended with {signoff['verdict']} on this build.", ""]
         lines += table(["figure", "value"], [[k, f"{v:.2f}"] for k, v in sorted(signoff["figures"].items())])
-        lines += ["", "The constraint median compares the written knee values with the kit's tables, whose setup and "
+        lines += ["", "The constraint median compares the written joint values with the kit's tables, whose setup and "
                   "hold are defined differently, so it is a figure and not a gate."]
     lines += ["", "## Cost", ""]
     lines += table(["stage", "core-seconds"], [[k, f"{v:.0f}"] for k, v in summary["stage_seconds"].items()])

@@ -44,6 +44,8 @@ SCHEMA = {
         "kit_median_pct": (float, 0.1, 100.0),
         "kit_floor_ps": (float, 0.1, 1000.0),
         "clearance_ps": (float, 0.0, 10.0),
+        "bow_ps": (float, 0.0, 10.0),
+        "spread_ps": (float, 0.0, 10.0),
     },
     "arcs": {
         "max_refinements": (int, 0, 20),
@@ -60,7 +62,9 @@ CORNER = {
     "vdd": (float, 0.5, 5.0),
     "temp": (float, -60.0, 200.0),
     "liberty": (str, None, None),
+    "margin_ps": (float, 0.0, 2.0),
 }
+CORNER_OPTIONAL = {"margin_ps"}
 
 CELL = {
     "kind": (str, None, None),
@@ -153,7 +157,7 @@ def load(path="spec/amtail.toml"):
 
     spec["corner"] = {}
     for name, table in data.get("corner", {}).items():
-        corner = check_table(f"{path}: corner.{name}", table, CORNER)
+        corner = check_table(f"{path}: corner.{name}", table, CORNER, CORNER_OPTIONAL)
         if corner["process"] not in PROCESSES:
             raise SpecError(f"{path}: corner.{name}.process: {corner['process']!r} is not one of {PROCESSES}")
         spec["corner"][name] = corner

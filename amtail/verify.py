@@ -102,6 +102,33 @@ def pair_trials(tracer, s_pair, h_pair, relax):
     return rows
 
 
+# the pair lies within a few picoseconds of the contour, and the deck doubles a bracket that misses
+BOW_BRACKET_PS = 2.0
+
+
+def bow(tracer, summary, pair):
+    """Distance of a pair beyond the contour, along the ray from the point's own anchor through it.
+
+    Positive is the passing side. The crossing is the passing end of a converged bracket."""
+    anchor = [x * PS for x in summary["anchor_ps"]]
+    angle = contours.angle_of(anchor, *pair)
+    if not 0.0 < angle < 90.0:
+        raise ContourError(f"{tracer.arc.name}: pair ({pair[0] / PS:.3f}, {pair[1] / PS:.3f}) ps lies outside "
+                           f"the open quarter of its anchor")
+    distance = math.hypot(pair[0] - anchor[0], pair[1] - anchor[1])
+    low = max(0.0, distance - BOW_BRACKET_PS * PS)
+    task = decks.ray(angle, low, distance + BOW_BRACKET_PS * PS, known=1 if low == 0.0 else 0)
+    result, _ = tracer.run([task], summary["s_ind_ps"] * PS, summary["h_ind_ps"] * PS)
+    if result.anchor is None or max(abs(a - b) for a, b in zip(result.anchor, anchor)) > 1e-3 * PS:
+        raise ContourError(f"{tracer.arc.name}: the bow ray's anchor differs from the stored anchor")
+    if len(result.points) != 1:
+        raise ContourError(f"{tracer.arc.name}: the bow ray gave {len(result.points)} points")
+    point = result.points[0]
+    crossing = math.hypot(point.s_pass - anchor[0], point.h_pass - anchor[1])
+    return {"angle": angle, "s_ps": pair[0] / PS, "h_ps": pair[1] / PS, "crossing_s_ps": point.s_pass / PS,
+            "crossing_h_ps": point.h_pass / PS, "bow_ps": (distance - crossing) / PS}
+
+
 def check_written(tracer, contour, relax):
     return pair_trials(tracer, *contour.written, relax)
 

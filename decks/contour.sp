@@ -118,6 +118,8 @@ while running > 0
   else
     let tend = tlast + settle*dref
   end
+  * "timestep too small" when the stop time falls on a multiple of half a step
+  let tend = (ceil(tend/tstep) + 0.37)*tstep
 
   * clock with its preparatory cycle
   let pc = vector(14)

@@ -3,12 +3,13 @@
 import pytest
 
 from amtail import contour as contours
+from amtail import flow
 from amtail import gates
 from amtail import liberty
 from amtail import verify
 from amtail.contour import Arc, Contour
 from amtail.deck import PS, Evaluation
-from amtail.errors import ContourError, GateError
+from amtail.errors import AmtailError, ContourError, GateError
 
 def test_kit_error_divides_by_size():
     assert verify.kit_error(-400.0, -414.72, 20.0) * 100 == pytest.approx(3.549, abs=0.01)
@@ -129,26 +130,146 @@ def test_writer_refuses_a_missing_grid_point(kit, spec, tmp_path):
                       {"sg13g2_dfrbp_1": {"D": written_entry(values)}}, arcs, "test library")
 
 
-def test_offgrid_gate_reads_the_written_file(kit, spec, tmp_path):
+def two_by_two(margin=0.0):
+    """Grid pairs whose four corners all differ, with the written pairs a margin beyond them in both skews."""
+    grid = []
+    for captured in (0, 1):
+        for i, x in enumerate((0.0186, 0.0966)):
+            for j, y in enumerate((0.0186, 0.0966)):
+                pair = [100.0 + 40 * i + 10 * j + captured + 3 * i * j, -10.0 + 5 * i - 20 * j - 2 * i * j]
+                grid.append({"captured": captured, "i": i, "j": j, "constrained": x, "related": y,
+                             "contour": {"arc": f"c{captured}/{x:g}_{y:g}", "pair_ps": pair,
+                                         "written_ps": [pair[0] + margin, pair[1] + margin]}})
+    return {"grid": grid}
+
+
+def write_two_by_two(kit, spec, tmp_path, entry):
     profile = {"cells": ["sg13g2_dfrbp_1"], "combinational": [], "constraint_index_1": [0.0186, 0.0966],
                "constraint_index_2": [0.0186, 0.0966]}
-    values = {}
-    for captured in (0, 1):
-        for i in (0, 1):
-            for j in (0, 1):
-                values[(captured, i, j)] = (100.0 + 40 * i + 10 * j + captured, -10.0 + 5 * i - 20 * j)
     arcs = {"sg13g2_dfrbp_1": {"pins": {p: {"rise_capacitance": 0.001, "fall_capacitance": 0.002}
                                         for p in ("CLK", "D", "RESET_B")}, "arcs": []}}
-    path = liberty.write(tmp_path / "test.lib", kit, spec, "tt", profile,
-                         {"sg13g2_dfrbp_1": {"D": written_entry(values)}}, arcs, "test library")
-    middle = 0.0576
-    direct = {"offgrid": [{"captured": 1, "constrained": middle, "related": 0.0186,
-                           "contour": {"arc": "off", "written_ps": [121.0, -7.5]}}]}
-    gate, rows = gates.offgrid_gate(path, "sg13g2_dfrbp_1", "D", "CLK", direct, spec, kit.time_unit)
-    assert gate.passed and rows[0][3] == pytest.approx(121.0)
-    doubled = {"offgrid": [dict(direct["offgrid"][0], contour={"arc": "off", "written_ps": [242.0, -15.0]})]}
-    gate, _ = gates.offgrid_gate(path, "sg13g2_dfrbp_1", "D", "CLK", doubled, spec, kit.time_unit)
-    assert not gate.passed
+    return liberty.write(tmp_path / "test.lib", kit, spec, "tt", profile, {"sg13g2_dfrbp_1": {"D": entry}},
+                         arcs, "test library")
+
+
+def off_point(captured, pair, x=0.0576, y=0.0186):
+    return {"captured": captured, "constrained": x, "related": y,
+            "contour": {"arc": f"off{captured}", "pair_ps": pair, "written_ps": pair}}
+
+
+def test_offgrid_gate_counts_the_margin(kit, spec, tmp_path):
+    print("writing a 2 x 2 library with a 0.5 ps margin and reading it between grid points")
+    entry = two_by_two(margin=0.5)
+    path = write_two_by_two(kit, spec, tmp_path, entry)
+
+    # halfway along the data axis at the first clock value: (100 + 140) / 2 + 1 and (-10 - 5) / 2
+    entry["offgrid"] = [off_point(1, [121.0, -7.5])]
+    rows = gates.offgrid_rows(path, "sg13g2_dfrbp_1", "D", "CLK", entry, kit.time_unit)
+    assert [r["kind"] for r in rows] == ["setup_rising", "hold_rising"]
+    assert rows[0]["table_ps"] == pytest.approx(121.5) and rows[0]["pair_table_ps"] == pytest.approx(121.0)
+    assert rows[1]["gap_ps"] == pytest.approx(0.5) and rows[1]["pair_gap_ps"] == pytest.approx(0.0)
+    assert gates.offgrid_gate("c", "D", rows, spec).passed
+
+    # a direct hold 1.5 ps lower leaves 2.0 ps with the margin, and 1.51 ps leaves 2.01 ps
+    entry["offgrid"] = [off_point(1, [121.0, -9.0])]
+    rows = gates.offgrid_rows(path, "sg13g2_dfrbp_1", "D", "CLK", entry, kit.time_unit)
+    assert gates.offgrid_gate("c", "D", rows, spec).passed
+    entry["offgrid"] = [off_point(1, [121.0, -9.01])]
+    rows = gates.offgrid_rows(path, "sg13g2_dfrbp_1", "D", "CLK", entry, kit.time_unit)
+    assert not gates.offgrid_gate("c", "D", rows, spec).passed
+
+    # a doubled table misses
+    entry["offgrid"] = [off_point(1, [242.0, -15.0])]
+    rows = gates.offgrid_rows(path, "sg13g2_dfrbp_1", "D", "CLK", entry, kit.time_unit)
+    assert not gates.offgrid_gate("c", "D", rows, spec).passed
+    with pytest.raises(GateError):
+        gates.offgrid_gate("c", "D", [], spec)
+
+
+def test_contour_tables_interpolate_off_the_grid_and_refuse_a_hole():
+    entry = two_by_two()
+    tables = gates.contour_tables(entry)
+    index_1, index_2, values = tables[(1, "setup")]
+    assert index_1 == [0.0186, 0.0966] and values == [[101.0, 111.0], [141.0, 154.0]]
+    entry["grid"].pop()
+    with pytest.raises(GateError, match="missing"):
+        gates.contour_tables(entry)
+    with pytest.raises(GateError, match="no pair_ps"):
+        gates.contour_tables({"grid": [{"captured": 1, "constrained": 0, "related": 0, "contour": {"arc": "a"}}]})
+
+
+def budget_rows(bows, captured=1):
+    return [{"captured": captured, "kind": kind, "pair_gap_ps": bow}
+            for bow in bows for kind in ("setup_rising", "hold_rising")]
+
+
+def test_margin_budget_just_past_its_limit(spec):
+    tolerance = spec["contour"]["tolerance_ps"]
+    floor = spec["verify"]["interp_ps"]
+    entry = two_by_two(margin=0.5)
+    entry["grid"] = [g for g in entry["grid"] if g["captured"] == 1]
+
+    # margin 0.5, bracket and a passing-side bow that together reach 2 ps exactly
+    bow = floor - 0.5 - tolerance
+    gate = gates.margin_gate("c", "D", entry, budget_rows([bow - 1.0, bow]), spec)
+    assert gate.passed and gate.figure == pytest.approx(floor) and gate.limit == pytest.approx(floor)
+    assert gates.margin_gate("c", "D", entry, budget_rows([bow, bow - 1.0]), spec).passed
+    assert not gates.margin_gate("c", "D", entry, budget_rows([bow + 0.01, -3.0]), spec).passed
+    assert not gates.margin_gate("c", "D", entry, budget_rows([-3.0, bow + 0.01]), spec).passed
+
+    # a failing-side bow adds nothing to the budget
+    assert gates.margin_gate("c", "D", entry, budget_rows([-1.5]), spec).figure == pytest.approx(0.5 + tolerance)
+    with pytest.raises(GateError):
+        gates.margin_gate("c", "D", entry, [], spec)
+    with pytest.raises(GateError):
+        gates.margin_gate("c", "D", entry, budget_rows([0.1], captured=0), spec)
+
+
+def bow_row(value):
+    return {"arc": "a", "bow_ps": value}
+
+
+def test_bow_gates_just_past_their_limits(spec):
+    spec = dict(spec, corner={"tt": {"margin_ps": 0.8}}, verify=dict(spec["verify"], bow_ps=0.5, spread_ps=0.26))
+    bow, cover = gates.bow_gates("c", "D", [bow_row(0.3), bow_row(-0.5)], spec, "tt")
+    assert bow.passed and bow.figure == pytest.approx(0.5) and cover.passed
+    bow, cover = gates.bow_gates("c", "D", [bow_row(-0.501), bow_row(0.3)], spec, "tt")
+    assert not bow.passed and cover.passed
+    # 0.55 inside plus 0.26 of spread is past a 0.8 ps margin
+    bow, cover = gates.bow_gates("c", "D", [bow_row(-0.55), bow_row(-0.2)], spec, "tt")
+    assert not cover.passed and cover.figure == pytest.approx(0.81)
+    bow, cover = gates.bow_gates("c", "D", [bow_row(-0.2), bow_row(-0.55)], spec, "tt")
+    assert not cover.passed
+    # a table wholly outside the contour leaves only the spread
+    bow, cover = gates.bow_gates("c", "D", [bow_row(0.7)], spec, "tt")
+    assert bow.figure == 0.0 and cover.figure == pytest.approx(0.26)
+    with pytest.raises(GateError):
+        gates.bow_gates("c", "D", [], spec, "tt")
+    with pytest.raises(GateError, match="margin_ps"):
+        gates.bow_gates("c", "D", [bow_row(0.1)], dict(spec, corner={"tt": {}}), "tt")
+
+
+def test_written_pair_moves_out_along_its_ray(spec):
+    # 0.5 ps at 60 degrees is 0.25 ps of setup and 0.433 ps of hold
+    s, h = contours.with_margin((100 * PS, 20 * PS), 60.0, 0.5 * PS)
+    assert s / PS == pytest.approx(100.25) and h / PS == pytest.approx(20.4330, abs=1e-4)
+    assert contours.margin(dict(spec, corner={"tt": {"margin_ps": 0.7}}), "tt") == pytest.approx(0.7 * PS)
+    with pytest.raises(ContourError, match="no measured margin"):
+        contours.margin(dict(spec, corner={"ss": {}}), "ss")
+
+
+def test_offgrid_points_must_sample_every_interval():
+    index_1, index_2 = [0.0186, 0.0966, 0.174], [0.0186, 0.0576, 0.0966, 0.174]
+    flow.check_coverage(index_1, index_2, [(0.0576, 0.0381), (0.129, 0.0771), (0.0186, 0.1353)])
+    with pytest.raises(AmtailError, match="between 0.0966 and 0.174 ns on constraint axis 1"):
+        flow.check_coverage(index_1, index_2, [(0.0576, 0.0186), (0.0186, 0.0381), (0.0186, 0.0771),
+                                               (0.0186, 0.1353)])
+    with pytest.raises(AmtailError, match="axis 2"):
+        flow.check_coverage(index_1, index_2, [(0.0576, 0.0381), (0.129, 0.0771)])
+    with pytest.raises(AmtailError, match="outside"):
+        flow.check_coverage(index_1, index_2, [(0.2, 0.0381)])
+    with pytest.raises(AmtailError, match="on the constraint grid"):
+        flow.check_coverage(index_1, index_2, [(0.0966, 0.0576)])
 
 
 def test_verification_ray_turns_off_a_search_point():

@@ -245,8 +245,14 @@ def test_later_points_write_on_the_first_points_angle(kit, spec, tmp_path):
     assert first.written_angle == first.knee_angle
     assert later.written_angle == first.written_angle
     assert not later.full and later.knee is None
-    s, h = later.written
+    s, h = later.pair
     assert s / PS > 100 and h / PS > -20 and 900 < product(s, h) < 915
+
+    # the written pair lies the corner's margin further out along the same ray
+    margin = spec["corner"]["tt"]["margin_ps"]
+    ds, dh = (later.written[0] - s) / PS, (later.written[1] - h) / PS
+    assert math.hypot(ds, dh) == pytest.approx(margin, abs=1e-9)
+    assert math.degrees(math.atan2(dh, ds)) == pytest.approx(later.written_angle, abs=1e-6)
 
 
 def test_protocol_reader_refuses_a_second_count_and_a_short_line():

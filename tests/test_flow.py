@@ -55,3 +55,17 @@ def test_missing_or_garbled_results_fail(tmp_path):
     (folder / "contour.json").write_text('{"D": ')
     with pytest.raises(AmtailError, match="cannot be read"):
         cli.load_results(tmp_path, "tt", profile)
+
+
+def test_written_values_keep_their_margin_budget():
+    from amtail import gates
+
+    spec = specs.load()
+    summary = json.loads((BUILD / "results/tt/gates.json").read_text())
+    entry = stored()["D"]
+    small = [v for g in entry["grid"] for v in g["contour"]["written_ps"] if abs(v) < 40.0]
+    print(f"{len(small)} written values below 40 ps; margin {spec['corner']['tt']['margin_ps']} ps")
+    assert small, "the CI grid should hold written values below 40 ps, where the 2 ps floor governs"
+    gate = gates.margin_gate("sg13g2_dfrbp_1", "D", entry, summary["offgrid_rows"], spec)
+    print(gate.line())
+    assert gate.passed and gate.limit == spec["verify"]["interp_ps"]

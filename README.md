@@ -46,19 +46,34 @@ A rerun reuses every ngspice job whose deck and input files are unchanged. Use `
 
 ## Accuracy gates
 
-The flow exits non-zero when any of these misses, and CI fails with it.
+The flow exits non-zero when any of these misses, and CI fails with it. None of them may stand on the pending list, so the flow also fails when a row of `signoff/pending` starts with one of the keys below.
 
-| gate | bound |
-|---|---|
-| traced contour against direct bisection along rays the search never used | 2 ps worst, per contour |
-| written setup and hold pair, and each value with the other skew relaxed | must capture within the criterion |
-| knee found directly between grid points against the written table | 5% or 2 ps, whichever is larger |
-| OpenSTA's reading of the written setup and hold against the direct values | 5% or 2 ps, whichever is larger |
-| delay and slew tables between grid points | 5% or 2 ps, after the grid gains points |
-| independent setup and hold against the kit's constraint tables | median error 25% (plain netlists), divided by the kit value or 20 ps, whichever is larger in size |
-| register-to-register arrival of the mapped shift register, OpenSTA against ngspice | 10% |
+| gate | key | bound |
+|---|---|---|
+| traced contour against direct bisection along rays the search never used | `checks:contour` | 2 ps worst, per contour |
+| written setup and hold pair at every grid point, and each value with the other skew relaxed | `checks:written_pair` | must capture within the criterion |
+| pair that the written tables give at every off-grid check point, alone and with each skew relaxed | `checks:interpolated_pair` | must capture within the criterion |
+| written tables between grid points against the contour pair found there directly | `checks:offgrid_pair` | 5% or 2 ps, whichever is larger |
+| contour-pair table between grid points against a direct ray through it | `checks:bow` | at most 0.5 ps on the failing side |
+| written margin against that bow, and against the bound of every written value | `checks:margin` | see below |
+| OpenSTA's reading of the written setup and hold against the direct values | `checks:sta_constraints` | 5% or 2 ps, whichever is larger |
+| delay and slew tables between grid points | `checks:delay_grid` | 5% or 2 ps, after the grid gains points |
+| independent setup and hold against the kit's constraint tables | `checks:kit_median` | median error 25% (plain netlists), divided by the kit value or 20 ps, whichever is larger in size |
+| register-to-register arrival of the mapped shift register, OpenSTA against ngspice | `checks:timed_paths` | 10% |
 
-One further check is run and reported but may stand on the pending list with its measured case: the setup and hold pair that the written tables give at each off-grid check point is simulated, alone and with each skew relaxed, and must capture within the criterion. The flow fails when it misses and `checks:interpolated_pair` is not on the pending list.
+Every bound is read from `spec/amtail.toml`, and one routine (`amtail/tables.py`) does the table lookup and the "5% or 2 ps" rule for every gate.
+
+### Written margin
+
+The contour pair of a grid point (the crossing on the written ray, pushed out of any dip) has no room for the bow of the contour between grid points or for the small difference between two reasonable testbenches. The written pair therefore lies a margin further out along the same ray, set per corner as `margin_ps` in the corner's table of the spec, with its measured reason in a comment there. A corner without a measured margin cannot be written.
+
+The margin is part of the written value, so it counts against the accuracy bounds. The margin gates hold it to three rules:
+
+- The grid gains points until the contour-pair table lies at most `bow_ps` inside the contour at every off-grid check point.
+- The margin covers that failing-side bow plus the testbench spread `spread_ps`.
+- For every written value, the margin, the bracket tolerance and the worst passing-side bow of its table stay within the value's bound (2 ps for every value below 40 ps).
+
+The off-grid check points of a profile must sample every interval of both constraint axes, and the flow refuses a spec where one is left out.
 
 ## Results
 
