@@ -12,8 +12,6 @@ from . import gates as gatelib
 from . import liberty
 from . import ngspice
 from . import spec as speclib
-from . import verify
-from .contour import Arc, Tracer
 from .errors import AmtailError
 from .flow import Flow, write_json
 from .jobs import cores
@@ -34,33 +32,6 @@ def log(text):
     print(text, flush=True)
 
 
-def constraint_points(entry):
-    """Directly simulated written pairs at every grid point, for OpenSTA's reading of the tables."""
-    points = []
-    for point in entry["grid"]:
-        written = point["contour"]["written_ps"]
-        points.append({"constrained_ns": point["constrained"], "related_ns": point["related"],
-                       "captured": point["captured"], "setup_ps": written[0], "hold_ps": written[1]})
-    return points
-
-
-def judge_contours(spec, kit, results):
-    """Gates that need only the contour and arc results."""
-    found = []
-    kit_rows = []
-    for cell, pins in results["cells"].items():
-        related = spec["cells"][cell]["clock"]
-        for pin, entry in pins.items():
-            found += gatelib.contour_gate(cell, entry, spec)
-            found.append(gatelib.written_gate(cell, entry))
-            gate, rows = gatelib.kit_median_gate(kit, cell, pin, related, entry, spec)
-            found.append(gate)
-            kit_rows += rows
-    for cell, result in results["arcs"].items():
-        found.append(gatelib.delay_gate(cell, result))
-    return found, kit_rows
-
-
 def write_library(spec, kit, profile_name, corner, results, build):
     library = Path(build) / "lib" / corner / f"amtail_{corner}.lib"
     generator = (f"Written by amtail from the {profile_name} profile at commit {git_commit()} "
@@ -69,62 +40,6 @@ def write_library(spec, kit, profile_name, corner, results, build):
                   results["arcs"], generator)
     log(f"amtail: wrote {library}")
     return library
-
-
-def simulate_pairs(spec, kit, corner, cell, pin, related, entry, library, folder, cache):
-    """Simulate the pair that the written tables give between grid points, as STA will use it."""
-    rows = []
-    for point, s_pair, h_pair in gatelib.interpolated_pairs(library, cell, pin, related, entry, kit.time_unit):
-        arc = Arc(cell, pin, point["captured"], corner, point["constrained"], point["related"])
-        tracer = Tracer(kit, spec, cell, arc, folder / arc.name.replace("/", "_"), cache)
-        for row in verify.pair_trials(tracer, s_pair, h_pair, tracer.relax()):
-            rows.append(dict(row, arc=arc.name))
-    return rows
-
-
-def judge_library(spec, kit, corner, results, library, folder, stage_seconds, cache=None):
-    """Gates that read the written Liberty through the project's reader, OpenSTA, Yosys and ngspice."""
-    from . import paths as paths_module
-
-    started = time.time()
-    found, offgrid_rows, sta_rows, pair_rows = [], [], [], []
-    paths_module.check_read(library, folder / "read")
-    for cell, pins in results["cells"].items():
-        related = spec["cells"][cell]["clock"]
-        for pin, entry in pins.items():
-            gate, rows = gatelib.offgrid_gate(library, cell, pin, related, entry, spec, kit.time_unit)
-            found.append(gate)
-            offgrid_rows += rows
-            rows = simulate_pairs(spec, kit, corner, cell, pin, related, entry, library, folder / "pairs", cache)
-            found.append(gatelib.pair_gate(cell, pin, rows))
-            pair_rows += rows
-            sta = paths_module.sta_constraints(library, cell, constraint_points(entry),
-                                               folder / f"constraints_{cell}_{pin}",
-                                               spec["verify"]["interp_pct"], spec["verify"]["interp_ps"])
-            found.append(gatelib.sta_gate(cell, pin, sta, spec))
-            sta_rows += sta
-    timed = paths_module.timed_paths(kit, spec, library, folder / "shift3")
-    stage_seconds["library checks"] = time.time() - started
-    found.append(gatelib.Gate("timed paths", timed["worst_error_pct"], spec["paths"]["tolerance_pct"], "%",
-                              timed["passed"], f"worst on {timed['worst_path']}"))
-    return found, offgrid_rows, sta_rows, pair_rows, timed
-
-
-def verdict(found, pending="signoff/pending"):
-    """Every accuracy gate must pass; a miss of one of the project's further checks must stand on the pending list."""
-    for gate in found:
-        log("amtail: " + gate.line())
-    missed = [g for g in found if not g.passed and not g.listed]
-    keys = gatelib.listed_rows(pending)
-    unlisted = [g for g in found if not g.passed and g.listed and g.listed not in keys]
-    for gate in unlisted:
-        log(f"amtail: {gate.name} missed and {gate.listed} is not on {pending}")
-    if missed or unlisted:
-        log(f"amtail: {len(missed)} accuracy gates missed, {len(unlisted)} misses not listed")
-        return 1
-    listed = [g for g in found if not g.passed]
-    log("amtail: every accuracy gate passed" + (f"; {len(listed)} listed misses" if listed else ""))
-    return 0
 
 
 def run(arguments):
@@ -142,9 +57,9 @@ def run(arguments):
         log(f"amtail: {arguments.profile}-{corner} with {arguments.jobs} jobs, build folder {build}")
         flow = Flow(spec, arguments.profile, corner, build, arguments.jobs, cache=not arguments.no_cache, log=log)
         results = flow.run(arcs_module)
-        found, kit_rows = judge_contours(spec, flow.kit, results)
+        found, kit_rows = gatelib.judge_contours(spec, flow.kit, results)
         library = write_library(spec, flow.kit, arguments.profile, corner, results, build)
-        more, offgrid_rows, sta_rows, pair_rows, timed = judge_library(
+        more, offgrid_rows, sta_rows, pair_rows, timed = gatelib.judge_library(
             spec, flow.kit, corner, results, library, build / "paths" / corner, flow.stage_seconds, flow.cache)
         found += more
 
@@ -159,7 +74,7 @@ def run(arguments):
                    "library": str(library)}
         write_json(build / "results" / corner / "gates.json", summary)
         report_module.write(build / "report" / corner, results, summary, spec)
-        status = max(status, verdict(found))
+        status = max(status, gatelib.verdict(found))
     return status
 
 
@@ -194,10 +109,10 @@ def liberty_command(arguments):
         results = load_results(arguments.build, corner, profile)
         library = write_library(spec, kit, arguments.profile, corner, results, arguments.build)
         if arguments.check:
-            found, _, _, _, _ = judge_library(spec, kit, corner, results, library,
-                                              Path(arguments.build) / "paths" / f"{corner}-check", {},
-                                              Path(arguments.build) / "cache")
-            status = max(status, verdict(found))
+            found, _, _, _, _ = gatelib.judge_library(spec, kit, corner, results, library,
+                                                              Path(arguments.build) / "paths" / f"{corner}-check", {},
+                                                      Path(arguments.build) / "cache")
+            status = max(status, gatelib.verdict(found))
     return status
 
 

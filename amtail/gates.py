@@ -1,13 +1,16 @@
 # Accuracy gates
 
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
 from . import libread
+from . import paths
+from . import verify
+from .contour import Arc, Tracer
 from .deck import PS
 from .errors import GateError
 from .liberty import CONSTRAINT_TABLES
-from . import verify
 from .tables import bilinear, within
 from .verify import kit_error, median
 
@@ -184,3 +187,88 @@ def sta_gate(cell, pin, rows, spec):
     failed = [r for r in rows if not r["pass"]]
     return Gate(f"OpenSTA constraints {cell}/{pin}", worst, spec["verify"]["interp_ps"], "ps", not failed,
                 f"worst gap over {len(rows)} points")
+
+
+def constraint_points(entry):
+    """Directly simulated written pairs at every grid point, for OpenSTA's reading of the tables."""
+    points = []
+    for point in entry["grid"]:
+        written = point["contour"]["written_ps"]
+        points.append({"constrained_ns": point["constrained"], "related_ns": point["related"],
+                       "captured": point["captured"], "setup_ps": written[0], "hold_ps": written[1]})
+    return points
+
+
+def judge_contours(spec, kit, results):
+    """Gates that need only the contour and arc results."""
+    found = []
+    kit_rows = []
+    for cell, pins in results["cells"].items():
+        related = spec["cells"][cell]["clock"]
+        for pin, entry in pins.items():
+            found += contour_gate(cell, entry, spec)
+            found.append(written_gate(cell, entry))
+            gate, rows = kit_median_gate(kit, cell, pin, related, entry, spec)
+            found.append(gate)
+            kit_rows += rows
+    for cell, result in results["arcs"].items():
+        found.append(delay_gate(cell, result))
+    return found, kit_rows
+
+
+def simulate_pairs(spec, kit, corner, cell, pin, related, entry, library, folder, cache):
+    """Simulate the pair that the written tables give between grid points, as STA will use it."""
+    rows = []
+    for point, s_pair, h_pair in interpolated_pairs(library, cell, pin, related, entry, kit.time_unit):
+        arc = Arc(cell, pin, point["captured"], corner, point["constrained"], point["related"])
+        tracer = Tracer(kit, spec, cell, arc, folder / arc.name.replace("/", "_"), cache)
+        for row in verify.pair_trials(tracer, s_pair, h_pair, tracer.relax()):
+            rows.append(dict(row, arc=arc.name))
+    return rows
+
+
+def judge_library(spec, kit, corner, results, library, folder, stage_seconds, cache=None):
+    """Gates that read the written Liberty through the project's reader, OpenSTA, Yosys and ngspice."""
+    started = time.time()
+    found, offgrid_rows, sta_rows, pair_rows = [], [], [], []
+    paths.check_read(library, folder / "read")
+    for cell, pins in results["cells"].items():
+        related = spec["cells"][cell]["clock"]
+        for pin, entry in pins.items():
+            gate, rows = offgrid_gate(library, cell, pin, related, entry, spec, kit.time_unit)
+            found.append(gate)
+            offgrid_rows += rows
+            rows = simulate_pairs(spec, kit, corner, cell, pin, related, entry, library, folder / "pairs", cache)
+            found.append(pair_gate(cell, pin, rows))
+            pair_rows += rows
+            sta = paths.sta_constraints(library, cell, constraint_points(entry),
+                                        folder / f"constraints_{cell}_{pin}",
+                                        spec["verify"]["interp_pct"], spec["verify"]["interp_ps"])
+            found.append(sta_gate(cell, pin, sta, spec))
+            sta_rows += sta
+    timed = paths.timed_paths(kit, spec, library, folder / "shift3")
+    stage_seconds["library checks"] = time.time() - started
+    found.append(Gate("timed paths", timed["worst_error_pct"], spec["paths"]["tolerance_pct"], "%",
+                      timed["passed"], f"worst on {timed['worst_path']}"))
+    return found, offgrid_rows, sta_rows, pair_rows, timed
+
+
+def log(text):
+    print(text, flush=True)
+
+
+def verdict(found, pending="signoff/pending"):
+    """Every accuracy gate must pass; a miss of one of the project's further checks must stand on the pending list."""
+    for gate in found:
+        log("amtail: " + gate.line())
+    missed = [g for g in found if not g.passed and not g.listed]
+    keys = listed_rows(pending)
+    unlisted = [g for g in found if not g.passed and g.listed and g.listed not in keys]
+    for gate in unlisted:
+        log(f"amtail: {gate.name} missed and {gate.listed} is not on {pending}")
+    if missed or unlisted:
+        log(f"amtail: {len(missed)} accuracy gates missed, {len(unlisted)} misses not listed")
+        return 1
+    listed = [g for g in found if not g.passed]
+    log("amtail: every accuracy gate passed" + (f"; {len(listed)} listed misses" if listed else ""))
+    return 0

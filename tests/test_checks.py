@@ -165,21 +165,20 @@ def pair_rows(passed):
 
 
 def test_pair_miss_is_a_listed_check(tmp_path):
-    from amtail import cli
     assert gates.pair_gate("c", "D", pair_rows(True)).passed
     missed = gates.pair_gate("c", "D", pair_rows(False))
     # 240.17 / 218.33 is a push-out of 10.003%
     assert not missed.passed and "10.003% push-out" in missed.detail
     pending = tmp_path / "pending"
     pending.write_text("checks:interpolated_pair  listed with its measured case\n")
-    assert cli.verdict([missed], pending) == 0
+    assert gates.verdict([missed], pending) == 0
     pending.write_text("other  row\n")
-    assert cli.verdict([missed], pending) == 1
+    assert gates.verdict([missed], pending) == 1
     accuracy = gates.Gate("contour", 2.1, 2.0, "ps", False)
     pending.write_text("contour  an accuracy gate can never be listed\n")
-    assert cli.verdict([accuracy], pending) == 1
+    assert gates.verdict([accuracy], pending) == 1
     with pytest.raises(GateError):
-        cli.verdict([missed], tmp_path / "none")
+        gates.verdict([missed], tmp_path / "none")
     with pytest.raises(GateError):
         gates.pair_gate("c", "D", [])
 
