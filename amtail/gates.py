@@ -4,9 +4,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import libread
-from . import paths
-from . import verify
+from . import constraints, libread, paths, tools, verify
 from .contour import Arc, Tracer
 from .deck import PS
 from .errors import GateError
@@ -231,7 +229,7 @@ def judge_library(spec, kit, corner, results, library, folder, stage_seconds, ca
     """Gates that read the written Liberty through the project's reader, OpenSTA, Yosys and ngspice."""
     started = time.time()
     found, offgrid_rows, sta_rows, pair_rows = [], [], [], []
-    paths.check_read(library, folder / "read")
+    tools.check_read(library, folder / "read")
     for cell, pins in results["cells"].items():
         related = spec["cells"][cell]["clock"]
         for pin, entry in pins.items():
@@ -241,9 +239,9 @@ def judge_library(spec, kit, corner, results, library, folder, stage_seconds, ca
             rows = simulate_pairs(spec, kit, corner, cell, pin, related, entry, library, folder / "pairs", cache)
             found.append(pair_gate(cell, pin, rows))
             pair_rows += rows
-            sta = paths.sta_constraints(library, cell, constraint_points(entry),
-                                        folder / f"constraints_{cell}_{pin}",
-                                        spec["verify"]["interp_pct"], spec["verify"]["interp_ps"])
+            sta = constraints.sta_constraints(library, cell, constraint_points(entry),
+                                              folder / f"constraints_{cell}_{pin}",
+                                              spec["verify"]["interp_pct"], spec["verify"]["interp_ps"])
             found.append(sta_gate(cell, pin, sta, spec))
             sta_rows += sta
     timed = paths.timed_paths(kit, spec, library, folder / "shift3")

@@ -96,7 +96,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - Setup and hold written too large (doubled, or in picoseconds) pass sign-off, because ``differs`` only checks that the cell works at them.
      - high
      - OpenSTA reads the written setup and hold at every grid point, and each must lie within 5% or 2 ps of the directly simulated pair.
-     - Faults ``constraint_slip`` and ``doubled_constraints`` in ``signoff/amtail.toml``, and ``tests/test_paths.py``.
+     - Faults ``constraint_slip`` and ``doubled_constraints`` in ``signoff/amtail.toml``, and ``tests/test_constraints.py``.
    * - S5
      - The kit-median limit was only recorded for setup and hold, so a 60% error would pass.
      - medium

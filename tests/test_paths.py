@@ -1,27 +1,19 @@
-# Timed paths and constraint reading
+# Timed paths
 
 from pathlib import Path
 
 import pytest
 
-from amtail import libread, paths
-from amtail.errors import LibertyError
+from amtail import paths, tools
 from amtail.kit import Kit
 from amtail.spec import load
+from amtail.tools import FlowError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases"
 FLOP = CASES / "paths_flop.lib"
-WARN = CASES / "paths_warn.lib"
 OWN = ROOT / "build/lib/tt/amtail_tt.lib"
 SPEC = ROOT / "spec/amtail.toml"
-
-# tables of paths_flop.lib, rows by constrained and columns by related transition
-AXIS = (0.1, 0.5)
-SETUP_RISE = ((0.100, 0.060), (0.180, 0.120))
-SETUP_FALL = ((0.140, 0.090), (0.260, 0.200))
-HOLD_RISE = ((-0.020, 0.030), (-0.070, -0.010))
-HOLD_FALL = ((0.040, 0.080), (-0.050, 0.010))
 
 # clock-to-Q tables of paths_flop.lib, rows by clock transition and columns by load
 DELAY_SLEW = (0.05, 0.2)
@@ -36,18 +28,6 @@ def bilinear(table, first, second, x, y):
     v = (y - second[0]) / (second[1] - second[0])
     return (table[0][0] * (1 - u) * (1 - v) + table[0][1] * (1 - u) * v
             + table[1][0] * u * (1 - v) + table[1][1] * u * v)
-
-
-def hand_point(constrained, related, captured):
-    setup = SETUP_RISE if captured else SETUP_FALL
-    hold = HOLD_FALL if captured else HOLD_RISE
-    return {
-        "constrained_ns": constrained,
-        "related_ns": related,
-        "captured": captured,
-        "setup_ps": 1000 * bilinear(setup, AXIS, AXIS, constrained, related),
-        "hold_ps": 1000 * bilinear(hold, AXIS, AXIS, constrained, related),
-    }
 
 
 def own_liberty():
@@ -65,20 +45,8 @@ def test_path_rule_at_its_limit():
     assert not paths.path_passes(1.1001, 1.0, 10.0)
     assert not paths.path_passes(0.8999, 1.0, 10.0)
     assert paths.path_error_pct(0.22, 0.2) == pytest.approx(10.0)
-    with pytest.raises(paths.FlowError):
+    with pytest.raises(FlowError):
         paths.path_error_pct(0.2, 0.0)
-
-
-def test_constraint_rule_both_ways():
-    print("checking the 5% or 2 ps constraint rule")
-    assert paths.constraint_passes(100.0, 104.9)
-    assert not paths.constraint_passes(100.0, 105.1)
-    assert paths.constraint_passes(-100.0, -95.1)
-    assert not paths.constraint_passes(-100.0, -94.9)
-    assert paths.constraint_passes(10.0, 11.9)
-    assert not paths.constraint_passes(10.0, 12.1)
-    assert paths.constraint_passes(0.0, -1.9)
-    assert not paths.constraint_passes(0.0, -2.1)
 
 
 # netlist reader
@@ -109,80 +77,8 @@ endmodule
     assert netlist.ports["q"] == ("output", 3)
     assert netlist.instances[0].pins == {"CLK": "clk", "D": "d", "Q": "_0_", "Q_N": None, "RESET_B": "rst_n"}
     assert paths.resolve(netlist, "q[0]") == "_0_"
-    with pytest.raises(paths.FlowError):
+    with pytest.raises(FlowError):
         paths.parse_netlist(text.replace("assign q[0] = _0_;", "assign q[0] = a & b;"))
-
-
-def test_missing_library_check_is_an_error():
-    print("a report without its hold section must not be read")
-    lines = ["AMTAIL_POINT 0 setup", "Path Type: max", "  -0.100000   99.900000   library setup time", "AMTAIL_END"]
-    with pytest.raises(paths.FlowError):
-        paths.read_library_checks(lines, 1, "report")
-
-
-# OpenSTA reading a Liberty
-
-@pytest.mark.flow
-def test_check_read_accepts_the_hand_library(tmp_path):
-    print("OpenSTA reads the hand-made library")
-    paths.check_read(FLOP, tmp_path)
-
-
-@pytest.mark.flow
-def test_check_read_fails_on_a_warning(tmp_path):
-    print("OpenSTA warns about a short table row")
-    with pytest.raises(paths.FlowError, match="Warning"):
-        paths.check_read(WARN, tmp_path)
-
-
-def test_check_read_fails_on_a_missing_file(tmp_path):
-    print("a missing Liberty must fail")
-    with pytest.raises(LibertyError):
-        paths.check_read(tmp_path / "absent.lib", tmp_path)
-
-
-@pytest.mark.flow
-def test_sta_constraints_on_and_off_the_grid(tmp_path):
-    print("OpenSTA's setup and hold against hand interpolation")
-    points = [
-        hand_point(0.1, 0.1, 1),
-        hand_point(0.5, 0.1, 0),
-        hand_point(0.3, 0.2, 1),
-        hand_point(0.2, 0.4, 0),
-    ]
-    assert points[2]["setup_ps"] == pytest.approx(127.5)
-    assert points[2]["hold_ps"] == pytest.approx(7.5)
-    rows = paths.sta_constraints(FLOP, "test_dff", points, tmp_path / "exact")
-    for row in rows:
-        print(f"  {row['constrained_ns']} {row['related_ns']} captured {row['captured']}: "
-              f"setup {row['sta_setup_ps']:.3f} ps, hold {row['sta_hold_ps']:.3f} ps")
-        assert row["sta_setup_ps"] == pytest.approx(row["setup_ps"], abs=0.01)
-        assert row["sta_hold_ps"] == pytest.approx(row["hold_ps"], abs=0.01)
-        assert row["pass"]
-
-
-@pytest.mark.flow
-@pytest.mark.parametrize("fault", ["doubled", "negated", "swapped edge", "swapped axes"])
-def test_sta_constraints_catch_a_wrong_table(tmp_path, fault):
-    print(f"a {fault} table must fail the constraint gate")
-    points = []
-    for constrained, related, captured in ((0.3, 0.2, 1), (0.2, 0.4, 0)):
-        point = hand_point(constrained, related, captured)
-        if fault == "doubled":
-            point["setup_ps"] *= 2
-            point["hold_ps"] *= 2
-        elif fault == "negated":
-            point["setup_ps"] *= -1
-            point["hold_ps"] *= -1
-        elif fault == "swapped edge":
-            other = hand_point(constrained, related, 1 - captured)
-            point["setup_ps"], point["hold_ps"] = other["setup_ps"], other["hold_ps"]
-        else:
-            other = hand_point(related, constrained, captured)
-            point["setup_ps"], point["hold_ps"] = other["setup_ps"], other["hold_ps"]
-        points.append(point)
-    rows = paths.sta_constraints(FLOP, "test_dff", points, tmp_path)
-    assert not any(row["pass"] for row in rows)
 
 
 # Yosys and OpenSTA on the shift register
@@ -192,7 +88,7 @@ def test_unmapped_flop_fails(tmp_path):
     print("a library without a resettable flop leaves cells unmapped")
     library = tmp_path / "no_clear.lib"
     library.write_text(FLOP.read_text().replace('clear : "!RESET_B";', ""))
-    with pytest.raises(paths.FlowError):
+    with pytest.raises(FlowError):
         paths.synthesize(library, tmp_path / "synth")
 
 
@@ -219,41 +115,11 @@ def test_timed_paths_on_the_written_liberty(tmp_path):
     liberty = own_liberty()
     spec = load(SPEC)
     kit = Kit(spec["corner"]["tt"])
-    paths.check_read(liberty, tmp_path / "read")
+    tools.check_read(liberty, tmp_path / "read")
     result = paths.timed_paths(kit, spec, liberty, tmp_path)
     assert {row["path"] for row in result["rows"]} == {"r0->r1", "r1->r2"}
     assert len(result["rows"]) == 4
     assert result["passed"], f"worst path {result['worst_path']}: {result['worst_error_pct']:+.2f}%"
-
-
-@pytest.mark.flow
-def test_sta_reads_the_written_tables(tmp_path):
-    liberty = own_liberty()
-    print(f"OpenSTA's setup and hold against the table text of {liberty}")
-    cell = libread.read(liberty).one("cell", "sg13g2_dfrbp_1")
-    checks = {}
-    for timing in cell.one("pin", "D").find("timing"):
-        kind = timing.attributes["timing_type"].strip('"')
-        for table in ("rise_constraint", "fall_constraint"):
-            checks[(kind, table)] = libread.table(timing.one(table))
-    index_1, index_2, _ = checks[("setup_rising", "rise_constraint")]
-    points = []
-    for row, constrained in ((0, index_1[0]), (len(index_1) - 1, index_1[-1])):
-        for column, related in ((0, index_2[0]), (len(index_2) - 1, index_2[-1])):
-            for captured in (0, 1):
-                setup = "rise_constraint" if captured else "fall_constraint"
-                hold = "fall_constraint" if captured else "rise_constraint"
-                points.append({
-                    "constrained_ns": constrained,
-                    "related_ns": related,
-                    "captured": captured,
-                    "setup_ps": 1000 * checks[("setup_rising", setup)][2][row][column],
-                    "hold_ps": 1000 * checks[("hold_rising", hold)][2][row][column],
-                })
-    rows = paths.sta_constraints(liberty, "sg13g2_dfrbp_1", points, tmp_path)
-    for row in rows:
-        assert abs(row["setup_error_ps"]) < 0.01
-        assert abs(row["hold_error_ps"]) < 0.01
 
 
 def test_worst_path_in_both_orders():
@@ -261,5 +127,5 @@ def test_worst_path_in_both_orders():
     large = {"path": "b", "error_pct": -7.5}
     assert paths.worst_row([small, large])["path"] == "b"
     assert paths.worst_row([large, small])["path"] == "b"
-    with pytest.raises(paths.FlowError):
+    with pytest.raises(FlowError):
         paths.worst_row([])

@@ -1,4 +1,4 @@
-/* Test input written for tests/test_paths.py: one flop whose setup and hold tables differ at every corner. */
+/* Test input written for tests/test_paths.py and tests/test_constraints.py: one flop whose setup and hold tables differ at every corner. */
 library (paths_flop) {
   delay_model : table_lookup;
   time_unit : "1ns";

@@ -1,4 +1,4 @@
-/* Test input written for tests/test_paths.py: the flop library with a template that OpenSTA warns about. */
+/* Test input written for tests/test_constraints.py: the flop library with a template that OpenSTA warns about. */
 library (paths_flop) {
   delay_model : table_lookup;
   time_unit : "1ns";
