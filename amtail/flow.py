@@ -2,16 +2,14 @@
 
 import csv
 import json
-import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import contour as contours
 from . import kit as kits
 from . import verify
 from .contour import Arc, Tracer
 from .deck import PS
-from .errors import AmtailError, GateError
+from .errors import AmtailError
 from .jobs import Job, run_all
 
 
