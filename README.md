@@ -23,7 +23,7 @@ On a fresh machine with the tools below, run from the repository root:
 | OpenSTA (`sta`) | reading each written Liberty, the constraint tables and the timed paths |
 | Yosys | mapping the small design with each written Liberty |
 | `signoff` | the project's sign-off, installed on the machine |
-| Python 3.11 | numpy, scipy, pandas, scikit-learn, matplotlib and pytest, installed by `make setup` |
+| Python 3.11 | numpy, matplotlib and pytest, installed by `make setup`. scipy, pandas and scikit-learn come with the parts that import them (the tail model and the blockade filter). |
 
 The kit must lie in `$PDK_ROOT/ihp-sg13g2` (the Makefile defaults `PDK_ROOT` to `/opt/pdk`).
 
