@@ -13,5 +13,5 @@ flow: setup
 	$(PYTHON) -m amtail run --profile ci --jobs $(JOBS)
 
 test: flow
-	$(PYTHON) -m pytest -q -p no:cacheprovider
+	$(PYTHON) -m pytest -v -s -p no:cacheprovider
 	signoff run signoff/amtail.toml
