@@ -6,6 +6,7 @@ import os
 import re
 import shutil
 import subprocess
+import threading
 from pathlib import Path
 
 from .errors import NgspiceError
@@ -33,6 +34,9 @@ HARMLESS = [
     re.compile(r"^(Trying|gmin|Gmin|Starting|Completed) "),
 ]
 FATAL = re.compile(r"error|fatal|abort|too small|singular|not found|no such|cannot|failed|invalid|unknown", re.I)
+
+# ngspice CPU seconds of the runs made by each thread
+usage = threading.local()
 
 
 @functools.cache
@@ -99,6 +103,11 @@ def check_output(text, tags, source):
     return lines
 
 
+def cpu_seconds():
+    """User and system seconds of every ngspice run that the calling thread has made."""
+    return getattr(usage, "seconds", 0.0)
+
+
 def run(deck, folder, spiceinit, tags, files=(), file_digests=None, cache=None):
     """Run one deck in its own folder, reusing a finished run with the same key."""
     folder = Path(folder)
@@ -110,16 +119,30 @@ def run(deck, folder, spiceinit, tags, files=(), file_digests=None, cache=None):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(deck)
     shutil.copyfile(spiceinit, folder / ".spiceinit")
-    result = subprocess.run(
-        [str(executable()), "-b", "deck.sp"],
-        cwd=folder, env=environment(), capture_output=True, text=True, stdin=subprocess.DEVNULL,
-    )
-    text = result.stdout + "\n" + result.stderr
-    (folder / "ngspice.log").write_text(text)
-    if result.returncode != 0:
+
+    # start ngspice with its output in the log
+    log = folder / "ngspice.log"
+    with open(log, "w") as handle:
+        process = subprocess.Popen([str(executable()), "-b", "deck.sp"], cwd=folder, env=environment(),
+                                   stdout=handle, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+
+        # Reap the child with wait4 rather than through Popen, because only wait4 returns the
+        # resource usage of that one process. Popen then takes the exit code as already known.
+        try:
+            _, status, resources = os.wait4(process.pid, 0)
+        except BaseException:
+            process.kill()
+            process.wait()
+            raise
+    process.returncode = os.waitstatus_to_exitcode(status)
+    usage.seconds = cpu_seconds() + resources.ru_utime + resources.ru_stime
+
+    # check the output
+    text = log.read_text()
+    if process.returncode != 0:
         tail = " | ".join(text.strip().splitlines()[-3:])
-        raise NgspiceError(f"{folder}/ngspice.log: ngspice exited with {result.returncode}: {tail}")
-    lines = check_output(text, tags, str(folder / "ngspice.log"))
+        raise NgspiceError(f"{log}: ngspice exited with {process.returncode}: {tail}")
+    lines = check_output(text, tags, str(log))
     if cache is not None:
         Path(cache).mkdir(parents=True, exist_ok=True)
         temporary = Path(cache) / f"{key}.tmp{os.getpid()}"

@@ -1,0 +1,86 @@
+# ngspice CPU time
+
+import threading
+import time
+
+import pytest
+
+from amtail import ngspice
+from amtail.errors import NgspiceError
+
+pytestmark = pytest.mark.flow
+
+
+def inverter_deck(kit, spec):
+    corner = spec["corner"]["tt"]
+    return f"""* Amtail CPU time check: sg13g2_inv_1 tt
+.lib {kit.model_library} mos_{corner['process']}
+.include {kit.netlist}
+.temp {corner['temp']}
+.options num_threads=1
+
+VDD vdd 0 {corner['vdd']}
+VSS vss 0 0
+VA a 0 pulse(0 {corner['vdd']} 0.1n 20p 20p 0.5n 1n)
+XDUT y a vdd vss sg13g2_inv_1
+CY y 0 5f
+
+.control
+set noinit
+tran 1p 4n
+meas tran fall when v(y)={corner['vdd'] / 2} fall=1
+echo "CPU $&fall"
+echo "AMTAIL_END"
+quit 0
+.endc
+.end
+"""
+
+
+def timed_run(kit, spec, folder, cache=None):
+    spent = ngspice.cpu_seconds()
+    start = time.monotonic()
+    lines, _, reused = ngspice.run(inverter_deck(kit, spec), folder, kit.spiceinit, ("CPU",),
+                                   files=kit.loaded_files(), file_digests=kit.digests(), cache=cache)
+    wall = time.monotonic() - start
+    assert len(lines) == 1, lines
+    return ngspice.cpu_seconds() - spent, wall, reused
+
+
+def test_cpu_time_of_one_run(kit, spec, tmp_path):
+    cpu, wall, reused = timed_run(kit, spec, tmp_path / "run")
+    print(f"one inverter run: {cpu:.3f} s ngspice CPU, {wall:.3f} s wall")
+    assert not reused
+    assert 0 < cpu <= wall + 0.05
+
+
+def test_reused_run_costs_nothing(kit, spec, tmp_path):
+    first, _, reused = timed_run(kit, spec, tmp_path / "first", cache=tmp_path / "cache")
+    assert not reused and first > 0
+    again, _, reused = timed_run(kit, spec, tmp_path / "again", cache=tmp_path / "cache")
+    print(f"first run {first:.3f} s ngspice CPU, reused run {again:.3f} s")
+    assert reused
+    assert again == 0.0
+
+
+def test_total_belongs_to_its_thread(kit, spec, tmp_path):
+    other = {}
+
+    def work():
+        other["cpu"], _, _ = timed_run(kit, spec, tmp_path / "other")
+        other["total"] = ngspice.cpu_seconds()
+
+    before = ngspice.cpu_seconds()
+    thread = threading.Thread(target=work)
+    thread.start()
+    thread.join()
+    print(f"other thread: {other['cpu']:.3f} s ngspice CPU; this thread's total stayed at {before:.3f} s")
+    assert other["cpu"] > 0
+    assert other["total"] == pytest.approx(other["cpu"])
+    assert ngspice.cpu_seconds() == before
+
+
+def test_exit_code_is_still_read(kit, spec, tmp_path):
+    deck = inverter_deck(kit, spec).replace('echo "AMTAIL_END"\nquit 0', 'echo "AMTAIL_END"\nquit 3')
+    with pytest.raises(NgspiceError, match="exited with 3"):
+        ngspice.run(deck, tmp_path, kit.spiceinit, ("CPU",), files=kit.loaded_files(), file_digests=kit.digests())
