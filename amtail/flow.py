@@ -175,7 +175,9 @@ class Flow:
         self.decks = 0
         self.reused = 0
         for job in jobs:
-            self.stage_seconds[job.stage] = self.stage_seconds.get(job.stage, 0.0) + job.seconds
+            cost = self.stage_seconds.setdefault(job.stage, {"wall_seconds": 0.0, "ngspice_cpu_seconds": 0.0})
+            cost["wall_seconds"] += job.seconds
+            cost["ngspice_cpu_seconds"] += job.cpu_seconds
             contour = getattr(job.result, "contour", None)
             if contour is not None and job.stage == "contour":
                 self.decks += contour.decks

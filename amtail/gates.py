@@ -4,7 +4,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import constraints, libread, paths, tools, verify
+from . import constraints, libread, ngspice, paths, tools, verify
 from .contour import Arc, Tracer
 from .deck import PS
 from .errors import GateError
@@ -228,6 +228,7 @@ def simulate_pairs(spec, kit, corner, cell, pin, related, entry, library, folder
 def judge_library(spec, kit, corner, results, library, folder, stage_seconds, cache=None):
     """Gates that read the written Liberty through the project's reader, OpenSTA, Yosys and ngspice."""
     started = time.time()
+    spent = ngspice.cpu_seconds()
     found, offgrid_rows, sta_rows, pair_rows = [], [], [], []
     tools.check_read(library, folder / "read")
     for cell, pins in results["cells"].items():
@@ -245,7 +246,8 @@ def judge_library(spec, kit, corner, results, library, folder, stage_seconds, ca
             found.append(sta_gate(cell, pin, sta, spec))
             sta_rows += sta
     timed = paths.timed_paths(kit, spec, library, folder / "shift3")
-    stage_seconds["library checks"] = time.time() - started
+    stage_seconds["library checks"] = {"wall_seconds": time.time() - started,
+                                       "ngspice_cpu_seconds": ngspice.cpu_seconds() - spent}
     found.append(Gate("timed paths", timed["worst_error_pct"], spec["paths"]["tolerance_pct"], "%",
                       timed["passed"], f"worst on {timed['worst_path']}"))
     return found, offgrid_rows, sta_rows, pair_rows, timed

@@ -5,6 +5,8 @@ import sys
 import time
 from concurrent.futures import ThreadPoolExecutor, FIRST_COMPLETED, wait
 
+from . import ngspice
+
 
 def cores():
     try:
@@ -21,12 +23,16 @@ class Job:
         self.after = after
         self.result = None
         self.seconds = 0.0
+        self.cpu_seconds = 0.0
 
     def __call__(self):
-        # one job runs one ngspice at a time, so its wall time is its core time
+        # A job keeps its pool thread until it returns, so the change in the thread's
+        # ngspice total is the CPU time of this job's own runs.
         start = time.time()
+        spent = ngspice.cpu_seconds()
         self.result = self.function(self.after.result if self.after is not None else None)
         self.seconds = time.time() - start
+        self.cpu_seconds = ngspice.cpu_seconds() - spent
         return self
 
 

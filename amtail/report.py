@@ -144,7 +144,11 @@ def write(folder, results, summary, spec):
         lines += ["", "The constraint median compares the written knee values with the kit's tables, whose setup and "
                   "hold are defined differently, so it is a figure and not a gate."]
     lines += ["", "## Cost", ""]
-    lines += table(["stage", "core-seconds"], [[k, f"{v:.0f}"] for k, v in summary["stage_seconds"].items()])
-    lines += ["", f"The run took {summary['wall_seconds']:.0f} s of wall time.", ""]
+    lines += table(["stage", "wall seconds (summed over jobs)", "ngspice CPU seconds"],
+                   [[stage, f"{cost['wall_seconds']:.0f}", f"{cost['ngspice_cpu_seconds']:.0f}"]
+                    for stage, cost in summary["stage_seconds"].items()])
+    lines += ["", "The wall column adds up the elapsed time of every job of a stage, and the CPU column holds the "
+              "user and system time of the stage's ngspice processes alone, without Yosys and OpenSTA.",
+              "", f"The run took {summary['wall_seconds']:.0f} s of wall time.", ""]
     (folder / "report.md").write_text("\n".join(lines))
     return folder / "report.md"
