@@ -1,13 +1,14 @@
 # Accuracy gates
 
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import libread
+from . import constraints, libread, ngspice, paths, tools, verify
+from .contour import Arc, Tracer
 from .deck import PS
 from .errors import GateError
 from .liberty import CONSTRAINT_TABLES
-from . import verify
 from . import tables
 from .tables import bilinear, within
 from .verify import kit_error, median
@@ -21,11 +22,10 @@ class Gate:
     unit: str
     passed: bool
     detail: str = ""
-    listed: str = ""
     key: str = ""
 
     def line(self):
-        verdict = "pass" if self.passed else ("MISS" if not self.listed else "MISS, listed")
+        verdict = "pass" if self.passed else "MISS"
         return f"{verdict:4}  {self.name}: {self.figure:.3f} {self.unit} (limit {self.limit:g} {self.unit}) {self.detail}"
 
 
@@ -127,7 +127,7 @@ def contour_tables(entry, name="pair_ps"):
     return tables
 
 
-def offgrid_rows(liberty_path, cell, pin, related, entry, time_unit):
+def offgrid_values(liberty_path, cell, pin, related, entry, time_unit):
     """At each off-grid point: the written table, the contour-pair table and the direct pair, in ps."""
     _, written = written_tables(liberty_path, cell, pin, related)
     pairs = contour_tables(entry)
@@ -285,3 +285,99 @@ def sta_gate(cell, pin, rows, spec):
     failed = [r for r in rows if not r["pass"]]
     return Gate(f"OpenSTA constraints {cell}/{pin}", worst, spec["verify"]["interp_ps"], "ps", not failed,
                 f"worst gap over {len(rows)} points", key="checks:sta_constraints")
+
+
+def constraint_points(entry):
+    """Directly simulated written pairs at every grid point, for OpenSTA's reading of the tables."""
+    points = []
+    for point in entry["grid"]:
+        written = point["contour"]["written_ps"]
+        points.append({"constrained_ns": point["constrained"], "related_ns": point["related"],
+                       "captured": point["captured"], "setup_ps": written[0], "hold_ps": written[1]})
+    return points
+
+
+def judge_contours(spec, kit, results):
+    """Gates that need only the contour and arc results."""
+    found = []
+    kit_rows = []
+    for cell, pins in results["cells"].items():
+        related = spec["cells"][cell]["clock"]
+        for pin, entry in pins.items():
+            found += contour_gate(cell, entry, spec)
+            found.append(written_gate(cell, entry))
+            gate, rows = kit_median_gate(kit, cell, pin, related, entry, spec)
+            found.append(gate)
+            kit_rows += rows
+    for cell, result in results["arcs"].items():
+        found.append(delay_gate(cell, result))
+    return found, kit_rows
+
+
+def simulate_pairs(spec, kit, corner, cell, pin, related, entry, library, folder, cache):
+    """Simulate the pair that the written tables give between grid points, as STA will use it, and measure
+    how far the contour-pair table lies from the contour there."""
+    rows, bows = [], []
+    pairs = contour_tables(entry)
+    for point, s_pair, h_pair in interpolated_pairs(library, cell, pin, related, entry, kit.time_unit):
+        arc = Arc(cell, pin, point["captured"], corner, point["constrained"], point["related"])
+        tracer = Tracer(kit, spec, cell, arc, folder / arc.name.replace("/", "_"), cache)
+        for row in verify.pair_trials(tracer, s_pair, h_pair, tracer.relax()):
+            rows.append(dict(row, arc=arc.name))
+        pair = [bilinear(*pairs[(point["captured"], kind)], point["constrained"], point["related"]) * PS
+                for kind in ("setup", "hold")]
+        bows.append(dict(verify.bow(tracer, point["contour"], pair), arc=arc.name))
+    return rows, bows
+
+
+def judge_library(spec, kit, corner, results, library, folder, stage_seconds, cache=None):
+    """Gates that read the written Liberty through the project's reader, OpenSTA, Yosys and ngspice."""
+    started = time.time()
+    spent = ngspice.cpu_seconds()
+    found, offgrid_rows, sta_rows, pair_rows, bow_rows = [], [], [], [], []
+    tools.check_read(library, folder / "read")
+    for cell, pins in results["cells"].items():
+        related = spec["cells"][cell]["clock"]
+        for pin, entry in pins.items():
+            rows = offgrid_values(library, cell, pin, related, entry, kit.time_unit)
+            found.append(offgrid_gate(cell, pin, rows, spec))
+            found.append(margin_gate(cell, pin, entry, rows, spec))
+            offgrid_rows += rows
+            rows, bows = simulate_pairs(spec, kit, corner, cell, pin, related, entry, library, folder / "pairs", cache)
+            found.append(pair_gate(cell, pin, rows))
+            found += bow_gates(cell, pin, bows, spec, corner)
+            pair_rows += rows
+            bow_rows += bows
+            sta = constraints.sta_constraints(library, cell, constraint_points(entry),
+                                              folder / f"constraints_{cell}_{pin}",
+                                              spec["verify"]["interp_pct"], spec["verify"]["interp_ps"])
+            found.append(sta_gate(cell, pin, sta, spec))
+            sta_rows += sta
+    timed = paths.timed_paths(kit, spec, library, folder / "shift3")
+    stage_seconds["library checks"] = {"wall_seconds": time.time() - started,
+                                       "ngspice_cpu_seconds": ngspice.cpu_seconds() - spent}
+    found.append(Gate("timed paths", timed["worst_error_pct"], spec["paths"]["tolerance_pct"], "%",
+                      timed["passed"], f"worst on {timed['worst_path']}", key="checks:timed_paths"))
+    return found, offgrid_rows, sta_rows, pair_rows, bow_rows, timed
+
+
+def log(text):
+    print(text, flush=True)
+
+
+def verdict(found, pending="signoff/pending"):
+    """Every accuracy gate must pass, and none may stand on the pending list."""
+    for gate in found:
+        log("amtail: " + gate.line())
+    strangers = [g.name for g in found if g.key not in ACCURACY_CHECKS]
+    if strangers:
+        raise GateError(f"gates without a known check key: {strangers}")
+    listed = listed_accuracy(pending)
+    for key in listed:
+        log(f"amtail: {pending} names the accuracy check {key}, which can never stand there")
+    missed = [g for g in found if not g.passed]
+    if missed or listed:
+        log(f"amtail: {len(missed)} accuracy gates missed, {len(listed)} accuracy checks on the pending list")
+        return 1
+    log(f"amtail: all {len(found)} accuracy gates passed")
+    return 0

@@ -1,5 +1,7 @@
 # Own checks and the Liberty writer
 
+from pathlib import Path
+
 import pytest
 
 from amtail import contour as contours
@@ -10,6 +12,9 @@ from amtail import verify
 from amtail.contour import Arc, Contour
 from amtail.deck import PS, Evaluation
 from amtail.errors import AmtailError, ContourError, GateError
+
+ROOT = Path(__file__).resolve().parent.parent
+
 
 def test_kit_error_divides_by_size():
     assert verify.kit_error(-400.0, -414.72, 20.0) * 100 == pytest.approx(3.549, abs=0.01)
@@ -164,7 +169,7 @@ def test_offgrid_gate_counts_the_margin(kit, spec, tmp_path):
 
     # halfway along the data axis at the first clock value: (100 + 140) / 2 + 1 and (-10 - 5) / 2
     entry["offgrid"] = [off_point(1, [121.0, -7.5])]
-    rows = gates.offgrid_rows(path, "sg13g2_dfrbp_1", "D", "CLK", entry, kit.time_unit)
+    rows = gates.offgrid_values(path, "sg13g2_dfrbp_1", "D", "CLK", entry, kit.time_unit)
     assert [r["kind"] for r in rows] == ["setup_rising", "hold_rising"]
     assert rows[0]["table_ps"] == pytest.approx(121.5) and rows[0]["pair_table_ps"] == pytest.approx(121.0)
     assert rows[1]["gap_ps"] == pytest.approx(0.5) and rows[1]["pair_gap_ps"] == pytest.approx(0.0)
@@ -172,15 +177,15 @@ def test_offgrid_gate_counts_the_margin(kit, spec, tmp_path):
 
     # a direct hold 1.5 ps lower leaves 2.0 ps with the margin, and 1.51 ps leaves 2.01 ps
     entry["offgrid"] = [off_point(1, [121.0, -9.0])]
-    rows = gates.offgrid_rows(path, "sg13g2_dfrbp_1", "D", "CLK", entry, kit.time_unit)
+    rows = gates.offgrid_values(path, "sg13g2_dfrbp_1", "D", "CLK", entry, kit.time_unit)
     assert gates.offgrid_gate("c", "D", rows, spec).passed
     entry["offgrid"] = [off_point(1, [121.0, -9.01])]
-    rows = gates.offgrid_rows(path, "sg13g2_dfrbp_1", "D", "CLK", entry, kit.time_unit)
+    rows = gates.offgrid_values(path, "sg13g2_dfrbp_1", "D", "CLK", entry, kit.time_unit)
     assert not gates.offgrid_gate("c", "D", rows, spec).passed
 
     # a doubled table misses
     entry["offgrid"] = [off_point(1, [242.0, -15.0])]
-    rows = gates.offgrid_rows(path, "sg13g2_dfrbp_1", "D", "CLK", entry, kit.time_unit)
+    rows = gates.offgrid_values(path, "sg13g2_dfrbp_1", "D", "CLK", entry, kit.time_unit)
     assert not gates.offgrid_gate("c", "D", rows, spec).passed
     with pytest.raises(GateError):
         gates.offgrid_gate("c", "D", [], spec)
@@ -285,24 +290,47 @@ def pair_rows(passed):
     return [{"arc": "a", "trial": "pair", "passed": passed, "delay_ps": 240.17, "reference_ps": 218.33}]
 
 
-def test_pair_miss_is_a_listed_check(tmp_path):
-    from amtail import cli
+def test_pair_miss_fails_even_when_listed(tmp_path):
     assert gates.pair_gate("c", "D", pair_rows(True)).passed
     missed = gates.pair_gate("c", "D", pair_rows(False))
     # 240.17 / 218.33 is a push-out of 10.003%
     assert not missed.passed and "10.003% push-out" in missed.detail
     pending = tmp_path / "pending"
     pending.write_text("checks:interpolated_pair  listed with its measured case\n")
-    assert cli.verdict([missed], pending) == 0
+    assert gates.verdict([missed], pending) == 1
     pending.write_text("other  row\n")
-    assert cli.verdict([missed], pending) == 1
-    accuracy = gates.Gate("contour", 2.1, 2.0, "ps", False)
-    pending.write_text("contour  an accuracy gate can never be listed\n")
-    assert cli.verdict([accuracy], pending) == 1
+    assert gates.verdict([missed], pending) == 1
     with pytest.raises(GateError):
-        cli.verdict([missed], tmp_path / "none")
+        gates.verdict([missed], tmp_path / "none")
     with pytest.raises(GateError):
         gates.pair_gate("c", "D", [])
+
+
+def test_pending_list_may_name_no_accuracy_check(tmp_path):
+    passing = [gates.Gate("contour a", 1.0, 2.0, "ps", True, key="checks:contour")]
+    real = ROOT / "signoff/pending"
+    print(f"the real list {real} holds {len(real.read_text().splitlines())} rows")
+    assert gates.listed_accuracy(real) == []
+    assert gates.verdict(passing, real) == 0
+
+    # a copy of the real list with one accuracy row added, for each check
+    for key in sorted(gates.ACCURACY_CHECKS):
+        for row in (key, key + ":sg13g2_dfrbp_1/D", key + "/tt"):
+            copy = tmp_path / "pending"
+            copy.write_text(real.read_text() + f"{row}  measured case of the last run\n")
+            assert gates.listed_accuracy(copy) == [row]
+            assert gates.verdict(passing, copy) == 1
+
+    # a key that merely starts with the same letters is another row
+    copy.write_text("checks:contours_plot  a figure of the report\n")
+    assert gates.listed_accuracy(copy) == []
+
+
+def test_gate_without_a_known_key_fails(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("")
+    with pytest.raises(GateError, match="known check key"):
+        gates.verdict([gates.Gate("new gate", 0.0, 1.0, "ps", True)], pending)
 
 
 def sta_row(setup, hold, passed=True):
