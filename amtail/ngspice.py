@@ -145,7 +145,7 @@ def run(deck, folder, spiceinit, tags, files=(), file_digests=None, cache=None):
     lines = check_output(text, tags, str(log))
     if cache is not None:
         Path(cache).mkdir(parents=True, exist_ok=True)
-        temporary = Path(cache) / f"{key}.tmp{os.getpid()}"
+        temporary = Path(cache) / f"{key}.tmp{os.getpid()}.{threading.get_ident()}"
         temporary.write_text(text)
         temporary.replace(Path(cache) / f"{key}.out")
     return lines, key, False
