@@ -223,12 +223,19 @@ def interpolated_pairs(liberty_path, cell, pin, related, entry, time_unit):
     return pairs
 
 
+def trial_outcome(row):
+    if row["delay_ps"] is None:
+        return "not simulated, the table misses the direct pair"
+    if row["delay_ps"] < 0:
+        return "no capture"
+    return f"{row['delay_ps'] / row['reference_ps'] * 100 - 100:.3f}% push-out"
+
+
 def pair_gate(cell, pin, rows):
     """Every interpolated pair, and each of its values with the other skew relaxed, must capture in time."""
     if not rows:
         raise GateError(f"{cell}/{pin}: no interpolated pair was simulated")
-    failed = [f"{r['arc']} {r['trial']} ({r['delay_ps'] / r['reference_ps'] * 100 - 100:.3f}% push-out)"
-              for r in rows if not r["passed"]]
+    failed = [f"{r['arc']} {r['trial']} ({trial_outcome(r)})" for r in rows if not r["passed"]]
     return Gate(f"interpolated pairs {cell}/{pin}", len(failed), 0, "failed trials", not failed,
                 f"of {len(rows)}: " + ", ".join(failed) if failed else f"of {len(rows)}",
                 key="checks:interpolated_pair")
@@ -314,16 +321,28 @@ def judge_contours(spec, kit, results):
     return found, kit_rows
 
 
-def simulate_pairs(spec, kit, corner, cell, pin, related, entry, library, folder, cache):
+def simulate_pairs(spec, kit, corner, cell, pin, related, entry, library, folder, cache, offgrid):
     """Simulate the pair that the written tables give between grid points, as STA will use it, and measure
     how far the contour-pair table lies from the contour there."""
+    pct = spec["verify"]["interp_pct"]
+    floor = spec["verify"]["interp_ps"]
+    wrong = {r["arc"] for r in offgrid if not within(r["direct_ps"], r["table_ps"], pct, floor)}
     rows, bows = [], []
     pairs = contour_tables(entry)
     for point, s_pair, h_pair in interpolated_pairs(library, cell, pin, related, entry, kit.time_unit):
         arc = Arc(cell, pin, point["captured"], corner, point["constrained"], point["related"])
         tracer = Tracer(kit, spec, cell, arc, folder / arc.name.replace("/", "_"), cache)
-        for row in verify.pair_trials(tracer, s_pair, h_pair, tracer.relax()):
-            rows.append(dict(row, arc=arc.name))
+
+        # A table that misses the direct pair beyond its bound is wrong already, and a slipped unit
+        # would make each transient hundreds of nanoseconds long, so its trials fail unsimulated.
+        if arc.name in wrong:
+            rows += [{"trial": trial, "s_ps": s_pair / PS, "h_ps": h_pair / PS, "passed": False, "delay_ps": None,
+                      "reference_ps": None, "arc": arc.name} for trial in ("pair", "setup", "hold")]
+        else:
+            for row in verify.pair_trials(tracer, s_pair, h_pair, tracer.relax()):
+                rows.append(dict(row, arc=arc.name))
+
+        # bow of the contour-pair table
         pair = [bilinear(*pairs[(point["captured"], kind)], point["constrained"], point["related"]) * PS
                 for kind in ("setup", "hold")]
         bows.append(dict(verify.bow(tracer, point["contour"], pair), arc=arc.name))
@@ -343,7 +362,8 @@ def judge_library(spec, kit, corner, results, library, folder, stage_seconds, ca
             found.append(offgrid_gate(cell, pin, rows, spec))
             found.append(margin_gate(cell, pin, entry, rows, spec))
             offgrid_rows += rows
-            rows, bows = simulate_pairs(spec, kit, corner, cell, pin, related, entry, library, folder / "pairs", cache)
+            rows, bows = simulate_pairs(spec, kit, corner, cell, pin, related, entry, library, folder / "pairs",
+                                        cache, rows)
             found.append(pair_gate(cell, pin, rows))
             found += bow_gates(cell, pin, bows, spec, corner)
             pair_rows += rows

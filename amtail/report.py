@@ -138,8 +138,9 @@ def write(folder, results, summary, spec):
               "Each pair is read from the written tables at an off-grid check point and simulated, alone and "
               "with the other skew relaxed. It passes when the output captures within the criterion.", ""]
     lines += table(["arc", "trial", "S (ps)", "H (ps)", "delay (ps)", "reference (ps)", "verdict"],
-                   [[r["arc"], r["trial"], f"{r['s_ps']:.2f}", f"{r['h_ps']:.2f}", f"{r['delay_ps']:.2f}",
-                     f"{r['reference_ps']:.2f}", "pass" if r["passed"] else "MISS"]
+                   [[r["arc"], r["trial"], f"{r['s_ps']:.2f}", f"{r['h_ps']:.2f}",
+                     "not simulated" if r["delay_ps"] is None else f"{r['delay_ps']:.2f}",
+                     "" if r["reference_ps"] is None else f"{r['reference_ps']:.2f}", "pass" if r["passed"] else "MISS"]
                     for r in summary.get("pair_rows", [])])
     lines += ["", "## OpenSTA reading of the written constraints", ""]
     lines += table(["point", "captured", "setup direct / STA (ps)", "hold direct / STA (ps)", "verdict"],

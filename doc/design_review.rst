@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and were given only the requirements and the plan. Findings R1 to R13 come from that review and from a probe made while the plan was fixed. Findings S1 to S5 come from a second reading of the plan and the specification. Findings F1 to F5 were found in the first CI-profile runs of this project. Finding F5 changed the plan, and the change was reviewed once more by one reviewer who was given only the requirements, the plan and the change. That review gave findings C1 to C8. Where the covering test belongs to a part that is not built yet, the row says so, and the part stands on the pending list (``signoff/pending``).
+The plan was reviewed before any design work by reviewers who had no part in it and were given only the requirements and the plan. Findings R1 to R13 come from that review and from a probe made while the plan was fixed. Findings S1 to S5 come from a second reading of the plan and the specification. Findings F1 to F5 were found in the first CI-profile runs of this project. Finding F5 changed the plan, and the change was reviewed once more by one reviewer who was given only the requirements, the plan and the change. That review gave findings C1 to C8. Findings I1 to I4 come from the review of the first landing, which ran ``.ci/run`` on a clean clone, bisected the contour with a separate testbench at skews the flow chose and read the code. Finding D4 comes from the review of the plan's changes after the first landing, and F6 from a probe run of this project. Where the covering test belongs to a part that is not built yet, the row says so, and the part stands on the pending list (``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - The overnight profile was stated as 15 core-hours. Recounted it is 80 to 100 core-hours.
      - high
      - The budget is restated in the plan. The overnight profile is not run yet.
-     - The first overnight run, which comes with the all-cells issue, logs core-seconds per stage.
+     - The first overnight run, which comes with the all-cells issue, logs wall seconds and ngspice CPU seconds per stage.
    * - R3
      - Sign-off never saw ss, ff or five of the six cells.
      - high
@@ -55,8 +55,8 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - R9
      - On the kit's 4 x 4 grid the knee tables bow between points by about 6.8 ps.
      - medium
-     - The constraint axes gain 0.0966, 0.174 and 0.3294 ns. CI uses 0.0186, 0.0966 and 0.174 ns of data transition and 0.0186, 0.0576, 0.0966 and 0.174 ns of clock transition, and checks its off-grid points at 0.0576 ns of data and 0.0381 ns of clock transition, inside refined intervals.
-     - The off-grid knee gate of the CI run.
+     - The constraint axes gain 0.0966, 0.174 and 0.3294 ns, and further points where the bow between grid points needs them (I1, D4). CI uses 0.0186, 0.0576, 0.0966, 0.1353 and 0.174 ns of data transition and 0.0186, 0.0576, 0.0966 and 0.174 ns of clock transition, with eight off-grid check points that sample every interval of both axes.
+     - The off-grid and bow gates of the CI run.
    * - R10
      - A diff threshold of one bootstrap spread let the 6 sigma delay move fourfold unflagged.
      - medium
@@ -150,8 +150,8 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - C5
      - The off-grid check accepts an interpolated hold up to 2 ps under the direct value, and that interpolated pair is never simulated, so the table can promise a failing pair between grid points.
      - medium
-     - Partly fixed. The pair that the written tables give at every off-grid check point is simulated, alone and with each skew relaxed. At 0.0186/0.0576 ns (captured 0) it pushed out by 10.24%, so the related axis gained 0.0576 ns and the check moved to 0.0381 ns, where the pair lies 0.1 ps from the direct one and pushes out by 10.004%. That remaining miss is smaller than the contour's own resolution and stands on the pending list (``checks:interpolated_pair``), which the flow requires before it accepts the miss.
-     - The interpolated-pair check of the CI run and ``tests/test_checks.py::test_pair_miss_is_a_listed_check``.
+     - The pair that the written tables give at every off-grid check point is simulated, alone and with each skew relaxed. At 0.0186/0.0576 ns (captured 0) it pushed out by 10.24%, so the related axis gained 0.0576 ns. At 0.0186/0.0381 ns it then pushed out by 10.004% and stood on the pending list until the written margin of I1 replaced that listing.
+     - The interpolated-pair gate of the CI run and ``tests/test_checks.py::test_pair_miss_fails_even_when_listed``.
    * - C6
      - Warm brackets of rays that the predecessor never traced were undefined, and an order-dependent choice would break the job-count test.
      - low
@@ -167,3 +167,33 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - low
      - Measured on a clean clone restricted to two cores. The figure is in the committed report folder.
      - ``reports/ci-tt/budget.md``.
+   * - I1
+     - An accuracy check stood on the pending list: the interpolated pair at 0.0186/0.0381 ns (captured 0) pushed out by 10.004%. The separate testbench found four of six off-grid pairs, drawn at random with seed 20261219, on the failing side of the contour, by up to 1.13 ps at 0.129/0.098 ns (captured 1), and the off-grid check points left the data interval from 0.0966 to 0.174 ns unsampled.
+     - high
+     - The data axis gains 0.1353 ns (failing-side bow down to 0.313 ps) and 0.0576 ns (see D4). The written pair lies a measured margin (``margin_ps``, 0.6 ps at tt) beyond the contour along its ray. Eight off-grid points, the reviewer's three locations among them, sample every interval of both axes, and the flow refuses a profile that leaves one out. The interpolated pair is an accuracy gate, and the flow fails when a pending row names any accuracy check.
+     - ``tests/test_checks.py::test_pending_list_may_name_no_accuracy_check``, ``test_offgrid_points_must_sample_every_interval``, ``test_bow_gates_just_past_their_limits``, and the bow, margin and interpolated-pair gates of the CI run.
+   * - I2
+     - Bilinear interpolation was written twice and the "5% or 2 ps" rule three times, partly as module constants. The copy that the delay-grid gate used had no test.
+     - medium
+     - One lookup and one bound rule in ``amtail/tables.py``, used by every gate, with the bounds read from the ``verify`` section of the spec only.
+     - ``tests/test_tables.py`` (on and off the grid in both axes and in the last interval, on a table whose corners all differ, points outside and garbled tables).
+   * - I3
+     - Judging sat in the command module, and the path module did six jobs. The project listed pandas, scipy and scikit-learn without importing them.
+     - low
+     - The judging moved into ``amtail/gates.py``. Tool runs, timed paths and OpenSTA's reading of the constraints are three modules. Only numpy and matplotlib are listed, and the tests print their progress as they run.
+     - The CI run, ``tests/test_paths.py`` and ``tests/test_constraints.py``.
+   * - I4
+     - The reports called the wall time of the jobs core-seconds.
+     - low
+     - Each ngspice run is reaped with ``wait4``, and its own user and system time is summed per job and per stage beside the wall time.
+     - ``tests/test_ngspice.py`` and the cost table of the CI report.
+   * - D4
+     - One margin for every written value uses up the 2 ps bound wherever a value is below 40 ps.
+     - medium
+     - The margin gate requires that the margin, the bracket tolerance and the worst passing-side bow of the table stay within the bound of every written value. With 0.1353 ns alone the data interval from 0.0186 to 0.0966 ns bowed 1.90 ps on the passing side (captured 1 at 0.0576/0.0771 ns), which left no room for any margin, so that interval gained 0.0576 ns.
+     - ``tests/test_checks.py::test_margin_budget_just_past_its_limit``, ``tests/test_flow.py::test_written_values_keep_their_margin_budget`` and the margin gate of the CI run.
+   * - F6
+     - The contour deck stopped with "timestep too small" when a stop time fell on a multiple of half a time step (probe at 0.129/0.098 ns, captured 0).
+     - medium
+     - Every stop time is moved 0.37 of a step past the next step boundary, as the arc decks already did.
+     - The CI run, which traces that off-grid point.

@@ -306,6 +306,34 @@ def test_pair_miss_fails_even_when_listed(tmp_path):
         gates.pair_gate("c", "D", [])
 
 
+def test_pair_trials_of_a_wrong_table_fail_unsimulated(kit, spec, tmp_path, monkeypatch):
+    entry = two_by_two()
+    entry["offgrid"] = [off_point(1, [121.0, -7.5])]
+    path = write_two_by_two(kit, spec, tmp_path, entry)
+    simulated = []
+    monkeypatch.setattr(gates.verify, "pair_trials", lambda tracer, s, h, relax: simulated.append(tracer.arc.name) or [
+        {"trial": t, "s_ps": s / PS, "h_ps": h / PS, "passed": True, "delay_ps": 250.0, "reference_ps": 240.0}
+        for t in ("pair", "setup", "hold")])
+    monkeypatch.setattr(gates.verify, "bow", lambda tracer, summary, pair: {"bow_ps": 0.0})
+    name = "sg13g2_dfrbp_1/D/c1/0.0576_0.0186"
+
+    # a table within its bound is simulated
+    good = [{"arc": name, "direct_ps": 121.0, "table_ps": 121.5}, {"arc": name, "direct_ps": -7.5, "table_ps": -7.0}]
+    rows, bows = gates.simulate_pairs(spec, kit, "tt", "sg13g2_dfrbp_1", "D", "CLK", entry, path, tmp_path, None, good)
+    assert simulated == [name] and all(r["passed"] for r in rows) and len(bows) == 1
+
+    # one value past its bound fails all three trials without a simulation
+    simulated.clear()
+    wrong = [good[0], {"arc": name, "direct_ps": -7.5, "table_ps": -9.51}]
+    rows, bows = gates.simulate_pairs(spec, kit, "tt", "sg13g2_dfrbp_1", "D", "CLK", entry, path, tmp_path, None, wrong)
+    assert simulated == [] and len(rows) == 3 and not any(r["passed"] for r in rows) and len(bows) == 1
+    gate = gates.pair_gate("c", "D", rows)
+    print(gate.line())
+    assert not gate.passed and "not simulated" in gate.detail
+    no_capture = gates.pair_gate("c", "D", [dict(pair_rows(False)[0], delay_ps=-1.0)])
+    assert "no capture" in no_capture.detail
+
+
 def test_pending_list_may_name_no_accuracy_check(tmp_path):
     passing = [gates.Gate("contour a", 1.0, 2.0, "ps", True, key="checks:contour")]
     real = ROOT / "signoff/pending"

@@ -1,6 +1,6 @@
 # Amtail
 
-Amtail re-characterises the sequential cells of the IHP SG13G2 standard-cell library with ngspice and writes the result as Liberty. For every constrained pin it traces the interdependent setup-hold contour: the set of (setup, hold) skew pairs at which clock-to-output pushes out by the criterion of the spec file (10%). The Liberty setup and hold pair of each table point is taken at the knee of that contour, where the data window S + H is narrowest, and pushed out of any dip so that every longer skew also passes. Clock-to-output arcs and pin capacitances come from the same kit netlists and models, so the library, OpenSTA's reading of it and a direct transistor-level run can be compared point by point.
+Amtail re-characterises the sequential cells of the IHP SG13G2 standard-cell library with ngspice and writes the result as Liberty. For every constrained pin it traces the interdependent setup-hold contour: the set of (setup, hold) skew pairs at which clock-to-output pushes out by the criterion of the spec file (10%). The knee of the contour is where the data window S + H is narrowest. The Liberty setup and hold pair of each table point lies on that point's contour along the ray at the knee angle of the table's fastest point, pushed out of any dip so that every longer skew also passes, and a measured margin further out along the same ray. Clock-to-output arcs and pin capacitances come from the same kit netlists and models, so the library, OpenSTA's reading of it and a direct transistor-level run can be compared point by point.
 
 Every number in the written library comes from the project's own ngspice runs on the kit's cell netlists. The kit's shipped Liberty only gives thresholds, units and index grids, and serves as the independent reference for the median comparison.
 
@@ -31,7 +31,7 @@ The kit must lie in `$PDK_ROOT/ihp-sg13g2` (the Makefile defaults `PDK_ROOT` to 
 
 `signoff run signoff/amtail.toml` is the project's sign-off. It reads the Liberty just written with OpenSTA and Yosys, simulates its delays, slews, logic and constraints again, and compares delays and slews with the kit's tables. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list, `signoff/pending`, which CI prints. That list also holds every cell, arc, corner and part of the requirements that is not built yet.
 
-The setup and hold values are written at the contour's knee, so they are longer than the independent values. The sign-off configuration names them in `[models] differs`, and signoff then checks only that the cell works at them. The project's own gates below judge their accuracy.
+The setup and hold values are a joint crossing of the contour near its knee, so they are longer than the independent values. The sign-off configuration names them in `[models] differs`, and signoff then checks only that the cell works at them. The project's own gates below judge their accuracy.
 
 ## Commands
 
