@@ -265,3 +265,33 @@ def test_protocol_reader_refuses_a_second_count_and_a_short_line():
         decks.read_lines(["ARC 1", "DONE 1"], "test", handlers)
     with pytest.raises(NgspiceError, match="closing count"):
         decks.read_lines(["ARC 1 2"], "test", handlers)
+
+
+def hyperbola_crossing(anchor, angle):
+    """Distance along a ray from the anchor to (S - 100)(H + 20) = 900, all in ps, worked by the quadratic."""
+    c, s = math.cos(math.radians(angle)), math.sin(math.radians(angle))
+    x0, y0 = anchor[0] - 100.0, anchor[1] + 20.0
+    a, b, k = c * s, x0 * s + y0 * c, x0 * y0 - 900.0
+    return (-b + math.sqrt(b * b - 4 * a * k)) / (2 * a)
+
+
+@pytest.mark.parametrize("offset", [1.0, -0.8])
+def test_bow_ray_measures_the_distance_beyond_the_contour(kit, spec, tmp_path, offset):
+    from amtail import verify
+
+    contour = tracer(kit, spec, tmp_path / "full", HYPERBOLA).full()
+    summary = contour.summary()
+    anchor = summary["anchor_ps"]
+    angle = 47.0
+    crossing = hyperbola_crossing(anchor, angle)
+    distance = crossing + offset
+    pair = [(anchor[0] + distance * math.cos(math.radians(angle))) * PS,
+            (anchor[1] + distance * math.sin(math.radians(angle))) * PS]
+    probe = tracer(kit, spec, tmp_path / "bow", HYPERBOLA)
+    row = verify.bow(probe, summary, pair)
+    print(f"pair {offset:+.1f} ps off the hyperbola along {angle} degrees: bow {row['bow_ps']:+.4f} ps")
+
+    # the crossing is the passing end of a bracket at most one tolerance wide in S and in H
+    width = spec["contour"]["tolerance_ps"] / max(math.cos(math.radians(angle)), math.sin(math.radians(angle)))
+    assert row["angle"] == pytest.approx(angle, abs=1e-9)
+    assert offset - width <= row["bow_ps"] <= offset
