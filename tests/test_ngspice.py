@@ -1,5 +1,6 @@
 # ngspice CPU time
 
+import resource
 import threading
 import time
 
@@ -52,6 +53,16 @@ def test_cpu_time_of_one_run(kit, spec, tmp_path):
     print(f"one inverter run: {cpu:.3f} s ngspice CPU, {wall:.3f} s wall")
     assert not reused
     assert 0 < cpu <= wall + 0.05
+
+
+def test_cpu_time_matches_the_childrens_usage(kit, spec, tmp_path):
+    # a second reading of the same run: the resource usage of every reaped child of this process
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu, _, _ = timed_run(kit, spec, tmp_path / "run")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    children = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    print(f"one inverter run: {cpu:.4f} s from wait4, {children:.4f} s from the children's usage")
+    assert cpu == pytest.approx(children, rel=0.02, abs=0.002)
 
 
 def test_reused_run_costs_nothing(kit, spec, tmp_path):
