@@ -170,7 +170,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - I1
      - An accuracy check stood on the pending list: the interpolated pair at 0.0186/0.0381 ns (captured 0) pushed out by 10.004%. The separate testbench found four of six off-grid pairs, drawn at random with seed 20261219, on the failing side of the contour, by up to 1.13 ps at 0.129/0.098 ns (captured 1), and the off-grid check points left the data interval from 0.0966 to 0.174 ns unsampled.
      - high
-     - The data axis gains 0.1353 ns (failing-side bow down to 0.313 ps) and 0.0576 ns (see D4). The written pair lies a measured margin (``margin_ps``, 0.6 ps at tt) beyond the contour along its ray. Eight off-grid points, the reviewer's three locations among them, sample every interval of both axes, and the flow refuses a profile that leaves one out. The interpolated pair is an accuracy gate, and the flow fails when a pending row names any accuracy check.
+     - The data axis gains 0.1353 ns, after which the worst failing-side bow was 0.313 ps (probe run of commit e9975c1 and the CI run of commit 027a43f), and 0.0576 ns (see D4). The written pair lies a measured margin (``margin_ps``, 0.6 ps at tt, which covers that bow and 0.26 ps of testbench spread) beyond the contour along its ray. In the CI run of commit 027a43f all 48 interpolated-pair trials captured. Eight off-grid points, the reviewer's three locations among them, sample every interval of both axes, and the flow refuses a profile that leaves one out. The interpolated pair is an accuracy gate, and the flow fails when a pending row names any accuracy check.
      - ``tests/test_checks.py::test_pending_list_may_name_no_accuracy_check``, ``test_offgrid_points_must_sample_every_interval``, ``test_bow_gates_just_past_their_limits``, and the bow, margin and interpolated-pair gates of the CI run.
    * - I2
      - Bilinear interpolation was written twice and the "5% or 2 ps" rule three times, partly as module constants. The copy that the delay-grid gate used had no test.
@@ -190,7 +190,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - D4
      - One margin for every written value uses up the 2 ps bound wherever a value is below 40 ps.
      - medium
-     - The margin gate requires that the margin, the bracket tolerance and the worst passing-side bow of the table stay within the bound of every written value. With 0.1353 ns alone the data interval from 0.0186 to 0.0966 ns bowed 1.90 ps on the passing side (captured 1 at 0.0576/0.0771 ns), which left no room for any margin, so that interval gained 0.0576 ns.
+     - The margin gate requires that the margin, the bracket tolerance and the worst passing-side bow of the table stay within the bound of every written value. With 0.1353 ns alone the data interval from 0.0186 to 0.0966 ns bowed 1.90 ps on the passing side (captured 1 at 0.0576/0.0771 ns, probe run of commit e9975c1), which left no room for any margin, so that interval gained 0.0576 ns. The CI run of commit 027a43f then measured 1.59 ps of margin, bracket and bow against 2 ps.
      - ``tests/test_checks.py::test_margin_budget_just_past_its_limit``, ``tests/test_flow.py::test_written_values_keep_their_margin_budget`` and the margin gate of the CI run.
    * - F6
      - The contour deck stopped with "timestep too small" when a stop time fell on a multiple of half a time step (probe at 0.129/0.098 ns, captured 0).

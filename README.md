@@ -13,7 +13,7 @@ On a fresh machine with the tools below, run from the repository root:
 | `make flow` | installs the Python packages and runs the main job: the CI profile at tt, with its own accuracy gates, written to `build/lib/tt/amtail_tt.lib` |
 | `make test` | does the above, then runs the test suite and `signoff run signoff/amtail.toml`; this is what `.ci/run` calls |
 
-`make test` took about 17 minutes on a clean clone restricted to two cores (see `reports/ci-tt/budget.md`). You can set `JOBS` and `PYTHON` on the make line.
+`make test` took 18 minutes on a clean clone of commit 027a43f restricted to two cores (see `reports/ci-tt/budget.md`). You can set `JOBS` and `PYTHON` on the make line.
 
 ## Tools
 
