@@ -205,24 +205,6 @@ def bow_gates(cell, pin, rows, spec, corner):
                  key="checks:margin")]
 
 
-def interpolated_pairs(liberty_path, cell, pin, related, entry, time_unit):
-    """The setup and hold pair that the written tables give at each off-grid check point."""
-    _, tables = written_tables(liberty_path, cell, pin, related)
-    pairs = []
-    for point in entry["offgrid"]:
-        setup_table, hold_table = CONSTRAINT_TABLES[point["captured"]]
-        values = []
-        for kind, table_name in (("setup_rising", setup_table), ("hold_rising", hold_table)):
-            if (kind, table_name) not in tables:
-                raise GateError(f"{liberty_path}: no {kind} {table_name} on {cell}/{pin}")
-            index_1, index_2, table = tables[(kind, table_name)]
-            values.append(bilinear(index_1, index_2, table, point["constrained"], point["related"]) * time_unit)
-        pairs.append((point, values[0], values[1]))
-    if not pairs:
-        raise GateError(f"{cell}: no off-grid point to simulate")
-    return pairs
-
-
 def trial_outcome(row):
     if row["delay_ps"] is None:
         return "not simulated, the table misses the direct pair"
@@ -321,21 +303,23 @@ def judge_contours(spec, kit, results):
     return found, kit_rows
 
 
-def simulate_pairs(spec, kit, corner, cell, pin, related, entry, library, folder, cache, offgrid):
+def simulate_pairs(spec, kit, corner, cell, pin, entry, offgrid, folder, cache):
     """Simulate the pair that the written tables give between grid points, as STA will use it, and measure
     how far the contour-pair table lies from the contour there."""
     pct = spec["verify"]["interp_pct"]
     floor = spec["verify"]["interp_ps"]
-    wrong = {r["arc"] for r in offgrid if not within(r["direct_ps"], r["table_ps"], pct, floor)}
     rows, bows = [], []
-    pairs = contour_tables(entry)
-    for point, s_pair, h_pair in interpolated_pairs(library, cell, pin, related, entry, kit.time_unit):
+    for point in entry["offgrid"]:
         arc = Arc(cell, pin, point["captured"], corner, point["constrained"], point["related"])
+        values = [r for r in offgrid if r["arc"] == arc.name]
+        if [r["kind"] for r in values] != ["setup_rising", "hold_rising"]:
+            raise GateError(f"{arc.name}: the off-grid values hold no single setup and hold")
+        s_pair, h_pair = (r["table_ps"] * PS for r in values)
         tracer = Tracer(kit, spec, cell, arc, folder / arc.name.replace("/", "_"), cache)
 
         # A table that misses the direct pair beyond its bound is wrong already, and a slipped unit
         # would make each transient hundreds of nanoseconds long, so its trials fail unsimulated.
-        if arc.name in wrong:
+        if not all(within(r["direct_ps"], r["table_ps"], pct, floor) for r in values):
             rows += [{"trial": trial, "s_ps": s_pair / PS, "h_ps": h_pair / PS, "passed": False, "delay_ps": None,
                       "reference_ps": None, "arc": arc.name} for trial in ("pair", "setup", "hold")]
         else:
@@ -343,9 +327,10 @@ def simulate_pairs(spec, kit, corner, cell, pin, related, entry, library, folder
                 rows.append(dict(row, arc=arc.name))
 
         # bow of the contour-pair table
-        pair = [bilinear(*pairs[(point["captured"], kind)], point["constrained"], point["related"]) * PS
-                for kind in ("setup", "hold")]
+        pair = [r["pair_table_ps"] * PS for r in values]
         bows.append(dict(verify.bow(tracer, point["contour"], pair), arc=arc.name))
+    if not rows:
+        raise GateError(f"{cell}/{pin}: no off-grid point to simulate")
     return rows, bows
 
 
@@ -362,8 +347,7 @@ def judge_library(spec, kit, corner, results, library, folder, stage_seconds, ca
             found.append(offgrid_gate(cell, pin, rows, spec))
             found.append(margin_gate(cell, pin, entry, rows, spec))
             offgrid_rows += rows
-            rows, bows = simulate_pairs(spec, kit, corner, cell, pin, related, entry, library, folder / "pairs",
-                                        cache, rows)
+            rows, bows = simulate_pairs(spec, kit, corner, cell, pin, entry, rows, folder / "pairs", cache)
             found.append(pair_gate(cell, pin, rows))
             found += bow_gates(cell, pin, bows, spec, corner)
             pair_rows += rows

@@ -309,29 +309,35 @@ def test_pair_miss_fails_even_when_listed(tmp_path):
 def test_pair_trials_of_a_wrong_table_fail_unsimulated(kit, spec, tmp_path, monkeypatch):
     entry = two_by_two()
     entry["offgrid"] = [off_point(1, [121.0, -7.5])]
-    path = write_two_by_two(kit, spec, tmp_path, entry)
     simulated = []
-    monkeypatch.setattr(gates.verify, "pair_trials", lambda tracer, s, h, relax: simulated.append(tracer.arc.name) or [
+    monkeypatch.setattr(gates.verify, "pair_trials", lambda tracer, s, h, relax: simulated.append((s / PS, h / PS)) or [
         {"trial": t, "s_ps": s / PS, "h_ps": h / PS, "passed": True, "delay_ps": 250.0, "reference_ps": 240.0}
         for t in ("pair", "setup", "hold")])
-    monkeypatch.setattr(gates.verify, "bow", lambda tracer, summary, pair: {"bow_ps": 0.0})
+    monkeypatch.setattr(gates.verify, "bow", lambda tracer, summary, pair: {"pair": [v / PS for v in pair]})
     name = "sg13g2_dfrbp_1/D/c1/0.0576_0.0186"
 
-    # a table within its bound is simulated
-    good = [{"arc": name, "direct_ps": 121.0, "table_ps": 121.5}, {"arc": name, "direct_ps": -7.5, "table_ps": -7.0}]
-    rows, bows = gates.simulate_pairs(spec, kit, "tt", "sg13g2_dfrbp_1", "D", "CLK", entry, path, tmp_path, None, good)
-    assert simulated == [name] and all(r["passed"] for r in rows) and len(bows) == 1
+    def values(hold_table):
+        return [{"arc": name, "kind": "setup_rising", "direct_ps": 121.0, "table_ps": 121.5, "pair_table_ps": 121.0},
+                {"arc": name, "kind": "hold_rising", "direct_ps": -7.5, "table_ps": hold_table, "pair_table_ps": -8.0}]
+
+    # a table within its bound is simulated at its own values, and the bow ray runs through the contour pair
+    rows, bows = gates.simulate_pairs(spec, kit, "tt", "sg13g2_dfrbp_1", "D", entry, values(-7.0), tmp_path, None)
+    assert simulated == [pytest.approx((121.5, -7.0))] and all(r["passed"] for r in rows)
+    assert bows[0]["pair"] == pytest.approx([121.0, -8.0])
 
     # one value past its bound fails all three trials without a simulation
     simulated.clear()
-    wrong = [good[0], {"arc": name, "direct_ps": -7.5, "table_ps": -9.51}]
-    rows, bows = gates.simulate_pairs(spec, kit, "tt", "sg13g2_dfrbp_1", "D", "CLK", entry, path, tmp_path, None, wrong)
+    rows, bows = gates.simulate_pairs(spec, kit, "tt", "sg13g2_dfrbp_1", "D", entry, values(-9.51), tmp_path, None)
     assert simulated == [] and len(rows) == 3 and not any(r["passed"] for r in rows) and len(bows) == 1
     gate = gates.pair_gate("c", "D", rows)
     print(gate.line())
     assert not gate.passed and "not simulated" in gate.detail
     no_capture = gates.pair_gate("c", "D", [dict(pair_rows(False)[0], delay_ps=-1.0)])
     assert "no capture" in no_capture.detail
+
+    # off-grid values that lack the hold row cannot be simulated
+    with pytest.raises(GateError, match="single setup and hold"):
+        gates.simulate_pairs(spec, kit, "tt", "sg13g2_dfrbp_1", "D", entry, values(-7.0)[:1], tmp_path, None)
 
 
 def test_pending_list_may_name_no_accuracy_check(tmp_path):

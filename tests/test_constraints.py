@@ -22,13 +22,6 @@ HOLD_RISE = ((-0.020, 0.030), (-0.070, -0.010))
 HOLD_FALL = ((0.040, 0.080), (-0.050, 0.010))
 
 
-def bilinear(table, first, second, x, y):
-    u = (x - first[0]) / (first[1] - first[0])
-    v = (y - second[0]) / (second[1] - second[0])
-    return (table[0][0] * (1 - u) * (1 - v) + table[0][1] * (1 - u) * v
-            + table[1][0] * u * (1 - v) + table[1][1] * u * v)
-
-
 def hand_point(constrained, related, captured):
     setup = SETUP_RISE if captured else SETUP_FALL
     hold = HOLD_FALL if captured else HOLD_RISE
@@ -36,8 +29,8 @@ def hand_point(constrained, related, captured):
         "constrained_ns": constrained,
         "related_ns": related,
         "captured": captured,
-        "setup_ps": 1000 * bilinear(setup, AXIS, AXIS, constrained, related),
-        "hold_ps": 1000 * bilinear(hold, AXIS, AXIS, constrained, related),
+        "setup_ps": 1000 * tables.bilinear(AXIS, AXIS, setup, constrained, related),
+        "hold_ps": 1000 * tables.bilinear(AXIS, AXIS, hold, constrained, related),
     }
 
 

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from amtail import paths, tools
+from amtail import paths, tables, tools
 from amtail.kit import Kit
 from amtail.spec import load
 from amtail.tools import FlowError
@@ -21,13 +21,6 @@ DELAY_LOAD = (0.001, 0.004)
 CELL_RISE = ((0.200, 0.250), (0.240, 0.300))
 CELL_FALL = ((0.180, 0.220), (0.210, 0.270))
 D_CAPACITANCE = 0.002
-
-
-def bilinear(table, first, second, x, y):
-    u = (x - first[0]) / (first[1] - first[0])
-    v = (y - second[0]) / (second[1] - second[0])
-    return (table[0][0] * (1 - u) * (1 - v) + table[0][1] * (1 - u) * v
-            + table[1][0] * u * (1 - v) + table[1][1] * u * v)
 
 
 def own_liberty():
@@ -103,8 +96,8 @@ def test_sta_arrivals_match_the_hand_library(tmp_path):
     assert len(arrivals) == 2
     slew = spec["paths"]["input_transition_ns"]
     for arrival in arrivals:
-        assert arrival["rise"] == pytest.approx(bilinear(CELL_RISE, DELAY_SLEW, DELAY_LOAD, slew, D_CAPACITANCE), abs=2e-6)
-        assert arrival["fall"] == pytest.approx(bilinear(CELL_FALL, DELAY_SLEW, DELAY_LOAD, slew, D_CAPACITANCE), abs=2e-6)
+        assert arrival["rise"] == pytest.approx(tables.bilinear(DELAY_SLEW, DELAY_LOAD, CELL_RISE, slew, D_CAPACITANCE), abs=2e-6)
+        assert arrival["fall"] == pytest.approx(tables.bilinear(DELAY_SLEW, DELAY_LOAD, CELL_FALL, slew, D_CAPACITANCE), abs=2e-6)
     assert paths.depths(arrivals) == {"_0_": 0, "_1_": 1, "_2_": 2}
 
 
