@@ -59,7 +59,7 @@ def run(arguments):
         results = flow.run(arcs_module)
         found, kit_rows = gatelib.judge_contours(spec, flow.kit, results)
         library = write_library(spec, flow.kit, arguments.profile, corner, results, build)
-        more, offgrid_rows, sta_rows, pair_rows, bow_rows, timed = gatelib.judge_library(
+        more, rows = gatelib.judge_library(
             spec, flow.kit, corner, results, library, build / "paths" / corner, flow.stage_seconds, flow.cache)
         found += more
 
@@ -68,9 +68,7 @@ def run(arguments):
                     "commit": git_commit(), "ngspice": ngspice.version(),
                     "date": datetime.date.today().isoformat(), "spec_digest": spec["digest"],
                     "cache": not arguments.no_cache, "decks": flow.decks, "reused_decks": flow.reused}
-        summary = {"identity": identity, "gates": [g.__dict__ for g in found], "kit_rows": kit_rows,
-                   "offgrid_rows": offgrid_rows, "sta_rows": sta_rows, "pair_rows": pair_rows, "bow_rows": bow_rows,
-                   "timed": timed,
+        summary = {"identity": identity, "gates": [g.__dict__ for g in found], "kit_rows": kit_rows, **rows,
                    "stage_seconds": flow.stage_seconds, "wall_seconds": time.time() - started,
                    "library": str(library)}
         write_json(build / "results" / corner / "gates.json", summary)
@@ -110,9 +108,9 @@ def liberty_command(arguments):
         results = load_results(arguments.build, corner, profile)
         library = write_library(spec, kit, arguments.profile, corner, results, arguments.build)
         if arguments.check:
-            found, _, _, _, _, _ = gatelib.judge_library(spec, kit, corner, results, library,
-                                                         Path(arguments.build) / "paths" / f"{corner}-check", {},
-                                                         Path(arguments.build) / "cache")
+            found, _ = gatelib.judge_library(spec, kit, corner, results, library,
+                                             Path(arguments.build) / "paths" / f"{corner}-check", {},
+                                             Path(arguments.build) / "cache")
             status = max(status, gatelib.verdict(found))
     return status
 

@@ -59,15 +59,15 @@ def written_gate(cell, entry):
                 f"of {count}: " + ", ".join(failed) if failed else f"of {count}", key="checks:written_pair")
 
 
-def kit_constraint_tables(kit, cell, pin, related):
-    group = kit.library.one("cell", cell).one("pin", pin)
+def timing_tables(library, cell, pin, related):
+    """Tables of one pin's timing groups against a related pin, keyed by timing type and table kind."""
+    group = library.one("cell", cell).one("pin", pin)
     tables = {}
     for timing in group.find("timing"):
         if timing.attributes.get("related_pin", "").strip('"') != related:
             continue
-        kind = timing.attributes.get("timing_type")
         for table in timing.groups:
-            tables[(kind, table.kind)] = libread.table(table)
+            tables[(timing.attributes.get("timing_type"), table.kind)] = libread.table(table)
     return tables
 
 
@@ -75,7 +75,7 @@ def kit_median_gate(kit, cell, pin, related, entry, spec):
     """Independent setup and hold against the kit's own tables, as the median error."""
     floor = spec["verify"]["kit_floor_ps"] * PS
     limit = spec["verify"]["kit_median_pct"]
-    tables = kit_constraint_tables(kit, cell, pin, related)
+    tables = timing_tables(kit.library, cell, pin, related)
     errors = []
     rows = []
     for point in entry["grid"]:
@@ -97,14 +97,7 @@ def kit_median_gate(kit, cell, pin, related, entry, spec):
 
 def written_tables(liberty_path, cell, pin, related):
     library = libread.read(liberty_path)
-    group = library.one("cell", cell).one("pin", pin)
-    tables = {}
-    for timing in group.find("timing"):
-        if timing.attributes.get("related_pin", "").strip('"') != related:
-            continue
-        for table in timing.groups:
-            tables[(timing.attributes.get("timing_type"), table.kind)] = libread.table(table)
-    return library, tables
+    return library, timing_tables(library, cell, pin, related)
 
 
 def contour_tables(entry, name="pair_ps"):
@@ -362,7 +355,8 @@ def judge_library(spec, kit, corner, results, library, folder, stage_seconds, ca
                                        "ngspice_cpu_seconds": ngspice.cpu_seconds() - spent}
     found.append(Gate("timed paths", timed["worst_error_pct"], spec["paths"]["tolerance_pct"], "%",
                       timed["passed"], f"worst on {timed['worst_path']}", key="checks:timed_paths"))
-    return found, offgrid_rows, sta_rows, pair_rows, bow_rows, timed
+    return found, {"offgrid_rows": offgrid_rows, "sta_rows": sta_rows, "pair_rows": pair_rows,
+                   "bow_rows": bow_rows, "timed": timed}
 
 
 def log(text):
