@@ -11,9 +11,10 @@ from pathlib import Path
 from . import gates as gatelib
 from . import liberty
 from . import ngspice
+from . import results as stored
 from . import spec as speclib
 from .errors import AmtailError
-from .flow import Flow, write_json
+from .flow import Flow
 from .jobs import cores
 
 
@@ -32,14 +33,18 @@ def log(text):
     print(text, flush=True)
 
 
-def write_library(spec, kit, profile_name, corner, results, build):
+def write_library(spec, kit, profile_name, corner, results, build, pending):
+    """Write one corner's library from the stored results that pass the guard, and return those."""
+    kept, omitted = stored.check(spec, kit, profile_name, results, gatelib.listed_rows(pending))
+    for key in omitted:
+        log(f"amtail: {corner}: {key} is on the pending list and left out of the library")
     library = Path(build) / "lib" / corner / f"amtail_{corner}.lib"
     generator = (f"Written by amtail from the {profile_name} profile at commit {git_commit()} "
                  f"with {ngspice.version()} on {datetime.date.today().isoformat()}")
-    liberty.write(library, kit, spec, corner, spec["profiles"][profile_name], results["cells"],
-                  results["arcs"], generator)
+    liberty.write(library, kit, spec, corner, speclib.profile(spec, profile_name), kept["cells"],
+                  kept["arcs"], generator)
     log(f"amtail: wrote {library}")
-    return library
+    return library, kept
 
 
 def run(arguments):
@@ -47,9 +52,9 @@ def run(arguments):
     from . import report as report_module
 
     spec = speclib.load(arguments.spec)
-    if arguments.profile not in spec["profiles"]:
-        raise AmtailError(f"{arguments.spec}: no profile {arguments.profile}")
-    corners = arguments.corner or spec["profiles"][arguments.profile]["corners"]
+    corners = arguments.corner or speclib.profile(spec, arguments.profile)["corners"]
+    for corner in corners:
+        speclib.corner(spec, corner)
     build = Path(arguments.build)
     started = time.time()
     status = 0
@@ -58,9 +63,9 @@ def run(arguments):
         flow = Flow(spec, arguments.profile, corner, build, arguments.jobs, cache=not arguments.no_cache, log=log)
         results = flow.run(arcs_module)
         found, kit_rows = gatelib.judge_contours(spec, flow.kit, results)
-        library = write_library(spec, flow.kit, arguments.profile, corner, results, build)
+        library, kept = write_library(spec, flow.kit, arguments.profile, corner, results, build, arguments.pending)
         more, rows = gatelib.judge_library(
-            spec, flow.kit, corner, results, library, build / "paths" / corner, flow.stage_seconds, flow.cache)
+            spec, flow.kit, corner, kept, library, build / "paths" / corner, flow.stage_seconds, flow.cache)
         found += more
 
         # report
@@ -71,29 +76,10 @@ def run(arguments):
         summary = {"identity": identity, "gates": [g.__dict__ for g in found], "kit_rows": kit_rows, **rows,
                    "stage_seconds": flow.stage_seconds, "wall_seconds": time.time() - started,
                    "library": str(library)}
-        write_json(build / "results" / corner / "gates.json", summary)
-        report_module.write(build / "report" / corner, results, summary, spec)
-        status = max(status, gatelib.verdict(found))
+        stored.write(build / "results" / corner / "gates.json", summary)
+        report_module.write(build / "report" / corner, kept, summary, spec)
+        status = max(status, gatelib.verdict(found, arguments.pending))
     return status
-
-
-def read_result(path):
-    if not path.is_file():
-        raise AmtailError(f"{path}: no results; run amtail run first")
-    try:
-        return json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise AmtailError(f"{path}: cannot be read: {error}") from error
-
-
-def load_results(build, corner, profile):
-    results = {"cells": {}, "arcs": {}}
-    folder = Path(build) / "results" / corner
-    for cell in profile["cells"]:
-        results["cells"][cell] = read_result(folder / cell / "contour.json")
-    for cell in profile["cells"] + profile["combinational"]:
-        results["arcs"][cell] = read_result(folder / cell / "arcs.json")
-    return results
 
 
 def liberty_command(arguments):
@@ -101,17 +87,18 @@ def liberty_command(arguments):
     from .kit import Kit
 
     spec = speclib.load(arguments.spec)
-    profile = spec["profiles"][arguments.profile]
+    profile = speclib.profile(spec, arguments.profile)
     status = 0
     for corner in arguments.corner or profile["corners"]:
-        kit = Kit(spec["corner"][corner])
-        results = load_results(arguments.build, corner, profile)
-        library = write_library(spec, kit, arguments.profile, corner, results, arguments.build)
+        kit = Kit(speclib.corner(spec, corner))
+        results = stored.load(arguments.build, corner, profile)
+        library, kept = write_library(spec, kit, arguments.profile, corner, results, arguments.build,
+                                      arguments.pending)
         if arguments.check:
-            found, _ = gatelib.judge_library(spec, kit, corner, results, library,
+            found, _ = gatelib.judge_library(spec, kit, corner, kept, library,
                                              Path(arguments.build) / "paths" / f"{corner}-check", {},
                                              Path(arguments.build) / "cache")
-            status = max(status, gatelib.verdict(found))
+            status = max(status, gatelib.verdict(found, arguments.pending))
     return status
 
 
@@ -120,11 +107,13 @@ def publish_command(arguments):
     from . import report as report_module
 
     spec = speclib.load(arguments.spec)
-    profile = spec["profiles"][arguments.profile]
+    profile = speclib.profile(spec, arguments.profile)
     for corner in arguments.corner or profile["corners"]:
-        results = load_results(arguments.build, corner, profile)
-        summary = read_result(Path(arguments.build) / "results" / corner / "gates.json")
-        signoff = read_result(Path(arguments.build) / "signoff" / "amtail" / "report.json")
+        speclib.corner(spec, corner)
+        results = stored.load(arguments.build, corner, profile)
+        summary = stored.read(Path(arguments.build) / "results" / corner / "gates.json")
+        signoff = stored.read(Path(arguments.build) / "signoff" / "amtail" / "report.json",
+                              "run signoff run signoff/amtail.toml first")
         summary["signoff"] = {"verdict": signoff["verdict"], "figures": signoff["figures"]}
         target = Path(arguments.to) / f"{arguments.profile}-{corner}"
         report_module.write(target, results, summary, spec)
@@ -135,20 +124,23 @@ def publish_command(arguments):
 def kit_command(arguments):
     from .kit import Kit, REQUIRED_CELLS
     spec = speclib.load(arguments.spec)
+    status = 0
     for corner in arguments.corner or ["tt"]:
-        kit = Kit(spec["corner"][corner], REQUIRED_CELLS + list(arguments.cell or []))
+        kit = Kit(speclib.corner(spec, corner), REQUIRED_CELLS + list(arguments.cell or []))
         path = Path(arguments.build) / f"kit_{corner}.json"
         kit.write(path)
         log(f"amtail: {corner}: {len(kit.present)} cells confirmed, written to {path}")
         for cell, reason in kit.absent.items():
             log(f"amtail: {corner}: {cell} is absent: {reason}")
-    return 0
+            status = 1
+    return status
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="amtail", description="Setup-hold contours of the SG13G2 sequential cells")
     parser.add_argument("--spec", default="spec/amtail.toml")
     parser.add_argument("--build", default="build")
+    parser.add_argument("--pending", default="signoff/pending", help="the pending list")
     commands = parser.add_subparsers(dest="command", required=True)
 
     run_parser = commands.add_parser("run", help="characterise a profile and write its Liberty")

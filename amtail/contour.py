@@ -33,6 +33,7 @@ class Contour:
     h_ind: float = 0.0
     anchor: tuple = (0.0, 0.0)
     rays: dict = field(default_factory=dict)       # angle -> (u_fail, u_pass, s_pass, h_pass, steps)
+    axes: dict = field(default_factory=dict)       # axis -> (fail, pass, steps) along its own skew
     evaluations: list = field(default_factory=list)
     knee: tuple = None
     knee_angle: float = None
@@ -58,6 +59,8 @@ class Contour:
             "anchor_ps": [x / PS for x in self.anchor],
             "points_ps": [[a, s / PS, h / PS] for a, s, h in self.points()],
             "brackets_ps": [[a, v[0] / PS, v[1] / PS, v[4]] for a, v in sorted(self.rays.items())],
+            "axis_brackets_ps": ([[v[0] / PS, v[1] / PS, v[2]] for v in (self.axes[SETUP_AXIS], self.axes[HOLD_AXIS])]
+                                 if len(self.axes) == 2 else None),
             "knee_ps": [x / PS for x in self.knee] if self.knee else None,
             "knee_angle": self.knee_angle,
             "written_angle": self.written_angle,
@@ -343,8 +346,10 @@ class Tracer:
             task = tasks[point.task]
             if task.axis == SETUP_AXIS:
                 self.contour.s_ind = point.s_pass
+                self.contour.axes[SETUP_AXIS] = (point.s_fail, point.s_pass, point.steps)
             elif task.axis == HOLD_AXIS:
                 self.contour.h_ind = point.h_pass
+                self.contour.axes[HOLD_AXIS] = (point.h_fail, point.h_pass, point.steps)
             else:
                 s0, h0 = self.contour.anchor if task.kind == FROM_ANCHOR else (task.s0, task.h0)
                 u_fail = math.hypot(point.s_fail - s0, point.h_fail - h0)

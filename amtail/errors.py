@@ -27,3 +27,7 @@ class ContourError(AmtailError):
 
 class GateError(AmtailError):
     pass
+
+
+class ResultsError(AmtailError):
+    pass

@@ -1,11 +1,12 @@
 # Characterisation flow
 
 import csv
-import json
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import kit as kits
+from . import results as stored
+from . import spec as speclib
 from . import verify
 from .contour import Arc, Tracer
 from .deck import PS
@@ -24,14 +25,6 @@ class Checked:
     contour: object
     verification: list = field(default_factory=list)
     written: list = field(default_factory=list)
-
-
-def write_json(path, data):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_suffix(path.suffix + ".tmp")
-    temporary.write_text(json.dumps(data, indent=1))
-    temporary.replace(path)
 
 
 def grid_points(profile):
@@ -64,31 +57,6 @@ def full_points(profile, kit):
     return points
 
 
-def offgrid_points(profile):
-    index_1 = profile["constraint_index_1"]
-    index_2 = profile["constraint_index_2"]
-    if profile["offgrid"] == "middles":
-        points = [((a + b) / 2, index_2[0]) for a, b in zip(index_1, index_1[1:])]
-        points += [(index_1[0], (a + b) / 2) for a, b in zip(index_2, index_2[1:])]
-    else:
-        points = [tuple(p) for p in profile["offgrid"]]
-    check_coverage(index_1, index_2, points)
-    return points
-
-
-def check_coverage(index_1, index_2, points):
-    """Every interval of each axis must hold an off-grid check point inside it."""
-    for x, y in points:
-        if not (index_1[0] <= x <= index_1[-1] and index_2[0] <= y <= index_2[-1]):
-            raise AmtailError(f"off-grid point ({x}, {y}) lies outside the constraint grid")
-        if x in index_1 and y in index_2:
-            raise AmtailError(f"off-grid point ({x}, {y}) lies on the constraint grid")
-    for axis, index, values in ((1, index_1, [p[0] for p in points]), (2, index_2, [p[1] for p in points])):
-        for low, high in zip(index, index[1:]):
-            if not any(low < value < high for value in values):
-                raise AmtailError(f"no off-grid point lies between {low} and {high} ns on constraint axis {axis}")
-
-
 def offgrid_predecessor(profile, x, y):
     index_1 = profile["constraint_index_1"]
     index_2 = profile["constraint_index_2"]
@@ -102,7 +70,7 @@ class Flow:
         self.analytic = analytic
         self.spec = spec
         self.profile_name = profile_name
-        self.profile = spec["profiles"][profile_name]
+        self.profile = speclib.profile(spec, profile_name)
         self.corner_name = corner_name
         self.build = Path(build)
         self.workers = workers
@@ -111,7 +79,7 @@ class Flow:
         else:
             self.cache = Path(cache) if cache else None
         self.log = log
-        self.kit = kits.Kit(spec["corner"][corner_name])
+        self.kit = kits.Kit(speclib.corner(spec, corner_name))
         self.runs = self.build / "runs" / f"{profile_name}-{corner_name}"
         self.results = self.build / "results" / corner_name
         self.stage_seconds = {}
@@ -157,7 +125,7 @@ class Flow:
                 job = self.trace_job(cell, pin, captured, index_1[i], index_2[j], (i, j) in full, "grid", after)
                 traces[(captured, (i, j))] = job
                 checks[(captured, (i, j))] = self.check_job(job, (i, j) in full)
-            for x, y in offgrid_points(profile):
+            for x, y in speclib.offgrid_points(profile):
                 before = offgrid_predecessor(profile, x, y)
                 job = self.trace_job(cell, pin, captured, x, y, False, "offgrid", traces[(captured, before)])
                 offgrid[(captured, (x, y))] = job
@@ -173,7 +141,8 @@ class Flow:
         plan = {}
         for cell in self.profile["cells"]:
             if cell not in self.kit.present:
-                raise AmtailError(f"{cell} is in the profile but absent from the kit")
+                raise AmtailError(f"{self.spec['path']}: profiles.{self.profile_name}.cells: {cell} is absent from "
+                                  f"the kit ({self.kit.absent.get(cell, 'not confirmed')})")
             for pin in self.spec["cells"][cell]["data"]:
                 traces, checks, offgrid = self.contour_jobs(cell, pin)
                 plan[(cell, pin)] = (traces, checks, offgrid)
@@ -200,9 +169,9 @@ class Flow:
         return self.collect(plan, arc_jobs)
 
     def collect(self, plan, arc_jobs):
-        results = {"cells": {}, "arcs": {}}
+        results = {"cells": {}, "arcs": {}, "files": {}}
         for (cell, pin), (traces, checks, offgrid) in plan.items():
-            entry = {"pin": pin, "grid": [], "offgrid": []}
+            entry = {"pin": pin, "made_under": stored.made_under(self.spec, self.profile_name), "grid": [], "offgrid": []}
             for (captured, (i, j)), job in sorted(checks.items()):
                 checked = job.result
                 entry["grid"].append({
@@ -218,11 +187,13 @@ class Flow:
                                          "contour": contour.summary()})
             results["cells"].setdefault(cell, {})[pin] = entry
             folder = self.results / cell
-            write_json(folder / "contour.json", results["cells"][cell])
+            stored.write(folder / "contour.json", results["cells"][cell])
+            results["files"][("contour", cell)] = folder / "contour.json"
             self.write_evaluations(folder / "evaluations.csv", list(traces.values()) + list(offgrid.values()))
         for cell, job in arc_jobs.items():
-            results["arcs"][cell] = job.result
-            write_json(self.results / cell / "arcs.json", job.result)
+            results["arcs"][cell] = dict(job.result, made_under=stored.made_under(self.spec))
+            stored.write(self.results / cell / "arcs.json", results["arcs"][cell])
+            results["files"][("arcs", cell)] = self.results / cell / "arcs.json"
         return results
 
     def write_evaluations(self, path, jobs):

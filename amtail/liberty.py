@@ -69,6 +69,8 @@ class Writer:
         template = self.template("constraint", ("constrained_pin_transition", "related_pin_transition"), index_1, index_2)
         out = []
         for kind, timing_type in (("setup", "setup_rising"), ("hold", "hold_rising")):
+            if not tables[kind]:
+                continue
             out += ["      timing () {", f'        related_pin : "{related}";', f"        timing_type : {timing_type};"]
             for table_name in ("rise_constraint", "fall_constraint"):
                 cells = tables[kind].get(table_name)

@@ -1,6 +1,7 @@
 # Specification file
 
 import hashlib
+import math
 import tomllib
 from pathlib import Path
 
@@ -116,6 +117,8 @@ def check_value(where, value, rule):
                     raise SpecError(f"{where}: expected numbers, found {number!r}")
                 numbers.append(float(number))
     for number in numbers:
+        if not math.isfinite(number):
+            raise SpecError(f"{where}: {number} is not a finite number")
         if least is not None and number < least or greatest is not None and number > greatest:
             raise SpecError(f"{where}: {number} is outside {least} to {greatest}")
     return value
@@ -135,6 +138,75 @@ def check_table(where, table, rules, optional=()):
             raise SpecError(f"{where}.{key}: missing")
         checked[key] = check_value(f"{where}.{key}", table[key], rule)
     return checked
+
+
+def point_list(where, value):
+    if not isinstance(value, list) or any(not isinstance(p, list) or len(p) != 2 for p in value):
+        raise SpecError(f"{where}: expected a list of [constrained, related] pairs")
+    points = []
+    for x, y in value:
+        for number in (x, y):
+            if isinstance(number, bool) or not isinstance(number, (int, float)) or not math.isfinite(number):
+                raise SpecError(f"{where}: {number!r} is not a finite number")
+        points.append((float(x), float(y)))
+    return points
+
+
+def offgrid_points(profile):
+    """Off-grid check points of a profile, the middles of each axis's intervals or a list of its own."""
+    index_1 = profile["constraint_index_1"]
+    index_2 = profile["constraint_index_2"]
+    if profile["offgrid"] == "middles":
+        points = [((a + b) / 2, index_2[0]) for a, b in zip(index_1, index_1[1:])]
+        points += [(index_1[0], (a + b) / 2) for a, b in zip(index_2, index_2[1:])]
+        return points
+    return point_list("offgrid", profile["offgrid"])
+
+
+def check_coverage(index_1, index_2, points):
+    """Every interval of each axis must hold an off-grid check point inside it."""
+    for x, y in points:
+        if not (index_1[0] <= x <= index_1[-1] and index_2[0] <= y <= index_2[-1]):
+            raise SpecError(f"off-grid point ({x}, {y}) lies outside the constraint grid")
+        if x in index_1 and y in index_2:
+            raise SpecError(f"off-grid point ({x}, {y}) lies on the constraint grid")
+    for axis, index, values in ((1, index_1, [p[0] for p in points]), (2, index_2, [p[1] for p in points])):
+        for low, high in zip(index, index[1:]):
+            if not any(low < value < high for value in values):
+                raise SpecError(f"no off-grid point lies between {low} and {high} ns on constraint axis {axis}")
+
+
+def check_points(where, profile):
+    """Off-grid points and listed full contours must fit the profile's constraint grid."""
+    for key in ("offgrid", "full_contours"):
+        value = profile[key]
+        if isinstance(value, str) and value != {"offgrid": "middles", "full_contours": "kit"}[key]:
+            raise SpecError(f"{where}.{key}: {value!r} is not a known choice")
+    try:
+        check_coverage(profile["constraint_index_1"], profile["constraint_index_2"], offgrid_points(profile))
+    except SpecError as error:
+        raise SpecError(f"{where}.offgrid: {error}") from error
+    if isinstance(profile["full_contours"], list):
+        for x, y in point_list(f"{where}.full_contours", profile["full_contours"]):
+            if x not in profile["constraint_index_1"] or y not in profile["constraint_index_2"]:
+                raise SpecError(f"{where}.full_contours: ({x}, {y}) is not on the constraint grid")
+
+
+def profile(spec, name):
+    """One profile of a loaded spec, or an error naming the key."""
+    profiles = spec.get("profiles", {})
+    if name not in profiles:
+        known = ", ".join(sorted(profiles)) or "none"
+        raise SpecError(f"{spec['path']}: profiles.{name}: no such profile (the spec has {known})")
+    return profiles[name]
+
+
+def corner(spec, name):
+    """One corner of a loaded spec, or an error naming the key."""
+    if name not in spec["corner"]:
+        known = ", ".join(sorted(spec["corner"])) or "none"
+        raise SpecError(f"{spec['path']}: corner.{name}: no such corner (the spec has {known})")
+    return spec["corner"][name]
 
 
 def load(path="spec/amtail.toml"):
@@ -187,6 +259,7 @@ def load(path="spec/amtail.toml"):
             values = profile[axis]
             if len(values) < 2 or any(b <= a for a, b in zip(values, values[1:])):
                 raise SpecError(f"{path}: profiles.{name}.{axis}: needs two or more increasing values")
+        check_points(f"{path}: profiles.{name}", profile)
         spec["profiles"][name] = profile
 
     contour = spec["contour"]

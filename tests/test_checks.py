@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from amtail import contour as contours
-from amtail import flow
+from amtail import spec as specs
 from amtail import gates
 from amtail import liberty
 from amtail import verify
@@ -265,16 +265,16 @@ def test_written_pair_moves_out_along_its_ray(spec):
 
 def test_offgrid_points_must_sample_every_interval():
     index_1, index_2 = [0.0186, 0.0966, 0.174], [0.0186, 0.0576, 0.0966, 0.174]
-    flow.check_coverage(index_1, index_2, [(0.0576, 0.0381), (0.129, 0.0771), (0.0186, 0.1353)])
+    specs.check_coverage(index_1, index_2, [(0.0576, 0.0381), (0.129, 0.0771), (0.0186, 0.1353)])
     with pytest.raises(AmtailError, match="between 0.0966 and 0.174 ns on constraint axis 1"):
-        flow.check_coverage(index_1, index_2, [(0.0576, 0.0186), (0.0186, 0.0381), (0.0186, 0.0771),
+        specs.check_coverage(index_1, index_2, [(0.0576, 0.0186), (0.0186, 0.0381), (0.0186, 0.0771),
                                                (0.0186, 0.1353)])
     with pytest.raises(AmtailError, match="axis 2"):
-        flow.check_coverage(index_1, index_2, [(0.0576, 0.0381), (0.129, 0.0771)])
+        specs.check_coverage(index_1, index_2, [(0.0576, 0.0381), (0.129, 0.0771)])
     with pytest.raises(AmtailError, match="outside"):
-        flow.check_coverage(index_1, index_2, [(0.2, 0.0381)])
+        specs.check_coverage(index_1, index_2, [(0.2, 0.0381)])
     with pytest.raises(AmtailError, match="on the constraint grid"):
-        flow.check_coverage(index_1, index_2, [(0.0966, 0.0576)])
+        specs.check_coverage(index_1, index_2, [(0.0966, 0.0576)])
 
 
 def test_verification_ray_turns_off_a_search_point():

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from amtail import arcs
-from amtail import cli
+from amtail import results
 from amtail import spec as specs
 from amtail.errors import AmtailError
 from amtail.flow import Flow
@@ -47,14 +47,13 @@ def test_job_count_does_not_change_results(tmp_path, workers):
 
 
 def test_missing_or_garbled_results_fail(tmp_path):
-    profile = specs.load()["profiles"]["ci"]
     with pytest.raises(AmtailError, match="no results"):
-        cli.load_results(tmp_path, "tt", profile)
+        results.read(tmp_path / "results/tt/sg13g2_dfrbp_1/contour.json")
     folder = tmp_path / "results/tt/sg13g2_dfrbp_1"
     folder.mkdir(parents=True)
     (folder / "contour.json").write_text('{"D": ')
     with pytest.raises(AmtailError, match="cannot be read"):
-        cli.load_results(tmp_path, "tt", profile)
+        results.load(tmp_path, "tt", specs.load()["profiles"]["ci"])
 
 
 def test_written_values_keep_their_margin_budget():

@@ -36,6 +36,14 @@ def test_spec_loads():
     ("max_rays = 27", "max_rays = 6", "max_rays"),
     ('process = "tt"', 'process = "xx"', "process"),
     ("[criterion]", "[criterium]", "criterium"),
+    ("chord_ps = 0.5", "chord_ps = nan", "contour.chord_ps: nan is not a finite number"),
+    ("pushout_pct = 10.0", "pushout_pct = nan", "criterion.pushout_pct: nan is not a finite number"),
+    ("pushout_pct = 10.0", "pushout_pct = inf", "criterion.pushout_pct: inf is not a finite number"),
+    ("constraint_index_2 = [0.0186,", "constraint_index_2 = [-inf, 0.0186,", "constraint_index_2: -inf"),
+    ("offgrid = [[0.0186, 0.0381],", "offgrid = [[0.0186, nan],", "offgrid"),
+    ("offgrid = [[0.0186, 0.0381],", "offgrid = [[0.0186, 0.0381], [0.19, 0.0381],", "offgrid: off-grid point .* outside"),
+    ("offgrid = [[0.0186, 0.0381],", "offgrid = [[0.0186, 0.0381], [0.1353, 0.0576],", "offgrid: off-grid point .* on the"),
+    ('full_contours = "kit"', 'full_contours = "all"', "full_contours"),
 ])
 def test_spec_errors_name_the_key(tmp_path, old, new, key):
     with pytest.raises(SpecError, match=key):

@@ -1,0 +1,283 @@
+# Stored results
+
+import json
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import spec as speclib
+from .errors import ResultsError
+
+GRID_KEYS = ("constraint_index_1", "constraint_index_2", "offgrid")
+
+
+def non_finite(value, where=""):
+    """Path and value of the first number in a JSON tree that is NaN or infinite, else None."""
+    if isinstance(value, float) and not math.isfinite(value):
+        return where, value
+    if isinstance(value, dict):
+        items = ((f"{where}.{key}" if where else str(key), item) for key, item in value.items())
+    elif isinstance(value, list):
+        items = ((f"{where}[{index}]", item) for index, item in enumerate(value))
+    else:
+        return None
+    for place, item in items:
+        found = non_finite(item, place)
+        if found:
+            return found
+    return None
+
+
+def read(path, advice="run amtail run first"):
+    path = Path(path)
+    if not path.is_file():
+        raise ResultsError(f"{path}: no results; {advice}")
+    try:
+        data = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise ResultsError(f"{path}: cannot be read: {error}") from error
+    found = non_finite(data)
+    if found:
+        raise ResultsError(f"{path}: {found[0]}: {found[1]} is not a finite number")
+    return data
+
+
+def write(path, data):
+    """Write JSON through a temporary file, so an interrupted run keeps the last whole file."""
+    path = Path(path)
+    found = non_finite(data)
+    if found:
+        raise ResultsError(f"{path}: {found[0]}: {found[1]} is not a finite number and is not written")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_suffix(path.suffix + ".tmp")
+    temporary.write_text(json.dumps(data, indent=1, allow_nan=False))
+    temporary.replace(path)
+
+
+def made_under(spec, profile_name=None):
+    """What a stored result depends on beyond its own inputs: the spec file and, for contours, the grid."""
+    stamp = {"spec_digest": spec["digest"]}
+    if profile_name is not None:
+        profile = speclib.profile(spec, profile_name)
+        stamp["profile"] = profile_name
+        stamp["constraint_index_1"] = list(profile["constraint_index_1"])
+        stamp["constraint_index_2"] = list(profile["constraint_index_2"])
+        stamp["offgrid"] = [list(p) for p in speclib.offgrid_points(profile)]
+    return stamp
+
+
+def load(build, corner, profile):
+    results = {"cells": {}, "arcs": {}, "files": {}}
+    folder = Path(build) / "results" / corner
+    for cell in profile["cells"]:
+        path = folder / cell / "contour.json"
+        results["files"][("contour", cell)] = path
+        if path.is_file():
+            results["cells"][cell] = read(path)
+    for cell in profile["cells"] + profile["combinational"]:
+        path = folder / cell / "arcs.json"
+        results["files"][("arcs", cell)] = path
+        if path.is_file():
+            results["arcs"][cell] = read(path)
+    return results
+
+
+# Completeness
+
+def point_name(cell, pin, captured, x, y):
+    return f"{cell}/{pin}/c{captured}/{x:g}_{y:g}"
+
+
+@dataclass
+class Guard:
+    """What the Liberty writer may use: the stored results less what the pending list names."""
+    omitted: list = field(default_factory=list)
+    problems: list = field(default_factory=list)
+
+    def fail(self, text):
+        self.problems.append(text)
+
+
+def bracket_problem(point, spec):
+    """Reason why a stored contour point is not a converged, written point, else None."""
+    contour = point.get("contour")
+    if not isinstance(contour, dict):
+        return "no contour summary"
+    tolerance = spec["contour"]["tolerance_ps"] * (1 + 1e-9)
+    max_steps = spec["contour"]["max_steps"]
+    written = contour.get("written_ps")
+    if not isinstance(written, list) or len(written) != 2:
+        return "no written pair"
+    axes = contour.get("axis_brackets_ps")
+    rays = contour.get("brackets_ps")
+    if not isinstance(axes, list) or len(axes) != 2 or not isinstance(rays, list) or not rays:
+        return "no convergence brackets"
+
+    # axis brackets hold (fail, pass, steps) along their own skew
+    for name, (fail, passed, steps) in zip(("setup", "hold"), axes):
+        if abs(passed - fail) > tolerance or steps > max_steps:
+            return f"{name} bracket {fail:.4f} to {passed:.4f} ps after {steps} steps did not converge"
+
+    # ray brackets hold (angle, fail, pass, steps) as distances along the ray
+    for angle, fail, passed, steps in rays:
+        theta = math.radians(angle)
+        width = abs(passed - fail)
+        if width * abs(math.cos(theta)) > tolerance or width * abs(math.sin(theta)) > tolerance or steps > max_steps:
+            return f"ray at {angle:g} degrees, bracket {fail:.4f} to {passed:.4f} ps after {steps} steps, did not converge"
+    return None
+
+
+def stamp_problem(stored, expected):
+    """Which part of the spec differs from the one the results were made under, else None."""
+    if not isinstance(stored, dict):
+        return "carries no record of the spec it was made under"
+    for key in ("profile",) + GRID_KEYS:
+        if key in expected and stored.get(key) != expected[key]:
+            return f"was made with {key} = {stored.get(key)}, the spec now has {expected[key]}"
+    if stored.get("spec_digest") != expected["spec_digest"]:
+        return (f"was made under spec digest {str(stored.get('spec_digest'))[:12]}, "
+                f"the spec's digest is now {expected['spec_digest'][:12]}")
+    return None
+
+
+def check_contours(guard, spec, profile_name, cell, stored, path, pending):
+    profile = speclib.profile(spec, profile_name)
+    index_1 = profile["constraint_index_1"]
+    index_2 = profile["constraint_index_2"]
+    offgrid = speclib.offgrid_points(profile)
+    expected = made_under(spec, profile_name)
+    kept = {}
+    for pin in spec["cells"][cell]["data"]:
+        key = f"cells:{cell}/{pin}"
+        entry = stored.get(pin) if isinstance(stored, dict) else None
+        if key in pending:
+            if entry is not None:
+                guard.fail(f"{path}: {pin}: stored and also on the pending list as {key}")
+            else:
+                guard.omitted.append(key)
+            continue
+        if not isinstance(entry, dict) or entry.get("pin") != pin:
+            guard.fail(f"{path}: {pin}: no stored contours for this pin")
+            continue
+        problem = stamp_problem(entry.get("made_under"), expected)
+        if problem:
+            guard.fail(f"{path}: {pin}: {problem}; run amtail run again")
+            continue
+        points = {}
+        for kind in ("grid", "offgrid"):
+            for point in entry.get(kind) or []:
+                name = point_name(cell, pin, point.get("captured"), point.get("constrained", -1.0),
+                                  point.get("related", -1.0))
+                if (kind, name) in points:
+                    guard.fail(f"{path}: {pin}: {name} is stored twice")
+                points[(kind, name)] = point
+
+        # grid points, each converged or pending
+        dropped = set()
+        for captured in (1, 0):
+            for i, x in enumerate(index_1):
+                for j, y in enumerate(index_2):
+                    name = point_name(cell, pin, captured, x, y)
+                    point = points.get(("grid", name))
+                    problem = "missing" if point is None else bracket_problem(point, spec)
+                    if point is not None and not problem and (point.get("i"), point.get("j")) != (i, j):
+                        problem = f"stored at grid index ({point.get('i')}, {point.get('j')}), not ({i}, {j})"
+                    if f"points:{name}" in pending:
+                        if problem:
+                            guard.omitted.append(f"points:{name}")
+                            dropped.add(captured)
+                        else:
+                            guard.fail(f"{path}: {name}: converged and also on the pending list; remove the row")
+                    elif problem:
+                        guard.fail(f"{path}: {name}: {problem}")
+
+        # off-grid points serve the accuracy checks, so none may be pending
+        for captured in (1, 0):
+            if captured in dropped:
+                continue
+            for x, y in offgrid:
+                name = point_name(cell, pin, captured, x, y)
+                point = points.get(("offgrid", name))
+                problem = "missing" if point is None else bracket_problem(point, spec)
+                if f"points:{name}" in pending:
+                    guard.fail(f"{path}: {name}: an off-grid check point cannot stand on the pending list")
+                elif problem:
+                    guard.fail(f"{path}: {name}: off-grid check point {problem}")
+
+        if dropped == {0, 1}:
+            continue
+        kept[pin] = dict(entry, grid=[p for p in entry["grid"] if p["captured"] not in dropped],
+                         offgrid=[p for p in entry["offgrid"] if p["captured"] not in dropped])
+    return kept
+
+
+def check_arcs(guard, spec, kit, cell, stored, path, pending):
+    from .arcs import setup
+
+    cells = setup(kit, spec, cell)
+    problem = stamp_problem(stored.get("made_under"), made_under(spec))
+    if problem:
+        guard.fail(f"{path}: {problem}; run amtail run again")
+        return None
+    pins = stored.get("pins") or {}
+    for pin in cells.inputs:
+        values = pins.get(pin) or {}
+        for name in ("rise_capacitance", "fall_capacitance"):
+            if not isinstance(values.get(name), (int, float)) or values[name] <= 0:
+                guard.fail(f"{path}: pins.{pin}.{name}: missing or not positive")
+    arcs = []
+    for output in cells.outputs:
+        key = f"arcs:{cell}/{cells.related}/{output.pin}"
+        found = [a for a in stored.get("arcs") or [] if a.get("pin") == output.pin
+                 and a.get("related_pin") == cells.related and a.get("timing_type") == cells.timing_type]
+        if len(found) > 1:
+            guard.fail(f"{path}: {cells.related} to {output.pin} is stored {len(found)} times")
+        elif key in pending:
+            if found:
+                guard.fail(f"{path}: {cells.related} to {output.pin}: stored and also on the pending list as {key}")
+            else:
+                guard.omitted.append(key)
+        elif not found:
+            guard.fail(f"{path}: {cells.related} to {output.pin}: no {cells.timing_type} arc")
+        else:
+            arcs.append(found[0])
+    return dict(stored, arcs=arcs)
+
+
+def check(spec, kit, profile_name, results, pending):
+    """Stored results that the writer may use, less what the pending list names.
+
+    Every expected cell, pin, captured value, grid point and arc must be converged, finite and made
+    under the same spec, or pending and absent. Anything else stops the writer with the file named."""
+    profile = speclib.profile(spec, profile_name)
+    guard = Guard()
+    kept = {"cells": {}, "arcs": {}}
+    for cell in profile["cells"] + profile["combinational"]:
+        contour_path = results["files"].get(("contour", cell))
+        arcs_path = results["files"][("arcs", cell)]
+        stored_contours = results["cells"].get(cell)
+        stored_arcs = results["arcs"].get(cell)
+        if f"cells:{cell}" in pending:
+            if stored_contours is not None or stored_arcs is not None:
+                guard.fail(f"{arcs_path.parent}: {cell} is stored and also on the pending list as cells:{cell}")
+            else:
+                guard.omitted.append(f"cells:{cell}")
+            continue
+        if cell in profile["cells"]:
+            if stored_contours is None:
+                guard.fail(f"{contour_path}: no results; run amtail run first")
+            else:
+                kept["cells"][cell] = check_contours(guard, spec, profile_name, cell, stored_contours,
+                                                     contour_path, pending)
+        if stored_arcs is None:
+            guard.fail(f"{arcs_path}: no results; run amtail run first")
+        else:
+            arcs = check_arcs(guard, spec, kit, cell, stored_arcs, arcs_path, pending)
+            if arcs is not None:
+                kept["arcs"][cell] = arcs
+    if guard.problems:
+        shown = guard.problems[:12]
+        more = len(guard.problems) - len(shown)
+        raise ResultsError("stored results cannot be written:\n  " + "\n  ".join(shown)
+                           + (f"\n  and {more} more" if more else ""))
+    return kept, guard.omitted
