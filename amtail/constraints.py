@@ -3,13 +3,12 @@
 import re
 from pathlib import Path
 
-from . import deck, libread
+from . import PACKAGE, deck, libread
 from .errors import LibertyError
 from .tables import bound, within
 from .tools import FlowError, reject_complaints, run_tool, sta_command
 
-ROOT = Path(__file__).resolve().parent.parent
-CONSTRAINTS_SCRIPT = ROOT / "sta/constraints.tcl"
+CONSTRAINTS_SCRIPT = PACKAGE / "sta/constraints.tcl"
 LIBRARY_CHECK = re.compile(r"^\s*(-?\d+\.\d+)\s+(-?\d+\.\d+)\s+library (setup|hold) time\s*$")
 POINT = re.compile(r"^AMTAIL_POINT (\d+) (setup|hold)$")
 

@@ -3,11 +3,11 @@
 import math
 import re
 from dataclasses import dataclass
-from pathlib import Path
 
+from . import PACKAGE
 from .errors import NgspiceError
 
-DECKS = Path(__file__).resolve().parent.parent / "decks"
+DECKS = PACKAGE / "decks"
 PS = 1e-12
 
 # task kinds of the contour deck
@@ -22,7 +22,11 @@ HOLD_AXIS = 2
 
 
 def render(template, values):
-    text = (DECKS / template).read_text()
+    path = DECKS / template
+    if not path.is_file():
+        known = sorted(p.name for p in DECKS.glob("*.sp"))
+        raise NgspiceError(f"{path}: no such deck template (the package holds {known})")
+    text = path.read_text()
     for key, value in values.items():
         text = text.replace(f"@{key}@", str(value))
     left = re.findall(r"@[A-Z_0-9]+@", text)

@@ -5,18 +5,17 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import deck, libread, ngspice
+from . import PACKAGE, deck, libread, ngspice
 from .errors import LibertyError
 from .kit import subckt_ports
 from .tools import PATHS_SCRIPT, FlowError, executable, reject_complaints, run_tool, sta_command
 
-ROOT = Path(__file__).resolve().parent.parent
-DESIGN = ROOT / "designs/shift3.v"
+DESIGN = PACKAGE / "designs/shift3.v"
 TOP = "shift3"
 CLOCK_PORT = "clk"
 RESET_PORT = "rst_n"
 DATA_PORT = "d"
-MAP_SCRIPT = ROOT / "synth/map.tcl"
+MAP_SCRIPT = PACKAGE / "synth/map.tcl"
 
 # clock edges, counted from one, that launch the rising and the falling data at depth zero
 RISE_EDGE = 1

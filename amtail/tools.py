@@ -6,10 +6,10 @@ import shutil
 import subprocess
 from pathlib import Path
 
+from . import PACKAGE
 from .errors import AmtailError, LibertyError
 
-ROOT = Path(__file__).resolve().parent.parent
-PATHS_SCRIPT = ROOT / "sta/paths.tcl"
+PATHS_SCRIPT = PACKAGE / "sta/paths.tcl"
 TOOL_TIMEOUT = 1800
 COMPLAINT = re.compile(r"\b(warning|error)\b", re.I)
 

@@ -1,0 +1,179 @@
+# Installed package: the command and its package data from outside the repository
+
+import json
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from amtail import PACKAGE, deck
+from amtail.errors import AmtailError, NgspiceError
+
+ROOT = Path(__file__).resolve().parent.parent
+SPEC = ROOT / "spec/amtail.toml"
+DATA_FOLDERS = ("decks", "sta", "synth", "designs")
+PIP_SECONDS = 300
+RUN_SECONDS = 600
+
+
+def package_data():
+    """Every data file of the package in this tree, relative to the package folder."""
+    files = sorted(str(p.relative_to(PACKAGE)) for folder in DATA_FOLDERS
+                   for p in (PACKAGE / folder).rglob("*") if p.is_file())
+    assert files, f"no package data found under {PACKAGE}"
+    return files
+
+
+def environment():
+    # no index: the install must build from the copied tree and what the environment already holds
+    return dict(os.environ, PDK_ROOT="/opt/pdk", PIP_NO_INDEX="1", PIP_DISABLE_PIP_VERSION_CHECK="1")
+
+
+def run(command, cwd, timeout=RUN_SECONDS):
+    shown = " ".join(str(c) if len(str(c)) < 80 else str(c)[:60].split("\n")[0] + " ..." for c in command)
+    print(f"install: running {shown}", flush=True)
+    return subprocess.run([str(c) for c in command], cwd=cwd, env=environment(), capture_output=True,
+                          text=True, stdin=subprocess.DEVNULL, timeout=timeout)
+
+
+def tail(result, lines=15):
+    return "\n".join((result.stdout + result.stderr).strip().splitlines()[-lines:])
+
+
+# the one script the venv's python runs: everything it reads must come from the installed package
+INSTALLED_CHECK = r'''
+import json
+import math
+import re
+import sys
+from pathlib import Path
+
+import amtail
+from amtail import arcs, deck, paths, tools
+from amtail import kit as kits
+from amtail import spec as specs
+from amtail.errors import NgspiceError
+
+venv, spec_path, work, expected = Path(sys.argv[1]), sys.argv[2], Path(sys.argv[3]), json.loads(sys.argv[4])
+package = Path(amtail.__file__).resolve().parent
+print(f"installed: amtail imported from {package}", flush=True)
+assert package.is_relative_to(venv), f"amtail came from {package}, not from the venv {venv}"
+assert amtail.PACKAGE == package and deck.DECKS == package / "decks", (amtail.PACKAGE, deck.DECKS)
+
+missing = [name for name in expected if not (package / name).is_file()]
+assert not missing, f"package data missing from the installed package: {missing}"
+print(f"installed: all {len(expected)} package data files present", flush=True)
+
+# one template rendered with every placeholder it holds
+template = "paths.sp"
+names = sorted(set(re.findall(r"@([A-Z_0-9]+)@", (deck.DECKS / template).read_text())))
+assert names, f"{template} has no placeholders"
+text = deck.render(template, {name: f"<{name}>" for name in names})
+assert all(f"<{name}>" in text for name in names) and not re.findall(r"@[A-Z_0-9]+@", text)
+print(f"installed: rendered {template} with its {len(names)} placeholders", flush=True)
+
+# a template that does not exist names itself
+try:
+    deck.render("no_such_deck.sp", {})
+except NgspiceError as error:
+    assert "no_such_deck.sp" in str(error) and str(package / "decks") in str(error), error
+    print(f"installed: missing template refused: {error}", flush=True)
+else:
+    raise AssertionError("a missing template rendered")
+
+spec = specs.load(spec_path)
+kit = kits.Kit(spec["corner"]["tt"])
+
+# one real ngspice deck from the installed copy
+runner = arcs.Runner(kit, spec, "sg13g2_inv_1", "tt", work / "capacitance", cache=None)
+pins = runner.capacitance()
+print(f"installed: sg13g2_inv_1 input capacitance {pins} in {runner.runs[0]['seconds']} s", flush=True)
+assert list(pins) == ["A"], pins
+for pin, values in pins.items():
+    for name, value in values.items():
+        assert math.isfinite(value) and value > 0, (pin, name, value)
+assert not runner.runs[0]["reused"]
+
+# the installed Tcl finds settings.tcl beside it, and the installed map script maps the installed design
+tools.check_read(kit.liberty, work / "sta_read")
+print("installed: OpenSTA read the kit Liberty through the installed sta/paths.tcl", flush=True)
+paths.synthesize(kit.liberty, work / "synth")
+print(f"installed: Yosys mapped {paths.DESIGN.name} through the installed synth/map.tcl", flush=True)
+print(json.dumps(pins))
+'''
+
+
+@pytest.fixture(scope="module")
+def installed(tmp_path_factory):
+    """A fresh venv in tmp with the package installed from a copy of this tree, without network."""
+    tmp = tmp_path_factory.mktemp("install")
+    # a copy, so that setuptools' build/ and egg-info stay out of the repository's build folder
+    source = tmp / "source"
+    source.mkdir()
+    shutil.copy2(ROOT / "pyproject.toml", source)
+    shutil.copytree(PACKAGE, source / "amtail", ignore=shutil.ignore_patterns("__pycache__", "*.pyc"))
+    venv = tmp / "venv"
+    print(f"install: making a venv in {venv}", flush=True)
+    made = run([sys.executable, "-m", "venv", "--system-site-packages", venv], tmp, PIP_SECONDS)
+    assert made.returncode == 0, tail(made)
+    result = run([venv / "bin/python", "-m", "pip", "install", "--no-deps", "--no-build-isolation", source],
+                 tmp, PIP_SECONDS)
+    if result.returncode != 0:
+        hint = ""
+        if "bdist_wheel" in result.stdout + result.stderr:
+            hint = ("\nthe environment has no wheel builder: setuptools 65 (the venv's) needs the wheel "
+                    "package below 0.46, which `make setup` installs with the test extra")
+        pytest.fail(f"pip install of {source} failed:\n{tail(result)}{hint}")
+    print(f"install: installed into {venv}", flush=True)
+    return tmp, venv
+
+
+@pytest.mark.flow
+def test_installed_kit_command_runs_from_another_folder(installed):
+    tmp, venv = installed
+    build = tmp / "build"
+    result = run([venv / "bin/amtail", "--spec", SPEC, "--build", build, "kit"], tmp)
+    print(result.stdout, end="", flush=True)
+    assert result.returncode == 0, tail(result)
+    facts = json.loads((build / "kit_tt.json").read_text())
+    assert "sg13g2_inv_1" in facts["present"], facts["absent"]
+
+
+@pytest.mark.flow
+def test_installed_package_runs_its_own_data(installed):
+    tmp, venv = installed
+    work = tmp / "work"
+    result = run([venv / "bin/python", "-c", INSTALLED_CHECK, venv.resolve(), SPEC, work,
+                  json.dumps(package_data())], tmp)
+    print(result.stdout, end="", flush=True)
+    assert result.returncode == 0, tail(result, 30)
+    pins = json.loads(result.stdout.strip().splitlines()[-1])
+    assert pins["A"]["rise_capacitance"] > 0 and pins["A"]["fall_capacitance"] > 0
+    # the deck ran in the tmp folder from the installed template, nothing was written beside the source
+    assert (work / "capacitance").is_dir()
+
+
+# negative case, without ngspice
+
+def test_missing_template_is_named():
+    with pytest.raises(NgspiceError, match=r"no_such_deck\.sp: no such deck template") as caught:
+        deck.render("no_such_deck.sp", {})
+    assert isinstance(caught.value, AmtailError)
+    assert str(deck.DECKS / "no_such_deck.sp") in str(caught.value)
+    assert "capacitance.sp" in str(caught.value)
+
+
+def test_every_template_and_script_is_package_data():
+    # what the code reads lies inside the package, so pip copies it
+    from amtail import constraints, paths, tools
+
+    for path in (deck.DECKS / "capacitance.sp", tools.PATHS_SCRIPT, constraints.CONSTRAINTS_SCRIPT,
+                 paths.MAP_SCRIPT, paths.DESIGN):
+        assert path.is_file(), path
+        assert path.is_relative_to(PACKAGE), path
+    text = (ROOT / "pyproject.toml").read_text()
+    for folder in DATA_FOLDERS:
+        assert f'"{folder}/' in text, f"pyproject.toml does not declare {folder}/ as package data"

@@ -42,6 +42,8 @@ The setup and hold values are a joint crossing of the contour near its knee, so 
 | `python3 -m amtail publish --to reports` | write the short report of the last run, with signoff's verdict and figures, to `reports/PROFILE-CORNER/` |
 | `python3 -m amtail kit` | confirm the cells of the requirements in the kit and record its facts in `build/kit_tt.json` |
 
+The deck templates, the Tcl, the Yosys script and its design are package data (`[tool.setuptools.package-data]` in `pyproject.toml`), so after `pip install .` the `amtail` command runs from any folder; give it `--spec` and `--build` there, as both default to paths below the current folder. `tests/test_install.py` installs the package into a fresh virtual environment without network and runs it from outside the repository; building offline with the setuptools of a Python 3.11 venv takes the `wheel` package (below 0.46), which the `test` extra installs.
+
 A rerun reuses every ngspice job whose deck and input files are unchanged. Use `--no-cache` to simulate everything again.
 
 ## Accuracy gates
@@ -89,10 +91,10 @@ The off-grid check points of a profile must sample every interval of both constr
 
 | path | contents |
 |---|---|
-| `amtail/` | the Python package |
-| `decks/` | ngspice deck templates |
+| `amtail/` | the Python package, with its package data below |
+| `amtail/decks/` | ngspice deck templates |
 | `spec/amtail.toml` | criterion, tolerances, grids, corners, cells and profiles |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `sta/`, `synth/`, `designs/` | OpenSTA Tcl, the Yosys script and the small design |
+| `amtail/sta/`, `amtail/synth/`, `amtail/designs/` | OpenSTA Tcl, the Yosys script and the small design it maps |
 | `tests/` | pytest tests, with `tests/cases/` for inputs written here and `tests/faults/` for the deliberate test-bug patches |
 | `doc/design_review.rst` | the review table of the plan |
