@@ -4,7 +4,5 @@ from pathlib import Path
 
 __version__ = "0.1.0"
 
-# The package folder. It also holds the package data: the ngspice deck templates (decks/), the OpenSTA
-# Tcl (sta/), the Yosys script (synth/) and the small design (designs/), so the installed command runs
-# from any folder.
+# package folder, which also holds the deck templates, Tcl, Yosys script and design as package data
 PACKAGE = Path(__file__).resolve().parent

@@ -1,4 +1,4 @@
-# Installed package: the command and its package data from outside the repository
+# Installed package
 
 import json
 import os
@@ -15,7 +15,6 @@ from amtail.errors import AmtailError, NgspiceError
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = ROOT / "spec/amtail.toml"
 DATA_FOLDERS = ("decks", "sta", "synth", "designs")
-PIP_SECONDS = 300
 RUN_SECONDS = 600
 
 
@@ -28,8 +27,10 @@ def package_data():
 
 
 def environment():
-    # no index: the install must build from the copied tree and what the environment already holds
-    return dict(os.environ, PDK_ROOT="/opt/pdk", PIP_NO_INDEX="1", PIP_DISABLE_PIP_VERSION_CHECK="1")
+    # the source tree must not reach the installed command through PYTHONPATH
+    env = dict(os.environ, PDK_ROOT="/opt/pdk")
+    env.pop("PYTHONPATH", None)
+    return env
 
 
 def run(command, cwd, timeout=RUN_SECONDS):
@@ -43,7 +44,7 @@ def tail(result, lines=15):
     return "\n".join((result.stdout + result.stderr).strip().splitlines()[-lines:])
 
 
-# the one script the venv's python runs: everything it reads must come from the installed package
+# script run from outside the repository, reading only the installed package
 INSTALLED_CHECK = r'''
 import json
 import math
@@ -57,10 +58,10 @@ from amtail import kit as kits
 from amtail import spec as specs
 from amtail.errors import NgspiceError
 
-venv, spec_path, work, expected = Path(sys.argv[1]), sys.argv[2], Path(sys.argv[3]), json.loads(sys.argv[4])
+installed, spec_path, work, expected = Path(sys.argv[1]), sys.argv[2], Path(sys.argv[3]), json.loads(sys.argv[4])
 package = Path(amtail.__file__).resolve().parent
 print(f"installed: amtail imported from {package}", flush=True)
-assert package.is_relative_to(venv), f"amtail came from {package}, not from the venv {venv}"
+assert package == installed, f"amtail came from {package}, not from the installed copy {installed}"
 assert amtail.PACKAGE == package and deck.DECKS == package / "decks", (amtail.PACKAGE, deck.DECKS)
 
 missing = [name for name in expected if not (package / name).is_file()]
@@ -108,34 +109,30 @@ print(json.dumps(pins))
 
 @pytest.fixture(scope="module")
 def installed(tmp_path_factory):
-    """A fresh venv in tmp with the package installed from a copy of this tree, without network."""
+    """The copy of the package that `make setup` installed, run from a folder outside the repository."""
     tmp = tmp_path_factory.mktemp("install")
-    # a copy, so that setuptools' build/ and egg-info stay out of the repository's build folder
-    source = tmp / "source"
-    source.mkdir()
-    shutil.copy2(ROOT / "pyproject.toml", source)
-    shutil.copytree(PACKAGE, source / "amtail", ignore=shutil.ignore_patterns("__pycache__", "*.pyc"))
-    venv = tmp / "venv"
-    print(f"install: making a venv in {venv}", flush=True)
-    made = run([sys.executable, "-m", "venv", "--system-site-packages", venv], tmp, PIP_SECONDS)
-    assert made.returncode == 0, tail(made)
-    result = run([venv / "bin/python", "-m", "pip", "install", "--no-deps", "--no-build-isolation", source],
-                 tmp, PIP_SECONDS)
-    if result.returncode != 0:
-        hint = ""
-        if "bdist_wheel" in result.stdout + result.stderr:
-            hint = ("\nthe environment has no wheel builder: setuptools 65 (the venv's) needs the wheel "
-                    "package below 0.46, which `make setup` installs with the test extra")
-        pytest.fail(f"pip install of {source} failed:\n{tail(result)}{hint}")
-    print(f"install: installed into {venv}", flush=True)
-    return tmp, venv
+    found = run([sys.executable, "-c", "import amtail; print(amtail.__file__)"], tmp)
+    assert found.returncode == 0, f"amtail is not installed; run make setup:\n{tail(found)}"
+    package = Path(found.stdout.strip()).resolve().parent
+    print(f"install: the installed package lies in {package}", flush=True)
+    assert not package.is_relative_to(ROOT), f"{package} is the source tree, not an installed copy"
+
+    # compare the installed copy with this tree, so a stale install cannot pass
+    sources = sorted(str(p.relative_to(PACKAGE)) for p in PACKAGE.rglob("*")
+                     if p.is_file() and "__pycache__" not in p.parts)
+    differ = [name for name in sources if not (package / name).is_file()
+              or (package / name).read_bytes() != (PACKAGE / name).read_bytes()]
+    assert not differ, f"the installed amtail lacks or differs in {differ}; run make setup"
+    script = Path(sys.executable).parent / "amtail"
+    assert script.is_file(), f"{script}: the amtail command was not installed"
+    return tmp, package, script
 
 
 @pytest.mark.flow
 def test_installed_kit_command_runs_from_another_folder(installed):
-    tmp, venv = installed
+    tmp, _, script = installed
     build = tmp / "build"
-    result = run([venv / "bin/amtail", "--spec", SPEC, "--build", build, "kit"], tmp)
+    result = run([script, "--spec", SPEC, "--build", build, "kit"], tmp)
     print(result.stdout, end="", flush=True)
     assert result.returncode == 0, tail(result)
     facts = json.loads((build / "kit_tt.json").read_text())
@@ -144,10 +141,9 @@ def test_installed_kit_command_runs_from_another_folder(installed):
 
 @pytest.mark.flow
 def test_installed_package_runs_its_own_data(installed):
-    tmp, venv = installed
+    tmp, package, _ = installed
     work = tmp / "work"
-    result = run([venv / "bin/python", "-c", INSTALLED_CHECK, venv.resolve(), SPEC, work,
-                  json.dumps(package_data())], tmp)
+    result = run([sys.executable, "-c", INSTALLED_CHECK, package, SPEC, work, json.dumps(package_data())], tmp)
     print(result.stdout, end="", flush=True)
     assert result.returncode == 0, tail(result, 30)
     pins = json.loads(result.stdout.strip().splitlines()[-1])

@@ -42,7 +42,7 @@ The setup and hold values are a joint crossing of the contour near its knee, so 
 | `python3 -m amtail publish --to reports` | write the short report of the last run, with signoff's verdict and figures, to `reports/PROFILE-CORNER/` |
 | `python3 -m amtail kit` | confirm the cells of the requirements in the kit and record its facts in `build/kit_tt.json` |
 
-The deck templates, the Tcl, the Yosys script and its design are package data (`[tool.setuptools.package-data]` in `pyproject.toml`), so after `pip install .` the `amtail` command runs from any folder; give it `--spec` and `--build` there, as both default to paths below the current folder. `tests/test_install.py` installs the package into a fresh virtual environment without network and runs it from outside the repository; building offline with the setuptools of a Python 3.11 venv takes the `wheel` package (below 0.46), which the `test` extra installs.
+The deck templates, the Tcl, the Yosys script and its design are package data, so after `pip install .` the `amtail` command runs from any folder. There you must give `--spec`, `--build` and `--pending`, because they default to paths below the current folder. `tests/test_install.py` runs the copy that `make setup` installed from a folder outside the repository, and fails when that copy differs from the source.
 
 A rerun reuses every ngspice job whose deck and input files are unchanged. Use `--no-cache` to simulate everything again.
 
