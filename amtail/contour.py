@@ -8,7 +8,7 @@ import numpy as np
 from . import deck as decks
 from . import ngspice
 from .deck import PS, Task, FIXED, FROM_ANCHOR, SETUP_AXIS, HOLD_AXIS
-from .errors import ContourError
+from .errors import ContourError, NotConverged
 
 
 @dataclass
@@ -185,7 +185,7 @@ def check_point(point, evaluations, tolerance, max_steps, source):
     if not passing:
         raise ContourError(f"{source}: task {point.task}: outer end ({point.s_pass / PS:.3f}, {point.h_pass / PS:.3f}) ps was not simulated passing")
     if not converged(point, tolerance, max_steps):
-        raise ContourError(
+        raise NotConverged(
             f"{source}: task {point.task} did not converge: bracket {abs(point.s_pass - point.s_fail) / PS:.4f} x "
             f"{abs(point.h_pass - point.h_fail) / PS:.4f} ps after {point.steps} steps")
 

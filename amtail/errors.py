@@ -25,6 +25,10 @@ class ContourError(AmtailError):
     pass
 
 
+class NotConverged(ContourError):
+    """A contour point whose bracket stayed wider than the tolerance within the step limit."""
+
+
 class GateError(AmtailError):
     pass
 

@@ -10,7 +10,7 @@ from . import spec as speclib
 from . import verify
 from .contour import Arc, Tracer
 from .deck import PS
-from .errors import AmtailError
+from .errors import AmtailError, NotConverged
 from .jobs import Job, run_all
 
 
@@ -18,6 +18,7 @@ from .jobs import Job, run_all
 class Traced:
     contour: object
     tracer: object = None
+    unconverged: str = None
 
 
 @dataclass
@@ -25,6 +26,7 @@ class Checked:
     contour: object
     verification: list = field(default_factory=list)
     written: list = field(default_factory=list)
+    unconverged: str = None
 
 
 def grid_points(profile):
@@ -94,10 +96,17 @@ class Flow:
         def work(previous):
             tracer = Tracer(self.kit, self.spec, cell, arc, folder, self.cache, analytic=self.analytic)
             previous_contour = previous.contour if previous is not None else None
-            if full or previous_contour is None:
-                contour = tracer.full(previous_contour)
-            else:
-                contour = tracer.local(previous_contour)
+
+            # A point that does not converge is stored with its bracket and without a pair, so the rest of
+            # the corner goes on. The writer refuses it unless the pending list names it.
+            try:
+                if full or previous_contour is None:
+                    contour = tracer.full(previous_contour)
+                else:
+                    contour = tracer.local(previous_contour)
+            except NotConverged as error:
+                self.log(f"contour: {arc.name} is stored without a pair: {error}")
+                return Traced(None, tracer, str(error))
             return Traced(contour, tracer)
 
         return Job(f"{cell} {arc.name}", "contour", work, after)
@@ -105,6 +114,8 @@ class Flow:
     def check_job(self, trace, verify_rays):
         def work(traced):
             tracer, contour = traced.tracer, traced.contour
+            if contour is None:
+                return Checked(None, unconverged=traced.unconverged)
             rows = verify.verify_contour(tracer, contour, self.spec) if verify_rays else []
             written = verify.check_written(tracer, contour, tracer.relax())
             return Checked(contour, rows, written)
@@ -174,17 +185,20 @@ class Flow:
             entry = {"pin": pin, "made_under": stored.made_under(self.spec, self.profile_name), "grid": [], "offgrid": []}
             for (captured, (i, j)), job in sorted(checks.items()):
                 checked = job.result
-                entry["grid"].append({
-                    "captured": captured, "i": i, "j": j,
-                    "constrained": checked.contour.arc.constrained, "related": checked.contour.arc.related,
-                    "contour": checked.contour.summary(),
-                    "verification": checked.verification,
-                    "written_trials": checked.written,
-                })
+                point = {"captured": captured, "i": i, "j": j, "constrained": self.profile["constraint_index_1"][i],
+                         "related": self.profile["constraint_index_2"][j],
+                         "contour": checked.contour.summary() if checked.contour else None,
+                         "verification": checked.verification, "written_trials": checked.written}
+                if checked.unconverged:
+                    point["unconverged"] = checked.unconverged
+                entry["grid"].append(point)
             for (captured, (x, y)), job in sorted(offgrid.items()):
-                contour = job.result.contour
-                entry["offgrid"].append({"captured": captured, "constrained": x, "related": y,
-                                         "contour": contour.summary()})
+                traced = job.result
+                point = {"captured": captured, "constrained": x, "related": y,
+                         "contour": traced.contour.summary() if traced.contour else None}
+                if traced.unconverged:
+                    point["unconverged"] = traced.unconverged
+                entry["offgrid"].append(point)
             results["cells"].setdefault(cell, {})[pin] = entry
             folder = self.results / cell
             stored.write(folder / "contour.json", results["cells"][cell])
@@ -202,7 +216,7 @@ class Flow:
             writer = csv.writer(handle)
             writer.writerow(["arc", "task", "step", "mode", "s_ps", "h_ps", "delay_ps", "final_v", "pass"])
             for job in jobs:
-                contour = job.result.contour
+                contour = job.result.contour or job.result.tracer.contour
                 for e in contour.evaluations:
                     writer.writerow([contour.arc.name, e.task, e.step, e.mode, f"{e.s / PS:.4f}",
                                      f"{e.h / PS:.4f}", f"{e.delay / PS:.4f}", f"{e.final:.4f}", int(e.passed)])

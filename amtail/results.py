@@ -100,6 +100,8 @@ class Guard:
 
 def bracket_problem(point, spec):
     """Reason why a stored contour point is not a converged, written point, else None."""
+    if point.get("unconverged"):
+        return f"did not converge ({point['unconverged']})"
     contour = point.get("contour")
     if not isinstance(contour, dict):
         return "no contour summary"
@@ -253,8 +255,8 @@ def check(spec, kit, profile_name, results, pending):
     guard = Guard()
     kept = {"cells": {}, "arcs": {}}
     for cell in profile["cells"] + profile["combinational"]:
-        contour_path = results["files"].get(("contour", cell))
-        arcs_path = results["files"][("arcs", cell)]
+        contour_path = Path(results["files"].get(("contour", cell)) or f"{cell}/contour.json")
+        arcs_path = Path(results["files"].get(("arcs", cell)) or f"{cell}/arcs.json")
         stored_contours = results["cells"].get(cell)
         stored_arcs = results["arcs"].get(cell)
         if f"cells:{cell}" in pending:

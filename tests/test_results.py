@@ -321,3 +321,30 @@ def test_publish_without_a_signoff_report_names_the_command(build, capsys):
     err = capsys.readouterr().err
     print(err.strip())
     assert status == 2 and "run signoff run signoff/amtail.toml first" in err
+
+
+# Unconverged points in the flow (finding D5)
+
+@pytest.mark.flow
+def test_unconverged_points_are_stored_and_refused_by_name(tmp_path):
+    from amtail.flow import Flow
+    from test_contour import HYPERBOLA
+
+    text = Path("spec/amtail.toml").read_text().replace("max_steps = 20", "max_steps = 3")
+    start = text.index("constraint_index_1 = [0.0186, 0.0576, 0.0966, 0.1353, 0.174]")
+    end = text.index("[profiles.overnight]")
+    text = text[:start] + ("constraint_index_1 = [0.0186, 0.0966]\nconstraint_index_2 = [0.0186, 0.0966]\n"
+                           "full_contours = [[0.0186, 0.0186]]\noffgrid = [[0.0576, 0.0576]]\n\n") + text[end:]
+    path = tmp_path / "amtail.toml"
+    path.write_text(text)
+    spec = specs.load(path)
+    print("tracing a hyperbola on a 2 x 2 grid with at most 3 bisection steps")
+    flow = Flow(spec, "ci", "tt", tmp_path / "build", workers=2, cache=False, log=print, analytic=HYPERBOLA)
+    stored = flow.run()
+    points = stored["cells"][CELL]["D"]["grid"] + stored["cells"][CELL]["D"]["offgrid"]
+    assert len(points) == 10
+    assert all("did not converge" in p["unconverged"] and p["contour"] is None for p in points)
+    assert results.read(tmp_path / "build/results/tt" / CELL / "contour.json")["D"]["grid"][0]["unconverged"]
+    stored["arcs"] = {}
+    with pytest.raises(AmtailError, match=r"c1/0.0186_0.0186: did not converge \(.*bracket"):
+        results.check(spec, None, "ci", dict(stored, files=stored["files"]), set())

@@ -87,6 +87,21 @@ The off-grid check points of a profile must sample every interval of both constr
 | `build/report/CORNER/` | the run report with its figures |
 | `reports/` | committed short reports, each naming the run that made it |
 
+Every stored result records the digest of the spec file it was made under, and each `contour.json` also records the profile, both constraint axes and the off-grid points. After any change to the spec file, run `amtail run` again before `amtail liberty`. The job cache makes that rerun cheap when no deck changed. No stored value may be NaN or infinite.
+
+### What the writer accepts
+
+`amtail run` and `amtail liberty` write a library only from stored results that match what the profile asks for. Every expected entry must be stored, finite, made under the present spec and converged (each bracket of every ray and both axes at most `tolerance_ps` wide in setup and in hold, within `max_steps`), or else be named on the pending list. A pending entry is left out of the library, and the command says so. Anything else stops the command with the file and the entry named, and so does an entry that is both stored and pending.
+
+| pending key | entry | left out of the library |
+|---|---|---|
+| `cells:CELL` | a whole cell | the cell |
+| `cells:CELL/PIN` | a constrained pin | the pin's setup and hold groups |
+| `points:CELL/PIN/cN/X_Y` | one grid point (captured value N, transitions X and Y in ns) | the two tables of that captured value (for c1, `rise_constraint` of setup and `fall_constraint` of hold) |
+| `arcs:CELL/RELATED/PIN` | a delay arc | that timing group of the output pin |
+
+An off-grid check point serves the accuracy gates and can never be pending. Input capacitances have no key of their own, so a cell with a missing capacitance must be pending as a whole.
+
 ## Layout
 
 | path | contents |
