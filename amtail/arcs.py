@@ -269,13 +269,13 @@ class Runner:
         self.digests = kit.digests()
         self.runs = []
 
-    def run(self, template, values, name, tags):
+    def run(self, template, values, name, tags, parse):
         text = decks.render(template, values)
         start = time.perf_counter()
-        lines, key, reused = ngspice.run(text, self.folder / name, self.kit.spiceinit, tags,
-                                         self.files, self.digests, self.cache)
+        result, key, reused = ngspice.run(text, self.folder / name, self.kit.spiceinit, tags,
+                                          self.files, self.digests, self.cache, parse)
         seconds = time.perf_counter() - start
-        return lines, {"deck": name, "key": key, "reused": reused, "seconds": round(seconds, 3)}
+        return result, {"deck": name, "key": key, "reused": reused, "seconds": round(seconds, 3)}
 
     def points(self, points, name):
         """Every table of every output at each (transition ns, load pF) point."""
@@ -284,9 +284,9 @@ class Runner:
             for value in (1, 0):
                 tasks.append((decks.ramps(self.kit, x), y * self.kit.load_unit, value))
         values = delay_values(self.kit, self.spec, self.corner_name, self.cells, tasks, name)
-        lines, record = self.run("delay.sp", values, name, DELAY_TAGS)
+        parse = lambda lines, source: parse_delay(lines, tasks, self.cells.outputs, source)
+        (found, count), record = self.run("delay.sp", values, name, DELAY_TAGS, parse)
         source = str(self.folder / name)
-        found, count = parse_delay(lines, tasks, self.cells.outputs, source)
         record.update({"points": len(points), "transients": count})
         self.runs.append(record)
 
@@ -360,8 +360,8 @@ class Runner:
             "ALTER_SOURCES": "\n".join(alters),
             "INTEGRATE": "\n".join(integrals),
         }
-        lines, record = self.run("capacitance.sp", values, "capacitance", CAPACITANCE_TAGS)
-        pins, count = parse_capacitance(lines, cells.inputs, str(self.folder / "capacitance"))
+        parse = lambda lines, source: parse_capacitance(lines, cells.inputs, source)
+        (pins, count), record = self.run("capacitance.sp", values, "capacitance", CAPACITANCE_TAGS, parse)
         record.update({"points": len(cells.inputs), "transients": count})
         self.runs.append(record)
         return pins

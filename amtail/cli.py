@@ -181,6 +181,9 @@ def main(argv=None):
     except AmtailError as error:
         print(f"amtail: error: {error}", file=sys.stderr)
         return 2
+    except KeyboardInterrupt:
+        print("amtail: interrupted", file=sys.stderr)
+        return 130
 
 
 if __name__ == "__main__":

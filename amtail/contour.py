@@ -72,6 +72,12 @@ class Contour:
 
 # Deck set-up
 
+def evaluation_limit(count, max_steps, max_expansions):
+    """Most evaluations a deck of count tasks may make: the reference and the anchor, then for each
+    task both ends, every widening and every step, with one spare."""
+    return 2 + count * (2 + max_expansions + max_steps + 1)
+
+
 def deck_values(kit, spec, cell, arc, tasks, s_ind=0.0, h_ind=0.0, analytic=None, netlist=None):
     contour = spec["contour"]
     cellspec = spec["cells"][cell]
@@ -139,6 +145,7 @@ def deck_values(kit, spec, cell, arc, tasks, s_ind=0.0, h_ind=0.0, analytic=None
         "TOLERANCE": decks.number(contour["tolerance_ps"] * PS),
         "MAX_STEPS": contour["max_steps"],
         "MAX_EXPANSIONS": contour["max_expansions"],
+        "MAX_EVALUATIONS": evaluation_limit(len(tasks), contour["max_steps"], contour["max_expansions"]),
         "STEP": decks.number(contour["step_ps"] * PS),
         "ANCHOR_OFFSET": decks.number(contour["anchor_offset_ps"] * PS),
         "DRY": 1 if analytic else 0,
@@ -320,10 +327,9 @@ class Tracer:
         text = decks.render("contour.sp", values)
         folder = self.folder / f"round{self.round}"
         self.round += 1
-        lines, key, reused = ngspice.run(text, folder, self.kit.spiceinit, decks.CONTOUR_TAGS,
-                                         self.files, self.digests, self.cache)
+        result, key, reused = ngspice.run(text, folder, self.kit.spiceinit, decks.CONTOUR_TAGS,
+                                          self.files, self.digests, self.cache, decks.parse_contour)
         self.contour.reused += reused
-        result = decks.parse_contour(lines, str(folder))
         contour = self.spec["contour"]
         anchor_evals = [e for e in result.evaluations if e.mode == 4]
         for point in result.points:

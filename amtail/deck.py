@@ -24,6 +24,8 @@ HOLD_AXIS = 2
 def render(template, values):
     text = (DECKS / template).read_text()
     for key, value in values.items():
+        if isinstance(value, float) and not math.isfinite(value):
+            raise NgspiceError(f"{template}: {key} is {value}, which a deck cannot take")
         text = text.replace(f"@{key}@", str(value))
     left = re.findall(r"@[A-Z_0-9]+@", text)
     if left:
@@ -32,6 +34,9 @@ def render(template, values):
 
 
 def number(value):
+    # ngspice takes "nan" or "inf" for an unknown vector, reports it and runs on without the assignment
+    if not math.isfinite(value):
+        raise NgspiceError(f"{value} cannot be written into a deck")
     return f"{value:.12g}"
 
 

@@ -37,30 +37,43 @@ class Job:
 
 
 def run_all(jobs, workers, log=sys.stdout):
-    """Run jobs on a pool, each once its predecessor is done; the first failure stops the run."""
+    """Run jobs on a pool, each once its predecessor is done; the first failure stops the run.
+
+    An interrupt ends the ngspice runs in progress, and no queued job starts."""
     pending = list(jobs)
     done = set()
     running = {}
     total = len(jobs)
     finished = 0
-    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
-        while pending or running:
+    failure = None
+    pool = ThreadPoolExecutor(max_workers=max(1, workers))
+    try:
+        while (pending or running) and failure is None:
             ready = [j for j in pending if j.after is None or id(j.after) in done]
             for job in ready:
                 pending.remove(job)
                 running[pool.submit(job)] = job
             if not running:
-                raise RuntimeError("jobs wait on predecessors that never run")
+                failure = RuntimeError("jobs wait on predecessors that never run")
+                break
             finished_now, _ = wait(list(running), return_when=FIRST_COMPLETED)
             for future in finished_now:
                 job = running.pop(future)
                 error = future.exception()
                 if error is not None:
-                    for other in running:
-                        other.cancel()
                     print(f"[{finished + 1}/{total}] {job.stage} {job.name} FAILED: {error}", file=log, flush=True)
-                    raise error
+                    failure = error
+                    break
                 finished += 1
                 done.add(id(job))
                 print(f"[{finished}/{total}] {job.stage} {job.name} done in {job.seconds:.1f} s", file=log, flush=True)
+    except BaseException:
+        # Kill ngspice before the pool is shut down, because shutdown waits for the jobs in progress.
+        ngspice.stop()
+        pool.shutdown(wait=True, cancel_futures=True)
+        print(f"run interrupted after {finished} of {total} jobs", file=log, flush=True)
+        raise
+    pool.shutdown(wait=True, cancel_futures=True)
+    if failure is not None:
+        raise failure
     return jobs

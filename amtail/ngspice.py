@@ -5,11 +5,12 @@ import hashlib
 import os
 import re
 import shutil
+import signal
 import subprocess
 import threading
 from pathlib import Path
 
-from .errors import NgspiceError
+from .errors import AmtailError, NgspiceError
 from .kit import KIT, sha256
 
 # lines that ngspice prints on the way and that mean nothing is wrong
@@ -33,10 +34,17 @@ HARMLESS = [
     re.compile(r"^Supplies reduced|^Source Stepping|^Transient op started|^Transient op finished"),
     re.compile(r"^(Trying|gmin|Gmin|Starting|Completed) "),
 ]
-FATAL = re.compile(r"error|fatal|abort|too small|singular|not found|no such|cannot|failed|invalid|unknown", re.I)
+# "not available" is the only line ngspice prints when a condition reads an unknown vector
+FATAL = re.compile(r"error|fatal|abort|too small|singular|not found|no such|cannot|failed|invalid|unknown"
+                   r"|not available", re.I)
 
 # ngspice CPU seconds of the runs made by each thread
 usage = threading.local()
+
+# ngspice processes started and not yet reaped, by process ID
+started = {}
+started_lock = threading.Lock()
+stopped = threading.Event()
 
 
 @functools.cache
@@ -108,44 +116,90 @@ def cpu_seconds():
     return getattr(usage, "seconds", 0.0)
 
 
-def run(deck, folder, spiceinit, tags, files=(), file_digests=None, cache=None):
-    """Run one deck in its own folder, reusing a finished run with the same key."""
+def kill(pid):
+    try:
+        os.killpg(pid, signal.SIGKILL)
+    except ProcessLookupError:
+        pass
+
+
+def stop():
+    """End every ngspice process that is still running and refuse to start another in this process."""
+    with started_lock:
+        stopped.set()
+        for pid in started:
+            kill(pid)
+
+
+def reuse(stored, tags, parse):
+    """Lines or parsed result of a cache entry; an entry that cannot be read is deleted."""
+    try:
+        lines = check_output(stored.read_text(), tags, str(stored))
+        return parse(lines, str(stored)) if parse else lines
+    except (AmtailError, UnicodeDecodeError) as error:
+        stored.unlink(missing_ok=True)
+        raise NgspiceError(f"{stored}: cache entry dropped, the next run simulates again ({error})") from error
+
+
+def run(deck, folder, spiceinit, tags, files=(), file_digests=None, cache=None, parse=None):
+    """Run one deck in its own folder, reusing a finished run with the same key.
+
+    parse(lines, source) turns the protocol lines into the result. Without it the lines are returned."""
     folder = Path(folder)
+    if stopped.is_set():
+        raise NgspiceError(f"{folder}: not started, the run was stopped")
     key = job_key(deck, files, file_digests)
     if cache is not None:
         stored = Path(cache) / f"{key}.out"
         if stored.is_file():
-            return check_output(stored.read_text(), tags, str(stored)), key, True
+            return reuse(stored, tags, parse), key, True
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(deck)
     shutil.copyfile(spiceinit, folder / ".spiceinit")
 
-    # start ngspice with its output in the log
+    # Start ngspice in its own session, because in batch mode it takes SIGINT as the end of
+    # one transient and carries on with the deck. A Ctrl-C then reaches only Python, whose stop() kills it.
     log = folder / "ngspice.log"
     with open(log, "w") as handle:
-        process = subprocess.Popen([str(executable()), "-b", "deck.sp"], cwd=folder, env=environment(),
-                                   stdout=handle, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        with started_lock:
+            if stopped.is_set():
+                raise NgspiceError(f"{folder}: not started, the run was stopped")
+            process = subprocess.Popen([str(executable()), "-b", "deck.sp"], cwd=folder, env=environment(),
+                                       stdout=handle, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+                                       start_new_session=True)
+            started[process.pid] = process
 
-        # Reap the child with wait4 rather than through Popen, because only wait4 returns the
-        # resource usage of that one process. Popen then takes the exit code as already known.
+        # Wait for the exit without reaping, and leave the registry before reaping, so that stop()
+        # never signals a process ID that is free again. Reap with wait4 rather than through Popen,
+        # because only wait4 returns the resource usage of that one process.
         try:
-            _, status, resources = os.wait4(process.pid, 0)
+            os.waitid(os.P_PID, process.pid, os.WEXITED | os.WNOWAIT)
         except BaseException:
-            process.kill()
+            kill(process.pid)
+            with started_lock:
+                del started[process.pid]
             process.wait()
             raise
+        with started_lock:
+            del started[process.pid]
+        _, status, resources = os.wait4(process.pid, 0)
     process.returncode = os.waitstatus_to_exitcode(status)
     usage.seconds = cpu_seconds() + resources.ru_utime + resources.ru_stime
 
     # check the output
     text = log.read_text()
+    if process.returncode < 0 and stopped.is_set():
+        raise NgspiceError(f"{log}: ngspice was stopped")
     if process.returncode != 0:
         tail = " | ".join(text.strip().splitlines()[-3:])
         raise NgspiceError(f"{log}: ngspice exited with {process.returncode}: {tail}")
     lines = check_output(text, tags, str(log))
+    result = parse(lines, str(log)) if parse else lines
+
+    # store only output that was read without fault
     if cache is not None:
         Path(cache).mkdir(parents=True, exist_ok=True)
         temporary = Path(cache) / f"{key}.tmp{os.getpid()}.{threading.get_ident()}"
         temporary.write_text(text)
         temporary.replace(Path(cache) / f"{key}.out")
-    return lines, key, False
+    return result, key, False

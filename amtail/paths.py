@@ -335,8 +335,14 @@ def spice_paths(kit, spec, netlist, arrivals, folder):
         "STOP": deck.number(stop),
         "MEASURES": "\n".join(measures),
     })
-    lines, _, _ = ngspice.run(text, folder, kit.spiceinit, ("PATH",), files=kit.loaded_files(),
-                              file_digests=kit.digests(), cache=None)
+    parse = lambda lines, source: read_paths(lines, len(arrivals), period, source)
+    measured, _, _ = ngspice.run(text, folder, kit.spiceinit, ("PATH",), files=kit.loaded_files(),
+                                 file_digests=kit.digests(), cache=None, parse=parse)
+    return measured
+
+
+def read_paths(lines, count, period, source):
+    """Delay in ns of each path and direction from the PATH lines of the deck."""
     measured = {}
     for line in lines:
         fields = line.split()
@@ -346,13 +352,13 @@ def spice_paths(kit, spec, netlist, arrivals, folder):
             index, direction = int(fields[1]), fields[2]
             delay = deck.split_value(fields[4], fields[5]) * 1e9
         except ValueError as error:
-            raise FlowError(f"{folder}/ngspice.log: cannot read {line!r} ({error})") from error
+            raise FlowError(f"{source}: cannot read {line!r} ({error})") from error
         if not 0 < delay < period * 1e9:
-            raise FlowError(f"{folder}/ngspice.log: path {index} {direction}: {delay} ns is outside one period")
+            raise FlowError(f"{source}: path {index} {direction}: {delay} ns is outside one period")
         measured[(index, direction)] = delay
-    wanted = {(i, d) for i in range(len(arrivals)) for d in ("rise", "fall")}
+    wanted = {(i, d) for i in range(count) for d in ("rise", "fall")}
     if set(measured) != wanted:
-        raise FlowError(f"{folder}/ngspice.log: measured {sorted(measured)}, expected {sorted(wanted)}")
+        raise FlowError(f"{source}: measured {sorted(measured)}, expected {sorted(wanted)}")
     return measured
 
 

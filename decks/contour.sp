@@ -33,6 +33,7 @@ let final = @FINAL_LEVEL@
 let tol = @TOLERANCE@
 let maxstep = @MAX_STEPS@
 let maxexp = @MAX_EXPANSIONS@
+let maxeval = @MAX_EVALUATIONS@
 let tstep = @STEP@
 let offset = @ANCHOR_OFFSET@
 let dry = @DRY@
@@ -68,7 +69,9 @@ let neval = 0
 let running = 1
 let u = 0
 
-while running > 0
+* An unreadable limit ends the loop at once, because ngspice takes a condition it cannot
+* evaluate as false.
+while running > 0 and neval < maxeval
 
   * choose the point
   if mode = 0
@@ -435,6 +438,11 @@ while running > 0
       end
     end
   end
+end
+
+if running > 0
+  echo "AMTAIL_ERROR search stopped at its limit of $&maxeval evaluations"
+  quit 1
 end
 
 echo "DONE $&neval"

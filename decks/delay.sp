@@ -63,7 +63,8 @@ while k < ntask
   * simulate, widening the window until every output settles
   let tries = 0
   let done = 0
-  while done < 1
+  * the count sits in the condition, so an unreadable limit ends the loop
+  while done < 1 and tries <= maxext
     * build the input waveforms, letting the preparatory edge settle for one window
     if flop > 0
       let relax = tc
@@ -148,12 +149,12 @@ while k < ntask
       let done = 1
     else
       let tries = tries + 1
-      if tries > maxext
-        echo "AMTAIL_ERROR task $&k output never settled after $&tries windows"
-        quit 1
-      end
       let window = 2*window
     end
+  end
+  if done < 1
+    echo "AMTAIL_ERROR task $&k output never settled after $&tries windows"
+    quit 1
   end
   let k = k + 1
 end

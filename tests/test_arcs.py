@@ -171,3 +171,22 @@ CY y 0 1f
     estimate = half / (resistance * math.log(2))
     print(f"A rise capacitance {rise * 1e15:.3f} fF, RC charge {estimate * 1e15:.3f} fF")
     assert 0.7 < rise / estimate < 1.4
+
+
+@pytest.mark.flow
+@pytest.mark.parametrize("extensions, message", [(4, None), (3, "never settled after 4 windows"),
+                                                 ("x", "never settled after 0 windows")])
+def test_window_widenings_stop_at_their_count(kit_and_spec, tmp_path, monkeypatch, extensions, message):
+    # A first window of 1 ps plus half the ramp needs four doublings before the slower edge settles.
+    kit, spec = kit_and_spec
+    monkeypatch.setattr(arcs, "WINDOW_NS", 0.001)
+    monkeypatch.setattr(arcs, "WINDOW_OHMS", 0.0)
+    monkeypatch.setattr(arcs, "EXTENSIONS", extensions)
+    runner = arcs.Runner(kit, spec, "sg13g2_inv_1", "tt", tmp_path)
+    print(f"inverter delay deck allowed {extensions!r} widenings")
+    if message is None:
+        runner.points([(0.0186, 0.0234)], "one")
+        assert runner.runs[-1]["transients"] == 9
+    else:
+        with pytest.raises(NgspiceError, match=message):
+            runner.points([(0.0186, 0.0234)], "one")

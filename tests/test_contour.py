@@ -7,6 +7,7 @@ import pytest
 
 from amtail import contour as contours
 from amtail import deck as decks
+from amtail import ngspice
 from amtail.contour import Arc, Contour, Tracer
 from amtail.deck import PS, SINGLE, Task
 from amtail.errors import ContourError, NgspiceError
@@ -295,3 +296,38 @@ def test_bow_ray_measures_the_distance_beyond_the_contour(kit, spec, tmp_path, o
     width = spec["contour"]["tolerance_ps"] / max(math.cos(math.radians(angle)), math.sin(math.radians(angle)))
     assert row["angle"] == pytest.approx(angle, abs=1e-9)
     assert offset - width <= row["bow_ps"] <= offset
+
+
+def limited_deck(kit, spec, limit):
+    arc = Arc(CELL, "D", 1, "tt", 0.0186, 0.0186)
+    tasks = [single(100 * PS, 10 * PS), single(120 * PS, 20 * PS), single(140 * PS, 30 * PS)]
+    values, _ = contours.deck_values(kit, spec, CELL, arc, tasks, analytic="0")
+    assert values["MAX_EVALUATIONS"] == contours.evaluation_limit(3, spec["contour"]["max_steps"],
+                                                                  spec["contour"]["max_expansions"])
+    values["MAX_EVALUATIONS"] = limit
+    return decks.render("contour.sp", values)
+
+
+def test_evaluation_limit_at_the_count_passes(kit, spec, tmp_path):
+    # the reference and three single points
+    result, _, _ = ngspice.run(limited_deck(kit, spec, 4), tmp_path, kit.spiceinit, decks.CONTOUR_TAGS,
+                               parse=decks.parse_contour)
+    print(f"{result.count} evaluations under a limit of 4")
+    assert result.count == 4
+
+
+@pytest.mark.parametrize("limit, message", [(3, "limit of 3 evaluations"), ("x", "stopped at its limit")])
+def test_evaluation_limit_below_the_count_fails(kit, spec, tmp_path, limit, message):
+    print(f"contour deck under a limit of {limit!r}")
+    with pytest.raises(NgspiceError, match=message):
+        ngspice.run(limited_deck(kit, spec, limit), tmp_path, kit.spiceinit, decks.CONTOUR_TAGS,
+                    parse=decks.parse_contour)
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf, -math.inf])
+def test_deck_numbers_must_be_finite(value):
+    assert decks.number(1e308) == "1e+308"
+    with pytest.raises(NgspiceError, match="cannot be written into a deck"):
+        decks.number(value)
+    with pytest.raises(NgspiceError, match="STEP is"):
+        decks.render("contour.sp", {"STEP": value})

@@ -95,3 +95,89 @@ def test_exit_code_is_still_read(kit, spec, tmp_path):
     deck = inverter_deck(kit, spec).replace('echo "AMTAIL_END"\nquit 0', 'echo "AMTAIL_END"\nquit 3')
     with pytest.raises(NgspiceError, match="exited with 3"):
         ngspice.run(deck, tmp_path, kit.spiceinit, ("CPU",), files=kit.loaded_files(), file_digests=kit.digests())
+
+
+# ngspice's own parser errors
+
+PARSER_DECK = """* Amtail parser check
+V1 a 0 1
+R1 a 0 1k
+
+.control
+set noinit
+{line}
+echo "VALUE 1"
+echo "AMTAIL_END"
+quit 0
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("line, logged", [
+    ("let x = nan", r"vector nan is not available|RHS \"nan\" invalid"),
+    ("let x = nosuch + 1", r"vector nosuch is not available|RHS \"nosuch \+ 1\" invalid"),
+    ("if nosuch > 0\n  echo \"VALUE 2\"\nend", r"vector nosuch is not available"),
+])
+def test_parser_error_line_stops_the_job(kit, tmp_path, line, logged):
+    print(f"running a deck with {line.splitlines()[0]!r}")
+    with pytest.raises(NgspiceError, match=rf"ngspice\.log:\d+: .*({logged})"):
+        ngspice.run(PARSER_DECK.format(line=line), tmp_path, kit.spiceinit, ("VALUE",))
+
+
+def test_parser_deck_without_the_fault_passes(kit, tmp_path):
+    lines, _, _ = ngspice.run(PARSER_DECK.format(line="let x = 1"), tmp_path, kit.spiceinit, ("VALUE",))
+    assert lines == ["VALUE 1"]
+
+
+@pytest.mark.parametrize("line", [
+    'Error: RHS "nan" invalid',
+    "Warning from checkvalid: vector nan is not available or has zero length.",
+    "Error: &x: no such variable.",
+])
+def test_parser_lines_ngspice_prints_are_caught(line):
+    with pytest.raises(NgspiceError, match=r"test:2: "):
+        ngspice.check_output(f"VALUE 1\n{line}\nAMTAIL_END\n", ("VALUE",), "test")
+
+
+# cache entries
+
+def read_value(lines, source):
+    if len(lines) != 1 or len(lines[0].split()) != 2:
+        raise NgspiceError(f"{source}: cannot read {lines}")
+    return float(lines[0].split()[1])
+
+
+def cached_run(kit, spec, tmp_path, name):
+    return ngspice.run(inverter_deck(kit, spec), tmp_path / name, kit.spiceinit, ("CPU",), files=kit.loaded_files(),
+                       file_digests=kit.digests(), cache=tmp_path / "cache", parse=read_value)
+
+
+@pytest.mark.parametrize("damage", ["cut line", "cut file", "garbled"])
+def test_damaged_cache_entry_is_named_and_dropped(kit, spec, tmp_path, damage):
+    value, key, reused = cached_run(kit, spec, tmp_path, "first")
+    stored = tmp_path / "cache" / f"{key}.out"
+    assert not reused and stored.is_file()
+    text = stored.read_text()
+    line = next(x for x in text.splitlines() if x.startswith("CPU "))
+    if damage == "cut line":
+        stored.write_text(text.replace(line, line[:4]))
+    elif damage == "cut file":
+        stored.write_text(text[:text.index(line) + 5])
+    else:
+        stored.write_bytes(b"\xff\xfe" + text.encode())
+    print(f"cache entry with a {damage}: {stored.name}")
+
+    with pytest.raises(NgspiceError, match=rf"{stored}.*dropped"):
+        cached_run(kit, spec, tmp_path, "second")
+    assert not stored.exists()
+    again, _, reused = cached_run(kit, spec, tmp_path, "third")
+    assert not reused and again == value
+
+
+def test_good_cache_entry_is_reused(kit, spec, tmp_path):
+    value, _, reused = cached_run(kit, spec, tmp_path, "first")
+    again, _, reused_again = cached_run(kit, spec, tmp_path, "second")
+    assert (reused, reused_again) == (False, True)
+    assert again == value
+    assert not (tmp_path / "second").exists()

@@ -1,0 +1,87 @@
+# Job control tests
+
+import os
+import signal
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import pytest
+
+from amtail import cli
+from amtail.errors import AmtailError
+
+ROOT = Path(__file__).resolve().parent.parent
+SCRIPT = ROOT / "tests" / "cases" / "interrupted_run.py"
+
+
+def processes_in(folder):
+    """IDs of the processes whose working folder lies in folder."""
+    found = []
+    for entry in Path("/proc").iterdir():
+        if not entry.name.isdigit():
+            continue
+        try:
+            if Path(os.readlink(entry / "cwd")).is_relative_to(folder):
+                found.append(int(entry.name))
+        except OSError:
+            continue
+    return found
+
+
+@pytest.mark.flow
+def test_interrupt_ends_the_run(tmp_path):
+    env = dict(os.environ, PYTHONPATH=str(ROOT))
+    run = subprocess.Popen([sys.executable, str(SCRIPT), str(tmp_path)], cwd=ROOT, env=env, text=True,
+                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, start_new_session=True)
+    try:
+        # wait for the first deck to run
+        log = tmp_path / "job0" / "first" / "ngspice.log"
+        deadline = time.monotonic() + 60
+        while not (log.exists() and processes_in(tmp_path)):
+            assert run.poll() is None, run.stdout.read()
+            assert time.monotonic() < deadline, "the first deck did not start"
+            time.sleep(0.1)
+        print(f"ngspice {processes_in(tmp_path)} running, sending SIGINT to the run's process group")
+
+        # A Ctrl-C at the terminal reaches the whole foreground process group.
+        os.killpg(run.pid, signal.SIGINT)
+        start = time.monotonic()
+        output, _ = run.communicate(timeout=10)
+        seconds = time.monotonic() - start
+    finally:
+        left = processes_in(tmp_path)
+        for pid in left:
+            os.kill(pid, signal.SIGKILL)
+        if run.poll() is None:
+            os.killpg(run.pid, signal.SIGKILL)
+            run.wait()
+    print(output)
+    print(f"run ended {seconds:.2f} s after the interrupt with exit code {run.returncode}")
+    assert seconds < 5
+    assert run.returncode != 0
+    assert not left, f"ngspice {left} still running"
+    assert "run interrupted after 0 of 4 jobs" in output
+    assert "job0 second" in output and "the run was stopped" in output
+    assert sorted(p.name for p in tmp_path.iterdir()) == ["job0"]
+    assert sorted(p.name for p in (tmp_path / "job0").iterdir()) == ["first"]
+
+
+def raising(error):
+    def handler(arguments):
+        raise error
+
+    return handler
+
+
+def test_interrupt_exits_with_130(monkeypatch, capsys):
+    monkeypatch.setattr(cli, "kit_command", raising(KeyboardInterrupt()))
+    assert cli.main(["kit"]) == 130
+    assert capsys.readouterr().err == "amtail: interrupted\n"
+
+
+def test_failure_still_exits_with_2(monkeypatch, capsys):
+    monkeypatch.setattr(cli, "kit_command", raising(AmtailError("no kit")))
+    assert cli.main(["kit"]) == 2
+    assert capsys.readouterr().err == "amtail: error: no kit\n"
