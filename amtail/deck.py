@@ -28,6 +28,8 @@ def render(template, values):
         raise NgspiceError(f"{path}: no such deck template (the package holds {known})")
     text = path.read_text()
     for key, value in values.items():
+        if isinstance(value, float) and not math.isfinite(value):
+            raise NgspiceError(f"{template}: {key} is {value}, which a deck cannot take")
         text = text.replace(f"@{key}@", str(value))
     left = re.findall(r"@[A-Z_0-9]+@", text)
     if left:
@@ -36,6 +38,9 @@ def render(template, values):
 
 
 def number(value):
+    # ngspice takes "nan" or "inf" for an unknown vector, reports it and runs on without the assignment
+    if not math.isfinite(value):
+        raise NgspiceError(f"{value} cannot be written into a deck")
     return f"{value:.12g}"
 
 
