@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and were given only the requirements and the plan. Findings R1 to R13 come from that review and from a probe made while the plan was fixed. Findings S1 to S5 come from a second reading of the plan and the specification. Findings F1 to F5 were found in the first CI-profile runs of this project. Finding F5 changed the plan, and the change was reviewed once more by one reviewer who was given only the requirements, the plan and the change. That review gave findings C1 to C8. Findings I1 to I4 come from the review of the first landing, which ran ``.ci/run`` on a clean clone, bisected the contour with a separate testbench at skews the flow chose and read the code. Finding D4 comes from the review of the plan's changes after the first landing, and F6 from a probe run of this project. Where the covering test belongs to a part that is not built yet, the row says so, and the part stands on the pending list (``signoff/pending``).
+The plan was reviewed before any design work by reviewers who had no part in it and were given only the requirements and the plan. Findings R1 to R13 come from that review and from a probe made while the plan was fixed. Findings S1 to S5 come from a second reading of the plan and the specification. Findings F1 to F5 were found in the first CI-profile runs of this project. Finding F5 changed the plan, and the change was reviewed once more by one reviewer who was given only the requirements, the plan and the change. That review gave findings C1 to C8. Findings I1 to I4 come from the review of the first landing, which ran ``.ci/run`` on a clean clone, bisected the contour with a separate testbench at skews the flow chose and read the code. Findings D4 and D5 come from the review of the plan's changes after the first landing, and F6 from a probe run of this project. Findings B1 to B11 come from trying the first landing with bad input and faults on a cut-down spec (a 2 x 2 constraint grid and one full contour). Where the covering test belongs to a part that is not built yet, the row says so, and the part stands on the pending list (``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -197,3 +197,63 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - medium
      - Every stop time is moved 0.37 of a step past the next step boundary, as the arc decks already did.
      - The CI run, which traces that off-grid point.
+   * - D5
+     - The writer's completeness guard stopped on any missing grid point, so one point of 2058 overnight that did not converge would lose the whole corner's library, although the plan leaves only that arc out and lists it. A stored bracket that did not converge would pass as present and finite.
+     - medium
+     - A point that does not converge is stored with its bracket and without a pair, and the run goes on. The writer checks the stored results against the profile less the pending rows. Every expected entry must be converged (every stored bracket rechecked against ``tolerance_ps`` and ``max_steps``), finite and made under the same spec, or be pending and absent, in which case its tables are left out. An entry that is both stored and pending is an error.
+     - ``tests/test_results.py``: ``test_pending_point_leaves_its_tables_out``, ``test_present_and_pending_entries_stop_the_writer``, ``test_bracket_just_past_the_tolerance_stops_the_writer``, ``test_unconverged_pending_point_is_left_out`` and ``test_unconverged_points_are_stored_and_refused_by_name``.
+   * - B1
+     - ``amtail liberty`` wrote an incomplete library and exited 0 when ``contour.json`` held ``{}``, when every captured-0 grid point was removed, or when a flip-flop's ``arcs.json`` held no arcs.
+     - high
+     - The guard of D5. Each case stops the writer with the file and the entry named.
+     - ``tests/test_results.py``: ``test_empty_contour_file_stops_the_writer``, ``test_missing_captured_zero_points_stop_the_writer``, ``test_flop_without_arcs_stops_the_writer``. The same three inputs made commit 560ff7b exit 0.
+   * - B2
+     - A ``written_ps`` of NaN was written as ``nan`` into a table, and ``liberty --check`` rendered it into a deck. ngspice kept 0 and ran for 458 s until it was stopped.
+     - high
+     - Stored results are read and written without NaN or infinity, naming the file and the key. A deck number that is not finite is refused when the deck is rendered. The contour deck stops after a counted number of evaluations, the delay deck after a counted number of window widenings, and an error or warning line of ngspice's own parser stops the job.
+     - ``tests/test_results.py::test_nan_in_stored_results_is_refused_by_name``, ``test_results_are_never_written_with_nan``, ``tests/test_contour.py::test_evaluation_limit_below_the_count_fails``, ``test_deck_numbers_must_be_finite``, ``tests/test_arcs.py::test_window_widenings_stop_at_their_count`` and ``tests/test_ngspice.py::test_parser_error_line_stops_the_job``.
+   * - B3
+     - Results made with ``constraint_index_1 = [0.0186, 0.0966]`` were written under ``[0.0186, 0.174]``, so the values simulated at 0.0966 ns carried the index 0.174 ns.
+     - high
+     - Every ``contour.json`` entry records the spec digest, the profile, both constraint axes and the off-grid points it was made with, and every ``arcs.json`` the spec digest. The writer refuses results made under another spec and names the key that differs.
+     - ``tests/test_results.py::test_results_of_another_grid_are_refused``, ``test_results_of_another_spec_are_refused`` and ``test_changed_spec_file_refuses_the_stored_results``.
+   * - B4
+     - The spec loader accepted ``nan``. ``chord_ps = nan`` turned refinement off, and ``pushout_pct = nan`` failed later inside ngspice without naming a key.
+     - high
+     - Every number of the spec, in lists and point lists too, must be finite.
+     - ``tests/test_inputs.py::test_spec_errors_name_the_key`` with ``nan`` and ``inf`` cases.
+   * - B5
+     - The installed ``amtail`` command could not find its decks, because only the Python package was installed.
+     - high
+     - The deck templates, Tcl, the Yosys script and its design are package data inside ``amtail/``.
+     - ``tests/test_install.py`` runs the copy that ``make setup`` installed from a folder outside the repository, one real ngspice deck, OpenSTA and Yosys included, and fails when that copy differs from the source.
+   * - B6
+     - An unknown profile or corner, or a spec without profiles, ended in a ``KeyError`` traceback.
+     - low
+     - One lookup for each names the spec file, the key and the known names.
+     - ``tests/test_results.py::test_unknown_profile_or_corner_is_one_line`` and ``test_spec_without_profiles_is_one_line``.
+   * - B7
+     - ``kit --cell nokit_dfrbp_1`` said that the cell was absent and exited 0. A profile naming an absent cell failed without naming the spec file and key.
+     - low
+     - ``kit`` exits 1 when any cell is absent. The flow names ``profiles.NAME.cells`` in the spec file.
+     - ``tests/test_results.py::test_absent_kit_cell_fails_the_kit_command`` and ``test_profile_with_an_absent_cell_names_the_key``.
+   * - B8
+     - An off-grid check point outside the table was accepted when the spec was read and failed only after the flow had simulated it.
+     - low
+     - The spec loader checks the off-grid points (outside, on the grid, every interval sampled) and the listed full contours.
+     - ``tests/test_inputs.py::test_spec_errors_name_the_key`` (off-grid cases) and ``tests/test_checks.py::test_offgrid_points_must_sample_every_interval``.
+   * - B9
+     - A cached ``EVAL`` line cut short failed with the run folder's name, and the entry stayed, so every rerun failed the same way.
+     - low
+     - A cache entry that cannot be read or parsed is named and deleted, and the next run simulates again. Output that fails its parse is never stored.
+     - ``tests/test_ngspice.py::test_damaged_cache_entry_is_named_and_dropped`` and ``test_good_cache_entry_is_reused``.
+   * - B10
+     - SIGINT took 169 s to stop a run with one job, and queued decks started meanwhile. ngspice in batch mode takes SIGINT as the end of one transient and goes on with the deck.
+     - medium
+     - ngspice runs in its own session. At the first interrupt every ngspice process of the run is killed, no queued job starts, no job starts another deck, and the command exits 130.
+     - ``tests/test_jobs.py::test_interrupt_ends_the_run``, which failed on the previous code by running into its time-out.
+   * - B11
+     - ``publish`` without a sign-off report advised running ``amtail run``.
+     - low
+     - It names ``signoff run signoff/amtail.toml``.
+     - ``tests/test_results.py::test_publish_without_a_signoff_report_names_the_command``.
