@@ -201,7 +201,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - The writer's completeness guard stopped on any missing grid point, so one point of 2058 overnight that did not converge would lose the whole corner's library, although the plan leaves only that arc out and lists it. A stored bracket that did not converge would pass as present and finite.
      - medium
      - A point that does not converge is stored with its bracket and without a pair, and the run goes on. The writer checks the stored results against the profile less the pending rows. Every expected entry must be converged (every stored bracket rechecked against ``tolerance_ps`` and ``max_steps``), finite and made under the same spec, or be pending and absent, in which case its tables are left out. An entry that is both stored and pending is an error.
-     - ``tests/test_results.py``: ``test_pending_point_leaves_its_tables_out``, ``test_present_and_pending_entries_stop_the_writer``, ``test_bracket_just_past_the_tolerance_stops_the_writer``, ``test_unconverged_pending_point_is_left_out`` and ``test_unconverged_points_are_stored_and_refused_by_name``.
+     - ``tests/test_results.py``: ``test_pending_point_leaves_its_tables_out``, ``test_present_and_pending_entries_stop_the_writer``, ``test_bracket_just_past_the_tolerance_stops_the_writer``, ``test_unconverged_pending_point_is_left_out`` and ``test_unconverged_points_are_stored_and_refused_by_name``. ``tests/test_flow.py::test_library_gates_judge_what_a_pending_point_leaves`` writes the CI library again with one grid point pending and runs the library gates on what is written.
    * - B1
      - ``amtail liberty`` wrote an incomplete library and exited 0 when ``contour.json`` held ``{}``, when every captured-0 grid point was removed, or when a flip-flop's ``arcs.json`` held no arcs.
      - high

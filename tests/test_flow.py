@@ -1,6 +1,7 @@
 # Tests on the CI run's own results
 
 import json
+import shutil
 from pathlib import Path
 
 import pytest
@@ -68,3 +69,25 @@ def test_written_values_keep_their_margin_budget():
     gate = gates.margin_gate("sg13g2_dfrbp_1", "D", entry, summary["offgrid_rows"], spec)
     print(gate.line())
     assert gate.passed and gate.limit == spec["verify"]["interp_ps"]
+
+
+def test_library_gates_judge_what_a_pending_point_leaves(tmp_path, capsys):
+    from amtail import cli
+
+    print("writing the CI library again with one captured-0 grid point pending, and judging it")
+    target = tmp_path / "build/results/tt"
+    shutil.copytree(BUILD / "results/tt", target)
+    (tmp_path / "build/cache").symlink_to((BUILD / "cache").resolve())
+    data = stored()
+    data["D"]["grid"] = [g for g in data["D"]["grid"] if (g["captured"], g["i"], g["j"]) != (0, 0, 0)]
+    (target / "sg13g2_dfrbp_1/contour.json").write_text(json.dumps(data))
+    status = cli.main(["--build", str(tmp_path / "build"), "--pending", "tests/cases/pending_point",
+                       "liberty", "--profile", "ci", "--check"])
+    out = capsys.readouterr().out
+    lines = [line for line in out.splitlines() if line.startswith("amtail:")]
+    print("\n".join(lines))
+    assert status == 0
+    assert "points:sg13g2_dfrbp_1/D/c0/0.0186_0.0186 is on the pending list and left out of the library" in out
+    assert "amtail: all 7 accuracy gates passed" in out and "over 20 points" in out
+    library = (tmp_path / "build/lib/tt/amtail_tt.lib").read_text()
+    assert library.count("rise_constraint (") == 1 and library.count("fall_constraint (") == 1

@@ -3,7 +3,6 @@
 import json
 import math
 import re
-import shutil
 from pathlib import Path
 
 import pytest
@@ -11,7 +10,7 @@ import pytest
 from amtail import cli
 from amtail import results
 from amtail import spec as specs
-from amtail.errors import AmtailError, SpecError
+from amtail.errors import AmtailError
 
 CASES = Path("tests/cases")
 CELL = "sg13g2_dfrbp_1"
