@@ -14,7 +14,7 @@ from . import results as stored
 from . import spec as speclib
 from .errors import AmtailError
 from .flow import Flow
-from .jobs import cores
+from .jobs import cores, stop_on_terminate
 
 
 def git_commit():
@@ -167,6 +167,7 @@ def main(argv=None):
     kit_parser.set_defaults(handler=kit_command)
 
     arguments = parser.parse_args(argv)
+    stop_on_terminate()
     try:
         return arguments.handler(arguments)
     except AmtailError as error:

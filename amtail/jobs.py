@@ -1,6 +1,7 @@
 # Job control
 
 import os
+import signal
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor, FIRST_COMPLETED, wait
@@ -34,6 +35,15 @@ class Job:
         self.seconds = time.time() - start
         self.cpu_seconds = ngspice.cpu_seconds() - spent
         return self
+
+
+def interrupt(signum, frame):
+    raise KeyboardInterrupt
+
+
+def stop_on_terminate():
+    """Treat SIGTERM as Ctrl-C, because ngspice runs in its own session and a terminated run must end it too."""
+    signal.signal(signal.SIGTERM, interrupt)
 
 
 def run_all(jobs, workers, log=sys.stdout):

@@ -250,8 +250,8 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - B10
      - SIGINT took 169 s to stop a run with one job, and queued decks started meanwhile. ngspice in batch mode takes SIGINT as the end of one transient and goes on with the deck.
      - medium
-     - ngspice runs in its own session. At the first interrupt every ngspice process of the run is killed, no queued job starts, no job starts another deck, and the command exits 130.
-     - ``tests/test_jobs.py::test_interrupt_ends_the_run``, which failed on the previous code by running into its time-out.
+     - ngspice runs in its own session. At the first interrupt (SIGINT, or SIGTERM, which the command treats the same way) every ngspice process of the run is killed, no queued job starts, no job starts another deck, and the command exits 130.
+     - ``tests/test_jobs.py::test_interrupt_ends_the_run`` for both signals. Its SIGINT case failed on the previous code by running into its time-out.
    * - B11
      - ``publish`` without a sign-off report advised running ``amtail run``.
      - low

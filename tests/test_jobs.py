@@ -31,7 +31,8 @@ def processes_in(folder):
 
 
 @pytest.mark.flow
-def test_interrupt_ends_the_run(tmp_path):
+@pytest.mark.parametrize("number", [signal.SIGINT, signal.SIGTERM])
+def test_interrupt_ends_the_run(tmp_path, number):
     env = dict(os.environ, PYTHONPATH=str(ROOT))
     run = subprocess.Popen([sys.executable, str(SCRIPT), str(tmp_path)], cwd=ROOT, env=env, text=True,
                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, start_new_session=True)
@@ -43,10 +44,10 @@ def test_interrupt_ends_the_run(tmp_path):
             assert run.poll() is None, run.stdout.read()
             assert time.monotonic() < deadline, "the first deck did not start"
             time.sleep(0.1)
-        print(f"ngspice {processes_in(tmp_path)} running, sending SIGINT to the run's process group")
+        print(f"ngspice {processes_in(tmp_path)} running, sending {number.name} to the run's process group")
 
-        # A Ctrl-C at the terminal reaches the whole foreground process group.
-        os.killpg(run.pid, signal.SIGINT)
+        # signal the whole process group, as a terminal's Ctrl-C does
+        os.killpg(run.pid, number)
         start = time.monotonic()
         output, _ = run.communicate(timeout=10)
         seconds = time.monotonic() - start

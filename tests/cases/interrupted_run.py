@@ -55,4 +55,5 @@ deck = DECK.format(models=kit.model_library, process=corner["process"], netlist=
                    temp=corner["temp"], vdd=corner["vdd"])
 folder = Path(sys.argv[1])
 print(f"running 4 jobs of two decks each in {folder} on one worker", flush=True)
+jobs.stop_on_terminate()
 jobs.run_all([jobs.Job(f"job{i}", "interrupt", decks(kit, deck, folder / f"job{i}")) for i in range(4)], 1)

@@ -44,7 +44,7 @@ The setup and hold values are a joint crossing of the contour near its knee, so 
 
 The deck templates, the Tcl, the Yosys script and its design are package data, so after `pip install .` the `amtail` command runs from any folder. There you must give `--spec`, `--build` and `--pending`, because they default to paths below the current folder. `tests/test_install.py` runs the copy that `make setup` installed from a folder outside the repository, and fails when that copy differs from the source.
 
-A rerun reuses every ngspice job whose deck and input files are unchanged. Use `--no-cache` to simulate everything again. An interrupt (Ctrl-C) kills the ngspice runs in progress, starts no further deck and exits with 130, and the next run reuses every job that finished. `amtail kit` exits 1 when a cell it was asked to confirm is absent from the kit.
+A rerun reuses every ngspice job whose deck and input files are unchanged. Use `--no-cache` to simulate everything again. An interrupt (Ctrl-C or SIGTERM) kills the ngspice runs in progress, starts no further deck and exits with 130, and the next run reuses every job that finished. `amtail kit` exits 1 when a cell it was asked to confirm is absent from the kit.
 
 ## Accuracy gates
 
