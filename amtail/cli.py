@@ -32,18 +32,22 @@ def log(text):
     print(text, flush=True)
 
 
-def write_library(spec, kit, profile_name, corner, results, build, pending):
-    """Write one corner's library from the stored results that pass the guard, and return those."""
+def checked(spec, kit, profile_name, corner, results, pending):
+    """The stored results that may be judged and written, less what the pending list names."""
     kept, omitted = stored.check(spec, kit, profile_name, results, gatelib.listed_rows(pending))
     for key in omitted:
         log(f"amtail: {corner}: {key} is on the pending list and left out of the library")
+    return kept
+
+
+def write_library(spec, kit, profile_name, corner, kept, build):
     library = Path(build) / "lib" / corner / f"amtail_{corner}.lib"
     generator = (f"Written by amtail from the {profile_name} profile at commit {git_commit()} "
                  f"with {ngspice.version()} on {datetime.date.today().isoformat()}")
     liberty.write(library, kit, spec, corner, speclib.profile(spec, profile_name), kept["cells"],
                   kept["arcs"], generator)
     log(f"amtail: wrote {library}")
-    return library, kept
+    return library
 
 
 def run(arguments):
@@ -60,9 +64,9 @@ def run(arguments):
     for corner in corners:
         log(f"amtail: {arguments.profile}-{corner} with {arguments.jobs} jobs, build folder {build}")
         flow = Flow(spec, arguments.profile, corner, build, arguments.jobs, cache=not arguments.no_cache, log=log)
-        results = flow.run(arcs_module)
-        found, kit_rows = gatelib.judge_contours(spec, flow.kit, results)
-        library, kept = write_library(spec, flow.kit, arguments.profile, corner, results, build, arguments.pending)
+        kept = checked(spec, flow.kit, arguments.profile, corner, flow.run(arcs_module), arguments.pending)
+        found, kit_rows = gatelib.judge_contours(spec, flow.kit, kept)
+        library = write_library(spec, flow.kit, arguments.profile, corner, kept, build)
         more, rows = gatelib.judge_library(
             spec, flow.kit, corner, kept, library, build / "paths" / corner, flow.stage_seconds, flow.cache)
         found += more
@@ -90,9 +94,9 @@ def liberty_command(arguments):
     status = 0
     for corner in arguments.corner or profile["corners"]:
         kit = Kit(speclib.corner(spec, corner))
-        results = stored.load(arguments.build, corner, profile)
-        library, kept = write_library(spec, kit, arguments.profile, corner, results, arguments.build,
-                                      arguments.pending)
+        kept = checked(spec, kit, arguments.profile, corner, stored.load(arguments.build, corner, profile),
+                       arguments.pending)
+        library = write_library(spec, kit, arguments.profile, corner, kept, arguments.build)
         if arguments.check:
             found, _ = gatelib.judge_library(spec, kit, corner, kept, library,
                                              Path(arguments.build) / "paths" / f"{corner}-check", {},
@@ -104,12 +108,14 @@ def liberty_command(arguments):
 def publish_command(arguments):
     """Write the short report of the last run, with signoff's verdict and figures, to a committed folder."""
     from . import report as report_module
+    from .kit import Kit
 
     spec = speclib.load(arguments.spec)
     profile = speclib.profile(spec, arguments.profile)
     for corner in arguments.corner or profile["corners"]:
-        speclib.corner(spec, corner)
-        results = stored.load(arguments.build, corner, profile)
+        kit = Kit(speclib.corner(spec, corner))
+        results = checked(spec, kit, arguments.profile, corner, stored.load(arguments.build, corner, profile),
+                          arguments.pending)
         summary = stored.read(Path(arguments.build) / "results" / corner / "gates.json")
         signoff = stored.read(Path(arguments.build) / "signoff" / "amtail" / "report.json",
                               "run signoff run signoff/amtail.toml first")

@@ -27,7 +27,7 @@ def package_data():
 
 def environment():
     # the source tree must not reach the installed command through PYTHONPATH
-    env = dict(os.environ, PDK_ROOT="/opt/pdk")
+    env = dict(os.environ)
     env.pop("PYTHONPATH", None)
     return env
 
