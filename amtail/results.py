@@ -6,6 +6,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import spec as speclib
+from .contour import Arc, converged
+from .deck import PS, Point
 from .errors import ResultsError
 
 GRID_KEYS = ("constraint_index_1", "constraint_index_2", "offgrid")
@@ -85,7 +87,7 @@ def load(build, corner, profile):
 # Completeness
 
 def point_name(cell, pin, captured, x, y):
-    return f"{cell}/{pin}/c{captured}/{x:g}_{y:g}"
+    return Arc(cell, pin, captured, "", x, y).name
 
 
 @dataclass
@@ -105,7 +107,7 @@ def bracket_problem(point, spec):
     contour = point.get("contour")
     if not isinstance(contour, dict):
         return "no contour summary"
-    tolerance = spec["contour"]["tolerance_ps"] * (1 + 1e-9)
+    tolerance = spec["contour"]["tolerance_ps"] * PS
     max_steps = spec["contour"]["max_steps"]
     written = contour.get("written_ps")
     if not isinstance(written, list) or len(written) != 2:
@@ -116,15 +118,18 @@ def bracket_problem(point, spec):
         return "no convergence brackets"
 
     # axis brackets hold (fail, pass, steps) along their own skew
-    for name, (fail, passed, steps) in zip(("setup", "hold"), axes):
-        if abs(passed - fail) > tolerance or steps > max_steps:
+    setup, hold = axes
+    for name, (fail, passed, steps), bracket in (
+            ("setup", setup, Point(0, setup[2], setup[0] * PS, 0.0, setup[1] * PS, 0.0)),
+            ("hold", hold, Point(0, hold[2], 0.0, hold[0] * PS, 0.0, hold[1] * PS))):
+        if not converged(bracket, tolerance, max_steps):
             return f"{name} bracket {fail:.4f} to {passed:.4f} ps after {steps} steps did not converge"
 
     # ray brackets hold (angle, fail, pass, steps) as distances along the ray
     for angle, fail, passed, steps in rays:
-        theta = math.radians(angle)
-        width = abs(passed - fail)
-        if width * abs(math.cos(theta)) > tolerance or width * abs(math.sin(theta)) > tolerance or steps > max_steps:
+        along = (math.cos(math.radians(angle)) * PS, math.sin(math.radians(angle)) * PS)
+        bracket = Point(0, steps, fail * along[0], fail * along[1], passed * along[0], passed * along[1])
+        if not converged(bracket, tolerance, max_steps):
             return f"ray at {angle:g} degrees, bracket {fail:.4f} to {passed:.4f} ps after {steps} steps, did not converge"
     return None
 
