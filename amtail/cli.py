@@ -12,6 +12,7 @@ from . import liberty
 from . import ngspice
 from . import results as stored
 from . import spec as speclib
+from .contour import Arc, from_summary
 from .errors import AmtailError
 from .flow import Flow
 from .jobs import cores, stop_on_terminate
@@ -50,20 +51,46 @@ def write_library(spec, kit, profile_name, corner, kept, build):
     return library
 
 
+def carried_contours(spec, profile_name, corner, results):
+    """Contours of one corner by (cell, pin, captured, constrained, related), for predicting the brackets of
+    another corner. Entries made under another spec or grid are not used."""
+    found = {}
+    expected = stored.made_under(spec, profile_name)
+    for cell, pins in results["cells"].items():
+        for pin, entry in (pins or {}).items():
+            if not isinstance(entry, dict) or stored.stamp_problem(entry.get("made_under"), expected):
+                continue
+            for kind in ("grid", "offgrid"):
+                for point in entry.get(kind) or []:
+                    if not point.get("contour"):
+                        continue
+                    arc = Arc(cell, pin, point["captured"], corner, point["constrained"], point["related"])
+                    found[(cell, pin, arc.captured, arc.constrained, arc.related)] = from_summary(arc, point["contour"])
+    return found
+
+
 def run(arguments):
     from . import arcs as arcs_module
     from . import report as report_module
 
     spec = speclib.load(arguments.spec)
-    corners = arguments.corner or speclib.profile(spec, arguments.profile)["corners"]
+    profile = speclib.profile(spec, arguments.profile)
+    corners = arguments.corner or profile["corners"]
     for corner in corners:
         speclib.corner(spec, corner)
     build = Path(arguments.build)
     started = time.time()
     status = 0
+    first = profile["corners"][0]
+    carried = {}
     for corner in corners:
         log(f"amtail: {arguments.profile}-{corner} with {arguments.jobs} jobs, build folder {build}")
-        flow = Flow(spec, arguments.profile, corner, build, arguments.jobs, cache=not arguments.no_cache, log=log)
+        if corner != first and not carried:
+            # brackets of the later corners start from the first corner's stored contours
+            carried = carried_contours(spec, arguments.profile, first, stored.load(build, first, profile))
+            log(f"amtail: {corner}: brackets start from {len(carried)} stored contours of {first}")
+        flow = Flow(spec, arguments.profile, corner, build, arguments.jobs, cache=not arguments.no_cache, log=log,
+                    carried=carried if corner != first else None)
         kept = checked(spec, flow.kit, arguments.profile, corner, flow.run(arcs_module), arguments.pending)
         found, kit_rows = gatelib.judge_contours(spec, flow.kit, kept)
         library = write_library(spec, flow.kit, arguments.profile, corner, kept, build)
@@ -81,7 +108,10 @@ def run(arguments):
                    "library": str(library)}
         stored.write(build / "results" / corner / "gates.json", summary)
         report_module.write(build / "report" / corner, kept, summary, spec)
-        status = max(status, gatelib.verdict(found, arguments.pending))
+        missed = gatelib.verdict(found, arguments.pending)
+        if missed:
+            log(f"amtail: {corner}: accuracy gates missed")
+        status = max(status, missed)
     return status
 
 
@@ -112,6 +142,7 @@ def publish_command(arguments):
 
     spec = speclib.load(arguments.spec)
     profile = speclib.profile(spec, arguments.profile)
+    found = {}
     for corner in arguments.corner or profile["corners"]:
         kit = Kit(speclib.corner(spec, corner))
         results = checked(spec, kit, arguments.profile, corner, stored.load(arguments.build, corner, profile),
@@ -123,6 +154,35 @@ def publish_command(arguments):
         target = Path(arguments.to) / f"{arguments.profile}-{corner}"
         report_module.write(target, results, summary, spec)
         log(f"amtail: report written to {target}")
+        found[corner] = (results, summary)
+    path = report_module.write_corners(Path(arguments.to) / f"{arguments.profile}-corners.md", found, arguments.profile)
+    log(f"amtail: table across the corners written to {path}")
+    return 0
+
+
+def compare_command(arguments):
+    """Trace and verify the contours of one corner with each search, and write their costs side by side."""
+    import copy
+
+    from . import report as report_module
+
+    spec = speclib.load(arguments.spec)
+    speclib.profile(spec, arguments.profile)
+    speclib.corner(spec, arguments.corner)
+    build = Path(arguments.build)
+    found = {}
+    for search in speclib.SEARCHES:
+        chosen = copy.deepcopy(spec)
+        chosen["contour"]["search"] = search
+        folder = build / "compare" / search
+        log(f"amtail: {arguments.profile}-{arguments.corner} with the {search} search, build folder {folder}")
+        # nothing is carried from another corner, and every deck is simulated, so both CPU figures count
+        flow = Flow(chosen, arguments.profile, arguments.corner, folder, arguments.jobs, cache=False, log=log)
+        found[search] = (flow.run(), flow.stage_seconds)
+    identity = {"profile": arguments.profile, "corner": arguments.corner, "jobs": arguments.jobs,
+                "commit": git_commit(), "ngspice": ngspice.version(), "date": datetime.date.today().isoformat()}
+    path = report_module.write_comparison(Path(arguments.to), found, identity, spec)
+    log(f"amtail: comparison written to {path}")
     return 0
 
 
@@ -166,6 +226,13 @@ def main(argv=None):
     publish_parser.add_argument("--corner", action="append")
     publish_parser.add_argument("--to", default="reports")
     publish_parser.set_defaults(handler=publish_command)
+
+    compare_parser = commands.add_parser("compare", help="trace one corner with each search and compare their costs")
+    compare_parser.add_argument("--profile", default="ci")
+    compare_parser.add_argument("--corner", default="tt")
+    compare_parser.add_argument("--jobs", type=int, default=cores())
+    compare_parser.add_argument("--to", default="build/report/search")
+    compare_parser.set_defaults(handler=compare_command)
 
     kit_parser = commands.add_parser("kit", help="confirm the cells in the kit and record its facts")
     kit_parser.add_argument("--corner", action="append")

@@ -1,13 +1,13 @@
 # Setup-hold contour
 
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 import numpy as np
 
 from . import deck as decks
 from . import ngspice
-from .deck import PS, Task, FIXED, FROM_ANCHOR, SETUP_AXIS, HOLD_AXIS
+from .deck import PS, Task, FIXED, SINGLE, FROM_ANCHOR, NO_AXIS, SETUP_AXIS, HOLD_AXIS
 from .errors import ContourError, NotConverged
 
 
@@ -45,6 +45,9 @@ class Contour:
     reused: int = 0
     decks: int = 0
     full: bool = True
+    # source of prediction -> transients, converged points and distances of the found crossing from the
+    # middle of the starting bracket
+    sources: dict = field(default_factory=dict)
 
     def points(self):
         """Traced crossings (pass ends) in order of angle."""
@@ -70,6 +73,7 @@ class Contour:
             "all_transients": self.transients,
             "decks": self.decks,
             "full": self.full,
+            "sources": self.sources,
         }
 
 
@@ -81,7 +85,17 @@ def evaluation_limit(count, max_steps, max_expansions):
     return 2 + count * (2 + max_expansions + max_steps + 1)
 
 
-def deck_values(kit, spec, cell, arc, tasks, s_ind=0.0, h_ind=0.0, analytic=None, netlist=None):
+@dataclass
+class AnalyticDelay:
+    """A delay in seconds as a control-language expression of s and h, negative where nothing is
+    captured, and a condition that holds where the output ends on the captured rail, for running the
+    deck's search without a transient."""
+    expression: str
+    level: str = "1"
+
+
+def deck_values(kit, spec, cell, arc, tasks, s_ind=0.0, h_ind=0.0, analytic=None, netlist=None,
+                carried_reference=0.0):
     contour = spec["contour"]
     cellspec = spec["cells"][cell]
     corner = spec["corner"][arc.corner]
@@ -117,9 +131,18 @@ def deck_values(kit, spec, cell, arc, tasks, s_ind=0.0, h_ind=0.0, analytic=None
         raise ContourError(f"{cell}: falling-edge cells are not built yet")
     # compose reads "a -b" as a difference, so every entry is set on its own line
     lines = []
-    for name in ("kind", "s0", "h0", "ds", "dh", "lo", "hi", "known", "axis"):
+    for name in ("kind", "s0", "h0", "ds", "dh", "lo", "hi", "known", "axis", "secant", "scale", "base"):
         lines.append(f"let t_{name} = vector({len(tasks) + 1})")
         lines += [f"let t_{name}[{index}] = {decks.number(getattr(task, name))}" for index, task in enumerate(tasks)]
+    for index, task in enumerate(tasks):
+        if task.base >= index:
+            raise ContourError(f"task {index} is counted from task {task.base}, which does not come before it")
+    lines.append(f"let t_u = vector({len(tasks) + 1})")
+    dry = 0
+    if isinstance(analytic, AnalyticDelay):
+        dry = 2
+    elif analytic:
+        dry = 1
     return {
         "CELL": cell,
         "CORNER": arc.corner,
@@ -151,8 +174,12 @@ def deck_values(kit, spec, cell, arc, tasks, s_ind=0.0, h_ind=0.0, analytic=None
         "MAX_EVALUATIONS": evaluation_limit(len(tasks), contour["max_steps"], contour["max_expansions"]),
         "STEP": decks.number(contour["step_ps"] * PS),
         "ANCHOR_OFFSET": decks.number(contour["anchor_offset_ps"] * PS),
-        "DRY": 1 if analytic else 0,
-        "ANALYTIC": analytic or "0",
+        "DRY": dry,
+        "ANALYTIC": analytic if dry == 1 else "0",
+        "ANALYTIC_DELAY": analytic.expression if dry == 2 else "0",
+        "ANALYTIC_LEVEL": analytic.level if dry == 2 else "1",
+        "SPLIT_CLAMP": decks.number(contour["split_clamp"]),
+        "CARRIED_REFERENCE": decks.number(carried_reference),
         "S_IND": decks.number(s_ind),
         "H_IND": decks.number(h_ind),
         "NTASK": len(tasks),
@@ -234,6 +261,69 @@ def chord_gap(point, left, right):
     return abs((s2 - s1) * (h1 - h) - (s1 - s) * (h2 - h1)) / length
 
 
+def chord_distance(contour, angle):
+    """Distance from the anchor along a ray to the chord between the traced points either side of it."""
+    angles = sorted(contour.rays)
+    left = max(a for a in angles if a < angle)
+    right = min(a for a in angles if a > angle)
+    (s1, h1), (s2, h2) = [(contour.rays[a][2], contour.rays[a][3]) for a in (left, right)]
+    theta = math.radians(angle)
+    ds, dh = math.cos(theta), math.sin(theta)
+    # anchor + u (ds, dh) = P1 + t (P2 - P1)
+    es, eh = s2 - s1, h2 - h1
+    determinant = ds * (-eh) - dh * (-es)
+    if abs(determinant) < 1e-30:
+        return interpolate_distance(contour, angle)
+    rs, rh = s1 - contour.anchor[0], h1 - contour.anchor[1]
+    return (rs * (-eh) - rh * (-es)) / determinant
+
+
+def covers(contour, angle):
+    return len(contour.rays) >= 2 and min(contour.rays) <= angle <= max(contour.rays)
+
+
+def extrapolation(x, x1, x2):
+    """Weights of the values at x1 (nearer) and x2 that extrapolate linearly to x."""
+    if x1 == x2:
+        raise ContourError(f"cannot extrapolate from two points at {x1}")
+    r = (x - x1) / (x1 - x2)
+    return (1.0 + r, -r)
+
+
+@dataclass
+class Prior:
+    """Earlier contours a new one is predicted from, nearest first. Two contours of one grid line are
+    extrapolated linearly with the weights given; a contour of another corner is scaled in the deck by the
+    ratio of the reference delays."""
+    contours: list
+    weights: tuple = (1.0,)
+    source: str = "grid"
+
+    @property
+    def first(self):
+        return self.contours[0]
+
+    @property
+    def scale(self):
+        return 1 if self.source == "corner" else 0
+
+    @property
+    def reference(self):
+        return self.first.reference if self.source == "corner" else 0.0
+
+    def value(self, get):
+        values = [get(c) for c in self.contours]
+        if len(values) == len(self.weights) and all(v is not None for v in values):
+            return sum(w * v for w, v in zip(self.weights, values))
+        return values[0]
+
+    def covers(self, angle):
+        return covers(self.first, angle)
+
+    def distance(self, angle):
+        return self.value(lambda c: interpolate_distance(c, angle) if covers(c, angle) else None)
+
+
 def polyline(contour, far=1e-6):
     """Traced points with the asymptotes continued far out, from the hold axis round to the setup axis."""
     points = contour.points()
@@ -308,7 +398,15 @@ def with_margin(pair, angle, distance):
 # Runs
 
 class Tracer:
-    """Runs contour decks for one arc, round after round, and keeps what they found."""
+    """Runs contour decks for one arc, round after round, and keeps what they found.
+
+    Brackets are predicted as the spec's search asks. With search = "predicted" a ray between two traced
+    rays of this contour starts chord_bracket_ps either side of their chord, a ray next to one traced in
+    the same deck starts chord_bracket_ps either side of it plus the step of the prior contour between the
+    two angles, and a value carried from another grid point or corner starts warm_bracket_ps either side;
+    the split point comes from the two ends' push-out where they straddle the limit. With search =
+    "halving" every warm bracket starts warm_bracket_ps either side of the nearest earlier value, as
+    before the predicted search, and every split is the midpoint."""
 
     def __init__(self, kit, spec, cell, arc, folder, cache, netlist=None, files=None, analytic=None):
         self.kit = kit
@@ -323,10 +421,13 @@ class Tracer:
         self.digests = kit.digests() if files is None else None
         self.contour = Contour(arc)
         self.round = 0
+        self.predicted = spec["contour"]["search"] == "predicted"
 
-    def run(self, tasks, s_ind=0.0, h_ind=0.0):
+    def run(self, tasks, s_ind=0.0, h_ind=0.0, carried_reference=0.0):
+        if not self.predicted:
+            tasks = [replace(task, secant=0) for task in tasks]
         values, relax = deck_values(self.kit, self.spec, self.cell, self.arc, tasks, s_ind, h_ind,
-                                    self.analytic, self.netlist)
+                                    self.analytic, self.netlist, carried_reference)
         text = decks.render("contour.sp", values)
         folder = self.folder / f"round{self.round}"
         self.round += 1
@@ -345,6 +446,26 @@ class Tracer:
         self.contour.evaluations += result.evaluations
         return result, relax
 
+    def count_sources(self, result, tasks):
+        """Transients and converged points by source of prediction; the reference and the anchor are
+        counted as overhead."""
+        sources = self.contour.sources
+        overhead = sources.setdefault("overhead", {"transients": 0, "points": 0, "errors_ps": []})
+        overhead["transients"] += sum(1 for e in result.evaluations if e.mode in (0, 4))
+        for index, task in enumerate(tasks):
+            entry = sources.setdefault(task.source, {"transients": 0, "points": 0, "errors_ps": []})
+            entry["transients"] += sum(1 for e in result.evaluations if e.task == index and e.mode in (1, 2, 3))
+        for point in result.points:
+            task = tasks[point.task]
+            entry = sources[task.source]
+            entry["points"] += 1
+            start = (result.starts or {}).get(point.task)
+            if start is not None and task.kind != SINGLE:
+                s0, h0 = (0.0, 0.0) if task.axis != NO_AXIS else (
+                    self.contour.anchor if task.kind == FROM_ANCHOR else (task.s0, task.h0))
+                found = (point.s_pass - s0) * task.ds + (point.h_pass - h0) * task.dh
+                entry["errors_ps"].append(round(abs(found - (start[0] + start[1]) / 2) / PS, 4))
+
     def record(self, result, tasks):
         if result.anchor is not None:
             self.contour.anchor = result.anchor
@@ -362,55 +483,99 @@ class Tracer:
                 u_pass = math.hypot(point.s_pass - s0, point.h_pass - h0)
                 self.contour.rays[task.angle] = (u_fail, u_pass, point.s_pass, point.h_pass, point.steps)
         self.contour.reference = result.reference
+        self.count_sources(result, tasks)
 
-    def axis_tasks(self, relax, previous=None):
+    def axis_tasks(self, relax, prior=None):
         warm = self.spec["contour"]["warm_bracket_ps"] * PS
-        if previous is None:
+        if prior is None:
             setup = Task(FIXED, 0.0, relax, 1.0, 0.0, -relax, relax, 0, SETUP_AXIS)
             hold = Task(FIXED, relax, 0.0, 0.0, 1.0, -relax, relax, 0, HOLD_AXIS)
         else:
-            setup = Task(FIXED, 0.0, relax, 1.0, 0.0, previous.s_ind - warm, previous.s_ind + warm, 0, SETUP_AXIS)
-            hold = Task(FIXED, relax, 0.0, 0.0, 1.0, previous.h_ind - warm, previous.h_ind + warm, 0, HOLD_AXIS)
+            s_ind, h_ind = prior.value(lambda c: c.s_ind), prior.value(lambda c: c.h_ind)
+            options = {"scale": prior.scale, "source": prior.source}
+            setup = Task(FIXED, 0.0, relax, 1.0, 0.0, s_ind - warm, s_ind + warm, 0, SETUP_AXIS, **options)
+            hold = Task(FIXED, relax, 0.0, 0.0, 1.0, h_ind - warm, h_ind + warm, 0, HOLD_AXIS, **options)
         return [setup, hold]
 
-    def ray_tasks(self, angles, previous=None):
-        """Rays with warm brackets from this contour's own neighbours, else from the predecessor, else cold."""
-        warm = self.spec["contour"]["warm_bracket_ps"] * PS
+    def ray_tasks(self, angles, prior=None, first=0, root=None):
+        """Rays with brackets from this contour's own rays, else from the prior, else cold.
+
+        In the predicted search, rays that only the prior covers are chained: the one nearest the root
+        angle starts from the prior, and each further one from its traced neighbour in the same deck plus
+        the prior's step between the two angles. first is the index of the first ray task in the deck."""
+        contour = self.spec["contour"]
+        warm = contour["warm_bracket_ps"] * PS
+        chord = contour["chord_bracket_ps"] * PS if self.predicted else warm
         own = sorted(self.contour.rays)
-        tasks = []
+        planned = {}
+        carried = []
         for angle in angles:
-            source = None
             if len(own) >= 2 and own[0] < angle < own[-1]:
-                source = self.contour
-            elif previous is not None and len(previous.rays) >= 2 and min(previous.rays) <= angle <= max(previous.rays):
-                source = previous
-            if source is not None:
-                u = interpolate_distance(source, angle)
-                lo = max(0.0, u - warm)
-                tasks.append(decks.ray(angle, lo, u + warm, known=1 if lo == 0.0 else 0))
+                u = chord_distance(self.contour, angle) if self.predicted else interpolate_distance(self.contour, angle)
+                planned[angle] = decks.ray(angle, u - chord, u + chord, source="chord")
+            elif self.predicted and own and prior is not None and prior.covers(angle) and all(
+                    prior.covers(a) for a in own):
+                # beyond this contour's outermost ray: from that ray plus the prior's step
+                nearest = min(own, key=lambda a: (abs(a - angle), a))
+                u = self.contour.rays[nearest][1] + (prior.distance(angle) - prior.distance(nearest)) * (
+                    self.contour.reference / prior.first.reference if prior.scale else 1.0)
+                planned[angle] = decks.ray(angle, u - chord, u + chord, source="chain")
+            elif prior is not None and prior.covers(angle):
+                carried.append(angle)
             else:
-                tasks.append(decks.ray(angle, 0.0, outer_distance(angle, self.spec), known=1))
+                planned[angle] = decks.ray(angle, 0.0, outer_distance(angle, self.spec), known=1)
+        order = sorted(planned)
+        tasks = [planned[a] for a in order]
+        if not carried:
+            return tasks
+        options = {"scale": prior.scale, "source": prior.source}
+        if not self.predicted:
+            for angle in carried:
+                u = prior.distance(angle)
+                tasks.append(decks.ray(angle, u - warm, u + warm, **options))
+            return tasks
+
+        # the root, then outwards on either side, each counted from its neighbour
+        centre = root if root is not None else prior.first.written_angle
+        if centre is None:
+            centre = carried[len(carried) // 2]
+        carried = sorted(carried)
+        start = min(range(len(carried)), key=lambda i: (abs(carried[i] - centre), carried[i]))
+        u = prior.distance(carried[start])
+        index = {carried[start]: first + len(tasks)}
+        tasks.append(decks.ray(carried[start], u - warm, u + warm, **options))
+        for side in (range(start + 1, len(carried)), range(start - 1, -1, -1)):
+            neighbour = carried[start]
+            for i in side:
+                angle = carried[i]
+                step = prior.distance(angle) - prior.distance(neighbour)
+                index[angle] = first + len(tasks)
+                tasks.append(decks.ray(angle, step - chord, step + chord, base=index[neighbour],
+                                       scale=prior.scale, source="chain"))
+                neighbour = angle
         return tasks
 
     def relax(self):
         _, relax = deck_values(self.kit, self.spec, self.cell, self.arc, [decks.ray(45, 0, 1)])
         return relax
 
-    def first_round(self, angles, previous=None):
-        tasks = self.axis_tasks(self.relax(), previous) + self.ray_tasks(angles, previous)
-        result, _ = self.run(tasks)
+    def first_round(self, angles, prior=None, root=None):
+        axes = self.axis_tasks(self.relax(), prior)
+        tasks = axes + self.ray_tasks(angles, prior, len(axes), root)
+        result, _ = self.run(tasks, carried_reference=prior.reference if prior is not None else 0.0)
         self.record(result, tasks)
 
-    def more_rays(self, angles, previous=None):
+    def more_rays(self, angles, prior=None):
         if not angles:
             return
-        tasks = self.ray_tasks(angles, previous)
-        result, _ = self.run(tasks, self.contour.s_ind, self.contour.h_ind)
+        tasks = self.ray_tasks(angles, prior)
+        result, _ = self.run(tasks, self.contour.s_ind, self.contour.h_ind,
+                             prior.reference if prior is not None else 0.0)
         if result.anchor is not None and not anchors_equal(result.anchor, self.contour.anchor):
             raise ContourError(f"{self.arc.name}: anchor moved between rounds")
         self.record(result, tasks)
 
-    def refine(self, previous=None):
+    def refine(self, prior=None):
         """Rays either side of every point that lies off its neighbours' chord, and towards an axis
         until its asymptote holds."""
         contour_spec = self.spec["contour"]
@@ -436,9 +601,9 @@ class Tracer:
             new = sorted(wanted, key=lambda a: (-wanted[a], a))[:max(room, 0)]
             if not new:
                 return
-            self.more_rays(sorted(new), previous)
+            self.more_rays(sorted(new), prior)
 
-    def place_knee(self, previous=None):
+    def place_knee(self, prior=None):
         """Rays at the parabola's vertex until it lands on a traced ray, up to the spec's count."""
         angle = None
         for _ in range(self.spec["contour"]["knee_iterations"]):
@@ -447,48 +612,65 @@ class Tracer:
             if traced:
                 angle = traced[0]
                 break
-            self.more_rays([angle], previous)
+            self.more_rays([angle], prior)
         value = self.contour.rays[angle]
         self.contour.knee = (value[2], value[3])
         self.contour.knee_angle = angle
 
-    def place_written(self, previous=None):
+    def place_written(self, previous=None, prior=None):
         """The written pair lies on the ray at the knee angle of the table's first point, out of any dip."""
         angle = previous.written_angle if previous is not None else self.contour.knee_angle
         if angle not in self.contour.rays:
-            self.more_rays([angle], previous)
+            self.more_rays([angle], prior)
         value = self.contour.rays[angle]
         self.contour.written_angle = angle
         self.contour.pair = safe_pair((value[2], value[3]), self.contour)
         self.contour.written = with_margin(self.contour.pair, angle, margin(self.spec, self.arc.corner))
 
-    def full(self, previous=None):
-        if previous is not None and previous.full:
-            angles = sorted(previous.rays)
-        else:
-            angles = fan(self.spec["contour"]["rays"])
-        self.first_round(angles, previous)
-        self.refine(previous)
+    def full(self, previous=None, prior=None):
+        """The whole contour. previous is the table's earlier point of this corner, whose written angle
+        this one takes; prior is what the brackets are predicted from."""
+        # Every full contour starts from the same fan and is refined on its own. Starting from an earlier
+        # contour's refined angles would fill max_rays at once and leave no ray for the refinement that
+        # the chord and asymptote rules ask for.
+        self.first_round(fan(self.spec["contour"]["rays"]), prior)
+        self.refine(prior)
         check_order(self.contour)
-        self.place_knee(previous)
-        self.place_written(previous)
+        self.place_knee(prior)
+        self.place_written(previous, prior)
         check_order(self.contour)
         self.contour.search_transients = self.contour.transients
         return self.contour
 
-    def local(self, previous):
+    def local(self, previous, prior=None):
         """Independent values and the rays either side of the written angle, without a whole contour."""
         spread = self.spec["contour"]["knee_spread_deg"]
         count = self.spec["contour"]["knee_rays"]
         centre = previous.written_angle
         angles = [centre + spread * (i - (count - 1) / 2) / ((count - 1) / 2) for i in range(count)]
         angles = sorted(set(round(min(max(a, 1.0), 89.0), 6) for a in angles) | {centre})
-        self.first_round(angles, previous)
+        self.first_round(angles, prior, root=centre)
         self.contour.full = False
         check_order(self.contour)
-        self.place_written(previous)
+        self.place_written(previous, prior)
         self.contour.search_transients = self.contour.transients
         return self.contour
+
+
+def from_summary(arc, summary):
+    """A stored contour summary as a contour that later brackets can be predicted from."""
+    contour = Contour(arc)
+    contour.reference = summary["reference_ps"] * PS
+    contour.s_ind = summary["s_ind_ps"] * PS
+    contour.h_ind = summary["h_ind_ps"] * PS
+    contour.anchor = tuple(x * PS for x in summary["anchor_ps"])
+    points = {angle: (s, h) for angle, s, h in summary["points_ps"]}
+    for angle, u_fail, u_pass, steps in summary["brackets_ps"]:
+        s, h = points[angle]
+        contour.rays[angle] = (u_fail * PS, u_pass * PS, s * PS, h * PS, steps)
+    contour.written_angle = summary["written_angle"]
+    contour.full = summary["full"]
+    return contour
 
 
 def anchors_equal(first, second):

@@ -73,13 +73,21 @@ class Task:
     known: int = 0
     axis: int = NO_AXIS
     angle: float = float("nan")
+    # 1 where the split may come from the push-out of the two ends, 0 for the midpoint only
+    secant: int = 1
+    # 1 where the bracket's middle is scaled by the ratio of this deck's reference delay to the carried one
+    scale: int = 0
+    # index of an earlier task of the same deck whose pass end the bracket is counted from, or -1
+    base: int = -1
+    # where the bracket came from: cold, chord, chain, grid or corner
+    source: str = "cold"
 
 
-def ray(angle_deg, lo, hi, known=0, origin=None):
+def ray(angle_deg, lo, hi, known=0, origin=None, **options):
     theta = math.radians(angle_deg)
     kind = FROM_ANCHOR if origin is None else FIXED
     s0, h0 = origin if origin is not None else (0.0, 0.0)
-    return Task(kind, s0, h0, math.cos(theta), math.sin(theta), lo, hi, known, NO_AXIS, angle_deg)
+    return Task(kind, s0, h0, math.cos(theta), math.sin(theta), lo, hi, known, NO_AXIS, angle_deg, **options)
 
 
 def split_value(integer, fraction):
@@ -96,6 +104,7 @@ class Evaluation:
     delay: float
     final: float
     passed: bool
+    secant: bool = False
 
 
 @dataclass
@@ -116,6 +125,7 @@ class ContourRun:
     anchor: tuple
     count: int
     waveforms: list
+    starts: dict = None
 
 
 def read_lines(lines, source, handlers):
@@ -143,6 +153,7 @@ def read_lines(lines, source, handlers):
 def parse_contour(lines, source):
     evaluations, points, waveforms = [], [], []
     found = {}
+    starts = {}
 
     def evaluation(fields):
         task, step, mode = (int(float(x)) for x in fields[1:4])
@@ -150,9 +161,16 @@ def parse_contour(lines, source):
         h = split_value(fields[6], fields[7])
         delay = split_value(fields[8], fields[9])
         passed = int(float(fields[11]))
-        if passed not in (0, 1):
-            raise ValueError("pass flag")
-        evaluations.append(Evaluation(task, step, mode, s, h, delay, float(fields[10]), bool(passed)))
+        secant = int(float(fields[12]))
+        if passed not in (0, 1) or secant not in (0, 1):
+            raise ValueError("flag")
+        evaluations.append(Evaluation(task, step, mode, s, h, delay, float(fields[10]), bool(passed), bool(secant)))
+
+    def start(fields):
+        task = int(float(fields[1]))
+        if task in starts:
+            raise ValueError("second start of a task")
+        starts[task] = (split_value(fields[2], fields[3]), split_value(fields[4], fields[5]))
 
     def point(fields):
         values = [split_value(fields[i], fields[i + 1]) for i in (3, 5, 7, 9)]
@@ -164,7 +182,8 @@ def parse_contour(lines, source):
         waveforms[-1][2].append((split_value(fields[1], fields[2]), float(fields[3])))
 
     handlers = {
-        "EVAL": (12, evaluation),
+        "EVAL": (13, evaluation),
+        "TASK": (6, start),
         "POINT": (11, point),
         "REF": (3, lambda f: found.update(reference=split_value(f[1], f[2]))),
         "ANCHOR": (5, lambda f: found.update(anchor=(split_value(f[1], f[2]), split_value(f[3], f[4])))),
@@ -179,7 +198,7 @@ def parse_contour(lines, source):
     for index, size, points_read in waveforms:
         if len(points_read) != size:
             raise NgspiceError(f"{source}: waveform {index} has {len(points_read)} of {size} points")
-    return ContourRun(found["reference"], evaluations, points, found.get("anchor"), count, waveforms)
+    return ContourRun(found["reference"], evaluations, points, found.get("anchor"), count, waveforms, starts)
 
 
-CONTOUR_TAGS = ("EVAL", "POINT", "REF", "ANCHOR", "DONE", "PWL", "PWLPOINT")
+CONTOUR_TAGS = ("EVAL", "POINT", "REF", "ANCHOR", "DONE", "PWL", "PWLPOINT", "TASK")

@@ -8,7 +8,7 @@ from . import kit as kits
 from . import results as stored
 from . import spec as speclib
 from . import verify
-from .contour import Arc, Tracer
+from .contour import Arc, Prior, Tracer, extrapolation
 from .deck import PS
 from .errors import AmtailError, NotConverged
 from .jobs import Job, run_all
@@ -19,6 +19,8 @@ class Traced:
     contour: object
     tracer: object = None
     unconverged: str = None
+    # the same corner's earlier contour this one was predicted from
+    previous: object = None
 
 
 @dataclass
@@ -68,11 +70,15 @@ def offgrid_predecessor(profile, x, y):
 
 
 class Flow:
-    def __init__(self, spec, profile_name, corner_name, build="build", workers=1, cache=True, log=print, analytic=None):
+    def __init__(self, spec, profile_name, corner_name, build="build", workers=1, cache=True, log=print, analytic=None,
+                 carried=None):
         self.analytic = analytic
         self.spec = spec
         self.profile_name = profile_name
         self.profile = speclib.profile(spec, profile_name)
+        # another corner's contours by (cell, pin, captured, constrained, related), whose brackets this
+        # corner's start from, scaled by the ratio of the reference delays
+        self.carried = carried or {}
         self.corner_name = corner_name
         self.build = Path(build)
         self.workers = workers
@@ -89,6 +95,24 @@ class Flow:
     def arc(self, cell, pin, captured, x, y):
         return Arc(cell, pin, captured, self.corner_name, x, y)
 
+    def prior(self, arc, previous):
+        """What the brackets of an arc are predicted from: the same point at another corner, else the two
+        earlier points of its grid line extrapolated, else the one earlier point, else nothing."""
+        predicted = self.spec["contour"]["search"] == "predicted"
+        carried = self.carried.get((arc.cell, arc.pin, arc.captured, arc.constrained, arc.related))
+        if predicted and carried is not None:
+            return Prior([carried], (1.0,), "corner")
+        if previous is None or previous.contour is None:
+            return None
+        first, second = previous.contour, previous.previous
+        if predicted and second is not None:
+            a, b = first.arc, second.arc
+            if arc.related == a.related == b.related and a.constrained != b.constrained:
+                return Prior([first, second], extrapolation(arc.constrained, a.constrained, b.constrained))
+            if arc.constrained == a.constrained == b.constrained and a.related != b.related:
+                return Prior([first, second], extrapolation(arc.related, a.related, b.related))
+        return Prior([first])
+
     def trace_job(self, cell, pin, captured, x, y, full, tag, after=None):
         arc = self.arc(cell, pin, captured, x, y)
         folder = self.runs / cell / f"{tag}_c{captured}_{x:g}_{y:g}"
@@ -96,18 +120,19 @@ class Flow:
         def work(previous):
             tracer = Tracer(self.kit, self.spec, cell, arc, folder, self.cache, analytic=self.analytic)
             previous_contour = previous.contour if previous is not None else None
+            prior = self.prior(arc, previous)
 
             # A point that does not converge is stored with its bracket and without a pair, so the rest of
             # the corner goes on. The writer refuses it unless the pending list names it.
             try:
                 if full or previous_contour is None:
-                    contour = tracer.full(previous_contour)
+                    contour = tracer.full(previous_contour, prior)
                 else:
-                    contour = tracer.local(previous_contour)
+                    contour = tracer.local(previous_contour, prior)
             except NotConverged as error:
                 self.log(f"contour: {arc.name} is stored without a pair: {error}")
-                return Traced(None, tracer, str(error))
-            return Traced(contour, tracer)
+                return Traced(None, tracer, str(error), previous_contour)
+            return Traced(contour, tracer, previous=previous_contour)
 
         return Job(f"{cell} {arc.name}", "contour", work, after)
 
@@ -144,7 +169,7 @@ class Flow:
 
     def run(self, arcs_module=None):
         self.build.mkdir(parents=True, exist_ok=True)
-        self.kit.write(self.build / "kit.json")
+        self.kit.write(self.build / f"kit_{self.corner_name}.json")
         for cell, reason in self.kit.absent.items():
             self.log(f"kit: {cell} is absent ({reason})")
 

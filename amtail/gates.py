@@ -186,7 +186,7 @@ def bow_gates(cell, pin, rows, spec, corner):
     if not rows:
         raise GateError(f"{cell}/{pin}: no bow was measured")
     limit = spec["verify"]["bow_ps"]
-    spread = spec["verify"]["spread_ps"]
+    spread = spec["corner"][corner].get("spread_ps", spec["verify"]["spread_ps"])
     margin = spec["corner"][corner].get("margin_ps")
     if margin is None:
         raise GateError(f"corner {corner} has no margin_ps")

@@ -47,6 +47,53 @@ def histogram_figure(path, errors, limit, title):
     plt.close(figure)
 
 
+SOURCES = {
+    "overhead": "reference and anchor of each deck",
+    "cold": "no prediction: the whole ray or axis",
+    "chord": "chord of two traced rays of the same contour",
+    "chain": "traced neighbour in the same deck plus the earlier contour's step",
+    "grid": "earlier grid points (extrapolated in the predicted search)",
+    "corner": "the same point at the first corner, scaled by the reference delays",
+}
+
+
+def source_counts(results):
+    """Search transients, converged points and prediction errors by source, over every traced contour."""
+    counts = {}
+    for pins in results["cells"].values():
+        for entry in pins.values():
+            for point in entry["grid"] + entry["offgrid"]:
+                for source, value in (point["contour"] or {}).get("sources", {}).items():
+                    total = counts.setdefault(source, {"transients": 0, "points": 0, "errors_ps": []})
+                    total["transients"] += value["transients"]
+                    total["points"] += value["points"]
+                    total["errors_ps"] += value["errors_ps"]
+    return counts
+
+
+def search_figures(results):
+    """Transients and converged points of the whole search, references and anchors included."""
+    counts = source_counts(results)
+    transients = sum(c["transients"] for c in counts.values())
+    points = sum(c["points"] for c in counts.values())
+    return transients, points
+
+
+def source_table(results):
+    counts = source_counts(results)
+    transients, points = search_figures(results)
+    rows = []
+    for source in sorted(counts, key=lambda s: list(SOURCES).index(s) if s in SOURCES else len(SOURCES)):
+        value = counts[source]
+        errors = sorted(value["errors_ps"])
+        rows.append([source, SOURCES.get(source, ""), value["transients"], value["points"],
+                     f"{value['transients'] / value['points']:.1f}" if value["points"] else "",
+                     f"{errors[len(errors) // 2]:.2f}" if errors else "", f"{errors[-1]:.2f}" if errors else ""])
+    rows.append(["all", "", transients, points, f"{transients / points:.1f}" if points else "", "", ""])
+    return table(["source", "bracket predicted from", "transients", "converged points", "transients a point",
+                  "median prediction error (ps)", "worst prediction error (ps)"], rows)
+
+
 def table(header, rows):
     out = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     out += ["| " + " | ".join(str(c) for c in row) + " |" for row in rows]
@@ -110,8 +157,15 @@ def write(folder, results, summary, spec):
         lines.append(f"The worst contour error is {max(errors):.3f} ps over {len(errors)} unseen rays "
                      f"(the limit is {limit:g} ps).")
     if converged:
-        lines.append(f"The search spent {sum(transients)} transients on {converged} converged points, "
-                     f"{sum(transients) / converged:.1f} transients a point, references and anchors included.")
+        lines.append(f"The search spent {sum(transients)} transients on the {converged} converged points of the "
+                     f"grid, {sum(transients) / converged:.1f} transients a point, references and anchors included.")
+    search = spec["contour"]["search"]
+    lines += ["", "## Search cost by source of prediction", "",
+              f"The search is `{search}`. Every grid and off-grid contour is counted here. The prediction error "
+              "is the distance of the found crossing from the middle of its starting bracket, along the ray or "
+              "axis. The overhead row holds each deck's reference and anchor transients, which converge no "
+              "point of their own.", ""]
+    lines += source_table(results)
 
     lines += ["", "## Independent setup and hold against the kit", ""]
     lines += table(["arc", "timing type", "table", "ours (ps)", "kit (ps)", "error (%)"],
@@ -167,3 +221,125 @@ def write(folder, results, summary, spec):
               "", f"The run took {summary['wall_seconds']:.0f} s of wall time.", ""]
     (folder / "report.md").write_text("\n".join(lines))
     return folder / "report.md"
+
+
+def write_comparison(folder, found, identity, spec):
+    """Costs and results of the same contours traced with each search, side by side."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = [f"# Contour search compared: {identity['profile']}-{identity['corner']}", "",
+             f"This report was made by `amtail compare --profile {identity['profile']} --corner {identity['corner']} "
+             f"--jobs {identity['jobs']}` at commit {identity['commit']} on {identity['date']}, with "
+             f"{identity['ngspice']}. One run traced and verified every grid and off-grid contour of the profile "
+             "once with each search, from the same spec.", "",
+             "- `halving`: every warm bracket starts warm_bracket_ps either side of the nearest earlier value "
+             "(the contour's own rays, else the earlier grid point), and every split is the midpoint. This is "
+             "the search that CI ran before the predicted one.",
+             "- `predicted`: brackets by source of prediction, and the split from the two ends' push-out "
+             "where they straddle the limit (see the README).", ""]
+    rows = []
+    values = {}
+    for search, (results, stages) in found.items():
+        transients, points = search_figures(results)
+        errors = [r["error_ps"] for pins in results["cells"].values() for entry in pins.values()
+                  for point in entry["grid"] for r in point["verification"]]
+        cost = stages.get("contour", {})
+        rows.append([search, transients, points, f"{transients / points:.2f}" if points else "",
+                     f"{max(errors):.3f}" if errors else "", len(errors), f"{cost.get('ngspice_cpu_seconds', 0):.0f}"])
+        values[search] = {(cell, pin, p["captured"], p["constrained"], p["related"]): p["contour"]
+                          for cell, pins in results["cells"].items() for pin, entry in pins.items()
+                          for p in entry["grid"] + entry["offgrid"] if p["contour"]}
+    lines += table(["search", "search transients", "converged points", "transients a point",
+                    "worst unseen-ray error (ps)", "unseen rays", "ngspice CPU seconds of the search"], rows)
+    if len(found) == 2 and all(r[2] for r in rows):
+        ratio = (rows[1][1] / rows[1][2]) / (rows[0][1] / rows[0][2])
+        lines += ["", f"Transients a point, {rows[1][0]} over {rows[0][0]}: {ratio:.2f}."]
+
+    # agreement of the values both searches converged
+    names = list(values)
+    if len(names) == 2:
+        first, second = (values[n] for n in names)
+        shared = sorted(set(first) & set(second))
+        gaps = {"S_ind (ps)": [], "H_ind (ps)": [], "written angle (deg)": [], "written S (ps)": [],
+                "written H (ps)": []}
+        for key in shared:
+            a, b = first[key], second[key]
+            gaps["S_ind (ps)"].append(abs(a["s_ind_ps"] - b["s_ind_ps"]))
+            gaps["H_ind (ps)"].append(abs(a["h_ind_ps"] - b["h_ind_ps"]))
+            if a["written_ps"] and b["written_ps"]:
+                gaps["written angle (deg)"].append(abs(a["written_angle"] - b["written_angle"]))
+                gaps["written S (ps)"].append(abs(a["written_ps"][0] - b["written_ps"][0]))
+                gaps["written H (ps)"].append(abs(a["written_ps"][1] - b["written_ps"][1]))
+        lines += ["", "## Agreement", "", f"The largest gaps over the {len(shared)} contours traced by both:", ""]
+        lines += table(["value", "largest gap", "contours"],
+                       [[k, f"{max(v):.3f}" if v else "", len(v)] for k, v in gaps.items()])
+        lines += ["", f"Each value is a converged bracket of at most {spec['contour']['tolerance_ps']:g} ps, so the "
+                  "independent values of two searches may differ by up to twice that. The knee angle comes from a "
+                  "parabola through traced points, so it moves with them, and every written pair of the table moves "
+                  "along with it."]
+    for search, (results, _) in found.items():
+        lines += ["", f"## {search}: transients by source of prediction", ""]
+        lines += source_table(results)
+    (folder / "report.md").write_text("\n".join(lines) + "\n")
+    return folder / "report.md"
+
+
+def write_corners(path, found, profile_name):
+    """One table across the corners of a run: the fastest point's values, the gates' worst figures and
+    the search's cost. found maps each corner to its checked results and its run summary."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    corners = list(found)
+    commits = sorted({summary["identity"]["commit"] for _, summary in found.values()})
+    lines = [f"# Amtail {profile_name} profile across its corners", "",
+             f"Made by `amtail publish --profile {profile_name}` from the runs of commit {', '.join(commits)}; "
+             "each corner's own report lies beside this file.", "", "## The fastest grid point", ""]
+    rows = []
+    for corner, (results, _) in found.items():
+        for cell, pins in results["cells"].items():
+            for pin, entry in pins.items():
+                for point in sorted(entry["grid"], key=lambda p: -p["captured"]):
+                    if (point["i"], point["j"]) != (0, 0):
+                        continue
+                    c = point["contour"]
+                    rows.append([corner, f"{cell}/{pin}", point["captured"], f"{c['reference_ps']:.2f}",
+                                 f"{c['s_ind_ps']:.2f}", f"{c['h_ind_ps']:.2f}",
+                                 f"{c['written_ps'][0]:.2f} / {c['written_ps'][1]:.2f}", f"{c['written_angle']:.2f}"])
+    lines += table(["corner", "pin", "captured", "reference delay (ps)", "S_ind (ps)", "H_ind (ps)",
+                    "written S / H (ps)", "written angle (deg)"], rows)
+
+    lines += ["", "## Gates and cost", ""]
+    rows = []
+    for corner, (results, summary) in found.items():
+        gates = summary["gates"]
+        contour = [g["figure"] for g in gates if g["key"] == "checks:contour"]
+        median = [g["figure"] for g in gates if g["key"] == "checks:kit_median"]
+        missed = [g["name"] for g in gates if not g["passed"]]
+        transients, points = search_figures(results)
+        stages = summary["stage_seconds"]
+        rows.append([corner, f"{max(contour):.3f}" if contour else "", f"{max(median):.2f}" if median else "",
+                     f"{transients / points:.2f}" if points else "", points,
+                     " / ".join(f"{stages[s]['ngspice_cpu_seconds']:.0f}" if s in stages else "-"
+                                for s in ("arcs", "contour", "verify", "library checks")),
+                     f"{summary['wall_seconds']:.0f}", ", ".join(missed) or "none"])
+    lines += table(["corner", "worst contour error (ps)", "kit median (%)", "transients a point", "converged points",
+                    "ngspice CPU s: arcs / contour / verify / library checks", "wall s since the run began",
+                    "gates missed"], rows)
+
+    lines += ["", "## Transients a point by source of prediction", ""]
+    sources = list(SOURCES)
+    counts = {corner: source_counts(results) for corner, (results, _) in found.items()}
+    rows = []
+    for source in sources:
+        row = [source]
+        for corner in corners:
+            value = counts[corner].get(source)
+            row.append("" if not value else
+                       f"{value['transients']} / {value['points']}" + (
+                           f" = {value['transients'] / value['points']:.1f}" if value["points"] else ""))
+        rows.append(row)
+    lines += table(["source"] + [f"{c}: transients / points" for c in corners], rows)
+    lines += ["", "The wall time of each corner counts from the start of the run, so the last corner's figure is "
+              "the run's whole flow time."]
+    path.write_text("\n".join(lines) + "\n")
+    return path

@@ -10,7 +10,7 @@ from .contour import Arc, converged
 from .deck import PS, Point
 from .errors import ResultsError
 
-GRID_KEYS = ("constraint_index_1", "constraint_index_2", "offgrid")
+GRID_KEYS = ("search", "constraint_index_1", "constraint_index_2", "offgrid")
 
 
 def non_finite(value, where=""):
@@ -57,11 +57,13 @@ def write(path, data):
 
 
 def made_under(spec, profile_name=None):
-    """What a stored result depends on beyond its own inputs: the spec file and, for contours, the grid."""
+    """What a stored result depends on beyond its own inputs: the spec file and, for contours, the search
+    and the grid. The search is named apart because amtail compare changes it without editing the file."""
     stamp = {"spec_digest": spec["digest"]}
     if profile_name is not None:
         profile = speclib.profile(spec, profile_name)
         stamp["profile"] = profile_name
+        stamp["search"] = spec["contour"]["search"]
         stamp["constraint_index_1"] = list(profile["constraint_index_1"])
         stamp["constraint_index_2"] = list(profile["constraint_index_2"])
         stamp["offgrid"] = [list(p) for p in speclib.offgrid_points(profile)]

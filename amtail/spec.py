@@ -24,6 +24,9 @@ SCHEMA = {
         "anchor_offset_ps": (float, 1.0, 1000.0),
         "outer_margin_ps": (float, 1.0, 5000.0),
         "warm_bracket_ps": (float, 0.1, 1000.0),
+        "chord_bracket_ps": (float, 0.1, 1000.0),
+        "search": (str, None, None),
+        "split_clamp": (float, 0.0, 0.5),
         "max_expansions": (int, 0, 30),
         "knee_rays": (int, 3, 9),
         "knee_iterations": (int, 1, 10),
@@ -64,8 +67,9 @@ CORNER = {
     "temp": (float, -60.0, 200.0),
     "liberty": (str, None, None),
     "margin_ps": (float, 0.0, 2.0),
+    "spread_ps": (float, 0.0, 10.0),
 }
-CORNER_OPTIONAL = {"margin_ps"}
+CORNER_OPTIONAL = {"margin_ps", "spread_ps"}
 
 CELL = {
     "kind": (str, None, None),
@@ -98,6 +102,7 @@ PROFILE = {
 }
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+SEARCHES = ("predicted", "halving")
 
 
 def check_value(where, value, rule):
@@ -263,6 +268,8 @@ def load(path="spec/amtail.toml"):
         spec["profiles"][name] = profile
 
     contour = spec["contour"]
+    if contour["search"] not in SEARCHES:
+        raise SpecError(f"{path}: contour.search: {contour['search']!r} is not one of {SEARCHES}")
     if contour["max_rays"] < contour["rays"]:
         raise SpecError(f"{path}: contour.max_rays: {contour['max_rays']} is below contour.rays")
     spec["digest"] = hashlib.sha256(raw).hexdigest()

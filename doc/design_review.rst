@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and were given only the requirements and the plan. Findings R1 to R13 come from that review and from a probe made while the plan was fixed. Findings S1 to S5 come from a second reading of the plan and the specification. Findings F1 to F5 were found in the first CI-profile runs of this project. Finding F5 changed the plan, and the change was reviewed once more by one reviewer who was given only the requirements, the plan and the change. That review gave findings C1 to C8. Findings I1 to I4 come from the review of the first landing, which ran ``.ci/run`` on a clean clone, bisected the contour with a separate testbench at skews the flow chose and read the code. Findings D4 and D5 come from the review of the plan's changes after the first landing, and F6 from a probe run of this project. Findings B1 to B11 come from trying the first landing with bad input and faults on a cut-down spec (a 2 x 2 constraint grid and one full contour). Where the covering test belongs to a part that is not built yet, the row says so, and the part stands on the pending list (``signoff/pending``).
+The plan was reviewed before any design work by reviewers who had no part in it and were given only the requirements and the plan. Findings R1 to R13 come from that review and from a probe made while the plan was fixed. Findings S1 to S5 come from a second reading of the plan and the specification. Findings F1 to F5 were found in the first CI-profile runs of this project. Finding F5 changed the plan, and the change was reviewed once more by one reviewer who was given only the requirements, the plan and the change. That review gave findings C1 to C8. Findings I1 to I4 come from the review of the first landing, which ran ``.ci/run`` on a clean clone, bisected the contour with a separate testbench at skews the flow chose and read the code. Findings D4 and D5 come from the review of the plan's changes after the first landing, and F6 from a probe run of this project. Findings B1 to B11 come from trying the first landing with bad input and faults on a cut-down spec (a 2 x 2 constraint grid and one full contour). Findings D1 to D3 are the plan's own findings on the cheaper search and the three corners, as built. Findings P1 to P9 come from building them: P1 to P3 from runs of this project, and P4 to P9 from the review of the change by one reviewer who was given only the requirements, the plan and the change. Where the covering test belongs to a part that is not built yet, the row says so, and the part stands on the pending list (``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -25,8 +25,8 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - R3
      - Sign-off never saw ss, ff or five of the six cells.
      - high
-     - CI lists ``amtail:liberty:ss/present`` and ``amtail:liberty:ff/present`` as pending. ``signoff/library.toml`` for the committed library is not built yet and is listed.
-     - CI's sign-off report names ss and ff as open items.
+     - CI characterises its sample at tt, ss and ff, and ``signoff/amtail.toml`` judges all three libraries, so the two ``present`` rows are gone from the pending list. ``signoff/library.toml`` for the committed library is not built yet and is listed.
+     - ``signoff run signoff/amtail.toml`` in CI, whose report holds liberty, arcs and reference items for each corner.
    * - R4
      - The job cache missed the copied netlist and the ngspice binary, so a changed device length reused a stale result.
      - high
@@ -257,3 +257,63 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - low
      - It names ``signoff run signoff/amtail.toml``.
      - ``tests/test_results.py::test_publish_without_a_signoff_report_names_the_command``.
+   * - D1
+     - The interpolated split was used whenever both ends captured. A latch's hold ends both follow D below the limit, and a flip-flop end can fail on its final level with a delay below it, so the secant is flat and the bracket shrinks by the clamp alone.
+     - high
+     - The split comes from the push-out (regula falsi with the Illinois correction, clamped ``split_clamp`` times the tolerance inside the bracket) only when the pass end is at or below the limit and the fail end captured late, with a finite delay above the limit and the output on the captured rail. Otherwise the midpoint is used. A task can be set to use the midpoint only, for the latch hold searches.
+     - ``tests/test_search.py``: ``test_ends_on_one_side_of_the_limit_give_the_midpoint``, ``test_latch_hold_task_always_halves``, ``test_trial_that_does_not_capture_falls_back_to_halving``, and a replay of every split against the rule in each deck case. The latch contours come with the all-cells issue.
+   * - D2
+     - Three corners priced on the loaded tt time left less than a quarter of the CI budget.
+     - high
+     - Variation, blockade and the ring are not built yet. ss and ff run the same grid, full contours and gates as tt, because the smaller grid of the plan failed the project's own gates (P3). The budget is measured on a clean clone restricted to two cores.
+     - ``.ci/run`` on a clean clone restricted to two cores, with the stage times of each corner in ``reports/ci-corners.md`` and the run time in the README.
+   * - D3
+     - A 2 ps warm bracket carried to another grid point or corner misses by tens of picoseconds and spends more transients than a 20 ps one.
+     - medium
+     - 2 ps only for predictions within one contour (chord, chain). Values carried from another grid point are extrapolated from the two earlier points of the grid line, values carried from tt are scaled by the ratio of reference delays, and both start ``warm_bracket_ps`` (20 ps) either side. Doublings are limited by ``max_expansions`` and counted apart from ``max_steps``.
+     - The transients and prediction errors by source in each corner's report. ``tests/test_search.py``: ``test_bracket_that_does_not_straddle_is_widened``, ``test_bracket_past_its_widenings_stops_the_deck``, ``test_carried_bracket_is_scaled_and_a_chained_one_counted_from_its_base``, ``test_prior_prefers_the_other_corner_then_a_grid_line``.
+   * - P1
+     - A full contour at ss, at (0.174, 0.174) ns, missed the unseen-ray gate by 2.52 ps at 83 degrees, where the refinement had stopped at ``max_rays`` (27). Every full contour of that run ended with a chord gap above ``chord_ps`` somewhere.
+     - high
+     - ``max_rays`` is 35. The contour stays in CI, because ss and ff trace the same full contours as tt. A contour whose refinement stops at ``max_rays`` is still judged by the unseen-ray gate alone, as the plan has it. It is not marked unconverged.
+     - The contour gates of each corner in the CI run. The run with 35 rays gave 0.735 ps at that point.
+   * - P2
+     - A full contour whose predecessor or prior was full took that contour's refined angles, filled ``max_rays`` at once and was never refined, which left a 2.44 ps error along the hold asymptote at ss.
+     - high
+     - Every full contour starts from the fan of ``rays`` angles and is refined on its own.
+     - ``tests/test_search.py::test_full_contour_from_a_full_prior_is_refined_on_its_own``.
+   * - P3
+     - The plan's ss and ff sub-grid of the fastest and the slowest transition of each axis bows too much between grid points. At ff the failing-side bow was 2.58 ps and 6 of 6 interpolated trials failed, and at ss the margin budget was 9.0 ps.
+     - high
+     - ss and ff use tt's grid and off-grid check points. The CI budget is measured with it.
+     - The bow, margin and interpolated-pair gates of each corner in the CI run.
+   * - P4
+     - The CI budget was not measured for three corners, and an estimate from the reviewer put it between 36 and 44 minutes of the 45 allowed.
+     - high
+     - Measured, see D2.
+     - ``.ci/run`` on a clean clone restricted to two cores.
+   * - P5
+     - The ss and ff margins reused tt's testbench spread, which should grow with the longer delays at ss. The ss margin then had 0.001 ps of headroom.
+     - medium
+     - Each corner may set its own ``spread_ps``. ss and ff scale tt's 0.26 ps by the larger ratio of reference delays at the fastest point (0.42 and 0.18 ps). This is an estimate, because the second testbench was run at tt only. The margins follow from bow plus spread plus one tolerance (0.7 and 0.55 ps).
+     - ``tests/test_checks.py::test_corner_spread_replaces_the_common_one``, and the margin gates of each corner in the CI run.
+   * - P6
+     - ``amtail compare`` runs the halving search under the same spec digest, so its results could be taken for the predicted ones.
+     - medium
+     - compare writes below ``build/compare/SEARCH/``, and every stored contour records its search. The writer refuses results of another search.
+     - ``tests/test_results.py::test_results_of_another_search_are_refused``.
+   * - P7
+     - ss and ff start their brackets from tt's stored contours when no tt run comes first, so their decks depend on what is stored. The match checks the spec digest, search and grid but not the model files.
+     - medium
+     - Every CI run and every ``amtail run`` of the whole profile traces tt first, so the stored tt contours are the same run's. A run of ss alone takes what is stored. Results stay within the tolerance either way, because every bracket is checked at both ends. The model files are not part of the match, and this is a known weakness.
+     - ``tests/test_flow.py::test_job_count_does_not_change_results`` reruns ss from tt's stored contours and requires every deck to equal the CI run's.
+   * - P8
+     - A chained ray takes its start from a neighbour that may not have converged.
+     - low
+     - No change. A neighbour that stopped at ``max_steps`` still has a simulated pass end, which is where the chain starts, and one that ran out of doublings stops the deck with an error.
+     - None of its own. The deck prints each task's start (``TASK``), which the reports use for the prediction errors.
+   * - P9
+     - The ss and ff libraries were never mapped by Yosys, because the timed paths ran at tt only.
+     - low
+     - The timed paths, with the Yosys mapping and OpenSTA, run at every corner. They cost about 4 s a corner.
+     - The timed-path gate of each corner in the CI run.

@@ -254,6 +254,16 @@ def test_bow_gates_just_past_their_limits(spec):
         gates.bow_gates("c", "D", [bow_row(0.1)], dict(spec, corner={"tt": {}}), "tt")
 
 
+def test_corner_spread_replaces_the_common_one(spec):
+    spec = dict(spec, corner={"ss": {"margin_ps": 0.7, "spread_ps": 0.42}},
+                verify=dict(spec["verify"], bow_ps=0.5, spread_ps=0.26))
+    # 0.28 inside plus the corner's 0.42 is exactly the margin, 0.29 inside is past it
+    _, cover = gates.bow_gates("c", "D", [bow_row(-0.28)], spec, "ss")
+    assert cover.passed and cover.figure == pytest.approx(0.70)
+    _, cover = gates.bow_gates("c", "D", [bow_row(-0.29)], spec, "ss")
+    assert not cover.passed and "0.42 ps of testbench spread" in cover.detail
+
+
 def test_written_pair_moves_out_along_its_ray(spec):
     # 0.5 ps at 60 degrees is 0.25 ps of setup and 0.433 ps of hold
     s, h = contours.with_margin((100 * PS, 20 * PS), 60.0, 0.5 * PS)

@@ -226,12 +226,16 @@ def test_captured_zero_pulse_is_low(kit, spec, tmp_path):
 
 
 def test_garbled_deck_lines_fail():
-    good = ["EVAL 0 0 0 1 0.5 1 0.5 200 0.1 1.2 1", "REF 200 0.1", "DONE 1"]
+    good = ["EVAL 0 0 0 1 0.5 1 0.5 200 0.1 1.2 1 0", "REF 200 0.1", "DONE 1"]
     assert decks.parse_contour(good, "test").reference == pytest.approx(200.1 * PS)
     with pytest.raises(NgspiceError):
-        decks.parse_contour(["EVAL 0 0 0 1 0.5 1 0.5 200 x 1.2 1", "REF 200 0.1", "DONE 1"], "test")
+        decks.parse_contour(["EVAL 0 0 0 1 0.5 1 0.5 200 x 1.2 1 0", "REF 200 0.1", "DONE 1"], "test")
     with pytest.raises(NgspiceError):
-        decks.parse_contour(["EVAL 0 0 0 1 0.5 1 0.5 200 0.1 1.2 2", "REF 200 0.1", "DONE 1"], "test")
+        decks.parse_contour(["EVAL 0 0 0 1 0.5 1 0.5 200 0.1 1.2 2 0", "REF 200 0.1", "DONE 1"], "test")
+    with pytest.raises(NgspiceError):
+        decks.parse_contour(["EVAL 0 0 0 1 0.5 1 0.5 200 0.1 1.2 1 3", "REF 200 0.1", "DONE 1"], "test")
+    with pytest.raises(NgspiceError, match="second start"):
+        decks.parse_contour(good + ["TASK 0 1 0.5 3 0.5", "TASK 0 1 0.5 3 0.5"], "test")
     with pytest.raises(NgspiceError, match="closing count"):
         decks.parse_contour(good[:2], "test")
     with pytest.raises(NgspiceError, match="evaluations read"):

@@ -9,6 +9,7 @@ import pytest
 from amtail import arcs
 from amtail import results
 from amtail import spec as specs
+from amtail.cli import carried_contours
 from amtail.errors import AmtailError
 from amtail.flow import Flow
 
@@ -35,16 +36,23 @@ def test_fastest_point_is_traced_through_its_dip():
     assert max(r["error_ps"] for r in near) <= 2.0
 
 
-@pytest.mark.parametrize("workers", [1, 8])
-def test_job_count_does_not_change_results(tmp_path, workers):
-    print(f"rerunning the CI profile's contours with {workers} jobs against the job cache")
+@pytest.mark.parametrize("corner, workers", [("tt", 1), ("tt", 8), ("ss", 1)])
+def test_job_count_does_not_change_results(tmp_path, corner, workers):
+    print(f"rerunning the CI profile's contours at {corner} with {workers} jobs against the job cache")
     spec = specs.load()
-    flow = Flow(spec, "ci", "tt", tmp_path, workers=workers, cache=BUILD / "cache", log=lambda _: None)
-    results = flow.run(arcs)
+    carried = None
+    if corner != "tt":
+        # the later corners start their brackets from tt's stored contours, as amtail run does
+        carried = carried_contours(spec, "ci", "tt", results.load(BUILD, "tt", specs.profile(spec, "ci")))
+    flow = Flow(spec, "ci", corner, tmp_path, workers=workers, cache=BUILD / "cache", log=lambda _: None,
+                carried=carried)
+    found = flow.run(arcs)
     assert flow.decks > 0
     assert flow.reused == flow.decks, f"{flow.decks - flow.reused} decks differ from the CI run's"
-    again = json.loads(json.dumps(results["cells"]["sg13g2_dfrbp_1"]))
-    assert again == stored()
+    again = json.loads(json.dumps(found["cells"]["sg13g2_dfrbp_1"]))
+    path = BUILD / f"results/{corner}/sg13g2_dfrbp_1/contour.json"
+    assert path.is_file(), f"{path} is missing: run the CI profile first (make flow)"
+    assert again == json.loads(path.read_text())
 
 
 def test_missing_or_garbled_results_fail(tmp_path):
@@ -82,7 +90,7 @@ def test_library_gates_judge_what_a_pending_point_leaves(tmp_path, capsys):
     data["D"]["grid"] = [g for g in data["D"]["grid"] if (g["captured"], g["i"], g["j"]) != (0, 0, 0)]
     (target / "sg13g2_dfrbp_1/contour.json").write_text(json.dumps(data))
     status = cli.main(["--build", str(tmp_path / "build"), "--pending", "tests/cases/pending_point",
-                       "liberty", "--profile", "ci", "--check"])
+                       "liberty", "--profile", "ci", "--corner", "tt", "--check"])
     out = capsys.readouterr().out
     lines = [line for line in out.splitlines() if line.startswith("amtail:")]
     print("\n".join(lines))

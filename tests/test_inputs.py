@@ -33,7 +33,7 @@ def test_spec_loads():
     ("max_steps = 20", 'max_steps = "20"', "max_steps"),
     ("max_steps = 20", "max_steps = 61", "max_steps"),
     ("tolerance_ps = 0.1", "tolerance_ps = 0.0009", "tolerance_ps"),
-    ("max_rays = 27", "max_rays = 6", "max_rays"),
+    ("max_rays = 35", "max_rays = 6", "max_rays"),
     ('process = "tt"', 'process = "xx"', "process"),
     ("[criterion]", "[criterium]", "criterium"),
     ("chord_ps = 0.5", "chord_ps = nan", "contour.chord_ps: nan is not a finite number"),
@@ -44,6 +44,9 @@ def test_spec_loads():
     ("offgrid = [[0.0186, 0.0381],", "offgrid = [[0.0186, 0.0381], [0.19, 0.0381],", "offgrid: off-grid point .* outside"),
     ("offgrid = [[0.0186, 0.0381],", "offgrid = [[0.0186, 0.0381], [0.1353, 0.0576],", "offgrid: off-grid point .* on the"),
     ('full_contours = "kit"', 'full_contours = "all"', "full_contours"),
+    ('search = "predicted"', 'search = "secant"', "contour.search: 'secant' is not one of"),
+    ("split_clamp = 0.45", "split_clamp = 0.51", "split_clamp"),
+    ('corners = ["tt", "ss", "ff"]', 'corners = ["tt", "ss", "sf"]', "profiles.ci.corners: sf has no corner entry"),
 ])
 def test_spec_errors_name_the_key(tmp_path, old, new, key):
     with pytest.raises(SpecError, match=key):

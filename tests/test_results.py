@@ -79,7 +79,8 @@ def edit(build, cell, name, change):
 
 
 def liberty(build, capsys, pending="pending_empty", *more):
-    status = cli.main(["--build", str(build), "--pending", str(CASES / pending), "liberty", "--profile", "ci", *more])
+    status = cli.main(["--build", str(build), "--pending", str(CASES / pending), "liberty", "--profile", "ci",
+                       "--corner", "tt", *more])
     out, err = capsys.readouterr()
     print(f"liberty exit {status}: {(out + err).strip()[:400]}")
     library = build / "lib/tt/amtail_tt.lib"
@@ -243,6 +244,15 @@ def test_results_of_another_grid_are_refused(build, capsys):
     assert "constraint_index_2 = [0.0186, 0.0576, 0.0966, 0.1353], the spec now has [0.0186, 0.0576, 0.0966, 0.174]" in text
 
 
+def test_results_of_another_search_are_refused(build, capsys):
+    def change(data):
+        data["D"]["made_under"]["search"] = "halving"
+    edit(build, CELL, "contour.json", change)
+    status, text, library = liberty(build, capsys)
+    assert status == 2 and not library
+    assert "was made with search = halving, the spec now has predicted" in text
+
+
 def test_results_of_another_spec_are_refused(build, capsys):
     edit(build, LOGIC, "arcs.json", lambda data: data["made_under"].__setitem__("spec_digest", "0" * 64))
     status, text, _ = liberty(build, capsys)
@@ -304,8 +314,10 @@ def test_profile_with_an_absent_cell_names_the_key(tmp_path):
 
     text = Path("spec/amtail.toml").read_text()
     flop = text[text.index("[cells.sg13g2_dfrbp_1]"):text.index("[cells.sg13g2_inv_1]")]
-    text = text.replace('cells = ["sg13g2_dfrbp_1"]\ncombinational = ["sg13g2_inv_1"]\ncorners = ["tt"]\nconstraint_index_1 = [0.0186, 0.0576, 0.0966, 0.1353',
-                        'cells = ["nokit_dfrbp_1"]\ncombinational = ["sg13g2_inv_1"]\ncorners = ["tt"]\nconstraint_index_1 = [0.0186, 0.0576, 0.0966, 0.1353', 1)
+    start = text.index("[profiles.ci]")
+    profile = text[start:].replace('cells = ["sg13g2_dfrbp_1"]', 'cells = ["nokit_dfrbp_1"]', 1)
+    assert profile != text[start:], "the CI profile no longer names sg13g2_dfrbp_1"
+    text = text[:start] + profile
     path = tmp_path / "amtail.toml"
     path.write_text(text + "\n" + flop.replace("sg13g2_dfrbp_1", "nokit_dfrbp_1"))
     spec = specs.load(path)

@@ -37,12 +37,15 @@ let maxeval = @MAX_EVALUATIONS@
 let tstep = @STEP@
 let offset = @ANCHOR_OFFSET@
 let dry = @DRY@
+let clampf = @SPLIT_CLAMP@
+let cref = @CARRIED_REFERENCE@
 
 * levels of the data pulse
 let base = vdd*(1 - cap)
 let peak = vdd*cap
 
-* tasks: kind 0 from a fixed origin, 1 a single point, 2 from the anchor
+* tasks: kind 0 from a fixed origin, 1 a single point, 2 from the anchor; secant 1 where the split may
+* come from the push-out of the two ends; scale 1 where the bracket was carried from another corner
 let ntask = @NTASK@
 @TASKS@
 
@@ -68,6 +71,19 @@ let h_ind = @H_IND@
 let neval = 0
 let running = 1
 let u = 0
+let limit = 0
+let ratio = 1
+let split = 0
+let late = 0
+let dlo = -1
+let dhi = -1
+let lok = 0
+let hok = 0
+let wlo = 1
+let whi = 1
+let lastside = 0
+let anchor_delay = -1
+let anchor_late = 0
 
 * An unreadable limit ends the loop at once, because ngspice takes a condition it cannot
 * evaluate as false.
@@ -88,8 +104,31 @@ while running > 0 and neval < maxeval
   if mode = 2
     let u = lo
   end
+  let split = 0
   if mode = 3
     let u = (lo + hi)/2
+    * regula falsi with the Illinois weights, only when the pass end is within the limit and the fail
+    * end captured late with a finite delay; clamped a fraction of the tolerance inside the bracket
+    if t_secant[k] > 0 and lok > 0 and hok > 0
+      let ga = (dlo - limit)*wlo
+      let gb = (dhi - limit)*whi
+      let u = (lo*gb - hi*ga)/(gb - ga)
+      let reach = abs(ds)
+      if abs(dh) > reach
+        let reach = abs(dh)
+      end
+      let cl = clampf*tol/reach
+      if cl > (hi - lo)/2
+        let cl = (hi - lo)/2
+      end
+      if u < lo + cl
+        let u = lo + cl
+      end
+      if u > hi - cl
+        let u = hi - cl
+      end
+      let split = 1
+    end
   end
   if mode > 0 and mode < 4
     let s = s0 + u*ds
@@ -197,9 +236,21 @@ while running > 0 and neval < maxeval
     let delay = 1e-10
     let fin = peak
     let pass = 1
-    if mode > 0
+    let gap = 0
+    if mode > 0 and dry = 1
       let pass = 0
       if @ANALYTIC@
+        let pass = 1
+      end
+    end
+    if mode > 0 and dry = 2
+      let delay = @ANALYTIC_DELAY@
+      if delay <= 0 or not (@ANALYTIC_LEVEL@)
+        let fin = base
+        let gap = vdd
+      end
+      let pass = 0
+      if delay > 0 and delay <= (1 + push)*dref and gap <= final*vdd
         let pass = 1
       end
     end
@@ -269,6 +320,10 @@ while running > 0 and neval < maxeval
     end
   end
   let neval = neval + 1
+  let late = 0
+  if mode > 0 and delay > limit and gap <= final*vdd
+    let late = 1
+  end
 
   * print the evaluation
   let sps = s*1e12
@@ -280,7 +335,7 @@ while running > 0 and neval < maxeval
   let hf = hps - hi_
   let di = floor(dps)
   let df = dps - di
-  echo "EVAL $&k $&steps $&mode $&si $&sf $&hi_ $&hf $&di $&df $&fin $&pass"
+  echo "EVAL $&k $&steps $&mode $&si $&sf $&hi_ $&hf $&di $&df $&fin $&pass $&split"
 
   * reference delay
   if mode = 0
@@ -289,6 +344,10 @@ while running > 0 and neval < maxeval
       quit 1
     end
     let dref = delay
+    let limit = (1 + push)*dref
+    if cref > 0
+      let ratio = dref/cref
+    end
     echo "REF $&di $&df"
     let mode = 1
     let k = -1
@@ -304,6 +363,8 @@ while running > 0 and neval < maxeval
       quit 1
     end
     let anchor_done = 1
+    let anchor_delay = delay
+    let anchor_late = late
     let mode = 1
     let u = 0
     let next = 2
@@ -319,8 +380,15 @@ while running > 0 and neval < maxeval
   * outer end must pass, widening outwards
   if mode = 1 and next < 1 and k >= 0
     if pass > 0
+      let dhi = delay
+      let hok = 1
       if known > 0
         let mode = 3
+        * an inner end at the anchor was simulated once, before the first ray
+        if t_kind[k] = 2 and lo = 0 and dlo < 0
+          let dlo = anchor_delay
+          let lok = anchor_late
+        end
       else
         let mode = 2
       end
@@ -330,6 +398,8 @@ while running > 0 and neval < maxeval
         quit 1
       end
       let lo = hi
+      let dlo = delay
+      let lok = late
       let known = 1
       let hi = hi + 2*width
       let width = 2*width
@@ -341,6 +411,8 @@ while running > 0 and neval < maxeval
   * inner end must fail, widening inwards
   if mode = 2 and next < 1
     if pass < 1
+      let dlo = delay
+      let lok = late
       let mode = 3
     else
       if expand >= maxexp
@@ -348,10 +420,14 @@ while running > 0 and neval < maxeval
         quit 1
       end
       let hi = lo
+      let dhi = delay
+      let hok = 1
       let lo = lo - 2*width
       let width = 2*width
       if t_kind[k] = 2 and lo <= 0
         let lo = 0
+        let dlo = anchor_delay
+        let lok = anchor_late
         let known = 1
         let mode = 3
       end
@@ -364,8 +440,22 @@ while running > 0 and neval < maxeval
   if mode = 3 and next < 1
     if pass > 0
       let hi = u
+      let dhi = delay
+      let hok = 1
+      let whi = 1
+      if lastside = 1
+        let wlo = wlo/2
+      end
+      let lastside = 1
     else
       let lo = u
+      let dlo = delay
+      let lok = late
+      let wlo = 1
+      if lastside = -1
+        let whi = whi/2
+      end
+      let lastside = -1
     end
     let steps = steps + 1
   end
@@ -395,6 +485,7 @@ while running > 0 and neval < maxeval
       let hui = floor(hu)
       let huf = hu - hui
       echo "POINT $&k $&steps $&sli $&slf $&hli $&hlf $&sui $&suf $&hui $&huf"
+      let t_u[k] = hi
       if t_axis[k] = 1
         let s_ind = s0 + hi*ds
       end
@@ -415,13 +506,40 @@ while running > 0 and neval < maxeval
       let expand = 0
       let lo = t_lo[k]
       let hi = t_hi[k]
+      let half = (hi - lo)/2
+      let centre = (lo + hi)/2
+      if t_scale[k] > 0 and cref > 0
+        let centre = ratio*centre
+      end
+      if t_base[k] >= 0
+        let b = t_base[k]
+        let centre = centre + t_u[b]
+      end
+      let lo = centre - half
+      let hi = centre + half
       let width = hi - lo
       let known = t_known[k]
       let ds = t_ds[k]
       let dh = t_dh[k]
       let s0 = t_s0[k]
       let h0 = t_h0[k]
+      let dlo = -1
+      let dhi = -1
+      let lok = 0
+      let hok = 0
+      let wlo = 1
+      let whi = 1
+      let lastside = 0
+      if t_kind[k] = 2 and lo <= 0
+        let lo = 0
+        let known = 1
+      end
       let mode = 1
+      let tli = floor(lo*1e12)
+      let tlf = lo*1e12 - tli
+      let thi = floor(hi*1e12)
+      let thf = hi*1e12 - thi
+      echo "TASK $&k $&tli $&tlf $&thi $&thf"
       if t_kind[k] = 2
         if anchor_done < 1
           let anchor_s = s_ind - offset

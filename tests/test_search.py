@@ -1,0 +1,329 @@
+# Bracketing search along one line: where each split falls and how a predicted bracket starts
+
+import copy
+import math
+
+import pytest
+
+from amtail import contour as contours
+from amtail.contour import AnalyticDelay, Arc, Contour, Prior, Tracer
+from amtail.deck import PS, FIXED, SETUP_AXIS, HOLD_AXIS, Task
+from amtail.errors import ContourError, NgspiceError
+from amtail.flow import Flow, Traced
+
+CELL = "sg13g2_dfrbp_1"
+# the dry deck's reference delay is 100 ps, so a 10% push-out puts the limit at 110 ps
+LIMIT_PS = 110.0
+
+
+def axis_run(kit, spec, folder, delay, lo_ps, hi_ps, level="1", carried_reference=0.0, more=(), scale=0):
+    """One setup-axis task (and any more tasks) through the real deck, with an analytic delay of s."""
+    arc = Arc(CELL, "D", 1, "tt", 0.0186, 0.0186)
+    tracer = Tracer(kit, spec, CELL, arc, folder, None, analytic=AnalyticDelay(delay, level))
+    relax = tracer.relax()
+    tasks = [Task(FIXED, 0.0, relax, 1.0, 0.0, lo_ps * PS, hi_ps * PS, 0, SETUP_AXIS, scale=scale)] + list(more)
+    result, _ = tracer.run(tasks, carried_reference=carried_reference)
+    return result
+
+
+def late_line(root_ps, slope=2.0, window_ps=1000.0):
+    """A delay that crosses the limit at root_ps with the given slope, and captures nothing further than
+    window_ps inside the root."""
+    inside = f"(s gt {root_ps - window_ps}e-12)"
+    return f"{inside}*({LIMIT_PS}e-12 + {slope}*({root_ps}e-12 - s)) - (1 - {inside})"
+
+
+def splits(result, task=0):
+    return [e for e in result.evaluations if e.task == task and e.mode == 3]
+
+
+def replay(result, lo_ps, hi_ps, spec, task=0):
+    """Check every split of one task against the rule: the Illinois point where the pass end is within
+    the limit and the fail end captured late, the midpoint otherwise."""
+    clamp = spec["contour"]["split_clamp"] * spec["contour"]["tolerance_ps"]
+    ends = {}
+    for e in result.evaluations:
+        if e.task != task or e.mode not in (1, 2):
+            continue
+        captured = e.delay > 0 and e.final > 0.6
+        ends["hi" if e.passed else "lo"] = (e.s / PS, e.delay / PS if captured else -1.0)
+    (lo, d_lo), (hi, d_hi) = ends["lo"], ends["hi"]
+    weights = {"lo": 1.0, "hi": 1.0}
+    last = None
+    for e in splits(result, task):
+        s = e.s / PS
+        straddle = 0 < d_hi <= LIMIT_PS < d_lo
+        if straddle:
+            ga, gb = (d_lo - LIMIT_PS) * weights["lo"], (d_hi - LIMIT_PS) * weights["hi"]
+            expected = (lo * gb - hi * ga) / (gb - ga)
+            width = min(clamp, (hi - lo) / 2)
+            expected = min(max(expected, lo + width), hi - width)
+        else:
+            expected = (lo + hi) / 2
+        assert e.secant == straddle, f"split at {s} ps: secant {e.secant}, straddle {straddle}"
+        assert s == pytest.approx(expected, abs=2e-4), f"split at {s} ps, the rule gives {expected}"
+        if e.passed:
+            hi, d_hi = s, e.delay / PS
+            weights["hi"] = 1.0
+            if last == "hi":
+                weights["lo"] /= 2
+            last = "hi"
+        else:
+            lo, d_lo = s, (e.delay / PS if e.delay > 0 and e.final > 0.6 else -1.0)
+            weights["lo"] = 1.0
+            if last == "lo":
+                weights["hi"] /= 2
+            last = "lo"
+    return len(splits(result, task))
+
+
+@pytest.mark.parametrize("lo_ps, hi_ps", [(110.0, 124.0), (116.0, 130.0)])
+def test_split_lands_on_a_straight_push_out_from_either_side(kit, spec, tmp_path, lo_ps, hi_ps):
+    # the fail end's push-out is 2.5 times the pass end's in one case and 0.4 times in the other
+    result = axis_run(kit, spec, tmp_path, late_line(120.03), lo_ps, hi_ps)
+    first = splits(result)[0]
+    assert first.secant
+    assert first.s / PS == pytest.approx(120.03, abs=1e-3)
+    assert first.s / PS != pytest.approx((lo_ps + hi_ps) / 2, abs=1.0)
+    replay(result, lo_ps, hi_ps, spec)
+    assert result.points[0].s_pass / PS - result.points[0].s_fail / PS <= spec["contour"]["tolerance_ps"] + 1e-9
+
+
+def test_ends_on_one_side_of_the_limit_give_the_midpoint(kit, spec, tmp_path):
+    # the fail end fails on its final level with a delay of 105 ps, below the limit
+    result = axis_run(kit, spec, tmp_path, "105e-12", 110.0, 124.0, level="s > 120.03e-12")
+    assert splits(result) and not any(e.secant for e in splits(result))
+    assert splits(result)[0].s / PS == pytest.approx(117.0, abs=1e-6)
+    replay(result, 110.0, 124.0, spec)
+
+
+@pytest.mark.parametrize("root_ps, expected_ps", [(123.99, 124.0 - 0.045), (110.01, 110.0 + 0.045)])
+def test_split_next_to_an_end_is_clamped_inside_the_bracket(kit, spec, tmp_path, root_ps, expected_ps):
+    assert spec["contour"]["split_clamp"] * spec["contour"]["tolerance_ps"] == pytest.approx(0.045)
+    result = axis_run(kit, spec, tmp_path, late_line(root_ps), 110.0, 124.0)
+    first = splits(result)[0]
+    assert first.secant and first.s / PS == pytest.approx(expected_ps, abs=1e-6)
+    replay(result, 110.0, 124.0, spec)
+
+
+def test_trial_that_does_not_capture_falls_back_to_halving(kit, spec, tmp_path):
+    # nothing is captured more than 1.5 ps inside the root, so the first splits halve
+    result = axis_run(kit, spec, tmp_path, late_line(120.03, window_ps=1.5), 100.0, 130.0)
+    first = splits(result)[0]
+    assert not first.secant and first.s / PS == pytest.approx(115.0, abs=1e-6)
+    count = replay(result, 100.0, 130.0, spec)
+    assert any(e.secant for e in splits(result)), "the split never came from the push-out once both ends captured"
+    assert count < 12
+
+
+@pytest.mark.parametrize("lo_ps, hi_ps, mode", [(125.0, 129.0, 2), (105.0, 110.0, 1)])
+def test_bracket_that_does_not_straddle_is_widened(kit, spec, tmp_path, lo_ps, hi_ps, mode):
+    result = axis_run(kit, spec, tmp_path, late_line(120.03), lo_ps, hi_ps)
+    widenings = [e for e in result.evaluations if e.mode == mode]
+    assert len(widenings) >= 2, "the bracket was accepted without being widened"
+    point = result.points[0]
+    assert point.s_fail / PS <= 120.03 + 1e-6 and 120.03 - 1e-6 <= point.s_pass / PS
+    assert point.s_pass - point.s_fail <= spec["contour"]["tolerance_ps"] * PS * (1 + 1e-9)
+
+
+def test_bracket_past_its_widenings_stops_the_deck(kit, spec, tmp_path):
+    tight = copy.deepcopy(spec)
+    tight["contour"]["max_expansions"] = 1
+    with pytest.raises(NgspiceError, match="inner end of task 0 passes after 1 widenings"):
+        axis_run(kit, tight, tmp_path, late_line(120.03), 125.0, 126.0)
+
+
+def test_latch_hold_task_always_halves(kit, spec, tmp_path):
+    arc = Arc(CELL, "D", 1, "tt", 0.0186, 0.0186)
+    tracer = Tracer(kit, spec, CELL, arc, tmp_path, None, analytic=AnalyticDelay(late_line(120.03)))
+    task = Task(FIXED, 0.0, tracer.relax(), 1.0, 0.0, 110.0 * PS, 124.0 * PS, 0, SETUP_AXIS, secant=0)
+    result, _ = tracer.run([task])
+    assert splits(result) and not any(e.secant for e in splits(result))
+    assert splits(result)[0].s / PS == pytest.approx(117.0, abs=1e-6)
+
+
+def test_carried_bracket_is_scaled_and_a_chained_one_counted_from_its_base(kit, spec, tmp_path):
+    # the dry reference is 100 ps and the carried one 50 ps, so a carried middle of 60 ps becomes 120 ps
+    arc = Arc(CELL, "D", 1, "tt", 0.0186, 0.0186)
+    relax = Tracer(kit, spec, CELL, arc, tmp_path, None).relax()
+    chained = Task(FIXED, 0.0, relax, 1.0, 0.0, -1.0 * PS, 3.0 * PS, 0, SETUP_AXIS, base=0)
+    result = axis_run(kit, spec, tmp_path, late_line(120.03), 50.0, 70.0, carried_reference=50e-12,
+                      more=[chained], scale=1)
+    lo, hi = result.starts[0]
+    assert (lo / PS, hi / PS) == (pytest.approx(110.0, abs=1e-6), pytest.approx(130.0, abs=1e-6))
+    found = result.points[0].s_pass / PS
+    lo, hi = result.starts[1]
+    assert (lo / PS, hi / PS) == (pytest.approx(found - 1.0, abs=1e-6), pytest.approx(found + 3.0, abs=1e-6))
+
+
+def test_prediction_error_and_transients_are_counted_by_source(kit, spec, tmp_path):
+    # the bracket's middle is 120 ps and the root 120.03 ps, so the error is the pass end's distance from
+    # 120 ps: at least 0.03 ps and at most 0.03 ps plus the tolerance
+    arc = Arc(CELL, "D", 1, "tt", 0.0186, 0.0186)
+    tracer = Tracer(kit, spec, CELL, arc, tmp_path, None, analytic=AnalyticDelay(late_line(120.03)))
+    task = Task(FIXED, 0.0, tracer.relax(), 1.0, 0.0, 110e-12, 130e-12, 0, SETUP_AXIS, source="grid")
+    result, _ = tracer.run([task])
+    tracer.count_sources(result, [task])
+    grid = tracer.contour.sources["grid"]
+    assert grid["points"] == 1 and len(grid["errors_ps"]) == 1
+    assert 0.03 - 1e-6 <= grid["errors_ps"][0] <= 0.03 + spec["contour"]["tolerance_ps"] + 1e-6
+    assert grid["transients"] == result.count - 1 and tracer.contour.sources["overhead"]["transients"] == 1
+
+
+def test_chained_task_must_follow_its_base(kit, spec, tmp_path):
+    arc = Arc(CELL, "D", 1, "tt", 0.0186, 0.0186)
+    tasks = [Task(FIXED, 0.0, 1e-9, 1.0, 0.0, 0.0, 1e-10, 0, SETUP_AXIS, base=0)]
+    with pytest.raises(ContourError, match="does not come before it"):
+        contours.deck_values(kit, spec, CELL, arc, tasks)
+
+
+# prediction in Python
+
+def traced(angles_ps, anchor=(0.0, 0.0), s_ind=100.0, h_ind=-20.0, written=None, constrained=0.0186,
+           related=0.0186):
+    contour = Contour(Arc(CELL, "D", 1, "tt", constrained, related))
+    contour.anchor = tuple(x * PS for x in anchor)
+    contour.s_ind, contour.h_ind = s_ind * PS, h_ind * PS
+    for angle, s, h in angles_ps:
+        u = math.hypot(s - anchor[0], h - anchor[1]) * PS
+        contour.rays[angle] = (u - 0.05 * PS, u, s * PS, h * PS, 3)
+    contour.written_angle = written
+    return contour
+
+
+def test_chord_prediction_by_hand():
+    # neighbours at (100, 0) and (0, 100) from the anchor at the origin; the chord is s + h = 100, which
+    # the 45 degree ray meets at 50 * sqrt(2) = 70.711 ps
+    contour = traced([(0.0, 100.0, 0.0), (90.0, 0.0, 100.0)])
+    assert contours.chord_distance(contour, 45.0) / PS == pytest.approx(70.7107, abs=1e-4)
+    # linear in angle it would be 100 ps, so the chord is not an interpolation of distances
+    assert contours.interpolate_distance(contour, 45.0) / PS == pytest.approx(100.0)
+
+
+def test_extrapolation_weights_by_hand():
+    # values 10 at 0.0576 and 4 at 0.0186 ns extrapolate to 16 at 0.0966 and to 22 at 0.1356
+    for x, expected in ((0.0966, 16.0), (0.1356, 22.0), (0.0576, 10.0)):
+        w1, w2 = contours.extrapolation(x, 0.0576, 0.0186)
+        assert w1 * 10.0 + w2 * 4.0 == pytest.approx(expected)
+    with pytest.raises(ContourError):
+        contours.extrapolation(0.1, 0.05, 0.05)
+
+
+def test_prior_extrapolates_values_and_distances():
+    near = traced([(30.0, 110.0, 10.0), (60.0, 105.0, 30.0)], s_ind=120.0, h_ind=-10.0, constrained=0.0576)
+    far = traced([(30.0, 100.0, 5.0), (60.0, 95.0, 20.0)], s_ind=100.0, h_ind=-30.0)
+    prior = Prior([near, far], contours.extrapolation(0.0966, 0.0576, 0.0186))
+    assert prior.value(lambda c: c.s_ind) / PS == pytest.approx(140.0)
+    assert prior.value(lambda c: c.h_ind) / PS == pytest.approx(10.0)
+    expected = 2 * contours.interpolate_distance(near, 45.0) - contours.interpolate_distance(far, 45.0)
+    assert prior.distance(45.0) == pytest.approx(expected)
+    # an angle only the nearer contour covers is taken from it alone
+    near.rays[80.0] = (100 * PS, 100.05 * PS, 100 * PS, 90 * PS, 3)
+    assert prior.distance(70.0) == pytest.approx(contours.interpolate_distance(near, 70.0))
+
+
+def flow_for(spec, carried=None):
+    flow = Flow.__new__(Flow)
+    flow.spec = spec
+    flow.carried = carried or {}
+    return flow
+
+
+def test_prior_prefers_the_other_corner_then_a_grid_line(spec):
+    arc = Arc(CELL, "D", 1, "tt", 0.0966, 0.0186)
+    one = traced([(30.0, 110.0, 10.0), (60.0, 105.0, 30.0)], constrained=0.0576)
+    two = traced([(30.0, 100.0, 5.0), (60.0, 95.0, 20.0)], constrained=0.0186)
+    previous = Traced(one, previous=two)
+
+    prior = flow_for(spec).prior(arc, previous)
+    assert prior.source == "grid" and len(prior.contours) == 2
+    assert prior.weights == pytest.approx(contours.extrapolation(0.0966, 0.0576, 0.0186))
+
+    # two earlier points off the arc's grid line give the nearer one alone
+    off = Arc(CELL, "D", 1, "tt", 0.0966, 0.0576)
+    assert len(flow_for(spec).prior(off, previous).contours) == 1
+
+    other = traced([(30.0, 150.0, 10.0), (60.0, 140.0, 40.0)], constrained=0.0966)
+    prior = flow_for(spec, {(CELL, "D", 1, 0.0966, 0.0186): other}).prior(arc, previous)
+    assert prior.source == "corner" and prior.contours == [other] and prior.scale == 1
+
+    halving = copy.deepcopy(spec)
+    halving["contour"]["search"] = "halving"
+    prior = flow_for(halving, {(CELL, "D", 1, 0.0966, 0.0186): other}).prior(arc, previous)
+    assert prior.source == "grid" and prior.contours == [one]
+    assert flow_for(spec).prior(arc, None) is None
+
+
+def test_rays_only_the_prior_covers_are_chained_from_the_root(kit, spec, tmp_path):
+    arc = Arc(CELL, "D", 1, "tt", 0.0186, 0.0186)
+    tracer = Tracer(kit, spec, CELL, arc, tmp_path, None)
+    prior_contour = traced([(40.0, 110.0, 10.0), (50.0, 105.0, 30.0), (60.0, 100.0, 50.0)], written=50.0)
+    prior = Prior([prior_contour])
+    tasks = tracer.ray_tasks([40.0, 50.0, 60.0, 85.0], prior, first=2)
+    by_angle = {t.angle: t for t in tasks}
+    assert by_angle[85.0].source == "cold" and by_angle[85.0].known == 1
+    root = by_angle[50.0]
+    warm = spec["contour"]["warm_bracket_ps"] * PS
+    assert root.source == "grid" and root.base == -1
+    assert (root.hi - root.lo) == pytest.approx(2 * warm)
+    index = {t.angle: 2 + i for i, t in enumerate(tasks)}
+    chord = spec["contour"]["chord_bracket_ps"] * PS
+    for angle in (40.0, 60.0):
+        task = by_angle[angle]
+        assert task.source == "chain" and task.base == index[50.0] and task.base < index[angle]
+        step = prior.distance(angle) - prior.distance(50.0)
+        assert (task.lo + task.hi) / 2 == pytest.approx(step)
+        assert task.hi - task.lo == pytest.approx(2 * chord)
+
+
+def test_halving_search_keeps_the_old_brackets(kit, spec, tmp_path):
+    halving = copy.deepcopy(spec)
+    halving["contour"]["search"] = "halving"
+    arc = Arc(CELL, "D", 1, "tt", 0.0186, 0.0186)
+    tracer = Tracer(kit, halving, CELL, arc, tmp_path, None)
+    prior_contour = traced([(40.0, 110.0, 10.0), (50.0, 105.0, 30.0), (60.0, 100.0, 50.0)], written=50.0)
+    tasks = tracer.ray_tasks([40.0, 50.0, 60.0], Prior([prior_contour]))
+    warm = halving["contour"]["warm_bracket_ps"] * PS
+    for task in tasks:
+        assert task.base == -1 and task.hi - task.lo == pytest.approx(2 * warm)
+        assert (task.lo + task.hi) / 2 == pytest.approx(contours.interpolate_distance(prior_contour, task.angle))
+
+
+def test_predicted_and_halving_searches_agree_on_the_cell(kit, spec, tmp_path):
+    """Independent setup and hold and two rays of sg13g2_dfrbp_1 at the fastest grid point, found by each
+    search from the same starting brackets, agree within the tolerance."""
+    found = {}
+    counts = {}
+    for search in ("predicted", "halving"):
+        chosen = copy.deepcopy(spec)
+        chosen["contour"]["search"] = search
+        arc = Arc(CELL, "D", 1, "tt", 0.0186, 0.0186)
+        tracer = Tracer(kit, chosen, CELL, arc, tmp_path / search, None)
+        relax = tracer.relax()
+        tasks = [Task(FIXED, 0.0, relax, 1.0, 0.0, 100e-12, 140e-12, 0, SETUP_AXIS),
+                 Task(FIXED, relax, 0.0, 0.0, 1.0, -45e-12, -5e-12, 0, HOLD_AXIS)]
+        result, _ = tracer.run(tasks)
+        found[search] = [(p.s_pass / PS, p.h_pass / PS) for p in result.points]
+        counts[search] = result.count
+        print(f"{search}: {result.count} transients, points {found[search]}")
+    tolerance = spec["contour"]["tolerance_ps"]
+    for (s1, h1), (s2, h2) in zip(found["predicted"], found["halving"]):
+        assert abs(s1 - s2) <= tolerance + 1e-9 and abs(h1 - h2) <= tolerance + 1e-9
+
+
+def test_full_contour_from_a_full_prior_is_refined_on_its_own(kit, spec, tmp_path):
+    """A full contour predicted from another full one starts from the fan and is refined until the chord
+    and asymptote rules hold, rather than taking the other's refined angles and filling max_rays."""
+    hyperbola = "s > 100e-12 and h > -20e-12 and (s - 100e-12)*(h + 20e-12) > 9e-22"
+    arc = Arc(CELL, "D", 1, "tt", 0.0186, 0.0186)
+    first = Tracer(kit, spec, CELL, arc, tmp_path / "first", None, analytic=hyperbola).full()
+    second = Tracer(kit, spec, CELL, arc, tmp_path / "second", None, analytic=hyperbola)
+    contour = second.full(None, Prior([first], source="corner"))
+    chord = spec["contour"]["chord_ps"] * PS
+    angles = sorted(contour.rays)
+    assert spec["contour"]["rays"] < len(angles) <= spec["contour"]["max_rays"] + spec["contour"]["knee_iterations"]
+    assert abs(contour.rays[angles[0]][3] - contour.h_ind) <= chord
+    assert abs(contour.rays[angles[-1]][2] - contour.s_ind) <= chord
+    sources = contour.sources
+    # the axes and the root ray are carried; the rest of the fan and every ray beyond it are chained
+    assert sources["corner"]["points"] == 3 and sources["chain"]["points"] >= spec["contour"]["rays"] - 1

@@ -10,10 +10,10 @@ On a fresh machine with the tools below, run from the repository root:
 
 | command | what it does |
 |---|---|
-| `make flow` | installs the Python packages and runs the main job: the CI profile at tt, with its own accuracy gates, written to `build/lib/tt/amtail_tt.lib` |
+| `make flow` | installs the Python packages and runs the main job: the CI profile at tt, ss and ff, with its own accuracy gates, written to `build/lib/CORNER/amtail_CORNER.lib` |
 | `make test` | does the above, then runs the test suite and `signoff run signoff/amtail.toml`; this is what `.ci/run` calls |
 
-`make test` took 18 minutes on a clean clone of commit 027a43f restricted to two cores (see `reports/ci-tt/budget.md`). You can set `JOBS` and `PYTHON` on the make line.
+CI must finish within 60 minutes on two cores, with a quarter to spare. `reports/budget.md` gives the last measurement, made on a clean clone restricted to two cores. You can set `JOBS` and `PYTHON` on the make line.
 
 ## Tools
 
@@ -29,7 +29,7 @@ The kit must lie in `$PDK_ROOT/ihp-sg13g2` (the Makefile defaults `PDK_ROOT` to 
 
 ## Sign-off
 
-`signoff run signoff/amtail.toml` is the project's sign-off. It reads the Liberty just written with OpenSTA and Yosys, simulates its delays, slews, logic and constraints again, and compares delays and slews with the kit's tables. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list, `signoff/pending`, which CI prints. That list also holds every cell, arc, corner and part of the requirements that is not built yet.
+`signoff run signoff/amtail.toml` is the project's sign-off. It reads the Liberty just written at each of the three corners with OpenSTA and Yosys, simulates its delays, slews, logic and constraints again, and compares delays and slews with the kit's tables. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list, `signoff/pending`, which CI prints. That list also holds every cell, arc, corner and part of the requirements that is not built yet.
 
 The setup and hold values are a joint crossing of the contour near its knee, so they are longer than the independent values. The sign-off configuration names them in `[models] differs`, and signoff then checks only that the cell works at them. The project's own gates below judge their accuracy.
 
@@ -41,10 +41,47 @@ The setup and hold values are a joint crossing of the contour near its knee, so 
 | `python3 -m amtail liberty --profile ci [--check]` | write the Liberty again from stored results, and with `--check` run the gates that read it |
 | `python3 -m amtail publish --to reports` | write the short report of the last run, with signoff's verdict and figures, to `reports/PROFILE-CORNER/` |
 | `python3 -m amtail kit` | confirm the cells of the requirements in the kit and record its facts in `build/kit_tt.json` |
+| `python3 -m amtail compare --corner tt --to DIR` | trace and verify one corner's contours with each search, and write their costs side by side to `DIR/report.md` |
 
 The deck templates, the Tcl, the Yosys script and its design are package data, so after `pip install .` the `amtail` command runs from any folder. There you must give `--spec`, `--build` and `--pending`, because they default to paths below the current folder. `tests/test_install.py` runs the copy that `make setup` installed from a folder outside the repository, and fails when that copy differs from the source.
 
 A rerun reuses every ngspice job whose deck and input files are unchanged. Use `--no-cache` to simulate everything again. An interrupt (Ctrl-C or SIGTERM) kills the ngspice runs in progress, starts no further deck and exits with 130, and the next run reuses every job that finished. `amtail kit` exits 1 when a cell it was asked to confirm is absent from the kit.
+
+## Corners
+
+The CI profile characterises `sg13g2_dfrbp_1` and `sg13g2_inv_1` at three corners of the kit's cornerMOSlv models. Each corner reads its thresholds, units and index grids from that corner's kit Liberty header.
+
+| corner | models | supply | temperature | kit Liberty | spread | written margin |
+|---|---|---|---|---|---|---|
+| tt | `mos_tt` | 1.20 V | 25 C | `sg13g2_stdcell_typ_1p20V_25C` | 0.26 ps | 0.75 ps |
+| ss | `mos_ss` | 1.08 V | 125 C | `sg13g2_stdcell_slow_1p08V_125C` | 0.42 ps | 0.7 ps |
+| ff | `mos_ff` | 1.32 V | -40 C | `sg13g2_stdcell_fast_1p32V_m40C` | 0.18 ps | 0.55 ps |
+
+Every corner gets the same delay tables, constraint grid, full contours (at the fastest and the slowest grid point), off-grid check points and accuracy gates, the timed paths included. A smaller constraint grid of only the fastest and the slowest transition of each axis was tried at ss and ff first. It failed the bow and interpolation gates at ff (2.58 ps of failing-side bow, 6 of 6 interpolated trials failed) and the margin budget at ss (9.0 ps), so the written tables would have been unsafe between grid points.
+
+Each corner's margin is its failing-side bow plus the testbench spread plus one bracket tolerance, rounded up to 0.05 ps. The spread of 0.26 ps was measured at tt with a second testbench. At ss and ff it is scaled by the ratio of reference delays at the fastest grid point, which is an estimate.
+
+tt runs first. The brackets of ss and ff start from tt's stored contour of the same point, scaled by the ratio of the two reference delays (see below). A stored tt entry made under another spec, search or grid is not used.
+
+## Contour search
+
+Every point of a contour is found by a bracketing search along a ray from the anchor, or along one skew axis for the independent values. The search ends when both ends of the bracket were simulated, the inner one failing and the outer one passing, and the bracket is at most `tolerance_ps` wide in setup and in hold. A trial that does not capture counts as a failure.
+
+The starting bracket depends on where its prediction came from. The transient counts below are from the tt run of the CI profile in `reports/ci-tt/`.
+
+| source | prediction | starts |
+|---|---|---|
+| chord | the chord of the two traced rays either side, in the same contour | `chord_bracket_ps` (2 ps) either side |
+| chain | the neighbouring ray traced just before, plus the step of the earlier contour between the two angles | 2 ps either side |
+| grid | the two earlier grid points of the same grid line, extrapolated linearly, or the one earlier point | `warm_bracket_ps` (20 ps) either side |
+| corner | the same point at tt, scaled by this deck's reference delay over tt's | 20 ps either side |
+| cold | nothing | the whole axis, or the ray from the anchor to its outer end |
+
+A bracket whose ends do not straddle the contour doubles outwards, both ends simulated, up to `max_expansions` times. Those doublings do not count against `max_steps`.
+
+Inside the bracket the next trial is placed by regula falsi on the push-out, with the Illinois correction (the value at an end that was kept twice in a row is halved), and is clamped `split_clamp` times the tolerance inside the bracket. This split is used only when the pass end's delay is at or below the limit (1 + `pushout_pct`/100 times the reference) and the fail end captured late, with a finite delay above the limit and the output on the captured rail. In every other case the trial is the midpoint, for example when an end did not capture or failed on its final level. A task can also be set to use the midpoint only, which the latch hold searches will need.
+
+The spec's `search = "halving"` brings back the earlier search (every warm bracket 20 ps either side of the nearest earlier value, every split the midpoint) for comparison. `amtail compare` runs both on the same contours in one run.
 
 ## Accuracy gates
 
@@ -81,11 +118,11 @@ The off-grid check points of a profile must sample every interval of both constr
 
 | path | contents |
 |---|---|
-| `build/kit.json` | cells confirmed or absent, header facts, digests of every file the decks load |
+| `build/kit_CORNER.json` | cells confirmed or absent, the corner's header facts, digests of every file the decks load |
 | `build/results/CORNER/CELL/` | `contour.json`, `evaluations.csv` and `arcs.json` |
 | `build/lib/CORNER/amtail_CORNER.lib` | the written library |
 | `build/report/CORNER/` | the run report with its figures |
-| `reports/` | committed short reports, each naming the run that made it |
+| `reports/` | committed short reports, each naming the run that made it: one folder per profile and corner, `ci-corners.md` across the corners, `search/` for the two searches side by side, and `budget.md` |
 
 Every stored result records the digest of the spec file it was made under, and each `contour.json` also records the profile, both constraint axes and the off-grid points. After any change to the spec file, run `amtail run` again before `amtail liberty`. The job cache makes that rerun cheap when no deck changed. No stored value may be NaN or infinite.
 
