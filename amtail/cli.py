@@ -99,7 +99,7 @@ def run(arguments):
         found += more
 
         # report
-        identity = {"profile": arguments.profile, "corner": corner, "jobs": arguments.jobs,
+        identity = {"profile": arguments.profile, "corner": corner, "corners": corners, "jobs": arguments.jobs,
                     "commit": git_commit(), "ngspice": ngspice.version(),
                     "date": datetime.date.today().isoformat(), "spec_digest": spec["digest"],
                     "cache": not arguments.no_cache, "decks": flow.decks, "reused_decks": flow.reused}

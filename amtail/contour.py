@@ -278,8 +278,22 @@ def chord_distance(contour, angle):
     return (rs * (-eh) - rh * (-es)) / determinant
 
 
-def covers(contour, angle):
-    return len(contour.rays) >= 2 and min(contour.rays) <= angle <= max(contour.rays)
+def covers(contour, angle, reach=0.0):
+    """Whether a contour's rays reach an angle, or lie within reach times their own span of it."""
+    if len(contour.rays) < 2:
+        return False
+    low, high = min(contour.rays), max(contour.rays)
+    return low - reach * (high - low) <= angle <= high + reach * (high - low)
+
+
+def extended_distance(contour, angle):
+    """Distance to a contour at an angle, linear in angle between its rays and beyond its outermost two."""
+    angles = sorted(contour.rays)
+    if angles[0] <= angle <= angles[-1]:
+        return interpolate_distance(contour, angle)
+    a, b = angles[:2] if angle < angles[0] else angles[-2:]
+    ua, ub = contour.rays[a][1], contour.rays[b][1]
+    return ua + (ub - ua) * (angle - a) / (b - a)
 
 
 def extrapolation(x, x1, x2):
@@ -298,6 +312,8 @@ class Prior:
     contours: list
     weights: tuple = (1.0,)
     source: str = "grid"
+    # how far beyond its rays, in spans of its own angles, a contour still predicts
+    reach: float = 0.0
 
     @property
     def first(self):
@@ -318,10 +334,10 @@ class Prior:
         return values[0]
 
     def covers(self, angle):
-        return covers(self.first, angle)
+        return covers(self.first, angle, self.reach)
 
     def distance(self, angle):
-        return self.value(lambda c: interpolate_distance(c, angle) if covers(c, angle) else None)
+        return self.value(lambda c: extended_distance(c, angle) if covers(c, angle, self.reach) else None)
 
 
 def polyline(contour, far=1e-6):
@@ -498,7 +514,8 @@ class Tracer:
         return [setup, hold]
 
     def ray_tasks(self, angles, prior=None, first=0, root=None):
-        """Rays with brackets from this contour's own rays, else from the prior, else cold.
+        """Rays with brackets from this contour's own rays (the chord of the two either side, or beyond the
+        outermost one the asymptote of that side), else from the prior, else cold.
 
         In the predicted search, rays that only the prior covers are chained: the one nearest the root
         angle starts from the prior, and each further one from its traced neighbour in the same deck plus
@@ -513,13 +530,17 @@ class Tracer:
             if len(own) >= 2 and own[0] < angle < own[-1]:
                 u = chord_distance(self.contour, angle) if self.predicted else interpolate_distance(self.contour, angle)
                 planned[angle] = decks.ray(angle, u - chord, u + chord, source="chord")
-            elif self.predicted and own and prior is not None and prior.covers(angle) and all(
-                    prior.covers(a) for a in own):
-                # beyond this contour's outermost ray: from that ray plus the prior's step
-                nearest = min(own, key=lambda a: (abs(a - angle), a))
-                u = self.contour.rays[nearest][1] + (prior.distance(angle) - prior.distance(nearest)) * (
-                    self.contour.reference / prior.first.reference if prior.scale else 1.0)
-                planned[angle] = decks.ray(angle, u - chord, u + chord, source="chain")
+            elif self.predicted and own and len(self.contour.axes) == 2:
+                # beyond this contour's outermost ray: where the ray meets the asymptote of that side, 2 ps
+                # either side in the skew that the asymptote fixes
+                theta = math.radians(angle)
+                if angle < own[0]:
+                    u = (self.contour.h_ind - self.contour.anchor[1]) / math.sin(theta)
+                    width = chord / math.sin(theta)
+                else:
+                    u = (self.contour.s_ind - self.contour.anchor[0]) / math.cos(theta)
+                    width = chord / math.cos(theta)
+                planned[angle] = decks.ray(angle, u - width, u + width, source="asymptote")
             elif prior is not None and prior.covers(angle):
                 carried.append(angle)
             else:

@@ -100,18 +100,20 @@ class Flow:
         earlier points of its grid line extrapolated, else the one earlier point, else nothing."""
         predicted = self.spec["contour"]["search"] == "predicted"
         carried = self.carried.get((arc.cell, arc.pin, arc.captured, arc.constrained, arc.related))
+        # the predicted search also extrapolates an earlier contour one span of its angles beyond its rays
+        reach = 1.0 if predicted else 0.0
         if predicted and carried is not None:
-            return Prior([carried], (1.0,), "corner")
+            return Prior([carried], (1.0,), "corner", reach)
         if previous is None or previous.contour is None:
             return None
         first, second = previous.contour, previous.previous
         if predicted and second is not None:
             a, b = first.arc, second.arc
             if arc.related == a.related == b.related and a.constrained != b.constrained:
-                return Prior([first, second], extrapolation(arc.constrained, a.constrained, b.constrained))
+                return Prior([first, second], extrapolation(arc.constrained, a.constrained, b.constrained), reach=reach)
             if arc.constrained == a.constrained == b.constrained and a.related != b.related:
-                return Prior([first, second], extrapolation(arc.related, a.related, b.related))
-        return Prior([first])
+                return Prior([first, second], extrapolation(arc.related, a.related, b.related), reach=reach)
+        return Prior([first], reach=reach)
 
     def trace_job(self, cell, pin, captured, x, y, full, tag, after=None):
         arc = self.arc(cell, pin, captured, x, y)

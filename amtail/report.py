@@ -52,6 +52,7 @@ SOURCES = {
     "cold": "no prediction: the whole ray or axis",
     "chord": "chord of two traced rays of the same contour",
     "chain": "traced neighbour in the same deck plus the earlier contour's step",
+    "asymptote": "the independent value's line, beyond the contour's outermost ray",
     "grid": "earlier grid points (extrapolated in the predicted search)",
     "corner": "the same point at the first corner, scaled by the reference delays",
 }
@@ -107,7 +108,8 @@ def write(folder, results, summary, spec):
     limit = spec["verify"]["contour_ps"]
     margin = spec["corner"][identity["corner"]]["margin_ps"]
     lines = [f"# Amtail run {identity['profile']}-{identity['corner']}", "",
-             f"This report was made by `amtail run --profile {identity['profile']} --corner {identity['corner']} "
+             f"This report was made at the {identity['corner']} corner by `amtail run --profile {identity['profile']} "
+             f"{' '.join('--corner ' + c for c in identity.get('corners', [identity['corner']]))} "
              f"--jobs {identity['jobs']}` at commit {identity['commit']} on {identity['date']}, "
              f"with {identity['ngspice']} and the job cache {'on' if identity['cache'] else 'off'} "
              f"({identity.get('reused_decks', 0)} of {identity.get('decks', 0)} contour decks reused). "

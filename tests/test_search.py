@@ -222,6 +222,19 @@ def test_prior_extrapolates_values_and_distances():
     assert prior.distance(70.0) == pytest.approx(contours.interpolate_distance(near, 70.0))
 
 
+def test_prior_reaches_one_span_beyond_its_rays():
+    # rays at 30 and 60 degrees, 100 and 130 ps out: 70 degrees extrapolates to 140 ps and 0 degrees
+    # to 70 ps; a span of 30 degrees reaches from 0 to 90 degrees
+    contour = traced([(30.0, 100.0, 0.0), (60.0, 130.0, 0.0)])
+    contour.rays = {30.0: (0.0, 100 * PS, 0.0, 0.0, 3), 60.0: (0.0, 130 * PS, 0.0, 0.0, 3)}
+    strict, reaching = Prior([contour]), Prior([contour], reach=1.0)
+    assert not strict.covers(70.0) and reaching.covers(70.0) and reaching.covers(90.0)
+    assert not reaching.covers(-0.1)
+    assert reaching.distance(70.0) / PS == pytest.approx(140.0)
+    assert reaching.distance(0.0) / PS == pytest.approx(70.0)
+    assert reaching.distance(45.0) / PS == pytest.approx(115.0)
+
+
 def flow_for(spec, carried=None):
     flow = Flow.__new__(Flow)
     flow.spec = spec
@@ -236,7 +249,7 @@ def test_prior_prefers_the_other_corner_then_a_grid_line(spec):
     previous = Traced(one, previous=two)
 
     prior = flow_for(spec).prior(arc, previous)
-    assert prior.source == "grid" and len(prior.contours) == 2
+    assert prior.source == "grid" and len(prior.contours) == 2 and prior.reach == 1.0
     assert prior.weights == pytest.approx(contours.extrapolation(0.0966, 0.0576, 0.0186))
 
     # two earlier points off the arc's grid line give the nearer one alone
@@ -250,7 +263,7 @@ def test_prior_prefers_the_other_corner_then_a_grid_line(spec):
     halving = copy.deepcopy(spec)
     halving["contour"]["search"] = "halving"
     prior = flow_for(halving, {(CELL, "D", 1, 0.0966, 0.0186): other}).prior(arc, previous)
-    assert prior.source == "grid" and prior.contours == [one]
+    assert prior.source == "grid" and prior.contours == [one] and prior.reach == 0.0
     assert flow_for(spec).prior(arc, None) is None
 
 
@@ -274,6 +287,21 @@ def test_rays_only_the_prior_covers_are_chained_from_the_root(kit, spec, tmp_pat
         step = prior.distance(angle) - prior.distance(50.0)
         assert (task.lo + task.hi) / 2 == pytest.approx(step)
         assert task.hi - task.lo == pytest.approx(2 * chord)
+
+
+def test_ray_beyond_the_outermost_one_starts_on_the_asymptote(kit, spec, tmp_path):
+    # anchor 50 ps below and left of the independent values: at 10 degrees the hold line h = H_ind lies
+    # 50 / sin(10) = 287.94 ps out, and 2 ps of hold is 11.52 ps along the ray; at 85 degrees the setup
+    # line lies 50 / cos(85) = 573.69 ps out
+    arc = Arc(CELL, "D", 1, "tt", 0.0186, 0.0186)
+    tracer = Tracer(kit, spec, CELL, arc, tmp_path, None)
+    tracer.contour = traced([(30.0, 200.0, 80.0), (60.0, 120.0, 150.0)], anchor=(50.0, 0.0), s_ind=100.0, h_ind=50.0)
+    tracer.contour.axes = {SETUP_AXIS: (0.0, 0.0, 1), HOLD_AXIS: (0.0, 0.0, 1)}
+    low, high = tracer.ray_tasks([10.0, 85.0])
+    assert low.source == high.source == "asymptote"
+    assert (low.lo + low.hi) / 2 / PS == pytest.approx(287.939, abs=1e-3)
+    assert (low.hi - low.lo) / 2 / PS == pytest.approx(11.518, abs=1e-3)
+    assert (high.lo + high.hi) / 2 / PS == pytest.approx(573.686, abs=1e-3)
 
 
 def test_halving_search_keeps_the_old_brackets(kit, spec, tmp_path):

@@ -67,12 +67,13 @@ tt runs first. The brackets of ss and ff start from tt's stored contour of the s
 
 Every point of a contour is found by a bracketing search along a ray from the anchor, or along one skew axis for the independent values. The search ends when both ends of the bracket were simulated, the inner one failing and the outer one passing, and the bracket is at most `tolerance_ps` wide in setup and in hold. A trial that does not capture counts as a failure.
 
-The starting bracket depends on where its prediction came from. The transient counts below are from the tt run of the CI profile in `reports/ci-tt/`.
+The starting bracket depends on where its prediction came from. Each corner's report counts the transients, converged points and prediction errors by source, and `reports/ci-corners.md` sets the corners side by side.
 
 | source | prediction | starts |
 |---|---|---|
 | chord | the chord of the two traced rays either side, in the same contour | `chord_bracket_ps` (2 ps) either side |
-| chain | the neighbouring ray traced just before, plus the step of the earlier contour between the two angles | 2 ps either side |
+| chain | the neighbouring ray traced just before in the same deck, plus the step of the earlier contour between the two angles (extrapolated linearly up to one span of its angles beyond its rays) | 2 ps either side |
+| asymptote | beyond the contour's outermost traced ray, the line of that side's independent value | 2 ps either side in the skew that the line fixes |
 | grid | the two earlier grid points of the same grid line, extrapolated linearly, or the one earlier point | `warm_bracket_ps` (20 ps) either side |
 | corner | the same point at tt, scaled by this deck's reference delay over tt's | 20 ps either side |
 | cold | nothing | the whole axis, or the ray from the anchor to its outer end |
