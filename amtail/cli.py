@@ -161,7 +161,7 @@ def publish_command(arguments):
 
 
 def compare_command(arguments):
-    """Trace and verify the contours of one corner with each search, and write their costs side by side."""
+    """Trace the contours of one corner with each search, check both, and write their costs side by side."""
     import copy
 
     from . import report as report_module

@@ -109,8 +109,8 @@ def write(folder, results, summary, spec):
     margin = spec["corner"][identity["corner"]]["margin_ps"]
     lines = [f"# Amtail run {identity['profile']}-{identity['corner']}", "",
              f"This report was made at the {identity['corner']} corner by `amtail run --profile {identity['profile']} "
-             f"{' '.join('--corner ' + c for c in identity.get('corners', [identity['corner']]))} "
-             f"--jobs {identity['jobs']}` at commit {identity['commit']} on {identity['date']}, "
+             f"--jobs {identity['jobs']}`, which ran the corners {', '.join(identity.get('corners', [identity['corner']]))}, "
+             f"at commit {identity['commit']} on {identity['date']}, "
              f"with {identity['ngspice']} and the job cache {'on' if identity['cache'] else 'off'} "
              f"({identity.get('reused_decks', 0)} of {identity.get('decks', 0)} contour decks reused). "
              f"The library is `{summary['library']}`.", "", "## Gates", ""]
@@ -232,8 +232,9 @@ def write_comparison(folder, found, identity, spec):
     lines = [f"# Contour search compared: {identity['profile']}-{identity['corner']}", "",
              f"This report was made by `amtail compare --profile {identity['profile']} --corner {identity['corner']} "
              f"--jobs {identity['jobs']}` at commit {identity['commit']} on {identity['date']}, with "
-             f"{identity['ngspice']}. One run traced and verified every grid and off-grid contour of the profile "
-             "once with each search, from the same spec.", "",
+             f"{identity['ngspice']}. One run traced every grid and off-grid contour of the profile once with each "
+             "search, from the same spec and with the job cache off. The full contours were then bisected along "
+             "unseen rays, as in a run, and every written pair was simulated.", "",
              "- `halving`: every warm bracket starts warm_bracket_ps either side of the nearest earlier value "
              "(the contour's own rays, else the earlier grid point), and every split is the midpoint. This is "
              "the search that CI ran before the predicted one.",

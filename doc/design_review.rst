@@ -317,3 +317,8 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - low
      - The timed paths, with the Yosys mapping and OpenSTA, run at every corner. They cost about 4 s a corner.
      - The timed-path gate of each corner in the CI run.
+   * - P10
+     - The two searches agree within 0.08 ps on every independent value, yet their written pairs differ by up to 3.9 ps, because the knee angle of the fastest point moved by up to 1.4 degrees where S + H is flat, and every written pair of the table lies on that angle.
+     - medium
+     - None in this change. Both tables pass every gate, since each written pair lies on its own contour plus the margin. The diff must judge the knee by its S + H only (finding C1), and the written angle must come from the committed baseline once there is one (pending row ``summary``).
+     - ``reports/search/report.md``, from one run of both searches.

@@ -13,7 +13,7 @@ On a fresh machine with the tools below, run from the repository root:
 | `make flow` | installs the Python packages and runs the main job: the CI profile at tt, ss and ff, with its own accuracy gates, written to `build/lib/CORNER/amtail_CORNER.lib` |
 | `make test` | does the above, then runs the test suite and `signoff run signoff/amtail.toml`; this is what `.ci/run` calls |
 
-CI must finish within 60 minutes on two cores, with a quarter to spare. `reports/budget.md` gives the last measurement, made on a clean clone restricted to two cores. You can set `JOBS` and `PYTHON` on the make line.
+CI must finish within 60 minutes on two cores, with a quarter to spare. `make test` took 33 minutes on a clean clone of commit 6df51ff restricted to two cores (see `reports/budget.md`). You can set `JOBS` and `PYTHON` on the make line.
 
 ## Tools
 
@@ -41,7 +41,7 @@ The setup and hold values are a joint crossing of the contour near its knee, so 
 | `python3 -m amtail liberty --profile ci [--check]` | write the Liberty again from stored results, and with `--check` run the gates that read it |
 | `python3 -m amtail publish --to reports` | write the short report of the last run, with signoff's verdict and figures, to `reports/PROFILE-CORNER/` |
 | `python3 -m amtail kit` | confirm the cells of the requirements in the kit and record its facts in `build/kit_tt.json` |
-| `python3 -m amtail compare --corner tt --to DIR` | trace and verify one corner's contours with each search, and write their costs side by side to `DIR/report.md` |
+| `python3 -m amtail compare --corner tt --to DIR` | trace one corner's contours with each search, run the unseen-ray and written-pair checks on both, and write their costs side by side to `DIR/report.md` |
 
 The deck templates, the Tcl, the Yosys script and its design are package data, so after `pip install .` the `amtail` command runs from any folder. There you must give `--spec`, `--build` and `--pending`, because they default to paths below the current folder. `tests/test_install.py` runs the copy that `make setup` installed from a folder outside the repository, and fails when that copy differs from the source.
 
