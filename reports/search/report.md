@@ -1,14 +1,14 @@
 # Contour search compared: ci-tt
 
-This report was made by `amtail compare --profile ci --corner tt --jobs 6` at commit 6df51ff on 2026-12-20, with ngspice-45. One run traced and verified every grid and off-grid contour of the profile once with each search, from the same spec.
+This report was made by `amtail compare --profile ci --corner tt --jobs 8` at commit fe3a228 on 2026-12-20, with ngspice-45. One run traced every grid and off-grid contour of the profile once with each search, from the same spec and with the job cache off. The full contours were then bisected along unseen rays, as in a run, and every written pair was simulated.
 
 - `halving`: every warm bracket starts warm_bracket_ps either side of the nearest earlier value (the contour's own rays, else the earlier grid point), and every split is the midpoint. This is the search that CI ran before the predicted one.
 - `predicted`: brackets by source of prediction, and the split from the two ends' push-out where they straddle the limit (see the README).
 
 | search | search transients | converged points | transients a point | worst unseen-ray error (ps) | unseen rays | ngspice CPU seconds of the search |
 |---|---|---|---|---|---|---|
-| predicted | 2919 | 414 | 7.05 | 0.444 | 150 | 583 |
-| halving | 4884 | 416 | 11.74 | 0.431 | 152 | 982 |
+| predicted | 2919 | 414 | 7.05 | 0.444 | 150 | 617 |
+| halving | 4884 | 416 | 11.74 | 0.431 | 152 | 975 |
 
 Transients a point, halving over predicted: 1.67.
 
