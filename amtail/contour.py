@@ -417,9 +417,10 @@ class Tracer:
     """Runs contour decks for one arc, round after round, and keeps what they found.
 
     Brackets are predicted as the spec's search asks. With search = "predicted" a ray between two traced
-    rays of this contour starts chord_bracket_ps either side of their chord, a ray next to one traced in
-    the same deck starts chord_bracket_ps either side of it plus the step of the prior contour between the
-    two angles, and a value carried from another grid point or corner starts warm_bracket_ps either side;
+    rays of this contour starts chord_bracket_ps either side of their chord, a ray beyond its outermost
+    one starts on that side's asymptote, a ray next to one traced in the same deck starts chord_bracket_ps
+    either side of it plus the step of the prior contour between the two angles, and a value carried from
+    another grid point or corner starts warm_bracket_ps either side;
     the split point comes from the two ends' push-out where they straddle the limit. With search =
     "halving" every warm bracket starts warm_bracket_ps either side of the nearest earlier value, as
     before the predicted search, and every split is the midpoint."""
@@ -439,9 +440,10 @@ class Tracer:
         self.round = 0
         self.predicted = spec["contour"]["search"] == "predicted"
 
-    def run(self, tasks, s_ind=0.0, h_ind=0.0, carried_reference=0.0):
+    def run(self, tasks, s_ind=0.0, h_ind=0.0, prior=None):
         if not self.predicted:
             tasks = [replace(task, secant=0) for task in tasks]
+        carried_reference = prior.reference if prior is not None else 0.0
         values, relax = deck_values(self.kit, self.spec, self.cell, self.arc, tasks, s_ind, h_ind,
                                     self.analytic, self.netlist, carried_reference)
         text = decks.render("contour.sp", values)
@@ -557,10 +559,10 @@ class Tracer:
             return tasks
 
         # the root, then outwards on either side, each counted from its neighbour
+        carried = sorted(carried)
         centre = root if root is not None else prior.first.written_angle
         if centre is None:
             centre = carried[len(carried) // 2]
-        carried = sorted(carried)
         start = min(range(len(carried)), key=lambda i: (abs(carried[i] - centre), carried[i]))
         u = prior.distance(carried[start])
         index = {carried[start]: first + len(tasks)}
@@ -583,15 +585,14 @@ class Tracer:
     def first_round(self, angles, prior=None, root=None):
         axes = self.axis_tasks(self.relax(), prior)
         tasks = axes + self.ray_tasks(angles, prior, len(axes), root)
-        result, _ = self.run(tasks, carried_reference=prior.reference if prior is not None else 0.0)
+        result, _ = self.run(tasks, prior=prior)
         self.record(result, tasks)
 
     def more_rays(self, angles, prior=None):
         if not angles:
             return
         tasks = self.ray_tasks(angles, prior)
-        result, _ = self.run(tasks, self.contour.s_ind, self.contour.h_ind,
-                             prior.reference if prior is not None else 0.0)
+        result, _ = self.run(tasks, self.contour.s_ind, self.contour.h_ind, prior)
         if result.anchor is not None and not anchors_equal(result.anchor, self.contour.anchor):
             raise ContourError(f"{self.arc.name}: anchor moved between rounds")
         self.record(result, tasks)

@@ -79,7 +79,7 @@ class Task:
     scale: int = 0
     # index of an earlier task of the same deck whose pass end the bracket is counted from, or -1
     base: int = -1
-    # where the bracket came from: cold, chord, chain, grid or corner
+    # where the bracket came from: cold, chord, asymptote, chain, grid or corner
     source: str = "cold"
 
 

@@ -72,9 +72,9 @@ def source_counts(results):
     return counts
 
 
-def search_figures(results):
+def search_figures(results, counts=None):
     """Transients and converged points of the whole search, references and anchors included."""
-    counts = source_counts(results)
+    counts = source_counts(results) if counts is None else counts
     transients = sum(c["transients"] for c in counts.values())
     points = sum(c["points"] for c in counts.values())
     return transients, points
@@ -82,7 +82,7 @@ def search_figures(results):
 
 def source_table(results):
     counts = source_counts(results)
-    transients, points = search_figures(results)
+    transients, points = search_figures(results, counts)
     rows = []
     for source in sorted(counts, key=lambda s: list(SOURCES).index(s) if s in SOURCES else len(SOURCES)):
         value = counts[source]

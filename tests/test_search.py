@@ -22,7 +22,12 @@ def axis_run(kit, spec, folder, delay, lo_ps, hi_ps, level="1", carried_referenc
     tracer = Tracer(kit, spec, CELL, arc, folder, None, analytic=AnalyticDelay(delay, level))
     relax = tracer.relax()
     tasks = [Task(FIXED, 0.0, relax, 1.0, 0.0, lo_ps * PS, hi_ps * PS, 0, SETUP_AXIS, scale=scale)] + list(more)
-    result, _ = tracer.run(tasks, carried_reference=carried_reference)
+    prior = None
+    if carried_reference:
+        carried = Contour(arc)
+        carried.reference = carried_reference
+        prior = Prior([carried], source="corner")
+    result, _ = tracer.run(tasks, prior=prior)
     return result
 
 
