@@ -35,7 +35,7 @@ def log(text):
 
 def checked(spec, kit, profile_name, corner, results, pending):
     """The stored results that may be judged and written, less what the pending list names."""
-    kept, omitted = stored.check(spec, kit, profile_name, results, gatelib.listed_rows(pending))
+    kept, omitted = stored.check(spec, kit, profile_name, results, gatelib.listed_rows(pending), corner=corner)
     for key in omitted:
         log(f"amtail: {corner}: {key} is on the pending list and left out of the library")
     return kept
@@ -95,7 +95,8 @@ def run(arguments):
         found, kit_rows = gatelib.judge_contours(spec, flow.kit, kept)
         library = write_library(spec, flow.kit, arguments.profile, corner, kept, build)
         more, rows = gatelib.judge_library(
-            spec, flow.kit, corner, kept, library, build / "paths" / corner, flow.stage_seconds, flow.cache)
+            spec, flow.kit, corner, kept, library, build / "paths" / corner, flow.stage_seconds, flow.cache,
+            profile, arguments.jobs)
         found += more
 
         # report
@@ -130,7 +131,7 @@ def liberty_command(arguments):
         if arguments.check:
             found, _ = gatelib.judge_library(spec, kit, corner, kept, library,
                                              Path(arguments.build) / "paths" / f"{corner}-check", {},
-                                             Path(arguments.build) / "cache")
+                                             Path(arguments.build) / "cache", profile, cores())
             status = max(status, gatelib.verdict(found, arguments.pending))
     return status
 
@@ -186,6 +187,44 @@ def compare_command(arguments):
     return 0
 
 
+def probe_command(arguments):
+    """Fixed-skew gaps of the last written library at chosen or randomly drawn points, as a score."""
+    import random
+
+    from .kit import Kit
+
+    spec = speclib.load(arguments.spec)
+    profile = speclib.profile(spec, arguments.profile)
+    corner = arguments.corner
+    kit = Kit(speclib.corner(spec, corner))
+    library = Path(arguments.build) / "lib" / corner / f"amtail_{corner}.lib"
+    if not library.is_file():
+        raise AmtailError(f"{library}: no library; run amtail run first")
+    index_1, index_2 = profile["constraint_index_1"], profile["constraint_index_2"]
+    points = [(int(c), float(x), float(y)) for c, x, y in arguments.point or []]
+
+    # draw points inside the grid, rounded to 0.1 ps of transition
+    draw = random.Random(arguments.seed)
+    for _ in range(arguments.draw):
+        points.append((draw.choice((0, 1)), round(draw.uniform(index_1[0], index_1[-1]), 4),
+                       round(draw.uniform(index_2[0], index_2[-1]), 4)))
+    if not points:
+        raise AmtailError("probe: give --point CAPTURED X Y or --draw N")
+    failed = 0
+    for cell in profile["cells"]:
+        for pin in spec["cells"][cell]["data"]:
+            for captured, x, y in points:
+                rows = gatelib.probe_point(spec, kit, corner, cell, pin, captured, x, y, library,
+                                           Path(arguments.build) / "probe" / corner, Path(arguments.build) / "cache")
+                for row in rows:
+                    failed += not row["passed"]
+                    log(f"amtail: probe {row['arc']} {corner}: {row['varied']} needed at {row['fixed_ps']:.2f} ps is "
+                        f"{row['needed_ps']:.2f} ps, the table gives {row['value_ps']:.2f} ps, gap {row['gap_ps']:+.3f} ps "
+                        f"(bound {row['bound_ps']:.2f} ps) {'pass' if row['passed'] else 'MISS'}")
+    log(f"amtail: probe {corner}: {failed} of {2 * len(points)} fixed-skew gaps past their bound")
+    return 0
+
+
 def kit_command(arguments):
     from .kit import Kit, REQUIRED_CELLS
     spec = speclib.load(arguments.spec)
@@ -233,6 +272,14 @@ def main(argv=None):
     compare_parser.add_argument("--jobs", type=int, default=cores())
     compare_parser.add_argument("--to", default="build/report/search")
     compare_parser.set_defaults(handler=compare_command)
+
+    probe_parser = commands.add_parser("probe", help="fixed-skew gaps of the written library at chosen or drawn points")
+    probe_parser.add_argument("--profile", default="ci")
+    probe_parser.add_argument("--corner", default="tt")
+    probe_parser.add_argument("--point", nargs=3, action="append", metavar=("CAPTURED", "X", "Y"))
+    probe_parser.add_argument("--draw", type=int, default=0)
+    probe_parser.add_argument("--seed", type=int, default=1)
+    probe_parser.set_defaults(handler=probe_command)
 
     kit_parser = commands.add_parser("kit", help="confirm the cells in the kit and record its facts")
     kit_parser.add_argument("--corner", action="append")

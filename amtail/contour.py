@@ -397,18 +397,113 @@ def safe_pair(knee, contour):
     raise ContourError(f"{contour.arc.name}: the written pair did not settle outside the contour")
 
 
-def margin(spec, corner):
-    """Written margin of a corner in seconds; a corner without a measured margin cannot be written."""
-    value = spec["corner"][corner].get("margin_ps")
-    if value is None:
+def margin(spec, corner, captured):
+    """Written margin of a corner and captured value in seconds, the lesser fixed-skew gap of every written
+    pair. A corner without a measured margin cannot be written."""
+    values = spec["corner"][corner].get("margin_ps")
+    if values is None:
         raise ContourError(f"{spec.get('path', 'spec')}: corner.{corner}.margin_ps: no measured margin for this corner")
-    return value * PS
+    return values[captured] * PS
 
 
 def with_margin(pair, angle, distance):
     """The pair moved a distance further out along the ray at its angle."""
     theta = math.radians(angle)
     return pair[0] + distance * math.cos(theta), pair[1] + distance * math.sin(theta)
+
+
+def crossing_at(line, varied, fixed, independent):
+    """Where a polyline of the contour meets a line of one fixed skew: the hold needed at a setup, or the
+    setup needed at a hold, in the line's own unit.
+
+    The crossing farthest out is taken, because every point beyond it along the line passes. A line that
+    stays below the independent value of its fixed skew never passes, so it gives None."""
+    if varied == "hold":
+        along, across = 0, 1
+    elif varied == "setup":
+        along, across = 1, 0
+    else:
+        raise ContourError(f"{varied!r} is neither setup nor hold")
+    if fixed < independent:
+        return None
+    found = []
+    for first, second in zip(line, line[1:]):
+        low, high = sorted((first[along], second[along]))
+        if not low <= fixed <= high:
+            continue
+        if first[along] == second[along]:
+            found.append(max(first[across], second[across]))
+        else:
+            share = (fixed - first[along]) / (second[along] - first[along])
+            found.append(first[across] + share * (second[across] - first[across]))
+    return max(found) if found else None
+
+
+def fixed_skew_gaps(contour, pair, line=None):
+    """Hold of a pair less the hold needed at its setup, and setup less the setup needed at its hold, read
+    from the traced contour. A value below its independent value has no gap, and gives minus infinity."""
+    line = line or polyline(contour)
+    needed_hold = crossing_at(line, "hold", pair[0], contour.s_ind)
+    needed_setup = crossing_at(line, "setup", pair[1], contour.h_ind)
+    return (-math.inf if needed_hold is None else pair[1] - needed_hold,
+            -math.inf if needed_setup is None else pair[0] - needed_setup)
+
+
+# enough halvings to place the written pair far below a femtosecond
+MARGIN_HALVINGS = 60
+
+
+def written_pair(contour, angle, margin):
+    """The crossing of the ray at an angle out of every dip, and that pair moved out along the same ray
+    until both of its fixed-skew gaps to the traced contour are at least the margin.
+
+    A timing tool reads the hold at the written setup and the setup at the written hold, so the margin is
+    set in that frame. Near the knee one distance along the ray shows as up to 1.4 times as much in one
+    skew, so the distance is found by bisection on the traced contour."""
+    value = contour.rays[angle]
+    pair = safe_pair((value[2], value[3]), contour)
+    if margin <= 0.0:
+        return pair, pair
+    line = polyline(contour)
+
+    def least(distance):
+        return min(fixed_skew_gaps(contour, with_margin(pair, angle, distance), line))
+
+    # bracket the distance, then halve it
+    low, high = 0.0, margin
+    for _ in range(MARGIN_HALVINGS):
+        if least(high) >= margin:
+            break
+        low, high = high, 2 * high
+    else:
+        raise ContourError(f"{contour.arc.name}: no distance along the ray at {angle:g} degrees gives a "
+                           f"fixed-skew margin of {margin / PS:g} ps")
+    if least(low) >= margin:
+        return pair, with_margin(pair, angle, low)
+    for _ in range(MARGIN_HALVINGS):
+        middle = (low + high) / 2
+        if least(middle) >= margin:
+            high = middle
+        else:
+            low = middle
+    return pair, with_margin(pair, angle, high)
+
+
+def open_gaps(points, s_ind, h_ind, chord):
+    """Crossings by angle that lie more than chord off the chord of their neighbours, or for the outermost
+    two off their asymptote, as (distance, angle, side) with side "chord", "hold" or "setup"."""
+    ordered = sorted(points)
+    gaps = []
+    for left, angle, right in zip(ordered, ordered[1:], ordered[2:]):
+        gap = chord_gap(points[angle], points[left], points[right])
+        if gap > chord:
+            gaps.append((gap, angle, "chord"))
+    low, high = ordered[0], ordered[-1]
+    if abs(points[low][1] - h_ind) > chord:
+        gaps.append((abs(points[low][1] - h_ind), low, "hold"))
+    if abs(points[high][0] - s_ind) > chord:
+        gaps.append((abs(points[high][0] - s_ind), high, "setup"))
+    return gaps
 
 
 # Runs
@@ -599,31 +694,50 @@ class Tracer:
 
     def refine(self, prior=None):
         """Rays either side of every point that lies off its neighbours' chord, and towards an axis
-        until its asymptote holds."""
+        until its asymptote holds. A gap still open when max_rays or the spacing floor stops the rays
+        leaves the contour unconverged."""
         contour_spec = self.spec["contour"]
         chord = contour_spec["chord_ps"] * PS
         while True:
+            # check what was traced
             points = {a: (v[2], v[3]) for a, v in self.contour.rays.items()}
+            if not points:
+                raise ContourError(f"{self.arc.name}: no traced ray to refine")
+            values = [x for point in points.values() for x in point] + [self.contour.s_ind, self.contour.h_ind]
+            if not all(math.isfinite(x) for x in values):
+                raise ContourError(f"{self.arc.name}: a traced crossing or independent value is not a number")
+
+            # ask for rays either side of an off-chord point and halfway to an axis
+            gaps = open_gaps(points, self.contour.s_ind, self.contour.h_ind, chord)
             ordered = sorted(points)
             wanted = {}
-            for index in range(1, len(ordered) - 1):
-                left, angle, right = ordered[index - 1], ordered[index], ordered[index + 1]
-                gap = chord_gap(points[angle], points[left], points[right])
-                if gap > chord:
-                    for a, b in ((left, angle), (angle, right)):
+            for gap, angle, side in gaps:
+                if side == "chord":
+                    index = ordered.index(angle)
+                    for a, b in ((ordered[index - 1], angle), (angle, ordered[index + 1])):
                         if b - a >= 2 * MIN_SPACING_DEG:
                             middle = round((a + b) / 2, 6)
                             wanted[middle] = max(wanted.get(middle, 0.0), gap)
-            low, high = ordered[0], ordered[-1]
-            if abs(points[low][1] - self.contour.h_ind) > chord and low >= 2 * MIN_SPACING_DEG:
-                wanted[round(low / 2, 6)] = float("inf")
-            if abs(points[high][0] - self.contour.s_ind) > chord and 90.0 - high >= 2 * MIN_SPACING_DEG:
-                wanted[round((high + 90.0) / 2, 6)] = float("inf")
+                elif side == "hold" and angle >= 2 * MIN_SPACING_DEG:
+                    wanted[round(angle / 2, 6)] = float("inf")
+                elif side == "setup" and 90.0 - angle >= 2 * MIN_SPACING_DEG:
+                    wanted[round((angle + 90.0) / 2, 6)] = float("inf")
             room = contour_spec["max_rays"] - len(points)
             new = sorted(wanted, key=lambda a: (-wanted[a], a))[:max(room, 0)]
-            if not new:
-                return
-            self.more_rays(sorted(new), prior)
+            if new:
+                self.more_rays(sorted(new), prior)
+                continue
+
+            # refuse a contour left with an open gap
+            if gaps:
+                gap, angle, side = max(gaps)
+                what = "chord gap" if side == "chord" else f"distance from the {side} asymptote"
+                limit = (f"max_rays = {contour_spec['max_rays']}" if room <= 0
+                         else f"the {MIN_SPACING_DEG:g} degree spacing floor")
+                raise NotConverged(
+                    f"{self.arc.name}: refinement stopped by {limit} at {len(points)} rays with a {what} of "
+                    f"{gap / PS:.3f} ps at {angle:g} degrees, above chord_ps = {contour_spec['chord_ps']:g}")
+            return
 
     def place_knee(self, prior=None):
         """Rays at the parabola's vertex until it lands on a traced ray, up to the spec's count."""
@@ -644,10 +758,9 @@ class Tracer:
         angle = previous.written_angle if previous is not None else self.contour.knee_angle
         if angle not in self.contour.rays:
             self.more_rays([angle], prior)
-        value = self.contour.rays[angle]
         self.contour.written_angle = angle
-        self.contour.pair = safe_pair((value[2], value[3]), self.contour)
-        self.contour.written = with_margin(self.contour.pair, angle, margin(self.spec, self.arc.corner))
+        distance = margin(self.spec, self.arc.corner, self.arc.captured)
+        self.contour.pair, self.contour.written = written_pair(self.contour, angle, distance)
 
     def full(self, previous=None, prior=None):
         """The whole contour. previous is the table's earlier point of this corner, whose written angle

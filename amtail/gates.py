@@ -1,5 +1,6 @@
 # Accuracy gates
 
+import math
 import time
 from dataclasses import dataclass
 from pathlib import Path
@@ -8,6 +9,7 @@ from . import constraints, libread, ngspice, paths, tools, verify
 from .contour import Arc, Tracer
 from .deck import PS
 from .errors import GateError
+from .jobs import Job, run_all
 from .liberty import CONSTRAINT_TABLES
 from . import tables
 from .tables import bilinear, within
@@ -129,6 +131,8 @@ def offgrid_values(liberty_path, cell, pin, related, entry, time_unit):
         x, y = point["constrained"], point["related"]
         setup_table, hold_table = CONSTRAINT_TABLES[point["captured"]]
         direct = point["contour"]["pair_ps"]
+        theta = math.radians(point["contour"]["written_angle"])
+        along = []
         for index, (kind, table_name) in enumerate((("setup_rising", setup_table), ("hold_rising", hold_table))):
             if (kind, table_name) not in written:
                 raise GateError(f"{liberty_path}: no {kind} {table_name} on {cell}/{pin}")
@@ -138,26 +142,48 @@ def offgrid_values(liberty_path, cell, pin, related, entry, time_unit):
             rows.append({"arc": point["contour"]["arc"], "captured": point["captured"], "kind": kind,
                          "direct_ps": direct[index], "table_ps": table, "pair_table_ps": pair,
                          "gap_ps": table - direct[index], "pair_gap_ps": pair - direct[index]})
+            along.append((table - direct[index]) * (math.cos(theta), math.sin(theta))[index])
+        for row in rows[-2:]:
+            row["along_ray_ps"] = sum(along)
     if not rows:
         raise GateError(f"{cell}: no knee was checked off the grid")
     return rows
 
 
 def offgrid_gate(cell, pin, rows, spec):
-    """Written tables between grid points against the contour pair found there, margin included."""
+    """Written tables between grid points as a timing tool reads them: the hold needed at the written setup
+    against the written hold, and the setup needed at the written hold against the written setup."""
     pct = spec["verify"]["interp_pct"]
     floor = spec["verify"]["interp_ps"]
-    if not rows:
-        raise GateError(f"{cell}/{pin}: no off-grid value to judge")
-    failed = [r for r in rows if not within(r["direct_ps"], r["table_ps"], pct, floor)]
-    worst = verify.worst([abs(r["gap_ps"]) for r in rows])
-    return Gate(f"off-grid pairs {cell}/{pin}", worst, floor, "ps", not failed,
-                f"worst gap over {len(rows)} values, margin included; bound is {pct:g}% or {floor:g} ps",
+    written = [r for r in rows if r["table"] == "written"]
+    if not written:
+        raise GateError(f"{cell}/{pin}: no fixed-skew gap of the written tables to judge")
+    open_rows = [r for r in written if r["needed_ps"] is None]
+    decided = [r for r in written if r["needed_ps"] is not None]
+    failed = [r for r in decided if not within(r["needed_ps"], r["value_ps"], pct, floor)]
+    worst = verify.worst([abs(r["gap_ps"]) for r in decided]) if decided else 0.0
+    detail = f"worst fixed-skew gap over {len(written)} values, margin included; bound is {pct:g}% or {floor:g} ps"
+    named = [f"{r['arc']} {r['varied']} ({r['note']})" for r in open_rows]
+    named += [f"{r['arc']} {r['varied']} {r['gap_ps']:+.3f} ps" for r in failed]
+    if named:
+        detail += ": " + ", ".join(named)
+    return Gate(f"off-grid pairs {cell}/{pin}", worst, floor, "ps", not failed and not open_rows, detail,
                 key="checks:offgrid_pair")
 
 
+def passing_bows(rows, captured, varied):
+    """Gaps of the contour-pair table on the passing side, for one captured value and one varied skew."""
+    found = [r for r in rows if r["table"] == "contour pair" and r["captured"] == captured and r["varied"] == varied]
+    if not found:
+        raise GateError(f"no off-grid {varied} gap of the contour-pair table for captured {captured}")
+    if any(r["needed_ps"] is None for r in found):
+        raise GateError(f"an off-grid {varied} gap of the contour-pair table for captured {captured} is undecided")
+    return max(0.0, max(r["gap_ps"] for r in found))
+
+
 def margin_gate(cell, pin, entry, rows, spec):
-    """Margin, bracket and the worst passing-side bow must fit the bound of every written value."""
+    """At every grid point the written value's own fixed-skew gap to its contour, the bracket and the worst
+    passing-side bow between grid points must fit the value's bound."""
     pct = spec["verify"]["interp_pct"]
     floor = spec["verify"]["interp_ps"]
     tolerance = spec["contour"]["tolerance_ps"]
@@ -166,36 +192,71 @@ def margin_gate(cell, pin, entry, rows, spec):
     worst, least, failed = 0.0, float("inf"), []
     for point in entry["grid"]:
         summary = point["contour"]
-        for index, kind in enumerate(("setup_rising", "hold_rising")):
-            bows = [r["pair_gap_ps"] for r in rows if r["captured"] == point["captured"] and r["kind"] == kind]
-            if not bows:
-                raise GateError(f"{cell}/{pin}: no off-grid {kind} value for captured {point['captured']}")
-            value = summary["written_ps"][index]
-            error = (value - summary["pair_ps"][index]) + tolerance + max(0.0, max(bows))
+        written = summary["written_ps"]
+        for index, (kind, varied) in enumerate((("setup_rising", "setup"), ("hold_rising", "hold"))):
+            value, fixed = written[index], written[1 - index]
+            needed = verify.crossing_at(summary, varied, fixed)
+            if needed is None:
+                raise GateError(f"{summary['arc']}: the written {('hold', 'setup')[index]} lies below its independent value")
+            error = (value - needed) + tolerance + passing_bows(rows, point["captured"], varied)
             limit = tables.bound(value, pct, floor)
             worst, least = max(worst, error), min(least, limit)
             if error > limit:
                 failed.append(f"{summary['arc']} {kind}")
     return Gate(f"margin budget {cell}/{pin}", worst, least, "ps", not failed,
-                "margin, bracket and worst passing-side bow" + (": " + ", ".join(failed) if failed else ""),
-                key="checks:margin")
+                "fixed-skew gap of the written value at its grid point, bracket and worst passing-side bow"
+                + (": " + ", ".join(failed) if failed else ""), key="checks:margin")
+
+
+def corner_spread(spec, corner):
+    value = spec["corner"][corner].get("spread_ps")
+    if value is None:
+        raise GateError(f"corner {corner} has no measured spread_ps")
+    return value
+
+
+def undecided(rows):
+    return [f"{r['arc']} {r['varied']} ({r['note']})" for r in rows if r["needed_ps"] is None]
 
 
 def bow_gates(cell, pin, rows, spec, corner):
-    """The contour-pair table may lie inside the contour by the spec's bow at most, and the margin covers it."""
-    if not rows:
-        raise GateError(f"{cell}/{pin}: no bow was measured")
+    """The contour-pair table may lie inside the contour by the spec's bow at most, and every gap of the
+    written tables must still be as wide as the testbench spread, both read at a fixed skew."""
+    pairs = [r for r in rows if r["table"] == "contour pair"]
+    written = [r for r in rows if r["table"] == "written"]
+    if not pairs or not written:
+        raise GateError(f"{cell}/{pin}: no fixed-skew gap was measured")
     limit = spec["verify"]["bow_ps"]
-    spread = spec["corner"][corner].get("spread_ps", spec["verify"]["spread_ps"])
-    margin = spec["corner"][corner].get("margin_ps")
-    if margin is None:
+    spread = corner_spread(spec, corner)
+    if spec["corner"][corner].get("margin_ps") is None:
         raise GateError(f"corner {corner} has no margin_ps")
-    inside = max(0.0, -min(r["bow_ps"] for r in rows))
-    return [Gate(f"failing-side bow {cell}/{pin}", inside, limit, "ps", inside <= limit,
-                 f"over {len(rows)} off-grid pairs, along each pair's own ray", key="checks:bow"),
-            Gate(f"margin cover {cell}/{pin}", inside + spread, margin, "ps", inside + spread <= margin,
-                 f"failing-side bow plus {spread:g} ps of testbench spread against the written margin",
-                 key="checks:margin")]
+
+    # failing-side bow
+    open_pairs = undecided(pairs)
+    inside = max([0.0] + [-r["gap_ps"] for r in pairs if r["needed_ps"] is not None])
+    bow = Gate(f"failing-side bow {cell}/{pin}", inside, limit, "ps", inside <= limit and not open_pairs,
+               f"over {len(pairs)} fixed-skew gaps of the contour-pair table"
+               + (": undecided " + ", ".join(open_pairs) if open_pairs else ""), key="checks:bow")
+
+    # margin cover
+    open_written = undecided(written)
+    decided = [r["gap_ps"] for r in written if r["needed_ps"] is not None]
+    least = min(decided) - spread if decided else 0.0
+    cover = Gate(f"margin cover {cell}/{pin}", least, 0.0, "ps", bool(decided) and least >= 0.0 and not open_written,
+                 f"least fixed-skew gap of the written tables less {spread:g} ps of testbench spread"
+                 + (": undecided " + ", ".join(open_written) if open_written else ""), key="checks:margin")
+    return [bow, cover]
+
+
+def spread_gate(cell, pin, rows, spec, corner):
+    """The two testbenches at the same grid points must agree within the spread the margin is set from."""
+    if not rows:
+        raise GateError(f"{cell}/{pin}: the second testbench ran at no grid point")
+    limit = corner_spread(spec, corner)
+    worst = verify.worst([abs(r["difference_ps"]) for r in rows])
+    return Gate(f"testbench spread {cell}/{pin}", worst, limit, "ps", worst <= limit,
+                f"worst difference of the needed skews over {len(rows)} searches at {len({r['arc'] for r in rows})} "
+                "grid points", key="checks:spread")
 
 
 def trial_outcome(row):
@@ -223,6 +284,7 @@ ACCURACY_CHECKS = {
     "checks:interpolated_pair": "interpolated pairs at off-grid points",
     "checks:offgrid_pair": "written tables against the direct pair between grid points",
     "checks:bow": "failing-side bow of the contour-pair table",
+    "checks:spread": "spread between the two testbenches",
     "checks:margin": "written margin against the bow and the accuracy bound",
     "checks:sta_constraints": "OpenSTA's reading of the written setup and hold",
     "checks:kit_median": "independent setup and hold against the kit's tables",
@@ -296,67 +358,208 @@ def judge_contours(spec, kit, results):
     return found, kit_rows
 
 
-def simulate_pairs(spec, kit, corner, cell, pin, entry, offgrid, folder, cache):
-    """Simulate the pair that the written tables give between grid points, as STA will use it, and measure
-    how far the contour-pair table lies from the contour there."""
+def offgrid_searches(values, summary):
+    """The fixed-skew searches of one off-grid point, for the written tables and for the contour-pair table:
+    the hold needed at the table's setup and the setup needed at its hold, as (table, varied, fixed, value,
+    predicted) in ps. The prediction is read from the point's own contour, and is None where the line
+    never passes."""
+    setup, hold = values
+    found = []
+    for table, key in (("written", "table_ps"), ("contour pair", "pair_table_ps")):
+        s, h = setup[key], hold[key]
+        for varied, fixed, value in (("hold", s, h), ("setup", h, s)):
+            found.append((table, varied, fixed, value, verify.crossing_at(summary, varied, fixed)))
+    return found
+
+
+def check_offgrid_point(spec, kit, corner, cell, pin, point, values, folder, cache):
+    """Simulate the pair that the written tables give at one off-grid point, as a timing tool will use it,
+    and find the skews needed at each value of the written and of the contour-pair table."""
     pct = spec["verify"]["interp_pct"]
     floor = spec["verify"]["interp_ps"]
-    rows, bows = [], []
-    for point in entry["offgrid"]:
-        arc = Arc(cell, pin, point["captured"], corner, point["constrained"], point["related"])
-        values = [r for r in offgrid if r["arc"] == arc.name]
-        if [r["kind"] for r in values] != ["setup_rising", "hold_rising"]:
-            raise GateError(f"{arc.name}: the off-grid values hold no single setup and hold")
-        s_pair, h_pair = (r["table_ps"] * PS for r in values)
-        tracer = Tracer(kit, spec, cell, arc, folder / arc.name.replace("/", "_"), cache)
+    half = spec["verify"]["gap_bracket_ps"] * PS
+    arc = Arc(cell, pin, point["captured"], corner, point["constrained"], point["related"])
+    if [r["kind"] for r in values] != ["setup_rising", "hold_rising"]:
+        raise GateError(f"{arc.name}: the off-grid values hold no single setup and hold")
+    s_pair, h_pair = (r["table_ps"] * PS for r in values)
+    tracer = Tracer(kit, spec, cell, arc, folder / arc.name.replace("/", "_"), cache)
 
-        # A table that misses the direct pair beyond its bound is wrong already, and a slipped unit
-        # would make each transient hundreds of nanoseconds long, so its trials fail unsimulated.
-        if not all(within(r["direct_ps"], r["table_ps"], pct, floor) for r in values):
-            rows += [{"trial": trial, "s_ps": s_pair / PS, "h_ps": h_pair / PS, "passed": False, "delay_ps": None,
-                      "reference_ps": None, "arc": arc.name} for trial in ("pair", "setup", "hold")]
+    # A table that misses the direct pair beyond its bound is wrong already, and a slipped unit
+    # would make each transient hundreds of nanoseconds long, so its trials fail unsimulated.
+    trusted = all(within(r["direct_ps"], r["table_ps"], pct, floor) for r in values)
+    if not trusted:
+        trials = [{"trial": trial, "s_ps": s_pair / PS, "h_ps": h_pair / PS, "passed": False, "delay_ps": None,
+                   "reference_ps": None, "arc": arc.name} for trial in ("pair", "setup", "hold")]
+    else:
+        trials = [dict(row, arc=arc.name) for row in verify.pair_trials(tracer, s_pair, h_pair, tracer.relax())]
+
+    # fixed-skew searches
+    searches = offgrid_searches(values, point["contour"])
+    chosen = [index for index, (table, _, _, _, predicted) in enumerate(searches)
+              if predicted is not None and (trusted or table != "written")]
+    brackets = {}
+    if chosen:
+        found, _ = verify.needed_skews(tracer, [(searches[i][1], searches[i][2] * PS, searches[i][4] * PS)
+                                                for i in chosen], half)
+        brackets = dict(zip(chosen, found))
+    gaps = []
+    for index, (table, varied, fixed, value, predicted) in enumerate(searches):
+        row = {"arc": arc.name, "captured": arc.captured, "table": table, "varied": varied, "fixed_ps": fixed,
+               "value_ps": value, "needed_ps": None, "fail_ps": None, "gap_ps": None,
+               "bound_ps": tables.bound(value, pct, floor), "note": ""}
+        if index in brackets:
+            fail, passed = brackets[index]
+            row.update(needed_ps=passed / PS, fail_ps=fail / PS, gap_ps=value - passed / PS,
+                       bound_ps=tables.bound(passed / PS, pct, floor))
+        elif predicted is None:
+            row["note"] = f"no {varied} captures at this {('setup', 'hold')[varied == 'setup']}"
         else:
-            for row in verify.pair_trials(tracer, s_pair, h_pair, tracer.relax()):
-                rows.append(dict(row, arc=arc.name))
-
-        # bow of the contour-pair table
-        pair = [r["pair_table_ps"] * PS for r in values]
-        bows.append(dict(verify.bow(tracer, point["contour"], pair), arc=arc.name))
-    if not rows:
-        raise GateError(f"{cell}/{pin}: no off-grid point to simulate")
-    return rows, bows
+            row["note"] = "not simulated, the table misses the direct pair"
+        gaps.append(row)
+    return trials, gaps
 
 
-def judge_library(spec, kit, corner, results, library, folder, stage_seconds, cache=None):
+def testbench_points(profile, entry):
+    """Grid points of one pin at which both testbenches find the needed skews, for every captured value
+    that the library holds."""
+    wanted = [tuple(p) for p in profile["testbench_points"]]
+    found = []
+    for captured in sorted({p["captured"] for p in entry["grid"]}, reverse=True):
+        points = {(p["constrained"], p["related"]): p for p in entry["grid"] if p["captured"] == captured}
+        missing = [p for p in wanted if p not in points]
+        if missing:
+            raise GateError(f"captured {captured}: testbench point {missing[0]} is not a stored grid point")
+        found += [points[p] for p in wanted]
+    return found
+
+
+def spread_point(spec, kit, corner, cell, pin, point, folder, cache):
+    """The hold needed at the written setup and the setup needed at the written hold of one grid point,
+    found by the contour deck and by the second testbench."""
+    from . import testbench
+
+    half = spec["verify"]["gap_bracket_ps"]
+    summary = point["contour"]
+    arc = Arc(cell, pin, point["captured"], corner, point["constrained"], point["related"])
+    setup, hold = summary["written_ps"]
+    searches = [("hold", setup, verify.crossing_at(summary, "hold", setup)),
+                ("setup", hold, verify.crossing_at(summary, "setup", hold))]
+    if any(predicted is None for _, _, predicted in searches):
+        raise GateError(f"{arc.name}: a written value lies below its independent value")
+    place = folder / arc.name.replace("/", "_")
+    tracer = Tracer(kit, spec, cell, arc, place / "contour_deck", cache)
+    brackets, _ = verify.needed_skews(tracer, [(v, f * PS, p * PS) for v, f, p in searches], half * PS)
+
+    rows = []
+    for (varied, fixed, predicted), (_, passed) in zip(searches, brackets):
+        search = testbench.hold_at_setup if varied == "hold" else testbench.setup_at_hold
+        second = search(kit, spec, arc, fixed * PS, (predicted - half) * PS, (predicted + half) * PS,
+                        place / f"testbench_{varied}", cache)
+        rows.append({"arc": arc.name, "captured": arc.captured, "varied": varied, "fixed_ps": fixed,
+                     "contour_deck_ps": passed / PS, "testbench_ps": second["pass_ps"],
+                     "difference_ps": second["pass_ps"] - passed / PS, "testbench_runs": second["runs"]})
+    return rows
+
+
+def probe_point(spec, kit, corner, cell, pin, captured, x, y, library, folder, cache):
+    """Fixed-skew gaps of a written library at any point inside its grid, with no contour traced there.
+
+    Each search starts at the table value less the bracket, and widens where that misses."""
+    pct = spec["verify"]["interp_pct"]
+    floor = spec["verify"]["interp_ps"]
+    half = spec["verify"]["gap_bracket_ps"]
+    related = spec["cells"][cell]["clock"]
+    _, written = written_tables(library, cell, pin, related)
+    values = []
+    for kind, table_name in zip(("setup_rising", "hold_rising"), CONSTRAINT_TABLES[captured]):
+        if (kind, table_name) not in written:
+            raise GateError(f"{library}: no {kind} {table_name} on {cell}/{pin}")
+        values.append(bilinear(*written[(kind, table_name)], x, y) * kit.time_unit / PS)
+    arc = Arc(cell, pin, captured, corner, x, y)
+    tracer = Tracer(kit, spec, cell, arc, folder / arc.name.replace("/", "_"), cache)
+    searches = [("hold", values[0], values[1]), ("setup", values[1], values[0])]
+    brackets, reference = verify.needed_skews(tracer, [(v, f * PS, (w - half) * PS) for v, f, w in searches],
+                                              2 * half * PS)
+    rows = []
+    for (varied, fixed, value), (_, passed) in zip(searches, brackets):
+        needed = passed / PS
+        rows.append({"arc": arc.name, "captured": captured, "table": "written", "varied": varied, "fixed_ps": fixed,
+                     "value_ps": value, "needed_ps": needed, "gap_ps": value - needed,
+                     "bound_ps": tables.bound(needed, pct, floor), "passed": within(needed, value, pct, floor),
+                     "reference_ps": reference / PS})
+    return rows
+
+
+def judge_library(spec, kit, corner, results, library, folder, stage_seconds, cache=None, profile=None, workers=1):
     """Gates that read the written Liberty through the project's reader, OpenSTA, Yosys and ngspice."""
     started = time.time()
     spent = ngspice.cpu_seconds()
-    found, offgrid_rows, sta_rows, pair_rows, bow_rows = [], [], [], [], []
+    found, offgrid_rows, sta_rows, pair_rows, gap_rows, spread_rows = [], [], [], [], [], []
     tools.check_read(library, folder / "read")
+
+    # simulations of every pin, run as jobs
+    jobs, plan = [], []
     for cell, pins in results["cells"].items():
         related = spec["cells"][cell]["clock"]
         for pin, entry in pins.items():
             rows = offgrid_values(library, cell, pin, related, entry, kit.time_unit)
-            found.append(offgrid_gate(cell, pin, rows, spec))
-            found.append(margin_gate(cell, pin, entry, rows, spec))
             offgrid_rows += rows
-            rows, bows = simulate_pairs(spec, kit, corner, cell, pin, entry, rows, folder / "pairs", cache)
-            found.append(pair_gate(cell, pin, rows))
-            found += bow_gates(cell, pin, bows, spec, corner)
-            pair_rows += rows
-            bow_rows += bows
-            sta = constraints.sta_constraints(library, cell, constraint_points(entry),
-                                              folder / f"constraints_{cell}_{pin}",
-                                              spec["verify"]["interp_pct"], spec["verify"]["interp_ps"])
-            found.append(sta_gate(cell, pin, sta, spec))
-            sta_rows += sta
+            offgrid = []
+            for point in entry["offgrid"]:
+                values = [r for r in rows if r["arc"] == point["contour"]["arc"]]
+                offgrid.append(Job(point["contour"]["arc"], "off-grid checks",
+                                   lambda _, p=point, v=values, c=cell, n=pin: check_offgrid_point(
+                                       spec, kit, corner, c, n, p, v, folder / "pairs", cache)))
+            spread = []
+            if profile is not None:
+                for point in testbench_points(profile, entry):
+                    spread.append(Job(point["contour"]["arc"], "testbench",
+                                      lambda _, p=point, c=cell, n=pin: spread_point(
+                                          spec, kit, corner, c, n, p, folder / "testbench", cache)))
+            jobs += offgrid + spread
+            plan.append((cell, pin, entry, rows, offgrid, spread))
+    simulated = time.time()
+    run_all(jobs, workers, log=_Lines())
+    started += time.time() - simulated
+    for job in jobs:
+        cost = stage_seconds.setdefault(job.stage, {"wall_seconds": 0.0, "ngspice_cpu_seconds": 0.0})
+        cost["wall_seconds"] += job.seconds
+        cost["ngspice_cpu_seconds"] += job.cpu_seconds
+
+    # gates of every pin
+    for cell, pin, entry, rows, offgrid, spread in plan:
+        trials = [row for job in offgrid for row in job.result[0]]
+        gaps = [row for job in offgrid for row in job.result[1]]
+        found.append(offgrid_gate(cell, pin, gaps, spec))
+        found.append(margin_gate(cell, pin, entry, gaps, spec))
+        found.append(pair_gate(cell, pin, trials))
+        found += bow_gates(cell, pin, gaps, spec, corner)
+        if spread:
+            measured = [row for job in spread for row in job.result]
+            found.append(spread_gate(cell, pin, measured, spec, corner))
+            spread_rows += measured
+        pair_rows += trials
+        gap_rows += gaps
+        sta = constraints.sta_constraints(library, cell, constraint_points(entry), folder / f"constraints_{cell}_{pin}",
+                                          spec["verify"]["interp_pct"], spec["verify"]["interp_ps"])
+        found.append(sta_gate(cell, pin, sta, spec))
+        sta_rows += sta
     timed = paths.timed_paths(kit, spec, library, folder / "shift3")
     stage_seconds["library checks"] = {"wall_seconds": time.time() - started,
                                        "ngspice_cpu_seconds": ngspice.cpu_seconds() - spent}
     found.append(Gate("timed paths", timed["worst_error_pct"], spec["paths"]["tolerance_pct"], "%",
                       timed["passed"], f"worst on {timed['worst_path']}", key="checks:timed_paths"))
     return found, {"offgrid_rows": offgrid_rows, "sta_rows": sta_rows, "pair_rows": pair_rows,
-                   "bow_rows": bow_rows, "timed": timed}
+                   "gap_rows": gap_rows, "spread_rows": spread_rows, "timed": timed}
+
+
+class _Lines:
+    def write(self, text):
+        if text.strip():
+            print("amtail: " + text.rstrip("\n"), flush=True)
+
+    def flush(self):
+        pass
 
 
 def log(text):

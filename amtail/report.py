@@ -172,24 +172,38 @@ def write(folder, results, summary, spec):
     lines += ["", "## Independent setup and hold against the kit", ""]
     lines += table(["arc", "timing type", "table", "ours (ps)", "kit (ps)", "error (%)"],
                    [[a, k, t, f"{o:.2f}", f"{r:.2f}", f"{e:.1f}"] for a, k, t, o, r, e in summary["kit_rows"]])
+    spread = spec["corner"][identity["corner"]].get("spread_ps")
     lines += ["", "The error is divided by the kit value or 20 ps, whichever is larger in size.", "",
               "## Written pairs between grid points", "",
-              f"The written pair of every grid point lies {margin:g} ps beyond the contour along its ray. At each "
-              "off-grid check point the written tables are compared with the contour pair found there directly, "
-              "so the margin counts against the bound. The contour-pair column interpolates the grid's pairs "
-              "without the margin, and its gap is the bow of the table between grid points.", ""]
-    lines += table(["arc", "timing type", "direct pair (ps)", "written table (ps)", "gap (ps)",
-                    "contour-pair table (ps)", "bow (ps)"],
+              "A timing tool reads a setup and hold pair one value at a time, so the written tables are judged at "
+              "a fixed skew. At each off-grid check point the hold needed at the table's setup and the setup needed "
+              "at the table's hold are bisected on the kit netlist. The gap is the table value less the needed "
+              "value, positive on the passing side, and must lie within 5% or 2 ps. The same searches at the "
+              "contour-pair table, which interpolates the grid's pairs without the margin, give the bow of the "
+              "contour between grid points.", ""]
+    lines += table(["arc", "table", "needed", "at (ps)", "table value (ps)", "needed (ps)", "gap (ps)", "bound (ps)"],
+                   [[r["arc"], r["table"], f"{r['varied']} at the {('setup', 'hold')[r['varied'] == 'setup']}",
+                     f"{r['fixed_ps']:.2f}", f"{r['value_ps']:.2f}",
+                     r["note"] if r["needed_ps"] is None else f"{r['needed_ps']:.2f}",
+                     "" if r["gap_ps"] is None else f"{r['gap_ps']:+.3f}", f"{r['bound_ps']:.2f}"]
+                    for r in summary.get("gap_rows", [])])
+    lines += ["", f"For reference, the written tables are also compared with the contour pair found directly at each "
+              f"off-grid point, in each skew and along the written ray. The written pair of every grid point lies "
+              f"out along its ray until its lesser fixed-skew gap is the margin ({margin[0]:g} ps for captured 0, "
+              f"{margin[1]:g} ps for captured 1), so the margin counts in these gaps.", ""]
+    lines += table(["arc", "timing type", "direct pair (ps)", "written table (ps)", "gap (ps)", "gap along the ray (ps)"],
                    [[r["arc"], r["kind"], f"{r['direct_ps']:.2f}", f"{r['table_ps']:.2f}", f"{r['gap_ps']:+.2f}",
-                     f"{r['pair_table_ps']:.2f}", f"{r['pair_gap_ps']:+.2f}"] for r in summary["offgrid_rows"]])
-    lines += ["", "## Bow of the contour between grid points", "",
-              "The contour-pair table is read at each off-grid check point, and a ray from that point's own "
-              "anchor through the pair is bisected on the kit netlist. A negative bow means the table lies "
-              "inside the contour, on the failing side.", ""]
-    lines += table(["arc", "angle (deg)", "table pair S / H (ps)", "crossing S / H (ps)", "bow (ps)"],
-                   [[r["arc"], f"{r['angle']:.2f}", f"{r['s_ps']:.2f} / {r['h_ps']:.2f}",
-                     f"{r['crossing_s_ps']:.2f} / {r['crossing_h_ps']:.2f}", f"{r['bow_ps']:+.3f}"]
-                    for r in summary.get("bow_rows", [])])
+                     f"{r['along_ray_ps']:+.2f}"] for r in summary["offgrid_rows"]])
+    lines += ["", "## Spread between two testbenches", "",
+              "At the testbench points of the profile, the hold needed at the written setup and the setup needed "
+              "at the written hold are found twice: by the contour deck, and by the second testbench, a deck of "
+              "its own with fixed sources for every transient and a bisection driven from Python. The worst "
+              f"difference is the corner's measured spread, which the spec's {spread} ps must cover.", ""]
+    lines += table(["arc", "needed", "at (ps)", "contour deck (ps)", "second testbench (ps)", "difference (ps)",
+                    "testbench runs"],
+                   [[r["arc"], f"{r['varied']} at the {('setup', 'hold')[r['varied'] == 'setup']}",
+                     f"{r['fixed_ps']:.2f}", f"{r['contour_deck_ps']:.3f}", f"{r['testbench_ps']:.3f}",
+                     f"{r['difference_ps']:+.3f}", r["testbench_runs"]] for r in summary.get("spread_rows", [])])
     lines += ["", "## Interpolated pairs between grid points", "",
               "Each pair is read from the written tables at an off-grid check point and simulated, alone and "
               "with the other skew relaxed. It passes when the output captures within the criterion.", ""]
@@ -317,15 +331,19 @@ def write_corners(path, found, profile_name):
         gates = summary["gates"]
         contour = [g["figure"] for g in gates if g["key"] == "checks:contour"]
         median = [g["figure"] for g in gates if g["key"] == "checks:kit_median"]
+        gaps = [g["figure"] for g in gates if g["key"] == "checks:offgrid_pair"]
+        spread = [g["figure"] for g in gates if g["key"] == "checks:spread"]
         missed = [g["name"] for g in gates if not g["passed"]]
         transients, points = search_figures(results)
         stages = summary["stage_seconds"]
         rows.append([corner, f"{max(contour):.3f}" if contour else "", f"{max(median):.2f}" if median else "",
+                     f"{max(gaps):.3f}" if gaps else "", f"{max(spread):.3f}" if spread else "",
                      f"{transients / points:.2f}" if points else "", points,
                      " / ".join(f"{stages[s]['ngspice_cpu_seconds']:.0f}" if s in stages else "-"
                                 for s in ("arcs", "contour", "verify", "library checks")),
                      f"{summary['wall_seconds']:.0f}", ", ".join(missed) or "none"])
-    lines += table(["corner", "worst contour error (ps)", "kit median (%)", "transients a point", "converged points",
+    lines += table(["corner", "worst contour error (ps)", "kit median (%)", "worst fixed-skew gap (ps)",
+                    "measured spread (ps)", "transients a point", "converged points",
                     "ngspice CPU s: arcs / contour / verify / library checks", "wall s since the run began",
                     "gates missed"], rows)
 

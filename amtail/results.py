@@ -6,9 +6,9 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import spec as speclib
-from .contour import Arc, converged
+from .contour import Arc, converged, from_summary, margin, written_pair
 from .deck import PS, Point
-from .errors import ResultsError
+from .errors import ContourError, ResultsError
 
 GRID_KEYS = ("search", "constraint_index_1", "constraint_index_2", "offgrid")
 
@@ -102,8 +102,59 @@ class Guard:
         self.problems.append(text)
 
 
-def bracket_problem(point, spec):
-    """Reason why a stored contour point is not a converged, written point, else None."""
+def corner_of(spec, kit):
+    """Name of the spec corner whose table the kit was made from, else None."""
+    table = getattr(kit, "corner", None)
+    if table is None:
+        return None
+    names = [name for name, entry in spec["corner"].items() if entry is table]
+    if not names:
+        names = [name for name, entry in spec["corner"].items() if entry == table]
+    return names[0] if len(names) == 1 else None
+
+
+def number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool)
+
+
+def written_problem(contour, spec, arc):
+    """Reason why a summary's pair_ps and written_ps are not what its own points give at its written
+    angle, else None."""
+    if arc.corner is None:
+        return "the corner of these results is not known, so the written pair cannot be checked"
+    angle = contour.get("written_angle")
+    if not number(angle):
+        return "no written angle"
+
+    # place the pair again from the stored points, as the tracer did
+    try:
+        traced = from_summary(arc, contour)
+        if angle not in traced.rays:
+            return f"written angle {angle:g} degrees has no traced point"
+        made = written_pair(traced, angle, margin(spec, arc.corner, arc.captured))
+    except ContourError as error:
+        return f"written pair cannot be placed again: {error}"
+    except (KeyError, TypeError, ValueError, IndexError) as error:
+        return f"contour summary cannot be read ({type(error).__name__}: {error})"
+
+    # compare each skew within the bracket tolerance
+    tolerance = spec["contour"]["tolerance_ps"]
+    for key, expected in zip(("pair_ps", "written_ps"), made):
+        stored = contour.get(key)
+        if not isinstance(stored, list) or len(stored) != 2 or not all(number(x) for x in stored):
+            return f"no {key}"
+        expected = [x / PS for x in expected]
+        for skew, value, wanted in zip(("setup", "hold"), stored, expected):
+            if not abs(value - wanted) <= tolerance:
+                return (f"{key} ({stored[0]:.6g}, {stored[1]:.6g}) ps differs in {skew} by more than "
+                        f"{tolerance:g} ps from the ({expected[0]:.6g}, {expected[1]:.6g}) ps that its contour "
+                        f"gives at {angle:g} degrees")
+    return None
+
+
+def bracket_problem(point, spec, arc):
+    """Reason why a stored contour point is not a converged, written point, else None. arc names the
+    point and carries the corner whose margin the written pair was placed with."""
     if point.get("unconverged"):
         return f"did not converge ({point['unconverged']})"
     contour = point.get("contour")
@@ -133,7 +184,7 @@ def bracket_problem(point, spec):
         bracket = Point(0, steps, fail * along[0], fail * along[1], passed * along[0], passed * along[1])
         if not converged(bracket, tolerance, max_steps):
             return f"ray at {angle:g} degrees, bracket {fail:.4f} to {passed:.4f} ps after {steps} steps, did not converge"
-    return None
+    return written_problem(contour, spec, arc)
 
 
 def stamp_problem(stored, expected):
@@ -149,7 +200,7 @@ def stamp_problem(stored, expected):
     return None
 
 
-def check_contours(guard, spec, profile_name, cell, stored, path, pending):
+def check_contours(guard, spec, profile_name, cell, stored, path, pending, corner=None):
     profile = speclib.profile(spec, profile_name)
     index_1 = profile["constraint_index_1"]
     index_2 = profile["constraint_index_2"]
@@ -186,9 +237,10 @@ def check_contours(guard, spec, profile_name, cell, stored, path, pending):
         for captured in (1, 0):
             for i, x in enumerate(index_1):
                 for j, y in enumerate(index_2):
-                    name = point_name(cell, pin, captured, x, y)
+                    arc = Arc(cell, pin, captured, corner, x, y)
+                    name = arc.name
                     point = points.get(("grid", name))
-                    problem = "missing" if point is None else bracket_problem(point, spec)
+                    problem = "missing" if point is None else bracket_problem(point, spec, arc)
                     if point is not None and not problem and (point.get("i"), point.get("j")) != (i, j):
                         problem = f"stored at grid index ({point.get('i')}, {point.get('j')}), not ({i}, {j})"
                     if f"points:{name}" in pending:
@@ -205,9 +257,10 @@ def check_contours(guard, spec, profile_name, cell, stored, path, pending):
             if captured in dropped:
                 continue
             for x, y in offgrid:
-                name = point_name(cell, pin, captured, x, y)
+                arc = Arc(cell, pin, captured, corner, x, y)
+                name = arc.name
                 point = points.get(("offgrid", name))
-                problem = "missing" if point is None else bracket_problem(point, spec)
+                problem = "missing" if point is None else bracket_problem(point, spec, arc)
                 if f"points:{name}" in pending:
                     guard.fail(f"{path}: {name}: an off-grid check point cannot stand on the pending list")
                 elif problem:
@@ -253,12 +306,18 @@ def check_arcs(guard, spec, kit, cell, stored, path, pending):
     return dict(stored, arcs=arcs)
 
 
-def check(spec, kit, profile_name, results, pending):
+def check(spec, kit, profile_name, results, pending, corner=None):
     """Stored results that the writer may use, less what the pending list names.
 
     Every expected cell, pin, captured value, grid point and arc must be converged, finite and made
-    under the same spec, or pending and absent. Anything else stops the writer with the file named."""
+    under the same spec, or pending and absent, and every written pair must be the one its own contour
+    gives with the corner's margin. Anything else stops the writer with the file named. The corner is
+    found from the kit's corner table unless it is given."""
     profile = speclib.profile(spec, profile_name)
+    if corner is None:
+        corner = corner_of(spec, kit)
+    else:
+        speclib.corner(spec, corner)
     guard = Guard()
     kept = {"cells": {}, "arcs": {}}
     for cell in profile["cells"] + profile["combinational"]:
@@ -277,7 +336,7 @@ def check(spec, kit, profile_name, results, pending):
                 guard.fail(f"{contour_path}: no results; run amtail run first")
             else:
                 kept["cells"][cell] = check_contours(guard, spec, profile_name, cell, stored_contours,
-                                                     contour_path, pending)
+                                                     contour_path, pending, corner)
         if stored_arcs is None:
             guard.fail(f"{arcs_path}: no results; run amtail run first")
         else:

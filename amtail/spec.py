@@ -49,7 +49,7 @@ SCHEMA = {
         "kit_floor_ps": (float, 0.1, 1000.0),
         "clearance_ps": (float, 0.0, 10.0),
         "bow_ps": (float, 0.0, 10.0),
-        "spread_ps": (float, 0.0, 10.0),
+        "gap_bracket_ps": (float, 0.1, 100.0),
     },
     "arcs": {
         "max_refinements": (int, 0, 20),
@@ -66,7 +66,7 @@ CORNER = {
     "vdd": (float, 0.5, 5.0),
     "temp": (float, -60.0, 200.0),
     "liberty": (str, None, None),
-    "margin_ps": (float, 0.0, 2.0),
+    "margin_ps": (list, 0.0, 2.0),
     "spread_ps": (float, 0.0, 10.0),
 }
 CORNER_OPTIONAL = {"margin_ps", "spread_ps"}
@@ -99,6 +99,7 @@ PROFILE = {
     "constraint_index_2": (list, 0.0, 100.0),
     "full_contours": ((list, str), None, None),
     "offgrid": ((list, str), None, None),
+    "testbench_points": (list, None, None),
 }
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
@@ -191,6 +192,14 @@ def check_points(where, profile):
         check_coverage(profile["constraint_index_1"], profile["constraint_index_2"], offgrid_points(profile))
     except SpecError as error:
         raise SpecError(f"{where}.offgrid: {error}") from error
+    points = point_list(f"{where}.testbench_points", profile["testbench_points"])
+    index_1, index_2 = profile["constraint_index_1"], profile["constraint_index_2"]
+    for x, y in points:
+        if x not in index_1 or y not in index_2:
+            raise SpecError(f"{where}.testbench_points: ({x}, {y}) is not on the constraint grid")
+    for name, corner in (("fastest", (index_1[0], index_2[0])), ("slowest", (index_1[-1], index_2[-1]))):
+        if corner not in points:
+            raise SpecError(f"{where}.testbench_points: the {name} grid point {corner} is missing")
     if isinstance(profile["full_contours"], list):
         for x, y in point_list(f"{where}.full_contours", profile["full_contours"]):
             if x not in profile["constraint_index_1"] or y not in profile["constraint_index_2"]:
@@ -235,6 +244,8 @@ def load(path="spec/amtail.toml"):
     spec["corner"] = {}
     for name, table in data.get("corner", {}).items():
         corner = check_table(f"{path}: corner.{name}", table, CORNER, CORNER_OPTIONAL)
+        if "margin_ps" in corner and len(corner["margin_ps"]) != 2:
+            raise SpecError(f"{path}: corner.{name}.margin_ps: give one margin for captured 0 and one for captured 1")
         if corner["process"] not in PROCESSES:
             raise SpecError(f"{path}: corner.{name}.process: {corner['process']!r} is not one of {PROCESSES}")
         spec["corner"][name] = corner

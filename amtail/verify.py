@@ -6,7 +6,7 @@ import numpy as np
 
 from . import contour as contours
 from . import deck as decks
-from .deck import PS, Task, SINGLE
+from .deck import PS, Task, FIXED, SINGLE
 from .errors import ContourError, GateError
 
 
@@ -102,31 +102,47 @@ def pair_trials(tracer, s_pair, h_pair, relax):
     return rows
 
 
-# the pair lies within a few picoseconds of the contour, and the deck doubles a bracket that misses
-BOW_BRACKET_PS = 2.0
+def crossing_at(summary, varied, fixed_ps):
+    """Where a stored contour meets a line of one fixed skew, in ps: the hold needed at a setup, or the
+    setup needed at a hold, read from the traced points with the asymptotes continued. None where the
+    line never passes."""
+    if varied not in ("hold", "setup"):
+        raise GateError(f"{varied!r} is neither setup nor hold")
+    points = [(s, h) for _, s, h in sorted(summary["points_ps"])]
+    far = 1e6
+    line = [(summary["s_ind_ps"], far)] + points[::-1] + [(far, summary["h_ind_ps"])]
+    independent = summary["s_ind_ps"] if varied == "hold" else summary["h_ind_ps"]
+    return contours.crossing_at(line, varied, fixed_ps, independent)
 
 
-def bow(tracer, summary, pair):
-    """Distance of a pair beyond the contour, along the ray from the point's own anchor through it.
+def fixed_skew_task(varied, fixed, predicted, half_width):
+    """A search along one skew with the other held: the hold needed at a setup, or the setup needed at a hold."""
+    if varied == "hold":
+        return Task(FIXED, fixed, 0.0, 0.0, 1.0, predicted - half_width, predicted + half_width, source="fixed")
+    if varied == "setup":
+        return Task(FIXED, 0.0, fixed, 1.0, 0.0, predicted - half_width, predicted + half_width, source="fixed")
+    raise GateError(f"{varied!r} is neither setup nor hold")
 
-    Positive is the passing side. The crossing is the passing end of a converged bracket."""
-    anchor = [x * PS for x in summary["anchor_ps"]]
-    angle = contours.angle_of(anchor, *pair)
-    if not 0.0 < angle < 90.0:
-        raise ContourError(f"{tracer.arc.name}: pair ({pair[0] / PS:.3f}, {pair[1] / PS:.3f}) ps lies outside "
-                           f"the open quarter of its anchor")
-    distance = math.hypot(pair[0] - anchor[0], pair[1] - anchor[1])
-    low = max(0.0, distance - BOW_BRACKET_PS * PS)
-    task = decks.ray(angle, low, distance + BOW_BRACKET_PS * PS, known=1 if low == 0.0 else 0)
-    result, _ = tracer.run([task], summary["s_ind_ps"] * PS, summary["h_ind_ps"] * PS)
-    if result.anchor is None or max(abs(a - b) for a, b in zip(result.anchor, anchor)) > 1e-3 * PS:
-        raise ContourError(f"{tracer.arc.name}: the bow ray's anchor differs from the stored anchor")
-    if len(result.points) != 1:
-        raise ContourError(f"{tracer.arc.name}: the bow ray gave {len(result.points)} points")
-    point = result.points[0]
-    crossing = math.hypot(point.s_pass - anchor[0], point.h_pass - anchor[1])
-    return {"angle": angle, "s_ps": pair[0] / PS, "h_ps": pair[1] / PS, "crossing_s_ps": point.s_pass / PS,
-            "crossing_h_ps": point.h_pass / PS, "bow_ps": (distance - crossing) / PS}
+
+def needed_skews(tracer, searches, half_width):
+    """Bisect each (varied, fixed, predicted) search of one arc in one deck, all in seconds.
+
+    Returns for each search its converged bracket (fail end, pass end) along the varied skew and the
+    deck's reference delay. The pass end is the value needed."""
+    if not searches:
+        raise GateError(f"{tracer.arc.name}: no fixed-skew search to run")
+    tasks = [fixed_skew_task(varied, fixed, predicted, half_width) for varied, fixed, predicted in searches]
+    result, _ = tracer.run(tasks)
+    found = {}
+    for point in result.points:
+        varied = searches[point.task][0]
+        if point.task in found:
+            raise ContourError(f"{tracer.arc.name}: fixed-skew search {point.task} gave two points")
+        found[point.task] = ((point.h_fail, point.h_pass) if varied == "hold" else (point.s_fail, point.s_pass))
+    missing = [index for index in range(len(searches)) if index not in found]
+    if missing:
+        raise ContourError(f"{tracer.arc.name}: fixed-skew searches {missing} gave no point")
+    return [found[index] for index in range(len(searches))], result.reference
 
 
 def check_written(tracer, contour, relax):

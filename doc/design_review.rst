@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and were given only the requirements and the plan. Findings R1 to R13 come from that review and from a probe made while the plan was fixed. Findings S1 to S5 come from a second reading of the plan and the specification. Findings F1 to F5 were found in the first CI-profile runs of this project. Finding F5 changed the plan, and the change was reviewed once more by one reviewer who was given only the requirements, the plan and the change. That review gave findings C1 to C8. Findings I1 to I4 come from the review of the first landing, which ran ``.ci/run`` on a clean clone, bisected the contour with a separate testbench at skews the flow chose and read the code. Findings D4 and D5 come from the review of the plan's changes after the first landing, and F6 from a probe run of this project. Findings B1 to B11 come from trying the first landing with bad input and faults on a cut-down spec (a 2 x 2 constraint grid and one full contour). Findings D1 to D3 are the plan's own findings on the cheaper search and the three corners, as built. Findings P1 to P9 come from building them: P1 to P3 from runs of this project, and P4 to P9 from the review of the change by one reviewer who was given only the requirements, the plan and the change. Where the covering test belongs to a part that is not built yet, the row says so, and the part stands on the pending list (``signoff/pending``).
+The plan was reviewed before any design work by reviewers who had no part in it and were given only the requirements and the plan. Findings R1 to R13 come from that review and from a probe made while the plan was fixed. Findings S1 to S5 come from a second reading of the plan and the specification. Findings F1 to F5 were found in the first CI-profile runs of this project. Finding F5 changed the plan, and the change was reviewed once more by one reviewer who was given only the requirements, the plan and the change. That review gave findings C1 to C8. Findings I1 to I4 come from the review of the first landing, which ran ``.ci/run`` on a clean clone, bisected the contour with a separate testbench at skews the flow chose and read the code. Findings D4 and D5 come from the review of the plan's changes after the first landing, and F6 from a probe run of this project. Findings B1 to B11 come from trying the first landing with bad input and faults on a cut-down spec (a 2 x 2 constraint grid and one full contour). Findings D1 to D3 are the plan's own findings on the cheaper search and the three corners, as built. Findings P1 to P9 come from building them: P1 to P3 from runs of this project, and P4 to P9 from the review of the change by one reviewer who was given only the requirements, the plan and the change. Finding G1 comes from the review of the changes after the third landing, and W1 to W9 from building its repair in runs and tests of this project. Where the covering test belongs to a part that is not built yet, the row says so, and the part stands on the pending list (``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -322,3 +322,53 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - medium
      - None in this change. Both tables pass every gate, since each written pair lies on its own contour plus the margin. The diff must judge the knee by its S + H only (finding C1), and the written angle must come from the committed baseline once there is one (pending row ``summary``).
      - ``reports/search/report.md``, from one run of both searches.
+   * - G1
+     - The off-grid gate measured the gap along the written ray, but a timing tool reads the hold entry at the written setup. Near the knee a gap d along a ray at angle theta shows as about d (cos theta + sin theta) in either skew. At ss, captured 1, 0.0538 ns data and 0.0736 ns clock transition, a random draw found 1.8 ps along the ray but 2.9 ps in hold at the written setup, against a bound of 2.06 ps.
+     - high
+     - ``checks:offgrid_pair`` now bisects, at every off-grid check point, the hold needed at the interpolated written setup and the setup needed at the interpolated written hold, and judges both gaps against 5% or 2 ps. The bow, the margin, the margin cover and the margin budget are taken in the same frame (W2, W3). The gap along the ray stays in the report. The drawn point is on the pending list with this project's own figures (W9).
+     - ``tests/test_contour.py::test_fixed_skew_gaps_beyond_the_knee`` (1.5 ps along a 45 degree ray past the knee of a hyperbola must fail, 1.3 ps must pass, both worked by hand), ``tests/test_checks.py::test_offgrid_gate_just_past_its_bound``, and both gaps at every off-grid point of every corner in the CI run.
+   * - W1
+     - Judged at a fixed skew at tt on the 5 x 4 grid, the written hold of captured 1 at (0.0381, 0.0381) ns lay 2.88 ps above the hold needed at the written setup (bound 2.0 ps), and the contour-pair table lay 1.85 ps on the passing side there, so the margin budget was 3.07 ps.
+     - high
+     - Both constraint axes gain 0.0381 ns (a 6 x 5 grid), and the off-grid points move to (0.0284, 0.0284) and (0.0479, 0.0479) so that every interval is still sampled. The worst written gap at tt became 1.68 ps.
+     - The off-grid and margin gates of every corner in the CI run.
+   * - W2
+     - A margin of 0.75 ps along the written ray showed as 0.43 to 1.13 ps at a fixed skew at tt, because the contour of captured 1 is up to 2.1 times steeper in hold than in setup near (0.0186, 0.0576) ns. A margin set along the ray cannot cover a failing-side bow and the spread in both skews without wasting the bound in the other.
+     - high
+     - The written pair moves out along its ray until the lesser of its two fixed-skew gaps to the traced contour equals the margin, found by bisection on the contour's polyline. The margin is set per corner and captured value from the worst failing-side fixed-skew gap of that value's contour-pair table, plus the measured spread and one bracket tolerance. The margin cover gate requires every written fixed-skew gap at the off-grid points to be at least the spread. The budget takes the written value's own fixed-skew gap at its grid point.
+     - ``tests/test_checks.py::test_written_pair_takes_its_margin_at_a_fixed_skew`` (contour slopes 1, 2 and 0.5), ``tests/test_checks.py::test_margin_budget_just_past_its_limit``, ``tests/test_checks.py::test_bow_gates_just_past_their_limits``, and the margin gates of the CI run.
+   * - W3
+     - The margin budget adds the worst written gap at any grid point to the worst passing-side bow anywhere in the same table, although the two lie in different cells. At ss it is 1.985 ps against 2 ps with a captured-1 margin of 0.2 ps, so it has 0.015 ps of headroom.
+     - medium
+     - None in this change. The measured written gaps at the off-grid points stay within 1.7 ps. A finer clock axis (0.1353 ns) would lower the passing-side bow of 1.33 ps at (0.1027, 0.1252) ns, at the cost of about six grid points a captured value and corner.
+     - The margin budget gate of ss in the CI run.
+   * - W4
+     - The testbench spread that the margins rested on (0.26 ps, and 0.42 and 0.18 ps scaled from it) came from outside the project.
+     - medium
+     - A second testbench (``amtail/decks/capture.sp`` and ``amtail/testbench.py``) was written without reading the contour deck. It drives fixed sources for every transient, measures with its own statements and is bisected from Python. At the fastest and the slowest grid point, for both captured values, it finds the hold needed at the written setup and the setup needed at the written hold. The worst differences from the contour deck were 0.053 ps at tt, 0.084 ps at ss and 0.032 ps at ff, and each corner's ``spread_ps`` is its own measured figure rounded up. ``checks:spread`` fails CI when a measured spread exceeds it.
+     - ``tests/test_flow.py::test_second_testbench_agrees_with_the_contour_deck``, ``tests/test_testbench.py`` (garbled, missing and extra output lines, the bisection against a stand-in), ``tests/test_checks.py::test_spread_gate_takes_the_worst_difference_in_both_orders``.
+   * - W5
+     - A contour whose refinement stopped at ``max_rays`` was written as good. The analytic hyperbola with ``max_rays = rays + 2`` ended with a 6.0 ps chord gap, and at ``max_rays = 35`` the slowest full contours at tt kept chord gaps of up to 1.96 ps.
+     - high
+     - Refinement that stops at ``max_rays`` or at the spacing floor with a chord or asymptote gap above ``chord_ps`` raises ``NotConverged``, and the point is stored and refused as any unconverged point. ``max_rays`` is 60. The slowest full contours now end with 51 and 45 rays at tt, 60 and 50 at ss and 51 and 40 at ff, knee rays included, and their verification costs more.
+     - ``tests/test_search.py`` (the hyperbola at ``rays + 2`` and at 33 rays refused, at 34 and 60 converged), ``tests/test_contour.py::test_ray_count_stops_at_its_limit``.
+   * - W6
+     - The captured-0 slowest full contour at ss ends with 60 traced rays, knee rays included, so a small change of the kit or the spec can leave it unconverged.
+     - low
+     - None in this change. It would show as an unconverged point that stops the writer, never as a wrong table.
+     - The CI run at ss.
+   * - W7
+     - A stored written pair of -5000 ps or 1e300 ps was refused only if it was not finite.
+     - medium
+     - The writer's guard places the pair again from the stored points at the stored written angle with the corner's margin, by the tracer's own function, and refuses a stored pair or contour pair that differs by more than ``tolerance_ps`` in either skew, or a written angle with no traced point.
+     - ``tests/test_guard.py``.
+   * - W8
+     - The written pair is placed on the polyline of the traced contour. Between the few rays of a local contour the polyline lies on the passing side of a convex contour, so the fixed-skew gaps it gives are smaller than the true ones. On the hyperbola the written pair has 0.74 ps of hold gap by hand where the polyline gives 0.60 ps.
+     - low
+     - None. The error places the pair further out, and the off-grid gate measures the written tables directly.
+     - ``tests/test_contour.py::test_later_points_write_on_the_first_points_angle``.
+   * - W9
+     - The drawn point of G1 lies between the off-grid check points, where the fixed-skew gate does not look, because a random draw is a score and not a gate.
+     - medium
+     - ``amtail probe`` measures both fixed-skew gaps of the written library at any point. On the 6 x 5 grid with the margins of W2 it gives, at that point, a hold needed at the written setup of 39.47 ps against 40.60 ps written (1.13 ps, bound 2.0 ps) and a setup needed at the written hold of 192.87 ps against 193.69 ps written (0.82 ps). The refined grid passes it, so it is not on the pending list. The point is not added to the fixed off-grid set.
+     - ``amtail probe --corner ss --point 1 0.0538 0.0736`` on the build of the CI profile.

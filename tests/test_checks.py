@@ -1,5 +1,6 @@
 # Own checks and the Liberty writer
 
+import math
 from pathlib import Path
 
 import pytest
@@ -159,10 +160,10 @@ def write_two_by_two(kit, spec, tmp_path, entry):
 
 def off_point(captured, pair, x=0.0576, y=0.0186):
     return {"captured": captured, "constrained": x, "related": y,
-            "contour": {"arc": f"off{captured}", "pair_ps": pair, "written_ps": pair}}
+            "contour": {"arc": f"off{captured}", "pair_ps": pair, "written_ps": pair, "written_angle": 60.0}}
 
 
-def test_offgrid_gate_counts_the_margin(kit, spec, tmp_path):
+def test_offgrid_values_count_the_margin(kit, spec, tmp_path):
     print("writing a 2 x 2 library with a 0.5 ps margin and reading it between grid points")
     entry = two_by_two(margin=0.5)
     path = write_two_by_two(kit, spec, tmp_path, entry)
@@ -173,22 +174,9 @@ def test_offgrid_gate_counts_the_margin(kit, spec, tmp_path):
     assert [r["kind"] for r in rows] == ["setup_rising", "hold_rising"]
     assert rows[0]["table_ps"] == pytest.approx(121.5) and rows[0]["pair_table_ps"] == pytest.approx(121.0)
     assert rows[1]["gap_ps"] == pytest.approx(0.5) and rows[1]["pair_gap_ps"] == pytest.approx(0.0)
-    assert gates.offgrid_gate("c", "D", rows, spec).passed
 
-    # a direct hold 1.5 ps lower leaves 2.0 ps with the margin, and 1.51 ps leaves 2.01 ps
-    entry["offgrid"] = [off_point(1, [121.0, -9.0])]
-    rows = gates.offgrid_values(path, "sg13g2_dfrbp_1", "D", "CLK", entry, kit.time_unit)
-    assert gates.offgrid_gate("c", "D", rows, spec).passed
-    entry["offgrid"] = [off_point(1, [121.0, -9.01])]
-    rows = gates.offgrid_values(path, "sg13g2_dfrbp_1", "D", "CLK", entry, kit.time_unit)
-    assert not gates.offgrid_gate("c", "D", rows, spec).passed
-
-    # a doubled table misses
-    entry["offgrid"] = [off_point(1, [242.0, -15.0])]
-    rows = gates.offgrid_values(path, "sg13g2_dfrbp_1", "D", "CLK", entry, kit.time_unit)
-    assert not gates.offgrid_gate("c", "D", rows, spec).passed
-    with pytest.raises(GateError):
-        gates.offgrid_gate("c", "D", [], spec)
+    # 0.5 ps in each skew along a ray at 60 degrees is 0.25 + 0.433 ps along it
+    assert rows[0]["along_ray_ps"] == rows[1]["along_ray_ps"] == pytest.approx(0.6830, abs=1e-4)
 
 
 def test_contour_tables_interpolate_off_the_grid_and_refuse_a_hole():
@@ -203,74 +191,185 @@ def test_contour_tables_interpolate_off_the_grid_and_refuse_a_hole():
         gates.contour_tables({"grid": [{"captured": 1, "constrained": 0, "related": 0, "contour": {"arc": "a"}}]})
 
 
-def budget_rows(bows, captured=1):
-    return [{"captured": captured, "kind": kind, "pair_gap_ps": bow}
-            for bow in bows for kind in ("setup_rising", "hold_rising")]
+def gap_row(gap, table="written", varied="hold", captured=1, value=10.0):
+    needed = None if gap is None else value - gap
+    return {"arc": f"a{gap}", "captured": captured, "table": table, "varied": varied, "fixed_ps": 120.0,
+            "value_ps": value, "needed_ps": needed, "gap_ps": gap, "note": "" if gap is not None else "undecided"}
+
+
+def test_offgrid_gate_just_past_its_bound(spec):
+    # below 40 ps the bound is 2 ps, above it 5% of the needed value
+    assert gates.offgrid_gate("c", "D", [gap_row(2.0), gap_row(-1.0)], spec).passed
+    for rows in ([gap_row(0.5), gap_row(2.01)], [gap_row(2.01), gap_row(0.5)]):
+        gate = gates.offgrid_gate("c", "D", rows, spec)
+        assert not gate.passed and gate.figure == pytest.approx(2.01)
+    assert not gates.offgrid_gate("c", "D", [gap_row(-2.01)], spec).passed
+    assert gates.offgrid_gate("c", "D", [gap_row(9.5, value=200.0)], spec).passed
+    assert not gates.offgrid_gate("c", "D", [gap_row(9.53, value=200.0)], spec).passed
+
+    # an undecided search fails, and the contour-pair rows are not judged here
+    assert not gates.offgrid_gate("c", "D", [gap_row(0.5), gap_row(None)], spec).passed
+    assert gates.offgrid_gate("c", "D", [gap_row(0.5), gap_row(-5.0, table="contour pair")], spec).passed
+    with pytest.raises(GateError):
+        gates.offgrid_gate("c", "D", [gap_row(0.5, table="contour pair")], spec)
+
+
+def knee_line():
+    """A contour along S + H = 140 ps near its knee, with its asymptotes further out."""
+    return {"arc": "c1/knee", "s_ind_ps": 105.0, "h_ind_ps": -15.0,
+            "points_ps": [[70.0, 110.0, 30.0], [20.0, 150.0, -10.0], [45.0, 130.0, 10.0]]}
+
+
+def test_crossing_at_reads_the_contour_at_a_fixed_skew():
+    summary = knee_line()
+    assert verify.crossing_at(summary, "hold", 130.5) == pytest.approx(9.5)
+    assert verify.crossing_at(summary, "setup", 10.5) == pytest.approx(129.5)
+    assert verify.crossing_at(summary, "hold", 112.0) == pytest.approx(28.0)
+
+    # beyond the outermost point the line runs out to a far point of the asymptote, and below it nothing passes
+    assert verify.crossing_at(summary, "setup", -12.0) == pytest.approx(150.0 + 0.4 * (1e6 - 150.0))
+    assert verify.crossing_at(summary, "hold", 107.0) > 30.0
+    assert verify.crossing_at(summary, "hold", 104.9) is None
+    assert verify.crossing_at(summary, "setup", -15.1) is None
+    with pytest.raises(GateError):
+        verify.crossing_at(summary, "width", 120.0)
 
 
 def test_margin_budget_just_past_its_limit(spec):
     tolerance = spec["contour"]["tolerance_ps"]
-    floor = spec["verify"]["interp_ps"]
-    entry = two_by_two(margin=0.5)
-    entry["grid"] = [g for g in entry["grid"] if g["captured"] == 1]
-
-    # margin 0.5, bracket and a passing-side bow that together reach 2 ps exactly
-    bow = floor - 0.5 - tolerance
-    gate = gates.margin_gate("c", "D", entry, budget_rows([bow - 1.0, bow]), spec)
-    assert gate.passed and gate.figure == pytest.approx(floor) and gate.limit == pytest.approx(floor)
-    assert gates.margin_gate("c", "D", entry, budget_rows([bow, bow - 1.0]), spec).passed
-    assert not gates.margin_gate("c", "D", entry, budget_rows([bow + 0.01, -3.0]), spec).passed
-    assert not gates.margin_gate("c", "D", entry, budget_rows([-3.0, bow + 0.01]), spec).passed
+    # a written pair 0.5 ps out in both skews from the line S + H = 140 is 1 ps away at a fixed skew
+    entry = {"grid": [{"captured": 1, "contour": dict(knee_line(), written_ps=[130.5, 10.5])}]}
+    room = 2.0 - 1.0 - tolerance
+    rows = [gap_row(room, table="contour pair", varied=v) for v in ("setup", "hold")]
+    lower = [gap_row(room - 1.0, table="contour pair", varied=v) for v in ("setup", "hold")]
+    for found in (rows + lower, lower + rows):
+        gate = gates.margin_gate("c", "D", entry, found, spec)
+        assert gate.passed and gate.figure == pytest.approx(2.0) and gate.limit == pytest.approx(2.0)
+    past = [gap_row(room + 0.01, table="contour pair", varied="hold"), gap_row(-3.0, table="contour pair", varied="setup")]
+    assert not gates.margin_gate("c", "D", entry, past, spec).passed
+    assert not gates.margin_gate("c", "D", entry, past[::-1], spec).passed
 
     # a failing-side bow adds nothing to the budget
-    assert gates.margin_gate("c", "D", entry, budget_rows([-1.5]), spec).figure == pytest.approx(0.5 + tolerance)
+    failing = [gap_row(-1.5, table="contour pair", varied=v) for v in ("setup", "hold")]
+    assert gates.margin_gate("c", "D", entry, failing, spec).figure == pytest.approx(1.0 + tolerance)
     with pytest.raises(GateError):
         gates.margin_gate("c", "D", entry, [], spec)
     with pytest.raises(GateError):
-        gates.margin_gate("c", "D", entry, budget_rows([0.1], captured=0), spec)
-
-
-def bow_row(value):
-    return {"arc": "a", "bow_ps": value}
+        gates.margin_gate("c", "D", entry, [gap_row(0.1, table="contour pair", captured=0)], spec)
+    with pytest.raises(GateError, match="undecided"):
+        gates.margin_gate("c", "D", entry, rows + [gap_row(None, table="contour pair")], spec)
+    below = {"grid": [{"captured": 1, "contour": dict(knee_line(), written_ps=[104.0, 10.5])}]}
+    with pytest.raises(GateError, match="below its independent value"):
+        gates.margin_gate("c", "D", below, rows, spec)
 
 
 def test_bow_gates_just_past_their_limits(spec):
-    spec = dict(spec, corner={"tt": {"margin_ps": 0.8}}, verify=dict(spec["verify"], bow_ps=0.5, spread_ps=0.26))
-    bow, cover = gates.bow_gates("c", "D", [bow_row(0.3), bow_row(-0.5)], spec, "tt")
-    assert bow.passed and bow.figure == pytest.approx(0.5) and cover.passed
-    bow, cover = gates.bow_gates("c", "D", [bow_row(-0.501), bow_row(0.3)], spec, "tt")
-    assert not bow.passed and cover.passed
-    # 0.55 inside plus 0.26 of spread is past a 0.8 ps margin
-    bow, cover = gates.bow_gates("c", "D", [bow_row(-0.55), bow_row(-0.2)], spec, "tt")
-    assert not cover.passed and cover.figure == pytest.approx(0.81)
-    bow, cover = gates.bow_gates("c", "D", [bow_row(-0.2), bow_row(-0.55)], spec, "tt")
-    assert not cover.passed
-    # a table wholly outside the contour leaves only the spread
-    bow, cover = gates.bow_gates("c", "D", [bow_row(0.7)], spec, "tt")
-    assert bow.figure == 0.0 and cover.figure == pytest.approx(0.26)
+    spec = dict(spec, corner={"tt": {"margin_ps": [0.8, 0.8], "spread_ps": 0.26}}, verify=dict(spec["verify"], bow_ps=0.5))
+
+    def rows(pairs, written):
+        return [gap_row(g, table="contour pair") for g in pairs] + [gap_row(g) for g in written]
+
+    bow, cover = gates.bow_gates("c", "D", rows([0.3, -0.5], [0.8, 0.26]), spec, "tt")
+    assert bow.passed and bow.figure == pytest.approx(0.5) and cover.passed and cover.figure == pytest.approx(0.0)
+    for pairs in ([-0.501, 0.3], [0.3, -0.501]):
+        bow, _ = gates.bow_gates("c", "D", rows(pairs, [0.8]), spec, "tt")
+        assert not bow.passed and bow.figure == pytest.approx(0.501)
+    for written in ([0.8, 0.25], [0.25, 0.8]):
+        _, cover = gates.bow_gates("c", "D", rows([0.1], written), spec, "tt")
+        assert not cover.passed and cover.figure == pytest.approx(-0.01)
+
+    # a table wholly outside the contour has no failing-side bow
+    bow, _ = gates.bow_gates("c", "D", rows([0.7], [0.8]), spec, "tt")
+    assert bow.figure == 0.0 and bow.passed
+    bow, cover = gates.bow_gates("c", "D", rows([0.1, None], [0.8, None]), spec, "tt")
+    assert not bow.passed and not cover.passed and "undecided" in cover.detail
     with pytest.raises(GateError):
-        gates.bow_gates("c", "D", [], spec, "tt")
+        gates.bow_gates("c", "D", rows([], [0.8]), spec, "tt")
     with pytest.raises(GateError, match="margin_ps"):
-        gates.bow_gates("c", "D", [bow_row(0.1)], dict(spec, corner={"tt": {}}), "tt")
+        gates.bow_gates("c", "D", rows([0.1], [0.8]), dict(spec, corner={"tt": {"spread_ps": 0.26}}), "tt")
+    with pytest.raises(GateError, match="spread_ps"):
+        gates.bow_gates("c", "D", rows([0.1], [0.8]), dict(spec, corner={"tt": {"margin_ps": [0.8, 0.8]}}), "tt")
 
 
-def test_corner_spread_replaces_the_common_one(spec):
-    spec = dict(spec, corner={"ss": {"margin_ps": 0.7, "spread_ps": 0.42}},
-                verify=dict(spec["verify"], bow_ps=0.5, spread_ps=0.26))
-    # 0.28 inside plus the corner's 0.42 is exactly the margin, 0.29 inside is past it
-    _, cover = gates.bow_gates("c", "D", [bow_row(-0.28)], spec, "ss")
-    assert cover.passed and cover.figure == pytest.approx(0.70)
-    _, cover = gates.bow_gates("c", "D", [bow_row(-0.29)], spec, "ss")
-    assert not cover.passed and "0.42 ps of testbench spread" in cover.detail
+def test_testbench_points_follow_the_captured_values_held():
+    profile = {"testbench_points": [[0.0186, 0.0186], [0.0966, 0.0966]]}
+    entry = two_by_two()
+    found = gates.testbench_points(profile, entry)
+    assert [(p["captured"], p["constrained"], p["related"]) for p in found] == [
+        (1, 0.0186, 0.0186), (1, 0.0966, 0.0966), (0, 0.0186, 0.0186), (0, 0.0966, 0.0966)]
+
+    # a captured value left out of the library has no testbench points
+    entry["grid"] = [p for p in entry["grid"] if p["captured"] == 1]
+    assert len(gates.testbench_points(profile, entry)) == 2
+    entry["grid"] = [p for p in entry["grid"] if (p["constrained"], p["related"]) != (0.0966, 0.0966)]
+    with pytest.raises(GateError, match="not a stored grid point"):
+        gates.testbench_points(profile, entry)
+
+
+def spread_row(difference):
+    return {"arc": "a", "difference_ps": difference}
+
+
+def test_spread_gate_takes_the_worst_difference_in_both_orders(spec):
+    spec = dict(spec, corner={"ss": {"margin_ps": [0.7, 0.7], "spread_ps": 0.26}})
+    assert gates.spread_gate("c", "D", [spread_row(0.2), spread_row(-0.26)], spec, "ss").passed
+    for rows in ([spread_row(0.1), spread_row(-0.27)], [spread_row(-0.27), spread_row(0.1)]):
+        gate = gates.spread_gate("c", "D", rows, spec, "ss")
+        assert not gate.passed and gate.figure == pytest.approx(0.27)
+    with pytest.raises(GateError):
+        gates.spread_gate("c", "D", [], spec, "ss")
 
 
 def test_written_pair_moves_out_along_its_ray(spec):
     # 0.5 ps at 60 degrees is 0.25 ps of setup and 0.433 ps of hold
     s, h = contours.with_margin((100 * PS, 20 * PS), 60.0, 0.5 * PS)
     assert s / PS == pytest.approx(100.25) and h / PS == pytest.approx(20.4330, abs=1e-4)
-    assert contours.margin(dict(spec, corner={"tt": {"margin_ps": 0.7}}), "tt") == pytest.approx(0.7 * PS)
+    margins = dict(spec, corner={"tt": {"margin_ps": [0.7, 0.4]}})
+    assert contours.margin(margins, "tt", 0) == pytest.approx(0.7 * PS)
+    assert contours.margin(margins, "tt", 1) == pytest.approx(0.4 * PS)
     with pytest.raises(ContourError, match="no measured margin"):
-        contours.margin(dict(spec, corner={"ss": {}}), "ss")
+        contours.margin(dict(spec, corner={"ss": {}}), "ss", 1)
+
+
+def line_contour(slope):
+    """A contour through (130, 10) ps with dH/dS = -slope near it, traced at 30, 45 and 60 degrees."""
+    contour = Contour(Arc("sg13g2_dfrbp_1", "D", 1, "tt", 0.0186, 0.0186))
+    contour.anchor = (80 * PS, -40 * PS)
+    contour.s_ind, contour.h_ind = 100 * PS, -20 * PS
+    for angle in (30.0, 45.0, 60.0):
+        theta = math.radians(angle)
+        # meet H - 10 = -slope (S - 130) along the ray from the anchor
+        distance = (10 + slope * 130 - (-40) - slope * 80) / (math.sin(theta) + slope * math.cos(theta))
+        s, h = 80 + distance * math.cos(theta), -40 + distance * math.sin(theta)
+        contour.rays[angle] = (distance - 0.05, distance, s * PS, h * PS, 9)
+    return contour
+
+
+@pytest.mark.parametrize("slope, governs", [(1.0, None), (2.0, "setup"), (0.5, "hold")])
+def test_written_pair_takes_its_margin_at_a_fixed_skew(slope, governs):
+    contour = line_contour(slope)
+    pair, written = contours.written_pair(contour, 45.0, 0.5 * PS)
+    hold_gap, setup_gap = (g / PS for g in contours.fixed_skew_gaps(contour, written))
+    print(f"slope {slope}: hold gap {hold_gap:.4f} ps, setup gap {setup_gap:.4f} ps")
+
+    # along 45 degrees a distance d gives d (sin + slope cos) in hold and slope times less in setup
+    along = math.hypot(written[0] - pair[0], written[1] - pair[1]) / PS
+    expected = 0.5 / min(1.0, 1.0 / slope) / (math.sin(math.pi / 4) * (1 + slope))
+    assert along == pytest.approx(expected, rel=1e-6)
+    assert min(hold_gap, setup_gap) == pytest.approx(0.5, abs=1e-6)
+    if governs == "setup":
+        assert hold_gap == pytest.approx(2 * setup_gap, rel=1e-6)
+    elif governs == "hold":
+        assert setup_gap == pytest.approx(2 * hold_gap, rel=1e-6)
+    assert contours.written_pair(contour, 45.0, 0.0) == (pair, pair)
+
+
+def test_fixed_skew_gap_below_the_independent_value_is_open():
+    contour = line_contour(1.0)
+    assert contours.fixed_skew_gaps(contour, (99 * PS, 50 * PS))[0] == -math.inf
+    assert contours.fixed_skew_gaps(contour, (150 * PS, -21 * PS))[1] == -math.inf
+    with pytest.raises(ContourError):
+        contours.crossing_at(contours.polyline(contour), "width", 1e-10, 0.0)
 
 
 def test_offgrid_points_must_sample_every_interval():
@@ -316,38 +415,54 @@ def test_pair_miss_fails_even_when_listed(tmp_path):
         gates.pair_gate("c", "D", [])
 
 
-def test_pair_trials_of_a_wrong_table_fail_unsimulated(kit, spec, tmp_path, monkeypatch):
-    entry = two_by_two()
-    entry["offgrid"] = [off_point(1, [121.0, -7.5])]
-    simulated = []
-    monkeypatch.setattr(gates.verify, "pair_trials", lambda tracer, s, h, relax: simulated.append((s / PS, h / PS)) or [
+def test_wrong_table_is_not_simulated(kit, spec, tmp_path, monkeypatch):
+    point = {"captured": 1, "constrained": 0.0576, "related": 0.0186,
+             "contour": dict(knee_line(), arc="sg13g2_dfrbp_1/D/c1/0.0576_0.0186")}
+    trials, searched = [], []
+    monkeypatch.setattr(gates.verify, "pair_trials", lambda tracer, s, h, relax: trials.append((s / PS, h / PS)) or [
         {"trial": t, "s_ps": s / PS, "h_ps": h / PS, "passed": True, "delay_ps": 250.0, "reference_ps": 240.0}
         for t in ("pair", "setup", "hold")])
-    monkeypatch.setattr(gates.verify, "bow", lambda tracer, summary, pair: {"pair": [v / PS for v in pair]})
-    name = "sg13g2_dfrbp_1/D/c1/0.0576_0.0186"
+
+    def needed(tracer, searches, half):
+        searched.append([(v, f / PS, p / PS) for v, f, p in searches])
+        return [(p - 0.05 * PS, p) for _, _, p in searches], 240e-12
+    monkeypatch.setattr(gates.verify, "needed_skews", needed)
+    name = point["contour"]["arc"]
 
     def values(hold_table):
-        return [{"arc": name, "kind": "setup_rising", "direct_ps": 121.0, "table_ps": 121.5, "pair_table_ps": 121.0},
-                {"arc": name, "kind": "hold_rising", "direct_ps": -7.5, "table_ps": hold_table, "pair_table_ps": -8.0}]
+        return [{"arc": name, "kind": "setup_rising", "direct_ps": 130.0, "table_ps": 130.5, "pair_table_ps": 130.2},
+                {"arc": name, "kind": "hold_rising", "direct_ps": 10.0, "table_ps": hold_table, "pair_table_ps": 10.2}]
 
-    # a table within its bound is simulated at its own values, and the bow ray runs through the contour pair
-    rows, bows = gates.simulate_pairs(spec, kit, "tt", "sg13g2_dfrbp_1", "D", entry, values(-7.0), tmp_path, None)
-    assert simulated == [pytest.approx((121.5, -7.0))] and all(r["passed"] for r in rows)
-    assert bows[0]["pair"] == pytest.approx([121.0, -8.0])
+    # a table within its bound is simulated at its own values and searched at both tables
+    pairs, gaps = gates.check_offgrid_point(spec, kit, "tt", "sg13g2_dfrbp_1", "D", point, values(10.5), tmp_path, None)
+    assert trials == [pytest.approx((130.5, 10.5))] and all(r["passed"] for r in pairs)
+    assert [(r["table"], r["varied"]) for r in gaps] == [("written", "hold"), ("written", "setup"),
+                                                         ("contour pair", "hold"), ("contour pair", "setup")]
+    assert searched[0][0] == ("hold", pytest.approx(130.5), pytest.approx(9.5))
+    assert gaps[0]["gap_ps"] == pytest.approx(1.0) and gaps[3]["gap_ps"] == pytest.approx(130.2 - 129.8)
 
-    # one value past its bound fails all three trials without a simulation
-    simulated.clear()
-    rows, bows = gates.simulate_pairs(spec, kit, "tt", "sg13g2_dfrbp_1", "D", entry, values(-9.51), tmp_path, None)
-    assert simulated == [] and len(rows) == 3 and not any(r["passed"] for r in rows) and len(bows) == 1
-    gate = gates.pair_gate("c", "D", rows)
+    # one value past its bound fails the three trials and its written searches without a simulation
+    trials.clear()
+    searched.clear()
+    pairs, gaps = gates.check_offgrid_point(spec, kit, "tt", "sg13g2_dfrbp_1", "D", point, values(12.01), tmp_path, None)
+    assert trials == [] and len(pairs) == 3 and not any(r["passed"] for r in pairs)
+    assert len(searched[0]) == 2 and [r["needed_ps"] is None for r in gaps] == [True, True, False, False]
+    gate = gates.pair_gate("c", "D", pairs)
     print(gate.line())
     assert not gate.passed and "not simulated" in gate.detail
+    assert not gates.offgrid_gate("c", "D", gaps, spec).passed
     no_capture = gates.pair_gate("c", "D", [dict(pair_rows(False)[0], delay_ps=-1.0)])
     assert "no capture" in no_capture.detail
 
+    # a written setup below the independent setup leaves its hold search undecided
+    searched.clear()
+    low = [dict(values(10.5)[0], table_ps=104.0), values(10.5)[1]]
+    _, gaps = gates.check_offgrid_point(spec, kit, "tt", "sg13g2_dfrbp_1", "D", point, low, tmp_path, None)
+    assert gaps[0]["needed_ps"] is None and "no hold captures" in gaps[0]["note"]
+
     # off-grid values that lack the hold row cannot be simulated
     with pytest.raises(GateError, match="single setup and hold"):
-        gates.simulate_pairs(spec, kit, "tt", "sg13g2_dfrbp_1", "D", entry, values(-7.0)[:1], tmp_path, None)
+        gates.check_offgrid_point(spec, kit, "tt", "sg13g2_dfrbp_1", "D", point, values(10.5)[:1], tmp_path, None)
 
 
 def test_pending_list_may_name_no_accuracy_check(tmp_path):

@@ -10,7 +10,7 @@ from amtail import deck as decks
 from amtail import ngspice
 from amtail.contour import Arc, Contour, Tracer
 from amtail.deck import PS, SINGLE, Task
-from amtail.errors import ContourError, NgspiceError
+from amtail.errors import ContourError, NgspiceError, NotConverged
 
 # A hyperbola: the knee is at S = 130 ps, H = 10 ps
 HYPERBOLA = "s > 100e-12 and h > -20e-12 and (s - 100e-12)*(h + 20e-12) > 9e-22"
@@ -56,11 +56,13 @@ def test_independent_values_of_the_hyperbola(kit, spec, tmp_path):
 def test_ray_count_stops_at_its_limit(kit, spec, tmp_path):
     tight = copy.deepcopy(spec)
     tight["contour"]["max_rays"] = spec["contour"]["rays"] + 2
-    contour = tracer(kit, tight, tmp_path / "tight", HYPERBOLA).full()
-    # the knee search may add its own rays beyond the refinement's limit
-    assert len(contour.rays) <= tight["contour"]["max_rays"] + tight["contour"]["knee_iterations"]
+    limited = tracer(kit, tight, tmp_path / "tight", HYPERBOLA)
+    # a refinement cut short by the ray count leaves its contour unconverged
+    with pytest.raises(NotConverged, match="max_rays"):
+        limited.full()
+    assert len(limited.contour.rays) <= tight["contour"]["max_rays"]
     wide = tracer(kit, spec, tmp_path / "wide", HYPERBOLA).full()
-    assert len(wide.rays) > len(contour.rays)
+    assert len(wide.rays) > len(limited.contour.rays)
 
 
 def test_step_limit_leaves_a_point_unconverged(kit, spec, tmp_path):
@@ -253,11 +255,21 @@ def test_later_points_write_on_the_first_points_angle(kit, spec, tmp_path):
     s, h = later.pair
     assert s / PS > 100 and h / PS > -20 and 900 < product(s, h) < 915
 
-    # the written pair lies the corner's margin further out along the same ray
-    margin = spec["corner"]["tt"]["margin_ps"]
+    # the written pair lies further out along the same ray, its lesser fixed-skew gap the corner's margin
+    margin = spec["corner"]["tt"]["margin_ps"][1]
     ds, dh = (later.written[0] - s) / PS, (later.written[1] - h) / PS
-    assert math.hypot(ds, dh) == pytest.approx(margin, abs=1e-9)
     assert math.degrees(math.atan2(dh, ds)) == pytest.approx(later.written_angle, abs=1e-6)
+    gaps = [g / PS for g in contours.fixed_skew_gaps(later, later.written)]
+    assert min(gaps) == pytest.approx(margin, abs=1e-6)
+
+    # The hyperbola worked by hand gives gaps no smaller, because the chords between the few rays of a
+    # local contour lie on the passing side of a convex contour.
+    s_written, h_written = (v / PS for v in later.written)
+    hold_gap = h_written - (900.0 / (s_written - 100.0) - 20.0)
+    setup_gap = s_written - (100.0 + 900.0 / (h_written + 20.0))
+    print(f"written pair {s_written:.3f} / {h_written:.3f} ps: gaps {gaps}, by hand {hold_gap:.3f} and {setup_gap:.3f}")
+    tolerance = spec["contour"]["tolerance_ps"]
+    assert 0.0 <= hold_gap - gaps[0] <= 2 * tolerance and 0.0 <= setup_gap - gaps[1] <= 2 * tolerance
 
 
 def test_protocol_reader_refuses_a_second_count_and_a_short_line():
@@ -272,34 +284,33 @@ def test_protocol_reader_refuses_a_second_count_and_a_short_line():
         decks.read_lines(["ARC 1 2"], "test", handlers)
 
 
-def hyperbola_crossing(anchor, angle):
-    """Distance along a ray from the anchor to (S - 100)(H + 20) = 900, all in ps, worked by the quadratic."""
-    c, s = math.cos(math.radians(angle)), math.sin(math.radians(angle))
-    x0, y0 = anchor[0] - 100.0, anchor[1] + 20.0
-    a, b, k = c * s, x0 * s + y0 * c, x0 * y0 - 900.0
-    return (-b + math.sqrt(b * b - 4 * a * k)) / (2 * a)
+@pytest.mark.parametrize("along, passes", [(1.5, False), (1.3, True)])
+def test_fixed_skew_gaps_beyond_the_knee(kit, spec, tmp_path, along, passes):
+    from amtail import gates, verify
 
+    # a pair along 45 degrees from the knee (130, 10) of (S - 100)(H + 20) = 900, worked by hand
+    s = 130.0 + along / math.sqrt(2)
+    h = 10.0 + along / math.sqrt(2)
+    hold = 900.0 / (s - 100.0) - 20.0
+    setup = 100.0 + 900.0 / (h + 20.0)
+    probe = tracer(kit, spec, tmp_path, HYPERBOLA)
 
-@pytest.mark.parametrize("offset", [1.0, -0.8])
-def test_bow_ray_measures_the_distance_beyond_the_contour(kit, spec, tmp_path, offset):
-    from amtail import verify
+    # the setup search starts 3 ps off, so its bracket must widen before it halves
+    brackets, _ = verify.needed_skews(probe, [("hold", s * PS, (hold + 0.3) * PS), ("setup", h * PS, (setup - 3.0) * PS)],
+                                      1.0 * PS)
+    tolerance = spec["contour"]["tolerance_ps"]
+    (hold_fail, hold_pass), (setup_fail, setup_pass) = [(a / PS, b / PS) for a, b in brackets]
+    print(f"{along} ps along 45 degrees: hold needed {hold_pass:.3f} ps (by hand {hold:.3f}), "
+          f"setup needed {setup_pass:.3f} ps (by hand {setup:.3f})")
+    assert hold_fail <= hold <= hold_pass <= hold_fail + tolerance + 1e-9
+    assert setup_fail <= setup <= setup_pass <= setup_fail + tolerance + 1e-9
 
-    contour = tracer(kit, spec, tmp_path / "full", HYPERBOLA).full()
-    summary = contour.summary()
-    anchor = summary["anchor_ps"]
-    angle = 47.0
-    crossing = hyperbola_crossing(anchor, angle)
-    distance = crossing + offset
-    pair = [(anchor[0] + distance * math.cos(math.radians(angle))) * PS,
-            (anchor[1] + distance * math.sin(math.radians(angle))) * PS]
-    probe = tracer(kit, spec, tmp_path / "bow", HYPERBOLA)
-    row = verify.bow(probe, summary, pair)
-    print(f"pair {offset:+.1f} ps off the hyperbola along {angle} degrees: bow {row['bow_ps']:+.4f} ps")
-
-    # the crossing is the passing end of a bracket at most one tolerance wide in S and in H
-    width = spec["contour"]["tolerance_ps"] / max(math.cos(math.radians(angle)), math.sin(math.radians(angle)))
-    assert row["angle"] == pytest.approx(angle, abs=1e-9)
-    assert offset - width <= row["bow_ps"] <= offset
+    # 1.5 ps along the ray is about 2.09 ps in either skew, past the 2 ps bound
+    rows = [{"arc": "a", "table": "written", "varied": "hold", "value_ps": h, "needed_ps": hold_pass,
+             "gap_ps": h - hold_pass, "note": ""},
+            {"arc": "a", "table": "written", "varied": "setup", "value_ps": s, "needed_ps": setup_pass,
+             "gap_ps": s - setup_pass, "note": ""}]
+    assert gates.offgrid_gate("c", "D", rows, spec).passed == passes
 
 
 def limited_deck(kit, spec, limit):

@@ -72,9 +72,9 @@ def test_written_values_keep_their_margin_budget():
     summary = json.loads((BUILD / "results/tt/gates.json").read_text())
     entry = stored()["D"]
     small = [v for g in entry["grid"] for v in g["contour"]["written_ps"] if abs(v) < 40.0]
-    print(f"{len(small)} written values below 40 ps; margin {spec['corner']['tt']['margin_ps']} ps")
+    print(f"{len(small)} written values below 40 ps; margins {spec['corner']['tt']['margin_ps']} ps")
     assert small, "the CI grid should hold written values below 40 ps, where the 2 ps floor governs"
-    gate = gates.margin_gate("sg13g2_dfrbp_1", "D", entry, summary["offgrid_rows"], spec)
+    gate = gates.margin_gate("sg13g2_dfrbp_1", "D", entry, summary["gap_rows"], spec)
     print(gate.line())
     assert gate.passed and gate.limit == spec["verify"]["interp_ps"]
 
@@ -96,6 +96,24 @@ def test_library_gates_judge_what_a_pending_point_leaves(tmp_path, capsys):
     print("\n".join(lines))
     assert status == 0
     assert "points:sg13g2_dfrbp_1/D/c0/0.0186_0.0186 is on the pending list and left out of the library" in out
-    assert "amtail: all 7 accuracy gates passed" in out and "over 20 points" in out
+    assert "amtail: all 8 accuracy gates passed" in out and "over 30 points" in out
+    assert "over 4 searches at 2 grid points" in out
     library = (tmp_path / "build/lib/tt/amtail_tt.lib").read_text()
     assert library.count("rise_constraint (") == 1 and library.count("fall_constraint (") == 1
+
+
+def test_second_testbench_agrees_with_the_contour_deck(tmp_path):
+    from amtail import gates
+    from amtail.kit import Kit
+
+    spec = specs.load()
+    entry = stored()["D"]
+    point = [g for g in entry["grid"] if (g["captured"], g["i"], g["j"]) == (1, 0, 0)][0]
+    print(f"both testbenches at {point['contour']['arc']}, written pair {point['contour']['written_ps']}")
+    rows = gates.spread_point(spec, Kit(spec["corner"]["tt"]), "tt", "sg13g2_dfrbp_1", "D", point, tmp_path,
+                              BUILD / "cache")
+    for row in rows:
+        print(f"{row['varied']} at {row['fixed_ps']:.2f} ps: contour deck {row['contour_deck_ps']:.3f} ps, "
+              f"second testbench {row['testbench_ps']:.3f} ps")
+    assert [r["varied"] for r in rows] == ["hold", "setup"]
+    assert max(abs(r["difference_ps"]) for r in rows) <= spec["corner"]["tt"]["spread_ps"]

@@ -1,5 +1,6 @@
 # Stored results and the writer's guard
 
+import copy
 import json
 import math
 import re
@@ -8,8 +9,11 @@ from pathlib import Path
 import pytest
 
 from amtail import cli
+from amtail import contour as contours
 from amtail import results
 from amtail import spec as specs
+from amtail.contour import Arc, Contour
+from amtail.deck import PS, SETUP_AXIS, HOLD_AXIS
 from amtail.errors import AmtailError
 
 CASES = Path("tests/cases")
@@ -17,11 +21,29 @@ CELL = "sg13g2_dfrbp_1"
 LOGIC = "sg13g2_inv_1"
 
 
-def contour(name, s, h):
-    return {"arc": name, "s_ind_ps": s - 20.0, "h_ind_ps": h - 20.0,
-            "brackets_ps": [[30.0, 80.0, 80.05, 9], [45.0, 70.0, 70.05, 9], [60.0, 80.0, 80.05, 9]],
-            "axis_brackets_ps": [[s - 20.05, s - 20.0, 9], [h - 20.05, h - 20.0, 9]],
-            "pair_ps": [s - 0.6, h - 0.6], "written_ps": [s, h]}
+def contour(spec, captured, x, y, s, h):
+    """Summary of a made-up contour with rays at 30, 45 and 60 degrees, written at 45 degrees, whose
+    written pair lies near (s, h) ps."""
+    traced = Contour(Arc(CELL, "D", captured, "tt", x, y))
+    reach = 70.05 + spec["corner"]["tt"]["margin_ps"][captured]
+    diagonal = math.sqrt(0.5)
+    traced.anchor = ((s - reach * diagonal) * PS, (h - reach * diagonal) * PS)
+    traced.s_ind, traced.h_ind = (s - 20.0) * PS, (h - 20.0) * PS
+    traced.axes = {SETUP_AXIS: ((s - 20.05) * PS, (s - 20.0) * PS, 9),
+                   HOLD_AXIS: ((h - 20.05) * PS, (h - 20.0) * PS, 9)}
+
+    # place each crossing at the pass end of its bracket
+    for angle, distance in ((30.0, 80.05), (45.0, 70.05), (60.0, 80.05)):
+        theta = math.radians(angle)
+        s_pass = traced.anchor[0] + distance * PS * math.cos(theta)
+        h_pass = traced.anchor[1] + distance * PS * math.sin(theta)
+        traced.rays[angle] = ((distance - 0.05) * PS, distance * PS, s_pass, h_pass, 9)
+
+    # write the pair as the tracer does
+    traced.knee_angle = traced.written_angle = 45.0
+    traced.knee = traced.rays[45.0][2:4]
+    traced.pair, traced.written = contours.written_pair(traced, 45.0, contours.margin(spec, "tt", captured))
+    return traced.summary()
 
 
 def stored_results(spec):
@@ -32,14 +54,12 @@ def stored_results(spec):
     for captured in (1, 0):
         for i, x in enumerate(index_1):
             for j, y in enumerate(index_2):
-                name = results.point_name(CELL, "D", captured, x, y)
+                summary = contour(spec, captured, x, y, 100.0 + 10 * i + j, 10.0 + 2 * j + captured)
                 entry["grid"].append({"captured": captured, "i": i, "j": j, "constrained": x, "related": y,
-                                      "contour": contour(name, 100.0 + 10 * i + j, 10.0 + 2 * j + captured),
-                                      "verification": [], "written_trials": []})
+                                      "contour": summary, "verification": [], "written_trials": []})
         for x, y in specs.offgrid_points(profile):
-            name = results.point_name(CELL, "D", captured, x, y)
             entry["offgrid"].append({"captured": captured, "constrained": x, "related": y,
-                                     "contour": contour(name, 120.0, 12.0)})
+                                     "contour": contour(spec, captured, x, y, 120.0, 12.0)})
 
     def arc(pin, related, timing_type, sense):
         values = [[0.1, 0.2], [0.3, 0.4]]
@@ -237,11 +257,12 @@ def test_results_are_never_written_with_nan(tmp_path):
 
 def test_results_of_another_grid_are_refused(build, capsys):
     def change(data):
-        data["D"]["made_under"]["constraint_index_2"] = [0.0186, 0.0576, 0.0966, 0.1353]
+        data["D"]["made_under"]["constraint_index_2"] = [0.0186, 0.0381, 0.0576, 0.0966, 0.1353]
     edit(build, CELL, "contour.json", change)
     status, text, library = liberty(build, capsys)
     assert status == 2 and not library
-    assert "constraint_index_2 = [0.0186, 0.0576, 0.0966, 0.1353], the spec now has [0.0186, 0.0576, 0.0966, 0.174]" in text
+    assert ("constraint_index_2 = [0.0186, 0.0381, 0.0576, 0.0966, 0.1353], the spec now has "
+            "[0.0186, 0.0381, 0.0576, 0.0966, 0.174]") in text
 
 
 def test_results_of_another_search_are_refused(build, capsys):
@@ -341,14 +362,11 @@ def test_unconverged_points_are_stored_and_refused_by_name(tmp_path):
     from amtail.flow import Flow
     from test_contour import HYPERBOLA
 
-    text = Path("spec/amtail.toml").read_text().replace("max_steps = 20", "max_steps = 3")
-    start = text.index("constraint_index_1 = [0.0186, 0.0576, 0.0966, 0.1353, 0.174]")
-    end = text.index("[profiles.overnight]")
-    text = text[:start] + ("constraint_index_1 = [0.0186, 0.0966]\nconstraint_index_2 = [0.0186, 0.0966]\n"
-                           "full_contours = [[0.0186, 0.0186]]\noffgrid = [[0.0576, 0.0576]]\n\n") + text[end:]
-    path = tmp_path / "amtail.toml"
-    path.write_text(text)
-    spec = specs.load(path)
+    # shrink the loaded spec rather than its text, so keys added to the profile stay valid
+    spec = copy.deepcopy(specs.load())
+    spec["contour"]["max_steps"] = 3
+    spec["profiles"]["ci"].update(constraint_index_1=[0.0186, 0.0966], constraint_index_2=[0.0186, 0.0966],
+                                  full_contours=[[0.0186, 0.0186]], offgrid=[[0.0576, 0.0576]])
     print("tracing a hyperbola on a 2 x 2 grid with at most 3 bisection steps")
     flow = Flow(spec, "ci", "tt", tmp_path / "build", workers=2, cache=False, log=print, analytic=HYPERBOLA)
     stored = flow.run()

@@ -2,13 +2,14 @@
 
 import copy
 import math
+import re
 
 import pytest
 
 from amtail import contour as contours
 from amtail.contour import AnalyticDelay, Arc, Contour, Prior, Tracer
 from amtail.deck import PS, FIXED, SETUP_AXIS, HOLD_AXIS, Task
-from amtail.errors import ContourError, NgspiceError
+from amtail.errors import ContourError, NgspiceError, NotConverged
 from amtail.flow import Flow, Traced
 
 CELL = "sg13g2_dfrbp_1"
@@ -360,3 +361,107 @@ def test_full_contour_from_a_full_prior_is_refined_on_its_own(kit, spec, tmp_pat
     sources = contour.sources
     # the axes and the root ray are carried; the rest of the fan and every ray beyond it are chained
     assert sources["corner"]["points"] == 3 and sources["chain"]["points"] >= spec["contour"]["rays"] - 1
+
+
+# refinement that stops early
+
+HYPERBOLA = "s > 100e-12 and h > -20e-12 and (s - 100e-12)*(h + 20e-12) > 9e-22"
+
+
+@pytest.mark.parametrize("max_rays, gap", [(None, "6.011"), (33, "0.546")])
+def test_refinement_stopped_by_max_rays_is_unconverged(kit, spec, tmp_path, max_rays, gap):
+    # the hyperbola needs 34 rays, so 33 leaves a gap just over chord_ps next to the setup axis
+    tight = copy.deepcopy(spec)
+    tight["contour"]["max_rays"] = max_rays or spec["contour"]["rays"] + 2
+    arc = Arc(CELL, "D", 1, "tt", 0.0186, 0.0186)
+    tracer = Tracer(kit, tight, CELL, arc, tmp_path, None, analytic=HYPERBOLA)
+    with pytest.raises(NotConverged) as caught:
+        tracer.full()
+    print(caught.value)
+    rays = tight["contour"]["max_rays"]
+    assert str(caught.value).startswith(f"{arc.name}: refinement stopped by max_rays = {rays} at {rays} rays")
+    assert re.search(rf"chord gap of {gap} ps at [\d.]+ degrees, above chord_ps = 0.5$", str(caught.value))
+
+
+def test_flow_stores_a_refinement_stopped_early_as_unconverged(spec, tmp_path):
+    tight = copy.deepcopy(spec)
+    tight["contour"]["max_rays"] = spec["contour"]["rays"] + 2
+    flow = Flow(tight, "ci", "tt", tmp_path, cache=False, log=print, analytic=HYPERBOLA)
+    print(f"tracing one grid point through the flow with max_rays = {tight['contour']['max_rays']}")
+    traced = flow.trace_job(CELL, "D", 1, 0.0186, 0.0186, True, "grid")().result
+    assert traced.contour is None
+    assert "refinement stopped by max_rays = 9 at 9 rays with a chord gap of" in traced.unconverged
+
+
+def test_refinement_within_the_spec_max_rays_converges(kit, spec, tmp_path):
+    arc = Arc(CELL, "D", 1, "tt", 0.0186, 0.0186)
+    tracer = Tracer(kit, spec, CELL, arc, tmp_path, None, analytic=HYPERBOLA)
+    tracer.first_round(contours.fan(spec["contour"]["rays"]))
+    tracer.refine()
+    points = {a: (v[2], v[3]) for a, v in tracer.contour.rays.items()}
+    print(f"refined to {len(points)} rays of at most {spec['contour']['max_rays']}")
+    assert len(points) <= spec["contour"]["max_rays"]
+    chord = spec["contour"]["chord_ps"] * PS
+    assert contours.open_gaps(points, tracer.contour.s_ind, tracer.contour.h_ind, chord) == []
+
+
+def ray_point(angle, distance):
+    theta = math.radians(angle)
+    return (angle, distance * math.cos(theta), distance * math.sin(theta))
+
+
+def notched(depth, spread=15.0):
+    """Three rays from the origin 100 ps out, the middle one at 45 degrees pulled in until it lies depth
+    ps off the chord of the other two, with both asymptotes on the outer rays."""
+    low, high = ray_point(45.0 - spread, 100.0), ray_point(45.0 + spread, 100.0)
+    chord = 100.0 * math.cos(math.radians(spread))
+    rays = [low, ray_point(45.0, chord - depth), high]
+    return traced(rays, s_ind=high[1], h_ind=low[2])
+
+
+@pytest.mark.parametrize("depth, spread, max_rays, expected", [
+    (0.499, 15.0, 3, None),
+    (0.501, 15.0, 3, r"stopped by max_rays = 3 at 3 rays with a chord gap of 0.501 ps at 45 degrees"),
+    (2.0, 0.05, 35, r"stopped by the 0.05 degree spacing floor at 3 rays with a chord gap of 2.000 ps at 45 degrees"),
+], ids=["under", "over", "spacing"])
+def test_refinement_limit_on_a_notch(kit, spec, tmp_path, depth, spread, max_rays, expected):
+    chosen = copy.deepcopy(spec)
+    chosen["contour"]["max_rays"] = max_rays
+    arc = Arc(CELL, "D", 1, "tt", 0.0186, 0.0186)
+    tracer = Tracer(kit, chosen, CELL, arc, tmp_path, None)
+    tracer.contour = notched(depth, spread)
+    print(f"notch {depth} ps deep between rays {spread} degrees either side, max_rays {max_rays}")
+    if expected is None:
+        tracer.refine()
+        assert len(tracer.contour.rays) == 3
+    else:
+        with pytest.raises(NotConverged, match=expected):
+            tracer.refine()
+
+
+def test_outermost_ray_off_its_asymptote_is_unconverged(kit, spec, tmp_path):
+    # the lowest ray sits on the spacing floor, 0.51 ps above the hold asymptote, and the middle one on
+    # the chord of the outer two
+    low, high = ray_point(0.05, 300.0), ray_point(89.9, 300.0)
+    middle = (45.0, (low[1] + high[1]) / 2, (low[2] + high[2]) / 2)
+    arc = Arc(CELL, "D", 1, "tt", 0.0186, 0.0186)
+    tracer = Tracer(kit, spec, CELL, arc, tmp_path, None)
+    tracer.contour = traced([low, middle, high], s_ind=high[1], h_ind=low[2] - 0.51)
+    print("lowest ray at 0.05 degrees, 0.51 ps off the hold asymptote")
+    with pytest.raises(NotConverged, match=r"distance from the hold asymptote of 0.510 ps at 0.05 degrees"):
+        tracer.refine()
+
+
+@pytest.mark.parametrize("garble, message", [("empty", "no traced ray to refine"), ("nan", "is not a number")])
+def test_refinement_of_a_missing_or_garbled_contour_fails(kit, spec, tmp_path, garble, message):
+    arc = Arc(CELL, "D", 1, "tt", 0.0186, 0.0186)
+    tracer = Tracer(kit, spec, CELL, arc, tmp_path, None)
+    tracer.contour = notched(0.2)
+    if garble == "empty":
+        tracer.contour.rays = {}
+    else:
+        u_fail, u_pass, s, _, steps = tracer.contour.rays[45.0]
+        tracer.contour.rays[45.0] = (u_fail, u_pass, s, float("nan"), steps)
+    print(f"refining a contour that is {garble}")
+    with pytest.raises(ContourError, match=message):
+        tracer.refine()

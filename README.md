@@ -41,6 +41,7 @@ The setup and hold values are a joint crossing of the contour near its knee, so 
 | `python3 -m amtail liberty --profile ci [--check]` | write the Liberty again from stored results, and with `--check` run the gates that read it |
 | `python3 -m amtail publish --to reports` | write the short report of the last run, with signoff's verdict and figures, to `reports/PROFILE-CORNER/` |
 | `python3 -m amtail kit` | confirm the cells of the requirements in the kit and record its facts in `build/kit_tt.json` |
+| `python3 -m amtail probe --corner CORNER --point CAPTURED X Y` | the fixed-skew gaps of the last written library at a point inside its grid, or at `--draw N` points drawn from `--seed S` |
 | `python3 -m amtail compare --corner tt --to DIR` | trace one corner's contours with each search, run the unseen-ray and written-pair checks on both, and write their costs side by side to `DIR/report.md` |
 
 The deck templates, the Tcl, the Yosys script and its design are package data, so after `pip install .` the `amtail` command runs from any folder. There you must give `--spec`, `--build` and `--pending`, because they default to paths below the current folder. `tests/test_install.py` runs the copy that `make setup` installed from a folder outside the repository, and fails when that copy differs from the source.
@@ -51,15 +52,15 @@ A rerun reuses every ngspice job whose deck and input files are unchanged. Use `
 
 The CI profile characterises `sg13g2_dfrbp_1` and `sg13g2_inv_1` at three corners of the kit's cornerMOSlv models. Each corner reads its thresholds, units and index grids from that corner's kit Liberty header.
 
-| corner | models | supply | temperature | kit Liberty | spread | written margin |
+| corner | models | supply | temperature | kit Liberty | spread | written margin (captured 0 / 1) |
 |---|---|---|---|---|---|---|
-| tt | `mos_tt` | 1.20 V | 25 C | `sg13g2_stdcell_typ_1p20V_25C` | 0.26 ps | 0.75 ps |
-| ss | `mos_ss` | 1.08 V | 125 C | `sg13g2_stdcell_slow_1p08V_125C` | 0.42 ps | 0.7 ps |
-| ff | `mos_ff` | 1.32 V | -40 C | `sg13g2_stdcell_fast_1p32V_m40C` | 0.18 ps | 0.55 ps |
+| tt | `mos_tt` | 1.20 V | 25 C | `sg13g2_stdcell_typ_1p20V_25C` | 0.06 ps | 0.6 / 0.4 ps |
+| ss | `mos_ss` | 1.08 V | 125 C | `sg13g2_stdcell_slow_1p08V_125C` | 0.09 ps | 0.4 / 0.2 ps |
+| ff | `mos_ff` | 1.32 V | -40 C | `sg13g2_stdcell_fast_1p32V_m40C` | 0.04 ps | 0.5 / 0.45 ps |
 
-Every corner gets the same delay tables, constraint grid, full contours (at the fastest and the slowest grid point), off-grid check points and accuracy gates, the timed paths included. A smaller constraint grid of only the fastest and the slowest transition of each axis was tried at ss and ff first. It failed the bow and interpolation gates at ff (2.58 ps of failing-side bow, 6 of 6 interpolated trials failed) and the margin budget at ss (9.0 ps), so the written tables would have been unsafe between grid points.
+Every corner gets the same delay tables, constraint grid, full contours (at the fastest and the slowest grid point), off-grid check points and accuracy gates, the timed paths included. A smaller constraint grid of only the fastest and the slowest transition of each axis was tried at ss and ff first. It failed the bow and interpolation gates at ff (2.58 ps of failing-side bow, 6 of 6 interpolated trials failed) and the margin budget at ss (9.0 ps), so the written tables would have been unsafe between grid points. Both constraint axes hold 0.0381 ns since the written tables are judged at a fixed skew. Without it the written hold of captured 1 at (0.0381, 0.0381) ns lay 2.88 ps above the hold needed at the written setup at tt.
 
-Each corner's margin is its failing-side bow plus the testbench spread plus one bracket tolerance, rounded up to 0.05 ps. The spread of 0.26 ps was measured at tt with a second testbench. At ss and ff it is scaled by the ratio of reference delays at the fastest grid point, which is an estimate.
+The spread of each corner is measured by its own second testbench (see below), rounded up to 0.01 ps. Each margin, one for captured 0 and one for captured 1 (the two written in the table above), is the worst failing-side fixed-skew gap of that captured value's contour-pair table plus the spread plus one bracket tolerance, rounded up to 0.05 ps. The figures behind each value are given beside it in the spec.
 
 tt runs first. The brackets of ss and ff start from tt's stored contour of the same point, scaled by the ratio of the two reference delays (see below). A stored tt entry made under another spec, search or grid is not used.
 
@@ -80,6 +81,8 @@ The starting bracket depends on where its prediction came from. Each corner's re
 
 A bracket whose ends do not straddle the contour doubles outwards, both ends simulated, up to `max_expansions` times. Those doublings do not count against `max_steps`.
 
+A full contour is refined by rays midway between two neighbours wherever a crossing lies more than `chord_ps` off their chord, and towards each axis until the outermost crossing lies within `chord_ps` of its asymptote. A contour whose refinement stops at `max_rays` (60), or at the 0.05 degree spacing of rays, with such a gap still open has not converged. It is stored as an unconverged point with the gap named, and the writer refuses it unless it is pending. The slowest full contours end with 51 and 45 traced rays at tt and 60 and 50 at ss, counting the rays of the knee search. The captured-0 contour at ss therefore has little room below the limit.
+
 Inside the bracket the next trial is placed by regula falsi on the push-out, with the Illinois correction (the value at an end that was kept twice in a row is halved), and is clamped `split_clamp` times the tolerance inside the bracket. This split is used only when the pass end's delay is at or below the limit (1 + `pushout_pct`/100 times the reference) and the fail end captured late, with a finite delay above the limit and the output on the captured rail. In every other case the trial is the midpoint, for example when an end did not capture or failed on its final level. A task can also be set to use the midpoint only, which the latch hold searches will need.
 
 The spec's `search = "halving"` brings back the earlier search (every warm bracket 20 ps either side of the nearest earlier value, every split the midpoint) for comparison. `amtail compare` runs both on the same contours in one run.
@@ -93,9 +96,10 @@ The flow exits non-zero when any of these misses, and CI fails with it. None of 
 | traced contour against direct bisection along rays the search never used | `checks:contour` | 2 ps worst, per contour |
 | written setup and hold pair at every grid point, and each value with the other skew relaxed | `checks:written_pair` | must capture within the criterion |
 | pair that the written tables give at every off-grid check point, alone and with each skew relaxed | `checks:interpolated_pair` | must capture within the criterion |
-| written tables between grid points against the contour pair found there directly | `checks:offgrid_pair` | 5% or 2 ps, whichever is larger |
-| contour-pair table between grid points against a direct ray through it | `checks:bow` | at most 0.5 ps on the failing side |
-| written margin against that bow, and against the bound of every written value | `checks:margin` | see below |
+| written tables at every off-grid check point as a timing tool reads them: the hold needed at the written setup against the written hold, and the setup needed at the written hold against the written setup | `checks:offgrid_pair` | 5% or 2 ps, whichever is larger |
+| contour-pair table at every off-grid check point, read the same way | `checks:bow` | at most 0.5 ps on the failing side |
+| written margin against the spread and against the bound of every written value | `checks:margin` | see below |
+| the needed skews of the contour deck against the second testbench at the profile's testbench points | `checks:spread` | the corner's `spread_ps` |
 | OpenSTA's reading of the written setup and hold against the direct values | `checks:sta_constraints` | 5% or 2 ps, whichever is larger |
 | delay and slew tables between grid points | `checks:delay_grid` | 5% or 2 ps, after the grid gains points |
 | independent setup and hold against the kit's constraint tables | `checks:kit_median` | median error 25% (plain netlists), divided by the kit value or 20 ps, whichever is larger in size |
@@ -105,13 +109,17 @@ Every bound is read from `spec/amtail.toml`, and one routine (`amtail/tables.py`
 
 ### Written margin
 
-The contour pair of a grid point (the crossing on the written ray, pushed out of any dip) has no room for the bow of the contour between grid points or for the small difference between two reasonable testbenches. The written pair therefore lies a margin further out along the same ray, set per corner as `margin_ps` in the corner's table of the spec, with its measured reason in a comment there. A corner without a measured margin cannot be written.
+The contour pair of a grid point (the crossing on the written ray, pushed out of any dip) has no room for the bow of the contour between grid points or for the small difference between two reasonable testbenches. The written pair therefore lies further out along the same ray, until the lesser of its two fixed-skew gaps to the traced contour equals the margin. The margin is set per corner and captured value as `margin_ps` in the corner's table of the spec, with its measured reason in a comment there. A corner without a measured margin cannot be written. Where the contour is steeper in one skew than in the other, the other gap is larger by the same ratio (up to 2.8 times in hold for captured 1 at ss).
 
-The margin is part of the written value, so it counts against the accuracy bounds. The margin gates hold it to three rules:
+The margin is part of the written value, so it counts against the accuracy bounds. Every figure of the margin gates is taken at a fixed skew, as a timing tool reads the tables: a gap is the hold in the table less the hold needed at the table's setup, or the setup in the table less the setup needed at the table's hold, positive on the passing side. Near the knee a distance d along the written ray shows as about d (cos θ + sin θ) in either skew, up to 1.4 d. The margin gates hold the margin to three rules:
 
-- The grid gains points until the contour-pair table lies at most `bow_ps` inside the contour at every off-grid check point.
-- The margin covers that failing-side bow plus the testbench spread `spread_ps`.
-- For every written value, the margin, the bracket tolerance and the worst passing-side bow of its table stay within the value's bound (2 ps for every value below 40 ps).
+- The grid gains points until no gap of the contour-pair table is more than `bow_ps` on the failing side at any off-grid check point.
+- Every gap of the written tables at the off-grid check points is at least the corner's testbench spread `spread_ps`.
+- At every grid point, the written value's own gap to its traced contour, the bracket tolerance and the worst passing-side gap of the contour-pair table stay within the value's bound (2 ps for every value below 40 ps).
+
+The spread is measured at every corner with a second testbench (`amtail/decks/capture.sp`), written apart from the contour deck. It drives fixed sources for every transient, measures with its own statements and is bisected from Python. At the profile's `testbench_points` (CI: the fastest and the slowest grid point, for both captured values) both testbenches find the hold needed at the written setup and the setup needed at the written hold, and the worst difference must stay within the corner's `spread_ps`.
+
+You can read the written tables of the last run at any point inside the grid with `amtail probe --corner CORNER --point CAPTURED X Y`, or at points drawn from a seed with `--draw N --seed S`. The probe prints both fixed-skew gaps of each point and is a score, never a gate.
 
 The off-grid check points of a profile must sample every interval of both constraint axes, and the flow refuses a spec where one is left out.
 
@@ -129,7 +137,7 @@ Every stored result records the digest of the spec file it was made under, and e
 
 ### What the writer accepts
 
-`amtail run` and `amtail liberty` write a library only from stored results that match what the profile asks for. Every expected entry must be stored, finite, made under the present spec and converged (each bracket of every ray and both axes at most `tolerance_ps` wide in setup and in hold, within `max_steps`), or else be named on the pending list. A pending entry is left out of the library, and the command says so. Anything else stops the command with the file and the entry named, and so does an entry that is both stored and pending.
+`amtail run` and `amtail liberty` write a library only from stored results that match what the profile asks for. Every expected entry must be stored, finite, made under the present spec and converged (each bracket of every ray and both axes at most `tolerance_ps` wide in setup and in hold, within `max_steps`), with its written pair where its own contour puts it, or else be named on the pending list. The writer places the pair again from the stored points at the stored written angle, with the corner's margin, and refuses a stored pair that differs by more than `tolerance_ps` in either skew. A pending entry is left out of the library, and the command says so. Anything else stops the command with the file and the entry named, and so does an entry that is both stored and pending.
 
 | pending key | entry | left out of the library |
 |---|---|---|
