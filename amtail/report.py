@@ -340,11 +340,11 @@ def write_corners(path, found, profile_name):
                      f"{max(gaps):.3f}" if gaps else "", f"{max(spread):.3f}" if spread else "",
                      f"{transients / points:.2f}" if points else "", points,
                      " / ".join(f"{stages[s]['ngspice_cpu_seconds']:.0f}" if s in stages else "-"
-                                for s in ("arcs", "contour", "verify", "library checks")),
+                                for s in ("arcs", "contour", "verify", "off-grid checks", "testbench", "library checks")),
                      f"{summary['wall_seconds']:.0f}", ", ".join(missed) or "none"])
     lines += table(["corner", "worst contour error (ps)", "kit median (%)", "worst fixed-skew gap (ps)",
                     "measured spread (ps)", "transients a point", "converged points",
-                    "ngspice CPU s: arcs / contour / verify / library checks", "wall s since the run began",
+                    "ngspice CPU s: arcs / contour / verify / off-grid checks / testbench / library checks", "wall s since the run began",
                     "gates missed"], rows)
 
     lines += ["", "## Transients a point by source of prediction", ""]

@@ -325,12 +325,12 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - G1
      - The off-grid gate measured the gap along the written ray, but a timing tool reads the hold entry at the written setup. Near the knee a gap d along a ray at angle theta shows as about d (cos theta + sin theta) in either skew. At ss, captured 1, 0.0538 ns data and 0.0736 ns clock transition, a random draw found 1.8 ps along the ray but 2.9 ps in hold at the written setup, against a bound of 2.06 ps.
      - high
-     - ``checks:offgrid_pair`` now bisects, at every off-grid check point, the hold needed at the interpolated written setup and the setup needed at the interpolated written hold, and judges both gaps against 5% or 2 ps. The bow, the margin, the margin cover and the margin budget are taken in the same frame (W2, W3). The gap along the ray stays in the report. The drawn point is on the pending list with this project's own figures (W9).
+     - ``checks:offgrid_pair`` now bisects, at every off-grid check point, the hold needed at the interpolated written setup and the setup needed at the interpolated written hold, and judges both gaps against 5% or 2 ps. The bow, the margin, the margin cover and the margin budget are taken in the same frame (W2, W3). The gap along the ray stays in the report. The drawn point was measured again with this project's own probe and passes on the refined grid (W9).
      - ``tests/test_contour.py::test_fixed_skew_gaps_beyond_the_knee`` (1.5 ps along a 45 degree ray past the knee of a hyperbola must fail, 1.3 ps must pass, both worked by hand), ``tests/test_checks.py::test_offgrid_gate_just_past_its_bound``, and both gaps at every off-grid point of every corner in the CI run.
    * - W1
      - Judged at a fixed skew at tt on the 5 x 4 grid, the written hold of captured 1 at (0.0381, 0.0381) ns lay 2.88 ps above the hold needed at the written setup (bound 2.0 ps), and the contour-pair table lay 1.85 ps on the passing side there, so the margin budget was 3.07 ps.
      - high
-     - Both constraint axes gain 0.0381 ns (a 6 x 5 grid), and the off-grid points move to (0.0284, 0.0284) and (0.0479, 0.0479) so that every interval is still sampled. The worst written gap at tt became 1.68 ps.
+     - Both constraint axes gain 0.0381 ns (a 6 x 5 grid), and the off-grid points move to (0.0284, 0.0284) and (0.0479, 0.0479) so that every interval is still sampled. With the margins of W2, the worst written fixed-skew gap in the CI run of commit f0a4b2c was 1.38 ps at tt, 1.66 ps at ss and 1.46 ps at ff.
      - The off-grid and margin gates of every corner in the CI run.
    * - W2
      - A margin of 0.75 ps along the written ray showed as 0.43 to 1.13 ps at a fixed skew at tt, because the contour of captured 1 is up to 2.1 times steeper in hold than in setup near (0.0186, 0.0576) ns. A margin set along the ray cannot cover a failing-side bow and the spread in both skews without wasting the bound in the other.
@@ -338,14 +338,14 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - The written pair moves out along its ray until the lesser of its two fixed-skew gaps to the traced contour equals the margin, found by bisection on the contour's polyline. The margin is set per corner and captured value from the worst failing-side fixed-skew gap of that value's contour-pair table, plus the measured spread and one bracket tolerance. The margin cover gate requires every written fixed-skew gap at the off-grid points to be at least the spread. The budget takes the written value's own fixed-skew gap at its grid point.
      - ``tests/test_checks.py::test_written_pair_takes_its_margin_at_a_fixed_skew`` (contour slopes 1, 2 and 0.5), ``tests/test_checks.py::test_margin_budget_just_past_its_limit``, ``tests/test_checks.py::test_bow_gates_just_past_their_limits``, and the margin gates of the CI run.
    * - W3
-     - The margin budget adds the worst written gap at any grid point to the worst passing-side bow anywhere in the same table, although the two lie in different cells. At ss it is 1.985 ps against 2 ps with a captured-1 margin of 0.2 ps, so it has 0.015 ps of headroom.
+     - The margin budget adds the worst written gap at any grid point to the worst passing-side bow anywhere in the same table, although the two lie in different cells. At ss it is 1.985 ps against 2 ps with a captured-1 margin of 0.2 ps, so it has 0.015 ps of headroom (CI run of commit f0a4b2c).
      - medium
-     - None in this change. The measured written gaps at the off-grid points stay within 1.7 ps. A finer clock axis (0.1353 ns) would lower the passing-side bow of 1.33 ps at (0.1027, 0.1252) ns, at the cost of about six grid points a captured value and corner.
+     - None in this change. The measured written gaps at the off-grid points stay within 1.67 ps. A finer clock axis (0.1353 ns) would lower the passing-side bow of 1.33 ps at (0.1027, 0.1252) ns, at the cost of about six grid points a captured value and corner.
      - The margin budget gate of ss in the CI run.
    * - W4
      - The testbench spread that the margins rested on (0.26 ps, and 0.42 and 0.18 ps scaled from it) came from outside the project.
      - medium
-     - A second testbench (``amtail/decks/capture.sp`` and ``amtail/testbench.py``) was written without reading the contour deck. It drives fixed sources for every transient, measures with its own statements and is bisected from Python. At the fastest and the slowest grid point, for both captured values, it finds the hold needed at the written setup and the setup needed at the written hold. The worst differences from the contour deck were 0.053 ps at tt, 0.084 ps at ss and 0.032 ps at ff, and each corner's ``spread_ps`` is its own measured figure rounded up. ``checks:spread`` fails CI when a measured spread exceeds it.
+     - A second testbench (``amtail/decks/capture.sp`` and ``amtail/testbench.py``) was written without reading the contour deck. It drives fixed sources for every transient, measures with its own statements and is bisected from Python. At the fastest and the slowest grid point, for both captured values, it finds the hold needed at the written setup and the setup needed at the written hold. The worst differences from the contour deck were 0.053 ps at tt, 0.084 ps at ss and 0.032 ps at ff in the run that set the margins, and each corner's ``spread_ps`` is its own measured figure rounded up. With those margins the CI run of commit f0a4b2c measured 0.053, 0.060 and 0.025 ps. ``checks:spread`` fails CI when a measured spread exceeds it.
      - ``tests/test_flow.py::test_second_testbench_agrees_with_the_contour_deck``, ``tests/test_testbench.py`` (garbled, missing and extra output lines, the bisection against a stand-in), ``tests/test_checks.py::test_spread_gate_takes_the_worst_difference_in_both_orders``.
    * - W5
      - A contour whose refinement stopped at ``max_rays`` was written as good. The analytic hyperbola with ``max_rays = rays + 2`` ended with a 6.0 ps chord gap, and at ``max_rays = 35`` the slowest full contours at tt kept chord gaps of up to 1.96 ps.

@@ -13,7 +13,7 @@ On a fresh machine with the tools below, run from the repository root:
 | `make flow` | installs the Python packages and runs the main job: the CI profile at tt, ss and ff, with its own accuracy gates, written to `build/lib/CORNER/amtail_CORNER.lib` |
 | `make test` | does the above, then runs the test suite and `signoff run signoff/amtail.toml`; this is what `.ci/run` calls |
 
-CI must finish within 60 minutes on two cores, with a quarter to spare. `make test` took 33 minutes on a clean clone of commit 6df51ff restricted to two cores (see `reports/budget.md`). You can set `JOBS` and `PYTHON` on the make line.
+CI must finish within 60 minutes on two cores, with a quarter to spare. `make test` took 130 minutes on a clean clone of commit f0a4b2c restricted to two cores of a machine that runs ngspice about three times slower than the one that measured 33 minutes for commit 6df51ff (see `reports/budget.md`). You can set `JOBS` and `PYTHON` on the make line.
 
 ## Tools
 
