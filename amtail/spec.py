@@ -176,10 +176,14 @@ def check_coverage(index_1, index_2, points):
             raise SpecError(f"off-grid point ({x}, {y}) lies outside the constraint grid")
         if x in index_1 and y in index_2:
             raise SpecError(f"off-grid point ({x}, {y}) lies on the constraint grid")
+    # A point near either end of an interval shows little of its bow, so each interval needs one in its
+    # middle half.
     for axis, index, values in ((1, index_1, [p[0] for p in points]), (2, index_2, [p[1] for p in points])):
         for low, high in zip(index, index[1:]):
-            if not any(low < value < high for value in values):
-                raise SpecError(f"no off-grid point lies between {low} and {high} ns on constraint axis {axis}")
+            quarter = (high - low) / 4 - 1e-9
+            if not any(low + quarter <= value <= high - quarter for value in values):
+                raise SpecError(f"no off-grid point lies in the middle half of {low} to {high} ns on constraint "
+                                f"axis {axis}")
 
 
 def check_points(where, profile):

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and were given only the requirements and the plan. Findings R1 to R13 come from that review and from a probe made while the plan was fixed. Findings S1 to S5 come from a second reading of the plan and the specification. Findings F1 to F5 were found in the first CI-profile runs of this project. Finding F5 changed the plan, and the change was reviewed once more by one reviewer who was given only the requirements, the plan and the change. That review gave findings C1 to C8. Findings I1 to I4 come from the review of the first landing, which ran ``.ci/run`` on a clean clone, bisected the contour with a separate testbench at skews the flow chose and read the code. Findings D4 and D5 come from the review of the plan's changes after the first landing, and F6 from a probe run of this project. Findings B1 to B11 come from trying the first landing with bad input and faults on a cut-down spec (a 2 x 2 constraint grid and one full contour). Findings D1 to D3 are the plan's own findings on the cheaper search and the three corners, as built. Findings P1 to P9 come from building them: P1 to P3 from runs of this project, and P4 to P9 from the review of the change by one reviewer who was given only the requirements, the plan and the change. Finding G1 comes from the review of the changes after the third landing, and W1 to W9 from building its repair in runs and tests of this project. Where the covering test belongs to a part that is not built yet, the row says so, and the part stands on the pending list (``signoff/pending``).
+The plan was reviewed before any design work by reviewers who had no part in it and were given only the requirements and the plan. Findings R1 to R13 come from that review and from a probe made while the plan was fixed. Findings S1 to S5 come from a second reading of the plan and the specification. Findings F1 to F5 were found in the first CI-profile runs of this project. Finding F5 changed the plan, and the change was reviewed once more by one reviewer who was given only the requirements, the plan and the change. That review gave findings C1 to C8. Findings I1 to I4 come from the review of the first landing, which ran ``.ci/run`` on a clean clone, bisected the contour with a separate testbench at skews the flow chose and read the code. Findings D4 and D5 come from the review of the plan's changes after the first landing, and F6 from a probe run of this project. Findings B1 to B11 come from trying the first landing with bad input and faults on a cut-down spec (a 2 x 2 constraint grid and one full contour). Findings D1 to D3 are the plan's own findings on the cheaper search and the three corners, as built. Findings P1 to P9 come from building them: P1 to P3 from runs of this project, and P4 to P9 from the review of the change by one reviewer who was given only the requirements, the plan and the change. Finding G1 comes from the review of the changes after the third landing, and W1 to W9 from building its repair in runs and tests of this project. The repair was then given, with the requirements and the plan, to one reviewer who had no part in it, which gave findings V1 to V8. Where the covering test belongs to a part that is not built yet, the row says so, and the part stands on the pending list (``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -372,3 +372,43 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - medium
      - ``amtail probe`` measures both fixed-skew gaps of the written library at any point. On the 6 x 5 grid with the margins of W2 it gives, at that point, a hold needed at the written setup of 39.47 ps against 40.60 ps written (1.13 ps, bound 2.0 ps) and a setup needed at the written hold of 192.87 ps against 193.69 ps written (0.82 ps). The refined grid passes it, so it is not on the pending list. The point is not added to the fixed off-grid set.
      - ``amtail probe --corner ss --point 1 0.0538 0.0736`` on the build of the CI profile.
+   * - V1
+     - A check point near the end of its interval shows little of the bow there: at 0.99 of an interval a quadratic bow shows at 0.03 of its size. If the last data interval gained 0.15465 ns, both points at 0.1545 ns would sit at 0.99 of the lower half.
+     - high
+     - Every interval of each axis must now hold a check point in its middle half, and the spec loader refuses the profile otherwise. The CI points meet this today. The reviewer's second case, an interval left without any point, was already refused by the loader.
+     - ``tests/test_checks.py::test_offgrid_point_must_lie_in_the_middle_half_of_its_interval`` (0.11595 and 0.15465 ns pass, 0.1159 and 0.1547 ns fail on 0.0966 to 0.174 ns).
+   * - V2
+     - Eight diagonal check points leave 14 of the 20 cells unsampled. A failing-side bow of 0.40 ps along data interval 1 and 0.40 ps along clock interval 4 reads at most 0.40 ps at the eight points, yet adds to 0.80 ps at (0.0284, 0.1353) ns.
+     - medium
+     - None in this change, because one-axis bows at the middle of every interval cost nine more knee searches a captured value and corner. The overnight profile's check points are those one-axis middles.
+     - None in CI.
+   * - V3
+     - In a dip, the passing holds at a written setup below S_ind form a window, so a hold bisected at that setup can pass the gap gate while a longer hold fails.
+     - medium
+     - Already handled. A written setup below the point's own S_ind gives no predicted crossing, so its search is undecided and the gate fails. The relaxed trials of every interpolated pair (setup alone, hold alone) stay.
+     - ``tests/test_checks.py::test_wrong_table_is_not_simulated`` (a written setup below the independent setup) and the interpolated-pair gate.
+   * - V4
+     - Every measured spread (0.025 to 0.084 ps) is below the 0.1 ps bracket of its searches, so each is known only within about 0.1 ps. The ss spread read 0.084 ps in one run and 0.060 ps in the next with other margins.
+     - medium
+     - None in this change. The margin carries one bracket tolerance. Finer brackets for the spread searches would cost about three transients a search.
+     - The spread gate of each corner in the CI run.
+   * - V5
+     - The ss margin budget of 1.985 ps has less headroom (0.015 ps) than the spread it leaves out (0.060 ps). Against a second testbench it would read 2.045 ps.
+     - medium
+     - None in this change, see W3. A clock grid point at 0.1353 ns is the fix.
+     - The margin budget gate of ss in the CI run.
+   * - V6
+     - The margin is applied to the lesser fixed-skew gap, while the failing-side bow may lie in the other skew. At a hold 2.78 times steeper than setup, a margin met separately in each skew would use about 0.7 ps less of the hold bound.
+     - low
+     - None in this change. It costs budget and is never unsafe.
+     - None.
+   * - V7
+     - The gap gate takes 5% of the needed value and the budget 5% of the written value, so near 40 ps a value can pass one and miss the other by up to 0.1 ps.
+     - low
+     - None in this change. Written values between 38 and 42 ps occur at every corner of the CI profile, so such a value can be judged up to 0.1 ps apart by the two gates.
+     - None.
+   * - V8
+     - max_rays 60 was not priced before it was set.
+     - low
+     - Measured after the change, see the pending row ``budget:ci``. The tt corner cost 1.24 times the wall time of the commit before on the same machine.
+     - ``reports/budget.md``.

@@ -375,7 +375,7 @@ def test_fixed_skew_gap_below_the_independent_value_is_open():
 def test_offgrid_points_must_sample_every_interval():
     index_1, index_2 = [0.0186, 0.0966, 0.174], [0.0186, 0.0576, 0.0966, 0.174]
     specs.check_coverage(index_1, index_2, [(0.0576, 0.0381), (0.129, 0.0771), (0.0186, 0.1353)])
-    with pytest.raises(AmtailError, match="between 0.0966 and 0.174 ns on constraint axis 1"):
+    with pytest.raises(AmtailError, match="middle half of 0.0966 to 0.174 ns on constraint axis 1"):
         specs.check_coverage(index_1, index_2, [(0.0576, 0.0186), (0.0186, 0.0381), (0.0186, 0.0771),
                                                (0.0186, 0.1353)])
     with pytest.raises(AmtailError, match="axis 2"):
@@ -384,6 +384,17 @@ def test_offgrid_points_must_sample_every_interval():
         specs.check_coverage(index_1, index_2, [(0.2, 0.0381)])
     with pytest.raises(AmtailError, match="on the constraint grid"):
         specs.check_coverage(index_1, index_2, [(0.0966, 0.0576)])
+
+
+def test_offgrid_point_must_lie_in_the_middle_half_of_its_interval():
+    # the middle half of 0.0966 to 0.174 ns runs from 0.11595 to 0.15465 ns
+    index_1, index_2 = [0.0186, 0.0966, 0.174], [0.0186, 0.0576]
+    others = [(0.0576, 0.0381)]
+    for x in (0.11595, 0.15465):
+        specs.check_coverage(index_1, index_2, others + [(x, 0.0381)])
+    for x in (0.1159, 0.1547):
+        with pytest.raises(AmtailError, match="middle half of 0.0966 to 0.174 ns on constraint axis 1"):
+            specs.check_coverage(index_1, index_2, others + [(x, 0.0381)])
 
 
 def test_verification_ray_turns_off_a_search_point():

@@ -121,7 +121,7 @@ The spread is measured at every corner with a second testbench (`amtail/decks/ca
 
 You can read the written tables of the last run at any point inside the grid with `amtail probe --corner CORNER --point CAPTURED X Y`, or at points drawn from a seed with `--draw N --seed S`. The probe prints both fixed-skew gaps of each point and is a score, never a gate.
 
-The off-grid check points of a profile must sample every interval of both constraint axes, and the flow refuses a spec where one is left out.
+The off-grid check points of a profile must sample the middle half of every interval of both constraint axes, because a point near either end of an interval shows little of its bow. The flow refuses a spec where an interval is left out.
 
 ## Results
 
