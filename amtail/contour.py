@@ -340,13 +340,15 @@ class Prior:
         return self.value(lambda c: extended_distance(c, angle) if covers(c, angle, self.reach) else None)
 
 
+def polyline_of(points, s_ind, h_ind, far):
+    """Crossings given in order of angle, with the asymptotes continued to a far point, from the hold axis
+    round to the setup axis."""
+    return [(s_ind, far)] + [(s, h) for s, h in reversed(points)] + [(far, h_ind)]
+
+
 def polyline(contour, far=1e-6):
     """Traced points with the asymptotes continued far out, from the hold axis round to the setup axis."""
-    points = contour.points()
-    line = [(contour.s_ind, far)]
-    line += [(s, h) for _, s, h in reversed(points)]
-    line += [(far, contour.h_ind)]
-    return line
+    return polyline_of([(s, h) for _, s, h in contour.points()], contour.s_ind, contour.h_ind, far)
 
 
 def distance_to_polyline(point, line):
@@ -439,14 +441,18 @@ def crossing_at(line, varied, fixed, independent):
     return max(found) if found else None
 
 
-def fixed_skew_gaps(contour, pair, line=None):
+def gaps_on(line, s_ind, h_ind, pair):
     """Hold of a pair less the hold needed at its setup, and setup less the setup needed at its hold, read
-    from the traced contour. A value below its independent value has no gap, and gives minus infinity."""
-    line = line or polyline(contour)
-    needed_hold = crossing_at(line, "hold", pair[0], contour.s_ind)
-    needed_setup = crossing_at(line, "setup", pair[1], contour.h_ind)
+    from a polyline of the contour. A value below its independent value has no gap, and gives minus infinity."""
+    needed_hold = crossing_at(line, "hold", pair[0], s_ind)
+    needed_setup = crossing_at(line, "setup", pair[1], h_ind)
     return (-math.inf if needed_hold is None else pair[1] - needed_hold,
             -math.inf if needed_setup is None else pair[0] - needed_setup)
+
+
+def fixed_skew_gaps(contour, pair, line=None):
+    """The fixed-skew gaps of a pair to a traced contour, in seconds."""
+    return gaps_on(line or polyline(contour), contour.s_ind, contour.h_ind, pair)
 
 
 # enough halvings to place the written pair far below a femtosecond

@@ -11,7 +11,7 @@ from . import verify
 from .contour import Arc, Prior, Tracer, extrapolation
 from .deck import PS
 from .errors import AmtailError, NotConverged
-from .jobs import Job, run_all
+from .jobs import Job, LogLines, run_all
 
 
 @dataclass
@@ -192,7 +192,7 @@ class Flow:
                 arc_jobs[cell] = Job(cell, "arcs", lambda _, c=cell, f=folder: arcs_module.characterise(
                     self.kit, self.spec, c, self.corner_name, f, self.cache))
             jobs = list(arc_jobs.values()) + jobs
-        run_all(jobs, self.workers, log=_Writer(self.log))
+        run_all(jobs, self.workers, log=LogLines(self.log))
 
         self.decks = 0
         self.reused = 0
@@ -247,15 +247,3 @@ class Flow:
                 for e in contour.evaluations:
                     writer.writerow([contour.arc.name, e.task, e.step, e.mode, f"{e.s / PS:.4f}",
                                      f"{e.h / PS:.4f}", f"{e.delay / PS:.4f}", f"{e.final:.4f}", int(e.passed)])
-
-
-class _Writer:
-    def __init__(self, log):
-        self.log = log
-
-    def write(self, text):
-        if text.strip():
-            self.log(text.rstrip("\n"))
-
-    def flush(self):
-        pass

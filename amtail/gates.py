@@ -9,7 +9,7 @@ from . import constraints, libread, ngspice, paths, tools, verify
 from .contour import Arc, Tracer
 from .deck import PS
 from .errors import GateError
-from .jobs import Job, run_all
+from .jobs import Job, LogLines, run_all
 from .liberty import CONSTRAINT_TABLES
 from . import tables
 from .tables import bilinear, within
@@ -193,13 +193,14 @@ def margin_gate(cell, pin, entry, rows, spec):
     for point in entry["grid"]:
         summary = point["contour"]
         written = summary["written_ps"]
-        for index, (kind, varied) in enumerate((("setup_rising", "setup"), ("hold_rising", "hold"))):
-            value, fixed = written[index], written[1 - index]
-            needed = verify.crossing_at(summary, varied, fixed)
-            if needed is None:
-                raise GateError(f"{summary['arc']}: the written {('hold', 'setup')[index]} lies below its independent value")
-            error = (value - needed) + tolerance + passing_bows(rows, point["captured"], varied)
-            limit = tables.bound(value, pct, floor)
+        hold_gap, setup_gap = verify.summary_gaps(summary, written)
+        for index, (kind, varied, gap) in enumerate((("setup_rising", "setup", setup_gap),
+                                                     ("hold_rising", "hold", hold_gap))):
+            if gap == -math.inf:
+                raise GateError(f"{summary['arc']}: the written {verify.OTHER_SKEW[varied]} lies below its "
+                                f"independent value")
+            error = gap + tolerance + passing_bows(rows, point["captured"], varied)
+            limit = tables.bound(written[index], pct, floor)
             worst, least = max(worst, error), min(least, limit)
             if error > limit:
                 failed.append(f"{summary['arc']} {kind}")
@@ -372,6 +373,18 @@ def offgrid_searches(values, summary):
     return found
 
 
+def gap_row(arc, table, varied, fixed, value, bracket, pct, floor):
+    """One fixed-skew gap in ps; bracket is the converged (fail, pass) pair in seconds, or None where the
+    search was not run."""
+    row = {"arc": arc.name, "captured": arc.captured, "table": table, "varied": varied, "fixed_ps": fixed,
+           "value_ps": value, "needed_ps": None, "fail_ps": None, "gap_ps": None,
+           "bound_ps": tables.bound(value, pct, floor), "note": ""}
+    if bracket is not None:
+        fail, passed = (x / PS for x in bracket)
+        row.update(needed_ps=passed, fail_ps=fail, gap_ps=value - passed, bound_ps=tables.bound(passed, pct, floor))
+    return row
+
+
 def check_offgrid_point(spec, kit, corner, cell, pin, point, values, folder, cache):
     """Simulate the pair that the written tables give at one off-grid point, as a timing tool will use it,
     and find the skews needed at each value of the written and of the contour-pair table."""
@@ -404,17 +417,10 @@ def check_offgrid_point(spec, kit, corner, cell, pin, point, values, folder, cac
         brackets = dict(zip(chosen, found))
     gaps = []
     for index, (table, varied, fixed, value, predicted) in enumerate(searches):
-        row = {"arc": arc.name, "captured": arc.captured, "table": table, "varied": varied, "fixed_ps": fixed,
-               "value_ps": value, "needed_ps": None, "fail_ps": None, "gap_ps": None,
-               "bound_ps": tables.bound(value, pct, floor), "note": ""}
-        if index in brackets:
-            fail, passed = brackets[index]
-            row.update(needed_ps=passed / PS, fail_ps=fail / PS, gap_ps=value - passed / PS,
-                       bound_ps=tables.bound(passed / PS, pct, floor))
-        elif predicted is None:
-            row["note"] = f"no {varied} captures at this {('setup', 'hold')[varied == 'setup']}"
-        else:
-            row["note"] = "not simulated, the table misses the direct pair"
+        row = gap_row(arc, table, varied, fixed, value, brackets.get(index), pct, floor)
+        if index not in brackets:
+            row["note"] = ("not simulated, the table misses the direct pair" if predicted is not None
+                           else f"no {varied} captures at this {verify.OTHER_SKEW[varied]}")
         gaps.append(row)
     return trials, gaps
 
@@ -481,12 +487,9 @@ def probe_point(spec, kit, corner, cell, pin, captured, x, y, library, folder, c
     brackets, reference = verify.needed_skews(tracer, [(v, f * PS, (w - half) * PS) for v, f, w in searches],
                                               2 * half * PS)
     rows = []
-    for (varied, fixed, value), (_, passed) in zip(searches, brackets):
-        needed = passed / PS
-        rows.append({"arc": arc.name, "captured": captured, "table": "written", "varied": varied, "fixed_ps": fixed,
-                     "value_ps": value, "needed_ps": needed, "gap_ps": value - needed,
-                     "bound_ps": tables.bound(needed, pct, floor), "passed": within(needed, value, pct, floor),
-                     "reference_ps": reference / PS})
+    for (varied, fixed, value), bracket in zip(searches, brackets):
+        row = gap_row(arc, "written", varied, fixed, value, bracket, pct, floor)
+        rows.append(dict(row, passed=within(row["needed_ps"], value, pct, floor), reference_ps=reference / PS))
     return rows
 
 
@@ -519,7 +522,7 @@ def judge_library(spec, kit, corner, results, library, folder, stage_seconds, ca
             jobs += offgrid + spread
             plan.append((cell, pin, entry, rows, offgrid, spread))
     simulated = time.time()
-    run_all(jobs, workers, log=_Lines())
+    run_all(jobs, workers, log=LogLines(lambda text: log("amtail: " + text)))
     started += time.time() - simulated
     for job in jobs:
         cost = stage_seconds.setdefault(job.stage, {"wall_seconds": 0.0, "ngspice_cpu_seconds": 0.0})
@@ -551,15 +554,6 @@ def judge_library(spec, kit, corner, results, library, folder, stage_seconds, ca
                       timed["passed"], f"worst on {timed['worst_path']}", key="checks:timed_paths"))
     return found, {"offgrid_rows": offgrid_rows, "sta_rows": sta_rows, "pair_rows": pair_rows,
                    "gap_rows": gap_rows, "spread_rows": spread_rows, "timed": timed}
-
-
-class _Lines:
-    def write(self, text):
-        if text.strip():
-            print("amtail: " + text.rstrip("\n"), flush=True)
-
-    def flush(self):
-        pass
 
 
 def log(text):

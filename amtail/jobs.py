@@ -87,3 +87,17 @@ def run_all(jobs, workers, log=sys.stdout):
     if failure is not None:
         raise failure
     return jobs
+
+
+class LogLines:
+    """A file-like sink for run_all that hands each line to a log function."""
+
+    def __init__(self, log):
+        self.log = log
+
+    def write(self, text):
+        if text.strip():
+            self.log(text.rstrip("\n"))
+
+    def flush(self):
+        pass

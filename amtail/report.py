@@ -7,6 +7,8 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+from .verify import OTHER_SKEW
+
 
 def contour_figure(path, entries, title):
     figure, axes = plt.subplots(figsize=(5.5, 4.2), dpi=90)
@@ -182,7 +184,7 @@ def write(folder, results, summary, spec):
               "contour-pair table, which interpolates the grid's pairs without the margin, give the bow of the "
               "contour between grid points.", ""]
     lines += table(["arc", "table", "needed", "at (ps)", "table value (ps)", "needed (ps)", "gap (ps)", "bound (ps)"],
-                   [[r["arc"], r["table"], f"{r['varied']} at the {('setup', 'hold')[r['varied'] == 'setup']}",
+                   [[r["arc"], r["table"], f"{r['varied']} at the {OTHER_SKEW[r['varied']]}",
                      f"{r['fixed_ps']:.2f}", f"{r['value_ps']:.2f}",
                      r["note"] if r["needed_ps"] is None else f"{r['needed_ps']:.2f}",
                      "" if r["gap_ps"] is None else f"{r['gap_ps']:+.3f}", f"{r['bound_ps']:.2f}"]
@@ -201,7 +203,7 @@ def write(folder, results, summary, spec):
               f"difference is the corner's measured spread, which the spec's {spread} ps must cover.", ""]
     lines += table(["arc", "needed", "at (ps)", "contour deck (ps)", "second testbench (ps)", "difference (ps)",
                     "testbench runs"],
-                   [[r["arc"], f"{r['varied']} at the {('setup', 'hold')[r['varied'] == 'setup']}",
+                   [[r["arc"], f"{r['varied']} at the {OTHER_SKEW[r['varied']]}",
                      f"{r['fixed_ps']:.2f}", f"{r['contour_deck_ps']:.3f}", f"{r['testbench_ps']:.3f}",
                      f"{r['difference_ps']:+.3f}", r["testbench_runs"]] for r in summary.get("spread_rows", [])])
     lines += ["", "## Interpolated pairs between grid points", "",

@@ -102,17 +102,28 @@ def pair_trials(tracer, s_pair, h_pair, relax):
     return rows
 
 
+# the skew held while the other is searched
+OTHER_SKEW = {"hold": "setup", "setup": "hold"}
+
+
+def summary_line(summary):
+    """The polyline of a stored contour in ps, its asymptotes continued far out."""
+    points = [(s, h) for _, s, h in sorted(summary["points_ps"])]
+    return contours.polyline_of(points, summary["s_ind_ps"], summary["h_ind_ps"], 1e6)
+
+
 def crossing_at(summary, varied, fixed_ps):
     """Where a stored contour meets a line of one fixed skew, in ps: the hold needed at a setup, or the
-    setup needed at a hold, read from the traced points with the asymptotes continued. None where the
-    line never passes."""
-    if varied not in ("hold", "setup"):
+    setup needed at a hold. None where the line never passes."""
+    if varied not in OTHER_SKEW:
         raise GateError(f"{varied!r} is neither setup nor hold")
-    points = [(s, h) for _, s, h in sorted(summary["points_ps"])]
-    far = 1e6
-    line = [(summary["s_ind_ps"], far)] + points[::-1] + [(far, summary["h_ind_ps"])]
     independent = summary["s_ind_ps"] if varied == "hold" else summary["h_ind_ps"]
-    return contours.crossing_at(line, varied, fixed_ps, independent)
+    return contours.crossing_at(summary_line(summary), varied, fixed_ps, independent)
+
+
+def summary_gaps(summary, pair_ps):
+    """Hold gap and setup gap of a pair to a stored contour, in ps, minus infinity where none exists."""
+    return contours.gaps_on(summary_line(summary), summary["s_ind_ps"], summary["h_ind_ps"], pair_ps)
 
 
 def fixed_skew_task(varied, fixed, predicted, half_width):
