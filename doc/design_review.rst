@@ -328,12 +328,12 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - ``checks:offgrid_pair`` now bisects, at every off-grid check point, the hold needed at the interpolated written setup and the setup needed at the interpolated written hold, and judges both gaps against 5% or 2 ps. The bow, the margin, the margin cover and the margin budget are taken in the same frame (W2, W3). The gap along the ray stays in the report. The drawn point was measured again with this project's own probe and passes on the refined grid (W9).
      - ``tests/test_contour.py::test_fixed_skew_gaps_beyond_the_knee`` (1.5 ps along a 45 degree ray past the knee of a hyperbola must fail, 1.3 ps must pass, both worked by hand), ``tests/test_checks.py::test_offgrid_gate_just_past_its_bound``, and both gaps at every off-grid point of every corner in the CI run.
    * - W1
-     - Judged at a fixed skew at tt on the 5 x 4 grid, the written hold of captured 1 at (0.0381, 0.0381) ns lay 2.88 ps above the hold needed at the written setup (bound 2.0 ps), and the contour-pair table lay 1.85 ps on the passing side there, so the margin budget was 3.07 ps.
+     - Judged at a fixed skew at tt on the 5 x 4 grid (a work-tree flow run with seven jobs, just before commit f0a4b2c, with ``max_rays`` 60), the written hold of captured 1 at (0.0381, 0.0381) ns lay 2.88 ps above the hold needed at the written setup (bound 2.0 ps), and the contour-pair table lay 1.85 ps on the passing side there, so the margin budget was 3.07 ps.
      - high
      - Both constraint axes gain 0.0381 ns (a 6 x 5 grid), and the off-grid points move to (0.0284, 0.0284) and (0.0479, 0.0479) so that every interval is still sampled. With the margins of W2, the worst written fixed-skew gap in the CI run of commit f0a4b2c was 1.38 ps at tt, 1.66 ps at ss and 1.46 ps at ff.
      - The off-grid and margin gates of every corner in the CI run.
    * - W2
-     - A margin of 0.75 ps along the written ray showed as 0.43 to 1.13 ps at a fixed skew at tt, because the contour of captured 1 is up to 2.1 times steeper in hold than in setup near (0.0186, 0.0576) ns. A margin set along the ray cannot cover a failing-side bow and the spread in both skews without wasting the bound in the other.
+     - In the same run, a margin of 0.75 ps along the written ray showed as 0.43 to 1.13 ps at a fixed skew at tt, because the contour of captured 1 is up to 2.1 times steeper in hold than in setup near (0.0186, 0.0576) ns. A margin set along the ray cannot cover a failing-side bow and the spread in both skews without wasting the bound in the other.
      - high
      - The written pair moves out along its ray until the lesser of its two fixed-skew gaps to the traced contour equals the margin, found by bisection on the contour's polyline. The margin is set per corner and captured value from the worst failing-side fixed-skew gap of that value's contour-pair table, plus the measured spread and one bracket tolerance. The margin cover gate requires every written fixed-skew gap at the off-grid points to be at least the spread. The budget takes the written value's own fixed-skew gap at its grid point.
      - ``tests/test_checks.py::test_written_pair_takes_its_margin_at_a_fixed_skew`` (contour slopes 1, 2 and 0.5), ``tests/test_checks.py::test_margin_budget_just_past_its_limit``, ``tests/test_checks.py::test_bow_gates_just_past_their_limits``, and the margin gates of the CI run.
@@ -348,12 +348,12 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - A second testbench (``amtail/decks/capture.sp`` and ``amtail/testbench.py``) was written without reading the contour deck. It drives fixed sources for every transient, measures with its own statements and is bisected from Python. At the fastest and the slowest grid point, for both captured values, it finds the hold needed at the written setup and the setup needed at the written hold. The worst differences from the contour deck were 0.053 ps at tt, 0.084 ps at ss and 0.032 ps at ff in the run that set the margins, and each corner's ``spread_ps`` is its own measured figure rounded up. With those margins the CI run of commit f0a4b2c measured 0.053, 0.060 and 0.025 ps. ``checks:spread`` fails CI when a measured spread exceeds it.
      - ``tests/test_flow.py::test_second_testbench_agrees_with_the_contour_deck``, ``tests/test_testbench.py`` (garbled, missing and extra output lines, the bisection against a stand-in), ``tests/test_checks.py::test_spread_gate_takes_the_worst_difference_in_both_orders``.
    * - W5
-     - A contour whose refinement stopped at ``max_rays`` was written as good. The analytic hyperbola with ``max_rays = rays + 2`` ended with a 6.0 ps chord gap, and at ``max_rays = 35`` the slowest full contours at tt kept chord gaps of up to 1.96 ps.
+     - A contour whose refinement stopped at ``max_rays`` was written as good. The analytic hyperbola with ``max_rays = rays + 2`` ended with a 6.0 ps chord gap, and at ``max_rays = 35`` the slowest full contours at tt kept chord gaps of up to 1.96 ps (a work-tree flow run of commit 75365a5's search with seven jobs).
      - high
-     - Refinement that stops at ``max_rays`` or at the spacing floor with a chord or asymptote gap above ``chord_ps`` raises ``NotConverged``, and the point is stored and refused as any unconverged point. ``max_rays`` is 60. The slowest full contours now end with 51 and 45 rays at tt, 60 and 50 at ss and 51 and 40 at ff, knee rays included, and their verification costs more.
+     - Refinement that stops at ``max_rays`` or at the spacing floor with a chord or asymptote gap above ``chord_ps`` raises ``NotConverged``, and the point is stored and refused as any unconverged point. ``max_rays`` is 60. In the CI run of commit f0a4b2c the slowest full contours end with 51 and 45 rays at tt, 60 and 50 at ss and 51 and 40 at ff, knee rays included, and their verification costs more.
      - ``tests/test_search.py`` (the hyperbola at ``rays + 2`` and at 33 rays refused, at 34 and 60 converged), ``tests/test_contour.py::test_ray_count_stops_at_its_limit``.
    * - W6
-     - The captured-0 slowest full contour at ss ends with 60 traced rays, knee rays included, so a small change of the kit or the spec can leave it unconverged.
+     - The captured-0 slowest full contour at ss ends with 60 traced rays in the CI run of commit f0a4b2c, knee rays included, so a small change of the kit or the spec can leave it unconverged.
      - low
      - None in this change. It would show as an unconverged point that stops the writer, never as a wrong table.
      - The CI run at ss.

@@ -58,7 +58,7 @@ The CI profile characterises `sg13g2_dfrbp_1` and `sg13g2_inv_1` at three corner
 | ss | `mos_ss` | 1.08 V | 125 C | `sg13g2_stdcell_slow_1p08V_125C` | 0.09 ps | 0.4 / 0.2 ps |
 | ff | `mos_ff` | 1.32 V | -40 C | `sg13g2_stdcell_fast_1p32V_m40C` | 0.04 ps | 0.5 / 0.45 ps |
 
-Every corner gets the same delay tables, constraint grid, full contours (at the fastest and the slowest grid point), off-grid check points and accuracy gates, the timed paths included. A smaller constraint grid of only the fastest and the slowest transition of each axis was tried at ss and ff first. It failed the bow and interpolation gates at ff (2.58 ps of failing-side bow, 6 of 6 interpolated trials failed) and the margin budget at ss (9.0 ps), so the written tables would have been unsafe between grid points. Both constraint axes hold 0.0381 ns since the written tables are judged at a fixed skew. Without it the written hold of captured 1 at (0.0381, 0.0381) ns lay 2.88 ps above the hold needed at the written setup at tt.
+Every corner gets the same delay tables, constraint grid, full contours (at the fastest and the slowest grid point), off-grid check points and accuracy gates, the timed paths included. A smaller constraint grid of only the fastest and the slowest transition of each axis was tried at ss and ff first. It failed the bow and interpolation gates at ff (2.58 ps of failing-side bow, 6 of 6 interpolated trials failed) and the margin budget at ss (9.0 ps), so the written tables would have been unsafe between grid points. Both constraint axes hold 0.0381 ns since the written tables are judged at a fixed skew. Without it the written hold of captured 1 at (0.0381, 0.0381) ns lay 2.88 ps above the hold needed at the written setup at tt, in a flow run made just before commit f0a4b2c.
 
 The spread of each corner is measured by its own second testbench (see below), rounded up to 0.01 ps. Each margin, one for captured 0 and one for captured 1 (the two written in the table above), is the worst failing-side fixed-skew gap of that captured value's contour-pair table plus the spread plus one bracket tolerance, rounded up to 0.05 ps. The figures behind each value are given beside it in the spec.
 
@@ -81,7 +81,7 @@ The starting bracket depends on where its prediction came from. Each corner's re
 
 A bracket whose ends do not straddle the contour doubles outwards, both ends simulated, up to `max_expansions` times. Those doublings do not count against `max_steps`.
 
-A full contour is refined by rays midway between two neighbours wherever a crossing lies more than `chord_ps` off their chord, and towards each axis until the outermost crossing lies within `chord_ps` of its asymptote. A contour whose refinement stops at `max_rays` (60), or at the 0.05 degree spacing of rays, with such a gap still open has not converged. It is stored as an unconverged point with the gap named, and the writer refuses it unless it is pending. The slowest full contours end with 51 and 45 traced rays at tt and 60 and 50 at ss, counting the rays of the knee search. The captured-0 contour at ss therefore has little room below the limit.
+A full contour is refined by rays midway between two neighbours wherever a crossing lies more than `chord_ps` off their chord, and towards each axis until the outermost crossing lies within `chord_ps` of its asymptote. A contour whose refinement stops at `max_rays` (60), or at the 0.05 degree spacing of rays, with such a gap still open has not converged. It is stored as an unconverged point with the gap named, and the writer refuses it unless it is pending. In the CI run of commit f0a4b2c the slowest full contours end with 51 and 45 traced rays at tt and 60 and 50 at ss, counting the rays of the knee search. The captured-0 contour at ss therefore has little room below the limit.
 
 Inside the bracket the next trial is placed by regula falsi on the push-out, with the Illinois correction (the value at an end that was kept twice in a row is halved), and is clamped `split_clamp` times the tolerance inside the bracket. This split is used only when the pass end's delay is at or below the limit (1 + `pushout_pct`/100 times the reference) and the fail end captured late, with a finite delay above the limit and the output on the captured rail. In every other case the trial is the midpoint, for example when an end did not capture or failed on its final level. A task can also be set to use the midpoint only, which the latch hold searches will need.
 
@@ -109,7 +109,7 @@ Every bound is read from `spec/amtail.toml`, and one routine (`amtail/tables.py`
 
 ### Written margin
 
-The contour pair of a grid point (the crossing on the written ray, pushed out of any dip) has no room for the bow of the contour between grid points or for the small difference between two reasonable testbenches. The written pair therefore lies further out along the same ray, until the lesser of its two fixed-skew gaps to the traced contour equals the margin. The margin is set per corner and captured value as `margin_ps` in the corner's table of the spec, with its measured reason in a comment there. A corner without a measured margin cannot be written. Where the contour is steeper in one skew than in the other, the other gap is larger by the same ratio (up to 2.8 times in hold for captured 1 at ss).
+The contour pair of a grid point (the crossing on the written ray, pushed out of any dip) has no room for the bow of the contour between grid points or for the small difference between two reasonable testbenches. The written pair therefore lies further out along the same ray, until the lesser of its two fixed-skew gaps to the traced contour equals the margin. The margin is set per corner and captured value as `margin_ps` in the corner's table of the spec, with its measured reason in a comment there. A corner without a measured margin cannot be written. Where the contour is steeper in one skew than in the other, the other gap is larger by the same ratio (up to 2.8 times in hold for captured 1 at ss in the CI run of commit f0a4b2c).
 
 The margin is part of the written value, so it counts against the accuracy bounds. Every figure of the margin gates is taken at a fixed skew, as a timing tool reads the tables: a gap is the hold in the table less the hold needed at the table's setup, or the setup in the table less the setup needed at the table's hold, positive on the passing side. Near the knee a distance d along the written ray shows as about d (cos θ + sin θ) in either skew, up to 1.4 d. The margin gates hold the margin to three rules:
 
