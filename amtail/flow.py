@@ -11,7 +11,7 @@ from . import verify
 from .contour import Arc, Prior, Tracer, extrapolation
 from .deck import PS
 from .errors import AmtailError, NotConverged
-from .jobs import Job, LogLines, run_all
+from .jobs import Job, LogLines, add_costs, run_all
 
 
 @dataclass
@@ -196,10 +196,8 @@ class Flow:
 
         self.decks = 0
         self.reused = 0
+        add_costs(self.stage_seconds, jobs)
         for job in jobs:
-            cost = self.stage_seconds.setdefault(job.stage, {"wall_seconds": 0.0, "ngspice_cpu_seconds": 0.0})
-            cost["wall_seconds"] += job.seconds
-            cost["ngspice_cpu_seconds"] += job.cpu_seconds
             contour = getattr(job.result, "contour", None)
             if contour is not None and job.stage == "contour":
                 self.decks += contour.decks

@@ -9,7 +9,7 @@ from . import constraints, libread, ngspice, paths, tools, verify
 from .contour import Arc, Tracer
 from .deck import PS
 from .errors import GateError
-from .jobs import Job, LogLines, run_all
+from .jobs import Job, LogLines, add_costs, run_all
 from .liberty import CONSTRAINT_TABLES
 from . import tables
 from .tables import bilinear, within
@@ -493,7 +493,7 @@ def probe_point(spec, kit, corner, cell, pin, captured, x, y, library, folder, c
     return rows
 
 
-def judge_library(spec, kit, corner, results, library, folder, stage_seconds, cache=None, profile=None, workers=1):
+def judge_library(spec, kit, corner, results, library, folder, stage_seconds, cache, profile, workers):
     """Gates that read the written Liberty through the project's reader, OpenSTA, Yosys and ngspice."""
     started = time.time()
     spent = ngspice.cpu_seconds()
@@ -513,21 +513,14 @@ def judge_library(spec, kit, corner, results, library, folder, stage_seconds, ca
                 offgrid.append(Job(point["contour"]["arc"], "off-grid checks",
                                    lambda _, p=point, v=values, c=cell, n=pin: check_offgrid_point(
                                        spec, kit, corner, c, n, p, v, folder / "pairs", cache)))
-            spread = []
-            if profile is not None:
-                for point in testbench_points(profile, entry):
-                    spread.append(Job(point["contour"]["arc"], "testbench",
-                                      lambda _, p=point, c=cell, n=pin: spread_point(
-                                          spec, kit, corner, c, n, p, folder / "testbench", cache)))
+            spread = [Job(point["contour"]["arc"], "testbench", lambda _, p=point, c=cell, n=pin: spread_point(
+                spec, kit, corner, c, n, p, folder / "testbench", cache)) for point in testbench_points(profile, entry)]
             jobs += offgrid + spread
             plan.append((cell, pin, entry, rows, offgrid, spread))
     simulated = time.time()
     run_all(jobs, workers, log=LogLines(lambda text: log("amtail: " + text)))
     started += time.time() - simulated
-    for job in jobs:
-        cost = stage_seconds.setdefault(job.stage, {"wall_seconds": 0.0, "ngspice_cpu_seconds": 0.0})
-        cost["wall_seconds"] += job.seconds
-        cost["ngspice_cpu_seconds"] += job.cpu_seconds
+    add_costs(stage_seconds, jobs)
 
     # gates of every pin
     for cell, pin, entry, rows, offgrid, spread in plan:
@@ -537,10 +530,9 @@ def judge_library(spec, kit, corner, results, library, folder, stage_seconds, ca
         found.append(margin_gate(cell, pin, entry, gaps, spec))
         found.append(pair_gate(cell, pin, trials))
         found += bow_gates(cell, pin, gaps, spec, corner)
-        if spread:
-            measured = [row for job in spread for row in job.result]
-            found.append(spread_gate(cell, pin, measured, spec, corner))
-            spread_rows += measured
+        measured = [row for job in spread for row in job.result]
+        found.append(spread_gate(cell, pin, measured, spec, corner))
+        spread_rows += measured
         pair_rows += trials
         gap_rows += gaps
         sta = constraints.sta_constraints(library, cell, constraint_points(entry), folder / f"constraints_{cell}_{pin}",

@@ -89,6 +89,14 @@ def run_all(jobs, workers, log=sys.stdout):
     return jobs
 
 
+def add_costs(stage_seconds, jobs):
+    """Add the wall and ngspice CPU seconds of finished jobs to their stages."""
+    for job in jobs:
+        cost = stage_seconds.setdefault(job.stage, {"wall_seconds": 0.0, "ngspice_cpu_seconds": 0.0})
+        cost["wall_seconds"] += job.seconds
+        cost["ngspice_cpu_seconds"] += job.cpu_seconds
+
+
 class LogLines:
     """A file-like sink for run_all that hands each line to a log function."""
 
