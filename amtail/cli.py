@@ -8,9 +8,11 @@ import time
 from pathlib import Path
 
 from . import gates as gatelib
+from . import kit as kits
 from . import liberty
 from . import ngspice
 from . import results as stored
+from . import schema
 from . import spec as speclib
 from .contour import Arc, from_summary
 from .errors import AmtailError
@@ -41,8 +43,21 @@ def checked(spec, kit, profile_name, corner, results, pending):
     return kept
 
 
+def library_path(build, corner):
+    return Path(build) / "lib" / corner / f"amtail_{corner}.lib"
+
+
+def drop_library(build, corner):
+    """Remove a corner's library, so that none is left that its present results would not write."""
+    library = library_path(build, corner)
+    if library.is_file():
+        library.unlink()
+        log(f"amtail: {corner}: removed {library}")
+    library.with_suffix(".tmp").unlink(missing_ok=True)
+
+
 def write_library(spec, kit, profile_name, corner, kept, build):
-    library = Path(build) / "lib" / corner / f"amtail_{corner}.lib"
+    library = library_path(build, corner)
     generator = (f"Written by amtail from the {profile_name} profile at commit {git_commit()} "
                  f"with {ngspice.version()} on {datetime.date.today().isoformat()}")
     liberty.write(library, kit, spec, corner, speclib.profile(spec, profile_name), kept["cells"],
@@ -51,11 +66,18 @@ def write_library(spec, kit, profile_name, corner, kept, build):
     return library
 
 
-def carried_contours(spec, profile_name, corner, results):
+def corner_kit(spec, profile_name, corner):
+    """The kit read for a corner, with the profile's cells, pins and load checked against it."""
+    kit = kits.for_corner(spec, corner)
+    speclib.check_kit(spec, profile_name, kit, corner)
+    return kit
+
+
+def carried_contours(spec, profile_name, corner, kit, results):
     """Contours of one corner by (cell, pin, captured, constrained, related), for predicting the brackets of
-    another corner. Entries made under another spec or grid are not used."""
+    another corner. Entries made under another spec, grid, kit or ngspice are not used."""
     found = {}
-    expected = stored.made_under(spec, profile_name)
+    expected = stored.made_under(spec, kit, corner, profile_name)
     for cell, pins in results["cells"].items():
         for pin, entry in (pins or {}).items():
             if not isinstance(entry, dict) or stored.stamp_problem(entry.get("made_under"), expected):
@@ -78,6 +100,10 @@ def run(arguments):
     corners = arguments.corner or profile["corners"]
     for corner in corners:
         speclib.corner(spec, corner)
+
+    # read the kit of every corner before the first job
+    corner_kits = {corner: corner_kit(spec, arguments.profile, corner)
+                   for corner in dict.fromkeys(profile["corners"] + corners)}
     build = Path(arguments.build)
     started = time.time()
     status = 0
@@ -85,12 +111,14 @@ def run(arguments):
     carried = {}
     for corner in corners:
         log(f"amtail: {arguments.profile}-{corner} with {arguments.jobs} jobs, build folder {build}")
+        drop_library(build, corner)
         if corner != first and not carried:
             # brackets of the later corners start from the first corner's stored contours
-            carried = carried_contours(spec, arguments.profile, first, stored.load(build, first, profile))
+            carried = carried_contours(spec, arguments.profile, first, corner_kits[first],
+                                       stored.load(build, first, profile))
             log(f"amtail: {corner}: brackets start from {len(carried)} stored contours of {first}")
         flow = Flow(spec, arguments.profile, corner, build, arguments.jobs, cache=not arguments.no_cache, log=log,
-                    carried=carried if corner != first else None)
+                    carried=carried if corner != first else None, kit=corner_kits[corner])
         kept = checked(spec, flow.kit, arguments.profile, corner, flow.run(arcs_module), arguments.pending)
         found, kit_rows = gatelib.judge_contours(spec, flow.kit, kept)
         library = write_library(spec, flow.kit, arguments.profile, corner, kept, build)
@@ -104,7 +132,8 @@ def run(arguments):
                     "commit": git_commit(), "ngspice": ngspice.version(),
                     "date": datetime.date.today().isoformat(), "spec_digest": spec["digest"],
                     "cache": not arguments.no_cache, "decks": flow.decks, "reused_decks": flow.reused}
-        summary = {"identity": identity, "gates": [g.__dict__ for g in found], "kit_rows": kit_rows, **rows,
+        summary = {"identity": identity, "made_under": stored.made_under(spec, flow.kit, corner, arguments.profile),
+                   "gates": [g.__dict__ for g in found], "kit_rows": kit_rows, **rows,
                    "stage_seconds": flow.stage_seconds, "wall_seconds": time.time() - started,
                    "library": str(library)}
         stored.write(build / "results" / corner / "gates.json", summary)
@@ -118,39 +147,56 @@ def run(arguments):
 
 def liberty_command(arguments):
     """Write the Liberty again from stored results, and judge what reads it."""
-    from .kit import Kit
-
     spec = speclib.load(arguments.spec)
     profile = speclib.profile(spec, arguments.profile)
+    corners = arguments.corner or profile["corners"]
+    for corner in corners:
+        speclib.corner(spec, corner)
     status = 0
-    for corner in arguments.corner or profile["corners"]:
-        kit = Kit(speclib.corner(spec, corner))
-        kept = checked(spec, kit, arguments.profile, corner, stored.load(arguments.build, corner, profile),
-                       arguments.pending)
+    written, refused = [], []
+    for corner in corners:
+        # a refused corner keeps no library of an earlier run, and the other corners go on
+        try:
+            kit = corner_kit(spec, arguments.profile, corner)
+            kept = checked(spec, kit, arguments.profile, corner, stored.load(arguments.build, corner, profile),
+                           arguments.pending)
+        except AmtailError as error:
+            drop_library(arguments.build, corner)
+            log(f"amtail: {corner}: refused, no library of {corner} is left")
+            refused.append(f"{corner}: {error}")
+            continue
         library = write_library(spec, kit, arguments.profile, corner, kept, arguments.build)
+        written.append(str(library))
         if arguments.check:
             found, _ = gatelib.judge_library(spec, kit, corner, kept, library,
                                              Path(arguments.build) / "paths" / f"{corner}-check", {},
                                              Path(arguments.build) / "cache", profile, cores())
             status = max(status, gatelib.verdict(found, arguments.pending))
+    log(f"amtail: wrote {len(written)} of {len(corners)} libraries: {', '.join(written) or 'none'}")
+    if refused:
+        raise AmtailError("\n".join(refused))
     return status
 
 
 def publish_command(arguments):
     """Write the short report of the last run, with signoff's verdict and figures, to a committed folder."""
     from . import report as report_module
-    from .kit import Kit
 
     spec = speclib.load(arguments.spec)
     profile = speclib.profile(spec, arguments.profile)
+    signoff = stored.read(Path(arguments.build) / "signoff" / "amtail" / "report.json", schema.SIGNOFF_REPORT,
+                          "run signoff run signoff/amtail.toml first")
     found = {}
     for corner in arguments.corner or profile["corners"]:
-        kit = Kit(speclib.corner(spec, corner))
+        speclib.corner(spec, corner)
+        kit = corner_kit(spec, arguments.profile, corner)
         results = checked(spec, kit, arguments.profile, corner, stored.load(arguments.build, corner, profile),
                           arguments.pending)
-        summary = stored.read(Path(arguments.build) / "results" / corner / "gates.json")
-        signoff = stored.read(Path(arguments.build) / "signoff" / "amtail" / "report.json",
-                              "run signoff run signoff/amtail.toml first")
+        path = Path(arguments.build) / "results" / corner / "gates.json"
+        summary = stored.read(path, schema.GATES_FILE)
+        problem = stored.stamp_problem(summary["made_under"], stored.made_under(spec, kit, corner, arguments.profile))
+        if problem:
+            raise AmtailError(f"{path}: {problem}; run amtail run again")
         summary["signoff"] = {"verdict": signoff["verdict"], "figures": signoff["figures"]}
         target = Path(arguments.to) / f"{arguments.profile}-{corner}"
         report_module.write(target, results, summary, spec)
@@ -170,6 +216,7 @@ def compare_command(arguments):
     spec = speclib.load(arguments.spec)
     speclib.profile(spec, arguments.profile)
     speclib.corner(spec, arguments.corner)
+    kit = corner_kit(spec, arguments.profile, arguments.corner)
     build = Path(arguments.build)
     found = {}
     for search in speclib.SEARCHES:
@@ -178,7 +225,7 @@ def compare_command(arguments):
         folder = build / "compare" / search
         log(f"amtail: {arguments.profile}-{arguments.corner} with the {search} search, build folder {folder}")
         # nothing is carried from another corner, and every deck is simulated, so both CPU figures count
-        flow = Flow(chosen, arguments.profile, arguments.corner, folder, arguments.jobs, cache=False, log=log)
+        flow = Flow(chosen, arguments.profile, arguments.corner, folder, arguments.jobs, cache=False, log=log, kit=kit)
         found[search] = (flow.run(), flow.stage_seconds)
     identity = {"profile": arguments.profile, "corner": arguments.corner, "jobs": arguments.jobs,
                 "commit": git_commit(), "ngspice": ngspice.version(), "date": datetime.date.today().isoformat()}
@@ -191,13 +238,12 @@ def probe_command(arguments):
     """Fixed-skew gaps of the last written library at chosen or randomly drawn points, as a score."""
     import random
 
-    from .kit import Kit
-
     spec = speclib.load(arguments.spec)
     profile = speclib.profile(spec, arguments.profile)
     corner = arguments.corner
-    kit = Kit(speclib.corner(spec, corner))
-    library = Path(arguments.build) / "lib" / corner / f"amtail_{corner}.lib"
+    speclib.corner(spec, corner)
+    kit = corner_kit(spec, arguments.profile, corner)
+    library = library_path(arguments.build, corner)
     if not library.is_file():
         raise AmtailError(f"{library}: no library; run amtail run first")
     index_1, index_2 = profile["constraint_index_1"], profile["constraint_index_2"]
@@ -226,11 +272,11 @@ def probe_command(arguments):
 
 
 def kit_command(arguments):
-    from .kit import Kit, REQUIRED_CELLS
     spec = speclib.load(arguments.spec)
     status = 0
     for corner in arguments.corner or ["tt"]:
-        kit = Kit(speclib.corner(spec, corner), REQUIRED_CELLS + list(arguments.cell or []))
+        speclib.corner(spec, corner)
+        kit = kits.for_corner(spec, corner, kits.REQUIRED_CELLS + list(arguments.cell or []))
         path = Path(arguments.build) / f"kit_{corner}.json"
         kit.write(path)
         log(f"amtail: {corner}: {len(kit.present)} cells confirmed, written to {path}")

@@ -71,7 +71,7 @@ def offgrid_predecessor(profile, x, y):
 
 class Flow:
     def __init__(self, spec, profile_name, corner_name, build="build", workers=1, cache=True, log=print, analytic=None,
-                 carried=None):
+                 carried=None, kit=None):
         self.analytic = analytic
         self.spec = spec
         self.profile_name = profile_name
@@ -87,7 +87,8 @@ class Flow:
         else:
             self.cache = Path(cache) if cache else None
         self.log = log
-        self.kit = kits.Kit(speclib.corner(spec, corner_name))
+        speclib.corner(spec, corner_name)
+        self.kit = kit if kit is not None else kits.for_corner(spec, corner_name)
         self.runs = self.build / "runs" / f"{profile_name}-{corner_name}"
         self.results = self.build / "results" / corner_name
         self.stage_seconds = {}
@@ -204,10 +205,13 @@ class Flow:
                 self.reused += contour.reused
         return self.collect(plan, arc_jobs)
 
+    def stamp(self, profile_name=None):
+        return stored.made_under(self.spec, self.kit, self.corner_name, profile_name)
+
     def collect(self, plan, arc_jobs):
-        results = {"cells": {}, "arcs": {}, "files": {}}
+        results = {"cells": {}, "arcs": {}, "files": {}, "corner": self.corner_name}
         for (cell, pin), (traces, checks, offgrid) in plan.items():
-            entry = {"pin": pin, "made_under": stored.made_under(self.spec, self.profile_name), "grid": [], "offgrid": []}
+            entry = {"pin": pin, "made_under": self.stamp(self.profile_name), "grid": [], "offgrid": []}
             for (captured, (i, j)), job in sorted(checks.items()):
                 checked = job.result
                 point = {"captured": captured, "i": i, "j": j, "constrained": self.profile["constraint_index_1"][i],
@@ -230,7 +234,7 @@ class Flow:
             results["files"][("contour", cell)] = folder / "contour.json"
             self.write_evaluations(folder / "evaluations.csv", list(traces.values()) + list(offgrid.values()))
         for cell, job in arc_jobs.items():
-            results["arcs"][cell] = dict(job.result, made_under=stored.made_under(self.spec))
+            results["arcs"][cell] = dict(job.result, made_under=self.stamp())
             stored.write(self.results / cell / "arcs.json", results["arcs"][cell])
             results["files"][("arcs", cell)] = self.results / cell / "arcs.json"
         return results

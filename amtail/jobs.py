@@ -4,9 +4,15 @@ import os
 import signal
 import sys
 import time
+import traceback
 from concurrent.futures import ThreadPoolExecutor, FIRST_COMPLETED, wait
 
 from . import ngspice
+from .errors import AmtailError
+
+
+class JobFailed(AmtailError):
+    pass
 
 
 def cores():
@@ -49,7 +55,7 @@ def stop_on_terminate():
 def run_all(jobs, workers, log=sys.stdout):
     """Run jobs on a pool, each once its predecessor is done; the first failure stops the run.
 
-    An interrupt ends the ngspice runs in progress, and no queued job starts."""
+    A failure or an interrupt ends the ngspice runs in progress, and no queued job starts."""
     pending = list(jobs)
     done = set()
     running = {}
@@ -64,7 +70,7 @@ def run_all(jobs, workers, log=sys.stdout):
                 pending.remove(job)
                 running[pool.submit(job)] = job
             if not running:
-                failure = RuntimeError("jobs wait on predecessors that never run")
+                failure = JobFailed("jobs wait on predecessors that never run")
                 break
             finished_now, _ = wait(list(running), return_when=FIRST_COMPLETED)
             for future in finished_now:
@@ -72,7 +78,10 @@ def run_all(jobs, workers, log=sys.stdout):
                 error = future.exception()
                 if error is not None:
                     print(f"[{finished + 1}/{total}] {job.stage} {job.name} FAILED: {error}", file=log, flush=True)
-                    failure = error
+                    if not isinstance(error, AmtailError):
+                        print("".join(traceback.format_exception(error)), file=log, flush=True)
+                    failure = JobFailed(f"{job.stage} job {job.name} failed: {error}")
+                    failure.__cause__ = error
                     break
                 finished += 1
                 done.add(id(job))
@@ -83,9 +92,15 @@ def run_all(jobs, workers, log=sys.stdout):
         pool.shutdown(wait=True, cancel_futures=True)
         print(f"run interrupted after {finished} of {total} jobs", file=log, flush=True)
         raise
-    pool.shutdown(wait=True, cancel_futures=True)
     if failure is not None:
+        # End the other jobs' runs as an interrupt does, then let this process run ngspice again.
+        stopped = len(running)
+        ngspice.stop()
+        pool.shutdown(wait=True, cancel_futures=True)
+        ngspice.resume()
+        print(f"run stopped after {finished} of {total} jobs, {stopped} others ended", file=log, flush=True)
         raise failure
+    pool.shutdown(wait=True, cancel_futures=True)
     return jobs
 
 

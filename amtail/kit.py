@@ -139,9 +139,26 @@ def farads(unit):
     return number * scale
 
 
+def relative(path, root):
+    """A kit file's name below the folder that holds the kit, so that a copied kit names it alike."""
+    path = Path(path)
+    return str(path.relative_to(root.parent)) if path.is_relative_to(root.parent) else str(path)
+
+
+def for_corner(spec, name, cells=REQUIRED_CELLS):
+    """The kit read for one corner of the spec, refusing a missing kit Liberty by the spec key that names it."""
+    corner = spec["corner"][name]
+    liberty = pdk_root() / STDCELL / "lib" / f"{corner['liberty']}.lib"
+    if not liberty.is_file():
+        raise KitError(f"{spec['path']}: corner.{name}.liberty: {corner['liberty']!r} has no kit Liberty file "
+                       f"({liberty} is missing)")
+    return Kit(corner, cells)
+
+
 class Kit:
     def __init__(self, corner, cells=REQUIRED_CELLS):
         self.root = pdk_root()
+        self.name = KIT
         self.corner = corner
         self.netlist = self.root / STDCELL / "spice/sg13g2_stdcell.spice"
         self.liberty = self.root / STDCELL / "lib" / f"{corner['liberty']}.lib"
@@ -197,6 +214,10 @@ class Kit:
 
     def digests(self):
         return {str(path): sha256(path) for path in self.loaded_files()}
+
+    def file_digests(self):
+        """Digests of every file the runs load and of the corner's kit Liberty, by name below PDK_ROOT."""
+        return {relative(path, self.root): sha256(path) for path in self.loaded_files() + [self.liberty]}
 
     def facts(self):
         return {

@@ -131,6 +131,12 @@ def stop():
             kill(pid)
 
 
+def resume():
+    """Let ngspice start again after stop(), once every job that ran it has ended."""
+    with started_lock:
+        stopped.clear()
+
+
 def reuse(stored, tags, parse):
     """Lines or parsed result of a cache entry; an entry that cannot be read is deleted."""
     try:

@@ -5,6 +5,8 @@ import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from . import ngspice
+from . import schema
 from . import spec as speclib
 from .contour import Arc, converged, from_summary, margin, written_pair
 from .deck import PS, Point
@@ -30,7 +32,8 @@ def non_finite(value, where=""):
     return None
 
 
-def read(path, advice="run amtail run first"):
+def read(path, shape=None, advice="run amtail run first"):
+    """A stored JSON file, refused with the file and key named where it does not fit its shape."""
     path = Path(path)
     if not path.is_file():
         raise ResultsError(f"{path}: no results; {advice}")
@@ -41,6 +44,11 @@ def read(path, advice="run amtail run first"):
     found = non_finite(data)
     if found:
         raise ResultsError(f"{path}: {found[0]}: {found[1]} is not a finite number")
+    if shape is not None:
+        miss = schema.problem(data, shape, "")
+        if miss:
+            where, reason = miss
+            raise ResultsError(f"{path}: {where or 'the file'}: {reason}")
     return data
 
 
@@ -56,10 +64,19 @@ def write(path, data):
     temporary.replace(path)
 
 
-def made_under(spec, profile_name=None):
-    """What a stored result depends on beyond its own inputs: the spec file and, for contours, the search
-    and the grid. The search is named apart because amtail compare changes it without editing the file."""
-    stamp = {"spec_digest": spec["digest"]}
+def corner_record(spec, corner_name):
+    corner = speclib.corner(spec, corner_name)
+    return {"name": corner_name, **{key: corner[key] for key in ("process", "vdd", "temp", "liberty")}}
+
+
+def made_under(spec, kit, corner_name, profile_name=None):
+    """What a stored result depends on beyond its own inputs: the spec file, the corner, every kit file that
+    the runs or the writer read, the simulator and, for contours, the search and the grid. The search is
+    named apart because amtail compare changes it without editing the file."""
+    stamp = {"spec_digest": spec["digest"],
+             "corner": corner_record(spec, corner_name),
+             "kit": {"name": kit.name, "files": kit.file_digests()},
+             "ngspice": {"version": ngspice.version(), "executable_sha256": ngspice.executable_digest()}}
     if profile_name is not None:
         profile = speclib.profile(spec, profile_name)
         stamp["profile"] = profile_name
@@ -71,18 +88,18 @@ def made_under(spec, profile_name=None):
 
 
 def load(build, corner, profile):
-    results = {"cells": {}, "arcs": {}, "files": {}}
+    results = {"cells": {}, "arcs": {}, "files": {}, "corner": corner}
     folder = Path(build) / "results" / corner
     for cell in profile["cells"]:
         path = folder / cell / "contour.json"
         results["files"][("contour", cell)] = path
         if path.is_file():
-            results["cells"][cell] = read(path)
+            results["cells"][cell] = read(path, schema.CONTOUR_FILE)
     for cell in profile["cells"] + profile["combinational"]:
         path = folder / cell / "arcs.json"
         results["files"][("arcs", cell)] = path
         if path.is_file():
-            results["arcs"][cell] = read(path)
+            results["arcs"][cell] = read(path, schema.ARCS_FILE)
     return results
 
 
@@ -187,25 +204,67 @@ def bracket_problem(point, spec, arc):
     return written_problem(contour, spec, arc)
 
 
+def short(digest):
+    return str(digest)[:12]
+
+
 def stamp_problem(stored, expected):
-    """Which part of the spec differs from the one the results were made under, else None."""
+    """Which of the corner, kit, simulator or spec differs from the one the results were made under, else
+    None."""
     if not isinstance(stored, dict):
         return "carries no record of the spec it was made under"
+
+    # corner
+    made, wanted = stored.get("corner"), expected["corner"]
+    if not isinstance(made, dict):
+        return "carries no record of its corner"
+    if made.get("name") != wanted["name"]:
+        return f"was made for corner {made.get('name')}, not for {wanted['name']}"
+    for key in ("process", "vdd", "temp", "liberty"):
+        if made.get(key) != wanted[key]:
+            return f"was made with corner.{wanted['name']}.{key} = {made.get(key)!r}, the spec now has {wanted[key]!r}"
+
+    # kit files
+    made, wanted = stored.get("kit"), expected["kit"]
+    if not isinstance(made, dict) or not isinstance(made.get("files"), dict):
+        return "carries no record of the kit files it was made with"
+    if made.get("name") != wanted["name"]:
+        return f"was made with kit {made.get('name')}, not {wanted['name']}"
+    for name in sorted(set(made["files"]) | set(wanted["files"])):
+        then, now = made["files"].get(name), wanted["files"].get(name)
+        if then is None:
+            return f"was made without kit file {name}, which is now read"
+        if now is None:
+            return f"was made with kit file {name}, which is no longer read"
+        if then != now:
+            return f"was made with kit file {name} of sha256 {short(then)}, the kit's file now has {short(now)}"
+
+    # simulator
+    made, wanted = stored.get("ngspice"), expected["ngspice"]
+    if not isinstance(made, dict):
+        return "carries no record of the ngspice it was made with"
+    if made.get("version") != wanted["version"]:
+        return f"was made with {made.get('version')}, ngspice is now {wanted['version']}"
+    if made.get("executable_sha256") != wanted["executable_sha256"]:
+        return (f"was made with an ngspice executable of sha256 {short(made.get('executable_sha256'))}, "
+                f"{ngspice.executable()} now has {short(wanted['executable_sha256'])}")
+
+    # spec and grid
     for key in ("profile",) + GRID_KEYS:
         if key in expected and stored.get(key) != expected[key]:
             return f"was made with {key} = {stored.get(key)}, the spec now has {expected[key]}"
     if stored.get("spec_digest") != expected["spec_digest"]:
-        return (f"was made under spec digest {str(stored.get('spec_digest'))[:12]}, "
-                f"the spec's digest is now {expected['spec_digest'][:12]}")
+        return (f"was made under spec digest {short(stored.get('spec_digest'))}, "
+                f"the spec's digest is now {short(expected['spec_digest'])}")
     return None
 
 
-def check_contours(guard, spec, profile_name, cell, stored, path, pending, corner=None):
+def check_contours(guard, spec, kit, profile_name, cell, stored, path, pending, corner):
     profile = speclib.profile(spec, profile_name)
     index_1 = profile["constraint_index_1"]
     index_2 = profile["constraint_index_2"]
     offgrid = speclib.offgrid_points(profile)
-    expected = made_under(spec, profile_name)
+    expected = made_under(spec, kit, corner, profile_name)
     kept = {}
     for pin in spec["cells"][cell]["data"]:
         key = f"cells:{cell}/{pin}"
@@ -273,14 +332,26 @@ def check_contours(guard, spec, profile_name, cell, stored, path, pending, corne
     return kept
 
 
-def check_arcs(guard, spec, kit, cell, stored, path, pending):
-    from .arcs import setup
+def check_arcs(guard, spec, kit, cell, stored, path, pending, corner):
+    from .arcs import TABLES, setup
 
     cells = setup(kit, spec, cell)
-    problem = stamp_problem(stored.get("made_under"), made_under(spec))
+    problem = stamp_problem(stored.get("made_under"), made_under(spec, kit, corner))
     if problem:
         guard.fail(f"{path}: {problem}; run amtail run again")
         return None
+    for key, wanted in (("cell", cell), ("corner", corner)):
+        if stored.get(key) != wanted:
+            guard.fail(f"{path}: {key}: holds {stored.get(key)}, not {wanted}")
+            return None
+
+    # every table must fit its own indices
+    for number, arc in enumerate(stored["arcs"]):
+        rows, columns = len(arc["index_1"]), len(arc["index_2"])
+        for name in TABLES:
+            if len(arc[name]) != rows or any(len(row) != columns for row in arc[name]):
+                guard.fail(f"{path}: arcs[{number}].{name}: does not fit its {rows} x {columns} indices")
+                return None
     pins = stored.get("pins") or {}
     for pin in cells.inputs:
         values = pins.get(pin) or {}
@@ -310,14 +381,18 @@ def check(spec, kit, profile_name, results, pending, corner=None):
     """Stored results that the writer may use, less what the pending list names.
 
     Every expected cell, pin, captured value, grid point and arc must be converged, finite and made
-    under the same spec, or pending and absent, and every written pair must be the one its own contour
+    under the same spec, corner, kit files and ngspice, or pending and absent, and every written pair must be the one its own contour
     gives with the corner's margin. Anything else stops the writer with the file named. The corner is
     found from the kit's corner table unless it is given."""
     profile = speclib.profile(spec, profile_name)
     if corner is None:
         corner = corner_of(spec, kit)
-    else:
-        speclib.corner(spec, corner)
+        if corner is None:
+            raise ResultsError("the corner of the stored results is not known")
+    elif kit.corner != speclib.corner(spec, corner):
+        raise ResultsError(f"the kit given for corner {corner} was read for another corner")
+    if results.get("corner", corner) != corner:
+        raise ResultsError(f"results of corner {results['corner']} cannot be judged as corner {corner}")
     guard = Guard()
     kept = {"cells": {}, "arcs": {}}
     for cell in profile["cells"] + profile["combinational"]:
@@ -335,12 +410,12 @@ def check(spec, kit, profile_name, results, pending, corner=None):
             if stored_contours is None:
                 guard.fail(f"{contour_path}: no results; run amtail run first")
             else:
-                kept["cells"][cell] = check_contours(guard, spec, profile_name, cell, stored_contours,
+                kept["cells"][cell] = check_contours(guard, spec, kit, profile_name, cell, stored_contours,
                                                      contour_path, pending, corner)
         if stored_arcs is None:
             guard.fail(f"{arcs_path}: no results; run amtail run first")
         else:
-            arcs = check_arcs(guard, spec, kit, cell, stored_arcs, arcs_path, pending)
+            arcs = check_arcs(guard, spec, kit, cell, stored_arcs, arcs_path, pending, corner)
             if arcs is not None:
                 kept["arcs"][cell] = arcs
     if guard.problems:

@@ -2,6 +2,7 @@
 
 import hashlib
 import math
+import re
 import tomllib
 from pathlib import Path
 
@@ -210,6 +211,105 @@ def check_points(where, profile):
                 raise SpecError(f"{where}.full_contours: ({x}, {y}) is not on the constraint grid")
 
 
+def check_names(where, value, empty_ok=False):
+    if not isinstance(value, list) or any(not isinstance(v, str) or not v for v in value):
+        raise SpecError(f"{where}: expected a list of pin names")
+    if not value and not empty_ok:
+        raise SpecError(f"{where}: needs one or more pins")
+    if len(set(value)) != len(value):
+        raise SpecError(f"{where}: names a pin twice")
+    return value
+
+
+def check_functions(where, functions, outputs):
+    for pin, function in functions.items():
+        if pin not in outputs:
+            raise SpecError(f"{where}.functions.{pin}: is not one of its outputs {outputs}")
+        if not isinstance(function, str) or not function.strip():
+            raise SpecError(f"{where}.functions.{pin}: expected a function as a string, found {function!r}")
+    for pin in outputs:
+        if pin not in functions:
+            raise SpecError(f"{where}.functions: output {pin} has no function")
+
+
+def check_flop(where, cell):
+    """Pins of a sequential cell: each in one role, every held level 0 or 1, every output a state variable."""
+    if not cell["clock"]:
+        raise SpecError(f"{where}.clock: needs a pin name")
+    check_names(f"{where}.data", cell["data"])
+    check_names(f"{where}.outputs", cell["outputs"])
+    if cell["measured"] not in cell["outputs"]:
+        raise SpecError(f"{where}.measured: {cell['measured']!r} is not one of its outputs {cell['outputs']}")
+    state = cell["state"]
+    if len(state) != 2 or any(not isinstance(v, str) or not v for v in state):
+        raise SpecError(f"{where}.state: expected the two state variables, found {state!r}")
+    for pin, level in cell["held"].items():
+        if isinstance(level, bool) or level not in (0, 1):
+            raise SpecError(f"{where}.held.{pin}: expected 0 or 1, found {level!r}")
+    check_functions(where, cell["functions"], cell["outputs"])
+    for pin, function in cell["functions"].items():
+        if function not in state:
+            raise SpecError(f"{where}.functions.{pin}: {function!r} is not one of its state variables {state}")
+
+    # the decks judge capture on an output that follows the stored state itself
+    if cell["functions"][cell["measured"]] != state[0]:
+        raise SpecError(f"{where}.measured: {cell['measured']} follows {cell['functions'][cell['measured']]}, "
+                        f"not the stored state {state[0]}")
+
+    # one role a pin
+    roles = [("clock", [cell["clock"]]), ("data", cell["data"]), ("held", list(cell["held"])),
+             ("outputs", cell["outputs"])]
+    seen = {}
+    for role, pins in roles:
+        for pin in pins:
+            if pin in seen:
+                raise SpecError(f"{where}.{role}: {pin} is also named in {seen[pin]}")
+            seen[pin] = role
+
+
+def check_kit(spec, profile_name, kit, corner_name):
+    """Cells, pins and the load index of a profile against the kit read for one corner."""
+    where = f"{spec['path']}: "
+    chosen = profile(spec, profile_name)
+    for key in ("cells", "combinational"):
+        for cell in chosen[key]:
+            if cell not in kit.present:
+                raise SpecError(f"{where}profiles.{profile_name}.{key}: {cell} is absent from the kit "
+                                f"({kit.absent.get(cell, 'not confirmed')})")
+            ports = kit.present[cell]
+            signals = [p for p in ports if p not in ("VDD", "VSS")]
+            entry = spec["cells"][cell]
+            if entry["kind"] == "logic":
+                named = {"outputs": entry["outputs"]}
+                for pin, function in entry["functions"].items():
+                    for name in re.findall(r"[A-Za-z_][A-Za-z0-9_]*", function):
+                        if name not in signals or name in entry["outputs"]:
+                            raise SpecError(f"{where}cells.{cell}.functions.{pin}: {name} is no input of the "
+                                            f"kit's {cell} (ports {' '.join(ports)})")
+            else:
+                named = {"clock": [entry["clock"]], "data": entry["data"], "held": list(entry["held"]),
+                         "outputs": entry["outputs"]}
+            for role, pins in named.items():
+                for pin in pins:
+                    if pin not in signals:
+                        key_name = f"{role}.{pin}" if role == "held" else role
+                        raise SpecError(f"{where}cells.{cell}.{key_name}: the kit's {cell} has no pin {pin} "
+                                        f"(ports {' '.join(ports)})")
+            if entry["kind"] != "logic":
+                for pin in signals:
+                    if not any(pin in pins for pins in named.values()):
+                        raise SpecError(f"{where}cells.{cell}: pin {pin} of the kit's cell is neither clock, data, "
+                                        f"held nor an output")
+
+    # the output load is one of the kit's delay template loads
+    name, template = kit.template("delay")
+    loads = len(template["index_2"])
+    index = spec["contour"]["load_index"]
+    if index > loads:
+        raise SpecError(f"{where}contour.load_index: {index} is past the {loads} loads of the kit's delay "
+                        f"template {name} in corner.{corner_name}.liberty")
+
+
 def profile(spec, name):
     """One profile of a loaded spec, or an error naming the key."""
     profiles = spec.get("profiles", {})
@@ -257,21 +357,37 @@ def load(path="spec/amtail.toml"):
     spec["cells"] = {}
     for name, table in data.get("cells", {}).items():
         if isinstance(table, dict) and table.get("kind") == "logic":
-            spec["cells"][name] = check_table(f"{path}: cells.{name}", table, LOGIC_CELL)
+            cell = check_table(f"{path}: cells.{name}", table, LOGIC_CELL)
+            check_names(f"{path}: cells.{name}.outputs", cell["outputs"])
+            check_functions(f"{path}: cells.{name}", cell["functions"], cell["outputs"])
+            spec["cells"][name] = cell
             continue
         cell = check_table(f"{path}: cells.{name}", table, CELL, CELL_OPTIONAL)
         if cell["kind"] not in ("flop",):
             raise SpecError(f"{path}: cells.{name}.kind: {cell['kind']!r} is not built yet")
-        if cell["edge"] not in ("rising", "falling"):
-            raise SpecError(f"{path}: cells.{name}.edge: {cell['edge']!r}")
+        if cell["edge"] != "rising":
+            raise SpecError(f"{path}: cells.{name}.edge: {cell['edge']!r} is not built yet")
+        check_flop(f"{path}: cells.{name}", cell)
         spec["cells"][name] = cell
 
     spec["profiles"] = {}
     for name, table in data.get("profiles", {}).items():
         profile = check_table(f"{path}: profiles.{name}", table, PROFILE)
-        for cell in profile["cells"] + profile["combinational"]:
-            if cell not in spec["cells"]:
-                raise SpecError(f"{path}: profiles.{name}.cells: {cell} has no cells entry")
+        if not profile["corners"]:
+            raise SpecError(f"{path}: profiles.{name}.corners: needs one or more corners")
+        if len(set(profile["corners"])) != len(profile["corners"]):
+            raise SpecError(f"{path}: profiles.{name}.corners: names a corner twice")
+        if not profile["cells"] and not profile["combinational"]:
+            raise SpecError(f"{path}: profiles.{name}.cells: needs one or more cells or combinational cells")
+        for key, kinds in (("cells", ("flop",)), ("combinational", ("logic",))):
+            for cell in profile[key]:
+                if cell not in spec["cells"]:
+                    raise SpecError(f"{path}: profiles.{name}.{key}: {cell} has no cells entry")
+                if spec["cells"][cell]["kind"] not in kinds:
+                    raise SpecError(f"{path}: profiles.{name}.{key}: {cell} is of kind "
+                                    f"{spec['cells'][cell]['kind']!r}")
+            if len(set(profile[key])) != len(profile[key]):
+                raise SpecError(f"{path}: profiles.{name}.{key}: names a cell twice")
         for corner in profile["corners"]:
             if corner not in spec["corner"]:
                 raise SpecError(f"{path}: profiles.{name}.corners: {corner} has no corner entry")

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and were given only the requirements and the plan. Findings R1 to R13 come from that review and from a probe made while the plan was fixed. Findings S1 to S5 come from a second reading of the plan and the specification. Findings F1 to F5 were found in the first CI-profile runs of this project. Finding F5 changed the plan, and the change was reviewed once more by one reviewer who was given only the requirements, the plan and the change. That review gave findings C1 to C8. Findings I1 to I4 come from the review of the first landing, which ran ``.ci/run`` on a clean clone, bisected the contour with a separate testbench at skews the flow chose and read the code. Findings D4 and D5 come from the review of the plan's changes after the first landing, and F6 from a probe run of this project. Findings B1 to B11 come from trying the first landing with bad input and faults on a cut-down spec (a 2 x 2 constraint grid and one full contour). Findings D1 to D3 are the plan's own findings on the cheaper search and the three corners, as built. Findings P1 to P9 come from building them: P1 to P3 from runs of this project, and P4 to P9 from the review of the change by one reviewer who was given only the requirements, the plan and the change. Finding G1 comes from the review of the changes after the third landing, and W1 to W9 from building its repair in runs and tests of this project. The repair was then given, with the requirements and the plan, to one reviewer who had no part in it, which gave findings V1 to V8. Where the covering test belongs to a part that is not built yet, the row says so, and the part stands on the pending list (``signoff/pending``).
+The plan was reviewed before any design work by reviewers who had no part in it and were given only the requirements and the plan. Findings R1 to R13 come from that review and from a probe made while the plan was fixed. Findings S1 to S5 come from a second reading of the plan and the specification. Findings F1 to F5 were found in the first CI-profile runs of this project. Finding F5 changed the plan, and the change was reviewed once more by one reviewer who was given only the requirements, the plan and the change. That review gave findings C1 to C8. Findings I1 to I4 come from the review of the first landing, which ran ``.ci/run`` on a clean clone, bisected the contour with a separate testbench at skews the flow chose and read the code. Findings D4 and D5 come from the review of the plan's changes after the first landing, and F6 from a probe run of this project. Findings B1 to B11 come from trying the first landing with bad input and faults on a cut-down spec (a 2 x 2 constraint grid and one full contour). Findings D1 to D3 are the plan's own findings on the cheaper search and the three corners, as built. Findings P1 to P9 come from building them: P1 to P3 from runs of this project, and P4 to P9 from the review of the change by one reviewer who was given only the requirements, the plan and the change. Finding G1 comes from the review of the changes after the third landing, and W1 to W9 from building its repair in runs and tests of this project. The repair was then given, with the requirements and the plan, to one reviewer who had no part in it, which gave findings V1 to V8. Findings K1 to K8 are the eight cases of the repair of stored results and spec values, tried on a clone with stored results made by the test suite's helpers, and K9 to K12 were found while building that repair. Where the covering test belongs to a part that is not built yet, the row says so, and the part stands on the pending list (``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -412,3 +412,63 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - low
      - Measured after the change, see the pending row ``budget:ci``. The tt corner cost 1.24 times the wall time of the commit before on the same machine.
      - ``reports/budget.md``.
+   * - K1
+     - Results made under the kit were written with exit 0 after ``PDK_ROOT`` was pointed at a copy of the kit with one model file changed. The stored results recorded no kit digest, ngspice version or executable digest.
+     - high
+     - Every stored record carries ``made_under`` with the SHA-256 of every file a run loads and of the corner's kit Liberty, each named below ``PDK_ROOT``, and the ngspice version and executable digest. The writer refuses a difference by the file and the entry. The later corners' brackets start only from first-corner contours whose record matches in full.
+     - ``tests/test_provenance.py``: a copied kit with the same files is accepted, and one byte added to ``sg13g2_moslv_mod.lib`` is refused by that file's name. Another ngspice version or executable digest and the kit name nokit are refused, and carried brackets skip a contour with another model digest.
+   * - K2
+     - tt's results copied to ``results/ss`` were written as ``amtail_ss.lib`` with tt's values and exit 0.
+     - high
+     - Every stored record carries its corner's name, process, supply, temperature and kit Liberty name. A record of another corner than its folder, or of other corner settings than the spec's, is refused by name, and so is an ``arcs.json`` whose ``corner`` is not its folder's.
+     - ``tests/test_provenance.py``: tt results under ``results/ss``, another supply, temperature or process in the record, and ``arcs.json`` holding ss under tt.
+   * - K3
+     - Stored JSON that parsed but had the wrong shape (a string for ``written_ps``, ``grid: null``, a list for ``arcs.json``, a bracket of two values, ``steps`` as a string, an arc without ``cell_rise``, ``"NaN"`` as a string) stopped the writer with a traceback and exit 1.
+     - medium
+     - Each file is checked against its own schema when it is read (``amtail/schema.py``), which names the file and the key in one line and exits with 2. A delay table that does not fit its own indices is refused by the writer's guard.
+     - ``tests/test_provenance.py::test_garbled_results_are_one_line`` over the edits in ``tests/cases/garbled_results.toml``, with a bracket of three values and a step count of 9.5 as the cases just past the limit.
+   * - K4
+     - A spec with ``corners = []``, or with no cells and no combinational cells, gave an IndexError in ``run``, did nothing with exit 0 in ``liberty``, an empty table in ``publish`` and libraries without a cell.
+     - medium
+     - The spec loader refuses a profile without corners, without any cell, or naming a corner or cell twice, by key. A profile cell must be a flip-flop and a combinational cell a logic cell.
+     - ``tests/test_provenance.py::test_spec_loader_refuses_by_key``, with one corner and combinational cells only as accepted cases.
+   * - K5
+     - ``functions = {Y = 3}``, ``held = {RESET_B = "x"}``, ``measured = "Z"``, ``data = []`` and a ``load_index`` past the kit's delay template gave tracebacks or a failed first job, after which the run went on for 2.5 minutes.
+     - medium
+     - The loader refuses a function that is not a string or not of an output, a held level other than 0 or 1, a measured pin that is not an output, no data pins and a pin in two roles. Against the kit of every corner, before any job, a pin the kit's cell lacks, a kit pin without a role and a load index past the template are refused by key.
+     - ``tests/test_provenance.py`` over ``tests/cases/spec_edits.toml``, with load index 7 (the template's last) accepted and 8 refused, and held levels 0 accepted and 2 refused.
+   * - K6
+     - ``liberty`` for three corners where ss was refused rewrote the tt library and left the older ss and ff libraries in ``build/lib``, where signoff could read them.
+     - high
+     - A refused corner's library is removed, the other corners go on, and the command names the libraries it wrote before it exits with 2 and the refusals. ``amtail run`` removes a corner's old library before it runs that corner.
+     - ``tests/test_provenance.py::test_refused_corners_leave_no_library``: stale ss and ff libraries, ss refused by its corner and ff without results.
+   * - K7
+     - A job that failed while others ran let the running jobs finish all their remaining decks before the run stopped.
+     - medium
+     - The first failure kills the other jobs' ngspice runs as an interrupt does, starts no queued job, lets ngspice run again in the same process afterwards and raises an error that names the failed job (exit 2). A failure that is not the project's own error is logged with its traceback.
+     - ``tests/test_jobs.py::test_failed_job_stops_the_others`` (a job fails while two others run decks of 1000 transients) and ``test_failed_job_is_named_and_ngspice_can_run_again``.
+   * - K8
+     - A corner whose kit Liberty file was missing was found only when that corner started, after tt had run.
+     - medium
+     - ``amtail run`` reads the kit of every corner of the profile before the first job and refuses a missing kit Liberty as ``corner.NAME.liberty``.
+     - ``tests/test_provenance.py::test_spec_is_read_against_the_kit_before_any_job`` with ss's kit Liberty renamed to a nokit name, which must leave the build folder unwritten.
+   * - K9
+     - A cell whose measured output follows the inverted state (``measured = "Q_N"``) passed the loader, although the contour deck judges capture on an output that follows the stored state. Only the second testbench refused it, after every contour had run.
+     - medium
+     - The loader refuses a measured output that does not follow the first state variable.
+     - ``tests/cases/spec_edits.toml``, case "a measured output of the inverted state".
+   * - K10
+     - A flip-flop with ``edge = "falling"`` passed the loader and failed in its first arcs job.
+     - low
+     - The loader refuses a falling edge as not built yet. The latches of the all-cells issue bring the falling edge with them.
+     - ``tests/cases/spec_edits.toml``, case "a falling clock edge".
+   * - K11
+     - The ngspice start-up script of the installation (``spinit``) and the code models it loads are in neither the job key nor the stored record, so an ngspice option set there changes no key.
+     - low
+     - None in this change. Adding them to the job key would re-simulate every deck of every run once. The kit's ``.spiceinit``, where the kit sets its options and OSDI models, and the executable are both in the key and the record.
+     - None.
+   * - K12
+     - The job cache keys each kit file by its absolute path, so a kit copied to another ``PDK_ROOT`` with the same files re-simulates every deck, although its stored results are accepted.
+     - low
+     - None in this change. It costs one uncached run and never reuses a wrong result.
+     - None.

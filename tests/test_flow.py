@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from amtail import arcs
+from amtail import kit as kits
 from amtail import results
 from amtail import spec as specs
 from amtail.cli import carried_contours
@@ -43,7 +44,8 @@ def test_job_count_does_not_change_results(tmp_path, corner, workers):
     carried = None
     if corner != "tt":
         # the later corners start their brackets from tt's stored contours, as amtail run does
-        carried = carried_contours(spec, "ci", "tt", results.load(BUILD, "tt", specs.profile(spec, "ci")))
+        carried = carried_contours(spec, "ci", "tt", kits.for_corner(spec, "tt"),
+                                   results.load(BUILD, "tt", specs.profile(spec, "ci")))
     flow = Flow(spec, "ci", corner, tmp_path, workers=workers, cache=BUILD / "cache", log=lambda _: None,
                 carried=carried)
     found = flow.run(arcs)
@@ -100,6 +102,31 @@ def test_library_gates_judge_what_a_pending_point_leaves(tmp_path, capsys):
     assert "over 4 searches at 2 grid points" in out
     library = (tmp_path / "build/lib/tt/amtail_tt.lib").read_text()
     assert library.count("rise_constraint (") == 1 and library.count("fall_constraint (") == 1
+
+
+@pytest.mark.parametrize("change, refusal", [
+    (lambda stamp: None, ""),
+    (lambda stamp: stamp["ngspice"].__setitem__("version", "ngspice-44"), "was made with ngspice-44"),
+    (lambda stamp: stamp.__setitem__("constraint_index_1", [0.0186, 0.174]), "was made with constraint_index_1"),
+], ids=["same", "ngspice", "grid"])
+def test_publish_refuses_a_run_summary_of_another_record(tmp_path, capsys, change, refusal):
+    from amtail import cli
+
+    target = tmp_path / "build"
+    shutil.copytree(BUILD / "results/tt", target / "results/tt")
+    report = target / "signoff/amtail/report.json"
+    report.parent.mkdir(parents=True)
+    report.write_text(json.dumps({"verdict": "SIGNOFF PASS", "figures": {}}))
+    summary = json.loads((BUILD / "results/tt/gates.json").read_text())
+    change(summary["made_under"])
+    (target / "results/tt/gates.json").write_text(json.dumps(summary))
+    status = cli.main(["--build", str(target), "publish", "--corner", "tt", "--to", str(tmp_path / "reports")])
+    err = capsys.readouterr().err
+    print(err.strip() or "published")
+    if not refusal:
+        assert status == 0 and (tmp_path / "reports/ci-tt").is_dir()
+    else:
+        assert status == 2 and f"results/tt/gates.json: {refusal}" in err
 
 
 def test_second_testbench_agrees_with_the_contour_deck(tmp_path):

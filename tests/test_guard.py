@@ -1,9 +1,11 @@
 # Written pairs in the writer's guard
 
 import copy
+import json
 
 import pytest
 
+from amtail import kit as kits
 from amtail import results
 from amtail import spec as specs
 from amtail.errors import AmtailError, ResultsError
@@ -83,13 +85,23 @@ def test_written_angle_without_a_traced_point_is_refused(spec, kit, build):
 @pytest.mark.parametrize("key, value, expected", [
     ("written_angle", None, "no written angle"),
     ("pair_ps", None, "no pair_ps"),
-    ("written_ps", [1.0], "no written pair"),
-    ("points_ps", "30 45 60", "contour summary cannot be read"),
-    ("anchor_ps", None, "contour summary cannot be read"),
-], ids=["angle", "pair", "written", "points", "anchor"])
-def test_missing_or_garbled_summary_is_refused(spec, kit, build, key, value, expected):
+], ids=["angle", "pair"])
+def test_missing_summary_entry_is_refused(spec, kit, build, key, value, expected):
     change_point(build, lambda contour: contour.__setitem__(key, value))
     assert refused(spec, kit, build).startswith(expected)
+
+
+@pytest.mark.parametrize("key, value, expected", [
+    ("written_ps", [1.0], "expected a list of 2 values, found 1 value"),
+    ("points_ps", "30 45 60", "expected a list, found str '30 45 60'"),
+    ("anchor_ps", None, "expected a list of 2 values, found null"),
+], ids=["written", "points", "anchor"])
+def test_garbled_summary_is_refused_when_read(spec, kit, build, key, value, expected):
+    change_point(build, lambda contour: contour.__setitem__(key, value))
+    with pytest.raises(ResultsError) as caught:
+        guard(spec, kit, build)
+    print(caught.value)
+    assert str(caught.value) == f"{build}/results/tt/{CELL}/contour.json: D.grid[0].contour.{key}: {expected}"
 
 
 def foreign(kit):
@@ -99,19 +111,40 @@ def foreign(kit):
     return other
 
 
+def restamp(spec, build, corner):
+    """Move the tt fixture to another corner's folder, stamped as made there, with tt's written pairs."""
+    kit = kits.for_corner(spec, corner)
+    source, target = build / "results/tt", build / f"results/{corner}"
+    target.mkdir(parents=True)
+    for path in source.glob("*/*.json"):
+        data = json.loads(path.read_text())
+        if path.name == "contour.json":
+            for entry in data.values():
+                entry["made_under"] = results.made_under(spec, kit, corner, "ci")
+        else:
+            data.update(corner=corner, made_under=results.made_under(spec, kit, corner))
+        (target / path.parent.name).mkdir(exist_ok=True)
+        (target / path.parent.name / path.name).write_text(json.dumps(data))
+    return kit
+
+
 def test_margin_is_that_of_the_results_corner(spec, kit, build):
     # the fixture is written with tt's margin, and ff's is made 0.2 ps smaller here
     spec = copy.deepcopy(spec)
     spec["corner"]["ff"]["margin_ps"] = [value - 0.2 for value in spec["corner"]["tt"]["margin_ps"]]
-    guard(spec, foreign(kit), build, corner="tt")
-    assert "written_ps" in refused(spec, kit, build, corner="ff")
+    guard(spec, kit, build, corner="tt")
+    fast = restamp(spec, build, "ff")
+    with pytest.raises(ResultsError) as caught:
+        results.check(spec, fast, "ci", results.load(build, "ff", specs.profile(spec, "ci")), set(), corner="ff")
+    print(caught.value)
+    assert f"results/ff/{CELL}/contour.json: {POINT}: written_ps" in str(caught.value)
     with pytest.raises(AmtailError, match="corner.nosuch: no such corner"):
         guard(spec, kit, build, corner="nosuch")
 
 
 def test_unknown_corner_is_refused(spec, kit, build):
-    expected = "the corner of these results is not known, so the written pair cannot be checked"
-    assert refused(spec, foreign(kit), build) == expected
+    with pytest.raises(ResultsError, match="the corner of the stored results is not known"):
+        guard(spec, foreign(kit), build)
 
 
 def test_liberty_command_finds_the_corner(build, capsys):

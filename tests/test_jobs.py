@@ -30,12 +30,27 @@ def processes_in(folder):
     return found
 
 
+def start(tmp_path, *mode):
+    env = dict(os.environ, PYTHONPATH=str(ROOT))
+    return subprocess.Popen([sys.executable, str(SCRIPT), str(tmp_path), *mode], cwd=ROOT, env=env, text=True,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, start_new_session=True)
+
+
+def clean_up(run, tmp_path):
+    """Kill what the run left behind, and return the process IDs of the ngspice runs it left."""
+    left = processes_in(tmp_path)
+    for pid in left:
+        os.kill(pid, signal.SIGKILL)
+    if run.poll() is None:
+        os.killpg(run.pid, signal.SIGKILL)
+        run.wait()
+    return left
+
+
 @pytest.mark.flow
 @pytest.mark.parametrize("number", [signal.SIGINT, signal.SIGTERM])
 def test_interrupt_ends_the_run(tmp_path, number):
-    env = dict(os.environ, PYTHONPATH=str(ROOT))
-    run = subprocess.Popen([sys.executable, str(SCRIPT), str(tmp_path)], cwd=ROOT, env=env, text=True,
-                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, start_new_session=True)
+    run = start(tmp_path)
     try:
         # wait for the first deck to run
         log = tmp_path / "job0" / "first" / "ngspice.log"
@@ -48,16 +63,11 @@ def test_interrupt_ends_the_run(tmp_path, number):
 
         # signal the whole process group, as a terminal's Ctrl-C does
         os.killpg(run.pid, number)
-        start = time.monotonic()
+        start_time = time.monotonic()
         output, _ = run.communicate(timeout=10)
-        seconds = time.monotonic() - start
+        seconds = time.monotonic() - start_time
     finally:
-        left = processes_in(tmp_path)
-        for pid in left:
-            os.kill(pid, signal.SIGKILL)
-        if run.poll() is None:
-            os.killpg(run.pid, signal.SIGKILL)
-            run.wait()
+        left = clean_up(run, tmp_path)
     print(output)
     print(f"run ended {seconds:.2f} s after the interrupt with exit code {run.returncode}")
     assert seconds < 5
@@ -67,6 +77,42 @@ def test_interrupt_ends_the_run(tmp_path, number):
     assert "job0 second" in output and "the run was stopped" in output
     assert sorted(p.name for p in tmp_path.iterdir()) == ["job0"]
     assert sorted(p.name for p in (tmp_path / "job0").iterdir()) == ["first"]
+
+
+@pytest.mark.flow
+def test_failed_job_stops_the_others(tmp_path):
+    run = start(tmp_path, "fail")
+    try:
+        output, _ = run.communicate(timeout=120)
+    finally:
+        left = clean_up(run, tmp_path)
+    print(output)
+    assert run.returncode == 2
+    assert not left, f"ngspice {left} still running"
+    assert "amtail: error: failing job job0 failed: planted failure" in output
+    assert "run stopped after 0 of 3 jobs, 2 others ended" in output
+
+    # the jobs' own lines can interleave, so count them by their ends
+    assert output.count("/first/ngspice.log: ngspice was stopped") == 2, "both running decks must be stopped"
+    assert output.count("/second: not started, the run was stopped") == 2, "no later deck may start"
+    for name in ("job1", "job2"):
+        assert sorted(p.name for p in (tmp_path / name).iterdir()) == ["first"]
+
+
+@pytest.mark.parametrize("error, shown", [(AmtailError("no deck"), "no deck"), (TypeError("bad value"), "bad value")])
+def test_failed_job_is_named_and_ngspice_can_run_again(error, shown):
+    from amtail import jobs, ngspice
+
+    def fail(_):
+        raise error
+
+    lines = []
+    work = [jobs.Job("good", "check", lambda _: 1), jobs.Job("bad", "check", fail)]
+    with pytest.raises(jobs.JobFailed, match=f"check job bad failed: {shown}"):
+        jobs.run_all(work, 1, log=jobs.LogLines(lines.append))
+    print("\n".join(lines))
+    assert not ngspice.stopped.is_set()
+    assert any("Traceback" in line for line in lines) == isinstance(error, TypeError)
 
 
 def raising(error):

@@ -46,11 +46,11 @@ def contour(spec, captured, x, y, s, h):
     return traced.summary()
 
 
-def stored_results(spec):
-    """Results of the CI profile as the flow stores them, with made-up but finite values."""
+def stored_results(spec, kit):
+    """Results of the CI profile at tt as the flow stores them, with made-up but finite values."""
     profile = spec["profiles"]["ci"]
     index_1, index_2 = profile["constraint_index_1"], profile["constraint_index_2"]
-    entry = {"pin": "D", "made_under": results.made_under(spec, "ci"), "grid": [], "offgrid": []}
+    entry = {"pin": "D", "made_under": results.made_under(spec, kit, "tt", "ci"), "grid": [], "offgrid": []}
     for captured in (1, 0):
         for i, x in enumerate(index_1):
             for j, y in enumerate(index_2):
@@ -70,16 +70,18 @@ def stored_results(spec):
     capacitance = {"rise_capacitance": 0.0017, "fall_capacitance": 0.0018}
     flop = {"cell": CELL, "corner": "tt", "pins": {p: capacitance for p in ("CLK", "D", "RESET_B")},
             "arcs": [arc("Q", "CLK", "rising_edge", "non_unate"), arc("Q_N", "CLK", "rising_edge", "non_unate")],
-            "checks": [], "misses": [], "made_under": results.made_under(spec)}
+            "checks": [], "misses": [], "transients": 0, "decks": 0, "runs": [],
+            "made_under": results.made_under(spec, kit, "tt")}
     inverter = {"cell": LOGIC, "corner": "tt", "pins": {"A": capacitance},
                 "arcs": [arc("Y", "A", "combinational", "negative_unate")],
-                "checks": [], "misses": [], "made_under": results.made_under(spec)}
+                "checks": [], "misses": [], "transients": 0, "decks": 0, "runs": [],
+                "made_under": results.made_under(spec, kit, "tt")}
     return {"D": entry}, flop, inverter
 
 
 @pytest.fixture
-def build(tmp_path, spec):
-    contours, flop, inverter = stored_results(spec)
+def build(tmp_path, spec, kit):
+    contours, flop, inverter = stored_results(spec, kit)
     folder = tmp_path / "build"
     for path, data in ((f"{CELL}/contour.json", contours), (f"{CELL}/arcs.json", flop),
                        (f"{LOGIC}/arcs.json", inverter)):
@@ -285,7 +287,7 @@ def test_results_without_their_spec_record_are_refused(build, capsys):
         del data["D"]["made_under"]
     edit(build, CELL, "contour.json", forget)
     status, text, _ = liberty(build, capsys)
-    assert status == 2 and "carries no record of the spec" in text
+    assert status == 2 and "contour.json: D.made_under: missing" in text
 
 
 def test_changed_spec_file_refuses_the_stored_results(build, capsys, tmp_path):
@@ -376,4 +378,4 @@ def test_unconverged_points_are_stored_and_refused_by_name(tmp_path):
     assert results.read(tmp_path / "build/results/tt" / CELL / "contour.json")["D"]["grid"][0]["unconverged"]
     stored["arcs"] = {}
     with pytest.raises(AmtailError, match=r"c1/0.0186_0.0186: did not converge \(.*bracket"):
-        results.check(spec, None, "ci", dict(stored, files=stored["files"]), set())
+        results.check(spec, flow.kit, "ci", dict(stored, files=stored["files"]), set())

@@ -46,7 +46,9 @@ The setup and hold values are a joint crossing of the contour near its knee, so 
 
 The deck templates, the Tcl, the Yosys script and its design are package data, so after `pip install .` the `amtail` command runs from any folder. There you must give `--spec`, `--build` and `--pending`, because they default to paths below the current folder. `tests/test_install.py` runs the copy that `make setup` installed from a folder outside the repository, and fails when that copy differs from the source.
 
-A rerun reuses every ngspice job whose deck and input files are unchanged. Use `--no-cache` to simulate everything again. An interrupt (Ctrl-C or SIGTERM) kills the ngspice runs in progress, starts no further deck and exits with 130, and the next run reuses every job that finished. `amtail kit` exits 1 when a cell it was asked to confirm is absent from the kit.
+Before the first job, `amtail run` reads the kit of every corner of the profile and checks the spec against it. A corner whose kit Liberty is missing is refused as `corner.NAME.liberty`. A profile cell that the kit lacks, a pin that the kit's cell lacks, a kit pin that the spec gives no role (clock, data, held or output) and a `contour.load_index` past the loads of the kit's delay template are each refused by key. The spec loader itself refuses a profile without corners or without any cell, and a cell whose data pins, outputs, held levels (0 or 1), functions or measured output do not fit.
+
+A rerun reuses every ngspice job whose deck and input files are unchanged. Use `--no-cache` to simulate everything again. An interrupt (Ctrl-C or SIGTERM) kills the ngspice runs in progress, starts no further deck and exits with 130, and the next run reuses every job that finished. A job that fails stops the run the same way: the other jobs' ngspice runs are killed, no queued job starts, and the command exits with 2, naming the failed job. `amtail kit` exits 1 when a cell it was asked to confirm is absent from the kit.
 
 ## Corners
 
@@ -62,7 +64,7 @@ Every corner gets the same delay tables, constraint grid, full contours (at the 
 
 The spread of each corner is measured by its own second testbench (see below), rounded up to 0.01 ps. Each margin, one for captured 0 and one for captured 1 (the two written in the table above), is the worst failing-side fixed-skew gap of that captured value's contour-pair table plus the spread plus one bracket tolerance, rounded up to 0.05 ps. The figures behind each value are given beside it in the spec.
 
-tt runs first. The brackets of ss and ff start from tt's stored contour of the same point, scaled by the ratio of the two reference delays (see below). A stored tt entry made under another spec, search or grid is not used.
+tt runs first. The brackets of ss and ff start from tt's stored contour of the same point, scaled by the ratio of the two reference delays (see below). A stored tt entry made under another spec, search, grid, kit file or ngspice is not used.
 
 ## Contour search
 
@@ -133,11 +135,23 @@ The off-grid check points of a profile must sample the middle half of every inte
 | `build/report/CORNER/` | the run report with its figures |
 | `reports/` | committed short reports, each naming the run that made it: one folder per profile and corner, `ci-corners.md` across the corners, `search/` for the two searches side by side, and `budget.md` |
 
-Every stored result records the digest of the spec file it was made under, and each `contour.json` also records the profile, both constraint axes and the off-grid points. After any change to the spec file, run `amtail run` again before `amtail liberty`. The job cache makes that rerun cheap when no deck changed. No stored value may be NaN or infinite.
+Every stored result (each pin of `contour.json`, each `arcs.json` and the run's `gates.json`) records in `made_under` what it was made with:
+
+| entry | contents |
+|---|---|
+| `spec_digest` | SHA-256 of the spec file |
+| `corner` | the corner's name, process, supply, temperature and kit Liberty name |
+| `kit` | the kit's name and the SHA-256 of every file a run loads (`.spiceinit`, the OSDI files it names, `cornerMOSlv.lib` and every file it includes, the cell netlist) and of the corner's kit Liberty, each named below `PDK_ROOT` |
+| `ngspice` | the version and the SHA-256 of the executable |
+| `profile`, `search`, `constraint_index_1`, `constraint_index_2`, `offgrid` | for contours only |
+
+After a kit drop, an ngspice change or any change to the spec file, run `amtail run` again before `amtail liberty`. The job cache makes that rerun cheap when no deck changed. A kit copied to another `PDK_ROOT` with the same files matches, because the files are named below it. The later corners of a run start their brackets only from stored contours of the first corner whose record matches in full.
+
+Each file's shape is checked when it is read, against one schema per file (`amtail/schema.py`). A missing or unknown key, a value of the wrong type, a list of the wrong length or a NaN, infinite or quoted number stops the command with one line that names the file and the key, and exit code 2.
 
 ### What the writer accepts
 
-`amtail run` and `amtail liberty` write a library only from stored results that match what the profile asks for. Every expected entry must be stored, finite, made under the present spec and converged (each bracket of every ray and both axes at most `tolerance_ps` wide in setup and in hold, within `max_steps`), with its written pair where its own contour puts it, or else be named on the pending list. The writer places the pair again from the stored points at the stored written angle, with the corner's margin, and refuses a stored pair that differs by more than `tolerance_ps` in either skew. A pending entry is left out of the library, and the command says so. Anything else stops the command with the file and the entry named, and so does an entry that is both stored and pending.
+`amtail run` and `amtail liberty` write a library only from stored results that match what the profile asks for. Every expected entry must be stored, finite, of its file's shape, made under the present spec, corner, kit files and ngspice, stored in its own corner's folder and converged (each bracket of every ray and both axes at most `tolerance_ps` wide in setup and in hold, within `max_steps`), with its written pair where its own contour puts it, or else be named on the pending list. The writer places the pair again from the stored points at the stored written angle, with the corner's margin, and refuses a stored pair that differs by more than `tolerance_ps` in either skew. A pending entry is left out of the library, and the command says so. Anything else stops the command with the file and the entry named, and so does an entry that is both stored and pending.
 
 | pending key | entry | left out of the library |
 |---|---|---|
@@ -145,6 +159,8 @@ Every stored result records the digest of the spec file it was made under, and e
 | `cells:CELL/PIN` | a constrained pin | the pin's setup and hold groups |
 | `points:CELL/PIN/cN/X_Y` | one grid point (captured value N, transitions X and Y in ns) | the two tables of that captured value (for c1, `rise_constraint` of setup and `fall_constraint` of hold) |
 | `arcs:CELL/RELATED/PIN` | a delay arc | that timing group of the output pin |
+
+A refused corner keeps no library. `amtail liberty` removes that corner's library of an earlier run, goes on with the other corners and ends by naming the libraries it wrote and, with exit code 2, the corners it refused. `amtail run` removes a corner's old library before it runs that corner.
 
 An off-grid check point serves the accuracy gates and can never be pending. Input capacitances have no key of their own, so a cell with a missing capacitance must be pending as a whole.
 
