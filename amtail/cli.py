@@ -66,6 +66,14 @@ def write_library(spec, kit, profile_name, corner, kept, build):
     return library
 
 
+def chosen_corners(spec, profile, named):
+    """Corners named on the command line, each once and each known to the spec, else the profile's."""
+    corners = list(dict.fromkeys(named or profile["corners"]))
+    for corner in corners:
+        speclib.corner(spec, corner)
+    return corners
+
+
 def corner_kit(spec, profile_name, corner):
     """The kit read for a corner, with the profile's cells, pins and load checked against it."""
     kit = kits.for_corner(spec, corner)
@@ -97,21 +105,20 @@ def run(arguments):
 
     spec = speclib.load(arguments.spec)
     profile = speclib.profile(spec, arguments.profile)
-    corners = arguments.corner or profile["corners"]
-    for corner in corners:
-        speclib.corner(spec, corner)
+    corners = chosen_corners(spec, profile, arguments.corner)
 
     # read the kit of every corner before the first job
     corner_kits = {corner: corner_kit(spec, arguments.profile, corner)
                    for corner in dict.fromkeys(profile["corners"] + corners)}
     build = Path(arguments.build)
+    for corner in corners:
+        drop_library(build, corner)
     started = time.time()
     status = 0
     first = profile["corners"][0]
     carried = {}
     for corner in corners:
         log(f"amtail: {arguments.profile}-{corner} with {arguments.jobs} jobs, build folder {build}")
-        drop_library(build, corner)
         if corner != first and not carried:
             # brackets of the later corners start from the first corner's stored contours
             carried = carried_contours(spec, arguments.profile, first, corner_kits[first],
@@ -149,19 +156,19 @@ def liberty_command(arguments):
     """Write the Liberty again from stored results, and judge what reads it."""
     spec = speclib.load(arguments.spec)
     profile = speclib.profile(spec, arguments.profile)
-    corners = arguments.corner or profile["corners"]
-    for corner in corners:
-        speclib.corner(spec, corner)
+    corners = chosen_corners(spec, profile, arguments.corner)
     status = 0
     written, refused = [], []
+
+    # Remove the earlier libraries first, so that neither a refusal nor a crash leaves one behind.
     for corner in corners:
-        # a refused corner keeps no library of an earlier run, and the other corners go on
+        drop_library(arguments.build, corner)
+    for corner in corners:
         try:
             kit = corner_kit(spec, arguments.profile, corner)
             kept = checked(spec, kit, arguments.profile, corner, stored.load(arguments.build, corner, profile),
                            arguments.pending)
         except AmtailError as error:
-            drop_library(arguments.build, corner)
             log(f"amtail: {corner}: refused, no library of {corner} is left")
             refused.append(f"{corner}: {error}")
             continue
@@ -187,14 +194,16 @@ def publish_command(arguments):
     signoff = stored.read(Path(arguments.build) / "signoff" / "amtail" / "report.json", schema.SIGNOFF_REPORT,
                           "run signoff run signoff/amtail.toml first")
     found = {}
-    for corner in arguments.corner or profile["corners"]:
-        speclib.corner(spec, corner)
+    for corner in chosen_corners(spec, profile, arguments.corner):
         kit = corner_kit(spec, arguments.profile, corner)
         results = checked(spec, kit, arguments.profile, corner, stored.load(arguments.build, corner, profile),
                           arguments.pending)
         path = Path(arguments.build) / "results" / corner / "gates.json"
         summary = stored.read(path, schema.GATES_FILE)
         problem = stored.stamp_problem(summary["made_under"], stored.made_under(spec, kit, corner, arguments.profile))
+        for key, wanted in (("corner", corner), ("profile", arguments.profile)):
+            if not problem and summary["identity"][key] != wanted:
+                problem = f"identity.{key}: holds {summary['identity'][key]}, not {wanted}"
         if problem:
             raise AmtailError(f"{path}: {problem}; run amtail run again")
         summary["signoff"] = {"verdict": signoff["verdict"], "figures": signoff["figures"]}
@@ -247,7 +256,14 @@ def probe_command(arguments):
     if not library.is_file():
         raise AmtailError(f"{library}: no library; run amtail run first")
     index_1, index_2 = profile["constraint_index_1"], profile["constraint_index_2"]
-    points = [(int(c), float(x), float(y)) for c, x, y in arguments.point or []]
+    points = []
+    for captured, x, y in arguments.point or []:
+        try:
+            points.append((int(captured), float(x), float(y)))
+        except ValueError as error:
+            raise AmtailError(f"probe: --point {captured} {x} {y}: {error}") from error
+        if points[-1][0] not in (0, 1):
+            raise AmtailError(f"probe: --point {captured} {x} {y}: the captured value must be 0 or 1")
 
     # draw points inside the grid, rounded to 0.1 ps of transition
     draw = random.Random(arguments.seed)

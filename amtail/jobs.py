@@ -94,7 +94,7 @@ def run_all(jobs, workers, log=sys.stdout):
         raise
     if failure is not None:
         # End the other jobs' runs as an interrupt does, then let this process run ngspice again.
-        stopped = len(running)
+        stopped = sum(future.running() for future in running)
         ngspice.stop()
         pool.shutdown(wait=True, cancel_futures=True)
         ngspice.resume()

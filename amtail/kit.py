@@ -162,6 +162,7 @@ class Kit:
         self.corner = corner
         self.netlist = self.root / STDCELL / "spice/sg13g2_stdcell.spice"
         self.liberty = self.root / STDCELL / "lib" / f"{corner['liberty']}.lib"
+        self.lef = self.root / STDCELL / "lef/sg13g2_stdcell.lef"
         self.models = self.root / MODELS
         self.model_library = self.models / MODEL_LIBRARY
         self.spiceinit = self.root / SPICEINIT
@@ -186,7 +187,7 @@ class Kit:
 
     def area(self, cell):
         """Cell area in square micrometres from the kit LEF's SIZE."""
-        lef = self.root / STDCELL / "lef/sg13g2_stdcell.lef"
+        lef = self.lef
         if not lef.is_file():
             raise KitError(f"{lef}: kit file is missing")
         match = re.search(rf"^MACRO {re.escape(cell)}\s*$.*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", lef.read_text(), re.M | re.S)
@@ -216,8 +217,13 @@ class Kit:
         return {str(path): sha256(path) for path in self.loaded_files()}
 
     def file_digests(self):
-        """Digests of every file the runs load and of the corner's kit Liberty, by name below PDK_ROOT."""
-        return {relative(path, self.root): sha256(path) for path in self.loaded_files() + [self.liberty]}
+        """Digests of every file the runs load and of the corner's kit Liberty and the LEF that the writer
+        reads, by name below PDK_ROOT."""
+        files = self.loaded_files() + [self.liberty, self.lef]
+        for path in files:
+            if not path.is_file():
+                raise KitError(f"{path}: kit file is missing")
+        return {relative(path, self.root): sha256(path) for path in files}
 
     def facts(self):
         return {

@@ -128,7 +128,11 @@ def read(path):
     path = Path(path)
     if not path.is_file():
         raise LibertyError(f"{path}: no such Liberty file")
-    return parse(path.read_text(), str(path))
+    try:
+        text = path.read_text()
+    except UnicodeDecodeError as error:
+        raise LibertyError(f"{path}: not a text file: {error}") from error
+    return parse(text, str(path))
 
 
 def numbers(text):

@@ -2,6 +2,7 @@
 
 import json
 import math
+import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -12,13 +13,17 @@ from .contour import Arc, converged, from_summary, margin, written_pair
 from .deck import PS, Point
 from .errors import ContourError, ResultsError
 
+FLOAT_MAX = int(sys.float_info.max)
 GRID_KEYS = ("search", "constraint_index_1", "constraint_index_2", "offgrid")
 
 
 def non_finite(value, where=""):
-    """Path and value of the first number in a JSON tree that is NaN or infinite, else None."""
+    """Path and value of the first number in a JSON tree that is NaN, infinite or too large for a float,
+    else None."""
     if isinstance(value, float) and not math.isfinite(value):
         return where, value
+    if isinstance(value, int) and not isinstance(value, bool) and abs(value) > FLOAT_MAX:
+        return where, f"{str(value)[:12]}..."
     if isinstance(value, dict):
         items = ((f"{where}.{key}" if where else str(key), item) for key, item in value.items())
     elif isinstance(value, list):
@@ -32,14 +37,24 @@ def non_finite(value, where=""):
     return None
 
 
+def single_keys(pairs):
+    """An object of a JSON file, refusing a key given twice, since json would keep only the last."""
+    data = {}
+    for key, value in pairs:
+        if key in data:
+            raise ValueError(f"key {key!r} is given twice")
+        data[key] = value
+    return data
+
+
 def read(path, shape=None, advice="run amtail run first"):
     """A stored JSON file, refused with the file and key named where it does not fit its shape."""
     path = Path(path)
     if not path.is_file():
         raise ResultsError(f"{path}: no results; {advice}")
     try:
-        data = json.loads(path.read_text())
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        data = json.loads(path.read_text(), object_pairs_hook=single_keys)
+    except (ValueError, RecursionError) as error:
         raise ResultsError(f"{path}: cannot be read: {error}") from error
     found = non_finite(data)
     if found:
@@ -275,8 +290,11 @@ def check_contours(guard, spec, kit, profile_name, cell, stored, path, pending, 
             else:
                 guard.omitted.append(key)
             continue
-        if not isinstance(entry, dict) or entry.get("pin") != pin:
+        if not isinstance(entry, dict):
             guard.fail(f"{path}: {pin}: no stored contours for this pin")
+            continue
+        if entry.get("pin") != pin:
+            guard.fail(f"{path}: {pin}: the entry holds pin {entry.get('pin')}")
             continue
         problem = stamp_problem(entry.get("made_under"), expected)
         if problem:
@@ -345,8 +363,16 @@ def check_arcs(guard, spec, kit, cell, stored, path, pending, corner):
             guard.fail(f"{path}: {key}: holds {stored.get(key)}, not {wanted}")
             return None
 
-    # every table must fit its own indices
+    # every table must fit its own increasing indices
     for number, arc in enumerate(stored["arcs"]):
+        for axis in ("index_1", "index_2"):
+            values = arc[axis]
+            if len(values) < 2 or any(b <= a for a, b in zip(values, values[1:])):
+                guard.fail(f"{path}: arcs[{number}].{axis}: needs two or more increasing values")
+                return None
+        if arc["timing_sense"] != cells.timing_sense:
+            guard.fail(f"{path}: arcs[{number}].timing_sense: {arc['timing_sense']}, not {cells.timing_sense}")
+            return None
         rows, columns = len(arc["index_1"]), len(arc["index_2"])
         for name in TABLES:
             if len(arc[name]) != rows or any(len(row) != columns for row in arc[name]):

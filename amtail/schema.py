@@ -200,4 +200,4 @@ GATES_FILE = Table({
 })
 
 # signoff's own report, of which only the verdict and the figures are read
-SIGNOFF_REPORT = Table({"verdict": str, "figures": ANY}, open=True)
+SIGNOFF_REPORT = Table({"verdict": str, "figures": Map(float)}, open=True)

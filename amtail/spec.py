@@ -282,10 +282,13 @@ def check_kit(spec, profile_name, kit, corner_name):
             if entry["kind"] == "logic":
                 named = {"outputs": entry["outputs"]}
                 for pin, function in entry["functions"].items():
-                    for name in re.findall(r"[A-Za-z_][A-Za-z0-9_]*", function):
-                        if name not in signals or name in entry["outputs"]:
-                            raise SpecError(f"{where}cells.{cell}.functions.{pin}: {name} is no input of the "
-                                            f"kit's {cell} (ports {' '.join(ports)})")
+                    match = re.fullmatch(r"\s*(!?)\s*([A-Za-z_][A-Za-z0-9_]*)\s*", function)
+                    if not match:
+                        raise SpecError(f"{where}cells.{cell}.functions.{pin}: {function!r} is not an input or its "
+                                        f"complement, the only logic cells built yet")
+                    if match.group(2) not in signals or match.group(2) in entry["outputs"]:
+                        raise SpecError(f"{where}cells.{cell}.functions.{pin}: {match.group(2)} is no input of the "
+                                        f"kit's {cell} (ports {' '.join(ports)})")
             else:
                 named = {"clock": [entry["clock"]], "data": entry["data"], "held": list(entry["held"]),
                          "outputs": entry["outputs"]}
@@ -300,6 +303,21 @@ def check_kit(spec, profile_name, kit, corner_name):
                     if not any(pin in pins for pins in named.values()):
                         raise SpecError(f"{where}cells.{cell}: pin {pin} of the kit's cell is neither clock, data, "
                                         f"held nor an output")
+
+                # the written functions name inputs of the cell
+                inputs = [p for p in signals if p not in entry["outputs"]]
+                for key in ("next_state", "clear"):
+                    function = entry.get(key)
+                    if function is None:
+                        continue
+                    names = re.findall(r"[A-Za-z_][A-Za-z0-9_]*", function)
+                    if not names or re.search(r"[^A-Za-z0-9_!&|^()' \t]", function) or \
+                            function.count("(") != function.count(")"):
+                        raise SpecError(f"{where}cells.{cell}.{key}: {function!r} is not a Liberty function of its pins")
+                    for name in names:
+                        if name not in inputs:
+                            raise SpecError(f"{where}cells.{cell}.{key}: {name} is no input of the kit's {cell} "
+                                            f"(ports {' '.join(ports)})")
 
     # the output load is one of the kit's delay template loads
     name, template = kit.template("delay")
@@ -373,6 +391,9 @@ def load(path="spec/amtail.toml"):
     spec["profiles"] = {}
     for name, table in data.get("profiles", {}).items():
         profile = check_table(f"{path}: profiles.{name}", table, PROFILE)
+        for key in ("cells", "combinational", "corners"):
+            if any(not isinstance(item, str) for item in profile[key]):
+                raise SpecError(f"{path}: profiles.{name}.{key}: expected a list of names")
         if not profile["corners"]:
             raise SpecError(f"{path}: profiles.{name}.corners: needs one or more corners")
         if len(set(profile["corners"])) != len(profile["corners"]):

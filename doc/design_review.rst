@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and were given only the requirements and the plan. Findings R1 to R13 come from that review and from a probe made while the plan was fixed. Findings S1 to S5 come from a second reading of the plan and the specification. Findings F1 to F5 were found in the first CI-profile runs of this project. Finding F5 changed the plan, and the change was reviewed once more by one reviewer who was given only the requirements, the plan and the change. That review gave findings C1 to C8. Findings I1 to I4 come from the review of the first landing, which ran ``.ci/run`` on a clean clone, bisected the contour with a separate testbench at skews the flow chose and read the code. Findings D4 and D5 come from the review of the plan's changes after the first landing, and F6 from a probe run of this project. Findings B1 to B11 come from trying the first landing with bad input and faults on a cut-down spec (a 2 x 2 constraint grid and one full contour). Findings D1 to D3 are the plan's own findings on the cheaper search and the three corners, as built. Findings P1 to P9 come from building them: P1 to P3 from runs of this project, and P4 to P9 from the review of the change by one reviewer who was given only the requirements, the plan and the change. Finding G1 comes from the review of the changes after the third landing, and W1 to W9 from building its repair in runs and tests of this project. The repair was then given, with the requirements and the plan, to one reviewer who had no part in it, which gave findings V1 to V8. Findings K1 to K8 are the eight cases of the repair of stored results and spec values, tried on a clone with stored results made by the test suite's helpers, and K9 to K12 were found while building that repair. Where the covering test belongs to a part that is not built yet, the row says so, and the part stands on the pending list (``signoff/pending``).
+The plan was reviewed before any design work by reviewers who had no part in it and were given only the requirements and the plan. Findings R1 to R13 come from that review and from a probe made while the plan was fixed. Findings S1 to S5 come from a second reading of the plan and the specification. Findings F1 to F5 were found in the first CI-profile runs of this project. Finding F5 changed the plan, and the change was reviewed once more by one reviewer who was given only the requirements, the plan and the change. That review gave findings C1 to C8. Findings I1 to I4 come from the review of the first landing, which ran ``.ci/run`` on a clean clone, bisected the contour with a separate testbench at skews the flow chose and read the code. Findings D4 and D5 come from the review of the plan's changes after the first landing, and F6 from a probe run of this project. Findings B1 to B11 come from trying the first landing with bad input and faults on a cut-down spec (a 2 x 2 constraint grid and one full contour). Findings D1 to D3 are the plan's own findings on the cheaper search and the three corners, as built. Findings P1 to P9 come from building them: P1 to P3 from runs of this project, and P4 to P9 from the review of the change by one reviewer who was given only the requirements, the plan and the change. Finding G1 comes from the review of the changes after the third landing, and W1 to W9 from building its repair in runs and tests of this project. The repair was then given, with the requirements and the plan, to one reviewer who had no part in it, which gave findings V1 to V8. Findings K1 to K8 are the eight cases of the repair of stored results and spec values, tried on a clone with stored results made by the test suite's helpers, K9 to K12 were found while building that repair, and K13 to K21 by a probe of the built repair with further bad input, which ran no ngspice job of the kit. Where the covering test belongs to a part that is not built yet, the row says so, and the part stands on the pending list (``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -416,7 +416,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - Results made under the kit were written with exit 0 after ``PDK_ROOT`` was pointed at a copy of the kit with one model file changed. The stored results recorded no kit digest, ngspice version or executable digest.
      - high
      - Every stored record carries ``made_under`` with the SHA-256 of every file a run loads and of the corner's kit Liberty, each named below ``PDK_ROOT``, and the ngspice version and executable digest. The writer refuses a difference by the file and the entry. The later corners' brackets start only from first-corner contours whose record matches in full.
-     - ``tests/test_provenance.py``: a copied kit with the same files is accepted, and one byte added to ``sg13g2_moslv_mod.lib`` is refused by that file's name. Another ngspice version or executable digest and the kit name nokit are refused, and carried brackets skip a contour with another model digest.
+     - ``tests/test_provenance.py``: a copied kit with the same files is accepted, and one byte added to ``sg13g2_moslv_mod.lib``, the typ kit Liberty or the LEF is refused by that file's name. Another ngspice version or executable digest and the kit name nokit are refused, and carried brackets skip a contour with another model digest.
    * - K2
      - tt's results copied to ``results/ss`` were written as ``amtail_ss.lib`` with tt's values and exit 0.
      - high
@@ -440,8 +440,8 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - K6
      - ``liberty`` for three corners where ss was refused rewrote the tt library and left the older ss and ff libraries in ``build/lib``, where signoff could read them.
      - high
-     - A refused corner's library is removed, the other corners go on, and the command names the libraries it wrote before it exits with 2 and the refusals. ``amtail run`` removes a corner's old library before it runs that corner.
-     - ``tests/test_provenance.py::test_refused_corners_leave_no_library``: stale ss and ff libraries, ss refused by its corner and ff without results.
+     - ``amtail liberty`` and ``amtail run`` remove the earlier libraries of every corner they were asked for before they write any. After a refusal the other corners go on, and the command names the libraries it wrote before it exits with 2 and the refusals.
+     - ``tests/test_provenance.py::test_refused_corners_leave_no_library``: stale ss and ff libraries, ss refused by its corner and ff without results. ``test_crash_in_a_later_corner_leaves_no_library``: a planted crash while reading results.
    * - K7
      - A job that failed while others ran let the running jobs finish all their remaining decks before the run stopped.
      - medium
@@ -472,3 +472,48 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - low
      - None in this change. It costs one uncached run and never reuses a wrong result.
      - None.
+   * - K13
+     - A stored file with an integer of 400 or 5000 digits, lists nested 3000 deep or a key given twice gave an OverflowError, ValueError or RecursionError traceback, or was read with the last of the two keys.
+     - medium
+     - The reader refuses an integer beyond the float range, any JSON the parser cannot take and a key given twice, in one line with the file named.
+     - ``tests/test_provenance.py::test_unreadable_json_is_one_line``.
+   * - K14
+     - Delay indices emptied or reversed, and an arc of another timing sense, fitted the schema and were written (an empty index crashed the writer).
+     - medium
+     - The guard refuses delay indices that are not two or more increasing values and an arc whose timing sense is not the cell's.
+     - ``tests/cases/garbled_results.toml``, the guarded cases.
+   * - K15
+     - A crash while reading a later corner's results in ``liberty`` left the stale libraries of that corner and of every later one.
+     - high
+     - Every asked-for corner's library is removed before any is written (see K6).
+     - ``tests/test_provenance.py::test_crash_in_a_later_corner_leaves_no_library``.
+   * - K16
+     - A profile with ``cells = [["sg13g2_dfrbp_1"]]`` or a list inside ``corners`` gave a TypeError traceback in the loader.
+     - low
+     - The loader refuses profile cells, combinational cells and corners that are not names.
+     - ``tests/cases/spec_edits.toml``, case "a profile cell given as a list".
+   * - K17
+     - ``publish`` took a signoff report whose figures were not numbers (AttributeError traceback), crashed on a ``gates.json`` of an unknown corner, and wrote tt's report titled ss from a ``gates.json`` whose identity said ss.
+     - medium
+     - The signoff figures must be numbers, and ``publish`` refuses a ``gates.json`` whose identity names another corner or profile.
+     - ``tests/test_flow.py::test_publish_refuses_a_run_summary_of_another_record``.
+   * - K18
+     - ``probe`` gave tracebacks for a captured value of 2 or ``x`` and for a library that is not text.
+     - low
+     - Both are refused in one line. The probe still does not check that the library was written from the present results, because it is a score and not a gate.
+     - ``tests/test_provenance.py::test_probe_refuses_a_captured_value_of_2_or_a_binary_library``.
+   * - K19
+     - The writer takes each cell's area from the kit LEF, which was not in the stored record, so a changed LEF was written without a refusal.
+     - medium
+     - The LEF's digest is in the record, so changed areas refuse the stored results until the next ``amtail run``.
+     - ``tests/test_provenance.py::test_kit_drop_with_one_byte_added_is_refused``, with one byte added to the LEF.
+   * - K20
+     - A logic function such as ``"!(A"`` was refused only by the arcs job, with no key named, and ``next_state`` and ``clear`` were never read against the kit.
+     - low
+     - Before any job, a logic function must be one input or its complement, and ``next_state`` and ``clear`` must be Liberty functions of the cell's inputs.
+     - ``tests/cases/spec_edits.toml``, the last three kit cases.
+   * - K21
+     - ``--corner tt --corner tt`` wrote the tt library twice and would run tt twice. Values that fit their shape but not the physics (a capacitance of 1e300, an anchor at 1e308 ps) are still written.
+     - low
+     - A corner named twice is taken once. No physical range is set for stored values, because the gates judge the written values.
+     - ``tests/test_provenance.py::test_corner_named_twice_is_written_once``. None for the ranges.

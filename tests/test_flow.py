@@ -105,10 +105,12 @@ def test_library_gates_judge_what_a_pending_point_leaves(tmp_path, capsys):
 
 
 @pytest.mark.parametrize("change, refusal", [
-    (lambda stamp: None, ""),
-    (lambda stamp: stamp["ngspice"].__setitem__("version", "ngspice-44"), "was made with ngspice-44"),
-    (lambda stamp: stamp.__setitem__("constraint_index_1", [0.0186, 0.174]), "was made with constraint_index_1"),
-], ids=["same", "ngspice", "grid"])
+    (lambda summary: None, ""),
+    (lambda summary: summary["made_under"]["ngspice"].__setitem__("version", "ngspice-44"), "was made with ngspice-44"),
+    (lambda summary: summary["made_under"].__setitem__("constraint_index_1", [0.0186, 0.174]),
+     "was made with constraint_index_1"),
+    (lambda summary: summary["identity"].__setitem__("corner", "ss"), "identity.corner: holds ss, not tt"),
+], ids=["same", "ngspice", "grid", "corner"])
 def test_publish_refuses_a_run_summary_of_another_record(tmp_path, capsys, change, refusal):
     from amtail import cli
 
@@ -118,7 +120,7 @@ def test_publish_refuses_a_run_summary_of_another_record(tmp_path, capsys, chang
     report.parent.mkdir(parents=True)
     report.write_text(json.dumps({"verdict": "SIGNOFF PASS", "figures": {}}))
     summary = json.loads((BUILD / "results/tt/gates.json").read_text())
-    change(summary["made_under"])
+    change(summary)
     (target / "results/tt/gates.json").write_text(json.dumps(summary))
     status = cli.main(["--build", str(target), "publish", "--corner", "tt", "--to", str(tmp_path / "reports")])
     err = capsys.readouterr().err

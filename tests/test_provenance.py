@@ -49,15 +49,18 @@ def test_copied_kit_with_the_same_files_is_accepted(build, capsys, tmp_path, mon
     assert status == 0 and "cell (sg13g2_dfrbp_1)" in library
 
 
-def test_kit_drop_with_one_model_byte_added_is_refused(build, capsys, tmp_path, monkeypatch):
+@pytest.mark.parametrize("name", [MODEL, "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef",
+                                  "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"],
+                         ids=["model", "lef", "liberty"])
+def test_kit_drop_with_one_byte_added_is_refused(build, capsys, tmp_path, monkeypatch, name):
     kit = copy_kit(tmp_path / "pdk")
-    with open(kit / MODEL, "ab") as handle:
+    with open(kit / name, "ab") as handle:
         handle.write(b"\n")
-    print(f"one byte added to {kit / MODEL}")
+    print(f"one byte added to {kit / name}")
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
     status, text, library = liberty(build, capsys)
     assert status == 2 and not library
-    assert f"was made with kit file {kits.KIT}/{MODEL} of sha256 " in text
+    assert f"was made with kit file {kits.KIT}/{name} of sha256 " in text
     assert "the kit's file now has" in text
 
 
@@ -142,6 +145,33 @@ def test_garbled_results_are_one_line(build, capsys, case):
     assert error == [f"amtail: error: tt: {build}/results/tt/{case['file']}: {case['refusal']}"]
 
 
+GUARDED = tomllib.loads((CASES / "garbled_results.toml").read_text())["guarded"]
+
+
+@pytest.mark.parametrize("case", GUARDED, ids=[case["name"] for case in GUARDED])
+def test_stored_values_the_guard_refuses(build, capsys, case):
+    cell, name = case["file"].split("/")
+    edit(build, cell, name, lambda data: set_path(data, case["path"], json.loads(case["value"]), False))
+    status, text, library = liberty(build, capsys)
+    assert status == 2 and not library
+    assert f"  {build}/results/tt/{case['file']}: {case['refusal']}" in text.splitlines()
+
+
+@pytest.mark.parametrize("name, text, refusal", [
+    ("a key given twice", '{"D": {}, "D": {}}', "cannot be read: key 'D' is given twice"),
+    ("an integer too large for a float", '{"D": ' + "9" * 400 + "}", "D: 999999999999... is not a finite number"),
+    ("an integer of 5000 digits", '{"D": ' + "9" * 5000 + "}", "cannot be read: Exceeds the limit"),
+    ("lists nested 3000 deep", '{"D": ' + "[" * 3000 + "]" * 3000 + "}", "cannot be read: maximum recursion depth"),
+], ids=["twice", "large", "digits", "deep"])
+def test_unreadable_json_is_one_line(build, capsys, name, text, refusal):
+    path = build / f"results/tt/{CELL}/contour.json"
+    path.write_text(text)
+    status, out, library = liberty(build, capsys)
+    error = [line for line in out.splitlines() if line.startswith("amtail: error:")]
+    assert status == 2 and not library
+    assert len(error) == 1 and error[0].startswith(f"amtail: error: tt: {path}: {refusal}")
+
+
 def test_delay_table_that_does_not_fit_its_indices_is_refused(build, capsys):
     def cut(data):
         del data["arcs"][0]["cell_fall"][-1]
@@ -193,6 +223,18 @@ def test_spec_is_read_against_the_kit_before_any_job(tmp_path, capsys, case):
     assert not build.exists(), "the run wrote to its build folder before the spec was refused"
 
 
+def test_probe_refuses_a_captured_value_of_2_or_a_binary_library(build, capsys):
+    assert liberty(build, capsys)[0] == 0
+    arguments = ["--build", str(build), "probe", "--corner", "tt", "--point"]
+    assert cli.main(arguments + ["2", "0.05", "0.05"]) == 2
+    assert "the captured value must be 0 or 1" in capsys.readouterr().err
+    assert cli.main(arguments + ["x", "0.05", "0.05"]) == 2
+    assert "invalid literal" in capsys.readouterr().err
+    (build / "lib/tt/amtail_tt.lib").write_bytes(b"\xff\xfe library")
+    assert cli.main(arguments + ["1", "0.05", "0.05"]) == 2
+    assert "amtail_tt.lib: not a text file" in capsys.readouterr().err
+
+
 # Refused corners leave no library (case 6)
 
 def test_refused_corners_leave_no_library(build, capsys):
@@ -214,3 +256,24 @@ def test_refused_corners_leave_no_library(build, capsys):
     assert errors[0].startswith("amtail: error: ss: stored results cannot be written:")
     assert "ff: stored results cannot be written:" in errors
     assert f"  {build}/results/ff/{CELL}/contour.json: no results; run amtail run first" in errors
+
+
+def test_crash_in_a_later_corner_leaves_no_library(build, capsys, monkeypatch):
+    for corner in ("ss", "ff"):
+        stale = build / f"lib/{corner}/amtail_{corner}.lib"
+        stale.parent.mkdir(parents=True)
+        stale.write_text("library (stale) {}\n")
+
+    def crash(*arguments, **options):
+        raise RuntimeError("planted crash")
+    monkeypatch.setattr(results, "load", crash)
+    with pytest.raises(RuntimeError, match="planted crash"):
+        cli.main(["--build", str(build), "--pending", str(CASES / "pending_empty"), "liberty", "--profile", "ci"])
+    print(capsys.readouterr().out)
+    assert not list((build / "lib").glob("*/*.lib"))
+
+
+def test_corner_named_twice_is_written_once(build, capsys):
+    status, text, library = liberty(build, capsys, "pending_empty", "--corner", "tt")
+    assert status == 0 and library
+    assert f"amtail: wrote 1 of 1 libraries: {build}/lib/tt/amtail_tt.lib" in text

@@ -77,3 +77,26 @@ file = "sg13g2_dfrbp_1/contour.json"
 path = ["D", "grid", 0, "writen_ps"]
 value = "[1.0, 2.0]"
 refusal = "D.grid[0].writen_ps: unknown key"
+
+# Stored values that fit the shape but that the writer's guard refuses, with its line for the file
+
+[[guarded]]
+name = "delay index emptied"
+file = "sg13g2_inv_1/arcs.json"
+path = ["arcs", 0, "index_1"]
+value = "[]"
+refusal = "arcs[0].index_1: needs two or more increasing values"
+
+[[guarded]]
+name = "delay index reversed"
+file = "sg13g2_inv_1/arcs.json"
+path = ["arcs", 0, "index_2"]
+value = "[0.01, 0.001]"
+refusal = "arcs[0].index_2: needs two or more increasing values"
+
+[[guarded]]
+name = "delay arc of another sense"
+file = "sg13g2_inv_1/arcs.json"
+path = ["arcs", 0, "timing_sense"]
+value = '"positive_unate"'
+refusal = "arcs[0].timing_sense: positive_unate, not negative_unate"

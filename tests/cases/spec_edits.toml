@@ -143,3 +143,31 @@ stage = "kit"
 find = 'liberty = "sg13g2_stdcell_slow_1p08V_125C"'
 replace = 'liberty = "nokit_stdcell_slow_1p08V_125C"'
 refusal = "corner.ss.liberty: 'nokit_stdcell_slow_1p08V_125C' has no kit Liberty file"
+
+[[edit]]
+name = "a profile cell given as a list"
+stage = "load"
+find = 'cells = ["sg13g2_dfrbp_1"]'
+replace = 'cells = [["sg13g2_dfrbp_1"]]'
+refusal = "profiles.ci.cells: expected a list of names"
+
+[[edit]]
+name = "a logic function of two pins"
+stage = "kit"
+find = 'functions = {Y = "!A"}'
+replace = 'functions = {Y = "!(A"}'
+refusal = "cells.sg13g2_inv_1.functions.Y: '!(A' is not an input or its complement, the only logic cells built yet"
+
+[[edit]]
+name = "a next state of no pin"
+stage = "kit"
+find = 'next_state = "D"'
+replace = 'next_state = "NOPE"'
+refusal = "cells.sg13g2_dfrbp_1.next_state: NOPE is no input of the kit's sg13g2_dfrbp_1"
+
+[[edit]]
+name = "a clear with an open bracket"
+stage = "kit"
+find = 'clear = "!RESET_B"'
+replace = 'clear = "!(RESET_B"'
+refusal = "cells.sg13g2_dfrbp_1.clear: '!(RESET_B' is not a Liberty function of its pins"

@@ -141,13 +141,13 @@ Every stored result (each pin of `contour.json`, each `arcs.json` and the run's 
 |---|---|
 | `spec_digest` | SHA-256 of the spec file |
 | `corner` | the corner's name, process, supply, temperature and kit Liberty name |
-| `kit` | the kit's name and the SHA-256 of every file a run loads (`.spiceinit`, the OSDI files it names, `cornerMOSlv.lib` and every file it includes, the cell netlist) and of the corner's kit Liberty, each named below `PDK_ROOT` |
+| `kit` | the kit's name and the SHA-256 of every file a run loads (`.spiceinit`, the OSDI files it names, `cornerMOSlv.lib` and every file it includes, the cell netlist) and of the corner's kit Liberty and the cell LEF, from which the writer takes each area, each named below `PDK_ROOT` |
 | `ngspice` | the version and the SHA-256 of the executable |
 | `profile`, `search`, `constraint_index_1`, `constraint_index_2`, `offgrid` | for contours only |
 
 After a kit drop, an ngspice change or any change to the spec file, run `amtail run` again before `amtail liberty`. The job cache makes that rerun cheap when no deck changed. A kit copied to another `PDK_ROOT` with the same files matches, because the files are named below it. The later corners of a run start their brackets only from stored contours of the first corner whose record matches in full.
 
-Each file's shape is checked when it is read, against one schema per file (`amtail/schema.py`). A missing or unknown key, a value of the wrong type, a list of the wrong length or a NaN, infinite or quoted number stops the command with one line that names the file and the key, and exit code 2.
+Each file's shape is checked when it is read, against one schema per file (`amtail/schema.py`). A missing or unknown key, a key given twice, a value of the wrong type, a list of the wrong length or a NaN, infinite, quoted or oversized number stops the command with one line that names the file and the key, and exit code 2. The writer's guard also refuses delay indices that are not increasing, a table that does not fit its indices and an arc of another timing sense.
 
 ### What the writer accepts
 
@@ -160,7 +160,7 @@ Each file's shape is checked when it is read, against one schema per file (`amta
 | `points:CELL/PIN/cN/X_Y` | one grid point (captured value N, transitions X and Y in ns) | the two tables of that captured value (for c1, `rise_constraint` of setup and `fall_constraint` of hold) |
 | `arcs:CELL/RELATED/PIN` | a delay arc | that timing group of the output pin |
 
-A refused corner keeps no library. `amtail liberty` removes that corner's library of an earlier run, goes on with the other corners and ends by naming the libraries it wrote and, with exit code 2, the corners it refused. `amtail run` removes a corner's old library before it runs that corner.
+A refused corner keeps no library. `amtail liberty` and `amtail run` remove the earlier libraries of every corner they were asked for before they write any, so neither a refusal nor a crash leaves an old one behind. `amtail liberty` goes on with the other corners after a refusal and ends by naming the libraries it wrote and, with exit code 2, the corners it refused. `amtail publish` also refuses a `gates.json` whose record differs, or whose run was of another corner or profile.
 
 An off-grid check point serves the accuracy gates and can never be pending. Input capacitances have no key of their own, so a cell with a missing capacitance must be pending as a whole.
 
