@@ -232,6 +232,21 @@ def check_functions(where, functions, outputs):
             raise SpecError(f"{where}.functions: output {pin} has no function")
 
 
+def held_value(function, levels):
+    """Value of a Liberty function whose pins are all held, else None. Only !, &, | and brackets are read."""
+    names = re.findall(r"[A-Za-z_][A-Za-z0-9_]*", function)
+    if not names or any(name not in levels for name in names):
+        return None
+    text = re.sub(r"[A-Za-z_][A-Za-z0-9_]*", lambda match: str(bool(levels[match.group(0)])), function)
+    text = text.replace("!", " not ").replace("&", " and ").replace("|", " or ")
+    if re.search(r"[^A-Za-z ()]", text):
+        return None
+    try:
+        return bool(eval(text, {"__builtins__": {}}))
+    except SyntaxError:
+        return None
+
+
 def check_flop(where, cell):
     """Pins of a sequential cell: each in one role, every held level 0 or 1, every output a state variable."""
     if not cell["clock"]:
@@ -255,6 +270,10 @@ def check_flop(where, cell):
     if cell["functions"][cell["measured"]] != state[0]:
         raise SpecError(f"{where}.measured: {cell['measured']} follows {cell['functions'][cell['measured']]}, "
                         f"not the stored state {state[0]}")
+
+    # a held pin must leave the cell free to capture
+    if "clear" in cell and held_value(cell["clear"], cell["held"]):
+        raise SpecError(f"{where}.held: the held levels assert clear {cell['clear']!r}")
 
     # one role a pin
     roles = [("clock", [cell["clock"]]), ("data", cell["data"]), ("held", list(cell["held"])),

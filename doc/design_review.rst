@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and were given only the requirements and the plan. Findings R1 to R13 come from that review and from a probe made while the plan was fixed. Findings S1 to S5 come from a second reading of the plan and the specification. Findings F1 to F5 were found in the first CI-profile runs of this project. Finding F5 changed the plan, and the change was reviewed once more by one reviewer who was given only the requirements, the plan and the change. That review gave findings C1 to C8. Findings I1 to I4 come from the review of the first landing, which ran ``.ci/run`` on a clean clone, bisected the contour with a separate testbench at skews the flow chose and read the code. Findings D4 and D5 come from the review of the plan's changes after the first landing, and F6 from a probe run of this project. Findings B1 to B11 come from trying the first landing with bad input and faults on a cut-down spec (a 2 x 2 constraint grid and one full contour). Findings D1 to D3 are the plan's own findings on the cheaper search and the three corners, as built. Findings P1 to P9 come from building them: P1 to P3 from runs of this project, and P4 to P9 from the review of the change by one reviewer who was given only the requirements, the plan and the change. Finding G1 comes from the review of the changes after the third landing, and W1 to W9 from building its repair in runs and tests of this project. The repair was then given, with the requirements and the plan, to one reviewer who had no part in it, which gave findings V1 to V8. Findings K1 to K8 are the eight cases of the repair of stored results and spec values, tried on a clone with stored results made by the test suite's helpers, K9 to K12 were found while building that repair, and K13 to K21 by a probe of the built repair with further bad input, which ran no ngspice job of the kit. Where the covering test belongs to a part that is not built yet, the row says so, and the part stands on the pending list (``signoff/pending``).
+The plan was reviewed before any design work by reviewers who had no part in it and were given only the requirements and the plan. Findings R1 to R13 come from that review and from a probe made while the plan was fixed. Findings S1 to S5 come from a second reading of the plan and the specification. Findings F1 to F5 were found in the first CI-profile runs of this project. Finding F5 changed the plan, and the change was reviewed once more by one reviewer who was given only the requirements, the plan and the change. That review gave findings C1 to C8. Findings I1 to I4 come from the review of the first landing, which ran ``.ci/run`` on a clean clone, bisected the contour with a separate testbench at skews the flow chose and read the code. Findings D4 and D5 come from the review of the plan's changes after the first landing, and F6 from a probe run of this project. Findings B1 to B11 come from trying the first landing with bad input and faults on a cut-down spec (a 2 x 2 constraint grid and one full contour). Findings D1 to D3 are the plan's own findings on the cheaper search and the three corners, as built. Findings P1 to P9 come from building them: P1 to P3 from runs of this project, and P4 to P9 from the review of the change by one reviewer who was given only the requirements, the plan and the change. Finding G1 comes from the review of the changes after the third landing, and W1 to W9 from building its repair in runs and tests of this project. The repair was then given, with the requirements and the plan, to one reviewer who had no part in it, which gave findings V1 to V8. Findings K1 to K8 are the eight cases of the repair of stored results and spec values, tried on a clone with stored results made by the test suite's helpers, K9 to K12 were found while building that repair, K13 to K21 by a probe of the built repair with further bad input, which ran no ngspice job of the kit, and K22 from reading the spec checks afterwards. Where the covering test belongs to a part that is not built yet, the row says so, and the part stands on the pending list (``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -517,3 +517,8 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - low
      - A corner named twice is taken once. No physical range is set for stored values, because the gates judge the written values.
      - ``tests/test_provenance.py::test_corner_named_twice_is_written_once``. None for the ranges.
+   * - K22
+     - A held level that asserts the cell's clear (``held = {RESET_B = 0}`` with ``clear = "!RESET_B"``) passed every check, and the run would only find it when no contour point converged.
+     - medium
+     - The loader evaluates ``clear`` where every pin it names is held, reading ``!``, ``&``, ``|`` and brackets, and refuses held levels that assert it. A clear that names a pin that is not held, or uses Liberty's space or ``^`` operators, is not evaluated.
+     - ``tests/cases/spec_edits.toml``, cases "a held level that asserts clear" and "a clear that also names a pin that is not held".

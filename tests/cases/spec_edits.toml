@@ -68,10 +68,17 @@ replace = "held = {RESET_B = 2}"
 refusal = "cells.sg13g2_dfrbp_1.held.RESET_B: expected 0 or 1, found 2"
 
 [[edit]]
-name = "a held level of 0"
+name = "a held level that asserts clear"
 stage = "load"
 find = "held = {RESET_B = 1}"
 replace = "held = {RESET_B = 0}"
+refusal = "cells.sg13g2_dfrbp_1.held: the held levels assert clear '!RESET_B'"
+
+[[edit]]
+name = "a clear that also names a pin that is not held"
+stage = "load"
+find = 'clear = "!RESET_B"'
+replace = 'clear = "!RESET_B & !D"'
 refusal = ""
 
 [[edit]]

@@ -46,7 +46,7 @@ The setup and hold values are a joint crossing of the contour near its knee, so 
 
 The deck templates, the Tcl, the Yosys script and its design are package data, so after `pip install .` the `amtail` command runs from any folder. There you must give `--spec`, `--build` and `--pending`, because they default to paths below the current folder. `tests/test_install.py` runs the copy that `make setup` installed from a folder outside the repository, and fails when that copy differs from the source.
 
-Before the first job, `amtail run` reads the kit of every corner of the profile and checks the spec against it. A corner whose kit Liberty is missing is refused as `corner.NAME.liberty`. A profile cell that the kit lacks, a pin that the kit's cell lacks, a kit pin that the spec gives no role (clock, data, held or output) and a `contour.load_index` past the loads of the kit's delay template are each refused by key. The spec loader itself refuses a profile without corners or without any cell, and a cell whose data pins, outputs, held levels (0 or 1), functions or measured output do not fit.
+Before the first job, `amtail run` reads the kit of every corner of the profile and checks the spec against it. A corner whose kit Liberty is missing is refused as `corner.NAME.liberty`. A profile cell that the kit lacks, a pin that the kit's cell lacks, a kit pin that the spec gives no role (clock, data, held or output) and a `contour.load_index` past the loads of the kit's delay template are each refused by key. The spec loader itself refuses a profile without corners or without any cell, and a cell whose data pins, outputs, held levels (0 or 1, never asserting `clear`), functions or measured output do not fit.
 
 A rerun reuses every ngspice job whose deck and input files are unchanged. Use `--no-cache` to simulate everything again. An interrupt (Ctrl-C or SIGTERM) kills the ngspice runs in progress, starts no further deck and exits with 130, and the next run reuses every job that finished. A job that fails stops the run the same way: the other jobs' ngspice runs are killed, no queued job starts, and the command exits with 2, naming the failed job. `amtail kit` exits 1 when a cell it was asked to confirm is absent from the kit.
 
