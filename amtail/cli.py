@@ -250,7 +250,6 @@ def probe_command(arguments):
     spec = speclib.load(arguments.spec)
     profile = speclib.profile(spec, arguments.profile)
     corner = arguments.corner
-    speclib.corner(spec, corner)
     kit = corner_kit(spec, arguments.profile, corner)
     library = library_path(arguments.build, corner)
     if not library.is_file():
@@ -291,7 +290,6 @@ def kit_command(arguments):
     spec = speclib.load(arguments.spec)
     status = 0
     for corner in arguments.corner or ["tt"]:
-        speclib.corner(spec, corner)
         kit = kits.for_corner(spec, corner, kits.REQUIRED_CELLS + list(arguments.cell or []))
         path = Path(arguments.build) / f"kit_{corner}.json"
         kit.write(path)

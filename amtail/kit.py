@@ -8,6 +8,7 @@ from pathlib import Path
 
 from . import libread
 from .errors import KitError
+from .spec import corner as spec_corner
 
 KIT = "ihp-sg13g2"
 STDCELL = "libs.ref/sg13g2_stdcell"
@@ -145,10 +146,14 @@ def relative(path, root):
     return str(path.relative_to(root.parent)) if path.is_relative_to(root.parent) else str(path)
 
 
+def liberty_path(root, corner):
+    return root / STDCELL / "lib" / f"{corner['liberty']}.lib"
+
+
 def for_corner(spec, name, cells=REQUIRED_CELLS):
     """The kit read for one corner of the spec, refusing a missing kit Liberty by the spec key that names it."""
-    corner = spec["corner"][name]
-    liberty = pdk_root() / STDCELL / "lib" / f"{corner['liberty']}.lib"
+    corner = spec_corner(spec, name)
+    liberty = liberty_path(pdk_root(), corner)
     if not liberty.is_file():
         raise KitError(f"{spec['path']}: corner.{name}.liberty: {corner['liberty']!r} has no kit Liberty file "
                        f"({liberty} is missing)")
@@ -161,12 +166,12 @@ class Kit:
         self.name = KIT
         self.corner = corner
         self.netlist = self.root / STDCELL / "spice/sg13g2_stdcell.spice"
-        self.liberty = self.root / STDCELL / "lib" / f"{corner['liberty']}.lib"
+        self.liberty = liberty_path(self.root, corner)
         self.lef = self.root / STDCELL / "lef/sg13g2_stdcell.lef"
         self.models = self.root / MODELS
         self.model_library = self.models / MODEL_LIBRARY
         self.spiceinit = self.root / SPICEINIT
-        for path in (self.netlist, self.liberty, self.model_library, self.spiceinit):
+        for path in (self.netlist, self.liberty, self.lef, self.model_library, self.spiceinit):
             if not path.is_file():
                 raise KitError(f"{path}: kit file is missing")
         self.library = libread.read(self.liberty)
@@ -187,12 +192,10 @@ class Kit:
 
     def area(self, cell):
         """Cell area in square micrometres from the kit LEF's SIZE."""
-        lef = self.lef
-        if not lef.is_file():
-            raise KitError(f"{lef}: kit file is missing")
-        match = re.search(rf"^MACRO {re.escape(cell)}\s*$.*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", lef.read_text(), re.M | re.S)
+        match = re.search(rf"^MACRO {re.escape(cell)}\s*$.*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", self.lef.read_text(),
+                          re.M | re.S)
         if not match:
-            raise KitError(f"{lef}: no SIZE for {cell}")
+            raise KitError(f"{self.lef}: no SIZE for {cell}")
         return round(float(match.group(1)) * float(match.group(2)), 6)
 
     def template(self, kind):
@@ -220,9 +223,6 @@ class Kit:
         """Digests of every file the runs load and of the corner's kit Liberty and the LEF that the writer
         reads, by name below PDK_ROOT."""
         files = self.loaded_files() + [self.liberty, self.lef]
-        for path in files:
-            if not path.is_file():
-                raise KitError(f"{path}: kit file is missing")
         return {relative(path, self.root): sha256(path) for path in files}
 
     def facts(self):

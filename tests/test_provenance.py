@@ -13,7 +13,7 @@ from amtail import kit as kits
 from amtail import ngspice
 from amtail import results
 from amtail import spec as specs
-from amtail.errors import SpecError
+from amtail.errors import KitError, SpecError
 from test_results import CASES, CELL, LOGIC, build, edit, liberty
 
 KIT_FILES = ["libs.tech/ngspice/.spiceinit", "libs.tech/ngspice/osdi", "libs.tech/ngspice/models",
@@ -277,3 +277,11 @@ def test_corner_named_twice_is_written_once(build, capsys):
     status, text, library = liberty(build, capsys, "pending_empty", "--corner", "tt")
     assert status == 0 and library
     assert f"amtail: wrote 1 of 1 libraries: {build}/lib/tt/amtail_tt.lib" in text
+
+
+def test_kit_without_its_lef_is_refused_when_read(tmp_path, monkeypatch):
+    kit = copy_kit(tmp_path / "pdk")
+    (kit / "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef").unlink()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    with pytest.raises(KitError, match=r"sg13g2_stdcell.lef: kit file is missing"):
+        kits.for_corner(specs.load(), "tt")
