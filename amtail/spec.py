@@ -211,10 +211,10 @@ def check_points(where, profile):
                 raise SpecError(f"{where}.full_contours: ({x}, {y}) is not on the constraint grid")
 
 
-def check_names(where, value, empty_ok=False):
+def check_names(where, value):
     if not isinstance(value, list) or any(not isinstance(v, str) or not v for v in value):
         raise SpecError(f"{where}: expected a list of pin names")
-    if not value and not empty_ok:
+    if not value:
         raise SpecError(f"{where}: needs one or more pins")
     if len(set(value)) != len(value):
         raise SpecError(f"{where}: names a pin twice")
