@@ -81,9 +81,9 @@ def corner_kit(spec, profile_name, corner):
     return kit
 
 
-def carried_contours(spec, profile_name, corner, kit, results):
-    """Contours of one corner by (cell, pin, captured, constrained, related), for predicting the brackets of
-    another corner. Entries made under another spec, grid, kit or ngspice are not used."""
+def stored_contours(spec, profile_name, corner, kit, results):
+    """Contours of one corner by arc key, for predicting the brackets of another corner. Entries made under
+    another spec, grid, kit or ngspice are not used."""
     found = {}
     expected = stored.made_under(spec, kit, corner, profile_name)
     for cell, pins in results["cells"].items():
@@ -94,8 +94,8 @@ def carried_contours(spec, profile_name, corner, kit, results):
                 for point in entry.get(kind) or []:
                     if not point.get("contour"):
                         continue
-                    arc = Arc(cell, pin, point["captured"], corner, point["constrained"], point["related"])
-                    found[(cell, pin, arc.captured, arc.constrained, arc.related)] = from_summary(arc, point["contour"])
+                    arc = Arc.stored(cell, pin, corner, point)
+                    found[arc.key] = from_summary(arc, point["contour"])
     return found
 
 
@@ -116,16 +116,16 @@ def run(arguments):
     started = time.time()
     status = 0
     first = profile["corners"][0]
-    carried = {}
+    first_corner = {}
     for corner in corners:
         log(f"amtail: {arguments.profile}-{corner} with {arguments.jobs} jobs, build folder {build}")
-        if corner != first and not carried:
+        if corner != first and not first_corner:
             # brackets of the later corners start from the first corner's stored contours
-            carried = carried_contours(spec, arguments.profile, first, corner_kits[first],
-                                       stored.load(build, first, profile))
-            log(f"amtail: {corner}: brackets start from {len(carried)} stored contours of {first}")
+            first_corner = stored_contours(spec, arguments.profile, first, corner_kits[first],
+                                           stored.load(build, first, profile))
+            log(f"amtail: {corner}: brackets start from {len(first_corner)} stored contours of {first}")
         flow = Flow(spec, arguments.profile, corner, build, arguments.jobs, cache=not arguments.no_cache, log=log,
-                    carried=carried if corner != first else None, kit=corner_kits[corner])
+                    first_corner=first_corner if corner != first else None, kit=corner_kits[corner])
         kept = checked(spec, flow.kit, arguments.profile, corner, flow.run(arcs_module), arguments.pending)
         found, kit_rows = gatelib.judge_contours(spec, flow.kit, kept)
         library = write_library(spec, flow.kit, arguments.profile, corner, kept, build)

@@ -3,12 +3,23 @@
 import math
 import re
 from dataclasses import dataclass
+from enum import IntEnum
 
 from . import PACKAGE
-from .errors import NgspiceError
+from .errors import ContourError, NgspiceError
 
 DECKS = PACKAGE / "decks"
 PS = 1e-12
+
+
+class Mode(IntEnum):
+    """What an evaluation of the contour deck simulates."""
+    REFERENCE = 0
+    OUTER = 1
+    INNER = 2
+    SPLIT = 3
+    ANCHOR = 4
+
 
 # task kinds of the contour deck
 FIXED = 0
@@ -202,3 +213,114 @@ def parse_contour(lines, source):
 
 
 CONTOUR_TAGS = ("EVAL", "POINT", "REF", "ANCHOR", "DONE", "PWL", "PWLPOINT", "TASK")
+
+
+# Contour deck values
+
+
+def evaluation_limit(count, max_steps, max_expansions):
+    """Most evaluations a deck of count tasks may make: the reference and the anchor, then for each
+    task both ends, every widening and every step, with one spare."""
+    return 2 + count * (2 + max_expansions + max_steps + 1)
+
+
+@dataclass
+class AnalyticDelay:
+    """A delay in seconds as a control-language expression of s and h, negative where nothing is
+    captured, and a condition that holds where the output ends on the captured rail, for running the
+    deck's search without a transient."""
+    expression: str
+    level: str = "1"
+
+
+def deck_values(kit, spec, cell, arc, tasks, s_ind=0.0, h_ind=0.0, analytic=None, netlist=None,
+                carried_reference=0.0):
+    contour = spec["contour"]
+    cellspec = spec["cells"][cell]
+    corner = spec["corner"][arc.corner]
+    ports = kit.present[cell]
+    nets = []
+    for port in ports:
+        if port == cellspec["clock"]:
+            nets.append("clk")
+        elif port == arc.pin:
+            nets.append("data")
+        else:
+            nets.append(port.lower())
+    held = []
+    for port in ports:
+        if port in (cellspec["clock"], arc.pin, "VDD", "VSS") or port in cellspec["outputs"]:
+            continue
+        if port in cellspec["held"]:
+            level = corner["vdd"] if cellspec["held"][port] else 0.0
+        elif port in cellspec["data"]:
+            level = 0.0 if arc.captured else corner["vdd"]
+        else:
+            raise ContourError(f"{cell}: pin {port} has no level in the spec")
+        held.append(f"V_{port} {port.lower()} 0 {level}")
+    _, template = kit.template("delay")
+    load = template["index_2"][contour["load_index"] - 1] * kit.load_unit
+    loads = [f"C_{port} {port.lower()} 0 {number(load)}" for port in cellspec["outputs"]]
+
+    clock_ramp = ramps(kit, arc.related)
+    data_ramp = ramps(kit, arc.constrained)
+    relax = max(clock_ramp, data_ramp) + contour["relax_ns"] * 1e-9
+    rising = cellspec["edge"] == "rising"
+    if not rising:
+        raise ContourError(f"{cell}: falling-edge cells are not built yet")
+    # compose reads "a -b" as a difference, so every entry is set on its own line
+    lines = []
+    for name in ("kind", "s0", "h0", "ds", "dh", "lo", "hi", "known", "axis", "secant", "scale", "base"):
+        lines.append(f"let t_{name} = vector({len(tasks) + 1})")
+        lines += [f"let t_{name}[{index}] = {number(getattr(task, name))}" for index, task in enumerate(tasks)]
+    for index, task in enumerate(tasks):
+        if task.base >= index:
+            raise ContourError(f"task {index} is counted from task {task.base}, which does not come before it")
+    lines.append(f"let t_u = vector({len(tasks) + 1})")
+    dry = 0
+    if isinstance(analytic, AnalyticDelay):
+        dry = 2
+    elif analytic:
+        dry = 1
+    return {
+        "CELL": cell,
+        "CORNER": arc.corner,
+        "CAPTURED": arc.captured,
+        "MODELS": kit.model_library,
+        "PROCESS": corner["process"],
+        "NETLIST": netlist or kit.netlist,
+        "TEMP": corner["temp"],
+        "VDD": corner["vdd"],
+        "HELD": "\n".join(held),
+        "PORTS": " ".join(nets),
+        "LOADS": "\n".join(loads),
+        "OUTPUT": cellspec["measured"].lower(),
+        "CLOCK_RAMP": number(clock_ramp),
+        "DATA_RAMP": number(data_ramp),
+        "CLOCK_FRACTION": crossing_fraction(kit, True),
+        "DATA_FRACTION_1": crossing_fraction(kit, bool(arc.captured)),
+        "DATA_FRACTION_2": crossing_fraction(kit, not arc.captured),
+        "OUTPUT_THRESHOLD": number(corner["vdd"] * kit.header["output_threshold_pct_rise"] / 100.0),
+        "RELAX": number(relax),
+        "CLOCK_HIGH": number(contour["clock_high_ns"] * 1e-9),
+        "CLOCK_LOW": number(contour["clock_low_ns"] * 1e-9),
+        "PUSHOUT": spec["criterion"]["pushout_pct"] / 100.0,
+        "SETTLE": contour["settle_delays"],
+        "FINAL_LEVEL": spec["criterion"]["final_level_pct"] / 100.0,
+        "TOLERANCE": number(contour["tolerance_ps"] * PS),
+        "MAX_STEPS": contour["max_steps"],
+        "MAX_EXPANSIONS": contour["max_expansions"],
+        "MAX_EVALUATIONS": evaluation_limit(len(tasks), contour["max_steps"], contour["max_expansions"]),
+        "STEP": number(contour["step_ps"] * PS),
+        "ANCHOR_OFFSET": number(contour["anchor_offset_ps"] * PS),
+        "DRY": dry,
+        "ANALYTIC": analytic if dry == 1 else "0",
+        "ANALYTIC_DELAY": analytic.expression if dry == 2 else "0",
+        "ANALYTIC_LEVEL": analytic.level if dry == 2 else "1",
+        "SPLIT_CLAMP": number(contour["split_clamp"]),
+        "CARRIED_REFERENCE": number(carried_reference),
+        "S_IND": number(s_ind),
+        "H_IND": number(h_ind),
+        "NTASK": len(tasks),
+        "TASKS": "\n".join(lines),
+    }, relax

@@ -8,7 +8,9 @@ from . import kit as kits
 from . import results as stored
 from . import spec as speclib
 from . import verify
-from .contour import Arc, Prior, Tracer, extrapolation
+from .brackets import Prediction
+from .contour import Arc, Tracer
+from .geometry import extrapolation
 from .deck import PS
 from .errors import AmtailError, NotConverged
 from .jobs import Job, LogLines, add_costs, run_all
@@ -19,15 +21,15 @@ class Traced:
     contour: object
     tracer: object = None
     unconverged: str = None
-    # the same corner's earlier contour this one was predicted from
-    previous: object = None
+    # the same corner's contour at the wave predecessor
+    predecessor: object = None
 
 
 @dataclass
 class Checked:
     contour: object
     verification: list = field(default_factory=list)
-    written: list = field(default_factory=list)
+    trials: list = field(default_factory=list)
     unconverged: str = None
 
 
@@ -71,14 +73,13 @@ def offgrid_predecessor(profile, x, y):
 
 class Flow:
     def __init__(self, spec, profile_name, corner_name, build="build", workers=1, cache=True, log=print, analytic=None,
-                 carried=None, kit=None):
+                 first_corner=None, kit=None):
         self.analytic = analytic
         self.spec = spec
         self.profile_name = profile_name
         self.profile = speclib.profile(spec, profile_name)
-        # another corner's contours by (cell, pin, captured, constrained, related), whose brackets this
-        # corner's start from, scaled by the ratio of the reference delays
-        self.carried = carried or {}
+        # the first corner's stored contours by arc key, which this corner's brackets start from
+        self.first_corner = first_corner or {}
         self.corner_name = corner_name
         self.build = Path(build)
         self.workers = workers
@@ -96,46 +97,51 @@ class Flow:
     def arc(self, cell, pin, captured, x, y):
         return Arc(cell, pin, captured, self.corner_name, x, y)
 
-    def prior(self, arc, previous):
-        """What the brackets of an arc are predicted from: the same point at another corner, else the two
-        earlier points of its grid line extrapolated, else the one earlier point, else nothing."""
+    def prediction(self, arc, traced):
+        """What the brackets of an arc are predicted from: the same point of the first corner, else the two
+        earlier points of its grid line extrapolated, else the one earlier point, else nothing. traced is
+        the wave predecessor's result at this corner."""
         predicted = self.spec["contour"]["search"] == "predicted"
-        carried = self.carried.get((arc.cell, arc.pin, arc.captured, arc.constrained, arc.related))
+        first_corner = self.first_corner.get(arc.key)
         # the predicted search also extrapolates an earlier contour one span of its angles beyond its rays
         reach = 1.0 if predicted else 0.0
-        if predicted and carried is not None:
-            return Prior([carried], (1.0,), "corner", reach)
-        if previous is None or previous.contour is None:
+        if predicted and first_corner is not None:
+            return Prediction([first_corner], (1.0,), "scaled", reach)
+        if traced is None or traced.contour is None:
             return None
-        first, second = previous.contour, previous.previous
-        if predicted and second is not None:
-            a, b = first.arc, second.arc
+        nearer, farther = traced.contour, traced.predecessor
+        single = Prediction([nearer], reach=reach)
+        if predicted and farther is not None:
+            a, b = nearer.arc, farther.arc
             if arc.related == a.related == b.related and a.constrained != b.constrained:
-                return Prior([first, second], extrapolation(arc.constrained, a.constrained, b.constrained), reach=reach)
+                weights = extrapolation(arc.constrained, a.constrained, b.constrained)
+                return Prediction([nearer, farther], weights, reach=reach, fallback=single)
             if arc.constrained == a.constrained == b.constrained and a.related != b.related:
-                return Prior([first, second], extrapolation(arc.related, a.related, b.related), reach=reach)
-        return Prior([first], reach=reach)
+                weights = extrapolation(arc.related, a.related, b.related)
+                return Prediction([nearer, farther], weights, reach=reach, fallback=single)
+        return single
 
-    def trace_job(self, cell, pin, captured, x, y, full, tag, after=None):
+    def trace_job(self, cell, pin, captured, x, y, whole, tag, after=None):
         arc = self.arc(cell, pin, captured, x, y)
         folder = self.runs / cell / f"{tag}_c{captured}_{x:g}_{y:g}"
 
-        def work(previous):
+        def work(traced):
             tracer = Tracer(self.kit, self.spec, cell, arc, folder, self.cache, analytic=self.analytic)
-            previous_contour = previous.contour if previous is not None else None
-            prior = self.prior(arc, previous)
+            predecessor = traced.contour if traced is not None else None
+            prediction = self.prediction(arc, traced)
 
             # A point that does not converge is stored with its bracket and without a pair, so the rest of
             # the corner goes on. The writer refuses it unless the pending list names it.
             try:
-                if full or previous_contour is None:
-                    contour = tracer.full(previous_contour, prior)
+                table_angle = predecessor.written_angle if predecessor is not None else None
+                if whole or predecessor is None:
+                    contour = tracer.trace_whole(table_angle, prediction)
                 else:
-                    contour = tracer.local(previous_contour, prior)
+                    contour = tracer.trace_knee(table_angle, prediction)
             except NotConverged as error:
                 self.log(f"contour: {arc.name} is stored without a pair: {error}")
-                return Traced(None, tracer, str(error), previous_contour)
-            return Traced(contour, tracer, previous=previous_contour)
+                return Traced(None, tracer, str(error), predecessor)
+            return Traced(contour, tracer, predecessor=predecessor)
 
         return Job(f"{cell} {arc.name}", "contour", work, after)
 
@@ -145,8 +151,8 @@ class Flow:
             if contour is None:
                 return Checked(None, unconverged=traced.unconverged)
             rows = verify.verify_contour(tracer, contour, self.spec) if verify_rays else []
-            written = verify.check_written(tracer, contour, tracer.relax())
-            return Checked(contour, rows, written)
+            trials = verify.check_written(tracer, contour, tracer.relax())
+            return Checked(contour, rows, trials)
 
         return Job(trace.name, "verify", work, trace)
 
@@ -217,7 +223,7 @@ class Flow:
                 point = {"captured": captured, "i": i, "j": j, "constrained": self.profile["constraint_index_1"][i],
                          "related": self.profile["constraint_index_2"][j],
                          "contour": checked.contour.summary() if checked.contour else None,
-                         "verification": checked.verification, "written_trials": checked.written}
+                         "verification": checked.verification, "written_trials": checked.trials}
                 if checked.unconverged:
                     point["unconverged"] = checked.unconverged
                 entry["grid"].append(point)

@@ -7,6 +7,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+from .contour import Arc
 from .verify import OTHER_SKEW
 
 
@@ -265,7 +266,7 @@ def write_comparison(folder, found, identity, spec):
         cost = stages.get("contour", {})
         rows.append([search, transients, points, f"{transients / points:.2f}" if points else "",
                      f"{max(errors):.3f}" if errors else "", len(errors), f"{cost.get('ngspice_cpu_seconds', 0):.0f}"])
-        values[search] = {(cell, pin, p["captured"], p["constrained"], p["related"]): p["contour"]
+        values[search] = {Arc.stored(cell, pin, None, p).key: p["contour"]
                           for cell, pins in results["cells"].items() for pin, entry in pins.items()
                           for p in entry["grid"] + entry["offgrid"] if p["contour"]}
     lines += table(["search", "search transients", "converged points", "transients a point",

@@ -9,7 +9,8 @@ from pathlib import Path
 from . import ngspice
 from . import schema
 from . import spec as speclib
-from .contour import Arc, converged, from_summary, margin, written_pair
+from .contour import Arc, converged, from_summary
+from .knee import margin, written_pair
 from .deck import PS, Point
 from .errors import ContourError, ResultsError
 

@@ -4,9 +4,9 @@ import math
 
 import numpy as np
 
-from . import contour as contours
 from . import deck as decks
-from .deck import PS, Task, FIXED, SINGLE
+from . import geometry
+from .deck import FIXED, PS, SINGLE, Mode, Task
 from .errors import ContourError, GateError
 
 
@@ -31,7 +31,7 @@ def nearest_search_point(contour, angle):
     """The search evaluation closest to a ray from the anchor, the shared anchor aside."""
     best = (float("inf"), None)
     for evaluation in contour.evaluations:
-        if evaluation.mode in (0, 4):
+        if evaluation.mode in (Mode.REFERENCE, Mode.ANCHOR):
             continue
         gap = distance_to_ray(contour.anchor, angle, (evaluation.s, evaluation.h))
         best = min(best, (gap, evaluation), key=lambda item: item[0])
@@ -64,8 +64,8 @@ def clear_angles(contour, angles, clearance, step=0.02, tries=20):
 
 def contour_errors(contour, crossings):
     """Distance of each verification crossing from the traced contour."""
-    line = contours.polyline(contour)
-    return [(angle, s, h, contours.distance_to_polyline((s, h), line)) for angle, s, h in crossings]
+    line = geometry.polyline(contour)
+    return [(angle, s, h, geometry.distance_to_polyline((s, h), line)) for angle, s, h in crossings]
 
 
 def verify_contour(tracer, contour, spec):
@@ -73,9 +73,9 @@ def verify_contour(tracer, contour, spec):
     clearance = spec["verify"]["clearance_ps"] * PS
     angles = clear_angles(contour, verification_angles(contour), clearance)
     check_clearance(contour, angles, clearance)
-    tasks = [decks.ray(angle, 0.0, contours.outer_distance(angle, spec), known=1) for angle in angles]
+    tasks = [decks.ray(angle, 0.0, geometry.outer_distance(angle, spec), known=1) for angle in angles]
     result, _ = tracer.run(tasks, contour.s_ind, contour.h_ind)
-    if result.anchor is None or not contours.anchors_equal(result.anchor, contour.anchor):
+    if result.anchor is None or not geometry.anchors_equal(result.anchor, contour.anchor):
         raise ContourError(f"{contour.arc.name}: verification anchor differs from the search anchor")
     found = {}
     for point in result.points:
@@ -94,7 +94,7 @@ def pair_trials(tracer, s_pair, h_pair, relax):
     result, _ = tracer.run(tasks)
     rows = []
     for index, (name, s, h) in enumerate(trials):
-        found = [e for e in result.evaluations if e.task == index and e.mode == 1]
+        found = [e for e in result.evaluations if e.task == index and e.mode == Mode.OUTER]
         if len(found) != 1:
             raise ContourError(f"{tracer.arc.name}: pair trial {name} was not simulated once")
         rows.append({"trial": name, "s_ps": s / PS, "h_ps": h / PS, "passed": found[0].passed,
@@ -109,7 +109,7 @@ OTHER_SKEW = {"hold": "setup", "setup": "hold"}
 def summary_line(summary):
     """The polyline of a stored contour in ps, its asymptotes continued far out."""
     points = [(s, h) for _, s, h in sorted(summary["points_ps"])]
-    return contours.polyline_of(points, summary["s_ind_ps"], summary["h_ind_ps"], 1e6)
+    return geometry.polyline_of(points, summary["s_ind_ps"], summary["h_ind_ps"], 1e6)
 
 
 def crossing_at(summary, varied, fixed_ps):
@@ -118,12 +118,12 @@ def crossing_at(summary, varied, fixed_ps):
     if varied not in OTHER_SKEW:
         raise GateError(f"{varied!r} is neither setup nor hold")
     independent = summary["s_ind_ps"] if varied == "hold" else summary["h_ind_ps"]
-    return contours.crossing_at(summary_line(summary), varied, fixed_ps, independent)
+    return geometry.crossing_at(summary_line(summary), varied, fixed_ps, independent)
 
 
 def summary_gaps(summary, pair_ps):
     """Hold gap and setup gap of a pair to a stored contour, in ps, minus infinity where none exists."""
-    return contours.gaps_on(summary_line(summary), summary["s_ind_ps"], summary["h_ind_ps"], pair_ps)
+    return geometry.gaps_on(summary_line(summary), summary["s_ind_ps"], summary["h_ind_ps"], pair_ps)
 
 
 def fixed_skew_task(varied, fixed, predicted, half_width):

@@ -5,7 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from amtail import contour as contours
+from amtail import geometry
+from amtail import knee
 from amtail import spec as specs
 from amtail import gates
 from amtail import liberty
@@ -82,11 +83,11 @@ def test_clearance_from_search_points():
 
 def test_contour_error_uses_asymptotes():
     contour = sample_contour()
-    line = contours.polyline(contour)
+    line = geometry.polyline(contour)
     # beyond the outermost points the line runs out to a far point of each asymptote
-    assert contours.distance_to_polyline((113 * PS, 500 * PS), line) / PS == pytest.approx(1.0, abs=0.01)
-    assert contours.distance_to_polyline((900 * PS, -27 * PS), line) / PS == pytest.approx(1.0, abs=0.01)
-    assert contours.distance_to_polyline((110 * PS, 9.5e5 * PS), line) / PS < 0.3
+    assert geometry.distance_to_polyline((113 * PS, 500 * PS), line) / PS == pytest.approx(1.0, abs=0.01)
+    assert geometry.distance_to_polyline((900 * PS, -27 * PS), line) / PS == pytest.approx(1.0, abs=0.01)
+    assert geometry.distance_to_polyline((110 * PS, 9.5e5 * PS), line) / PS < 0.3
 
 
 def written_entry(values):
@@ -322,13 +323,13 @@ def test_spread_gate_takes_the_worst_difference_in_both_orders(spec):
 
 def test_written_pair_moves_out_along_its_ray(spec):
     # 0.5 ps at 60 degrees is 0.25 ps of setup and 0.433 ps of hold
-    s, h = contours.with_margin((100 * PS, 20 * PS), 60.0, 0.5 * PS)
+    s, h = knee.with_margin((100 * PS, 20 * PS), 60.0, 0.5 * PS)
     assert s / PS == pytest.approx(100.25) and h / PS == pytest.approx(20.4330, abs=1e-4)
     margins = dict(spec, corner={"tt": {"margin_ps": [0.7, 0.4]}})
-    assert contours.margin(margins, "tt", 0) == pytest.approx(0.7 * PS)
-    assert contours.margin(margins, "tt", 1) == pytest.approx(0.4 * PS)
+    assert knee.margin(margins, "tt", 0) == pytest.approx(0.7 * PS)
+    assert knee.margin(margins, "tt", 1) == pytest.approx(0.4 * PS)
     with pytest.raises(ContourError, match="no measured margin"):
-        contours.margin(dict(spec, corner={"ss": {}}), "ss", 1)
+        knee.margin(dict(spec, corner={"ss": {}}), "ss", 1)
 
 
 def line_contour(slope):
@@ -348,8 +349,8 @@ def line_contour(slope):
 @pytest.mark.parametrize("slope, governs", [(1.0, None), (2.0, "setup"), (0.5, "hold")])
 def test_written_pair_takes_its_margin_at_a_fixed_skew(slope, governs):
     contour = line_contour(slope)
-    pair, written = contours.written_pair(contour, 45.0, 0.5 * PS)
-    hold_gap, setup_gap = (g / PS for g in contours.fixed_skew_gaps(contour, written))
+    pair, written = knee.written_pair(contour, 45.0, 0.5 * PS)
+    hold_gap, setup_gap = (g / PS for g in geometry.fixed_skew_gaps(contour, written))
     print(f"slope {slope}: hold gap {hold_gap:.4f} ps, setup gap {setup_gap:.4f} ps")
 
     # along 45 degrees a distance d gives d (sin + slope cos) in hold and slope times less in setup
@@ -361,15 +362,15 @@ def test_written_pair_takes_its_margin_at_a_fixed_skew(slope, governs):
         assert hold_gap == pytest.approx(2 * setup_gap, rel=1e-6)
     elif governs == "hold":
         assert setup_gap == pytest.approx(2 * hold_gap, rel=1e-6)
-    assert contours.written_pair(contour, 45.0, 0.0) == (pair, pair)
+    assert knee.written_pair(contour, 45.0, 0.0) == (pair, pair)
 
 
 def test_fixed_skew_gap_below_the_independent_value_is_open():
     contour = line_contour(1.0)
-    assert contours.fixed_skew_gaps(contour, (99 * PS, 50 * PS))[0] == -math.inf
-    assert contours.fixed_skew_gaps(contour, (150 * PS, -21 * PS))[1] == -math.inf
+    assert geometry.fixed_skew_gaps(contour, (99 * PS, 50 * PS))[0] == -math.inf
+    assert geometry.fixed_skew_gaps(contour, (150 * PS, -21 * PS))[1] == -math.inf
     with pytest.raises(ContourError):
-        contours.crossing_at(contours.polyline(contour), "width", 1e-10, 0.0)
+        geometry.crossing_at(geometry.polyline(contour), "width", 1e-10, 0.0)
 
 
 def test_offgrid_points_must_sample_every_interval():

@@ -7,6 +7,8 @@ import pytest
 
 from amtail import contour as contours
 from amtail import deck as decks
+from amtail import geometry
+from amtail import knee
 from amtail import ngspice
 from amtail.contour import Arc, Contour, Tracer
 from amtail.deck import PS, SINGLE, Task
@@ -28,7 +30,7 @@ def product(s, h):
 
 def test_analytic_contour_is_traced_within_its_brackets(kit, spec, tmp_path):
     print("tracing a hyperbola through the real deck")
-    contour = tracer(kit, spec, tmp_path, HYPERBOLA).full()
+    contour = tracer(kit, spec, tmp_path, HYPERBOLA).trace_whole()
     assert len(contour.rays) >= spec["contour"]["rays"]
     for angle, (u_fail, u_pass, s, h, steps) in contour.rays.items():
         theta = math.radians(angle)
@@ -44,8 +46,8 @@ def test_analytic_contour_is_traced_within_its_brackets(kit, spec, tmp_path):
 
 
 def test_independent_values_of_the_hyperbola(kit, spec, tmp_path):
-    contour = tracer(kit, spec, tmp_path, HYPERBOLA).full()
-    _, relax = contours.deck_values(kit, spec, CELL, contour.arc, [decks.ray(45, 0, 1)])
+    contour = tracer(kit, spec, tmp_path, HYPERBOLA).trace_whole()
+    _, relax = decks.deck_values(kit, spec, CELL, contour.arc, [decks.ray(45, 0, 1)])
     expected_s = 100 + 900 / (relax / PS + 20)
     expected_h = -20 + 900 / (relax / PS - 100)
     tolerance = spec["contour"]["tolerance_ps"]
@@ -59,9 +61,9 @@ def test_ray_count_stops_at_its_limit(kit, spec, tmp_path):
     limited = tracer(kit, tight, tmp_path / "tight", HYPERBOLA)
     # a refinement cut short by the ray count leaves its contour unconverged
     with pytest.raises(NotConverged, match="max_rays"):
-        limited.full()
+        limited.trace_whole()
     assert len(limited.contour.rays) <= tight["contour"]["max_rays"]
-    wide = tracer(kit, spec, tmp_path / "wide", HYPERBOLA).full()
+    wide = tracer(kit, spec, tmp_path / "wide", HYPERBOLA).trace_whole()
     assert len(wide.rays) > len(limited.contour.rays)
 
 
@@ -69,20 +71,20 @@ def test_step_limit_leaves_a_point_unconverged(kit, spec, tmp_path):
     short = copy.deepcopy(spec)
     short["contour"]["max_steps"] = 5
     with pytest.raises(ContourError, match="did not converge"):
-        tracer(kit, short, tmp_path, HYPERBOLA).full()
+        tracer(kit, short, tmp_path, HYPERBOLA).trace_whole()
 
 
 def test_outer_end_that_fails_stops_the_deck(kit, spec, tmp_path):
     # a contour that closes again: far points fail, so no ray can end outside it
     closed = HYPERBOLA + " and s < 150e-12"
     with pytest.raises(NgspiceError, match="outer end"):
-        tracer(kit, spec, tmp_path, closed).full()
+        tracer(kit, spec, tmp_path, closed).trace_whole()
 
 
 def test_anchor_that_passes_stops_the_deck(kit, spec, tmp_path):
     # everything beyond S = -1 ns passes, so the anchor does too
     with pytest.raises(NgspiceError, match="anchor passes|inner end"):
-        tracer(kit, spec, tmp_path, "s > -1e-9").full()
+        tracer(kit, spec, tmp_path, "s > -1e-9").trace_whole()
 
 
 def point(steps, width_s, width_h):
@@ -128,17 +130,17 @@ def made_contour(points, s_ind=100 * PS, h_ind=-20 * PS):
 
 def test_angular_order_catches_a_reversal():
     good = made_contour([(20, 200, -15), (45, 130, 10), (70, 103, 100)])
-    contours.check_order(good)
+    geometry.check_order(good)
     swapped = made_contour([(20, 130, 10), (45, 200, -15), (70, 103, 100)])
     with pytest.raises(ContourError, match="angular order"):
-        contours.check_order(swapped)
+        geometry.check_order(swapped)
 
 
 def test_self_crossing_is_caught():
     first = ((0.0, 0.0), (2.0, 2.0))
     second = ((0.0, 2.0), (2.0, 0.0))
-    assert contours.segments_cross(first, second)
-    assert not contours.segments_cross(first, ((3.0, 0.0), (4.0, 1.0)))
+    assert geometry.segments_cross(first, second)
+    assert not geometry.segments_cross(first, ((3.0, 0.0), (4.0, 1.0)))
 
 
 def test_knee_does_not_jump_on_a_tie():
@@ -148,22 +150,22 @@ def test_knee_does_not_jump_on_a_tie():
     lowest_left = min(left, key=lambda p: p[1] + p[2])[0]
     lowest_right = min(right, key=lambda p: p[1] + p[2])[0]
     assert lowest_left != lowest_right
-    assert abs(contours.knee_angle([(a, s * PS, h * PS) for a, s, h in left])
-               - contours.knee_angle([(a, s * PS, h * PS) for a, s, h in right])) < 1.0
+    assert abs(knee.knee_angle([(a, s * PS, h * PS) for a, s, h in left])
+               - knee.knee_angle([(a, s * PS, h * PS) for a, s, h in right])) < 1.0
 
 
 def test_knee_angle_of_a_parabola():
     points = [(a, (130 + 0.01 * (a - 47) ** 2) * PS, 0.0) for a in (30.0, 40.0, 50.0, 60.0)]
-    assert contours.knee_angle(points) == pytest.approx(47.0, abs=1e-6)
+    assert knee.knee_angle(points) == pytest.approx(47.0, abs=1e-6)
 
 
 def test_safe_pair_leaves_the_dip():
     # the dip of the real cell: S_ind 114 ps, yet 112 ps passes at H = 20 ps
     contour = made_contour([(30, 180, -10), (50, 125, 5), (60, 112, 20), (70, 113.5, 40), (80, 114.1, 80)],
                            s_ind=114 * PS, h_ind=-30 * PS)
-    s_written, h_written = contours.safe_pair((112 * PS, 20 * PS), contour)
+    s_written, h_written = knee.safe_pair((112 * PS, 20 * PS), contour)
     assert (s_written / PS, h_written / PS) == pytest.approx((114.1, 20.0))
-    s_written, h_written = contours.safe_pair((125 * PS, 5 * PS), contour)
+    s_written, h_written = knee.safe_pair((125 * PS, 5 * PS), contour)
     assert (s_written / PS, h_written / PS) == pytest.approx((125.0, 5.0))
 
 
@@ -171,27 +173,27 @@ def test_safe_pair_raises_the_cheaper_side():
     # a setup-side point far up the asymptote costs 0.4 ps of setup, not 280 ps of hold
     contour = made_contour([(50, 125, 5), (60, 112, 20), (70, 113.5, 40), (85, 114.4, 300)],
                            s_ind=114 * PS, h_ind=10 * PS)
-    assert [x / PS for x in contours.safe_pair((112 * PS, 20 * PS), contour)] == pytest.approx([114.4, 20.0])
+    assert [x / PS for x in knee.safe_pair((112 * PS, 20 * PS), contour)] == pytest.approx([114.4, 20.0])
     # a hold-side point far out costs 0.5 ps of hold, not 50 ps of setup
     contour = made_contour([(10, 250, -29.5), (30, 200, -35), (60, 150, 10)], s_ind=140 * PS, h_ind=-30 * PS)
-    assert [x / PS for x in contours.safe_pair((200 * PS, -35 * PS), contour)] == pytest.approx([200.0, -29.5])
+    assert [x / PS for x in knee.safe_pair((200 * PS, -35 * PS), contour)] == pytest.approx([200.0, -29.5])
 
 
 def test_safe_pair_leaves_no_point_inside():
     points = [(10, 400, -29), (30, 220, -20), (45, 160, 5), (60, 131, 30), (75, 128, 90), (85, 129, 400)]
     contour = made_contour(points, s_ind=127 * PS, h_ind=-31 * PS)
-    s_written, h_written = contours.safe_pair((160 * PS, 5 * PS), contour)
+    s_written, h_written = knee.safe_pair((160 * PS, 5 * PS), contour)
     assert not [p for p in points if p[1] * PS > s_written and p[2] * PS > h_written]
     assert s_written >= 160 * PS and h_written >= 5 * PS
 
 
 def test_chord_gap_and_polyline_distance_by_hand():
-    assert contours.chord_gap((1.0, 1.0), (0.0, 0.0), (2.0, 0.0)) == pytest.approx(1.0)
-    assert contours.chord_gap((1.0, -3.0), (0.0, 0.0), (2.0, 0.0)) == pytest.approx(3.0)
+    assert geometry.chord_gap((1.0, 1.0), (0.0, 0.0), (2.0, 0.0)) == pytest.approx(1.0)
+    assert geometry.chord_gap((1.0, -3.0), (0.0, 0.0), (2.0, 0.0)) == pytest.approx(3.0)
     line = [(0.0, 10.0), (0.0, 0.0), (10.0, 0.0)]
-    assert contours.distance_to_polyline((3.0, 4.0), line) == pytest.approx(3.0)
-    assert contours.distance_to_polyline((4.0, 3.0), line) == pytest.approx(3.0)
-    assert contours.distance_to_polyline((-1.0, -1.0), line) == pytest.approx(math.sqrt(2))
+    assert geometry.distance_to_polyline((3.0, 4.0), line) == pytest.approx(3.0)
+    assert geometry.distance_to_polyline((4.0, 3.0), line) == pytest.approx(3.0)
+    assert geometry.distance_to_polyline((-1.0, -1.0), line) == pytest.approx(math.sqrt(2))
 
 
 def single(s, h):
@@ -247,8 +249,8 @@ def test_garbled_deck_lines_fail():
 
 
 def test_later_points_write_on_the_first_points_angle(kit, spec, tmp_path):
-    first = tracer(kit, spec, tmp_path / "first", HYPERBOLA).full()
-    later = tracer(kit, spec, tmp_path / "later", HYPERBOLA, constrained=0.0966).local(first)
+    first = tracer(kit, spec, tmp_path / "first", HYPERBOLA).trace_whole()
+    later = tracer(kit, spec, tmp_path / "later", HYPERBOLA, constrained=0.0966).trace_knee(first.written_angle)
     assert first.written_angle == first.knee_angle
     assert later.written_angle == first.written_angle
     assert not later.full and later.knee is None
@@ -259,7 +261,7 @@ def test_later_points_write_on_the_first_points_angle(kit, spec, tmp_path):
     margin = spec["corner"]["tt"]["margin_ps"][1]
     ds, dh = (later.written[0] - s) / PS, (later.written[1] - h) / PS
     assert math.degrees(math.atan2(dh, ds)) == pytest.approx(later.written_angle, abs=1e-6)
-    gaps = [g / PS for g in contours.fixed_skew_gaps(later, later.written)]
+    gaps = [g / PS for g in geometry.fixed_skew_gaps(later, later.written)]
     assert min(gaps) == pytest.approx(margin, abs=1e-6)
 
     # The hyperbola worked by hand gives gaps no smaller, because the chords between the few rays of a
@@ -316,8 +318,8 @@ def test_fixed_skew_gaps_beyond_the_knee(kit, spec, tmp_path, along, passes):
 def limited_deck(kit, spec, limit):
     arc = Arc(CELL, "D", 1, "tt", 0.0186, 0.0186)
     tasks = [single(100 * PS, 10 * PS), single(120 * PS, 20 * PS), single(140 * PS, 30 * PS)]
-    values, _ = contours.deck_values(kit, spec, CELL, arc, tasks, analytic="0")
-    assert values["MAX_EVALUATIONS"] == contours.evaluation_limit(3, spec["contour"]["max_steps"],
+    values, _ = decks.deck_values(kit, spec, CELL, arc, tasks, analytic="0")
+    assert values["MAX_EVALUATIONS"] == decks.evaluation_limit(3, spec["contour"]["max_steps"],
                                                                   spec["contour"]["max_expansions"])
     values["MAX_EVALUATIONS"] = limit
     return decks.render("contour.sp", values)

@@ -10,7 +10,7 @@ from amtail import arcs
 from amtail import kit as kits
 from amtail import results
 from amtail import spec as specs
-from amtail.cli import carried_contours
+from amtail.cli import stored_contours
 from amtail.errors import AmtailError
 from amtail.flow import Flow
 
@@ -44,10 +44,10 @@ def test_job_count_does_not_change_results(tmp_path, corner, workers):
     carried = None
     if corner != "tt":
         # the later corners start their brackets from tt's stored contours, as amtail run does
-        carried = carried_contours(spec, "ci", "tt", kits.for_corner(spec, "tt"),
+        carried = stored_contours(spec, "ci", "tt", kits.for_corner(spec, "tt"),
                                    results.load(BUILD, "tt", specs.profile(spec, "ci")))
     flow = Flow(spec, "ci", corner, tmp_path, workers=workers, cache=BUILD / "cache", log=lambda _: None,
-                carried=carried)
+                first_corner=carried)
     found = flow.run(arcs)
     assert flow.decks > 0
     assert flow.reused == flow.decks, f"{flow.decks - flow.reused} decks differ from the CI run's"

@@ -82,10 +82,10 @@ def test_results_of_another_kit_name_are_refused(build, capsys):
 
 def test_carried_brackets_skip_results_of_another_kit(spec, kit, build):
     profile = specs.profile(spec, "ci")
-    found = cli.carried_contours(spec, "ci", "tt", kit, results.load(build, "tt", profile))
+    found = cli.stored_contours(spec, "ci", "tt", kit, results.load(build, "tt", profile))
     edit(build, CELL, "contour.json", lambda data: data["D"]["made_under"]["kit"]["files"].__setitem__(
         f"{kits.KIT}/{MODEL}", "0" * 64))
-    stale = cli.carried_contours(spec, "ci", "tt", kit, results.load(build, "tt", profile))
+    stale = cli.stored_contours(spec, "ci", "tt", kit, results.load(build, "tt", profile))
     print(f"{len(found)} contours carried from the fixture, {len(stale)} after its model digest changed")
     assert len(found) == 2 * (30 + 8) and not stale
 

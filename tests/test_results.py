@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from amtail import cli
-from amtail import contour as contours
+from amtail import knee
 from amtail import results
 from amtail import spec as specs
 from amtail.contour import Arc, Contour
@@ -42,7 +42,7 @@ def contour(spec, captured, x, y, s, h):
     # write the pair as the tracer does
     traced.knee_angle = traced.written_angle = 45.0
     traced.knee = traced.rays[45.0][2:4]
-    traced.pair, traced.written = contours.written_pair(traced, 45.0, contours.margin(spec, "tt", captured))
+    traced.pair, traced.written = knee.written_pair(traced, 45.0, knee.margin(spec, "tt", captured))
     return traced.summary()
 
 

@@ -6,8 +6,11 @@ import re
 
 import pytest
 
-from amtail import contour as contours
-from amtail.contour import AnalyticDelay, Arc, Contour, Prior, Tracer
+from amtail import deck as decks
+from amtail import geometry
+from amtail.brackets import Prediction
+from amtail.contour import Arc, Contour, Tracer, count_sources
+from amtail.deck import AnalyticDelay
 from amtail.deck import PS, FIXED, SETUP_AXIS, HOLD_AXIS, Task
 from amtail.errors import ContourError, NgspiceError, NotConverged
 from amtail.flow import Flow, Traced
@@ -27,8 +30,8 @@ def axis_run(kit, spec, folder, delay, lo_ps, hi_ps, level="1", carried_referenc
     if carried_reference:
         carried = Contour(arc)
         carried.reference = carried_reference
-        prior = Prior([carried], source="corner")
-    result, _ = tracer.run(tasks, prior=prior)
+        prior = Prediction([carried], source="scaled")
+    result, _ = tracer.run(tasks, prediction=prior)
     return result
 
 
@@ -169,7 +172,7 @@ def test_prediction_error_and_transients_are_counted_by_source(kit, spec, tmp_pa
     tracer = Tracer(kit, spec, CELL, arc, tmp_path, None, analytic=AnalyticDelay(late_line(120.03)))
     task = Task(FIXED, 0.0, tracer.relax(), 1.0, 0.0, 110e-12, 130e-12, 0, SETUP_AXIS, source="grid")
     result, _ = tracer.run([task])
-    tracer.count_sources(result, [task])
+    count_sources(tracer.contour.sources, result, [task], tracer.contour.anchor)
     grid = tracer.contour.sources["grid"]
     assert grid["points"] == 1 and len(grid["errors_ps"]) == 1
     assert 0.03 - 1e-6 <= grid["errors_ps"][0] <= 0.03 + spec["contour"]["tolerance_ps"] + 1e-6
@@ -180,7 +183,7 @@ def test_chained_task_must_follow_its_base(kit, spec, tmp_path):
     arc = Arc(CELL, "D", 1, "tt", 0.0186, 0.0186)
     tasks = [Task(FIXED, 0.0, 1e-9, 1.0, 0.0, 0.0, 1e-10, 0, SETUP_AXIS, base=0)]
     with pytest.raises(ContourError, match="does not come before it"):
-        contours.deck_values(kit, spec, CELL, arc, tasks)
+        decks.deck_values(kit, spec, CELL, arc, tasks)
 
 
 # prediction in Python
@@ -201,31 +204,31 @@ def test_chord_prediction_by_hand():
     # neighbours at (100, 0) and (0, 100) from the anchor at the origin; the chord is s + h = 100, which
     # the 45 degree ray meets at 50 * sqrt(2) = 70.711 ps
     contour = traced([(0.0, 100.0, 0.0), (90.0, 0.0, 100.0)])
-    assert contours.chord_distance(contour, 45.0) / PS == pytest.approx(70.7107, abs=1e-4)
+    assert geometry.chord_distance(contour, 45.0) / PS == pytest.approx(70.7107, abs=1e-4)
     # linear in angle it would be 100 ps, so the chord is not an interpolation of distances
-    assert contours.interpolate_distance(contour, 45.0) / PS == pytest.approx(100.0)
+    assert geometry.interpolate_distance(contour, 45.0) / PS == pytest.approx(100.0)
 
 
 def test_extrapolation_weights_by_hand():
     # values 10 at 0.0576 and 4 at 0.0186 ns extrapolate to 16 at 0.0966 and to 22 at 0.1356
     for x, expected in ((0.0966, 16.0), (0.1356, 22.0), (0.0576, 10.0)):
-        w1, w2 = contours.extrapolation(x, 0.0576, 0.0186)
+        w1, w2 = geometry.extrapolation(x, 0.0576, 0.0186)
         assert w1 * 10.0 + w2 * 4.0 == pytest.approx(expected)
     with pytest.raises(ContourError):
-        contours.extrapolation(0.1, 0.05, 0.05)
+        geometry.extrapolation(0.1, 0.05, 0.05)
 
 
 def test_prior_extrapolates_values_and_distances():
     near = traced([(30.0, 110.0, 10.0), (60.0, 105.0, 30.0)], s_ind=120.0, h_ind=-10.0, constrained=0.0576)
     far = traced([(30.0, 100.0, 5.0), (60.0, 95.0, 20.0)], s_ind=100.0, h_ind=-30.0)
-    prior = Prior([near, far], contours.extrapolation(0.0966, 0.0576, 0.0186))
+    prior = Prediction([near, far], geometry.extrapolation(0.0966, 0.0576, 0.0186), fallback=Prediction([near]))
     assert prior.value(lambda c: c.s_ind) / PS == pytest.approx(140.0)
     assert prior.value(lambda c: c.h_ind) / PS == pytest.approx(10.0)
-    expected = 2 * contours.interpolate_distance(near, 45.0) - contours.interpolate_distance(far, 45.0)
+    expected = 2 * geometry.interpolate_distance(near, 45.0) - geometry.interpolate_distance(far, 45.0)
     assert prior.distance(45.0) == pytest.approx(expected)
     # an angle only the nearer contour covers is taken from it alone
     near.rays[80.0] = (100 * PS, 100.05 * PS, 100 * PS, 90 * PS, 3)
-    assert prior.distance(70.0) == pytest.approx(contours.interpolate_distance(near, 70.0))
+    assert prior.distance(70.0) == pytest.approx(geometry.interpolate_distance(near, 70.0))
 
 
 def test_prior_reaches_one_span_beyond_its_rays():
@@ -233,7 +236,7 @@ def test_prior_reaches_one_span_beyond_its_rays():
     # to 70 ps; a span of 30 degrees reaches from 0 to 90 degrees
     contour = traced([(30.0, 100.0, 0.0), (60.0, 130.0, 0.0)])
     contour.rays = {30.0: (0.0, 100 * PS, 0.0, 0.0, 3), 60.0: (0.0, 130 * PS, 0.0, 0.0, 3)}
-    strict, reaching = Prior([contour]), Prior([contour], reach=1.0)
+    strict, reaching = Prediction([contour]), Prediction([contour], reach=1.0)
     assert not strict.covers(70.0) and reaching.covers(70.0) and reaching.covers(90.0)
     assert not reaching.covers(-0.1)
     assert reaching.distance(70.0) / PS == pytest.approx(140.0)
@@ -244,7 +247,7 @@ def test_prior_reaches_one_span_beyond_its_rays():
 def flow_for(spec, carried=None):
     flow = Flow.__new__(Flow)
     flow.spec = spec
-    flow.carried = carried or {}
+    flow.first_corner = carried or {}
     return flow
 
 
@@ -252,32 +255,32 @@ def test_prior_prefers_the_other_corner_then_a_grid_line(spec):
     arc = Arc(CELL, "D", 1, "tt", 0.0966, 0.0186)
     one = traced([(30.0, 110.0, 10.0), (60.0, 105.0, 30.0)], constrained=0.0576)
     two = traced([(30.0, 100.0, 5.0), (60.0, 95.0, 20.0)], constrained=0.0186)
-    previous = Traced(one, previous=two)
+    previous = Traced(one, predecessor=two)
 
-    prior = flow_for(spec).prior(arc, previous)
+    prior = flow_for(spec).prediction(arc, previous)
     assert prior.source == "grid" and len(prior.contours) == 2 and prior.reach == 1.0
-    assert prior.weights == pytest.approx(contours.extrapolation(0.0966, 0.0576, 0.0186))
+    assert prior.weights == pytest.approx(geometry.extrapolation(0.0966, 0.0576, 0.0186))
 
     # two earlier points off the arc's grid line give the nearer one alone
     off = Arc(CELL, "D", 1, "tt", 0.0966, 0.0576)
-    assert len(flow_for(spec).prior(off, previous).contours) == 1
+    assert len(flow_for(spec).prediction(off, previous).contours) == 1
 
     other = traced([(30.0, 150.0, 10.0), (60.0, 140.0, 40.0)], constrained=0.0966)
-    prior = flow_for(spec, {(CELL, "D", 1, 0.0966, 0.0186): other}).prior(arc, previous)
-    assert prior.source == "corner" and prior.contours == [other] and prior.scale == 1
+    prior = flow_for(spec, {(CELL, "D", 1, 0.0966, 0.0186): other}).prediction(arc, previous)
+    assert prior.source == "scaled" and prior.contours == [other] and prior.scale == 1
 
     halving = copy.deepcopy(spec)
     halving["contour"]["search"] = "halving"
-    prior = flow_for(halving, {(CELL, "D", 1, 0.0966, 0.0186): other}).prior(arc, previous)
+    prior = flow_for(halving, {(CELL, "D", 1, 0.0966, 0.0186): other}).prediction(arc, previous)
     assert prior.source == "grid" and prior.contours == [one] and prior.reach == 0.0
-    assert flow_for(spec).prior(arc, None) is None
+    assert flow_for(spec).prediction(arc, None) is None
 
 
 def test_rays_only_the_prior_covers_are_chained_from_the_root(kit, spec, tmp_path):
     arc = Arc(CELL, "D", 1, "tt", 0.0186, 0.0186)
     tracer = Tracer(kit, spec, CELL, arc, tmp_path, None)
     prior_contour = traced([(40.0, 110.0, 10.0), (50.0, 105.0, 30.0), (60.0, 100.0, 50.0)], written=50.0)
-    prior = Prior([prior_contour])
+    prior = Prediction([prior_contour])
     tasks = tracer.ray_tasks([40.0, 50.0, 60.0, 85.0], prior, first=2)
     by_angle = {t.angle: t for t in tasks}
     assert by_angle[85.0].source == "cold" and by_angle[85.0].known == 1
@@ -316,11 +319,11 @@ def test_halving_search_keeps_the_old_brackets(kit, spec, tmp_path):
     arc = Arc(CELL, "D", 1, "tt", 0.0186, 0.0186)
     tracer = Tracer(kit, halving, CELL, arc, tmp_path, None)
     prior_contour = traced([(40.0, 110.0, 10.0), (50.0, 105.0, 30.0), (60.0, 100.0, 50.0)], written=50.0)
-    tasks = tracer.ray_tasks([40.0, 50.0, 60.0], Prior([prior_contour]))
+    tasks = tracer.ray_tasks([40.0, 50.0, 60.0], Prediction([prior_contour]))
     warm = halving["contour"]["warm_bracket_ps"] * PS
     for task in tasks:
         assert task.base == -1 and task.hi - task.lo == pytest.approx(2 * warm)
-        assert (task.lo + task.hi) / 2 == pytest.approx(contours.interpolate_distance(prior_contour, task.angle))
+        assert (task.lo + task.hi) / 2 == pytest.approx(geometry.interpolate_distance(prior_contour, task.angle))
 
 
 def test_predicted_and_halving_searches_agree_on_the_cell(kit, spec, tmp_path):
@@ -350,9 +353,9 @@ def test_full_contour_from_a_full_prior_is_refined_on_its_own(kit, spec, tmp_pat
     and asymptote rules hold, rather than taking the other's refined angles and filling max_rays."""
     hyperbola = "s > 100e-12 and h > -20e-12 and (s - 100e-12)*(h + 20e-12) > 9e-22"
     arc = Arc(CELL, "D", 1, "tt", 0.0186, 0.0186)
-    first = Tracer(kit, spec, CELL, arc, tmp_path / "first", None, analytic=hyperbola).full()
+    first = Tracer(kit, spec, CELL, arc, tmp_path / "first", None, analytic=hyperbola).trace_whole()
     second = Tracer(kit, spec, CELL, arc, tmp_path / "second", None, analytic=hyperbola)
-    contour = second.full(None, Prior([first], source="corner"))
+    contour = second.trace_whole(None, Prediction([first], source="scaled"))
     chord = spec["contour"]["chord_ps"] * PS
     angles = sorted(contour.rays)
     assert spec["contour"]["rays"] < len(angles) <= spec["contour"]["max_rays"] + spec["contour"]["knee_iterations"]
@@ -360,7 +363,7 @@ def test_full_contour_from_a_full_prior_is_refined_on_its_own(kit, spec, tmp_pat
     assert abs(contour.rays[angles[-1]][2] - contour.s_ind) <= chord
     sources = contour.sources
     # the axes and the root ray are carried; the rest of the fan and every ray beyond it are chained
-    assert sources["corner"]["points"] == 3 and sources["chain"]["points"] >= spec["contour"]["rays"] - 1
+    assert sources["scaled"]["points"] == 3 and sources["chain"]["points"] >= spec["contour"]["rays"] - 1
 
 
 # refinement that stops early
@@ -376,7 +379,7 @@ def test_refinement_stopped_by_max_rays_is_unconverged(kit, spec, tmp_path, max_
     arc = Arc(CELL, "D", 1, "tt", 0.0186, 0.0186)
     tracer = Tracer(kit, tight, CELL, arc, tmp_path, None, analytic=HYPERBOLA)
     with pytest.raises(NotConverged) as caught:
-        tracer.full()
+        tracer.trace_whole()
     print(caught.value)
     rays = tight["contour"]["max_rays"]
     assert str(caught.value).startswith(f"{arc.name}: refinement stopped by max_rays = {rays} at {rays} rays")
@@ -396,13 +399,13 @@ def test_flow_stores_a_refinement_stopped_early_as_unconverged(spec, tmp_path):
 def test_refinement_within_the_spec_max_rays_converges(kit, spec, tmp_path):
     arc = Arc(CELL, "D", 1, "tt", 0.0186, 0.0186)
     tracer = Tracer(kit, spec, CELL, arc, tmp_path, None, analytic=HYPERBOLA)
-    tracer.first_round(contours.fan(spec["contour"]["rays"]))
+    tracer.first_round(geometry.fan(spec["contour"]["rays"]))
     tracer.refine()
     points = {a: (v[2], v[3]) for a, v in tracer.contour.rays.items()}
     print(f"refined to {len(points)} rays of at most {spec['contour']['max_rays']}")
     assert len(points) <= spec["contour"]["max_rays"]
     chord = spec["contour"]["chord_ps"] * PS
-    assert contours.open_gaps(points, tracer.contour.s_ind, tracer.contour.h_ind, chord) == []
+    assert geometry.open_gaps(points, tracer.contour.s_ind, tracer.contour.h_ind, chord) == []
 
 
 def ray_point(angle, distance):
