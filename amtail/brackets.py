@@ -61,7 +61,7 @@ def cold_axis(axis, relax):
 
 def predicted_axis(prediction, axis, relax, half):
     """An independent value half either side of its prediction."""
-    options = {"scale": prediction.scale, "source": prediction.source}
+    options = {"scale": prediction.scale, "source": f"{prediction.source}_axis"}
     if axis == SETUP_AXIS:
         value = prediction.value(lambda contour: contour.s_ind)
         return Task(FIXED, 0.0, relax, 1.0, 0.0, value - half, value + half, 0, SETUP_AXIS, **options)

@@ -117,7 +117,7 @@ def count_sources(sources, result, tasks, anchor):
     for index, task in enumerate(tasks):
         entry = sources.setdefault(task.source, {"transients": 0, "points": 0, "errors_ps": []})
         entry["transients"] += sum(1 for e in result.evaluations
-                                   if e.task == index and e.mode in (Mode.OUTER, Mode.INNER, Mode.SPLIT))
+                                   if e.task == index and e.mode in (Mode.OUTER_END, Mode.INNER_END, Mode.SPLIT))
     for point in result.points:
         task = tasks[point.task]
         entry = sources[task.source]
@@ -197,14 +197,14 @@ class Tracer:
     def half_width(self, source):
         """Starting half-width of a bracket in seconds, by source of prediction."""
         contour = self.spec["contour"]
-        if not self.predicted or source in ("grid", "scaled", "corner"):
+        if not self.predicted:
             return contour["warm_bracket_ps"] * PS
-        return contour["chord_bracket_ps"] * PS
+        return contour["half_width_ps"][source] * PS
 
     def axis_tasks(self, relax, prediction=None):
         if prediction is None:
             return [brackets.cold_axis(axis, relax) for axis in (SETUP_AXIS, HOLD_AXIS)]
-        half = self.half_width(prediction.source)
+        half = self.half_width(f"{prediction.source}_axis")
         return [brackets.predicted_axis(prediction, axis, relax, half) for axis in (SETUP_AXIS, HOLD_AXIS)]
 
     def ray_tasks(self, angles, prediction=None, first=0, root=None):

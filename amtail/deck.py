@@ -15,10 +15,18 @@ PS = 1e-12
 class Mode(IntEnum):
     """What an evaluation of the contour deck simulates."""
     REFERENCE = 0
-    OUTER = 1
-    INNER = 2
+    OUTER_END = 1
+    INNER_END = 2
     SPLIT = 3
     ANCHOR = 4
+
+
+class Next(IntEnum):
+    """What the contour deck does after judging an evaluation."""
+    JUDGE = 0
+    FIRST_TASK = 1
+    AGAIN = 2
+    NEXT_TASK = 3
 
 
 # task kinds of the contour deck
@@ -318,6 +326,7 @@ def deck_values(kit, spec, cell, arc, tasks, s_ind=0.0, h_ind=0.0, analytic=None
         "ANALYTIC_DELAY": analytic.expression if dry == 2 else "0",
         "ANALYTIC_LEVEL": analytic.level if dry == 2 else "1",
         "SPLIT_CLAMP": number(contour["split_clamp"]),
+        "SPLIT_CLOSE": number(contour["split_close"]),
         "CARRIED_REFERENCE": number(carried_reference),
         "S_IND": number(s_ind),
         "H_IND": number(h_ind),

@@ -98,15 +98,31 @@ class Flow:
         return Arc(cell, pin, captured, self.corner_name, x, y)
 
     def prediction(self, arc, traced):
-        """What the brackets of an arc are predicted from: the same point of the first corner, else the two
-        earlier points of its grid line extrapolated, else the one earlier point, else nothing. traced is
-        the wave predecessor's result at this corner."""
+        """What the brackets of an arc are predicted from. traced is the wave predecessor's result at this
+        corner, or None at the first point.
+
+        At a later corner of the predicted search this is the first corner's value at the same point plus
+        the difference between the two corners at the wave predecessor, and the first point is the first
+        corner's value scaled by the reference delays. Within the first corner, where the first corner has
+        no stored contour, and in the halving search, it is the grid rule."""
         predicted = self.spec["contour"]["search"] == "predicted"
-        first_corner = self.first_corner.get(arc.key)
         # the predicted search also extrapolates an earlier contour one span of its angles beyond its rays
         reach = 1.0 if predicted else 0.0
-        if predicted and first_corner is not None:
-            return Prediction([first_corner], (1.0,), "scaled", reach)
+        grid = self.grid_prediction(arc, traced, predicted, reach)
+        same = self.first_corner.get(arc.key)
+        if not predicted or same is None:
+            return grid
+        scaled = Prediction([same], (1.0,), "scaled", reach)
+        if traced is None or traced.contour is None:
+            return scaled
+        here = traced.contour
+        there = self.first_corner.get(here.arc.key)
+        if there is None:
+            return scaled
+        return Prediction([same, here, there], (1.0, 1.0, -1.0), "corner", reach, fallback=grid)
+
+    def grid_prediction(self, arc, traced, predicted, reach):
+        """The two earlier points of the arc's grid line extrapolated, else the one earlier point."""
         if traced is None or traced.contour is None:
             return None
         nearer, farther = traced.contour, traced.predecessor

@@ -25,9 +25,10 @@ SCHEMA = {
         "anchor_offset_ps": (float, 1.0, 1000.0),
         "outer_margin_ps": (float, 1.0, 5000.0),
         "warm_bracket_ps": (float, 0.1, 1000.0),
-        "chord_bracket_ps": (float, 0.1, 1000.0),
+        "half_width_ps": (dict, None, None),
         "search": (str, None, None),
         "split_clamp": (float, 0.0, 0.5),
+        "split_close": (float, 0.5, 1.0),
         "max_expansions": (int, 0, 30),
         "knee_rays": (int, 3, 9),
         "knee_iterations": (int, 1, 10),
@@ -61,6 +62,10 @@ SCHEMA = {
         "input_transition_ns": (float, 0.001, 10.0),
     },
 }
+
+# bracket sources of the predicted search, each with its starting half-width
+HALF_WIDTH = {source: (float, 0.01, 1000.0) for source in
+              ("chord", "asymptote", "chain", "grid", "grid_axis", "corner", "corner_axis", "scaled", "scaled_axis")}
 
 CORNER = {
     "process": (str, None, None),
@@ -381,6 +386,8 @@ def load(path="spec/amtail.toml"):
     spec = {}
     for section, rules in SCHEMA.items():
         spec[section] = check_table(f"{path}: {section}", data.get(section), rules)
+    spec["contour"]["half_width_ps"] = check_table(f"{path}: contour.half_width_ps", spec["contour"]["half_width_ps"],
+                                                   HALF_WIDTH)
 
     spec["corner"] = {}
     for name, table in data.get("corner", {}).items():

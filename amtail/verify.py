@@ -94,7 +94,7 @@ def pair_trials(tracer, s_pair, h_pair, relax):
     result, _ = tracer.run(tasks)
     rows = []
     for index, (name, s, h) in enumerate(trials):
-        found = [e for e in result.evaluations if e.task == index and e.mode == Mode.OUTER]
+        found = [e for e in result.evaluations if e.task == index and e.mode == Mode.OUTER_END]
         if len(found) != 1:
             raise ContourError(f"{tracer.arc.name}: pair trial {name} was not simulated once")
         rows.append({"trial": name, "s_ps": s / PS, "h_ps": h / PS, "passed": found[0].passed,

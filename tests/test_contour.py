@@ -348,3 +348,16 @@ def test_deck_numbers_must_be_finite(value):
         decks.number(value)
     with pytest.raises(NgspiceError, match="STEP is"):
         decks.render("contour.sp", {"STEP": value})
+
+
+def test_deck_state_table_matches_the_python_names():
+    """The one-line table above the contour deck's state block names each mode and next value as the
+    Mode and Next enums do."""
+    lines = [line for line in (decks.DECKS / "contour.sp").read_text().splitlines() if line.startswith("* mode 0 ")]
+    assert len(lines) == 1
+    table = {}
+    for part in lines[0][2:].split(" | "):
+        word, rest = part.split(" ", 1)
+        table[word] = {int(entry.split(" ", 1)[0]): entry.split(" ", 1)[1] for entry in rest.split(", ")}
+    for word, states in (("mode", decks.Mode), ("next", decks.Next)):
+        assert table[word] == {state.value: state.name.lower().replace("_", " ") for state in states}, word

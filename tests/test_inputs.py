@@ -53,6 +53,12 @@ def test_spec_loads():
     ('full_contours = "kit"', 'full_contours = "all"', "full_contours"),
     ('search = "predicted"', 'search = "secant"', "contour.search: 'secant' is not one of"),
     ("split_clamp = 0.45", "split_clamp = 0.51", "split_clamp"),
+    ("split_close = 0.9", "split_close = 1.01", "split_close: 1.01 is outside"),
+    ("split_close = 0.9", "split_close = 0.49", "split_close: 0.49 is outside"),
+    ("chord = 1.2", "chord = 0.009", "contour.half_width_ps.chord: 0.009 is outside"),
+    ("chord = 1.2", "chords = 1.2", "contour.half_width_ps.chords: unknown key"),
+    ("scaled_axis = 6.0", "", "contour.half_width_ps.scaled_axis: missing"),
+    ("corner_axis = 2.2", 'corner_axis = "2.2"', "contour.half_width_ps.corner_axis: expected"),
     ('corners = ["tt", "ss", "ff"]', 'corners = ["tt", "ss", "sf"]', "profiles.ci.corners: sf has no corner entry"),
 ])
 def test_spec_errors_name_the_key(tmp_path, old, new, key):
@@ -61,6 +67,8 @@ def test_spec_errors_name_the_key(tmp_path, old, new, key):
 
 
 def test_spec_limits_just_inside_pass(tmp_path):
+    assert specs.load(edited(tmp_path, "split_close = 0.9", "split_close = 1.0"))["contour"]["split_close"] == 1.0
+    assert specs.load(edited(tmp_path, "chord = 1.2", "chord = 0.01"))["contour"]["half_width_ps"]["chord"] == 0.01
     assert specs.load(edited(tmp_path, "max_steps = 20", "max_steps = 60"))["contour"]["max_steps"] == 60
     assert specs.load(edited(tmp_path, "tolerance_ps = 0.1", "tolerance_ps = 0.001"))["contour"]["tolerance_ps"] == 0.001
 

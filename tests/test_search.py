@@ -17,6 +17,7 @@ from amtail.flow import Flow, Traced
 
 CELL = "sg13g2_dfrbp_1"
 # the dry deck's reference delay is 100 ps, so a 10% push-out puts the limit at 110 ps
+REFERENCE_PS = 100.0
 LIMIT_PS = 110.0
 
 
@@ -42,31 +43,50 @@ def late_line(root_ps, slope=2.0, window_ps=1000.0):
     return f"{inside}*({LIMIT_PS}e-12 + {slope}*({root_ps}e-12 - s)) - (1 - {inside})"
 
 
+def push_out(root_ps, pole_ps=100.0, window_ps=1000.0):
+    """A delay whose push-out beyond the reference is inversely proportional to the distance from a pole,
+    crossing the limit at root_ps, and capturing nothing further than window_ps inside the root."""
+    scale = (LIMIT_PS - REFERENCE_PS) * (root_ps - pole_ps)
+    inside = f"(s gt {max(root_ps - window_ps, pole_ps + 1e-3)}e-12)"
+    return f"{inside}*({REFERENCE_PS}e-12 + {scale}e-24/(s - {pole_ps}e-12)) - (1 - {inside})"
+
+
 def splits(result, task=0):
     return [e for e in result.evaluations if e.task == task and e.mode == 3]
 
 
-def replay(result, lo_ps, hi_ps, spec, task=0):
-    """Check every split of one task against the rule: the Illinois point where the pass end is within
-    the limit and the fail end captured late, the midpoint otherwise."""
-    clamp = spec["contour"]["split_clamp"] * spec["contour"]["tolerance_ps"]
+def replay(result, spec, task=0):
+    """Check every split of one task against the rule and return their count: regula falsi with the
+    Illinois weights on the reciprocal of the push-out where the pass end captured later than the
+    reference and the fail end beyond the limit, clamped inside the bracket and moved out to close it near
+    an end, and the midpoint otherwise."""
+    tolerance = spec["contour"]["tolerance_ps"]
+    clamp = spec["contour"]["split_clamp"] * tolerance
+    close = spec["contour"]["split_close"] * tolerance
     ends = {}
     for e in result.evaluations:
         if e.task != task or e.mode not in (1, 2):
             continue
         captured = e.delay > 0 and e.final > 0.6
         ends["hi" if e.passed else "lo"] = (e.s / PS, e.delay / PS if captured else -1.0)
+    assert set(ends) == {"lo", "hi"}, f"task {task} has ends {sorted(ends)}"
     (lo, d_lo), (hi, d_hi) = ends["lo"], ends["hi"]
     weights = {"lo": 1.0, "hi": 1.0}
     last = None
     for e in splits(result, task):
         s = e.s / PS
-        straddle = 0 < d_hi <= LIMIT_PS < d_lo
+        # a pass end passed, so it lies within the limit however its delay was rounded
+        straddle = REFERENCE_PS < d_hi and LIMIT_PS < d_lo
         if straddle:
-            ga, gb = (d_lo - LIMIT_PS) * weights["lo"], (d_hi - LIMIT_PS) * weights["hi"]
+            g = lambda d: -1.0 / (d - REFERENCE_PS) + 1.0 / (LIMIT_PS - REFERENCE_PS)
+            ga, gb = g(d_lo) * weights["lo"], g(d_hi) * weights["hi"]
             expected = (lo * gb - hi * ga) / (gb - ga)
             width = min(clamp, (hi - lo) / 2)
             expected = min(max(expected, lo + width), hi - width)
+            if hi - expected < close < expected - lo:
+                expected = hi - close
+            elif expected - lo < close < hi - expected:
+                expected = lo + close
         else:
             expected = (lo + hi) / 2
         assert e.secant == straddle, f"split at {s} ps: secant {e.secant}, straddle {straddle}"
@@ -87,15 +107,18 @@ def replay(result, lo_ps, hi_ps, spec, task=0):
 
 
 @pytest.mark.parametrize("lo_ps, hi_ps", [(110.0, 124.0), (116.0, 130.0)])
-def test_split_lands_on_a_straight_push_out_from_either_side(kit, spec, tmp_path, lo_ps, hi_ps):
-    # the fail end's push-out is 2.5 times the pass end's in one case and 0.4 times in the other
-    result = axis_run(kit, spec, tmp_path, late_line(120.03), lo_ps, hi_ps)
+def test_split_lands_on_an_inverse_push_out_from_either_side(kit, spec, tmp_path, lo_ps, hi_ps):
+    # the fail end lies 10.03 ps inside the root in one case and 4.03 ps in the other; on a push-out
+    # inversely proportional to the distance from a pole the first split lands on the root
+    result = axis_run(kit, spec, tmp_path, push_out(120.03), lo_ps, hi_ps)
     first = splits(result)[0]
     assert first.secant
     assert first.s / PS == pytest.approx(120.03, abs=1e-3)
     assert first.s / PS != pytest.approx((lo_ps + hi_ps) / 2, abs=1.0)
-    replay(result, lo_ps, hi_ps, spec)
-    assert result.points[0].s_pass / PS - result.points[0].s_fail / PS <= spec["contour"]["tolerance_ps"] + 1e-9
+    assert replay(result, spec) == 2
+    point = result.points[0]
+    assert point.s_fail / PS <= 120.03 + 1e-6 <= point.s_pass / PS + 2e-6
+    assert point.s_pass / PS - point.s_fail / PS <= spec["contour"]["tolerance_ps"] + 1e-9
 
 
 def test_ends_on_one_side_of_the_limit_give_the_midpoint(kit, spec, tmp_path):
@@ -103,26 +126,45 @@ def test_ends_on_one_side_of_the_limit_give_the_midpoint(kit, spec, tmp_path):
     result = axis_run(kit, spec, tmp_path, "105e-12", 110.0, 124.0, level="s > 120.03e-12")
     assert splits(result) and not any(e.secant for e in splits(result))
     assert splits(result)[0].s / PS == pytest.approx(117.0, abs=1e-6)
-    replay(result, 110.0, 124.0, spec)
+    replay(result, spec)
 
 
-@pytest.mark.parametrize("root_ps, expected_ps", [(123.99, 124.0 - 0.045), (110.01, 110.0 + 0.045)])
-def test_split_next_to_an_end_is_clamped_inside_the_bracket(kit, spec, tmp_path, root_ps, expected_ps):
-    assert spec["contour"]["split_clamp"] * spec["contour"]["tolerance_ps"] == pytest.approx(0.045)
-    result = axis_run(kit, spec, tmp_path, late_line(root_ps), 110.0, 124.0)
+def test_pass_end_at_the_reference_gives_the_midpoint(kit, spec, tmp_path):
+    # the pass end's delay equals the reference, so its push-out has no reciprocal
+    delay = f"(s gt 120.03e-12)*{REFERENCE_PS}e-12 + (1 - (s gt 120.03e-12))*120e-12"
+    result = axis_run(kit, spec, tmp_path, delay, 110.0, 124.0)
+    assert splits(result)[0].s / PS == pytest.approx(117.0, abs=1e-6) and not splits(result)[0].secant
+    replay(result, spec)
+
+
+@pytest.mark.parametrize("root_ps, expected_ps", [(123.99, 124.0 - 0.09), (110.01, 110.0 + 0.09)])
+def test_split_next_to_an_end_moves_out_to_close_the_bracket(kit, spec, tmp_path, root_ps, expected_ps):
+    assert spec["contour"]["split_close"] * spec["contour"]["tolerance_ps"] == pytest.approx(0.09)
+    result = axis_run(kit, spec, tmp_path, push_out(root_ps), 110.0, 124.0)
     first = splits(result)[0]
     assert first.secant and first.s / PS == pytest.approx(expected_ps, abs=1e-6)
-    replay(result, 110.0, 124.0, spec)
+    assert replay(result, spec) == 1
+
+
+def test_split_in_a_narrow_bracket_is_clamped_inside_it(kit, spec, tmp_path):
+    # the bracket is 0.12 ps wide and the root 0.005 ps inside its pass end, so the split is clamped
+    # 0.045 ps inside that end and too near the fail end to move out
+    assert spec["contour"]["split_clamp"] * spec["contour"]["tolerance_ps"] == pytest.approx(0.045)
+    result = axis_run(kit, spec, tmp_path, push_out(120.065), 119.95, 120.07)
+    first = splits(result)[0]
+    assert first.secant and first.s / PS == pytest.approx(120.07 - 0.045, abs=1e-6)
+    replay(result, spec)
 
 
 def test_trial_that_does_not_capture_falls_back_to_halving(kit, spec, tmp_path):
     # nothing is captured more than 1.5 ps inside the root, so the first splits halve
-    result = axis_run(kit, spec, tmp_path, late_line(120.03, window_ps=1.5), 100.0, 130.0)
+    result = axis_run(kit, spec, tmp_path, push_out(120.03, window_ps=1.5), 100.0, 130.0)
     first = splits(result)[0]
     assert not first.secant and first.s / PS == pytest.approx(115.0, abs=1e-6)
-    count = replay(result, 100.0, 130.0, spec)
+    count = replay(result, spec)
     assert any(e.secant for e in splits(result)), "the split never came from the push-out once both ends captured"
-    assert count < 12
+    # halving alone would need 9 splits to narrow 30 ps to 0.1 ps
+    assert count < 9
 
 
 @pytest.mark.parametrize("lo_ps, hi_ps, mode", [(125.0, 129.0, 2), (105.0, 110.0, 1)])
@@ -149,6 +191,7 @@ def test_latch_hold_task_always_halves(kit, spec, tmp_path):
     result, _ = tracer.run([task])
     assert splits(result) and not any(e.secant for e in splits(result))
     assert splits(result)[0].s / PS == pytest.approx(117.0, abs=1e-6)
+    assert [round(e.s / PS, 6) for e in splits(result)[:3]] == [117.0, 120.5, 118.75]
 
 
 def test_carried_bracket_is_scaled_and_a_chained_one_counted_from_its_base(kit, spec, tmp_path):
@@ -276,6 +319,51 @@ def test_prior_prefers_the_other_corner_then_a_grid_line(spec):
     assert flow_for(spec).prediction(arc, None) is None
 
 
+def test_later_corner_adds_the_difference_at_the_wave_predecessor(spec):
+    # tt at the point: S_ind 140 ps, H_ind -10 ps; tt at the predecessor 120 and -30; ss at the
+    # predecessor 150 and -35; so ss at the point is predicted at 170 and -15 ps
+    arc = Arc(CELL, "D", 1, "ss", 0.0966, 0.0186)
+    tt_point = traced([(30.0, 150.0, 20.0), (60.0, 140.0, 40.0)], s_ind=140.0, h_ind=-10.0, constrained=0.0966)
+    tt_before = traced([(30.0, 130.0, 10.0), (60.0, 120.0, 25.0)], s_ind=120.0, h_ind=-30.0, constrained=0.0576)
+    ss_before = traced([(30.0, 170.0, 5.0), (60.0, 160.0, 30.0)], s_ind=150.0, h_ind=-35.0, constrained=0.0576)
+    first_corner = {tt_point.arc.key: tt_point, tt_before.arc.key: tt_before}
+    flow = flow_for(spec, first_corner)
+
+    prediction = flow.prediction(arc, Traced(ss_before))
+    assert prediction.source == "corner" and prediction.contours == [tt_point, ss_before, tt_before]
+    assert prediction.weights == (1.0, 1.0, -1.0) and prediction.scale == 0 and prediction.reference == 0.0
+    assert prediction.value(lambda c: c.s_ind) / PS == pytest.approx(170.0)
+    assert prediction.value(lambda c: c.h_ind) / PS == pytest.approx(-15.0)
+    expected = sum(w * geometry.interpolate_distance(c, 45.0) for w, c in ((1, tt_point), (1, ss_before), (-1, tt_before)))
+    assert prediction.distance(45.0) == pytest.approx(expected)
+    assert prediction.fallback.source == "grid" and prediction.fallback.contours == [ss_before]
+
+    # the first point is scaled by the reference delays, and so is a point whose tt predecessor is missing
+    first = flow.prediction(arc, None)
+    assert first.source == "scaled" and first.contours == [tt_point] and first.scale == 1
+    assert flow_for(spec, {tt_point.arc.key: tt_point}).prediction(arc, Traced(ss_before)).source == "scaled"
+
+    # without tt's same point, and in the halving search, the grid rule holds
+    assert flow_for(spec, {tt_before.arc.key: tt_before}).prediction(arc, Traced(ss_before)).source == "grid"
+    halving = copy.deepcopy(spec)
+    halving["contour"]["search"] = "halving"
+    assert flow_for(halving, first_corner).prediction(arc, Traced(ss_before)).contours == [ss_before]
+
+
+def test_corner_bracket_starts_from_its_own_half_width(kit, spec, tmp_path):
+    tt_point = traced([(30.0, 150.0, 20.0), (60.0, 140.0, 40.0)], s_ind=140.0, h_ind=-10.0, written=45.0)
+    prediction = Prediction([tt_point, tt_point, tt_point], (1.0, 1.0, -1.0), "corner", 1.0)
+    arc = Arc(CELL, "D", 1, "ss", 0.0186, 0.0186)
+    tracer = Tracer(kit, spec, CELL, arc, tmp_path, None)
+    setup, hold = tracer.axis_tasks(tracer.relax(), prediction)
+    widths = spec["contour"]["half_width_ps"]
+    assert setup.source == hold.source == "corner_axis" and setup.scale == 0
+    assert (setup.hi - setup.lo) / 2 / PS == pytest.approx(widths["corner_axis"])
+    assert (setup.hi + setup.lo) / 2 / PS == pytest.approx(140.0)
+    (root,) = tracer.ray_tasks([45.0], prediction)
+    assert root.source == "corner" and (root.hi - root.lo) / 2 / PS == pytest.approx(widths["corner"])
+
+
 def test_rays_only_the_prior_covers_are_chained_from_the_root(kit, spec, tmp_path):
     arc = Arc(CELL, "D", 1, "tt", 0.0186, 0.0186)
     tracer = Tracer(kit, spec, CELL, arc, tmp_path, None)
@@ -285,11 +373,11 @@ def test_rays_only_the_prior_covers_are_chained_from_the_root(kit, spec, tmp_pat
     by_angle = {t.angle: t for t in tasks}
     assert by_angle[85.0].source == "cold" and by_angle[85.0].known == 1
     root = by_angle[50.0]
-    warm = spec["contour"]["warm_bracket_ps"] * PS
+    widths = spec["contour"]["half_width_ps"]
     assert root.source == "grid" and root.base == -1
-    assert (root.hi - root.lo) == pytest.approx(2 * warm)
+    assert (root.hi - root.lo) == pytest.approx(2 * widths["grid"] * PS)
     index = {t.angle: 2 + i for i, t in enumerate(tasks)}
-    chord = spec["contour"]["chord_bracket_ps"] * PS
+    chord = widths["chain"] * PS
     for angle in (40.0, 60.0):
         task = by_angle[angle]
         assert task.source == "chain" and task.base == index[50.0] and task.base < index[angle]
@@ -300,7 +388,7 @@ def test_rays_only_the_prior_covers_are_chained_from_the_root(kit, spec, tmp_pat
 
 def test_ray_beyond_the_outermost_one_starts_on_the_asymptote(kit, spec, tmp_path):
     # anchor 50 ps below and left of the independent values: at 10 degrees the hold line h = H_ind lies
-    # 50 / sin(10) = 287.94 ps out, and 2 ps of hold is 11.52 ps along the ray; at 85 degrees the setup
+    # 50 / sin(10) = 287.94 ps out, and 2.6 ps of hold is 14.97 ps along the ray; at 85 degrees the setup
     # line lies 50 / cos(85) = 573.69 ps out
     arc = Arc(CELL, "D", 1, "tt", 0.0186, 0.0186)
     tracer = Tracer(kit, spec, CELL, arc, tmp_path, None)
@@ -309,7 +397,8 @@ def test_ray_beyond_the_outermost_one_starts_on_the_asymptote(kit, spec, tmp_pat
     low, high = tracer.ray_tasks([10.0, 85.0])
     assert low.source == high.source == "asymptote"
     assert (low.lo + low.hi) / 2 / PS == pytest.approx(287.939, abs=1e-3)
-    assert (low.hi - low.lo) / 2 / PS == pytest.approx(11.518, abs=1e-3)
+    assert spec["contour"]["half_width_ps"]["asymptote"] == 2.6
+    assert (low.hi - low.lo) / 2 / PS == pytest.approx(14.973, abs=1e-3)
     assert (high.lo + high.hi) / 2 / PS == pytest.approx(573.686, abs=1e-3)
 
 
@@ -344,8 +433,10 @@ def test_predicted_and_halving_searches_agree_on_the_cell(kit, spec, tmp_path):
         counts[search] = result.count
         print(f"{search}: {result.count} transients, points {found[search]}")
     tolerance = spec["contour"]["tolerance_ps"]
-    for (s1, h1), (s2, h2) in zip(found["predicted"], found["halving"]):
+    assert len(found["predicted"]) == len(found["halving"]) == 2
+    for (s1, h1), (s2, h2) in zip(found["predicted"], found["halving"], strict=True):
         assert abs(s1 - s2) <= tolerance + 1e-9 and abs(h1 - h2) <= tolerance + 1e-9
+    assert counts["predicted"] < counts["halving"], f"transients {counts}"
 
 
 def test_full_contour_from_a_full_prior_is_refined_on_its_own(kit, spec, tmp_path):
@@ -362,8 +453,9 @@ def test_full_contour_from_a_full_prior_is_refined_on_its_own(kit, spec, tmp_pat
     assert abs(contour.rays[angles[0]][3] - contour.h_ind) <= chord
     assert abs(contour.rays[angles[-1]][2] - contour.s_ind) <= chord
     sources = contour.sources
-    # the axes and the root ray are carried; the rest of the fan and every ray beyond it are chained
-    assert sources["scaled"]["points"] == 3 and sources["chain"]["points"] >= spec["contour"]["rays"] - 1
+    # the axes and the root ray are scaled; the rest of the fan and every ray beyond it are chained
+    assert sources["scaled_axis"]["points"] == 2 and sources["scaled"]["points"] == 1
+    assert sources["chain"]["points"] == spec["contour"]["rays"] - 1
 
 
 # refinement that stops early
@@ -371,7 +463,7 @@ def test_full_contour_from_a_full_prior_is_refined_on_its_own(kit, spec, tmp_pat
 HYPERBOLA = "s > 100e-12 and h > -20e-12 and (s - 100e-12)*(h + 20e-12) > 9e-22"
 
 
-@pytest.mark.parametrize("max_rays, gap", [(None, "6.011"), (33, "0.546")])
+@pytest.mark.parametrize("max_rays, gap", [(None, "6.011"), (33, "0.549")])
 def test_refinement_stopped_by_max_rays_is_unconverged(kit, spec, tmp_path, max_rays, gap):
     # the hyperbola needs 34 rays, so 33 leaves a gap just over chord_ps next to the setup axis
     tight = copy.deepcopy(spec)

@@ -38,6 +38,7 @@ let tstep = @STEP@
 let offset = @ANCHOR_OFFSET@
 let dry = @DRY@
 let clampf = @SPLIT_CLAMP@
+let closef = @SPLIT_CLOSE@
 let cref = @CARRIED_REFERENCE@
 
 * levels of the data pulse
@@ -50,6 +51,7 @@ let ntask = @NTASK@
 @TASKS@
 
 * state
+* mode 0 reference, 1 outer end, 2 inner end, 3 split, 4 anchor | next 0 judge, 1 first task, 2 again, 3 next task
 let dref = 0
 let mode = 0
 let k = 0
@@ -107,17 +109,20 @@ while running > 0 and neval < maxeval
   let split = 0
   if mode = 3
     let u = (lo + hi)/2
-    * regula falsi with the Illinois weights, only when the pass end is within the limit and the fail
-    * end captured late with a finite delay; clamped a fraction of the tolerance inside the bracket
-    if t_secant[k] > 0 and lok > 0 and hok > 0
-      let ga = (dlo - limit)*wlo
-      let gb = (dhi - limit)*whi
+    * Regula falsi with the Illinois weights on the reciprocal of the push-out beyond the reference,
+    * which is close to linear in the skew near the contour. It needs the fail end captured late and
+    * the pass end later than the reference.
+    if t_secant[k] > 0 and lok > 0 and hok > 0 and dhi > dref
+      let gl = -1/(limit - dref)
+      let ga = (-1/(dlo - dref) - gl)*wlo
+      let gb = (-1/(dhi - dref) - gl)*whi
       let u = (lo*gb - hi*ga)/(gb - ga)
       let reach = abs(ds)
       if abs(dh) > reach
         let reach = abs(dh)
       end
-      let cl = clampf*tol/reach
+      let tolu = tol/reach
+      let cl = clampf*tolu
       if cl > (hi - lo)/2
         let cl = (hi - lo)/2
       end
@@ -126,6 +131,14 @@ while running > 0 and neval < maxeval
       end
       if u > hi - cl
         let u = hi - cl
+      end
+      * a split near one end moves out to where the next evaluation can close the bracket
+      let cw = closef*tolu
+      if hi - u < cw and u - lo > cw
+        let u = hi - cw
+      end
+      if u - lo < cw and hi - u > cw
+        let u = lo + cw
       end
       let split = 1
     end
@@ -326,6 +339,7 @@ while running > 0 and neval < maxeval
   end
 
   * print the evaluation
+  * echo keeps six significant digits, so every time goes out in ps as integer and fraction parts
   let sps = s*1e12
   let hps = h*1e12
   let dps = delay*1e12
