@@ -10,6 +10,7 @@ from pathlib import Path
 from . import gates as gatelib
 from . import kit as kits
 from . import liberty
+from . import measure
 from . import ngspice
 from . import results as stored
 from . import schema
@@ -129,7 +130,7 @@ def run(arguments):
         kept = checked(spec, flow.kit, arguments.profile, corner, flow.run(arcs_module), arguments.pending)
         found, kit_rows = gatelib.judge_contours(spec, flow.kit, kept)
         library = write_library(spec, flow.kit, arguments.profile, corner, kept, build)
-        more, rows = gatelib.judge_library(
+        more, rows = measure.judge_library(
             spec, flow.kit, corner, kept, library, build / "paths" / corner, flow.stage_seconds, flow.cache,
             profile, arguments.jobs)
         found += more
@@ -175,7 +176,7 @@ def liberty_command(arguments):
         library = write_library(spec, kit, arguments.profile, corner, kept, arguments.build)
         written.append(str(library))
         if arguments.check:
-            found, _ = gatelib.judge_library(spec, kit, corner, kept, library,
+            found, _ = measure.judge_library(spec, kit, corner, kept, library,
                                              Path(arguments.build) / "paths" / f"{corner}-check", {},
                                              Path(arguments.build) / "cache", profile, cores())
             status = max(status, gatelib.verdict(found, arguments.pending))
@@ -275,7 +276,7 @@ def probe_command(arguments):
     for cell in profile["cells"]:
         for pin in spec["cells"][cell]["data"]:
             for captured, x, y in points:
-                rows = gatelib.probe_point(spec, kit, corner, cell, pin, captured, x, y, library,
+                rows = measure.probe_point(spec, kit, corner, cell, pin, captured, x, y, library,
                                            Path(arguments.build) / "probe" / corner, Path(arguments.build) / "cache")
                 for row in rows:
                     failed += not row["passed"]

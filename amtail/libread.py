@@ -148,3 +148,15 @@ def table(group):
     index_1 = numbers(group.complex["index_1"][0][0]) if "index_1" in group.complex else None
     index_2 = numbers(group.complex["index_2"][0][0]) if "index_2" in group.complex else None
     return index_1, index_2, values
+
+
+def timing_tables(library, cell, pin, related):
+    """Tables of one pin's timing groups against a related pin, keyed by timing type and table kind."""
+    group = library.one("cell", cell).one("pin", pin)
+    tables = {}
+    for timing in group.find("timing"):
+        if timing.attributes.get("related_pin", "").strip('"') != related:
+            continue
+        for table_group in timing.groups:
+            tables[(timing.attributes.get("timing_type"), table_group.kind)] = table(table_group)
+    return tables

@@ -9,6 +9,7 @@ from amtail import contour as contours
 from amtail import spec as specs
 from amtail import gates
 from amtail import liberty
+from amtail import measure
 from amtail import verify
 from amtail.contour import Arc, Contour
 from amtail.deck import PS, Evaluation
@@ -112,7 +113,7 @@ def test_writer_puts_picoseconds_into_library_units(kit, spec, tmp_path):
                                "arcs": [arc, dict(arc, pin="Q_N")]}}
     path = liberty.write(tmp_path / "test.lib", kit, spec, "tt", profile,
                          {"sg13g2_dfrbp_1": {"D": written_entry(values)}}, arcs, "test library")
-    library, tables = gates.written_tables(path, "sg13g2_dfrbp_1", "D", "CLK")
+    library, tables = measure.written_tables(path, "sg13g2_dfrbp_1", "D", "CLK")
     assert library.attributes["time_unit"] == "1ns"
     index_1, index_2, setup_rise = tables[("setup_rising", "rise_constraint")]
     assert index_1 == [0.0186, 0.0966] and index_2 == [0.0186]
@@ -170,7 +171,7 @@ def test_offgrid_values_count_the_margin(kit, spec, tmp_path):
 
     # halfway along the data axis at the first clock value: (100 + 140) / 2 + 1 and (-10 - 5) / 2
     entry["offgrid"] = [off_point(1, [121.0, -7.5])]
-    rows = gates.offgrid_values(path, "sg13g2_dfrbp_1", "D", "CLK", entry, kit.time_unit)
+    rows = measure.offgrid_values(path, "sg13g2_dfrbp_1", "D", "CLK", entry, kit.time_unit)
     assert [r["kind"] for r in rows] == ["setup_rising", "hold_rising"]
     assert rows[0]["table_ps"] == pytest.approx(121.5) and rows[0]["pair_table_ps"] == pytest.approx(121.0)
     assert rows[1]["gap_ps"] == pytest.approx(0.5) and rows[1]["pair_gap_ps"] == pytest.approx(0.0)
@@ -181,14 +182,14 @@ def test_offgrid_values_count_the_margin(kit, spec, tmp_path):
 
 def test_contour_tables_interpolate_off_the_grid_and_refuse_a_hole():
     entry = two_by_two()
-    tables = gates.contour_tables(entry)
+    tables = measure.contour_tables(entry)
     index_1, index_2, values = tables[(1, "setup")]
     assert index_1 == [0.0186, 0.0966] and values == [[101.0, 111.0], [141.0, 154.0]]
     entry["grid"].pop()
     with pytest.raises(GateError, match="missing"):
-        gates.contour_tables(entry)
+        measure.contour_tables(entry)
     with pytest.raises(GateError, match="no pair_ps"):
-        gates.contour_tables({"grid": [{"captured": 1, "constrained": 0, "related": 0, "contour": {"arc": "a"}}]})
+        measure.contour_tables({"grid": [{"captured": 1, "constrained": 0, "related": 0, "contour": {"arc": "a"}}]})
 
 
 def gap_row(gap, table="written", varied="hold", captured=1, value=10.0):
@@ -294,16 +295,16 @@ def test_bow_gates_just_past_their_limits(spec):
 def test_testbench_points_follow_the_captured_values_held():
     profile = {"testbench_points": [[0.0186, 0.0186], [0.0966, 0.0966]]}
     entry = two_by_two()
-    found = gates.testbench_points(profile, entry)
+    found = measure.testbench_points(profile, entry)
     assert [(p["captured"], p["constrained"], p["related"]) for p in found] == [
         (1, 0.0186, 0.0186), (1, 0.0966, 0.0966), (0, 0.0186, 0.0186), (0, 0.0966, 0.0966)]
 
     # a captured value left out of the library has no testbench points
     entry["grid"] = [p for p in entry["grid"] if p["captured"] == 1]
-    assert len(gates.testbench_points(profile, entry)) == 2
+    assert len(measure.testbench_points(profile, entry)) == 2
     entry["grid"] = [p for p in entry["grid"] if (p["constrained"], p["related"]) != (0.0966, 0.0966)]
     with pytest.raises(GateError, match="not a stored grid point"):
-        gates.testbench_points(profile, entry)
+        measure.testbench_points(profile, entry)
 
 
 def spread_row(difference):
@@ -430,14 +431,14 @@ def test_wrong_table_is_not_simulated(kit, spec, tmp_path, monkeypatch):
     point = {"captured": 1, "constrained": 0.0576, "related": 0.0186,
              "contour": dict(knee_line(), arc="sg13g2_dfrbp_1/D/c1/0.0576_0.0186")}
     trials, searched = [], []
-    monkeypatch.setattr(gates.verify, "pair_trials", lambda tracer, s, h, relax: trials.append((s / PS, h / PS)) or [
+    monkeypatch.setattr(measure.verify, "pair_trials", lambda tracer, s, h, relax: trials.append((s / PS, h / PS)) or [
         {"trial": t, "s_ps": s / PS, "h_ps": h / PS, "passed": True, "delay_ps": 250.0, "reference_ps": 240.0}
         for t in ("pair", "setup", "hold")])
 
     def needed(tracer, searches, half):
         searched.append([(v, f / PS, p / PS) for v, f, p in searches])
         return [(p - 0.05 * PS, p) for _, _, p in searches], 240e-12
-    monkeypatch.setattr(gates.verify, "needed_skews", needed)
+    monkeypatch.setattr(measure.verify, "needed_skews", needed)
     name = point["contour"]["arc"]
 
     def values(hold_table):
@@ -445,7 +446,7 @@ def test_wrong_table_is_not_simulated(kit, spec, tmp_path, monkeypatch):
                 {"arc": name, "kind": "hold_rising", "direct_ps": 10.0, "table_ps": hold_table, "pair_table_ps": 10.2}]
 
     # a table within its bound is simulated at its own values and searched at both tables
-    pairs, gaps = gates.check_offgrid_point(spec, kit, "tt", "sg13g2_dfrbp_1", "D", point, values(10.5), tmp_path, None)
+    pairs, gaps = measure.check_offgrid_point(spec, kit, "tt", "sg13g2_dfrbp_1", "D", point, values(10.5), tmp_path, None)
     assert trials == [pytest.approx((130.5, 10.5))] and all(r["passed"] for r in pairs)
     assert [(r["table"], r["varied"]) for r in gaps] == [("written", "hold"), ("written", "setup"),
                                                          ("contour pair", "hold"), ("contour pair", "setup")]
@@ -455,7 +456,7 @@ def test_wrong_table_is_not_simulated(kit, spec, tmp_path, monkeypatch):
     # one value past its bound fails the three trials and its written searches without a simulation
     trials.clear()
     searched.clear()
-    pairs, gaps = gates.check_offgrid_point(spec, kit, "tt", "sg13g2_dfrbp_1", "D", point, values(12.01), tmp_path, None)
+    pairs, gaps = measure.check_offgrid_point(spec, kit, "tt", "sg13g2_dfrbp_1", "D", point, values(12.01), tmp_path, None)
     assert trials == [] and len(pairs) == 3 and not any(r["passed"] for r in pairs)
     assert len(searched[0]) == 2 and [r["needed_ps"] is None for r in gaps] == [True, True, False, False]
     gate = gates.pair_gate("c", "D", pairs)
@@ -468,12 +469,12 @@ def test_wrong_table_is_not_simulated(kit, spec, tmp_path, monkeypatch):
     # a written setup below the independent setup leaves its hold search undecided
     searched.clear()
     low = [dict(values(10.5)[0], table_ps=104.0), values(10.5)[1]]
-    _, gaps = gates.check_offgrid_point(spec, kit, "tt", "sg13g2_dfrbp_1", "D", point, low, tmp_path, None)
+    _, gaps = measure.check_offgrid_point(spec, kit, "tt", "sg13g2_dfrbp_1", "D", point, low, tmp_path, None)
     assert gaps[0]["needed_ps"] is None and "no hold captures" in gaps[0]["note"]
 
     # off-grid values that lack the hold row cannot be simulated
     with pytest.raises(GateError, match="single setup and hold"):
-        gates.check_offgrid_point(spec, kit, "tt", "sg13g2_dfrbp_1", "D", point, values(10.5)[:1], tmp_path, None)
+        measure.check_offgrid_point(spec, kit, "tt", "sg13g2_dfrbp_1", "D", point, values(10.5)[:1], tmp_path, None)
 
 
 def test_pending_list_may_name_no_accuracy_check(tmp_path):

@@ -132,14 +132,14 @@ def test_publish_refuses_a_run_summary_of_another_record(tmp_path, capsys, chang
 
 
 def test_second_testbench_agrees_with_the_contour_deck(tmp_path):
-    from amtail import gates
+    from amtail import measure
     from amtail.kit import Kit
 
     spec = specs.load()
     entry = stored()["D"]
     point = [g for g in entry["grid"] if (g["captured"], g["i"], g["j"]) == (1, 0, 0)][0]
     print(f"both testbenches at {point['contour']['arc']}, written pair {point['contour']['written_ps']}")
-    rows = gates.spread_point(spec, Kit(spec["corner"]["tt"]), "tt", "sg13g2_dfrbp_1", "D", point, tmp_path,
+    rows = measure.spread_point(spec, Kit(spec["corner"]["tt"]), "tt", "sg13g2_dfrbp_1", "D", point, tmp_path,
                               BUILD / "cache")
     for row in rows:
         print(f"{row['varied']} at {row['fixed_ps']:.2f} ps: contour deck {row['contour_deck_ps']:.3f} ps, "
