@@ -242,12 +242,8 @@ def judge_library(spec, kit, corner, results, library, folder, stage_seconds, ca
     for cell, pin, entry, rows, offgrid, spread in plan:
         trials = [row for job in offgrid for row in job.result[0]]
         gaps = [row for job in offgrid for row in job.result[1]]
-        found.append(gates.offgrid_gate(cell, pin, gaps, spec))
-        found.append(gates.margin_gate(cell, pin, entry, gaps, spec))
-        found.append(gates.pair_gate(cell, pin, trials))
-        found += gates.bow_gates(cell, pin, gaps, spec, corner)
         measured = [row for job in spread for row in job.result]
-        found.append(gates.spread_gate(cell, pin, measured, spec, corner))
+        found += gates.pin_gates(cell, pin, entry, gaps, trials, measured, spec, corner)
         spread_rows += measured
         pair_rows += trials
         gap_rows += gaps
@@ -258,7 +254,6 @@ def judge_library(spec, kit, corner, results, library, folder, stage_seconds, ca
     timed = paths.timed_paths(kit, spec, library, folder / "shift3")
     stage_seconds["library checks"] = {"wall_seconds": time.time() - started,
                                        "ngspice_cpu_seconds": ngspice.cpu_seconds() - spent}
-    found.append(gates.Gate("timed paths", timed["worst_error_pct"], spec["paths"]["tolerance_pct"], "%",
-                            timed["passed"], f"worst on {timed['worst_path']}", key="checks:timed_paths"))
+    found.append(gates.timed_gate(timed, spec))
     return found, {"offgrid_rows": offgrid_rows, "sta_rows": sta_rows, "pair_rows": pair_rows,
                    "gap_rows": gap_rows, "spread_rows": spread_rows, "timed": timed}

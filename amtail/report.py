@@ -7,6 +7,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+from .gates import shown
 from .verify import OTHER_SKEW
 
 
@@ -115,9 +116,12 @@ def write(folder, results, summary, spec):
              f"at commit {identity['commit']} on {identity['date']}, "
              f"with {identity['ngspice']} and the job cache {'on' if identity['cache'] else 'off'} "
              f"({identity.get('reused_decks', 0)} of {identity.get('decks', 0)} contour decks reused). "
-             f"The library is `{summary['library']}`.", "", "## Gates", ""]
+             f"The library is `{summary['library']}`.", "", "## Gates", "",
+             "A gate passes when its figure is within its limit. Where every value has a bound of its own, the "
+             "figure and limit are those of the value furthest past or nearest to its bound, named in the note. "
+             "The margin cover's figure is a slack, which must not be negative.", ""]
     lines += table(["gate", "figure", "limit", "verdict", "note"],
-                   [[g["name"], f"{g['figure']:.3f} {g['unit']}", f"{g['limit']:g} {g['unit']}",
+                   [[g["name"], *(f"{text} {g['unit']}" for text in shown(g["figure"], g["limit"])),
                      "pass" if g["passed"] else "MISS", g["detail"]]
                     for g in summary["gates"]])
 
@@ -333,18 +337,21 @@ def write_corners(path, found, profile_name):
         gates = summary["gates"]
         contour = [g["figure"] for g in gates if g["key"] == "checks:contour"]
         median = [g["figure"] for g in gates if g["key"] == "checks:kit_median"]
-        gaps = [g["figure"] for g in gates if g["key"] == "checks:offgrid_pair"]
+        gaps = [g for g in gates if g["key"] == "checks:offgrid_pair"]
+        nearest = max(gaps, key=lambda g: (g["figure"] > g["limit"], g["figure"] / g["limit"]), default=None)
         spread = [g["figure"] for g in gates if g["key"] == "checks:spread"]
         missed = [g["name"] for g in gates if not g["passed"]]
         transients, points = search_figures(results)
         stages = summary["stage_seconds"]
         rows.append([corner, f"{max(contour):.3f}" if contour else "", f"{max(median):.2f}" if median else "",
-                     f"{max(gaps):.3f}" if gaps else "", f"{max(spread):.3f}" if spread else "",
+                     " / ".join(shown(nearest["figure"], nearest["limit"])) if nearest else "",
+                     f"{max(spread):.3f}" if spread else "",
                      f"{transients / points:.2f}" if points else "", points,
                      " / ".join(f"{stages[s]['ngspice_cpu_seconds']:.0f}" if s in stages else "-"
                                 for s in ("arcs", "contour", "verify", "off-grid checks", "testbench", "library checks")),
                      f"{summary['wall_seconds']:.0f}", ", ".join(missed) or "none"])
-    lines += table(["corner", "worst contour error (ps)", "kit median (%)", "worst fixed-skew gap (ps)",
+    lines += table(["corner", "worst contour error (ps)", "kit median (%)",
+                    "off-grid gap nearest its bound / bound (ps)",
                     "measured spread (ps)", "transients a point", "converged points",
                     "ngspice CPU s: arcs / contour / verify / off-grid checks / testbench / library checks", "wall s since the run began",
                     "gates missed"], rows)

@@ -160,10 +160,18 @@ def check_written(tracer, contour, relax):
     return pair_trials(tracer, *contour.written, relax)
 
 
+def finite(values):
+    """Refuse a value that is not a finite number, because max() keeps or drops a NaN by its position."""
+    for value in values:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise GateError(f"{value!r} is not a finite number to judge")
+    return values
+
+
 def worst(values):
     if not values:
         raise GateError("no value to judge")
-    return max(values)
+    return max(finite(values))
 
 
 def kit_error(ours, kit, floor):
@@ -174,4 +182,4 @@ def kit_error(ours, kit, floor):
 def median(values):
     if not values:
         raise GateError("no value for a median")
-    return float(np.median(values))
+    return float(np.median(finite(values)))

@@ -8,14 +8,33 @@ import pytest
 from amtail import contour as contours
 from amtail import spec as specs
 from amtail import gates
+from amtail import libread
 from amtail import liberty
 from amtail import measure
+from amtail import tables
 from amtail import verify
 from amtail.contour import Arc, Contour
 from amtail.deck import PS, Evaluation
 from amtail.errors import AmtailError, ContourError, GateError
+from amtail.tables import bilinear
 
 ROOT = Path(__file__).resolve().parent.parent
+
+
+def test_printed_figure_and_limit_compare_as_the_values_do():
+    assert gates.shown(2.0, 2.0) == ("2.000", "2")
+    assert gates.shown(2.0004, 2.0) == ("2.0004", "2")
+    assert gates.shown(-0.01, 0.0) == ("-0.010", "0")
+    assert gates.shown(9.53, 0.05 * 190.47) == ("9.530", "9.5235")
+    line = gates.Gate("g", 2.0004, 2.0, "ps", False).line()
+    assert line.startswith("MISS  g: 2.0004 ps (limit 2 ps)")
+
+
+def decided_by_print(gate, at_least=False):
+    """The printed figure and limit alone must give the verdict."""
+    print(gate.line())
+    assert gate.passed == (gate.figure >= gate.limit if at_least else gate.figure <= gate.limit)
+    return gate
 
 
 def test_kit_error_divides_by_size():
@@ -32,6 +51,13 @@ def test_worst_and_median_in_both_orders():
     with pytest.raises(GateError):
         verify.median([])
 
+    # a NaN after the first value would be dropped by max, and before it would be taken
+    for values in ([0.3, math.nan], [math.nan, 0.3], [0.3, math.inf], [0.3, "0.5"], [0.3, None], [True]):
+        with pytest.raises(GateError, match="not a finite number"):
+            verify.worst(values)
+        with pytest.raises(GateError, match="not a finite number"):
+            verify.median(values)
+
 
 def grid_entry(errors, trials=True):
     rows = [{"angle": 10.0 * k, "s_ps": 0.0, "h_ps": 0.0, "error_ps": e} for k, e in enumerate(errors)]
@@ -41,20 +67,37 @@ def grid_entry(errors, trials=True):
 
 def test_contour_gate_limit(spec):
     limit = spec["verify"]["contour_ps"]
-    assert gates.contour_gate("c", grid_entry([0.3, limit]), spec)[0].passed
-    assert not gates.contour_gate("c", grid_entry([limit + 0.001, 0.3]), spec)[0].passed
-    assert not gates.contour_gate("c", grid_entry([0.3, limit + 0.001]), spec)[0].passed
-    with pytest.raises(GateError):
+    gate = decided_by_print(gates.contour_gate("c", grid_entry([0.3, limit]), spec)[0])
+    assert gate.passed and gate.figure == limit and gate.limit == limit
+    for errors in ([limit + 0.001, 0.3], [0.3, limit + 0.001]):
+        gate = decided_by_print(gates.contour_gate("c", grid_entry(errors), spec)[0])
+        assert not gate.passed and gate.figure == pytest.approx(limit + 0.001)
+    with pytest.raises(GateError, match="no contour has verification rays"):
         gates.contour_gate("c", {"grid": []}, spec)
+
+    # a garbled error fails in either place
+    for errors in ([0.3, math.nan], [math.nan, 0.3], [0.3, None]):
+        with pytest.raises(GateError, match="error_ps"):
+            gates.contour_gate("c", grid_entry(errors), spec)
 
 
 def test_written_gate():
-    assert gates.written_gate("c", grid_entry([0.1])).passed
-    assert not gates.written_gate("c", grid_entry([0.1], trials=False)).passed
+    gate = decided_by_print(gates.written_gate("c", grid_entry([0.1])))
+    assert gate.passed and gate.figure == 0 and gate.detail == "of 3"
+    gate = decided_by_print(gates.written_gate("c", grid_entry([0.1], trials=False)))
+    assert not gate.passed and gate.figure == 3
     broken = grid_entry([0.1])
     broken["grid"][0]["written_trials"].pop()
-    with pytest.raises(GateError):
+    with pytest.raises(GateError, match="2 written-pair trials instead of 3"):
         gates.written_gate("c", broken)
+    with pytest.raises(GateError, match="no written pair"):
+        gates.written_gate("c", {"grid": []})
+
+    # a verdict that is not true or false is never taken as a pass
+    garbled = grid_entry([0.1])
+    garbled["grid"][0]["written_trials"][1]["passed"] = "false"
+    with pytest.raises(GateError, match="not true or false"):
+        gates.written_gate("c", garbled)
 
 
 def sample_contour():
@@ -192,27 +235,76 @@ def test_contour_tables_interpolate_off_the_grid_and_refuse_a_hole():
         measure.contour_tables({"grid": [{"captured": 1, "constrained": 0, "related": 0, "contour": {"arc": "a"}}]})
 
 
-def gap_row(gap, table="written", varied="hold", captured=1, value=10.0):
+def gap_row(gap, table="written", varied="hold", captured=1, value=10.0, arc=None):
     needed = None if gap is None else value - gap
-    return {"arc": f"a{gap}", "captured": captured, "table": table, "varied": varied, "fixed_ps": 120.0,
+    return {"arc": arc or f"a{gap}", "captured": captured, "table": table, "varied": varied, "fixed_ps": 120.0,
             "value_ps": value, "needed_ps": needed, "gap_ps": gap, "note": "" if gap is not None else "undecided"}
 
 
 def test_offgrid_gate_just_past_its_bound(spec):
     # below 40 ps the bound is 2 ps, above it 5% of the needed value
-    assert gates.offgrid_gate("c", "D", [gap_row(2.0), gap_row(-1.0)], spec).passed
+    floor = spec["verify"]["interp_ps"]
+    gate = decided_by_print(gates.offgrid_gate("c", "D", [gap_row(2.0), gap_row(-1.0)], spec))
+    assert gate.passed and gate.figure == 2.0 and gate.limit == floor
     for rows in ([gap_row(0.5), gap_row(2.01)], [gap_row(2.01), gap_row(0.5)]):
-        gate = gates.offgrid_gate("c", "D", rows, spec)
-        assert not gate.passed and gate.figure == pytest.approx(2.01)
-    assert not gates.offgrid_gate("c", "D", [gap_row(-2.01)], spec).passed
-    assert gates.offgrid_gate("c", "D", [gap_row(9.5, value=200.0)], spec).passed
-    assert not gates.offgrid_gate("c", "D", [gap_row(9.53, value=200.0)], spec).passed
+        gate = decided_by_print(gates.offgrid_gate("c", "D", rows, spec))
+        assert not gate.passed and gate.figure == pytest.approx(2.01) and gate.limit == floor
+        assert "a2.01 hold" in gate.detail
+    gate = decided_by_print(gates.offgrid_gate("c", "D", [gap_row(-2.01)], spec))
+    assert not gate.passed and gate.figure == pytest.approx(2.01)
 
-    # an undecided search fails, and the contour-pair rows are not judged here
-    assert not gates.offgrid_gate("c", "D", [gap_row(0.5), gap_row(None)], spec).passed
-    assert gates.offgrid_gate("c", "D", [gap_row(0.5), gap_row(-5.0, table="contour pair")], spec).passed
-    with pytest.raises(GateError):
+    # 9.5 ps under 200 ps needs 190.5 ps, whose bound is 9.525 ps
+    gate = decided_by_print(gates.offgrid_gate("c", "D", [gap_row(9.5, value=200.0)], spec))
+    assert gate.passed and gate.figure == 9.5 and gate.limit == pytest.approx(9.525)
+    gate = decided_by_print(gates.offgrid_gate("c", "D", [gap_row(9.53, value=200.0)], spec))
+    assert not gate.passed and gate.limit == pytest.approx(0.05 * 190.47)
+
+
+def test_offgrid_gate_prints_the_value_nearest_its_own_bound(spec):
+    print("a 9 ps gap at 200 ps passes within its own bound, so the 1.9 ps gap at 10 ps is printed")
+    for rows in ([gap_row(1.9), gap_row(9.0, value=200.0)], [gap_row(9.0, value=200.0), gap_row(1.9)]):
+        gate = decided_by_print(gates.offgrid_gate("c", "D", rows, spec))
+        assert gate.passed and gate.figure == 1.9 and gate.limit == 2.0 and "a1.9 hold" in gate.detail
+
+    # both past their bound, 12 ps over 9.4 ps lies further past than 2.5 ps over 2 ps
+    for rows in ([gap_row(2.5), gap_row(12.0, value=200.0)], [gap_row(12.0, value=200.0), gap_row(2.5)]):
+        gate = decided_by_print(gates.offgrid_gate("c", "D", rows, spec))
+        assert not gate.passed and gate.figure == 12.0 and gate.limit == pytest.approx(9.4)
+        assert "2 past their bound" in gate.detail
+
+    # equal gaps print the same row in either order
+    for rows in ([gap_row(1.0, arc="x"), gap_row(1.0, arc="y")], [gap_row(1.0, arc="y"), gap_row(1.0, arc="x")]):
+        assert "y hold" in gates.offgrid_gate("c", "D", rows, spec).detail
+
+
+def test_offgrid_gate_leaves_undecided_searches_to_their_own_gate(spec):
+    rows = [gap_row(0.5), gap_row(None)]
+    gate = decided_by_print(gates.offgrid_gate("c", "D", rows, spec))
+    assert gate.passed and gate.figure == 0.5 and "over 1 decided values" in gate.detail
+    searches = decided_by_print(gates.search_gate("c", "D", rows))
+    assert not searches.passed and searches.figure == 1 and searches.limit == 0
+    assert "aNone written hold (undecided)" in searches.detail
+    assert decided_by_print(gates.search_gate("c", "D", [gap_row(0.5), gap_row(0.1, table="contour pair")])).passed
+    with pytest.raises(GateError, match="no fixed-skew search was run"):
+        gates.search_gate("c", "D", [])
+
+    # with no decided value there is no figure, so the gate cannot pass
+    with pytest.raises(GateError, match="no fixed-skew search of the written tables was decided: aNone"):
+        gates.offgrid_gate("c", "D", [gap_row(None), gap_row(0.5, table="contour pair")], spec)
+
+    # the contour-pair rows are not judged here
+    gate = gates.offgrid_gate("c", "D", [gap_row(0.5), gap_row(-5.0, table="contour pair")], spec)
+    assert gate.passed and gate.figure == 0.5
+    with pytest.raises(GateError, match="no fixed-skew gap of the written tables"):
         gates.offgrid_gate("c", "D", [gap_row(0.5, table="contour pair")], spec)
+
+
+@pytest.mark.parametrize("key, value", [("gap_ps", math.nan), ("gap_ps", None), ("gap_ps", "0.5"),
+                                        ("needed_ps", math.inf)])
+def test_offgrid_gate_refuses_a_garbled_gap(spec, key, value):
+    for rows in ([gap_row(0.5), dict(gap_row(0.1), **{key: value})], [dict(gap_row(0.1), **{key: value}), gap_row(0.5)]):
+        with pytest.raises(GateError, match=key):
+            gates.offgrid_gate("c", "D", rows, spec)
 
 
 def knee_line():
@@ -244,24 +336,47 @@ def test_margin_budget_just_past_its_limit(spec):
     rows = [gap_row(room, table="contour pair", varied=v) for v in ("setup", "hold")]
     lower = [gap_row(room - 1.0, table="contour pair", varied=v) for v in ("setup", "hold")]
     for found in (rows + lower, lower + rows):
-        gate = gates.margin_gate("c", "D", entry, found, spec)
+        gate = decided_by_print(gates.margin_gate("c", "D", entry, found, spec))
         assert gate.passed and gate.figure == pytest.approx(2.0) and gate.limit == pytest.approx(2.0)
+        assert "c1/knee hold_rising" in gate.detail
     past = [gap_row(room + 0.01, table="contour pair", varied="hold"), gap_row(-3.0, table="contour pair", varied="setup")]
-    assert not gates.margin_gate("c", "D", entry, past, spec).passed
-    assert not gates.margin_gate("c", "D", entry, past[::-1], spec).passed
+    for found in (past, past[::-1]):
+        gate = decided_by_print(gates.margin_gate("c", "D", entry, found, spec))
+        assert not gate.passed and gate.figure == pytest.approx(2.01) and gate.limit == 2.0
 
     # a failing-side bow adds nothing to the budget
     failing = [gap_row(-1.5, table="contour pair", varied=v) for v in ("setup", "hold")]
     assert gates.margin_gate("c", "D", entry, failing, spec).figure == pytest.approx(1.0 + tolerance)
-    with pytest.raises(GateError):
+    with pytest.raises(GateError, match="no off-grid value gives a bow"):
         gates.margin_gate("c", "D", entry, [], spec)
-    with pytest.raises(GateError):
+    with pytest.raises(GateError, match="no off-grid setup gap of the contour-pair table for captured 1"):
         gates.margin_gate("c", "D", entry, [gap_row(0.1, table="contour pair", captured=0)], spec)
     with pytest.raises(GateError, match="undecided"):
         gates.margin_gate("c", "D", entry, rows + [gap_row(None, table="contour pair")], spec)
     below = {"grid": [{"captured": 1, "contour": dict(knee_line(), written_ps=[104.0, 10.5])}]}
     with pytest.raises(GateError, match="below its independent value"):
         gates.margin_gate("c", "D", below, rows, spec)
+    with pytest.raises(GateError, match="no value to judge"):
+        gates.margin_gate("c", "D", {"grid": []}, rows, spec)
+    with pytest.raises(GateError, match="gap_ps"):
+        gates.margin_gate("c", "D", entry, [rows[0], dict(rows[1], gap_ps=math.nan)], spec)
+
+
+def test_margin_budget_prints_the_value_nearest_its_own_bound(spec):
+    tolerance = spec["contour"]["tolerance_ps"]
+    entry = {"grid": [{"captured": 1, "contour": dict(knee_line(), written_ps=[130.5, 10.5])}]}
+    # the written setup of 130.5 ps has a bound of 6.525 ps, the written hold of 10.5 ps one of 2 ps
+    bound = tables.bound(130.5, spec["verify"]["interp_pct"], spec["verify"]["interp_ps"])
+    setup_room = bound - 1.0 - tolerance
+    print(f"a setup bow of {setup_room:.3f} ps fills the setup's own bound while the hold keeps 0.9 ps")
+    for found in ([gap_row(setup_room, table="contour pair", varied="setup"), gap_row(0.0, table="contour pair")],
+                  [gap_row(0.0, table="contour pair"), gap_row(setup_room, table="contour pair", varied="setup")]):
+        gate = decided_by_print(gates.margin_gate("c", "D", entry, found, spec))
+        assert gate.passed and gate.figure == pytest.approx(bound) and gate.limit == bound == pytest.approx(6.525)
+        assert "c1/knee setup_rising" in gate.detail
+    gate = decided_by_print(gates.margin_gate("c", "D", entry, [
+        gap_row(setup_room + 0.01, table="contour pair", varied="setup"), gap_row(0.0, table="contour pair")], spec))
+    assert not gate.passed and gate.limit == pytest.approx(6.525) and "1 past their bound" in gate.detail
 
 
 def test_bow_gates_just_past_their_limits(spec):
@@ -271,21 +386,33 @@ def test_bow_gates_just_past_their_limits(spec):
         return [gap_row(g, table="contour pair") for g in pairs] + [gap_row(g) for g in written]
 
     bow, cover = gates.bow_gates("c", "D", rows([0.3, -0.5], [0.8, 0.26]), spec, "tt")
+    decided_by_print(bow)
+    decided_by_print(cover, at_least=True)
     assert bow.passed and bow.figure == pytest.approx(0.5) and cover.passed and cover.figure == pytest.approx(0.0)
     for pairs in ([-0.501, 0.3], [0.3, -0.501]):
         bow, _ = gates.bow_gates("c", "D", rows(pairs, [0.8]), spec, "tt")
-        assert not bow.passed and bow.figure == pytest.approx(0.501)
+        assert not decided_by_print(bow).passed and bow.figure == pytest.approx(0.501) and "a-0.501 hold" in bow.detail
     for written in ([0.8, 0.25], [0.25, 0.8]):
         _, cover = gates.bow_gates("c", "D", rows([0.1], written), spec, "tt")
-        assert not cover.passed and cover.figure == pytest.approx(-0.01)
+        decided_by_print(cover, at_least=True)
+        assert not cover.passed and cover.figure == pytest.approx(-0.01) and "a0.25 hold" in cover.detail
 
     # a table wholly outside the contour has no failing-side bow
     bow, _ = gates.bow_gates("c", "D", rows([0.7], [0.8]), spec, "tt")
-    assert bow.figure == 0.0 and bow.passed
+    assert bow.figure == 0.0 and bow.passed and "none on the failing side" in bow.detail
+
+    # undecided searches are judged by their own gate, and with none decided there is no figure
     bow, cover = gates.bow_gates("c", "D", rows([0.1, None], [0.8, None]), spec, "tt")
-    assert not bow.passed and not cover.passed and "undecided" in cover.detail
-    with pytest.raises(GateError):
+    assert bow.passed and cover.passed
+    assert not gates.search_gate("c", "D", rows([0.1, None], [0.8, None])).passed
+    with pytest.raises(GateError, match="contour-pair table was decided"):
+        gates.bow_gates("c", "D", rows([None], [0.8]), spec, "tt")
+    with pytest.raises(GateError, match="written tables was decided"):
+        gates.bow_gates("c", "D", rows([0.1], [None]), spec, "tt")
+    with pytest.raises(GateError, match="no fixed-skew gap was measured"):
         gates.bow_gates("c", "D", rows([], [0.8]), spec, "tt")
+    with pytest.raises(GateError, match="gap_ps"):
+        gates.bow_gates("c", "D", rows([0.1], [0.8]) + [dict(gap_row(0.5), gap_ps=math.nan)], spec, "tt")
     with pytest.raises(GateError, match="margin_ps"):
         gates.bow_gates("c", "D", rows([0.1], [0.8]), dict(spec, corner={"tt": {"spread_ps": 0.26}}), "tt")
     with pytest.raises(GateError, match="spread_ps"):
@@ -307,18 +434,24 @@ def test_testbench_points_follow_the_captured_values_held():
         measure.testbench_points(profile, entry)
 
 
-def spread_row(difference):
-    return {"arc": "a", "difference_ps": difference}
+def spread_row(difference, varied="hold"):
+    return {"arc": "a", "varied": varied, "difference_ps": difference}
 
 
 def test_spread_gate_takes_the_worst_difference_in_both_orders(spec):
     spec = dict(spec, corner={"ss": {"margin_ps": [0.7, 0.7], "spread_ps": 0.26}})
-    assert gates.spread_gate("c", "D", [spread_row(0.2), spread_row(-0.26)], spec, "ss").passed
-    for rows in ([spread_row(0.1), spread_row(-0.27)], [spread_row(-0.27), spread_row(0.1)]):
-        gate = gates.spread_gate("c", "D", rows, spec, "ss")
-        assert not gate.passed and gate.figure == pytest.approx(0.27)
-    with pytest.raises(GateError):
+    gate = decided_by_print(gates.spread_gate("c", "D", [spread_row(0.2), spread_row(-0.26, "setup")], spec, "ss"))
+    assert gate.passed and gate.figure == 0.26 and gate.limit == 0.26 and gate.detail.endswith("at a setup")
+    for rows in ([spread_row(0.1), spread_row(-0.27, "setup")], [spread_row(-0.27, "setup"), spread_row(0.1)]):
+        gate = decided_by_print(gates.spread_gate("c", "D", rows, spec, "ss"))
+        assert not gate.passed and gate.figure == pytest.approx(0.27) and gate.detail.endswith("at a setup")
+    with pytest.raises(GateError, match="ran at no grid point"):
         gates.spread_gate("c", "D", [], spec, "ss")
+    for rows in ([spread_row(0.1), spread_row(math.nan)], [spread_row(None), spread_row(0.1)]):
+        with pytest.raises(GateError, match="difference_ps"):
+            gates.spread_gate("c", "D", rows, spec, "ss")
+    with pytest.raises(GateError, match="no measured spread_ps"):
+        gates.spread_gate("c", "D", [spread_row(0.1)], dict(spec, corner={"ss": {}}), "ss")
 
 
 def test_written_pair_moves_out_along_its_ray(spec):
@@ -412,8 +545,9 @@ def pair_rows(passed):
 
 
 def test_pair_miss_fails_even_when_listed(tmp_path):
-    assert gates.pair_gate("c", "D", pair_rows(True)).passed
-    missed = gates.pair_gate("c", "D", pair_rows(False))
+    gate = decided_by_print(gates.pair_gate("c", "D", pair_rows(True)))
+    assert gate.passed and gate.figure == 0 and gate.limit == 0
+    missed = decided_by_print(gates.pair_gate("c", "D", pair_rows(False)))
     # 240.17 / 218.33 is a push-out of 10.003%
     assert not missed.passed and "10.003% push-out" in missed.detail
     pending = tmp_path / "pending"
@@ -421,10 +555,12 @@ def test_pair_miss_fails_even_when_listed(tmp_path):
     assert gates.verdict([missed], pending) == 1
     pending.write_text("other  row\n")
     assert gates.verdict([missed], pending) == 1
-    with pytest.raises(GateError):
+    with pytest.raises(GateError, match="no pending list"):
         gates.verdict([missed], tmp_path / "none")
-    with pytest.raises(GateError):
+    with pytest.raises(GateError, match="no interpolated pair"):
         gates.pair_gate("c", "D", [])
+    with pytest.raises(GateError, match="not true or false"):
+        gates.pair_gate("c", "D", pair_rows(True) + [dict(pair_rows(True)[0], passed=None)])
 
 
 def test_wrong_table_is_not_simulated(kit, spec, tmp_path, monkeypatch):
@@ -462,7 +598,10 @@ def test_wrong_table_is_not_simulated(kit, spec, tmp_path, monkeypatch):
     gate = gates.pair_gate("c", "D", pairs)
     print(gate.line())
     assert not gate.passed and "not simulated" in gate.detail
-    assert not gates.offgrid_gate("c", "D", gaps, spec).passed
+    searches = decided_by_print(gates.search_gate("c", "D", gaps))
+    assert not searches.passed and searches.figure == 2 and "not simulated" in searches.detail
+    with pytest.raises(GateError, match="written tables was decided"):
+        gates.offgrid_gate("c", "D", gaps, spec)
     no_capture = gates.pair_gate("c", "D", [dict(pair_rows(False)[0], delay_ps=-1.0)])
     assert "no capture" in no_capture.detail
 
@@ -504,23 +643,110 @@ def test_gate_without_a_known_key_fails(tmp_path):
         gates.verdict([gates.Gate("new gate", 0.0, 1.0, "ps", True)], pending)
 
 
-def sta_row(setup, hold, passed=True):
-    return {"setup_error_ps": setup, "hold_error_ps": hold, "pass": passed}
+def sta_row(setup_error, hold_error, setup=120.0, hold=10.0):
+    return {"constrained_ns": 0.0186, "related_ns": 0.0186, "captured": 1, "setup_ps": setup, "hold_ps": hold,
+            "setup_error_ps": setup_error, "hold_error_ps": hold_error, "pass": True}
 
 
 def test_sta_gate_takes_the_worst_gap_in_both_orders(spec):
+    # a setup of 120 ps has a bound of 6 ps, a hold of 10 ps one of 2 ps
     first = [sta_row(0.5, -1.5), sta_row(-0.2, 0.1)]
-    assert gates.sta_gate("c", "D", first, spec).figure == pytest.approx(1.5)
-    assert gates.sta_gate("c", "D", first[::-1], spec).figure == pytest.approx(1.5)
-    assert not gates.sta_gate("c", "D", [sta_row(0.1, 0.1), sta_row(2.5, 0.0, False)], spec).passed
-    with pytest.raises(GateError):
+    for rows in (first, first[::-1]):
+        gate = decided_by_print(gates.sta_gate("c", "D", rows, spec))
+        assert gate.passed and gate.figure == 1.5 and gate.limit == 2.0 and "over 2 points" in gate.detail
+    gate = decided_by_print(gates.sta_gate("c", "D", [sta_row(0.1, 0.1), sta_row(0.0, -2.0)], spec))
+    assert gate.passed and gate.figure == 2.0 and gate.limit == 2.0
+    for rows in ([sta_row(0.1, 0.1), sta_row(0.0, 2.01)], [sta_row(0.0, 2.01), sta_row(0.1, 0.1)]):
+        gate = decided_by_print(gates.sta_gate("c", "D", rows, spec))
+        assert not gate.passed and gate.figure == 2.01 and "hold" in gate.detail
+
+
+def test_sta_gate_prints_the_value_nearest_its_own_bound(spec):
+    print("a 4 ps setup gap lies further inside its 6 ps bound than the 1.5 ps hold gap inside 2 ps")
+    for rows in ([sta_row(4.0, 0.2), sta_row(0.1, 1.5)], [sta_row(0.1, 1.5), sta_row(4.0, 0.2)]):
+        gate = decided_by_print(gates.sta_gate("c", "D", rows, spec))
+        assert gate.passed and gate.figure == 1.5 and gate.limit == 2.0
+    for rows in ([sta_row(6.0, 0.2), sta_row(0.1, 1.5)], [sta_row(0.1, 1.5), sta_row(6.0, 0.2)]):
+        gate = decided_by_print(gates.sta_gate("c", "D", rows, spec))
+        assert gate.passed and gate.figure == 6.0 and gate.limit == 6.0 and "setup" in gate.detail
+    gate = decided_by_print(gates.sta_gate("c", "D", [sta_row(-6.01, 0.2), sta_row(0.1, 1.5)], spec))
+    assert not gate.passed and gate.figure == 6.01 and gate.limit == 6.0
+
+    # the gate judges by its own figure, whatever the row's verdict says
+    assert gates.sta_gate("c", "D", [dict(sta_row(0.1, 0.1), **{"pass": False})], spec).passed
+
+
+def test_sta_gate_refuses_missing_or_garbled_rows(spec):
+    with pytest.raises(GateError, match="read no constraint point"):
         gates.sta_gate("c", "D", [], spec)
+    for broken in (dict(sta_row(0.1, 0.1), hold_error_ps=math.nan), dict(sta_row(0.1, 0.1), setup_ps=None)):
+        for rows in ([sta_row(0.1, 0.1), broken], [broken, sta_row(0.1, 0.1)]):
+            with pytest.raises(GateError, match="not a finite number"):
+                gates.sta_gate("c", "D", rows, spec)
+    row = sta_row(0.1, 0.1)
+    del row["hold_ps"]
+    with pytest.raises(GateError, match="hold_ps is None"):
+        gates.sta_gate("c", "D", [row], spec)
 
 
 def test_delay_gate_needs_its_checks():
-    assert gates.delay_gate("c", {"misses": [], "checks": [{}]}).passed
-    assert not gates.delay_gate("c", {"misses": [{}], "checks": [{}]}).passed
-    with pytest.raises(GateError):
-        gates.delay_gate("c", {"misses": [], "checks": []})
-    with pytest.raises(GateError):
-        gates.delay_gate("c", {})
+    gate = decided_by_print(gates.delay_gate("c", {"misses": [], "checks": [{}]}))
+    assert gate.passed and gate.figure == 0 and gate.limit == 0
+    assert not decided_by_print(gates.delay_gate("c", {"misses": [{}], "checks": [{}]})).passed
+    for result in ({"misses": [], "checks": []}, {}, {"misses": "none", "checks": [{}]}, {"misses": [], "checks": {}}):
+        with pytest.raises(GateError, match="no interval checks"):
+            gates.delay_gate("c", result)
+
+
+def path_row(error, path="a->b", edge="rise"):
+    return {"path": path, "edge": edge, "sta_ns": 0.3, "spice_ns": 0.3, "error_pct": error, "pass": True}
+
+
+def test_timed_gate_judges_the_error_largest_in_size(spec):
+    limit = spec["paths"]["tolerance_pct"]
+    gate = decided_by_print(gates.timed_gate({"rows": [path_row(limit - 0.01), path_row(-limit, edge="fall")]}, spec))
+    assert gate.passed and gate.figure == limit and gate.limit == limit and "a->b fall" in gate.detail
+
+    # a slow path below the limit in sign is still past it in size
+    first = [path_row(5.0), path_row(-(limit + 0.01), path="b->c")]
+    for rows in (first, first[::-1]):
+        gate = decided_by_print(gates.timed_gate({"rows": rows}, spec))
+        assert not gate.passed and gate.figure == pytest.approx(limit + 0.01) and "b->c rise" in gate.detail
+    gate = decided_by_print(gates.timed_gate({"rows": [path_row(limit + 0.01)], "passed": True}, spec))
+    assert not gate.passed
+
+    for timed in ({}, {"rows": []}, {"rows": [path_row(1.0), path_row(math.nan)]}, {"rows": [path_row(None)]}):
+        with pytest.raises(GateError):
+            gates.timed_gate(timed, spec)
+
+
+def kit_entry(kit, setup_scale, hold_scale):
+    """One grid point whose independent values are the kit's own, scaled."""
+    found = libread.timing_tables(kit.library, "sg13g2_dfrbp_1", "D", "CLK")
+    x, y = 0.0186, 0.0186
+    setup = bilinear(*found[("setup_rising", "rise_constraint")], x, y) * kit.time_unit / PS
+    hold = bilinear(*found[("hold_rising", "fall_constraint")], x, y) * kit.time_unit / PS
+    print(f"kit setup {setup:.2f} ps and hold {hold:.2f} ps at {x} / {y} ns")
+    return {"grid": [{"captured": 1, "constrained": x, "related": y,
+                      "contour": {"arc": "c1", "s_ind_ps": setup * setup_scale, "h_ind_ps": hold * hold_scale}}]}
+
+
+def test_kit_median_gate_at_and_past_its_limit(kit, spec):
+    entry = kit_entry(kit, 1.3, 1.0)
+    gate, rows = gates.kit_median_gate(kit, "sg13g2_dfrbp_1", "D", "CLK", entry, spec)
+    decided_by_print(gate)
+    assert len(rows) == 2 and gate.figure == pytest.approx(sum(r[5] for r in rows) / 2)
+    at = dict(spec, verify=dict(spec["verify"], kit_median_pct=gate.figure, kit_floor_ps=33.0))
+    gate, _ = gates.kit_median_gate(kit, "sg13g2_dfrbp_1", "D", "CLK", entry, at)
+    assert decided_by_print(gate).passed and "or 33 ps" in gate.detail
+    past = dict(spec, verify=dict(spec["verify"], kit_median_pct=gate.figure * (1 - 1e-9)))
+    assert not decided_by_print(gates.kit_median_gate(kit, "sg13g2_dfrbp_1", "D", "CLK", entry, past)[0]).passed
+
+    # a garbled independent value fails, and so does a pin without a grid
+    for value in (math.nan, None, "12"):
+        broken = kit_entry(kit, 1.0, 1.0)
+        broken["grid"][0]["contour"]["h_ind_ps"] = value
+        with pytest.raises(GateError, match="h_ind_ps"):
+            gates.kit_median_gate(kit, "sg13g2_dfrbp_1", "D", "CLK", broken, spec)
+    with pytest.raises(GateError, match="no value for a median"):
+        gates.kit_median_gate(kit, "sg13g2_dfrbp_1", "D", "CLK", {"grid": []}, spec)

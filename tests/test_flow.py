@@ -68,17 +68,19 @@ def test_missing_or_garbled_results_fail(tmp_path):
 
 
 def test_written_values_keep_their_margin_budget():
-    from amtail import gates
+    from amtail import gates, tables
 
     spec = specs.load()
+    pct, floor = spec["verify"]["interp_pct"], spec["verify"]["interp_ps"]
     summary = json.loads((BUILD / "results/tt/gates.json").read_text())
     entry = stored()["D"]
-    small = [v for g in entry["grid"] for v in g["contour"]["written_ps"] if abs(v) < 40.0]
-    print(f"{len(small)} written values below 40 ps; margins {spec['corner']['tt']['margin_ps']} ps")
-    assert small, "the CI grid should hold written values below 40 ps, where the 2 ps floor governs"
+    written = [v for g in entry["grid"] for v in g["contour"]["written_ps"]]
+    small = [v for v in written if abs(v) * pct / 100 < floor]
+    print(f"{len(small)} written values below {floor / pct * 100:g} ps; margins {spec['corner']['tt']['margin_ps']} ps")
+    assert small, "the CI grid should hold written values where the floor of the bound governs"
     gate = gates.margin_gate("sg13g2_dfrbp_1", "D", entry, summary["gap_rows"], spec)
     print(gate.line())
-    assert gate.passed and gate.limit == spec["verify"]["interp_ps"]
+    assert gate.passed and gate.figure <= gate.limit and gate.limit in {tables.bound(v, pct, floor) for v in written}
 
 
 def test_library_gates_judge_what_a_pending_point_leaves(tmp_path, capsys):
@@ -98,7 +100,7 @@ def test_library_gates_judge_what_a_pending_point_leaves(tmp_path, capsys):
     print("\n".join(lines))
     assert status == 0
     assert "points:sg13g2_dfrbp_1/D/c0/0.0186_0.0186 is on the pending list and left out of the library" in out
-    assert "amtail: all 8 accuracy gates passed" in out and "over 30 points" in out
+    assert "amtail: all 9 accuracy gates passed" in out and "over 30 points" in out
     assert "over 4 searches at 2 grid points" in out
     library = (tmp_path / "build/lib/tt/amtail_tt.lib").read_text()
     assert library.count("rise_constraint (") == 1 and library.count("fall_constraint (") == 1
