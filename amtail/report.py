@@ -179,12 +179,15 @@ def write(folder, results, summary, spec):
     lines += table(["arc", "timing type", "table", "ours (ps)", "kit (ps)", "error (%)"],
                    [[a, k, t, f"{o:.2f}", f"{r:.2f}", f"{e:.1f}"] for a, k, t, o, r, e in summary["kit_rows"]])
     spread = spec["corner"][identity["corner"]].get("spread_ps")
-    lines += ["", "The error is divided by the kit value or 20 ps, whichever is larger in size.", "",
+    bounds = spec["verify"]
+    lines += ["", f"The error is divided by the kit value or {bounds['kit_floor_ps']:g} ps, whichever is larger "
+              "in size.", "",
               "## Written pairs between grid points", "",
               "A timing tool reads a setup and hold pair one value at a time, so the written tables are judged at "
               "a fixed skew. At each off-grid check point the hold needed at the table's setup and the setup needed "
               "at the table's hold are bisected on the kit netlist. The gap is the table value less the needed "
-              "value, positive on the passing side, and must lie within 5% or 2 ps. The same searches at the "
+              f"value, positive on the passing side, and must lie within {bounds['interp_pct']:g}% of the needed "
+              f"value or {bounds['interp_ps']:g} ps, whichever is larger. The same searches at the "
               "contour-pair table, which interpolates the grid's pairs without the margin, give the bow of the "
               "contour between grid points.", ""]
     lines += table(["arc", "table", "needed", "at (ps)", "table value (ps)", "needed (ps)", "gap (ps)", "bound (ps)"],

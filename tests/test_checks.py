@@ -11,6 +11,7 @@ from amtail import gates
 from amtail import libread
 from amtail import liberty
 from amtail import measure
+from amtail import report
 from amtail import tables
 from amtail import verify
 from amtail.contour import Arc, Contour
@@ -750,3 +751,17 @@ def test_kit_median_gate_at_and_past_its_limit(kit, spec):
             gates.kit_median_gate(kit, "sg13g2_dfrbp_1", "D", "CLK", broken, spec)
     with pytest.raises(GateError, match="no value for a median"):
         gates.kit_median_gate(kit, "sg13g2_dfrbp_1", "D", "CLK", {"grid": []}, spec)
+
+
+def test_report_reads_its_bounds_from_the_spec(spec, tmp_path):
+    print("writing a report from a spec whose bounds differ from the committed ones")
+    changed = dict(spec, verify=dict(spec["verify"], kit_floor_ps=33.0, interp_pct=7.0, interp_ps=3.0))
+    identity = {"profile": "ci", "corner": "tt", "jobs": 1, "commit": "abc1234", "date": "today",
+                "ngspice": "ngspice-45", "cache": False}
+    gate = gates.Gate("off-grid pairs c/D", 1.5, 3.0, "ps", True, "detail", key="checks:offgrid_pair")
+    summary = {"identity": identity, "library": "test.lib", "gates": [gate.__dict__], "kit_rows": [],
+               "offgrid_rows": [], "sta_rows": [], "timed": {"rows": []}, "stage_seconds": {}, "wall_seconds": 1.0}
+    text = report.write(tmp_path, {"cells": {}}, summary, changed).read_text()
+    assert "the kit value or 33 ps" in text and "within 7% of the needed value or 3 ps" in text
+    assert "20 ps" not in text and "5%" not in text
+    assert "| off-grid pairs c/D | 1.500 ps | 3 ps | pass | detail |" in text

@@ -34,7 +34,7 @@ def test_fastest_point_is_traced_through_its_dip():
     assert dip, "the contour of the fastest point should dip below S_ind"
     near = [r for r in fastest["verification"] if 5.0 <= r["h_ps"] <= 60.0]
     assert near, "verification rays should cross the dip"
-    assert max(r["error_ps"] for r in near) <= 2.0
+    assert max(r["error_ps"] for r in near) <= specs.load()["verify"]["contour_ps"]
 
 
 @pytest.mark.parametrize("corner, workers", [("tt", 1), ("tt", 8), ("ss", 1)])
