@@ -16,7 +16,7 @@ from amtail import tables
 from amtail import verify
 from amtail.contour import Arc, Contour
 from amtail.deck import PS, Evaluation
-from amtail.errors import AmtailError, ContourError, GateError
+from amtail.errors import AmtailError, ContourError, GateError, LibertyError
 from amtail.tables import bilinear
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -47,9 +47,9 @@ def test_kit_error_divides_by_size():
 def test_worst_and_median_in_both_orders():
     assert verify.worst([0.5, 1.9]) == verify.worst([1.9, 0.5]) == 1.9
     assert verify.median([0.1, 0.3, 0.2]) == verify.median([0.3, 0.2, 0.1]) == pytest.approx(0.2)
-    with pytest.raises(GateError):
+    with pytest.raises(GateError, match="no value to judge"):
         verify.worst([])
-    with pytest.raises(GateError):
+    with pytest.raises(GateError, match="no value for a median"):
         verify.median([])
 
     # a NaN after the first value would be dropped by max, and before it would be taken
@@ -176,7 +176,7 @@ def test_writer_refuses_a_missing_grid_point(kit, spec, tmp_path):
     values = {(1, 0, 0): (116.4, 13.8), (0, 0, 0): (141.9, -1.2), (0, 1, 0): (194.6, -5.1)}
     arcs = {"sg13g2_dfrbp_1": {"pins": {p: {"rise_capacitance": 0.001, "fall_capacitance": 0.002}
                                         for p in ("CLK", "D", "RESET_B")}, "arcs": []}}
-    with pytest.raises(Exception, match="missing"):
+    with pytest.raises(LibertyError, match=r"grid point \(1, 0\) is missing"):
         liberty.write(tmp_path / "test.lib", kit, spec, "tt", profile,
                       {"sg13g2_dfrbp_1": {"D": written_entry(values)}}, arcs, "test library")
 
@@ -325,7 +325,7 @@ def test_crossing_at_reads_the_contour_at_a_fixed_skew():
     assert verify.crossing_at(summary, "hold", 107.0) > 30.0
     assert verify.crossing_at(summary, "hold", 104.9) is None
     assert verify.crossing_at(summary, "setup", -15.1) is None
-    with pytest.raises(GateError):
+    with pytest.raises(GateError, match="'width' is neither setup nor hold"):
         verify.crossing_at(summary, "width", 120.0)
 
 
@@ -503,7 +503,7 @@ def test_fixed_skew_gap_below_the_independent_value_is_open():
     contour = line_contour(1.0)
     assert contours.fixed_skew_gaps(contour, (99 * PS, 50 * PS))[0] == -math.inf
     assert contours.fixed_skew_gaps(contour, (150 * PS, -21 * PS))[1] == -math.inf
-    with pytest.raises(ContourError):
+    with pytest.raises(ContourError, match="'width' is neither setup nor hold"):
         contours.crossing_at(contours.polyline(contour), "width", 1e-10, 0.0)
 
 
@@ -716,8 +716,10 @@ def test_timed_gate_judges_the_error_largest_in_size(spec):
     gate = decided_by_print(gates.timed_gate({"rows": [path_row(limit + 0.01)], "passed": True}, spec))
     assert not gate.passed
 
-    for timed in ({}, {"rows": []}, {"rows": [path_row(1.0), path_row(math.nan)]}, {"rows": [path_row(None)]}):
-        with pytest.raises(GateError):
+    for timed, message in (({}, "no register-to-register path"), ({"rows": []}, "no register-to-register path"),
+                           ({"rows": [path_row(1.0), path_row(math.nan)]}, "error_pct is nan"),
+                           ({"rows": [path_row(None)]}, "error_pct is None")):
+        with pytest.raises(GateError, match=message):
             gates.timed_gate(timed, spec)
 
 
