@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and were given only the requirements and the plan. Findings R1 to R13 come from that review and from a probe made while the plan was fixed. Findings S1 to S5 come from a second reading of the plan and the specification. Findings F1 to F5 were found in the first CI-profile runs of this project. Finding F5 changed the plan, and the change was reviewed once more by one reviewer who was given only the requirements, the plan and the change. That review gave findings C1 to C8. Findings I1 to I4 come from the review of the first landing, which ran ``.ci/run`` on a clean clone, bisected the contour with a separate testbench at skews the flow chose and read the code. Findings D4 and D5 come from the review of the plan's changes after the first landing, and F6 from a probe run of this project. Findings B1 to B11 come from trying the first landing with bad input and faults on a cut-down spec (a 2 x 2 constraint grid and one full contour). Findings D1 to D3 are the plan's own findings on the cheaper search and the three corners, as built. Findings P1 to P9 come from building them: P1 to P3 from runs of this project, and P4 to P9 from the review of the change by one reviewer who was given only the requirements, the plan and the change. Finding G1 comes from the review of the changes after the third landing, and W1 to W9 from building its repair in runs and tests of this project. The repair was then given, with the requirements and the plan, to one reviewer who had no part in it, which gave findings V1 to V8. Findings K1 to K8 are the eight cases of the repair of stored results and spec values, tried on a clone with stored results made by the test suite's helpers, K9 to K12 were found while building that repair, K13 to K21 by a probe of the built repair with further bad input, which ran no ngspice job of the kit, and K22 from reading the spec checks afterwards. Where the covering test belongs to a part that is not built yet, the row says so, and the part stands on the pending list (``signoff/pending``).
+The plan was reviewed before any design work by reviewers who had no part in it and were given only the requirements and the plan. Findings R1 to R13 come from that review and from a probe made while the plan was fixed. Findings S1 to S5 come from a second reading of the plan and the specification. Findings F1 to F5 were found in the first CI-profile runs of this project. Finding F5 changed the plan, and the change was reviewed once more by one reviewer who was given only the requirements, the plan and the change. That review gave findings C1 to C8. Findings I1 to I4 come from the review of the first landing, which ran ``.ci/run`` on a clean clone, bisected the contour with a separate testbench at skews the flow chose and read the code. Findings D4 and D5 come from the review of the plan's changes after the first landing, and F6 from a probe run of this project. Findings B1 to B11 come from trying the first landing with bad input and faults on a cut-down spec (a 2 x 2 constraint grid and one full contour). Findings D1 to D3 are the plan's own findings on the cheaper search and the three corners, as built. Findings P1 to P9 come from building them: P1 to P3 from runs of this project, and P4 to P9 from the review of the change by one reviewer who was given only the requirements, the plan and the change. Finding G1 comes from the review of the changes after the third landing, and W1 to W9 from building its repair in runs and tests of this project. The repair was then given, with the requirements and the plan, to one reviewer who had no part in it, which gave findings V1 to V8. Findings K1 to K8 are the eight cases of the repair of stored results and spec values, tried on a clone with stored results made by the test suite's helpers, K9 to K12 were found while building that repair, K13 to K21 by a probe of the built repair with further bad input, which ran no ngspice job of the kit, and K22 from reading the spec checks afterwards. Findings L1 to L10 were found while the simulations were moved out of the gates and every gate was made to pass on the figure and limit it prints. Where the covering test belongs to a part that is not built yet, the row says so, and the part stands on the pending list (``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -522,3 +522,53 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - medium
      - The loader evaluates ``clear`` where every pin it names is held, reading ``!``, ``&``, ``|`` and brackets, and refuses held levels that assert it. A clear that names a pin that is not held, or uses Liberty's space or ``^`` operators, is not evaluated.
      - ``tests/cases/spec_edits.toml``, cases "a held level that asserts clear" and "a clear that also names a pin that is not held".
+   * - L1
+     - The off-grid gate printed the largest fixed-skew gap against the 2 ps floor, but judged each gap against 5% of its own needed value or 2 ps. A 9 ps gap at 200 ps passed while the report showed 9.000 ps against a limit of 2 ps.
+     - medium
+     - The gate prints the gap and the bound of the value furthest past its own bound, or nearest to it when none is past, names that value in its note and passes when that gap is within that bound. A value past its bound always ranks first, and ties go by size and then by name, so the order of the rows never changes the value printed.
+     - ``tests/test_checks.py::test_offgrid_gate_just_past_its_bound`` (at 2 ps, at 9.525 ps for 190.5 ps and 0.01 ps past each) and ``test_offgrid_gate_prints_the_value_nearest_its_own_bound``, both orders of unequal values.
+   * - L2
+     - The margin budget printed its largest sum against the least bound of all written values, so a sum of 6.5 ps at a written setup of 130.5 ps, within its own 6.525 ps, passed against a printed limit of 2 ps.
+     - medium
+     - The budget prints the sum and the bound of the value nearest to or furthest past its own bound, as in L1.
+     - ``tests/test_checks.py::test_margin_budget_prints_the_value_nearest_its_own_bound``, at the 6.525 ps bound and 0.01 ps past it, in both orders.
+   * - L3
+     - The OpenSTA gate printed its largest gap against ``interp_ps`` and took its verdict from the rows' own flags, each judged against its own bound.
+     - medium
+     - The gate judges every setup and hold value against its own bound from the spec, prints the pair of the value nearest to or past its bound and passes on that pair alone.
+     - ``tests/test_checks.py::test_sta_gate_prints_the_value_nearest_its_own_bound`` (at 6 ps for a setup of 120 ps, 0.01 ps past it, and a row flagged as failed within its bound) and ``test_sta_gate_takes_the_worst_gap_in_both_orders``.
+   * - L4
+     - The timed-paths gate printed the signed error of its worst path, so a path 12% faster than ngspice showed -12.000% against a limit of 10%, and took its verdict from the path rows.
+     - medium
+     - The gate prints the error largest in size, names its path and edge with the sign, and passes when that error is within ``tolerance_pct``.
+     - ``tests/test_checks.py::test_timed_gate_judges_the_error_largest_in_size``, at the limit, 0.01% past it with either sign and in both orders.
+   * - L5
+     - The off-grid, bow and cover gates missed on an undecided fixed-skew search whatever their figure, and printed 0 when no gap was decided (the cover showed 0.000 ps against 0 ps and missed).
+     - medium
+     - Undecided searches are counted by a gate of their own, ``checks:fixed_skew_search``, with a limit of 0. The other gates judge the decided gaps, and a gate with no decided gap stops the command with a GateError that names the searches. A library whose every written search is undecided, as after a slipped unit, therefore stops without a report rather than writing one with misses.
+     - ``tests/test_checks.py::test_offgrid_gate_leaves_undecided_searches_to_their_own_gate``, ``test_bow_gates_just_past_their_limits`` and ``test_wrong_table_is_not_simulated``.
+   * - L6
+     - A NaN in a measured row was kept or dropped by ``max`` by its position: contour errors of 0.3 ps and NaN passed, and NaN and 0.3 ps missed. A trial flag of ``"false"`` counted as a capture in the written-pair and interpolated-pair gates.
+     - medium
+     - The worst value and the median refuse anything that is not a finite number, and every gate checks the numbers and flags it reads, with a GateError that names the key. Stored files were already refused by their schema, so only rows measured within a run could carry such a value.
+     - ``tests/test_checks.py``: non-finite, string and missing numbers for the worst value, the median and the contour, off-grid, margin, bow, spread, OpenSTA, timed-paths and kit median gates, NaN before and after a valid value, and a string or missing flag for both pair gates.
+   * - L7
+     - A figure 0.0004 ps past a 2 ps limit was printed as 2.000 ps against 2 ps with a miss.
+     - low
+     - A figure and limit that would round onto each other are printed with as many more decimals as it takes for the printed pair to compare as the values do, in the log and in the report.
+     - ``tests/test_checks.py::test_printed_figure_and_limit_compare_as_the_values_do``.
+   * - L8
+     - The report wrote the kit floor as 20 ps and the off-grid bound as 5% or 2 ps in its text, and the README's gate table repeated the spec's values.
+     - low
+     - The report reads ``kit_floor_ps``, ``interp_pct`` and ``interp_ps`` from the spec, the kit median gate names its floor in its note, and the README names the spec keys. The cross-corner table shows the off-grid gap nearest its bound with that bound.
+     - ``tests/test_checks.py::test_report_reads_its_bounds_from_the_spec``, with a spec of 33 ps, 7% and 3 ps.
+   * - L9
+     - The test of the writer's missing grid point accepted any exception, and the gate tests accepted any GateError whatever its cause.
+     - low
+     - Each check names the error class meant (``LibertyError`` for the writer) and the message of its cause.
+     - ``tests/test_checks.py``.
+   * - L10
+     - The gates module ran ngspice, OpenSTA and Yosys itself, so a gate could not be judged from measured rows without the tools.
+     - low
+     - The runs are in ``amtail/measure.py`` and ``amtail/gates.py`` only judges measured rows against the spec. The code was moved as it was, so the decks it renders are byte-identical and the job cache still reuses them.
+     - The decks rendered by the off-grid checks, the spread points and the probe, with the tracer's run and the second testbench replaced by stubs, were compared before and after the move and are byte-identical (7 decks). The comparison is not kept as a test.

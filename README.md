@@ -93,21 +93,25 @@ The spec's `search = "halving"` brings back the earlier search (every warm brack
 
 The flow exits non-zero when any of these misses, and CI fails with it. None of them may stand on the pending list, so the flow also fails when a row of `signoff/pending` starts with one of the keys below.
 
-| gate | key | bound |
-|---|---|---|
-| traced contour against direct bisection along rays the search never used | `checks:contour` | 2 ps worst, per contour |
-| written setup and hold pair at every grid point, and each value with the other skew relaxed | `checks:written_pair` | must capture within the criterion |
-| pair that the written tables give at every off-grid check point, alone and with each skew relaxed | `checks:interpolated_pair` | must capture within the criterion |
-| written tables at every off-grid check point as a timing tool reads them: the hold needed at the written setup against the written hold, and the setup needed at the written hold against the written setup | `checks:offgrid_pair` | 5% or 2 ps, whichever is larger |
-| contour-pair table at every off-grid check point, read the same way | `checks:bow` | at most 0.5 ps on the failing side |
-| written margin against the spread and against the bound of every written value | `checks:margin` | see below |
-| the needed skews of the contour deck against the second testbench at the profile's testbench points | `checks:spread` | the corner's `spread_ps` |
-| OpenSTA's reading of the written setup and hold against the direct values | `checks:sta_constraints` | 5% or 2 ps, whichever is larger |
-| delay and slew tables between grid points | `checks:delay_grid` | 5% or 2 ps, after the grid gains points |
-| independent setup and hold against the kit's constraint tables | `checks:kit_median` | median error 25% (plain netlists), divided by the kit value or 20 ps, whichever is larger in size |
-| register-to-register arrival of the mapped shift register, OpenSTA against ngspice | `checks:timed_paths` | 10% |
+Each gate prints one figure and one limit, and it passes when the figure is within the limit. Many values have a bound of their own, the larger of `interp_pct` of the value and `interp_ps`. For those gates the figure and the limit are the gap and the bound of the value furthest past its bound or, when none is past, of the value nearest to it, and the note names that value. The margin cover prints a slack, which passes at zero and above. A gate that has no value to judge stops the command with an error, so a missing input is never a pass.
 
-Every bound is read from `spec/amtail.toml`, and one routine (`amtail/tables.py`) does the table lookup and the "5% or 2 ps" rule for every gate.
+| gate | key | figure | limit |
+|---|---|---|---|
+| traced contour against direct bisection along rays the search never used | `checks:contour` | worst distance, per contour | `contour_ps` |
+| written setup and hold pair at every grid point, and each value with the other skew relaxed | `checks:written_pair` | trials that did not capture within the criterion | 0 |
+| pair that the written tables give at every off-grid check point, alone and with each skew relaxed | `checks:interpolated_pair` | trials that did not capture within the criterion | 0 |
+| written tables at every off-grid check point as a timing tool reads them: the hold needed at the written setup against the written hold, and the setup needed at the written hold against the written setup | `checks:offgrid_pair` | gap of the value nearest its bound | that value's bound |
+| every fixed-skew search at the off-grid check points, of the written and of the contour-pair table | `checks:fixed_skew_search` | searches that found no needed value | 0 |
+| contour-pair table at every off-grid check point, read the same way | `checks:bow` | deepest gap on the failing side | `bow_ps` |
+| written margin against the bound of every written value (margin budget) | `checks:margin` | gap, bracket and bow of the value nearest its bound, see below | that value's bound |
+| written margin against the testbench spread (margin cover) | `checks:margin` | least gap of the written tables less the corner's `spread_ps` | 0, as a floor |
+| the needed skews of the contour deck against the second testbench at the profile's testbench points | `checks:spread` | worst difference | the corner's `spread_ps` |
+| OpenSTA's reading of the written setup and hold against the direct values | `checks:sta_constraints` | gap of the value nearest its bound | that value's bound |
+| delay and slew tables between grid points, after the grid gains points | `checks:delay_grid` | interval middles past their own bound | 0 |
+| independent setup and hold against the kit's constraint tables | `checks:kit_median` | median error, divided by the kit value or `kit_floor_ps`, whichever is larger in size | `kit_median_pct` (plain netlists) |
+| register-to-register arrival of the mapped shift register, OpenSTA against ngspice | `checks:timed_paths` | error largest in size | `tolerance_pct` of `[paths]` |
+
+Every limit is read from `spec/amtail.toml`, and one routine (`amtail/tables.py`) does the table lookup and the bound of each value for every gate. A figure that would round onto its limit is printed with more decimals, so the printed pair always gives the verdict. The simulations and the OpenSTA and Yosys runs behind the gates are in `amtail/measure.py`, and `amtail/gates.py` judges what they measured.
 
 ### Written margin
 
@@ -117,7 +121,7 @@ The margin is part of the written value, so it counts against the accuracy bound
 
 - The grid gains points until no gap of the contour-pair table is more than `bow_ps` on the failing side at any off-grid check point.
 - Every gap of the written tables at the off-grid check points is at least the corner's testbench spread `spread_ps`.
-- At every grid point, the written value's own gap to its traced contour, the bracket tolerance and the worst passing-side gap of the contour-pair table stay within the value's bound (2 ps for every value below 40 ps).
+- At every grid point, the written value's own gap to its traced contour, the bracket tolerance and the worst passing-side gap of the contour-pair table stay within the value's own bound.
 
 The spread is measured at every corner with a second testbench (`amtail/decks/capture.sp`), written apart from the contour deck. It drives fixed sources for every transient, measures with its own statements and is bisected from Python. At the profile's `testbench_points` (CI: the fastest and the slowest grid point, for both captured values) both testbenches find the hold needed at the written setup and the setup needed at the written hold, and the worst difference must stay within the corner's `spread_ps`.
 
