@@ -8,6 +8,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 from .contour import Arc
+from .gates import shown
 from .verify import OTHER_SKEW
 
 
@@ -116,9 +117,12 @@ def write(folder, results, summary, spec):
              f"at commit {identity['commit']} on {identity['date']}, "
              f"with {identity['ngspice']} and the job cache {'on' if identity['cache'] else 'off'} "
              f"({identity.get('reused_decks', 0)} of {identity.get('decks', 0)} contour decks reused). "
-             f"The library is `{summary['library']}`.", "", "## Gates", ""]
+             f"The library is `{summary['library']}`.", "", "## Gates", "",
+             "A gate passes when its figure is within its limit. Where every value has a bound of its own, the "
+             "figure and limit are those of the value furthest past or nearest to its bound, named in the note. "
+             "The margin cover's figure is a slack, which must not be negative.", ""]
     lines += table(["gate", "figure", "limit", "verdict", "note"],
-                   [[g["name"], f"{g['figure']:.3f} {g['unit']}", f"{g['limit']:g} {g['unit']}",
+                   [[g["name"], *(f"{text} {g['unit']}" for text in shown(g["figure"], g["limit"])),
                      "pass" if g["passed"] else "MISS", g["detail"]]
                     for g in summary["gates"]])
 
@@ -176,12 +180,15 @@ def write(folder, results, summary, spec):
     lines += table(["arc", "timing type", "table", "ours (ps)", "kit (ps)", "error (%)"],
                    [[a, k, t, f"{o:.2f}", f"{r:.2f}", f"{e:.1f}"] for a, k, t, o, r, e in summary["kit_rows"]])
     spread = spec["corner"][identity["corner"]].get("spread_ps")
-    lines += ["", "The error is divided by the kit value or 20 ps, whichever is larger in size.", "",
+    bounds = spec["verify"]
+    lines += ["", f"The error is divided by the kit value or {bounds['kit_floor_ps']:g} ps, whichever is larger "
+              "in size.", "",
               "## Written pairs between grid points", "",
               "A timing tool reads a setup and hold pair one value at a time, so the written tables are judged at "
               "a fixed skew. At each off-grid check point the hold needed at the table's setup and the setup needed "
               "at the table's hold are bisected on the kit netlist. The gap is the table value less the needed "
-              "value, positive on the passing side, and must lie within 5% or 2 ps. The same searches at the "
+              f"value, positive on the passing side, and must lie within {bounds['interp_pct']:g}% of the needed "
+              f"value or {bounds['interp_ps']:g} ps, whichever is larger. The same searches at the "
               "contour-pair table, which interpolates the grid's pairs without the margin, give the bow of the "
               "contour between grid points.", ""]
     lines += table(["arc", "table", "needed", "at (ps)", "table value (ps)", "needed (ps)", "gap (ps)", "bound (ps)"],
@@ -334,18 +341,21 @@ def write_corners(path, found, profile_name):
         gates = summary["gates"]
         contour = [g["figure"] for g in gates if g["key"] == "checks:contour"]
         median = [g["figure"] for g in gates if g["key"] == "checks:kit_median"]
-        gaps = [g["figure"] for g in gates if g["key"] == "checks:offgrid_pair"]
+        gaps = [g for g in gates if g["key"] == "checks:offgrid_pair"]
+        nearest = max(gaps, key=lambda g: (g["figure"] > g["limit"], g["figure"] / g["limit"]), default=None)
         spread = [g["figure"] for g in gates if g["key"] == "checks:spread"]
         missed = [g["name"] for g in gates if not g["passed"]]
         transients, points = search_figures(results)
         stages = summary["stage_seconds"]
         rows.append([corner, f"{max(contour):.3f}" if contour else "", f"{max(median):.2f}" if median else "",
-                     f"{max(gaps):.3f}" if gaps else "", f"{max(spread):.3f}" if spread else "",
+                     " / ".join(shown(nearest["figure"], nearest["limit"])) if nearest else "",
+                     f"{max(spread):.3f}" if spread else "",
                      f"{transients / points:.2f}" if points else "", points,
                      " / ".join(f"{stages[s]['ngspice_cpu_seconds']:.0f}" if s in stages else "-"
                                 for s in ("arcs", "contour", "verify", "off-grid checks", "testbench", "library checks")),
                      f"{summary['wall_seconds']:.0f}", ", ".join(missed) or "none"])
-    lines += table(["corner", "worst contour error (ps)", "kit median (%)", "worst fixed-skew gap (ps)",
+    lines += table(["corner", "worst contour error (ps)", "kit median (%)",
+                    "off-grid gap nearest its bound / bound (ps)",
                     "measured spread (ps)", "transients a point", "converged points",
                     "ngspice CPU s: arcs / contour / verify / off-grid checks / testbench / library checks", "wall s since the run began",
                     "gates missed"], rows)

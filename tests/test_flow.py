@@ -34,7 +34,7 @@ def test_fastest_point_is_traced_through_its_dip():
     assert dip, "the contour of the fastest point should dip below S_ind"
     near = [r for r in fastest["verification"] if 5.0 <= r["h_ps"] <= 60.0]
     assert near, "verification rays should cross the dip"
-    assert max(r["error_ps"] for r in near) <= 2.0
+    assert max(r["error_ps"] for r in near) <= specs.load()["verify"]["contour_ps"]
 
 
 @pytest.mark.parametrize("corner, workers", [("tt", 1), ("tt", 8), ("ss", 1)])
@@ -68,17 +68,19 @@ def test_missing_or_garbled_results_fail(tmp_path):
 
 
 def test_written_values_keep_their_margin_budget():
-    from amtail import gates
+    from amtail import gates, tables
 
     spec = specs.load()
+    pct, floor = spec["verify"]["interp_pct"], spec["verify"]["interp_ps"]
     summary = json.loads((BUILD / "results/tt/gates.json").read_text())
     entry = stored()["D"]
-    small = [v for g in entry["grid"] for v in g["contour"]["written_ps"] if abs(v) < 40.0]
-    print(f"{len(small)} written values below 40 ps; margins {spec['corner']['tt']['margin_ps']} ps")
-    assert small, "the CI grid should hold written values below 40 ps, where the 2 ps floor governs"
+    written = [v for g in entry["grid"] for v in g["contour"]["written_ps"]]
+    small = [v for v in written if abs(v) * pct / 100 < floor]
+    print(f"{len(small)} written values below {floor / pct * 100:g} ps; margins {spec['corner']['tt']['margin_ps']} ps")
+    assert small, "the CI grid should hold written values where the floor of the bound governs"
     gate = gates.margin_gate("sg13g2_dfrbp_1", "D", entry, summary["gap_rows"], spec)
     print(gate.line())
-    assert gate.passed and gate.limit == spec["verify"]["interp_ps"]
+    assert gate.passed and gate.figure <= gate.limit and gate.limit in {tables.bound(v, pct, floor) for v in written}
 
 
 def test_library_gates_judge_what_a_pending_point_leaves(tmp_path, capsys):
@@ -98,7 +100,7 @@ def test_library_gates_judge_what_a_pending_point_leaves(tmp_path, capsys):
     print("\n".join(lines))
     assert status == 0
     assert "points:sg13g2_dfrbp_1/D/c0/0.0186_0.0186 is on the pending list and left out of the library" in out
-    assert "amtail: all 8 accuracy gates passed" in out and "over 30 points" in out
+    assert "amtail: all 9 accuracy gates passed" in out and "over 30 points" in out
     assert "over 4 searches at 2 grid points" in out
     library = (tmp_path / "build/lib/tt/amtail_tt.lib").read_text()
     assert library.count("rise_constraint (") == 1 and library.count("fall_constraint (") == 1
@@ -132,14 +134,14 @@ def test_publish_refuses_a_run_summary_of_another_record(tmp_path, capsys, chang
 
 
 def test_second_testbench_agrees_with_the_contour_deck(tmp_path):
-    from amtail import gates
+    from amtail import measure
     from amtail.kit import Kit
 
     spec = specs.load()
     entry = stored()["D"]
     point = [g for g in entry["grid"] if (g["captured"], g["i"], g["j"]) == (1, 0, 0)][0]
     print(f"both testbenches at {point['contour']['arc']}, written pair {point['contour']['written_ps']}")
-    rows = gates.spread_point(spec, Kit(spec["corner"]["tt"]), "tt", "sg13g2_dfrbp_1", "D", point, tmp_path,
+    rows = measure.spread_point(spec, Kit(spec["corner"]["tt"]), "tt", "sg13g2_dfrbp_1", "D", point, tmp_path,
                               BUILD / "cache")
     for row in rows:
         print(f"{row['varied']} at {row['fixed_ps']:.2f} ps: contour deck {row['contour_deck_ps']:.3f} ps, "
