@@ -9,7 +9,8 @@ from . import ngspice
 from .deck import PS, FROM_ANCHOR, HOLD_AXIS, NO_AXIS, SETUP_AXIS, SINGLE, Mode, deck_values
 from .errors import ContourError, NotConverged
 from .geometry import MIN_SPACING_DEG, anchors_equal, check_order, fan, open_gaps, refinement_angles
-from .knee import knee_angle, margin, written_pair
+from .knee import knee_angle, written_pair
+from .spec import margin_ps
 
 
 @dataclass
@@ -154,9 +155,9 @@ class Tracer:
     def run(self, tasks, s_ind=0.0, h_ind=0.0, prediction=None):
         if not self.predicted:
             tasks = [replace(task, secant=0) for task in tasks]
-        carried_reference = prediction.reference if prediction is not None else 0.0
+        first_reference = prediction.reference if prediction is not None else 0.0
         values, relax = deck_values(self.kit, self.spec, self.cell, self.arc, tasks, s_ind, h_ind,
-                                    self.analytic, self.netlist, carried_reference)
+                                    self.analytic, self.netlist, first_reference)
         text = decks.render("contour.sp", values)
         folder = self.folder / f"round{self.round}"
         self.round += 1
@@ -323,7 +324,7 @@ class Tracer:
         if angle not in self.contour.rays:
             self.more_rays([angle], prediction)
         self.contour.written_angle = angle
-        distance = margin(self.spec, self.arc.corner, self.arc.captured)
+        distance = margin_ps(self.spec, self.arc.corner, self.arc.captured) * PS
         self.contour.pair, self.contour.written = written_pair(self.contour, angle, distance)
 
     def trace_whole(self, table_angle=None, prediction=None):

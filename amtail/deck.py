@@ -94,7 +94,7 @@ class Task:
     angle: float = float("nan")
     # 1 where the split may come from the push-out of the two ends, 0 for the midpoint only
     secant: int = 1
-    # 1 where the bracket's middle is scaled by the ratio of this deck's reference delay to the carried one
+    # 1 where the bracket's middle is scaled by the ratio of this deck's reference delay to the first corner's
     scale: int = 0
     # index of an earlier task of the same deck whose pass end the bracket is counted from, or -1
     base: int = -1
@@ -242,7 +242,7 @@ class AnalyticDelay:
 
 
 def deck_values(kit, spec, cell, arc, tasks, s_ind=0.0, h_ind=0.0, analytic=None, netlist=None,
-                carried_reference=0.0):
+                first_reference=0.0):
     contour = spec["contour"]
     cellspec = spec["cells"][cell]
     corner = spec["corner"][arc.corner]
@@ -327,7 +327,7 @@ def deck_values(kit, spec, cell, arc, tasks, s_ind=0.0, h_ind=0.0, analytic=None
         "ANALYTIC_LEVEL": analytic.level if dry == 2 else "1",
         "SPLIT_CLAMP": number(contour["split_clamp"]),
         "SPLIT_CLOSE": number(contour["split_close"]),
-        "CARRIED_REFERENCE": number(carried_reference),
+        "FIRST_REFERENCE": number(first_reference),
         "S_IND": number(s_ind),
         "H_IND": number(h_ind),
         "NTASK": len(tasks),

@@ -47,7 +47,7 @@ def predecessor(i, j):
     return None
 
 
-def full_points(profile, kit):
+def whole_points(profile, kit):
     index_1 = profile["constraint_index_1"]
     index_2 = profile["constraint_index_2"]
     if profile["full_contours"] == "kit":
@@ -177,15 +177,15 @@ class Flow:
         profile = self.profile
         index_1 = profile["constraint_index_1"]
         index_2 = profile["constraint_index_2"]
-        full = full_points(profile, self.kit)
+        whole = whole_points(profile, self.kit)
         traces, checks, offgrid = {}, {}, {}
         for captured in (1, 0):
             for i, j in sorted(grid_points(profile), key=lambda p: (p[0] + p[1], p)):
                 before = predecessor(i, j)
                 after = traces[(captured, before)] if before is not None else None
-                job = self.trace_job(cell, pin, captured, index_1[i], index_2[j], (i, j) in full, "grid", after)
+                job = self.trace_job(cell, pin, captured, index_1[i], index_2[j], (i, j) in whole, "grid", after)
                 traces[(captured, (i, j))] = job
-                checks[(captured, (i, j))] = self.check_job(job, (i, j) in full)
+                checks[(captured, (i, j))] = self.check_job(job, (i, j) in whole)
             for x, y in speclib.offgrid_points(profile):
                 before = offgrid_predecessor(profile, x, y)
                 job = self.trace_job(cell, pin, captured, x, y, False, "offgrid", traces[(captured, before)])

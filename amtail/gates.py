@@ -5,6 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import libread, tables, verify
+from . import spec as speclib
 from .deck import PS
 from .errors import GateError
 from .liberty import CONSTRAINT_TABLES
@@ -234,8 +235,7 @@ def bow_gates(cell, pin, rows, spec, corner):
         raise GateError(f"{cell}/{pin}: no fixed-skew gap was measured")
     limit = spec["verify"]["bow_ps"]
     spread = corner_spread(spec, corner)
-    if spec["corner"][corner].get("margin_ps") is None:
-        raise GateError(f"corner {corner} has no margin_ps")
+    speclib.margin_ps(spec, corner, 0)
 
     # failing-side bow
     found = decided_gaps(pairs, cell, pin, "contour-pair table")

@@ -45,15 +45,6 @@ def safe_pair(knee, contour):
     raise ContourError(f"{contour.arc.name}: the written pair did not settle outside the contour")
 
 
-def margin(spec, corner, captured):
-    """Written margin of a corner and captured value in seconds, the lesser fixed-skew gap of every written
-    pair. A corner without a measured margin cannot be written."""
-    values = spec["corner"][corner].get("margin_ps")
-    if values is None:
-        raise ContourError(f"{spec.get('path', 'spec')}: corner.{corner}.margin_ps: no measured margin for this corner")
-    return values[captured] * PS
-
-
 def with_margin(pair, angle, distance):
     """The pair moved a distance further out along the ray at its angle."""
     theta = math.radians(angle)

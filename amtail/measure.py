@@ -107,7 +107,7 @@ def check_offgrid_point(spec, kit, corner, cell, pin, point, values, folder, cac
     pct = spec["verify"]["interp_pct"]
     floor = spec["verify"]["interp_ps"]
     half = spec["verify"]["gap_bracket_ps"] * PS
-    arc = Arc(cell, pin, point["captured"], corner, point["constrained"], point["related"])
+    arc = Arc.stored(cell, pin, corner, point)
     if [r["kind"] for r in values] != ["setup_rising", "hold_rising"]:
         raise GateError(f"{arc.name}: the off-grid values hold no single setup and hold")
     s_pair, h_pair = (r["table_ps"] * PS for r in values)
@@ -162,7 +162,7 @@ def spread_point(spec, kit, corner, cell, pin, point, folder, cache):
 
     half = spec["verify"]["gap_bracket_ps"]
     summary = point["contour"]
-    arc = Arc(cell, pin, point["captured"], corner, point["constrained"], point["related"])
+    arc = Arc.stored(cell, pin, corner, point)
     setup, hold = summary["written_ps"]
     searches = [("hold", setup, verify.crossing_at(summary, "hold", setup)),
                 ("setup", hold, verify.crossing_at(summary, "setup", hold))]

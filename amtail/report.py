@@ -7,6 +7,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+from . import spec as speclib
 from .contour import Arc
 from .gates import shown
 from .verify import OTHER_SKEW
@@ -55,11 +56,19 @@ SOURCES = {
     "overhead": "reference and anchor of each deck",
     "cold": "no prediction: the whole ray or axis",
     "chord": "chord of two traced rays of the same contour",
-    "chain": "traced neighbour in the same deck plus the earlier contour's step",
+    "chain": "traced neighbour in the same deck plus the prediction's step",
     "asymptote": "the independent value's line, beyond the contour's outermost ray",
-    "grid": "earlier grid points (extrapolated in the predicted search)",
-    "corner": "the same point at the first corner, scaled by the reference delays",
+    "grid": "ray from earlier grid points (extrapolated in the predicted search)",
+    "grid_axis": "independent value from earlier grid points",
+    "corner": "ray at the first corner plus the corners' difference at the wave predecessor",
+    "corner_axis": "independent value at the first corner plus the corners' difference at the wave predecessor",
+    "scaled": "ray at the first corner, scaled by the reference delays",
+    "scaled_axis": "independent value at the first corner, scaled by the reference delays",
 }
+
+# scope of the one transients-a-point figure
+SEARCH_SCOPE = ("every grid and off-grid contour, with each deck's reference and anchor and without the "
+                "verification rays and pair trials")
 
 
 def source_counts(results):
@@ -94,7 +103,7 @@ def source_table(results):
         rows.append([source, SOURCES.get(source, ""), value["transients"], value["points"],
                      f"{value['transients'] / value['points']:.1f}" if value["points"] else "",
                      f"{errors[len(errors) // 2]:.2f}" if errors else "", f"{errors[-1]:.2f}" if errors else ""])
-    rows.append(["all", "", transients, points, f"{transients / points:.1f}" if points else "", "", ""])
+    rows.append(["all", "", transients, points, f"{transients / points:.2f}" if points else "", "", ""])
     return table(["source", "bracket predicted from", "transients", "converged points", "transients a point",
                   "median prediction error (ps)", "worst prediction error (ps)"], rows)
 
@@ -110,7 +119,7 @@ def write(folder, results, summary, spec):
     folder.mkdir(parents=True, exist_ok=True)
     identity = summary["identity"]
     limit = spec["verify"]["contour_ps"]
-    margin = spec["corner"][identity["corner"]]["margin_ps"]
+    margin = [speclib.margin_ps(spec, identity["corner"], captured) for captured in (0, 1)]
     lines = [f"# Amtail run {identity['profile']}-{identity['corner']}", "",
              f"This report was made at the {identity['corner']} corner by `amtail run --profile {identity['profile']} "
              f"--jobs {identity['jobs']}`, which ran the corners {', '.join(identity.get('corners', [identity['corner']]))}, "
@@ -128,8 +137,6 @@ def write(folder, results, summary, spec):
 
     lines += ["", "## Contours", ""]
     errors = []
-    transients = []
-    converged = 0
     for cell, pins in results["cells"].items():
         for pin, entry in pins.items():
             full = [p for p in entry["grid"] if p["verification"]]
@@ -144,8 +151,6 @@ def write(folder, results, summary, spec):
                 worst = max((r["error_ps"] for r in point["verification"]), default=None)
                 errors += [r["error_ps"] for r in point["verification"]]
                 rays = len(contour["points_ps"]) + 2
-                transients.append(contour["transients"])
-                converged += rays
                 rows.append([contour["arc"], "full" if contour["full"] else "local",
                              f"{contour['s_ind_ps']:.2f}", f"{contour['h_ind_ps']:.2f}",
                              "" if contour["knee_ps"] is None else
@@ -165,15 +170,13 @@ def write(folder, results, summary, spec):
     if errors:
         lines.append(f"The worst contour error is {max(errors):.3f} ps over {len(errors)} unseen rays "
                      f"(the limit is {limit:g} ps).")
-    if converged:
-        lines.append(f"The search spent {sum(transients)} transients on the {converged} converged points of the "
-                     f"grid, {sum(transients) / converged:.1f} transients a point, references and anchors included.")
     search = spec["contour"]["search"]
+    spent, points = search_figures(results)
     lines += ["", "## Search cost by source of prediction", "",
-              f"The search is `{search}`. Every grid and off-grid contour is counted here. The prediction error "
-              "is the distance of the found crossing from the middle of its starting bracket, along the ray or "
-              "axis. The overhead row holds each deck's reference and anchor transients, which converge no "
-              "point of their own.", ""]
+              f"The search is `{search}`. It spent {spent} transients on {points} converged points, "
+              f"{spent / points if points else float('nan'):.2f} transients a point, over {SEARCH_SCOPE}. The "
+              "prediction error is the distance of the found crossing from the middle of its starting bracket, "
+              "along the ray or axis.", ""]
     lines += source_table(results)
 
     lines += ["", "## Independent setup and hold against the kit", ""]
@@ -263,7 +266,8 @@ def write_comparison(folder, found, identity, spec):
              "(the contour's own rays, else the earlier grid point), and every split is the midpoint. This is "
              "the search that CI ran before the predicted one.",
              "- `predicted`: brackets by source of prediction, and the split from the two ends' push-out "
-             "where they straddle the limit (see the README).", ""]
+             "where they straddle the limit (see the README).", "",
+             f"Transients a point count {SEARCH_SCOPE}.", ""]
     rows = []
     values = {}
     for search, (results, stages) in found.items():
@@ -373,7 +377,7 @@ def write_corners(path, found, profile_name):
                            f" = {value['transients'] / value['points']:.1f}" if value["points"] else ""))
         rows.append(row)
     lines += table(["source"] + [f"{c}: transients / points" for c in corners], rows)
-    lines += ["", "The wall time of each corner counts from the start of the run, so the last corner's figure is "
-              "the run's whole flow time."]
+    lines += ["", f"Transients a point count {SEARCH_SCOPE}. The wall time of each corner counts from the start "
+              "of the run, so the last corner's figure is the run's whole flow time."]
     path.write_text("\n".join(lines) + "\n")
     return path

@@ -10,7 +10,7 @@ from . import ngspice
 from . import schema
 from . import spec as speclib
 from .contour import Arc, converged, from_summary
-from .knee import margin, written_pair
+from .knee import written_pair
 from .deck import PS, Point
 from .errors import ContourError, ResultsError
 
@@ -164,7 +164,7 @@ def written_problem(contour, spec, arc):
         traced = from_summary(arc, contour)
         if angle not in traced.rays:
             return f"written angle {angle:g} degrees has no traced point"
-        made = written_pair(traced, angle, margin(spec, arc.corner, arc.captured))
+        made = written_pair(traced, angle, speclib.margin_ps(spec, arc.corner, arc.captured) * PS)
     except ContourError as error:
         return f"written pair cannot be placed again: {error}"
     except (KeyError, TypeError, ValueError, IndexError) as error:

@@ -453,3 +453,12 @@ def load(path="spec/amtail.toml"):
     spec["digest"] = hashlib.sha256(raw).hexdigest()
     spec["path"] = str(path)
     return spec
+
+
+def margin_ps(spec, corner, captured):
+    """Written margin of a corner and captured value, the lesser fixed-skew gap of every written pair. A
+    corner without a measured margin cannot be written."""
+    values = spec["corner"][corner].get("margin_ps")
+    if values is None:
+        raise SpecError(f"{spec.get('path', 'spec')}: corner.{corner}.margin_ps: no measured margin for this corner")
+    return values[captured]

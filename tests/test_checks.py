@@ -17,7 +17,7 @@ from amtail import tables
 from amtail import verify
 from amtail.contour import Arc, Contour
 from amtail.deck import PS, Evaluation
-from amtail.errors import AmtailError, ContourError, GateError, LibertyError
+from amtail.errors import AmtailError, ContourError, GateError, LibertyError, SpecError
 from amtail.tables import bilinear
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -461,10 +461,10 @@ def test_written_pair_moves_out_along_its_ray(spec):
     s, h = knee.with_margin((100 * PS, 20 * PS), 60.0, 0.5 * PS)
     assert s / PS == pytest.approx(100.25) and h / PS == pytest.approx(20.4330, abs=1e-4)
     margins = dict(spec, corner={"tt": {"margin_ps": [0.7, 0.4]}})
-    assert knee.margin(margins, "tt", 0) == pytest.approx(0.7 * PS)
-    assert knee.margin(margins, "tt", 1) == pytest.approx(0.4 * PS)
-    with pytest.raises(ContourError, match="no measured margin"):
-        knee.margin(dict(spec, corner={"ss": {}}), "ss", 1)
+    assert specs.margin_ps(margins, "tt", 0) == pytest.approx(0.7)
+    assert specs.margin_ps(margins, "tt", 1) == pytest.approx(0.4)
+    with pytest.raises(SpecError, match="corner.ss.margin_ps: no measured margin"):
+        specs.margin_ps(dict(spec, corner={"ss": {}}), "ss", 1)
 
 
 def line_contour(slope):

@@ -42,7 +42,7 @@ def contour(spec, captured, x, y, s, h):
     # write the pair as the tracer does
     traced.knee_angle = traced.written_angle = 45.0
     traced.knee = traced.rays[45.0][2:4]
-    traced.pair, traced.written = knee.written_pair(traced, 45.0, knee.margin(spec, "tt", captured))
+    traced.pair, traced.written = knee.written_pair(traced, 45.0, specs.margin_ps(spec, "tt", captured) * PS)
     return traced.summary()
 
 

@@ -21,16 +21,16 @@ REFERENCE_PS = 100.0
 LIMIT_PS = 110.0
 
 
-def axis_run(kit, spec, folder, delay, lo_ps, hi_ps, level="1", carried_reference=0.0, more=(), scale=0):
+def axis_run(kit, spec, folder, delay, lo_ps, hi_ps, level="1", first_reference=0.0, more=(), scale=0):
     """One setup-axis task (and any more tasks) through the real deck, with an analytic delay of s."""
     arc = Arc(CELL, "D", 1, "tt", 0.0186, 0.0186)
     tracer = Tracer(kit, spec, CELL, arc, folder, None, analytic=AnalyticDelay(delay, level))
     relax = tracer.relax()
     tasks = [Task(FIXED, 0.0, relax, 1.0, 0.0, lo_ps * PS, hi_ps * PS, 0, SETUP_AXIS, scale=scale)] + list(more)
     prior = None
-    if carried_reference:
+    if first_reference:
         carried = Contour(arc)
-        carried.reference = carried_reference
+        carried.reference = first_reference
         prior = Prediction([carried], source="scaled")
     result, _ = tracer.run(tasks, prediction=prior)
     return result
@@ -199,7 +199,7 @@ def test_carried_bracket_is_scaled_and_a_chained_one_counted_from_its_base(kit, 
     arc = Arc(CELL, "D", 1, "tt", 0.0186, 0.0186)
     relax = Tracer(kit, spec, CELL, arc, tmp_path, None).relax()
     chained = Task(FIXED, 0.0, relax, 1.0, 0.0, -1.0 * PS, 3.0 * PS, 0, SETUP_AXIS, base=0)
-    result = axis_run(kit, spec, tmp_path, late_line(120.03), 50.0, 70.0, carried_reference=50e-12,
+    result = axis_run(kit, spec, tmp_path, late_line(120.03), 50.0, 70.0, first_reference=50e-12,
                       more=[chained], scale=1)
     lo, hi = result.starts[0]
     assert (lo / PS, hi / PS) == (pytest.approx(110.0, abs=1e-6), pytest.approx(130.0, abs=1e-6))

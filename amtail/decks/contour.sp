@@ -39,7 +39,7 @@ let offset = @ANCHOR_OFFSET@
 let dry = @DRY@
 let clampf = @SPLIT_CLAMP@
 let closef = @SPLIT_CLOSE@
-let cref = @CARRIED_REFERENCE@
+let cref = @FIRST_REFERENCE@
 
 * levels of the data pulse
 let base = vdd*(1 - cap)
