@@ -224,9 +224,10 @@ def compare_command(arguments):
     from . import report as report_module
 
     spec = speclib.load(arguments.spec)
-    speclib.profile(spec, arguments.profile)
+    profile = speclib.profile(spec, arguments.profile)
     speclib.corner(spec, arguments.corner)
     kit = corner_kit(spec, arguments.profile, arguments.corner)
+    first = profile["corners"][0]
     build = Path(arguments.build)
     found = {}
     for search in speclib.SEARCHES:
@@ -234,8 +235,17 @@ def compare_command(arguments):
         chosen["contour"]["search"] = search
         folder = build / "compare" / search
         log(f"amtail: {arguments.profile}-{arguments.corner} with the {search} search, build folder {folder}")
-        # nothing is carried from another corner, and every deck is simulated, so both CPU figures count
-        flow = Flow(chosen, arguments.profile, arguments.corner, folder, arguments.jobs, cache=False, log=log, kit=kit)
+
+        # a later corner starts from the first corner's contours that the same search stored here
+        first_corner = None
+        if arguments.corner != first:
+            first_corner = stored_contours(chosen, arguments.profile, first, corner_kit(spec, arguments.profile, first),
+                                           stored.load(folder, first, profile))
+            log(f"amtail: {arguments.corner}: brackets start from {len(first_corner)} stored contours of {first}")
+
+        # every deck is simulated, so both CPU figures count
+        flow = Flow(chosen, arguments.profile, arguments.corner, folder, arguments.jobs, cache=False, log=log, kit=kit,
+                    first_corner=first_corner)
         found[search] = (flow.run(), flow.stage_seconds)
     identity = {"profile": arguments.profile, "corner": arguments.corner, "jobs": arguments.jobs,
                 "commit": git_commit(), "ngspice": ngspice.version(), "date": datetime.date.today().isoformat()}

@@ -40,7 +40,11 @@ def test_analytic_contour_is_traced_within_its_brackets(kit, spec, tmp_path):
         assert inside, f"fail end of ray {angle} lies outside the contour"
         assert s / PS > 100 and h / PS > -20 and product(s, h) > 900, f"pass end of ray {angle} lies inside"
         assert steps <= spec["contour"]["max_steps"]
-    assert contour.s_ind / PS == pytest.approx(100 + 900 / (contour.h_ind / PS + 20 + 1e9), abs=1.0)
+    # the knee of (s - 100)(h + 20) = 900 is at (130, 10) with S + H = 140 ps; a traced knee lies on the
+    # contour within one tolerance in each skew, and S + H is flat enough there that its angle error adds
+    # less than 0.05 ps
+    tolerance = spec["contour"]["tolerance_ps"]
+    assert 140.0 <= sum(contour.knee) / PS <= 140.0 + 2 * tolerance + 0.05
     assert contour.knee[0] / PS == pytest.approx(130.0, abs=1.0)
     assert contour.knee[1] / PS == pytest.approx(10.0, abs=1.0)
 
@@ -82,8 +86,15 @@ def test_outer_end_that_fails_stops_the_deck(kit, spec, tmp_path):
 
 
 def test_anchor_that_passes_stops_the_deck(kit, spec, tmp_path):
-    # everything beyond S = -1 ns passes, so the anchor does too
-    with pytest.raises(NgspiceError, match="anchor passes|inner end"):
+    # a passing island 1 ps across around (50, -70) ps, where the anchor of the hyperbola falls
+    island = f"({HYPERBOLA}) or (abs(s - 50e-12) < 1e-12 and abs(h + 70e-12) < 1e-12)"
+    with pytest.raises(NgspiceError, match="anchor passes"):
+        tracer(kit, spec, tmp_path, island).trace_whole()
+
+
+def test_axis_that_passes_everywhere_stops_the_deck(kit, spec, tmp_path):
+    # everything beyond S = -1 ns passes, so the hold axis, at a relaxed setup, never fails
+    with pytest.raises(NgspiceError, match="inner end of task 1 passes after 8 widenings"):
         tracer(kit, spec, tmp_path, "s > -1e-9").trace_whole()
 
 

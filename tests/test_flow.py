@@ -37,7 +37,7 @@ def test_fastest_point_is_traced_through_its_dip():
     assert max(r["error_ps"] for r in near) <= specs.load()["verify"]["contour_ps"]
 
 
-@pytest.mark.parametrize("corner, workers", [("tt", 1), ("tt", 8), ("ss", 1)])
+@pytest.mark.parametrize("corner, workers", [("tt", 1), ("tt", 8), ("ss", 1), ("ss", 8), ("ff", 1), ("ff", 8)])
 def test_job_count_does_not_change_results(tmp_path, corner, workers):
     print(f"rerunning the CI profile's contours at {corner} with {workers} jobs against the job cache")
     spec = specs.load()

@@ -9,7 +9,7 @@ from amtail import kit as kits
 from amtail import libread
 from amtail import ngspice
 from amtail import spec as specs
-from amtail.errors import KitError, LibertyError, SpecError
+from amtail.errors import KitError, LibertyError, NgspiceError, SpecError
 
 SPEC = Path("spec/amtail.toml")
 
@@ -177,9 +177,9 @@ def test_job_key_follows_every_file(tmp_path):
 def test_ngspice_output_check():
     lines = ngspice.check_output("EVAL 1\nAMTAIL_END\n", ("EVAL",), "test")
     assert lines == ["EVAL 1"]
-    with pytest.raises(Exception, match="did not reach"):
+    with pytest.raises(NgspiceError, match="did not reach"):
         ngspice.check_output("EVAL 1\n", ("EVAL",), "test")
-    with pytest.raises(Exception, match="Error"):
+    with pytest.raises(NgspiceError, match="Error"):
         ngspice.check_output("EVAL 1\nError: no such vector tq\nAMTAIL_END\n", ("EVAL",), "test")
-    with pytest.raises(Exception, match="stopped"):
+    with pytest.raises(NgspiceError, match="stopped"):
         ngspice.check_output("AMTAIL_ERROR anchor passes\nAMTAIL_END\n", ("EVAL",), "test")

@@ -58,8 +58,8 @@ def splits(result, task=0):
 def replay(result, spec, task=0):
     """Check every split of one task against the rule and return their count: regula falsi with the
     Illinois weights on the reciprocal of the push-out where the pass end captured later than the
-    reference and the fail end beyond the limit, clamped inside the bracket and moved out to close it near
-    an end, and the midpoint otherwise."""
+    reference and the fail end beyond the limit, clamped inside the bracket and moved in to close it near
+    the pass end, and the midpoint otherwise."""
     tolerance = spec["contour"]["tolerance_ps"]
     clamp = spec["contour"]["split_clamp"] * tolerance
     close = spec["contour"]["split_close"] * tolerance
@@ -85,8 +85,6 @@ def replay(result, spec, task=0):
             expected = min(max(expected, lo + width), hi - width)
             if hi - expected < close < expected - lo:
                 expected = hi - close
-            elif expected - lo < close < hi - expected:
-                expected = lo + close
         else:
             expected = (lo + hi) / 2
         assert e.secant == straddle, f"split at {s} ps: secant {e.secant}, straddle {straddle}"
@@ -137,9 +135,12 @@ def test_pass_end_at_the_reference_gives_the_midpoint(kit, spec, tmp_path):
     replay(result, spec)
 
 
-@pytest.mark.parametrize("root_ps, expected_ps", [(123.99, 124.0 - 0.09), (110.01, 110.0 + 0.09)])
-def test_split_next_to_an_end_moves_out_to_close_the_bracket(kit, spec, tmp_path, root_ps, expected_ps):
+@pytest.mark.parametrize("root_ps, expected_ps", [(123.99, 124.0 - 0.09), (110.01, 110.0 + 0.045)])
+def test_split_next_to_an_end_closes_the_bracket(kit, spec, tmp_path, root_ps, expected_ps):
+    # next to the pass end the split moves split_close tolerances in; next to the fail end it stays
+    # split_clamp tolerances in, so the pass end lands at most that far beyond the root
     assert spec["contour"]["split_close"] * spec["contour"]["tolerance_ps"] == pytest.approx(0.09)
+    assert spec["contour"]["split_clamp"] * spec["contour"]["tolerance_ps"] == pytest.approx(0.045)
     result = axis_run(kit, spec, tmp_path, push_out(root_ps), 110.0, 124.0)
     first = splits(result)[0]
     assert first.secant and first.s / PS == pytest.approx(expected_ps, abs=1e-6)

@@ -132,13 +132,12 @@ while running > 0 and neval < maxeval
       if u > hi - cl
         let u = hi - cl
       end
-      * a split near one end moves out to where the next evaluation can close the bracket
+      * A split near the pass end moves in to where a failure closes the bracket. Near the fail end it
+      * stays at the clamp, because a pass there far from the fail end would be written beyond the
+      * crossing.
       let cw = closef*tolu
       if hi - u < cw and u - lo > cw
         let u = hi - cw
-      end
-      if u - lo < cw and hi - u > cw
-        let u = lo + cw
       end
       let split = 1
     end

@@ -1,6 +1,6 @@
 # Amtail
 
-Amtail re-characterises the sequential cells of the IHP SG13G2 standard-cell library with ngspice and writes the result as Liberty. For every constrained pin it traces the interdependent setup-hold contour: the set of (setup, hold) skew pairs at which clock-to-output pushes out by the criterion of the spec file (10%). The knee of the contour is where the data window S + H is narrowest. The Liberty setup and hold pair of each table point lies on that point's contour along the ray at the knee angle of the table's fastest point, pushed out of any dip so that every longer skew also passes, and a measured margin further out along the same ray. Clock-to-output arcs and pin capacitances come from the same kit netlists and models, so the library, OpenSTA's reading of it and a direct transistor-level run can be compared point by point.
+Amtail re-characterises the sequential cells of the IHP SG13G2 standard-cell library with ngspice and writes the result as Liberty. For every constrained pin it traces the interdependent setup-hold contour: the set of (setup, hold) skew pairs at which clock-to-output pushes out by the spec's `pushout_pct`. The knee of the contour is where the data window S + H is narrowest. The Liberty setup and hold pair of each table point lies on that point's contour along the ray at the knee angle of the table's fastest point, pushed out of any dip so that every longer skew also passes, and a measured margin further out along the same ray. Clock-to-output arcs and pin capacitances come from the same kit netlists and models, so the library, OpenSTA's reading of it and a direct transistor-level run can be compared point by point.
 
 Every number in the written library comes from the project's own ngspice runs on the kit's cell netlists. The kit's shipped Liberty only gives thresholds, units and index grids, and serves as the independent reference for the median comparison.
 
@@ -13,7 +13,7 @@ On a fresh machine with the tools below, run from the repository root:
 | `make flow` | installs the Python packages and runs the main job: the CI profile at tt, ss and ff, with its own accuracy gates, written to `build/lib/CORNER/amtail_CORNER.lib` |
 | `make test` | does the above, then runs the test suite and `signoff run signoff/amtail.toml`; this is what `.ci/run` calls |
 
-CI must finish within 60 minutes on two cores, with a quarter to spare. `make test` took 130 minutes on a clean clone of commit f0a4b2c restricted to two cores of a machine that runs ngspice about three times slower than the one that measured 33 minutes for commit 6df51ff (see `reports/budget.md`). You can set `JOBS` and `PYTHON` on the make line.
+CI must finish within 60 minutes on two cores, with a quarter to spare. `reports/budget.md` gives the last measured run, and the run history is kept in `doc/design_review.rst`. You can set `JOBS` and `PYTHON` on the make line.
 
 ## Tools
 
@@ -52,42 +52,41 @@ A rerun reuses every ngspice job whose deck and input files are unchanged. Use `
 
 ## Corners
 
-The CI profile characterises `sg13g2_dfrbp_1` and `sg13g2_inv_1` at three corners of the kit's cornerMOSlv models. Each corner reads its thresholds, units and index grids from that corner's kit Liberty header.
+The CI profile characterises `sg13g2_dfrbp_1` and `sg13g2_inv_1` at three corners of the kit's cornerMOSlv models, tt, ss and ff. Each corner's table in `spec/amtail.toml` gives its models (`process`), supply, temperature, kit Liberty, testbench spread and written margin, and each corner reads its thresholds, units and index grids from its kit Liberty header.
 
-| corner | models | supply | temperature | kit Liberty | spread | written margin (captured 0 / 1) |
-|---|---|---|---|---|---|---|
-| tt | `mos_tt` | 1.20 V | 25 C | `sg13g2_stdcell_typ_1p20V_25C` | 0.06 ps | 0.6 / 0.4 ps |
-| ss | `mos_ss` | 1.08 V | 125 C | `sg13g2_stdcell_slow_1p08V_125C` | 0.09 ps | 0.4 / 0.2 ps |
-| ff | `mos_ff` | 1.32 V | -40 C | `sg13g2_stdcell_fast_1p32V_m40C` | 0.04 ps | 0.5 / 0.45 ps |
+Every corner gets the same delay tables, constraint grid, full contours (at the fastest and the slowest grid point), off-grid check points and accuracy gates, the timed paths included. A smaller grid failed the bow, interpolation and margin gates at ss and ff, so the written tables would have been unsafe between grid points, and both constraint axes hold 0.0381 ns for the same reason (see the run history in `doc/design_review.rst`).
 
-Every corner gets the same delay tables, constraint grid, full contours (at the fastest and the slowest grid point), off-grid check points and accuracy gates, the timed paths included. A smaller constraint grid of only the fastest and the slowest transition of each axis was tried at ss and ff first. It failed the bow and interpolation gates at ff (2.58 ps of failing-side bow, 6 of 6 interpolated trials failed) and the margin budget at ss (9.0 ps), so the written tables would have been unsafe between grid points. Both constraint axes hold 0.0381 ns since the written tables are judged at a fixed skew. Without it the written hold of captured 1 at (0.0381, 0.0381) ns lay 2.88 ps above the hold needed at the written setup at tt, in a flow run made just before commit f0a4b2c.
+The spread of each corner is measured by its own second testbench (see below), rounded up to 0.01 ps. Each margin, one for captured 0 and one for captured 1, is the worst failing-side fixed-skew gap of that captured value's contour-pair table plus the spread plus one bracket tolerance, rounded up to 0.05 ps. The figures behind each value are given beside it in the spec.
 
-The spread of each corner is measured by its own second testbench (see below), rounded up to 0.01 ps. Each margin, one for captured 0 and one for captured 1 (the two written in the table above), is the worst failing-side fixed-skew gap of that captured value's contour-pair table plus the spread plus one bracket tolerance, rounded up to 0.05 ps. The figures behind each value are given beside it in the spec.
-
-tt runs first. The brackets of ss and ff start from tt's stored contour of the same point, scaled by the ratio of the two reference delays (see below). A stored tt entry made under another spec, search, grid, kit file or ngspice is not used.
+tt runs first, and the brackets of ss and ff start from tt's stored contours (see below). A stored tt entry made under another spec, search, grid, kit file or ngspice is not used.
 
 ## Contour search
 
 Every point of a contour is found by a bracketing search along a ray from the anchor, or along one skew axis for the independent values. The search ends when both ends of the bracket were simulated, the inner one failing and the outer one passing, and the bracket is at most `tolerance_ps` wide in setup and in hold. A trial that does not capture counts as a failure.
 
-The starting bracket depends on where its prediction came from. Each corner's report counts the transients, converged points and prediction errors by source, and `reports/ci-corners.md` sets the corners side by side.
+The starting bracket lies half a width either side of a prediction, and both the prediction and the half-width depend on its source. Each half-width is a key of `[contour.half_width_ps]` in the spec, set to about twice the median prediction error that a CI run measured for that source, with the run named beside the values. A half-width is never set from the run in progress, so the brackets, and with them the decks and the results, do not depend on the order in which jobs finish or on `--jobs`.
 
-| source | prediction | starts |
+| source | prediction | half-width key |
 |---|---|---|
-| chord | the chord of the two traced rays either side, in the same contour | `chord_bracket_ps` (2 ps) either side |
-| chain | the neighbouring ray traced just before in the same deck, plus the step of the earlier contour between the two angles (extrapolated linearly up to one span of its angles beyond its rays) | 2 ps either side |
-| asymptote | beyond the contour's outermost traced ray, the line of that side's independent value | 2 ps either side in the skew that the line fixes |
-| grid | the two earlier grid points of the same grid line, extrapolated linearly, or the one earlier point | `warm_bracket_ps` (20 ps) either side |
-| corner | the same point at tt, scaled by this deck's reference delay over tt's | 20 ps either side |
+| chord | the chord of the two traced rays either side, in the same contour | `chord` |
+| asymptote | beyond the contour's outermost traced ray, the line of that side's independent value | `asymptote`, in the skew that the line fixes |
+| chain | the neighbouring ray traced just before in the same deck, plus the prediction's step between the two angles | `chain` |
+| grid, grid_axis | a ray or an independent value from the two earlier grid points of the same grid line, extrapolated linearly, or from the one earlier point | `grid`, `grid_axis` |
+| corner, corner_axis | tt's value at the same point plus the difference between this corner and tt at the point's wave predecessor | `corner`, `corner_axis` |
+| scaled, scaled_axis | at a later corner's first point, tt's value at the same point scaled by this deck's reference delay over tt's | `scaled`, `scaled_axis` |
 | cold | nothing | the whole axis, or the ray from the anchor to its outer end |
+
+Grid points are traced in fixed waves. The fastest point of each captured value comes first, and every further point starts when its wave predecessor (the point before it along the first constraint axis, else along the second) is done. tt runs first, so tt's same point and its predecessor are stored before a later corner starts. A later corner uses the corner rule only with stored tt contours made under the same spec, kit and ngspice, and otherwise the grid rule. A ray that one of the three corner contours does not reach falls back to the grid rule. Each corner's report counts the transients, converged points and prediction errors by source, and `reports/ci-corners.md` sets the corners side by side.
 
 A bracket whose ends do not straddle the contour doubles outwards, both ends simulated, up to `max_expansions` times. Those doublings do not count against `max_steps`.
 
-A full contour is refined by rays midway between two neighbours wherever a crossing lies more than `chord_ps` off their chord, and towards each axis until the outermost crossing lies within `chord_ps` of its asymptote. A contour whose refinement stops at `max_rays` (60), or at the 0.05 degree spacing of rays, with such a gap still open has not converged. It is stored as an unconverged point with the gap named, and the writer refuses it unless it is pending. In the CI run of commit f0a4b2c the slowest full contours end with 51 and 45 traced rays at tt and 60 and 50 at ss, counting the rays of the knee search. The captured-0 contour at ss therefore has little room below the limit.
+Inside the bracket the next trial is placed by regula falsi on the reciprocal of the push-out beyond the reference delay, with the Illinois correction (the value at an end that was kept twice in a row is halved). Near the contour the push-out is close to inversely proportional to the distance from a pole in the skew, so its reciprocal is close to linear, and the first split from a narrow bracket usually lands within one tolerance of the crossing. The trial is clamped `split_clamp` times the tolerance inside the bracket. A trial that would fall within `split_close` tolerances of the pass end moves in to that distance from it, so that a failure there closes the bracket. Near the fail end it stays at the clamp, because a pass there would leave the pass end, which is the value written, far beyond the crossing. This split is used only when the pass end's delay is above the reference and the fail end captured late, with a delay above the limit and the output on the captured rail. In every other case the trial is the midpoint, for example when an end did not capture or failed on its final level. A task can also be set to use the midpoint only, which the latch hold searches will need.
 
-Inside the bracket the next trial is placed by regula falsi on the push-out, with the Illinois correction (the value at an end that was kept twice in a row is halved), and is clamped `split_clamp` times the tolerance inside the bracket. This split is used only when the pass end's delay is at or below the limit (1 + `pushout_pct`/100 times the reference) and the fail end captured late, with a finite delay above the limit and the output on the captured rail. In every other case the trial is the midpoint, for example when an end did not capture or failed on its final level. A task can also be set to use the midpoint only, which the latch hold searches will need.
+A full contour is refined by rays midway between two neighbours wherever a crossing lies more than `chord_ps` off their chord, and towards each axis until the outermost crossing lies within `chord_ps` of its asymptote. A contour whose refinement stops at `max_rays`, or at the 0.05 degree spacing of rays, with such a gap still open has not converged. It is stored as an unconverged point with the gap named, and the writer refuses it unless it is pending.
 
-The spec's `search = "halving"` brings back the earlier search (every warm bracket 20 ps either side of the nearest earlier value, every split the midpoint) for comparison. `amtail compare` runs both on the same contours in one run.
+The spec's `search = "halving"` brings back the earlier search (every warm bracket `warm_bracket_ps` either side of the nearest earlier value, every split the midpoint) for comparison. `amtail compare` runs both on the same contours, and at a later corner each search starts from the tt contours that it stored itself in an earlier `amtail compare` at tt.
+
+The code is split by task: `amtail/deck.py` renders and reads the decks, `amtail/brackets.py` holds one function per source, `amtail/contour.py` runs the rounds of one contour, `amtail/geometry.py` holds the distances, chords and polylines, and `amtail/knee.py` places the knee and the written pair.
 
 ## Accuracy gates
 
@@ -115,7 +114,7 @@ Every limit is read from `spec/amtail.toml`, and one routine (`amtail/tables.py`
 
 ### Written margin
 
-The contour pair of a grid point (the crossing on the written ray, pushed out of any dip) has no room for the bow of the contour between grid points or for the small difference between two reasonable testbenches. The written pair therefore lies further out along the same ray, until the lesser of its two fixed-skew gaps to the traced contour equals the margin. The margin is set per corner and captured value as `margin_ps` in the corner's table of the spec, with its measured reason in a comment there. A corner without a measured margin cannot be written. Where the contour is steeper in one skew than in the other, the other gap is larger by the same ratio (up to 2.8 times in hold for captured 1 at ss in the CI run of commit f0a4b2c).
+The contour pair of a grid point (the crossing on the written ray, pushed out of any dip) has no room for the bow of the contour between grid points or for the small difference between two reasonable testbenches. The written pair therefore lies further out along the same ray, until the lesser of its two fixed-skew gaps to the traced contour equals the margin. The margin is set per corner and captured value as `margin_ps` in the corner's table of the spec, with its measured reason in a comment there. A corner without a measured margin cannot be written. Where the contour is steeper in one skew than in the other, the other gap is larger by the same ratio.
 
 The margin is part of the written value, so it counts against the accuracy bounds. Every figure of the margin gates is taken at a fixed skew, as a timing tool reads the tables: a gap is the hold in the table less the hold needed at the table's setup, or the setup in the table less the setup needed at the table's hold, positive on the passing side. Near the knee a distance d along the written ray shows as about d (cos θ + sin θ) in either skew, up to 1.4 d. The margin gates hold the margin to three rules:
 
