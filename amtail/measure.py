@@ -1,5 +1,6 @@
 # Library measurements
 
+import copy
 import math
 import time
 
@@ -163,23 +164,27 @@ def spread_point(spec, kit, corner, cell, pin, point, folder, cache):
     half = spec["verify"]["gap_bracket_ps"]
     summary = point["contour"]
     arc = Arc.stored(cell, pin, corner, point)
+    fine = copy.deepcopy(spec)
+    fine["contour"]["tolerance_ps"] = spec["verify"]["spread_tolerance_ps"]
     setup, hold = summary["written_ps"]
     searches = [("hold", setup, verify.crossing_at(summary, "hold", setup)),
                 ("setup", hold, verify.crossing_at(summary, "setup", hold))]
     if any(predicted is None for _, _, predicted in searches):
         raise GateError(f"{arc.name}: a written value lies below its independent value")
     place = folder / arc.name.replace("/", "_")
-    tracer = Tracer(kit, spec, cell, arc, place / "contour_deck", cache)
+    tracer = Tracer(kit, fine, cell, arc, place / "contour_deck", cache)
     brackets, _ = verify.needed_skews(tracer, [(v, f * PS, p * PS) for v, f, p in searches], half * PS)
 
     rows = []
-    for (varied, fixed, predicted), (_, passed) in zip(searches, brackets):
+    for (varied, fixed, predicted), (failed, passed) in zip(searches, brackets, strict=True):
         search = testbench.hold_at_setup if varied == "hold" else testbench.setup_at_hold
-        second = search(kit, spec, arc, fixed * PS, (predicted - half) * PS, (predicted + half) * PS,
+        second = search(kit, fine, arc, fixed * PS, (predicted - half) * PS, (predicted + half) * PS,
                         place / f"testbench_{varied}", cache)
         rows.append({"arc": arc.name, "captured": arc.captured, "varied": varied, "fixed_ps": fixed,
                      "contour_deck_ps": passed / PS, "testbench_ps": second["pass_ps"],
-                     "difference_ps": second["pass_ps"] - passed / PS, "testbench_runs": second["runs"]})
+                     "difference_ps": second["pass_ps"] - passed / PS,
+                     "bracket_ps": max(passed / PS - failed / PS, second["pass_ps"] - second["fail_ps"]),
+                     "testbench_runs": second["runs"]})
     return rows
 
 

@@ -210,13 +210,15 @@ def write(folder, results, summary, spec):
     lines += ["", "## Spread between two testbenches", "",
               "At the testbench points of the profile, the hold needed at the written setup and the setup needed "
               "at the written hold are found twice: by the contour deck, and by the second testbench, a deck of "
-              "its own with fixed sources for every transient and a bisection driven from Python. The worst "
-              f"difference is the corner's measured spread, which the spec's {spread} ps must cover.", ""]
+              "its own with fixed sources for every transient and a bisection driven from Python. Both bracket "
+              f"the value to {spec['verify']['spread_tolerance_ps']:g} ps. The worst difference is the corner's "
+              f"measured spread, which the spec's {spread} ps must cover.", ""]
     lines += table(["arc", "needed", "at (ps)", "contour deck (ps)", "second testbench (ps)", "difference (ps)",
-                    "testbench runs"],
+                    "wider bracket (ps)", "testbench runs"],
                    [[r["arc"], f"{r['varied']} at the {OTHER_SKEW[r['varied']]}",
                      f"{r['fixed_ps']:.2f}", f"{r['contour_deck_ps']:.3f}", f"{r['testbench_ps']:.3f}",
-                     f"{r['difference_ps']:+.3f}", r["testbench_runs"]] for r in summary.get("spread_rows", [])])
+                     f"{r['difference_ps']:+.3f}", f"{r['bracket_ps']:.3f}", r["testbench_runs"]]
+                    for r in summary.get("spread_rows", [])])
     lines += ["", "## Interpolated pairs between grid points", "",
               "Each pair is read from the written tables at an off-grid check point and simulated, alone and "
               "with the other skew relaxed. It passes when the output captures within the criterion.", ""]

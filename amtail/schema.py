@@ -184,7 +184,7 @@ GATES_FILE = Table({
                             "along_ray_ps": float})],
     "spread_rows": [Table({"arc": str, "captured": int, "varied": str, "fixed_ps": float,
                            "contour_deck_ps": float, "testbench_ps": float, "difference_ps": float,
-                           "testbench_runs": int})],
+                           "bracket_ps": float, "testbench_runs": int})],
     "pair_rows": [Table({"arc": str, "trial": str, "s_ps": float, "h_ps": float, "passed": bool,
                          "delay_ps": float, "reference_ps": float})],
     "sta_rows": [Table({"captured": int, "constrained_ns": float, "related_ns": float, "setup_ps": float,

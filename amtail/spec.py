@@ -52,6 +52,7 @@ SCHEMA = {
         "clearance_ps": (float, 0.0, 10.0),
         "bow_ps": (float, 0.0, 10.0),
         "gap_bracket_ps": (float, 0.1, 100.0),
+        "spread_tolerance_ps": (float, 0.001, 1.0),
     },
     "arcs": {
         "max_refinements": (int, 0, 20),

@@ -415,7 +415,7 @@ def test_bow_gates_just_past_their_limits(spec):
         gates.bow_gates("c", "D", rows([], [0.8]), spec, "tt")
     with pytest.raises(GateError, match="gap_ps"):
         gates.bow_gates("c", "D", rows([0.1], [0.8]) + [dict(gap_row(0.5), gap_ps=math.nan)], spec, "tt")
-    with pytest.raises(GateError, match="margin_ps"):
+    with pytest.raises(SpecError, match="corner.tt.margin_ps: no measured margin"):
         gates.bow_gates("c", "D", rows([0.1], [0.8]), dict(spec, corner={"tt": {"spread_ps": 0.26}}), "tt")
     with pytest.raises(GateError, match="spread_ps"):
         gates.bow_gates("c", "D", rows([0.1], [0.8]), dict(spec, corner={"tt": {"margin_ps": [0.8, 0.8]}}), "tt")

@@ -148,3 +148,6 @@ def test_second_testbench_agrees_with_the_contour_deck(tmp_path):
               f"second testbench {row['testbench_ps']:.3f} ps")
     assert [r["varied"] for r in rows] == ["hold", "setup"]
     assert max(abs(r["difference_ps"]) for r in rows) <= spec["corner"]["tt"]["spread_ps"]
+    # both searches bracket the needed skew to the spread's own tolerance, not to the contour's
+    assert max(r["bracket_ps"] for r in rows) <= spec["verify"]["spread_tolerance_ps"] * (1 + 1e-9)
+    assert spec["verify"]["spread_tolerance_ps"] < spec["contour"]["tolerance_ps"]

@@ -42,13 +42,13 @@ The setup and hold values are a joint crossing of the contour near its knee, so 
 | `python3 -m amtail publish --to reports` | write the short report of the last run, with signoff's verdict and figures, to `reports/PROFILE-CORNER/` |
 | `python3 -m amtail kit` | confirm the cells of the requirements in the kit and record its facts in `build/kit_tt.json` |
 | `python3 -m amtail probe --corner CORNER --point CAPTURED X Y` | the fixed-skew gaps of the last written library at a point inside its grid, or at `--draw N` points drawn from `--seed S` |
-| `python3 -m amtail compare --corner tt --to DIR` | trace one corner's contours with each search, run the unseen-ray and written-pair checks on both, and write their costs side by side to `DIR/report.md` |
+| `python3 -m amtail compare --corner CORNER --to DIR` | trace one corner's contours with each search, run the unseen-ray and written-pair checks on both, and write their costs side by side to `DIR/report.md`; run it at tt before a later corner |
 
 The deck templates, the Tcl, the Yosys script and its design are package data, so after `pip install .` the `amtail` command runs from any folder. There you must give `--spec`, `--build` and `--pending`, because they default to paths below the current folder. `tests/test_install.py` runs the copy that `make setup` installed from a folder outside the repository, and fails when that copy differs from the source.
 
 Before the first job, `amtail run` reads the kit of every corner of the profile and checks the spec against it. A corner whose kit Liberty is missing is refused as `corner.NAME.liberty`. A profile cell that the kit lacks, a pin that the kit's cell lacks, a kit pin that the spec gives no role (clock, data, held or output) and a `contour.load_index` past the loads of the kit's delay template are each refused by key. The spec loader itself refuses a profile without corners or without any cell, and a cell whose data pins, outputs, held levels (0 or 1, never asserting `clear`), functions or measured output do not fit.
 
-A rerun reuses every ngspice job whose deck and input files are unchanged. Use `--no-cache` to simulate everything again. An interrupt (Ctrl-C or SIGTERM) kills the ngspice runs in progress, starts no further deck and exits with 130, and the next run reuses every job that finished. A job that fails stops the run the same way: the other jobs' ngspice runs are killed, no queued job starts, and the command exits with 2, naming the failed job. `amtail kit` exits 1 when a cell it was asked to confirm is absent from the kit.
+`python3 -m amtail` run from the repository imports the package from its folder and reads each deck template as it renders it, so do not edit that checkout while a run from it goes on (run from a second worktree instead). A rerun reuses every ngspice job whose deck and input files are unchanged. Use `--no-cache` to simulate everything again. An interrupt (Ctrl-C or SIGTERM) kills the ngspice runs in progress, starts no further deck and exits with 130, and the next run reuses every job that finished. A job that fails stops the run the same way: the other jobs' ngspice runs are killed, no queued job starts, and the command exits with 2, naming the failed job. `amtail kit` exits 1 when a cell it was asked to confirm is absent from the kit.
 
 ## Corners
 
