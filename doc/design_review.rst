@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and were given only the requirements and the plan. Findings R1 to R13 come from that review and from a probe made while the plan was fixed. Findings S1 to S5 come from a second reading of the plan and the specification. Findings F1 to F5 were found in the first CI-profile runs of this project. Finding F5 changed the plan, and the change was reviewed once more by one reviewer who was given only the requirements, the plan and the change. That review gave findings C1 to C8. Findings I1 to I4 come from the review of the first landing, which ran ``.ci/run`` on a clean clone, bisected the contour with a separate testbench at skews the flow chose and read the code. Findings D4 and D5 come from the review of the plan's changes after the first landing, and F6 from a probe run of this project. Findings B1 to B11 come from trying the first landing with bad input and faults on a cut-down spec (a 2 x 2 constraint grid and one full contour). Findings D1 to D3 are the plan's own findings on the cheaper search and the three corners, as built. Findings P1 to P9 come from building them: P1 to P3 from runs of this project, and P4 to P9 from the review of the change by one reviewer who was given only the requirements, the plan and the change. Finding G1 comes from the review of the changes after the third landing, and W1 to W9 from building its repair in runs and tests of this project. The repair was then given, with the requirements and the plan, to one reviewer who had no part in it, which gave findings V1 to V8. Findings K1 to K8 are the eight cases of the repair of stored results and spec values, tried on a clone with stored results made by the test suite's helpers, K9 to K12 were found while building that repair, K13 to K21 by a probe of the built repair with further bad input, which ran no ngspice job of the kit, and K22 from reading the spec checks afterwards. Findings L1 to L10 were found while the simulations were moved out of the gates and every gate was made to pass on the figure and limit it prints. Where the covering test belongs to a part that is not built yet, the row says so, and the part stands on the pending list (``signoff/pending``).
+The plan was reviewed before any design work by reviewers who had no part in it and were given only the requirements and the plan. Findings R1 to R13 come from that review and from a probe made while the plan was fixed. Findings S1 to S5 come from a second reading of the plan and the specification. Findings F1 to F5 were found in the first CI-profile runs of this project. Finding F5 changed the plan, and the change was reviewed once more by one reviewer who was given only the requirements, the plan and the change. That review gave findings C1 to C8. Findings I1 to I4 come from the review of the first landing, which ran ``.ci/run`` on a clean clone, bisected the contour with a separate testbench at skews the flow chose and read the code. Findings D4 and D5 come from the review of the plan's changes after the first landing, and F6 from a probe run of this project. Findings B1 to B11 come from trying the first landing with bad input and faults on a cut-down spec (a 2 x 2 constraint grid and one full contour). Findings D1 to D3 are the plan's own findings on the cheaper search and the three corners, as built. Findings P1 to P9 come from building them: P1 to P3 from runs of this project, and P4 to P9 from the review of the change by one reviewer who was given only the requirements, the plan and the change. Finding G1 comes from the review of the changes after the third landing, and W1 to W9 from building its repair in runs and tests of this project. The repair was then given, with the requirements and the plan, to one reviewer who had no part in it, which gave findings V1 to V8. Findings K1 to K8 are the eight cases of the repair of stored results and spec values, tried on a clone with stored results made by the test suite's helpers, K9 to K12 were found while building that repair, K13 to K21 by a probe of the built repair with further bad input, which ran no ngspice job of the kit, and K22 from reading the spec checks afterwards. Findings L1 to L10 were found while the simulations were moved out of the gates and every gate was made to pass on the figure and limit it prints. Finding G4 of the plan's review is built by the cheaper search by differences, M1 to M10 were found while building it and the contour module's split, and L11 was found while moving the gates. The run history at the end names every run that a figure comes from. Where the covering test belongs to a part that is not built yet, the row says so, and the part stands on the pending list (``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -321,7 +321,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - The two searches agree within 0.08 ps on every independent value, yet their written pairs differ by up to 3.9 ps, because the knee angle of the fastest point moved by up to 1.4 degrees where S + H is flat, and every written pair of the table lies on that angle.
      - medium
      - None in this change. Both tables pass every gate, since each written pair lies on its own contour plus the margin. The diff must judge the knee by its S + H only (finding C1), and the written angle must come from the committed baseline once there is one (pending row ``summary``).
-     - ``reports/search/report.md``, from one run of both searches.
+     - ``amtail compare`` at tt at commit fe3a228, one run of both searches. Its report was replaced by the comparisons at tt and ss of commit b865978 (``reports/search-tt``, ``reports/search-ss``), whose agreement tables give the same kind of figure.
    * - G1
      - The off-grid gate measured the gap along the written ray, but a timing tool reads the hold entry at the written setup. Near the knee a gap d along a ray at angle theta shows as about d (cos theta + sin theta) in either skew. At ss, captured 1, 0.0538 ns data and 0.0736 ns clock transition, a random draw found 1.8 ps along the ray but 2.9 ps in hold at the written setup, against a bound of 2.06 ps.
      - high
@@ -572,3 +572,106 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - low
      - The runs are in ``amtail/measure.py`` and ``amtail/gates.py`` only judges measured rows against the spec. The code was moved as it was, so the decks it renders are byte-identical and the job cache still reuses them.
      - The decks rendered by the off-grid checks, the spread points and the probe, with the tracer's run and the second testbench replaced by stubs, were compared before and after the move and are byte-identical (7 decks). The comparison is not kept as a test.
+   * - G4
+     - A cross-corner prediction from the nearest point already traced at that corner depends on which jobs have finished, so two runs start different brackets, build different decks and write different values (finding R7 again).
+     - medium
+     - A later corner's value is tt's value at the same point plus the difference between that corner and tt at the point's fixed wave predecessor (``amtail/flow.py``, ``Flow.prediction``). A point starts only when its wave predecessor at its own corner is done, and tt runs whole before a later corner starts, so tt's point and predecessor are stored first. Without stored tt contours of the same spec, kit and ngspice the grid rule holds, and a later corner's first point is tt's value scaled by the reference delays. Each source's half-width is a spec value, so nothing depends on the run in progress.
+     - ``tests/test_flow.py::test_job_count_does_not_change_results`` with one job and with eight at tt, ss and ff, each requiring every deck to equal the CI run's, and ``tests/test_search.py::test_later_corner_adds_the_difference_at_the_wave_predecessor``, worked by hand.
+   * - M1
+     - A bracket carried from tt to ss or ff was tt's value scaled by the ratio of reference delays and started 20 ps either side. In the CI run of commit f0a4b2c its median prediction error was 5.0 ps on rays and 6.9 ps on independent values at ss and ff, and it cost 8.3 and 9.0 transients a point.
+     - medium
+     - The corner rule of G4. Computed from the stored tt, ss and ff contours of that run, it misses by a median of 1.39 ps on the ray at the written angle and 1.11 ps on the independent values. Only the first point of a corner is scaled.
+     - The source tables of ``reports/ci-ss/report.md`` and ``reports/ci-ff/report.md``, RUNREF.
+   * - M2
+     - Every value carried from another grid point started 20 ps either side, although in the CI run of commit f0a4b2c the independent values missed by a median of 0.48 ps and the rays by 2.03 ps. The chord and chain brackets started 2 ps either side with medians of 0.60 and 0.36 ps.
+     - medium
+     - One half-width per source in ``[contour.half_width_ps]``, about twice the median error of that source in that run, with the figures beside the values. Independent values and rays are separate sources, because their errors differ by a factor of four.
+     - ``tests/test_inputs.py`` (each key missing, unknown, of the wrong type and just outside its range), ``tests/test_search.py::test_corner_bracket_starts_from_its_own_half_width`` and ``test_rays_only_the_prediction_covers_are_chained_from_the_root``.
+   * - M3
+     - Regula falsi on the push-out itself lands on the pass side of a push-out that rises ever faster towards the failure, so a narrow bracket still took three splits after its two ends. Over the 368 first splits at tt in the decks of the CI run of commit f0a4b2c, the first split lay a median of 2.2 tolerances from the crossing.
+     - medium
+     - The split interpolates the reciprocal of the push-out beyond the reference delay, which is close to linear in the skew near the contour. Over the same 368 first splits it would have lain a median of 0.49 tolerances from the crossing. A pass end at or below the reference delay has no reciprocal and gets the midpoint.
+     - ``tests/test_search.py::test_split_lands_on_an_inverse_push_out_from_either_side`` (an inverse push-out, where the first split lands on the root from either side, and every split checked against the rule), ``test_pass_end_at_the_reference_gives_the_midpoint``.
+   * - M4
+     - After a split landed within a tolerance of its pass end, the clamp placed the next split only 0.45 tolerances inside, which often passed again.
+     - low
+     - A split within ``split_close`` tolerances of the pass end moves in to that distance, so a failure there closes the bracket. The first build closed from the fail end as well, and the testbench spread gate then missed at tt (0.084 ps against 0.06 ps), because a pass a closing step above the fail end is written up to 0.09 ps beyond the crossing. Near the fail end the split now stays at the clamp, so the pass end lies at most ``split_clamp`` tolerances beyond it there.
+     - ``tests/test_search.py::test_split_next_to_an_end_closes_the_bracket`` (both ends) and ``test_split_in_a_narrow_bracket_is_clamped_inside_it``; the testbench spread gate at every corner of the CI run.
+   * - M5
+     - ``amtail compare`` at ss traced every contour without tt, from the first-point rule, so it did not measure the search that CI runs at ss.
+     - low
+     - At a later corner each search starts from the tt contours that it stored itself in an earlier compare at tt, with the same stamp check as ``amtail run``.
+     - ``reports/search-ss/report.md``, RUNREF_COMPARE.
+   * - M6
+     - The report gave two transients-a-point figures: one over the grid contours only, and one over the grid and off-grid contours in the source table.
+     - low
+     - One figure, over every grid and off-grid contour with each deck's reference and anchor and without the verification rays and pair trials, with that scope written beside it in each report.
+     - The run reports of RUNREF.
+   * - M7
+     - ``tests/test_search.py`` compared the two searches by zipping their points, which would hide a missing one, and built a transient count that it never checked. ``tests/test_contour.py`` checked S_ind within 1 ps through an offset of 1e9, and accepted either "anchor passes" or "inner end", of which only the second was reached. ``tests/test_inputs.py`` accepted any exception from the ngspice output check.
+     - low
+     - The point counts are checked, the zip is strict and the predicted search must spend fewer transients. The hyperbola test checks the knee's S + H against its value of 140 ps. The anchor test places a passing island at the anchor and expects "anchor passes", and a new test expects "inner end of task 1 passes after 8 widenings". The output check expects ``NgspiceError``.
+     - The tests named.
+   * - M8
+     - The contour module did five jobs in 706 lines, the margin lookup and the arc key were each written three times, and ``previous``, ``prior``, ``carried``, ``written`` and ``full`` each meant two things.
+     - low
+     - Deck values are in ``amtail/deck.py`` with the deck code, the geometry in ``amtail/geometry.py``, the knee and written pair in ``amtail/knee.py``, each bracket source is a function of ``amtail/brackets.py``, and ``amtail/contour.py`` keeps the rounds. ``spec.margin_ps`` and ``Arc.key`` are written once. The names are now ``predecessor``, ``Prediction``, ``first_corner``, ``trials`` and ``trace_whole`` or ``trace_knee``. The deck's mode and next values are the ``Mode`` and ``Next`` enums, with a one-line table above the deck's state block.
+     - The cached rerun of the CI profile after the split reused all 491 decks (commit 0c44d9d), and ``tests/test_contour.py::test_deck_state_table_matches_the_python_names``.
+   * - M9
+     - ``python3 -m amtail`` run from the repository imports the package from its folder and reads each deck template as it renders it. A placeholder renamed in the source during a run stopped that run with "placeholders left unset".
+     - low
+     - None in the code. The README tells you to run from a second worktree while you edit, as the runs of this change did.
+     - None.
+   * - L11
+     - An undecided row of the contour-pair table stops the margin gate with an error before the undecided-searches gate can report it as a miss.
+     - low
+     - None yet. The run stops with the row named, so nothing passes on it.
+     - None.
+   * - M10
+     - The spread gate compared the pass ends of two searches each bracketed to ``tolerance_ps`` (0.1 ps), so a spread of 0.04 to 0.09 ps judged where each pass end fell in its bracket as much as how far the two testbenches disagree. With the new split the spread measured that way rose to 0.095 ps at ss and 0.058 ps at ff, above the spec's 0.09 and 0.04 ps.
+     - medium
+     - Both testbenches bracket the needed skews of the spread to ``spread_tolerance_ps`` (0.01 ps), because the margin already holds one ``tolerance_ps`` for the bracket. Measured so, the spreads were 0.010, 0.107 and 0.004 ps at tt, ss and ff. The ss disagreement is real: at the fastest point of captured 1 the push-out rises only about 1.1 ps per ps of hold near the limit, so the two testbenches' reference delays, about 0.1 ps apart out of 370 ps, move the crossing by as much. The ss spread is now 0.11 ps by the spec's rule (the measurement rounded up), and tt and ff keep their earlier values as upper bounds. The same rule then asks a margin of 0.25 ps for captured 1 at ss, but the margin budget was already 1.992 ps of 2 ps (hold of captured 1 at 0.0186 and 0.0381 ns), so the margin stays 0.2 ps, the margin cover still holds with 0.130 ps to spare, and the shortfall stands on the pending list as ``margin:ss``.
+     - ``tests/test_flow.py::test_second_testbench_agrees_with_the_contour_deck`` (both brackets at most ``spread_tolerance_ps`` wide), and the spread and margin cover gates at every corner of the CI run.
+
+Run history
+-----------
+
+The runs behind the figures of this document, of the README and of the spec comments, oldest first. A CI run is ``.ci/run`` on a clean clone restricted to two cores with an empty HOME. A flow run is ``amtail run --profile ci`` in a working copy, whose job cache may hold decks of earlier runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 25 65
+
+   * - commit
+     - run
+     - what it measured
+   * - 6df51ff
+     - CI run, on a machine about three times faster per ngspice CPU second than the later ones
+     - 1953 s in all, the flow 1813 s and 3418 ngspice CPU seconds. The predicted search spent 7.05 transients a converged point at tt.
+   * - fe3a228
+     - ``amtail compare`` at tt, eight jobs
+     - 7.05 transients a point for the predicted search against 11.74 for halving, with worst unseen-ray errors of 0.444 and 0.431 ps.
+   * - before f0a4b2c
+     - flow runs that chose the CI grid
+     - A grid of only the fastest and the slowest transition of each axis at ss and ff failed the bow and interpolation gates at ff (2.58 ps of failing-side bow, 6 of 6 interpolated trials failed) and the margin budget at ss (9.0 ps). Without 0.0381 ns on both constraint axes the written hold of captured 1 at (0.0381, 0.0381) ns lay 2.88 ps above the hold needed at the written setup at tt.
+   * - f0a4b2c
+     - CI run without a job cache
+     - 7823 s, all gates passed. 6.90, 6.86 and 7.43 transients a point at tt, ss and ff. The slowest full contours ended with 51 and 45 traced rays at tt and 60 and 50 at ss, the knee rays included, so the captured-0 contour at ss had little room below ``max_rays``. The written hold of captured 1 at ss had up to 2.8 times the fixed-skew gap of the written setup.
+   * - 71f0a08
+     - CI run without a job cache
+     - 8054 s, all gates passed, 358 tests.
+   * - 639648b
+     - the landing of the repair of stored results, on the project's CI
+     - 4173 s.
+   * - 0c44d9d
+     - cached flow run after the contour module was split
+     - Every one of the 491 contour decks was reused (165 at tt, 164 at ss and 162 at ff), and every gate passed.
+   * - 12edbc1
+     - flow run at tt, six jobs, with the first build of the new search
+     - 5.03 transients a point. The testbench spread gate missed (0.084 ps against 0.06 ps), because the bracket also closed from the fail end (M4).
+   * - b865978
+     - flow run, six jobs
+     - 5.10, 5.04 and 5.07 transients a point at tt, ss and ff, 5.07 over the profile. The spread gate missed at ss (0.095 ps against 0.09 ps) and ff (0.058 ps against 0.04 ps) with the spread searches bracketed to ``tolerance_ps``. Every other gate passed.
+   * - f8b7948
+     - cached flow run, six jobs
+     - With the spread searches bracketed to ``spread_tolerance_ps`` the spreads were 0.010, 0.107 and 0.004 ps, so ss still missed against 0.09 ps (M10).

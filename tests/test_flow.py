@@ -41,13 +41,13 @@ def test_fastest_point_is_traced_through_its_dip():
 def test_job_count_does_not_change_results(tmp_path, corner, workers):
     print(f"rerunning the CI profile's contours at {corner} with {workers} jobs against the job cache")
     spec = specs.load()
-    carried = None
+    first_corner = None
     if corner != "tt":
         # the later corners start their brackets from tt's stored contours, as amtail run does
-        carried = stored_contours(spec, "ci", "tt", kits.for_corner(spec, "tt"),
+        first_corner = stored_contours(spec, "ci", "tt", kits.for_corner(spec, "tt"),
                                    results.load(BUILD, "tt", specs.profile(spec, "ci")))
     flow = Flow(spec, "ci", corner, tmp_path, workers=workers, cache=BUILD / "cache", log=lambda _: None,
-                first_corner=carried)
+                first_corner=first_corner)
     found = flow.run(arcs)
     assert flow.decks > 0
     assert flow.reused == flow.decks, f"{flow.decks - flow.reused} decks differ from the CI run's"

@@ -27,12 +27,12 @@ def axis_run(kit, spec, folder, delay, lo_ps, hi_ps, level="1", first_reference=
     tracer = Tracer(kit, spec, CELL, arc, folder, None, analytic=AnalyticDelay(delay, level))
     relax = tracer.relax()
     tasks = [Task(FIXED, 0.0, relax, 1.0, 0.0, lo_ps * PS, hi_ps * PS, 0, SETUP_AXIS, scale=scale)] + list(more)
-    prior = None
+    prediction = None
     if first_reference:
-        carried = Contour(arc)
-        carried.reference = first_reference
-        prior = Prediction([carried], source="scaled")
-    result, _ = tracer.run(tasks, prediction=prior)
+        first = Contour(arc)
+        first.reference = first_reference
+        prediction = Prediction([first], source="scaled")
+    result, _ = tracer.run(tasks, prediction=prediction)
     return result
 
 
@@ -195,8 +195,8 @@ def test_latch_hold_task_always_halves(kit, spec, tmp_path):
     assert [round(e.s / PS, 6) for e in splits(result)[:3]] == [117.0, 120.5, 118.75]
 
 
-def test_carried_bracket_is_scaled_and_a_chained_one_counted_from_its_base(kit, spec, tmp_path):
-    # the dry reference is 100 ps and the carried one 50 ps, so a carried middle of 60 ps becomes 120 ps
+def test_scaled_bracket_and_a_chained_one_counted_from_its_base(kit, spec, tmp_path):
+    # the dry reference is 100 ps and the first corner's 50 ps, so a scaled middle of 60 ps becomes 120 ps
     arc = Arc(CELL, "D", 1, "tt", 0.0186, 0.0186)
     relax = Tracer(kit, spec, CELL, arc, tmp_path, None).relax()
     chained = Task(FIXED, 0.0, relax, 1.0, 0.0, -1.0 * PS, 3.0 * PS, 0, SETUP_AXIS, base=0)
@@ -262,20 +262,20 @@ def test_extrapolation_weights_by_hand():
         geometry.extrapolation(0.1, 0.05, 0.05)
 
 
-def test_prior_extrapolates_values_and_distances():
+def test_prediction_extrapolates_values_and_distances():
     near = traced([(30.0, 110.0, 10.0), (60.0, 105.0, 30.0)], s_ind=120.0, h_ind=-10.0, constrained=0.0576)
     far = traced([(30.0, 100.0, 5.0), (60.0, 95.0, 20.0)], s_ind=100.0, h_ind=-30.0)
-    prior = Prediction([near, far], geometry.extrapolation(0.0966, 0.0576, 0.0186), fallback=Prediction([near]))
-    assert prior.value(lambda c: c.s_ind) / PS == pytest.approx(140.0)
-    assert prior.value(lambda c: c.h_ind) / PS == pytest.approx(10.0)
+    prediction = Prediction([near, far], geometry.extrapolation(0.0966, 0.0576, 0.0186), fallback=Prediction([near]))
+    assert prediction.value(lambda c: c.s_ind) / PS == pytest.approx(140.0)
+    assert prediction.value(lambda c: c.h_ind) / PS == pytest.approx(10.0)
     expected = 2 * geometry.interpolate_distance(near, 45.0) - geometry.interpolate_distance(far, 45.0)
-    assert prior.distance(45.0) == pytest.approx(expected)
+    assert prediction.distance(45.0) == pytest.approx(expected)
     # an angle only the nearer contour covers is taken from it alone
     near.rays[80.0] = (100 * PS, 100.05 * PS, 100 * PS, 90 * PS, 3)
-    assert prior.distance(70.0) == pytest.approx(geometry.interpolate_distance(near, 70.0))
+    assert prediction.distance(70.0) == pytest.approx(geometry.interpolate_distance(near, 70.0))
 
 
-def test_prior_reaches_one_span_beyond_its_rays():
+def test_prediction_reaches_one_span_beyond_its_rays():
     # rays at 30 and 60 degrees, 100 and 130 ps out: 70 degrees extrapolates to 140 ps and 0 degrees
     # to 70 ps; a span of 30 degrees reaches from 0 to 90 degrees
     contour = traced([(30.0, 100.0, 0.0), (60.0, 130.0, 0.0)])
@@ -288,35 +288,35 @@ def test_prior_reaches_one_span_beyond_its_rays():
     assert reaching.distance(45.0) / PS == pytest.approx(115.0)
 
 
-def flow_for(spec, carried=None):
+def flow_for(spec, first_corner=None):
     flow = Flow.__new__(Flow)
     flow.spec = spec
-    flow.first_corner = carried or {}
+    flow.first_corner = first_corner or {}
     return flow
 
 
-def test_prior_prefers_the_other_corner_then_a_grid_line(spec):
+def test_prediction_prefers_the_first_corner_then_a_grid_line(spec):
     arc = Arc(CELL, "D", 1, "tt", 0.0966, 0.0186)
     one = traced([(30.0, 110.0, 10.0), (60.0, 105.0, 30.0)], constrained=0.0576)
     two = traced([(30.0, 100.0, 5.0), (60.0, 95.0, 20.0)], constrained=0.0186)
     previous = Traced(one, predecessor=two)
 
-    prior = flow_for(spec).prediction(arc, previous)
-    assert prior.source == "grid" and len(prior.contours) == 2 and prior.reach == 1.0
-    assert prior.weights == pytest.approx(geometry.extrapolation(0.0966, 0.0576, 0.0186))
+    prediction = flow_for(spec).prediction(arc, previous)
+    assert prediction.source == "grid" and len(prediction.contours) == 2 and prediction.reach == 1.0
+    assert prediction.weights == pytest.approx(geometry.extrapolation(0.0966, 0.0576, 0.0186))
 
     # two earlier points off the arc's grid line give the nearer one alone
     off = Arc(CELL, "D", 1, "tt", 0.0966, 0.0576)
     assert len(flow_for(spec).prediction(off, previous).contours) == 1
 
     other = traced([(30.0, 150.0, 10.0), (60.0, 140.0, 40.0)], constrained=0.0966)
-    prior = flow_for(spec, {(CELL, "D", 1, 0.0966, 0.0186): other}).prediction(arc, previous)
-    assert prior.source == "scaled" and prior.contours == [other] and prior.scale == 1
+    prediction = flow_for(spec, {(CELL, "D", 1, 0.0966, 0.0186): other}).prediction(arc, previous)
+    assert prediction.source == "scaled" and prediction.contours == [other] and prediction.scale == 1
 
     halving = copy.deepcopy(spec)
     halving["contour"]["search"] = "halving"
-    prior = flow_for(halving, {(CELL, "D", 1, 0.0966, 0.0186): other}).prediction(arc, previous)
-    assert prior.source == "grid" and prior.contours == [one] and prior.reach == 0.0
+    prediction = flow_for(halving, {(CELL, "D", 1, 0.0966, 0.0186): other}).prediction(arc, previous)
+    assert prediction.source == "grid" and prediction.contours == [one] and prediction.reach == 0.0
     assert flow_for(spec).prediction(arc, None) is None
 
 
@@ -365,12 +365,12 @@ def test_corner_bracket_starts_from_its_own_half_width(kit, spec, tmp_path):
     assert root.source == "corner" and (root.hi - root.lo) / 2 / PS == pytest.approx(widths["corner"])
 
 
-def test_rays_only_the_prior_covers_are_chained_from_the_root(kit, spec, tmp_path):
+def test_rays_only_the_prediction_covers_are_chained_from_the_root(kit, spec, tmp_path):
     arc = Arc(CELL, "D", 1, "tt", 0.0186, 0.0186)
     tracer = Tracer(kit, spec, CELL, arc, tmp_path, None)
-    prior_contour = traced([(40.0, 110.0, 10.0), (50.0, 105.0, 30.0), (60.0, 100.0, 50.0)], written=50.0)
-    prior = Prediction([prior_contour])
-    tasks = tracer.ray_tasks([40.0, 50.0, 60.0, 85.0], prior, first=2)
+    earlier = traced([(40.0, 110.0, 10.0), (50.0, 105.0, 30.0), (60.0, 100.0, 50.0)], written=50.0)
+    prediction = Prediction([earlier])
+    tasks = tracer.ray_tasks([40.0, 50.0, 60.0, 85.0], prediction, first=2)
     by_angle = {t.angle: t for t in tasks}
     assert by_angle[85.0].source == "cold" and by_angle[85.0].known == 1
     root = by_angle[50.0]
@@ -382,7 +382,7 @@ def test_rays_only_the_prior_covers_are_chained_from_the_root(kit, spec, tmp_pat
     for angle in (40.0, 60.0):
         task = by_angle[angle]
         assert task.source == "chain" and task.base == index[50.0] and task.base < index[angle]
-        step = prior.distance(angle) - prior.distance(50.0)
+        step = prediction.distance(angle) - prediction.distance(50.0)
         assert (task.lo + task.hi) / 2 == pytest.approx(step)
         assert task.hi - task.lo == pytest.approx(2 * chord)
 
@@ -408,12 +408,12 @@ def test_halving_search_keeps_the_old_brackets(kit, spec, tmp_path):
     halving["contour"]["search"] = "halving"
     arc = Arc(CELL, "D", 1, "tt", 0.0186, 0.0186)
     tracer = Tracer(kit, halving, CELL, arc, tmp_path, None)
-    prior_contour = traced([(40.0, 110.0, 10.0), (50.0, 105.0, 30.0), (60.0, 100.0, 50.0)], written=50.0)
-    tasks = tracer.ray_tasks([40.0, 50.0, 60.0], Prediction([prior_contour]))
+    earlier = traced([(40.0, 110.0, 10.0), (50.0, 105.0, 30.0), (60.0, 100.0, 50.0)], written=50.0)
+    tasks = tracer.ray_tasks([40.0, 50.0, 60.0], Prediction([earlier]))
     warm = halving["contour"]["warm_bracket_ps"] * PS
     for task in tasks:
         assert task.base == -1 and task.hi - task.lo == pytest.approx(2 * warm)
-        assert (task.lo + task.hi) / 2 == pytest.approx(geometry.interpolate_distance(prior_contour, task.angle))
+        assert (task.lo + task.hi) / 2 == pytest.approx(geometry.interpolate_distance(earlier, task.angle))
 
 
 def test_predicted_and_halving_searches_agree_on_the_cell(kit, spec, tmp_path):

@@ -136,7 +136,7 @@ The off-grid check points of a profile must sample the middle half of every inte
 | `build/results/CORNER/CELL/` | `contour.json`, `evaluations.csv` and `arcs.json` |
 | `build/lib/CORNER/amtail_CORNER.lib` | the written library |
 | `build/report/CORNER/` | the run report with its figures |
-| `reports/` | committed short reports, each naming the run that made it: one folder per profile and corner, `ci-corners.md` across the corners, `search/` for the two searches side by side, and `budget.md` |
+| `reports/` | committed short reports, each naming the run that made it: one folder per profile and corner, `ci-corners.md` across the corners, `search-tt/` and `search-ss/` for the two searches side by side, and `budget.md` |
 
 Every stored result (each pin of `contour.json`, each `arcs.json` and the run's `gates.json`) records in `made_under` what it was made with:
 
