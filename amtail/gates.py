@@ -144,6 +144,16 @@ def decided_gaps(rows, cell, pin, table):
     return [(name, number(row, "gap_ps", name), row) for name, row in found]
 
 
+def none_decided(name, rows, table, key):
+    """A gate whose table has rows but no decided search misses on the count of undecided ones, so the
+    run goes on to its other gates."""
+    if any(r["needed_ps"] is not None for r in rows):
+        return None
+    names = undecided(rows)
+    return Gate(name, float(len(names)), 0.0, "undecided searches", False,
+                f"no fixed-skew search of the {table} was decided: " + ", ".join(names), key=key)
+
+
 def offgrid_gate(cell, pin, rows, spec):
     """Written tables between grid points as a timing tool reads them: the hold needed at the written setup
     against the written hold, and the setup needed at the written hold against the written setup.
@@ -155,6 +165,9 @@ def offgrid_gate(cell, pin, rows, spec):
     written = [r for r in rows if r["table"] == "written"]
     if not written:
         raise GateError(f"{cell}/{pin}: no fixed-skew gap of the written tables to judge")
+    missed = none_decided(f"off-grid pairs {cell}/{pin}", written, "written tables", "checks:offgrid_pair")
+    if missed:
+        return missed
     judged = [(name, abs(gap), tables.bound(number(row, "needed_ps", name), pct, floor), row)
               for name, gap, row in decided_gaps(written, cell, pin, "written tables")]
     name, figure, limit, row = nearest_bound(judged, f"off-grid pairs {cell}/{pin}")
@@ -238,21 +251,25 @@ def bow_gates(cell, pin, rows, spec, corner):
     speclib.margin_ps(spec, corner, 0)
 
     # failing-side bow
-    found = decided_gaps(pairs, cell, pin, "contour-pair table")
-    name, deepest, _ = min(found, key=lambda item: (item[1], item[0]))
-    inside = max(0.0, -deepest)
-    bow = Gate(f"failing-side bow {cell}/{pin}", inside, limit, "ps", inside <= limit,
-               f"deepest failing-side gap over {len(found)} decided fixed-skew gaps of the contour-pair table"
-               + (f": {name} {deepest:+.3f} ps" if inside > 0 else ", none on the failing side"), key="checks:bow")
+    bow = none_decided(f"failing-side bow {cell}/{pin}", pairs, "contour-pair table", "checks:bow")
+    if bow is None:
+        found = decided_gaps(pairs, cell, pin, "contour-pair table")
+        name, deepest, _ = min(found, key=lambda item: (item[1], item[0]))
+        inside = max(0.0, -deepest)
+        bow = Gate(f"failing-side bow {cell}/{pin}", inside, limit, "ps", inside <= limit,
+                   f"deepest failing-side gap over {len(found)} decided fixed-skew gaps of the contour-pair table"
+                   + (f": {name} {deepest:+.3f} ps" if inside > 0 else ", none on the failing side"), key="checks:bow")
 
     # margin cover
-    found = decided_gaps(written, cell, pin, "written tables")
-    name, least, _ = min(found, key=lambda item: (item[1], item[0]))
-    slack = least - spread
-    cover = Gate(f"margin cover {cell}/{pin}", slack, 0.0, "ps", slack >= 0.0,
-                 f"slack of the least fixed-skew gap of the written tables over {spread:g} ps of testbench spread, "
-                 f"which must not be negative, over {len(found)} decided gaps: {name} {least:+.3f} ps",
-                 key="checks:margin")
+    cover = none_decided(f"margin cover {cell}/{pin}", written, "written tables", "checks:margin")
+    if cover is None:
+        found = decided_gaps(written, cell, pin, "written tables")
+        name, least, _ = min(found, key=lambda item: (item[1], item[0]))
+        slack = least - spread
+        cover = Gate(f"margin cover {cell}/{pin}", slack, 0.0, "ps", slack >= 0.0,
+                     f"slack of the least fixed-skew gap of the written tables over {spread:g} ps of testbench "
+                     f"spread, which must not be negative, over {len(found)} decided gaps: {name} {least:+.3f} ps",
+                     key="checks:margin")
     return [bow, cover]
 
 

@@ -545,8 +545,8 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - L5
      - The off-grid, bow and cover gates missed on an undecided fixed-skew search whatever their figure, and printed 0 when no gap was decided (the cover showed 0.000 ps against 0 ps and missed).
      - medium
-     - Undecided searches are counted by a gate of their own, ``checks:fixed_skew_search``, with a limit of 0. The other gates judge the decided gaps, and a gate with no decided gap stops the command with a GateError that names the searches. A library whose every written search is undecided, as after a slipped unit, therefore stops without a report rather than writing one with misses.
-     - ``tests/test_checks.py::test_offgrid_gate_leaves_undecided_searches_to_their_own_gate``, ``test_bow_gates_just_past_their_limits`` and ``test_wrong_table_is_not_simulated``.
+     - Undecided searches are counted by a gate of their own, ``checks:fixed_skew_search``, with a limit of 0. The other gates judge the decided gaps. A gate whose table has rows but no decided gap misses on the count of undecided searches against a limit of 0, so a library whose every written search is undecided, as after a slipped unit, still gets its other gates and its report. The first build stopped such a run with a GateError instead, and signoff's ``constraint_slip`` and ``doubled_constraints`` faults then failed on the CI run of commit 0ea22f4, because the command exited before OpenSTA's gate printed its miss.
+     - ``tests/test_checks.py::test_offgrid_gate_leaves_undecided_searches_to_their_own_gate``, ``test_bow_gates_just_past_their_limits`` and ``test_wrong_table_is_not_simulated``, and the two faults of ``signoff run`` in CI.
    * - L6
      - A NaN in a measured row was kept or dropped by ``max`` by its position: contour errors of 0.3 ps and NaN passed, and NaN and 0.3 ps missed. A trial flag of ``"false"`` counted as a capture in the written-pair and interpolated-pair gates.
      - medium
@@ -581,7 +581,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - A bracket carried from tt to ss or ff was tt's value scaled by the ratio of reference delays and started 20 ps either side. In the CI run of commit f0a4b2c its median prediction error was 5.0 ps on rays and 6.9 ps on independent values at ss and ff, and it cost 8.3 and 9.0 transients a point.
      - medium
      - The corner rule of G4. Computed from the stored tt, ss and ff contours of that run, it misses by a median of 1.39 ps on the ray at the written angle and 1.11 ps on the independent values. Only the first point of a corner is scaled.
-     - The source tables of ``reports/ci-ss/report.md`` and ``reports/ci-ff/report.md``, RUNREF.
+     - The source tables of ``reports/ci-ss/report.md`` and ``reports/ci-ff/report.md``, from the CI run of commit 0ea22f4.
    * - M2
      - Every value carried from another grid point started 20 ps either side, although in the CI run of commit f0a4b2c the independent values missed by a median of 0.48 ps and the rays by 2.03 ps. The chord and chain brackets started 2 ps either side with medians of 0.60 and 0.36 ps.
      - medium
@@ -601,12 +601,12 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - ``amtail compare`` at ss traced every contour without tt, from the first-point rule, so it did not measure the search that CI runs at ss.
      - low
      - At a later corner each search starts from the tt contours that it stored itself in an earlier compare at tt, with the same stamp check as ``amtail run``.
-     - ``reports/search-ss/report.md``, RUNREF_COMPARE.
+     - ``reports/search-ss/report.md``, from ``amtail compare`` at ss of commit b865978, which started from the 76 tt contours of each search.
    * - M6
      - The report gave two transients-a-point figures: one over the grid contours only, and one over the grid and off-grid contours in the source table.
      - low
      - One figure, over every grid and off-grid contour with each deck's reference and anchor and without the verification rays and pair trials, with that scope written beside it in each report.
-     - The run reports of RUNREF.
+     - The run reports of the CI run of commit 0ea22f4.
    * - M7
      - ``tests/test_search.py`` compared the two searches by zipping their points, which would hide a missing one, and built a transient count that it never checked. ``tests/test_contour.py`` checked S_ind within 1 ps through an offset of 1e9, and accepted either "anchor passes" or "inner end", of which only the second was reached. ``tests/test_inputs.py`` accepted any exception from the ngspice output check.
      - low
@@ -675,3 +675,9 @@ The runs behind the figures of this document, of the README and of the spec comm
    * - f8b7948
      - cached flow run, six jobs
      - With the spread searches bracketed to ``spread_tolerance_ps`` the spreads were 0.010, 0.107 and 0.004 ps, so ss still missed against 0.09 ps (M10).
+   * - b865978
+     - ``amtail compare`` at tt, two jobs, and at ss, four jobs
+     - At tt 5.10 transients a point against 11.67 for halving, with worst unseen-ray errors of 0.292 and 0.299 ps. At ss 5.04 against 11.71, with 0.562 and 0.394 ps. The tt comparison ran from a worktree that was moved on to commit 712482a while it ran, which changed only the spread measurement and the spec, so its report names 712482a. It had read the spec and code of b865978 at its start. The ss comparison ran from its own worktree at b865978, so that it could take the tt contours stored under the same spec. Both ran beside flow or CI runs on other cores, so their CPU seconds are high.
+   * - 712482a
+     - cached flow run, six jobs
+     - Every gate passed at every corner, with a margin budget of 1.992 ps of 2 ps at ss and a spread of 0.107 ps against 0.11 ps.

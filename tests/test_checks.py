@@ -290,9 +290,10 @@ def test_offgrid_gate_leaves_undecided_searches_to_their_own_gate(spec):
     with pytest.raises(GateError, match="no fixed-skew search was run"):
         gates.search_gate("c", "D", [])
 
-    # with no decided value there is no figure, so the gate cannot pass
-    with pytest.raises(GateError, match="no fixed-skew search of the written tables was decided: aNone"):
-        gates.offgrid_gate("c", "D", [gap_row(None), gap_row(0.5, table="contour pair")], spec)
+    # with no decided value the gate misses on the count of undecided searches, and the run goes on
+    gate = decided_by_print(gates.offgrid_gate("c", "D", [gap_row(None), gap_row(0.5, table="contour pair")], spec))
+    assert not gate.passed and gate.figure == 1 and gate.limit == 0 and gate.unit == "undecided searches"
+    assert "no fixed-skew search of the written tables was decided: aNone" in gate.detail
 
     # the contour-pair rows are not judged here
     gate = gates.offgrid_gate("c", "D", [gap_row(0.5), gap_row(-5.0, table="contour pair")], spec)
@@ -403,14 +404,16 @@ def test_bow_gates_just_past_their_limits(spec):
     bow, _ = gates.bow_gates("c", "D", rows([0.7], [0.8]), spec, "tt")
     assert bow.figure == 0.0 and bow.passed and "none on the failing side" in bow.detail
 
-    # undecided searches are judged by their own gate, and with none decided there is no figure
+    # undecided searches are judged by their own gate, and a table with none decided misses on their count
     bow, cover = gates.bow_gates("c", "D", rows([0.1, None], [0.8, None]), spec, "tt")
     assert bow.passed and cover.passed
     assert not gates.search_gate("c", "D", rows([0.1, None], [0.8, None])).passed
-    with pytest.raises(GateError, match="contour-pair table was decided"):
-        gates.bow_gates("c", "D", rows([None], [0.8]), spec, "tt")
-    with pytest.raises(GateError, match="written tables was decided"):
-        gates.bow_gates("c", "D", rows([0.1], [None]), spec, "tt")
+    bow, cover = gates.bow_gates("c", "D", rows([None], [0.8]), spec, "tt")
+    assert decided_by_print(bow) is bow and decided_by_print(cover, at_least=True) is cover
+    assert not bow.passed and bow.figure == 1 and "contour-pair table was decided" in bow.detail and cover.passed
+    bow, cover = gates.bow_gates("c", "D", rows([0.1], [None]), spec, "tt")
+    assert bow.passed and decided_by_print(cover) is cover
+    assert not cover.passed and cover.figure == 1 and "written tables was decided" in cover.detail
     with pytest.raises(GateError, match="no fixed-skew gap was measured"):
         gates.bow_gates("c", "D", rows([], [0.8]), spec, "tt")
     with pytest.raises(GateError, match="gap_ps"):
@@ -602,8 +605,8 @@ def test_wrong_table_is_not_simulated(kit, spec, tmp_path, monkeypatch):
     assert not gate.passed and "not simulated" in gate.detail
     searches = decided_by_print(gates.search_gate("c", "D", gaps))
     assert not searches.passed and searches.figure == 2 and "not simulated" in searches.detail
-    with pytest.raises(GateError, match="written tables was decided"):
-        gates.offgrid_gate("c", "D", gaps, spec)
+    missed = decided_by_print(gates.offgrid_gate("c", "D", gaps, spec))
+    assert not missed.passed and missed.figure == 2 and "written tables was decided" in missed.detail
     no_capture = gates.pair_gate("c", "D", [dict(pair_rows(False)[0], delay_ps=-1.0)])
     assert "no capture" in no_capture.detail
 

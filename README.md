@@ -56,7 +56,7 @@ The CI profile characterises `sg13g2_dfrbp_1` and `sg13g2_inv_1` at three corner
 
 Every corner gets the same delay tables, constraint grid, full contours (at the fastest and the slowest grid point), off-grid check points and accuracy gates, the timed paths included. A smaller grid failed the bow, interpolation and margin gates at ss and ff, so the written tables would have been unsafe between grid points, and both constraint axes hold 0.0381 ns for the same reason (see the run history in `doc/design_review.rst`).
 
-The spread of each corner is measured by its own second testbench (see below), rounded up to 0.01 ps. Each margin, one for captured 0 and one for captured 1, is the worst failing-side fixed-skew gap of that captured value's contour-pair table plus the spread plus one bracket tolerance, rounded up to 0.05 ps. The figures behind each value are given beside it in the spec.
+The spread of each corner is measured by its own second testbench (see below), rounded up to 0.01 ps. Each margin, one for captured 0 and one for captured 1, is the worst failing-side fixed-skew gap of that captured value's contour-pair table plus the spread plus one bracket tolerance, rounded up to 0.05 ps. The figures behind each value are given beside it in the spec. The margin of captured 1 at ss stays below that rule's value, because the margin budget leaves no room for it, and the pending list names it (`margin:ss`).
 
 tt runs first, and the brackets of ss and ff start from tt's stored contours (see below). A stored tt entry made under another spec, search, grid, kit file or ngspice is not used.
 
@@ -122,7 +122,7 @@ The margin is part of the written value, so it counts against the accuracy bound
 - Every gap of the written tables at the off-grid check points is at least the corner's testbench spread `spread_ps`.
 - At every grid point, the written value's own gap to its traced contour, the bracket tolerance and the worst passing-side gap of the contour-pair table stay within the value's own bound.
 
-The spread is measured at every corner with a second testbench (`amtail/decks/capture.sp`), written apart from the contour deck. It drives fixed sources for every transient, measures with its own statements and is bisected from Python. At the profile's `testbench_points` (CI: the fastest and the slowest grid point, for both captured values) both testbenches find the hold needed at the written setup and the setup needed at the written hold, and the worst difference must stay within the corner's `spread_ps`.
+The spread is measured at every corner with a second testbench (`amtail/decks/capture.sp`), written apart from the contour deck. It drives fixed sources for every transient, measures with its own statements and is bisected from Python. At the profile's `testbench_points` (CI: the fastest and the slowest grid point, for both captured values) both testbenches find the hold needed at the written setup and the setup needed at the written hold, each bracketed to `spread_tolerance_ps`, and the worst difference must stay within the corner's `spread_ps`.
 
 You can read the written tables of the last run at any point inside the grid with `amtail probe --corner CORNER --point CAPTURED X Y`, or at points drawn from a seed with `--draw N --seed S`. The probe prints both fixed-skew gaps of each point and is a score, never a gate.
 
