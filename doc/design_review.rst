@@ -581,7 +581,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - A bracket carried from tt to ss or ff was tt's value scaled by the ratio of reference delays and started 20 ps either side. In the CI run of commit f0a4b2c its median prediction error was 5.0 ps on rays and 6.9 ps on independent values at ss and ff, and it cost 8.3 and 9.0 transients a point.
      - medium
      - The corner rule of G4. Computed from the stored tt, ss and ff contours of that run, it misses by a median of 1.39 ps on the ray at the written angle and 1.11 ps on the independent values. Only the first point of a corner is scaled.
-     - The source tables of ``reports/ci-ss/report.md`` and ``reports/ci-ff/report.md``, from the CI run of commit 0ea22f4.
+     - The source tables of ``reports/ci-ss/report.md`` and ``reports/ci-ff/report.md``, from the CI run of commit 0ea22f4, published from the cached CI run of commit 64b7fb2, which reused its decks.
    * - M2
      - Every value carried from another grid point started 20 ps either side, although in the CI run of commit f0a4b2c the independent values missed by a median of 0.48 ps and the rays by 2.03 ps. The chord and chain brackets started 2 ps either side with medians of 0.60 and 0.36 ps.
      - medium
@@ -606,7 +606,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - The report gave two transients-a-point figures: one over the grid contours only, and one over the grid and off-grid contours in the source table.
      - low
      - One figure, over every grid and off-grid contour with each deck's reference and anchor and without the verification rays and pair trials, with that scope written beside it in each report.
-     - The run reports of the CI run of commit 0ea22f4.
+     - The run reports in ``reports/``, published from the cached CI run of commit 64b7fb2.
    * - M7
      - ``tests/test_search.py`` compared the two searches by zipping their points, which would hide a missing one, and built a transient count that it never checked. ``tests/test_contour.py`` checked S_ind within 1 ps through an offset of 1e9, and accepted either "anchor passes" or "inner end", of which only the second was reached. ``tests/test_inputs.py`` accepted any exception from the ngspice output check.
      - low
@@ -681,3 +681,9 @@ The runs behind the figures of this document, of the README and of the spec comm
    * - 712482a
      - cached flow run, six jobs
      - Every gate passed at every corner, with a margin budget of 1.992 ps of 2 ps at ss and a spread of 0.107 ps against 0.11 ps.
+   * - 0ea22f4
+     - CI run without a job cache, with ``amtail compare`` at ss on four other cores for its first 58 minutes
+     - 6631 s (111 minutes), the flow 5981 s. Every gate passed at each corner and 386 tests passed, 5.10, 5.04 and 5.07 transients a point. Two of signoff's four faults failed, because a gate stopped the faulted run before OpenSTA's miss was printed (L5).
+   * - 64b7fb2
+     - CI run with the job cache of the run of commit 0ea22f4
+     - 968 s, every contour deck reused, every gate passed at each corner, 386 tests passed, and ``signoff run`` ended SIGNOFF PASS with 4 of 4 faults caught. The committed reports were published from this run.

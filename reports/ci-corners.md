@@ -1,36 +1,40 @@
 # Amtail ci profile across its corners
 
-Made by `amtail publish --profile ci` from the runs of commit f0a4b2c; each corner's own report lies beside this file.
+Made by `amtail publish --profile ci` from the runs of commit 64b7fb2; each corner's own report lies beside this file.
 
 ## The fastest grid point
 
 | corner | pin | captured | reference delay (ps) | S_ind (ps) | H_ind (ps) | written S / H (ps) | written angle (deg) |
 |---|---|---|---|---|---|---|---|
-| tt | sg13g2_dfrbp_1/D | 1 | 237.18 | 114.41 | -25.87 | 116.62 / 13.96 | 59.83 |
-| tt | sg13g2_dfrbp_1/D | 0 | 209.76 | 116.30 | -48.80 | 142.56 / -1.15 | 52.02 |
-| ss | sg13g2_dfrbp_1/D | 1 | 370.10 | 197.64 | -36.10 | 197.95 / 19.95 | 64.69 |
-| ss | sg13g2_dfrbp_1/D | 0 | 334.79 | 190.26 | -77.70 | 229.23 / -2.01 | 54.71 |
-| ff | sg13g2_dfrbp_1/D | 1 | 156.23 | 75.27 | -16.94 | 77.87 / 11.78 | 56.25 |
-| ff | sg13g2_dfrbp_1/D | 0 | 142.70 | 69.43 | -35.10 | 88.71 / 0.81 | 51.12 |
+| tt | sg13g2_dfrbp_1/D | 1 | 237.18 | 114.44 | -25.83 | 116.55 / 14.00 | 59.88 |
+| tt | sg13g2_dfrbp_1/D | 0 | 209.76 | 116.30 | -48.78 | 141.44 / 0.00 | 52.74 |
+| ss | sg13g2_dfrbp_1/D | 1 | 370.10 | 197.67 | -36.09 | 197.95 / 19.95 | 64.69 |
+| ss | sg13g2_dfrbp_1/D | 0 | 334.79 | 190.26 | -77.68 | 229.11 / -1.84 | 54.78 |
+| ff | sg13g2_dfrbp_1/D | 1 | 156.23 | 75.34 | -16.90 | 77.91 / 11.77 | 56.25 |
+| ff | sg13g2_dfrbp_1/D | 0 | 142.70 | 69.43 | -35.07 | 89.33 / 0.11 | 50.62 |
 
 ## Gates and cost
 
-| corner | worst contour error (ps) | kit median (%) | worst fixed-skew gap (ps) | measured spread (ps) | transients a point | converged points | ngspice CPU s: arcs / contour / verify / off-grid checks / testbench / library checks | wall s since the run began | gates missed |
+| corner | worst contour error (ps) | kit median (%) | off-grid gap nearest its bound / bound (ps) | measured spread (ps) | transients a point | converged points | ngspice CPU s: arcs / contour / verify / off-grid checks / testbench / library checks | wall s since the run began | gates missed |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.296 | 6.56 | 1.381 | 0.053 | 6.90 | 535 | 531 / 2347 / 1215 / 204 / 75 / 12 | 2279 | none |
-| ss | 0.567 | 7.92 | 1.664 | 0.060 | 6.86 | 561 | 538 / 2726 / 1650 / 245 / 59 / 11 | 5005 | none |
-| ff | 0.472 | 8.95 | 1.463 | 0.025 | 7.43 | 520 | 493 / 2117 / 1020 / 213 / 58 / 11 | 7071 | none |
+| tt | 0.292 | 6.57 | 1.404 / 2 | 0.010 | 5.10 | 544 | 0 / 0 / 0 / 0 / 0 / 16 | 27 | none |
+| ss | 0.562 | 7.92 | 1.626 / 2.871 | 0.107 | 5.04 | 563 | 0 / 0 / 0 / 0 / 0 / 12 | 48 | none |
+| ff | 0.289 | 8.92 | 1.499 / 2 | 0.004 | 5.07 | 520 | 0 / 0 / 0 / 0 / 0 / 8 | 66 | none |
 
 ## Transients a point by source of prediction
 
 | source | tt: transients / points | ss: transients / points | ff: transients / points |
 |---|---|---|---|
-| overhead | 202 / 0 | 200 / 0 | 196 / 0 |
-| cold | 250 / 24 = 10.4 |  |  |
-| chord | 694 / 135 = 5.1 | 800 / 158 = 5.1 | 641 / 121 = 5.3 |
-| chain | 781 / 150 = 5.2 | 907 / 168 = 5.4 | 964 / 168 = 5.7 |
-| asymptote | 27 / 4 = 6.8 | 42 / 7 = 6.0 | 21 / 3 = 7.0 |
-| grid | 1738 / 222 = 7.8 |  |  |
-| corner |  | 1901 / 228 = 8.3 | 2044 / 228 = 9.0 |
+| overhead | 210 / 0 | 200 / 0 | 192 / 0 |
+| cold | 212 / 24 = 8.8 | 44 / 5 = 8.8 | 46 / 5 = 9.2 |
+| chord | 626 / 144 = 4.3 | 720 / 160 = 4.5 | 519 / 120 = 4.3 |
+| chain | 640 / 150 = 4.3 | 778 / 163 = 4.8 | 709 / 163 = 4.3 |
+| asymptote | 23 / 4 = 5.8 | 37 / 7 = 5.3 | 25 / 4 = 6.2 |
+| grid | 357 / 74 = 4.8 |  |  |
+| grid_axis | 708 / 148 = 4.8 |  |  |
+| corner |  | 316 / 74 = 4.3 | 384 / 74 = 5.2 |
+| corner_axis |  | 701 / 148 = 4.7 | 718 / 148 = 4.9 |
+| scaled |  | 17 / 2 = 8.5 | 14 / 2 = 7.0 |
+| scaled_axis |  | 22 / 4 = 5.5 | 27 / 4 = 6.8 |
 
-The wall time of each corner counts from the start of the run, so the last corner's figure is the run's whole flow time.
+Transients a point count every grid and off-grid contour, with each deck's reference and anchor and without the verification rays and pair trials. The wall time of each corner counts from the start of the run, so the last corner's figure is the run's whole flow time.

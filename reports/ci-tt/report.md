@@ -1,27 +1,30 @@
 # Amtail run ci-tt
 
-This report was made at the tt corner by `amtail run --profile ci --jobs 2`, which ran the corners tt, ss, ff, at commit f0a4b2c on 2026-12-20, with ngspice-45 and the job cache on (0 of 165 contour decks reused). The library is `build/lib/tt/amtail_tt.lib`.
+This report was made at the tt corner by `amtail run --profile ci --jobs 2`, which ran the corners tt, ss, ff, at commit 64b7fb2 on 2026-12-21, with ngspice-45 and the job cache on (169 of 169 contour decks reused). The library is `build/lib/tt/amtail_tt.lib`.
 
 ## Gates
 
+A gate passes when its figure is within its limit. Where every value has a bound of its own, the figure and limit are those of the value furthest past or nearest to its bound, named in the note. The margin cover's figure is a slack, which must not be negative.
+
 | gate | figure | limit | verdict | note |
 |---|---|---|---|---|
-| contour sg13g2_dfrbp_1/D/c0/0.0186_0.0186 | 0.130 ps | 2 ps | pass | over 39 unseen rays |
-| contour sg13g2_dfrbp_1/D/c0/0.174_0.174 | 0.282 ps | 2 ps | pass | over 52 unseen rays |
-| contour sg13g2_dfrbp_1/D/c1/0.0186_0.0186 | 0.296 ps | 2 ps | pass | over 34 unseen rays |
-| contour sg13g2_dfrbp_1/D/c1/0.174_0.174 | 0.109 ps | 2 ps | pass | over 46 unseen rays |
+| contour sg13g2_dfrbp_1/D/c0/0.0186_0.0186 | 0.118 ps | 2 ps | pass | over 42 unseen rays |
+| contour sg13g2_dfrbp_1/D/c0/0.174_0.174 | 0.283 ps | 2 ps | pass | over 54 unseen rays |
+| contour sg13g2_dfrbp_1/D/c1/0.0186_0.0186 | 0.292 ps | 2 ps | pass | over 36 unseen rays |
+| contour sg13g2_dfrbp_1/D/c1/0.174_0.174 | 0.104 ps | 2 ps | pass | over 48 unseen rays |
 | written pairs sg13g2_dfrbp_1 | 0.000 failed trials | 0 failed trials | pass | of 180 |
-| kit median sg13g2_dfrbp_1/D | 6.562 % | 25 % | pass | over 120 independent values |
+| kit median sg13g2_dfrbp_1/D | 6.572 % | 25 % | pass | over 120 independent values, each error divided by the kit value or 20 ps, whichever is larger in size |
 | delay grid sg13g2_dfrbp_1 | 0.000 misses | 0 misses | pass | after 2328 interval checks |
 | delay grid sg13g2_inv_1 | 0.000 misses | 0 misses | pass | after 1292 interval checks |
-| off-grid pairs sg13g2_dfrbp_1/D | 1.381 ps | 2 ps | pass | worst fixed-skew gap over 32 values, margin included; bound is 5% or 2 ps |
-| margin budget sg13g2_dfrbp_1/D | 1.727 ps | 2 ps | pass | fixed-skew gap of the written value at its grid point, bracket and worst passing-side bow |
+| off-grid pairs sg13g2_dfrbp_1/D | 1.404 ps | 2 ps | pass | gap nearest its own bound over 32 decided values, margin included: sg13g2_dfrbp_1/D/c1/0.0771_0.0771 hold needed 32.15 ps, gap +1.404 ps, bound 5% of the needed value or 2 ps, whichever is larger |
+| undecided searches sg13g2_dfrbp_1/D | 0.000 searches | 0 searches | pass | of 64 |
+| margin budget sg13g2_dfrbp_1/D | 1.711 ps | 2 ps | pass | fixed-skew gap of the written value at its grid point, bracket and worst passing-side bow, for the value nearest its own bound over 120 values: sg13g2_dfrbp_1/D/c1/0.0186_0.0381 hold_rising, bound 5% of the written value or 2 ps, whichever is larger |
 | interpolated pairs sg13g2_dfrbp_1/D | 0.000 failed trials | 0 failed trials | pass | of 48 |
-| failing-side bow sg13g2_dfrbp_1/D | 0.429 ps | 0.5 ps | pass | over 32 fixed-skew gaps of the contour-pair table |
-| margin cover sg13g2_dfrbp_1/D | 0.139 ps | 0 ps | pass | least fixed-skew gap of the written tables less 0.06 ps of testbench spread |
-| testbench spread sg13g2_dfrbp_1/D | 0.053 ps | 0.06 ps | pass | worst difference of the needed skews over 8 searches at 4 grid points |
-| OpenSTA constraints sg13g2_dfrbp_1/D | 0.000 ps | 2 ps | pass | worst gap over 60 points |
-| timed paths | -0.472 % | 10 % | pass | worst on r0->r1 rise |
+| failing-side bow sg13g2_dfrbp_1/D | 0.376 ps | 0.5 ps | pass | deepest failing-side gap over 32 decided fixed-skew gaps of the contour-pair table: sg13g2_dfrbp_1/D/c0/0.1545_0.0771 hold -0.376 ps |
+| margin cover sg13g2_dfrbp_1/D | 0.187 ps | 0 ps | pass | slack of the least fixed-skew gap of the written tables over 0.06 ps of testbench spread, which must not be negative, over 32 decided gaps: sg13g2_dfrbp_1/D/c1/0.1545_0.0771 setup +0.247 ps |
+| testbench spread sg13g2_dfrbp_1/D | 0.010 ps | 0.06 ps | pass | worst difference of the needed skews over 8 searches at 4 grid points, at sg13g2_dfrbp_1/D/c0/0.0186_0.0186 hold |
+| OpenSTA constraints sg13g2_dfrbp_1/D | 0.001 ps | 2 ps | pass | gap nearest its own bound over 60 points: 0.0576/0.0576 captured 1 hold, bound 5% of the direct value or 2 ps, whichever is larger |
+| timed paths | 0.472 % | 10 % | pass | worst of 4 paths, in size, on r0->r1 rise (-0.47%) |
 
 ## Contours
 
@@ -31,335 +34,335 @@ Lines are the traced contours, crosses the crossings of the unseen verification 
 
 | arc | traced | S_ind (ps) | H_ind (ps) | knee S / H (ps) | written angle (deg) | written window over the knee's (ps) | written S / H (ps) | worst unseen-ray error (ps) | transients | converged points |
 |---|---|---|---|---|---|---|---|---|---|---|
-| sg13g2_dfrbp_1/D/c0/0.0186_0.0186 | full | 116.30 | -48.80 | 142.29 / -1.49 | 52.02 | 0.61 | 142.56 / -1.15 | 0.130 | 267 | 40 |
-| sg13g2_dfrbp_1/D/c0/0.0186_0.0381 | local | 107.29 | -43.61 |  | 52.02 |  | 134.96 / 5.85 |  | 37 | 5 |
-| sg13g2_dfrbp_1/D/c0/0.0186_0.0576 | local | 98.07 | -39.29 |  | 52.02 |  | 127.61 / 12.58 |  | 34 | 5 |
-| sg13g2_dfrbp_1/D/c0/0.0186_0.0966 | local | 81.44 | -33.07 |  | 52.02 |  | 114.54 / 23.36 |  | 38 | 5 |
-| sg13g2_dfrbp_1/D/c0/0.0186_0.174 | local | 56.55 | -25.00 |  | 52.02 |  | 95.62 / 39.07 |  | 39 | 5 |
-| sg13g2_dfrbp_1/D/c0/0.0381_0.0186 | local | 124.62 | -56.23 |  | 52.02 |  | 154.95 / -3.36 |  | 37 | 5 |
-| sg13g2_dfrbp_1/D/c0/0.0381_0.0381 | local | 115.64 | -51.01 |  | 52.02 |  | 147.35 / 3.63 |  | 38 | 5 |
-| sg13g2_dfrbp_1/D/c0/0.0381_0.0576 | local | 106.38 | -46.69 |  | 52.02 |  | 140.00 / 10.40 |  | 38 | 5 |
-| sg13g2_dfrbp_1/D/c0/0.0381_0.0966 | local | 89.75 | -40.42 |  | 52.02 |  | 126.96 / 21.27 |  | 38 | 5 |
-| sg13g2_dfrbp_1/D/c0/0.0381_0.174 | local | 64.89 | -32.32 |  | 52.02 |  | 108.11 / 37.06 |  | 38 | 5 |
-| sg13g2_dfrbp_1/D/c0/0.0576_0.0186 | local | 133.01 | -63.73 |  | 52.02 |  | 168.15 / -4.69 |  | 33 | 5 |
-| sg13g2_dfrbp_1/D/c0/0.0576_0.0381 | local | 123.99 | -58.46 |  | 52.02 |  | 160.49 / 2.32 |  | 35 | 5 |
-| sg13g2_dfrbp_1/D/c0/0.0576_0.0576 | local | 114.77 | -54.05 |  | 52.02 |  | 153.14 / 9.12 |  | 27 | 5 |
-| sg13g2_dfrbp_1/D/c0/0.0576_0.0966 | local | 98.16 | -47.78 |  | 52.02 |  | 140.19 / 20.09 |  | 28 | 5 |
-| sg13g2_dfrbp_1/D/c0/0.0576_0.174 | local | 73.28 | -39.60 |  | 52.02 |  | 121.29 / 35.92 |  | 28 | 5 |
-| sg13g2_dfrbp_1/D/c0/0.0966_0.0186 | local | 149.72 | -78.57 |  | 52.02 |  | 195.72 / -5.63 |  | 36 | 5 |
-| sg13g2_dfrbp_1/D/c0/0.0966_0.0381 | local | 140.73 | -73.28 |  | 52.02 |  | 188.07 / 1.37 |  | 34 | 5 |
-| sg13g2_dfrbp_1/D/c0/0.0966_0.0576 | local | 131.44 | -68.81 |  | 52.02 |  | 180.65 / 8.25 |  | 38 | 5 |
-| sg13g2_dfrbp_1/D/c0/0.0966_0.0966 | local | 114.91 | -62.39 |  | 52.02 |  | 167.79 / 19.37 |  | 32 | 5 |
-| sg13g2_dfrbp_1/D/c0/0.0966_0.174 | local | 90.12 | -54.03 |  | 52.02 |  | 148.87 / 35.24 |  | 33 | 5 |
-| sg13g2_dfrbp_1/D/c0/0.1353_0.0186 | local | 166.07 | -92.90 |  | 52.02 |  | 223.59 / -5.21 |  | 36 | 5 |
-| sg13g2_dfrbp_1/D/c0/0.1353_0.0381 | local | 157.09 | -87.48 |  | 52.02 |  | 215.89 / 1.86 |  | 36 | 5 |
-| sg13g2_dfrbp_1/D/c0/0.1353_0.0576 | local | 147.82 | -82.91 |  | 52.02 |  | 208.44 / 8.76 |  | 37 | 5 |
-| sg13g2_dfrbp_1/D/c0/0.1353_0.0966 | local | 131.36 | -76.35 |  | 52.02 |  | 195.65 / 20.02 |  | 32 | 5 |
-| sg13g2_dfrbp_1/D/c0/0.1353_0.174 | local | 106.67 | -67.84 |  | 52.02 |  | 176.78 / 35.97 |  | 35 | 5 |
-| sg13g2_dfrbp_1/D/c0/0.174_0.0186 | local | 181.92 | -105.21 |  | 52.02 |  | 249.64 / -4.46 |  | 39 | 5 |
-| sg13g2_dfrbp_1/D/c0/0.174_0.0381 | local | 172.98 | -99.89 |  | 52.02 |  | 241.99 / 2.52 |  | 38 | 5 |
-| sg13g2_dfrbp_1/D/c0/0.174_0.0576 | local | 163.77 | -95.29 |  | 52.02 |  | 234.54 / 9.37 |  | 36 | 5 |
-| sg13g2_dfrbp_1/D/c0/0.174_0.0966 | local | 147.39 | -88.90 |  | 52.02 |  | 221.84 / 20.48 |  | 35 | 5 |
-| sg13g2_dfrbp_1/D/c0/0.174_0.174 | full | 122.69 | -80.48 | 211.90 / 26.66 | 52.02 | 0.77 | 202.98 / 36.36 | 0.282 | 326 | 53 |
-| sg13g2_dfrbp_1/D/c1/0.0186_0.0186 | full | 114.41 | -25.87 | 116.47 / 13.71 | 59.83 | 0.41 | 116.62 / 13.96 | 0.296 | 235 | 35 |
-| sg13g2_dfrbp_1/D/c1/0.0186_0.0381 | local | 105.56 | -18.44 |  | 59.83 |  | 108.16 / 22.05 |  | 33 | 5 |
-| sg13g2_dfrbp_1/D/c1/0.0186_0.0576 | local | 98.25 | -11.53 |  | 59.83 |  | 100.98 / 29.20 |  | 32 | 5 |
-| sg13g2_dfrbp_1/D/c1/0.0186_0.0966 | local | 87.93 | 0.87 |  | 59.83 |  | 90.95 / 42.10 |  | 32 | 5 |
-| sg13g2_dfrbp_1/D/c1/0.0186_0.174 | local | 74.97 | 20.26 |  | 59.83 |  | 78.46 / 62.31 |  | 36 | 5 |
-| sg13g2_dfrbp_1/D/c1/0.0381_0.0186 | local | 121.82 | -34.19 |  | 59.83 |  | 128.56 / 13.43 |  | 40 | 5 |
-| sg13g2_dfrbp_1/D/c1/0.0381_0.0381 | local | 112.98 | -26.76 |  | 59.83 |  | 119.61 / 20.68 |  | 41 | 5 |
-| sg13g2_dfrbp_1/D/c1/0.0381_0.0576 | local | 105.60 | -19.79 |  | 59.83 |  | 111.99 / 27.22 |  | 39 | 5 |
-| sg13g2_dfrbp_1/D/c1/0.0381_0.0966 | local | 95.34 | -7.42 |  | 59.83 |  | 101.26 / 38.80 |  | 37 | 5 |
-| sg13g2_dfrbp_1/D/c1/0.0381_0.174 | local | 82.37 | 12.01 |  | 59.83 |  | 87.90 / 57.56 |  | 36 | 5 |
-| sg13g2_dfrbp_1/D/c1/0.0576_0.0186 | local | 129.31 | -42.61 |  | 59.83 |  | 141.09 / 13.68 |  | 37 | 5 |
-| sg13g2_dfrbp_1/D/c1/0.0576_0.0381 | local | 120.46 | -35.20 |  | 59.83 |  | 132.25 / 21.10 |  | 32 | 5 |
-| sg13g2_dfrbp_1/D/c1/0.0576_0.0576 | local | 113.09 | -28.22 |  | 59.83 |  | 124.50 / 27.43 |  | 37 | 5 |
-| sg13g2_dfrbp_1/D/c1/0.0576_0.0966 | local | 102.82 | -15.70 |  | 59.83 |  | 113.01 / 37.87 |  | 35 | 5 |
-| sg13g2_dfrbp_1/D/c1/0.0576_0.174 | local | 89.88 | 3.76 |  | 59.83 |  | 98.53 / 54.67 |  | 34 | 5 |
-| sg13g2_dfrbp_1/D/c1/0.0966_0.0186 | local | 144.42 | -59.59 |  | 59.83 |  | 166.78 / 14.92 |  | 37 | 5 |
-| sg13g2_dfrbp_1/D/c1/0.0966_0.0381 | local | 135.57 | -52.06 |  | 59.83 |  | 158.07 / 22.69 |  | 34 | 5 |
-| sg13g2_dfrbp_1/D/c1/0.0966_0.0576 | local | 128.20 | -44.90 |  | 59.83 |  | 150.36 / 29.26 |  | 34 | 5 |
-| sg13g2_dfrbp_1/D/c1/0.0966_0.0966 | local | 117.92 | -32.17 |  | 59.83 |  | 138.52 / 39.30 |  | 36 | 5 |
-| sg13g2_dfrbp_1/D/c1/0.0966_0.174 | local | 104.86 | -12.55 |  | 59.83 |  | 122.78 / 54.31 |  | 36 | 5 |
-| sg13g2_dfrbp_1/D/c1/0.1353_0.0186 | local | 159.32 | -75.40 |  | 59.83 |  | 192.13 / 17.08 |  | 36 | 5 |
-| sg13g2_dfrbp_1/D/c1/0.1353_0.0381 | local | 150.43 | -67.97 |  | 59.83 |  | 183.48 / 24.93 |  | 35 | 5 |
-| sg13g2_dfrbp_1/D/c1/0.1353_0.0576 | local | 143.09 | -60.72 |  | 59.83 |  | 175.83 / 31.64 |  | 33 | 5 |
-| sg13g2_dfrbp_1/D/c1/0.1353_0.0966 | local | 132.79 | -47.94 |  | 59.83 |  | 163.92 / 41.65 |  | 33 | 5 |
-| sg13g2_dfrbp_1/D/c1/0.1353_0.174 | local | 119.48 | -28.25 |  | 59.83 |  | 147.71 / 56.34 |  | 35 | 5 |
-| sg13g2_dfrbp_1/D/c1/0.174_0.0186 | local | 173.66 | -89.88 |  | 59.83 |  | 215.68 / 18.45 |  | 40 | 5 |
-| sg13g2_dfrbp_1/D/c1/0.174_0.0381 | local | 164.89 | -82.56 |  | 59.83 |  | 207.11 / 26.11 |  | 38 | 5 |
-| sg13g2_dfrbp_1/D/c1/0.174_0.0576 | local | 157.61 | -75.43 |  | 59.83 |  | 199.54 / 32.74 |  | 37 | 5 |
-| sg13g2_dfrbp_1/D/c1/0.174_0.0966 | local | 147.16 | -62.67 |  | 59.83 |  | 187.55 / 42.86 |  | 36 | 5 |
-| sg13g2_dfrbp_1/D/c1/0.174_0.174 | full | 133.63 | -43.05 | 190.34 / 34.62 | 59.83 | 3.42 | 171.04 / 57.34 | 0.109 | 289 | 47 |
+| sg13g2_dfrbp_1/D/c0/0.0186_0.0186 | full | 116.30 | -48.78 | 141.17 / -0.35 | 52.74 | 0.61 | 141.44 / 0.00 | 0.118 | 240 | 43 |
+| sg13g2_dfrbp_1/D/c0/0.0186_0.0381 | local | 107.37 | -43.59 |  | 52.74 |  | 133.90 / 7.03 |  | 28 | 5 |
+| sg13g2_dfrbp_1/D/c0/0.0186_0.0576 | local | 98.04 | -39.26 |  | 52.74 |  | 126.44 / 13.81 |  | 23 | 5 |
+| sg13g2_dfrbp_1/D/c0/0.0186_0.0966 | local | 81.46 | -33.05 |  | 52.74 |  | 113.34 / 24.60 |  | 25 | 5 |
+| sg13g2_dfrbp_1/D/c0/0.0186_0.174 | local | 56.60 | -24.98 |  | 52.74 |  | 94.40 / 40.45 |  | 27 | 5 |
+| sg13g2_dfrbp_1/D/c0/0.0381_0.0186 | local | 124.68 | -56.19 |  | 52.74 |  | 153.78 / -2.19 |  | 29 | 5 |
+| sg13g2_dfrbp_1/D/c0/0.0381_0.0381 | local | 115.69 | -50.97 |  | 52.74 |  | 146.18 / 4.85 |  | 29 | 5 |
+| sg13g2_dfrbp_1/D/c0/0.0381_0.0576 | local | 106.44 | -46.65 |  | 52.74 |  | 138.81 / 11.65 |  | 29 | 5 |
+| sg13g2_dfrbp_1/D/c0/0.0381_0.0966 | local | 89.80 | -40.39 |  | 52.74 |  | 125.73 / 22.57 |  | 29 | 5 |
+| sg13g2_dfrbp_1/D/c0/0.0381_0.174 | local | 64.94 | -32.28 |  | 52.74 |  | 106.80 / 38.48 |  | 30 | 5 |
+| sg13g2_dfrbp_1/D/c0/0.0576_0.0186 | local | 133.01 | -63.70 |  | 52.74 |  | 166.86 / -3.46 |  | 23 | 5 |
+| sg13g2_dfrbp_1/D/c0/0.0576_0.0381 | local | 124.03 | -58.42 |  | 52.74 |  | 159.25 / 3.62 |  | 24 | 5 |
+| sg13g2_dfrbp_1/D/c0/0.0576_0.0576 | local | 114.77 | -54.04 |  | 52.74 |  | 151.88 / 10.48 |  | 24 | 5 |
+| sg13g2_dfrbp_1/D/c0/0.0576_0.0966 | local | 98.10 | -47.75 |  | 52.74 |  | 138.83 / 21.54 |  | 23 | 5 |
+| sg13g2_dfrbp_1/D/c0/0.0576_0.174 | local | 73.28 | -39.58 |  | 52.74 |  | 119.91 / 37.46 |  | 23 | 5 |
+| sg13g2_dfrbp_1/D/c0/0.0966_0.0186 | local | 149.71 | -78.57 |  | 52.74 |  | 194.29 / -4.23 |  | 23 | 5 |
+| sg13g2_dfrbp_1/D/c0/0.0966_0.0381 | local | 140.73 | -73.27 |  | 52.74 |  | 186.61 / 2.79 |  | 23 | 5 |
+| sg13g2_dfrbp_1/D/c0/0.0966_0.0576 | local | 131.43 | -68.78 |  | 52.74 |  | 179.20 / 9.75 |  | 22 | 5 |
+| sg13g2_dfrbp_1/D/c0/0.0966_0.0966 | local | 114.88 | -62.39 |  | 52.74 |  | 166.29 / 20.94 |  | 23 | 5 |
+| sg13g2_dfrbp_1/D/c0/0.0966_0.174 | local | 90.13 | -53.99 |  | 52.74 |  | 147.32 / 36.92 |  | 23 | 5 |
+| sg13g2_dfrbp_1/D/c0/0.1353_0.0186 | local | 166.07 | -92.89 |  | 52.74 |  | 222.03 / -3.58 |  | 23 | 5 |
+| sg13g2_dfrbp_1/D/c0/0.1353_0.0381 | local | 157.04 | -87.50 |  | 52.74 |  | 214.30 / 3.51 |  | 22 | 5 |
+| sg13g2_dfrbp_1/D/c0/0.1353_0.0576 | local | 147.84 | -82.91 |  | 52.74 |  | 206.86 / 10.42 |  | 23 | 5 |
+| sg13g2_dfrbp_1/D/c0/0.1353_0.0966 | local | 131.32 | -76.36 |  | 52.74 |  | 193.97 / 21.74 |  | 22 | 5 |
+| sg13g2_dfrbp_1/D/c0/0.1353_0.174 | local | 106.64 | -67.81 |  | 52.74 |  | 175.04 / 37.85 |  | 23 | 5 |
+| sg13g2_dfrbp_1/D/c0/0.174_0.0186 | local | 181.90 | -105.20 |  | 52.74 |  | 247.91 / -2.69 |  | 22 | 5 |
+| sg13g2_dfrbp_1/D/c0/0.174_0.0381 | local | 172.91 | -99.88 |  | 52.74 |  | 240.23 / 4.36 |  | 22 | 5 |
+| sg13g2_dfrbp_1/D/c0/0.174_0.0576 | local | 163.70 | -95.31 |  | 52.74 |  | 232.79 / 11.25 |  | 22 | 5 |
+| sg13g2_dfrbp_1/D/c0/0.174_0.0966 | local | 147.32 | -88.90 |  | 52.74 |  | 220.03 / 22.43 |  | 22 | 5 |
+| sg13g2_dfrbp_1/D/c0/0.174_0.174 | full | 122.68 | -80.49 | 210.89 / 27.64 | 52.74 | 0.84 | 201.06 / 38.30 | 0.283 | 286 | 55 |
+| sg13g2_dfrbp_1/D/c1/0.0186_0.0186 | full | 114.44 | -25.83 | 116.40 / 13.73 | 59.88 | 0.41 | 116.55 / 14.00 | 0.292 | 216 | 37 |
+| sg13g2_dfrbp_1/D/c1/0.0186_0.0381 | local | 105.59 | -18.40 |  | 59.88 |  | 108.09 / 22.11 |  | 28 | 5 |
+| sg13g2_dfrbp_1/D/c1/0.0186_0.0576 | local | 98.20 | -11.54 |  | 59.88 |  | 100.89 / 29.28 |  | 22 | 5 |
+| sg13g2_dfrbp_1/D/c1/0.0186_0.0966 | local | 87.94 | 0.84 |  | 59.88 |  | 90.93 / 42.19 |  | 24 | 5 |
+| sg13g2_dfrbp_1/D/c1/0.0186_0.174 | local | 74.97 | 20.27 |  | 59.88 |  | 78.43 / 62.42 |  | 27 | 5 |
+| sg13g2_dfrbp_1/D/c1/0.0381_0.0186 | local | 121.84 | -34.16 |  | 59.88 |  | 128.47 / 13.47 |  | 33 | 5 |
+| sg13g2_dfrbp_1/D/c1/0.0381_0.0381 | local | 112.99 | -26.73 |  | 59.88 |  | 119.56 / 20.79 |  | 32 | 5 |
+| sg13g2_dfrbp_1/D/c1/0.0381_0.0576 | local | 105.62 | -19.80 |  | 59.88 |  | 111.95 / 27.32 |  | 32 | 5 |
+| sg13g2_dfrbp_1/D/c1/0.0381_0.0966 | local | 95.34 | -7.39 |  | 59.88 |  | 101.21 / 38.90 |  | 31 | 5 |
+| sg13g2_dfrbp_1/D/c1/0.0381_0.174 | local | 82.37 | 11.99 |  | 59.88 |  | 87.86 / 57.63 |  | 29 | 5 |
+| sg13g2_dfrbp_1/D/c1/0.0576_0.0186 | local | 129.34 | -42.58 |  | 59.88 |  | 141.03 / 13.76 |  | 25 | 5 |
+| sg13g2_dfrbp_1/D/c1/0.0576_0.0381 | local | 120.49 | -35.23 |  | 59.88 |  | 132.23 / 21.20 |  | 25 | 5 |
+| sg13g2_dfrbp_1/D/c1/0.0576_0.0576 | local | 113.12 | -28.20 |  | 59.88 |  | 124.47 / 27.54 |  | 24 | 5 |
+| sg13g2_dfrbp_1/D/c1/0.0576_0.0966 | local | 102.85 | -15.68 |  | 59.88 |  | 112.97 / 37.94 |  | 24 | 5 |
+| sg13g2_dfrbp_1/D/c1/0.0576_0.174 | local | 89.85 | 3.78 |  | 59.88 |  | 98.46 / 54.82 |  | 22 | 5 |
+| sg13g2_dfrbp_1/D/c1/0.0966_0.0186 | local | 144.44 | -59.56 |  | 59.88 |  | 166.71 / 15.02 |  | 24 | 5 |
+| sg13g2_dfrbp_1/D/c1/0.0966_0.0381 | local | 135.60 | -52.04 |  | 59.88 |  | 158.01 / 22.79 |  | 25 | 5 |
+| sg13g2_dfrbp_1/D/c1/0.0966_0.0576 | local | 128.23 | -44.87 |  | 59.88 |  | 150.28 / 29.33 |  | 25 | 5 |
+| sg13g2_dfrbp_1/D/c1/0.0966_0.0966 | local | 117.96 | -32.16 |  | 59.88 |  | 138.46 / 39.38 |  | 21 | 5 |
+| sg13g2_dfrbp_1/D/c1/0.0966_0.174 | local | 104.85 | -12.53 |  | 59.88 |  | 122.70 / 54.45 |  | 25 | 5 |
+| sg13g2_dfrbp_1/D/c1/0.1353_0.0186 | local | 159.30 | -75.42 |  | 59.88 |  | 192.04 / 17.22 |  | 22 | 5 |
+| sg13g2_dfrbp_1/D/c1/0.1353_0.0381 | local | 150.45 | -67.93 |  | 59.88 |  | 183.38 / 25.03 |  | 23 | 5 |
+| sg13g2_dfrbp_1/D/c1/0.1353_0.0576 | local | 143.11 | -60.73 |  | 59.88 |  | 175.74 / 31.71 |  | 23 | 5 |
+| sg13g2_dfrbp_1/D/c1/0.1353_0.0966 | local | 132.79 | -47.91 |  | 59.88 |  | 163.84 / 41.79 |  | 23 | 5 |
+| sg13g2_dfrbp_1/D/c1/0.1353_0.174 | local | 119.51 | -28.21 |  | 59.88 |  | 147.65 / 56.48 |  | 22 | 5 |
+| sg13g2_dfrbp_1/D/c1/0.174_0.0186 | local | 173.69 | -89.90 |  | 59.88 |  | 215.62 / 18.57 |  | 23 | 5 |
+| sg13g2_dfrbp_1/D/c1/0.174_0.0381 | local | 164.86 | -82.53 |  | 59.88 |  | 206.99 / 26.29 |  | 23 | 5 |
+| sg13g2_dfrbp_1/D/c1/0.174_0.0576 | local | 157.56 | -75.44 |  | 59.88 |  | 199.42 / 32.92 |  | 23 | 5 |
+| sg13g2_dfrbp_1/D/c1/0.174_0.0966 | local | 147.16 | -62.67 |  | 59.88 |  | 187.46 / 43.01 |  | 22 | 5 |
+| sg13g2_dfrbp_1/D/c1/0.174_0.174 | full | 133.62 | -43.01 | 190.63 / 34.35 | 59.88 | 3.43 | 170.93 / 57.49 | 0.104 | 245 | 49 |
 
 ![verification errors](contour_errors.png)
 
-The worst contour error is 0.296 ps over 171 unseen rays (the limit is 2 ps).
-The search spent 3103 transients on the 455 converged points of the grid, 6.8 transients a point, references and anchors included.
+The worst contour error is 0.292 ps over 180 unseen rays (the limit is 2 ps).
 
 ## Search cost by source of prediction
 
-The search is `predicted`. Every grid and off-grid contour is counted here. The prediction error is the distance of the found crossing from the middle of its starting bracket, along the ray or axis. The overhead row holds each deck's reference and anchor transients, which converge no point of their own.
+The search is `predicted`. It spent 2776 transients on 544 converged points, 5.10 transients a point, over every grid and off-grid contour, with each deck's reference and anchor and without the verification rays and pair trials. The prediction error is the distance of the found crossing from the middle of its starting bracket, along the ray or axis.
 
 | source | bracket predicted from | transients | converged points | transients a point | median prediction error (ps) | worst prediction error (ps) |
 |---|---|---|---|---|---|---|
-| overhead | reference and anchor of each deck | 202 | 0 |  |  |  |
-| cold | no prediction: the whole ray or axis | 250 | 24 | 10.4 | 111.16 | 256.61 |
-| chord | chord of two traced rays of the same contour | 694 | 135 | 5.1 | 0.54 | 29.45 |
-| chain | traced neighbour in the same deck plus the earlier contour's step | 781 | 150 | 5.2 | 0.41 | 50.60 |
-| asymptote | the independent value's line, beyond the contour's outermost ray | 27 | 4 | 6.8 | 1.41 | 2.75 |
-| grid | earlier grid points (extrapolated in the predicted search) | 1738 | 222 | 7.8 | 1.23 | 17.58 |
-| all |  | 3692 | 535 | 6.9 |  |  |
+| overhead | reference and anchor of each deck | 210 | 0 |  |  |  |
+| cold | no prediction: the whole ray or axis | 212 | 24 | 8.8 | 111.27 | 256.56 |
+| chord | chord of two traced rays of the same contour | 626 | 144 | 4.3 | 0.54 | 29.47 |
+| chain | traced neighbour in the same deck plus the prediction's step | 640 | 150 | 4.3 | 0.35 | 50.62 |
+| asymptote | the independent value's line, beyond the contour's outermost ray | 23 | 4 | 5.8 | 1.02 | 2.84 |
+| grid | ray from earlier grid points (extrapolated in the predicted search) | 357 | 74 | 4.8 | 2.22 | 17.63 |
+| grid_axis | independent value from earlier grid points | 708 | 148 | 4.8 | 0.59 | 13.26 |
+| all |  | 2776 | 544 | 5.10 |  |  |
 
 ## Independent setup and hold against the kit
 
 | arc | timing type | table | ours (ps) | kit (ps) | error (%) |
 |---|---|---|---|---|---|
 | sg13g2_dfrbp_1/D/c0/0.0186_0.0186 | setup_rising | fall_constraint | 116.30 | 114.92 | 1.2 |
-| sg13g2_dfrbp_1/D/c0/0.0186_0.0186 | hold_rising | rise_constraint | -48.80 | -56.24 | 13.2 |
-| sg13g2_dfrbp_1/D/c0/0.0186_0.0381 | setup_rising | fall_constraint | 107.29 | 109.94 | 2.4 |
-| sg13g2_dfrbp_1/D/c0/0.0186_0.0381 | hold_rising | rise_constraint | -43.61 | -54.14 | 19.5 |
-| sg13g2_dfrbp_1/D/c0/0.0186_0.0576 | setup_rising | fall_constraint | 98.07 | 104.96 | 6.6 |
-| sg13g2_dfrbp_1/D/c0/0.0186_0.0576 | hold_rising | rise_constraint | -39.29 | -52.05 | 24.5 |
-| sg13g2_dfrbp_1/D/c0/0.0186_0.0966 | setup_rising | fall_constraint | 81.44 | 95.00 | 14.3 |
-| sg13g2_dfrbp_1/D/c0/0.0186_0.0966 | hold_rising | rise_constraint | -33.07 | -47.86 | 30.9 |
-| sg13g2_dfrbp_1/D/c0/0.0186_0.174 | setup_rising | fall_constraint | 56.55 | 75.23 | 24.8 |
-| sg13g2_dfrbp_1/D/c0/0.0186_0.174 | hold_rising | rise_constraint | -25.00 | -39.54 | 36.8 |
-| sg13g2_dfrbp_1/D/c0/0.0381_0.0186 | setup_rising | fall_constraint | 124.62 | 121.95 | 2.2 |
-| sg13g2_dfrbp_1/D/c0/0.0381_0.0186 | hold_rising | rise_constraint | -56.23 | -61.46 | 8.5 |
-| sg13g2_dfrbp_1/D/c0/0.0381_0.0381 | setup_rising | fall_constraint | 115.64 | 116.97 | 1.1 |
-| sg13g2_dfrbp_1/D/c0/0.0381_0.0381 | hold_rising | rise_constraint | -51.01 | -59.36 | 14.1 |
-| sg13g2_dfrbp_1/D/c0/0.0381_0.0576 | setup_rising | fall_constraint | 106.38 | 112.00 | 5.0 |
-| sg13g2_dfrbp_1/D/c0/0.0381_0.0576 | hold_rising | rise_constraint | -46.69 | -57.27 | 18.5 |
-| sg13g2_dfrbp_1/D/c0/0.0381_0.0966 | setup_rising | fall_constraint | 89.75 | 102.05 | 12.1 |
-| sg13g2_dfrbp_1/D/c0/0.0381_0.0966 | hold_rising | rise_constraint | -40.42 | -53.08 | 23.9 |
-| sg13g2_dfrbp_1/D/c0/0.0381_0.174 | setup_rising | fall_constraint | 64.89 | 82.29 | 21.2 |
-| sg13g2_dfrbp_1/D/c0/0.0381_0.174 | hold_rising | rise_constraint | -32.32 | -44.77 | 27.8 |
+| sg13g2_dfrbp_1/D/c0/0.0186_0.0186 | hold_rising | rise_constraint | -48.78 | -56.24 | 13.3 |
+| sg13g2_dfrbp_1/D/c0/0.0186_0.0381 | setup_rising | fall_constraint | 107.37 | 109.94 | 2.3 |
+| sg13g2_dfrbp_1/D/c0/0.0186_0.0381 | hold_rising | rise_constraint | -43.59 | -54.14 | 19.5 |
+| sg13g2_dfrbp_1/D/c0/0.0186_0.0576 | setup_rising | fall_constraint | 98.04 | 104.96 | 6.6 |
+| sg13g2_dfrbp_1/D/c0/0.0186_0.0576 | hold_rising | rise_constraint | -39.26 | -52.05 | 24.6 |
+| sg13g2_dfrbp_1/D/c0/0.0186_0.0966 | setup_rising | fall_constraint | 81.46 | 95.00 | 14.2 |
+| sg13g2_dfrbp_1/D/c0/0.0186_0.0966 | hold_rising | rise_constraint | -33.05 | -47.86 | 30.9 |
+| sg13g2_dfrbp_1/D/c0/0.0186_0.174 | setup_rising | fall_constraint | 56.60 | 75.23 | 24.8 |
+| sg13g2_dfrbp_1/D/c0/0.0186_0.174 | hold_rising | rise_constraint | -24.98 | -39.54 | 36.8 |
+| sg13g2_dfrbp_1/D/c0/0.0381_0.0186 | setup_rising | fall_constraint | 124.68 | 121.95 | 2.2 |
+| sg13g2_dfrbp_1/D/c0/0.0381_0.0186 | hold_rising | rise_constraint | -56.19 | -61.46 | 8.6 |
+| sg13g2_dfrbp_1/D/c0/0.0381_0.0381 | setup_rising | fall_constraint | 115.69 | 116.97 | 1.1 |
+| sg13g2_dfrbp_1/D/c0/0.0381_0.0381 | hold_rising | rise_constraint | -50.97 | -59.36 | 14.1 |
+| sg13g2_dfrbp_1/D/c0/0.0381_0.0576 | setup_rising | fall_constraint | 106.44 | 112.00 | 5.0 |
+| sg13g2_dfrbp_1/D/c0/0.0381_0.0576 | hold_rising | rise_constraint | -46.65 | -57.27 | 18.5 |
+| sg13g2_dfrbp_1/D/c0/0.0381_0.0966 | setup_rising | fall_constraint | 89.80 | 102.05 | 12.0 |
+| sg13g2_dfrbp_1/D/c0/0.0381_0.0966 | hold_rising | rise_constraint | -40.39 | -53.08 | 23.9 |
+| sg13g2_dfrbp_1/D/c0/0.0381_0.174 | setup_rising | fall_constraint | 64.94 | 82.29 | 21.1 |
+| sg13g2_dfrbp_1/D/c0/0.0381_0.174 | hold_rising | rise_constraint | -32.28 | -44.77 | 27.9 |
 | sg13g2_dfrbp_1/D/c0/0.0576_0.0186 | setup_rising | fall_constraint | 133.01 | 128.98 | 3.1 |
-| sg13g2_dfrbp_1/D/c0/0.0576_0.0186 | hold_rising | rise_constraint | -63.73 | -66.68 | 4.4 |
-| sg13g2_dfrbp_1/D/c0/0.0576_0.0381 | setup_rising | fall_constraint | 123.99 | 124.00 | 0.0 |
-| sg13g2_dfrbp_1/D/c0/0.0576_0.0381 | hold_rising | rise_constraint | -58.46 | -64.58 | 9.5 |
+| sg13g2_dfrbp_1/D/c0/0.0576_0.0186 | hold_rising | rise_constraint | -63.70 | -66.68 | 4.5 |
+| sg13g2_dfrbp_1/D/c0/0.0576_0.0381 | setup_rising | fall_constraint | 124.03 | 124.00 | 0.0 |
+| sg13g2_dfrbp_1/D/c0/0.0576_0.0381 | hold_rising | rise_constraint | -58.42 | -64.58 | 9.5 |
 | sg13g2_dfrbp_1/D/c0/0.0576_0.0576 | setup_rising | fall_constraint | 114.77 | 119.03 | 3.6 |
-| sg13g2_dfrbp_1/D/c0/0.0576_0.0576 | hold_rising | rise_constraint | -54.05 | -62.49 | 13.5 |
-| sg13g2_dfrbp_1/D/c0/0.0576_0.0966 | setup_rising | fall_constraint | 98.16 | 109.09 | 10.0 |
-| sg13g2_dfrbp_1/D/c0/0.0576_0.0966 | hold_rising | rise_constraint | -47.78 | -58.31 | 18.1 |
+| sg13g2_dfrbp_1/D/c0/0.0576_0.0576 | hold_rising | rise_constraint | -54.04 | -62.49 | 13.5 |
+| sg13g2_dfrbp_1/D/c0/0.0576_0.0966 | setup_rising | fall_constraint | 98.10 | 109.09 | 10.1 |
+| sg13g2_dfrbp_1/D/c0/0.0576_0.0966 | hold_rising | rise_constraint | -47.75 | -58.31 | 18.1 |
 | sg13g2_dfrbp_1/D/c0/0.0576_0.174 | setup_rising | fall_constraint | 73.28 | 89.36 | 18.0 |
-| sg13g2_dfrbp_1/D/c0/0.0576_0.174 | hold_rising | rise_constraint | -39.60 | -50.01 | 20.8 |
-| sg13g2_dfrbp_1/D/c0/0.0966_0.0186 | setup_rising | fall_constraint | 149.72 | 143.03 | 4.7 |
+| sg13g2_dfrbp_1/D/c0/0.0576_0.174 | hold_rising | rise_constraint | -39.58 | -50.01 | 20.9 |
+| sg13g2_dfrbp_1/D/c0/0.0966_0.0186 | setup_rising | fall_constraint | 149.71 | 143.03 | 4.7 |
 | sg13g2_dfrbp_1/D/c0/0.0966_0.0186 | hold_rising | rise_constraint | -78.57 | -77.11 | 1.9 |
 | sg13g2_dfrbp_1/D/c0/0.0966_0.0381 | setup_rising | fall_constraint | 140.73 | 138.07 | 1.9 |
-| sg13g2_dfrbp_1/D/c0/0.0966_0.0381 | hold_rising | rise_constraint | -73.28 | -75.03 | 2.3 |
-| sg13g2_dfrbp_1/D/c0/0.0966_0.0576 | setup_rising | fall_constraint | 131.44 | 133.11 | 1.3 |
-| sg13g2_dfrbp_1/D/c0/0.0966_0.0576 | hold_rising | rise_constraint | -68.81 | -72.94 | 5.7 |
-| sg13g2_dfrbp_1/D/c0/0.0966_0.0966 | setup_rising | fall_constraint | 114.91 | 123.19 | 6.7 |
+| sg13g2_dfrbp_1/D/c0/0.0966_0.0381 | hold_rising | rise_constraint | -73.27 | -75.03 | 2.3 |
+| sg13g2_dfrbp_1/D/c0/0.0966_0.0576 | setup_rising | fall_constraint | 131.43 | 133.11 | 1.3 |
+| sg13g2_dfrbp_1/D/c0/0.0966_0.0576 | hold_rising | rise_constraint | -68.78 | -72.94 | 5.7 |
+| sg13g2_dfrbp_1/D/c0/0.0966_0.0966 | setup_rising | fall_constraint | 114.88 | 123.19 | 6.7 |
 | sg13g2_dfrbp_1/D/c0/0.0966_0.0966 | hold_rising | rise_constraint | -62.39 | -68.77 | 9.3 |
-| sg13g2_dfrbp_1/D/c0/0.0966_0.174 | setup_rising | fall_constraint | 90.12 | 103.50 | 12.9 |
-| sg13g2_dfrbp_1/D/c0/0.0966_0.174 | hold_rising | rise_constraint | -54.03 | -60.49 | 10.7 |
+| sg13g2_dfrbp_1/D/c0/0.0966_0.174 | setup_rising | fall_constraint | 90.13 | 103.50 | 12.9 |
+| sg13g2_dfrbp_1/D/c0/0.0966_0.174 | hold_rising | rise_constraint | -53.99 | -60.49 | 10.7 |
 | sg13g2_dfrbp_1/D/c0/0.1353_0.0186 | setup_rising | fall_constraint | 166.07 | 156.97 | 5.8 |
-| sg13g2_dfrbp_1/D/c0/0.1353_0.0186 | hold_rising | rise_constraint | -92.90 | -87.47 | 6.2 |
-| sg13g2_dfrbp_1/D/c0/0.1353_0.0381 | setup_rising | fall_constraint | 157.09 | 152.02 | 3.3 |
-| sg13g2_dfrbp_1/D/c0/0.1353_0.0381 | hold_rising | rise_constraint | -87.48 | -85.39 | 2.5 |
-| sg13g2_dfrbp_1/D/c0/0.1353_0.0576 | setup_rising | fall_constraint | 147.82 | 147.07 | 0.5 |
+| sg13g2_dfrbp_1/D/c0/0.1353_0.0186 | hold_rising | rise_constraint | -92.89 | -87.47 | 6.2 |
+| sg13g2_dfrbp_1/D/c0/0.1353_0.0381 | setup_rising | fall_constraint | 157.04 | 152.02 | 3.3 |
+| sg13g2_dfrbp_1/D/c0/0.1353_0.0381 | hold_rising | rise_constraint | -87.50 | -85.39 | 2.5 |
+| sg13g2_dfrbp_1/D/c0/0.1353_0.0576 | setup_rising | fall_constraint | 147.84 | 147.07 | 0.5 |
 | sg13g2_dfrbp_1/D/c0/0.1353_0.0576 | hold_rising | rise_constraint | -82.91 | -83.30 | 0.5 |
-| sg13g2_dfrbp_1/D/c0/0.1353_0.0966 | setup_rising | fall_constraint | 131.36 | 137.17 | 4.2 |
-| sg13g2_dfrbp_1/D/c0/0.1353_0.0966 | hold_rising | rise_constraint | -76.35 | -79.14 | 3.5 |
-| sg13g2_dfrbp_1/D/c0/0.1353_0.174 | setup_rising | fall_constraint | 106.67 | 117.53 | 9.2 |
-| sg13g2_dfrbp_1/D/c0/0.1353_0.174 | hold_rising | rise_constraint | -67.84 | -70.88 | 4.3 |
-| sg13g2_dfrbp_1/D/c0/0.174_0.0186 | setup_rising | fall_constraint | 181.92 | 170.91 | 6.4 |
-| sg13g2_dfrbp_1/D/c0/0.174_0.0186 | hold_rising | rise_constraint | -105.21 | -97.82 | 7.6 |
-| sg13g2_dfrbp_1/D/c0/0.174_0.0381 | setup_rising | fall_constraint | 172.98 | 165.97 | 4.2 |
-| sg13g2_dfrbp_1/D/c0/0.174_0.0381 | hold_rising | rise_constraint | -99.89 | -95.75 | 4.3 |
-| sg13g2_dfrbp_1/D/c0/0.174_0.0576 | setup_rising | fall_constraint | 163.77 | 161.04 | 1.7 |
-| sg13g2_dfrbp_1/D/c0/0.174_0.0576 | hold_rising | rise_constraint | -95.29 | -93.67 | 1.7 |
-| sg13g2_dfrbp_1/D/c0/0.174_0.0966 | setup_rising | fall_constraint | 147.39 | 151.16 | 2.5 |
+| sg13g2_dfrbp_1/D/c0/0.1353_0.0966 | setup_rising | fall_constraint | 131.32 | 137.17 | 4.3 |
+| sg13g2_dfrbp_1/D/c0/0.1353_0.0966 | hold_rising | rise_constraint | -76.36 | -79.14 | 3.5 |
+| sg13g2_dfrbp_1/D/c0/0.1353_0.174 | setup_rising | fall_constraint | 106.64 | 117.53 | 9.3 |
+| sg13g2_dfrbp_1/D/c0/0.1353_0.174 | hold_rising | rise_constraint | -67.81 | -70.88 | 4.3 |
+| sg13g2_dfrbp_1/D/c0/0.174_0.0186 | setup_rising | fall_constraint | 181.90 | 170.91 | 6.4 |
+| sg13g2_dfrbp_1/D/c0/0.174_0.0186 | hold_rising | rise_constraint | -105.20 | -97.82 | 7.5 |
+| sg13g2_dfrbp_1/D/c0/0.174_0.0381 | setup_rising | fall_constraint | 172.91 | 165.97 | 4.2 |
+| sg13g2_dfrbp_1/D/c0/0.174_0.0381 | hold_rising | rise_constraint | -99.88 | -95.75 | 4.3 |
+| sg13g2_dfrbp_1/D/c0/0.174_0.0576 | setup_rising | fall_constraint | 163.70 | 161.04 | 1.7 |
+| sg13g2_dfrbp_1/D/c0/0.174_0.0576 | hold_rising | rise_constraint | -95.31 | -93.67 | 1.8 |
+| sg13g2_dfrbp_1/D/c0/0.174_0.0966 | setup_rising | fall_constraint | 147.32 | 151.16 | 2.5 |
 | sg13g2_dfrbp_1/D/c0/0.174_0.0966 | hold_rising | rise_constraint | -88.90 | -89.52 | 0.7 |
-| sg13g2_dfrbp_1/D/c0/0.174_0.174 | setup_rising | fall_constraint | 122.69 | 131.56 | 6.7 |
-| sg13g2_dfrbp_1/D/c0/0.174_0.174 | hold_rising | rise_constraint | -80.48 | -81.27 | 1.0 |
-| sg13g2_dfrbp_1/D/c1/0.0186_0.0186 | setup_rising | rise_constraint | 114.41 | 112.48 | 1.7 |
-| sg13g2_dfrbp_1/D/c1/0.0186_0.0186 | hold_rising | fall_constraint | -25.87 | -31.79 | 18.6 |
-| sg13g2_dfrbp_1/D/c1/0.0186_0.0381 | setup_rising | rise_constraint | 105.56 | 109.65 | 3.7 |
-| sg13g2_dfrbp_1/D/c1/0.0186_0.0381 | hold_rising | fall_constraint | -18.44 | -27.81 | 33.7 |
-| sg13g2_dfrbp_1/D/c1/0.0186_0.0576 | setup_rising | rise_constraint | 98.25 | 106.81 | 8.0 |
-| sg13g2_dfrbp_1/D/c1/0.0186_0.0576 | hold_rising | fall_constraint | -11.53 | -23.84 | 51.6 |
-| sg13g2_dfrbp_1/D/c1/0.0186_0.0966 | setup_rising | rise_constraint | 87.93 | 101.15 | 13.1 |
-| sg13g2_dfrbp_1/D/c1/0.0186_0.0966 | hold_rising | fall_constraint | 0.87 | -15.89 | 83.8 |
+| sg13g2_dfrbp_1/D/c0/0.174_0.174 | setup_rising | fall_constraint | 122.68 | 131.56 | 6.7 |
+| sg13g2_dfrbp_1/D/c0/0.174_0.174 | hold_rising | rise_constraint | -80.49 | -81.27 | 1.0 |
+| sg13g2_dfrbp_1/D/c1/0.0186_0.0186 | setup_rising | rise_constraint | 114.44 | 112.48 | 1.7 |
+| sg13g2_dfrbp_1/D/c1/0.0186_0.0186 | hold_rising | fall_constraint | -25.83 | -31.79 | 18.7 |
+| sg13g2_dfrbp_1/D/c1/0.0186_0.0381 | setup_rising | rise_constraint | 105.59 | 109.65 | 3.7 |
+| sg13g2_dfrbp_1/D/c1/0.0186_0.0381 | hold_rising | fall_constraint | -18.40 | -27.81 | 33.9 |
+| sg13g2_dfrbp_1/D/c1/0.0186_0.0576 | setup_rising | rise_constraint | 98.20 | 106.81 | 8.1 |
+| sg13g2_dfrbp_1/D/c1/0.0186_0.0576 | hold_rising | fall_constraint | -11.54 | -23.84 | 51.6 |
+| sg13g2_dfrbp_1/D/c1/0.0186_0.0966 | setup_rising | rise_constraint | 87.94 | 101.15 | 13.1 |
+| sg13g2_dfrbp_1/D/c1/0.0186_0.0966 | hold_rising | fall_constraint | 0.84 | -15.89 | 83.7 |
 | sg13g2_dfrbp_1/D/c1/0.0186_0.174 | setup_rising | rise_constraint | 74.97 | 89.91 | 16.6 |
-| sg13g2_dfrbp_1/D/c1/0.0186_0.174 | hold_rising | fall_constraint | 20.26 | -0.12 | 101.9 |
-| sg13g2_dfrbp_1/D/c1/0.0381_0.0186 | setup_rising | rise_constraint | 121.82 | 118.72 | 2.6 |
-| sg13g2_dfrbp_1/D/c1/0.0381_0.0186 | hold_rising | fall_constraint | -34.19 | -37.96 | 9.9 |
-| sg13g2_dfrbp_1/D/c1/0.0381_0.0381 | setup_rising | rise_constraint | 112.98 | 115.87 | 2.5 |
-| sg13g2_dfrbp_1/D/c1/0.0381_0.0381 | hold_rising | fall_constraint | -26.76 | -34.00 | 21.3 |
-| sg13g2_dfrbp_1/D/c1/0.0381_0.0576 | setup_rising | rise_constraint | 105.60 | 113.01 | 6.6 |
-| sg13g2_dfrbp_1/D/c1/0.0381_0.0576 | hold_rising | fall_constraint | -19.79 | -30.04 | 34.1 |
-| sg13g2_dfrbp_1/D/c1/0.0381_0.0966 | setup_rising | rise_constraint | 95.34 | 107.31 | 11.2 |
-| sg13g2_dfrbp_1/D/c1/0.0381_0.0966 | hold_rising | fall_constraint | -7.42 | -22.11 | 66.4 |
+| sg13g2_dfrbp_1/D/c1/0.0186_0.174 | hold_rising | fall_constraint | 20.27 | -0.12 | 102.0 |
+| sg13g2_dfrbp_1/D/c1/0.0381_0.0186 | setup_rising | rise_constraint | 121.84 | 118.72 | 2.6 |
+| sg13g2_dfrbp_1/D/c1/0.0381_0.0186 | hold_rising | fall_constraint | -34.16 | -37.96 | 10.0 |
+| sg13g2_dfrbp_1/D/c1/0.0381_0.0381 | setup_rising | rise_constraint | 112.99 | 115.87 | 2.5 |
+| sg13g2_dfrbp_1/D/c1/0.0381_0.0381 | hold_rising | fall_constraint | -26.73 | -34.00 | 21.4 |
+| sg13g2_dfrbp_1/D/c1/0.0381_0.0576 | setup_rising | rise_constraint | 105.62 | 113.01 | 6.5 |
+| sg13g2_dfrbp_1/D/c1/0.0381_0.0576 | hold_rising | fall_constraint | -19.80 | -30.04 | 34.1 |
+| sg13g2_dfrbp_1/D/c1/0.0381_0.0966 | setup_rising | rise_constraint | 95.34 | 107.31 | 11.1 |
+| sg13g2_dfrbp_1/D/c1/0.0381_0.0966 | hold_rising | fall_constraint | -7.39 | -22.11 | 66.6 |
 | sg13g2_dfrbp_1/D/c1/0.0381_0.174 | setup_rising | rise_constraint | 82.37 | 95.98 | 14.2 |
-| sg13g2_dfrbp_1/D/c1/0.0381_0.174 | hold_rising | fall_constraint | 12.01 | -6.37 | 91.9 |
-| sg13g2_dfrbp_1/D/c1/0.0576_0.0186 | setup_rising | rise_constraint | 129.31 | 124.96 | 3.5 |
-| sg13g2_dfrbp_1/D/c1/0.0576_0.0186 | hold_rising | fall_constraint | -42.61 | -44.14 | 3.5 |
-| sg13g2_dfrbp_1/D/c1/0.0576_0.0381 | setup_rising | rise_constraint | 120.46 | 122.09 | 1.3 |
-| sg13g2_dfrbp_1/D/c1/0.0576_0.0381 | hold_rising | fall_constraint | -35.20 | -40.19 | 12.4 |
-| sg13g2_dfrbp_1/D/c1/0.0576_0.0576 | setup_rising | rise_constraint | 113.09 | 119.21 | 5.1 |
-| sg13g2_dfrbp_1/D/c1/0.0576_0.0576 | hold_rising | fall_constraint | -28.22 | -36.23 | 22.1 |
-| sg13g2_dfrbp_1/D/c1/0.0576_0.0966 | setup_rising | rise_constraint | 102.82 | 113.47 | 9.4 |
-| sg13g2_dfrbp_1/D/c1/0.0576_0.0966 | hold_rising | fall_constraint | -15.70 | -28.32 | 44.6 |
-| sg13g2_dfrbp_1/D/c1/0.0576_0.174 | setup_rising | rise_constraint | 89.88 | 102.06 | 11.9 |
-| sg13g2_dfrbp_1/D/c1/0.0576_0.174 | hold_rising | fall_constraint | 3.76 | -12.63 | 81.9 |
-| sg13g2_dfrbp_1/D/c1/0.0966_0.0186 | setup_rising | rise_constraint | 144.42 | 137.44 | 5.1 |
-| sg13g2_dfrbp_1/D/c1/0.0966_0.0186 | hold_rising | fall_constraint | -59.59 | -56.49 | 5.5 |
-| sg13g2_dfrbp_1/D/c1/0.0966_0.0381 | setup_rising | rise_constraint | 135.57 | 134.53 | 0.8 |
-| sg13g2_dfrbp_1/D/c1/0.0966_0.0381 | hold_rising | fall_constraint | -52.06 | -52.56 | 0.9 |
-| sg13g2_dfrbp_1/D/c1/0.0966_0.0576 | setup_rising | rise_constraint | 128.20 | 131.61 | 2.6 |
-| sg13g2_dfrbp_1/D/c1/0.0966_0.0576 | hold_rising | fall_constraint | -44.90 | -48.62 | 7.7 |
-| sg13g2_dfrbp_1/D/c1/0.0966_0.0966 | setup_rising | rise_constraint | 117.92 | 125.78 | 6.2 |
-| sg13g2_dfrbp_1/D/c1/0.0966_0.0966 | hold_rising | fall_constraint | -32.17 | -40.75 | 21.0 |
-| sg13g2_dfrbp_1/D/c1/0.0966_0.174 | setup_rising | rise_constraint | 104.86 | 114.21 | 8.2 |
-| sg13g2_dfrbp_1/D/c1/0.0966_0.174 | hold_rising | fall_constraint | -12.55 | -25.13 | 50.1 |
-| sg13g2_dfrbp_1/D/c1/0.1353_0.0186 | setup_rising | rise_constraint | 159.32 | 149.83 | 6.3 |
-| sg13g2_dfrbp_1/D/c1/0.1353_0.0186 | hold_rising | fall_constraint | -75.40 | -68.75 | 9.7 |
-| sg13g2_dfrbp_1/D/c1/0.1353_0.0381 | setup_rising | rise_constraint | 150.43 | 146.87 | 2.4 |
-| sg13g2_dfrbp_1/D/c1/0.1353_0.0381 | hold_rising | fall_constraint | -67.97 | -64.83 | 4.8 |
-| sg13g2_dfrbp_1/D/c1/0.1353_0.0576 | setup_rising | rise_constraint | 143.09 | 143.92 | 0.6 |
-| sg13g2_dfrbp_1/D/c1/0.1353_0.0576 | hold_rising | fall_constraint | -60.72 | -60.92 | 0.3 |
+| sg13g2_dfrbp_1/D/c1/0.0381_0.174 | hold_rising | fall_constraint | 11.99 | -6.37 | 91.8 |
+| sg13g2_dfrbp_1/D/c1/0.0576_0.0186 | setup_rising | rise_constraint | 129.34 | 124.96 | 3.5 |
+| sg13g2_dfrbp_1/D/c1/0.0576_0.0186 | hold_rising | fall_constraint | -42.58 | -44.14 | 3.5 |
+| sg13g2_dfrbp_1/D/c1/0.0576_0.0381 | setup_rising | rise_constraint | 120.49 | 122.09 | 1.3 |
+| sg13g2_dfrbp_1/D/c1/0.0576_0.0381 | hold_rising | fall_constraint | -35.23 | -40.19 | 12.3 |
+| sg13g2_dfrbp_1/D/c1/0.0576_0.0576 | setup_rising | rise_constraint | 113.12 | 119.21 | 5.1 |
+| sg13g2_dfrbp_1/D/c1/0.0576_0.0576 | hold_rising | fall_constraint | -28.20 | -36.23 | 22.2 |
+| sg13g2_dfrbp_1/D/c1/0.0576_0.0966 | setup_rising | rise_constraint | 102.85 | 113.47 | 9.4 |
+| sg13g2_dfrbp_1/D/c1/0.0576_0.0966 | hold_rising | fall_constraint | -15.68 | -28.32 | 44.6 |
+| sg13g2_dfrbp_1/D/c1/0.0576_0.174 | setup_rising | rise_constraint | 89.85 | 102.06 | 12.0 |
+| sg13g2_dfrbp_1/D/c1/0.0576_0.174 | hold_rising | fall_constraint | 3.78 | -12.63 | 82.1 |
+| sg13g2_dfrbp_1/D/c1/0.0966_0.0186 | setup_rising | rise_constraint | 144.44 | 137.44 | 5.1 |
+| sg13g2_dfrbp_1/D/c1/0.0966_0.0186 | hold_rising | fall_constraint | -59.56 | -56.49 | 5.4 |
+| sg13g2_dfrbp_1/D/c1/0.0966_0.0381 | setup_rising | rise_constraint | 135.60 | 134.53 | 0.8 |
+| sg13g2_dfrbp_1/D/c1/0.0966_0.0381 | hold_rising | fall_constraint | -52.04 | -52.56 | 1.0 |
+| sg13g2_dfrbp_1/D/c1/0.0966_0.0576 | setup_rising | rise_constraint | 128.23 | 131.61 | 2.6 |
+| sg13g2_dfrbp_1/D/c1/0.0966_0.0576 | hold_rising | fall_constraint | -44.87 | -48.62 | 7.7 |
+| sg13g2_dfrbp_1/D/c1/0.0966_0.0966 | setup_rising | rise_constraint | 117.96 | 125.78 | 6.2 |
+| sg13g2_dfrbp_1/D/c1/0.0966_0.0966 | hold_rising | fall_constraint | -32.16 | -40.75 | 21.1 |
+| sg13g2_dfrbp_1/D/c1/0.0966_0.174 | setup_rising | rise_constraint | 104.85 | 114.21 | 8.2 |
+| sg13g2_dfrbp_1/D/c1/0.0966_0.174 | hold_rising | fall_constraint | -12.53 | -25.13 | 50.2 |
+| sg13g2_dfrbp_1/D/c1/0.1353_0.0186 | setup_rising | rise_constraint | 159.30 | 149.83 | 6.3 |
+| sg13g2_dfrbp_1/D/c1/0.1353_0.0186 | hold_rising | fall_constraint | -75.42 | -68.75 | 9.7 |
+| sg13g2_dfrbp_1/D/c1/0.1353_0.0381 | setup_rising | rise_constraint | 150.45 | 146.87 | 2.4 |
+| sg13g2_dfrbp_1/D/c1/0.1353_0.0381 | hold_rising | fall_constraint | -67.93 | -64.83 | 4.8 |
+| sg13g2_dfrbp_1/D/c1/0.1353_0.0576 | setup_rising | rise_constraint | 143.11 | 143.92 | 0.6 |
+| sg13g2_dfrbp_1/D/c1/0.1353_0.0576 | hold_rising | fall_constraint | -60.73 | -60.92 | 0.3 |
 | sg13g2_dfrbp_1/D/c1/0.1353_0.0966 | setup_rising | rise_constraint | 132.79 | 138.00 | 3.8 |
-| sg13g2_dfrbp_1/D/c1/0.1353_0.0966 | hold_rising | fall_constraint | -47.94 | -53.08 | 9.7 |
-| sg13g2_dfrbp_1/D/c1/0.1353_0.174 | setup_rising | rise_constraint | 119.48 | 126.26 | 5.4 |
-| sg13g2_dfrbp_1/D/c1/0.1353_0.174 | hold_rising | fall_constraint | -28.25 | -37.54 | 24.8 |
-| sg13g2_dfrbp_1/D/c1/0.174_0.0186 | setup_rising | rise_constraint | 173.66 | 162.22 | 7.1 |
-| sg13g2_dfrbp_1/D/c1/0.174_0.0186 | hold_rising | fall_constraint | -89.88 | -81.01 | 11.0 |
-| sg13g2_dfrbp_1/D/c1/0.174_0.0381 | setup_rising | rise_constraint | 164.89 | 159.22 | 3.6 |
-| sg13g2_dfrbp_1/D/c1/0.174_0.0381 | hold_rising | fall_constraint | -82.56 | -77.11 | 7.1 |
-| sg13g2_dfrbp_1/D/c1/0.174_0.0576 | setup_rising | rise_constraint | 157.61 | 156.22 | 0.9 |
-| sg13g2_dfrbp_1/D/c1/0.174_0.0576 | hold_rising | fall_constraint | -75.43 | -73.21 | 3.0 |
+| sg13g2_dfrbp_1/D/c1/0.1353_0.0966 | hold_rising | fall_constraint | -47.91 | -53.08 | 9.7 |
+| sg13g2_dfrbp_1/D/c1/0.1353_0.174 | setup_rising | rise_constraint | 119.51 | 126.26 | 5.3 |
+| sg13g2_dfrbp_1/D/c1/0.1353_0.174 | hold_rising | fall_constraint | -28.21 | -37.54 | 24.8 |
+| sg13g2_dfrbp_1/D/c1/0.174_0.0186 | setup_rising | rise_constraint | 173.69 | 162.22 | 7.1 |
+| sg13g2_dfrbp_1/D/c1/0.174_0.0186 | hold_rising | fall_constraint | -89.90 | -81.01 | 11.0 |
+| sg13g2_dfrbp_1/D/c1/0.174_0.0381 | setup_rising | rise_constraint | 164.86 | 159.22 | 3.5 |
+| sg13g2_dfrbp_1/D/c1/0.174_0.0381 | hold_rising | fall_constraint | -82.53 | -77.11 | 7.0 |
+| sg13g2_dfrbp_1/D/c1/0.174_0.0576 | setup_rising | rise_constraint | 157.56 | 156.22 | 0.9 |
+| sg13g2_dfrbp_1/D/c1/0.174_0.0576 | hold_rising | fall_constraint | -75.44 | -73.21 | 3.0 |
 | sg13g2_dfrbp_1/D/c1/0.174_0.0966 | setup_rising | rise_constraint | 147.16 | 150.22 | 2.0 |
 | sg13g2_dfrbp_1/D/c1/0.174_0.0966 | hold_rising | fall_constraint | -62.67 | -65.42 | 4.2 |
-| sg13g2_dfrbp_1/D/c1/0.174_0.174 | setup_rising | rise_constraint | 133.63 | 138.32 | 3.4 |
-| sg13g2_dfrbp_1/D/c1/0.174_0.174 | hold_rising | fall_constraint | -43.05 | -49.95 | 13.8 |
+| sg13g2_dfrbp_1/D/c1/0.174_0.174 | setup_rising | rise_constraint | 133.62 | 138.32 | 3.4 |
+| sg13g2_dfrbp_1/D/c1/0.174_0.174 | hold_rising | fall_constraint | -43.01 | -49.95 | 13.9 |
 
 The error is divided by the kit value or 20 ps, whichever is larger in size.
 
 ## Written pairs between grid points
 
-A timing tool reads a setup and hold pair one value at a time, so the written tables are judged at a fixed skew. At each off-grid check point the hold needed at the table's setup and the setup needed at the table's hold are bisected on the kit netlist. The gap is the table value less the needed value, positive on the passing side, and must lie within 5% or 2 ps. The same searches at the contour-pair table, which interpolates the grid's pairs without the margin, give the bow of the contour between grid points.
+A timing tool reads a setup and hold pair one value at a time, so the written tables are judged at a fixed skew. At each off-grid check point the hold needed at the table's setup and the setup needed at the table's hold are bisected on the kit netlist. The gap is the table value less the needed value, positive on the passing side, and must lie within 5% of the needed value or 2 ps, whichever is larger. The same searches at the contour-pair table, which interpolates the grid's pairs without the margin, give the bow of the contour between grid points.
 
 | arc | table | needed | at (ps) | table value (ps) | needed (ps) | gap (ps) | bound (ps) |
 |---|---|---|---|---|---|---|---|
-| sg13g2_dfrbp_1/D/c0/0.0284_0.0284 | written | hold at the setup | 144.97 | 1.26 | 0.23 | +1.026 | 2.00 |
-| sg13g2_dfrbp_1/D/c0/0.0284_0.0284 | written | setup at the hold | 1.26 | 144.97 | 143.95 | +1.015 | 7.20 |
-| sg13g2_dfrbp_1/D/c0/0.0284_0.0284 | contour pair | hold at the setup | 144.69 | 0.90 | 0.50 | +0.402 | 2.00 |
-| sg13g2_dfrbp_1/D/c0/0.0284_0.0284 | contour pair | setup at the hold | 0.90 | 144.69 | 144.30 | +0.390 | 7.21 |
-| sg13g2_dfrbp_1/D/c0/0.0479_0.0479 | written | hold at the setup | 150.26 | 6.38 | 5.65 | +0.731 | 2.00 |
-| sg13g2_dfrbp_1/D/c0/0.0479_0.0479 | written | setup at the hold | 6.38 | 150.26 | 149.52 | +0.738 | 7.48 |
-| sg13g2_dfrbp_1/D/c0/0.0479_0.0479 | contour pair | hold at the setup | 149.98 | 6.03 | 5.92 | +0.102 | 2.00 |
-| sg13g2_dfrbp_1/D/c0/0.0479_0.0479 | contour pair | setup at the hold | 6.03 | 149.98 | 149.89 | +0.096 | 7.49 |
-| sg13g2_dfrbp_1/D/c0/0.0771_0.0771 | written | hold at the setup | 160.45 | 14.20 | 13.40 | +0.809 | 2.00 |
-| sg13g2_dfrbp_1/D/c0/0.0771_0.0771 | written | setup at the hold | 14.20 | 160.45 | 159.64 | +0.808 | 7.98 |
-| sg13g2_dfrbp_1/D/c0/0.0771_0.0771 | contour pair | hold at the setup | 160.17 | 13.85 | 13.67 | +0.180 | 2.00 |
-| sg13g2_dfrbp_1/D/c0/0.0771_0.0771 | contour pair | setup at the hold | 13.85 | 160.17 | 159.99 | +0.176 | 8.00 |
-| sg13g2_dfrbp_1/D/c0/0.1027_0.1252 | written | hold at the setup | 165.20 | 25.34 | 24.30 | +1.040 | 2.00 |
-| sg13g2_dfrbp_1/D/c0/0.1027_0.1252 | written | setup at the hold | 25.34 | 165.20 | 164.18 | +1.014 | 8.21 |
-| sg13g2_dfrbp_1/D/c0/0.1027_0.1252 | contour pair | hold at the setup | 164.92 | 24.98 | 24.58 | +0.404 | 2.00 |
-| sg13g2_dfrbp_1/D/c0/0.1027_0.1252 | contour pair | setup at the hold | 24.98 | 164.92 | 164.53 | +0.391 | 8.23 |
-| sg13g2_dfrbp_1/D/c0/0.1103_0.1524 | written | hold at the setup | 164.03 | 31.06 | 30.08 | +0.979 | 2.00 |
-| sg13g2_dfrbp_1/D/c0/0.1103_0.1524 | written | setup at the hold | 31.06 | 164.03 | 163.08 | +0.944 | 8.15 |
-| sg13g2_dfrbp_1/D/c0/0.1103_0.1524 | contour pair | hold at the setup | 163.75 | 30.70 | 30.37 | +0.337 | 2.00 |
-| sg13g2_dfrbp_1/D/c0/0.1103_0.1524 | contour pair | setup at the hold | 30.70 | 163.75 | 163.43 | +0.323 | 8.17 |
-| sg13g2_dfrbp_1/D/c0/0.129_0.098 | written | hold at the setup | 190.78 | 20.20 | 19.58 | +0.628 | 2.00 |
-| sg13g2_dfrbp_1/D/c0/0.129_0.098 | written | setup at the hold | 20.20 | 190.78 | 190.16 | +0.617 | 9.51 |
-| sg13g2_dfrbp_1/D/c0/0.129_0.098 | contour pair | hold at the setup | 190.50 | 19.85 | 19.86 | -0.004 | 2.00 |
-| sg13g2_dfrbp_1/D/c0/0.129_0.098 | contour pair | setup at the hold | 19.85 | 190.50 | 190.51 | -0.007 | 9.53 |
-| sg13g2_dfrbp_1/D/c0/0.1545_0.0771 | written | hold at the setup | 215.02 | 14.66 | 14.45 | +0.204 | 2.00 |
-| sg13g2_dfrbp_1/D/c0/0.1545_0.0771 | written | setup at the hold | 14.66 | 215.02 | 214.82 | +0.199 | 10.74 |
-| sg13g2_dfrbp_1/D/c0/0.1545_0.0771 | contour pair | hold at the setup | 214.74 | 14.30 | 14.73 | -0.424 | 2.00 |
-| sg13g2_dfrbp_1/D/c0/0.1545_0.0771 | contour pair | setup at the hold | 14.30 | 214.74 | 215.17 | -0.429 | 10.76 |
-| sg13g2_dfrbp_1/D/c0/0.1545_0.1353 | written | hold at the setup | 199.21 | 28.21 | 27.65 | +0.554 | 2.00 |
-| sg13g2_dfrbp_1/D/c0/0.1545_0.1353 | written | setup at the hold | 28.21 | 199.21 | 198.67 | +0.538 | 9.93 |
-| sg13g2_dfrbp_1/D/c0/0.1545_0.1353 | contour pair | hold at the setup | 198.94 | 27.86 | 27.93 | -0.078 | 2.00 |
-| sg13g2_dfrbp_1/D/c0/0.1545_0.1353 | contour pair | setup at the hold | 27.86 | 198.94 | 199.02 | -0.080 | 9.95 |
-| sg13g2_dfrbp_1/D/c1/0.0284_0.0284 | written | hold at the setup | 118.25 | 17.55 | 16.28 | +1.269 | 2.00 |
-| sg13g2_dfrbp_1/D/c1/0.0284_0.0284 | written | setup at the hold | 17.55 | 118.25 | 117.08 | +1.163 | 5.85 |
-| sg13g2_dfrbp_1/D/c1/0.0284_0.0284 | contour pair | hold at the setup | 118.00 | 17.12 | 16.54 | +0.584 | 2.00 |
-| sg13g2_dfrbp_1/D/c1/0.0284_0.0284 | contour pair | setup at the hold | 17.12 | 118.00 | 117.46 | +0.539 | 5.87 |
-| sg13g2_dfrbp_1/D/c1/0.0479_0.0479 | written | hold at the setup | 122.10 | 24.12 | 23.14 | +0.989 | 2.00 |
-| sg13g2_dfrbp_1/D/c1/0.0479_0.0479 | written | setup at the hold | 24.12 | 122.10 | 121.37 | +0.729 | 6.07 |
-| sg13g2_dfrbp_1/D/c1/0.0479_0.0479 | contour pair | hold at the setup | 121.87 | 23.74 | 23.44 | +0.298 | 2.00 |
-| sg13g2_dfrbp_1/D/c1/0.0479_0.0479 | contour pair | setup at the hold | 23.74 | 121.87 | 121.65 | +0.219 | 6.08 |
-| sg13g2_dfrbp_1/D/c1/0.0771_0.0771 | written | hold at the setup | 131.60 | 33.46 | 32.08 | +1.381 | 2.00 |
-| sg13g2_dfrbp_1/D/c1/0.0771_0.0771 | written | setup at the hold | 33.46 | 131.60 | 130.55 | +1.051 | 6.53 |
-| sg13g2_dfrbp_1/D/c1/0.0771_0.0771 | contour pair | hold at the setup | 131.40 | 33.12 | 32.35 | +0.772 | 2.00 |
-| sg13g2_dfrbp_1/D/c1/0.0771_0.0771 | contour pair | setup at the hold | 33.12 | 131.40 | 130.81 | +0.587 | 6.54 |
-| sg13g2_dfrbp_1/D/c1/0.1027_0.1252 | written | hold at the setup | 136.68 | 45.19 | 44.24 | +0.950 | 2.21 |
-| sg13g2_dfrbp_1/D/c1/0.1027_0.1252 | written | setup at the hold | 45.19 | 136.68 | 135.95 | +0.733 | 6.80 |
-| sg13g2_dfrbp_1/D/c1/0.1027_0.1252 | contour pair | hold at the setup | 136.49 | 44.86 | 44.49 | +0.373 | 2.22 |
-| sg13g2_dfrbp_1/D/c1/0.1027_0.1252 | contour pair | setup at the hold | 44.86 | 136.49 | 136.20 | +0.284 | 6.81 |
-| sg13g2_dfrbp_1/D/c1/0.1103_0.1524 | written | hold at the setup | 136.04 | 50.87 | 50.07 | +0.794 | 2.50 |
-| sg13g2_dfrbp_1/D/c1/0.1103_0.1524 | written | setup at the hold | 50.87 | 136.04 | 135.43 | +0.608 | 6.77 |
-| sg13g2_dfrbp_1/D/c1/0.1103_0.1524 | contour pair | hold at the setup | 135.85 | 50.54 | 50.32 | +0.214 | 2.52 |
-| sg13g2_dfrbp_1/D/c1/0.1103_0.1524 | contour pair | setup at the hold | 50.54 | 135.85 | 135.69 | +0.163 | 6.78 |
-| sg13g2_dfrbp_1/D/c1/0.129_0.098 | written | hold at the setup | 159.49 | 41.53 | 41.15 | +0.386 | 2.06 |
-| sg13g2_dfrbp_1/D/c1/0.129_0.098 | written | setup at the hold | 41.53 | 159.49 | 159.19 | +0.299 | 7.96 |
-| sg13g2_dfrbp_1/D/c1/0.129_0.098 | contour pair | hold at the setup | 159.31 | 41.21 | 41.38 | -0.166 | 2.07 |
-| sg13g2_dfrbp_1/D/c1/0.129_0.098 | contour pair | setup at the hold | 41.21 | 159.31 | 159.44 | -0.134 | 7.97 |
-| sg13g2_dfrbp_1/D/c1/0.1545_0.0771 | written | hold at the setup | 181.62 | 37.22 | 36.88 | +0.333 | 2.00 |
-| sg13g2_dfrbp_1/D/c1/0.1545_0.0771 | written | setup at the hold | 37.22 | 181.62 | 181.35 | +0.265 | 9.07 |
-| sg13g2_dfrbp_1/D/c1/0.1545_0.0771 | contour pair | hold at the setup | 181.44 | 36.91 | 37.11 | -0.205 | 2.00 |
-| sg13g2_dfrbp_1/D/c1/0.1545_0.0771 | contour pair | setup at the hold | 36.91 | 181.44 | 181.60 | -0.165 | 9.08 |
-| sg13g2_dfrbp_1/D/c1/0.1545_0.1353 | written | hold at the setup | 167.46 | 49.54 | 49.04 | +0.498 | 2.45 |
-| sg13g2_dfrbp_1/D/c1/0.1545_0.1353 | written | setup at the hold | 49.54 | 167.46 | 167.07 | +0.390 | 8.35 |
-| sg13g2_dfrbp_1/D/c1/0.1545_0.1353 | contour pair | hold at the setup | 167.28 | 49.23 | 49.27 | -0.039 | 2.46 |
-| sg13g2_dfrbp_1/D/c1/0.1545_0.1353 | contour pair | setup at the hold | 49.23 | 167.28 | 167.32 | -0.036 | 8.37 |
+| sg13g2_dfrbp_1/D/c0/0.0284_0.0284 | written | hold at the setup | 143.84 | 2.43 | 1.38 | +1.050 | 2.00 |
+| sg13g2_dfrbp_1/D/c0/0.0284_0.0284 | written | setup at the hold | 2.43 | 143.84 | 142.80 | +1.035 | 7.14 |
+| sg13g2_dfrbp_1/D/c0/0.0284_0.0284 | contour pair | hold at the setup | 143.56 | 2.07 | 1.68 | +0.396 | 2.00 |
+| sg13g2_dfrbp_1/D/c0/0.0284_0.0284 | contour pair | setup at the hold | 2.07 | 143.56 | 143.13 | +0.431 | 7.16 |
+| sg13g2_dfrbp_1/D/c0/0.0479_0.0479 | written | hold at the setup | 149.05 | 7.66 | 6.87 | +0.792 | 2.00 |
+| sg13g2_dfrbp_1/D/c0/0.0479_0.0479 | written | setup at the hold | 7.66 | 149.05 | 148.21 | +0.833 | 7.41 |
+| sg13g2_dfrbp_1/D/c0/0.0479_0.0479 | contour pair | hold at the setup | 148.77 | 7.30 | 7.10 | +0.198 | 2.00 |
+| sg13g2_dfrbp_1/D/c0/0.0479_0.0479 | contour pair | setup at the hold | 7.30 | 148.77 | 148.57 | +0.202 | 7.43 |
+| sg13g2_dfrbp_1/D/c0/0.0771_0.0771 | written | hold at the setup | 159.05 | 15.68 | 14.82 | +0.858 | 2.00 |
+| sg13g2_dfrbp_1/D/c0/0.0771_0.0771 | written | setup at the hold | 15.68 | 159.05 | 158.16 | +0.891 | 7.91 |
+| sg13g2_dfrbp_1/D/c0/0.0771_0.0771 | contour pair | hold at the setup | 158.77 | 15.32 | 15.09 | +0.221 | 2.00 |
+| sg13g2_dfrbp_1/D/c0/0.0771_0.0771 | contour pair | setup at the hold | 15.32 | 158.77 | 158.52 | +0.259 | 7.93 |
+| sg13g2_dfrbp_1/D/c0/0.1027_0.1252 | written | hold at the setup | 163.64 | 26.98 | 25.91 | +1.066 | 2.00 |
+| sg13g2_dfrbp_1/D/c0/0.1027_0.1252 | written | setup at the hold | 26.98 | 163.64 | 162.57 | +1.076 | 8.13 |
+| sg13g2_dfrbp_1/D/c0/0.1027_0.1252 | contour pair | hold at the setup | 163.37 | 26.62 | 26.20 | +0.422 | 2.00 |
+| sg13g2_dfrbp_1/D/c0/0.1027_0.1252 | contour pair | setup at the hold | 26.62 | 163.37 | 162.92 | +0.452 | 8.15 |
+| sg13g2_dfrbp_1/D/c0/0.1103_0.1524 | written | hold at the setup | 162.42 | 32.78 | 31.77 | +1.013 | 2.00 |
+| sg13g2_dfrbp_1/D/c0/0.1103_0.1524 | written | setup at the hold | 32.78 | 162.42 | 161.46 | +0.966 | 8.07 |
+| sg13g2_dfrbp_1/D/c0/0.1103_0.1524 | contour pair | hold at the setup | 162.15 | 32.42 | 32.05 | +0.365 | 2.00 |
+| sg13g2_dfrbp_1/D/c0/0.1103_0.1524 | contour pair | setup at the hold | 32.42 | 162.15 | 161.80 | +0.344 | 8.09 |
+| sg13g2_dfrbp_1/D/c0/0.129_0.098 | written | hold at the setup | 189.12 | 21.90 | 21.27 | +0.624 | 2.00 |
+| sg13g2_dfrbp_1/D/c0/0.129_0.098 | written | setup at the hold | 21.90 | 189.12 | 188.51 | +0.609 | 9.43 |
+| sg13g2_dfrbp_1/D/c0/0.129_0.098 | contour pair | hold at the setup | 188.85 | 21.54 | 21.55 | -0.014 | 2.00 |
+| sg13g2_dfrbp_1/D/c0/0.129_0.098 | contour pair | setup at the hold | 21.54 | 188.85 | 188.82 | +0.028 | 9.44 |
+| sg13g2_dfrbp_1/D/c0/0.1545_0.0771 | written | hold at the setup | 213.31 | 16.45 | 16.19 | +0.260 | 2.00 |
+| sg13g2_dfrbp_1/D/c0/0.1545_0.0771 | written | setup at the hold | 16.45 | 213.31 | 213.01 | +0.298 | 10.65 |
+| sg13g2_dfrbp_1/D/c0/0.1545_0.0771 | contour pair | hold at the setup | 213.04 | 16.10 | 16.47 | -0.376 | 2.00 |
+| sg13g2_dfrbp_1/D/c0/0.1545_0.0771 | contour pair | setup at the hold | 16.10 | 213.04 | 213.37 | -0.332 | 10.67 |
+| sg13g2_dfrbp_1/D/c0/0.1545_0.1353 | written | hold at the setup | 197.43 | 30.08 | 29.51 | +0.564 | 2.00 |
+| sg13g2_dfrbp_1/D/c0/0.1545_0.1353 | written | setup at the hold | 30.08 | 197.43 | 196.88 | +0.542 | 9.84 |
+| sg13g2_dfrbp_1/D/c0/0.1545_0.1353 | contour pair | hold at the setup | 197.15 | 29.72 | 29.79 | -0.075 | 2.00 |
+| sg13g2_dfrbp_1/D/c0/0.1545_0.1353 | contour pair | setup at the hold | 29.72 | 197.15 | 197.23 | -0.077 | 9.86 |
+| sg13g2_dfrbp_1/D/c1/0.0284_0.0284 | written | hold at the setup | 118.18 | 17.61 | 16.34 | +1.268 | 2.00 |
+| sg13g2_dfrbp_1/D/c1/0.0284_0.0284 | written | setup at the hold | 17.61 | 118.18 | 117.03 | +1.143 | 5.85 |
+| sg13g2_dfrbp_1/D/c1/0.0284_0.0284 | contour pair | hold at the setup | 117.93 | 17.18 | 16.60 | +0.576 | 2.00 |
+| sg13g2_dfrbp_1/D/c1/0.0284_0.0284 | contour pair | setup at the hold | 17.18 | 117.93 | 117.44 | +0.485 | 5.87 |
+| sg13g2_dfrbp_1/D/c1/0.0479_0.0479 | written | hold at the setup | 122.07 | 24.23 | 23.17 | +1.057 | 2.00 |
+| sg13g2_dfrbp_1/D/c1/0.0479_0.0479 | written | setup at the hold | 24.23 | 122.07 | 121.33 | +0.738 | 6.07 |
+| sg13g2_dfrbp_1/D/c1/0.0479_0.0479 | contour pair | hold at the setup | 121.84 | 23.84 | 23.48 | +0.365 | 2.00 |
+| sg13g2_dfrbp_1/D/c1/0.0479_0.0479 | contour pair | setup at the hold | 23.84 | 121.84 | 121.61 | +0.228 | 6.08 |
+| sg13g2_dfrbp_1/D/c1/0.0771_0.0771 | written | hold at the setup | 131.54 | 33.55 | 32.15 | +1.404 | 2.00 |
+| sg13g2_dfrbp_1/D/c1/0.0771_0.0771 | written | setup at the hold | 33.55 | 131.54 | 130.51 | +1.028 | 6.53 |
+| sg13g2_dfrbp_1/D/c1/0.0771_0.0771 | contour pair | hold at the setup | 131.34 | 33.20 | 32.45 | +0.751 | 2.00 |
+| sg13g2_dfrbp_1/D/c1/0.0771_0.0771 | contour pair | setup at the hold | 33.20 | 131.34 | 130.78 | +0.563 | 6.54 |
+| sg13g2_dfrbp_1/D/c1/0.1027_0.1252 | written | hold at the setup | 136.61 | 45.31 | 44.37 | +0.939 | 2.22 |
+| sg13g2_dfrbp_1/D/c1/0.1027_0.1252 | written | setup at the hold | 45.31 | 136.61 | 135.89 | +0.721 | 6.79 |
+| sg13g2_dfrbp_1/D/c1/0.1027_0.1252 | contour pair | hold at the setup | 136.42 | 44.98 | 44.61 | +0.361 | 2.23 |
+| sg13g2_dfrbp_1/D/c1/0.1027_0.1252 | contour pair | setup at the hold | 44.98 | 136.42 | 136.15 | +0.271 | 6.81 |
+| sg13g2_dfrbp_1/D/c1/0.1103_0.1524 | written | hold at the setup | 135.97 | 51.00 | 50.15 | +0.851 | 2.51 |
+| sg13g2_dfrbp_1/D/c1/0.1103_0.1524 | written | setup at the hold | 51.00 | 135.97 | 135.36 | +0.611 | 6.77 |
+| sg13g2_dfrbp_1/D/c1/0.1103_0.1524 | contour pair | hold at the setup | 135.78 | 50.67 | 50.40 | +0.270 | 2.52 |
+| sg13g2_dfrbp_1/D/c1/0.1103_0.1524 | contour pair | setup at the hold | 50.67 | 135.78 | 135.61 | +0.166 | 6.78 |
+| sg13g2_dfrbp_1/D/c1/0.129_0.098 | written | hold at the setup | 159.41 | 41.67 | 41.28 | +0.390 | 2.06 |
+| sg13g2_dfrbp_1/D/c1/0.129_0.098 | written | setup at the hold | 41.67 | 159.41 | 159.12 | +0.295 | 7.96 |
+| sg13g2_dfrbp_1/D/c1/0.129_0.098 | contour pair | hold at the setup | 159.23 | 41.35 | 41.51 | -0.161 | 2.08 |
+| sg13g2_dfrbp_1/D/c1/0.129_0.098 | contour pair | setup at the hold | 41.35 | 159.23 | 159.37 | -0.137 | 7.97 |
+| sg13g2_dfrbp_1/D/c1/0.1545_0.0771 | written | hold at the setup | 181.52 | 37.35 | 37.03 | +0.317 | 2.00 |
+| sg13g2_dfrbp_1/D/c1/0.1545_0.0771 | written | setup at the hold | 37.35 | 181.52 | 181.28 | +0.247 | 9.06 |
+| sg13g2_dfrbp_1/D/c1/0.1545_0.0771 | contour pair | hold at the setup | 181.34 | 37.04 | 37.21 | -0.177 | 2.00 |
+| sg13g2_dfrbp_1/D/c1/0.1545_0.0771 | contour pair | setup at the hold | 37.04 | 181.34 | 181.53 | -0.184 | 9.08 |
+| sg13g2_dfrbp_1/D/c1/0.1545_0.1353 | written | hold at the setup | 167.38 | 49.69 | 49.18 | +0.506 | 2.46 |
+| sg13g2_dfrbp_1/D/c1/0.1545_0.1353 | written | setup at the hold | 49.69 | 167.38 | 166.99 | +0.392 | 8.35 |
+| sg13g2_dfrbp_1/D/c1/0.1545_0.1353 | contour pair | hold at the setup | 167.20 | 49.38 | 49.41 | -0.032 | 2.47 |
+| sg13g2_dfrbp_1/D/c1/0.1545_0.1353 | contour pair | setup at the hold | 49.38 | 167.20 | 167.23 | -0.035 | 8.36 |
 
 For reference, the written tables are also compared with the contour pair found directly at each off-grid point, in each skew and along the written ray. The written pair of every grid point lies out along its ray until its lesser fixed-skew gap is the margin (0.6 ps for captured 0, 0.4 ps for captured 1), so the margin counts in these gaps.
 
 | arc | timing type | direct pair (ps) | written table (ps) | gap (ps) | gap along the ray (ps) |
 |---|---|---|---|---|---|
-| sg13g2_dfrbp_1/D/c0/0.0284_0.0284 | setup_rising | 144.52 | 144.97 | +0.45 | +0.72 |
-| sg13g2_dfrbp_1/D/c0/0.0284_0.0284 | hold_rising | 0.70 | 1.26 | +0.56 | +0.72 |
-| sg13g2_dfrbp_1/D/c0/0.0479_0.0479 | setup_rising | 149.92 | 150.26 | +0.34 | +0.50 |
-| sg13g2_dfrbp_1/D/c0/0.0479_0.0479 | hold_rising | 6.01 | 6.38 | +0.37 | +0.50 |
-| sg13g2_dfrbp_1/D/c0/0.0771_0.0771 | setup_rising | 159.70 | 160.45 | +0.75 | +0.51 |
-| sg13g2_dfrbp_1/D/c0/0.0771_0.0771 | hold_rising | 14.14 | 14.20 | +0.07 | +0.51 |
-| sg13g2_dfrbp_1/D/c0/0.1027_0.1252 | setup_rising | 164.04 | 165.20 | +1.15 | +0.61 |
-| sg13g2_dfrbp_1/D/c0/0.1027_0.1252 | hold_rising | 25.47 | 25.34 | -0.13 | +0.61 |
-| sg13g2_dfrbp_1/D/c0/0.1103_0.1524 | setup_rising | 163.11 | 164.03 | +0.92 | +0.58 |
-| sg13g2_dfrbp_1/D/c0/0.1103_0.1524 | hold_rising | 31.04 | 31.06 | +0.02 | +0.58 |
-| sg13g2_dfrbp_1/D/c0/0.129_0.098 | setup_rising | 190.45 | 190.78 | +0.33 | +0.44 |
-| sg13g2_dfrbp_1/D/c0/0.129_0.098 | hold_rising | 19.90 | 20.20 | +0.31 | +0.44 |
-| sg13g2_dfrbp_1/D/c0/0.1545_0.0771 | setup_rising | 214.65 | 215.02 | +0.37 | +0.10 |
-| sg13g2_dfrbp_1/D/c0/0.1545_0.0771 | hold_rising | 14.82 | 14.66 | -0.16 | +0.10 |
-| sg13g2_dfrbp_1/D/c0/0.1545_0.1353 | setup_rising | 198.36 | 199.21 | +0.85 | +0.26 |
-| sg13g2_dfrbp_1/D/c0/0.1545_0.1353 | hold_rising | 28.53 | 28.21 | -0.33 | +0.26 |
-| sg13g2_dfrbp_1/D/c1/0.0284_0.0284 | setup_rising | 117.66 | 118.25 | +0.58 | +0.84 |
-| sg13g2_dfrbp_1/D/c1/0.0284_0.0284 | hold_rising | 16.92 | 17.55 | +0.63 | +0.84 |
-| sg13g2_dfrbp_1/D/c1/0.0479_0.0479 | setup_rising | 121.64 | 122.10 | +0.46 | +0.55 |
-| sg13g2_dfrbp_1/D/c1/0.0479_0.0479 | hold_rising | 23.76 | 24.12 | +0.37 | +0.55 |
-| sg13g2_dfrbp_1/D/c1/0.0771_0.0771 | setup_rising | 130.74 | 131.60 | +0.86 | +0.65 |
-| sg13g2_dfrbp_1/D/c1/0.0771_0.0771 | hold_rising | 33.21 | 33.46 | +0.26 | +0.65 |
-| sg13g2_dfrbp_1/D/c1/0.1027_0.1252 | setup_rising | 135.74 | 136.68 | +0.94 | +0.25 |
-| sg13g2_dfrbp_1/D/c1/0.1027_0.1252 | hold_rising | 45.45 | 45.19 | -0.26 | +0.25 |
-| sg13g2_dfrbp_1/D/c1/0.1103_0.1524 | setup_rising | 135.33 | 136.04 | +0.72 | +0.24 |
-| sg13g2_dfrbp_1/D/c1/0.1103_0.1524 | hold_rising | 51.00 | 50.87 | -0.13 | +0.24 |
-| sg13g2_dfrbp_1/D/c1/0.129_0.098 | setup_rising | 159.33 | 159.49 | +0.16 | +0.24 |
-| sg13g2_dfrbp_1/D/c1/0.129_0.098 | hold_rising | 41.35 | 41.53 | +0.18 | +0.24 |
-| sg13g2_dfrbp_1/D/c1/0.1545_0.0771 | setup_rising | 181.24 | 181.62 | +0.37 | +0.06 |
-| sg13g2_dfrbp_1/D/c1/0.1545_0.0771 | hold_rising | 37.37 | 37.22 | -0.15 | +0.06 |
-| sg13g2_dfrbp_1/D/c1/0.1545_0.1353 | setup_rising | 166.74 | 167.46 | +0.72 | -0.01 |
-| sg13g2_dfrbp_1/D/c1/0.1545_0.1353 | hold_rising | 49.98 | 49.54 | -0.44 | -0.01 |
+| sg13g2_dfrbp_1/D/c0/0.0284_0.0284 | setup_rising | 143.35 | 143.84 | +0.49 | +0.70 |
+| sg13g2_dfrbp_1/D/c0/0.0284_0.0284 | hold_rising | 1.93 | 2.43 | +0.51 | +0.70 |
+| sg13g2_dfrbp_1/D/c0/0.0479_0.0479 | setup_rising | 148.63 | 149.05 | +0.42 | +0.54 |
+| sg13g2_dfrbp_1/D/c0/0.0479_0.0479 | hold_rising | 7.31 | 7.66 | +0.36 | +0.54 |
+| sg13g2_dfrbp_1/D/c0/0.0771_0.0771 | setup_rising | 158.31 | 159.05 | +0.74 | +0.51 |
+| sg13g2_dfrbp_1/D/c0/0.0771_0.0771 | hold_rising | 15.60 | 15.68 | +0.07 | +0.51 |
+| sg13g2_dfrbp_1/D/c0/0.1027_0.1252 | setup_rising | 162.50 | 163.64 | +1.14 | +0.57 |
+| sg13g2_dfrbp_1/D/c0/0.1027_0.1252 | hold_rising | 27.13 | 26.98 | -0.15 | +0.57 |
+| sg13g2_dfrbp_1/D/c0/0.1103_0.1524 | setup_rising | 161.54 | 162.42 | +0.88 | +0.57 |
+| sg13g2_dfrbp_1/D/c0/0.1103_0.1524 | hold_rising | 32.73 | 32.78 | +0.05 | +0.57 |
+| sg13g2_dfrbp_1/D/c0/0.129_0.098 | setup_rising | 188.83 | 189.12 | +0.29 | +0.42 |
+| sg13g2_dfrbp_1/D/c0/0.129_0.098 | hold_rising | 21.59 | 21.90 | +0.31 | +0.42 |
+| sg13g2_dfrbp_1/D/c0/0.1545_0.0771 | setup_rising | 212.97 | 213.31 | +0.35 | +0.10 |
+| sg13g2_dfrbp_1/D/c0/0.1545_0.0771 | hold_rising | 16.59 | 16.45 | -0.14 | +0.10 |
+| sg13g2_dfrbp_1/D/c0/0.1545_0.1353 | setup_rising | 196.61 | 197.43 | +0.82 | +0.25 |
+| sg13g2_dfrbp_1/D/c0/0.1545_0.1353 | hold_rising | 30.38 | 30.08 | -0.31 | +0.25 |
+| sg13g2_dfrbp_1/D/c1/0.0284_0.0284 | setup_rising | 117.62 | 118.18 | +0.56 | +0.85 |
+| sg13g2_dfrbp_1/D/c1/0.0284_0.0284 | hold_rising | 16.94 | 17.61 | +0.66 | +0.85 |
+| sg13g2_dfrbp_1/D/c1/0.0479_0.0479 | setup_rising | 121.58 | 122.07 | +0.48 | +0.56 |
+| sg13g2_dfrbp_1/D/c1/0.0479_0.0479 | hold_rising | 23.86 | 24.23 | +0.37 | +0.56 |
+| sg13g2_dfrbp_1/D/c1/0.0771_0.0771 | setup_rising | 130.70 | 131.54 | +0.84 | +0.56 |
+| sg13g2_dfrbp_1/D/c1/0.0771_0.0771 | hold_rising | 33.39 | 33.55 | +0.16 | +0.56 |
+| sg13g2_dfrbp_1/D/c1/0.1027_0.1252 | setup_rising | 135.70 | 136.61 | +0.91 | +0.23 |
+| sg13g2_dfrbp_1/D/c1/0.1027_0.1252 | hold_rising | 45.57 | 45.31 | -0.26 | +0.23 |
+| sg13g2_dfrbp_1/D/c1/0.1103_0.1524 | setup_rising | 135.28 | 135.97 | +0.69 | +0.24 |
+| sg13g2_dfrbp_1/D/c1/0.1103_0.1524 | hold_rising | 51.13 | 51.00 | -0.13 | +0.24 |
+| sg13g2_dfrbp_1/D/c1/0.129_0.098 | setup_rising | 159.28 | 159.41 | +0.14 | +0.25 |
+| sg13g2_dfrbp_1/D/c1/0.129_0.098 | hold_rising | 41.46 | 41.67 | +0.21 | +0.25 |
+| sg13g2_dfrbp_1/D/c1/0.1545_0.0771 | setup_rising | 181.11 | 181.52 | +0.42 | +0.07 |
+| sg13g2_dfrbp_1/D/c1/0.1545_0.0771 | hold_rising | 37.51 | 37.35 | -0.16 | +0.07 |
+| sg13g2_dfrbp_1/D/c1/0.1545_0.1353 | setup_rising | 166.65 | 167.38 | +0.72 | -0.05 |
+| sg13g2_dfrbp_1/D/c1/0.1545_0.1353 | hold_rising | 50.17 | 49.69 | -0.48 | -0.05 |
 
 ## Spread between two testbenches
 
-At the testbench points of the profile, the hold needed at the written setup and the setup needed at the written hold are found twice: by the contour deck, and by the second testbench, a deck of its own with fixed sources for every transient and a bisection driven from Python. The worst difference is the corner's measured spread, which the spec's 0.06 ps must cover.
+At the testbench points of the profile, the hold needed at the written setup and the setup needed at the written hold are found twice: by the contour deck, and by the second testbench, a deck of its own with fixed sources for every transient and a bisection driven from Python. Both bracket the value to 0.01 ps. The worst difference is the corner's measured spread, which the spec's 0.06 ps must cover.
 
-| arc | needed | at (ps) | contour deck (ps) | second testbench (ps) | difference (ps) | testbench runs |
-|---|---|---|---|---|---|---|
-| sg13g2_dfrbp_1/D/c1/0.0186_0.0186 | hold at the setup | 116.62 | 13.528 | 13.563 | +0.035 | 7 |
-| sg13g2_dfrbp_1/D/c1/0.0186_0.0186 | setup at the hold | 13.96 | 116.169 | 116.222 | +0.053 | 7 |
-| sg13g2_dfrbp_1/D/c1/0.174_0.174 | hold at the setup | 171.04 | 56.803 | 56.824 | +0.021 | 7 |
-| sg13g2_dfrbp_1/D/c1/0.174_0.174 | setup at the hold | 57.34 | 170.623 | 170.638 | +0.015 | 7 |
-| sg13g2_dfrbp_1/D/c0/0.0186_0.0186 | hold at the setup | 142.56 | -1.792 | -1.811 | -0.019 | 7 |
-| sg13g2_dfrbp_1/D/c0/0.0186_0.0186 | setup at the hold | -1.15 | 141.909 | 141.896 | -0.013 | 7 |
-| sg13g2_dfrbp_1/D/c0/0.174_0.174 | hold at the setup | 202.98 | 35.644 | 35.675 | +0.031 | 7 |
-| sg13g2_dfrbp_1/D/c0/0.174_0.174 | setup at the hold | 36.36 | 202.290 | 202.314 | +0.024 | 7 |
+| arc | needed | at (ps) | contour deck (ps) | second testbench (ps) | difference (ps) | wider bracket (ps) | testbench runs |
+|---|---|---|---|---|---|---|---|
+| sg13g2_dfrbp_1/D/c1/0.0186_0.0186 | hold at the setup | 116.55 | 13.578 | 13.585 | +0.007 | 0.009 | 10 |
+| sg13g2_dfrbp_1/D/c1/0.0186_0.0186 | setup at the hold | 14.00 | 116.131 | 116.132 | +0.001 | 0.008 | 10 |
+| sg13g2_dfrbp_1/D/c1/0.174_0.174 | hold at the setup | 170.93 | 56.938 | 56.945 | +0.007 | 0.008 | 10 |
+| sg13g2_dfrbp_1/D/c1/0.174_0.174 | setup at the hold | 57.49 | 170.494 | 170.496 | +0.002 | 0.008 | 10 |
+| sg13g2_dfrbp_1/D/c0/0.0186_0.0186 | hold at the setup | 141.44 | -0.680 | -0.690 | -0.010 | 0.008 | 10 |
+| sg13g2_dfrbp_1/D/c0/0.0186_0.0186 | setup at the hold | 0.00 | 140.767 | 140.760 | -0.007 | 0.009 | 10 |
+| sg13g2_dfrbp_1/D/c0/0.174_0.174 | hold at the setup | 201.06 | 37.622 | 37.626 | +0.004 | 0.008 | 10 |
+| sg13g2_dfrbp_1/D/c0/0.174_0.174 | setup at the hold | 38.30 | 200.420 | 200.418 | -0.002 | 0.008 | 10 |
 
 ## Interpolated pairs between grid points
 
@@ -367,119 +370,119 @@ Each pair is read from the written tables at an off-grid check point and simulat
 
 | arc | trial | S (ps) | H (ps) | delay (ps) | reference (ps) | verdict |
 |---|---|---|---|---|---|---|
-| sg13g2_dfrbp_1/D/c0/0.0284_0.0284 | pair | 144.97 | 1.26 | 234.36 | 214.05 | pass |
-| sg13g2_dfrbp_1/D/c0/0.0284_0.0284 | setup | 144.97 | 1047.33 | 217.03 | 214.05 | pass |
-| sg13g2_dfrbp_1/D/c0/0.0284_0.0284 | hold | 1047.33 | 1.26 | 218.50 | 214.05 | pass |
-| sg13g2_dfrbp_1/D/c0/0.0479_0.0479 | pair | 150.26 | 6.38 | 244.06 | 222.67 | pass |
-| sg13g2_dfrbp_1/D/c0/0.0479_0.0479 | setup | 150.26 | 1079.83 | 225.01 | 222.67 | pass |
-| sg13g2_dfrbp_1/D/c0/0.0479_0.0479 | hold | 1079.83 | 6.38 | 226.64 | 222.67 | pass |
-| sg13g2_dfrbp_1/D/c0/0.0771_0.0771 | pair | 160.45 | 14.20 | 257.80 | 235.38 | pass |
-| sg13g2_dfrbp_1/D/c0/0.0771_0.0771 | setup | 160.45 | 1128.50 | 236.85 | 235.38 | pass |
-| sg13g2_dfrbp_1/D/c0/0.0771_0.0771 | hold | 1128.50 | 14.20 | 238.78 | 235.38 | pass |
-| sg13g2_dfrbp_1/D/c0/0.1027_0.1252 | pair | 165.20 | 25.34 | 277.63 | 254.06 | pass |
-| sg13g2_dfrbp_1/D/c0/0.1027_0.1252 | setup | 165.20 | 1208.67 | 254.78 | 254.06 | pass |
-| sg13g2_dfrbp_1/D/c0/0.1027_0.1252 | hold | 1208.67 | 25.34 | 257.11 | 254.06 | pass |
-| sg13g2_dfrbp_1/D/c0/0.1103_0.1524 | pair | 164.03 | 31.06 | 287.52 | 263.18 | pass |
-| sg13g2_dfrbp_1/D/c0/0.1103_0.1524 | setup | 164.03 | 1254.00 | 263.67 | 263.18 | pass |
-| sg13g2_dfrbp_1/D/c0/0.1103_0.1524 | hold | 1254.00 | 31.06 | 266.05 | 263.18 | pass |
-| sg13g2_dfrbp_1/D/c0/0.129_0.098 | pair | 190.78 | 20.20 | 267.27 | 243.92 | pass |
-| sg13g2_dfrbp_1/D/c0/0.129_0.098 | setup | 190.78 | 1215.00 | 244.80 | 243.92 | pass |
-| sg13g2_dfrbp_1/D/c0/0.129_0.098 | hold | 1215.00 | 20.20 | 246.65 | 243.92 | pass |
-| sg13g2_dfrbp_1/D/c0/0.1545_0.0771 | pair | 215.02 | 14.66 | 258.61 | 235.37 | pass |
-| sg13g2_dfrbp_1/D/c0/0.1545_0.0771 | setup | 215.02 | 1257.50 | 236.38 | 235.37 | pass |
-| sg13g2_dfrbp_1/D/c0/0.1545_0.0771 | hold | 1257.50 | 14.66 | 237.89 | 235.37 | pass |
-| sg13g2_dfrbp_1/D/c0/0.1545_0.1353 | pair | 199.21 | 28.21 | 282.25 | 257.55 | pass |
-| sg13g2_dfrbp_1/D/c0/0.1545_0.1353 | setup | 199.21 | 1257.50 | 258.05 | 257.55 | pass |
-| sg13g2_dfrbp_1/D/c0/0.1545_0.1353 | hold | 1257.50 | 28.21 | 260.07 | 257.55 | pass |
-| sg13g2_dfrbp_1/D/c1/0.0284_0.0284 | pair | 118.25 | 17.55 | 264.25 | 241.45 | pass |
-| sg13g2_dfrbp_1/D/c1/0.0284_0.0284 | setup | 118.25 | 1047.33 | 260.70 | 241.45 | pass |
-| sg13g2_dfrbp_1/D/c1/0.0284_0.0284 | hold | 1047.33 | 17.55 | 240.82 | 241.45 | pass |
-| sg13g2_dfrbp_1/D/c1/0.0479_0.0479 | pair | 122.10 | 24.12 | 274.12 | 250.04 | pass |
-| sg13g2_dfrbp_1/D/c1/0.0479_0.0479 | setup | 122.10 | 1079.83 | 265.98 | 250.04 | pass |
-| sg13g2_dfrbp_1/D/c1/0.0479_0.0479 | hold | 1079.83 | 24.12 | 249.45 | 250.04 | pass |
-| sg13g2_dfrbp_1/D/c1/0.0771_0.0771 | pair | 131.60 | 33.46 | 287.42 | 262.63 | pass |
-| sg13g2_dfrbp_1/D/c1/0.0771_0.0771 | setup | 131.60 | 1128.50 | 274.02 | 262.63 | pass |
-| sg13g2_dfrbp_1/D/c1/0.0771_0.0771 | hold | 1128.50 | 33.46 | 262.20 | 262.63 | pass |
-| sg13g2_dfrbp_1/D/c1/0.1027_0.1252 | pair | 136.68 | 45.19 | 308.20 | 281.26 | pass |
-| sg13g2_dfrbp_1/D/c1/0.1027_0.1252 | setup | 136.68 | 1208.67 | 290.18 | 281.26 | pass |
-| sg13g2_dfrbp_1/D/c1/0.1027_0.1252 | hold | 1208.67 | 45.19 | 281.15 | 281.26 | pass |
-| sg13g2_dfrbp_1/D/c1/0.1103_0.1524 | pair | 136.04 | 50.87 | 318.53 | 290.51 | pass |
-| sg13g2_dfrbp_1/D/c1/0.1103_0.1524 | setup | 136.04 | 1254.00 | 299.00 | 290.51 | pass |
-| sg13g2_dfrbp_1/D/c1/0.1103_0.1524 | hold | 1254.00 | 50.87 | 290.56 | 290.51 | pass |
-| sg13g2_dfrbp_1/D/c1/0.129_0.098 | pair | 159.49 | 41.53 | 297.77 | 271.12 | pass |
-| sg13g2_dfrbp_1/D/c1/0.129_0.098 | setup | 159.49 | 1215.00 | 277.67 | 271.12 | pass |
-| sg13g2_dfrbp_1/D/c1/0.129_0.098 | hold | 1215.00 | 41.53 | 270.86 | 271.12 | pass |
-| sg13g2_dfrbp_1/D/c1/0.1545_0.0771 | pair | 181.62 | 37.22 | 288.50 | 262.63 | pass |
-| sg13g2_dfrbp_1/D/c1/0.1545_0.0771 | setup | 181.62 | 1257.50 | 267.55 | 262.63 | pass |
-| sg13g2_dfrbp_1/D/c1/0.1545_0.0771 | hold | 1257.50 | 37.22 | 262.40 | 262.63 | pass |
-| sg13g2_dfrbp_1/D/c1/0.1545_0.1353 | pair | 167.46 | 49.54 | 312.65 | 284.78 | pass |
-| sg13g2_dfrbp_1/D/c1/0.1545_0.1353 | setup | 167.46 | 1257.50 | 289.96 | 284.78 | pass |
-| sg13g2_dfrbp_1/D/c1/0.1545_0.1353 | hold | 1257.50 | 49.54 | 284.74 | 284.78 | pass |
+| sg13g2_dfrbp_1/D/c0/0.0284_0.0284 | pair | 143.84 | 2.43 | 234.31 | 214.05 | pass |
+| sg13g2_dfrbp_1/D/c0/0.0284_0.0284 | setup | 143.84 | 1047.33 | 217.16 | 214.05 | pass |
+| sg13g2_dfrbp_1/D/c0/0.0284_0.0284 | hold | 1047.33 | 2.43 | 218.33 | 214.05 | pass |
+| sg13g2_dfrbp_1/D/c0/0.0479_0.0479 | pair | 149.05 | 7.66 | 243.93 | 222.67 | pass |
+| sg13g2_dfrbp_1/D/c0/0.0479_0.0479 | setup | 149.05 | 1079.83 | 225.11 | 222.67 | pass |
+| sg13g2_dfrbp_1/D/c0/0.0479_0.0479 | hold | 1079.83 | 7.66 | 226.47 | 222.67 | pass |
+| sg13g2_dfrbp_1/D/c0/0.0771_0.0771 | pair | 159.05 | 15.68 | 257.67 | 235.38 | pass |
+| sg13g2_dfrbp_1/D/c0/0.0771_0.0771 | setup | 159.05 | 1128.50 | 236.91 | 235.38 | pass |
+| sg13g2_dfrbp_1/D/c0/0.0771_0.0771 | hold | 1128.50 | 15.68 | 238.65 | 235.38 | pass |
+| sg13g2_dfrbp_1/D/c0/0.1027_0.1252 | pair | 163.64 | 26.98 | 277.53 | 254.06 | pass |
+| sg13g2_dfrbp_1/D/c0/0.1027_0.1252 | setup | 163.64 | 1208.67 | 254.82 | 254.06 | pass |
+| sg13g2_dfrbp_1/D/c0/0.1027_0.1252 | hold | 1208.67 | 26.98 | 257.00 | 254.06 | pass |
+| sg13g2_dfrbp_1/D/c0/0.1103_0.1524 | pair | 162.42 | 32.78 | 287.40 | 263.18 | pass |
+| sg13g2_dfrbp_1/D/c0/0.1103_0.1524 | setup | 162.42 | 1254.00 | 263.71 | 263.18 | pass |
+| sg13g2_dfrbp_1/D/c0/0.1103_0.1524 | hold | 1254.00 | 32.78 | 265.94 | 263.18 | pass |
+| sg13g2_dfrbp_1/D/c0/0.129_0.098 | pair | 189.12 | 21.90 | 267.21 | 243.92 | pass |
+| sg13g2_dfrbp_1/D/c0/0.129_0.098 | setup | 189.12 | 1215.00 | 244.81 | 243.92 | pass |
+| sg13g2_dfrbp_1/D/c0/0.129_0.098 | hold | 1215.00 | 21.90 | 246.54 | 243.92 | pass |
+| sg13g2_dfrbp_1/D/c0/0.1545_0.0771 | pair | 213.31 | 16.45 | 258.48 | 235.37 | pass |
+| sg13g2_dfrbp_1/D/c0/0.1545_0.0771 | setup | 213.31 | 1257.50 | 236.39 | 235.37 | pass |
+| sg13g2_dfrbp_1/D/c0/0.1545_0.0771 | hold | 1257.50 | 16.45 | 237.78 | 235.37 | pass |
+| sg13g2_dfrbp_1/D/c0/0.1545_0.1353 | pair | 197.43 | 30.08 | 282.16 | 257.55 | pass |
+| sg13g2_dfrbp_1/D/c0/0.1545_0.1353 | setup | 197.43 | 1257.50 | 258.05 | 257.55 | pass |
+| sg13g2_dfrbp_1/D/c0/0.1545_0.1353 | hold | 1257.50 | 30.08 | 259.97 | 257.55 | pass |
+| sg13g2_dfrbp_1/D/c1/0.0284_0.0284 | pair | 118.18 | 17.61 | 264.27 | 241.45 | pass |
+| sg13g2_dfrbp_1/D/c1/0.0284_0.0284 | setup | 118.18 | 1047.33 | 260.76 | 241.45 | pass |
+| sg13g2_dfrbp_1/D/c1/0.0284_0.0284 | hold | 1047.33 | 17.61 | 240.81 | 241.45 | pass |
+| sg13g2_dfrbp_1/D/c1/0.0479_0.0479 | pair | 122.07 | 24.23 | 274.07 | 250.04 | pass |
+| sg13g2_dfrbp_1/D/c1/0.0479_0.0479 | setup | 122.07 | 1079.83 | 266.00 | 250.04 | pass |
+| sg13g2_dfrbp_1/D/c1/0.0479_0.0479 | hold | 1079.83 | 24.23 | 249.45 | 250.04 | pass |
+| sg13g2_dfrbp_1/D/c1/0.0771_0.0771 | pair | 131.54 | 33.55 | 287.41 | 262.63 | pass |
+| sg13g2_dfrbp_1/D/c1/0.0771_0.0771 | setup | 131.54 | 1128.50 | 274.05 | 262.63 | pass |
+| sg13g2_dfrbp_1/D/c1/0.0771_0.0771 | hold | 1128.50 | 33.55 | 262.19 | 262.63 | pass |
+| sg13g2_dfrbp_1/D/c1/0.1027_0.1252 | pair | 136.61 | 45.31 | 308.18 | 281.26 | pass |
+| sg13g2_dfrbp_1/D/c1/0.1027_0.1252 | setup | 136.61 | 1208.67 | 290.20 | 281.26 | pass |
+| sg13g2_dfrbp_1/D/c1/0.1027_0.1252 | hold | 1208.67 | 45.31 | 281.14 | 281.26 | pass |
+| sg13g2_dfrbp_1/D/c1/0.1103_0.1524 | pair | 135.97 | 51.00 | 318.48 | 290.51 | pass |
+| sg13g2_dfrbp_1/D/c1/0.1103_0.1524 | setup | 135.97 | 1254.00 | 299.02 | 290.51 | pass |
+| sg13g2_dfrbp_1/D/c1/0.1103_0.1524 | hold | 1254.00 | 51.00 | 290.56 | 290.51 | pass |
+| sg13g2_dfrbp_1/D/c1/0.129_0.098 | pair | 159.41 | 41.67 | 297.72 | 271.12 | pass |
+| sg13g2_dfrbp_1/D/c1/0.129_0.098 | setup | 159.41 | 1215.00 | 277.69 | 271.12 | pass |
+| sg13g2_dfrbp_1/D/c1/0.129_0.098 | hold | 1215.00 | 41.67 | 270.85 | 271.12 | pass |
+| sg13g2_dfrbp_1/D/c1/0.1545_0.0771 | pair | 181.52 | 37.35 | 288.48 | 262.63 | pass |
+| sg13g2_dfrbp_1/D/c1/0.1545_0.0771 | setup | 181.52 | 1257.50 | 267.56 | 262.63 | pass |
+| sg13g2_dfrbp_1/D/c1/0.1545_0.0771 | hold | 1257.50 | 37.35 | 262.40 | 262.63 | pass |
+| sg13g2_dfrbp_1/D/c1/0.1545_0.1353 | pair | 167.38 | 49.69 | 312.60 | 284.78 | pass |
+| sg13g2_dfrbp_1/D/c1/0.1545_0.1353 | setup | 167.38 | 1257.50 | 289.97 | 284.78 | pass |
+| sg13g2_dfrbp_1/D/c1/0.1545_0.1353 | hold | 1257.50 | 49.69 | 284.74 | 284.78 | pass |
 
 ## OpenSTA reading of the written constraints
 
 | point | captured | setup direct / STA (ps) | hold direct / STA (ps) | verdict |
 |---|---|---|---|---|
-| 0.0186/0.0186 | 0 | 142.56 / 142.56 | -1.15 / -1.15 | pass |
-| 0.0186/0.0381 | 0 | 134.96 / 134.96 | 5.85 / 5.85 | pass |
-| 0.0186/0.0576 | 0 | 127.61 / 127.61 | 12.58 / 12.58 | pass |
-| 0.0186/0.0966 | 0 | 114.54 / 114.54 | 23.36 / 23.36 | pass |
-| 0.0186/0.174 | 0 | 95.62 / 95.62 | 39.07 / 39.07 | pass |
-| 0.0381/0.0186 | 0 | 154.95 / 154.95 | -3.36 / -3.36 | pass |
-| 0.0381/0.0381 | 0 | 147.35 / 147.35 | 3.63 / 3.63 | pass |
-| 0.0381/0.0576 | 0 | 140.00 / 140.00 | 10.40 / 10.40 | pass |
-| 0.0381/0.0966 | 0 | 126.96 / 126.96 | 21.27 / 21.27 | pass |
-| 0.0381/0.174 | 0 | 108.11 / 108.11 | 37.06 / 37.06 | pass |
-| 0.0576/0.0186 | 0 | 168.15 / 168.15 | -4.69 / -4.70 | pass |
-| 0.0576/0.0381 | 0 | 160.49 / 160.49 | 2.32 / 2.32 | pass |
-| 0.0576/0.0576 | 0 | 153.14 / 153.14 | 9.12 / 9.12 | pass |
-| 0.0576/0.0966 | 0 | 140.19 / 140.19 | 20.09 / 20.09 | pass |
-| 0.0576/0.174 | 0 | 121.29 / 121.29 | 35.92 / 35.92 | pass |
-| 0.0966/0.0186 | 0 | 195.72 / 195.72 | -5.63 / -5.63 | pass |
-| 0.0966/0.0381 | 0 | 188.07 / 188.07 | 1.37 / 1.37 | pass |
-| 0.0966/0.0576 | 0 | 180.65 / 180.65 | 8.25 / 8.25 | pass |
-| 0.0966/0.0966 | 0 | 167.79 / 167.79 | 19.37 / 19.37 | pass |
-| 0.0966/0.174 | 0 | 148.87 / 148.87 | 35.24 / 35.24 | pass |
-| 0.1353/0.0186 | 0 | 223.59 / 223.59 | -5.21 / -5.21 | pass |
-| 0.1353/0.0381 | 0 | 215.89 / 215.89 | 1.86 / 1.86 | pass |
-| 0.1353/0.0576 | 0 | 208.44 / 208.44 | 8.76 / 8.76 | pass |
-| 0.1353/0.0966 | 0 | 195.65 / 195.65 | 20.02 / 20.02 | pass |
-| 0.1353/0.174 | 0 | 176.78 / 176.78 | 35.97 / 35.97 | pass |
-| 0.174/0.0186 | 0 | 249.64 / 249.64 | -4.46 / -4.46 | pass |
-| 0.174/0.0381 | 0 | 241.99 / 241.99 | 2.52 / 2.52 | pass |
-| 0.174/0.0576 | 0 | 234.54 / 234.54 | 9.37 / 9.37 | pass |
-| 0.174/0.0966 | 0 | 221.84 / 221.84 | 20.48 / 20.48 | pass |
-| 0.174/0.174 | 0 | 202.98 / 202.98 | 36.36 / 36.36 | pass |
-| 0.0186/0.0186 | 1 | 116.62 / 116.62 | 13.96 / 13.96 | pass |
-| 0.0186/0.0381 | 1 | 108.16 / 108.16 | 22.05 / 22.05 | pass |
-| 0.0186/0.0576 | 1 | 100.98 / 100.98 | 29.20 / 29.20 | pass |
-| 0.0186/0.0966 | 1 | 90.95 / 90.95 | 42.10 / 42.10 | pass |
-| 0.0186/0.174 | 1 | 78.46 / 78.46 | 62.31 / 62.31 | pass |
-| 0.0381/0.0186 | 1 | 128.56 / 128.56 | 13.43 / 13.43 | pass |
-| 0.0381/0.0381 | 1 | 119.61 / 119.61 | 20.68 / 20.68 | pass |
-| 0.0381/0.0576 | 1 | 111.99 / 111.99 | 27.22 / 27.22 | pass |
-| 0.0381/0.0966 | 1 | 101.26 / 101.26 | 38.80 / 38.80 | pass |
-| 0.0381/0.174 | 1 | 87.90 / 87.90 | 57.56 / 57.55 | pass |
-| 0.0576/0.0186 | 1 | 141.09 / 141.09 | 13.68 / 13.68 | pass |
-| 0.0576/0.0381 | 1 | 132.25 / 132.25 | 21.10 / 21.10 | pass |
-| 0.0576/0.0576 | 1 | 124.50 / 124.50 | 27.43 / 27.43 | pass |
-| 0.0576/0.0966 | 1 | 113.01 / 113.01 | 37.87 / 37.87 | pass |
-| 0.0576/0.174 | 1 | 98.53 / 98.53 | 54.67 / 54.67 | pass |
-| 0.0966/0.0186 | 1 | 166.78 / 166.78 | 14.92 / 14.92 | pass |
-| 0.0966/0.0381 | 1 | 158.07 / 158.07 | 22.69 / 22.69 | pass |
-| 0.0966/0.0576 | 1 | 150.36 / 150.36 | 29.26 / 29.26 | pass |
-| 0.0966/0.0966 | 1 | 138.52 / 138.52 | 39.30 / 39.30 | pass |
-| 0.0966/0.174 | 1 | 122.78 / 122.78 | 54.31 / 54.30 | pass |
-| 0.1353/0.0186 | 1 | 192.13 / 192.13 | 17.08 / 17.08 | pass |
-| 0.1353/0.0381 | 1 | 183.48 / 183.48 | 24.93 / 24.93 | pass |
-| 0.1353/0.0576 | 1 | 175.83 / 175.83 | 31.64 / 31.64 | pass |
-| 0.1353/0.0966 | 1 | 163.92 / 163.92 | 41.65 / 41.65 | pass |
-| 0.1353/0.174 | 1 | 147.71 / 147.71 | 56.34 / 56.34 | pass |
-| 0.174/0.0186 | 1 | 215.68 / 215.68 | 18.45 / 18.45 | pass |
-| 0.174/0.0381 | 1 | 207.11 / 207.11 | 26.11 / 26.11 | pass |
-| 0.174/0.0576 | 1 | 199.54 / 199.54 | 32.74 / 32.74 | pass |
-| 0.174/0.0966 | 1 | 187.55 / 187.55 | 42.86 / 42.86 | pass |
-| 0.174/0.174 | 1 | 171.04 / 171.04 | 57.34 / 57.34 | pass |
+| 0.0186/0.0186 | 0 | 141.44 / 141.44 | 0.00 / 0.00 | pass |
+| 0.0186/0.0381 | 0 | 133.90 / 133.90 | 7.03 / 7.03 | pass |
+| 0.0186/0.0576 | 0 | 126.44 / 126.44 | 13.81 / 13.81 | pass |
+| 0.0186/0.0966 | 0 | 113.34 / 113.34 | 24.60 / 24.60 | pass |
+| 0.0186/0.174 | 0 | 94.40 / 94.40 | 40.45 / 40.45 | pass |
+| 0.0381/0.0186 | 0 | 153.78 / 153.78 | -2.19 / -2.19 | pass |
+| 0.0381/0.0381 | 0 | 146.18 / 146.18 | 4.85 / 4.85 | pass |
+| 0.0381/0.0576 | 0 | 138.81 / 138.81 | 11.65 / 11.65 | pass |
+| 0.0381/0.0966 | 0 | 125.73 / 125.73 | 22.57 / 22.58 | pass |
+| 0.0381/0.174 | 0 | 106.80 / 106.80 | 38.48 / 38.48 | pass |
+| 0.0576/0.0186 | 0 | 166.86 / 166.86 | -3.46 / -3.46 | pass |
+| 0.0576/0.0381 | 0 | 159.25 / 159.25 | 3.62 / 3.62 | pass |
+| 0.0576/0.0576 | 0 | 151.88 / 151.88 | 10.48 / 10.48 | pass |
+| 0.0576/0.0966 | 0 | 138.83 / 138.83 | 21.54 / 21.54 | pass |
+| 0.0576/0.174 | 0 | 119.91 / 119.91 | 37.46 / 37.46 | pass |
+| 0.0966/0.0186 | 0 | 194.29 / 194.29 | -4.23 / -4.23 | pass |
+| 0.0966/0.0381 | 0 | 186.61 / 186.61 | 2.79 / 2.79 | pass |
+| 0.0966/0.0576 | 0 | 179.20 / 179.19 | 9.75 / 9.75 | pass |
+| 0.0966/0.0966 | 0 | 166.29 / 166.29 | 20.94 / 20.94 | pass |
+| 0.0966/0.174 | 0 | 147.32 / 147.31 | 36.92 / 36.92 | pass |
+| 0.1353/0.0186 | 0 | 222.03 / 222.03 | -3.58 / -3.58 | pass |
+| 0.1353/0.0381 | 0 | 214.30 / 214.30 | 3.51 / 3.51 | pass |
+| 0.1353/0.0576 | 0 | 206.86 / 206.86 | 10.42 / 10.42 | pass |
+| 0.1353/0.0966 | 0 | 193.97 / 193.97 | 21.74 / 21.74 | pass |
+| 0.1353/0.174 | 0 | 175.04 / 175.04 | 37.85 / 37.85 | pass |
+| 0.174/0.0186 | 0 | 247.91 / 247.91 | -2.69 / -2.69 | pass |
+| 0.174/0.0381 | 0 | 240.23 / 240.22 | 4.36 / 4.36 | pass |
+| 0.174/0.0576 | 0 | 232.79 / 232.79 | 11.25 / 11.25 | pass |
+| 0.174/0.0966 | 0 | 220.03 / 220.03 | 22.43 / 22.43 | pass |
+| 0.174/0.174 | 0 | 201.06 / 201.06 | 38.30 / 38.30 | pass |
+| 0.0186/0.0186 | 1 | 116.55 / 116.55 | 14.00 / 14.00 | pass |
+| 0.0186/0.0381 | 1 | 108.09 / 108.09 | 22.11 / 22.11 | pass |
+| 0.0186/0.0576 | 1 | 100.89 / 100.89 | 29.28 / 29.28 | pass |
+| 0.0186/0.0966 | 1 | 90.93 / 90.93 | 42.19 / 42.19 | pass |
+| 0.0186/0.174 | 1 | 78.43 / 78.43 | 62.42 / 62.42 | pass |
+| 0.0381/0.0186 | 1 | 128.47 / 128.47 | 13.47 / 13.47 | pass |
+| 0.0381/0.0381 | 1 | 119.56 / 119.56 | 20.79 / 20.79 | pass |
+| 0.0381/0.0576 | 1 | 111.95 / 111.95 | 27.32 / 27.32 | pass |
+| 0.0381/0.0966 | 1 | 101.21 / 101.21 | 38.90 / 38.90 | pass |
+| 0.0381/0.174 | 1 | 87.86 / 87.86 | 57.63 / 57.63 | pass |
+| 0.0576/0.0186 | 1 | 141.03 / 141.03 | 13.76 / 13.76 | pass |
+| 0.0576/0.0381 | 1 | 132.23 / 132.23 | 21.20 / 21.20 | pass |
+| 0.0576/0.0576 | 1 | 124.47 / 124.47 | 27.54 / 27.55 | pass |
+| 0.0576/0.0966 | 1 | 112.97 / 112.96 | 37.94 / 37.94 | pass |
+| 0.0576/0.174 | 1 | 98.46 / 98.46 | 54.82 / 54.82 | pass |
+| 0.0966/0.0186 | 1 | 166.71 / 166.71 | 15.02 / 15.02 | pass |
+| 0.0966/0.0381 | 1 | 158.01 / 158.01 | 22.79 / 22.79 | pass |
+| 0.0966/0.0576 | 1 | 150.28 / 150.28 | 29.33 / 29.33 | pass |
+| 0.0966/0.0966 | 1 | 138.46 / 138.46 | 39.38 / 39.38 | pass |
+| 0.0966/0.174 | 1 | 122.70 / 122.70 | 54.45 / 54.45 | pass |
+| 0.1353/0.0186 | 1 | 192.04 / 192.04 | 17.22 / 17.22 | pass |
+| 0.1353/0.0381 | 1 | 183.38 / 183.38 | 25.03 / 25.03 | pass |
+| 0.1353/0.0576 | 1 | 175.74 / 175.74 | 31.71 / 31.71 | pass |
+| 0.1353/0.0966 | 1 | 163.84 / 163.84 | 41.79 / 41.79 | pass |
+| 0.1353/0.174 | 1 | 147.65 / 147.65 | 56.48 / 56.48 | pass |
+| 0.174/0.0186 | 1 | 215.62 / 215.62 | 18.57 / 18.57 | pass |
+| 0.174/0.0381 | 1 | 206.99 / 206.99 | 26.29 / 26.29 | pass |
+| 0.174/0.0576 | 1 | 199.42 / 199.42 | 32.92 / 32.91 | pass |
+| 0.174/0.0966 | 1 | 187.46 / 187.47 | 43.01 / 43.01 | pass |
+| 0.174/0.174 | 1 | 170.93 / 170.93 | 57.49 / 57.49 | pass |
 
 ## Timed paths
 
@@ -496,11 +499,11 @@ Each pair is read from the written tables at an off-grid check point and simulat
 
 | figure | value |
 |---|---|
-| kit_median_error_ff_constraints_pct | 89.03 |
+| kit_median_error_ff_constraints_pct | 88.94 |
 | kit_median_error_ff_plain_pct | 3.05 |
-| kit_median_error_ss_constraints_pct | 66.45 |
+| kit_median_error_ss_constraints_pct | 66.49 |
 | kit_median_error_ss_plain_pct | 2.85 |
-| kit_median_error_tt_constraints_pct | 73.50 |
+| kit_median_error_tt_constraints_pct | 73.67 |
 | kit_median_error_tt_plain_pct | 2.82 |
 
 The constraint median compares the written joint values with the kit's tables, whose setup and hold are defined differently, so it is a figure and not a gate.
@@ -509,13 +512,13 @@ The constraint median compares the written joint values with the kit's tables, w
 
 | stage | wall seconds (summed over jobs) | ngspice CPU seconds |
 |---|---|---|
-| arcs | 534 | 531 |
-| contour | 2367 | 2347 |
-| verify | 1223 | 1215 |
-| off-grid checks | 205 | 204 |
-| testbench | 77 | 75 |
-| library checks | 12 | 12 |
+| arcs | 4 | 0 |
+| contour | 7 | 0 |
+| verify | 2 | 0 |
+| off-grid checks | 1 | 0 |
+| testbench | 5 | 0 |
+| library checks | 16 | 16 |
 
 The wall column adds up the elapsed time of every job of a stage, and the CPU column holds the user and system time of the stage's ngspice processes alone, without Yosys and OpenSTA.
 
-The run took 2279 s of wall time.
+The run took 27 s of wall time.
