@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and were given only the requirements and the plan. Findings R1 to R13 come from that review and from a probe made while the plan was fixed. Findings S1 to S5 come from a second reading of the plan and the specification. Findings F1 to F5 were found in the first CI-profile runs of this project. Finding F5 changed the plan, and the change was reviewed once more by one reviewer who was given only the requirements, the plan and the change. That review gave findings C1 to C8. Findings I1 to I4 come from the review of the first landing, which ran ``.ci/run`` on a clean clone, bisected the contour with a separate testbench at skews the flow chose and read the code. Findings D4 and D5 come from the review of the plan's changes after the first landing, and F6 from a probe run of this project. Findings B1 to B11 come from trying the first landing with bad input and faults on a cut-down spec (a 2 x 2 constraint grid and one full contour). Findings D1 to D3 are the plan's own findings on the cheaper search and the three corners, as built. Findings P1 to P9 come from building them: P1 to P3 from runs of this project, and P4 to P9 from the review of the change by one reviewer who was given only the requirements, the plan and the change. Finding G1 comes from the review of the changes after the third landing, and W1 to W9 from building its repair in runs and tests of this project. The repair was then given, with the requirements and the plan, to one reviewer who had no part in it, which gave findings V1 to V8. Findings K1 to K8 are the eight cases of the repair of stored results and spec values, tried on a clone with stored results made by the test suite's helpers, K9 to K12 were found while building that repair, K13 to K21 by a probe of the built repair with further bad input, which ran no ngspice job of the kit, and K22 from reading the spec checks afterwards. Findings L1 to L10 were found while the simulations were moved out of the gates and every gate was made to pass on the figure and limit it prints. Finding G4 of the plan's review is built by the cheaper search by differences, M1 to M10 were found while building it and the contour module's split, and L11 was found while moving the gates. The run history at the end names every run that a figure comes from. Where the covering test belongs to a part that is not built yet, the row says so, and the part stands on the pending list (``signoff/pending``).
+The plan was reviewed before any design work by reviewers who had no part in it and were given only the requirements and the plan. Findings R1 to R13 come from that review and from a probe made while the plan was fixed. Findings S1 to S5 come from a second reading of the plan and the specification. Findings F1 to F5 were found in the first CI-profile runs of this project. Finding F5 changed the plan, and the change was reviewed once more by one reviewer who was given only the requirements, the plan and the change. That review gave findings C1 to C8. Findings I1 to I4 come from the review of the first landing, which ran ``.ci/run`` on a clean clone, bisected the contour with a separate testbench at skews the flow chose and read the code. Findings D4 and D5 come from the review of the plan's changes after the first landing, and F6 from a probe run of this project. Findings B1 to B11 come from trying the first landing with bad input and faults on a cut-down spec (a 2 x 2 constraint grid and one full contour). Findings D1 to D3 are the plan's own findings on the cheaper search and the three corners, as built. Findings P1 to P9 come from building them: P1 to P3 from runs of this project, and P4 to P9 from the review of the change by one reviewer who was given only the requirements, the plan and the change. Finding G1 comes from the review of the changes after the third landing, and W1 to W9 from building its repair in runs and tests of this project. The repair was then given, with the requirements and the plan, to one reviewer who had no part in it, which gave findings V1 to V8. Findings K1 to K8 are the eight cases of the repair of stored results and spec values, tried on a clone with stored results made by the test suite's helpers, K9 to K12 were found while building that repair, K13 to K21 by a probe of the built repair with further bad input, which ran no ngspice job of the kit, and K22 from reading the spec checks afterwards. Findings L1 to L10 were found while the simulations were moved out of the gates and every gate was made to pass on the figure and limit it prints. Finding G4 of the plan's review is built by the cheaper search by differences, M1 to M10 were found while building it and the contour module's split, and L11 was found while moving the gates. The built change was then given, with the requirements and the plan, to one reviewer who had no part in it, which gave findings N1 to N8. The run history at the end names every run that a figure comes from. Where the covering test belongs to a part that is not built yet, the row says so, and the part stands on the pending list (``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -632,6 +632,46 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - medium
      - Both testbenches bracket the needed skews of the spread to ``spread_tolerance_ps`` (0.01 ps), because the margin already holds one ``tolerance_ps`` for the bracket. Measured so, the spreads were 0.010, 0.107 and 0.004 ps at tt, ss and ff. The ss disagreement is real: at the fastest point of captured 1 the push-out rises only about 1.1 ps per ps of hold near the limit, so the two testbenches' reference delays, about 0.1 ps apart out of 370 ps, move the crossing by as much. The ss spread is now 0.11 ps by the spec's rule (the measurement rounded up), and tt and ff keep their earlier values as upper bounds. The same rule then asks a margin of 0.25 ps for captured 1 at ss, but the margin budget was already 1.992 ps of 2 ps (hold of captured 1 at 0.0186 and 0.0381 ns), so the margin stays 0.2 ps, the margin cover still holds with 0.130 ps to spare, and the shortfall stands on the pending list as ``margin:ss``.
      - ``tests/test_flow.py::test_second_testbench_agrees_with_the_contour_deck`` (both brackets at most ``spread_tolerance_ps`` wide), and the spread and margin cover gates at every corner of the CI run.
+   * - N1
+     - The margin of captured 1 at ss (0.2 ps) is below what the spec's margin rule gives with the spread measured at ``spread_tolerance_ps`` (0.25 ps), yet the ss library is written with it.
+     - high
+     - None in this change. The margin budget of the same written values is 1.992 ps of 2 ps, so a larger margin misses that gate, while the margin cover, which holds every written gap at the off-grid points to the spread, passes with 0.130 ps to spare. The shortfall stands on the pending list as ``margin:ss``. The reviewer's fixes are a finer ``tolerance_ps`` at ss, which leaves room for the rule's tolerance term, or a grid point where the 1.7 ps passing-side bow lies. Neither is built.
+     - The margin budget and margin cover gates at ss in the CI runs of commits 0ea22f4 and 64b7fb2.
+   * - N2
+     - The ss spread gate passes at 0.107 ps against 0.11 ps, closer than the 0.01 ps to which each of its two searches is resolved. The spread is measured at the fastest and the slowest grid point of each captured value, two points where the plan asks at least four.
+     - medium
+     - None in this change. The spread was set by the spec's rule (the measurement rounded up to 0.01 ps). More testbench points cost CI time that the budget does not have, and the overnight profile's four points were not run.
+     - The spread gate in the CI runs.
+   * - N3
+     - The margin budget of 1.992 ps at ss might come from contours traced before the change, while the new split moves each traced point within its tolerance.
+     - medium
+     - No change needed. The figure is from the CI runs of commits 0ea22f4 and 64b7fb2, traced with the search as built, and every gate is judged again in every run.
+     - The margin budget gate at every corner of every CI run.
+   * - N4
+     - The reciprocal split can stall when the pass end's push-out is only numerical noise above the reference, because every trial then lands on the clamp next to the fail end until the Illinois weight has been halved many times, and a point could run out of ``max_steps``.
+     - medium
+     - None in this change. In the CI run of commit 64b7fb2 no point of the 1627 needed more than 12 of the 20 steps (tt), and none at ss or ff more than 9. A least push-out for the reciprocal split, or the midpoint after two clamped trials in a row, would bound it. No test plants such a push-out yet.
+     - The step counts of the stored brackets in the CI run.
+   * - N5
+     - A bracket that doubles outwards has no bound other than ``max_expansions``, so a scaled prediction at a later corner's first point could widen past the anchor.
+     - low
+     - Already bounded for rays: an inner end at or inside the anchor is set to the anchor, which is known to fail, as before this change. An independent value has no such bound and stops the deck with an error naming the task after ``max_expansions``, never with a value.
+     - ``tests/test_search.py::test_bracket_that_does_not_straddle_is_widened`` and ``test_bracket_past_its_widenings_stops_the_deck``.
+   * - N6
+     - A gate given no rows could pass with an undecided count of zero.
+     - low
+     - No change needed. The off-grid, bow and cover gates stop with a GateError when their table has no rows, and only a table with rows but no decided search misses on the count. The row count is not compared with what the profile expects.
+     - ``tests/test_checks.py::test_bow_gates_just_past_their_limits`` ("no fixed-skew gap was measured") and ``test_offgrid_gate_leaves_undecided_searches_to_their_own_gate``.
+   * - N7
+     - The worst unseen-ray error at ss rose to 0.562 ps with the predicted search against 0.394 ps with halving.
+     - low
+     - Explained, not mended. It lies on a ray at 2.8 degrees between the outermost traced ray and the hold axis of captured 0 at the fastest point, where the contour is continued by its asymptote within ``chord_ps``, and the halving search happened to refine that side further. The ``search:contour_error`` row keeps the figures.
+     - ``reports/search-ss/report.md``.
+   * - N8
+     - tt runs whole before ss and ff, so cores stand idle while tt's slowest contours and their verification finish, which the transients figure does not show.
+     - medium
+     - None in this change. A later corner's point could start once tt's same point and predecessor are done, as the plan allows, which needs the corners in one job graph. The transients figure states its scope in every report, and the two-core CI time is measured in ``reports/budget.md``.
+     - The CI run of commit 0ea22f4.
 
 Run history
 -----------
@@ -687,3 +727,6 @@ The runs behind the figures of this document, of the README and of the spec comm
    * - 64b7fb2
      - CI run with the job cache of the run of commit 0ea22f4
      - 968 s, every contour deck reused, every gate passed at each corner, 386 tests passed, and ``signoff run`` ended SIGNOFF PASS with 4 of 4 faults caught. The committed reports were published from this run.
+   * - 6533d4d
+     - CI run with the job cache of the run of commit 64b7fb2
+     - 829 s, every gate passed at each corner, 386 tests passed, and SIGNOFF PASS with 4 of 4 faults caught.
