@@ -52,21 +52,22 @@ class Prediction:
         return self.fallback.distance(angle)
 
 
-def cold_axis(axis, relax):
+def axis(which, relax, lo, hi, **options):
+    """A search along one skew with the other relaxed."""
+    if which == SETUP_AXIS:
+        return Task(FIXED, 0.0, relax, 1.0, 0.0, lo, hi, 0, SETUP_AXIS, **options)
+    return Task(FIXED, relax, 0.0, 0.0, 1.0, lo, hi, 0, HOLD_AXIS, **options)
+
+
+def cold_axis(which, relax):
     """An independent value searched over the whole relaxed range."""
-    if axis == SETUP_AXIS:
-        return Task(FIXED, 0.0, relax, 1.0, 0.0, -relax, relax, 0, SETUP_AXIS)
-    return Task(FIXED, relax, 0.0, 0.0, 1.0, -relax, relax, 0, HOLD_AXIS)
+    return axis(which, relax, -relax, relax)
 
 
-def predicted_axis(prediction, axis, relax, half):
+def predicted_axis(prediction, which, relax, half):
     """An independent value half either side of its prediction."""
-    options = {"scale": prediction.scale, "source": f"{prediction.source}_axis"}
-    if axis == SETUP_AXIS:
-        value = prediction.value(lambda contour: contour.s_ind)
-        return Task(FIXED, 0.0, relax, 1.0, 0.0, value - half, value + half, 0, SETUP_AXIS, **options)
-    value = prediction.value(lambda contour: contour.h_ind)
-    return Task(FIXED, relax, 0.0, 0.0, 1.0, value - half, value + half, 0, HOLD_AXIS, **options)
+    value = prediction.value(lambda contour: contour.s_ind if which == SETUP_AXIS else contour.h_ind)
+    return axis(which, relax, value - half, value + half, scale=prediction.scale, source=f"{prediction.source}_axis")
 
 
 def cold_ray(angle, spec):

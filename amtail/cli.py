@@ -228,6 +228,7 @@ def compare_command(arguments):
     speclib.corner(spec, arguments.corner)
     kit = corner_kit(spec, arguments.profile, arguments.corner)
     first = profile["corners"][0]
+    first_kit = corner_kit(spec, arguments.profile, first) if arguments.corner != first else None
     build = Path(arguments.build)
     found = {}
     for search in speclib.SEARCHES:
@@ -239,7 +240,7 @@ def compare_command(arguments):
         # a later corner starts from the first corner's contours that the same search stored here
         first_corner = None
         if arguments.corner != first:
-            first_corner = stored_contours(chosen, arguments.profile, first, corner_kit(spec, arguments.profile, first),
+            first_corner = stored_contours(chosen, arguments.profile, first, first_kit,
                                            stored.load(folder, first, profile))
             log(f"amtail: {arguments.corner}: brackets start from {len(first_corner)} stored contours of {first}")
 

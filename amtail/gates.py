@@ -136,11 +136,10 @@ def undecided(rows):
     return [f"{r['arc']} {r['table']} {r['varied']} ({r['note']})" for r in rows if r["needed_ps"] is None]
 
 
-def decided_gaps(rows, cell, pin, table):
-    """(name, gap) of every decided fixed-skew search of one table."""
+def decided_gaps(rows):
+    """(name, gap, row) of every decided fixed-skew search of one table; none_decided judges a table
+    without any."""
     found = [(f"{r['arc']} {r['varied']}", r) for r in rows if r["needed_ps"] is not None]
-    if not found:
-        raise GateError(f"{cell}/{pin}: no fixed-skew search of the {table} was decided: " + ", ".join(undecided(rows)))
     return [(name, number(row, "gap_ps", name), row) for name, row in found]
 
 
@@ -169,7 +168,7 @@ def offgrid_gate(cell, pin, rows, spec):
     if missed:
         return missed
     judged = [(name, abs(gap), tables.bound(number(row, "needed_ps", name), pct, floor), row)
-              for name, gap, row in decided_gaps(written, cell, pin, "written tables")]
+              for name, gap, row in decided_gaps(written)]
     name, figure, limit, row = nearest_bound(judged, f"off-grid pairs {cell}/{pin}")
     detail = (f"gap nearest its own bound over {len(judged)} decided values, margin included: {name} needed "
               f"{row['needed_ps']:.2f} ps, gap {row['gap_ps']:+.3f} ps, bound {pct:g}% of the needed value or "
@@ -248,12 +247,13 @@ def bow_gates(cell, pin, rows, spec, corner):
         raise GateError(f"{cell}/{pin}: no fixed-skew gap was measured")
     limit = spec["verify"]["bow_ps"]
     spread = corner_spread(spec, corner)
+    # a corner without a measured margin has nothing to judge
     speclib.margin_ps(spec, corner, 0)
 
     # failing-side bow
     bow = none_decided(f"failing-side bow {cell}/{pin}", pairs, "contour-pair table", "checks:bow")
     if bow is None:
-        found = decided_gaps(pairs, cell, pin, "contour-pair table")
+        found = decided_gaps(pairs)
         name, deepest, _ = min(found, key=lambda item: (item[1], item[0]))
         inside = max(0.0, -deepest)
         bow = Gate(f"failing-side bow {cell}/{pin}", inside, limit, "ps", inside <= limit,
@@ -263,7 +263,7 @@ def bow_gates(cell, pin, rows, spec, corner):
     # margin cover
     cover = none_decided(f"margin cover {cell}/{pin}", written, "written tables", "checks:margin")
     if cover is None:
-        found = decided_gaps(written, cell, pin, "written tables")
+        found = decided_gaps(written)
         name, least, _ = min(found, key=lambda item: (item[1], item[0]))
         slack = least - spread
         cover = Gate(f"margin cover {cell}/{pin}", slack, 0.0, "ps", slack >= 0.0,

@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from . import deck as decks
+from . import brackets
 from . import geometry
 from .deck import FIXED, PS, SINGLE, Mode, Task
 from .errors import ContourError, GateError
@@ -73,7 +73,7 @@ def verify_contour(tracer, contour, spec):
     clearance = spec["verify"]["clearance_ps"] * PS
     angles = clear_angles(contour, verification_angles(contour), clearance)
     check_clearance(contour, angles, clearance)
-    tasks = [decks.ray(angle, 0.0, geometry.outer_distance(angle, spec), known=1) for angle in angles]
+    tasks = [brackets.cold_ray(angle, spec) for angle in angles]
     result, _ = tracer.run(tasks, contour.s_ind, contour.h_ind)
     if result.anchor is None or not geometry.anchors_equal(result.anchor, contour.anchor):
         raise ContourError(f"{contour.arc.name}: verification anchor differs from the search anchor")
