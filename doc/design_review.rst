@@ -640,7 +640,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - N2
      - The ss spread gate passes at 0.107 ps against 0.11 ps, closer than the 0.01 ps to which each of its two searches is resolved. The spread is measured at the fastest and the slowest grid point of each captured value, two points where the plan asks at least four.
      - medium
-     - None in this change. The spread was set by the spec's rule (the measurement rounded up to 0.01 ps). More testbench points cost CI time that the budget does not have, and the overnight profile's four points were not run.
+     - None in this change. The spread was set by the spec's rule (the measurement rounded up to 0.01 ps). More testbench points cost CI time that the budget does not have, and the overnight profile's four points were not run. The shortfall stands on the pending list as ``spread:testbench_points``.
      - The spread gate in the CI runs.
    * - N3
      - The margin budget of 1.992 ps at ss might come from contours traced before the change, while the new split moves each traced point within its tolerance.
