@@ -463,14 +463,20 @@ def refine(runner, index_1, index_2):
 
 # Cell characterisation
 
-def characterise(kit, spec, cell, corner_name, folder, cache=None):
-    """Delay arcs, their interpolation checks and input pin capacitance of one cell at one corner."""
+def characterise(kit, spec, cell, corner_name, folder, cache=None, size=None):
+    """Delay arcs, their interpolation checks and input pin capacitance of one cell at one corner, on the
+    kit's delay grid or on its first size transitions and loads."""
     runner = Runner(kit, spec, cell, corner_name, Path(folder), cache)
     cells = runner.cells
     _, template = kit.template("delay")
+    index_1, index_2 = template["index_1"], template["index_2"]
+    if size is not None:
+        if size > min(len(index_1), len(index_2)):
+            raise AmtailError(f"{cell}: a delay grid of {size} values is larger than the kit's delay template")
+        index_1, index_2 = index_1[:size], index_2[:size]
 
     pins = runner.capacitance()
-    index_1, index_2, results, checks, misses = refine(runner, template["index_1"], template["index_2"])
+    index_1, index_2, results, checks, misses = refine(runner, index_1, index_2)
 
     arcs = []
     for output in cells.outputs:

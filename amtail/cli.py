@@ -18,7 +18,7 @@ from . import spec as speclib
 from .contour import Arc, from_summary
 from .errors import AmtailError
 from .flow import Flow
-from .jobs import cores, stop_on_terminate
+from .jobs import Job, LogLines, cores, run_all, stop_on_terminate
 
 
 def git_commit():
@@ -61,7 +61,7 @@ def write_library(spec, kit, profile_name, corner, kept, build):
     library = library_path(build, corner)
     generator = (f"Written by amtail from the {profile_name} profile at commit {git_commit()} "
                  f"with {ngspice.version()} on {datetime.date.today().isoformat()}")
-    liberty.write(library, kit, spec, corner, speclib.profile(spec, profile_name), kept["cells"],
+    liberty.write(library, kit, spec, corner, speclib.profile(spec, profile_name, corner), kept["cells"],
                   kept["arcs"], generator)
     log(f"amtail: wrote {library}")
     return library
@@ -100,9 +100,62 @@ def stored_contours(spec, profile_name, corner, kit, results):
     return found
 
 
+class CornerRun:
+    """One corner of amtail run: its flow, its library and its gates, as jobs on the run's one pool."""
+
+    def __init__(self, arguments, spec, corner, corners, flow, started):
+        self.arguments = arguments
+        self.spec = spec
+        self.corner = corner
+        self.corners = corners
+        self.flow = flow
+        self.started = started
+        self.found = []
+
+    def jobs(self, arcs_module):
+        """The corner's trace, verification and arc jobs, and one job that writes and judges the library
+        once they are done."""
+        jobs, planned = self.flow.jobs(arcs_module)
+        library = Job(self.corner, "library", lambda _: self.write(jobs, planned), waits=jobs, follow=True)
+        return jobs + [library]
+
+    def write(self, jobs, planned):
+        """Store the corner's results, write its library, and return the jobs that judge it."""
+        arguments, spec, flow, corner = self.arguments, self.spec, self.flow, self.corner
+        started = time.time()
+        kept = checked(spec, flow.kit, arguments.profile, corner, flow.finish(jobs, planned), arguments.pending)
+        self.found, self.kit_rows = gatelib.judge_contours(spec, flow.kit, kept)
+        self.library = write_library(spec, flow.kit, arguments.profile, corner, kept, flow.build)
+        self.kept = kept
+        self.folder = flow.build / "paths" / corner
+        checks, self.plan = measure.library_jobs(spec, flow.kit, corner, kept, self.library, self.folder, flow.cache,
+                                                 flow.profile)
+        cost = flow.stage_seconds.setdefault("library checks", {"wall_seconds": 0.0, "ngspice_cpu_seconds": 0.0})
+        cost["wall_seconds"] += time.time() - started
+        return checks + [Job(corner, "gates", lambda _: self.judge(), waits=checks)]
+
+    def judge(self):
+        """Judge the written library and write the corner's gates.json and report."""
+        from . import report
+
+        arguments, spec, flow, corner = self.arguments, self.spec, self.flow, self.corner
+        more, rows = measure.judge_measured(spec, flow.kit, corner, self.library, self.folder, self.plan,
+                                            flow.stage_seconds)
+        self.found += more
+        identity = {"profile": arguments.profile, "corner": corner, "corners": self.corners, "jobs": arguments.jobs,
+                    "commit": git_commit(), "ngspice": ngspice.version(),
+                    "date": datetime.date.today().isoformat(), "spec_digest": spec["digest"],
+                    "cache": not arguments.no_cache, "decks": flow.decks, "reused_decks": flow.reused}
+        summary = {"identity": identity, "made_under": stored.made_under(spec, flow.kit, corner, arguments.profile),
+                   "gates": [g.__dict__ for g in self.found], "kit_rows": self.kit_rows, **rows,
+                   "stage_seconds": flow.stage_seconds, "wall_seconds": time.time() - self.started,
+                   "library": str(self.library)}
+        stored.write(flow.build / "results" / corner / "gates.json", summary)
+        report.write(flow.build / "report" / corner, self.kept, summary, spec)
+
+
 def run(arguments):
     from . import arcs as arcs_module
-    from . import report as report_module
 
     spec = speclib.load(arguments.spec)
     profile = speclib.profile(spec, arguments.profile)
@@ -115,38 +168,35 @@ def run(arguments):
     for corner in corners:
         drop_library(build, corner)
     started = time.time()
-    status = 0
     first = profile["corners"][0]
-    first_corner = {}
-    for corner in corners:
-        log(f"amtail: {arguments.profile}-{corner} with {arguments.jobs} jobs, build folder {build}")
-        if corner != first and not first_corner:
-            # brackets of the later corners start from the first corner's stored contours
+    log(f"amtail: {arguments.profile} at {', '.join(corners)} with {arguments.jobs} jobs, build folder {build}")
+
+    # The later corners start their brackets from the first corner's contours: those of this run, each
+    # waited for by the jobs that read it, or else the stored ones. The first corner's jobs are therefore
+    # made first, and they also start first.
+    ordered = sorted(corners, key=lambda corner: corner != first)
+    runs = {}
+    jobs = []
+    for corner in ordered:
+        first_corner, first_jobs = None, None
+        if corner != first and first in runs:
+            first_corner, first_jobs = runs[first].flow.traced, runs[first].flow.trace_jobs
+        elif corner != first:
             first_corner = stored_contours(spec, arguments.profile, first, corner_kits[first],
-                                           stored.load(build, first, profile))
+                                           stored.load(build, first, speclib.profile(spec, arguments.profile, first)))
             log(f"amtail: {corner}: brackets start from {len(first_corner)} stored contours of {first}")
         flow = Flow(spec, arguments.profile, corner, build, arguments.jobs, cache=not arguments.no_cache, log=log,
-                    first_corner=first_corner if corner != first else None, kit=corner_kits[corner])
-        kept = checked(spec, flow.kit, arguments.profile, corner, flow.run(arcs_module), arguments.pending)
-        found, kit_rows = gatelib.judge_contours(spec, flow.kit, kept)
-        library = write_library(spec, flow.kit, arguments.profile, corner, kept, build)
-        more, rows = measure.judge_library(
-            spec, flow.kit, corner, kept, library, build / "paths" / corner, flow.stage_seconds, flow.cache,
-            profile, arguments.jobs)
-        found += more
+                    first_corner=first_corner, kit=corner_kits[corner], first_jobs=first_jobs)
+        runs[corner] = CornerRun(arguments, spec, corner, corners, flow, started)
+        jobs += runs[corner].jobs(arcs_module)
 
-        # report
-        identity = {"profile": arguments.profile, "corner": corner, "corners": corners, "jobs": arguments.jobs,
-                    "commit": git_commit(), "ngspice": ngspice.version(),
-                    "date": datetime.date.today().isoformat(), "spec_digest": spec["digest"],
-                    "cache": not arguments.no_cache, "decks": flow.decks, "reused_decks": flow.reused}
-        summary = {"identity": identity, "made_under": stored.made_under(spec, flow.kit, corner, arguments.profile),
-                   "gates": [g.__dict__ for g in found], "kit_rows": kit_rows, **rows,
-                   "stage_seconds": flow.stage_seconds, "wall_seconds": time.time() - started,
-                   "library": str(library)}
-        stored.write(build / "results" / corner / "gates.json", summary)
-        report_module.write(build / "report" / corner, kept, summary, spec)
-        missed = gatelib.verdict(found, arguments.pending)
+    # one pool for every corner
+    run_all(jobs, arguments.jobs, log=LogLines(log))
+
+    status = 0
+    for corner in corners:
+        log(f"amtail: {arguments.profile}-{corner}: gates")
+        missed = gatelib.verdict(runs[corner].found, arguments.pending)
         if missed:
             log(f"amtail: {corner}: accuracy gates missed")
         status = max(status, missed)
@@ -178,7 +228,8 @@ def liberty_command(arguments):
         if arguments.check:
             found, _ = measure.judge_library(spec, kit, corner, kept, library,
                                              Path(arguments.build) / "paths" / f"{corner}-check", {},
-                                             Path(arguments.build) / "cache", profile, cores())
+                                             Path(arguments.build) / "cache",
+                                             speclib.profile(spec, arguments.profile, corner), cores())
             status = max(status, gatelib.verdict(found, arguments.pending))
     log(f"amtail: wrote {len(written)} of {len(corners)} libraries: {', '.join(written) or 'none'}")
     if refused:
@@ -260,8 +311,8 @@ def probe_command(arguments):
     import random
 
     spec = speclib.load(arguments.spec)
-    profile = speclib.profile(spec, arguments.profile)
     corner = arguments.corner
+    profile = speclib.profile(spec, arguments.profile, corner)
     kit = corner_kit(spec, arguments.profile, corner)
     library = library_path(arguments.build, corner)
     if not library.is_file():

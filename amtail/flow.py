@@ -1,6 +1,7 @@
 # Characterisation flow
 
 import csv
+import json
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -9,7 +10,7 @@ from . import results as stored
 from . import spec as speclib
 from . import verify
 from .brackets import Prediction
-from .contour import Arc, Tracer
+from .contour import Arc, Tracer, from_summary
 from .geometry import extrapolation
 from .deck import PS
 from .errors import AmtailError, NotConverged
@@ -73,13 +74,19 @@ def offgrid_predecessor(profile, x, y):
 
 class Flow:
     def __init__(self, spec, profile_name, corner_name, build="build", workers=1, cache=True, log=print, analytic=None,
-                 first_corner=None, kit=None):
+                 first_corner=None, kit=None, first_jobs=None):
         self.analytic = analytic
         self.spec = spec
         self.profile_name = profile_name
-        self.profile = speclib.profile(spec, profile_name)
-        # the first corner's stored contours by arc key, which this corner's brackets start from
-        self.first_corner = first_corner or {}
+        self.profile = speclib.profile(spec, profile_name, corner_name)
+        # The first corner's contours by arc key, which this corner's brackets start from: stored ones, or
+        # those that the first corner's trace jobs of the same run fill in. first_jobs then maps each arc
+        # key to the trace job that this corner's jobs must wait for.
+        self.first_corner = first_corner if first_corner is not None else {}
+        self.first_jobs = first_jobs or {}
+        # this corner's converged contours and trace jobs by arc key, as a later corner reads them
+        self.traced = {}
+        self.trace_jobs = {}
         self.corner_name = corner_name
         self.build = Path(build)
         self.workers = workers
@@ -137,7 +144,13 @@ class Flow:
                 return Prediction([nearer, farther], weights, reach=reach, fallback=single)
         return single
 
-    def trace_job(self, cell, pin, captured, x, y, whole, tag, after=None):
+    def waits(self, arc, before):
+        """The first corner's trace jobs whose contours the brackets of an arc read: the same point, and the
+        point of the arc's wave predecessor."""
+        keys = [arc.key] + ([self.arc(*before).key] if before is not None else [])
+        return [self.first_jobs[key] for key in keys if key in self.first_jobs]
+
+    def trace_job(self, cell, pin, captured, x, y, whole, tag, after=None, before=None):
         arc = self.arc(cell, pin, captured, x, y)
         folder = self.runs / cell / f"{tag}_c{captured}_{x:g}_{y:g}"
 
@@ -157,9 +170,16 @@ class Flow:
             except NotConverged as error:
                 self.log(f"contour: {arc.name} is stored without a pair: {error}")
                 return Traced(None, tracer, str(error), predecessor)
+
+            # A later corner reads the contour as it would read it back from contour.json, so that its
+            # decks are the same whether the first corner ran in this run or before it.
+            self.traced[arc.key] = from_summary(arc, json.loads(json.dumps(contour.summary())))
             return Traced(contour, tracer, predecessor=predecessor)
 
-        return Job(f"{cell} {arc.name}", "contour", work, after)
+        job = Job(f"{self.corner_name} {cell} {arc.name}", "contour", work, after, self.waits(arc, before))
+        job.folder = folder
+        self.trace_jobs[arc.key] = job
+        return job
 
     def check_job(self, trace, verify_rays):
         def work(traced):
@@ -183,16 +203,20 @@ class Flow:
             for i, j in sorted(grid_points(profile), key=lambda p: (p[0] + p[1], p)):
                 before = predecessor(i, j)
                 after = traces[(captured, before)] if before is not None else None
-                job = self.trace_job(cell, pin, captured, index_1[i], index_2[j], (i, j) in whole, "grid", after)
+                point = (cell, pin, captured, index_1[before[0]], index_2[before[1]]) if before is not None else None
+                job = self.trace_job(cell, pin, captured, index_1[i], index_2[j], (i, j) in whole, "grid", after,
+                                     point)
                 traces[(captured, (i, j))] = job
                 checks[(captured, (i, j))] = self.check_job(job, (i, j) in whole)
             for x, y in speclib.offgrid_points(profile):
-                before = offgrid_predecessor(profile, x, y)
-                job = self.trace_job(cell, pin, captured, x, y, False, "offgrid", traces[(captured, before)])
+                i, j = offgrid_predecessor(profile, x, y)
+                job = self.trace_job(cell, pin, captured, x, y, False, "offgrid", traces[(captured, (i, j))],
+                                     (cell, pin, captured, index_1[i], index_2[j]))
                 offgrid[(captured, (x, y))] = job
         return traces, checks, offgrid
 
-    def run(self, arcs_module=None):
+    def jobs(self, arcs_module=None):
+        """The trace, verification and arc jobs of this corner, and the plan that collect reads."""
         self.build.mkdir(parents=True, exist_ok=True)
         self.kit.write(self.build / f"kit_{self.corner_name}.json")
         for cell, reason in self.kit.absent.items():
@@ -212,11 +236,14 @@ class Flow:
         if arcs_module is not None:
             for cell in self.profile["cells"] + self.profile["combinational"]:
                 folder = self.runs / cell / "arcs"
-                arc_jobs[cell] = Job(cell, "arcs", lambda _, c=cell, f=folder: arcs_module.characterise(
-                    self.kit, self.spec, c, self.corner_name, f, self.cache))
+                arc_jobs[cell] = Job(f"{self.corner_name} {cell}", "arcs", lambda _, c=cell, f=folder:
+                                     arcs_module.characterise(self.kit, self.spec, c, self.corner_name, f, self.cache,
+                                                              self.profile.get("delay_grid")))
             jobs = list(arc_jobs.values()) + jobs
-        run_all(jobs, self.workers, log=LogLines(self.log))
+        return jobs, (plan, arc_jobs)
 
+    def finish(self, jobs, planned):
+        """Count the decks and costs of this corner's finished jobs and store their results."""
         self.decks = 0
         self.reused = 0
         add_costs(self.stage_seconds, jobs)
@@ -225,7 +252,13 @@ class Flow:
             if contour is not None and job.stage == "contour":
                 self.decks += contour.decks
                 self.reused += contour.reused
-        return self.collect(plan, arc_jobs)
+        return self.collect(*planned)
+
+    def run(self, arcs_module=None):
+        """Run this corner's jobs on a pool of its own and store their results."""
+        jobs, planned = self.jobs(arcs_module)
+        run_all(jobs, self.workers, log=LogLines(self.log))
+        return self.finish(jobs, planned)
 
     def stamp(self, profile_name=None):
         return stored.made_under(self.spec, self.kit, self.corner_name, profile_name)

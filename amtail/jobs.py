@@ -23,14 +23,24 @@ def cores():
 
 
 class Job:
-    def __init__(self, name, stage, function, after=None):
+    """One unit of work on the pool. It starts once after and every job of waits are done, and gets the
+    result of after. A job with follow set returns a list of further jobs, which join the run."""
+
+    def __init__(self, name, stage, function, after=None, waits=(), follow=False):
         self.name = name
         self.stage = stage
         self.function = function
         self.after = after
+        self.waits = list(waits)
+        self.follow = follow
         self.result = None
         self.seconds = 0.0
         self.cpu_seconds = 0.0
+
+    def ready(self, done):
+        if self.after is not None and id(self.after) not in done:
+            return False
+        return all(id(job) in done for job in self.waits)
 
     def __call__(self):
         # A job keeps its pool thread until it returns, so the change in the thread's
@@ -53,10 +63,12 @@ def stop_on_terminate():
 
 
 def run_all(jobs, workers, log=sys.stdout):
-    """Run jobs on a pool, each once its predecessor is done; the first failure stops the run.
+    """Run jobs on one pool, each once the jobs it waits for are done; the first failure stops the run.
 
-    A failure or an interrupt ends the ngspice runs in progress, and no queued job starts."""
+    Jobs start in the order given among those ready. A failure or an interrupt ends the ngspice runs in
+    progress, and no queued job starts. Returns every job run, the followers included."""
     pending = list(jobs)
+    every = list(jobs)
     done = set()
     running = {}
     total = len(jobs)
@@ -65,7 +77,7 @@ def run_all(jobs, workers, log=sys.stdout):
     pool = ThreadPoolExecutor(max_workers=max(1, workers))
     try:
         while (pending or running) and failure is None:
-            ready = [j for j in pending if j.after is None or id(j.after) in done]
+            ready = [j for j in pending if j.ready(done)]
             for job in ready:
                 pending.remove(job)
                 running[pool.submit(job)] = job
@@ -86,6 +98,11 @@ def run_all(jobs, workers, log=sys.stdout):
                 finished += 1
                 done.add(id(job))
                 print(f"[{finished}/{total}] {job.stage} {job.name} done in {job.seconds:.1f} s", file=log, flush=True)
+                if job.follow:
+                    followers = list(job.result or [])
+                    pending += followers
+                    every += followers
+                    total += len(followers)
     except BaseException:
         # Kill ngspice before the pool is shut down, because shutdown waits for the jobs in progress.
         ngspice.stop()
@@ -101,7 +118,7 @@ def run_all(jobs, workers, log=sys.stdout):
         print(f"run stopped after {finished} of {total} jobs, {stopped} others ended", file=log, flush=True)
         raise failure
     pool.shutdown(wait=True, cancel_futures=True)
-    return jobs
+    return every
 
 
 def add_costs(stage_seconds, jobs):

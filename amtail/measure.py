@@ -214,41 +214,42 @@ def probe_point(spec, kit, corner, cell, pin, captured, x, y, library, folder, c
     return rows
 
 
-def judge_library(spec, kit, corner, results, library, folder, stage_seconds, cache, profile, workers):
-    """Gates that read the written Liberty through the project's reader, OpenSTA, Yosys and ngspice."""
-    started = time.time()
-    spent = ngspice.cpu_seconds()
-    found, offgrid_rows, sta_rows, pair_rows, gap_rows, spread_rows = [], [], [], [], [], []
+def library_jobs(spec, kit, corner, results, library, folder, cache, profile):
+    """The simulations that judge a written library (off-grid points and the second testbench) as jobs,
+    after the library has been read by OpenSTA and Yosys, and the plan that judge_measured reads."""
     tools.check_read(library, folder / "read")
-
-    # simulations of every pin, run as jobs
     jobs, plan = [], []
     for cell, pins in results["cells"].items():
         related = spec["cells"][cell]["clock"]
         for pin, entry in pins.items():
             rows = offgrid_values(library, cell, pin, related, entry, kit.time_unit)
-            offgrid_rows += rows
             offgrid = []
             for point in entry["offgrid"]:
                 values = [r for r in rows if r["arc"] == point["contour"]["arc"]]
-                offgrid.append(Job(point["contour"]["arc"], "off-grid checks",
+                offgrid.append(Job(f"{corner} {point['contour']['arc']}", "off-grid checks",
                                    lambda _, p=point, v=values, c=cell, n=pin: check_offgrid_point(
                                        spec, kit, corner, c, n, p, v, folder / "pairs", cache)))
-            spread = [Job(point["contour"]["arc"], "testbench", lambda _, p=point, c=cell, n=pin: spread_point(
-                spec, kit, corner, c, n, p, folder / "testbench", cache)) for point in testbench_points(profile, entry)]
+            spread = [Job(f"{corner} {point['contour']['arc']}", "testbench", lambda _, p=point, c=cell, n=pin:
+                          spread_point(spec, kit, corner, c, n, p, folder / "testbench", cache))
+                      for point in testbench_points(profile, entry)]
             jobs += offgrid + spread
             plan.append((cell, pin, entry, rows, offgrid, spread))
-    simulated = time.time()
-    run_all(jobs, workers, log=LogLines(lambda text: gates.log("amtail: " + text)))
-    started += time.time() - simulated
-    add_costs(stage_seconds, jobs)
+    return jobs, plan
 
-    # gates of every pin
+
+def judge_measured(spec, kit, corner, library, folder, plan, stage_seconds):
+    """Gates of a written library from its finished simulation jobs, OpenSTA's reading of its constraints
+    and the timed paths of the mapped design."""
+    started = time.time()
+    spent = ngspice.cpu_seconds()
+    found, offgrid_rows, sta_rows, pair_rows, gap_rows, spread_rows = [], [], [], [], [], []
     for cell, pin, entry, rows, offgrid, spread in plan:
+        add_costs(stage_seconds, offgrid + spread)
         trials = [row for job in offgrid for row in job.result[0]]
         gaps = [row for job in offgrid for row in job.result[1]]
         measured = [row for job in spread for row in job.result]
         found += gates.pin_gates(cell, pin, entry, gaps, trials, measured, spec, corner)
+        offgrid_rows += rows
         spread_rows += measured
         pair_rows += trials
         gap_rows += gaps
@@ -257,8 +258,22 @@ def judge_library(spec, kit, corner, results, library, folder, stage_seconds, ca
         found.append(gates.sta_gate(cell, pin, sta, spec))
         sta_rows += sta
     timed = paths.timed_paths(kit, spec, library, folder / "shift3")
-    stage_seconds["library checks"] = {"wall_seconds": time.time() - started,
-                                       "ngspice_cpu_seconds": ngspice.cpu_seconds() - spent}
+    cost = stage_seconds.setdefault("library checks", {"wall_seconds": 0.0, "ngspice_cpu_seconds": 0.0})
+    cost["wall_seconds"] += time.time() - started
+    cost["ngspice_cpu_seconds"] += ngspice.cpu_seconds() - spent
     found.append(gates.timed_gate(timed, spec))
     return found, {"offgrid_rows": offgrid_rows, "sta_rows": sta_rows, "pair_rows": pair_rows,
                    "gap_rows": gap_rows, "spread_rows": spread_rows, "timed": timed}
+
+
+def judge_library(spec, kit, corner, results, library, folder, stage_seconds, cache, profile, workers):
+    """Gates that read the written Liberty through the project's reader, OpenSTA, Yosys and ngspice, with the
+    simulations on a pool of their own."""
+    started = time.time()
+    spent = ngspice.cpu_seconds()
+    jobs, plan = library_jobs(spec, kit, corner, results, library, folder, cache, profile)
+    cost = stage_seconds.setdefault("library checks", {"wall_seconds": 0.0, "ngspice_cpu_seconds": 0.0})
+    cost["wall_seconds"] += time.time() - started
+    cost["ngspice_cpu_seconds"] += ngspice.cpu_seconds() - spent
+    run_all(jobs, workers, log=LogLines(lambda text: gates.log("amtail: " + text)))
+    return judge_measured(spec, kit, corner, library, folder, plan, stage_seconds)

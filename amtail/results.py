@@ -94,7 +94,7 @@ def made_under(spec, kit, corner_name, profile_name=None):
              "kit": {"name": kit.name, "files": kit.file_digests()},
              "ngspice": {"version": ngspice.version(), "executable_sha256": ngspice.executable_digest()}}
     if profile_name is not None:
-        profile = speclib.profile(spec, profile_name)
+        profile = speclib.profile(spec, profile_name, corner_name)
         stamp["profile"] = profile_name
         stamp["search"] = spec["contour"]["search"]
         stamp["constraint_index_1"] = list(profile["constraint_index_1"])
@@ -276,7 +276,7 @@ def stamp_problem(stored, expected):
 
 
 def check_contours(guard, spec, kit, profile_name, cell, stored, path, pending, corner):
-    profile = speclib.profile(spec, profile_name)
+    profile = speclib.profile(spec, profile_name, corner)
     index_1 = profile["constraint_index_1"]
     index_2 = profile["constraint_index_2"]
     offgrid = speclib.offgrid_points(profile)
@@ -351,7 +351,14 @@ def check_contours(guard, spec, kit, profile_name, cell, stored, path, pending, 
     return kept
 
 
-def check_arcs(guard, spec, kit, cell, stored, path, pending, corner):
+def delay_grid(kit, profile):
+    """The kit delay template's transitions and loads that a profile's arcs start from."""
+    _, template = kit.template("delay")
+    size = profile.get("delay_grid")
+    return template["index_1"][:size], template["index_2"][:size]
+
+
+def check_arcs(guard, spec, kit, cell, stored, path, pending, corner, profile):
     from .arcs import TABLES, setup
 
     cells = setup(kit, spec, cell)
@@ -364,12 +371,16 @@ def check_arcs(guard, spec, kit, cell, stored, path, pending, corner):
             guard.fail(f"{path}: {key}: holds {stored.get(key)}, not {wanted}")
             return None
 
-    # every table must fit its own increasing indices
+    # every table must fit its own increasing indices, refined from the profile's delay grid
     for number, arc in enumerate(stored["arcs"]):
-        for axis in ("index_1", "index_2"):
+        for axis, start in zip(("index_1", "index_2"), delay_grid(kit, profile)):
             values = arc[axis]
             if len(values) < 2 or any(b <= a for a, b in zip(values, values[1:])):
                 guard.fail(f"{path}: arcs[{number}].{axis}: needs two or more increasing values")
+                return None
+            if values[0] != start[0] or values[-1] != start[-1] or not set(start) <= set(values):
+                guard.fail(f"{path}: arcs[{number}].{axis}: {values} is not the profile's delay grid {start} "
+                           f"or a refinement of it")
                 return None
         if arc["timing_sense"] != cells.timing_sense:
             guard.fail(f"{path}: arcs[{number}].timing_sense: {arc['timing_sense']}, not {cells.timing_sense}")
@@ -411,7 +422,6 @@ def check(spec, kit, profile_name, results, pending, corner=None):
     under the same spec, corner, kit files and ngspice, or pending and absent, and every written pair must be the one its own contour
     gives with the corner's margin. Anything else stops the writer with the file named. The corner is
     found from the kit's corner table unless it is given."""
-    profile = speclib.profile(spec, profile_name)
     if corner is None:
         corner = corner_of(spec, kit)
         if corner is None:
@@ -420,6 +430,7 @@ def check(spec, kit, profile_name, results, pending, corner=None):
         raise ResultsError(f"the kit given for corner {corner} was read for another corner")
     if results.get("corner", corner) != corner:
         raise ResultsError(f"results of corner {results['corner']} cannot be judged as corner {corner}")
+    profile = speclib.profile(spec, profile_name, corner)
     guard = Guard()
     kept = {"cells": {}, "arcs": {}}
     for cell in profile["cells"] + profile["combinational"]:
@@ -442,7 +453,7 @@ def check(spec, kit, profile_name, results, pending, corner=None):
         if stored_arcs is None:
             guard.fail(f"{arcs_path}: no results; run amtail run first")
         else:
-            arcs = check_arcs(guard, spec, kit, cell, stored_arcs, arcs_path, pending, corner)
+            arcs = check_arcs(guard, spec, kit, cell, stored_arcs, arcs_path, pending, corner, profile)
             if arcs is not None:
                 kept["arcs"][cell] = arcs
     if guard.problems:

@@ -107,7 +107,14 @@ PROFILE = {
     "full_contours": ((list, str), None, None),
     "offgrid": ((list, str), None, None),
     "testbench_points": (list, None, None),
+    "delay_grid": (int, 2, 20),
+    "corner": (dict, None, None),
 }
+PROFILE_OPTIONAL = {"delay_grid", "corner"}
+
+# what a profile may set apart for one of its corners
+SAMPLE = {key: PROFILE[key] for key in ("constraint_index_1", "constraint_index_2", "full_contours", "offgrid",
+                                        "testbench_points", "delay_grid")}
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 SEARCHES = ("predicted", "halving")
@@ -344,8 +351,16 @@ def check_kit(spec, profile_name, kit, corner_name):
                             raise SpecError(f"{where}cells.{cell}.{key}: {name} is no input of the kit's {cell} "
                                             f"(ports {' '.join(ports)})")
 
-    # the output load is one of the kit's delay template loads
+    # the delay grid is a part of the kit's delay template
     name, template = kit.template("delay")
+    size = profile(spec, profile_name, corner_name).get("delay_grid")
+    if size is not None and size > min(len(template["index_1"]), len(template["index_2"])):
+        key = f"profiles.{profile_name}" + (f".corner.{corner_name}" if "delay_grid" in chosen.get(
+            "corner", {}).get(corner_name, {}) else "")
+        raise SpecError(f"{where}{key}.delay_grid: {size} is past the kit's delay template {name}, "
+                        f"{len(template['index_1'])} x {len(template['index_2'])}")
+
+    # the output load is one of the kit's delay template loads
     loads = len(template["index_2"])
     index = spec["contour"]["load_index"]
     if index > loads:
@@ -353,13 +368,19 @@ def check_kit(spec, profile_name, kit, corner_name):
                         f"template {name} in corner.{corner_name}.liberty")
 
 
-def profile(spec, name):
-    """One profile of a loaded spec, or an error naming the key."""
+def profile(spec, name, corner_name=None):
+    """One profile of a loaded spec, or an error naming the key. With a corner, the profile's sample at that
+    corner: its own entries of the profile's corner table in place of the profile's."""
     profiles = spec.get("profiles", {})
     if name not in profiles:
         known = ", ".join(sorted(profiles)) or "none"
         raise SpecError(f"{spec['path']}: profiles.{name}: no such profile (the spec has {known})")
-    return profiles[name]
+    chosen = profiles[name]
+    if corner_name is None:
+        return chosen
+    merged = {**chosen, **chosen.get("corner", {}).get(corner_name, {})}
+    merged.pop("corner", None)
+    return merged
 
 
 def corner(spec, name):
@@ -417,7 +438,7 @@ def load(path="spec/amtail.toml"):
 
     spec["profiles"] = {}
     for name, table in data.get("profiles", {}).items():
-        profile = check_table(f"{path}: profiles.{name}", table, PROFILE)
+        profile = check_table(f"{path}: profiles.{name}", table, PROFILE, PROFILE_OPTIONAL)
         for key in ("cells", "combinational", "corners"):
             if any(not isinstance(item, str) for item in profile[key]):
                 raise SpecError(f"{path}: profiles.{name}.{key}: expected a list of names")
@@ -439,11 +460,20 @@ def load(path="spec/amtail.toml"):
         for corner in profile["corners"]:
             if corner not in spec["corner"]:
                 raise SpecError(f"{path}: profiles.{name}.corners: {corner} has no corner entry")
-        for axis in ("constraint_index_1", "constraint_index_2"):
-            values = profile[axis]
-            if len(values) < 2 or any(b <= a for a, b in zip(values, values[1:])):
-                raise SpecError(f"{path}: profiles.{name}.{axis}: needs two or more increasing values")
-        check_points(f"{path}: profiles.{name}", profile)
+        samples = {}
+        for corner, sample in profile.get("corner", {}).items():
+            if corner not in profile["corners"]:
+                raise SpecError(f"{path}: profiles.{name}.corner.{corner}: is not one of the profile's corners")
+            samples[corner] = check_table(f"{path}: profiles.{name}.corner.{corner}", sample, SAMPLE, set(SAMPLE))
+        profile["corner"] = samples
+        for corner in [None] + list(samples):
+            where = f"{path}: profiles.{name}" + (f".corner.{corner}" if corner else "")
+            chosen = {**profile, **samples.get(corner, {})}
+            for axis in ("constraint_index_1", "constraint_index_2"):
+                values = chosen[axis]
+                if len(values) < 2 or any(b <= a for a, b in zip(values, values[1:])):
+                    raise SpecError(f"{where}.{axis}: needs two or more increasing values")
+            check_points(where, chosen)
         spec["profiles"][name] = profile
 
     contour = spec["contour"]

@@ -132,3 +132,66 @@ def test_failure_still_exits_with_2(monkeypatch, capsys):
     monkeypatch.setattr(cli, "kit_command", raising(AmtailError("no kit")))
     assert cli.main(["kit"]) == 2
     assert capsys.readouterr().err == "amtail: error: no kit\n"
+
+
+# Corners side by side
+
+def test_later_corner_waits_for_the_first_corners_contours(tmp_path, monkeypatch):
+    import copy
+    import shutil
+
+    from amtail import jobs, ngspice
+    from amtail import spec as specs
+    from amtail.flow import Flow
+    from test_contour import HYPERBOLA
+
+    # Record every ngspice start and end through a wrapper around the real one. The version and digest
+    # are cached first, so that later tests keep the real ngspice's job keys.
+    ngspice.version(), ngspice.executable_digest()
+    log = tmp_path / "runs.log"
+    monkeypatch.setenv("AMTAIL_RUN_LOG", str(log))
+    monkeypatch.setenv("AMTAIL_REAL_NGSPICE", shutil.which("ngspice"))
+    monkeypatch.setattr(ngspice, "executable", lambda: ROOT / "tests/cases/recording_ngspice.sh")
+
+    # one 2 x 2 grid at both corners, so every ss point reads tt's same point and its predecessor
+    spec = copy.deepcopy(specs.load())
+    sample = dict(constraint_index_1=[0.0381, 0.0576], constraint_index_2=[0.0576, 0.0966],
+                  full_contours=[[0.0381, 0.0576]], offgrid=[[0.04785, 0.0771]],
+                  testbench_points=[[0.0381, 0.0576], [0.0576, 0.0966]])
+    spec["profiles"]["ci"].update(sample, corner={"ss": dict(sample)})
+    tt = Flow(spec, "ci", "tt", tmp_path / "build", cache=False, log=print, analytic=HYPERBOLA)
+    tt_jobs, _ = tt.jobs()
+    ss = Flow(spec, "ci", "ss", tmp_path / "build", cache=False, log=print, analytic=HYPERBOLA,
+              first_corner=tt.traced, first_jobs=tt.trace_jobs)
+    ss_jobs, ss_plan = ss.jobs()
+
+    # note when each tt trace job has stored its contour
+    for job in tt_jobs:
+        if job.stage == "contour":
+            def noted(result, function=job.function, name=job.name):
+                traced = function(result)
+                with open(log, "a") as handle:
+                    handle.write(f"stored {name}\n")
+                return traced
+            job.function = noted
+
+    # give ss the first places on the pool, so that only the waits hold it back
+    print(f"running {len(tt_jobs)} tt and {len(ss_jobs)} ss jobs on four workers")
+    jobs.run_all(ss_jobs + tt_jobs, 4, log=jobs.LogLines(print))
+    events = log.read_text().splitlines()
+    checked = 0
+    for job in [j for j in ss_jobs if j.stage == "contour"]:
+        starts = [i for i, line in enumerate(events) if line.startswith(f"start {job.folder}/")]
+        assert starts, f"{job.name} ran no deck"
+        for wait in job.waits:
+            stored = events.index(f"stored {wait.name}")
+            print(f"{job.name}: first deck at event {starts[0]}, {wait.name} stored at event {stored}")
+            assert stored < starts[0]
+            checked += 1
+    # the first point reads one tt contour, each other point and the off-grid point two
+    assert checked == 2 * (1 + 2 + 2 + 2 + 2)
+
+    # the corner rule was used where tt's contours were read
+    found = ss.finish(ss_jobs, ss_plan)
+    point = [p for p in found["cells"]["sg13g2_dfrbp_1"]["D"]["grid"] if (p["captured"], p["i"], p["j"]) == (1, 1, 0)]
+    assert "corner" in point[0]["contour"]["sources"]

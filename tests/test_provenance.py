@@ -177,7 +177,7 @@ def test_delay_table_that_does_not_fit_its_indices_is_refused(build, capsys):
         del data["arcs"][0]["cell_fall"][-1]
     edit(build, LOGIC, "arcs.json", cut)
     status, text, _ = liberty(build, capsys)
-    assert status == 2 and f"{LOGIC}/arcs.json: arcs[0].cell_fall: does not fit its 2 x 2 indices" in text
+    assert status == 2 and f"{LOGIC}/arcs.json: arcs[0].cell_fall: does not fit its 7 x 7 indices" in text
 
 
 # Spec values against the loader and the kit (cases 4, 5 and 8)

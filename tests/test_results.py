@@ -62,9 +62,10 @@ def stored_results(spec, kit):
                                      "contour": contour(spec, captured, x, y, 120.0, 12.0)})
 
     def arc(pin, related, timing_type, sense):
-        values = [[0.1, 0.2], [0.3, 0.4]]
+        transitions, loads = results.delay_grid(kit, profile)
+        values = [[0.1 + 0.2 * x + 3.0 * y for y in loads] for x in transitions]
         return {"pin": pin, "related_pin": related, "timing_type": timing_type, "timing_sense": sense,
-                "index_1": [0.0186, 0.174], "index_2": [0.001, 0.01], "cell_rise": values, "cell_fall": values,
+                "index_1": list(transitions), "index_2": list(loads), "cell_rise": values, "cell_fall": values,
                 "rise_transition": values, "fall_transition": values}
 
     capacitance = {"rise_capacitance": 0.0017, "fall_capacitance": 0.0018}

@@ -14,7 +14,7 @@ name = "one corner"
 stage = "load"
 find = 'corners = ["tt", "ss", "ff"]'
 replace = 'corners = ["tt"]'
-refusal = ""
+refusal = "profiles.ci.corner.ss: is not one of the profile's corners"
 
 [[edit]]
 name = "a corner twice"
@@ -178,3 +178,17 @@ stage = "kit"
 find = 'clear = "!RESET_B"'
 replace = 'clear = "!(RESET_B"'
 refusal = "cells.sg13g2_dfrbp_1.clear: '!(RESET_B' is not a Liberty function of its pins"
+
+[[edit]]
+name = "a delay grid past the kit's template"
+stage = "kit"
+find = "delay_grid = 3"
+replace = "delay_grid = 8"
+refusal = "profiles.ci.corner.ss.delay_grid: 8 is past the kit's delay template TIMING_DELAY_7x7ds1, 7 x 7"
+
+[[edit]]
+name = "a delay grid of the whole template"
+stage = "kit"
+find = "delay_grid = 3"
+replace = "delay_grid = 7"
+refusal = ""
