@@ -5,7 +5,9 @@ from dataclasses import dataclass
 
 from . import deck as decks
 from .deck import FIXED, SETUP_AXIS, HOLD_AXIS, Task
-from .geometry import chord_distance, covers, extended_distance, interpolate_distance, outer_distance
+from .errors import ContourError
+from .geometry import (chord_distance, covers, extended_distance, interpolate_distance, outer_distance, polyline,
+                       ray_crossing)
 
 
 @dataclass
@@ -73,6 +75,22 @@ def predicted_axis(prediction, which, relax, half):
 def cold_ray(angle, spec):
     """A ray from the anchor, which fails, to its outer end."""
     return decks.ray(angle, 0.0, outer_distance(angle, spec), known=1)
+
+
+def bound(contour, angle, distance):
+    """A verification ray either side of where it crosses the traced contour, each end the distance from
+    the contour in the plane. The deck reports an end that misses instead of widening the bracket."""
+    try:
+        u, alpha = ray_crossing(contour.anchor, angle, polyline(contour))
+    except ContourError as error:
+        raise ContourError(f"{contour.arc.name}: {error}") from error
+
+    # an end close to the contour along a ray that runs nearly parallel to it is far along the ray
+    width = distance / math.sin(math.radians(alpha))
+    if u - width <= 0:
+        raise ContourError(f"{contour.arc.name}: the inner end of the verification ray at {angle} degrees falls "
+                           f"at or behind the anchor ({(u - width) / decks.PS:.3f} ps along the ray)")
+    return decks.ray(angle, u - width, u + width, widen=0, source="bound")
 
 
 def chord(contour, angle, half):

@@ -171,6 +171,12 @@ class Tracer:
                         contour["max_steps"], str(folder))
         if anchor_evals and anchor_evals[0].passed:
             raise ContourError(f"{folder}: anchor passes")
+        for task, end in result.misses.items():
+            if not 0 <= task < len(tasks):
+                raise ContourError(f"{folder}: task {task} reports a missed {end} end, but the deck has no "
+                                   f"task {task}")
+            if tasks[task].widen:
+                raise ContourError(f"{folder}: task {task} reports a missed {end} end, but it may widen")
         self.contour.transients += result.count
         self.contour.decks += 1
         self.contour.evaluations += result.evaluations

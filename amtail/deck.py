@@ -2,7 +2,7 @@
 
 import math
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from enum import IntEnum
 
 from . import PACKAGE
@@ -98,8 +98,10 @@ class Task:
     scale: int = 0
     # index of an earlier task of the same deck whose pass end the bracket is counted from, or -1
     base: int = -1
-    # where the bracket came from: cold, chord, asymptote, chain, grid or corner
+    # where the bracket came from: cold, chord, asymptote, chain, grid, corner, or bound for a verification ray
     source: str = "cold"
+    # 1 where a bracket that does not straddle the contour widens, 0 where the deck reports the end that missed
+    widen: int = 1
 
 
 def ray(angle_deg, lo, hi, known=0, origin=None, **options):
@@ -136,6 +138,10 @@ class Point:
     h_pass: float
 
 
+# ends that a task without widening can miss on: the outer end failed, or the inner end passed
+MISSED_ENDS = ("outer", "inner")
+
+
 @dataclass
 class ContourRun:
     reference: float
@@ -145,6 +151,8 @@ class ContourRun:
     count: int
     waveforms: list
     starts: dict = None
+    # task -> the end it missed on, for tasks without widening
+    misses: dict = field(default_factory=dict)
 
 
 def read_lines(lines, source, handlers):
@@ -173,6 +181,7 @@ def parse_contour(lines, source):
     evaluations, points, waveforms = [], [], []
     found = {}
     starts = {}
+    misses = {}
 
     def evaluation(fields):
         task, step, mode = (int(float(x)) for x in fields[1:4])
@@ -191,6 +200,14 @@ def parse_contour(lines, source):
             raise ValueError("second start of a task")
         starts[task] = (split_value(fields[2], fields[3]), split_value(fields[4], fields[5]))
 
+    def miss(fields):
+        task = int(float(fields[1]))
+        if fields[2] not in MISSED_ENDS:
+            raise ValueError(f"no end named {fields[2]!r}")
+        if task in misses:
+            raise ValueError("second miss of a task")
+        misses[task] = fields[2]
+
     def point(fields):
         values = [split_value(fields[i], fields[i + 1]) for i in (3, 5, 7, 9)]
         points.append(Point(int(float(fields[1])), int(float(fields[2])), *values))
@@ -204,6 +221,7 @@ def parse_contour(lines, source):
         "EVAL": (13, evaluation),
         "TASK": (6, start),
         "POINT": (11, point),
+        "MISS": (3, miss),
         "REF": (3, lambda f: found.update(reference=split_value(f[1], f[2]))),
         "ANCHOR": (5, lambda f: found.update(anchor=(split_value(f[1], f[2]), split_value(f[3], f[4])))),
         "PWL": (4, lambda f: waveforms.append((int(float(f[2])), int(float(f[3])) // 2, []))),
@@ -217,10 +235,11 @@ def parse_contour(lines, source):
     for index, size, points_read in waveforms:
         if len(points_read) != size:
             raise NgspiceError(f"{source}: waveform {index} has {len(points_read)} of {size} points")
-    return ContourRun(found["reference"], evaluations, points, found.get("anchor"), count, waveforms, starts)
+    return ContourRun(found["reference"], evaluations, points, found.get("anchor"), count, waveforms, starts,
+                      misses)
 
 
-CONTOUR_TAGS = ("EVAL", "POINT", "REF", "ANCHOR", "DONE", "PWL", "PWLPOINT", "TASK")
+CONTOUR_TAGS = ("EVAL", "POINT", "REF", "ANCHOR", "DONE", "PWL", "PWLPOINT", "TASK", "MISS")
 
 
 # Contour deck values
@@ -278,7 +297,7 @@ def deck_values(kit, spec, cell, arc, tasks, s_ind=0.0, h_ind=0.0, analytic=None
         raise ContourError(f"{cell}: falling-edge cells are not built yet")
     # compose reads "a -b" as a difference, so every entry is set on its own line
     lines = []
-    for name in ("kind", "s0", "h0", "ds", "dh", "lo", "hi", "known", "axis", "secant", "scale", "base"):
+    for name in ("kind", "s0", "h0", "ds", "dh", "lo", "hi", "known", "axis", "secant", "scale", "base", "widen"):
         lines.append(f"let t_{name} = vector({len(tasks) + 1})")
         lines += [f"let t_{name}[{index}] = {number(getattr(task, name))}" for index, task in enumerate(tasks)]
     for index, task in enumerate(tasks):

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from . import libread, tables, verify
 from . import spec as speclib
-from .deck import PS
+from .deck import MISSED_ENDS, PS
 from .errors import GateError
 from .liberty import CONSTRAINT_TABLES
 from .tables import bilinear
@@ -22,11 +22,14 @@ class Gate:
     passed: bool
     detail: str = ""
     key: str = ""
+    # true where the value lies beyond the figure, which is then printed as "more than" it
+    beyond: bool = False
 
     def line(self):
         verdict = "pass" if self.passed else "MISS"
         figure, limit = shown(self.figure, self.limit)
-        return f"{verdict:4}  {self.name}: {figure} {self.unit} (limit {limit} {self.unit}) {self.detail}"
+        more = "more than " if self.beyond else ""
+        return f"{verdict:4}  {self.name}: {more}{figure} {self.unit} (limit {limit} {self.unit}) {self.detail}"
 
 
 def shown(figure, limit):
@@ -72,8 +75,21 @@ def nearest_bound(judged, where):
     return max(judged, key=lambda value: (value[1] > value[2], value[1] / value[2], value[1], value[0]))
 
 
+def verification_row(row, where):
+    """The measured error of a verification ray, or None where its bracket missed on the named end."""
+    if not isinstance(row, dict):
+        raise GateError(f"{where}: verification row {row!r} is not an object")
+    if "miss" not in row:
+        return number(row, "error_ps", where)
+    if row["miss"] not in MISSED_ENDS or "error_ps" not in row or row["error_ps"] is not None:
+        raise GateError(f"{where}: verification row at {row.get('angle')!r} degrees has the miss {row['miss']!r} "
+                        f"and the error {row.get('error_ps')!r}")
+    return None
+
+
 def contour_gate(cell, entry, spec):
-    """Worst distance of a verification crossing from its traced contour, for every contour with verification rays."""
+    """Worst distance of a verification crossing from its traced contour, for every contour with
+    verification rays. A ray that missed lies more than the limit off, so its contour misses."""
     limit = spec["verify"]["contour_ps"]
     gates = []
     for point in entry["grid"]:
@@ -81,7 +97,16 @@ def contour_gate(cell, entry, spec):
         if not rows:
             continue
         arc = point["contour"]["arc"]
-        worst = verify.worst([number(row, "error_ps", arc) for row in rows])
+        errors = [verification_row(row, arc) for row in rows]
+        measured = [error for error in errors if error is not None]
+        missed = [f"{row['angle']:g} ({row['miss']} end)" for row, error in zip(rows, errors) if error is None]
+        if missed:
+            detail = f"{len(missed)} of {len(rows)} unseen rays missed their bracket: " + ", ".join(missed)
+            if measured:
+                detail += f", and the worst measured error is {verify.worst(measured):.3f} ps"
+            gates.append(Gate(f"contour {arc}", limit, limit, "ps", False, detail, key="checks:contour", beyond=True))
+            continue
+        worst = verify.worst(measured)
         gates.append(Gate(f"contour {arc}", worst, limit, "ps", worst <= limit,
                           f"over {len(rows)} unseen rays", key="checks:contour"))
     if not gates:

@@ -124,6 +124,29 @@ def polyline(contour, far=1e-6):
     return polyline_of([(s, h) for _, s, h in contour.points()], contour.s_ind, contour.h_ind, far)
 
 
+def ray_crossing(anchor, angle, line):
+    """Distance along a ray from the anchor to its nearest crossing with a polyline, and the angle in
+    degrees, from 0 to 90, between the ray and the segment that it crosses."""
+    theta = math.radians(angle)
+    ds, dh = math.cos(theta), math.sin(theta)
+    found = []
+    for (s1, h1), (s2, h2) in zip(line, line[1:]):
+        # anchor + u (ds, dh) = P1 + t (P2 - P1)
+        es, eh = s2 - s1, h2 - h1
+        length = math.hypot(es, eh)
+        determinant = es * dh - eh * ds
+        if length == 0 or abs(determinant) < 1e-12 * length:
+            continue
+        rs, rh = s1 - anchor[0], h1 - anchor[1]
+        u = (es * rh - eh * rs) / determinant
+        t = (ds * rh - dh * rs) / determinant
+        if u > 0 and 0.0 <= t <= 1.0:
+            found.append((u, math.degrees(math.asin(min(1.0, abs(determinant) / length)))))
+    if not found:
+        raise ContourError(f"the ray at {angle} degrees crosses no segment of the contour")
+    return min(found)
+
+
 def distance_to_polyline(point, line):
     best = float("inf")
     x, y = point

@@ -20,8 +20,10 @@ def contour_figure(path, entries, title):
         points = summary["points_ps"]
         label = f"captured {point['captured']}, {point['constrained']:g}/{point['related']:g} ns"
         line, = axes.plot([p[1] for p in points], [p[2] for p in points], ".-", lw=1, ms=3, label=label)
-        rows = point["verification"]
+        rows = [r for r in point["verification"] if r["error_ps"] is not None]
         axes.plot([r["s_ps"] for r in rows], [r["h_ps"] for r in rows], "x", color=line.get_color(), ms=4)
+        missed = [r for r in point["verification"] if r["error_ps"] is None]
+        axes.plot([r["s_ps"] for r in missed], [r["h_ps"] for r in missed], "+", color=line.get_color(), ms=7)
         written = summary["written_ps"]
         axes.plot([written[0]], [written[1]], "o", mfc="none", color=line.get_color(), ms=8)
     # show the knee region, because the outer rays run far along the asymptotes
@@ -114,6 +116,13 @@ def table(header, rows):
     return out
 
 
+def gate_row(gate):
+    figure, limit = shown(gate["figure"], gate["limit"])
+    more = "more than " if gate["beyond"] else ""
+    return [gate["name"], f"{more}{figure} {gate['unit']}", f"{limit} {gate['unit']}",
+            "pass" if gate["passed"] else "MISS", gate["detail"]]
+
+
 def write(folder, results, summary, spec):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -130,13 +139,11 @@ def write(folder, results, summary, spec):
              "A gate passes when its figure is within its limit. Where every value has a bound of its own, the "
              "figure and limit are those of the value furthest past or nearest to its bound, named in the note. "
              "The margin cover's figure is a slack, which must not be negative.", ""]
-    lines += table(["gate", "figure", "limit", "verdict", "note"],
-                   [[g["name"], *(f"{text} {g['unit']}" for text in shown(g["figure"], g["limit"])),
-                     "pass" if g["passed"] else "MISS", g["detail"]]
-                    for g in summary["gates"]])
+    lines += table(["gate", "figure", "limit", "verdict", "note"], [gate_row(g) for g in summary["gates"]])
 
     lines += ["", "## Contours", ""]
     errors = []
+    misses = 0
     for cell, pins in results["cells"].items():
         for pin, entry in pins.items():
             full = [p for p in entry["grid"] if p["verification"]]
@@ -144,12 +151,18 @@ def write(folder, results, summary, spec):
             contour_figure(folder / name, full, f"{cell} {pin} at {identity['corner']}")
             lines += [f"![{cell} {pin}]({name})", "",
                       "Lines are the traced contours, crosses the crossings of the unseen verification rays "
-                      "and circles the written setup and hold pairs.", ""]
+                      "and circles the written setup and hold pairs. An upright cross marks the end of an unseen "
+                      "ray's bracket that missed.", ""]
             rows = []
             for point in entry["grid"]:
                 contour = point["contour"]
-                worst = max((r["error_ps"] for r in point["verification"]), default=None)
-                errors += [r["error_ps"] for r in point["verification"]]
+                measured = [r["error_ps"] for r in point["verification"] if r["error_ps"] is not None]
+                missed = len(point["verification"]) - len(measured)
+                worst = f"{max(measured):.3f}" if measured else ""
+                if missed:
+                    worst = f"more than {limit:g}"
+                errors += measured
+                misses += missed
                 rays = len(contour["points_ps"]) + 2
                 rows.append([contour["arc"], "full" if contour["full"] else "local",
                              f"{contour['s_ind_ps']:.2f}", f"{contour['h_ind_ps']:.2f}",
@@ -159,17 +172,22 @@ def write(folder, results, summary, spec):
                              "" if contour["knee_ps"] is None else
                              f"{sum(contour['written_ps']) - sum(contour['knee_ps']):.2f}",
                              f"{contour['written_ps'][0]:.2f} / {contour['written_ps'][1]:.2f}",
-                             "" if worst is None else f"{worst:.3f}", contour["transients"], rays])
+                             worst, missed if point["verification"] else "", contour["transients"], rays])
             lines += table(["arc", "traced", "S_ind (ps)", "H_ind (ps)", "knee S / H (ps)", "written angle (deg)",
                             "written window over the knee's (ps)", "written S / H (ps)",
-                            "worst unseen-ray error (ps)", "transients", "converged points"], rows)
+                            "worst unseen-ray error (ps)", "unseen rays missed", "transients", "converged points"],
+                           rows)
             lines.append("")
     histogram_figure(folder / "contour_errors.png", errors, limit,
-                     f"verification errors, {identity['corner']}, {len(errors)} rays")
+                     f"verification errors, {identity['corner']}, {len(errors)} measured rays")
     lines += ["![verification errors](contour_errors.png)", ""]
     if errors:
-        lines.append(f"The worst contour error is {max(errors):.3f} ps over {len(errors)} unseen rays "
+        lines.append(f"The worst measured contour error is {max(errors):.3f} ps over {len(errors)} unseen rays "
                      f"(the limit is {limit:g} ps).")
+    lines.append(f"The bracket of each unseen ray ends {limit:g} ps either side of the traced contour. "
+                 + (f"{misses} of the {misses + len(errors)} unseen rays missed their bracket, so they lie more "
+                    f"than {limit:g} ps off and are left out of the histogram." if misses
+                    else "No unseen ray missed its bracket."))
     search = spec["contour"]["search"]
     spent, points = search_figures(results)
     lines += ["", "## Search cost by source of prediction", "",
@@ -274,11 +292,15 @@ def write_comparison(folder, found, identity, spec):
     values = {}
     for search, (results, stages) in found.items():
         transients, points = search_figures(results)
-        errors = [r["error_ps"] for pins in results["cells"].values() for entry in pins.values()
-                  for point in entry["grid"] for r in point["verification"]]
+        rays = [r for pins in results["cells"].values() for entry in pins.values()
+                for point in entry["grid"] for r in point["verification"]]
+        errors = [r["error_ps"] for r in rays if r["error_ps"] is not None]
+        worst = f"{max(errors):.3f}" if errors else ""
+        if len(errors) < len(rays):
+            worst = f"more than {spec['verify']['contour_ps']:g} ({len(rays) - len(errors)} missed)"
         cost = stages.get("contour", {})
         rows.append([search, transients, points, f"{transients / points:.2f}" if points else "",
-                     f"{max(errors):.3f}" if errors else "", len(errors), f"{cost.get('ngspice_cpu_seconds', 0):.0f}"])
+                     worst, len(rays), f"{cost.get('ngspice_cpu_seconds', 0):.0f}"])
         values[search] = {Arc.stored(cell, pin, None, p).key: p["contour"]
                           for cell, pins in results["cells"].items() for pin, entry in pins.items()
                           for p in entry["grid"] + entry["offgrid"] if p["contour"]}
@@ -345,7 +367,11 @@ def write_corners(path, found, profile_name):
     rows = []
     for corner, (results, summary) in found.items():
         gates = summary["gates"]
-        contour = [g["figure"] for g in gates if g["key"] == "checks:contour"]
+        contour = [g for g in gates if g["key"] == "checks:contour"]
+        worst = ""
+        if contour:
+            gate = max(contour, key=lambda g: (g["figure"], g["beyond"]))
+            worst = ("more than " if gate["beyond"] else "") + f"{gate['figure']:.3f}"
         median = [g["figure"] for g in gates if g["key"] == "checks:kit_median"]
         gaps = [g for g in gates if g["key"] == "checks:offgrid_pair"]
         nearest = max(gaps, key=lambda g: (g["figure"] > g["limit"], g["figure"] / g["limit"]), default=None)
@@ -353,7 +379,7 @@ def write_corners(path, found, profile_name):
         missed = [g["name"] for g in gates if not g["passed"]]
         transients, points = search_figures(results)
         stages = summary["stage_seconds"]
-        rows.append([corner, f"{max(contour):.3f}" if contour else "", f"{max(median):.2f}" if median else "",
+        rows.append([corner, worst, f"{max(median):.2f}" if median else "",
                      " / ".join(shown(nearest["figure"], nearest["limit"])) if nearest else "",
                      f"{max(spread):.3f}" if spread else "",
                      f"{transients / points:.2f}" if points else "", points,

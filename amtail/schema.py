@@ -1,7 +1,11 @@
 # Shapes of stored files
 
 # A shape is a Python type (float takes any number), a one-item list for a list of that shape, a tuple for a
-# list of exactly those shapes, a Table, a Map, a Maybe or ANY.
+# list of exactly those shapes, a Table, a Map, a Maybe, a Choice, an Either or ANY.
+
+import json
+
+from .deck import MISSED_ENDS
 
 ANY = object()
 
@@ -11,6 +15,22 @@ class Maybe:
 
     def __init__(self, shape):
         self.shape = shape
+
+
+class Choice:
+    """One of a few values, each of its own type (null, a string or a number)."""
+
+    def __init__(self, *values):
+        self.values = values
+
+
+class Either:
+    """One of two shapes, the first for an object that holds the key and the second for any other value."""
+
+    def __init__(self, key, present, absent):
+        self.key = key
+        self.present = present
+        self.absent = absent
 
 
 class Map:
@@ -44,6 +64,13 @@ def problem(value, shape, where):
         return None
     if isinstance(shape, Maybe):
         return None if value is None else problem(value, shape.shape, where)
+    if isinstance(shape, Choice):
+        if any(type(value) is type(choice) and value == choice for choice in shape.values):
+            return None
+        return where, f"expected {' or '.join(json.dumps(choice) for choice in shape.values)}, found {found(value)}"
+    if isinstance(shape, Either):
+        chosen = shape.present if isinstance(value, dict) and shape.key in value else shape.absent
+        return problem(value, chosen, where)
     if isinstance(shape, type):
         if shape is float:
             fits = isinstance(value, (int, float)) and not isinstance(value, bool)
@@ -130,10 +157,16 @@ SUMMARY = Table({
     "sources": Map(SOURCE),
 })
 
+# A verification ray whose bracket missed names the end and has no error.
+VERIFICATION_ROW = Either(
+    "miss",
+    Table({"angle": float, "s_ps": float, "h_ps": float, "error_ps": Choice(None), "miss": Choice(*MISSED_ENDS)}),
+    Table({"angle": float, "s_ps": float, "h_ps": float, "error_ps": float}))
+
 GRID_POINT = Table({
     "captured": int, "i": int, "j": int, "constrained": float, "related": float,
     "contour": Maybe(SUMMARY),
-    "verification": [Table({"angle": float, "s_ps": float, "h_ps": float, "error_ps": float})],
+    "verification": [VERIFICATION_ROW],
     "written_trials": [Table({"trial": str, "s_ps": float, "h_ps": float, "passed": bool, "delay_ps": float,
                               "reference_ps": float})],
     "unconverged": str,
@@ -174,7 +207,7 @@ GATES_FILE = Table({
                        "reused_decks": int}),
     "made_under": STAMP,
     "gates": [Table({"name": str, "key": str, "figure": float, "limit": float, "unit": str, "passed": bool,
-                     "detail": str})],
+                     "detail": str, "beyond": bool})],
     "kit_rows": [(str, str, str, float, float, float)],
     "gap_rows": [Table({"arc": str, "captured": int, "table": str, "varied": str, "fixed_ps": float,
                         "needed_ps": float, "value_ps": float, "gap_ps": float, "bound_ps": float,

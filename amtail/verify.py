@@ -62,29 +62,59 @@ def clear_angles(contour, angles, clearance, step=0.02, tries=20):
     return cleared
 
 
-def contour_errors(contour, crossings):
-    """Distance of each verification crossing from the traced contour."""
-    line = geometry.polyline(contour)
-    return [(angle, s, h, geometry.distance_to_polyline((s, h), line)) for angle, s, h in crossings]
+def missed_end(result, index, end, name, angle):
+    """The end on which a verification ray missed, checked against what the deck simulated for it: a
+    failing outer end alone, or a passing outer end and then a passing inner end."""
+    searched = (Mode.OUTER_END, Mode.INNER_END, Mode.SPLIT)
+    simulated = [(e.mode, e.passed) for e in result.evaluations if e.task == index and e.mode in searched]
+    expected = {"outer": [(Mode.OUTER_END, False)],
+                "inner": [(Mode.OUTER_END, True), (Mode.INNER_END, True)]}[end]
+    if simulated != expected:
+        raise ContourError(f"{name}: verification ray {angle} missed on its {end} end, but the deck simulated "
+                           f"{[(Mode(mode).name.lower(), passed) for mode, passed in simulated]}")
+    return [e for e in result.evaluations if e.task == index and e.mode == expected[-1][0]][0]
 
 
 def verify_contour(tracer, contour, spec):
-    """Trace fresh rays from the same anchor and measure their distance from the contour."""
+    """Bisect fresh rays from the same anchor and measure the distance of each crossing from the traced
+    contour. Each bracket ends contour_ps either side of the contour, so a ray whose bracket does not
+    straddle its crossing lies further off and is reported as a miss, never widened."""
+    name = contour.arc.name
     clearance = spec["verify"]["clearance_ps"] * PS
     angles = clear_angles(contour, verification_angles(contour), clearance)
     check_clearance(contour, angles, clearance)
-    tasks = [brackets.cold_ray(angle, spec) for angle in angles]
+    tasks = [brackets.bound(contour, angle, spec["verify"]["contour_ps"] * PS) for angle in angles]
     result, _ = tracer.run(tasks, contour.s_ind, contour.h_ind)
     if result.anchor is None or not geometry.anchors_equal(result.anchor, contour.anchor):
-        raise ContourError(f"{contour.arc.name}: verification anchor differs from the search anchor")
+        raise ContourError(f"{name}: verification anchor differs from the search anchor")
+
+    # every ray gives one point or one miss
     found = {}
     for point in result.points:
-        found[tasks[point.task].angle] = (point.s_pass, point.h_pass)
-    missing = [a for a in angles if a not in found]
+        if point.task in found:
+            raise ContourError(f"{name}: verification ray {angles[point.task]} gave two points")
+        found[point.task] = point
+    both = [angles[index] for index in sorted(set(found) & set(result.misses))]
+    if both:
+        raise ContourError(f"{name}: verification rays {both} gave a point and a miss")
+    missing = [angle for index, angle in enumerate(angles) if index not in found and index not in result.misses]
     if missing:
-        raise ContourError(f"{contour.arc.name}: verification rays {missing} gave no point")
-    rows = contour_errors(contour, [(a, *found[a]) for a in angles])
-    return [{"angle": a, "s_ps": s / PS, "h_ps": h / PS, "error_ps": e / PS} for a, s, h, e in rows]
+        raise ContourError(f"{name}: verification rays {missing} gave no point")
+
+    # distance of each crossing from the traced polyline
+    line = geometry.polyline(contour)
+    rows = []
+    for index, angle in enumerate(angles):
+        if index in found:
+            s, h = found[index].s_pass, found[index].h_pass
+            error = geometry.distance_to_polyline((s, h), line)
+            rows.append({"angle": angle, "s_ps": s / PS, "h_ps": h / PS, "error_ps": error / PS})
+        else:
+            end = result.misses[index]
+            simulated = missed_end(result, index, end, name, angle)
+            rows.append({"angle": angle, "s_ps": simulated.s / PS, "h_ps": simulated.h / PS, "error_ps": None,
+                         "miss": end})
+    return rows
 
 
 def pair_trials(tracer, s_pair, h_pair, relax):

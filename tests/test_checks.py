@@ -30,11 +30,17 @@ def test_printed_figure_and_limit_compare_as_the_values_do():
     assert gates.shown(9.53, 0.05 * 190.47) == ("9.530", "9.5235")
     line = gates.Gate("g", 2.0004, 2.0, "ps", False).line()
     assert line.startswith("MISS  g: 2.0004 ps (limit 2 ps)")
+    line = gates.Gate("g", 2.0, 2.0, "ps", False, beyond=True).line()
+    assert line.startswith("MISS  g: more than 2.000 ps (limit 2 ps)")
 
 
 def decided_by_print(gate, at_least=False):
-    """The printed figure and limit alone must give the verdict."""
+    """The printed figure and limit alone must give the verdict. A figure printed as "more than" decides
+    only a miss, and only from the limit up."""
     print(gate.line())
+    if gate.beyond:
+        assert not at_least and gate.figure >= gate.limit and not gate.passed
+        return gate
     assert gate.passed == (gate.figure >= gate.limit if at_least else gate.figure <= gate.limit)
     return gate
 
@@ -61,8 +67,19 @@ def test_worst_and_median_in_both_orders():
             verify.median(values)
 
 
+def verification_rows(errors):
+    """Rows of verification rays at 0, 10, 20 degrees and on, an end name for a ray that missed."""
+    rows = []
+    for k, error in enumerate(errors):
+        row = {"angle": 10.0 * k, "s_ps": 0.0, "h_ps": 0.0, "error_ps": error}
+        if error in ("outer", "inner"):
+            row.update(error_ps=None, miss=error)
+        rows.append(row)
+    return rows
+
+
 def grid_entry(errors, trials=True):
-    rows = [{"angle": 10.0 * k, "s_ps": 0.0, "h_ps": 0.0, "error_ps": e} for k, e in enumerate(errors)]
+    rows = verification_rows(errors)
     written = [{"trial": t, "passed": trials} for t in ("pair", "setup", "hold")]
     return {"grid": [{"contour": {"arc": "a"}, "verification": rows, "written_trials": written}]}
 
@@ -81,6 +98,80 @@ def test_contour_gate_limit(spec):
     for errors in ([0.3, math.nan], [math.nan, 0.3], [0.3, None]):
         with pytest.raises(GateError, match="error_ps"):
             gates.contour_gate("c", grid_entry(errors), spec)
+
+
+def test_contour_gate_misses_on_a_ray_that_missed_its_bracket(spec):
+    limit = spec["verify"]["contour_ps"]
+    for errors in ([0.3, "outer"], ["outer", 0.3], [limit + 0.5, "inner"], ["inner", limit + 0.5]):
+        gate = decided_by_print(gates.contour_gate("c", grid_entry(errors), spec)[0])
+        assert gate.beyond and gate.figure == limit and not gate.passed
+        assert "MISS  contour a: more than 2.000 ps (limit 2 ps)" in gate.line()
+        missed = 10 * errors.index("outer" if "outer" in errors else "inner")
+        assert f"1 of 2 unseen rays missed their bracket: {missed} (" in gate.detail
+        assert f"worst measured error is {max(e for e in errors if not isinstance(e, str)):.3f} ps" in gate.detail
+
+    # every ray missed
+    gate = decided_by_print(gates.contour_gate("c", grid_entry(["inner", "outer"]), spec)[0])
+    assert "2 of 2 unseen rays missed their bracket: 0 (inner end), 10 (outer end)" in gate.detail
+
+    # a contour of its own per gate, and a ray that missed marks only its own
+    entry = grid_entry([0.3])
+    entry["grid"].append({"contour": {"arc": "b"}, "verification": verification_rows([0.2, "outer"])})
+    first, second = gates.contour_gate("c", entry, spec)
+    assert (first.passed, first.beyond, second.passed, second.beyond) == (True, False, False, True)
+
+
+@pytest.mark.parametrize("change", [{"miss": "sideways"}, {"miss": "outer", "error_ps": 0.5}, {"miss": None},
+                                    {"miss": "inner", "error_ps": math.nan}, "no error"])
+def test_contour_gate_refuses_a_garbled_miss(spec, change):
+    entry = grid_entry([0.3, "outer"])
+    row = entry["grid"][0]["verification"][1]
+    if change == "no error":
+        del row["error_ps"]
+    else:
+        row.update(change)
+    with pytest.raises(GateError, match="verification row at 10.0 degrees has the miss"):
+        gates.contour_gate("c", entry, spec)
+
+
+@pytest.mark.parametrize("row, where, reason", [
+    ({"angle": 10.0, "s_ps": 1.0, "h_ps": 2.0, "error_ps": 0.4}, None, None),
+    ({"angle": 10.0, "s_ps": 1.0, "h_ps": 2.0, "error_ps": None, "miss": "outer"}, None, None),
+    ({"angle": 10.0, "s_ps": 1.0, "h_ps": 2.0, "error_ps": None, "miss": "inner"}, None, None),
+    ({"angle": 10.0, "s_ps": 1.0, "h_ps": 2.0, "error_ps": None}, "error_ps", "expected a number, found null"),
+    ({"angle": 10.0, "s_ps": 1.0, "h_ps": 2.0, "error_ps": 0.4, "miss": "outer"}, "error_ps", "expected null"),
+    ({"angle": 10.0, "s_ps": 1.0, "h_ps": 2.0, "error_ps": None, "miss": "side"}, "miss",
+     'expected "outer" or "inner", found str'),
+    ({"angle": 10.0, "s_ps": 1.0, "h_ps": 2.0, "error_ps": None, "miss": None}, "miss", 'expected "outer"'),
+    ({"angle": 10.0, "s_ps": 1.0, "error_ps": None, "miss": "outer"}, "h_ps", "missing"),
+    ({"angle": 10.0, "s_ps": 1.0, "h_ps": 2.0, "miss": "outer"}, "error_ps", "missing"),
+    ({"angle": 10.0, "s_ps": 1.0, "h_ps": 2.0, "error_ps": None, "miss": "outer", "note": ""}, "note",
+     "unknown key")])
+def test_contour_file_takes_a_miss_row_and_refuses_a_garbled_one(row, where, reason):
+    from amtail import schema
+
+    point = {"captured": 1, "i": 0, "j": 0, "constrained": 0.0186, "related": 0.0186, "contour": None,
+             "verification": [{"angle": 5.0, "s_ps": 1.0, "h_ps": 2.0, "error_ps": 0.1}, row], "written_trials": []}
+    found = schema.problem(point, schema.GRID_POINT, "D.grid[0]")
+    print(row, found)
+    if where is None:
+        assert found is None
+    else:
+        assert found[0] == f"D.grid[0].verification[1].{where}" and found[1].startswith(reason)
+
+
+def test_gates_file_records_a_figure_given_as_more_than(spec):
+    from amtail import schema
+
+    gate = gates.contour_gate("c", grid_entry([0.3, "outer"]), spec)[0]
+    shape = schema.GATES_FILE.keys["gates"]
+    assert schema.problem([gate.__dict__], shape, "gates") is None
+    assert gate.__dict__["beyond"] is True
+    for change, reason in ((("beyond", "yes"), "expected true or false"), (("beyond", None), "expected true")):
+        assert schema.problem([dict(gate.__dict__, **dict([change]))], shape, "gates")[1].startswith(reason)
+    missing = dict(gate.__dict__)
+    del missing["beyond"]
+    assert schema.problem([missing], shape, "gates") == ("gates[0].beyond", "missing")
 
 
 def test_written_gate():
@@ -757,6 +848,35 @@ def test_kit_median_gate_at_and_past_its_limit(kit, spec):
             gates.kit_median_gate(kit, "sg13g2_dfrbp_1", "D", "CLK", broken, spec)
     with pytest.raises(GateError, match="no value for a median"):
         gates.kit_median_gate(kit, "sg13g2_dfrbp_1", "D", "CLK", {"grid": []}, spec)
+
+
+def summary_of(arc, s_ind):
+    return {"arc": arc, "points_ps": [[30.0, s_ind + 60.0, 5.0], [60.0, s_ind + 5.0, 40.0]], "s_ind_ps": s_ind,
+            "h_ind_ps": -20.0, "knee_ps": [s_ind + 20.0, 12.0], "written_angle": 45.0,
+            "written_ps": [s_ind + 21.0, 13.0], "full": True, "transients": 40, "sources": {}}
+
+
+def test_report_counts_the_missed_rays_of_each_contour(spec, tmp_path, monkeypatch):
+    print("writing a report whose contours have rays that missed their bracket")
+    identity = {"profile": "ci", "corner": "tt", "jobs": 1, "commit": "abc1234", "date": "today",
+                "ngspice": "ngspice-45", "cache": False}
+    entry = {"grid": [], "offgrid": []}
+    for captured, errors in ((1, [0.3, "outer", "inner"]), (0, [0.5, 0.2])):
+        entry["grid"].append({"captured": captured, "constrained": 0.0186, "related": 0.0186, "i": 0, "j": 0,
+                              "contour": summary_of(f"c{captured}", 110.0), "verification": verification_rows(errors)})
+    found = gates.contour_gate("c", entry, spec)
+    summary = {"identity": identity, "library": "test.lib", "gates": [g.__dict__ for g in found], "kit_rows": [],
+               "offgrid_rows": [], "sta_rows": [], "timed": {"rows": []}, "stage_seconds": {}, "wall_seconds": 1.0}
+    drawn = []
+    original = report.histogram_figure
+    monkeypatch.setattr(report, "histogram_figure", lambda path, errors, *rest: drawn.append(list(errors)) or
+                        original(path, errors, *rest))
+    text = report.write(tmp_path, {"cells": {"sg13g2_dfrbp_1": {"D": entry}}}, summary, spec).read_text()
+    assert "| contour c1 | more than 2.000 ps | 2 ps | MISS |" in text
+    assert "| contour c0 | 0.500 ps | 2 ps | pass |" in text
+    assert "| more than 2 | 2 | 40 |" in text and "| 0.500 | 0 | 40 |" in text
+    assert "2 of the 5 unseen rays missed their bracket" in text
+    assert drawn == [[0.3, 0.5, 0.2]]
 
 
 def test_report_reads_its_bounds_from_the_spec(spec, tmp_path):

@@ -5,6 +5,7 @@ import math
 
 import pytest
 
+from amtail import brackets
 from amtail import contour as contours
 from amtail import deck as decks
 from amtail import geometry
@@ -372,3 +373,274 @@ def test_deck_state_table_matches_the_python_names():
         table[word] = {int(entry.split(" ", 1)[0]): entry.split(" ", 1)[1] for entry in rest.split(", ")}
     for word, states in (("mode", decks.Mode), ("next", decks.Next)):
         assert table[word] == {state.value: state.name.lower().replace("_", " ") for state in states}, word
+
+
+def test_ray_crossing_by_hand():
+    # a chord from (1, 3) to (3, 1) between the asymptotes S = 1 and H = 1, seen from the origin
+    line = [(1.0, 100.0), (1.0, 3.0), (3.0, 1.0), (100.0, 1.0)]
+    u, alpha = geometry.ray_crossing((0.0, 0.0), 45.0, line)
+    assert (u, alpha) == pytest.approx((2 * math.sqrt(2), 90.0))
+    u, alpha = geometry.ray_crossing((0.0, 0.0), math.degrees(math.atan2(1, 2)), line)
+    assert (u, alpha) == pytest.approx((4 * math.sqrt(5) / 3, math.degrees(math.acos(1 / math.sqrt(10)))))
+
+    # along the asymptotes the ray meets the line at a shallow angle
+    u, alpha = geometry.ray_crossing((0.0, 0.0), math.degrees(math.atan(10)), line)
+    assert (u, alpha) == pytest.approx((math.sqrt(101), 90.0 - math.degrees(math.atan(10))))
+    u, alpha = geometry.ray_crossing((0.0, 0.0), 5.0, line)
+    assert (u, alpha) == pytest.approx((1 / math.sin(math.radians(5.0)), 5.0))
+
+    with pytest.raises(ContourError, match="crosses no segment"):
+        geometry.ray_crossing((0.0, 0.0), -10.0, line)
+
+
+def test_bound_bracket_ends_lie_off_the_contour_in_the_plane(spec):
+    contour = made_contour([(20, 200, -15), (45, 130, 10), (70, 103, 100)])
+    limit = spec["verify"]["contour_ps"] * PS
+    for angle in (10.0, 32.5, 57.5, 80.0):
+        task = brackets.bound(contour, angle, limit)
+        u, alpha = geometry.ray_crossing(contour.anchor, angle, geometry.polyline(contour))
+        print(f"ray {angle}: crossing {u / PS:.3f} ps along, {alpha:.2f} degrees to the contour, "
+              f"bracket {task.lo / PS:.3f} to {task.hi / PS:.3f} ps")
+        assert (task.widen, task.known, task.kind) == (0, 0, decks.FROM_ANCHOR)
+        assert task.lo == pytest.approx(u - limit / math.sin(math.radians(alpha)))
+        assert task.hi == pytest.approx(u + limit / math.sin(math.radians(alpha)))
+
+    # an inner end just short of the anchor, and just behind it
+    u, alpha = geometry.ray_crossing(contour.anchor, 45.0, geometry.polyline(contour))
+    reach = u * math.sin(math.radians(alpha))
+    assert brackets.bound(contour, 45.0, reach * (1 - 1e-6)).lo > 0
+    with pytest.raises(ContourError, match="at or behind the anchor"):
+        brackets.bound(contour, 45.0, reach * (1 + 1e-6))
+
+    # a ray that misses the contour
+    with pytest.raises(ContourError, match="crosses no segment"):
+        brackets.bound(contour, 120.0, limit)
+
+
+# Verification rays against the hyperbola
+
+# traced rays around the knee, one degree apart at 46.5 degrees
+VERIFIED = [8.0, 20.0, 35.0, 44.0, 46.0, 47.0, 49.0, 60.0, 75.0, 84.0]
+
+
+def hyperbola_independent(kit, spec):
+    """The hyperbola's independent values in ps at the deck's relaxed skew."""
+    _, relax = decks.deck_values(kit, spec, CELL, Arc(CELL, "D", 1, "tt", 0.0186, 0.0186), [decks.ray(45, 0, 1)])
+    return 100.0 + 900.0 / (relax / PS + 20.0), -20.0 + 900.0 / (relax / PS - 100.0)
+
+
+def moved(h, inside):
+    """The hyperbola's point at hold h in ps, moved inside ps along its normal towards the failing side."""
+    s = 100.0 + 900.0 / (h + 20.0)
+    length = math.hypot(h + 20.0, s - 100.0)
+    return s - inside * (h + 20.0) / length, h - inside * (s - 100.0) / length
+
+
+def on_ray(anchor, angle, inside):
+    """Where a ray from the anchor (in ps) meets the hyperbola moved inside ps along its normal."""
+    low, high = -20.0 + 1e-3, 1e7
+    for _ in range(200):
+        middle = math.sqrt((low + 20.0) * (high + 20.0)) - 20.0
+        s, h = moved(middle, inside)
+        if math.degrees(math.atan2(h - anchor[1], s - anchor[0])) < angle:
+            low = middle
+        else:
+            high = middle
+    return moved(low, inside)
+
+
+def traced_hyperbola(kit, spec, angles, inside):
+    """A traced contour with one point on each ray, on the hyperbola moved inside ps along its normal,
+    and the deck's anchor for its independent values."""
+    s_ind, h_ind = hyperbola_independent(kit, spec)
+    offset = spec["contour"]["anchor_offset_ps"]
+    contour = Contour(Arc(CELL, "D", 1, "tt", 0.0186, 0.0186))
+    contour.s_ind, contour.h_ind = s_ind * PS, h_ind * PS
+    contour.anchor = (contour.s_ind - offset * PS, contour.h_ind - offset * PS)
+    anchor = (s_ind - offset, h_ind - offset)
+    for angle in angles:
+        s, h = on_ray(anchor, angle, inside)
+        contour.rays[angle] = (0.0, 1.0, s * PS, h * PS, 10)
+    return contour
+
+
+def ray_crossing_of_hyperbola(anchor, angle):
+    """Distance in ps from the anchor to the hyperbola along a ray, from the quadratic worked by hand."""
+    cs, ch = math.cos(math.radians(angle)), math.sin(math.radians(angle))
+    a0, b0 = anchor[0] - 100.0, anchor[1] + 20.0
+    a, b, c = cs * ch, a0 * ch + b0 * cs, a0 * b0 - 900.0
+    return (-b + math.sqrt(b * b - 4 * a * c)) / (2 * a)
+
+
+@pytest.mark.parametrize("inside", [2.1, 1.9])
+def test_verification_ray_just_past_the_limit_misses(kit, spec, tmp_path, inside):
+    print(f"verifying a traced hyperbola moved {inside} ps inside the direct one")
+    from amtail import gates, verify
+
+    contour = traced_hyperbola(kit, spec, VERIFIED, inside)
+    runner = tracer(kit, spec, tmp_path, HYPERBOLA)
+    rows = verify.verify_contour(runner, contour, spec)
+    for row in rows:
+        print(row)
+    near = {row["angle"]: row for row in rows if 44.0 < row["angle"] < 49.0}
+    assert sorted(near) == [45.0, 46.5, 48.0]
+    limit = spec["verify"]["contour_ps"]
+    tolerance = spec["contour"]["tolerance_ps"]
+    gate = gates.contour_gate("c", {"grid": [{"contour": {"arc": "a"}, "verification": rows}]}, spec)[0]
+    print(gate.line())
+    if inside > limit:
+        assert [row["miss"] for row in near.values()] == ["outer"] * 3
+        assert all(row["error_ps"] is None for row in near.values())
+        assert not gate.passed and gate.beyond and gate.figure == limit
+        assert "more than 2.000 ps (limit 2 ps)" in gate.line()
+        assert "45 (outer end), 46.5 (outer end), 48 (outer end)" in gate.line()
+    else:
+        # one degree apart, the chord lies less than 0.01 ps off the moved hyperbola
+        assert all("miss" not in row for row in rows)
+        assert inside - 0.02 <= near[46.5]["error_ps"] <= inside + math.sqrt(2) * tolerance
+        worst = max(row["error_ps"] for row in rows)
+        assert gate.passed and not gate.beyond and gate.figure == worst <= limit
+
+        # the gate reports the worse of two rays in both orders
+        low = min(rows, key=lambda row: row["error_ps"])
+        for pair in ([near[46.5], low], [low, near[46.5]]):
+            gate = gates.contour_gate("c", {"grid": [{"contour": {"arc": "a"}, "verification": pair}]}, spec)[0]
+            assert gate.figure == near[46.5]["error_ps"] > low["error_ps"]
+
+
+def test_outer_ray_at_a_shallow_angle_keeps_its_bracket(kit, spec, tmp_path):
+    from amtail import verify
+
+    # The outermost traced ray lies at 78.8 degrees, so the last verification ray runs at 84.4 degrees,
+    # 5.6 degrees off the line that continues the contour to its setup asymptote. That line is placed
+    # 0.25 ps in setup inside the hyperbola where the 84.4 degree ray crosses it.
+    angles = [8.0, 20.0, 35.0, 44.0, 46.0, 47.0, 49.0, 60.0, 70.0, 78.8]
+    contour = traced_hyperbola(kit, spec, angles, 0.5)
+    anchor = tuple(x / PS for x in contour.anchor)
+    theta = math.radians(84.4)
+    crossing = anchor[0] + ray_crossing_of_hyperbola(anchor, 84.4) * math.cos(theta)
+    outer = math.radians(78.8)
+    u = (crossing - 0.25 - anchor[0]) / math.cos(outer)
+    contour.rays[78.8] = (0.0, 1.0, (crossing - 0.25) * PS, (anchor[1] + u * math.sin(outer)) * PS, 10)
+
+    runner = tracer(kit, spec, tmp_path / "bound", HYPERBOLA)
+    rows = {row["angle"]: row for row in verify.verify_contour(runner, contour, spec)}
+    print(rows[84.4])
+    assert "miss" not in rows[84.4]
+    assert rows[84.4]["error_ps"] == pytest.approx(0.25, abs=0.015)
+
+    # 2 ps either side along the ray would lie only 0.2 ps in setup from the line, so its outer end fails
+    limit = spec["verify"]["contour_ps"] * PS
+    found, _ = geometry.ray_crossing(contour.anchor, 84.4, geometry.polyline(contour))
+    assert limit * math.cos(theta) < 0.25 * PS
+    plain = tracer(kit, spec, tmp_path / "plain", HYPERBOLA)
+    result, _ = plain.run([decks.ray(84.4, found - limit, found + limit, widen=0)], contour.s_ind, contour.h_ind)
+    assert result.misses == {0: "outer"} and not result.points
+
+
+@pytest.mark.parametrize("inside, end", [(2.1, "outer"), (-2.1, "inner")])
+def test_miss_task_is_never_widened(kit, spec, tmp_path, inside, end):
+    contour = traced_hyperbola(kit, spec, [44.0, 46.0, 47.0, 49.0], inside)
+    task = brackets.bound(contour, 46.5, spec["verify"]["contour_ps"] * PS)
+    result, _ = tracer(kit, spec, tmp_path, HYPERBOLA).run([task], contour.s_ind, contour.h_ind)
+    searched = (decks.Mode.OUTER_END, decks.Mode.INNER_END, decks.Mode.SPLIT)
+    simulated = [e for e in result.evaluations if e.task == 0 and e.mode in searched]
+    for e in simulated:
+        print(f"{decks.Mode(e.mode).name}: ({e.s / PS:.3f}, {e.h / PS:.3f}) ps, passed {e.passed}")
+    assert result.misses == {0: end} and not result.points
+    ends = {"outer": [(decks.Mode.OUTER_END, task.hi, False)],
+            "inner": [(decks.Mode.OUTER_END, task.hi, True), (decks.Mode.INNER_END, task.lo, True)]}[end]
+    assert len(simulated) == len(ends)
+    for e, (mode, u, passed) in zip(simulated, ends):
+        assert (e.mode, e.passed) == (mode, passed)
+        assert e.s == pytest.approx(contour.anchor[0] + u * task.ds, abs=2e-18)
+        assert e.h == pytest.approx(contour.anchor[1] + u * task.dh, abs=2e-18)
+
+
+def test_garbled_miss_lines_fail():
+    good = ["EVAL 0 0 0 1 0.5 1 0.5 200 0.1 1.2 1 0", "REF 200 0.1", "DONE 1"]
+    assert decks.parse_contour(good[:2] + ["MISS 0 inner", "MISS 1 outer"] + good[2:], "test").misses == {
+        0: "inner", 1: "outer"}
+    for line in ("MISS 0 sideways", "MISS 0 1", "MISS 0", "MISS 0 outer 1", "MISS x outer"):
+        with pytest.raises(NgspiceError, match="cannot read line"):
+            decks.parse_contour(good[:2] + [line] + good[2:], "test")
+    with pytest.raises(NgspiceError, match="second miss of a task"):
+        decks.parse_contour(good[:2] + ["MISS 0 outer", "MISS 0 inner"] + good[2:], "test")
+
+
+@pytest.mark.parametrize("change, error, message", [
+    ("drop", ContourError, r"verification rays \[46.5\] gave no point"),
+    ("both", ContourError, r"verification rays \[4.0\] gave a point and a miss"),
+    ("swap", ContourError, "verification ray 46.5 missed on its inner end, but the deck simulated"),
+    ("garble", NgspiceError, "cannot read line 'MISS 5 outward'")])
+def test_missing_or_garbled_verification_lines_fail(kit, spec, tmp_path, monkeypatch, change, error, message):
+    from amtail import verify
+
+    # rays 45, 46.5 and 48 (tasks 4 to 6) miss on their outer ends, and every other ray is decided
+    contour = traced_hyperbola(kit, spec, VERIFIED, 2.1)
+    parse = decks.parse_contour
+
+    def altered(lines, source):
+        lines = list(lines)
+        index = lines.index("MISS 5 outer")
+        if change == "drop":
+            del lines[index]
+        elif change == "both":
+            lines.insert(index, "MISS 0 outer")
+        elif change == "swap":
+            lines[index] = "MISS 5 inner"
+        elif change == "garble":
+            lines[index] = "MISS 5 outward"
+        return parse(lines, source)
+
+    monkeypatch.setattr(decks, "parse_contour", altered)
+    print(f"verification lines with the change {change!r}")
+    with pytest.raises(error, match=message):
+        verify.verify_contour(tracer(kit, spec, tmp_path, HYPERBOLA), contour, spec)
+
+
+@pytest.mark.parametrize("line, message", [("MISS 0 outer", "task 0 reports a missed outer end, but it may widen"),
+                                           ("MISS 3 inner", "task 3 reports a missed inner end, but the deck has "
+                                                            "no task 3")])
+def test_miss_of_a_task_that_widens_fails(kit, spec, tmp_path, monkeypatch, line, message):
+    parse = decks.parse_contour
+    monkeypatch.setattr(decks, "parse_contour", lambda lines, source: parse(list(lines[:-1]) + [line, lines[-1]],
+                                                                            source))
+    runner = tracer(kit, spec, tmp_path, HYPERBOLA)
+    print(f"a cold ray with the added line {line!r}")
+    with pytest.raises(ContourError, match=message):
+        runner.run([brackets.cold_ray(45.0, spec)], 101 * PS, -19 * PS)
+
+
+def test_verification_rays_clear_every_simulated_end(kit, spec, tmp_path):
+    from amtail import gates, verify
+
+    print("tracing the hyperbola, then verifying it along rays clear of every bracket end")
+    runner = tracer(kit, spec, tmp_path, HYPERBOLA)
+    contour = runner.trace_whole()
+    clearance = spec["verify"]["clearance_ps"] * PS
+    angles = verify.clear_angles(contour, verify.verification_angles(contour), clearance)
+
+    # every simulated bracket end of the search, the reference and the shared anchor aside
+    searched = (decks.Mode.OUTER_END, decks.Mode.INNER_END, decks.Mode.SPLIT)
+    ends = [e for e in contour.evaluations if e.mode in searched]
+    others = [e for e in contour.evaluations if e.mode not in searched]
+    assert ends and {e.mode for e in others} <= {decks.Mode.REFERENCE, decks.Mode.ANCHOR}
+    nearest = float("inf")
+    for angle in angles:
+        ds, dh = math.cos(math.radians(angle)), math.sin(math.radians(angle))
+        for e in ends:
+            vs, vh = e.s - contour.anchor[0], e.h - contour.anchor[1]
+            gap = math.hypot(vs, vh) if vs * ds + vh * dh < 0 else abs(vs * dh - vh * ds)
+            assert gap >= clearance, f"{decks.Mode(e.mode).name} ({e.s / PS}, {e.h / PS}) ps lies on ray {angle}"
+            nearest = min(nearest, gap)
+    print(f"{len(ends)} bracket ends, nearest {nearest / PS:.3f} ps from one of {len(angles)} verification rays")
+
+    # the traced contour passes its own verification, each ray from its two ends
+    before = len(contour.evaluations)
+    rows = verify.verify_contour(runner, contour, spec)
+    spent = [e for e in contour.evaluations[before:] if e.mode in searched]
+    print(f"{len(spent)} transients for {len(rows)} verification rays, worst error "
+          f"{max(r['error_ps'] for r in rows):.3f} ps")
+    assert all("miss" not in row for row in rows) and len(rows) == len(angles)
+    assert gates.contour_gate("c", {"grid": [{"contour": {"arc": "a"}, "verification": rows}]}, spec)[0].passed

@@ -34,6 +34,7 @@ def test_fastest_point_is_traced_through_its_dip():
     assert dip, "the contour of the fastest point should dip below S_ind"
     near = [r for r in fastest["verification"] if 5.0 <= r["h_ps"] <= 60.0]
     assert near, "verification rays should cross the dip"
+    assert not [r for r in near if "miss" in r], "a verification ray across the dip missed its bracket"
     assert max(r["error_ps"] for r in near) <= specs.load()["verify"]["contour_ps"]
 
 

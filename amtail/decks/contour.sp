@@ -46,7 +46,8 @@ let base = vdd*(1 - cap)
 let peak = vdd*cap
 
 * tasks: kind 0 from a fixed origin, 1 a single point, 2 from the anchor; secant 1 where the split may
-* come from the push-out of the two ends; scale 1 where the bracket was carried from another corner
+* come from the push-out of the two ends; scale 1 where the bracket was carried from another corner;
+* widen 0 where the task reports an end that misses instead of widening
 let ntask = @NTASK@
 @TASKS@
 
@@ -390,6 +391,14 @@ while running > 0 and neval < maxeval
     end
   end
 
+  * report an outer end that fails without widening
+  if mode = 1 and next < 1 and k >= 0
+    if pass < 1 and t_widen[k] < 1
+      echo "MISS $&k outer"
+      let next = 3
+    end
+  end
+
   * outer end must pass, widening outwards
   if mode = 1 and next < 1 and k >= 0
     if pass > 0
@@ -419,6 +428,14 @@ while running > 0 and neval < maxeval
       let expand = expand + 1
     end
     let next = 2
+  end
+
+  * report an inner end that passes without widening
+  if mode = 2 and next < 1
+    if pass > 0 and t_widen[k] < 1
+      echo "MISS $&k inner"
+      let next = 3
+    end
   end
 
   * inner end must fail, widening inwards
