@@ -96,7 +96,7 @@ Each gate prints one figure and one limit, and it passes when the figure is with
 
 | gate | key | figure | limit |
 |---|---|---|---|
-| traced contour against direct bisection along rays the search never used | `checks:contour` | worst distance, per contour | `contour_ps` |
+| traced contour against direct bisection along rays the search never used | `checks:contour` | worst distance, per contour, or more than `contour_ps` where a ray missed its bracket | `contour_ps` |
 | written setup and hold pair at every grid point, and each value with the other skew relaxed | `checks:written_pair` | trials that did not capture within the criterion | 0 |
 | pair that the written tables give at every off-grid check point, alone and with each skew relaxed | `checks:interpolated_pair` | trials that did not capture within the criterion | 0 |
 | written tables at every off-grid check point as a timing tool reads them: the hold needed at the written setup against the written hold, and the setup needed at the written hold against the written setup | `checks:offgrid_pair` | gap of the value nearest its bound | that value's bound |
@@ -111,6 +111,12 @@ Each gate prints one figure and one limit, and it passes when the figure is with
 | register-to-register arrival of the mapped shift register, OpenSTA against ngspice | `checks:timed_paths` | error largest in size | `tolerance_pct` of `[paths]` |
 
 Every limit is read from `spec/amtail.toml`, and one routine (`amtail/tables.py`) does the table lookup and the bound of each value for every gate. A figure that would round onto its limit is printed with more decimals, so the printed pair always gives the verdict. The simulations and the OpenSTA and Yosys runs behind the gates are in `amtail/measure.py`, and `amtail/gates.py` judges what they measured.
+
+### Unseen rays
+
+Every full contour is checked along rays midway between its traced rays and one beyond each outermost ray. A ray is turned by small steps until no bracket end that the search simulated lies within `clearance_ps` of it. Its bracket is placed around the point where it crosses the traced polyline (the traced points, continued along both asymptotes), with each end `contour_ps` from the polyline in the plane. A ray that crosses the polyline at a shallow angle, near an asymptote, therefore gets a longer bracket along the ray.
+
+Both ends are simulated first. Where the outer end fails or the inner end passes, the contour lies more than `contour_ps` off along that ray, so the deck reports the ray as missed and never widens its bracket, and the gate misses with a figure of more than `contour_ps`. Every other ray is split as in the search, and its error is the distance of its pass end from the traced polyline. The run report counts the missed rays of each contour, and its histogram shows the measured errors.
 
 ### Written margin
 
