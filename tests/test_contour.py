@@ -2,6 +2,7 @@
 
 import copy
 import math
+import re
 
 import pytest
 
@@ -644,3 +645,31 @@ def test_verification_rays_clear_every_simulated_end(kit, spec, tmp_path):
           f"{max(r['error_ps'] for r in rows):.3f} ps")
     assert all("miss" not in row for row in rows) and len(rows) == len(angles)
     assert gates.contour_gate("c", {"grid": [{"contour": {"arc": "a"}, "verification": rows}]}, spec)[0].passed
+
+
+def test_deck_saves_its_output_alone_and_stops_the_reference_after_the_data_pulse(kit, spec, tmp_path):
+    print("running the reference and one single point with the vectors and stop times shown")
+    arc = Arc(CELL, "D", 1, "tt", 0.0186, 0.0186)
+    values, _ = decks.deck_values(kit, spec, CELL, arc, [single(130 * PS, 10 * PS)])
+    text = decks.render("contour.sp", values)
+    shown = ("    tran $&tstep $&tend\n    display\n    let stop = time[length(time) - 1]\n"
+             "    echo \"STOP $&mode $&stop $&a2 $&td $&tc0 $&tc $&tlast\"\n")
+    assert text.count("    tran $&tstep $&tend\n") == 1
+    result, _, _ = ngspice.run(text.replace("    tran $&tstep $&tend\n", shown), tmp_path, kit.spiceinit,
+                               decks.CONTOUR_TAGS + ("STOP",))
+    log = (tmp_path / "ngspice.log").read_text()
+
+    # only the measured output and the time scale are kept
+    vectors = re.findall(r"^\s+(\S+)\s+: (?:voltage|current|time)", log, re.M)
+    print(f"vectors after each transient: {vectors}")
+    assert vectors == ["q", "time"] * 2
+
+    # the reference stops two steps after its data pulse, the point three reference delays after its last edge
+    step = spec["contour"]["step_ps"] * PS
+    stops = [[float(x) for x in line.split()[1:]] for line in result if line.startswith("STOP")]
+    reference = decks.parse_contour([line for line in result if not line.startswith("STOP")], "test").reference
+    assert [round(stop[0]) for stop in stops] == [0, 1]
+    for mode, stop, a2, td, tc0, tc, tlast in stops:
+        end = max(a2 + td + 2 * step, tc0 + tc) if mode == 0 else tlast + spec["contour"]["settle_delays"] * reference
+        print(f"mode {mode:.0f}: stopped at {stop / PS:.2f} ps, the rule gives {end / PS:.2f} ps")
+        assert stop == pytest.approx((math.ceil(end / step) + 0.37) * step, abs=1e-16)

@@ -11,6 +11,7 @@ VDATA data 0 pwl(0 0 1 0)
 @HELD@
 XDUT @PORTS@ @CELL@
 @LOADS@
+.save v(@OUTPUT@)
 
 .control
 set noinit
@@ -168,8 +169,13 @@ while running > 0 and neval < maxeval
   if a2 + td > tlast
     let tlast = a2 + td
   end
+  * The reference stops two steps after its data pulse ends, because the output settled long before,
+  * and never before the clock edge ends.
   if mode = 0
-    let tend = tlast + relax
+    let tend = a2 + td + 2*tstep
+    if tc0 + tc > tend
+      let tend = tc0 + tc
+    end
   else
     let tend = tlast + settle*dref
   end
