@@ -43,6 +43,13 @@ SCHEMA = {
     "grid": {
         "constraint_extra_ns": (list, 0.0, 100.0),
     },
+    "testbench": {
+        "step_ps": (float, 0.1, 50.0),
+        "clock_high_ns": (float, 0.05, 20.0),
+        "clock_low_ns": (float, 0.05, 20.0),
+        "cycles": (int, 1, 10),
+        "bracket_ps": (float, 0.01, 100.0),
+    },
     "verify": {
         "contour_ps": (float, 0.01, 100.0),
         "interp_pct": (float, 0.1, 100.0),

@@ -93,17 +93,23 @@ def plan(kit, spec, arc, setup_s, hold_s, settle_s):
     clock_fraction = decks.crossing_fraction(kit, True)
     first_fraction = decks.crossing_fraction(kit, rising)
     second_fraction = decks.crossing_fraction(kit, not rising)
-    high = contour["clock_high_ns"] * NS
-    low = contour["clock_low_ns"] * NS
+    bench = spec["testbench"]
+    high = bench["clock_high_ns"] * NS
+    low = bench["clock_low_ns"] * NS
+    period = 2 * clock_ramp + high + low
 
-    # place the preparatory cycle
-    prepare = low
-    prepare_fall_end = prepare + 2 * clock_ramp + high
+    # place the preparatory cycles
+    clock = [(0.0, 0.0)]
+    for cycle in range(bench["cycles"]):
+        rise = low + cycle * period
+        clock += [(rise, 0.0), (rise + clock_ramp, vdd), (rise + clock_ramp + high, vdd),
+                  (rise + 2 * clock_ramp + high, 0.0)]
+    prepare_end = bench["cycles"] * period
 
     # Delay the measured edge when the setup skew is long, so that the data's first ramp starts
-    # no earlier than the end of the preparatory clock cycle.
+    # no earlier than the end of the last preparatory cycle.
     lead = setup_s + first_fraction * data_ramp - clock_fraction * clock_ramp
-    clock_start = prepare_fall_end + max(low, lead)
+    clock_start = prepare_end + max(low, lead)
     clock_at = clock_start + clock_fraction * clock_ramp
 
     # place the data pulse and the window
@@ -113,14 +119,13 @@ def plan(kit, spec, arc, setup_s, hold_s, settle_s):
 
     # Stop between two points of the half-step grid, because a stop time on that grid can end
     # the run with "timestep too small".
-    step = contour["step_ps"] * PS
+    step = bench["step_ps"] * PS
     half = step / 2
     stop = (math.floor(window_end / half) + 1.5) * half
 
     base = 0.0 if rising else vdd
     peak = vdd - base
-    clock = [(0.0, 0.0), (prepare, 0.0), (prepare + clock_ramp, vdd), (prepare + clock_ramp + high, vdd),
-             (prepare_fall_end, 0.0), (clock_start, 0.0), (clock_start + clock_ramp, vdd), (stop, vdd)]
+    clock += [(clock_start, 0.0), (clock_start + clock_ramp, vdd), (stop, vdd)]
     data = [(0.0, base)] + [(time, base + swing * (peak - base)) for time, swing in corners] + [(stop, base)]
 
     first_level = level(kit, rising) * vdd
@@ -186,6 +191,7 @@ def text(kit, spec, arc, setup_s, hold_s, settle_s):
         "STEP": decks.number(timing["step"]),
         "STOP": decks.number(timing["stop"]),
         "CLOCK_LEVEL": decks.number(timing["clock_level"]),
+        "CLOCK_RISE": spec["testbench"]["cycles"] + 1,
         "CLOCK_START": decks.number(timing["clock_start"]),
         "CLOCK_AT": decks.number(timing["clock_at"]),
         "WINDOW_END": decks.number(timing["window_end"]),
@@ -250,7 +256,7 @@ def evaluate(kit, spec, arc, setup_s, hold_s, reference_s, folder, cache=None):
     fraction = spec["criterion"]["final_level_pct"] / 100.0
     opposite = 0.0 if arc.captured else vdd
     if abs(measured["before_v"] - opposite) > fraction * vdd:
-        raise ContourError(f"{source}: the preparatory cycle left the output at {measured['before_v']} V, "
+        raise ContourError(f"{source}: the preparatory cycles left the output at {measured['before_v']} V, "
                            f"not at {opposite} V")
 
     # judge the capture

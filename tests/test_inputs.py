@@ -66,6 +66,59 @@ def test_spec_errors_name_the_key(tmp_path, old, new, key):
         specs.load(edited(tmp_path, old, new))
 
 
+# key: (written value, least, greatest)
+TESTBENCH = {"step_ps": ("1.0", 0.1, 50.0), "clock_high_ns": ("0.25", 0.05, 20.0), "clock_low_ns": ("0.25", 0.05, 20.0),
+             "cycles": ("2", 1, 10), "bracket_ps": ("1.0", 0.01, 100.0)}
+PAST = {
+    "below": {"step_ps": 0.0999, "clock_high_ns": 0.0499, "clock_low_ns": 0.0499, "cycles": 0, "bracket_ps": 0.0099},
+    "above": {"step_ps": 50.01, "clock_high_ns": 20.01, "clock_low_ns": 20.01, "cycles": 11, "bracket_ps": 100.01},
+}
+
+
+def bench_edit(tmp_path, key, value):
+    written = TESTBENCH[key][0]
+    return edited(tmp_path, f"\n{key} = {written}\n", f"\n{key} = {value}\n" if value is not None else "\n")
+
+
+@pytest.mark.parametrize("key", TESTBENCH)
+@pytest.mark.parametrize("side", PAST)
+def test_testbench_key_just_past_its_range_is_refused(tmp_path, key, side):
+    value = PAST[side][key]
+    print(f"testbench.{key} = {value}", flush=True)
+    with pytest.raises(SpecError, match=rf"testbench\.{key}: {value}(\.0)? is outside"):
+        specs.load(bench_edit(tmp_path, key, value))
+
+
+@pytest.mark.parametrize("key", TESTBENCH)
+def test_testbench_key_at_its_limits_is_taken(tmp_path, key):
+    _, least, greatest = TESTBENCH[key]
+    for value in (least, greatest):
+        assert specs.load(bench_edit(tmp_path, key, value))["testbench"][key] == value
+
+
+@pytest.mark.parametrize("key", TESTBENCH)
+def test_missing_testbench_key_is_refused(tmp_path, key):
+    with pytest.raises(SpecError, match=rf"testbench\.{key}: missing"):
+        specs.load(bench_edit(tmp_path, key, None))
+
+
+@pytest.mark.parametrize("key, value", [("step_ps", '"1.0"'), ("clock_high_ns", "[0.25]"), ("clock_low_ns", "true"),
+                                        ("cycles", "2.0"), ("cycles", "true"), ("bracket_ps", '"1 ps"')])
+def test_testbench_key_of_the_wrong_type_is_refused(tmp_path, key, value):
+    with pytest.raises(SpecError, match=rf"testbench\.{key}: expected"):
+        specs.load(bench_edit(tmp_path, key, value))
+
+
+def test_spec_without_a_testbench_table_is_refused(tmp_path):
+    text = SPEC.read_text()
+    start = text.index("[testbench]")
+    end = text.index("[verify]")
+    path = tmp_path / "amtail.toml"
+    path.write_text(text[:start] + text[end:])
+    with pytest.raises(SpecError, match="testbench: expected a table"):
+        specs.load(path)
+
+
 def test_spec_limits_just_inside_pass(tmp_path):
     assert specs.load(edited(tmp_path, "split_close = 0.9", "split_close = 1.0"))["contour"]["split_close"] == 1.0
     assert specs.load(edited(tmp_path, "chord = 1.2", "chord = 0.01"))["contour"]["half_width_ps"]["chord"] == 0.01

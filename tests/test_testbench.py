@@ -70,6 +70,66 @@ def test_pwl_times_increase(kit, spec, captured, setup_ps, hold_ps, corners):
         assert 0.0 < abs(data[2][1] - base) <= vdd
 
 
+def plateaus(points, volts):
+    """Lengths of the flat stretches of a PWL waveform at one level, in order."""
+    return [t1 - t0 for (t0, v0), (t1, v1) in zip(points, points[1:]) if v0 == v1 == volts]
+
+
+def edited_bench(spec, **values):
+    changed = copy.deepcopy(spec)
+    changed["testbench"].update(values)
+    return changed
+
+
+@pytest.mark.parametrize("changes", [{}, {"step_ps": 0.5, "cycles": 3, "clock_high_ns": 0.4, "clock_low_ns": 0.3}])
+@pytest.mark.parametrize("captured", [0, 1])
+def test_deck_carries_the_step_and_the_preparatory_cycles(kit, spec, captured, changes):
+    bench_spec = edited_bench(spec, **changes)
+    bench = bench_spec["testbench"]
+    deck, timing = testbench.text(kit, bench_spec, arc(captured), 135 * PS, 2 * PS, 240 * PS)
+    vdd = timing["vdd"]
+
+    # read the step of the transient
+    tran = re.findall(r"^tran (\S+) (\S+) 0 (\S+)$", deck, re.M)
+    assert len(tran) == 1
+    step, _, largest = (float(word) for word in tran[0])
+    print(f"captured {captured}, {changes or 'the spec'}: step {step:g} s, largest step {largest:g} s", flush=True)
+    assert step == largest == pytest.approx(bench["step_ps"] * PS, rel=1e-12)
+
+    # read the clock cycles from its PWL
+    clock = pwl_points(deck, "vclock")
+    highs = plateaus(clock, vdd)
+    lows = plateaus(clock, 0.0)
+    print(f"  clock high {[f'{h / 1e-9:.4f}' for h in highs]} ns, low {[f'{w / 1e-9:.4f}' for w in lows]} ns",
+          flush=True)
+    cycles = bench["cycles"]
+    assert len(highs) == cycles + 1 and len(lows) == cycles + 1
+    assert highs[:cycles] == pytest.approx([bench["clock_high_ns"] * 1e-9] * cycles, abs=1e-15)
+    assert lows[:cycles] == pytest.approx([bench["clock_low_ns"] * 1e-9] * cycles, abs=1e-15)
+    assert lows[cycles] >= bench["clock_low_ns"] * 1e-9 - 1e-15
+    rising = crossings(clock, timing["clock_level"])[0::2]
+    assert len(rising) == cycles + 1
+    assert rising[-1] == pytest.approx(timing["clock_at"], abs=1e-15)
+    assert re.search(rf"^meas tran tclock when v\(clk\)=\S+ rise={cycles + 1}$", deck, re.M)
+
+    # Every preparatory edge must store the value opposite to the captured one, so the data stays at its
+    # base until the last cycle has ended.
+    data = pwl_points(deck, "vdata")
+    base = 0.0 if captured else vdd
+    assert all(volts == base for time, volts in data if time <= clock[4 * cycles][0])
+
+
+def test_deck_saves_only_the_measured_vectors(kit, spec):
+    deck, _ = testbench.text(kit, spec, arc(), 135 * PS, 2 * PS, 240 * PS)
+    saves = re.findall(r"^save (.*)$", deck, re.M)
+    control = deck[deck.index(".control"):]
+    print(f"saved {saves}", flush=True)
+    assert len(saves) == 1
+    assert set(saves[0].split()) == {"v(clk)", "v(d)", "v(q)"}
+    assert control.index("save ") < control.index("tran ")
+    assert set(re.findall(r"v\(\w+\)", control)) == set(saves[0].split())
+
+
 def test_runt_peaks_short_of_the_rail(kit, spec):
     deck, timing = testbench.text(kit, spec, arc(1), 20 * PS, -5 * PS, 240 * PS)
     peak = max(volts for _, volts in pwl_points(deck, "vdata"))

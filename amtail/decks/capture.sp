@@ -19,10 +19,15 @@ vdata @DATA_NODE@ 0 pwl(@DATA_PWL@)
 @HELD@
 
 .control
-tran @STEP@ @STOP@
+* keep only the measured waveforms
+save v(@CLOCK_NODE@) v(@DATA_NODE@) v(@OUTPUT_NODE@)
+
+* The step is given again as the largest internal step, because a startup file that sets
+* nostepsizelimit would otherwise let ngspice step up to a fiftieth of the run.
+tran @STEP@ @STOP@ 0 @STEP@
 
 * find the clock edge and the output around it
-meas tran tclock when v(@CLOCK_NODE@)=@CLOCK_LEVEL@ rise=2
+meas tran tclock when v(@CLOCK_NODE@)=@CLOCK_LEVEL@ rise=@CLOCK_RISE@
 meas tran qbefore find v(@OUTPUT_NODE@) at=@CLOCK_START@
 meas tran qclock find v(@OUTPUT_NODE@) at=@CLOCK_AT@
 meas tran qpeak @PEAK@ v(@OUTPUT_NODE@) from=@CLOCK_AT@ to=@WINDOW_END@
