@@ -35,3 +35,7 @@ class GateError(AmtailError):
 
 class ResultsError(AmtailError):
     pass
+
+
+class NotBracketed(ContourError):
+    """A search whose ends did not straddle the crossing within the widening limit."""

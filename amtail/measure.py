@@ -176,10 +176,9 @@ def spread_point(spec, kit, corner, cell, pin, point, folder, cache):
     brackets, _ = verify.needed_skews(tracer, [(v, f * PS, p * PS) for v, f, p in searches], half * PS)
 
     rows = []
-    for (varied, fixed, predicted), (failed, passed) in zip(searches, brackets, strict=True):
+    for (varied, fixed, _), (failed, passed) in zip(searches, brackets, strict=True):
         search = testbench.hold_at_setup if varied == "hold" else testbench.setup_at_hold
-        second = search(kit, fine, arc, fixed * PS, (predicted - half) * PS, (predicted + half) * PS,
-                        place / f"testbench_{varied}", cache)
+        second = search(kit, spec, arc, fixed * PS, passed, place / f"testbench_{varied}", cache)
         rows.append({"arc": arc.name, "captured": arc.captured, "varied": varied, "fixed_ps": fixed,
                      "contour_deck_ps": passed / PS, "testbench_ps": second["pass_ps"],
                      "difference_ps": second["pass_ps"] - passed / PS,

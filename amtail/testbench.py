@@ -6,7 +6,7 @@ from pathlib import Path
 from . import deck as decks
 from . import ngspice
 from .deck import PS
-from .errors import ContourError, NgspiceError, NotConverged
+from .errors import ContourError, NgspiceError, NotBracketed, NotConverged
 
 TEMPLATE = "capture.sp"
 TAGS = ("CAPTURE",)
@@ -20,6 +20,12 @@ MIN_GAP_S = 1e-15
 
 # The deck echoes six significant digits, so a measured skew is compared with this slack.
 SKEW_SLACK_PS = 0.01
+
+# outcomes of one transient
+IN_TIME = "in time"
+LATE = "late"
+OFF_RAIL = "off rail"
+MISSED = "missed"
 
 
 def flop(spec, arc):
@@ -230,6 +236,10 @@ def slack(value_ps):
     return SKEW_SLACK_PS + 1e-5 * abs(value_ps)
 
 
+def limit_ps(spec, reference_ps):
+    return (1 + spec["criterion"]["pushout_pct"] / 100.0) * reference_ps
+
+
 def evaluate(kit, spec, arc, setup_s, hold_s, reference_s, folder, cache=None):
     """One transient at the given skews, judged against the reference delay.
 
@@ -261,69 +271,126 @@ def evaluate(kit, spec, arc, setup_s, hold_s, reference_s, folder, cache=None):
 
     # judge the capture
     rail = vdd - opposite
-    passed = measured["crossed"] and abs(measured["final_v"] - rail) <= fraction * vdd
-    if passed and reference_s is not None:
-        limit_ps = (1 + spec["criterion"]["pushout_pct"] / 100.0) * reference_s / PS
-        passed = measured["delay_ps"] <= limit_ps
+    if not measured["crossed"]:
+        outcome = MISSED
+    elif abs(measured["final_v"] - rail) > fraction * vdd:
+        outcome = OFF_RAIL
+    elif reference_s is not None and measured["delay_ps"] > limit_ps(spec, reference_s / PS):
+        outcome = LATE
+    else:
+        outcome = IN_TIME
     return {
         "s_ps": setup_ps,
         "h_ps": hold_ps,
         "delay_ps": measured["delay_ps"] if measured["crossed"] else None,
         "final_v": measured["final_v"],
-        "passed": bool(passed),
+        "outcome": outcome,
+        "passed": outcome == IN_TIME,
         "cached": reused,
     }
 
 
 def tolerance(spec):
-    return spec["contour"]["tolerance_ps"] * PS
+    return spec["verify"]["spread_tolerance_ps"] * PS
 
 
-def bisect(passes, lo_s, hi_s, spec, label):
-    """Failing and passing ends of a bracket no wider than the tolerance, the pass end being the larger."""
+def falsi(fail, passed, weights, reference_ps, limit):
+    """Where the line through both ends' reciprocal push-out meets the limit, or None where an end does
+    not allow it.
+
+    Near the contour the push-out beyond the reference falls roughly as the inverse of the distance from a
+    pole in the skew, so its reciprocal is close to linear. The fail end must have captured late and the
+    pass end later than the reference."""
+    (fail_s, fail_run), (pass_s, pass_run) = fail, passed
+    if fail_run["outcome"] != LATE or pass_run["outcome"] != IN_TIME or not pass_run["delay_ps"] > reference_ps:
+        return None
+
+    def distance(run):
+        return 1 / (limit - reference_ps) - 1 / (run["delay_ps"] - reference_ps)
+
+    # the fail end lies above zero and the pass end at or below it
+    fail_value = distance(fail_run) * weights[0]
+    pass_value = distance(pass_run) * weights[1]
+    return (fail_s * pass_value - pass_s * fail_value) / (pass_value - fail_value)
+
+
+def split(fail, passed, weights, reference_ps, limit, spec):
+    """The next trial inside a bracket, and whether it came from the push-out or is the midpoint."""
     contour = spec["contour"]
-    if not hi_s > lo_s:
-        raise ContourError(f"{label}: bracket [{lo_s / PS:g}, {hi_s / PS:g}] ps is empty")
-    lo, hi = lo_s, hi_s
+    fail_s, pass_s = fail[0], passed[0]
+    trial = falsi(fail, passed, weights, reference_ps, limit)
+    if trial is None:
+        return (fail_s + pass_s) / 2, False
 
-    # widen outwards until the upper end passes
+    # keep the trial inside the bracket
+    clamp = min(contour["split_clamp"] * tolerance(spec), (pass_s - fail_s) / 2)
+    trial = min(max(trial, fail_s + clamp), pass_s - clamp)
+
+    # A trial close to the pass end moves in to where a failure closes the bracket. Near the fail end it
+    # stays at the clamp, because a pass there would be returned beyond the crossing.
+    close = contour["split_close"] * tolerance(spec)
+    if pass_s - trial < close and trial - fail_s > close:
+        trial = pass_s - close
+    return trial, True
+
+
+def narrow(judge, start_s, reference_ps, spec, label):
+    """Fail end and pass end, each a (skew, run) pair, of a bracket around start_s no wider than the
+    tolerance. The pass end is the larger skew, and judge(skew) simulates one transient."""
+    contour = spec["contour"]
+    half = spec["testbench"]["bracket_ps"] * PS
+    limit = limit_ps(spec, reference_ps)
+
+    # simulate both ends
+    low = (start_s - half, judge(start_s - half))
+    high = (start_s + half, judge(start_s + half))
+
+    # widen where the ends do not straddle the crossing
     widenings = 0
-    known_failing = False
-    while not passes(hi):
+    while low[1]["passed"] or not high[1]["passed"]:
+        if low[1]["passed"] and not high[1]["passed"]:
+            raise ContourError(f"{label}: passes at {low[0] / PS:g} ps and fails at {high[0] / PS:g} ps above it")
         if widenings == contour["max_expansions"]:
-            raise ContourError(f"{label}: no passing skew up to {hi / PS:g} ps after {widenings} widenings")
-        width = hi - lo
-        lo, hi = hi, hi + 2 * width
-        widenings += 1
-        known_failing = True
-        print(f"{label}: widened outwards to [{lo / PS:g}, {hi / PS:g}] ps", flush=True)
-
-    # widen inwards until the lower end fails
-    widenings = 0
-    while not known_failing and passes(lo):
-        if widenings == contour["max_expansions"]:
-            raise ContourError(f"{label}: no failing skew down to {lo / PS:g} ps after {widenings} widenings")
-        width = hi - lo
-        lo, hi = lo - 2 * width, lo
-        widenings += 1
-        print(f"{label}: widened inwards to [{lo / PS:g}, {hi / PS:g}] ps", flush=True)
-
-    # halve to the tolerance
-    halvings = 0
-    while hi - lo > tolerance(spec):
-        if halvings == contour["max_steps"]:
-            raise NotConverged(f"{label}: bracket [{lo / PS:g}, {hi / PS:g}] ps is still wider than "
-                               f"{contour['tolerance_ps']} ps after {halvings} halvings")
-        middle = (lo + hi) / 2
-        if passes(middle):
-            hi = middle
+            side = "failing" if low[1]["passed"] else "passing"
+            raise NotBracketed(f"{label}: no {side} skew in [{low[0] / PS:g}, {high[0] / PS:g}] ps after "
+                               f"{widenings} widenings")
+        width = high[0] - low[0]
+        if low[1]["passed"]:
+            high = low
+            low = (high[0] - 2 * width, judge(high[0] - 2 * width))
+            direction = "inwards"
         else:
-            lo = middle
-        halvings += 1
-    return lo, hi
+            low = high
+            high = (low[0] + 2 * width, judge(low[0] + 2 * width))
+            direction = "outwards"
+        widenings += 1
+        print(f"{label}: widened {direction} to [{low[0] / PS:g}, {high[0] / PS:g}] ps", flush=True)
+
+    # Close in on the crossing. The Illinois correction halves the weight of an end kept twice in a row.
+    weights = [1.0, 1.0]
+    moved = None
+    steps = 0
+    interpolated = 0
+    while high[0] - low[0] > tolerance(spec) * (1 + 1e-9):
+        if steps == contour["max_steps"]:
+            raise NotConverged(f"{label}: bracket [{low[0] / PS:g}, {high[0] / PS:g}] ps is still wider than "
+                               f"{tolerance(spec) / PS:g} ps after {steps} steps")
+        trial, interpolating = split(low, high, weights, reference_ps, limit, spec)
+        run = judge(trial)
+        if run["passed"]:
+            high = (trial, run)
+            weights = [weights[0] / 2 if moved == "pass" else weights[0], 1.0]
+            moved = "pass"
+        else:
+            low = (trial, run)
+            weights = [1.0, weights[1] / 2 if moved == "fail" else weights[1]]
+            moved = "fail"
+        steps += 1
+        interpolated += interpolating
+    return {"fail": low, "pass": high, "widenings": widenings, "steps": steps, "interpolated": interpolated}
 
 
-def search(kit, spec, arc, varied, fixed_s, lo_s, hi_s, folder, cache=None):
+def search(kit, spec, arc, varied, fixed_s, start_s, folder, cache=None):
     flop(spec, arc)
     folder = Path(folder)
     other = "setup" if varied == "hold" else "hold"
@@ -347,30 +414,35 @@ def search(kit, spec, arc, varied, fixed_s, lo_s, hi_s, folder, cache=None):
     reference_s = reference["delay_ps"] * PS
     print(f"{label}: reference delay {reference['delay_ps']:.3f} ps", flush=True)
 
-    def passes(skew_s):
+    def judge(skew_s):
         if varied == "hold":
-            return run(fixed_s, skew_s, reference_s)["passed"]
-        return run(skew_s, fixed_s, reference_s)["passed"]
+            return run(fixed_s, skew_s, reference_s)
+        return run(skew_s, fixed_s, reference_s)
 
-    fail_s, pass_s = bisect(passes, lo_s, hi_s, spec, label)
-    print(f"{label}: needs {pass_s / PS:.3f} ps, fails at {fail_s / PS:.3f} ps, "
-          f"{len(evaluations)} runs ({cached} from the cache)", flush=True)
+    found = narrow(judge, start_s, reference["delay_ps"], spec, label)
+    fail_s, pass_s = found["fail"][0], found["pass"][0]
+    print(f"{label}: needs {pass_s / PS:.3f} ps, fails at {fail_s / PS:.3f} ps, {len(evaluations)} runs "
+          f"({cached} from the cache, {found['interpolated']} of {found['steps']} splits from the push-out)",
+          flush=True)
     return {
         "varied": varied,
         "fixed_ps": fixed_s / PS,
         "fail_ps": fail_s / PS,
         "pass_ps": pass_s / PS,
         "reference_ps": reference["delay_ps"],
+        "step_ps": spec["testbench"]["step_ps"],
+        "widenings": found["widenings"],
+        "steps": found["steps"],
         "runs": len(evaluations),
         "evaluations": evaluations,
     }
 
 
-def hold_at_setup(kit, spec, arc, setup_s, lo_s, hi_s, folder, cache=None):
-    """Hold skew needed at a fixed setup skew, bisected from the bracket [lo_s, hi_s] in seconds."""
-    return search(kit, spec, arc, "hold", setup_s, lo_s, hi_s, folder, cache)
+def hold_at_setup(kit, spec, arc, setup_s, start_s, folder, cache=None):
+    """Hold skew needed at a fixed setup skew, searched from bracket_ps either side of start_s in seconds."""
+    return search(kit, spec, arc, "hold", setup_s, start_s, folder, cache)
 
 
-def setup_at_hold(kit, spec, arc, hold_s, lo_s, hi_s, folder, cache=None):
-    """Setup skew needed at a fixed hold skew, bisected from the bracket [lo_s, hi_s] in seconds."""
-    return search(kit, spec, arc, "setup", hold_s, lo_s, hi_s, folder, cache)
+def setup_at_hold(kit, spec, arc, hold_s, start_s, folder, cache=None):
+    """Setup skew needed at a fixed hold skew, searched from bracket_ps either side of start_s in seconds."""
+    return search(kit, spec, arc, "setup", hold_s, start_s, folder, cache)
