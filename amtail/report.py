@@ -210,7 +210,8 @@ def write(folder, results, summary, spec):
     lines += ["", "## Spread between two testbenches", "",
               "At the testbench points of the profile, the hold needed at the written setup and the setup needed "
               "at the written hold are found twice: by the contour deck, and by the second testbench, a deck of "
-              "its own with fixed sources for every transient and a bisection driven from Python. Both bracket "
+              "its own with fixed sources for every transient, a search driven from Python and a time step of "
+              f"{spec['testbench']['step_ps']:g} ps. Both bracket "
               f"the value to {spec['verify']['spread_tolerance_ps']:g} ps. The worst difference is the corner's "
               f"measured spread, which the spec's {spread} ps must cover.", ""]
     lines += table(["arc", "needed", "at (ps)", "contour deck (ps)", "second testbench (ps)", "difference (ps)",
