@@ -18,6 +18,11 @@ NS = 1e-9
 # twelve digits. A merged corner moves the waveform by less than a femtosecond, near a rail only.
 MIN_GAP_S = 1e-15
 
+# Keep the largest internal step this fraction below the step. Breakpoints an exact multiple of half a
+# step apart, as the relaxed skews of a reference give, otherwise end the transient with "timestep too
+# small" (5 of 12 such decks at 1 ps, none at 0.999 ps).
+MAX_STEP_SHORTFALL = 1e-3
+
 # The deck echoes six significant digits, so a measured skew is compared with this slack.
 SKEW_SLACK_PS = 0.01
 
@@ -195,6 +200,7 @@ def text(kit, spec, arc, setup_s, hold_s, settle_s):
         "CLOCK_PWL": pwl(timing["clock"], source),
         "DATA_PWL": pwl(timing["data"], source),
         "STEP": decks.number(timing["step"]),
+        "MAX_STEP": decks.number(timing["step"] * (1 - MAX_STEP_SHORTFALL)),
         "STOP": decks.number(timing["stop"]),
         "CLOCK_LEVEL": decks.number(timing["clock_level"]),
         "CLOCK_RISE": spec["testbench"]["cycles"] + 1,

@@ -6,6 +6,7 @@ import re
 
 import pytest
 
+from amtail import deck as decks
 from amtail import ngspice
 from amtail import testbench
 from amtail.contour import Arc
@@ -95,7 +96,8 @@ def test_deck_carries_the_step_and_the_preparatory_cycles(kit, spec, captured, c
     assert len(tran) == 1
     step, _, largest = (float(word) for word in tran[0])
     print(f"captured {captured}, {changes or 'the spec'}: step {step:g} s, largest step {largest:g} s", flush=True)
-    assert step == largest == pytest.approx(bench["step_ps"] * PS, rel=1e-12)
+    assert step == pytest.approx(bench["step_ps"] * PS, rel=1e-12)
+    assert largest == pytest.approx(step * (1 - testbench.MAX_STEP_SHORTFALL), rel=1e-12)
 
     # read the clock cycles from its PWL
     clock = pwl_points(deck, "vclock")
@@ -545,3 +547,16 @@ def test_spread_point_starts_each_search_at_the_contour_deck_answer(kit, spec, m
         assert row["difference_ps"] == pytest.approx(0.05)
         assert row["bracket_ps"] == pytest.approx(0.01)
         assert row["testbench_runs"] == 6
+
+
+@pytest.mark.flow
+def test_reference_with_breakpoints_on_the_half_step_grid_runs(kit, spec, tmp_path):
+    # The relaxed reference of captured 1 at 0.174 ns data and 0.0186 ns clock transition puts the data's
+    # falling edge 1129.5 ps after the clock edge ends. With the largest step equal to the 1 ps step it
+    # ended with "timestep too small" in the CI profile's flow run.
+    arc = Arc("sg13g2_dfrbp_1", "D", 1, "tt", 0.174, 0.0186)
+    relaxed = max(decks.ramps(kit, arc.related), decks.ramps(kit, arc.constrained)) + spec["contour"]["relax_ns"] * 1e-9
+    print(f"reference of {arc.name} at {relaxed / PS:g} ps setup and hold", flush=True)
+    result = testbench.evaluate(kit, spec, arc, relaxed, relaxed, None, tmp_path)
+    print(f"delay {result['delay_ps']:.3f} ps, {result['outcome']}", flush=True)
+    assert result["passed"] and 200.0 < result["delay_ps"] < 300.0

@@ -22,9 +22,9 @@ vdata @DATA_NODE@ 0 pwl(@DATA_PWL@)
 * keep only the measured waveforms
 save v(@CLOCK_NODE@) v(@DATA_NODE@) v(@OUTPUT_NODE@)
 
-* The step is given again as the largest internal step, because a startup file that sets
+* The largest internal step is given just below the step, because a startup file that sets
 * nostepsizelimit would otherwise let ngspice step up to a fiftieth of the run.
-tran @STEP@ @STOP@ 0 @STEP@
+tran @STEP@ @STOP@ 0 @MAX_STEP@
 
 * find the clock edge and the output around it
 meas tran tclock when v(@CLOCK_NODE@)=@CLOCK_LEVEL@ rise=@CLOCK_RISE@
