@@ -82,9 +82,8 @@ CORNER = {
     "liberty": (str, None, None),
     "margin_ps": (list, 0.0, 2.0),
     "spread_ps": (float, 0.0, 10.0),
-    "testbench_clock_ns": (float, 0.05, 20.0),
 }
-CORNER_OPTIONAL = {"margin_ps", "spread_ps", "testbench_clock_ns"}
+CORNER_OPTIONAL = {"margin_ps", "spread_ps"}
 
 CELL = {
     "kind": (str, None, None),

@@ -105,9 +105,8 @@ def plan(kit, spec, arc, setup_s, hold_s, settle_s):
     first_fraction = decks.crossing_fraction(kit, rising)
     second_fraction = decks.crossing_fraction(kit, not rising)
     bench = spec["testbench"]
-    phase = spec["corner"][arc.corner].get("testbench_clock_ns")
-    high = (phase if phase is not None else bench["clock_high_ns"]) * NS
-    low = (phase if phase is not None else bench["clock_low_ns"]) * NS
+    high = bench["clock_high_ns"] * NS
+    low = bench["clock_low_ns"] * NS
     period = 2 * clock_ramp + high + low
 
     # place the preparatory cycles

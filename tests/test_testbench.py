@@ -122,26 +122,6 @@ def test_deck_carries_the_step_and_the_preparatory_cycles(kit, spec, captured, c
     assert all(volts == base for time, volts in data if time <= clock[4 * cycles][0])
 
 
-@pytest.mark.parametrize("phase", [None, 0.5])
-def test_corner_sets_its_own_preparatory_phases(spec, phase):
-    changed = copy.deepcopy(spec)
-    changed["corner"]["tt"].pop("testbench_clock_ns", None)
-    if phase is not None:
-        changed["corner"]["tt"]["testbench_clock_ns"] = phase
-    from amtail.kit import Kit
-
-    deck, timing = testbench.text(Kit(changed["corner"]["tt"]), changed, arc(1), 135 * PS, 2 * PS, 240 * PS)
-    clock = pwl_points(deck, "vclock")
-    cycles = changed["testbench"]["cycles"]
-    highs = plateaus(clock, timing["vdd"])[:cycles]
-    lows = plateaus(clock, 0.0)[:cycles]
-    print(f"corner phase {phase}: clock high {highs}, low {lows}", flush=True)
-    high = phase if phase is not None else changed["testbench"]["clock_high_ns"]
-    low = phase if phase is not None else changed["testbench"]["clock_low_ns"]
-    assert highs == pytest.approx([high * 1e-9] * cycles, abs=1e-15)
-    assert lows == pytest.approx([low * 1e-9] * cycles, abs=1e-15)
-
-
 def test_deck_saves_only_the_measured_vectors(kit, spec):
     deck, _ = testbench.text(kit, spec, arc(), 135 * PS, 2 * PS, 240 * PS)
     saves = re.findall(r"^save (.*)$", deck, re.M)
