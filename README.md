@@ -140,7 +140,7 @@ The margin is part of the written value, so it counts against the accuracy bound
 
 The spread is measured at every corner with a second testbench (`amtail/decks/capture.sp`), written apart from the contour deck. It drives fixed sources for every transient, measures with its own statements and is searched from Python. At the profile's `testbench_points` (CI: four grid points per captured value, the fastest and the slowest among them) both testbenches find the hold needed at the written setup and the setup needed at the written hold, each bracketed to `spread_tolerance_ps`, and the worst difference must stay within the corner's `spread_ps`.
 
-The second testbench is set by the `[testbench]` table of the spec. It runs at a 1 ps time step (`step_ps`), and the measured clock edge follows two preparatory cycles (`cycles`) of 0.25 ns high and 0.25 ns low, each of which stores the value opposite to the captured one. The spread therefore also holds the error of the contour deck's 5 ps step and of the state that the contour deck's single preparatory cycle leaves on the floating nodes inside the cell. Only the clock, data and output waveforms are saved. Each search starts `bracket_ps` either side of the contour deck's answer, simulates both ends, and widens as the contour search does where they do not straddle the crossing. It then splits by regula falsi on the reciprocal push-out with the Illinois correction, clamped and closed as in the contour search, and falls back to the midpoint where an end did not capture in time on its final level. A search typically takes six transients, the reference included.
+The second testbench is set by the `[testbench]` table of the spec. It runs at a 1 ps time step (`step_ps`), and the measured clock edge follows two preparatory cycles (`cycles`) of 0.5 ns high and 0.5 ns low, each of which stores the value opposite to the captured one. Shorter phases are not used, because at 0.25 ns the cell had not settled between edges at the CI load, and the needed skews then followed the clock period rather than the testbench (see the spec's comment). The spread therefore also holds the error of the contour deck's 5 ps step and of the state that the contour deck's single preparatory cycle leaves on the floating nodes inside the cell. Only the clock, data and output waveforms are saved. Each search starts `bracket_ps` either side of the contour deck's answer, simulates both ends, and widens as the contour search does where they do not straddle the crossing. It then splits by regula falsi on the reciprocal push-out with the Illinois correction, clamped and closed as in the contour search, and falls back to the midpoint where an end did not capture in time on its final level. A search typically takes six transients, the reference included.
 
 You can read the written tables of the last run at any point inside the grid with `amtail probe --corner CORNER --point CAPTURED X Y`, or at points drawn from a seed with `--draw N --seed S`. The probe prints both fixed-skew gaps of each point and is a score, never a gate.
 
