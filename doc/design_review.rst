@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and were given only the requirements and the plan. Findings R1 to R13 come from that review and from a probe made while the plan was fixed. Findings S1 to S5 come from a second reading of the plan and the specification. Findings F1 to F5 were found in the first CI-profile runs of this project. Finding F5 changed the plan, and the change was reviewed once more by one reviewer who was given only the requirements, the plan and the change. That review gave findings C1 to C8. Findings I1 to I4 come from the review of the first landing, which ran ``.ci/run`` on a clean clone, bisected the contour with a separate testbench at skews the flow chose and read the code. Findings D4 and D5 come from the review of the plan's changes after the first landing, and F6 from a probe run of this project. Findings B1 to B11 come from trying the first landing with bad input and faults on a cut-down spec (a 2 x 2 constraint grid and one full contour). Findings D1 to D3 are the plan's own findings on the cheaper search and the three corners, as built. Findings P1 to P9 come from building them: P1 to P3 from runs of this project, and P4 to P9 from the review of the change by one reviewer who was given only the requirements, the plan and the change. Finding G1 comes from the review of the changes after the third landing, and W1 to W9 from building its repair in runs and tests of this project. The repair was then given, with the requirements and the plan, to one reviewer who had no part in it, which gave findings V1 to V8. Findings K1 to K8 are the eight cases of the repair of stored results and spec values, tried on a clone with stored results made by the test suite's helpers, K9 to K12 were found while building that repair, K13 to K21 by a probe of the built repair with further bad input, which ran no ngspice job of the kit, and K22 from reading the spec checks afterwards. Findings L1 to L10 were found while the simulations were moved out of the gates and every gate was made to pass on the figure and limit it prints. Finding G4 of the plan's review is built by the cheaper search by differences, M1 to M10 were found while building it and the contour module's split, and L11 was found while moving the gates. The built change was then given, with the requirements and the plan, to one reviewer who had no part in it, which gave findings N1 to N8. The run history at the end names every run that a figure comes from. Where the covering test belongs to a part that is not built yet, the row says so, and the part stands on the pending list (``signoff/pending``).
+The plan was reviewed before any design work by reviewers who had no part in it and were given only the requirements and the plan. Findings R1 to R13 come from that review and from a probe made while the plan was fixed. Findings S1 to S5 come from a second reading of the plan and the specification. Findings F1 to F5 were found in the first CI-profile runs of this project. Finding F5 changed the plan, and the change was reviewed once more by one reviewer who was given only the requirements, the plan and the change. That review gave findings C1 to C8. Findings I1 to I4 come from the review of the first landing, which ran ``.ci/run`` on a clean clone, bisected the contour with a separate testbench at skews the flow chose and read the code. Findings D4 and D5 come from the review of the plan's changes after the first landing, and F6 from a probe run of this project. Findings B1 to B11 come from trying the first landing with bad input and faults on a cut-down spec (a 2 x 2 constraint grid and one full contour). Findings D1 to D3 are the plan's own findings on the cheaper search and the three corners, as built. Findings P1 to P9 come from building them: P1 to P3 from runs of this project, and P4 to P9 from the review of the change by one reviewer who was given only the requirements, the plan and the change. Finding G1 comes from the review of the changes after the third landing, and W1 to W9 from building its repair in runs and tests of this project. The repair was then given, with the requirements and the plan, to one reviewer who had no part in it, which gave findings V1 to V8. Findings K1 to K8 are the eight cases of the repair of stored results and spec values, tried on a clone with stored results made by the test suite's helpers, K9 to K12 were found while building that repair, K13 to K21 by a probe of the built repair with further bad input, which ran no ngspice job of the kit, and K22 from reading the spec checks afterwards. Findings L1 to L10 were found while the simulations were moved out of the gates and every gate was made to pass on the figure and limit it prints. Finding G4 of the plan's review is built by the cheaper search by differences, M1 to M10 were found while building it and the contour module's split, and L11 was found while moving the gates. The built change was then given, with the requirements and the plan, to one reviewer who had no part in it, which gave findings N1 to N8. Findings H1 to H5 come from the review of the plan's changes after the sixth landing, and are built by the repair of the CI budget. T1 to T7 were found while building that repair, in runs and tests of this project. The run history at the end names every run that a figure comes from. Where the covering test belongs to a part that is not built yet, the row says so, and the part stands on the pending list (``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -672,6 +672,67 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - medium
      - None in this change. A later corner's point could start once tt's same point and predecessor are done, as the plan allows, which needs the corners in one job graph. The transients figure states its scope in every report, and the two-core CI time is measured in ``reports/budget.md``.
      - The CI run of commit 0ea22f4.
+
+   * - H1
+     - By the plan's own figures CI did not fit: 11401 ngspice CPU s took 5981 s on two cores, and the 1 ps testbench would add about 1560 CPU s.
+     - high
+     - Verification rays start from the bound around the traced crossing, the contour deck saves only its output and stops the reference after its data pulse, the corners run side by side on one pool, ss and ff run a 2 x 2 sample, and the 1 ps testbench starts 1 ps either side of the contour deck's value.
+     - The uncached ``.ci/run`` on all cores and on two, in ``reports/budget.md``.
+   * - H2
+     - The 1 ps step and a history of its own move the needed skews by up to 0.19 ps each, while the ss margin budget stood at 1.992 of 2 ps.
+     - high
+     - The second testbench runs at a 1 ps step after two cycles of its own, at four grid points per captured value at every corner, and each corner's spread and margins are set from it by the spec's rule.
+     - The spread and margin gates of every corner in the CI run; ``tests/test_testbench.py::test_half_step_agrees_with_the_testbench_step`` and ``test_contour_deck_step_gives_another_answer``.
+   * - H3
+     - Cutting ss to the grid's first interval would have replaced the cases where ss failed earlier with an interval that passes.
+     - high
+     - ss runs data 0.0381 to 0.0576 ns and clock 0.0576 to 0.0966 ns as a 2 x 2 table, with the drawn point 0.0538 / 0.0736 ns and the interval's middle as off-grid points, and ff the first interval.
+     - The off-grid gates at ss of the CI run.
+   * - H4
+     - A verification bracket of 2 ps along a ray near an asymptote lies only 2 sin(alpha) from the contour, so a contour within bound would have missed.
+     - medium
+     - Each end lies ``contour_ps`` / sin(alpha) along the ray, and a ray whose ends do not straddle its crossing is a miss printed as more than ``contour_ps``, never widened.
+     - ``tests/test_contour.py::test_verification_ray_just_past_the_limit_misses`` (2.1 ps misses, 1.9 ps passes) and ``test_outer_ray_at_a_shallow_angle_keeps_its_bracket`` (84.4 degrees).
+   * - H5
+     - The rule that no evaluated point lies on a verification ray fails on every ray, because every ray leaves the simulated anchor.
+     - low
+     - The rule applies to the search's simulated bracket ends, the shared anchor aside.
+     - ``tests/test_contour.py::test_verification_rays_clear_every_simulated_end``.
+   * - T1
+     - At a 1 ps largest step, a reference whose breakpoints lie an exact multiple of half a step apart ended with "timestep too small" (5 of 12 such decks, and the tt testbench of the flow run of commit 7901ce8).
+     - high
+     - The second testbench's largest internal step is a thousandth below its step. None of the 12 decks failed then, and every testbench deck of the later flow runs ran.
+     - ``tests/test_testbench.py::test_reference_with_breakpoints_on_the_half_step_grid_runs``, which fails without the fix.
+   * - T2
+     - With the plan's 0.25 ns preparatory phases the cell had not settled between edges at the CI load, so the needed hold moved by -1.14 ps at tt and +7.08 ps at ss against the contour deck, where 0.5 ns phases move it by 0.02 to 0.33 ps.
+     - high
+     - The second testbench's two cycles are 0.5 ns high and low, which differ from the contour deck's one cycle but keep the clock period clear of the cell's settling time.
+     - The spread gate of every corner in the CI run, and the flow runs of commits 4f69f88 and 731c598.
+   * - T3
+     - Two preparatory cycles do not bring the cell to a steady state: at tt the needed hold of captured 0 at 135 ps setup moved 0.17 ps between two and six 0.25 ns cycles, and 0.05 to 0.07 ps at 0.174 / 0.0186 ns.
+     - medium
+     - None in this change. The spread holds what two cycles show, and the rest stands on the pending list as ``spread:history``.
+     - Runs of the second testbench on its own at 1, 2, 3, 4 and 6 cycles.
+   * - T4
+     - The contour deck renders its transient with no largest step, so ngspice takes the 5 ps step and carries the breakpoint hazard of T1 at five times the grid.
+     - low
+     - None. No contour deck failed in the runs of this repair or before it, and a failure stops the run with the deck named.
+     - Every flow and CI run.
+   * - T5
+     - A verification ray whose direct crossing lies just inside the outer end passes on an error equal to ``contour_ps`` within print rounding, so a decided ray can sit on the limit.
+     - low
+     - None. The gate passes on exactly the figure it prints, and the measured errors of the CI contours are 0.1 to 0.6 ps.
+     - ``tests/test_contour.py::test_verification_ray_just_past_the_limit_misses`` at 1.9 ps.
+   * - T6
+     - The drawn point of the review of commit 6fe5247 (ss, captured 0, 0.1006 / 0.054 ns) lies outside the grid of the ss CI sample, so no probe of the CI library reaches it.
+     - medium
+     - None in this change. The point stands on the pending list until a profile whose ss grid holds it is run.
+     - None yet.
+   * - T7
+     - The search's bracket ends of a verification ray are judged against the line of the crossed segment, while the error is the distance to the whole polyline, and the two differ near a vertex.
+     - low
+     - None. The verification rays lie midway between traced rays, away from the vertices.
+     - ``tests/test_contour.py::test_bound_bracket_ends_lie_off_the_contour_in_the_plane``.
 
 Run history
 -----------
