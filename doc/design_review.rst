@@ -681,7 +681,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - H2
      - The 1 ps step and a history of its own move the needed skews by up to 0.19 ps each, while the ss margin budget stood at 1.992 of 2 ps.
      - high
-     - The second testbench runs at a 1 ps step after two cycles of its own, at four grid points per captured value at every corner, and each corner's spread and margins are set from it by the spec's rule.
+     - The second testbench runs at a 1 ps step after two cycles of its own, at four grid points per captured value at every corner, and each corner's spread and margins are set from it by the spec's rule. Where the margin budget then missed at tt, both constraint axes gained 0.0771 ns. This closes the pending rows ``margin:ss`` and ``spread:testbench_points`` of findings M10, N1 and N2.
      - The spread and margin gates of every corner in the CI run; ``tests/test_testbench.py::test_half_step_agrees_with_the_testbench_step`` and ``test_contour_deck_step_gives_another_answer``.
    * - H3
      - Cutting ss to the grid's first interval would have replaced the cases where ss failed earlier with an interval that passes.
