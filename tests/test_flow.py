@@ -101,8 +101,11 @@ def test_library_gates_judge_what_a_pending_point_leaves(tmp_path, capsys):
     print("\n".join(lines))
     assert status == 0
     assert "points:sg13g2_dfrbp_1/D/c0/0.0186_0.0186 is on the pending list and left out of the library" in out
-    assert "amtail: all 9 accuracy gates passed" in out and "over 30 points" in out
-    assert "over 4 searches at 2 grid points" in out
+    # captured 1 keeps its whole table, and its four testbench points
+    profile = specs.profile(specs.load(), "ci", "tt")
+    points = len(profile["constraint_index_1"]) * len(profile["constraint_index_2"])
+    assert "amtail: all 9 accuracy gates passed" in out and f"over {points} points" in out
+    assert "over 8 searches at 4 grid points" in out
     library = (tmp_path / "build/lib/tt/amtail_tt.lib").read_text()
     assert library.count("rise_constraint (") == 1 and library.count("fall_constraint (") == 1
 

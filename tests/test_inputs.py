@@ -77,7 +77,7 @@ def test_spec_errors_name_the_key(tmp_path, old, new, key):
 
 
 # key: (written value, least, greatest)
-TESTBENCH = {"step_ps": ("1.0", 0.1, 50.0), "clock_high_ns": ("0.25", 0.05, 20.0), "clock_low_ns": ("0.25", 0.05, 20.0),
+TESTBENCH = {"step_ps": ("1.0", 0.1, 50.0), "clock_high_ns": ("0.5", 0.05, 20.0), "clock_low_ns": ("0.5", 0.05, 20.0),
              "cycles": ("2", 1, 10), "bracket_ps": ("1.0", 0.01, 100.0)}
 PAST = {
     "below": {"step_ps": 0.0999, "clock_high_ns": 0.0499, "clock_low_ns": 0.0499, "cycles": 0, "bracket_ps": 0.0099},
@@ -86,8 +86,17 @@ PAST = {
 
 
 def bench_edit(tmp_path, key, value):
+    """The spec with one key of its [testbench] table changed, or removed where value is None. The contour
+    table holds keys of the same names, so only the text after the table's header is edited."""
     written = TESTBENCH[key][0]
-    return edited(tmp_path, f"\n{key} = {written}\n", f"\n{key} = {value}\n" if value is not None else "\n")
+    text = SPEC.read_text()
+    start = text.index("[testbench]")
+    line = f"\n{key} = {written}\n"
+    assert line in text[start:], f"the [testbench] table no longer holds {line.strip()!r}"
+    changed = text[start:].replace(line, f"\n{key} = {value}\n" if value is not None else "\n", 1)
+    path = tmp_path / "amtail.toml"
+    path.write_text(text[:start] + changed)
+    return path
 
 
 @pytest.mark.parametrize("key", TESTBENCH)

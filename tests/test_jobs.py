@@ -30,10 +30,17 @@ def processes_in(folder):
     return found
 
 
+def default_interrupt():
+    # A run started in the background from a script inherits SIGINT as ignored, so the child takes back
+    # the default handling and the test judges the run rather than how CI was started.
+    signal.signal(signal.SIGINT, signal.SIG_DFL)
+
+
 def start(tmp_path, *mode):
     env = dict(os.environ, PYTHONPATH=str(ROOT))
     return subprocess.Popen([sys.executable, str(SCRIPT), str(tmp_path), *mode], cwd=ROOT, env=env, text=True,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, start_new_session=True)
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, start_new_session=True,
+                            preexec_fn=default_interrupt)
 
 
 def clean_up(run, tmp_path):

@@ -87,7 +87,8 @@ def test_carried_brackets_skip_results_of_another_kit(spec, kit, build):
         f"{kits.KIT}/{MODEL}", "0" * 64))
     stale = cli.stored_contours(spec, "ci", "tt", kit, results.load(build, "tt", profile))
     print(f"{len(found)} contours carried from the fixture, {len(stale)} after its model digest changed")
-    assert len(found) == 2 * (30 + 8) and not stale
+    grid = len(profile["constraint_index_1"]) * len(profile["constraint_index_2"])
+    assert len(found) == 2 * (grid + len(specs.offgrid_points(profile))) and not stale
 
 
 # Corner of the results (case 2)

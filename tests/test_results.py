@@ -264,8 +264,8 @@ def test_results_of_another_grid_are_refused(build, capsys):
     edit(build, CELL, "contour.json", change)
     status, text, library = liberty(build, capsys)
     assert status == 2 and not library
-    assert ("constraint_index_2 = [0.0186, 0.0381, 0.0576, 0.0966, 0.1353], the spec now has "
-            "[0.0186, 0.0381, 0.0576, 0.0966, 0.174]") in text
+    now = specs.load()["profiles"]["ci"]["constraint_index_2"]
+    assert f"constraint_index_2 = [0.0186, 0.0381, 0.0576, 0.0966, 0.1353], the spec now has {now}" in text
 
 
 def test_results_of_another_search_are_refused(build, capsys):
