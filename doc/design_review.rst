@@ -791,3 +791,24 @@ The runs behind the figures of this document, of the README and of the spec comm
    * - 6533d4d
      - CI run with the job cache of the run of commit 64b7fb2
      - 829 s, every gate passed at each corner, 386 tests passed, and SIGNOFF PASS with 4 of 4 faults caught.
+   * - 6fe5247
+     - flow run at tt, eight jobs, before the repair of the CI budget
+     - Every gate passed. The verification rays from the cold bracket took 8.0 to 9.2 transients a ray on the four full contours. Its tt contour.json is the reference of the leaner decks.
+   * - 7901ce8
+     - flow run, eight jobs, the corners side by side and the first 1 ps testbench
+     - The tt contour.json held the same 1324 values as that of commit 6fe5247, none moved by more than 0.02 ps. The tt testbench stopped the run with "timestep too small" (T1). With 0.25 ns phases the spread was 7.09 ps at ss and 0.20 ps at ff (T2).
+   * - 4f69f88
+     - flow run, eight jobs, with the job cache of the run of commit 7901ce8
+     - With 0.25 ns phases at tt the spread was 1.141 ps (captured 1, hold at 0.174 / 0.0186 ns), against 0.334 ps at ss with 0.5 ns phases (T2).
+   * - 731c598
+     - flow run, eight jobs, with the job cache
+     - With 0.5 ns phases at every corner the spreads were 0.267, 0.334 and 0.203 ps at tt, ss and ff. The worst failing-side gaps of the contour-pair tables were 0.376 and 0.184 ps at tt, and none at ss or ff.
+   * - 2e11055
+     - flow run, eight jobs, with the job cache
+     - With the margins set from those spreads, the margin budget missed at tt (2.141 ps against 2 ps, captured 1, hold at 0.0186 / 0.0381 ns), while ss and ff passed every gate.
+   * - d9a8f67
+     - flow run, eight jobs, with the job cache, on the 7 x 6 tt grid
+     - Every gate passed at every corner, with a margin budget of 1.966 ps of 2 ps and a margin cover slack of 0.012 ps at tt.
+   * - 7065bf6
+     - CI runs without a job cache, one on six cores and one on two, side by side
+     - Six cores 1958 s, two cores 3861 s (``reports/budget.md``). Every gate passed at every corner, 493 tests passed and SIGNOFF PASS with 4 of 4 faults caught in each. 5.05 transients a point over the profile. The committed reports were published from the six-core run.
