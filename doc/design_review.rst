@@ -806,8 +806,8 @@ The runs behind the figures of this document, of the README and of the spec comm
    * - 2e11055
      - flow run, eight jobs, with the job cache
      - With the margins set from those spreads, the margin budget missed at tt (2.141 ps against 2 ps, captured 1, hold at 0.0186 / 0.0381 ns), while ss and ff passed every gate.
-   * - d9a8f67
-     - flow run, eight jobs, with the job cache, on the 7 x 6 tt grid
+   * - 9dbfb33, d9a8f67
+     - flow run, eight jobs, with the job cache, on the 7 x 6 tt grid, and the flow of ``make test`` at the next commit with the cache of that run
      - Every gate passed at every corner, with a margin budget of 1.966 ps of 2 ps and a margin cover slack of 0.012 ps at tt.
    * - 7065bf6
      - CI runs without a job cache, one on six cores and one on two, side by side
