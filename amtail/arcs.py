@@ -463,17 +463,21 @@ def refine(runner, index_1, index_2):
 
 # Cell characterisation
 
-def characterise(kit, spec, cell, corner_name, folder, cache=None, size=None):
+def delay_grid(kit, profile):
+    """The transitions and loads of the kit's delay template that a profile's arcs start from: all of them,
+    or the first delay_grid of each."""
+    _, template = kit.template("delay")
+    size = profile.get("delay_grid")
+    return template["index_1"][:size], template["index_2"][:size]
+
+
+def characterise(kit, spec, cell, corner_name, folder, cache=None, grid=None):
     """Delay arcs, their interpolation checks and input pin capacitance of one cell at one corner, on the
-    kit's delay grid or on its first size transitions and loads."""
+    kit's delay grid or on the given part of it."""
     runner = Runner(kit, spec, cell, corner_name, Path(folder), cache)
     cells = runner.cells
     _, template = kit.template("delay")
-    index_1, index_2 = template["index_1"], template["index_2"]
-    if size is not None:
-        if size > min(len(index_1), len(index_2)):
-            raise AmtailError(f"{cell}: a delay grid of {size} values is larger than the kit's delay template")
-        index_1, index_2 = index_1[:size], index_2[:size]
+    index_1, index_2 = grid if grid is not None else (template["index_1"], template["index_2"])
 
     pins = runner.capacitance()
     index_1, index_2, results, checks, misses = refine(runner, index_1, index_2)

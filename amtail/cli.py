@@ -18,7 +18,7 @@ from . import spec as speclib
 from .contour import Arc, from_summary
 from .errors import AmtailError
 from .flow import Flow
-from .jobs import Job, LogLines, cores, run_all, stop_on_terminate
+from .jobs import Job, LogLines, add_cost, cores, run_all, stop_on_terminate
 
 
 def git_commit():
@@ -130,8 +130,7 @@ class CornerRun:
         self.folder = flow.build / "paths" / corner
         checks, self.plan = measure.library_jobs(spec, flow.kit, corner, kept, self.library, self.folder, flow.cache,
                                                  flow.profile)
-        cost = flow.stage_seconds.setdefault("library checks", {"wall_seconds": 0.0, "ngspice_cpu_seconds": 0.0})
-        cost["wall_seconds"] += time.time() - started
+        add_cost(flow.stage_seconds, "library checks", time.time() - started, 0.0)
         return checks + [Job(corner, "gates", lambda _: self.judge(), waits=checks)]
 
     def judge(self):

@@ -146,8 +146,8 @@ class Flow:
 
     def waits(self, arc, before):
         """The first corner's trace jobs whose contours the brackets of an arc read: the same point, and the
-        point of the arc's wave predecessor."""
-        keys = [arc.key] + ([self.arc(*before).key] if before is not None else [])
+        point (x, y) of the arc's wave predecessor."""
+        keys = [arc.key] + ([self.arc(arc.cell, arc.pin, arc.captured, *before).key] if before is not None else [])
         return [self.first_jobs[key] for key in keys if key in self.first_jobs]
 
     def trace_job(self, cell, pin, captured, x, y, whole, tag, after=None, before=None):
@@ -203,7 +203,7 @@ class Flow:
             for i, j in sorted(grid_points(profile), key=lambda p: (p[0] + p[1], p)):
                 before = predecessor(i, j)
                 after = traces[(captured, before)] if before is not None else None
-                point = (cell, pin, captured, index_1[before[0]], index_2[before[1]]) if before is not None else None
+                point = (index_1[before[0]], index_2[before[1]]) if before is not None else None
                 job = self.trace_job(cell, pin, captured, index_1[i], index_2[j], (i, j) in whole, "grid", after,
                                      point)
                 traces[(captured, (i, j))] = job
@@ -211,7 +211,7 @@ class Flow:
             for x, y in speclib.offgrid_points(profile):
                 i, j = offgrid_predecessor(profile, x, y)
                 job = self.trace_job(cell, pin, captured, x, y, False, "offgrid", traces[(captured, (i, j))],
-                                     (cell, pin, captured, index_1[i], index_2[j]))
+                                     (index_1[i], index_2[j]))
                 offgrid[(captured, (x, y))] = job
         return traces, checks, offgrid
 
@@ -238,7 +238,7 @@ class Flow:
                 folder = self.runs / cell / "arcs"
                 arc_jobs[cell] = Job(f"{self.corner_name} {cell}", "arcs", lambda _, c=cell, f=folder:
                                      arcs_module.characterise(self.kit, self.spec, c, self.corner_name, f, self.cache,
-                                                              self.profile.get("delay_grid")))
+                                                              arcs_module.delay_grid(self.kit, self.profile)))
             jobs = list(arc_jobs.values()) + jobs
         return jobs, (plan, arc_jobs)
 

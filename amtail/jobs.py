@@ -121,12 +121,17 @@ def run_all(jobs, workers, log=sys.stdout):
     return every
 
 
+def add_cost(stage_seconds, stage, wall_seconds, cpu_seconds):
+    """Add wall and ngspice CPU seconds to a stage."""
+    cost = stage_seconds.setdefault(stage, {"wall_seconds": 0.0, "ngspice_cpu_seconds": 0.0})
+    cost["wall_seconds"] += wall_seconds
+    cost["ngspice_cpu_seconds"] += cpu_seconds
+
+
 def add_costs(stage_seconds, jobs):
     """Add the wall and ngspice CPU seconds of finished jobs to their stages."""
     for job in jobs:
-        cost = stage_seconds.setdefault(job.stage, {"wall_seconds": 0.0, "ngspice_cpu_seconds": 0.0})
-        cost["wall_seconds"] += job.seconds
-        cost["ngspice_cpu_seconds"] += job.cpu_seconds
+        add_cost(stage_seconds, job.stage, job.seconds, job.cpu_seconds)
 
 
 class LogLines:

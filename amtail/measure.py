@@ -8,7 +8,7 @@ from . import constraints, gates, libread, ngspice, paths, tables, tools, verify
 from .contour import Arc, Tracer
 from .deck import PS
 from .errors import GateError
-from .jobs import Job, LogLines, add_costs, run_all
+from .jobs import Job, LogLines, add_cost, add_costs, run_all
 from .liberty import CONSTRAINT_TABLES
 from .tables import bilinear, within
 
@@ -257,9 +257,7 @@ def judge_measured(spec, kit, corner, library, folder, plan, stage_seconds):
         found.append(gates.sta_gate(cell, pin, sta, spec))
         sta_rows += sta
     timed = paths.timed_paths(kit, spec, library, folder / "shift3")
-    cost = stage_seconds.setdefault("library checks", {"wall_seconds": 0.0, "ngspice_cpu_seconds": 0.0})
-    cost["wall_seconds"] += time.time() - started
-    cost["ngspice_cpu_seconds"] += ngspice.cpu_seconds() - spent
+    add_cost(stage_seconds, "library checks", time.time() - started, ngspice.cpu_seconds() - spent)
     found.append(gates.timed_gate(timed, spec))
     return found, {"offgrid_rows": offgrid_rows, "sta_rows": sta_rows, "pair_rows": pair_rows,
                    "gap_rows": gap_rows, "spread_rows": spread_rows, "timed": timed}
@@ -271,8 +269,6 @@ def judge_library(spec, kit, corner, results, library, folder, stage_seconds, ca
     started = time.time()
     spent = ngspice.cpu_seconds()
     jobs, plan = library_jobs(spec, kit, corner, results, library, folder, cache, profile)
-    cost = stage_seconds.setdefault("library checks", {"wall_seconds": 0.0, "ngspice_cpu_seconds": 0.0})
-    cost["wall_seconds"] += time.time() - started
-    cost["ngspice_cpu_seconds"] += ngspice.cpu_seconds() - spent
+    add_cost(stage_seconds, "library checks", time.time() - started, ngspice.cpu_seconds() - spent)
     run_all(jobs, workers, log=LogLines(lambda text: gates.log("amtail: " + text)))
     return judge_measured(spec, kit, corner, library, folder, plan, stage_seconds)

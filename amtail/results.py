@@ -351,15 +351,8 @@ def check_contours(guard, spec, kit, profile_name, cell, stored, path, pending, 
     return kept
 
 
-def delay_grid(kit, profile):
-    """The kit delay template's transitions and loads that a profile's arcs start from."""
-    _, template = kit.template("delay")
-    size = profile.get("delay_grid")
-    return template["index_1"][:size], template["index_2"][:size]
-
-
 def check_arcs(guard, spec, kit, cell, stored, path, pending, corner, profile):
-    from .arcs import TABLES, setup
+    from .arcs import TABLES, delay_grid, setup
 
     cells = setup(kit, spec, cell)
     problem = stamp_problem(stored.get("made_under"), made_under(spec, kit, corner))

@@ -362,8 +362,8 @@ def check_kit(spec, profile_name, kit, corner_name):
     name, template = kit.template("delay")
     size = profile(spec, profile_name, corner_name).get("delay_grid")
     if size is not None and size > min(len(template["index_1"]), len(template["index_2"])):
-        key = f"profiles.{profile_name}" + (f".corner.{corner_name}" if "delay_grid" in chosen.get(
-            "corner", {}).get(corner_name, {}) else "")
+        own = "delay_grid" in chosen["corner"].get(corner_name, {})
+        key = f"profiles.{profile_name}" + (f".corner.{corner_name}" if own else "")
         raise SpecError(f"{where}{key}.delay_grid: {size} is past the kit's delay template {name}, "
                         f"{len(template['index_1'])} x {len(template['index_2'])}")
 
@@ -385,6 +385,11 @@ def profile(spec, name, corner_name=None):
     chosen = profiles[name]
     if corner_name is None:
         return chosen
+    return sample(chosen, corner_name)
+
+
+def sample(chosen, corner_name):
+    """A profile's entries at one corner, those of its corner table in place of its own."""
     merged = {**chosen, **chosen.get("corner", {}).get(corner_name, {})}
     merged.pop("corner", None)
     return merged
@@ -468,14 +473,14 @@ def load(path="spec/amtail.toml"):
             if corner not in spec["corner"]:
                 raise SpecError(f"{path}: profiles.{name}.corners: {corner} has no corner entry")
         samples = {}
-        for corner, sample in profile.get("corner", {}).items():
+        for corner, given in profile.get("corner", {}).items():
             if corner not in profile["corners"]:
                 raise SpecError(f"{path}: profiles.{name}.corner.{corner}: is not one of the profile's corners")
-            samples[corner] = check_table(f"{path}: profiles.{name}.corner.{corner}", sample, SAMPLE, set(SAMPLE))
+            samples[corner] = check_table(f"{path}: profiles.{name}.corner.{corner}", given, SAMPLE, set(SAMPLE))
         profile["corner"] = samples
         for corner in [None] + list(samples):
             where = f"{path}: profiles.{name}" + (f".corner.{corner}" if corner else "")
-            chosen = {**profile, **samples.get(corner, {})}
+            chosen = sample(profile, corner) if corner else profile
             for axis in ("constraint_index_1", "constraint_index_2"):
                 values = chosen[axis]
                 if len(values) < 2 or any(b <= a for a, b in zip(values, values[1:])):

@@ -421,7 +421,7 @@ def test_bound_bracket_ends_lie_off_the_contour_in_the_plane(spec):
 # Verification rays against the hyperbola
 
 # traced rays around the knee, one degree apart at 46.5 degrees
-VERIFIED = [8.0, 20.0, 35.0, 44.0, 46.0, 47.0, 49.0, 60.0, 75.0, 84.0]
+TRACED_ANGLES = [8.0, 20.0, 35.0, 44.0, 46.0, 47.0, 49.0, 60.0, 75.0, 84.0]
 
 
 def hyperbola_independent(kit, spec):
@@ -478,7 +478,7 @@ def test_verification_ray_just_past_the_limit_misses(kit, spec, tmp_path, inside
     print(f"verifying a traced hyperbola moved {inside} ps inside the direct one")
     from amtail import gates, verify
 
-    contour = traced_hyperbola(kit, spec, VERIFIED, inside)
+    contour = traced_hyperbola(kit, spec, TRACED_ANGLES, inside)
     runner = tracer(kit, spec, tmp_path, HYPERBOLA)
     rows = verify.verify_contour(runner, contour, spec)
     for row in rows:
@@ -578,7 +578,7 @@ def test_missing_or_garbled_verification_lines_fail(kit, spec, tmp_path, monkeyp
     from amtail import verify
 
     # rays 45, 46.5 and 48 (tasks 4 to 6) miss on their outer ends, and every other ray is decided
-    contour = traced_hyperbola(kit, spec, VERIFIED, 2.1)
+    contour = traced_hyperbola(kit, spec, TRACED_ANGLES, 2.1)
     parse = decks.parse_contour
 
     def altered(lines, source):

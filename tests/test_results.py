@@ -8,6 +8,7 @@ from pathlib import Path
 
 import pytest
 
+from amtail import arcs
 from amtail import cli
 from amtail import knee
 from amtail import results
@@ -62,7 +63,7 @@ def stored_results(spec, kit):
                                      "contour": contour(spec, captured, x, y, 120.0, 12.0)})
 
     def arc(pin, related, timing_type, sense):
-        transitions, loads = results.delay_grid(kit, profile)
+        transitions, loads = arcs.delay_grid(kit, profile)
         values = [[0.1 + 0.2 * x + 3.0 * y for y in loads] for x in transitions]
         return {"pin": pin, "related_pin": related, "timing_type": timing_type, "timing_sense": sense,
                 "index_1": list(transitions), "index_2": list(loads), "cell_rise": values, "cell_fall": values,
