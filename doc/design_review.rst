@@ -709,10 +709,10 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - The second testbench's two cycles are 0.5 ns high and low, which differ from the contour deck's one cycle but keep the clock period clear of the cell's settling time.
      - The spread gate of every corner in the CI run, and the flow runs of commits 4f69f88 and 731c598.
    * - T3
-     - Two preparatory cycles do not bring the cell to a steady state: at tt the needed hold of captured 0 at 135 ps setup moved 0.17 ps between two and six 0.25 ns cycles, and 0.05 to 0.07 ps at 0.174 / 0.0186 ns.
+     - Two preparatory cycles need not bring the cell to a steady state: with 0.25 ns phases at tt the needed hold of captured 0 at 135 ps setup moved 0.17 ps between two and six cycles, and 0.05 to 0.08 ps at 0.174 / 0.0186 ns. The same was not measured with 0.5 ns phases.
      - medium
      - None in this change. The spread holds what two cycles show, and the rest stands on the pending list as ``spread:history``.
-     - Runs of the second testbench on its own at 1, 2, 3, 4 and 6 cycles.
+     - Runs of the second testbench alone at 1, 2, 3, 4 and 6 cycles, at the code of commits bf7338b and 4f69f88.
    * - T4
      - The contour deck renders its transient with no largest step, so ngspice takes the 5 ps step and carries the breakpoint hazard of T1 at five times the grid.
      - low
