@@ -75,6 +75,15 @@ def chosen_corners(spec, profile, named):
     return corners
 
 
+def check_command_names(arguments):
+    """Refuse a profile, corner or cell named on the command line that is not a plain name, before the spec
+    is read."""
+    for option, kind in (("profile", "profile"), ("corner", "corner"), ("cell", "cell")):
+        given = getattr(arguments, option, None)
+        for name in [given] if isinstance(given, str) else given or []:
+            speclib.check_name(f"--{option}", kind, name)
+
+
 def corner_kit(spec, profile_name, corner):
     """The kit read for a corner, with the profile's cells, pins and load checked against it."""
     kit = kits.for_corner(spec, corner)
@@ -159,6 +168,7 @@ def run(arguments):
     spec = speclib.load(arguments.spec)
     profile = speclib.profile(spec, arguments.profile)
     corners = chosen_corners(spec, profile, arguments.corner)
+    speclib.check_measured(spec, corners)
 
     # read the kit of every corner before the first job
     corner_kits = {corner: corner_kit(spec, arguments.profile, corner)
@@ -207,6 +217,7 @@ def liberty_command(arguments):
     spec = speclib.load(arguments.spec)
     profile = speclib.profile(spec, arguments.profile)
     corners = chosen_corners(spec, profile, arguments.corner)
+    speclib.check_measured(spec, corners)
     status = 0
     written, refused = [], []
 
@@ -242,10 +253,12 @@ def publish_command(arguments):
 
     spec = speclib.load(arguments.spec)
     profile = speclib.profile(spec, arguments.profile)
+    corners = chosen_corners(spec, profile, arguments.corner)
+    speclib.check_measured(spec, corners)
     signoff = stored.read(Path(arguments.build) / "signoff" / "amtail" / "report.json", schema.SIGNOFF_REPORT,
                           "run signoff run signoff/amtail.toml first")
     found = {}
-    for corner in chosen_corners(spec, profile, arguments.corner):
+    for corner in corners:
         kit = corner_kit(spec, arguments.profile, corner)
         results = checked(spec, kit, arguments.profile, corner, stored.load(arguments.build, corner, profile),
                           arguments.pending)
@@ -275,7 +288,7 @@ def compare_command(arguments):
 
     spec = speclib.load(arguments.spec)
     profile = speclib.profile(spec, arguments.profile)
-    speclib.corner(spec, arguments.corner)
+    speclib.check_measured(spec, [arguments.corner])
     kit = corner_kit(spec, arguments.profile, arguments.corner)
     first = profile["corners"][0]
     first_kit = corner_kit(spec, arguments.profile, first) if arguments.corner != first else None
@@ -411,6 +424,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     stop_on_terminate()
     try:
+        check_command_names(arguments)
         return arguments.handler(arguments)
     except AmtailError as error:
         print(f"amtail: error: {error}", file=sys.stderr)

@@ -2,6 +2,7 @@
 
 import hashlib
 import json
+import math
 import os
 import re
 from pathlib import Path
@@ -51,6 +52,11 @@ def pdk_root():
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise KitError("PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2")
+
+    # The decks are run from their own folders, where a relative path would name another place.
+    if not Path(root).is_absolute():
+        raise KitError(f"PDK_ROOT={root} is a relative path; give the absolute path of the folder that holds "
+                       f"ihp-sg13g2")
     kit = Path(root) / KIT
     if not kit.is_dir():
         raise KitError(f"{kit}: no such kit folder")
@@ -157,7 +163,14 @@ def for_corner(spec, name, cells=REQUIRED_CELLS):
     if not liberty.is_file():
         raise KitError(f"{spec['path']}: corner.{name}.liberty: {corner['liberty']!r} has no kit Liberty file "
                        f"({liberty} is missing)")
-    return Kit(corner, cells)
+    kit = Kit(corner, cells)
+
+    # the corner must be the one its kit Liberty was made at
+    for key, nominal, unit in (("temp", "nom_temperature", "C"), ("vdd", "nom_voltage", "V")):
+        if not math.isclose(corner[key], kit.header[nominal], rel_tol=0.0, abs_tol=1e-6):
+            raise KitError(f"{spec['path']}: corner.{name}.{key}: {corner[key]:g} {unit} is not the "
+                           f"{nominal} of its kit Liberty {corner['liberty']}, {kit.header[nominal]:g} {unit}")
+    return kit
 
 
 class Kit:

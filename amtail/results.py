@@ -275,11 +275,58 @@ def stamp_problem(stored, expected):
     return None
 
 
+def outside(spec, name, value):
+    """Reason why a value in the unit of a range lies outside it, else None."""
+    least, greatest = spec["ranges"][name]
+    if least <= value <= greatest:
+        return None
+    unit = name.rsplit("_", 1)[1]
+    return f"{value:g} {unit} is outside ranges.{name} ({least:g} to {greatest:g} {unit})"
+
+
+def stored_points(guard, spec, cell, pin, entry, path, grid, offgrid):
+    """The stored points of one pin by kind and name. Every point must hold a captured value of 0 or 1, lie
+    at a point of the profile's constraint grid or at one of its off-grid points, be stored once and give
+    a pair inside the physical ranges of setup and hold, since the writer places each by its own indices."""
+    points = {}
+    seen = {}
+    for kind, allowed, label in (("grid", grid, "a point of the constraint grid"),
+                                 ("offgrid", set(offgrid), "one of the off-grid points")):
+        for index, point in enumerate(entry.get(kind) or []):
+            where = f"{pin}.{kind}[{index}]"
+            captured, x, y = point.get("captured"), point.get("constrained"), point.get("related")
+            if isinstance(captured, bool) or captured not in (0, 1):
+                guard.fail(f"{path}: {where}.captured: {captured!r} is not 0 or 1")
+                continue
+            name = point_name(cell, pin, captured, x, y)
+            if (x, y) not in allowed:
+                guard.fail(f"{path}: {where}: {name} at ({x!r}, {y!r}) ns is not {label} of the profile")
+                continue
+            if (kind, captured, x, y) in seen:
+                guard.fail(f"{path}: {where}: {name} is stored twice, also as {seen[(kind, captured, x, y)]}")
+                continue
+            seen[(kind, captured, x, y)] = where
+            points[(kind, name)] = point
+
+            # the pair in its physical range
+            contour = point.get("contour") or {}
+            for key in ("pair_ps", "written_ps"):
+                pair = contour.get(key)
+                if not isinstance(pair, list) or len(pair) != 2:
+                    continue
+                for place, (skew, value) in enumerate(zip(("setup", "hold"), pair)):
+                    problem = outside(spec, f"{skew}_ns", value * PS * 1e9)
+                    if problem:
+                        guard.fail(f"{path}: {where}.contour.{key}[{place}] ({name} {skew}): {problem}")
+    return points
+
+
 def check_contours(guard, spec, kit, profile_name, cell, stored, path, pending, corner):
     profile = speclib.profile(spec, profile_name, corner)
     index_1 = profile["constraint_index_1"]
     index_2 = profile["constraint_index_2"]
     offgrid = speclib.offgrid_points(profile)
+    grid = {(x, y) for x in index_1 for y in index_2}
     expected = made_under(spec, kit, corner, profile_name)
     kept = {}
     for pin in spec["cells"][cell]["data"]:
@@ -301,14 +348,7 @@ def check_contours(guard, spec, kit, profile_name, cell, stored, path, pending, 
         if problem:
             guard.fail(f"{path}: {pin}: {problem}; run amtail run again")
             continue
-        points = {}
-        for kind in ("grid", "offgrid"):
-            for point in entry.get(kind) or []:
-                name = point_name(cell, pin, point.get("captured"), point.get("constrained", -1.0),
-                                  point.get("related", -1.0))
-                if (kind, name) in points:
-                    guard.fail(f"{path}: {pin}: {name} is stored twice")
-                points[(kind, name)] = point
+        points = stored_points(guard, spec, cell, pin, entry, path, grid, offgrid)
 
         # grid points, each converged or pending
         dropped = set()
@@ -389,6 +429,19 @@ def check_arcs(guard, spec, kit, cell, stored, path, pending, corner, profile):
         for name in ("rise_capacitance", "fall_capacitance"):
             if not isinstance(values.get(name), (int, float)) or values[name] <= 0:
                 guard.fail(f"{path}: pins.{pin}.{name}: missing or not positive")
+            elif problem := outside(spec, "pin_capacitance_pf", values[name]):
+                guard.fail(f"{path}: pins.{pin}.{name}: {problem}")
+
+    # delays and transitions are stored in the kit's time unit
+    in_ns = kit.time_unit * 1e9
+    for number, arc in enumerate(stored["arcs"]):
+        for name in TABLES:
+            problems = [(i, j, problem) for i, row in enumerate(arc[name]) for j, value in enumerate(row)
+                        if (problem := outside(spec, "transition_ns" if "transition" in name else "delay_ns",
+                                                value * in_ns))]
+            for i, j, problem in problems[:1]:
+                more = f", and {len(problems) - 1} more values of the table" if len(problems) > 1 else ""
+                guard.fail(f"{path}: arcs[{number}].{name}[{i}][{j}]: {problem}{more}")
     arcs = []
     for output in cells.outputs:
         key = f"arcs:{cell}/{cells.related}/{output.pin}"

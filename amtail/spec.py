@@ -40,9 +40,6 @@ SCHEMA = {
         "clock_low_ns": (float, 0.05, 20.0),
         "settle_delays": (float, 1.0, 20.0),
     },
-    "grid": {
-        "constraint_extra_ns": (list, 0.0, 100.0),
-    },
     "testbench": {
         "step_ps": (float, 0.1, 50.0),
         "clock_high_ns": (float, 0.05, 20.0),
@@ -123,8 +120,40 @@ PROFILE_OPTIONAL = {"delay_grid", "corner"}
 SAMPLE = {key: PROFILE[key] for key in ("constraint_index_1", "constraint_index_2", "full_contours", "offgrid",
                                         "testbench_points", "delay_grid")}
 
+# physical range of each stored value that the writer puts into a library, as [least, greatest] in the unit
+# of its name
+RANGES = ("pin_capacitance_pf", "delay_ns", "transition_ns", "setup_ns", "hold_ns")
+
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 SEARCHES = ("predicted", "halving")
+
+# Corner, cell and profile names become folder and file names, so they are held to identifiers.
+PLAIN_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+
+WORDS = {float: "a number", int: "a whole number", str: "a string", list: "a list", dict: "a table",
+         bool: "true or false"}
+
+
+def kind_words(kind):
+    kinds = kind if isinstance(kind, tuple) else (kind,)
+    return " or ".join(WORDS[k] for k in kinds)
+
+
+def described(value):
+    """A found value in plain words, with the value itself where it is short."""
+    for kind in (bool, int, float, str, list, dict):
+        if isinstance(value, kind):
+            shown = repr(value)
+            return f"{WORDS[kind]} {shown}" if len(shown) <= 40 else WORDS[kind]
+    return repr(value)
+
+
+def check_name(where, kind, name):
+    """Refuse a corner, cell or profile name that is not a plain identifier."""
+    if not isinstance(name, str) or not PLAIN_NAME.fullmatch(name):
+        raise SpecError(f"{where}: {name!r} is not a plain {kind} name (letters, digits and underscores, not "
+                        f"starting with a digit)")
+    return name
 
 
 def check_value(where, value, rule):
@@ -132,17 +161,15 @@ def check_value(where, value, rule):
     if kind is float and isinstance(value, int) and not isinstance(value, bool):
         value = float(value)
     if isinstance(value, bool) or not isinstance(value, kind):
-        raise SpecError(f"{where}: expected {kind}, found {type(value).__name__} {value!r}")
+        raise SpecError(f"{where}: expected {kind_words(kind)}, found {described(value)}")
     numbers = []
     if isinstance(value, (int, float)):
         numbers = [value]
     elif isinstance(value, list) and least is not None:
-        for item in value:
-            flat = item if isinstance(item, list) else [item]
-            for number in flat:
-                if isinstance(number, bool) or not isinstance(number, (int, float)):
-                    raise SpecError(f"{where}: expected numbers, found {number!r}")
-                numbers.append(float(number))
+        for index, number in enumerate(value):
+            if isinstance(number, bool) or not isinstance(number, (int, float)):
+                raise SpecError(f"{where}: expected a list of numbers, found {described(number)} at [{index}]")
+            numbers.append(float(number))
     for number in numbers:
         if not math.isfinite(number):
             raise SpecError(f"{where}: {number} is not a finite number")
@@ -165,6 +192,31 @@ def check_table(where, table, rules, optional=()):
             raise SpecError(f"{where}.{key}: missing")
         checked[key] = check_value(f"{where}.{key}", table[key], rule)
     return checked
+
+
+def check_ranges(where, table):
+    """Physical ranges of the stored values, each a [least, greatest] pair of finite numbers."""
+    if not isinstance(table, dict):
+        raise SpecError(f"{where}: expected a table, found {described(table) if table is not None else 'none'}")
+    for key in table:
+        if key not in RANGES:
+            raise SpecError(f"{where}.{key}: unknown key")
+    ranges = {}
+    for key in RANGES:
+        if key not in table:
+            raise SpecError(f"{where}.{key}: missing")
+        value = table[key]
+        if not isinstance(value, list) or len(value) != 2:
+            raise SpecError(f"{where}.{key}: expected a list of the least and the greatest value, found "
+                            f"{described(value)}")
+        for number in value:
+            if isinstance(number, bool) or not isinstance(number, (int, float)) or not math.isfinite(number):
+                raise SpecError(f"{where}.{key}: {number!r} is not a finite number")
+        least, greatest = float(value[0]), float(value[1])
+        if not least < greatest:
+            raise SpecError(f"{where}.{key}: the least value {least:g} is not below the greatest {greatest:g}")
+        ranges[key] = (least, greatest)
+    return ranges
 
 
 def point_list(where, value):
@@ -412,19 +464,24 @@ def load(path="spec/amtail.toml"):
         data = tomllib.loads(raw.decode())
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise SpecError(f"{path}: {error}") from error
-    known = set(SCHEMA) | {"corner", "cells", "profiles"}
+    known = set(SCHEMA) | {"ranges", "corner", "cells", "profiles"}
     for key in data:
         if key not in known:
             raise SpecError(f"{path}: {key}: unknown key")
+    for key in ("corner", "cells", "profiles"):
+        if not isinstance(data.get(key, {}), dict):
+            raise SpecError(f"{path}: {key}: expected a table, found {described(data[key])}")
 
     spec = {}
     for section, rules in SCHEMA.items():
         spec[section] = check_table(f"{path}: {section}", data.get(section), rules)
     spec["contour"]["half_width_ps"] = check_table(f"{path}: contour.half_width_ps", spec["contour"]["half_width_ps"],
                                                    HALF_WIDTH)
+    spec["ranges"] = check_ranges(f"{path}: ranges", data.get("ranges"))
 
     spec["corner"] = {}
     for name, table in data.get("corner", {}).items():
+        check_name(f"{path}: corner", "corner", name)
         corner = check_table(f"{path}: corner.{name}", table, CORNER, CORNER_OPTIONAL)
         if "margin_ps" in corner and len(corner["margin_ps"]) != 2:
             raise SpecError(f"{path}: corner.{name}.margin_ps: give one margin for captured 0 and one for captured 1")
@@ -434,6 +491,7 @@ def load(path="spec/amtail.toml"):
 
     spec["cells"] = {}
     for name, table in data.get("cells", {}).items():
+        check_name(f"{path}: cells", "cell", name)
         if isinstance(table, dict) and table.get("kind") == "logic":
             cell = check_table(f"{path}: cells.{name}", table, LOGIC_CELL)
             check_names(f"{path}: cells.{name}.outputs", cell["outputs"])
@@ -450,6 +508,7 @@ def load(path="spec/amtail.toml"):
 
     spec["profiles"] = {}
     for name, table in data.get("profiles", {}).items():
+        check_name(f"{path}: profiles", "profile", name)
         profile = check_table(f"{path}: profiles.{name}", table, PROFILE, PROFILE_OPTIONAL)
         for key in ("cells", "combinational", "corners"):
             if any(not isinstance(item, str) for item in profile[key]):
@@ -496,6 +555,16 @@ def load(path="spec/amtail.toml"):
     spec["digest"] = hashlib.sha256(raw).hexdigest()
     spec["path"] = str(path)
     return spec
+
+
+def check_measured(spec, corners):
+    """Refuse a chosen corner that lacks the measured margin or spread that its library and gates need."""
+    for name in corners:
+        entry = corner(spec, name)
+        for key in sorted(CORNER_OPTIONAL):
+            if key not in entry:
+                raise SpecError(f"{spec['path']}: corner.{name}.{key}: missing, and the library and gates of "
+                                f"corner {name} need it")
 
 
 def margin_ps(spec, corner, captured):

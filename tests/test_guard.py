@@ -112,8 +112,12 @@ def foreign(kit):
 
 
 def restamp(spec, build, corner):
-    """Move the tt fixture to another corner's folder, stamped as made there, with tt's written pairs."""
+    """Move the tt fixture to another corner's folder, stamped as made there, with tt's written pairs and
+    only the points of that corner's sample, whose grid starts as tt's does."""
     kit = kits.for_corner(spec, corner)
+    sample = specs.profile(spec, "ci", corner)
+    grid = {(x, y) for x in sample["constraint_index_1"] for y in sample["constraint_index_2"]}
+    offgrid = set(specs.offgrid_points(sample))
     source, target = build / "results/tt", build / f"results/{corner}"
     target.mkdir(parents=True)
     for path in source.glob("*/*.json"):
@@ -121,6 +125,8 @@ def restamp(spec, build, corner):
         if path.name == "contour.json":
             for entry in data.values():
                 entry["made_under"] = results.made_under(spec, kit, corner, "ci")
+                entry["grid"] = [p for p in entry["grid"] if (p["constrained"], p["related"]) in grid]
+                entry["offgrid"] = [p for p in entry["offgrid"] if (p["constrained"], p["related"]) in offgrid]
         else:
             data.update(corner=corner, made_under=results.made_under(spec, kit, corner))
         (target / path.parent.name).mkdir(exist_ok=True)
