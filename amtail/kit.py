@@ -168,8 +168,8 @@ def for_corner(spec, name, cells=REQUIRED_CELLS):
     # the corner must be the one its kit Liberty was made at
     for key, nominal, unit in (("temp", "nom_temperature", "C"), ("vdd", "nom_voltage", "V")):
         if not math.isclose(corner[key], kit.header[nominal], rel_tol=0.0, abs_tol=1e-6):
-            raise KitError(f"{spec['path']}: corner.{name}.{key}: {corner[key]:g} {unit} is not the "
-                           f"{nominal} of its kit Liberty {corner['liberty']}, {kit.header[nominal]:g} {unit}")
+            raise KitError(f"{spec['path']}: corner.{name}.{key}: {corner[key]:.9g} {unit} is not the "
+                           f"{nominal} of its kit Liberty {corner['liberty']}, {kit.header[nominal]:.9g} {unit}")
     return kit
 
 

@@ -315,7 +315,7 @@ def stored_points(guard, spec, cell, pin, entry, path, grid, offgrid):
                 if not isinstance(pair, list) or len(pair) != 2:
                     continue
                 for place, (skew, value) in enumerate(zip(("setup", "hold"), pair)):
-                    problem = outside(spec, f"{skew}_ns", value * PS * 1e9)
+                    problem = outside(spec, f"{skew}_ns", value / 1000.0)
                     if problem:
                         guard.fail(f"{path}: {where}.contour.{key}[{place}] ({name} {skew}): {problem}")
     return points
@@ -433,7 +433,7 @@ def check_arcs(guard, spec, kit, cell, stored, path, pending, corner, profile):
                 guard.fail(f"{path}: pins.{pin}.{name}: {problem}")
 
     # delays and transitions are stored in the kit's time unit
-    in_ns = kit.time_unit * 1e9
+    in_ns = kit.time_unit / 1e-9
     for number, arc in enumerate(stored["arcs"]):
         for name in TABLES:
             problems = [(i, j, problem) for i, row in enumerate(arc[name]) for j, value in enumerate(row)

@@ -130,8 +130,7 @@ SEARCHES = ("predicted", "halving")
 # Corner, cell and profile names become folder and file names, so they are held to identifiers.
 PLAIN_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 
-WORDS = {float: "a number", int: "a whole number", str: "a string", list: "a list", dict: "a table",
-         bool: "true or false"}
+WORDS = {float: "a number", int: "a whole number", str: "a string", list: "a list", dict: "a table"}
 
 
 def kind_words(kind):
@@ -141,7 +140,9 @@ def kind_words(kind):
 
 def described(value):
     """A found value in plain words, with the value itself where it is short."""
-    for kind in (bool, int, float, str, list, dict):
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    for kind in (int, float, str, list, dict):
         if isinstance(value, kind):
             shown = repr(value)
             return f"{WORDS[kind]} {shown}" if len(shown) <= 40 else WORDS[kind]
