@@ -53,7 +53,8 @@ def pdk_root():
     if not root:
         raise KitError("PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2")
 
-    # The decks are run from their own folders, where a relative path would name another place.
+    # Refuse a relative root, because ngspice runs each deck in its own folder, where it would name
+    # another place.
     if not Path(root).is_absolute():
         raise KitError(f"PDK_ROOT={root} is a relative path; give the absolute path of the folder that holds "
                        f"ihp-sg13g2")
@@ -165,7 +166,7 @@ def for_corner(spec, name, cells=REQUIRED_CELLS):
                        f"({liberty} is missing)")
     kit = Kit(corner, cells)
 
-    # the corner must be the one its kit Liberty was made at
+    # match the corner's temperature and supply to its kit Liberty
     for key, nominal, unit in (("temp", "nom_temperature", "C"), ("vdd", "nom_voltage", "V")):
         if not math.isclose(corner[key], kit.header[nominal], rel_tol=0.0, abs_tol=1e-6):
             raise KitError(f"{spec['path']}: corner.{name}.{key}: {corner[key]:.9g} {unit} is not the "

@@ -308,7 +308,7 @@ def stored_points(guard, spec, cell, pin, entry, path, grid, offgrid):
             seen[(kind, captured, x, y)] = where
             points[(kind, name)] = point
 
-            # the pair in its physical range
+            # hold the pair to its physical ranges
             contour = point.get("contour") or {}
             for key in ("pair_ps", "written_ps"):
                 pair = contour.get(key)
@@ -432,7 +432,7 @@ def check_arcs(guard, spec, kit, cell, stored, path, pending, corner, profile):
             elif problem := outside(spec, "pin_capacitance_pf", values[name]):
                 guard.fail(f"{path}: pins.{pin}.{name}: {problem}")
 
-    # delays and transitions are stored in the kit's time unit
+    # hold every table value to its range, from the kit's time unit
     in_ns = kit.time_unit / 1e-9
     for number, arc in enumerate(stored["arcs"]):
         for name in TABLES:

@@ -80,7 +80,9 @@ CORNER = {
     "margin_ps": (list, 0.0, 2.0),
     "spread_ps": (float, 0.0, 10.0),
 }
-CORNER_OPTIONAL = {"margin_ps", "spread_ps"}
+# measured per corner from a run, and needed by the writer and the gates of that corner
+MEASURED = ("margin_ps", "spread_ps")
+CORNER_OPTIONAL = set(MEASURED)
 
 CELL = {
     "kind": (str, None, None),
@@ -562,7 +564,7 @@ def check_measured(spec, corners):
     """Refuse a chosen corner that lacks the measured margin or spread that its library and gates need."""
     for name in corners:
         entry = corner(spec, name)
-        for key in sorted(CORNER_OPTIONAL):
+        for key in MEASURED:
             if key not in entry:
                 raise SpecError(f"{spec['path']}: corner.{name}.{key}: missing, and the library and gates of "
                                 f"corner {name} need it")
