@@ -285,7 +285,7 @@ def test_corner_is_read_against_its_kit_liberty_before_any_job(tmp_path, capsys,
 MEASURED = [c for c in EDITS if c["stage"] == "measured"]
 
 
-def commands(build, tmp_path, corner):
+def commands(tmp_path, corner):
     return {"run": ["run", "--corner", corner, "--jobs", "1"],
             "liberty": ["liberty", "--corner", corner],
             "publish": ["publish", "--corner", corner, "--to", str(tmp_path / "reports")],
@@ -302,7 +302,7 @@ def test_corner_without_its_measurements_is_refused_before_any_job(build, tmp_pa
     stale.write_text("library (stale) {}\n")
     before = snapshot(build)
     start = time.monotonic()
-    arguments = commands(build, tmp_path, corner)[command]
+    arguments = commands(tmp_path, corner)[command]
     status = cli.main(["--spec", str(path), "--build", str(build), "--pending", str(CASES / "pending_empty"),
                        *arguments])
     out, err = capsys.readouterr()
