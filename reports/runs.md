@@ -1,0 +1,32 @@
+# Run history
+
+These are the runs behind the figures of the Design review, the README and the spec comments, oldest first. A CI run is `.ci/run` on a clean clone restricted to two cores with an empty HOME. A flow run is `amtail run --profile ci` in a working copy, whose job cache may hold decks of earlier runs.
+
+| commit | run | what it measured |
+|---|---|---|
+| 829be66 | CI run without a job cache | 787 s in all, the flow 708 s and 104 tests, status 0. This is the first measurement after the ray limit rose to 27 (C8). |
+| e9975c1 | probe run of the written margin | With 0.1353 ns added to the data axis the worst failing-side bow was 0.313 ps (I1). The data interval from 0.0186 to 0.0966 ns bowed 1.90 ps on the passing side (captured 1 at 0.0576 / 0.0771 ns), so that interval gained 0.0576 ns (D4). |
+| 027a43f | CI run without a job cache | 1078 s in all, the flow 1008 s and 118 tests, status 0. The worst failing-side bow was 0.313 ps, all 48 interpolated-pair trials captured, and the margin budget was 1.59 ps against 2 ps (I1, D4). |
+| 6df51ff | CI run, on a machine about three times faster per ngspice CPU second than the later ones | 1953 s in all, the flow 1813 s and 3418 ngspice CPU seconds. The predicted search spent 7.05 transients a converged point at tt. |
+| fe3a228 | `amtail compare` at tt, eight jobs | 7.05 transients a point for the predicted search against 11.74 for halving, with worst unseen-ray errors of 0.444 and 0.431 ps. |
+| before f0a4b2c | flow runs that chose the CI grid | A grid of only the fastest and the slowest transition of each axis at ss and ff failed the bow and interpolation gates at ff (2.58 ps of failing-side bow, 6 of 6 interpolated trials failed) and the margin budget at ss (9.0 ps). Without 0.0381 ns on both constraint axes the written hold of captured 1 at (0.0381, 0.0381) ns lay 2.88 ps above the hold needed at the written setup at tt. |
+| f0a4b2c | CI run without a job cache | 7823 s, all gates passed. 6.90, 6.86 and 7.43 transients a point at tt, ss and ff. The slowest full contours ended with 51 and 45 traced rays at tt and 60 and 50 at ss, the knee rays included, so the captured-0 contour at ss had little room below `max_rays`. The written hold of captured 1 at ss had up to 2.8 times the fixed-skew gap of the written setup. |
+| 71f0a08 | CI run without a job cache | 8054 s, all gates passed, 358 tests. |
+| 639648b | the landing of the repair of stored results, on the project's CI | 4173 s. |
+| 0c44d9d | cached flow run after the contour module was split | Every one of the 491 contour decks was reused (165 at tt, 164 at ss and 162 at ff), and every gate passed. |
+| 12edbc1 | flow run at tt, six jobs, with the first build of the new search | 5.03 transients a point. The testbench spread gate missed (0.084 ps against 0.06 ps), because the bracket also closed from the fail end (M4). |
+| b865978 | flow run, six jobs | 5.10, 5.04 and 5.07 transients a point at tt, ss and ff, 5.07 over the profile. The spread gate missed at ss (0.095 ps against 0.09 ps) and ff (0.058 ps against 0.04 ps) with the spread searches bracketed to `tolerance_ps`. Every other gate passed. |
+| f8b7948 | cached flow run, six jobs | With the spread searches bracketed to `spread_tolerance_ps` the spreads were 0.010, 0.107 and 0.004 ps, so ss still missed against 0.09 ps (M10). |
+| b865978 | `amtail compare` at tt, two jobs, and at ss, four jobs | At tt 5.10 transients a point against 11.67 for halving, with worst unseen-ray errors of 0.292 and 0.299 ps. At ss 5.04 against 11.71, with 0.562 and 0.394 ps. The tt comparison ran from a worktree that was moved on to commit 712482a while it ran, which changed only the spread measurement and the spec, so its report names 712482a. It had read the spec and code of b865978 at its start. The ss comparison ran from its own worktree at b865978, so that it could take the tt contours stored under the same spec. Both ran beside flow or CI runs on other cores, so their CPU seconds are high. |
+| 712482a | cached flow run, six jobs | Every gate passed at every corner, with a margin budget of 1.992 ps of 2 ps at ss and a spread of 0.107 ps against 0.11 ps. |
+| 0ea22f4 | CI run without a job cache, with `amtail compare` at ss on four other cores for its first 58 minutes | 6631 s (111 minutes), the flow 5981 s. Every gate passed at each corner and 386 tests passed, 5.10, 5.04 and 5.07 transients a point. Two of signoff's four faults failed, because a gate stopped the faulted run before OpenSTA's miss was printed (L5). |
+| 64b7fb2 | CI run with the job cache of the run of commit 0ea22f4 | 968 s, every contour deck reused, every gate passed at each corner, 386 tests passed, and `signoff run` ended SIGNOFF PASS with 4 of 4 faults caught. The committed reports were published from this run. |
+| 6533d4d | CI run with the job cache of the run of commit 64b7fb2 | 829 s, every gate passed at each corner, 386 tests passed, and SIGNOFF PASS with 4 of 4 faults caught. |
+| 6fe5247 | flow run at tt, eight jobs, before the repair of the CI budget | Every gate passed. The verification rays from the cold bracket took 8.0 to 9.2 transients a ray on the four full contours. Its tt contour.json is the reference of the leaner decks. |
+| 7901ce8 | flow run, eight jobs, the corners side by side and the first 1 ps testbench | The tt contour.json held the same 1324 values as that of commit 6fe5247, none moved by more than 0.02 ps. The tt testbench stopped the run with "timestep too small" (T1). With 0.25 ns phases the spread was 7.09 ps at ss and 0.20 ps at ff (T2). |
+| 4f69f88 | flow run, eight jobs, with the job cache of the run of commit 7901ce8 | With 0.25 ns phases at tt the spread was 1.141 ps (captured 1, hold at 0.174 / 0.0186 ns), against 0.334 ps at ss with 0.5 ns phases (T2). |
+| bf7338b, 4f69f88 | runs of the second testbench alone at tt, at 1, 2, 3, 4 and 6 preparatory cycles of 0.25 ns phases, at the code of both commits | The needed hold of captured 0 at 135 ps setup moved 0.17 ps between two and six cycles, and 0.05 to 0.08 ps at 0.174 / 0.0186 ns (T3). |
+| 731c598 | flow run, eight jobs, with the job cache | With 0.5 ns phases at every corner the spreads were 0.267, 0.334 and 0.203 ps at tt, ss and ff. The worst failing-side gaps of the contour-pair tables were 0.376 and 0.184 ps at tt, and none at ss or ff. |
+| 2e11055 | flow run, eight jobs, with the job cache | With the margins set from those spreads, the margin budget missed at tt (2.141 ps against 2 ps, captured 1, hold at 0.0186 / 0.0381 ns), while ss and ff passed every gate. |
+| 9dbfb33, d9a8f67 | flow run, eight jobs, with the job cache, on the 7 x 6 tt grid, and the flow of `make test` at the next commit with the cache of that run | Every gate passed at every corner, with a margin budget of 1.966 ps of 2 ps and a margin cover slack of 0.012 ps at tt. |
+| 7065bf6 | CI runs without a job cache, one on six cores and one on two, side by side | Six cores 1958 s, two cores 3861 s (`reports/budget.md`). Every gate passed at every corner, 493 tests passed and SIGNOFF PASS with 4 of 4 faults caught in each. 5.05 transients a point over the profile. The committed reports were published from the six-core run. |
