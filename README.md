@@ -1,6 +1,6 @@
 # Amtail
 
-Amtail characterises the sequential cells of the IHP SG13G2 standard-cell library with ngspice and writes Liberty that OpenSTA and Yosys read. For every constrained pin it traces the interdependent setup-hold contour, the set of (setup, hold) skew pairs at which clock-to-output pushes out by the spec's `pushout_pct`. The knee of the contour is where the data window S + H is narrowest. At each table point the written setup and hold lie on the ray at the knee angle of the table's fastest point, pushed out of any dip so that every longer skew also passes, and a measured margin beyond the contour along that ray.
+Amtail characterises the sequential cells of the IHP SG13G2 standard-cell library with ngspice and writes Liberty that OpenSTA and Yosys read. For every constrained pin it traces the interdependent setup-hold contour, the set of (setup, hold) skew pairs at which clock-to-output pushes out by the spec's `pushout_pct`. The knee of the contour is where the data window S + H is narrowest. At each table point the written setup and hold lie on the ray at the knee angle of the table's fastest point, pushed out of any dip so that every longer skew also passes, and then moved a measured margin further out along that ray.
 
 Every number in the written library comes from the bench's own ngspice runs on the kit's cell netlists and models. The kit's shipped Liberty gives only the thresholds, units and index grids, and serves as the independent reference for the median comparison.
 
