@@ -85,7 +85,7 @@ Each row is a case that failed in the plan or in the built flow, with the fix or
    * - S2
      - A knee in the dip (S below S_ind) passes only for short holds, yet Liberty promises every longer hold.
      - high
-     - The written pair is pushed out of the dip to at least both independent values, and is simulated at every grid point with each skew relaxed.
+     - The written pair is pushed out of the dip to at least both independent values, and is simulated at every grid point, alone and with each skew relaxed.
      - ``tests/test_contour.py::test_safe_pair_leaves_the_dip`` and the written-pair gate of the CI run.
    * - S3
      - Delay quantiles that leave out capture failures report an optimistic sigma.
@@ -205,7 +205,7 @@ Each row is a case that failed in the plan or in the built flow, with the fix or
    * - D3
      - A 2 ps warm bracket carried to another grid point or corner misses by tens of picoseconds.
      - medium
-     - 2 ps serves only within one contour, carried values start 20 ps either side, and doublings count against ``max_expansions``.
+     - 2 ps serves only within one contour, carried values start 20 ps either side (per source since M2), and doublings count against ``max_expansions``.
      - ``tests/test_search.py::test_bracket_that_does_not_straddle_is_widened``, ``test_bracket_past_its_widenings_stops_the_deck``, ``test_carried_bracket_is_scaled_and_a_chained_one_counted_from_its_base`` and ``test_prior_prefers_the_other_corner_then_a_grid_line``.
    * - D4
      - One margin for every written value uses up the 2 ps bound wherever a value is below 40 ps.
@@ -318,7 +318,7 @@ Each row is a case that failed in the plan or in the built flow, with the fix or
      - The timed paths run at every corner, for about 4 s a corner.
      - The timed-path gate of each corner in the CI run.
    * - P10
-     - The two searches agree within 0.08 ps on the independent values, yet their written pairs differ by up to 3.9 ps.
+     - The two searches agree within 0.08 ps on the independent values, yet their written pairs differ by up to 3.9 ps (``amtail compare`` of commit fe3a228).
      - medium
      - None, because both pass every gate, and the rule of C1 carries the remedy.
      - ``amtail compare`` at tt and ss of commit b865978 (``reports/search-tt``, ``reports/search-ss``).
@@ -623,7 +623,7 @@ Each row is a case that failed in the plan or in the built flow, with the fix or
      - The module is split by task and the names are unique, with enums for the deck state.
      - The cached rerun at commit 0c44d9d, which reused all 491 decks, and ``tests/test_contour.py::test_deck_state_table_matches_the_python_names``.
    * - M9
-     - A deck template renamed during a run from the repository stopped that run.
+     - A placeholder renamed in a deck template during a run from the repository stopped that run.
      - low
      - None in the code, and the README tells you to run from a second worktree while you edit.
      - None.
