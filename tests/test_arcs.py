@@ -110,7 +110,7 @@ def plain_header(kit, spec):
             f".temp {corner['temp']}\n.options num_threads=1\n")
 
 
-def flop_deck(kit, spec, captured):
+def flop_deck(kit, spec, captured, inverted_load="23.4f"):
     """Clock edges at 0.2 ns and 4 ns, D switching at 2 ns to the value captured by the second."""
     vdd = spec["corner"]["tt"]["vdd"]
     ramp = 0.0186e-9 / 0.6
@@ -124,7 +124,7 @@ VCLK clk 0 pwl(0 0 0.2n 0 {0.2e-9 + ramp} {vdd} 1n {vdd} {1e-9 + ramp} 0 4n 0 {4
 VD d 0 pwl(0 {start} 2n {start} {2e-9 + ramp} {end})
 XDUT q q_n clk d reset_b vdd vss sg13g2_dfrbp_1
 CQ q 0 23.4f
-CQN q_n 0 23.4f
+CQN q_n 0 {inverted_load}
 .tran 5p 6n
 .meas tran delay trig v(clk) val={vdd / 2} rise=2 targ v(q) val={vdd / 2} {direction}=1
 .end
@@ -145,6 +145,23 @@ def test_clock_to_q_matches_a_plain_deck(kit_and_spec, tmp_path):
     assert abs(tables["cell_fall"] - fall) <= 0.5e-3
     assert abs(rise - fall) > 2e-3
     assert (tables["cell_rise"] > tables["cell_fall"]) == (rise > fall)
+
+
+@pytest.mark.flow
+def test_loaded_q_n_speeds_q_beyond_the_kit_tables(kit_and_spec, tmp_path):
+    # The delay decks load every output alike, while the kit's tables follow Q with Q_N unloaded.
+    from amtail import libread
+    kit, spec = kit_and_spec
+    shipped = libread.timing_tables(kit.library, "sg13g2_dfrbp_1", "Q", "CLK")
+    index_1, index_2, values = shipped[("rising_edge", "cell_rise")]
+    table = values[index_1.index(0.0186)][index_2.index(0.0234)] * 1e3
+    loaded = plain_run(kit, tmp_path / "loaded", flop_deck(kit, spec, 1))["delay"] * 1e12
+    unloaded = plain_run(kit, tmp_path / "unloaded", flop_deck(kit, spec, 1, "1e-18"))["delay"] * 1e12
+    print(f"clock to Q rise at 0.0186 ns and 23.4 fF: {loaded:.2f} ps with Q_N at 23.4 fF, {unloaded:.2f} ps "
+          f"with Q_N unloaded, kit table {table:.2f} ps")
+
+    assert unloaded - loaded > 2.0
+    assert abs(table - unloaded) < abs(table - loaded)
 
 
 @pytest.mark.flow
