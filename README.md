@@ -94,7 +94,7 @@ For `sg13g2_dfrbp_1` each library holds an `ff` group with its `next_state` and 
 
 The written setup and hold are a joint crossing of the contour near its knee, so they are longer than the independent values (S_ind with the hold relaxed, H_ind with the setup relaxed). A timing tool reads the hold entry at the written setup, and the gates judge the tables the same way.
 
-While one output is measured, every output carries the same load (the table's index), as signoff's decks do. The kit's shipped tables assume that the other output is unloaded, so Q of `sg13g2_dfrbp_1` is faster in the kit's tables than in this library at the same load.
+While one output is measured, every output carries the same load (the table's index), as signoff's decks do. The kit's shipped tables follow the case where the other output is unloaded. A loaded Q_N speeds Q of `sg13g2_dfrbp_1`, so its clock-to-Q in this library is shorter than the kit's at the same load. At tt, 0.0186 ns and 23.4 fF, Q rises after 237.15 ps with Q_N at 23.4 fF and after 246.84 ps with Q_N unloaded, against 248.62 ps in the kit's table (`tests/test_arcs.py::test_loaded_q_n_speeds_q_beyond_the_kit_tables`, run at commit eaca4bd).
 
 ### Written margin
 
