@@ -735,13 +735,13 @@ Each row is a case that failed in the plan or in the built flow, with the fix or
    * - E1
      - A stored point off the profile's grid (a 0.0187 ns copy of c1 with (-999, 5000) ps) was written into the real pair's cell, and captured 2 gave a KeyError.
      - high
-     - TODO-E
-     - TODO-E
+     - The guard refuses by file and key a stored point that is off the profile's grid, not one of its off-grid points, stored twice or captured other than 0 or 1, and no library is written.
+     - ``tests/test_ranges.py::test_copy_of_a_grid_point_off_the_grid_is_refused`` and ``test_captured_value_of_2_is_refused``.
    * - E2
      - Stored values outside physics (50 pF and 1e-30 pF pin capacitance, -5 ns delays, -5 ns setup and 1000 ns hold, 1e300) were written, and OpenSTA read them.
      - high
-     - TODO-E
-     - TODO-E
+     - The ``[ranges]`` table of the spec gives each physical range once, and every stored pin capacitance, delay, transition, setup and hold outside it is refused by file and key.
+     - ``tests/test_ranges.py::test_stored_value_at_each_end_of_its_range`` and ``test_unphysical_stored_value_is_refused``.
    * - E3
      - Two commands on one build folder mixed their decks and cached the wrong value.
      - high
@@ -750,8 +750,8 @@ Each row is a case that failed in the plan or in the built flow, with the fix or
    * - E4
      - A corner without ``margin_ps`` or ``spread_ps`` was refused only after minutes, or after its library was written.
      - high
-     - TODO-E
-     - TODO-E
+     - ``run``, ``liberty``, ``publish`` and ``compare`` refuse a chosen corner without either figure by key before anything is created or removed.
+     - ``tests/test_ranges.py::test_corner_without_its_measurements_is_refused_before_any_job``.
    * - E5
      - ``publish`` paired new stored contours with the ``gates.json`` of an earlier run.
      - high
@@ -765,8 +765,8 @@ Each row is a case that failed in the plan or in the built flow, with the fix or
    * - E7
      - A corner named ``../../../escape`` wrote outside the build folder.
      - high
-     - TODO-E
-     - TODO-E
+     - Corner, cell and profile names in the spec and on the command line must be plain identifiers.
+     - ``tests/test_ranges.py::test_name_that_is_not_plain_is_refused`` and ``test_spec_loader_refuses_by_key``.
    * - E8
      - A read-only or full build folder gave a traceback and left a partial ``amtail_tt.tmp``.
      - high
