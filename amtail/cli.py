@@ -2,11 +2,14 @@
 
 import argparse
 import datetime
+import json
+import shutil
 import subprocess
 import sys
 import time
 from pathlib import Path
 
+from . import folders
 from . import gates as gatelib
 from . import kit as kits
 from . import liberty
@@ -44,22 +47,30 @@ def checked(spec, kit, profile_name, corner, results, pending):
     return kept
 
 
-def library_path(build, corner):
-    return Path(build) / "lib" / corner / f"amtail_{corner}.lib"
-
-
-def drop_library(build, corner):
+def drop_library(build, profile_name, corner):
     """Remove a corner's library, so that none is left that its present results would not write."""
-    library = library_path(build, corner)
+    library = folders.library_path(build, profile_name, corner)
     if library.is_file():
         library.unlink()
         log(f"amtail: {corner}: removed {library}")
-    library.with_suffix(".tmp").unlink(missing_ok=True)
+    library.with_name(library.name + ".tmp").unlink(missing_ok=True)
 
 
-def write_library(spec, kit, profile_name, corner, kept, build):
-    library = library_path(build, corner)
-    generator = (f"Written by amtail from the {profile_name} profile at commit {git_commit()} "
+def drop_verdict(build, profile_name, corner):
+    """Remove a corner's gates.json and report, so that no verdict is left beside results it did not judge."""
+    gates = folders.gates_path(build, profile_name, corner)
+    report = folders.report_folder(build, profile_name, corner)
+    if gates.is_file():
+        gates.unlink()
+        log(f"amtail: {corner}: removed {gates}")
+    if report.is_dir():
+        shutil.rmtree(report)
+        log(f"amtail: {corner}: removed {report}")
+
+
+def write_library(spec, kit, profile_name, corner, kept, build, commit):
+    library = folders.library_path(build, profile_name, corner)
+    generator = (f"Written by amtail from the {profile_name} profile at commit {commit} "
                  f"with {ngspice.version()} on {datetime.date.today().isoformat()}")
     liberty.write(library, kit, spec, corner, speclib.profile(spec, profile_name, corner), kept["cells"],
                   kept["arcs"], generator)
@@ -80,6 +91,19 @@ def corner_kit(spec, profile_name, corner):
     kit = kits.for_corner(spec, corner)
     speclib.check_kit(spec, profile_name, kit, corner)
     return kit
+
+
+def first_contours(spec, profile_name, corner, first, kit, folder):
+    """Stored contours of the first corner for the brackets of a later one, with one line of log either
+    way."""
+    found = stored_contours(spec, profile_name, first, kit,
+                            stored.load(folder, first, speclib.profile(spec, profile_name, first)))
+    if found:
+        log(f"amtail: {corner}: brackets start from {len(found)} stored contours of {first}")
+    else:
+        log(f"amtail: {corner}: brackets start cold because no stored contours of {first} were found that match "
+            f"this spec, kit and ngspice in {folder / 'results' / first}")
+    return found
 
 
 def stored_contours(spec, profile_name, corner, kit, results):
@@ -103,13 +127,14 @@ def stored_contours(spec, profile_name, corner, kit, results):
 class CornerRun:
     """One corner of amtail run: its flow, its library and its gates, as jobs on the run's one pool."""
 
-    def __init__(self, arguments, spec, corner, corners, flow, started):
+    def __init__(self, arguments, spec, corner, corners, flow, started, commit):
         self.arguments = arguments
         self.spec = spec
         self.corner = corner
         self.corners = corners
         self.flow = flow
         self.started = started
+        self.commit = commit
         self.found = []
 
     def jobs(self, arcs_module):
@@ -123,11 +148,13 @@ class CornerRun:
         """Store the corner's results, write its library, and return the jobs that judge it."""
         arguments, spec, flow, corner = self.arguments, self.spec, self.flow, self.corner
         started = time.time()
-        kept = checked(spec, flow.kit, arguments.profile, corner, flow.finish(jobs, planned), arguments.pending)
+        results = flow.finish(jobs, planned)
+        self.read = [path for path in results["files"].values() if Path(path).is_file()]
+        kept = checked(spec, flow.kit, arguments.profile, corner, results, arguments.pending)
         self.found, self.kit_rows = gatelib.judge_contours(spec, flow.kit, kept)
-        self.library = write_library(spec, flow.kit, arguments.profile, corner, kept, flow.build)
+        self.library = write_library(spec, flow.kit, arguments.profile, corner, kept, flow.build, self.commit)
         self.kept = kept
-        self.folder = flow.build / "paths" / corner
+        self.folder = folders.checks_folder(flow.build, arguments.profile, corner)
         checks, self.plan = measure.library_jobs(spec, flow.kit, corner, kept, self.library, self.folder, flow.cache,
                                                  flow.profile)
         add_cost(flow.stage_seconds, "library checks", time.time() - started, 0.0)
@@ -142,15 +169,15 @@ class CornerRun:
                                             flow.stage_seconds)
         self.found += more
         identity = {"profile": arguments.profile, "corner": corner, "corners": self.corners, "jobs": arguments.jobs,
-                    "commit": git_commit(), "ngspice": ngspice.version(),
+                    "commit": self.commit, "commit_at_end": git_commit(), "ngspice": ngspice.version(),
                     "date": datetime.date.today().isoformat(), "spec_digest": spec["digest"],
                     "cache": not arguments.no_cache, "decks": flow.decks, "reused_decks": flow.reused}
         summary = {"identity": identity, "made_under": stored.made_under(spec, flow.kit, corner, arguments.profile),
                    "gates": [g.__dict__ for g in self.found], "kit_rows": self.kit_rows, **rows,
                    "stage_seconds": flow.stage_seconds, "wall_seconds": time.time() - self.started,
-                   "library": str(self.library)}
-        stored.write(flow.build / "results" / corner / "gates.json", summary)
-        report.write(flow.build / "report" / corner, self.kept, summary, spec)
+                   "library": str(self.library), "judged": folders.digests(flow.root, self.read + [self.library])}
+        stored.write(folders.gates_path(flow.build, arguments.profile, corner), summary)
+        report.write(folders.report_folder(flow.build, arguments.profile, corner), self.kept, summary, spec)
 
 
 def run(arguments):
@@ -164,11 +191,17 @@ def run(arguments):
     corner_kits = {corner: corner_kit(spec, arguments.profile, corner)
                    for corner in dict.fromkeys(profile["corners"] + corners)}
     build = Path(arguments.build)
+    root = folders.profile_folder(build, arguments.profile)
     for corner in corners:
-        drop_library(build, corner)
+        drop_library(build, arguments.profile, corner)
+        drop_verdict(build, arguments.profile, corner)
     started = time.time()
     first = profile["corners"][0]
-    log(f"amtail: {arguments.profile} at {', '.join(corners)} with {arguments.jobs} jobs, build folder {build}")
+
+    # Read the commit before the first deck, because the checkout may move while the run goes on.
+    commit = git_commit()
+    log(f"amtail: {arguments.profile} at {', '.join(corners)} with {arguments.jobs} jobs at commit {commit}, "
+        f"build folder {root}")
 
     # The later corners start their brackets from the first corner's contours: those of this run, each
     # waited for by the jobs that read it, or else the stored ones. The first corner's jobs are therefore
@@ -181,12 +214,10 @@ def run(arguments):
         if corner != first and first in runs:
             first_corner, first_jobs = runs[first].flow.traced, runs[first].flow.trace_jobs
         elif corner != first:
-            first_corner = stored_contours(spec, arguments.profile, first, corner_kits[first],
-                                           stored.load(build, first, speclib.profile(spec, arguments.profile, first)))
-            log(f"amtail: {corner}: brackets start from {len(first_corner)} stored contours of {first}")
+            first_corner = first_contours(spec, arguments.profile, corner, first, corner_kits[first], root)
         flow = Flow(spec, arguments.profile, corner, build, arguments.jobs, cache=not arguments.no_cache, log=log,
                     first_corner=first_corner, kit=corner_kits[corner], first_jobs=first_jobs)
-        runs[corner] = CornerRun(arguments, spec, corner, corners, flow, started)
+        runs[corner] = CornerRun(arguments, spec, corner, corners, flow, started, commit)
         jobs += runs[corner].jobs(arcs_module)
 
     # one pool for every corner
@@ -207,27 +238,29 @@ def liberty_command(arguments):
     spec = speclib.load(arguments.spec)
     profile = speclib.profile(spec, arguments.profile)
     corners = chosen_corners(spec, profile, arguments.corner)
+    root = folders.profile_folder(arguments.build, arguments.profile)
+    commit = git_commit()
     status = 0
     written, refused = [], []
 
     # Remove the earlier libraries first, so that neither a refusal nor a crash leaves one behind.
     for corner in corners:
-        drop_library(arguments.build, corner)
+        drop_library(arguments.build, arguments.profile, corner)
     for corner in corners:
         try:
             kit = corner_kit(spec, arguments.profile, corner)
-            kept = checked(spec, kit, arguments.profile, corner, stored.load(arguments.build, corner, profile),
+            kept = checked(spec, kit, arguments.profile, corner, stored.load(root, corner, profile),
                            arguments.pending)
         except AmtailError as error:
             log(f"amtail: {corner}: refused, no library of {corner} is left")
             refused.append(f"{corner}: {error}")
             continue
-        library = write_library(spec, kit, arguments.profile, corner, kept, arguments.build)
+        library = write_library(spec, kit, arguments.profile, corner, kept, arguments.build, commit)
         written.append(str(library))
         if arguments.check:
             found, _ = measure.judge_library(spec, kit, corner, kept, library,
-                                             Path(arguments.build) / "paths" / f"{corner}-check", {},
-                                             Path(arguments.build) / "cache",
+                                             root / "paths" / f"{corner}-check", {},
+                                             folders.cache_folder(arguments.build),
                                              speclib.profile(spec, arguments.profile, corner), cores())
             status = max(status, gatelib.verdict(found, arguments.pending))
     log(f"amtail: wrote {len(written)} of {len(corners)} libraries: {', '.join(written) or 'none'}")
@@ -242,14 +275,16 @@ def publish_command(arguments):
 
     spec = speclib.load(arguments.spec)
     profile = speclib.profile(spec, arguments.profile)
+    outside_folder(arguments.to)
+    root = folders.profile_folder(arguments.build, arguments.profile)
     signoff = stored.read(Path(arguments.build) / "signoff" / "amtail" / "report.json", schema.SIGNOFF_REPORT,
                           "run signoff run signoff/amtail.toml first")
     found = {}
     for corner in chosen_corners(spec, profile, arguments.corner):
         kit = corner_kit(spec, arguments.profile, corner)
-        results = checked(spec, kit, arguments.profile, corner, stored.load(arguments.build, corner, profile),
-                          arguments.pending)
-        path = Path(arguments.build) / "results" / corner / "gates.json"
+        loaded = stored.load(root, corner, profile)
+        results = checked(spec, kit, arguments.profile, corner, loaded, arguments.pending)
+        path = folders.gates_path(arguments.build, arguments.profile, corner)
         summary = stored.read(path, schema.GATES_FILE)
         problem = stored.stamp_problem(summary["made_under"], stored.made_under(spec, kit, corner, arguments.profile))
         for key, wanted in (("corner", corner), ("profile", arguments.profile)):
@@ -257,6 +292,13 @@ def publish_command(arguments):
                 problem = f"identity.{key}: holds {summary['identity'][key]}, not {wanted}"
         if problem:
             raise AmtailError(f"{path}: {problem}; run amtail run again")
+
+        # the files judged must be the files published
+        read = [p for p in loaded["files"].values() if Path(p).is_file()]
+        library = folders.library_path(arguments.build, arguments.profile, corner)
+        problem = folders.digest_problem(root, path, summary["judged"], read + [library])
+        if problem:
+            raise AmtailError(problem)
         summary["signoff"] = {"verdict": signoff["verdict"], "figures": signoff["figures"]}
         target = Path(arguments.to) / f"{arguments.profile}-{corner}"
         report_module.write(target, results, summary, spec)
@@ -265,6 +307,12 @@ def publish_command(arguments):
     path = report_module.write_corners(Path(arguments.to) / f"{arguments.profile}-corners.md", found, arguments.profile)
     log(f"amtail: table across the corners written to {path}")
     return 0
+
+
+def outside_folder(path):
+    """Refuse a target folder that is a file, before anything is written."""
+    if Path(path).exists() and not Path(path).is_dir():
+        raise AmtailError(f"{path}: is a file, not a folder; give --to a folder")
 
 
 def compare_command(arguments):
@@ -280,27 +328,31 @@ def compare_command(arguments):
     first = profile["corners"][0]
     first_kit = corner_kit(spec, arguments.profile, first) if arguments.corner != first else None
     build = Path(arguments.build)
+    root = folders.profile_folder(build, arguments.profile)
+    target = Path(arguments.to) if arguments.to else root / "report" / "search"
+    outside_folder(target)
+    commit = git_commit()
     found = {}
     for search in speclib.SEARCHES:
         chosen = copy.deepcopy(spec)
         chosen["contour"]["search"] = search
-        folder = build / "compare" / search
-        log(f"amtail: {arguments.profile}-{arguments.corner} with the {search} search, build folder {folder}")
+        folder = root / "compare" / search
+        log(f"amtail: {arguments.profile}-{arguments.corner} with the {search} search at commit {commit}, "
+            f"build folder {folder}")
 
         # a later corner starts from the first corner's contours that the same search stored here
         first_corner = None
         if arguments.corner != first:
-            first_corner = stored_contours(chosen, arguments.profile, first, first_kit,
-                                           stored.load(folder, first, profile))
-            log(f"amtail: {arguments.corner}: brackets start from {len(first_corner)} stored contours of {first}")
+            first_corner = first_contours(chosen, arguments.profile, arguments.corner, first, first_kit, folder)
 
         # every deck is simulated, so both CPU figures count
-        flow = Flow(chosen, arguments.profile, arguments.corner, folder, arguments.jobs, cache=False, log=log, kit=kit,
-                    first_corner=first_corner)
+        flow = Flow(chosen, arguments.profile, arguments.corner, build, arguments.jobs, cache=False, log=log, kit=kit,
+                    first_corner=first_corner, root=folder)
         found[search] = (flow.run(), flow.stage_seconds)
     identity = {"profile": arguments.profile, "corner": arguments.corner, "jobs": arguments.jobs,
-                "commit": git_commit(), "ngspice": ngspice.version(), "date": datetime.date.today().isoformat()}
-    path = report_module.write_comparison(Path(arguments.to), found, identity, spec)
+                "commit": commit, "commit_at_end": git_commit(), "ngspice": ngspice.version(),
+                "date": datetime.date.today().isoformat()}
+    path = report_module.write_comparison(target, found, identity, spec)
     log(f"amtail: comparison written to {path}")
     return 0
 
@@ -313,7 +365,7 @@ def probe_command(arguments):
     corner = arguments.corner
     profile = speclib.profile(spec, arguments.profile, corner)
     kit = corner_kit(spec, arguments.profile, corner)
-    library = library_path(arguments.build, corner)
+    library = folders.library_path(arguments.build, arguments.profile, corner)
     if not library.is_file():
         raise AmtailError(f"{library}: no library; run amtail run first")
     index_1, index_2 = profile["constraint_index_1"], profile["constraint_index_2"]
@@ -338,7 +390,8 @@ def probe_command(arguments):
         for pin in spec["cells"][cell]["data"]:
             for captured, x, y in points:
                 rows = measure.probe_point(spec, kit, corner, cell, pin, captured, x, y, library,
-                                           Path(arguments.build) / "probe" / corner, Path(arguments.build) / "cache")
+                                           folders.profile_folder(arguments.build, arguments.profile) / "probe"
+                                           / corner, folders.cache_folder(arguments.build))
                 for row in rows:
                     failed += not row["passed"]
                     log(f"amtail: probe {row['arc']} {corner}: {row['varied']} needed at {row['fixed_ps']:.2f} ps is "
@@ -353,8 +406,7 @@ def kit_command(arguments):
     status = 0
     for corner in arguments.corner or ["tt"]:
         kit = kits.for_corner(spec, corner, kits.REQUIRED_CELLS + list(arguments.cell or []))
-        path = Path(arguments.build) / f"kit_{corner}.json"
-        kit.write(path)
+        path = folders.replace_text(Path(arguments.build) / f"kit_{corner}.json", json.dumps(kit.facts(), indent=1))
         log(f"amtail: {corner}: {len(kit.present)} cells confirmed, written to {path}")
         for cell, reason in kit.absent.items():
             log(f"amtail: {corner}: {cell} is absent: {reason}")
@@ -392,7 +444,7 @@ def main(argv=None):
     compare_parser.add_argument("--profile", default="ci")
     compare_parser.add_argument("--corner", default="tt")
     compare_parser.add_argument("--jobs", type=int, default=cores())
-    compare_parser.add_argument("--to", default="build/report/search")
+    compare_parser.add_argument("--to", help="the report's folder, by default report/search in the profile's folder")
     compare_parser.set_defaults(handler=compare_command)
 
     probe_parser = commands.add_parser("probe", help="fixed-skew gaps of the written library at chosen or drawn points")
@@ -411,9 +463,13 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     stop_on_terminate()
     try:
-        return arguments.handler(arguments)
+        with folders.locked(arguments.build):
+            return arguments.handler(arguments)
     except AmtailError as error:
         print(f"amtail: error: {error}", file=sys.stderr)
+        return 2
+    except OSError as error:
+        print(f"amtail: error: {error.filename or arguments.build}: {error.strerror or error}", file=sys.stderr)
         return 2
     except KeyboardInterrupt:
         print("amtail: interrupted", file=sys.stderr)

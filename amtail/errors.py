@@ -39,3 +39,7 @@ class ResultsError(AmtailError):
 
 class NotBracketed(ContourError):
     """A search whose ends did not straddle the crossing within the widening limit."""
+
+
+class BuildError(AmtailError):
+    """A build folder that is in use, or a file in it that cannot be written."""

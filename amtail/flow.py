@@ -5,6 +5,7 @@ import json
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from . import folders
 from . import kit as kits
 from . import results as stored
 from . import spec as speclib
@@ -74,7 +75,7 @@ def offgrid_predecessor(profile, x, y):
 
 class Flow:
     def __init__(self, spec, profile_name, corner_name, build="build", workers=1, cache=True, log=print, analytic=None,
-                 first_corner=None, kit=None, first_jobs=None):
+                 first_corner=None, kit=None, first_jobs=None, root=None):
         self.analytic = analytic
         self.spec = spec
         self.profile_name = profile_name
@@ -88,17 +89,20 @@ class Flow:
         self.traced = {}
         self.trace_jobs = {}
         self.corner_name = corner_name
+        # The profile's own folder holds its runs and results, and root moves them elsewhere (amtail compare).
+        # The job cache is keyed by content, so every profile shares it.
         self.build = Path(build)
+        self.root = Path(root) if root is not None else folders.profile_folder(build, profile_name)
         self.workers = workers
         if cache is True:
-            self.cache = self.build / "cache"
+            self.cache = folders.cache_folder(build)
         else:
             self.cache = Path(cache) if cache else None
         self.log = log
         speclib.corner(spec, corner_name)
         self.kit = kit if kit is not None else kits.for_corner(spec, corner_name)
-        self.runs = self.build / "runs" / f"{profile_name}-{corner_name}"
-        self.results = self.build / "results" / corner_name
+        self.runs = self.root / "runs" / corner_name
+        self.results = self.root / "results" / corner_name
         self.stage_seconds = {}
 
     def arc(self, cell, pin, captured, x, y):
@@ -217,8 +221,8 @@ class Flow:
 
     def jobs(self, arcs_module=None):
         """The trace, verification and arc jobs of this corner, and the plan that collect reads."""
-        self.build.mkdir(parents=True, exist_ok=True)
-        self.kit.write(self.build / f"kit_{self.corner_name}.json")
+        facts = json.dumps(self.kit.facts(), indent=1)
+        folders.replace_text(self.root / f"kit_{self.corner_name}.json", facts)
         for cell, reason in self.kit.absent.items():
             self.log(f"kit: {cell} is absent ({reason})")
 
@@ -295,12 +299,14 @@ class Flow:
         return results
 
     def write_evaluations(self, path, jobs):
-        path.parent.mkdir(parents=True, exist_ok=True)
-        with open(path, "w", newline="") as handle:
-            writer = csv.writer(handle)
-            writer.writerow(["arc", "task", "step", "mode", "s_ps", "h_ps", "delay_ps", "final_v", "pass"])
-            for job in jobs:
-                contour = job.result.contour or job.result.tracer.contour
-                for e in contour.evaluations:
-                    writer.writerow([contour.arc.name, e.task, e.step, e.mode, f"{e.s / PS:.4f}",
-                                     f"{e.h / PS:.4f}", f"{e.delay / PS:.4f}", f"{e.final:.4f}", int(e.passed)])
+        def fill(temporary):
+            with open(temporary, "w", newline="") as handle:
+                writer = csv.writer(handle)
+                writer.writerow(["arc", "task", "step", "mode", "s_ps", "h_ps", "delay_ps", "final_v", "pass"])
+                for job in jobs:
+                    contour = job.result.contour or job.result.tracer.contour
+                    for e in contour.evaluations:
+                        writer.writerow([contour.arc.name, e.task, e.step, e.mode, f"{e.s / PS:.4f}",
+                                         f"{e.h / PS:.4f}", f"{e.delay / PS:.4f}", f"{e.final:.4f}", int(e.passed)])
+
+        folders.replace(path, fill)

@@ -36,6 +36,8 @@ class Job:
         self.result = None
         self.seconds = 0.0
         self.cpu_seconds = 0.0
+        self.decks = 0
+        self.reused = 0
 
     def ready(self, done):
         if self.after is not None and id(self.after) not in done:
@@ -47,9 +49,12 @@ class Job:
         # ngspice total is the CPU time of this job's own runs.
         start = time.time()
         spent = ngspice.cpu_seconds()
+        decks, reused = ngspice.deck_counts()
         self.result = self.function(self.after.result if self.after is not None else None)
         self.seconds = time.time() - start
         self.cpu_seconds = ngspice.cpu_seconds() - spent
+        self.decks = ngspice.deck_counts()[0] - decks
+        self.reused = ngspice.deck_counts()[1] - reused
         return self
 
 
@@ -121,17 +126,20 @@ def run_all(jobs, workers, log=sys.stdout):
     return every
 
 
-def add_cost(stage_seconds, stage, wall_seconds, cpu_seconds):
-    """Add wall and ngspice CPU seconds to a stage."""
-    cost = stage_seconds.setdefault(stage, {"wall_seconds": 0.0, "ngspice_cpu_seconds": 0.0})
+def add_cost(stage_seconds, stage, wall_seconds, cpu_seconds, decks=0, reused=0):
+    """Add wall and ngspice CPU seconds, and the decks run and reused from the cache, to a stage."""
+    cost = stage_seconds.setdefault(stage, {"wall_seconds": 0.0, "ngspice_cpu_seconds": 0.0, "decks": 0,
+                                            "reused_decks": 0})
     cost["wall_seconds"] += wall_seconds
     cost["ngspice_cpu_seconds"] += cpu_seconds
+    cost["decks"] += decks
+    cost["reused_decks"] += reused
 
 
 def add_costs(stage_seconds, jobs):
-    """Add the wall and ngspice CPU seconds of finished jobs to their stages."""
+    """Add the costs of finished jobs to their stages."""
     for job in jobs:
-        add_cost(stage_seconds, job.stage, job.seconds, job.cpu_seconds)
+        add_cost(stage_seconds, job.stage, job.seconds, job.cpu_seconds, job.decks, job.reused)
 
 
 class LogLines:

@@ -1,7 +1,6 @@
 # Liberty writer
 
-from pathlib import Path
-
+from . import folders
 from .deck import PS
 from .errors import LibertyError
 
@@ -210,9 +209,4 @@ def write(path, kit, spec, corner_name, profile, contours, arcs, generator):
             continue
         body += writer.combinational_cell(cell, arcs[cell], spec["cells"][cell]["functions"])
     text = [f"/* {generator} */"] + writer.header() + writer.templates_text() + body + ["}", ""]
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_suffix(".tmp")
-    temporary.write_text("\n".join(text))
-    temporary.replace(path)
-    return path
+    return folders.replace_text(path, "\n".join(text))

@@ -241,6 +241,7 @@ def judge_measured(spec, kit, corner, library, folder, plan, stage_seconds):
     and the timed paths of the mapped design."""
     started = time.time()
     spent = ngspice.cpu_seconds()
+    decks, reused = ngspice.deck_counts()
     found, offgrid_rows, sta_rows, pair_rows, gap_rows, spread_rows = [], [], [], [], [], []
     for cell, pin, entry, rows, offgrid, spread in plan:
         add_costs(stage_seconds, offgrid + spread)
@@ -257,7 +258,8 @@ def judge_measured(spec, kit, corner, library, folder, plan, stage_seconds):
         found.append(gates.sta_gate(cell, pin, sta, spec))
         sta_rows += sta
     timed = paths.timed_paths(kit, spec, library, folder / "shift3")
-    add_cost(stage_seconds, "library checks", time.time() - started, ngspice.cpu_seconds() - spent)
+    add_cost(stage_seconds, "library checks", time.time() - started, ngspice.cpu_seconds() - spent,
+             ngspice.deck_counts()[0] - decks, ngspice.deck_counts()[1] - reused)
     found.append(gates.timed_gate(timed, spec))
     return found, {"offgrid_rows": offgrid_rows, "sta_rows": sta_rows, "pair_rows": pair_rows,
                    "gap_rows": gap_rows, "spread_rows": spread_rows, "timed": timed}
@@ -268,7 +270,9 @@ def judge_library(spec, kit, corner, results, library, folder, stage_seconds, ca
     simulations on a pool of their own."""
     started = time.time()
     spent = ngspice.cpu_seconds()
+    decks, reused = ngspice.deck_counts()
     jobs, plan = library_jobs(spec, kit, corner, results, library, folder, cache, profile)
-    add_cost(stage_seconds, "library checks", time.time() - started, ngspice.cpu_seconds() - spent)
+    add_cost(stage_seconds, "library checks", time.time() - started, ngspice.cpu_seconds() - spent,
+             ngspice.deck_counts()[0] - decks, ngspice.deck_counts()[1] - reused)
     run_all(jobs, workers, log=LogLines(lambda text: gates.log("amtail: " + text)))
     return judge_measured(spec, kit, corner, library, folder, plan, stage_seconds)

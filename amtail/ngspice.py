@@ -1,5 +1,6 @@
 # ngspice batch runs
 
+import contextlib
 import functools
 import hashlib
 import os
@@ -116,6 +117,16 @@ def cpu_seconds():
     return getattr(usage, "seconds", 0.0)
 
 
+def deck_counts():
+    """Decks that the calling thread has asked for, and how many of them came from the cache."""
+    return getattr(usage, "decks", 0), getattr(usage, "reused", 0)
+
+
+def count_deck(reused):
+    usage.decks = getattr(usage, "decks", 0) + 1
+    usage.reused = getattr(usage, "reused", 0) + reused
+
+
 def kill(pid):
     try:
         os.killpg(pid, signal.SIGKILL)
@@ -138,39 +149,99 @@ def resume():
 
 
 def reuse(stored, tags, parse):
-    """Lines or parsed result of a cache entry; an entry that cannot be read is deleted."""
+    """(True, lines or parsed result) of a cache entry. An entry that cannot be read is deleted with one
+    line of log, and (False, None) is returned, so that the deck is simulated again."""
     try:
         lines = check_output(stored.read_text(), tags, str(stored))
-        return parse(lines, str(stored)) if parse else lines
-    except (AmtailError, UnicodeDecodeError) as error:
-        stored.unlink(missing_ok=True)
-        raise NgspiceError(f"{stored}: cache entry dropped, the next run simulates again ({error})") from error
+        return True, (parse(lines, str(stored)) if parse else lines)
+    except (AmtailError, UnicodeDecodeError, OSError) as error:
+        with contextlib.suppress(OSError):
+            stored.unlink(missing_ok=True)
+        print(f"ngspice: {stored}: cache entry dropped, the deck is simulated again ({error})", flush=True)
+        return False, None
+
+
+def deck_folder(folder, key):
+    """The folder a deck runs in: its job key below the folder given, so that two decks never share one."""
+    return Path(folder) / key
+
+
+def output_path(folder, key, cache, reused):
+    """The file that holds a run's output: its cache entry where it was reused, else its ngspice.log."""
+    if reused:
+        return Path(cache) / f"{key}.out"
+    return deck_folder(folder, key) / "ngspice.log"
+
+
+# deck folders in use in this process, each with its lock and the count of runs that wait for it
+claims = {}
+claims_lock = threading.Lock()
+
+
+@contextlib.contextmanager
+def claimed(folder):
+    """Hold a deck folder for one run, so that two threads that run the same deck in the same folder take
+    turns, and the second one reuses the first one's output where the cache is on."""
+    name = str(folder)
+    with claims_lock:
+        entry = claims.setdefault(name, [threading.Lock(), 0])
+        entry[1] += 1
+    try:
+        with entry[0]:
+            yield
+    finally:
+        with claims_lock:
+            entry[1] -= 1
+            if not entry[1]:
+                del claims[name]
 
 
 def run(deck, folder, spiceinit, tags, files=(), file_digests=None, cache=None, parse=None):
-    """Run one deck in its own folder, reusing a finished run with the same key.
+    """Run one deck in a folder of its own, named by its job key below folder, reusing a finished run with
+    the same key.
 
     parse(lines, source) turns the protocol lines into the result. Without it the lines are returned."""
     folder = Path(folder)
     if stopped.is_set():
         raise NgspiceError(f"{folder}: not started, the run was stopped")
     key = job_key(deck, files, file_digests)
+    place = deck_folder(folder, key)
+    with claimed(place):
+        result, reused = simulate(deck, place, spiceinit, tags, key, cache, parse)
+    count_deck(reused)
+    return result, key, reused
+
+
+def prepare(deck, place, spiceinit):
+    try:
+        place.mkdir(parents=True, exist_ok=True)
+        (place / "deck.sp").write_text(deck)
+        shutil.copyfile(spiceinit, place / ".spiceinit")
+    except OSError as error:
+        raise NgspiceError(f"{error.filename or place}: cannot be written ({error.strerror or error})") from error
+
+
+def simulate(deck, place, spiceinit, tags, key, cache, parse):
     if cache is not None:
         stored = Path(cache) / f"{key}.out"
         if stored.is_file():
-            return reuse(stored, tags, parse), key, True
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(deck)
-    shutil.copyfile(spiceinit, folder / ".spiceinit")
+            found, result = reuse(stored, tags, parse)
+            if found:
+                return result, True
+    prepare(deck, place, spiceinit)
 
     # Start ngspice in its own session, because in batch mode it takes SIGINT as the end of
     # one transient and carries on with the deck. A Ctrl-C then reaches only Python, whose stop() kills it.
-    log = folder / "ngspice.log"
-    with open(log, "w") as handle:
+    log = place / "ngspice.log"
+    try:
+        handle = open(log, "w")
+    except OSError as error:
+        raise NgspiceError(f"{log}: cannot be written ({error.strerror or error})") from error
+    with handle:
         with started_lock:
             if stopped.is_set():
-                raise NgspiceError(f"{folder}: not started, the run was stopped")
-            process = subprocess.Popen([str(executable()), "-b", "deck.sp"], cwd=folder, env=environment(),
+                raise NgspiceError(f"{place}: not started, the run was stopped")
+            process = subprocess.Popen([str(executable()), "-b", "deck.sp"], cwd=place, env=environment(),
                                        stdout=handle, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
                                        start_new_session=True)
             started[process.pid] = process
@@ -204,8 +275,14 @@ def run(deck, folder, spiceinit, tags, files=(), file_digests=None, cache=None, 
 
     # store only output that was read without fault
     if cache is not None:
-        Path(cache).mkdir(parents=True, exist_ok=True)
+        entry = Path(cache) / f"{key}.out"
         temporary = Path(cache) / f"{key}.tmp{os.getpid()}.{threading.get_ident()}"
-        temporary.write_text(text)
-        temporary.replace(Path(cache) / f"{key}.out")
-    return result, key, False
+        try:
+            Path(cache).mkdir(parents=True, exist_ok=True)
+            temporary.write_text(text)
+            temporary.replace(entry)
+        except OSError as error:
+            with contextlib.suppress(OSError):
+                temporary.unlink(missing_ok=True)
+            raise NgspiceError(f"{entry}: cannot be written ({error.strerror or error})") from error
+    return result, False

@@ -7,10 +7,35 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+from . import folders
 from . import spec as speclib
 from .contour import Arc
 from .gates import shown
 from .verify import OTHER_SKEW
+
+
+def save(figure, path):
+    try:
+        figure.tight_layout()
+        folders.replace(path, lambda temporary: figure.savefig(temporary, format="png"))
+    finally:
+        plt.close(figure)
+
+
+def cpu_text(cost):
+    """ngspice CPU seconds of a stage, or "cached" where every one of its decks came from the job cache."""
+    if cost.get("decks") and cost.get("reused_decks") == cost["decks"]:
+        return "cached"
+    return f"{cost['ngspice_cpu_seconds']:.0f}"
+
+
+def commit_note(identity):
+    """A sentence for a run during which the checkout moved, else nothing."""
+    after = identity.get("commit_at_end", identity["commit"])
+    if after == identity["commit"]:
+        return ""
+    return (f" The checkout moved to {after} while the run went on, so later parts of it may have run other "
+            f"code than that of {identity['commit']}.")
 
 
 def contour_figure(path, entries, title):
@@ -37,9 +62,7 @@ def contour_figure(path, entries, title):
     axes.set_title(title, fontsize=9)
     axes.legend(fontsize=7)
     axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(path)
-    plt.close(figure)
+    save(figure, path)
 
 
 def histogram_figure(path, errors, limit, title):
@@ -49,9 +72,7 @@ def histogram_figure(path, errors, limit, title):
     axes.set_xlabel("distance of an unseen-ray crossing from the traced contour (ps)")
     axes.set_ylabel("rays")
     axes.set_title(title, fontsize=9)
-    figure.tight_layout()
-    figure.savefig(path)
-    plt.close(figure)
+    save(figure, path)
 
 
 SOURCES = {
@@ -125,7 +146,6 @@ def gate_row(gate):
 
 def write(folder, results, summary, spec):
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
     identity = summary["identity"]
     limit = spec["verify"]["contour_ps"]
     margin = [speclib.margin_ps(spec, identity["corner"], captured) for captured in (0, 1)]
@@ -135,7 +155,7 @@ def write(folder, results, summary, spec):
              f"at commit {identity['commit']} on {identity['date']}, "
              f"with {identity['ngspice']} and the job cache {'on' if identity['cache'] else 'off'} "
              f"({identity.get('reused_decks', 0)} of {identity.get('decks', 0)} contour decks reused). "
-             f"The library is `{summary['library']}`.", "", "## Gates", "",
+             f"The library is `{summary['library']}`.{commit_note(identity)}", "", "## Gates", "",
              "A gate passes when its figure is within its limit. Where every value has a bound of its own, the "
              "figure and limit are those of the value furthest past or nearest to its bound, named in the note. "
              "The margin cover's figure is a slack, which must not be negative.", ""]
@@ -264,23 +284,22 @@ def write(folder, results, summary, spec):
                   "hold are defined differently, so it is a figure and not a gate."]
     lines += ["", "## Cost", ""]
     lines += table(["stage", "wall seconds (summed over jobs)", "ngspice CPU seconds"],
-                   [[stage, f"{cost['wall_seconds']:.0f}", f"{cost['ngspice_cpu_seconds']:.0f}"]
+                   [[stage, f"{cost['wall_seconds']:.0f}", cpu_text(cost)]
                     for stage, cost in summary["stage_seconds"].items()])
     lines += ["", "The wall column adds up the elapsed time of every job of a stage, and the CPU column holds the "
-              "user and system time of the stage's ngspice processes alone, without Yosys and OpenSTA.",
+              "user and system time of the stage's ngspice processes alone, without Yosys and OpenSTA. A stage "
+              "whose every deck came from the job cache is marked cached.",
               "", f"The run took {summary['wall_seconds']:.0f} s of wall time.", ""]
-    (folder / "report.md").write_text("\n".join(lines))
-    return folder / "report.md"
+    return folders.replace_text(folder / "report.md", "\n".join(lines))
 
 
 def write_comparison(folder, found, identity, spec):
     """Costs and results of the same contours traced with each search, side by side."""
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
     lines = [f"# Contour search compared: {identity['profile']}-{identity['corner']}", "",
              f"This report was made by `amtail compare --profile {identity['profile']} --corner {identity['corner']} "
              f"--jobs {identity['jobs']}` at commit {identity['commit']} on {identity['date']}, with "
-             f"{identity['ngspice']}. One run traced every grid and off-grid contour of the profile once with each "
+             f"{identity['ngspice']}.{commit_note(identity)} One run traced every grid and off-grid contour of the profile once with each "
              "search, from the same spec and with the job cache off. The full contours were then bisected along "
              "unseen rays, as in a run, and every written pair was simulated.", "",
              "- `halving`: every warm bracket starts warm_bracket_ps either side of the nearest earlier value "
@@ -336,20 +355,20 @@ def write_comparison(folder, found, identity, spec):
     for search, (results, _) in found.items():
         lines += ["", f"## {search}: transients by source of prediction", ""]
         lines += source_table(results)
-    (folder / "report.md").write_text("\n".join(lines) + "\n")
-    return folder / "report.md"
+    return folders.replace_text(folder / "report.md", "\n".join(lines) + "\n")
 
 
 def write_corners(path, found, profile_name):
     """One table across the corners of a run: the fastest point's values, the gates' worst figures and
     the search's cost. found maps each corner to its checked results and its run summary."""
     path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
     corners = list(found)
     commits = sorted({summary["identity"]["commit"] for _, summary in found.values()})
+    moved = "".join(f" At {corner}:{commit_note(summary['identity'])}" for corner, (_, summary) in found.items()
+                    if commit_note(summary["identity"]))
     lines = [f"# Amtail {profile_name} profile across its corners", "",
              f"Made by `amtail publish --profile {profile_name}` from the runs of commit {', '.join(commits)}; "
-             "each corner's own report lies beside this file.", "", "## The fastest grid point", ""]
+             f"each corner's own report lies beside this file.{moved}", "", "## The fastest grid point", ""]
     rows = []
     for corner, (results, _) in found.items():
         for cell, pins in results["cells"].items():
@@ -384,7 +403,7 @@ def write_corners(path, found, profile_name):
                      " / ".join(shown(nearest["figure"], nearest["limit"])) if nearest else "",
                      f"{max(spread):.3f}" if spread else "",
                      f"{transients / points:.2f}" if points else "", points,
-                     " / ".join(f"{stages[s]['ngspice_cpu_seconds']:.0f}" if s in stages else "-"
+                     " / ".join(cpu_text(stages[s]) if s in stages else "-"
                                 for s in ("arcs", "contour", "verify", "off-grid checks", "testbench", "library checks")),
                      f"{summary['wall_seconds']:.0f}", ", ".join(missed) or "none"])
     lines += table(["corner", "worst contour error (ps)", "kit median (%)",
@@ -407,6 +426,6 @@ def write_corners(path, found, profile_name):
         rows.append(row)
     lines += table(["source"] + [f"{c}: transients / points" for c in corners], rows)
     lines += ["", f"Transients a point count {SEARCH_SCOPE}. The wall time of each corner counts from the start "
-              "of the run, so the last corner's figure is the run's whole flow time."]
-    path.write_text("\n".join(lines) + "\n")
-    return path
+              "of the run, so the last corner's figure is the run's whole flow time. A stage whose every deck "
+              "came from the job cache is marked cached rather than given its CPU seconds."]
+    return folders.replace_text(path, "\n".join(lines) + "\n")

@@ -6,6 +6,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from . import folders
 from . import ngspice
 from . import schema
 from . import spec as speclib
@@ -74,10 +75,8 @@ def write(path, data):
     found = non_finite(data)
     if found:
         raise ResultsError(f"{path}: {found[0]}: {found[1]} is not a finite number and is not written")
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_suffix(path.suffix + ".tmp")
-    temporary.write_text(json.dumps(data, indent=1, allow_nan=False))
-    temporary.replace(path)
+    text = json.dumps(data, indent=1, allow_nan=False)
+    folders.replace(path, lambda temporary: temporary.write_text(text))
 
 
 def corner_record(spec, corner_name):

@@ -203,8 +203,8 @@ ARCS_FILE = Table({
 
 GATES_FILE = Table({
     "identity": Table({"profile": str, "corner": str, "corners": [str], "jobs": int, "commit": str,
-                       "ngspice": str, "date": str, "spec_digest": str, "cache": bool, "decks": int,
-                       "reused_decks": int}),
+                       "commit_at_end": str, "ngspice": str, "date": str, "spec_digest": str, "cache": bool,
+                       "decks": int, "reused_decks": int}),
     "made_under": STAMP,
     "gates": [Table({"name": str, "key": str, "figure": float, "limit": float, "unit": str, "passed": bool,
                      "detail": str, "beyond": bool})],
@@ -227,9 +227,11 @@ GATES_FILE = Table({
     "timed": Table({"passed": bool, "worst_error_pct": float, "rows": [
         Table({"path": str, "edge": str, "spice_ns": float, "sta_ns": float, "error_pct": float, "pass": bool})]},
         open=True),
-    "stage_seconds": Map(Table({"wall_seconds": float, "ngspice_cpu_seconds": float})),
+    "stage_seconds": Map(Table({"wall_seconds": float, "ngspice_cpu_seconds": float, "decks": int,
+                                "reused_decks": int})),
     "wall_seconds": float,
     "library": str,
+    "judged": Map(str),
 })
 
 # signoff's own report, of which only the verdict and the figures are read

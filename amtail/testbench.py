@@ -253,9 +253,9 @@ def evaluate(kit, spec, arc, setup_s, hold_s, reference_s, folder, cache=None):
     contour = spec["contour"]
     settle_s = contour["relax_ns"] * NS if reference_s is None else reference_s
     deck, timing = text(kit, spec, arc, setup_s, hold_s, settle_s)
-    measured, _, reused = ngspice.run(deck, folder, kit.spiceinit, TAGS, kit.loaded_files(), kit.digests(),
-                                      cache, parse)
-    source = str(Path(folder) / "ngspice.log")
+    measured, key, reused = ngspice.run(deck, folder, kit.spiceinit, TAGS, kit.loaded_files(), kit.digests(),
+                                        cache, parse)
+    source = str(ngspice.output_path(folder, key, cache, reused))
 
     # check the deck against its plan
     setup_ps = setup_s / PS

@@ -655,9 +655,9 @@ def test_deck_saves_its_output_alone_and_stops_the_reference_after_the_data_puls
     shown = ("    tran $&tstep $&tend\n    display\n    let stop = time[length(time) - 1]\n"
              "    echo \"STOP $&mode $&stop $&a2 $&td $&tc0 $&tc $&tlast\"\n")
     assert text.count("    tran $&tstep $&tend\n") == 1
-    result, _, _ = ngspice.run(text.replace("    tran $&tstep $&tend\n", shown), tmp_path, kit.spiceinit,
+    result, key, _ = ngspice.run(text.replace("    tran $&tstep $&tend\n", shown), tmp_path, kit.spiceinit,
                                decks.CONTOUR_TAGS + ("STOP",))
-    log = (tmp_path / "ngspice.log").read_text()
+    log = ngspice.output_path(tmp_path, key, None, False).read_text()
 
     # only the measured output and the time scale are kept
     vectors = re.findall(r"^\s+(\S+)\s+: (?:voltage|current|time)", log, re.M)

@@ -26,7 +26,7 @@ def change_point(build, change, name=POINT):
 
 
 def guard(spec, kit, build, **options):
-    stored = results.load(build, "tt", specs.profile(spec, "ci"))
+    stored = results.load(build / "ci", "tt", specs.profile(spec, "ci"))
     return results.check(spec, kit, "ci", stored, set(), **options)
 
 
@@ -35,7 +35,7 @@ def refused(spec, kit, build, name=POINT, **options):
         guard(spec, kit, build, **options)
     text = str(caught.value)
     print(text)
-    prefix = f"{build}/results/tt/{CELL}/contour.json: {name}: "
+    prefix = f"{build}/ci/results/tt/{CELL}/contour.json: {name}: "
     assert prefix in text, "the refusal does not name the file and the point"
     return text.split(prefix, 1)[1].splitlines()[0]
 
@@ -101,7 +101,7 @@ def test_garbled_summary_is_refused_when_read(spec, kit, build, key, value, expe
     with pytest.raises(ResultsError) as caught:
         guard(spec, kit, build)
     print(caught.value)
-    assert str(caught.value) == f"{build}/results/tt/{CELL}/contour.json: D.grid[0].contour.{key}: {expected}"
+    assert str(caught.value) == f"{build}/ci/results/tt/{CELL}/contour.json: D.grid[0].contour.{key}: {expected}"
 
 
 def foreign(kit):
@@ -114,7 +114,7 @@ def foreign(kit):
 def restamp(spec, build, corner):
     """Move the tt fixture to another corner's folder, stamped as made there, with tt's written pairs."""
     kit = kits.for_corner(spec, corner)
-    source, target = build / "results/tt", build / f"results/{corner}"
+    source, target = build / "ci/results/tt", build / f"ci/results/{corner}"
     target.mkdir(parents=True)
     for path in source.glob("*/*.json"):
         data = json.loads(path.read_text())
@@ -135,7 +135,7 @@ def test_margin_is_that_of_the_results_corner(spec, kit, build):
     guard(spec, kit, build, corner="tt")
     fast = restamp(spec, build, "ff")
     with pytest.raises(ResultsError) as caught:
-        results.check(spec, fast, "ci", results.load(build, "ff", specs.profile(spec, "ci")), set(), corner="ff")
+        results.check(spec, fast, "ci", results.load(build / "ci", "ff", specs.profile(spec, "ci")), set(), corner="ff")
     print(caught.value)
     assert f"results/ff/{CELL}/contour.json: {POINT}: written_ps" in str(caught.value)
     with pytest.raises(AmtailError, match="corner.nosuch: no such corner"):

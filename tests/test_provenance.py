@@ -9,6 +9,7 @@ from pathlib import Path
 import pytest
 
 from amtail import cli
+from amtail import folders
 from amtail import kit as kits
 from amtail import ngspice
 from amtail import results
@@ -82,10 +83,10 @@ def test_results_of_another_kit_name_are_refused(build, capsys):
 
 def test_carried_brackets_skip_results_of_another_kit(spec, kit, build):
     profile = specs.profile(spec, "ci")
-    found = cli.stored_contours(spec, "ci", "tt", kit, results.load(build, "tt", profile))
+    found = cli.stored_contours(spec, "ci", "tt", kit, results.load(build / "ci", "tt", profile))
     edit(build, CELL, "contour.json", lambda data: data["D"]["made_under"]["kit"]["files"].__setitem__(
         f"{kits.KIT}/{MODEL}", "0" * 64))
-    stale = cli.stored_contours(spec, "ci", "tt", kit, results.load(build, "tt", profile))
+    stale = cli.stored_contours(spec, "ci", "tt", kit, results.load(build / "ci", "tt", profile))
     print(f"{len(found)} contours carried from the fixture, {len(stale)} after its model digest changed")
     grid = len(profile["constraint_index_1"]) * len(profile["constraint_index_2"])
     assert len(found) == 2 * (grid + len(specs.offgrid_points(profile))) and not stale
@@ -94,12 +95,12 @@ def test_carried_brackets_skip_results_of_another_kit(spec, kit, build):
 # Corner of the results (case 2)
 
 def test_results_of_tt_stored_under_ss_are_refused(build, capsys):
-    shutil.copytree(build / "results/tt", build / "results/ss")
+    shutil.copytree(build / "ci/results/tt", build / "ci/results/ss")
     status = cli.main(["--build", str(build), "--pending", str(CASES / "pending_empty"), "liberty", "--profile",
                        "ci", "--corner", "ss"])
     text = capsys.readouterr()
     print(text.out + text.err)
-    assert status == 2 and not (build / "lib/ss/amtail_ss.lib").exists()
+    assert status == 2 and not (build / "ci/lib/ss/amtail_ss.lib").exists()
     assert f"results/ss/{CELL}/contour.json: D: was made for corner tt, not for ss" in text.err
     assert f"results/ss/{LOGIC}/arcs.json: was made for corner tt, not for ss" in text.err
 
@@ -143,7 +144,7 @@ def test_garbled_results_are_one_line(build, capsys, case):
     status, text, library = liberty(build, capsys)
     error = [line for line in text.splitlines() if line.startswith("amtail: error:")]
     assert status == 2 and not library
-    assert error == [f"amtail: error: tt: {build}/results/tt/{case['file']}: {case['refusal']}"]
+    assert error == [f"amtail: error: tt: {build}/ci/results/tt/{case['file']}: {case['refusal']}"]
 
 
 GUARDED = tomllib.loads((CASES / "garbled_results.toml").read_text())["guarded"]
@@ -155,7 +156,7 @@ def test_stored_values_the_guard_refuses(build, capsys, case):
     edit(build, cell, name, lambda data: set_path(data, case["path"], json.loads(case["value"]), False))
     status, text, library = liberty(build, capsys)
     assert status == 2 and not library
-    assert f"  {build}/results/tt/{case['file']}: {case['refusal']}" in text.splitlines()
+    assert f"  {build}/ci/results/tt/{case['file']}: {case['refusal']}" in text.splitlines()
 
 
 @pytest.mark.parametrize("name, text, refusal", [
@@ -165,7 +166,7 @@ def test_stored_values_the_guard_refuses(build, capsys, case):
     ("lists nested 3000 deep", '{"D": ' + "[" * 3000 + "]" * 3000 + "}", "cannot be read: maximum recursion depth"),
 ], ids=["twice", "large", "digits", "deep"])
 def test_unreadable_json_is_one_line(build, capsys, name, text, refusal):
-    path = build / f"results/tt/{CELL}/contour.json"
+    path = build / f"ci/results/tt/{CELL}/contour.json"
     path.write_text(text)
     status, out, library = liberty(build, capsys)
     error = [line for line in out.splitlines() if line.startswith("amtail: error:")]
@@ -221,7 +222,9 @@ def test_spec_is_read_against_the_kit_before_any_job(tmp_path, capsys, case):
     print(f"{err.strip()} after {time.monotonic() - start:.1f} s")
     assert status == 2 and f"{path}: {case['refusal']}" in err
     assert len(err.strip().splitlines()) == 1
-    assert not build.exists(), "the run wrote to its build folder before the spec was refused"
+    # the lock is taken before the spec is read, so that a second command is refused at once
+    left = sorted(p.name for p in build.iterdir())
+    assert left == [folders.LOCK], f"the run wrote {left} to its build folder before the spec was refused"
 
 
 def test_probe_refuses_a_captured_value_of_2_or_a_binary_library(build, capsys):
@@ -231,7 +234,7 @@ def test_probe_refuses_a_captured_value_of_2_or_a_binary_library(build, capsys):
     assert "the captured value must be 0 or 1" in capsys.readouterr().err
     assert cli.main(arguments + ["x", "0.05", "0.05"]) == 2
     assert "invalid literal" in capsys.readouterr().err
-    (build / "lib/tt/amtail_tt.lib").write_bytes(b"\xff\xfe library")
+    (build / "ci/lib/tt/amtail_tt.lib").write_bytes(b"\xff\xfe library")
     assert cli.main(arguments + ["1", "0.05", "0.05"]) == 2
     assert "amtail_tt.lib: not a text file" in capsys.readouterr().err
 
@@ -239,9 +242,9 @@ def test_probe_refuses_a_captured_value_of_2_or_a_binary_library(build, capsys):
 # Refused corners leave no library (case 6)
 
 def test_refused_corners_leave_no_library(build, capsys):
-    shutil.copytree(build / "results/tt", build / "results/ss")
+    shutil.copytree(build / "ci/results/tt", build / "ci/results/ss")
     for corner in ("ss", "ff"):
-        stale = build / f"lib/{corner}/amtail_{corner}.lib"
+        stale = build / f"ci/lib/{corner}/amtail_{corner}.lib"
         stale.parent.mkdir(parents=True)
         stale.write_text("library (stale) {}\n")
     status = cli.main(["--build", str(build), "--pending", str(CASES / "pending_empty"), "liberty", "--profile",
@@ -249,19 +252,19 @@ def test_refused_corners_leave_no_library(build, capsys):
     text = capsys.readouterr()
     print(text.out + text.err)
     assert status == 2
-    assert (build / "lib/tt/amtail_tt.lib").is_file()
-    assert not (build / "lib/ss/amtail_ss.lib").exists() and not (build / "lib/ff/amtail_ff.lib").exists()
-    assert f"amtail: wrote 1 of 3 libraries: {build}/lib/tt/amtail_tt.lib" in text.out
+    assert (build / "ci/lib/tt/amtail_tt.lib").is_file()
+    assert not (build / "ci/lib/ss/amtail_ss.lib").exists() and not (build / "ci/lib/ff/amtail_ff.lib").exists()
+    assert f"amtail: wrote 1 of 3 libraries: {build}/ci/lib/tt/amtail_tt.lib" in text.out
     assert "amtail: ss: refused, no library of ss is left" in text.out
     errors = text.err.strip().splitlines()
     assert errors[0].startswith("amtail: error: ss: stored results cannot be written:")
     assert "ff: stored results cannot be written:" in errors
-    assert f"  {build}/results/ff/{CELL}/contour.json: no results; run amtail run first" in errors
+    assert f"  {build}/ci/results/ff/{CELL}/contour.json: no results; run amtail run first" in errors
 
 
 def test_crash_in_a_later_corner_leaves_no_library(build, capsys, monkeypatch):
     for corner in ("ss", "ff"):
-        stale = build / f"lib/{corner}/amtail_{corner}.lib"
+        stale = build / f"ci/lib/{corner}/amtail_{corner}.lib"
         stale.parent.mkdir(parents=True)
         stale.write_text("library (stale) {}\n")
 
@@ -271,13 +274,13 @@ def test_crash_in_a_later_corner_leaves_no_library(build, capsys, monkeypatch):
     with pytest.raises(RuntimeError, match="planted crash"):
         cli.main(["--build", str(build), "--pending", str(CASES / "pending_empty"), "liberty", "--profile", "ci"])
     print(capsys.readouterr().out)
-    assert not list((build / "lib").glob("*/*.lib"))
+    assert not list((build / "ci/lib").glob("*/*.lib"))
 
 
 def test_corner_named_twice_is_written_once(build, capsys):
     status, text, library = liberty(build, capsys, "pending_empty", "--corner", "tt")
     assert status == 0 and library
-    assert f"amtail: wrote 1 of 1 libraries: {build}/lib/tt/amtail_tt.lib" in text
+    assert f"amtail: wrote 1 of 1 libraries: {build}/ci/lib/tt/amtail_tt.lib" in text
 
 
 def test_kit_without_its_lef_is_refused_when_read(tmp_path, monkeypatch):

@@ -87,14 +87,14 @@ def build(tmp_path, spec, kit):
     folder = tmp_path / "build"
     for path, data in ((f"{CELL}/contour.json", contours), (f"{CELL}/arcs.json", flop),
                        (f"{LOGIC}/arcs.json", inverter)):
-        target = folder / "results/tt" / path
+        target = folder / "ci/results/tt" / path
         target.parent.mkdir(parents=True, exist_ok=True)
         target.write_text(json.dumps(data))
     return folder
 
 
 def edit(build, cell, name, change):
-    path = build / "results/tt" / cell / name
+    path = build / "ci/results/tt" / cell / name
     data = json.loads(path.read_text())
     changed = change(data)
     if changed is not None:
@@ -107,7 +107,7 @@ def liberty(build, capsys, pending="pending_empty", *more):
                        "--corner", "tt", *more])
     out, err = capsys.readouterr()
     print(f"liberty exit {status}: {(out + err).strip()[:400]}")
-    library = build / "lib/tt/amtail_tt.lib"
+    library = build / "ci/lib/tt/amtail_tt.lib"
     return status, out + err, library.read_text() if library.is_file() else ""
 
 
@@ -235,7 +235,7 @@ def test_unconverged_pending_point_is_left_out(build, capsys):
 # Non-finite values (serious case 2)
 
 def test_nan_in_stored_results_is_refused_by_name(build, capsys):
-    path = build / "results/tt" / CELL / "contour.json"
+    path = build / "ci/results/tt" / CELL / "contour.json"
     data = json.loads(path.read_text())
     data["D"]["grid"][2]["contour"]["written_ps"][0] = float("nan")
     path.write_text(json.dumps(data))
@@ -352,7 +352,7 @@ def test_profile_with_an_absent_cell_names_the_key(tmp_path):
 
 
 def test_publish_without_a_signoff_report_names_the_command(build, capsys):
-    (build / "results/tt/gates.json").write_text("{}")
+    (build / "ci/results/tt/gates.json").write_text("{}")
     status = cli.main(["--build", str(build), "publish", "--to", str(build / "reports")])
     err = capsys.readouterr().err
     print(err.strip())
@@ -377,7 +377,7 @@ def test_unconverged_points_are_stored_and_refused_by_name(tmp_path):
     points = stored["cells"][CELL]["D"]["grid"] + stored["cells"][CELL]["D"]["offgrid"]
     assert len(points) == 10
     assert all("did not converge" in p["unconverged"] and p["contour"] is None for p in points)
-    assert results.read(tmp_path / "build/results/tt" / CELL / "contour.json")["D"]["grid"][0]["unconverged"]
+    assert results.read(tmp_path / "build/ci/results/tt" / CELL / "contour.json")["D"]["grid"][0]["unconverged"]
     stored["arcs"] = {}
     with pytest.raises(AmtailError, match=r"c1/0.0186_0.0186: did not converge \(.*bracket"):
         results.check(spec, flow.kit, "ci", dict(stored, files=stored["files"]), set())
