@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases"
 FLOP = CASES / "paths_flop.lib"
 WARN = CASES / "paths_warn.lib"
-OWN = ROOT / "build/lib/tt/amtail_tt.lib"
+OWN = ROOT / "build/ci/lib/tt/amtail_tt.lib"
 
 # tables of paths_flop.lib, rows by constrained and columns by related transition
 AXIS = (0.1, 0.5)

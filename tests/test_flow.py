@@ -15,7 +15,8 @@ from amtail.errors import AmtailError
 from amtail.flow import Flow
 
 BUILD = Path("build")
-CONTOUR = BUILD / "results/tt/sg13g2_dfrbp_1/contour.json"
+PROFILE = BUILD / "ci"
+CONTOUR = PROFILE / "results/tt/sg13g2_dfrbp_1/contour.json"
 pytestmark = pytest.mark.flow
 
 
@@ -46,14 +47,14 @@ def test_job_count_does_not_change_results(tmp_path, corner, workers):
     if corner != "tt":
         # the later corners start their brackets from tt's stored contours, as amtail run does
         first_corner = stored_contours(spec, "ci", "tt", kits.for_corner(spec, "tt"),
-                                   results.load(BUILD, "tt", specs.profile(spec, "ci")))
+                                   results.load(PROFILE, "tt", specs.profile(spec, "ci")))
     flow = Flow(spec, "ci", corner, tmp_path, workers=workers, cache=BUILD / "cache", log=lambda _: None,
                 first_corner=first_corner)
     found = flow.run(arcs)
     assert flow.decks > 0
     assert flow.reused == flow.decks, f"{flow.decks - flow.reused} decks differ from the CI run's"
     again = json.loads(json.dumps(found["cells"]["sg13g2_dfrbp_1"]))
-    path = BUILD / f"results/{corner}/sg13g2_dfrbp_1/contour.json"
+    path = PROFILE / f"results/{corner}/sg13g2_dfrbp_1/contour.json"
     assert path.is_file(), f"{path} is missing: run the CI profile first (make flow)"
     assert again == json.loads(path.read_text())
 
@@ -73,7 +74,7 @@ def test_written_values_keep_their_margin_budget():
 
     spec = specs.load()
     pct, floor = spec["verify"]["interp_pct"], spec["verify"]["interp_ps"]
-    summary = json.loads((BUILD / "results/tt/gates.json").read_text())
+    summary = json.loads((PROFILE / "results/tt/gates.json").read_text())
     entry = stored()["D"]
     written = [v for g in entry["grid"] for v in g["contour"]["written_ps"]]
     small = [v for v in written if abs(v) * pct / 100 < floor]
@@ -88,8 +89,8 @@ def test_library_gates_judge_what_a_pending_point_leaves(tmp_path, capsys):
     from amtail import cli
 
     print("writing the CI library again with one captured-0 grid point pending, and judging it")
-    target = tmp_path / "build/results/tt"
-    shutil.copytree(BUILD / "results/tt", target)
+    target = tmp_path / "build/ci/results/tt"
+    shutil.copytree(PROFILE / "results/tt", target)
     (tmp_path / "build/cache").symlink_to((BUILD / "cache").resolve())
     data = stored()
     data["D"]["grid"] = [g for g in data["D"]["grid"] if (g["captured"], g["i"], g["j"]) != (0, 0, 0)]
@@ -106,7 +107,7 @@ def test_library_gates_judge_what_a_pending_point_leaves(tmp_path, capsys):
     points = len(profile["constraint_index_1"]) * len(profile["constraint_index_2"])
     assert "amtail: all 9 accuracy gates passed" in out and f"over {points} points" in out
     assert "over 8 searches at 4 grid points" in out
-    library = (tmp_path / "build/lib/tt/amtail_tt.lib").read_text()
+    library = (tmp_path / "build/ci/lib/tt/amtail_tt.lib").read_text()
     assert library.count("rise_constraint (") == 1 and library.count("fall_constraint (") == 1
 
 
@@ -121,13 +122,14 @@ def test_publish_refuses_a_run_summary_of_another_record(tmp_path, capsys, chang
     from amtail import cli
 
     target = tmp_path / "build"
-    shutil.copytree(BUILD / "results/tt", target / "results/tt")
+    shutil.copytree(PROFILE / "results/tt", target / "ci/results/tt")
+    shutil.copytree(PROFILE / "lib/tt", target / "ci/lib/tt")
     report = target / "signoff/amtail/report.json"
     report.parent.mkdir(parents=True)
     report.write_text(json.dumps({"verdict": "SIGNOFF PASS", "figures": {}}))
-    summary = json.loads((BUILD / "results/tt/gates.json").read_text())
+    summary = json.loads((PROFILE / "results/tt/gates.json").read_text())
     change(summary)
-    (target / "results/tt/gates.json").write_text(json.dumps(summary))
+    (target / "ci/results/tt/gates.json").write_text(json.dumps(summary))
     status = cli.main(["--build", str(target), "publish", "--corner", "tt", "--to", str(tmp_path / "reports")])
     err = capsys.readouterr().err
     print(err.strip() or "published")

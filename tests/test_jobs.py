@@ -1,6 +1,7 @@
 # Job control tests
 
 import os
+import re
 import signal
 import subprocess
 import sys
@@ -59,10 +60,9 @@ def clean_up(run, tmp_path):
 def test_interrupt_ends_the_run(tmp_path, number):
     run = start(tmp_path)
     try:
-        # wait for the first deck to run
-        log = tmp_path / "job0" / "first" / "ngspice.log"
+        # wait for the first deck to run, in the folder named by its job key
         deadline = time.monotonic() + 60
-        while not (log.exists() and processes_in(tmp_path)):
+        while not (any((tmp_path / "job0" / "first").glob("*/ngspice.log")) and processes_in(tmp_path)):
             assert run.poll() is None, run.stdout.read()
             assert time.monotonic() < deadline, "the first deck did not start"
             time.sleep(0.1)
@@ -100,7 +100,8 @@ def test_failed_job_stops_the_others(tmp_path):
     assert "run stopped after 0 of 3 jobs, 2 others ended" in output
 
     # the jobs' own lines can interleave, so count them by their ends
-    assert output.count("/first/ngspice.log: ngspice was stopped") == 2, "both running decks must be stopped"
+    stopped = re.findall(r"/first/[0-9a-f]{64}/ngspice.log: ngspice was stopped", output)
+    assert len(stopped) == 2, "both running decks must be stopped"
     assert output.count("/second: not started, the run was stopped") == 2, "no later deck may start"
     for name in ("job1", "job2"):
         assert sorted(p.name for p in (tmp_path / name).iterdir()) == ["first"]

@@ -154,7 +154,7 @@ def cached_run(kit, spec, tmp_path, name):
 
 
 @pytest.mark.parametrize("damage", ["cut line", "cut file", "garbled"])
-def test_damaged_cache_entry_is_named_and_dropped(kit, spec, tmp_path, damage):
+def test_damaged_cache_entry_is_named_and_simulated_again(kit, spec, tmp_path, capsys, damage):
     value, key, reused = cached_run(kit, spec, tmp_path, "first")
     stored = tmp_path / "cache" / f"{key}.out"
     assert not reused and stored.is_file()
@@ -168,11 +168,15 @@ def test_damaged_cache_entry_is_named_and_dropped(kit, spec, tmp_path, damage):
         stored.write_bytes(b"\xff\xfe" + text.encode())
     print(f"cache entry with a {damage}: {stored.name}")
 
-    with pytest.raises(NgspiceError, match=rf"{stored}.*dropped"):
-        cached_run(kit, spec, tmp_path, "second")
-    assert not stored.exists()
-    again, _, reused = cached_run(kit, spec, tmp_path, "third")
+    capsys.readouterr()
+    again, _, reused = cached_run(kit, spec, tmp_path, "second")
+    out = capsys.readouterr().out
+    print(out.strip())
     assert not reused and again == value
+    assert out.count("\n") == 1 and out.startswith(f"ngspice: {stored}: cache entry dropped, the deck is simulated again")
+    assert stored.is_file()
+    third, _, reused = cached_run(kit, spec, tmp_path, "third")
+    assert reused and third == value
 
 
 def test_good_cache_entry_is_reused(kit, spec, tmp_path):

@@ -12,7 +12,7 @@ from amtail.tools import FlowError
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases"
 FLOP = CASES / "paths_flop.lib"
-OWN = ROOT / "build/lib/tt/amtail_tt.lib"
+OWN = ROOT / "build/ci/lib/tt/amtail_tt.lib"
 SPEC = ROOT / "spec/amtail.toml"
 
 # clock-to-Q tables of paths_flop.lib, rows by clock transition and columns by load

@@ -53,7 +53,7 @@ def failing(folder, others):
     # Fail once every other job's first deck is running, so that the failure must stop them.
     def work(_):
         deadline = time.monotonic() + 60
-        while not all((folder / name / "first" / "ngspice.log").exists() for name in others):
+        while not all(any((folder / name / "first").glob("*/ngspice.log")) for name in others):
             if time.monotonic() > deadline:
                 raise AmtailError("the other jobs' decks did not start")
             time.sleep(0.1)
