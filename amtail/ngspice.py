@@ -157,7 +157,8 @@ def reuse(stored, tags, parse):
     except (AmtailError, UnicodeDecodeError, OSError) as error:
         with contextlib.suppress(OSError):
             stored.unlink(missing_ok=True)
-        print(f"ngspice: {stored}: cache entry dropped, the deck is simulated again ({error})", flush=True)
+        reason = error if isinstance(error, AmtailError) else f"{stored}: {error}"
+        print(f"ngspice: {reason}; the cache entry is dropped and the deck simulated again", flush=True)
         return False, None
 
 

@@ -130,15 +130,15 @@ def raising(error):
     return handler
 
 
-def test_interrupt_exits_with_130(monkeypatch, capsys):
+def test_interrupt_exits_with_130(monkeypatch, capsys, tmp_path):
     monkeypatch.setattr(cli, "kit_command", raising(KeyboardInterrupt()))
-    assert cli.main(["kit"]) == 130
+    assert cli.main(["--build", str(tmp_path), "kit"]) == 130
     assert capsys.readouterr().err == "amtail: interrupted\n"
 
 
-def test_failure_still_exits_with_2(monkeypatch, capsys):
+def test_failure_still_exits_with_2(monkeypatch, capsys, tmp_path):
     monkeypatch.setattr(cli, "kit_command", raising(AmtailError("no kit")))
-    assert cli.main(["kit"]) == 2
+    assert cli.main(["--build", str(tmp_path), "kit"]) == 2
     assert capsys.readouterr().err == "amtail: error: no kit\n"
 
 

@@ -173,7 +173,8 @@ def test_damaged_cache_entry_is_named_and_simulated_again(kit, spec, tmp_path, c
     out = capsys.readouterr().out
     print(out.strip())
     assert not reused and again == value
-    assert out.count("\n") == 1 and out.startswith(f"ngspice: {stored}: cache entry dropped, the deck is simulated again")
+    assert out.count("\n") == 1 and out.startswith(f"ngspice: {stored}: ")
+    assert out.endswith("; the cache entry is dropped and the deck simulated again\n")
     assert stored.is_file()
     third, _, reused = cached_run(kit, spec, tmp_path, "third")
     assert reused and third == value
