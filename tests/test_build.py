@@ -21,7 +21,6 @@ from amtail import ngspice
 from amtail import report
 from amtail import results
 from amtail import schema
-from amtail import spec as specs
 from amtail.errors import AmtailError, BuildError
 from amtail.flow import Flow
 from test_results import CASES, CELL, LOGIC, build, liberty
@@ -420,6 +419,19 @@ def test_full_disk_keeps_the_last_whole_results_file(tmp_path, monkeypatch):
     print(caught.value)
     assert str(caught.value) == f"{path}: cannot be written ({FULL})"
     assert path.read_text() == before and [p.name for p in path.parent.iterdir()] == ["contour.json"]
+
+
+def test_full_disk_in_a_job_ends_the_run_without_a_traceback(tmp_path, monkeypatch):
+    path = tmp_path / "results/tt/cell/contour.json"
+    full_disk(monkeypatch)
+    lines = []
+    work = [jobs.Job("tt", "library", lambda _: results.write(path, {"D": {}}))]
+    with pytest.raises(jobs.JobFailed) as caught:
+        jobs.run_all(work, 1, log=jobs.LogLines(lines.append))
+    print("\n".join(lines))
+    assert str(caught.value) == f"library job tt failed: {path}: cannot be written ({FULL})"
+    assert not any("Traceback" in line for line in lines)
+    assert list(path.parent.iterdir()) == []
 
 
 def test_read_only_library_folder_is_one_line(build, capsys, monkeypatch):
