@@ -22,7 +22,7 @@ EDITS = tomllib.loads((CASES / "input_edits.toml").read_text())["edit"]
 
 
 def contour_file(build):
-    return f"{build}/results/tt/{CELL}/contour.json"
+    return f"{build}/ci/results/tt/{CELL}/contour.json"
 
 
 def refused(status, text, library, *expected):
@@ -40,7 +40,7 @@ def add_point(build, kind, change, source=0):
         change(point)
         data["D"][kind].append(point)
     edit(build, CELL, "contour.json", apply)
-    return len(json.loads((build / "results/tt" / CELL / "contour.json").read_text())["D"][kind]) - 1
+    return len(json.loads((build / "ci/results/tt" / CELL / "contour.json").read_text())["D"][kind]) - 1
 
 
 def snapshot(folder):
@@ -101,7 +101,7 @@ def test_offgrid_point_of_no_profile_is_refused(build, capsys, where, expected):
 
 def test_run_writer_refuses_a_point_off_the_grid(spec, kit, build):
     add_point(build, "grid", lambda point: point.update(related=0.0185))
-    stored = results.load(build, "tt", specs.profile(spec, "ci"))
+    stored = results.load(build / "ci", "tt", specs.profile(spec, "ci"))
     with pytest.raises(ResultsError) as caught:
         cli.checked(spec, kit, "ci", "tt", stored, CASES / "pending_empty")
     print(caught.value)
@@ -119,13 +119,13 @@ def bounds(spec, name):
 
 def set_capacitance(build, value):
     edit(build, LOGIC, "arcs.json", lambda data: data["pins"]["A"].__setitem__("rise_capacitance", value))
-    return f"{build}/results/tt/{LOGIC}/arcs.json: pins.A.rise_capacitance: "
+    return f"{build}/ci/results/tt/{LOGIC}/arcs.json: pins.A.rise_capacitance: "
 
 
 def set_table(table):
     def change(build, value):
         edit(build, LOGIC, "arcs.json", lambda data: data["arcs"][0][table][0].__setitem__(0, value))
-        return f"{build}/results/tt/{LOGIC}/arcs.json: arcs[0].{table}[0][0]: "
+        return f"{build}/ci/results/tt/{LOGIC}/arcs.json: arcs[0].{table}[0][0]: "
     return change
 
 
@@ -133,7 +133,7 @@ def set_pair(skew):
     """Store the first grid point with its written pair moved so that one skew is exactly value ns."""
     def change(build, value):
         spec = specs.load()
-        data = json.loads((build / "results/tt" / CELL / "contour.json").read_text())
+        data = json.loads((build / "ci/results/tt" / CELL / "contour.json").read_text())
         point = data["D"]["grid"][0]
         written = point["contour"]["written_ps"]
         s, h = 100.0, 10.0 + point["captured"]
@@ -224,14 +224,14 @@ def test_ci_run_passes_the_guard(corner):
     from amtail import gates
 
     spec = specs.load()
-    path = Path("build/results") / corner / CELL / "contour.json"
+    path = Path("build/ci/results") / corner / CELL / "contour.json"
     if not path.is_file():
         pytest.fail(f"{path} is missing: run the CI profile first (make flow)")
 
     # judge the run as if made under this spec file, so that a run of an earlier one still shows its values
     spec["digest"] = json.loads(path.read_text())["D"]["made_under"]["spec_digest"]
     kit = cli.corner_kit(spec, "ci", corner)
-    stored = results.load("build", corner, specs.profile(spec, "ci"))
+    stored = results.load("build/ci", corner, specs.profile(spec, "ci"))
     kept, omitted = results.check(spec, kit, "ci", stored, gates.listed_rows("signoff/pending"), corner=corner)
     entry = kept["cells"][CELL]["D"]
     print(f"{corner}: {len(entry['grid'])} grid and {len(entry['offgrid'])} off-grid points accepted, "
@@ -297,7 +297,7 @@ def commands(tmp_path, corner):
 def test_corner_without_its_measurements_is_refused_before_any_job(build, tmp_path, capsys, case, command):
     path = edited_spec(tmp_path, case)
     corner = case["corner"]
-    stale = build / f"lib/{corner}/amtail_{corner}.lib"
+    stale = build / f"ci/lib/{corner}/amtail_{corner}.lib"
     stale.parent.mkdir(parents=True)
     stale.write_text("library (stale) {}\n")
     before = snapshot(build)
