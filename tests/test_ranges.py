@@ -10,6 +10,7 @@ from pathlib import Path
 import pytest
 
 from amtail import cli
+from amtail import folders
 from amtail import kit as kits
 from amtail import results
 from amtail import spec as specs
@@ -48,7 +49,9 @@ def snapshot(folder):
     folder = Path(folder)
     if not folder.exists():
         return None
-    return {str(path): (path.stat().st_size, path.stat().st_mtime_ns) for path in folder.rglob("*")}
+    # every command takes the folder's lock first, which writes its process ID into the lock file
+    return {str(path): (path.stat().st_size, path.stat().st_mtime_ns) for path in folder.rglob("*")
+            if path.name != folders.LOCK}
 
 
 def edited_spec(tmp_path, case):
@@ -277,7 +280,8 @@ def test_corner_is_read_against_its_kit_liberty_before_any_job(tmp_path, capsys,
     err = capsys.readouterr().err
     print(err.strip())
     assert status == 2 and err.strip() == f"amtail: error: {path}: {case['refusal']}"
-    assert not build.exists(), "the run wrote to its build folder before the spec was refused"
+    left = sorted(p.name for p in build.iterdir())
+    assert left == [folders.LOCK], f"the run wrote {left} to its build folder before the spec was refused"
 
 
 # Measured margin and spread
