@@ -745,8 +745,8 @@ Each row is a case that failed in the plan or in the built flow, with the fix or
    * - E3
      - Two commands on one build folder mixed their decks and cached the wrong value.
      - high
-     - TODO-E
-     - TODO-E
+     - Every command holds an ``fcntl.flock`` lock on the build folder and a second one is refused at once with exit 2, while every deck runs in a folder named by its job key.
+     - ``tests/test_build.py::test_second_command_is_refused_at_once``, ``test_lock_of_a_killed_holder_is_free`` and ``test_two_decks_in_one_folder_keep_their_own_output``.
    * - E4
      - A corner without ``margin_ps`` or ``spread_ps`` was refused only after minutes, or after its library was written.
      - high
@@ -755,13 +755,13 @@ Each row is a case that failed in the plan or in the built flow, with the fix or
    * - E5
      - ``publish`` paired new stored contours with the ``gates.json`` of an earlier run.
      - high
-     - TODO-E
-     - TODO-E
+     - ``run`` removes the corner's ``gates.json`` and report before the first job, ``gates.json`` records the SHA-256 of every file it judged, and ``publish`` refuses a mismatch with exit 2.
+     - ``tests/test_build.py::test_publish_refuses_files_that_changed_since_they_were_judged`` and ``test_run_removes_the_earlier_verdict_and_reads_the_commit_before_the_first_job``.
    * - E6
      - The CI and overnight profiles shared ``build/results`` and ``build/lib``.
      - high
-     - TODO-E
-     - TODO-E
+     - Each profile keeps its results, libraries, reports, runs and checks below ``build/PROFILE/``, and only the job cache and the lock are shared.
+     - ``tests/test_build.py::test_each_profile_keeps_a_folder_of_its_own`` and ``test_liberty_of_one_profile_leaves_the_other_alone``.
    * - E7
      - A corner named ``../../../escape`` wrote outside the build folder.
      - high
@@ -770,8 +770,8 @@ Each row is a case that failed in the plan or in the built flow, with the fix or
    * - E8
      - A read-only or full build folder gave a traceback and left a partial ``amtail_tt.tmp``.
      - high
-     - TODO-E
-     - TODO-E
+     - An ``OSError`` while writing ends the command with one line naming the file and exit 2, and the temporary file is removed.
+     - ``tests/test_build.py::test_full_disk_in_a_job_ends_the_run_without_a_traceback`` and ``test_report_that_cannot_be_written_leaves_no_partial_file``, which stand in a write that fails with ENOSPC because the tests run as root.
 
 Sources
 -------
