@@ -83,10 +83,12 @@ The spec also holds an overnight profile, which stands on the pending list as `p
 | `build/PROFILE/lib/CORNER/amtail_CORNER.lib` | the written library |
 | `build/PROFILE/report/CORNER/` | the run report with its figures |
 | `build/cache/` | the job cache, which every profile shares |
-| `build/kit_CORNER.json` | cells confirmed or absent, the corner's header facts and the digests of every file the decks load |
+| `build/PROFILE/kit_CORNER.json` | cells confirmed or absent, the corner's header facts and the digests of every file the decks load (`amtail kit` writes `build/kit_CORNER.json`) |
+| `build/PROFILE/runs/CORNER/` | every deck with its log, in a folder named by its job key |
+| `build/amtail.lock` | the lock of the build folder |
 | `reports/` | committed short reports, each naming the run that made it, with `budget.md` and the run history in `runs.md` |
 
-One command at a time can use a build folder. A second command started on the same folder is refused with exit code 2.
+One command at a time can use a build folder. Every command holds an `flock` lock on `build/amtail.lock` while it runs, and a second command started on the same folder is refused at once with exit code 2. The kernel drops the lock when its holder ends, however it ends, so a killed run leaves no stale lock.
 
 ## Reading the Liberty
 
@@ -167,7 +169,7 @@ A full contour is refined by rays midway between two neighbours wherever a cross
 
 Every full contour is checked along rays midway between its traced rays and one beyond each outermost ray, each turned until no simulated bracket end lies within `clearance_ps` of it. The ends of such a ray lie `contour_ps` from the traced polyline, and a ray whose ends do not straddle the contour is a miss.
 
-`search = "halving"` in the spec selects the halving search (every warm bracket `warm_bracket_ps` either side of the nearest earlier value, every split the midpoint) for comparison. `amtail compare` runs both searches on the same contours and stores their results below `build/compare/SEARCH/`. The writer refuses contours of a search other than the spec's.
+`search = "halving"` in the spec selects the halving search (every warm bracket `warm_bracket_ps` either side of the nearest earlier value, every split the midpoint) for comparison. `amtail compare` runs both searches on the same contours and stores their results below `build/PROFILE/compare/SEARCH/`. The writer refuses contours of a search other than the spec's.
 
 ## Pending entries
 
@@ -184,7 +186,7 @@ An off-grid check point serves the accuracy gates and cannot be pending. Input c
 
 ## Refusals and exit codes
 
-Before the first job, `amtail run` reads the kit of every corner of the profile and checks the spec against it. A missing kit Liberty is refused as `corner.NAME.liberty`. A profile cell that the kit lacks, a pin that the kit's cell lacks, a kit pin with no role in the spec (clock, data, held or output) and a `contour.load_index` past the loads of the kit's delay template are each refused by key. The spec loader refuses a profile without corners or without any cell, and a cell whose data pins, outputs, held levels (0 or 1, not asserting `clear`), functions or measured output do not fit.
+Before the first job, `amtail run` reads the kit of every corner of the profile and checks the spec against it. A missing kit Liberty is refused as `corner.NAME.liberty`. A profile cell that the kit lacks, a pin that the kit's cell lacks, a kit pin with no role in the spec (clock, data, held or output) and a `contour.load_index` past the loads of the kit's delay template are each refused by key. The spec loader refuses a profile without corners or without any cell, and a cell whose data pins, outputs, held levels (0 or 1, not asserting `clear`), functions or measured output do not fit. Corner, cell and profile names must be plain identifiers (letters, digits and underscores, not starting with a digit), in the spec and on the command line. Each corner's `temp` and `vdd` must equal the `nom_temperature` and `nom_voltage` of its kit Liberty, and `PDK_ROOT` must be an absolute path. `run`, `liberty`, `publish` and `compare` refuse a corner without `margin_ps` or `spread_ps` before they create or remove anything.
 
 Every stored result (each pin of `contour.json`, each `arcs.json` and the run's `gates.json`) records in `made_under` what it was made with, and the writer refuses a difference by the file and the entry:
 
@@ -198,15 +200,15 @@ Every stored result (each pin of `contour.json`, each `arcs.json` and the run's 
 
 After a kit drop, an ngspice change or any change to the spec file, run `amtail run` again before `amtail liberty`. The job cache makes that rerun cheap when no deck changed. A kit copied to another `PDK_ROOT` with the same files matches, because the files are named below it.
 
-Each stored file is checked against its own schema (`amtail/schema.py`) when it is read. A missing or unknown key, a key given twice, a value of the wrong type, a list of the wrong length or a NaN, infinite, quoted or oversized number stops the command with one line that names the file and the key. The writer also places the written pair again from the stored points and refuses one that differs by more than `tolerance_ps`, and refuses delay indices that do not increase, a table that does not fit its indices and an arc of another timing sense.
+Each stored file is checked against its own schema (`amtail/schema.py`) when it is read. A missing or unknown key, a key given twice, a value of the wrong type, a list of the wrong length or a NaN, infinite, quoted or oversized number stops the command with one line that names the file and the key. The writer also places the written pair again from the stored points and refuses one that differs by more than `tolerance_ps`, and refuses delay indices that do not increase, a table that does not fit its indices and an arc of another timing sense. A stored point must lie on the profile's constraint grid or be one of its off-grid points, once, with a captured value of 0 or 1. Every stored pin capacitance, delay, transition, setup and hold must lie inside its range in the `[ranges]` table of the spec.
 
-`amtail run` and `amtail liberty` remove the existing library of every corner they are asked for before they write any, so a refused corner keeps no library. `amtail liberty` goes on with the other corners after a refusal, names the libraries it wrote and exits with 2 naming the corners it refused. `amtail publish` refuses a `gates.json` whose record differs, or whose run was of another corner or profile.
+`amtail run` and `amtail liberty` remove the existing library of every corner they are asked for before they write any, so a refused corner keeps no library. `amtail liberty` goes on with the other corners after a refusal, names the libraries it wrote and exits with 2 naming the corners it refused. `amtail run` removes each chosen corner's `gates.json` and report before its first job. `gates.json` records the SHA-256 of every file its gates judged, and `amtail publish` refuses a `gates.json` whose record differs, whose run was of another corner or profile, or whose judged files have changed since. A file that cannot be written (a read-only or full disk) stops the command with one line naming it, and no partial file is left.
 
 | exit code | meaning |
 |---|---|
 | 0 | the command finished and every gate it ran passed |
 | 1 | an accuracy gate missed or an accuracy check stands on the pending list, or `amtail kit` found a cell absent |
-| 2 | the spec, the kit or the stored results were refused, a job failed, or another command holds the build folder |
+| 2 | the spec, the kit or the stored results were refused, a job failed, a file could not be written, or another command holds the build folder |
 | 130 | the run was interrupted by SIGINT or SIGTERM |
 
 A job that fails stops the run as an interrupt does, and the command names the failed job.
