@@ -26,18 +26,42 @@ class Next(IntEnum):
     JUDGE = 0
     FIRST_TASK = 1
     AGAIN = 2
-    NEXT_TASK = 3
+    TASK = 3
 
 
-# task kinds of the contour deck
-FIXED = 0
-SINGLE = 1
-FROM_ANCHOR = 2
+class Kind(IntEnum):
+    """Where a task of the contour deck searches: along a line from a fixed origin, at a single point, or
+    along a ray from the anchor."""
+    FIXED = 0
+    SINGLE = 1
+    FROM_ANCHOR = 2
 
-# axis marks of the contour deck
-NO_AXIS = 0
-SETUP_AXIS = 1
-HOLD_AXIS = 2
+
+class Axis(IntEnum):
+    """The independent value that a task of the contour deck finds, if any."""
+    NONE = 0
+    SETUP = 1
+    HOLD = 2
+
+
+class Dry(IntEnum):
+    """What the contour deck takes a point's delay and final level from."""
+    TRANSIENT = 0
+    CONDITION = 1
+    DELAY = 2
+
+
+FIXED, SINGLE, FROM_ANCHOR = Kind.FIXED, Kind.SINGLE, Kind.FROM_ANCHOR
+NO_AXIS, SETUP_AXIS, HOLD_AXIS = Axis.NONE, Axis.SETUP, Axis.HOLD
+
+# deck vector that holds each kind of state
+STATE_VECTORS = {"mode": Mode, "next": Next, "kind": Kind, "axis": Axis, "dry": Dry}
+
+
+def state_lines():
+    """A let line for every named state of the contour deck, such as mode_split, from the enums."""
+    return "\n".join(f"let {vector}_{state.name.lower()} = {state.value}"
+                     for vector, states in STATE_VECTORS.items() for state in states)
 
 
 def render(template, values):
@@ -82,7 +106,7 @@ def crossing_fraction(kit, rising, output=False):
 
 @dataclass
 class Task:
-    kind: int
+    kind: Kind
     s0: float
     h0: float
     ds: float
@@ -90,7 +114,7 @@ class Task:
     lo: float
     hi: float
     known: int = 0
-    axis: int = NO_AXIS
+    axis: Axis = NO_AXIS
     angle: float = float("nan")
     # 1 where the split may come from the push-out of the two ends, 0 for the midpoint only
     secant: int = 1
@@ -119,7 +143,7 @@ def split_value(integer, fraction):
 class Evaluation:
     task: int
     step: int
-    mode: int
+    mode: Mode
     s: float
     h: float
     delay: float
@@ -185,6 +209,7 @@ def parse_contour(lines, source):
 
     def evaluation(fields):
         task, step, mode = (int(float(x)) for x in fields[1:4])
+        mode = Mode(mode)
         s = split_value(fields[4], fields[5])
         h = split_value(fields[6], fields[7])
         delay = split_value(fields[8], fields[9])
@@ -304,11 +329,11 @@ def deck_values(kit, spec, cell, arc, tasks, s_ind=0.0, h_ind=0.0, analytic=None
         if task.base >= index:
             raise ContourError(f"task {index} is counted from task {task.base}, which does not come before it")
     lines.append(f"let t_u = vector({len(tasks) + 1})")
-    dry = 0
+    dry = Dry.TRANSIENT
     if isinstance(analytic, AnalyticDelay):
-        dry = 2
+        dry = Dry.DELAY
     elif analytic:
-        dry = 1
+        dry = Dry.CONDITION
     return {
         "CELL": cell,
         "CORNER": arc.corner,
@@ -340,10 +365,11 @@ def deck_values(kit, spec, cell, arc, tasks, s_ind=0.0, h_ind=0.0, analytic=None
         "MAX_EVALUATIONS": evaluation_limit(len(tasks), contour["max_steps"], contour["max_expansions"]),
         "STEP": number(contour["step_ps"] * PS),
         "ANCHOR_OFFSET": number(contour["anchor_offset_ps"] * PS),
-        "DRY": dry,
-        "ANALYTIC": analytic if dry == 1 else "0",
-        "ANALYTIC_DELAY": analytic.expression if dry == 2 else "0",
-        "ANALYTIC_LEVEL": analytic.level if dry == 2 else "1",
+        "STATES": state_lines(),
+        "DRY": int(dry),
+        "ANALYTIC": analytic if dry == Dry.CONDITION else "0",
+        "ANALYTIC_DELAY": analytic.expression if dry == Dry.DELAY else "0",
+        "ANALYTIC_LEVEL": analytic.level if dry == Dry.DELAY else "1",
         "SPLIT_CLAMP": number(contour["split_clamp"]),
         "SPLIT_CLOSE": number(contour["split_close"]),
         "FIRST_REFERENCE": number(first_reference),

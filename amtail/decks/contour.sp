@@ -46,16 +46,17 @@ let cref = @FIRST_REFERENCE@
 let base = vdd*(1 - cap)
 let peak = vdd*cap
 
-* tasks: kind 0 from a fixed origin, 1 a single point, 2 from the anchor; secant 1 where the split may
-* come from the push-out of the two ends; scale 1 where the bracket was carried from another corner;
-* widen 0 where the task reports an end that misses instead of widening
+* named states
+@STATES@
+
+* Task flags are 1 where the split may come from the push-out of the two ends (secant), where the bracket
+* was carried from another corner (scale), and where a bracket that misses widens (widen).
 let ntask = @NTASK@
 @TASKS@
 
 * state
-* mode 0 reference, 1 outer end, 2 inner end, 3 split, 4 anchor | next 0 judge, 1 first task, 2 again, 3 next task
 let dref = 0
-let mode = 0
+let mode = mode_reference
 let k = 0
 let lo = 0
 let hi = 0
@@ -94,22 +95,22 @@ let anchor_late = 0
 while running > 0 and neval < maxeval
 
   * choose the point
-  if mode = 0
+  if mode = mode_reference
     let s = relax
     let h = relax
   end
-  if mode = 4
+  if mode = mode_anchor
     let s = anchor_s
     let h = anchor_h
   end
-  if mode = 1
+  if mode = mode_outer_end
     let u = hi
   end
-  if mode = 2
+  if mode = mode_inner_end
     let u = lo
   end
   let split = 0
-  if mode = 3
+  if mode = mode_split
     let u = (lo + hi)/2
     * Regula falsi with the Illinois weights on the reciprocal of the push-out beyond the reference,
     * which is close to linear in the skew near the contour. It needs the fail end captured late and
@@ -144,7 +145,7 @@ while running > 0 and neval < maxeval
       let split = 1
     end
   end
-  if mode > 0 and mode < 4
+  if mode = mode_outer_end or mode = mode_inner_end or mode = mode_split
     let s = s0 + u*ds
     let h = h0 + u*dh
   end
@@ -171,7 +172,7 @@ while running > 0 and neval < maxeval
   end
   * The reference stops two steps after its data pulse ends, because the output settled long before,
   * and never before the clock edge ends.
-  if mode = 0
+  if mode = mode_reference
     let tend = a2 + td + 2*tstep
     if tc0 + tc > tend
       let tend = tc0 + tc
@@ -239,41 +240,8 @@ while running > 0 and neval < maxeval
   end
   alter @vdata[pwl] = pd
 
-  * simulate and judge
-  if dry > 0
-    let npd = length(pd)
-    echo "PWL $&mode $&neval $&npd"
-    let i = 0
-    while i < npd
-      let pt = pd[i]*1e12
-      let pv = pd[i + 1]
-      let pti = floor(pt)
-      let ptf = pt - pti
-      echo "PWLPOINT $&pti $&ptf $&pv"
-      let i = i + 2
-    end
-    let delay = 1e-10
-    let fin = peak
-    let pass = 1
-    let gap = 0
-    if mode > 0 and dry = 1
-      let pass = 0
-      if @ANALYTIC@
-        let pass = 1
-      end
-    end
-    if mode > 0 and dry = 2
-      let delay = @ANALYTIC_DELAY@
-      if delay <= 0 or not (@ANALYTIC_LEVEL@)
-        let fin = base
-        let gap = vdd
-      end
-      let pass = 0
-      if delay > 0 and delay <= (1 + push)*dref and gap <= final*vdd
-        let pass = 1
-      end
-    end
-  else
+  * simulate
+  if dry = dry_transient
     tran $&tstep $&tend
     let last = length(time) - 1
     let tsim = time[last]
@@ -323,24 +291,47 @@ while running > 0 and neval < maxeval
       echo "AMTAIL_ERROR preparatory cycle left the output at $&qs"
       quit 1
     end
-    let gap = fin - peak
-    if gap < 0
-      let gap = -gap
+  else
+    let npd = length(pd)
+    echo "PWL $&mode $&neval $&npd"
+    let i = 0
+    while i < npd
+      let pt = pd[i]*1e12
+      let pv = pd[i + 1]
+      let pti = floor(pt)
+      let ptf = pt - pti
+      echo "PWLPOINT $&pti $&ptf $&pv"
+      let i = i + 2
     end
-    let pass = 0
-    if delay > 0 and gap <= final*vdd
-      if mode = 0
-        let pass = 1
-      else
-        if delay <= (1 + push)*dref
-          let pass = 1
-        end
+    * A dry run stands in 100 ps and the captured rail for the transient's delay and final level, and
+    * its analytic model may replace either.
+    let delay = 1e-10
+    let fin = peak
+    if mode <> mode_reference and dry = dry_condition
+      let fin = base
+      if @ANALYTIC@
+        let fin = peak
       end
+    end
+    if mode <> mode_reference and dry = dry_delay
+      let delay = @ANALYTIC_DELAY@
+      if delay <= 0 or not (@ANALYTIC_LEVEL@)
+        let fin = base
+      end
+    end
+  end
+
+  * judge the evaluation
+  let gap = abs(fin - peak)
+  let pass = 0
+  if delay > 0 and gap <= final*vdd
+    if mode = mode_reference or delay <= limit
+      let pass = 1
     end
   end
   let neval = neval + 1
   let late = 0
-  if mode > 0 and delay > limit and gap <= final*vdd
+  if mode <> mode_reference and delay > limit and gap <= final*vdd
     let late = 1
   end
 
@@ -358,7 +349,7 @@ while running > 0 and neval < maxeval
   echo "EVAL $&k $&steps $&mode $&si $&sf $&hi_ $&hf $&di $&df $&fin $&pass $&split"
 
   * reference delay
-  if mode = 0
+  if mode = mode_reference
     if pass < 1
       echo "AMTAIL_ERROR reference evaluation did not capture"
       quit 1
@@ -369,15 +360,15 @@ while running > 0 and neval < maxeval
       let ratio = dref/cref
     end
     echo "REF $&di $&df"
-    let mode = 1
+    let mode = mode_outer_end
     let k = -1
-    let next = 1
+    let next = next_first_task
   else
-    let next = 0
+    let next = next_judge
   end
 
   * anchor must fail
-  if mode = 4
+  if mode = mode_anchor
     if pass > 0
       echo "AMTAIL_ERROR anchor passes"
       quit 1
@@ -385,40 +376,40 @@ while running > 0 and neval < maxeval
     let anchor_done = 1
     let anchor_delay = delay
     let anchor_late = late
-    let mode = 1
+    let mode = mode_outer_end
     let u = 0
-    let next = 2
+    let next = next_again
   end
 
   * single evaluations are judged by the caller
-  if mode = 1 and next < 1 and k >= 0
-    if t_kind[k] = 1
-      let next = 3
+  if mode = mode_outer_end and next = next_judge and k >= 0
+    if t_kind[k] = kind_single
+      let next = next_task
     end
   end
 
   * report an outer end that fails without widening
-  if mode = 1 and next < 1 and k >= 0
+  if mode = mode_outer_end and next = next_judge and k >= 0
     if pass < 1 and t_widen[k] < 1
       echo "MISS $&k outer"
-      let next = 3
+      let next = next_task
     end
   end
 
   * outer end must pass, widening outwards
-  if mode = 1 and next < 1 and k >= 0
+  if mode = mode_outer_end and next = next_judge and k >= 0
     if pass > 0
       let dhi = delay
       let hok = 1
       if known > 0
-        let mode = 3
+        let mode = mode_split
         * an inner end at the anchor was simulated once, before the first ray
-        if t_kind[k] = 2 and lo = 0 and dlo < 0
+        if t_kind[k] = kind_from_anchor and lo = 0 and dlo < 0
           let dlo = anchor_delay
           let lok = anchor_late
         end
       else
-        let mode = 2
+        let mode = mode_inner_end
       end
     else
       if expand >= maxexp
@@ -433,23 +424,23 @@ while running > 0 and neval < maxeval
       let width = 2*width
       let expand = expand + 1
     end
-    let next = 2
+    let next = next_again
   end
 
   * report an inner end that passes without widening
-  if mode = 2 and next < 1
+  if mode = mode_inner_end and next = next_judge
     if pass > 0 and t_widen[k] < 1
       echo "MISS $&k inner"
-      let next = 3
+      let next = next_task
     end
   end
 
   * inner end must fail, widening inwards
-  if mode = 2 and next < 1
+  if mode = mode_inner_end and next = next_judge
     if pass < 1
       let dlo = delay
       let lok = late
-      let mode = 3
+      let mode = mode_split
     else
       if expand >= maxexp
         echo "AMTAIL_ERROR inner end of task $&k passes after $&expand widenings"
@@ -460,20 +451,20 @@ while running > 0 and neval < maxeval
       let hok = 1
       let lo = lo - 2*width
       let width = 2*width
-      if t_kind[k] = 2 and lo <= 0
+      if t_kind[k] = kind_from_anchor and lo <= 0
         let lo = 0
         let dlo = anchor_delay
         let lok = anchor_late
         let known = 1
-        let mode = 3
+        let mode = mode_split
       end
       let expand = expand + 1
     end
-    let next = 2
+    let next = next_again
   end
 
   * bisection
-  if mode = 3 and next < 1
+  if mode = mode_split and next = next_judge
     if pass > 0
       let hi = u
       let dhi = delay
@@ -497,7 +488,7 @@ while running > 0 and neval < maxeval
   end
 
   * convergence of the current task
-  if mode = 3 and k >= 0
+  if mode = mode_split and k >= 0
     let ws = (hi - lo)*abs(ds)
     let wh = (hi - lo)*abs(dh)
     let done = 0
@@ -522,18 +513,18 @@ while running > 0 and neval < maxeval
       let huf = hu - hui
       echo "POINT $&k $&steps $&sli $&slf $&hli $&hlf $&sui $&suf $&hui $&huf"
       let t_u[k] = hi
-      if t_axis[k] = 1
+      if t_axis[k] = axis_setup
         let s_ind = s0 + hi*ds
       end
-      if t_axis[k] = 2
+      if t_axis[k] = axis_hold
         let h_ind = h0 + hi*dh
       end
-      let next = 3
+      let next = next_task
     end
   end
 
   * start the next task
-  if next = 1 or next = 3
+  if next = next_first_task or next = next_task
     let k = k + 1
     if k >= ntask
       let running = 0
@@ -566,17 +557,17 @@ while running > 0 and neval < maxeval
       let wlo = 1
       let whi = 1
       let lastside = 0
-      if t_kind[k] = 2 and lo <= 0
+      if t_kind[k] = kind_from_anchor and lo <= 0
         let lo = 0
         let known = 1
       end
-      let mode = 1
+      let mode = mode_outer_end
       let tli = floor(lo*1e12)
       let tlf = lo*1e12 - tli
       let thi = floor(hi*1e12)
       let thf = hi*1e12 - thi
       echo "TASK $&k $&tli $&tlf $&thi $&thf"
-      if t_kind[k] = 2
+      if t_kind[k] = kind_from_anchor
         if anchor_done < 1
           let anchor_s = s_ind - offset
           let anchor_h = h_ind - offset
@@ -585,7 +576,7 @@ while running > 0 and neval < maxeval
           let bi = floor(anchor_h*1e12)
           let bf = anchor_h*1e12 - bi
           echo "ANCHOR $&ai $&af $&bi $&bf"
-          let mode = 4
+          let mode = mode_anchor
         end
         let s0 = anchor_s
         let h0 = anchor_h
