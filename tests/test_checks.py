@@ -16,7 +16,7 @@ from amtail import report
 from amtail import tables
 from amtail import verify
 from amtail.contour import Arc, Contour
-from amtail.deck import PS, Evaluation
+from amtail.deck import PS, Evaluation, Mode
 from amtail.errors import AmtailError, ContourError, GateError, LibertyError, SpecError
 from amtail.tables import bilinear
 
@@ -211,7 +211,7 @@ def test_verification_angles_avoid_traced_rays():
 
 def test_clearance_from_search_points():
     contour = sample_contour()
-    contour.evaluations = [Evaluation(0, 1, 3, 70 * PS, -70 * PS, 1e-10, 1.2, True)]
+    contour.evaluations = [Evaluation(0, 1, Mode.SPLIT, 70 * PS, -70 * PS, 1e-10, 1.2, True)]
     verify.check_clearance(contour, [30.0], 0.1 * PS)
     with pytest.raises(ContourError, match="verification ray"):
         verify.check_clearance(contour, [45.0], 0.1 * PS)
@@ -629,7 +629,7 @@ def test_offgrid_point_must_lie_in_the_middle_half_of_its_interval():
 
 def test_verification_ray_turns_off_a_search_point():
     contour = sample_contour()
-    contour.evaluations = [Evaluation(0, 1, 3, 1060 * PS, 920 * PS, 1e-10, 1.2, True)]
+    contour.evaluations = [Evaluation(0, 1, Mode.SPLIT, 1060 * PS, 920 * PS, 1e-10, 1.2, True)]
     angles = verify.clear_angles(contour, [45.0, 30.0], 0.1 * PS)
     assert angles[1] == 30.0
     assert angles[0] != 45.0 and abs(angles[0] - 45.0) <= 0.2

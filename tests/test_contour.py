@@ -13,7 +13,7 @@ from amtail import geometry
 from amtail import knee
 from amtail import ngspice
 from amtail.contour import Arc, Contour, Tracer
-from amtail.deck import PS, SINGLE, Task
+from amtail.deck import PS, SINGLE, Mode, Task
 from amtail.errors import ContourError, NgspiceError, NotConverged
 
 # A hyperbola: the knee is at S = 130 ps, H = 10 ps
@@ -120,14 +120,14 @@ def test_step_count_limit():
 def test_check_point_needs_both_ends_simulated():
     tolerance = 0.1 * PS
     found = point(5, 0.05 * PS, 0.05 * PS)
-    failing = decks.Evaluation(0, 4, 3, found.s_fail, found.h_fail, -1, 1.2, False)
-    passing = decks.Evaluation(0, 5, 3, found.s_pass, found.h_pass, 2e-10, 1.2, True)
+    failing = decks.Evaluation(0, 4, Mode.SPLIT, found.s_fail, found.h_fail, -1, 1.2, False)
+    passing = decks.Evaluation(0, 5, Mode.SPLIT, found.s_pass, found.h_pass, 2e-10, 1.2, True)
     contours.check_point(found, [failing, passing], tolerance, 20, "test")
     with pytest.raises(ContourError, match="inner end"):
         contours.check_point(found, [passing], tolerance, 20, "test")
     with pytest.raises(ContourError, match="outer end"):
         contours.check_point(found, [failing], tolerance, 20, "test")
-    reversed_ends = decks.Evaluation(0, 5, 3, found.s_fail, found.h_fail, 2e-10, 1.2, True)
+    reversed_ends = decks.Evaluation(0, 5, Mode.SPLIT, found.s_fail, found.h_fail, 2e-10, 1.2, True)
     with pytest.raises(ContourError):
         contours.check_point(found, [reversed_ends, passing], tolerance, 20, "test")
 
@@ -154,6 +154,26 @@ def test_self_crossing_is_caught():
     second = ((0.0, 2.0), (2.0, 0.0))
     assert geometry.segments_cross(first, second)
     assert not geometry.segments_cross(first, ((3.0, 0.0), (4.0, 1.0)))
+
+
+@pytest.mark.parametrize("distance, crosses", [(4.40, True), (4.46, False)], ids=["inside", "outside"])
+def test_contour_in_angular_order_that_crosses_itself_is_refused(distance, crosses):
+    # Seen from the anchor the points lie at -90, 100, 120 and 170 degrees, so they pass the angular
+    # order. The step of 190 degrees from the first point to the second runs round the far side of the
+    # anchor, 4.43 ps out along the ray at 120 degrees, and the segment from a point nearer than that
+    # crosses it.
+    contour = made_contour([])
+    anchor_s, anchor_h = (x / PS for x in contour.anchor)
+    for ray, (angle, reach) in enumerate([(-90.0, 10.0), (100.0, 100.0), (120.0, distance), (170.0, 100.0)]):
+        theta = math.radians(angle)
+        contour.rays[float(ray)] = (0.0, 1.0, (anchor_s + reach * math.cos(theta)) * PS,
+                                    (anchor_h + reach * math.sin(theta)) * PS, 10)
+    print(f"point at 120 degrees {distance} ps from the anchor")
+    if crosses:
+        with pytest.raises(ContourError, match="the traced contour crosses itself"):
+            geometry.check_order(contour)
+    else:
+        geometry.check_order(contour)
 
 
 def test_knee_does_not_jump_on_a_tie():
@@ -251,6 +271,11 @@ def test_garbled_deck_lines_fail():
         decks.parse_contour(["EVAL 0 0 0 1 0.5 1 0.5 200 0.1 1.2 2 0", "REF 200 0.1", "DONE 1"], "test")
     with pytest.raises(NgspiceError):
         decks.parse_contour(["EVAL 0 0 0 1 0.5 1 0.5 200 0.1 1.2 1 3", "REF 200 0.1", "DONE 1"], "test")
+    anchor = decks.parse_contour(["EVAL 0 0 4 1 0.5 1 0.5 200 0.1 1.2 0 0", "REF 200 0.1", "DONE 1"], "test")
+    assert anchor.evaluations[0].mode is Mode.ANCHOR
+    for mode in ("5", "-1"):
+        with pytest.raises(NgspiceError, match="cannot read line"):
+            decks.parse_contour([f"EVAL 0 0 {mode} 1 0.5 1 0.5 200 0.1 1.2 0 0", "REF 200 0.1", "DONE 1"], "test")
     with pytest.raises(NgspiceError, match="second start"):
         decks.parse_contour(good + ["TASK 0 1 0.5 3 0.5", "TASK 0 1 0.5 3 0.5"], "test")
     with pytest.raises(NgspiceError, match="closing count"):
@@ -363,17 +388,45 @@ def test_deck_numbers_must_be_finite(value):
         decks.render("contour.sp", {"STEP": value})
 
 
-def test_deck_state_table_matches_the_python_names():
-    """The one-line table above the contour deck's state block names each mode and next value as the
-    Mode and Next enums do."""
-    lines = [line for line in (decks.DECKS / "contour.sp").read_text().splitlines() if line.startswith("* mode 0 ")]
-    assert len(lines) == 1
-    table = {}
-    for part in lines[0][2:].split(" | "):
-        word, rest = part.split(" ", 1)
-        table[word] = {int(entry.split(" ", 1)[0]): entry.split(" ", 1)[1] for entry in rest.split(", ")}
-    for word, states in (("mode", decks.Mode), ("next", decks.Next)):
-        assert table[word] == {state.value: state.name.lower().replace("_", " ") for state in states}, word
+# a state vector of the contour deck compared with, or set to, a value
+STATE_USE = re.compile(r"\b(mode|next|t_kind\[k\]|t_axis\[k\]|dry)\s*(?:<>|<=|>=|=|<|>)\s*([\w@]+)")
+STATE_PREFIXES = {"mode": "mode_", "next": "next_", "t_kind[k]": "kind_", "t_axis[k]": "axis_", "dry": "dry_"}
+
+
+def unnamed_states(text):
+    """Uses of a state vector with a value other than one of its own named states, as (vector, value)."""
+    names = {f"{vector}_{state.name.lower()}" for vector, states in decks.STATE_VECTORS.items() for state in states}
+    return [(vector, value) for vector, value in STATE_USE.findall(text)
+            if value not in names or not value.startswith(STATE_PREFIXES[vector])]
+
+
+def test_deck_states_are_named_from_the_enums(kit, spec):
+    # find a bare number and another vector's name
+    sample = "if mode = 3\nif t_kind[k] = mode_split\nif next = next_judge\nlet mode = mode_anchor"
+    assert unnamed_states(sample) == [("mode", "3"), ("t_kind[k]", "mode_split")]
+
+    # only the dry setting is written as a number, from the deck values
+    template = (decks.DECKS / "contour.sp").read_text()
+    assert unnamed_states(template) == [("dry", "@DRY@")]
+
+    # every name used is defined from the enums
+    values, _ = decks.deck_values(kit, spec, CELL, Arc(CELL, "D", 1, "tt", 0.0186, 0.0186), [single(130 * PS, 10 * PS)])
+    rendered = decks.render("contour.sp", values)
+    defined = dict(re.findall(r"^let ((?:mode|next|kind|axis|dry)_\w+) = (\d+)$", rendered, re.M))
+    print(f"{len(defined)} named states: {sorted(defined)}")
+    assert defined == {f"{vector}_{state.name.lower()}": str(state.value)
+                       for vector, states in decks.STATE_VECTORS.items() for state in states}
+    used = set(re.findall(r"\b(?:mode|next|kind|axis|dry)_[a-z_]+\b", template))
+    assert used and used <= set(defined), sorted(used - set(defined))
+
+
+def test_pass_rule_is_written_once_after_the_simulation():
+    lines = [line.strip() for line in (decks.DECKS / "contour.sp").read_text().splitlines()]
+    assigned = [index for index, line in enumerate(lines) if line.startswith("let pass ")]
+    print(f"pass assigned on lines {[index + 1 for index in assigned]}")
+    assert [lines[index] for index in assigned] == ["let pass = 0", "let pass = 1"]
+    branch_end = max(index for index, line in enumerate(lines[:assigned[0]]) if line == "end")
+    assert lines.index("tran $&tstep $&tend") < lines.index("let delay = @ANALYTIC_DELAY@") < branch_end
 
 
 def test_ray_crossing_by_hand():
@@ -668,8 +721,10 @@ def test_deck_saves_its_output_alone_and_stops_the_reference_after_the_data_puls
     step = spec["contour"]["step_ps"] * PS
     stops = [[float(x) for x in line.split()[1:]] for line in result if line.startswith("STOP")]
     reference = decks.parse_contour([line for line in result if not line.startswith("STOP")], "test").reference
-    assert [round(stop[0]) for stop in stops] == [0, 1]
+    assert [Mode(round(stop[0])) for stop in stops] == [Mode.REFERENCE, Mode.OUTER_END]
     for mode, stop, a2, td, tc0, tc, tlast in stops:
-        end = max(a2 + td + 2 * step, tc0 + tc) if mode == 0 else tlast + spec["contour"]["settle_delays"] * reference
-        print(f"mode {mode:.0f}: stopped at {stop / PS:.2f} ps, the rule gives {end / PS:.2f} ps")
+        mode = Mode(round(mode))
+        end = (max(a2 + td + 2 * step, tc0 + tc) if mode == Mode.REFERENCE
+               else tlast + spec["contour"]["settle_delays"] * reference)
+        print(f"{mode.name.lower()}: stopped at {stop / PS:.2f} ps, the rule gives {end / PS:.2f} ps")
         assert stop == pytest.approx((math.ceil(end / step) + 0.37) * step, abs=1e-16)

@@ -2,7 +2,12 @@
 
 import copy
 import math
+import os
 import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
 
 import pytest
 
@@ -11,7 +16,7 @@ from amtail import geometry
 from amtail.brackets import Prediction
 from amtail.contour import Arc, Contour, Tracer, count_sources
 from amtail.deck import AnalyticDelay
-from amtail.deck import PS, FIXED, SETUP_AXIS, HOLD_AXIS, Task
+from amtail.deck import PS, FIXED, SETUP_AXIS, HOLD_AXIS, Mode, Task
 from amtail.errors import ContourError, NgspiceError, NotConverged
 from amtail.flow import Flow, Traced
 
@@ -52,7 +57,7 @@ def push_out(root_ps, pole_ps=100.0, window_ps=1000.0):
 
 
 def splits(result, task=0):
-    return [e for e in result.evaluations if e.task == task and e.mode == 3]
+    return [e for e in result.evaluations if e.task == task and e.mode == Mode.SPLIT]
 
 
 def replay(result, spec, task=0):
@@ -65,7 +70,7 @@ def replay(result, spec, task=0):
     close = spec["contour"]["split_close"] * tolerance
     ends = {}
     for e in result.evaluations:
-        if e.task != task or e.mode not in (1, 2):
+        if e.task != task or e.mode not in (Mode.OUTER_END, Mode.INNER_END):
             continue
         captured = e.delay > 0 and e.final > 0.6
         ends["hi" if e.passed else "lo"] = (e.s / PS, e.delay / PS if captured else -1.0)
@@ -168,7 +173,8 @@ def test_trial_that_does_not_capture_falls_back_to_halving(kit, spec, tmp_path):
     assert count < 9
 
 
-@pytest.mark.parametrize("lo_ps, hi_ps, mode", [(125.0, 129.0, 2), (105.0, 110.0, 1)])
+@pytest.mark.parametrize("lo_ps, hi_ps, mode", [(125.0, 129.0, Mode.INNER_END), (105.0, 110.0, Mode.OUTER_END)],
+                         ids=["inwards", "outwards"])
 def test_bracket_that_does_not_straddle_is_widened(kit, spec, tmp_path, lo_ps, hi_ps, mode):
     result = axis_run(kit, spec, tmp_path, late_line(120.03), lo_ps, hi_ps)
     widenings = [e for e in result.evaluations if e.mode == mode]
@@ -228,6 +234,66 @@ def test_chained_task_must_follow_its_base(kit, spec, tmp_path):
     tasks = [Task(FIXED, 0.0, 1e-9, 1.0, 0.0, 0.0, 1e-10, 0, SETUP_AXIS, base=0)]
     with pytest.raises(ContourError, match="does not come before it"):
         decks.deck_values(kit, spec, CELL, arc, tasks)
+
+
+# Deliberate bugs planted in a copy of the deck templates, and the analytic tests that each must fail
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+DELAY_TESTS = ["tests/test_search.py::test_split_lands_on_an_inverse_push_out_from_either_side",
+               "tests/test_search.py::test_split_next_to_an_end_closes_the_bracket",
+               "tests/test_search.py::test_split_in_a_narrow_bracket_is_clamped_inside_it",
+               "tests/test_search.py::test_bracket_that_does_not_straddle_is_widened",
+               "tests/test_search.py::test_latch_hold_task_always_halves"]
+CONDITION_TESTS = ["tests/test_contour.py::test_analytic_contour_is_traced_within_its_brackets",
+                   "tests/test_contour.py::test_independent_values_of_the_hyperbola"]
+COPIED_DECKS = """# Deck templates from a copy
+from pathlib import Path
+
+import pytest
+
+from amtail import deck
+
+
+@pytest.fixture(autouse=True)
+def copied_decks(monkeypatch):
+    monkeypatch.setattr(deck, "DECKS", Path({folder!r}))
+"""
+
+
+def outcomes_on_a_copy(folder, patch, tests):
+    """Outcome by test name of tests run in a child pytest on a copy of the deck templates, with a
+    patch applied to the copy if one is given."""
+    decks_copy = folder / "amtail" / "decks"
+    shutil.copytree(decks.DECKS, decks_copy)
+    if patch is not None:
+        subprocess.run(["git", "apply", str(CASES / patch)], cwd=folder, check=True)
+        assert (decks_copy / "contour.sp").read_text() != (decks.DECKS / "contour.sp").read_text()
+    (folder / "copied_decks.py").write_text(COPIED_DECKS.format(folder=str(decks_copy)))
+    environment = dict(os.environ, PYTHONPATH=os.pathsep.join(filter(None, [str(folder), os.environ.get("PYTHONPATH")])))
+    child = subprocess.run([sys.executable, "-m", "pytest", "-q", "-rA", "-p", "no:cacheprovider", "-p", "copied_decks",
+                            *tests], cwd=ROOT, env=environment, capture_output=True, text=True, timeout=900)
+    summary = child.stdout.strip().splitlines()[-1] if child.stdout.strip() else child.stderr
+    print(f"{patch or 'plain copy'}: {summary}")
+    assert child.returncode in (0, 1), f"the child pytest could not run:\n{child.stdout}\n{child.stderr}"
+    found = re.findall(r"^(PASSED|FAILED|ERROR) (tests/\S+?)(?:\[\S*\])?(?: - .*)?$", child.stdout, re.M)
+    outcomes = {}
+    for outcome, test in found:
+        outcomes.setdefault(test, set()).add(outcome)
+    assert set(outcomes) == set(tests), f"outcomes of {sorted(outcomes)}, asked for {tests}"
+    return outcomes
+
+
+@pytest.mark.parametrize("patch, tests", [
+    (None, DELAY_TESTS + CONDITION_TESTS),
+    ("doubled_pushout.patch", DELAY_TESTS),
+    ("either_rail.patch", CONDITION_TESTS),
+], ids=["plain", "doubled_pushout", "either_rail"])
+def test_analytic_tests_follow_the_one_pass_rule(tmp_path, patch, tests):
+    # A bug in the one pass rule must reach the analytic runs of the search, whether they take a delay
+    # or a condition.
+    outcomes = outcomes_on_a_copy(tmp_path, patch, tests)
+    expected = {"PASSED"} if patch is None else {"FAILED"}
+    assert {test: outcome for test, outcome in outcomes.items() if outcome != expected} == {}
 
 
 # prediction in Python
