@@ -28,21 +28,20 @@ def safe_pair(knee, contour):
 
     The pair is first raised to the independent values. While a traced point lies strictly above and
     beyond it, the coordinate that needs the smaller raise to clear that point is raised, so a dip on
-    either side costs the least window."""
+    either side costs the least window. Every raise clears the point that it is taken from, so the
+    loop ends."""
     s_written = max(knee[0], contour.s_ind)
     h_written = max(knee[1], contour.h_ind)
-    points = [(s, h) for _, s, h in contour.points()]
-    for _ in range(len(points) + 1):
-        inside = [(s, h) for s, h in points if s > s_written and h > h_written]
-        if not inside:
-            return s_written, h_written
+    inside = [(s, h) for _, s, h in contour.points() if s > s_written and h > h_written]
+    while inside:
         raises = [(s - s_written, 0, s) for s, h in inside] + [(h - h_written, 1, h) for s, h in inside]
         _, axis, value = min(raises)
         if axis == 0:
             s_written = value
         else:
             h_written = value
-    raise ContourError(f"{contour.arc.name}: the written pair did not settle outside the contour")
+        inside = [(s, h) for s, h in inside if s > s_written and h > h_written]
+    return s_written, h_written
 
 
 def with_margin(pair, angle, distance):
