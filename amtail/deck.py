@@ -51,10 +51,11 @@ class Dry(IntEnum):
     DELAY = 2
 
 
+# short names of the task kinds and axes
 FIXED, SINGLE, FROM_ANCHOR = Kind.FIXED, Kind.SINGLE, Kind.FROM_ANCHOR
 NO_AXIS, SETUP_AXIS, HOLD_AXIS = Axis.NONE, Axis.SETUP, Axis.HOLD
 
-# deck vector that holds each kind of state
+# prefix of each named state in the deck, after the vector that holds it
 STATE_VECTORS = {"mode": Mode, "next": Next, "kind": Kind, "axis": Axis, "dry": Dry}
 
 
