@@ -766,7 +766,7 @@ Each row is a case that failed in the plan or in the built flow, with the fix or
      - A corner named ``../../../escape`` wrote outside the build folder.
      - high
      - Corner, cell and profile names in the spec and on the command line must be plain identifiers.
-     - ``tests/test_ranges.py::test_name_that_is_not_plain_is_refused`` and ``test_spec_loader_refuses_by_key``.
+     - ``tests/test_ranges.py::test_name_that_is_not_plain_is_refused`` and ``tests/test_provenance.py::test_spec_loader_refuses_by_key``.
    * - E8
      - A read-only or full build folder gave a traceback and left a partial ``amtail_tt.tmp``.
      - high

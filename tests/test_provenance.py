@@ -205,6 +205,7 @@ def test_spec_loader_refuses_by_key(tmp_path, case):
         specs.load(path)
     print(caught.value)
     assert str(caught.value) == f"{path}: {case['refusal']}"
+    assert "<class" not in str(caught.value)
 
 
 @pytest.mark.parametrize("case", [c for c in EDITS if c["stage"] == "kit"], ids=lambda case: case["name"])

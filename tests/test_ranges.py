@@ -19,7 +19,7 @@ from test_results import CASES, CELL, LOGIC, build, contour, edit, liberty
 
 SPEC = Path("spec/amtail.toml")
 POINT = f"{CELL}/D/c1/0.0186_0.0186"
-EDITS = tomllib.loads((CASES / "input_edits.toml").read_text())["edit"]
+EDITS = tomllib.loads((CASES / "spec_edits.toml").read_text())["edit"]
 
 
 def contour_file(build):
@@ -242,20 +242,7 @@ def test_ci_run_passes_the_guard(corner):
     assert entry["grid"] and entry["offgrid"]
 
 
-# Spec edits
-
-@pytest.mark.parametrize("case", [c for c in EDITS if c["stage"] == "load"], ids=lambda case: case["name"])
-def test_spec_loader_refuses_by_key(tmp_path, case):
-    path = edited_spec(tmp_path, case)
-    if not case["refusal"]:
-        specs.load(path)
-        return
-    with pytest.raises(SpecError) as caught:
-        specs.load(path)
-    print(caught.value)
-    assert str(caught.value) == f"{path}: {case['refusal']}"
-    assert "<class" not in str(caught.value)
-
+# Spec inputs
 
 def test_top_level_entry_that_is_no_table_is_refused(tmp_path):
     text = SPEC.read_text()
@@ -265,23 +252,6 @@ def test_top_level_entry_that_is_no_table_is_refused(tmp_path):
         specs.load(path)
     print(caught.value)
     assert str(caught.value) == f"{path}: cells: expected a table, found a whole number 3"
-
-
-@pytest.mark.parametrize("case", [c for c in EDITS if c["stage"] == "kit"], ids=lambda case: case["name"])
-def test_corner_is_read_against_its_kit_liberty_before_any_job(tmp_path, capsys, case):
-    path = edited_spec(tmp_path, case)
-    spec = specs.load(path)
-    if not case["refusal"]:
-        for corner in spec["profiles"]["ci"]["corners"]:
-            cli.corner_kit(spec, "ci", corner)
-        return
-    build = tmp_path / "build"
-    status = cli.main(["--spec", str(path), "--build", str(build), "run", "--profile", "ci", "--jobs", "1"])
-    err = capsys.readouterr().err
-    print(err.strip())
-    assert status == 2 and err.strip() == f"amtail: error: {path}: {case['refusal']}"
-    left = sorted(p.name for p in build.iterdir())
-    assert left == [folders.LOCK], f"the run wrote {left} to its build folder before the spec was refused"
 
 
 # Measured margin and spread
