@@ -23,6 +23,7 @@ from amtail import results
 from amtail import schema
 from amtail.errors import AmtailError, BuildError
 from amtail.flow import Flow
+import test_ngspice as ngspice_tests
 from test_results import CASES, CELL, LOGIC, build, liberty
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -131,29 +132,7 @@ def test_profile_names_that_would_share_a_folder_are_refused(name, accepted):
 
 
 def inverter_deck(kit, spec, load_ff):
-    corner = spec["corner"]["tt"]
-    return f"""* Amtail deck folder check: sg13g2_inv_1 tt into {load_ff} fF
-.lib {kit.model_library} mos_{corner['process']}
-.include {kit.netlist}
-.temp {corner['temp']}
-.options num_threads=1
-
-VDD vdd 0 {corner['vdd']}
-VSS vss 0 0
-VA a 0 pulse(0 {corner['vdd']} 0.1n 20p 20p 0.5n 1n)
-XDUT y a vdd vss sg13g2_inv_1
-CY y 0 {load_ff}f
-
-.control
-set noinit
-tran 1p 4n
-meas tran fall when v(y)={corner['vdd'] / 2} fall=1
-echo "FALL $&fall"
-echo "AMTAIL_END"
-quit 0
-.endc
-.end
-"""
+    return ngspice_tests.inverter_deck(kit, spec, load_ff, "FALL")
 
 
 def fall_time(lines, source):

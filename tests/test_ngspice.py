@@ -12,9 +12,9 @@ from amtail.errors import NgspiceError
 pytestmark = pytest.mark.flow
 
 
-def inverter_deck(kit, spec):
+def inverter_deck(kit, spec, load_ff=5, tag="CPU"):
     corner = spec["corner"]["tt"]
-    return f"""* Amtail CPU time check: sg13g2_inv_1 tt
+    return f"""* Amtail {tag} check: sg13g2_inv_1 tt into {load_ff} fF
 .lib {kit.model_library} mos_{corner['process']}
 .include {kit.netlist}
 .temp {corner['temp']}
@@ -24,13 +24,13 @@ VDD vdd 0 {corner['vdd']}
 VSS vss 0 0
 VA a 0 pulse(0 {corner['vdd']} 0.1n 20p 20p 0.5n 1n)
 XDUT y a vdd vss sg13g2_inv_1
-CY y 0 5f
+CY y 0 {load_ff}f
 
 .control
 set noinit
 tran 1p 4n
 meas tran fall when v(y)={corner['vdd'] / 2} fall=1
-echo "CPU $&fall"
+echo "{tag} $&fall"
 echo "AMTAIL_END"
 quit 0
 .endc
