@@ -254,9 +254,11 @@ def liberty_command(arguments):
     status = 0
     written, refused = [], []
 
-    # Remove the earlier libraries first, so that neither a refusal nor a crash leaves one behind.
+    # Remove the earlier libraries first, so that neither a refusal nor a crash leaves one behind, and the
+    # verdicts that judged them.
     for corner in corners:
         drop_library(arguments.build, arguments.profile, corner)
+        drop_verdict(arguments.build, arguments.profile, corner)
     for corner in corners:
         try:
             kit = corner_kit(spec, arguments.profile, corner)
@@ -290,8 +292,10 @@ def publish_command(arguments):
     speclib.check_measured(spec, corners)
     outside_folder(arguments.to)
     root = folders.profile_folder(arguments.build, arguments.profile)
-    signoff = stored.read(Path(arguments.build) / "signoff" / "amtail" / "report.json", schema.SIGNOFF_REPORT,
-                          "run signoff run signoff/amtail.toml first")
+    signoff_path = Path(arguments.build) / "signoff" / "amtail" / "report.json"
+    signoff = stored.read(signoff_path, schema.SIGNOFF_REPORT, "run signoff run signoff/amtail.toml first")
+
+    # check every corner before any report is written, so that a refusal leaves the target as it was
     found = {}
     for corner in corners:
         kit = corner_kit(spec, arguments.profile, corner)
@@ -312,11 +316,18 @@ def publish_command(arguments):
         problem = folders.digest_problem(root, path, summary["judged"], read + [library])
         if problem:
             raise AmtailError(problem)
+
+        # signoff's verdict must come from a run that read this library
+        if signoff_path.stat().st_mtime_ns < library.stat().st_mtime_ns:
+            raise AmtailError(f"{signoff_path}: older than {library}, so its verdict is not of this library; "
+                              f"run signoff run signoff/amtail.toml again")
         summary["signoff"] = {"verdict": signoff["verdict"], "figures": signoff["figures"]}
+        found[corner] = (results, summary)
+
+    for corner, (results, summary) in found.items():
         target = Path(arguments.to) / f"{arguments.profile}-{corner}"
         report_module.write(target, results, summary, spec)
         log(f"amtail: report written to {target}")
-        found[corner] = (results, summary)
     path = report_module.write_corners(Path(arguments.to) / f"{arguments.profile}-corners.md", found, arguments.profile)
     log(f"amtail: table across the corners written to {path}")
     return 0

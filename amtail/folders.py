@@ -59,6 +59,9 @@ def kit_record(build, profile, corner):
 
 # One command a build folder
 
+# descriptors of the locks this process holds
+held = []
+
 def holder(path):
     try:
         return path.read_text().strip() or "unknown"
@@ -70,8 +73,9 @@ def holder(path):
 def locked(build):
     """Hold the build folder's lock for one command, or refuse at once where another command holds it.
 
-    The lock is an flock on an open file, so the kernel drops it when its holder ends, however it ends. The
-    file is opened close-on-exec, so ngspice and the other tools never inherit it."""
+    The lock is an flock on an open file, so the kernel drops it once every process that holds the file has
+    ended, however it ends. ngspice inherits the file (see ngspice.run), because a run killed with SIGKILL
+    leaves its ngspice running in its deck folder, and no other command may use the folder until it ends."""
     folder = Path(build)
     path = folder / LOCK
     try:
@@ -93,8 +97,11 @@ def locked(build):
             os.pwrite(descriptor, f"{os.getpid()}\n".encode(), 0)
         except OSError:
             pass
+        held.append(descriptor)
         yield path
     finally:
+        if descriptor in held:
+            held.remove(descriptor)
         os.close(descriptor)
 
 

@@ -11,6 +11,7 @@ import subprocess
 import threading
 from pathlib import Path
 
+from . import folders
 from .errors import AmtailError, NgspiceError
 from .kit import KIT, sha256
 
@@ -244,7 +245,7 @@ def simulate(deck, place, spiceinit, tags, key, cache, parse):
                 raise NgspiceError(f"{place}: not started, the run was stopped")
             process = subprocess.Popen([str(executable()), "-b", "deck.sp"], cwd=place, env=environment(),
                                        stdout=handle, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
-                                       start_new_session=True)
+                                       start_new_session=True, pass_fds=tuple(folders.held))
             started[process.pid] = process
 
         # Wait for the exit without reaping, and leave the registry before reaping, so that stop()

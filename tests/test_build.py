@@ -4,6 +4,7 @@ import errno
 import json
 import os
 import shutil
+import signal
 import subprocess
 import sys
 import threading
@@ -99,6 +100,37 @@ def test_lock_of_a_killed_holder_is_free(tmp_path, capsys):
     assert (folder / folders.LOCK).is_file()
     assert cli.main(["--build", str(folder), "kit"]) == 0
     assert (folder / "kit_tt.json").is_file()
+
+
+def test_lock_lasts_while_the_ngspice_of_a_killed_command_runs(tmp_path, capsys, monkeypatch):
+    folder = tmp_path / "build"
+    child = tmp_path / "child.pid"
+    monkeypatch.setenv("AMTAIL_CHILD_PID", str(child))
+    env = dict(os.environ, PYTHONPATH=str(ROOT))
+    holder = subprocess.Popen([sys.executable, str(CASES / "lock_holder_with_ngspice.py"), str(folder),
+                               str((CASES / "sleeping_ngspice.sh").resolve())], cwd=ROOT, env=env, text=True,
+                              stdout=subprocess.PIPE)
+    assert holder.stdout.readline().strip() == "holding"
+    for _ in range(100):
+        if child.is_file() and child.read_text().strip():
+            break
+        time.sleep(0.05)
+    pid = int(child.read_text())
+    end(holder)
+    print(f"killed process {holder.pid} with SIGKILL while its ngspice stand-in {pid} runs")
+    try:
+        assert cli.main(["--build", str(folder), "kit"]) == 2
+        assert "is in use by another amtail command" in one_line(capsys)
+    finally:
+        os.kill(pid, signal.SIGKILL)
+    for _ in range(100):
+        try:
+            os.kill(pid, 0)
+        except ProcessLookupError:
+            break
+        time.sleep(0.05)
+    print(f"the stand-in {pid} has ended")
+    assert cli.main(["--build", str(folder), "kit"]) == 0
 
 
 def test_lock_is_free_after_a_failed_command(tmp_path, capsys, monkeypatch):
@@ -305,7 +337,7 @@ def test_digest_check_names_the_file_that_moved(tmp_path, change, refusal):
         assert problem.startswith(f"{root}/{refusal}") and problem.endswith("run amtail run again")
 
 
-def published(tmp_path, change):
+def published(tmp_path, change, corners=("tt",)):
     """Publish the CI run's tt results from a copy, with one change made to the copy first."""
     if not (PROFILE / "results/tt/gates.json").is_file():
         pytest.fail(f"{PROFILE}/results/tt/gates.json is missing: run the CI profile first (make flow)")
@@ -316,7 +348,8 @@ def published(tmp_path, change):
     signoff.parent.mkdir(parents=True)
     signoff.write_text(json.dumps({"verdict": "SIGNOFF PASS", "figures": {}}))
     change(target / "ci")
-    return cli.main(["--build", str(target), "--pending", str(CASES / "pending_empty"), "publish", "--corner", "tt",
+    chosen = [argument for corner in corners for argument in ("--corner", corner)]
+    return cli.main(["--build", str(target), "--pending", str(CASES / "pending_empty"), "publish", *chosen,
                      "--to", str(tmp_path / "reports")])
 
 
@@ -350,6 +383,45 @@ def test_publish_refuses_files_that_changed_since_they_were_judged(tmp_path, cap
     line = one_line(capsys)
     assert status == 2 and f"/build/ci/{refusal}" in line and "run amtail run again" in line
     assert not (tmp_path / "reports").exists()
+
+
+@pytest.mark.flow
+def test_publish_of_two_corners_writes_nothing_when_the_second_is_refused(tmp_path, capsys):
+    status = published(tmp_path, lambda root: None, ("tt", "ss"))
+    line = one_line(capsys)
+    assert status == 2 and "ci/results/ss" in line
+    assert not (tmp_path / "reports").exists(), "the tt report was written before ss was refused"
+
+
+def later(path):
+    stamp = path.stat().st_mtime + 5
+    os.utime(path, (stamp, stamp))
+
+
+@pytest.mark.flow
+def test_publish_refuses_a_signoff_verdict_older_than_the_library(tmp_path, capsys):
+    status = published(tmp_path, lambda root: None)
+    capsys.readouterr()
+    assert status == 0
+    shutil.rmtree(tmp_path / "reports")
+    library = tmp_path / "build/ci/lib/tt/amtail_tt.lib"
+    later(library)
+    status = cli.main(["--build", str(tmp_path / "build"), "--pending", str(CASES / "pending_empty"), "publish",
+                       "--corner", "tt", "--to", str(tmp_path / "reports")])
+    line = one_line(capsys)
+    assert status == 2 and f"older than {library}" in line
+    assert not (tmp_path / "reports").exists()
+
+
+def test_liberty_removes_the_verdict_of_the_library_it_replaces(build, capsys):
+    gates = build / "ci/results/tt/gates.json"
+    report = build / "ci/report/tt"
+    gates.write_text("{}")
+    report.mkdir(parents=True)
+    (report / "report.md").write_text("earlier verdict\n")
+    status, text, library = liberty(build, capsys)
+    assert status == 0 and library
+    assert not gates.exists() and not report.exists(), "a verdict of the earlier library was left"
 
 
 # A folder per profile
