@@ -1,5 +1,6 @@
 # Run report
 
+import shutil
 from pathlib import Path
 
 import matplotlib
@@ -8,6 +9,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 from . import folders
+from .errors import BuildError
 from . import spec as speclib
 from .contour import Arc
 from .gates import shown
@@ -145,7 +147,29 @@ def gate_row(gate):
 
 
 def write(folder, results, summary, spec):
+    """Write a corner's report into a new folder beside the target, then put it in the target's place, so
+    that a failure never leaves new figures beside an old report."""
     folder = Path(folder)
+    fresh = folder.with_name(folder.name + ".new")
+    try:
+        shutil.rmtree(fresh, ignore_errors=True)
+        write_into(fresh, results, summary, spec)
+        if folder.is_dir():
+            shutil.rmtree(folder)
+        fresh.rename(folder)
+    except BuildError as error:
+        shutil.rmtree(fresh, ignore_errors=True)
+        raise BuildError(str(error).replace(str(fresh), str(folder))) from error
+    except OSError as error:
+        shutil.rmtree(fresh, ignore_errors=True)
+        raise BuildError(f"{error.filename or folder}: cannot be written ({error.strerror or error})") from error
+    except BaseException:
+        shutil.rmtree(fresh, ignore_errors=True)
+        raise
+    return folder / "report.md"
+
+
+def write_into(folder, results, summary, spec):
     identity = summary["identity"]
     limit = spec["verify"]["contour_ps"]
     margin = [speclib.margin_ps(spec, identity["corner"], captured) for captured in (0, 1)]

@@ -526,15 +526,19 @@ def test_report_that_cannot_be_written_leaves_no_partial_file(spec, tmp_path, mo
             report.write(tmp_path / "figure", {"cells": {}}, report_summary(), spec)
     print(caught.value)
     assert str(caught.value) == f"{tmp_path}/figure/contour_errors.png: cannot be written ({FULL})"
-    assert list((tmp_path / "figure").iterdir()) == []
+    assert sorted(p.name for p in tmp_path.iterdir()) == []
 
-    # the page
+    # the page, over an earlier report that must stay whole
+    page = tmp_path / "page"
+    report.write(page, {"cells": {}}, report_summary(), spec)
+    before = {p.name: p.read_bytes() for p in page.iterdir()}
     full_disk(monkeypatch)
     with pytest.raises(BuildError) as caught:
-        report.write(tmp_path / "page", {"cells": {}}, report_summary(), spec)
+        report.write(page, {"cells": {}}, report_summary(), spec)
     print(caught.value)
     assert str(caught.value) == f"{tmp_path}/page/report.md: cannot be written ({FULL})"
-    assert [p.name for p in (tmp_path / "page").iterdir()] == ["contour_errors.png"]
+    assert {p.name: p.read_bytes() for p in page.iterdir()} == before
+    assert sorted(p.name for p in tmp_path.iterdir()) == ["page"]
 
 
 def test_os_error_in_a_command_is_one_line(tmp_path, capsys, monkeypatch):
