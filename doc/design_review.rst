@@ -772,6 +772,41 @@ Each row is a case that failed in the plan or in the built flow, with the fix or
      - high
      - An ``OSError`` while writing ends the command with one line naming the file and exit 2, and the temporary file is removed.
      - ``tests/test_build.py::test_full_disk_in_a_job_ends_the_run_without_a_traceback`` and ``test_report_that_cannot_be_written_leaves_no_partial_file``, which stand in a write that fails with ENOSPC because the tests run as root.
+   * - J1
+     - ``publish --corner tt --corner ss`` with ss not yet run wrote the tt report into ``--to`` before it refused ss.
+     - medium
+     - ``publish`` checks every corner before it writes any report.
+     - ``tests/test_build.py::test_publish_of_two_corners_writes_nothing_when_the_second_is_refused``.
+   * - J2
+     - ``publish`` attached a signoff verdict that had never read the library it published.
+     - medium
+     - ``publish`` refuses a signoff report older than any library it publishes, while a verdict of another build folder's libraries with a later time stays possible.
+     - ``tests/test_build.py::test_publish_refuses_a_signoff_verdict_older_than_the_library``.
+   * - J3
+     - After SIGKILL of ``amtail run`` its ngspice ran on in its deck folder while a second command took the lock.
+     - low
+     - ngspice inherits the lock's descriptor, so the lock lasts until the last ngspice of the command ends.
+     - ``tests/test_build.py::test_lock_lasts_while_the_ngspice_of_a_killed_command_runs``.
+   * - J4
+     - With the lock held, ``rm -rf`` of the build folder let a second command take a fresh lock.
+     - low
+     - None, because removing a build folder under a running command is outside normal use.
+     - None.
+   * - J5
+     - ``amtail liberty`` rewrote a library and left the ``gates.json`` and report that judged the earlier one.
+     - low
+     - ``liberty`` removes each chosen corner's verdict with its library.
+     - ``tests/test_build.py::test_liberty_removes_the_verdict_of_the_library_it_replaces``.
+   * - J6
+     - The plan's data-flow table still names ``build/results/CORNER``, ``lib/CORNER`` and run folders ``build/runs/RUN/JOB/``.
+     - low
+     - None in the plan, which is not a file of this project, so the layout stands in the README and on the pending list as ``plan:layout``.
+     - Read only.
+   * - J7
+     - A report that failed on ``report.md`` left new figures beside the old page.
+     - low
+     - A corner's report is written into a folder beside its target and put in its place whole.
+     - ``tests/test_build.py::test_report_that_cannot_be_written_leaves_no_partial_file``.
 
 Sources
 -------
@@ -818,3 +853,5 @@ Sources
      - Runs and tests made while building the repair of H1 to H5.
    * - E
      - The serious cases of the repair of stored values, spec checks and build folders.
+   * - J
+     - A review of that repair by one reviewer who was given only the requirements, the plan and the change.
