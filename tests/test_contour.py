@@ -405,11 +405,11 @@ def test_deck_states_are_named_from_the_enums(kit, spec):
     sample = "if mode = 3\nif t_kind[k] = mode_split\nif next = next_judge\nlet mode = mode_anchor"
     assert unnamed_states(sample) == [("mode", "3"), ("t_kind[k]", "mode_split")]
 
-    # only the dry setting is written as a number, from the deck values
+    # accept a number only in the dry setting, which the deck values fill in
     template = (decks.DECKS / "contour.sp").read_text()
     assert unnamed_states(template) == [("dry", "@DRY@")]
 
-    # every name used is defined from the enums
+    # check the named states against the enums
     values, _ = decks.deck_values(kit, spec, CELL, Arc(CELL, "D", 1, "tt", 0.0186, 0.0186), [single(130 * PS, 10 * PS)])
     rendered = decks.render("contour.sp", values)
     defined = dict(re.findall(r"^let ((?:mode|next|kind|axis|dry)_\w+) = (\d+)$", rendered, re.M))
