@@ -621,7 +621,7 @@ Each row is a case that failed in the plan or in the built flow, with the fix or
      - The contour module did five jobs in 706 lines, and five names each meant two things.
      - low
      - The module is split by task and the names are unique, with enums for the deck state.
-     - The cached rerun at commit 0c44d9d, which reused all 491 decks, and ``tests/test_contour.py::test_deck_state_table_matches_the_python_names``.
+     - The cached rerun at commit 0c44d9d, which reused all 491 decks, and ``tests/test_contour.py::test_deck_states_are_named_from_the_enums``.
    * - M9
      - A placeholder renamed in a deck template during a run from the repository stopped that run.
      - low
@@ -772,6 +772,21 @@ Each row is a case that failed in the plan or in the built flow, with the fix or
      - high
      - An ``OSError`` while writing ends the command with one line naming the file and exit 2, and the temporary file is removed.
      - ``tests/test_build.py::test_full_disk_in_a_job_ends_the_run_without_a_traceback`` and ``test_report_that_cannot_be_written_leaves_no_partial_file``, which stand in a write that fails with ENOSPC because the tests run as root.
+   * - E9
+     - The contour deck wrote its pass rule twice, and with the transient limit doubled 68 of 69 search and contour tests still passed.
+     - medium
+     - The deck judges each evaluation once after the transient or analytic branch, and its states are names written from the Python enums.
+     - ``tests/test_search.py::test_analytic_tests_follow_the_one_pass_rule`` and the flow run of commit 561a8cd, whose tt contours equal those of commit 356ad2a in all 8,975 numbers.
+   * - E10
+     - The self-crossing loop of ``geometry.check_order`` was read as unreachable after the angular-order check.
+     - low
+     - It is kept, because neighbouring points more than 180 degrees apart about the anchor pass the order check and still cross.
+     - ``tests/test_contour.py::test_contour_in_angular_order_that_crosses_itself_is_refused``.
+   * - E11
+     - The final raise of ``knee.safe_pair`` could not be reached.
+     - low
+     - The raise is removed and the loop runs while a traced point lies inside the pair.
+     - ``tests/test_contour.py::test_safe_pair_leaves_no_point_inside`` and ``test_safe_pair_raises_the_cheaper_side``.
    * - J1
      - ``publish --corner tt --corner ss`` with ss not yet run wrote the tt report into ``--to`` before it refused ss.
      - medium
