@@ -388,13 +388,14 @@ def test_publish_refuses_files_that_changed_since_they_were_judged(tmp_path, cap
 @pytest.mark.flow
 def test_publish_of_two_corners_writes_nothing_when_the_second_is_refused(tmp_path, capsys):
     status = published(tmp_path, lambda root: None, ("tt", "ss"))
-    line = one_line(capsys)
-    assert status == 2 and "ci/results/ss" in line
+    err = capsys.readouterr().err
+    print(err.strip())
+    assert status == 2 and "ci/results/ss/sg13g2_dfrbp_1/contour.json: no results" in err
     assert not (tmp_path / "reports").exists(), "the tt report was written before ss was refused"
 
 
-def later(path):
-    stamp = path.stat().st_mtime + 5
+def later(path, than):
+    stamp = than.stat().st_mtime + 5
     os.utime(path, (stamp, stamp))
 
 
@@ -405,7 +406,7 @@ def test_publish_refuses_a_signoff_verdict_older_than_the_library(tmp_path, caps
     assert status == 0
     shutil.rmtree(tmp_path / "reports")
     library = tmp_path / "build/ci/lib/tt/amtail_tt.lib"
-    later(library)
+    later(library, tmp_path / "build/signoff/amtail/report.json")
     status = cli.main(["--build", str(tmp_path / "build"), "--pending", str(CASES / "pending_empty"), "publish",
                        "--corner", "tt", "--to", str(tmp_path / "reports")])
     line = one_line(capsys)
