@@ -300,7 +300,7 @@ Each row is a case that failed in the plan or in the built flow, with the fix or
    * - P6
      - Results of ``amtail compare`` with the halving search could be taken for those of the predicted search.
      - medium
-     - compare writes below ``build/compare/SEARCH/``, and the writer refuses results of another search.
+     - compare writes below ``build/PROFILE/compare/SEARCH/``, and the writer refuses results of another search.
      - ``tests/test_results.py::test_results_of_another_search_are_refused``.
    * - P7
      - ss and ff started their brackets from stored tt contours matched without the model files.
