@@ -13,5 +13,5 @@ flow: setup
 	$(PYTHON) -m amtail run --profile ci --jobs $(JOBS)
 
 test: flow
-	$(PYTHON) -m pytest -v -s -p no:cacheprovider
+	$(PYTHON) -m pytest -v -s -p no:cacheprovider --durations=25
 	signoff run signoff/amtail.toml

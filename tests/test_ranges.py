@@ -20,6 +20,7 @@ from test_results import CASES, CELL, LOGIC, build, contour, edit, liberty
 SPEC = Path("spec/amtail.toml")
 POINT = f"{CELL}/D/c1/0.0186_0.0186"
 EDITS = tomllib.loads((CASES / "spec_edits.toml").read_text())["edit"]
+STORED = tomllib.loads((CASES / "stored_edits.toml").read_text())
 
 
 def contour_file(build):
@@ -64,14 +65,16 @@ def edited_spec(tmp_path, case):
 
 # Stored points outside the profile
 
-def test_copy_of_a_grid_point_off_the_grid_is_refused(build, capsys):
+@pytest.mark.parametrize("case", STORED["point"], ids=lambda case: case["name"])
+def test_copy_of_a_grid_point_off_the_grid_is_refused(build, capsys, case):
     def move(point):
-        point.update(constrained=0.0187, unconverged="did not converge (planted)")
-        point["contour"]["pair_ps"] = point["contour"]["written_ps"] = [-999.0, 5000.0]
+        point.update(constrained=case["constrained"], unconverged=case["unconverged"])
+        point["contour"]["pair_ps"] = point["contour"]["written_ps"] = list(case["pair_ps"])
     index = add_point(build, "grid", move)
     status, text, library = liberty(build, capsys)
-    refused(status, text, library, f"{contour_file(build)}: D.grid[{index}]: {CELL}/D/c1/0.0187_0.0186 at "
-                                   f"(0.0187, 0.0186) ns is not a point of the constraint grid of the profile")
+    x = f"{case['constrained']:g}"
+    refused(status, text, library, f"{contour_file(build)}: D.grid[{index}]: {CELL}/D/c1/{x}_0.0186 at "
+                                   f"({x}, 0.0186) ns is not a point of the constraint grid of the profile")
 
 
 def test_grid_point_on_the_grid_is_accepted(build, capsys):
@@ -169,9 +172,7 @@ def test_stored_value_at_each_end_of_its_range(spec, build, capsys, name, end):
             f"{key}{value:g} {unit} is outside ranges.{name} ({least:g} to {greatest:g} {unit})")
 
 
-@pytest.mark.parametrize("name, value", [("pin_capacitance_pf", 50.0), ("pin_capacitance_pf", 1e-30),
-                                         ("pin_capacitance_pf", 1e300), ("delay_ns", -5.0), ("delay_ns", 1e300),
-                                         ("transition_ns", -5.0), ("setup_ns", -5.0), ("hold_ns", 1000.0)])
+@pytest.mark.parametrize("name, value", [(case["range"], case["value"]) for case in STORED["value"]])
 def test_unphysical_stored_value_is_refused(spec, build, capsys, name, value):
     key = RANGED[name](build, value)
     status, text, library = liberty(build, capsys)
