@@ -867,6 +867,6 @@ Sources
    * - T
      - Runs and tests made while building the repair of H1 to H5.
    * - E
-     - The serious cases of the repair of stored values, spec checks and build folders.
+     - The repair of stored values, spec checks, build folders and the contour deck, its serious cases (E1 to E8) and its code cases (E9 to E11).
    * - J
      - A review of that repair by one reviewer who was given only the requirements, the plan and the change.
