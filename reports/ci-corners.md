@@ -1,6 +1,6 @@
 # Amtail ci profile across its corners
 
-Made by `amtail publish --profile ci` from the runs of commit 7065bf6; each corner's own report lies beside this file.
+Made by `amtail publish --profile ci` from the runs of commit c8cef53; each corner's own report lies beside this file.
 
 ## The fastest grid point
 
@@ -17,9 +17,9 @@ Made by `amtail publish --profile ci` from the runs of commit 7065bf6; each corn
 
 | corner | worst contour error (ps) | kit median (%) | off-grid gap nearest its bound / bound (ps) | measured spread (ps) | transients a point | converged points | ngspice CPU s: arcs / contour / verify / off-grid checks / testbench / library checks | wall s since the run began | gates missed |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.288 | 6.75 | 1.612 / 2 | 0.264 | 5.00 | 674 | 534 / 2030 / 746 / 213 / 372 / 12 | 1355 | none |
-| ss | 0.336 | 12.29 | 1.460 / 2 | 0.335 | 5.19 | 141 | 53 / 456 / 294 / 59 / 460 / 12 | 860 | none |
-| ff | 0.287 | 5.51 | 1.339 / 2 | 0.196 | 5.16 | 102 | 47 / 188 / 102 / 19 / 296 / 14 | 624 | none |
+| tt | 0.288 | 6.75 | 1.612 / 2 | 0.264 | 5.00 | 674 | 515 / 1834 / 628 / 169 / 298 / 10 | 1085 | none |
+| ss | 0.336 | 12.29 | 1.460 / 2 | 0.335 | 5.19 | 141 | 50 / 409 / 261 / 44 / 333 / 8 | 801 | none |
+| ff | 0.287 | 5.51 | 1.339 / 2 | 0.196 | 5.16 | 102 | 44 / 208 / 130 / 16 / 275 / 10 | 602 | none |
 
 ## Transients a point by source of prediction
 
@@ -37,4 +37,4 @@ Made by `amtail publish --profile ci` from the runs of commit 7065bf6; each corn
 | scaled |  | 17 / 2 = 8.5 | 14 / 2 = 7.0 |
 | scaled_axis |  | 23 / 4 = 5.8 | 27 / 4 = 6.8 |
 
-Transients a point count every grid and off-grid contour, with each deck's reference and anchor and without the verification rays and pair trials. The wall time of each corner counts from the start of the run, so the last corner's figure is the run's whole flow time.
+Transients a point count every grid and off-grid contour, with each deck's reference and anchor and without the verification rays and pair trials. The wall time of each corner counts from the start of the run, so the last corner's figure is the run's whole flow time. A stage whose every deck came from the job cache is marked cached rather than given its CPU seconds.

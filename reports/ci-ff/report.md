@@ -1,6 +1,6 @@
 # Amtail run ci-ff
 
-This report was made at the ff corner by `amtail run --profile ci --jobs 6`, which ran the corners tt, ss, ff, at commit 7065bf6 on 2026-12-21, with ngspice-45 and the job cache on (0 of 27 contour decks reused). The library is `build/lib/ff/amtail_ff.lib`.
+This report was made at the ff corner by `amtail run --profile ci --jobs 6`, which ran the corners tt, ss, ff, at commit c8cef53 on 2026-12-21, with ngspice-45 and the job cache on (0 of 27 contour decks reused). The library is `build/ci/lib/ff/amtail_ff.lib`.
 
 ## Gates
 
@@ -185,13 +185,13 @@ The constraint median compares the written joint values with the kit's tables, w
 
 | stage | wall seconds (summed over jobs) | ngspice CPU seconds |
 |---|---|---|
-| arcs | 47 | 47 |
-| contour | 188 | 188 |
-| verify | 102 | 102 |
-| library checks | 15 | 14 |
-| off-grid checks | 20 | 19 |
-| testbench | 304 | 296 |
+| arcs | 44 | 44 |
+| contour | 209 | 208 |
+| verify | 130 | 130 |
+| library checks | 11 | 10 |
+| off-grid checks | 16 | 16 |
+| testbench | 286 | 275 |
 
-The wall column adds up the elapsed time of every job of a stage, and the CPU column holds the user and system time of the stage's ngspice processes alone, without Yosys and OpenSTA.
+The wall column adds up the elapsed time of every job of a stage, and the CPU column holds the user and system time of the stage's ngspice processes alone, without Yosys and OpenSTA. A stage whose every deck came from the job cache is marked cached.
 
-The run took 624 s of wall time.
+The run took 602 s of wall time.

@@ -1,6 +1,6 @@
 # Amtail run ci-ss
 
-This report was made at the ss corner by `amtail run --profile ci --jobs 6`, which ran the corners tt, ss, ff, at commit 7065bf6 on 2026-12-21, with ngspice-45 and the job cache on (0 of 34 contour decks reused). The library is `build/lib/ss/amtail_ss.lib`.
+This report was made at the ss corner by `amtail run --profile ci --jobs 6`, which ran the corners tt, ss, ff, at commit c8cef53 on 2026-12-21, with ngspice-45 and the job cache on (0 of 34 contour decks reused). The library is `build/ci/lib/ss/amtail_ss.lib`.
 
 ## Gates
 
@@ -207,13 +207,13 @@ The constraint median compares the written joint values with the kit's tables, w
 
 | stage | wall seconds (summed over jobs) | ngspice CPU seconds |
 |---|---|---|
-| arcs | 54 | 53 |
-| contour | 466 | 456 |
-| verify | 309 | 294 |
-| library checks | 13 | 12 |
-| off-grid checks | 63 | 59 |
-| testbench | 506 | 460 |
+| arcs | 50 | 50 |
+| contour | 412 | 409 |
+| verify | 265 | 261 |
+| library checks | 9 | 8 |
+| off-grid checks | 44 | 44 |
+| testbench | 337 | 333 |
 
-The wall column adds up the elapsed time of every job of a stage, and the CPU column holds the user and system time of the stage's ngspice processes alone, without Yosys and OpenSTA.
+The wall column adds up the elapsed time of every job of a stage, and the CPU column holds the user and system time of the stage's ngspice processes alone, without Yosys and OpenSTA. A stage whose every deck came from the job cache is marked cached.
 
-The run took 860 s of wall time.
+The run took 801 s of wall time.

@@ -1,6 +1,6 @@
 # Amtail run ci-tt
 
-This report was made at the tt corner by `amtail run --profile ci --jobs 6`, which ran the corners tt, ss, ff, at commit 7065bf6 on 2026-12-21, with ngspice-45 and the job cache on (0 of 219 contour decks reused). The library is `build/lib/tt/amtail_tt.lib`.
+This report was made at the tt corner by `amtail run --profile ci --jobs 6`, which ran the corners tt, ss, ff, at commit c8cef53 on 2026-12-21, with ngspice-45 and the job cache on (0 of 219 contour decks reused). The library is `build/ci/lib/tt/amtail_tt.lib`.
 
 ## Gates
 
@@ -635,13 +635,13 @@ The constraint median compares the written joint values with the kit's tables, w
 
 | stage | wall seconds (summed over jobs) | ngspice CPU seconds |
 |---|---|---|
-| arcs | 542 | 534 |
-| contour | 2105 | 2030 |
-| verify | 773 | 746 |
-| library checks | 13 | 12 |
-| off-grid checks | 214 | 213 |
-| testbench | 376 | 372 |
+| arcs | 519 | 515 |
+| contour | 1853 | 1834 |
+| verify | 633 | 628 |
+| library checks | 11 | 10 |
+| off-grid checks | 170 | 169 |
+| testbench | 301 | 298 |
 
-The wall column adds up the elapsed time of every job of a stage, and the CPU column holds the user and system time of the stage's ngspice processes alone, without Yosys and OpenSTA.
+The wall column adds up the elapsed time of every job of a stage, and the CPU column holds the user and system time of the stage's ngspice processes alone, without Yosys and OpenSTA. A stage whose every deck came from the job cache is marked cached.
 
-The run took 1355 s of wall time.
+The run took 1085 s of wall time.
