@@ -29,7 +29,7 @@ On a fresh machine, run one of these from the repository root:
 | command | what it does |
 |---|---|
 | `make flow` | installs the package and runs the main job, the CI profile at tt, ss and ff with its accuracy gates |
-| `make test` | runs `make flow`, then the test suite and `signoff run signoff/amtail.toml` (this is what `.ci/run` calls) |
+| `make test` | runs `make flow`, then the test suite with `signoff run signoff/amtail.toml` beside it, whose output follows that of the tests (this is what `.ci/run` calls) |
 
 You can set `JOBS` (all cores by default) and `PYTHON` on the make line. CI must finish within 60 minutes. Measured without a job cache on a clean clone, the run must end within 45 minutes on all the machine's cores and within 100 minutes on two (`taskset -c 0,1`). `reports/budget.md` gives the last measured runs, with the CPU seconds of each stage and corner.
 
