@@ -30,3 +30,7 @@ These are the runs behind the figures of the Design review, the README and the s
 | 2e11055 | flow run, eight jobs, with the job cache | With the margins set from those spreads, the margin budget missed at tt (2.141 ps against 2 ps, captured 1, hold at 0.0186 / 0.0381 ns), while ss and ff passed every gate. |
 | 9dbfb33, d9a8f67 | flow run, eight jobs, with the job cache, on the 7 x 6 tt grid, and the flow of `make test` at the next commit with the cache of that run | Every gate passed at every corner, with a margin budget of 1.966 ps of 2 ps and a margin cover slack of 0.012 ps at tt. |
 | 7065bf6 | CI runs without a job cache, one on six cores and one on two, side by side | Six cores 1958 s, two cores 3861 s (`reports/budget.md`). Every gate passed at every corner, 493 tests passed and SIGNOFF PASS with 4 of 4 faults caught in each. 5.05 transients a point over the profile. The committed reports were published from the six-core run. |
+| 356ad2a | flow run without a job cache, six jobs | Every gate passed at every corner. Its contour.json at tt, ss and ff is the reference of the deck with one pass rule, and its job cache seeded the later flow runs of the repair. |
+| 561a8cd | flow run at tt without a job cache, three jobs, with the contour deck's one pass rule and named states | All 219 contour decks were simulated again. Its tt contour.json equals that of commit 356ad2a in all 8,975 numbers and 928 other values, and evaluations.csv is the same byte for byte (E9). |
+| eaca4bd | `tests/test_arcs.py::test_loaded_q_n_speeds_q_beyond_the_kit_tables` | At tt, 0.0186 ns and 23.4 fF, Q rose after 237.15 ps with Q_N at 23.4 fF and after 246.84 ps with Q_N unloaded, against 248.62 ps in the kit's table. |
+| c8cef53 | CI runs without a job cache, one on six cores and one on two, side by side | Six cores 1882 s, two cores 3751 s, over the 60 minutes of CI (`reports/budget.md`). Every gate passed at every corner, 644 tests passed and SIGNOFF PASS with 4 of 4 faults caught in each. The two runs simulated the same 635 decks and stored the same contours. The committed reports were published from the six-core run. |
