@@ -1,6 +1,6 @@
 # Run history
 
-These are the runs behind the figures of the Design review, the README and the spec comments, oldest first. A CI run is `.ci/run` on a clean clone restricted to two cores with an empty HOME. A flow run is `amtail run --profile ci` in a working copy, whose job cache may hold decks of earlier runs.
+These are the runs behind the figures of the Design review, the README and the spec comments, oldest first. A CI run is `.ci/run` on a clean clone with an empty HOME, on two cores unless its row names others. A flow run is `amtail run --profile ci` in a working copy, whose job cache may hold decks of earlier runs.
 
 | commit | run | what it measured |
 |---|---|---|
