@@ -34,3 +34,4 @@ These are the runs behind the figures of the Design review, the README and the s
 | 561a8cd | flow run at tt without a job cache, three jobs, with the contour deck's one pass rule and named states | All 219 contour decks were simulated again. Its tt contour.json equals that of commit 356ad2a in all 8,975 numbers and 928 other values, and evaluations.csv is the same byte for byte (E9). |
 | eaca4bd | `tests/test_arcs.py::test_loaded_q_n_speeds_q_beyond_the_kit_tables` | At tt, 0.0186 ns and 23.4 fF, Q rose after 237.15 ps with Q_N at 23.4 fF and after 246.84 ps with Q_N unloaded, against 248.62 ps in the kit's table. |
 | c8cef53 | CI runs without a job cache, one on six cores and one on two, side by side | Six cores 1882 s, two cores 3751 s, over the 60 minutes of CI (`reports/budget.md`). Every gate passed at every corner, 644 tests passed and SIGNOFF PASS with 4 of 4 faults caught in each. The two runs simulated the same 635 decks and stored the same contours. The committed reports were published from the six-core run. |
+| a071d57 | CI runs without a job cache, one on six cores and one on two, side by side, with the sign-off beside the tests | Six cores 1992 s, two cores 3918 s, over the 60 minutes of CI (`reports/budget.md`). Every gate passed at every corner, 644 tests passed and SIGNOFF PASS with 4 of 4 faults caught in each. The same 635 decks and the same contours as the runs of commit c8cef53. |
