@@ -206,7 +206,7 @@ Each row is a case that failed in the plan or in the built flow, with the fix or
      - A 2 ps warm bracket carried to another grid point or corner misses by tens of picoseconds.
      - medium
      - 2 ps serves only within one contour, carried values start 20 ps either side (per source since M2), and doublings count against ``max_expansions``.
-     - ``tests/test_search.py::test_bracket_that_does_not_straddle_is_widened``, ``test_bracket_past_its_widenings_stops_the_deck``, ``test_carried_bracket_is_scaled_and_a_chained_one_counted_from_its_base`` and ``test_prior_prefers_the_other_corner_then_a_grid_line``.
+     - ``tests/test_search.py::test_bracket_that_does_not_straddle_is_widened``, ``test_bracket_past_its_widenings_stops_the_deck``, ``test_scaled_bracket_and_a_chained_one_counted_from_its_base`` and ``test_prediction_prefers_the_first_corner_then_a_grid_line``.
    * - D4
      - One margin for every written value uses up the 2 ps bound wherever a value is below 40 ps.
      - medium
@@ -296,7 +296,7 @@ Each row is a case that failed in the plan or in the built flow, with the fix or
      - The ss and ff margins reused the testbench spread of tt, leaving the ss margin 0.001 ps of headroom.
      - medium
      - Each corner sets its own ``spread_ps``, first scaled from tt and measured since W4.
-     - ``tests/test_checks.py::test_corner_spread_replaces_the_common_one`` and the margin gates of each corner in the CI run.
+     - The spread and margin gates of each corner in the CI run, which read that corner's own ``spread_ps`` since the common spread and its test were removed.
    * - P6
      - Results of ``amtail compare`` with the halving search could be taken for those of the predicted search.
      - medium
