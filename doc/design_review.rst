@@ -260,7 +260,7 @@ Each row is a case that failed in the plan or in the built flow, with the fix or
    * - B9
      - A cached ``EVAL`` line cut short stayed in the cache, so every rerun failed the same way.
      - low
-     - A cache entry that cannot be parsed is named and deleted, and output that fails its parse is not stored.
+     - A cache entry that cannot be parsed is named, deleted and simulated again, and output that fails its parse is not stored.
      - ``tests/test_ngspice.py::test_damaged_cache_entry_is_named_and_simulated_again`` and ``test_good_cache_entry_is_reused``.
    * - B10
      - SIGINT took 169 s to stop a run, because ngspice in batch mode takes it as the end of one transient.
