@@ -2,7 +2,6 @@
 
 import argparse
 import datetime
-import json
 import shutil
 import subprocess
 import sys
@@ -53,7 +52,7 @@ def drop_library(build, profile_name, corner):
     if library.is_file():
         library.unlink()
         log(f"amtail: {corner}: removed {library}")
-    library.with_name(library.name + ".tmp").unlink(missing_ok=True)
+    folders.temporary_path(library).unlink(missing_ok=True)
 
 
 def drop_verdict(build, profile_name, corner):
@@ -272,7 +271,8 @@ def liberty_command(arguments):
         written.append(str(library))
         if arguments.check:
             found, _ = measure.judge_library(spec, kit, corner, kept, library,
-                                             root / "paths" / f"{corner}-check", {},
+                                             folders.checks_folder(arguments.build, arguments.profile,
+                                                                   f"{corner}-check"), {},
                                              folders.cache_folder(arguments.build),
                                              speclib.profile(spec, arguments.profile, corner), cores())
             status = max(status, gatelib.verdict(found, arguments.pending))
@@ -430,7 +430,7 @@ def kit_command(arguments):
     status = 0
     for corner in arguments.corner or ["tt"]:
         kit = kits.for_corner(spec, corner, kits.REQUIRED_CELLS + list(arguments.cell or []))
-        path = folders.replace_text(Path(arguments.build) / f"kit_{corner}.json", json.dumps(kit.facts(), indent=1))
+        path = kit.write(Path(arguments.build) / f"kit_{corner}.json")
         log(f"amtail: {corner}: {len(kit.present)} cells confirmed, written to {path}")
         for cell, reason in kit.absent.items():
             log(f"amtail: {corner}: {cell} is absent: {reason}")

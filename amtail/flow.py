@@ -221,8 +221,7 @@ class Flow:
 
     def jobs(self, arcs_module=None):
         """The trace, verification and arc jobs of this corner, and the plan that collect reads."""
-        facts = json.dumps(self.kit.facts(), indent=1)
-        folders.replace_text(self.root / f"kit_{self.corner_name}.json", facts)
+        self.kit.write(self.root / f"kit_{self.corner_name}.json")
         for cell, reason in self.kit.absent.items():
             self.log(f"kit: {cell} is absent ({reason})")
 

@@ -53,10 +53,6 @@ def checks_folder(build, profile, corner):
     return profile_folder(build, profile) / "paths" / corner
 
 
-def kit_record(build, profile, corner):
-    return profile_folder(build, profile) / f"kit_{corner}.json"
-
-
 # One command a build folder
 
 # descriptors of the locks this process holds
@@ -107,11 +103,15 @@ def locked(build):
 
 # Whole files
 
+def temporary_path(path):
+    return Path(path).with_name(Path(path).name + ".tmp")
+
+
 def replace(path, fill):
     """Write a file through a temporary beside it, so that a reader never finds half of it. fill(temporary)
     writes the content. Where that fails, the temporary is removed and the file is named in one line."""
     path = Path(path)
-    temporary = path.with_name(path.name + ".tmp")
+    temporary = temporary_path(path)
     try:
         path.parent.mkdir(parents=True, exist_ok=True)
         fill(temporary)

@@ -252,8 +252,7 @@ class Kit:
         }
 
     def write(self, path):
-        path = Path(path)
-        path.parent.mkdir(parents=True, exist_ok=True)
-        temporary = path.with_suffix(".tmp")
-        temporary.write_text(json.dumps(self.facts(), indent=1))
-        temporary.replace(path)
+        # imported here, because the folders module takes its digest function from this one
+        from . import folders
+
+        return folders.replace_text(path, json.dumps(self.facts(), indent=1))

@@ -119,18 +119,15 @@ def test_library_gates_judge_what_a_pending_point_leaves(tmp_path, capsys):
     (lambda summary: summary["identity"].__setitem__("corner", "ss"), "identity.corner: holds ss, not tt"),
 ], ids=["same", "ngspice", "grid", "corner"])
 def test_publish_refuses_a_run_summary_of_another_record(tmp_path, capsys, change, refusal):
-    from amtail import cli
+    from test_build import published
 
-    target = tmp_path / "build"
-    shutil.copytree(PROFILE / "results/tt", target / "ci/results/tt")
-    shutil.copytree(PROFILE / "lib/tt", target / "ci/lib/tt")
-    report = target / "signoff/amtail/report.json"
-    report.parent.mkdir(parents=True)
-    report.write_text(json.dumps({"verdict": "SIGNOFF PASS", "figures": {}}))
-    summary = json.loads((PROFILE / "results/tt/gates.json").read_text())
-    change(summary)
-    (target / "ci/results/tt/gates.json").write_text(json.dumps(summary))
-    status = cli.main(["--build", str(target), "publish", "--corner", "tt", "--to", str(tmp_path / "reports")])
+    def edit_summary(root):
+        path = root / "results/tt/gates.json"
+        summary = json.loads(path.read_text())
+        change(summary)
+        path.write_text(json.dumps(summary))
+
+    status = published(tmp_path, edit_summary)
     err = capsys.readouterr().err
     print(err.strip() or "published")
     if not refusal:
