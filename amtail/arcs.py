@@ -397,12 +397,15 @@ def middles(index):
 
 
 def check_points(index_1, index_2):
-    """Middle of every interval of each axis, against every value of the other axis."""
+    """Middle of every interval of each axis against every value of the other axis, and the middle of
+    every grid cell. Each point comes with the intervals it lies in, None where it is on a grid value."""
     points = []
     for i, x in enumerate(middles(index_1)):
-        points += [(1, i, (x, y)) for y in index_2]
+        points += [((i, None), (x, y)) for y in index_2]
     for j, y in enumerate(middles(index_2)):
-        points += [(2, j, (x, y)) for x in index_1]
+        points += [((None, j), (x, y)) for x in index_1]
+    for i, x in enumerate(middles(index_1)):
+        points += [((i, j), (x, y)) for j, y in enumerate(middles(index_2))]
     return points
 
 
@@ -411,10 +414,14 @@ def table(results, index_1, index_2, pin, name):
 
 
 def judge(results, index_1, index_2, outputs, spec, round_number, time_unit):
+    """Every check point of the grid against its direct run. A check passes when its error plus the
+    resolution of the direct run is within its bound, because the direct run shares the step of the table."""
     pct = spec["verify"]["interp_pct"]
     floor = spec["verify"]["interp_ps"] * decks.PS / time_unit
+    resolution = {name: spec["arcs"][("transition" if "transition" in name else "delay") + "_resolution_ps"]
+                  * decks.PS / time_unit for name in TABLES}
     checks = []
-    for axis, interval_number, point in check_points(index_1, index_2):
+    for (interval_1, interval_2), point in check_points(index_1, index_2):
         for pin in outputs:
             for name in TABLES:
                 values = table(results, index_1, index_2, pin, name)
@@ -422,18 +429,49 @@ def judge(results, index_1, index_2, outputs, spec, round_number, time_unit):
                 interpolated = tables.bilinear(index_1, index_2, values, *point)
                 error = abs(interpolated - direct)
                 limit = tables.bound(direct, pct, floor)
-                good = error <= limit
                 checks.append({
-                    "round": round_number, "pin": pin, "table": name, "axis": axis,
-                    "interval": interval_number, "index_1": point[0], "index_2": point[1],
+                    "round": round_number, "pin": pin, "table": name,
+                    "interval_1": interval_1, "interval_2": interval_2,
+                    "index_1": point[0], "index_2": point[1],
                     "direct": direct, "interpolated": interpolated, "error": error, "limit": limit,
-                    "pass": good,
+                    "pass": error + resolution[name] <= limit,
                 })
     return checks
 
 
+def worse_axis(check, found, index_1, index_2):
+    """Axis whose interval a failing grid cell middle splits: the one whose interval middles on the cell's
+    edges interpolate worse, in the mean of their signed errors. Bilinear interpolation is exact for the
+    cross term, so the error in the middle of a cell is about the sum of these two means."""
+    i, j = check["interval_1"], check["interval_2"]
+    signed = {grid_key((c["index_1"], c["index_2"])): c["interpolated"] - c["direct"] for c in found
+              if c["pin"] == check["pin"] and c["table"] == check["table"]}
+    x, y = middles(index_1)[i], middles(index_2)[j]
+    along_1 = (signed[grid_key((x, index_2[j]))] + signed[grid_key((x, index_2[j + 1]))]) / 2
+    along_2 = (signed[grid_key((index_1[i], y))] + signed[grid_key((index_1[i + 1], y))]) / 2
+    return "index_1" if abs(along_1) >= abs(along_2) else "index_2"
+
+
+def splits(failed, found, index_1, index_2):
+    """Intervals of index_1 and of index_2 that the failing checks split."""
+    rows, columns = set(), set()
+    for check in failed:
+        i, j = check["interval_1"], check["interval_2"]
+        if i is not None and j is not None:
+            if worse_axis(check, found, index_1, index_2) == "index_1":
+                j = None
+            else:
+                i = None
+        if i is not None:
+            rows.add(i)
+        if j is not None:
+            columns.add(j)
+    return sorted(rows), sorted(columns)
+
+
 def refine(runner, index_1, index_2):
-    """Simulate the grid, then add the middle of every interval that interpolates badly."""
+    """Simulate the grid, then split every interval that interpolates badly, in its middle or in the middle
+    of a grid cell."""
     spec = runner.spec
     outputs = [o.pin for o in runner.cells.outputs]
     index_1, index_2 = list(index_1), list(index_2)
@@ -442,7 +480,7 @@ def refine(runner, index_1, index_2):
     checks = []
     misses = []
     for round_number in range(spec["arcs"]["max_refinements"] + 1):
-        wanted = [(x, y) for x in index_1 for y in index_2] + [p for _, _, p in check_points(index_1, index_2)]
+        wanted = [(x, y) for x in index_1 for y in index_2] + [p for _, p in check_points(index_1, index_2)]
         missing = list(dict.fromkeys(p for p in wanted if grid_key(p) not in results))
         if missing:
             results.update(runner.points(missing, f"round{round_number}"))
@@ -454,8 +492,7 @@ def refine(runner, index_1, index_2):
         if round_number == spec["arcs"]["max_refinements"]:
             misses = failed
             break
-        rows = sorted({c["interval"] for c in failed if c["axis"] == 1})
-        columns = sorted({c["interval"] for c in failed if c["axis"] == 2})
+        rows, columns = splits(failed, found, index_1, index_2)
         index_1 = sorted(index_1 + [middles(index_1)[i] for i in rows])
         index_2 = sorted(index_2 + [middles(index_2)[j] for j in columns])
     return index_1, index_2, results, checks, misses

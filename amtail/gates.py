@@ -374,13 +374,14 @@ def listed_rows(pending_path):
 
 
 def delay_gate(cell, result):
-    """Delay and slew tables must interpolate within bound at every interval's middle, after refinement."""
+    """Delay and slew tables must interpolate within bound at the middle of every interval and of every grid
+    cell, after refinement."""
     misses = result.get("misses")
     checks = result.get("checks")
     if not isinstance(misses, list) or not isinstance(checks, list) or not checks:
         raise GateError(f"{cell}: the arc results hold no interval checks")
-    return Gate(f"delay grid {cell}", len(misses), 0, "misses", not misses, f"after {len(checks)} interval checks",
-                key="checks:delay_grid")
+    return Gate(f"delay grid {cell}", len(misses), 0, "misses", not misses,
+                f"after {len(checks)} checks at interval and cell middles", key="checks:delay_grid")
 
 
 def sta_gate(cell, pin, rows, spec):

@@ -60,6 +60,8 @@ SCHEMA = {
     },
     "arcs": {
         "max_refinements": (int, 0, 20),
+        "delay_resolution_ps": (float, 0.0, 2.0),
+        "transition_resolution_ps": (float, 0.0, 2.0),
     },
     "paths": {
         "tolerance_pct": (float, 0.1, 100.0),

@@ -4,6 +4,8 @@ import math
 import re
 import shutil
 import subprocess
+import tomllib
+from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
@@ -12,18 +14,31 @@ from amtail import arcs, ngspice
 from amtail.errors import NgspiceError
 
 class CurvedRunner:
-    """Stands in for the simulator with a table curved along index_1 only."""
+    """Stands in for the simulator with a table of value(x, y) in ns."""
 
-    def __init__(self, refinements):
-        self.spec = {"verify": {"interp_pct": 5.0, "interp_ps": 2.0}, "arcs": {"max_refinements": refinements}}
+    def __init__(self, refinements, value=lambda x, y: x * x + y, resolution=(0.0, 0.0)):
+        self.spec = {"verify": {"interp_pct": 5.0, "interp_ps": 2.0},
+                     "arcs": {"max_refinements": refinements, "delay_resolution_ps": resolution[0],
+                              "transition_resolution_ps": resolution[1]}}
         self.kit = SimpleNamespace(time_unit=1e-9)
         self.cells = SimpleNamespace(outputs=[SimpleNamespace(pin="Y")])
+        self.value = value
         self.calls = []
 
     def points(self, points, name):
         self.calls.append((name, len(points)))
-        value = lambda x, y: x * x + y
-        return {arcs.grid_key(p): {"Y": {t: value(*p) for t in arcs.TABLES}} for p in points}
+        return {arcs.grid_key(p): {"Y": {t: self.value(*p) for t in arcs.TABLES}} for p in points}
+
+
+def test_check_points_cover_interval_and_cell_middles():
+    points = arcs.check_points([0.0, 1.0, 3.0], [0.0, 2.0, 6.0])
+    print(f"{len(points)} check points on a 3 x 3 grid")
+    assert len(points) == 2 * 3 + 3 * 2 + 2 * 2
+    assert ((1, None), (2.0, 6.0)) in points
+    assert ((None, 1), (3.0, 4.0)) in points
+    assert ((1, 0), (2.0, 1.0)) in points
+    assert all(x not in (0.0, 1.0, 3.0) and y not in (0.0, 2.0, 6.0) for (i, j), (x, y) in points
+               if i is not None and j is not None)
 
 
 def test_refinement_adds_middles_and_returns_what_still_misses():
@@ -32,8 +47,8 @@ def test_refinement_adds_middles_and_returns_what_still_misses():
     print(f"refinement decks {runner.calls}, {len(checks)} checks, {len(misses)} misses")
     assert index_1 == [0.0, 0.5, 1.0, 1.5, 2.0]
     assert index_2 == [0.0, 1.0]
-    assert misses and all(m["axis"] == 1 and m["round"] == 1 for m in misses)
-    assert all(c["pass"] for c in checks if c["axis"] == 2)
+    assert misses and all(m["interval_1"] is not None and m["round"] == 1 for m in misses)
+    assert all(c["pass"] for c in checks if c["interval_1"] is None)
     assert [name for name, _ in runner.calls] == ["table", "round0", "round1"]
 
 
@@ -44,6 +59,139 @@ def test_refinement_stops_when_every_check_holds():
     assert not misses
     last = checks[-1]["round"]
     assert all(c["pass"] for c in checks if c["round"] == last)
+
+
+@pytest.mark.parametrize("curvature_1, curvature_2, grown", [(0.14, 0.12, "index_1"), (0.12, 0.14, "index_2")])
+def test_a_failing_cell_middle_splits_its_worse_axis(curvature_1, curvature_2, grown):
+    # Each axis alone bows by a quarter of its curvature, 0.035 or 0.03 ns in the middle of an interval,
+    # inside the 5% bound of about 0.052 ns, while the middle of the cell bows by their sum, 0.065 ns.
+    value = lambda x, y: 1.0 + curvature_1 * x * x + curvature_2 * y * y
+    runner = CurvedRunner(refinements=4, value=value)
+    index_1, index_2, _, checks, misses = arcs.refine(runner, [0.0, 1.0], [0.0, 1.0])
+    first = [c for c in checks if c["round"] == 0]
+    failed = [c for c in first if not c["pass"]]
+    print(f"curvatures {curvature_1} and {curvature_2}: index_1 {index_1}, index_2 {index_2}, "
+          f"{len(failed)} checks failed in the first round")
+    assert failed and all(c["interval_1"] == 0 and c["interval_2"] == 0 for c in failed)
+    assert failed[0]["error"] == pytest.approx((curvature_1 + curvature_2) / 4)
+    assert not misses
+    assert (index_1, index_2) == (([0.0, 0.5, 1.0], [0.0, 1.0]) if grown == "index_1" else
+                                  ([0.0, 1.0], [0.0, 0.5, 1.0]))
+
+
+def edge_checks(along_1, along_2):
+    """Checks of one grid cell [0, 1] x [0, 1]: its middle, and its interval middles with signed errors."""
+    check = lambda x, y, error, i, j: {"pin": "Y", "table": "cell_rise", "index_1": x, "index_2": y,
+                                       "interpolated": 1.0 + error, "direct": 1.0, "interval_1": i,
+                                       "interval_2": j}
+    found = [check(0.5, 0.0, along_1[0], 0, None), check(0.5, 1.0, along_1[1], 0, None),
+             check(0.0, 0.5, along_2[0], None, 0), check(1.0, 0.5, along_2[1], None, 0),
+             check(0.5, 0.5, 0.1, 0, 0)]
+    return found[-1], found
+
+
+@pytest.mark.parametrize("along_1, along_2, axis", [
+    ((0.03, 0.03), (0.02, 0.02), "index_1"),
+    ((0.02, 0.02), (0.03, 0.03), "index_2"),
+    ((-0.03, -0.03), (0.02, 0.02), "index_1"),
+    ((0.02, 0.02), (-0.01, -0.04), "index_2"),
+    ((0.05, -0.04), (0.02, 0.0), "index_2"),
+])
+def test_worse_axis_compares_the_mean_signed_edge_errors_by_size(along_1, along_2, axis):
+    middle, found = edge_checks(along_1, along_2)
+    assert arcs.worse_axis(middle, found, [0.0, 1.0], [0.0, 1.0]) == axis
+    rows, columns = arcs.splits([middle], found, [0.0, 1.0], [0.0, 1.0])
+    assert (rows, columns) == (([0], []) if axis == "index_1" else ([], [0]))
+
+
+def test_worse_axis_needs_every_edge_check():
+    middle, found = edge_checks((0.03, 0.03), (0.02, 0.02))
+    with pytest.raises(KeyError):
+        arcs.worse_axis(middle, found[1:], [0.0, 1.0], [0.0, 1.0])
+
+
+@pytest.mark.parametrize("resolution, failed", [
+    ((4.8, 4.8), set()),
+    ((4.9, 4.9), set(arcs.TABLES)),
+    ((4.9, 0.0), {"cell_rise", "cell_fall"}),
+    ((0.0, 4.9), {"rise_transition", "fall_transition"}),
+])
+def test_resolution_counts_against_the_bound(resolution, failed):
+    # The middle of [0, 1] bows by 0.0475 ns against a bound of 5% of 1.0475 ns, 4.875 ps further.
+    runner = CurvedRunner(refinements=0, value=lambda x, y: 1.0 + 0.19 * x * x, resolution=resolution)
+    _, _, _, checks, misses = arcs.refine(runner, [0.0, 1.0], [0.0, 1.0])
+    middle = [c for c in checks if c["interval_1"] == 0 and c["interval_2"] is None]
+    print(f"delay and transition resolution {resolution} ps: failed {sorted(failed)}")
+    assert all(c["error"] == pytest.approx(0.0475) and c["limit"] == pytest.approx(0.052375) for c in middle)
+    assert {c["table"] for c in middle if not c["pass"]} == failed
+    assert bool(misses) == bool(failed)
+
+
+def test_judge_needs_every_check_point():
+    runner = CurvedRunner(refinements=0)
+    results = runner.points([(x, y) for x in (0.0, 1.0) for y in (0.0, 1.0)], "table")
+    with pytest.raises(KeyError):
+        arcs.judge(results, [0.0, 1.0], [0.0, 1.0], ["Y"], runner.spec, 0, 1e-9)
+
+
+# Inverter tables that checked interval middles only
+
+MIDDLES = tomllib.loads((Path(__file__).parent / "cases" / "delay_cell_middles.toml").read_text())
+
+# cell middles at 0.0038 pF where the earlier libraries missed, as (corner, A transition ns, table)
+EARLIER_MISSES = [("tt", x, name) for x in (0.1353, 0.2517, 0.4851, 0.9519, 1.8852)
+                  for name in ("cell_rise", "cell_fall")] + [("ss", 0.1353, "cell_rise"), ("ff", 0.1353, "cell_rise")]
+
+
+def judged_case(corner, resolution=None):
+    from amtail.spec import load
+    spec = load()
+    if resolution is not None:
+        spec["arcs"].update(delay_resolution_ps=resolution, transition_resolution_ps=resolution)
+    case = MIDDLES[corner]
+    results = {arcs.grid_key(p[:2]): {"Y": dict(zip(arcs.TABLES, p[2:]))} for p in case["points"]}
+    checks = arcs.judge(results, case["index_1"], case["index_2"], ["Y"], spec, 0, 1e-9)
+    return case, checks
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_earlier_libraries_miss_in_the_middle_of_grid_cells(corner):
+    _, checks = judged_case(corner)
+    failed = {(round(c["index_1"], 4), round(c["index_2"], 4), c["table"]) for c in checks if not c["pass"]}
+    for c in checks:
+        if not c["pass"] and c["interval_1"] is not None and c["interval_2"] is not None:
+            print(f"{corner} cell middle {c['index_1']:.4f} ns {c['index_2']:.4f} pF {c['table']}: "
+                  f"{(c['interpolated'] / c['direct'] - 1) * 100:+.2f}%")
+    expected = {(x, 0.0038, name) for where, x, name in EARLIER_MISSES if where == corner}
+    assert expected <= failed
+
+
+@pytest.mark.parametrize("corner, cells_miss", [("tt", True), ("ss", False), ("ff", True)])
+def test_earlier_libraries_held_every_interval_middle_without_the_resolution(corner, cells_miss):
+    # The check of the earlier libraries judged interval middles alone, with no resolution. Without the
+    # resolution, the ss cell middle at 0.1353 ns and 0.0038 pF (cell_rise -4.98% at the 5 ps step, -5.02%
+    # against a 0.25 ps step) stays inside its bound.
+    _, checks = judged_case(corner, resolution=0.0)
+    middles = [c for c in checks if c["interval_1"] is None or c["interval_2"] is None]
+    cells = [c for c in checks if c["interval_1"] is not None and c["interval_2"] is not None]
+    print(f"{corner}: {len(middles)} interval middle checks, {sum(not c['pass'] for c in cells)} of {len(cells)} "
+          f"cell middle checks failed")
+    assert all(c["pass"] for c in middles)
+    assert all(c["pass"] for c in cells) != cells_miss
+
+
+def test_cell_middle_is_the_mean_of_its_four_corners():
+    # worked by hand at tt, 1.8852 ns and 0.0038 pF, between 1.263 and 2.5074 ns and 0.001 and 0.0066 pF
+    case, checks = judged_case("tt")
+    value = {arcs.grid_key(p[:2]): p[2] for p in case["points"]}
+    corners = [value[arcs.grid_key((x, y))] for x in (1.263, 2.5074) for y in (0.001, 0.0066)]
+    check = next(c for c in checks if c["table"] == "cell_rise" and c["index_1"] == pytest.approx(1.8852)
+                 and c["index_2"] == pytest.approx(0.0038))
+    print(f"cell_rise corners {corners}, interpolated {check['interpolated']:.5f} ns, "
+          f"direct {check['direct']:.5f} ns")
+    assert check["interpolated"] == pytest.approx(sum(corners) / 4)
+    assert check["direct"] == pytest.approx(value[arcs.grid_key((1.8852, 0.0038))])
+    assert check["error"] == pytest.approx(check["direct"] - sum(corners) / 4)
 
 
 # Protocol lines
