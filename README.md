@@ -98,6 +98,12 @@ The written setup and hold are a joint crossing of the contour near its knee, so
 
 While one output is measured, every output carries the same load (the table's index), as signoff's decks do. The kit's shipped tables follow the case where the other output is unloaded. A loaded Q_N speeds Q of `sg13g2_dfrbp_1`, so its clock-to-Q in this library is shorter than the kit's at the same load. At tt, 0.0186 ns and 23.4 fF, Q rises after 237.15 ps with Q_N at 23.4 fF and after 246.84 ps with Q_N unloaded, against 248.62 ps in the kit's table (`tests/test_arcs.py::test_loaded_q_n_speeds_q_beyond_the_kit_tables`, run at commit eaca4bd).
 
+### Delay tables
+
+The delay and slew tables start from the kit's grid of input transitions and loads, or from its first `delay_grid` values of each, and gain points where they interpolate badly. Each table is compared with a direct run in the middle of every interval of each axis, at every value of the other axis, and in the middle of every grid cell. A check passes when its error plus the resolution of its kind (`delay_resolution_ps` or `transition_resolution_ps` of `[arcs]`) is within `interp_pct` of the direct value or `interp_ps`, whichever is larger. The resolution covers the step that the table and its direct run share.
+
+An interval whose middle misses is split in two. A cell whose middle misses splits the axis whose interval middles on the cell's edges interpolate worse, because the error in the middle of a cell is about the sum of the two. The grid is split again up to `max_refinements` times, and what still misses fails `checks:delay_grid`.
+
 ### Written margin
 
 The contour pair of a grid point (the crossing on the written ray, pushed out of any dip) leaves no room for the bow of the contour between grid points, or for the difference between two reasonable testbenches. The written pair therefore lies further out along the same ray, until the lesser of its two fixed-skew gaps to the traced contour equals the margin. A gap is the hold in the table less the hold needed at the table's setup, or the setup in the table less the setup needed at the table's hold, and is positive on the passing side.
@@ -129,7 +135,7 @@ Every gate prints one figure and one limit, and it passes when the figure is wit
 | written gaps at the off-grid check points against the spread (margin cover) | `checks:margin` | least gap less the corner's `spread_ps` | 0, as a floor |
 | needed skews of the contour deck against the second testbench at the testbench points | `checks:spread` | worst difference | the corner's `spread_ps` |
 | OpenSTA's reading of the written setup and hold against the direct values | `checks:sta_constraints` | gap of the value nearest its bound | that value's bound |
-| delay and slew tables between grid points, after the grid gains points | `checks:delay_grid` | interval middles past their own bound | 0 |
+| delay and slew tables between grid points, after the grid gains points | `checks:delay_grid` | interval and cell middles past their own bound, with the step resolution added | 0 |
 | independent setup and hold against the kit's constraint tables | `checks:kit_median` | median error, divided by the kit value or `kit_floor_ps`, whichever is larger in size | `kit_median_pct` |
 | register-to-register arrival of the mapped shift register, OpenSTA against ngspice | `checks:timed_paths` | error largest in size | `tolerance_pct` of `[paths]` |
 
