@@ -1,6 +1,6 @@
 # Amtail run ci-ff
 
-This report was made at the ff corner by `amtail run --profile ci --jobs 6`, which ran the corners tt, ss, ff, at commit c8cef53 on 2026-12-21, with ngspice-45 and the job cache on (0 of 27 contour decks reused). The library is `build/ci/lib/ff/amtail_ff.lib`.
+This report was made at the ff corner by `amtail run --profile ci --jobs 6`, which ran the corners tt, ss, ff, at commit ef5692a on 2026-12-21, with ngspice-45 and the job cache on (0 of 27 contour decks reused). The library is `build/ci/lib/ff/amtail_ff.lib`.
 
 ## Gates
 
@@ -12,8 +12,8 @@ A gate passes when its figure is within its limit. Where every value has a bound
 | contour sg13g2_dfrbp_1/D/c1/0.0186_0.0186 | 0.141 ps | 2 ps | pass | over 28 unseen rays |
 | written pairs sg13g2_dfrbp_1 | 0.000 failed trials | 0 failed trials | pass | of 24 |
 | kit median sg13g2_dfrbp_1/D | 5.508 % | 25 % | pass | over 16 independent values, each error divided by the kit value or 20 ps, whichever is larger in size |
-| delay grid sg13g2_dfrbp_1 | 0.000 misses | 0 misses | pass | after 408 interval checks |
-| delay grid sg13g2_inv_1 | 0.000 misses | 0 misses | pass | after 240 interval checks |
+| delay grid sg13g2_dfrbp_1 | 0.000 misses | 0 misses | pass | after 552 checks at interval and cell middles |
+| delay grid sg13g2_inv_1 | 0.000 misses | 0 misses | pass | after 696 checks at interval and cell middles |
 | off-grid pairs sg13g2_dfrbp_1/D | 1.339 ps | 2 ps | pass | gap nearest its own bound over 4 decided values, margin included: sg13g2_dfrbp_1/D/c1/0.0284_0.0284 hold needed 13.30 ps, gap +1.339 ps, bound 5% of the needed value or 2 ps, whichever is larger |
 | undecided searches sg13g2_dfrbp_1/D | 0.000 searches | 0 searches | pass | of 8 |
 | margin budget sg13g2_dfrbp_1/D | 1.523 ps | 2 ps | pass | fixed-skew gap of the written value at its grid point, bracket and worst passing-side bow, for the value nearest its own bound over 16 values: sg13g2_dfrbp_1/D/c1/0.0186_0.0381 hold_rising, bound 5% of the written value or 2 ps, whichever is larger |
@@ -173,11 +173,11 @@ Each pair is read from the written tables at an off-grid check point and simulat
 | figure | value |
 |---|---|
 | kit_median_error_ff_constraints_pct | 67.26 |
-| kit_median_error_ff_plain_pct | 5.30 |
+| kit_median_error_ff_plain_pct | 5.46 |
 | kit_median_error_ss_constraints_pct | 67.61 |
-| kit_median_error_ss_plain_pct | 4.80 |
+| kit_median_error_ss_plain_pct | 4.73 |
 | kit_median_error_tt_constraints_pct | 73.67 |
-| kit_median_error_tt_plain_pct | 2.82 |
+| kit_median_error_tt_plain_pct | 3.09 |
 
 The constraint median compares the written joint values with the kit's tables, whose setup and hold are defined differently, so it is a figure and not a gate.
 
@@ -185,13 +185,13 @@ The constraint median compares the written joint values with the kit's tables, w
 
 | stage | wall seconds (summed over jobs) | ngspice CPU seconds |
 |---|---|---|
-| arcs | 44 | 44 |
-| contour | 209 | 208 |
-| verify | 130 | 130 |
-| library checks | 11 | 10 |
-| off-grid checks | 16 | 16 |
-| testbench | 286 | 275 |
+| arcs | 26 | 26 |
+| contour | 94 | 94 |
+| verify | 60 | 60 |
+| library checks | 6 | 5 |
+| off-grid checks | 7 | 7 |
+| testbench | 131 | 130 |
 
 The wall column adds up the elapsed time of every job of a stage, and the CPU column holds the user and system time of the stage's ngspice processes alone, without Yosys and OpenSTA. A stage whose every deck came from the job cache is marked cached.
 
-The run took 602 s of wall time.
+The run took 276 s of wall time.

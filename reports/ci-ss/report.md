@@ -1,6 +1,6 @@
 # Amtail run ci-ss
 
-This report was made at the ss corner by `amtail run --profile ci --jobs 6`, which ran the corners tt, ss, ff, at commit c8cef53 on 2026-12-21, with ngspice-45 and the job cache on (0 of 34 contour decks reused). The library is `build/ci/lib/ss/amtail_ss.lib`.
+This report was made at the ss corner by `amtail run --profile ci --jobs 6`, which ran the corners tt, ss, ff, at commit ef5692a on 2026-12-21, with ngspice-45 and the job cache on (0 of 34 contour decks reused). The library is `build/ci/lib/ss/amtail_ss.lib`.
 
 ## Gates
 
@@ -12,8 +12,8 @@ A gate passes when its figure is within its limit. Where every value has a bound
 | contour sg13g2_dfrbp_1/D/c1/0.0381_0.0576 | 0.288 ps | 2 ps | pass | over 40 unseen rays |
 | written pairs sg13g2_dfrbp_1 | 0.000 failed trials | 0 failed trials | pass | of 24 |
 | kit median sg13g2_dfrbp_1/D | 12.295 % | 25 % | pass | over 16 independent values, each error divided by the kit value or 20 ps, whichever is larger in size |
-| delay grid sg13g2_dfrbp_1 | 0.000 misses | 0 misses | pass | after 408 interval checks |
-| delay grid sg13g2_inv_1 | 0.000 misses | 0 misses | pass | after 268 interval checks |
+| delay grid sg13g2_dfrbp_1 | 0.000 misses | 0 misses | pass | after 552 checks at interval and cell middles |
+| delay grid sg13g2_inv_1 | 0.000 misses | 0 misses | pass | after 696 checks at interval and cell middles |
 | off-grid pairs sg13g2_dfrbp_1/D | 1.460 ps | 2 ps | pass | gap nearest its own bound over 8 decided values, margin included: sg13g2_dfrbp_1/D/c1/0.04785_0.0771 hold needed 38.25 ps, gap +1.460 ps, bound 5% of the needed value or 2 ps, whichever is larger |
 | undecided searches sg13g2_dfrbp_1/D | 0.000 searches | 0 searches | pass | of 16 |
 | margin budget sg13g2_dfrbp_1/D | 1.557 ps | 2 ps | pass | fixed-skew gap of the written value at its grid point, bracket and worst passing-side bow, for the value nearest its own bound over 16 values: sg13g2_dfrbp_1/D/c1/0.0576_0.0576 hold_rising, bound 5% of the written value or 2 ps, whichever is larger |
@@ -195,11 +195,11 @@ Each pair is read from the written tables at an off-grid check point and simulat
 | figure | value |
 |---|---|
 | kit_median_error_ff_constraints_pct | 67.26 |
-| kit_median_error_ff_plain_pct | 5.30 |
+| kit_median_error_ff_plain_pct | 5.46 |
 | kit_median_error_ss_constraints_pct | 67.61 |
-| kit_median_error_ss_plain_pct | 4.80 |
+| kit_median_error_ss_plain_pct | 4.73 |
 | kit_median_error_tt_constraints_pct | 73.67 |
-| kit_median_error_tt_plain_pct | 2.82 |
+| kit_median_error_tt_plain_pct | 3.09 |
 
 The constraint median compares the written joint values with the kit's tables, whose setup and hold are defined differently, so it is a figure and not a gate.
 
@@ -207,13 +207,13 @@ The constraint median compares the written joint values with the kit's tables, w
 
 | stage | wall seconds (summed over jobs) | ngspice CPU seconds |
 |---|---|---|
-| arcs | 50 | 50 |
-| contour | 412 | 409 |
-| verify | 265 | 261 |
-| library checks | 9 | 8 |
-| off-grid checks | 44 | 44 |
-| testbench | 337 | 333 |
+| arcs | 28 | 27 |
+| contour | 193 | 193 |
+| verify | 116 | 116 |
+| library checks | 5 | 5 |
+| off-grid checks | 23 | 22 |
+| testbench | 168 | 167 |
 
 The wall column adds up the elapsed time of every job of a stage, and the CPU column holds the user and system time of the stage's ngspice processes alone, without Yosys and OpenSTA. A stage whose every deck came from the job cache is marked cached.
 
-The run took 801 s of wall time.
+The run took 371 s of wall time.

@@ -1,6 +1,6 @@
 # Amtail run ci-tt
 
-This report was made at the tt corner by `amtail run --profile ci --jobs 6`, which ran the corners tt, ss, ff, at commit c8cef53 on 2026-12-21, with ngspice-45 and the job cache on (0 of 219 contour decks reused). The library is `build/ci/lib/tt/amtail_tt.lib`.
+This report was made at the tt corner by `amtail run --profile ci --jobs 6`, which ran the corners tt, ss, ff, at commit ef5692a on 2026-12-21, with ngspice-45 and the job cache on (0 of 219 contour decks reused). The library is `build/ci/lib/tt/amtail_tt.lib`.
 
 ## Gates
 
@@ -14,8 +14,8 @@ A gate passes when its figure is within its limit. Where every value has a bound
 | contour sg13g2_dfrbp_1/D/c1/0.174_0.174 | 0.106 ps | 2 ps | pass | over 48 unseen rays |
 | written pairs sg13g2_dfrbp_1 | 0.000 failed trials | 0 failed trials | pass | of 252 |
 | kit median sg13g2_dfrbp_1/D | 6.748 % | 25 % | pass | over 168 independent values, each error divided by the kit value or 20 ps, whichever is larger in size |
-| delay grid sg13g2_dfrbp_1 | 0.000 misses | 0 misses | pass | after 2328 interval checks |
-| delay grid sg13g2_inv_1 | 0.000 misses | 0 misses | pass | after 1292 interval checks |
+| delay grid sg13g2_dfrbp_1 | 0.000 misses | 0 misses | pass | after 4752 checks at interval and cell middles |
+| delay grid sg13g2_inv_1 | 0.000 misses | 0 misses | pass | after 2788 checks at interval and cell middles |
 | off-grid pairs sg13g2_dfrbp_1/D | 1.612 ps | 2 ps | pass | gap nearest its own bound over 36 decided values, margin included: sg13g2_dfrbp_1/D/c1/0.0284_0.0284 hold needed 16.21 ps, gap +1.612 ps, bound 5% of the needed value or 2 ps, whichever is larger |
 | undecided searches sg13g2_dfrbp_1/D | 0.000 searches | 0 searches | pass | of 72 |
 | margin budget sg13g2_dfrbp_1/D | 1.966 ps | 2 ps | pass | fixed-skew gap of the written value at its grid point, bracket and worst passing-side bow, for the value nearest its own bound over 168 values: sg13g2_dfrbp_1/D/c1/0.0186_0.0381 hold_rising, bound 5% of the written value or 2 ps, whichever is larger |
@@ -24,7 +24,7 @@ A gate passes when its figure is within its limit. Where every value has a bound
 | margin cover sg13g2_dfrbp_1/D | 0.012 ps | 0 ps | pass | slack of the least fixed-skew gap of the written tables over 0.27 ps of testbench spread, which must not be negative, over 36 decided gaps: sg13g2_dfrbp_1/D/c1/0.1545_0.0771 setup +0.282 ps |
 | testbench spread sg13g2_dfrbp_1/D | 0.264 ps | 0.27 ps | pass | worst difference of the needed skews over 16 searches at 8 grid points, at sg13g2_dfrbp_1/D/c0/0.0186_0.0186 setup |
 | OpenSTA constraints sg13g2_dfrbp_1/D | 0.001 ps | 2 ps | pass | gap nearest its own bound over 84 points: 0.0771/0.0966 captured 1 hold, bound 5% of the direct value or 2 ps, whichever is larger |
-| timed paths | 0.472 % | 10 % | pass | worst of 4 paths, in size, on r0->r1 rise (-0.47%) |
+| timed paths | 0.514 % | 10 % | pass | worst of 4 paths, in size, on r0->r1 rise (-0.51%) |
 
 ## Contours
 
@@ -611,10 +611,10 @@ Each pair is read from the written tables at an off-grid check point and simulat
 
 | path | edge | OpenSTA (ns) | ngspice (ns) | error (%) | verdict |
 |---|---|---|---|---|---|
-| r0->r1 | rise | 0.2139 | 0.2149 | -0.47 | pass |
-| r0->r1 | fall | 0.1942 | 0.1944 | -0.09 | pass |
-| r1->r2 | rise | 0.2139 | 0.2149 | -0.47 | pass |
-| r1->r2 | fall | 0.1942 | 0.1944 | -0.09 | pass |
+| r0->r1 | rise | 0.2138 | 0.2149 | -0.51 | pass |
+| r0->r1 | fall | 0.1942 | 0.1944 | -0.08 | pass |
+| r1->r2 | rise | 0.2138 | 0.2149 | -0.51 | pass |
+| r1->r2 | fall | 0.1942 | 0.1944 | -0.08 | pass |
 
 ## Sign-off
 
@@ -623,11 +623,11 @@ Each pair is read from the written tables at an off-grid check point and simulat
 | figure | value |
 |---|---|
 | kit_median_error_ff_constraints_pct | 67.26 |
-| kit_median_error_ff_plain_pct | 5.30 |
+| kit_median_error_ff_plain_pct | 5.46 |
 | kit_median_error_ss_constraints_pct | 67.61 |
-| kit_median_error_ss_plain_pct | 4.80 |
+| kit_median_error_ss_plain_pct | 4.73 |
 | kit_median_error_tt_constraints_pct | 73.67 |
-| kit_median_error_tt_plain_pct | 2.82 |
+| kit_median_error_tt_plain_pct | 3.09 |
 
 The constraint median compares the written joint values with the kit's tables, whose setup and hold are defined differently, so it is a figure and not a gate.
 
@@ -635,13 +635,13 @@ The constraint median compares the written joint values with the kit's tables, w
 
 | stage | wall seconds (summed over jobs) | ngspice CPU seconds |
 |---|---|---|
-| arcs | 519 | 515 |
-| contour | 1853 | 1834 |
-| verify | 633 | 628 |
-| library checks | 11 | 10 |
-| off-grid checks | 170 | 169 |
-| testbench | 301 | 298 |
+| arcs | 318 | 317 |
+| contour | 842 | 840 |
+| verify | 315 | 314 |
+| library checks | 6 | 5 |
+| off-grid checks | 111 | 110 |
+| testbench | 184 | 182 |
 
 The wall column adds up the elapsed time of every job of a stage, and the CPU column holds the user and system time of the stage's ngspice processes alone, without Yosys and OpenSTA. A stage whose every deck came from the job cache is marked cached.
 
-The run took 1085 s of wall time.
+The run took 568 s of wall time.
