@@ -420,13 +420,13 @@ def judge(results, index_1, index_2, outputs, spec, round_number, time_unit):
     floor = spec["verify"]["interp_ps"] * decks.PS / time_unit
     resolution = {name: spec["arcs"][("transition" if "transition" in name else "delay") + "_resolution_ps"]
                   * decks.PS / time_unit for name in TABLES}
+    values = {(pin, name): table(results, index_1, index_2, pin, name) for pin in outputs for name in TABLES}
     checks = []
     for (interval_1, interval_2), point in check_points(index_1, index_2):
         for pin in outputs:
             for name in TABLES:
-                values = table(results, index_1, index_2, pin, name)
                 direct = results[grid_key(point)][pin][name]
-                interpolated = tables.bilinear(index_1, index_2, values, *point)
+                interpolated = tables.bilinear(index_1, index_2, values[(pin, name)], *point)
                 error = abs(interpolated - direct)
                 limit = tables.bound(direct, pct, floor)
                 checks.append({
@@ -439,26 +439,32 @@ def judge(results, index_1, index_2, outputs, spec, round_number, time_unit):
     return checks
 
 
-def worse_axis(check, found, index_1, index_2):
+def signed_errors(found):
+    """Signed error of every check, by pin, table and point."""
+    return {(c["pin"], c["table"], grid_key((c["index_1"], c["index_2"]))): c["interpolated"] - c["direct"]
+            for c in found}
+
+
+def worse_axis(check, signed, index_1, index_2):
     """Axis whose interval a failing grid cell middle splits: the one whose interval middles on the cell's
     edges interpolate worse, in the mean of their signed errors. Bilinear interpolation is exact for the
     cross term, so the error in the middle of a cell is about the sum of these two means."""
     i, j = check["interval_1"], check["interval_2"]
-    signed = {grid_key((c["index_1"], c["index_2"])): c["interpolated"] - c["direct"] for c in found
-              if c["pin"] == check["pin"] and c["table"] == check["table"]}
+    error = lambda x, y: signed[(check["pin"], check["table"], grid_key((x, y)))]
     x, y = middles(index_1)[i], middles(index_2)[j]
-    along_1 = (signed[grid_key((x, index_2[j]))] + signed[grid_key((x, index_2[j + 1]))]) / 2
-    along_2 = (signed[grid_key((index_1[i], y))] + signed[grid_key((index_1[i + 1], y))]) / 2
+    along_1 = (error(x, index_2[j]) + error(x, index_2[j + 1])) / 2
+    along_2 = (error(index_1[i], y) + error(index_1[i + 1], y)) / 2
     return "index_1" if abs(along_1) >= abs(along_2) else "index_2"
 
 
 def splits(failed, found, index_1, index_2):
     """Intervals of index_1 and of index_2 that the failing checks split."""
+    signed = signed_errors(found)
     rows, columns = set(), set()
     for check in failed:
         i, j = check["interval_1"], check["interval_2"]
         if i is not None and j is not None:
-            if worse_axis(check, found, index_1, index_2) == "index_1":
+            if worse_axis(check, signed, index_1, index_2) == "index_1":
                 j = None
             else:
                 i = None

@@ -99,7 +99,7 @@ def edge_checks(along_1, along_2):
 ])
 def test_worse_axis_compares_the_mean_signed_edge_errors_by_size(along_1, along_2, axis):
     middle, found = edge_checks(along_1, along_2)
-    assert arcs.worse_axis(middle, found, [0.0, 1.0], [0.0, 1.0]) == axis
+    assert arcs.worse_axis(middle, arcs.signed_errors(found), [0.0, 1.0], [0.0, 1.0]) == axis
     rows, columns = arcs.splits([middle], found, [0.0, 1.0], [0.0, 1.0])
     assert (rows, columns) == (([0], []) if axis == "index_1" else ([], [0]))
 
@@ -107,7 +107,7 @@ def test_worse_axis_compares_the_mean_signed_edge_errors_by_size(along_1, along_
 def test_worse_axis_needs_every_edge_check():
     middle, found = edge_checks((0.03, 0.03), (0.02, 0.02))
     with pytest.raises(KeyError):
-        arcs.worse_axis(middle, found[1:], [0.0, 1.0], [0.0, 1.0])
+        arcs.worse_axis(middle, arcs.signed_errors(found[1:]), [0.0, 1.0], [0.0, 1.0])
 
 
 @pytest.mark.parametrize("resolution, failed", [
