@@ -26,7 +26,7 @@ EXTENSIONS = 3
 NEAR_START = 0.02
 NEAR = 0.1
 
-# quiet time after each capacitance ramp, inside the integral
+# rest before each edge of the capacitance deck
 SETTLE_NS = 1.0
 
 # cells without a spec entry, with the sense of each output against the related pin
@@ -306,7 +306,7 @@ class Runner:
         vdd = self.spec["corner"][self.corner_name]["vdd"]
         _, template = kit.template("delay")
 
-        # drive with the fastest table transition into the lightest table load
+        # drive with the spec's transition into the lightest table load
         nets = [p.lower() for p in cells.ports]
         sources = [f"V_{p} {p.lower()} 0 pwl(0 0 1 0)" for p in cells.inputs]
         loads = [f"C_{o.pin} {o.net} 0 {decks.number(template['index_2'][0] * kit.load_unit)}" for o in cells.outputs]
@@ -341,8 +341,8 @@ class Runner:
             ]
             integrals += [
                 f"  if driven = {number}",
-                f"    meas tran qrise integ i(v_{n}) from=$&t3 to=$&t4",
-                f"    meas tran qfall integ i(v_{n}) from=$&t4 to=$&tend",
+                f"    meas tran qrise integ i(v_{n}) from=$&t3 to=$&rise_end",
+                f"    meas tran qfall integ i(v_{n}) from=$&t4 to=$&fall_end",
                 "  end",
             ]
         values = {
@@ -350,10 +350,12 @@ class Runner:
             "SOURCES": "\n".join(sources),
             "PORTS": " ".join(nets),
             "LOADS": "\n".join(loads),
-            "RAMP": decks.number(decks.ramps(kit, template["index_1"][0])),
+            "RAMP": decks.number(decks.ramps(kit, self.spec["arcs"]["capacitance_transition_ns"])),
             "SETTLE": decks.number(SETTLE_NS * NS),
             "LEAD": decks.number(LEAD_NS * NS),
-            "STEP": decks.number(self.spec["contour"]["step_ps"] * decks.PS),
+            "STEP": decks.number(self.spec["arcs"]["capacitance_step_ps"] * decks.PS),
+            "FRACTION_RISE": decks.number(decks.crossing_fraction(kit, True)),
+            "FRACTION_FALL": decks.number(decks.crossing_fraction(kit, False)),
             "NTASK": len(cells.inputs),
             "T_PIN": vector(range(len(cells.inputs))),
             "LEVELS": "\n".join(f"compose l_{p.lower()} values {vector(levels[p])}" for p in cells.inputs),

@@ -351,7 +351,7 @@ ACCURACY_CHECKS = {
     "checks:sta_constraints": "OpenSTA's reading of the written setup and hold",
     "checks:kit_median": "independent setup and hold against the kit's tables",
     "checks:delay_grid": "delay and slew tables between grid points",
-    "checks:timed_paths": "timed paths of the mapped design",
+    "checks:timed_paths": "timed paths of the mapped design and the inverter chains",
 }
 
 
@@ -409,11 +409,12 @@ def sta_gate(cell, pin, rows, spec):
 
 
 def timed_gate(timed, spec):
-    """OpenSTA's register-to-register arrivals against ngspice, judged by the error largest in size."""
+    """OpenSTA's arrivals against ngspice on the shift register and the inverter chains, judged by the error
+    largest in size."""
     limit = spec["paths"]["tolerance_pct"]
     rows = timed.get("rows") if isinstance(timed, dict) else None
     if not isinstance(rows, list) or not rows:
-        raise GateError("no register-to-register path was timed")
+        raise GateError("no path was timed")
     judged = []
     for row in rows:
         name = f"{row.get('path')} {row.get('edge')}" if isinstance(row, dict) else repr(row)

@@ -238,7 +238,7 @@ def library_jobs(spec, kit, corner, results, library, folder, cache, profile):
 
 def judge_measured(spec, kit, corner, library, folder, plan, stage_seconds):
     """Gates of a written library from its finished simulation jobs, OpenSTA's reading of its constraints
-    and the timed paths of the mapped design."""
+    and the timed paths of the mapped design and the inverter chains."""
     started = time.time()
     spent = ngspice.cpu_seconds()
     decks, reused = ngspice.deck_counts()
@@ -257,7 +257,7 @@ def judge_measured(spec, kit, corner, library, folder, plan, stage_seconds):
                                           spec["verify"]["interp_pct"], spec["verify"]["interp_ps"])
         found.append(gates.sta_gate(cell, pin, sta, spec))
         sta_rows += sta
-    timed = paths.timed_paths(kit, spec, library, folder / "shift3")
+    timed = paths.timed_paths(kit, spec, library, folder / "paths")
     add_cost(stage_seconds, "library checks", time.time() - started, ngspice.cpu_seconds() - spent,
              ngspice.deck_counts()[0] - decks, ngspice.deck_counts()[1] - reused)
     found.append(gates.timed_gate(timed, spec))

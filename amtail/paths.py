@@ -12,6 +12,7 @@ from .tools import PATHS_SCRIPT, FlowError, executable, reject_complaints, run_t
 
 DESIGN = PACKAGE / "designs/shift3.v"
 TOP = "shift3"
+CHAIN_TOP = "chains"
 CLOCK_PORT = "clk"
 RESET_PORT = "rst_n"
 DATA_PORT = "d"
@@ -25,6 +26,14 @@ FALL_EDGE = 3
 SPICE_STEP = 1e-12
 SPICE_MAX_STEP = 5e-12
 SUPPLIES = {"VDD": "vdd", "VSS": "vss"}
+
+# The chains' ports rise and fall, and their run stops, at these times in ns, with the clock held low. With a
+# running clock, ngspice 45 stopped the run with "timestep too small" at a rising clock edge at a 1 ps step.
+# Against a 0.1 ps step, a 1 ps step moved every chain of the CI libraries of commit e16af79 at ff by at most
+# 0.02 ps and a 5 ps step by up to 0.30 ps (probe runs of the chain deck, with a running clock, that these
+# values came with).
+CHAIN_TIMES_NS = (0.5, 2.0, 3.5)
+CHAIN_MAX_STEP = 1e-12
 
 
 # mapped netlist
@@ -172,9 +181,10 @@ def synthesize(liberty_path, folder, design=DESIGN, top=TOP):
 ARRIVAL = re.compile(r"^AMTAIL_ARRIVAL (\S+)/(\S+) (\S+)/(\S+) (-?\d+\.\d+) (-?\d+\.\d+)$")
 
 
-def sta_arrivals(liberty_path, netlist_path, spec, folder, top=TOP):
-    env = {
-        "AMTAIL_MODE": "paths",
+def sta_settings(mode, liberty_path, netlist_path, spec, folder, top):
+    """Settings of the OpenSTA paths script for one netlist."""
+    return {
+        "AMTAIL_MODE": mode,
         "AMTAIL_LIBERTY": str(Path(liberty_path).resolve()),
         "AMTAIL_NETLIST": str(Path(netlist_path).resolve()),
         "AMTAIL_TOP": top,
@@ -183,6 +193,10 @@ def sta_arrivals(liberty_path, netlist_path, spec, folder, top=TOP):
         "AMTAIL_TRANSITION": deck.number(spec["paths"]["input_transition_ns"]),
         "AMTAIL_REPORT": str((Path(folder) / "report_checks.txt").resolve()),
     }
+
+
+def sta_arrivals(liberty_path, netlist_path, spec, folder, top=TOP):
+    env = sta_settings("paths", liberty_path, netlist_path, spec, folder, top)
     lines, log = run_tool(sta_command(PATHS_SCRIPT), folder, env, "sta_paths.log")
     reject_complaints(lines, log)
     arrivals = []
@@ -270,13 +284,63 @@ def label(netlist, instance_name):
     return f"r{match.group(1)}" if match else instance_name
 
 
+def pwl(points):
+    return "pwl(" + " ".join(f"{deck.number(t)} {deck.number(v)}" for t, v in points) + ")"
+
+
+def clock_ramp(kit, spec):
+    """Full ramp of the clock and of the shift register's data, with the clock's 50% check."""
+    if abs(deck.crossing_fraction(kit, True) - 0.5) > 1e-9:
+        raise FlowError("the clock threshold is not 50%; the clock ramp below assumes it")
+    return deck.ramps(kit, spec["paths"]["input_transition_ns"])
+
+
+def span_measures(tag, index, direction, count, start, end):
+    """Time in ps from the start crossing to the end crossing, split so that echo keeps every digit. Each
+    crossing is (node, level, rise or fall, which crossing of that direction)."""
+    lines = []
+    for name, (net, level, sense, number) in (("s", start), ("t", end)):
+        lines.append(f"meas tran {name}_{tag} when v({net})={deck.number(level)} {sense}={number}")
+    return lines + [
+        f"let x_{tag} = (t_{tag} - s_{tag})*1e12",
+        f"let xi_{tag} = floor(x_{tag})",
+        f"let xf_{tag} = x_{tag} - xi_{tag}",
+        f'echo "PATH {index} {direction} {count} $&xi_{tag} $&xf_{tag}"',
+    ]
+
+
+def simulate_paths(kit, spec, netlist, instances, names, sources, measures, stop, count, folder,
+                   max_step=SPICE_MAX_STEP):
+    """Run the timed-paths deck and read the delay in ns of each path and direction."""
+    period = spec["paths"]["clock_period_ns"] * 1e-9
+    text = deck.render("paths.sp", {
+        "TOP": netlist.module,
+        "CORNER": kit.corner["liberty"],
+        "MODELS": kit.model_library,
+        "PROCESS": kit.corner["process"],
+        "NETLIST": kit.netlist,
+        "TEMP": deck.number(kit.corner["temp"]),
+        "VDD": deck.number(kit.corner["vdd"]),
+        "SOURCES": "\n".join(sources),
+        "INSTANCES": "\n".join(instances),
+        "STEP": deck.number(SPICE_STEP),
+        "MAX_STEP": deck.number(max_step),
+        "STOP": deck.number(stop),
+        "MEASURES": "\n".join(measures),
+    })
+    parse = lambda lines, source: read_paths(lines, count, period, source)
+    measured, _, _ = ngspice.run(text, folder, kit.spiceinit, ("PATH",), files=kit.loaded_files(),
+                                 file_digests=kit.digests(), cache=None, parse=parse)
+    return measured
+
+
 def spice_paths(kit, spec, netlist, arrivals, folder):
+    """Clock-to-D time of every register-to-register path of the shift register, for a rising and a falling
+    launch."""
     vdd = kit.corner["vdd"]
     period = spec["paths"]["clock_period_ns"] * 1e-9
-    ramp = deck.ramps(kit, spec["paths"]["input_transition_ns"])
-    clock_fraction = deck.crossing_fraction(kit, True)
-    if abs(clock_fraction - 0.5) > 1e-9:
-        raise FlowError("the clock threshold is not 50%; the clock ramp below assumes it")
+    ramp = clock_ramp(kit, spec)
+    clock_level = deck.crossing_fraction(kit, True) * vdd
     instances, names = spice_instances(kit, netlist)
     for port in (CLOCK_PORT, RESET_PORT, DATA_PORT):
         if port not in netlist.ports:
@@ -291,8 +355,15 @@ def spice_paths(kit, spec, netlist, arrivals, folder):
     data_fall = edge(FALL_EDGE) - 0.5 * period
     stop = edge(FALL_EDGE + deepest + 1)
     data_pwl = [(0.0, 0.0), (data_rise, 0.0), (data_rise + ramp, vdd), (data_fall, vdd), (data_fall + ramp, 0.0)]
+    clock = (f"VCLK {node(CLOCK_PORT, names)} 0 pulse(0 {deck.number(vdd)} {deck.number(edge(1) - 0.5 * ramp)} "
+             f"{deck.number(ramp)} {deck.number(ramp)} {deck.number(0.5 * period - ramp)} {deck.number(period)})")
+    sources = [
+        clock,
+        f"VRST {node(RESET_PORT, names)} 0 {pwl([(0.0, 0.0), (reset_start, 0.0), (reset_start + ramp, vdd)])}",
+        f"VDATA {node(DATA_PORT, names)} 0 {pwl(data_pwl)}",
+    ]
 
-    # measures in ps, split so that echo keeps every digit
+    # from the launching clock edge to the capturing D pin
     measures = []
     for index, arrival in enumerate(arrivals):
         start = next(i for i in netlist.instances if i.name == arrival["start"])
@@ -301,43 +372,145 @@ def spice_paths(kit, spec, netlist, arrivals, folder):
             count = launch + level[arrival["start"]]
             threshold = deck.crossing_fraction(kit, rising, output=True) * vdd
             direction = "rise" if rising else "fall"
-            tag = f"{index}_{direction}"
-            measures += [
-                f"meas tran c_{tag} when v({node(CLOCK_PORT, names)})={deck.number(clock_fraction * vdd)} rise={count}",
-                f"meas tran t_{tag} when v({net})={deck.number(threshold)} {direction}=1",
-                f"let x_{tag} = (t_{tag} - c_{tag})*1e12",
-                f"let xi_{tag} = floor(x_{tag})",
-                f"let xf_{tag} = x_{tag} - xi_{tag}",
-                f'echo "PATH {index} {direction} {count} $&xi_{tag} $&xf_{tag}"',
-            ]
-    text = deck.render("paths.sp", {
-        "TOP": netlist.module,
-        "CORNER": kit.corner["liberty"],
-        "MODELS": kit.model_library,
-        "PROCESS": kit.corner["process"],
-        "NETLIST": kit.netlist,
-        "TEMP": deck.number(kit.corner["temp"]),
-        "VDD": deck.number(vdd),
-        "CLOCK": node(CLOCK_PORT, names),
-        "CLOCK_DELAY": deck.number(edge(1) - clock_fraction * ramp),
-        "RAMP": deck.number(ramp),
-        "CLOCK_WIDTH": deck.number(0.5 * period - ramp),
-        "PERIOD": deck.number(period),
-        "RESET": node(RESET_PORT, names),
-        "RESET_START": deck.number(reset_start),
-        "RESET_END": deck.number(reset_start + ramp),
-        "DATA": node(DATA_PORT, names),
-        "DATA_PWL": " ".join(f"{deck.number(t)} {deck.number(v)}" for t, v in data_pwl),
-        "INSTANCES": "\n".join(instances),
-        "STEP": deck.number(SPICE_STEP),
-        "MAX_STEP": deck.number(SPICE_MAX_STEP),
-        "STOP": deck.number(stop),
-        "MEASURES": "\n".join(measures),
-    })
-    parse = lambda lines, source: read_paths(lines, len(arrivals), period, source)
-    measured, _, _ = ngspice.run(text, folder, kit.spiceinit, ("PATH",), files=kit.loaded_files(),
-                                 file_digests=kit.digests(), cache=None, parse=parse)
-    return measured
+            measures += span_measures(f"{index}_{direction}", index, direction, count,
+                                      (node(CLOCK_PORT, names), clock_level, "rise", count),
+                                      (net, threshold, direction, 1))
+    return simulate_paths(kit, spec, netlist, instances, names, sources, measures, stop, len(arrivals), folder)
+
+
+# inverter chains into a flop's data pin
+
+@dataclass
+class Chain:
+    port: str
+    inverters: int
+    transition_ns: float
+    flop: str
+    pin: str
+
+    @property
+    def name(self):
+        return f"{self.inverters} inverters from {self.transition_ns:g} ns"
+
+
+def inverter_pins(spec, cell):
+    """Input and output pin of an inverter from its function in the spec."""
+    entry = spec["cells"].get(cell)
+    if entry is None or entry["kind"] != "logic" or len(entry["functions"]) != 1:
+        raise FlowError(f"paths.chain_cells: {cell} is not a logic cell of the spec with one output")
+    (output, function), = entry["functions"].items()
+    match = re.fullmatch(r"\s*!\s*([A-Za-z_]\w*)\s*", function)
+    if not match:
+        raise FlowError(f"paths.chain_cells: {cell} is not an inverter ({output} = {function})")
+    return match.group(1), output
+
+
+def chain_netlist(spec):
+    """Verilog of every chain of the spec, each from an input port of its own through its inverters into the
+    data pin of a flop of its own, with the flop's held pins tied to their levels and its outputs open."""
+    inverter, flop = spec["paths"]["chain_cells"]
+    entry = spec["cells"].get(flop)
+    if entry is None or entry["kind"] != "flop":
+        raise FlowError(f"paths.chain_cells: {flop} is not a flop of the spec")
+    source, output = inverter_pins(spec, inverter)
+    data = entry["data"][0]
+    chains, lines = [], []
+    for count in spec["paths"]["chain_inverters"]:
+        for transition in spec["paths"]["chain_transitions_ns"]:
+            chains.append(Chain(f"in_{len(chains)}", count, transition, f"r_{len(chains)}", data))
+    ports = [CLOCK_PORT] + [chain.port for chain in chains]
+    lines.append(f"module {CHAIN_TOP} ({', '.join(ports)});")
+    lines += [f"  input {port};" for port in ports]
+    for number, chain in enumerate(chains):
+        net = chain.port
+        for stage in range(1, chain.inverters + 1):
+            driven = f"n_{number}_{stage}"
+            lines.append(f"  wire {driven};")
+            lines.append(f"  {inverter} u_{number}_{stage} (.{source}({net}), .{output}({driven}));")
+            net = driven
+        pins = [f".{entry['clock']}({CLOCK_PORT})", f".{data}({net})"]
+        pins += [f".{pin}(1'b{level})" for pin, level in entry["held"].items()]
+        pins += [f".{pin}()" for pin in entry["outputs"]]
+        lines.append(f"  {flop} {chain.flop} ({', '.join(pins)});")
+    lines.append("endmodule")
+    return "\n".join(lines) + "\n", chains
+
+
+CHAIN_ARRIVAL = re.compile(r"^AMTAIL_CHAIN (\S+) (\S+)/(\S+) (-?\d+\.\d+) (-?\d+\.\d+)$")
+
+
+def sta_chains(liberty_path, netlist_path, spec, chains, folder):
+    """OpenSTA's arrival, rise and fall, at the end of each chain."""
+    env = sta_settings("chains", liberty_path, netlist_path, spec, folder, CHAIN_TOP)
+    env["AMTAIL_CHAINS"] = " ".join(f"{c.port} {deck.number(c.transition_ns)} {c.flop}/{c.pin}" for c in chains)
+    lines, log = run_tool(sta_command(PATHS_SCRIPT), folder, env, "sta_chains.log")
+    reject_complaints(lines, log)
+    found = {}
+    for line in lines:
+        if not line.startswith("AMTAIL_CHAIN"):
+            continue
+        match = CHAIN_ARRIVAL.match(line.strip())
+        if not match:
+            raise FlowError(f"{log}: cannot read {line!r}")
+        port, flop, pin, rise, fall = match.groups()
+        if port in found:
+            raise FlowError(f"{log}: {port} is reported twice")
+        found[port] = {"rise": float(rise), "fall": float(fall)}
+    wanted = [c.port for c in chains]
+    if sorted(found) != sorted(wanted):
+        raise FlowError(f"{log}: arrivals of {sorted(found)}, expected {sorted(wanted)}")
+    return [found[port] for port in wanted]
+
+
+def spice_chains(kit, spec, netlist, chains, folder):
+    """Time from each port's crossing to the crossing of the chain's end, for a rising and a falling end. The
+    clock is held low, so that the flop's data pin loads its chain as it loads the capacitance deck's ramp."""
+    vdd = kit.corner["vdd"]
+    instances, names = spice_instances(kit, netlist)
+    rise_at, fall_at, stop = (time_ns * 1e-9 for time_ns in CHAIN_TIMES_NS)
+    sources, measures = [f"VCLK {node(CLOCK_PORT, names)} 0 0"], []
+    for index, chain in enumerate(chains):
+        if chain.port not in netlist.ports:
+            raise FlowError(f"{netlist.module}: no port {chain.port}")
+        ramp = deck.ramps(kit, chain.transition_ns)
+        port = node(chain.port, names)
+        sources.append(f"V{port} {port} 0 " + pwl([(0.0, 0.0), (rise_at, 0.0), (rise_at + ramp, vdd),
+                                                  (fall_at, vdd), (fall_at + ramp, 0.0)]))
+        flop = next(i for i in netlist.instances if i.name == chain.flop)
+        end = node(resolve(netlist, flop.pins[chain.pin]), names)
+        for rising in (True, False):
+            direction = "rise" if rising else "fall"
+            port_rising = rising == (chain.inverters % 2 == 0)
+            measures += span_measures(
+                f"{index}_{direction}", index, direction, 1,
+                (port, deck.crossing_fraction(kit, port_rising) * vdd, "rise" if port_rising else "fall", 1),
+                (end, deck.crossing_fraction(kit, rising, output=True) * vdd, direction, 1))
+    return simulate_paths(kit, spec, netlist, instances, names, sources, measures, stop, len(chains), folder,
+                          CHAIN_MAX_STEP)
+
+
+def chain_paths(kit, spec, liberty_path, folder):
+    """Rows of every inverter chain, OpenSTA against ngspice."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    text, chains = chain_netlist(spec)
+    netlist_path = folder / f"{CHAIN_TOP}.v"
+    netlist_path.write_text(text)
+    netlist = parse_netlist(text, str(netlist_path))
+    known = liberty_cells(liberty_path)
+    missing = sorted({i.cell for i in netlist.instances} - known)
+    if missing:
+        raise FlowError(f"{liberty_path}: the chains need {missing}, which it lacks")
+    print(f"paths: timing {len(chains)} inverter chains with OpenSTA", flush=True)
+    arrivals = sta_chains(liberty_path, netlist_path, spec, chains, folder / "sta")
+    print(f"paths: simulating {len(chains)} inverter chains with ngspice", flush=True)
+    measured = spice_chains(kit, spec, netlist, chains, folder / "spice")
+    rows = []
+    for index, chain in enumerate(chains):
+        for direction in ("rise", "fall"):
+            rows.append(path_row(chain.name, direction, arrivals[index][direction], measured[(index, direction)],
+                                 spec["paths"]["tolerance_pct"]))
+    return rows, netlist_path
 
 
 def read_paths(lines, count, period, source):
@@ -380,8 +553,16 @@ def worst_row(rows):
     return max(rows, key=lambda row: abs(row["error_pct"]))
 
 
+def path_row(name, direction, sta_ns, spice_ns, tolerance):
+    error = path_error_pct(sta_ns, spice_ns)
+    print(f"paths: {name} {direction}: OpenSTA {sta_ns:.4f} ns, ngspice {spice_ns:.4f} ns, {error:+.2f}%", flush=True)
+    return {"path": name, "edge": direction, "sta_ns": sta_ns, "spice_ns": spice_ns, "error_pct": error,
+            "pass": abs(error) <= tolerance}
+
+
 def timed_paths(kit, spec, liberty_path, folder):
-    """OpenSTA's register-to-register arrivals in the shift register against ngspice."""
+    """OpenSTA's arrivals against ngspice on the register-to-register paths of the mapped shift register and on
+    the inverter chains into a flop's data pin."""
     folder = Path(folder)
     liberty_path = Path(liberty_path)
     if not liberty_path.is_file():
@@ -389,7 +570,7 @@ def timed_paths(kit, spec, liberty_path, folder):
     tolerance = spec["paths"]["tolerance_pct"]
     seconds = {}
 
-    # map, time and simulate
+    # map, time and simulate the shift register
     clock = time.monotonic()
     print(f"paths: mapping {DESIGN.name} to {liberty_path}", flush=True)
     netlist, netlist_path, warnings = synthesize(liberty_path, folder / "synth")
@@ -405,22 +586,23 @@ def timed_paths(kit, spec, liberty_path, folder):
     measured = spice_paths(kit, spec, netlist, arrivals, folder / "spice")
     seconds["ngspice"] = time.monotonic() - clock
 
-    # compare
     rows = []
     for index, arrival in enumerate(arrivals):
         name = f"{label(netlist, arrival['start'])}->{label(netlist, arrival['end'])}"
         for direction in ("rise", "fall"):
-            sta_ns = arrival[direction]
-            spice_ns = measured[(index, direction)]
-            error = path_error_pct(sta_ns, spice_ns)
-            rows.append({"path": name, "edge": direction, "sta_ns": sta_ns, "spice_ns": spice_ns,
-                         "error_pct": error, "pass": abs(error) <= tolerance})
-            print(f"paths: {name} {direction}: OpenSTA {sta_ns:.4f} ns, ngspice {spice_ns:.4f} ns, "
-                  f"{error:+.2f}%", flush=True)
+            rows.append(path_row(name, direction, arrival[direction], measured[(index, direction)], tolerance))
+
+    # the inverter chains
+    clock = time.monotonic()
+    chain_rows, chain_netlist_path = chain_paths(kit, spec, liberty_path, folder / "chains")
+    rows += chain_rows
+    seconds["chains"] = time.monotonic() - clock
+
     worst = worst_row(rows)
     return {
         "liberty": str(liberty_path),
         "netlist": str(netlist_path),
+        "chain_netlist": str(chain_netlist_path),
         "cells": sorted({i.cell for i in netlist.instances}),
         "yosys_warnings": warnings,
         "rows": rows,

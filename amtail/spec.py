@@ -62,11 +62,16 @@ SCHEMA = {
         "max_refinements": (int, 0, 20),
         "delay_resolution_ps": (float, 0.0, 2.0),
         "transition_resolution_ps": (float, 0.0, 2.0),
+        "capacitance_step_ps": (float, 0.001, 5.0),
+        "capacitance_transition_ns": (float, 0.001, 10.0),
     },
     "paths": {
         "tolerance_pct": (float, 0.1, 100.0),
         "clock_period_ns": (float, 0.1, 1000.0),
         "input_transition_ns": (float, 0.001, 10.0),
+        "chain_cells": (list, None, None),
+        "chain_inverters": (list, 1, 20),
+        "chain_transitions_ns": (list, 0.001, 10.0),
     },
 }
 
@@ -460,6 +465,23 @@ def corner(spec, name):
     return spec["corner"][name]
 
 
+def check_chains(where, spec):
+    """The timed inverter chains: an inverter and a flop of the spec's cells, whole counts of inverters and one
+    or more input transitions."""
+    paths = spec["paths"]
+    cells = paths["chain_cells"]
+    if len(cells) != 2 or any(not isinstance(cell, str) for cell in cells):
+        raise SpecError(f"{where}.chain_cells: expected the names of an inverter and a flop")
+    for cell, kind in zip(cells, ("logic", "flop")):
+        if cell not in spec["cells"] or spec["cells"][cell]["kind"] != kind:
+            raise SpecError(f"{where}.chain_cells: {cell} is not a cell of kind {kind!r} in the spec")
+    for key in ("chain_inverters", "chain_transitions_ns"):
+        if not paths[key] or len(set(paths[key])) != len(paths[key]):
+            raise SpecError(f"{where}.{key}: needs one or more values, each once")
+    if any(not isinstance(count, int) for count in paths["chain_inverters"]):
+        raise SpecError(f"{where}.chain_inverters: expected whole numbers")
+
+
 def load(path="spec/amtail.toml"):
     path = Path(path)
     if not path.is_file():
@@ -552,6 +574,7 @@ def load(path="spec/amtail.toml"):
             check_points(where, chosen)
         spec["profiles"][name] = profile
 
+    check_chains(f"{path}: paths", spec)
     contour = spec["contour"]
     if contour["search"] not in SEARCHES:
         raise SpecError(f"{path}: contour.search: {contour['search']!r} is not one of {SEARCHES}")

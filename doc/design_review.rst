@@ -822,11 +822,16 @@ Each row is a case that failed in the plan or in the built flow, with the fix or
      - low
      - A corner's report is written into a folder beside its target and put in its place whole.
      - ``tests/test_build.py::test_report_that_cannot_be_written_leaves_no_partial_file``.
-   * - F1
+   * - A1
      - The sg13g2_inv_1 delay tables missed 5% by up to 6.17% in the middle of grid cells, which nothing checked.
      - high
      - Cell middles are checked with the deck's step resolution, and a failing cell splits its worse axis.
      - ``tests/test_arcs.py::test_earlier_libraries_miss_in_the_middle_of_grid_cells``.
+   * - A2
+     - sg13g2_inv_1 chains into D timed up to 11.0% long, because A's capacitance counted charge after its threshold and no timed path loaded an input pin.
+     - high
+     - Charge ends at the pin's threshold, and the chains join ``checks:timed_paths``.
+     - ``tests/test_paths.py::test_whole_edge_capacitance_misses_the_chains``.
 
 Sources
 -------
@@ -875,5 +880,5 @@ Sources
      - The repair of stored values, spec checks, build folders and the contour deck, its serious cases (E1 to E8) and its code cases (E9 to E11).
    * - J
      - A review of that repair by one reviewer who was given only the requirements, the plan and the change.
-   * - F
-     - Direct runs of the inverter's delay tables between grid points.
+   * - A
+     - Direct runs of the inverter's delay tables between grid points (A1), and timed chains of inverters (A2).

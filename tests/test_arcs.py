@@ -13,6 +13,8 @@ import pytest
 from amtail import arcs, ngspice
 from amtail.errors import NgspiceError
 
+ROOT = Path(__file__).resolve().parent.parent
+
 class CurvedRunner:
     """Stands in for the simulator with a table of value(x, y) in ns."""
 
@@ -312,30 +314,54 @@ def test_loaded_q_n_speeds_q_beyond_the_kit_tables(kit_and_spec, tmp_path):
     assert abs(table - unloaded) < abs(table - loaded)
 
 
-@pytest.mark.flow
-def test_input_capacitance_matches_an_rc_charge(kit_and_spec, tmp_path):
-    kit, spec = kit_and_spec
+def driver_delay(kit, spec, folder, load, pin_rises):
+    """Delay in s of an sg13g2_inv_1 driven by a 0.0966 ns ramp into a load, from its input's crossing to the
+    crossing of its output, which the pin under test rises or falls with."""
     vdd = spec["corner"]["tt"]["vdd"]
-    runner = arcs.Runner(kit, spec, "sg13g2_inv_1", "tt", tmp_path / "arcs")
-    rise = runner.capacitance()["A"]["rise_capacitance"] * 1e-12
-
-    # charge the pin through 100 kohm and read its capacitance from the time to half swing
-    resistance = 100e3
+    ramp = 0.0966e-9 / 0.6
+    start, end = (vdd, 0.0) if pin_rises else (0.0, vdd)
     text = plain_header(kit, spec) + f"""
 VDD vdd 0 {vdd}
 VSS vss 0 0
-VS s 0 pwl(0 0 0.1n 0 0.101n {vdd})
-RS s a {resistance}
-XDUT y a vdd vss sg13g2_inv_1
-CY y 0 1f
-.tran 5p 6n
-.meas tran half trig v(s) val={vdd / 2} rise=1 targ v(a) val={vdd / 2} rise=1
+VIN in 0 pwl(0 {start} 1n {start} {1e-9 + ramp} {end})
+XDRV pin in vdd vss sg13g2_inv_1
+{load}
+.tran 0.1p 2.5n 0 0.25p
+.meas tran delay trig v(in) val={vdd / 2} {"fall" if pin_rises else "rise"}=1 targ v(pin) val={vdd / 2} {"rise" if pin_rises else "fall"}=1
 .end
 """
-    half = plain_run(kit, tmp_path / "rc", text)["half"]
-    estimate = half / (resistance * math.log(2))
-    print(f"A rise capacitance {rise * 1e15:.3f} fF, RC charge {estimate * 1e15:.3f} fF")
-    assert 0.7 < rise / estimate < 1.4
+    return plain_run(kit, folder, text)["delay"]
+
+
+@pytest.mark.flow
+def test_input_capacitance_gives_a_driver_the_delay_of_the_pin(kit_and_spec, tmp_path):
+    # The capacitor that gives the driver the same delay as the pin, interpolated between two capacitors, must
+    # lie within 5% of the written capacitance of each edge, and rise and fall must keep their order.
+    from amtail import libread
+    kit, spec = kit_and_spec
+    vdd = spec["corner"]["tt"]["vdd"]
+    written = ROOT / "build/ci/lib/tt/amtail_tt.lib"
+    if not written.is_file():
+        pytest.fail(f"{written} is missing; write the Liberty first")
+    library = libread.read(written)
+    loads = {"A": "XDUT y pin vdd vss sg13g2_inv_1\nCY y 0 1f",
+             "D": f"XDUT q q_n clk pin reset_b vdd vss sg13g2_dfrbp_1\nVCLK clk 0 0\nVRST reset_b 0 {vdd}"}
+    for cell, pin in (("sg13g2_inv_1", "A"), ("sg13g2_dfrbp_1", "D")):
+        group = library.one("cell", cell).one("pin", pin)
+        found = {}
+        for edge in ("rise", "fall"):
+            value = float(group.attributes[f"{edge}_capacitance"]) * 1e-12
+            folder = tmp_path / f"{cell}_{edge}"
+            real = driver_delay(kit, spec, folder / "pin", loads[pin], edge == "rise")
+            low, high = 0.7 * value, 1.3 * value
+            at_low = driver_delay(kit, spec, folder / "low", f"CL pin 0 {low}", edge == "rise")
+            at_high = driver_delay(kit, spec, folder / "high", f"CL pin 0 {high}", edge == "rise")
+            equivalent = low + (real - at_low) / (at_high - at_low) * (high - low)
+            found[edge] = (value, equivalent)
+            print(f"{cell} {pin} {edge}: written {value * 1e15:.3f} fF, same driver delay as the pin at "
+                  f"{equivalent * 1e15:.3f} fF")
+            assert abs(value / equivalent - 1) <= 0.05
+        assert (found["rise"][0] > found["fall"][0]) == (found["rise"][1] > found["fall"][1])
 
 
 @pytest.mark.flow

@@ -811,7 +811,7 @@ def test_timed_gate_judges_the_error_largest_in_size(spec):
     gate = decided_by_print(gates.timed_gate({"rows": [path_row(limit + 0.01)], "passed": True}, spec))
     assert not gate.passed
 
-    for timed, message in (({}, "no register-to-register path"), ({"rows": []}, "no register-to-register path"),
+    for timed, message in (({}, "no path was timed"), ({"rows": []}, "no path was timed"),
                            ({"rows": [path_row(1.0), path_row(math.nan)]}, "error_pct is nan"),
                            ({"rows": [path_row(None)]}, "error_pct is None")):
         with pytest.raises(GateError, match=message):

@@ -70,6 +70,21 @@ def test_spec_loads():
     ("scaled_axis = 6.0", "", "contour.half_width_ps.scaled_axis: missing"),
     ("corner_axis = 2.2", 'corner_axis = "2.2"', "contour.half_width_ps.corner_axis: expected"),
     ('corners = ["tt", "ss", "ff"]', 'corners = ["tt", "ss", "sf"]', "profiles.ci.corners: sf has no corner entry"),
+    ('chain_cells = ["sg13g2_inv_1", "sg13g2_dfrbp_1"]', 'chain_cells = ["sg13g2_dfrbp_1", "sg13g2_inv_1"]',
+     "paths.chain_cells: sg13g2_dfrbp_1 is not a cell of kind 'logic'"),
+    ('chain_cells = ["sg13g2_inv_1", "sg13g2_dfrbp_1"]', 'chain_cells = ["sg13g2_inv_1"]',
+     "paths.chain_cells: expected the names of an inverter and a flop"),
+    ('chain_cells = ["sg13g2_inv_1", "sg13g2_dfrbp_1"]', 'chain_cells = ["sg13g2_inv_1", "nokit_dff"]',
+     "paths.chain_cells: nokit_dff is not a cell of kind 'flop'"),
+    ("chain_inverters = [2, 3]", "chain_inverters = [2, 2]", "paths.chain_inverters: needs one or more values, each once"),
+    ("chain_inverters = [2, 3]", "chain_inverters = []", "paths.chain_inverters: needs one or more values, each once"),
+    ("chain_inverters = [2, 3]", "chain_inverters = [2, 2.5]", "paths.chain_inverters: expected whole numbers"),
+    ("chain_inverters = [2, 3]", "chain_inverters = [0, 3]", "paths.chain_inverters: 0.0 is outside"),
+    ("chain_transitions_ns = [0.0966, 0.174]", "chain_transitions_ns = [0.0966, 0.0009]",
+     "paths.chain_transitions_ns: 0.0009 is outside"),
+    ("chain_transitions_ns = [0.0966, 0.174]", "", "paths.chain_transitions_ns: missing"),
+    ("capacitance_transition_ns = 0.0381", "capacitance_transition_ns = 0.0009", "arcs.capacitance_transition_ns"),
+    ("capacitance_step_ps = 0.25", "capacitance_step_ps = 5.01", "arcs.capacitance_step_ps: 5.01 is outside"),
 ])
 def test_spec_errors_name_the_key(tmp_path, old, new, key):
     with pytest.raises(SpecError, match=key):

@@ -1,10 +1,15 @@
 # Timed paths
 
+import copy
+import re
+import shutil
+import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
 
-from amtail import paths, tables, tools
+from amtail import deck, ngspice, paths, tables, tools
 from amtail.kit import Kit
 from amtail.spec import load
 from amtail.tools import FlowError
@@ -12,6 +17,7 @@ from amtail.tools import FlowError
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases"
 FLOP = CASES / "paths_flop.lib"
+WHOLE_EDGE = CASES / "whole_edge_capacitance.toml"
 OWN = ROOT / "build/ci/lib/tt/amtail_tt.lib"
 SPEC = ROOT / "spec/amtail.toml"
 
@@ -21,6 +27,12 @@ DELAY_LOAD = (0.001, 0.004)
 CELL_RISE = ((0.200, 0.250), (0.240, 0.300))
 CELL_FALL = ((0.180, 0.220), (0.210, 0.270))
 D_CAPACITANCE = 0.002
+
+# delay and slew tables of test_inv in paths_flop.lib, rows by input transition and columns by load, and its
+# input capacitance by edge
+INV = {"cell_rise": ((0.030, 0.060), (0.045, 0.080)), "rise_transition": ((0.060, 0.120), (0.080, 0.150)),
+       "cell_fall": ((0.025, 0.050), (0.040, 0.070)), "fall_transition": ((0.055, 0.100), (0.070, 0.130))}
+A_CAPACITANCE = {"rise": 0.0015, "fall": 0.0025}
 
 
 def own_liberty():
@@ -110,8 +122,10 @@ def test_timed_paths_on_the_written_liberty(tmp_path):
     kit = Kit(spec["corner"]["tt"])
     tools.check_read(liberty, tmp_path / "read")
     result = paths.timed_paths(kit, spec, liberty, tmp_path)
-    assert {row["path"] for row in result["rows"]} == {"r0->r1", "r1->r2"}
-    assert len(result["rows"]) == 4
+    chains = {f"{n} inverters from {x:g} ns" for n in spec["paths"]["chain_inverters"]
+              for x in spec["paths"]["chain_transitions_ns"]}
+    assert {row["path"] for row in result["rows"]} == {"r0->r1", "r1->r2"} | chains
+    assert len(result["rows"]) == 4 + 2 * len(chains)
     assert result["passed"], f"worst path {result['worst_path']}: {result['worst_error_pct']:+.2f}%"
 
 
@@ -122,3 +136,151 @@ def test_worst_path_in_both_orders():
     assert paths.worst_row([large, small])["path"] == "b"
     with pytest.raises(FlowError):
         paths.worst_row([])
+
+
+# inverter chains
+
+def hand_spec():
+    """The project's spec with the chains through test_inv into test_dff of paths_flop.lib."""
+    spec = copy.deepcopy(load(SPEC))
+    spec["cells"]["test_inv"] = {"kind": "logic", "outputs": ["Y"], "functions": {"Y": "!A"}}
+    spec["cells"]["test_dff"] = {"kind": "flop", "clock": "CLK", "data": ["D"], "held": {"RESET_B": 1},
+                                 "outputs": ["Q"]}
+    spec["paths"]["chain_cells"] = ["test_inv", "test_dff"]
+    return spec
+
+
+def test_chain_netlist_holds_every_count_at_every_transition():
+    spec = load(SPEC)
+    text, chains = paths.chain_netlist(spec)
+    netlist = paths.parse_netlist(text)
+    counts, transitions = spec["paths"]["chain_inverters"], spec["paths"]["chain_transitions_ns"]
+    assert [(c.inverters, c.transition_ns) for c in chains] == [(n, x) for n in counts for x in transitions]
+    assert sorted(netlist.ports) == sorted(["clk"] + [c.port for c in chains])
+    flops = [i for i in netlist.instances if i.cell == "sg13g2_dfrbp_1"]
+    assert len(flops) == len(chains)
+    assert all(f.pins["RESET_B"] == "1'b1" and f.pins["Q"] is None and f.pins["Q_N"] is None for f in flops)
+    assert sum(i.cell == "sg13g2_inv_1" for i in netlist.instances) == len(transitions) * sum(counts)
+    # the data pin of each chain's flop is the output of its last inverter
+    for number, chain in enumerate(chains):
+        flop = next(f for f in flops if f.name == chain.flop)
+        last = next(i for i in netlist.instances if i.name == f"u_{number}_{chain.inverters}")
+        assert flop.pins["D"] == last.pins["Y"]
+
+
+def test_chain_of_a_cell_that_is_no_inverter_is_refused():
+    spec = hand_spec()
+    spec["cells"]["test_inv"]["functions"] = {"Y": "A"}
+    with pytest.raises(FlowError, match="is not an inverter"):
+        paths.chain_netlist(spec)
+
+
+def test_garbled_chain_arrival_fails(tmp_path, monkeypatch):
+    spec = hand_spec()
+    _, chains = paths.chain_netlist(spec)
+    for lines in (["AMTAIL_CHAIN in_0 r_0/D 0.1 x"], [], ["AMTAIL_CHAIN in_0 r_0/D 0.1 0.2"] * 2):
+        monkeypatch.setattr(paths, "run_tool", lambda *args, given=lines: (given + ["AMTAIL_END"], tmp_path / "log"))
+        with pytest.raises(FlowError):
+            paths.sta_chains(FLOP, tmp_path / "chains.v", spec, chains, tmp_path)
+
+
+def hand_arrival(inverters, transition, d_edge):
+    """Arrival at D through a chain of test_inv, stage by stage, each stage's slew feeding the next."""
+    edge = d_edge if inverters % 2 == 0 else ("fall" if d_edge == "rise" else "rise")
+    slew, arrival = transition, 0.0
+    for stage in range(inverters):
+        edge = "fall" if edge == "rise" else "rise"
+        load = D_CAPACITANCE if stage == inverters - 1 else A_CAPACITANCE[edge]
+        arrival += tables.bilinear(DELAY_SLEW, DELAY_LOAD, INV[f"cell_{edge}"], slew, load)
+        slew = tables.bilinear(DELAY_SLEW, DELAY_LOAD, INV[f"{edge}_transition"], slew, load)
+    assert edge == d_edge
+    return arrival
+
+
+@pytest.mark.flow
+def test_sta_chain_arrivals_match_a_hand_calculation(tmp_path):
+    print("OpenSTA's arrivals at the ends of the chains against interpolation by hand, stage by stage")
+    spec = hand_spec()
+    text, chains = paths.chain_netlist(spec)
+    (tmp_path / "chains.v").write_text(text)
+    arrivals = paths.sta_chains(FLOP, tmp_path / "chains.v", spec, chains, tmp_path / "sta")
+    for chain, arrival in zip(chains, arrivals):
+        for edge in ("rise", "fall"):
+            expected = hand_arrival(chain.inverters, chain.transition_ns, edge)
+            print(f"{chain.name} {edge}: OpenSTA {arrival[edge]:.6f} ns, by hand {expected:.6f} ns")
+            assert arrival[edge] == pytest.approx(expected, abs=2e-6)
+    # the two edges of one chain differ, so a swapped edge would show
+    assert abs(arrivals[0]["rise"] - arrivals[0]["fall"]) > 1e-3
+
+
+@pytest.mark.flow
+def test_chain_delay_matches_a_plain_deck(tmp_path):
+    spec = load(SPEC)
+    kit = Kit(spec["corner"]["tt"])
+    spec["paths"]["chain_inverters"] = [2]
+    spec["paths"]["chain_transitions_ns"] = [0.0966]
+    text, chains = paths.chain_netlist(spec)
+    measured = paths.spice_chains(kit, spec, paths.parse_netlist(text), chains, tmp_path / "chain")
+
+    # a plain deck of the same chain, with the clock held low and the crossings measured by trig and targ
+    vdd = kit.corner["vdd"]
+    ramp = deck.ramps(kit, 0.0966)
+    folder = tmp_path / "plain"
+    folder.mkdir()
+    (folder / "plain.sp").write_text(f"""* plain chain
+.lib {kit.model_library} mos_{kit.corner['process']}
+.include {kit.netlist}
+.temp {kit.corner['temp']}
+.options num_threads=1
+VDD vdd 0 {vdd}
+VSS vss 0 0
+VP p 0 pwl(0 0 1n 0 {1e-9 + ramp} {vdd} 3n {vdd} {3e-9 + ramp} 0)
+VC c 0 0
+X1 n1 p vdd vss sg13g2_inv_1
+X2 n2 n1 vdd vss sg13g2_inv_1
+XF q qn c n2 vdd vdd vss sg13g2_dfrbp_1
+.tran 0.1p 4.5n 0 1p
+.meas tran up trig v(p) val={vdd / 2} rise=1 targ v(n2) val={vdd / 2} rise=1
+.meas tran down trig v(p) val={vdd / 2} fall=1 targ v(n2) val={vdd / 2} fall=1
+.end
+""")
+    shutil.copyfile(kit.spiceinit, folder / ".spiceinit")
+    result = subprocess.run([str(ngspice.executable()), "-b", "plain.sp"], cwd=folder, env=ngspice.environment(),
+                            capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    found = {m.group(1): float(m.group(2)) * 1e9
+             for m in re.finditer(r"^(up|down)\s+=\s+([-+0-9.eE]+)", result.stdout + result.stderr, re.M)}
+    print(f"chain rise {measured[(0, 'rise')] * 1e3:.2f} ps (plain {found['up'] * 1e3:.2f} ps), "
+          f"fall {measured[(0, 'fall')] * 1e3:.2f} ps (plain {found['down'] * 1e3:.2f} ps)")
+    assert measured[(0, "rise")] == pytest.approx(found["up"], abs=0.5e-3)
+    assert measured[(0, "fall")] == pytest.approx(found["down"], abs=0.5e-3)
+    assert abs(found["up"] - found["down"]) > 1.5e-3
+
+
+def with_capacitances(liberty_text, given):
+    """Liberty text with the rise and fall capacitance of the given cells and pins replaced."""
+    for cell, pins in given.items():
+        start = liberty_text.index(f"cell ({cell})")
+        for pin, values in pins.items():
+            at = liberty_text.index(f"pin ({pin})", start)
+            for key, value in values.items():
+                found = re.compile(rf"(\n\s*{key} : )[-0-9.e]+;").search(liberty_text, at)
+                assert found, f"{cell}/{pin} has no {key}"
+                liberty_text = liberty_text[:found.start(1)] + f"{found.group(1)}{value};" + liberty_text[found.end():]
+    return liberty_text
+
+
+@pytest.mark.flow
+def test_whole_edge_capacitance_misses_the_chains(tmp_path):
+    print("the ff library with the capacitances of a whole input edge must miss the chains")
+    spec = load(SPEC)
+    kit = Kit(spec["corner"]["ff"])
+    written = ROOT / "build/ci/lib/ff/amtail_ff.lib"
+    if not written.is_file():
+        pytest.fail(f"{written} is missing; write the Liberty first")
+    library = tmp_path / "whole_edge_ff.lib"
+    library.write_text(with_capacitances(written.read_text(), tomllib.loads(WHOLE_EDGE.read_text())))
+    rows, _ = paths.chain_paths(kit, spec, library, tmp_path / "chains")
+    worst = paths.worst_row(rows)
+    print(f"worst chain {worst['path']} {worst['edge']}: {worst['error_pct']:+.2f}%")
+    assert worst["error_pct"] > spec["paths"]["tolerance_pct"]
+    assert not all(row["pass"] for row in rows)

@@ -21,13 +21,17 @@ let tc = @RAMP@
 let settle = @SETTLE@
 let lead = @LEAD@
 let tstep = @STEP@
+* fraction of each ramp that has passed when the pin crosses its delay threshold
+let frise = @FRACTION_RISE@
+let ffall = @FRACTION_FALL@
 
 * tasks, each padded with a dummy entry
 let ntask = @NTASK@
 compose t_pin values @T_PIN@
 @LEVELS@
 
-* edges of the driven pin, a preparatory pulse and then the measured rise and fall
+* edges of the driven pin, a preparatory pulse and then the measured rise and fall, each after the pin and
+* the cell have come to rest
 let t1 = lead
 let t2 = t1 + tc + settle
 let t3 = t2 + tc + settle
@@ -36,6 +40,8 @@ let t4 = t3 + tc + settle
 * end the transient off the step grid, because ngspice can stop with
 * "timestep too small" when the stop time falls on a multiple of half a step
 let tend = (ceil((t4 + tc + settle)/tstep) + 0.37)*tstep
+let rise_end = t3 + frise*tc
+let fall_end = t4 + ffall*tc
 let pw = vector(18)
 let pw[0] = 0
 let pw[1] = 0
@@ -73,10 +79,11 @@ while k < ntask
     quit 1
   end
 
-  * integrate the charge of each measured edge
+  * integrate the charge of each measured edge from its start until the pin crosses its delay threshold,
+  * which is all the charge that the pin draws from its driver before the driver's delay ends
 @INTEGRATE@
-  let crise = -qrise/supply*1e15
-  let cfall = qfall/supply*1e15
+  let crise = -qrise/(frise*supply)*1e15
+  let cfall = qfall/(ffall*supply)*1e15
   let ri = floor(crise)
   let rf = crise - ri
   let fi = floor(cfall)

@@ -1,4 +1,4 @@
-# Register-to-register arrivals
+# Register-to-register arrivals and the arrivals at the ends of inverter chains
 
 source [file join [file dirname [info script]] settings.tcl]
 
@@ -19,19 +19,38 @@ set period [setting AMTAIL_PERIOD]
 set transition [setting AMTAIL_TRANSITION]
 set report [setting AMTAIL_REPORT]
 
-# read and link the mapped netlist
+# read and link the netlist
 read_verilog $netlist
 link_design $top
 set_cmd_units -time ns -digits 6
 
-# ideal clock and input ramps
+# ideal clock, no wire capacitance and no wire-load model
 create_clock -name clk -period $period [get_ports $clock_port]
 set_clock_transition $transition [get_clocks clk]
-set_input_transition $transition [delete_from_list [all_inputs] [get_ports $clock_port]]
-
-# no wire capacitance or wire-load model
 set_wire_load_mode top
 set_load 0 [get_nets *]
+
+# chains: each data port gets its own ramp and no input delay, and the arrival at the pin it drives is
+# printed as port, pin, rise and fall
+if {$mode eq "chains"} {
+    foreach {port port_transition pin} [setting AMTAIL_CHAINS] {
+        set_input_transition $port_transition [get_ports $port]
+        set_input_delay 0 -clock clk [get_ports $port]
+    }
+    # the report updates the timing, without which reading an arrival crashes OpenSTA 3.1.0
+    report_checks -path_delay max -format full -digits 6 -group_path_count 1000 -fields {slew cap input_pin} > $report
+    foreach {port port_transition pin} [setting AMTAIL_CHAINS] {
+        set found [get_pins $pin]
+        set rise [get_property $found arrival_max_rise]
+        set fall [get_property $found arrival_max_fall]
+        puts "AMTAIL_CHAIN $port $pin $rise $fall"
+    }
+    puts "AMTAIL_END"
+    exit 0
+}
+
+# every other data port gets the same ramp
+set_input_transition $transition [delete_from_list [all_inputs] [get_ports $clock_port]]
 
 # collect every register-to-register path first
 # Path ends are dropped when the search runs again, so pin names are kept instead.

@@ -1,4 +1,4 @@
-/* Test input written for tests/test_paths.py and tests/test_constraints.py: one flop whose setup and hold tables differ at every corner. */
+/* Test input written for tests/test_paths.py and tests/test_constraints.py: one flop whose setup and hold tables differ at every corner, and one inverter whose delay and slew tables do. */
 library (paths_flop) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -105,6 +105,43 @@ library (paths_flop) {
           index_1 ("0.05, 0.2");
           index_2 ("0.001, 0.004");
           values ("0.02, 0.06", "0.02, 0.06");
+        }
+      }
+    }
+  }
+  cell (test_inv) {
+    area : 2;
+    pin (A) {
+      direction : input;
+      capacitance : 0.002;
+      rise_capacitance : 0.0015;
+      fall_capacitance : 0.0025;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        cell_rise (delay_2x2) {
+          index_1 ("0.05, 0.2");
+          index_2 ("0.001, 0.004");
+          values ("0.030, 0.060", "0.045, 0.080");
+        }
+        rise_transition (delay_2x2) {
+          index_1 ("0.05, 0.2");
+          index_2 ("0.001, 0.004");
+          values ("0.060, 0.120", "0.080, 0.150");
+        }
+        cell_fall (delay_2x2) {
+          index_1 ("0.05, 0.2");
+          index_2 ("0.001, 0.004");
+          values ("0.025, 0.050", "0.040, 0.070");
+        }
+        fall_transition (delay_2x2) {
+          index_1 ("0.05, 0.2");
+          index_2 ("0.001, 0.004");
+          values ("0.055, 0.100", "0.070, 0.130");
         }
       }
     }

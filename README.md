@@ -94,6 +94,8 @@ One command at a time can use a build folder. Every command holds an `flock` loc
 
 For `sg13g2_dfrbp_1` each library holds an `ff` group with its `next_state` and `clear`, the function of each output, the pin capacitances, `setup_rising` and `hold_rising` groups of D against CLK, and the delay and slew tables of every clock-to-output arc. `sg13g2_inv_1` carries its function, capacitance and delay tables. The arcs of RESET_B stand on the pending list.
 
+An input capacitance is the charge that the pin draws from the start of a ramp of `capacitance_transition_ns` until the pin crosses its delay threshold, divided by the swing to that threshold, so it is the load that the pin presents to its driver's delay. A capacitor of that value gives the driver a shorter output slew than the pin does, because the pin goes on drawing charge after its threshold, so OpenSTA times the stage after such a pin short.
+
 The written setup and hold are a joint crossing of the contour near its knee, so they are longer than the independent values (S_ind with the hold relaxed, H_ind with the setup relaxed). A timing tool reads the hold entry at the written setup, and the gates judge the tables the same way.
 
 While one output is measured, every output carries the same load (the table's index), as signoff's decks do. The kit's shipped tables follow the case where the other output is unloaded. A loaded Q_N speeds Q of `sg13g2_dfrbp_1`, so its clock-to-Q in this library is shorter than the kit's at the same load. At tt, 0.0186 ns and 23.4 fF, Q rises after 237.15 ps with Q_N at 23.4 fF and after 246.84 ps with Q_N unloaded, against 248.62 ps in the kit's table (`tests/test_arcs.py::test_loaded_q_n_speeds_q_beyond_the_kit_tables`, run at commit eaca4bd).
@@ -137,7 +139,7 @@ Every gate prints one figure and one limit, and it passes when the figure is wit
 | OpenSTA's reading of the written setup and hold against the direct values | `checks:sta_constraints` | gap of the value nearest its bound | that value's bound |
 | delay and slew tables between grid points, after the grid gains points | `checks:delay_grid` | interval and cell middles past their own bound, with the step resolution added | 0 |
 | independent setup and hold against the kit's constraint tables | `checks:kit_median` | median error, divided by the kit value or `kit_floor_ps`, whichever is larger in size | `kit_median_pct` |
-| register-to-register arrival of the mapped shift register, OpenSTA against ngspice | `checks:timed_paths` | error largest in size | `tolerance_pct` of `[paths]` |
+| register-to-register arrival of the mapped shift register, and arrival at D from an input port through each chain of `sg13g2_inv_1` in `[paths]`, OpenSTA against ngspice | `checks:timed_paths` | error largest in size | `tolerance_pct` of `[paths]` |
 
 The flow exits with 1 when any gate misses, and CI fails with it. None of these keys may stand on the pending list, so the flow also fails when a row of `signoff/pending` starts with one of them. A gate that has no value to judge stops the command with an error.
 

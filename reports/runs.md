@@ -35,6 +35,6 @@ These are the runs behind the figures of the Design review, the README and the s
 | eaca4bd | `tests/test_arcs.py::test_loaded_q_n_speeds_q_beyond_the_kit_tables` | At tt, 0.0186 ns and 23.4 fF, Q rose after 237.15 ps with Q_N at 23.4 fF and after 246.84 ps with Q_N unloaded, against 248.62 ps in the kit's table. |
 | c8cef53 | CI runs without a job cache, one on six cores and one on two, side by side | Six cores 1882 s, two cores 3751 s, over the 60 minutes of CI (`reports/budget.md`). Every gate passed at every corner, 644 tests passed and SIGNOFF PASS with 4 of 4 faults caught in each. The two runs simulated the same 635 decks and stored the same contours. The committed reports were published from the six-core run. |
 | a071d57 | CI runs without a job cache, one on six cores and one on two, side by side, with the sign-off beside the tests | Six cores 1992 s, two cores 3918 s, over the 60 minutes of CI (`reports/budget.md`). Every gate passed at every corner, 644 tests passed and SIGNOFF PASS with 4 of 4 faults caught in each. The same 635 decks and the same contours as the runs of commit c8cef53. |
-| 14944bc | probe runs of the delay deck | The sg13g2_inv_1 tables of the CI libraries missed their bound in the middle of grid cells of the first load interval at tt and ff, by up to -6.17% (tt, 1.8852 ns and 0.0038 pF, cell_rise). Against a 0.25 ps step, the 5 ps step moved delays by up to 0.253 ps and transitions by up to 0.893 ps over 300 points of the CI delay grids of sg13g2_inv_1 and sg13g2_dfrbp_1 at tt, ss and ff, and moved the ss cell middle at 0.1353 ns and 0.0038 pF from -5.02% to -4.98% (F1). |
-| d79bf24 | flow run without a job cache, eight jobs | Every gate passed at every corner. The inverter grids gained 0.0381 ns and 0.0038 pF at each corner, and the tt grid of sg13g2_dfrbp_1 gained 0.0038 pF. Against 0.25 ps direct runs, the written cell_rise of sg13g2_inv_1 at 0.0038 pF was -1.74% at tt and 1.8852 ns, -1.20% at ss and -1.26% at ff at 0.1353 ns (F1). |
+| 14944bc | probe runs of the delay deck | The sg13g2_inv_1 tables of the CI libraries missed their bound in the middle of grid cells of the first load interval at tt and ff, by up to -6.17% (tt, 1.8852 ns and 0.0038 pF, cell_rise). Against a 0.25 ps step, the 5 ps step moved delays by up to 0.253 ps and transitions by up to 0.893 ps over 300 points of the CI delay grids of sg13g2_inv_1 and sg13g2_dfrbp_1 at tt, ss and ff, and moved the ss cell middle at 0.1353 ns and 0.0038 pF from -5.02% to -4.98% (A1). |
+| d79bf24 | flow run without a job cache, eight jobs | Every gate passed at every corner. The inverter grids gained 0.0381 ns and 0.0038 pF at each corner, and the tt grid of sg13g2_dfrbp_1 gained 0.0038 pF. Against 0.25 ps direct runs, the written cell_rise of sg13g2_inv_1 at 0.0038 pF was -1.74% at tt and 1.8852 ns, -1.20% at ss and -1.26% at ff at 0.1353 ns (A1). |
 | ef5692a | CI runs without a job cache, one on six cores and one on two, side by side, on a machine about twice as fast per ngspice CPU second as that of the earlier pairs | Six cores 824 s, two cores 1662 s (`reports/budget.md`). Every gate passed at every corner, 665 tests passed and SIGNOFF PASS with 4 of 4 faults caught in each. The committed reports were published from the six-core run. |
