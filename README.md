@@ -151,7 +151,7 @@ You can read the written tables of the last run at any point inside the grid wit
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list, `signoff/pending`, which CI prints. That list also names every cell, arc, corner and part of the requirements that is not built yet.
 
-The written setup and hold are named in `[models] differs`, so signoff checks only that the cell works at them. The gates of the bench judge their accuracy.
+The written setup and hold are named in `[models] differs`, so signoff checks only that the cell works at them. The gates of the bench judge their accuracy. The input capacitances are named there too, because signoff takes the charge of a whole edge over the whole swing, which was 40 to 48% more on A of `sg13g2_inv_1` and CLK of `sg13g2_dfrbp_1` in the six-core CI run of commit 17fd140. The timed chains of `checks:timed_paths` and `tests/test_arcs.py::test_input_capacitance_gives_a_driver_the_delay_of_the_pin` judge them instead.
 
 ## How the contour is traced
 
