@@ -309,8 +309,7 @@ def span_measures(tag, index, direction, count, start, end):
     ]
 
 
-def simulate_paths(kit, spec, netlist, instances, names, sources, measures, stop, count, folder,
-                   max_step=SPICE_MAX_STEP):
+def simulate_paths(kit, spec, netlist, instances, sources, measures, stop, count, folder, max_step=SPICE_MAX_STEP):
     """Run the timed-paths deck and read the delay in ns of each path and direction."""
     period = spec["paths"]["clock_period_ns"] * 1e-9
     text = deck.render("paths.sp", {
@@ -375,7 +374,7 @@ def spice_paths(kit, spec, netlist, arrivals, folder):
             measures += span_measures(f"{index}_{direction}", index, direction, count,
                                       (node(CLOCK_PORT, names), clock_level, "rise", count),
                                       (net, threshold, direction, 1))
-    return simulate_paths(kit, spec, netlist, instances, names, sources, measures, stop, len(arrivals), folder)
+    return simulate_paths(kit, spec, netlist, instances, sources, measures, stop, len(arrivals), folder)
 
 
 # inverter chains into a flop's data pin
@@ -485,7 +484,7 @@ def spice_chains(kit, spec, netlist, chains, folder):
                 f"{index}_{direction}", index, direction, 1,
                 (port, deck.crossing_fraction(kit, port_rising) * vdd, "rise" if port_rising else "fall", 1),
                 (end, deck.crossing_fraction(kit, rising, output=True) * vdd, direction, 1))
-    return simulate_paths(kit, spec, netlist, instances, names, sources, measures, stop, len(chains), folder,
+    return simulate_paths(kit, spec, netlist, instances, sources, measures, stop, len(chains), folder,
                           CHAIN_MAX_STEP)
 
 
@@ -527,6 +526,8 @@ def read_paths(lines, count, period, source):
             raise FlowError(f"{source}: cannot read {line!r} ({error})") from error
         if not 0 < delay < period * 1e9:
             raise FlowError(f"{source}: path {index} {direction}: {delay} ns is outside one period")
+        if (index, direction) in measured:
+            raise FlowError(f"{source}: path {index} {direction} is measured twice")
         measured[(index, direction)] = delay
     wanted = {(i, d) for i in range(count) for d in ("rise", "fall")}
     if set(measured) != wanted:

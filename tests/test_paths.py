@@ -284,3 +284,13 @@ def test_whole_edge_capacitance_misses_the_chains(tmp_path):
     print(f"worst chain {worst['path']} {worst['edge']}: {worst['error_pct']:+.2f}%")
     assert worst["error_pct"] > spec["paths"]["tolerance_pct"]
     assert not all(row["pass"] for row in rows)
+
+
+def test_path_lines_that_are_garbled_missing_or_past_a_period_fail():
+    good = ["PATH 0 rise 1 71 0.49", "PATH 0 fall 1 75 0.24"]
+    assert paths.read_paths(good, 1, 4e-9, "test") == {(0, "rise"): pytest.approx(0.07149),
+                                                      (0, "fall"): pytest.approx(0.07524)}
+    for lines in (good[:1], good + ["PATH 0 rise 1 x 0.5"], ["PATH 0 rise 1 71 0.49", "PATH 0 fall 1 4000 0.5"],
+                  ["PATH 0 rise 1 -1 0.5", good[1]], [good[0], "PATH 0 fall 1 75"], good + good[:1]):
+        with pytest.raises(FlowError):
+            paths.read_paths(lines, 1, 4e-9, "test")
