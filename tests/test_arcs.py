@@ -344,14 +344,18 @@ def test_input_capacitance_gives_a_driver_the_delay_of_the_pin(kit_and_spec, tmp
     if not written.is_file():
         pytest.fail(f"{written} is missing; write the Liberty first")
     library = libread.read(written)
+    # the other pins of the flop at the capacitance deck's levels: clock and data low, reset released
     loads = {"A": "XDUT y pin vdd vss sg13g2_inv_1\nCY y 0 1f",
-             "D": f"XDUT q q_n clk pin reset_b vdd vss sg13g2_dfrbp_1\nVCLK clk 0 0\nVRST reset_b 0 {vdd}"}
-    for cell, pin in (("sg13g2_inv_1", "A"), ("sg13g2_dfrbp_1", "D")):
+             "D": f"XDUT q q_n clk pin reset_b vdd vss sg13g2_dfrbp_1\nVCLK clk 0 0\nVRST reset_b 0 {vdd}",
+             "CLK": f"XDUT q q_n pin d reset_b vdd vss sg13g2_dfrbp_1\nVD d 0 0\nVRST reset_b 0 {vdd}",
+             "RESET_B": "XDUT q q_n clk d pin vdd vss sg13g2_dfrbp_1\nVCLK clk 0 0\nVD d 0 0"}
+    for cell, pin in (("sg13g2_inv_1", "A"), ("sg13g2_dfrbp_1", "D"), ("sg13g2_dfrbp_1", "CLK"),
+                      ("sg13g2_dfrbp_1", "RESET_B")):
         group = library.one("cell", cell).one("pin", pin)
         found = {}
         for edge in ("rise", "fall"):
             value = float(group.attributes[f"{edge}_capacitance"]) * 1e-12
-            folder = tmp_path / f"{cell}_{edge}"
+            folder = tmp_path / f"{cell}_{pin}_{edge}"
             real = driver_delay(kit, spec, folder / "pin", loads[pin], edge == "rise")
             low, high = 0.7 * value, 1.3 * value
             at_low = driver_delay(kit, spec, folder / "low", f"CL pin 0 {low}", edge == "rise")
