@@ -10,21 +10,23 @@ The CI budget is measured by cloning the commit into a fresh folder, with a copy
 | a071d57 | 2 (`taskset -c 0,1`) | 3918 s (65.3 minutes) | about 3130 s | 644 tests in 791 s | SIGNOFF PASS, 4 of 4 faults caught, beside the tests | 0 |
 | ef5692a | 6 (`taskset -c 2-7`) | 824 s (13.7 minutes) | about 570 s | 665 tests in 249 s | SIGNOFF PASS, 4 of 4 faults caught, beside the tests | 0 |
 | ef5692a | 2 (`taskset -c 0,1`) | 1662 s (27.7 minutes) | about 1330 s | 665 tests in 331 s | SIGNOFF PASS, 4 of 4 faults caught, beside the tests | 0 |
+| 9029b5f | 6 (`taskset -c 2-7`) | 938 s (15.6 minutes) | about 600 s | 682 tests in 322 s | SIGNOFF PASS, 4 of 4 faults caught, beside the tests | 0 |
+| 9029b5f | 2 (`taskset -c 0,1`) | 1808 s (30.1 minutes) | about 1430 s | 682 tests in 371 s | SIGNOFF PASS, 4 of 4 faults caught, beside the tests | 0 |
 
-The plan holds the run on all cores to 45 minutes and the run on two cores to 100 minutes, and all six runs meet those targets. CI must also end within 60 minutes, measured on two cores as well. The two-core runs of commits c8cef53 and a071d57 are over it, by 2.5 and 5.3 minutes, and the two-core run of commit ef5692a is within it. The pair of commit ef5692a ran on a machine about twice as fast per ngspice CPU second as the earlier pairs, so its figures do not show that the profile became cheaper. Commit a071d57 runs the sign-off beside the tests. That shortened the part after the flow from about 940 s to 790 s on two cores and from about 780 s to 600 s on six, but the flow of that pair was slower (below), so its whole runs were longer.
+The plan holds the run on all cores to 45 minutes and the run on two cores to 100 minutes, and all eight runs meet those targets. CI must also end within 60 minutes, measured on two cores as well. The two-core runs of commits c8cef53 and a071d57 are over it, by 2.5 and 5.3 minutes, and the two-core runs of commits ef5692a and 9029b5f are within it. The pairs of commits ef5692a and 9029b5f ran on a machine about twice as fast per ngspice CPU second as the earlier pairs, so their figures do not show that the profile became cheaper. The six-core run of commit 9029b5f ran beside the last ten minutes of a two-core run of commit 17fd140, and its own two-core run started 13 minutes after it, so the two overlapped for only about two minutes. Commit a071d57 runs the sign-off beside the tests. That shortened the part after the flow from about 940 s to 790 s on two cores and from about 780 s to 600 s on six, but the flow of that pair was slower (below), so its whole runs were longer.
 
 ## Cost by stage and corner
 
-ngspice CPU seconds of the six-core run of commit ef5692a, from each corner's `gates.json`. The corners ran side by side on one pool, so the wall time is the time from the start of the run to the end of the corner's gates.
+ngspice CPU seconds of the six-core run of commit 9029b5f, from each corner's `gates.json`. The corners ran side by side on one pool, so the wall time is the time from the start of the run to the end of the corner's gates.
 
 | corner | arcs | contour | verify | off-grid checks | testbench | library checks | sum | gates done after |
 |---|---|---|---|---|---|---|---|---|
-| tt | 317 | 840 | 314 | 110 | 182 | 5 | 1768 | 568 s |
-| ss | 27 | 193 | 116 | 22 | 167 | 5 | 531 | 371 s |
-| ff | 26 | 94 | 60 | 7 | 130 | 5 | 322 | 276 s |
-| all | 370 | 1127 | 490 | 140 | 479 | 15 | 2622 | |
+| tt | 352 | 866 | 310 | 99 | 176 | 11 | 1815 | 600 s |
+| ss | 49 | 188 | 122 | 23 | 179 | 11 | 571 | 406 s |
+| ff | 49 | 92 | 54 | 8 | 136 | 10 | 349 | 302 s |
+| all | 450 | 1146 | 486 | 130 | 491 | 32 | 2735 | |
 
-The two-core run of the same commit spent 2604 ngspice CPU seconds on the same decks. The arcs stage checks the middle of every grid cell of the delay tables as well as the middle of every interval, and the grids gained the points those checks need, so the arcs of the profile took 1728 transients, against 1108 for the arcs of commit 14944bc rerun on this machine. That is 14% of the profile's ngspice CPU seconds, against 12% in the runs of commit c8cef53 (608 of 5242). The contour decks are those of the earlier pairs, and the search spent 5.00 transients a converged point at tt, 5.19 at ss and 5.16 at ff.
+The two-core run of the same commit spent 2811 ngspice CPU seconds on the same decks. Against the six-core run of commit ef5692a (2622 s), the arcs grew from 370 to 450 s, because the capacitance deck runs at a 0.25 ps step, and the library checks from 15 to 32 s, because they also simulate the inverter chains. The contour decks are those of the earlier pair.
 
 ## What the two-core run is spent on
 

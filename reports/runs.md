@@ -38,3 +38,8 @@ These are the runs behind the figures of the Design review, the README and the s
 | 14944bc | probe runs of the delay deck | The sg13g2_inv_1 tables of the CI libraries missed their bound in the middle of grid cells of the first load interval at tt and ff, by up to -6.17% (tt, 1.8852 ns and 0.0038 pF, cell_rise). Against a 0.25 ps step, the 5 ps step moved delays by up to 0.253 ps and transitions by up to 0.893 ps over 300 points of the CI delay grids of sg13g2_inv_1 and sg13g2_dfrbp_1 at tt, ss and ff, and moved the ss cell middle at 0.1353 ns and 0.0038 pF from -5.02% to -4.98% (A1). |
 | d79bf24 | flow run without a job cache, eight jobs | Every gate passed at every corner. The inverter grids gained 0.0381 ns and 0.0038 pF at each corner, and the tt grid of sg13g2_dfrbp_1 gained 0.0038 pF. Against 0.25 ps direct runs, the written cell_rise of sg13g2_inv_1 at 0.0038 pF was -1.74% at tt and 1.8852 ns, -1.20% at ss and -1.26% at ff at 0.1353 ns (A1). |
 | ef5692a | CI runs without a job cache, one on six cores and one on two, side by side, on a machine about twice as fast per ngspice CPU second as that of the earlier pairs | Six cores 824 s, two cores 1662 s (`reports/budget.md`). Every gate passed at every corner, 665 tests passed and SIGNOFF PASS with 4 of 4 faults caught in each. The committed reports were published from the six-core run. |
+| e16af79 | flow run, six jobs, and probe runs of the chain deck | Every gate passed at every corner. Timed on its CI libraries, the inverter chains into D missed 10% in 8 of 24 rows: +11.00% at ff (3 inverters from 0.174 ns, rise), +10.69% at tt and +10.14% at ss (2 inverters from 0.174 ns, rise). Against a 0.1 ps step, the chain deck's 1 ps step moved every chain at ff by at most 0.02 ps and a 5 ps step by up to 0.30 ps (A2). |
+| before 17fd140 | flow run with the charge counted up to the pin's threshold at 0.0186 ns, and probe runs of the capacitance deck | Every gate passed, with the chains at worst -8.74% at ss (3 inverters from 0.0966 ns, rise). Against the capacitor that gives an sg13g2_inv_1 driver, driven at 0.0966 ns, the same delay as A of sg13g2_inv_1 or D of sg13g2_dfrbp_1, the capacitances lay 2 to 7% below at 0.0186 ns, 2.1% below to 1.1% above at 0.0381 ns and 3 to 6% above at 0.0966 ns, at tt, ss and ff. At ss an sg13g2_inv_1 driven at 0.0339 ns gave a 20-80% output slew of 27.85 ps into A of another and 24.97 ps into 2.32 fF (A2). |
+| 17fd140 | flow run of the working copy that became this commit, six jobs, with a job cache | Every gate passed at every corner. Chains at worst -5.69% at tt, -7.57% at ss (3 inverters from 0.0966 ns, rise) and -3.50% at ff (2 inverters from 0.174 ns, fall); shift register within -1.08% (A2). |
+| 17fd140 | CI runs without a job cache, one on six cores and one on two, side by side | Status 2 in both, six cores 1096 s and two cores 1905 s. The flow's gates and 682 tests passed, and signoff's arcs check failed 6 of 96 items: it compares pin capacitance with the charge of a whole edge over the whole swing, which was 40 to 48% above the written capacitance of A of sg13g2_inv_1 and CLK of sg13g2_dfrbp_1 at every corner (A2). |
+| 9029b5f | CI runs without a job cache, one on six cores and one on two, the two-core run started 13 minutes after the other | Six cores 938 s, two cores 1808 s (`reports/budget.md`). Every gate passed at every corner, 682 tests passed and SIGNOFF PASS with 4 of 4 faults caught in each. The chains lay within -5.69% at tt, -7.57% at ss and -3.50% at ff, and the shift register within -1.08%. The committed reports were published from the six-core run. |
