@@ -6,6 +6,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import PACKAGE, deck, libread, ngspice
+from . import spec as specs
 from .errors import LibertyError
 from .kit import subckt_ports
 from .tools import PATHS_SCRIPT, FlowError, executable, reject_complaints, run_tool, sta_command
@@ -392,18 +393,6 @@ class Chain:
         return f"{self.inverters} inverters from {self.transition_ns:g} ns"
 
 
-def inverter_pins(spec, cell):
-    """Input and output pin of an inverter from its function in the spec."""
-    entry = spec["cells"].get(cell)
-    if entry is None or entry["kind"] != "logic" or len(entry["functions"]) != 1:
-        raise FlowError(f"paths.chain_cells: {cell} is not a logic cell of the spec with one output")
-    (output, function), = entry["functions"].items()
-    match = re.fullmatch(r"\s*!\s*([A-Za-z_]\w*)\s*", function)
-    if not match:
-        raise FlowError(f"paths.chain_cells: {cell} is not an inverter ({output} = {function})")
-    return match.group(1), output
-
-
 def chain_netlist(spec):
     """Verilog of every chain of the spec, each from an input port of its own through its inverters into the
     data pin of a flop of its own, with the flop's held pins tied to their levels and its outputs open."""
@@ -411,7 +400,7 @@ def chain_netlist(spec):
     entry = spec["cells"].get(flop)
     if entry is None or entry["kind"] != "flop":
         raise FlowError(f"paths.chain_cells: {flop} is not a flop of the spec")
-    source, output = inverter_pins(spec, inverter)
+    source, output = specs.inverter_pins(spec, inverter)
     data = entry["data"][0]
     chains, lines = [], []
     for count in spec["paths"]["chain_inverters"]:

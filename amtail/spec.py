@@ -465,6 +465,18 @@ def corner(spec, name):
     return spec["corner"][name]
 
 
+def inverter_pins(spec, cell, where="paths.chain_cells"):
+    """Input and output pin of an inverter, read from its single function in the spec."""
+    entry = spec["cells"].get(cell)
+    if entry is None or entry["kind"] != "logic" or len(entry["functions"]) != 1:
+        raise SpecError(f"{where}: {cell} is not a logic cell of the spec with one output")
+    (output, function), = entry["functions"].items()
+    match = re.fullmatch(r"\s*!\s*([A-Za-z_]\w*)\s*", function)
+    if not match:
+        raise SpecError(f"{where}: {cell} is not an inverter ({output} = {function})")
+    return match.group(1), output
+
+
 def check_chains(where, spec):
     """The timed inverter chains: an inverter and a flop of the spec's cells, whole counts of inverters and one
     or more input transitions."""
@@ -475,6 +487,7 @@ def check_chains(where, spec):
     for cell, kind in zip(cells, ("logic", "flop")):
         if cell not in spec["cells"] or spec["cells"][cell]["kind"] != kind:
             raise SpecError(f"{where}.chain_cells: {cell} is not a cell of kind {kind!r} in the spec")
+    inverter_pins(spec, cells[0], f"{where}.chain_cells")
     for key in ("chain_inverters", "chain_transitions_ns"):
         if not paths[key] or len(set(paths[key])) != len(paths[key]):
             raise SpecError(f"{where}.{key}: needs one or more values, each once")

@@ -76,6 +76,7 @@ def test_spec_loads():
      "paths.chain_cells: expected the names of an inverter and a flop"),
     ('chain_cells = ["sg13g2_inv_1", "sg13g2_dfrbp_1"]', 'chain_cells = ["sg13g2_inv_1", "nokit_dff"]',
      "paths.chain_cells: nokit_dff is not a cell of kind 'flop'"),
+    ('functions = {Y = "!A"}', 'functions = {Y = "A"}', "paths.chain_cells: sg13g2_inv_1 is not an inverter"),
     ("chain_inverters = [2, 3]", "chain_inverters = [2, 2]", "paths.chain_inverters: needs one or more values, each once"),
     ("chain_inverters = [2, 3]", "chain_inverters = []", "paths.chain_inverters: needs one or more values, each once"),
     ("chain_inverters = [2, 3]", "chain_inverters = [2, 2.5]", "paths.chain_inverters: expected whole numbers"),

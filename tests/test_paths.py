@@ -11,6 +11,7 @@ import pytest
 
 from amtail import deck, ngspice, paths, tables, tools
 from amtail.kit import Kit
+from amtail.errors import SpecError
 from amtail.spec import load
 from amtail.tools import FlowError
 
@@ -171,7 +172,7 @@ def test_chain_netlist_holds_every_count_at_every_transition():
 def test_chain_of_a_cell_that_is_no_inverter_is_refused():
     spec = hand_spec()
     spec["cells"]["test_inv"]["functions"] = {"Y": "A"}
-    with pytest.raises(FlowError, match="is not an inverter"):
+    with pytest.raises(SpecError, match="test_inv is not an inverter"):
         paths.chain_netlist(spec)
 
 
