@@ -487,7 +487,10 @@ def check_chains(where, spec):
     for cell, kind in zip(cells, ("logic", "flop")):
         if cell not in spec["cells"] or spec["cells"][cell]["kind"] != kind:
             raise SpecError(f"{where}.chain_cells: {cell} is not a cell of kind {kind!r} in the spec")
-    inverter_pins(spec, cells[0], f"{where}.chain_cells")
+    # a function that is not a pin or its complement is refused with the kit, by its own key
+    functions = list(spec["cells"][cells[0]]["functions"].values())
+    if len(functions) != 1 or re.fullmatch(r"\s*[A-Za-z_]\w*\s*", functions[0]):
+        raise SpecError(f"{where}.chain_cells: {cells[0]} is not an inverter")
     for key in ("chain_inverters", "chain_transitions_ns"):
         if not paths[key] or len(set(paths[key])) != len(paths[key]):
             raise SpecError(f"{where}.{key}: needs one or more values, each once")
