@@ -397,9 +397,7 @@ def chain_netlist(spec):
     """Verilog of every chain of the spec, each from an input port of its own through its inverters into the
     data pin of a flop of its own, with the flop's held pins tied to their levels and its outputs open."""
     inverter, flop = spec["paths"]["chain_cells"]
-    entry = spec["cells"].get(flop)
-    if entry is None or entry["kind"] != "flop":
-        raise FlowError(f"paths.chain_cells: {flop} is not a flop of the spec")
+    entry = spec["cells"][flop]
     source, output = specs.inverter_pins(spec, inverter)
     data = entry["data"][0]
     chains, lines = [], []
@@ -547,7 +545,7 @@ def path_row(name, direction, sta_ns, spice_ns, tolerance):
     error = path_error_pct(sta_ns, spice_ns)
     print(f"paths: {name} {direction}: OpenSTA {sta_ns:.4f} ns, ngspice {spice_ns:.4f} ns, {error:+.2f}%", flush=True)
     return {"path": name, "edge": direction, "sta_ns": sta_ns, "spice_ns": spice_ns, "error_pct": error,
-            "pass": abs(error) <= tolerance}
+            "pass": path_passes(sta_ns, spice_ns, tolerance)}
 
 
 def timed_paths(kit, spec, liberty_path, folder):
