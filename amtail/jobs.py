@@ -11,6 +11,10 @@ from . import ngspice
 from .errors import AmtailError
 
 
+# how often the waiting main thread wakes to take a signal
+WAKE_SECONDS = 0.2
+
+
 class JobFailed(AmtailError):
     pass
 
@@ -89,7 +93,11 @@ def run_all(jobs, workers, log=sys.stdout):
             if not running:
                 failure = JobFailed("jobs wait on predecessors that never run")
                 break
-            finished_now, _ = wait(list(running), return_when=FIRST_COMPLETED)
+            # Wake now and then, because a signal that the kernel hands to a worker thread is only acted on
+            # when this thread runs again, and a wait without a timeout would last until a job ends.
+            finished_now = set()
+            while not finished_now:
+                finished_now, _ = wait(list(running), timeout=WAKE_SECONDS, return_when=FIRST_COMPLETED)
             for future in finished_now:
                 job = running.pop(future)
                 error = future.exception()

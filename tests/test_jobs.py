@@ -5,6 +5,7 @@ import re
 import signal
 import subprocess
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -203,3 +204,30 @@ def test_later_corner_waits_for_the_first_corners_contours(tmp_path, monkeypatch
     found = ss.finish(ss_jobs, ss_plan)
     point = [p for p in found["cells"]["sg13g2_dfrbp_1"]["D"]["grid"] if (p["captured"], p["i"], p["j"]) == (1, 1, 0)]
     assert "corner" in point[0]["contour"]["sources"]
+
+
+def test_signal_taken_by_a_worker_thread_still_stops_the_run():
+    # The kernel may hand a process's SIGTERM to any thread. Send it to the worker itself, which then waits
+    # for the stop that the main thread's handler brings, for at most 20 s.
+    from amtail import jobs, ngspice
+
+    def work(_):
+        # let the main thread reach its wait first
+        time.sleep(0.5)
+        signal.pthread_kill(threading.get_ident(), signal.SIGTERM)
+        return ngspice.stopped.wait(20)
+
+    job = jobs.Job("worker", "signal", work)
+    before = signal.getsignal(signal.SIGTERM)
+    jobs.stop_on_terminate()
+    started = time.monotonic()
+    try:
+        with pytest.raises(KeyboardInterrupt):
+            jobs.run_all([job], 1, log=sys.stdout)
+    finally:
+        signal.signal(signal.SIGTERM, before)
+        ngspice.resume()
+    seconds = time.monotonic() - started
+    print(f"the run stopped {seconds:.2f} s after it started, 0.5 s of which the worker slept")
+    assert job.result is True
+    assert seconds < 10
