@@ -1,13 +1,16 @@
 # Delay arcs and pin capacitance
 
+import math
 import time
 from dataclasses import dataclass
 from pathlib import Path
 
 from . import deck as decks
 from . import ngspice
+from . import spec as specs
 from . import tables
 from .errors import AmtailError, NgspiceError
+from .kit import subckt_ports
 
 NS = 1e-9
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -26,7 +29,7 @@ EXTENSIONS = 3
 NEAR_START = 0.02
 NEAR = 0.1
 
-# rest before each edge of the capacitance deck
+# rest before each edge of the capacitance deck's chains
 SETTLE_NS = 1.0
 
 # cells without a spec entry, with the sense of each output against the related pin
@@ -299,93 +302,184 @@ class Runner:
             results[grid_key(point)] = merged
         return results
 
-    def capacitance(self):
-        """Rise and fall capacitance of every input pin, in pF."""
+    def chain_arrivals(self):
+        """Arrival in ns at every input pin, rising and falling, at the end of a chain of the spec's driver."""
         kit = self.kit
         cells = self.cells
+        settings = self.spec["arcs"]
         vdd = self.spec["corner"][self.corner_name]["vdd"]
         _, template = kit.template("delay")
+        driver = settings["capacitance_driver"]
+        source, output = specs.inverter_pins(self.spec, driver, "arcs.capacitance_driver")
+        driver_ports = subckt_ports(kit.netlist_text, driver)
+        if sorted(driver_ports) != sorted([source, output, "VDD", "VSS"]):
+            raise AmtailError(f"arcs.capacitance_driver: {driver} has ports {driver_ports}, not one input and one "
+                              f"output")
+        stages = settings["capacitance_stages"]
 
-        # drive with the spec's transition into the lightest table load
-        nets = [p.lower() for p in cells.ports]
-        sources = [f"V_{p} {p.lower()} 0 pwl(0 0 1 0)" for p in cells.inputs]
-        loads = [f"C_{o.pin} {o.net} 0 {decks.number(template['index_2'][0] * kit.load_unit)}" for o in cells.outputs]
-
-        # levels of the pins that are not driven: clock low, data low, the rest at their held level
-        levels = {}
+        # the port rises and falls once, each edge after the chains have come to rest
+        ramp = decks.ramps(kit, settings["capacitance_transition_ns"])
+        step = settings["capacitance_step_ps"] * decks.PS
+        rise_at = LEAD_NS * NS
+        fall_at = rise_at + ramp + SETTLE_NS * NS
+        stop = (math.ceil((fall_at + ramp + SETTLE_NS * NS) / step) + 0.37) * step
+        sources = [f"VPORT port 0 pwl(0 0 {decks.number(rise_at)} 0 {decks.number(rise_at + ramp)} {vdd} "
+                   f"{decks.number(fall_at)} {vdd} {decks.number(fall_at + ramp)} 0)"]
         for pin in cells.inputs:
-            row = []
-            for driven in cells.inputs:
-                if pin == driven:
-                    row.append(0.0)
-                elif pin in cells.held:
-                    row.append(vdd if cells.held[pin] else 0.0)
-                else:
-                    row.append(0.0)
-            levels[pin] = row
+            level = vdd if cells.held.get(pin) else 0.0
+            sources.append(f"V_{pin.lower()} level_{pin.lower()} 0 {level}")
 
-        alters, integrals = [], []
+        instances, loads, measures = [], [], []
+        load = decks.number(template["index_2"][0] * kit.load_unit)
+        port_level = lambda rising: decks.number(decks.crossing_fraction(kit, rising) * vdd)
+        pin_level = lambda rising: decks.number(decks.crossing_fraction(kit, rising, output=True) * vdd)
         for number, pin in enumerate(cells.inputs):
-            n = pin.lower()
-            alters += [
-                f"  if driven = {number}",
-                f"    alter @v_{n}[pwl] = pw",
-                "  else",
-                "    let pl = vector(4)",
-                "    let pl[0] = 0",
-                f"    let pl[1] = l_{n}[k]",
-                "    let pl[2] = tend",
-                f"    let pl[3] = l_{n}[k]",
-                f"    alter @v_{n}[pwl] = pl",
-                "  end",
-            ]
-            integrals += [
-                f"  if driven = {number}",
-                f"    meas tran qrise integ i(v_{n}) from=$&t3 to=$&rise_end",
-                f"    meas tran qfall integ i(v_{n}) from=$&t4 to=$&fall_end",
-                "  end",
-            ]
+            net = "port"
+            for stage in range(1, stages + 1):
+                nodes = {source: net, output: f"c{number}_{stage}", "VDD": "vdd", "VSS": "vss"}
+                instances.append(f"XD{number}_{stage} {' '.join(nodes[p] for p in driver_ports)} {driver}")
+                net = f"c{number}_{stage}"
+            nodes = []
+            for port in cells.ports:
+                if port == pin:
+                    nodes.append(net)
+                elif port in ("VDD", "VSS"):
+                    nodes.append(port.lower())
+                elif port in cells.inputs:
+                    nodes.append(f"level_{port.lower()}")
+                else:
+                    nodes.append(f"o{number}_{port.lower()}")
+                    loads.append(f"C{number}_{port} o{number}_{port.lower()} 0 {load}")
+            instances.append(f"XDUT{number} {' '.join(nodes)} {cells.cell}")
+            for edge in ("rise", "fall"):
+                pin_rising = edge == "rise"
+                port_rising = pin_rising == (stages % 2 == 0)
+                tag = f"{number}_{edge}"
+                measures += [
+                    f"meas tran s_{tag} when v(port)={port_level(port_rising)} {'rise' if port_rising else 'fall'}=1",
+                    f"meas tran t_{tag} when v({net})={pin_level(pin_rising)} {edge}=1",
+                    f"let x_{tag} = (t_{tag} - s_{tag})*1e12",
+                    f"let xi_{tag} = floor(x_{tag})",
+                    f"let xf_{tag} = x_{tag} - xi_{tag}",
+                    f'echo "CAP {number} {edge} $&xi_{tag} $&xf_{tag}"',
+                ]
         values = {
             **corner_values(kit, self.spec, self.corner_name, self.cell),
             "SOURCES": "\n".join(sources),
-            "PORTS": " ".join(nets),
+            "INSTANCES": "\n".join(instances),
             "LOADS": "\n".join(loads),
-            "RAMP": decks.number(decks.ramps(kit, self.spec["arcs"]["capacitance_transition_ns"])),
-            "SETTLE": decks.number(SETTLE_NS * NS),
-            "LEAD": decks.number(LEAD_NS * NS),
-            "STEP": decks.number(self.spec["arcs"]["capacitance_step_ps"] * decks.PS),
-            "FRACTION_RISE": decks.number(decks.crossing_fraction(kit, True)),
-            "FRACTION_FALL": decks.number(decks.crossing_fraction(kit, False)),
-            "NTASK": len(cells.inputs),
-            "T_PIN": vector(range(len(cells.inputs))),
-            "LEVELS": "\n".join(f"compose l_{p.lower()} values {vector(levels[p])}" for p in cells.inputs),
-            "ALTER_SOURCES": "\n".join(alters),
-            "INTEGRATE": "\n".join(integrals),
+            "STEP": decks.number(step),
+            "STOP": decks.number(stop),
+            "MEASURES": "\n".join(measures),
         }
-        parse = lambda lines, source: parse_capacitance(lines, cells.inputs, source)
-        (pins, count), record = self.run("capacitance.sp", values, "capacitance", CAPACITANCE_TAGS, parse)
+        parse = lambda lines, source_name: parse_arrivals(lines, cells.inputs, source_name)
+        (arrivals, count), record = self.run("capacitance.sp", values, "capacitance", CAPACITANCE_TAGS, parse)
         record.update({"points": len(cells.inputs), "transients": count})
         self.runs.append(record)
-        return pins
+        return arrivals
 
 
-def parse_capacitance(lines, inputs, source):
+def parse_arrivals(lines, inputs, source):
+    """Arrival in ns at each input pin, by edge, from the CAP lines of the capacitance deck."""
+    found = {}
+
+    def arrival(fields):
+        number, edge = int(fields[1]), fields[2]
+        if not 0 <= number < len(inputs) or edge not in ("rise", "fall") or (number, edge) in found:
+            raise ValueError("pin or edge out of range, or repeated")
+        value = decks.split_value(fields[3], fields[4]) / NS
+        if not value > 0:
+            raise ValueError("arrival is not positive")
+        found[(number, edge)] = value
+
+    count = decks.read_lines(lines, source, {"CAP": (5, arrival)})
+    missing = [(inputs[n], e) for n in range(len(inputs)) for e in ("rise", "fall") if (n, e) not in found]
+    if missing:
+        raise NgspiceError(f"{source}: no arrival at {missing[0][0]} {missing[0][1]}")
+    return {pin: {edge: found[(n, edge)] for edge in ("rise", "fall")} for n, pin in enumerate(inputs)}, count
+
+
+# Input capacitance from the chains
+
+def driver_tables(result):
+    """Delay and transition tables of the driver's one arc, from its characterisation result."""
+    if len(result["arcs"]) != 1:
+        raise AmtailError(f"{result['cell']}: a capacitance driver needs one arc, not {len(result['arcs'])}")
+    return result["arcs"][0]
+
+
+def chain_arrival(tables_of, transition, loads, pin_edge):
+    """Arrival in ns at the end of a chain of inverters from a ramp of transition ns, each stage's delay and
+    output transition looked up at its input transition and its load, as OpenSTA does. loads[k][edge] is the
+    load in pF on stage k's output when that output moves in edge, and the last stage's output moves in
+    pin_edge."""
+    flip = {"rise": "fall", "fall": "rise"}
+    edge = pin_edge if len(loads) % 2 == 0 else flip[pin_edge]
+    arrival, slew = 0.0, transition
+    for load in loads:
+        edge = flip[edge]
+        lookup = lambda name: tables.bilinear(tables_of["index_1"], tables_of["index_2"], tables_of[name], slew,
+                                             load[edge], extrapolate=True)
+        arrival, slew = arrival + lookup(f"cell_{edge}"), lookup(f"{edge}_transition")
+    return arrival
+
+
+def fit_capacitance(model, measured, bounds, tolerance_ns=1e-7, tries=40):
+    """Rise and fall capacitance in pF with which model(rise, fall) gives the measured arrivals of a rising and
+    a falling pin, by Newton's method from the middle of the bounds in the logarithm of each capacitance."""
+    low, high = (math.log(b) for b in bounds)
+    point = [(low + high) / 2] * 2
+    residual = lambda at: [model(math.exp(at[0]), math.exp(at[1]))[e] - measured[e] for e in ("rise", "fall")]
+    for _ in range(tries):
+        now = residual(point)
+        if max(abs(r) for r in now) <= tolerance_ns:
+            return {"rise_capacitance": math.exp(point[0]), "fall_capacitance": math.exp(point[1])}
+        jacobian = []
+        for axis in (0, 1):
+            moved = list(point)
+            moved[axis] += 1e-6
+            jacobian.append([(a - b) / 1e-6 for a, b in zip(residual(moved), now)])
+        # columns by capacitance, rows by edge
+        (a, c), (b, d) = jacobian
+        determinant = a * d - b * c
+        if not math.isfinite(determinant) or determinant == 0:
+            break
+        step = [(d * now[0] - b * now[1]) / determinant, (a * now[1] - c * now[0]) / determinant]
+        point = [min(max(p - s, low), high) for p, s in zip(point, step)]
+    raise AmtailError(f"no capacitance within {bounds} pF gives the measured arrivals {measured} ns")
+
+
+def capacitances(spec, cell, cells, arrivals, own, driver):
+    """Rise and fall capacitance in pF of every input pin: the values with which OpenSTA's lookup of the
+    driver's tables, over a chain of capacitance_stages drivers from capacitance_transition_ns, reaches the
+    pin when ngspice does. Each driver before the last carries the driver's own input capacitance, so the
+    driver's pin is fitted on every stage at once."""
+    settings = spec["arcs"]
+    stages = settings["capacitance_stages"]
+    transition = settings["capacitance_transition_ns"]
+    bounds = spec["ranges"]["pin_capacitance_pf"]
+    if cell == settings["capacitance_driver"]:
+        if driver is not None:
+            raise AmtailError(f"{cell}: the capacitance driver is fitted on its own tables")
+        tables_of = driver_tables(own)
+        (pin,) = cells.inputs
+        model = lambda rise, fall: {edge: chain_arrival(tables_of, transition,
+                                                        [{"rise": rise, "fall": fall}] * stages, edge)
+                                    for edge in ("rise", "fall")}
+        return {pin: fit_capacitance(model, arrivals[pin], bounds)}
+    if driver is None:
+        raise AmtailError(f"{cell}: its capacitances need the result of {settings['capacitance_driver']}")
+    tables_of = driver_tables(driver)
+    (driver_pin,) = driver["pins"]
+    before = [{"rise": driver["pins"][driver_pin]["rise_capacitance"],
+               "fall": driver["pins"][driver_pin]["fall_capacitance"]}] * (stages - 1)
     pins = {}
-
-    def capacitance(fields):
-        task, driven = int(fields[1]), int(fields[2])
-        if task != driven or not 0 <= task < len(inputs) or inputs[task] in pins:
-            raise ValueError("task out of order")
-        rise = (float(fields[3]) + float(fields[4])) * 1e-3
-        fall = (float(fields[5]) + float(fields[6])) * 1e-3
-        if rise <= 0 or fall <= 0:
-            raise ValueError("capacitance is not positive")
-        pins[inputs[task]] = {"rise_capacitance": rise, "fall_capacitance": fall}
-
-    count = decks.read_lines(lines, source, {"CAP": (7, capacitance)})
-    if list(pins) != list(inputs):
-        raise NgspiceError(f"{source}: capacitance of {[p for p in inputs if p not in pins]} is missing")
-    return pins, count
+    for pin in cells.inputs:
+        model = lambda rise, fall: {edge: chain_arrival(tables_of, transition,
+                                                        before + [{"rise": rise, "fall": fall}], edge)
+                                    for edge in ("rise", "fall")}
+        pins[pin] = fit_capacitance(model, arrivals[pin], bounds)
+    return pins
 
 
 # Grid refinement
@@ -516,15 +610,16 @@ def delay_grid(kit, profile):
     return template["index_1"][:size], template["index_2"][:size]
 
 
-def characterise(kit, spec, cell, corner_name, folder, cache=None, grid=None):
+def characterise(kit, spec, cell, corner_name, folder, cache=None, grid=None, driver=None):
     """Delay arcs, their interpolation checks and input pin capacitance of one cell at one corner, on the
-    kit's delay grid or on the given part of it."""
+    kit's delay grid or on the given part of it. driver is the result of the spec's capacitance driver at the
+    same corner, which every other cell's capacitances are fitted on."""
     runner = Runner(kit, spec, cell, corner_name, Path(folder), cache)
     cells = runner.cells
     _, template = kit.template("delay")
     index_1, index_2 = grid if grid is not None else (template["index_1"], template["index_2"])
 
-    pins = runner.capacitance()
+    arrivals = runner.chain_arrivals()
     index_1, index_2, results, checks, misses = refine(runner, index_1, index_2)
 
     arcs = []
@@ -541,6 +636,7 @@ def characterise(kit, spec, cell, corner_name, folder, cache=None, grid=None):
             arc[name] = table(results, index_1, index_2, output.pin, name)
         arcs.append(arc)
 
+    pins = capacitances(spec, cell, cells, arrivals, {"cell": cell, "arcs": arcs}, driver)
     return {
         "cell": cell,
         "corner": corner_name,

@@ -237,11 +237,19 @@ class Flow:
                 jobs += list(traces.values()) + list(checks.values()) + list(offgrid.values())
         arc_jobs = {}
         if arcs_module is not None:
-            for cell in self.profile["cells"] + self.profile["combinational"]:
+            # every other cell's capacitances are fitted on the tables and capacitance of the driver
+            driver = self.spec["arcs"]["capacitance_driver"]
+            cells = self.profile["cells"] + self.profile["combinational"]
+            if driver not in cells:
+                raise AmtailError(f"{self.spec['path']}: arcs.capacitance_driver: {driver} is not a cell of the "
+                                  f"profile {self.profile_name}")
+            for cell in [driver] + [c for c in cells if c != driver]:
                 folder = self.runs / cell / "arcs"
-                arc_jobs[cell] = Job(f"{self.corner_name} {cell}", "arcs", lambda _, c=cell, f=folder:
+                arc_jobs[cell] = Job(f"{self.corner_name} {cell}", "arcs", lambda fitted, c=cell, f=folder:
                                      arcs_module.characterise(self.kit, self.spec, c, self.corner_name, f, self.cache,
-                                                              arcs_module.delay_grid(self.kit, self.profile)))
+                                                              arcs_module.delay_grid(self.kit, self.profile),
+                                                              fitted),
+                                     after=arc_jobs.get(driver))
             jobs = list(arc_jobs.values()) + jobs
         return jobs, (plan, arc_jobs)
 

@@ -36,6 +36,17 @@ SUPPLIES = {"VDD": "vdd", "VSS": "vss"}
 CHAIN_TIMES_NS = (0.5, 2.0, 3.5)
 CHAIN_MAX_STEP = 1e-12
 
+# The fanout paths' clock rises at these times in ns and falls 1 ns after each, the data rises and falls 0.75 ns
+# before the second and the third rise, and the run stops 1 ns after the third. The first rise stores a 0
+# whatever the flop held at the operating point, so the second launches a rising output and the third a falling.
+# Their deck runs at the shift register's largest step, because at 1 ps ngspice 45 stopped it with "timestep too
+# small" at a falling clock edge. A plain deck at a 0.5 ps step gave the open path at tt 0.23 ps less (probe run
+# of the plain deck of tests/test_paths.py).
+FANOUT_CLOCK_NS = (0.5, 2.5, 4.5)
+FANOUT_SETUP_NS = 0.75
+FANOUT_TAIL_NS = 1.0
+FANOUT_TOP = "fanout"
+
 
 # mapped netlist
 
@@ -422,27 +433,30 @@ def chain_netlist(spec):
     return "\n".join(lines) + "\n", chains
 
 
-CHAIN_ARRIVAL = re.compile(r"^AMTAIL_CHAIN (\S+) (\S+)/(\S+) (-?\d+\.\d+) (-?\d+\.\d+)$")
-
-
-def sta_chains(liberty_path, netlist_path, spec, chains, folder):
+def sta_chains(liberty_path, netlist_path, spec, chains, folder, top=CHAIN_TOP):
     """OpenSTA's arrival, rise and fall, at the end of each chain."""
-    env = sta_settings("chains", liberty_path, netlist_path, spec, folder, CHAIN_TOP)
+    env = sta_settings("chains", liberty_path, netlist_path, spec, folder, top)
     env["AMTAIL_CHAINS"] = " ".join(f"{c.port} {deck.number(c.transition_ns)} {c.flop}/{c.pin}" for c in chains)
     lines, log = run_tool(sta_command(PATHS_SCRIPT), folder, env, "sta_chains.log")
+    return read_port_arrivals(lines, log, "AMTAIL_CHAIN", [c.port for c in chains])
+
+
+def read_port_arrivals(lines, log, tag, wanted):
+    """Arrival, rise and fall, of each wanted port from the tag's lines of OpenSTA, printed as port, pin, rise
+    and fall."""
+    pattern = re.compile(rf"^{tag} (\S+) (\S+)/(\S+) (-?\d+\.\d+) (-?\d+\.\d+)$")
     reject_complaints(lines, log)
     found = {}
     for line in lines:
-        if not line.startswith("AMTAIL_CHAIN"):
+        if not line.startswith(tag):
             continue
-        match = CHAIN_ARRIVAL.match(line.strip())
+        match = pattern.match(line.strip())
         if not match:
             raise FlowError(f"{log}: cannot read {line!r}")
-        port, flop, pin, rise, fall = match.groups()
+        port, _, _, rise, fall = match.groups()
         if port in found:
             raise FlowError(f"{log}: {port} is reported twice")
         found[port] = {"rise": float(rise), "fall": float(fall)}
-    wanted = [c.port for c in chains]
     if sorted(found) != sorted(wanted):
         raise FlowError(f"{log}: arrivals of {sorted(found)}, expected {sorted(wanted)}")
     return [found[port] for port in wanted]
@@ -477,26 +491,132 @@ def spice_chains(kit, spec, netlist, chains, folder):
 
 def chain_paths(kit, spec, liberty_path, folder):
     """Rows of every inverter chain, OpenSTA against ngspice."""
+    text, chains = chain_netlist(spec)
+    return netlist_rows(kit, spec, liberty_path, folder, "inverter chains", CHAIN_TOP, text, chains, sta_chains,
+                        spice_chains)
+
+
+def netlist_rows(kit, spec, liberty_path, folder, what, top, text, items, sta, spice):
+    """Rows of the paths of one generated netlist, each timed by sta and simulated by spice."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    text, chains = chain_netlist(spec)
-    netlist_path = folder / f"{CHAIN_TOP}.v"
+    netlist_path = folder / f"{top}.v"
     netlist_path.write_text(text)
     netlist = parse_netlist(text, str(netlist_path))
-    known = liberty_cells(liberty_path)
-    missing = sorted({i.cell for i in netlist.instances} - known)
+    missing = sorted({i.cell for i in netlist.instances} - liberty_cells(liberty_path))
     if missing:
-        raise FlowError(f"{liberty_path}: the chains need {missing}, which it lacks")
-    print(f"paths: timing {len(chains)} inverter chains with OpenSTA", flush=True)
-    arrivals = sta_chains(liberty_path, netlist_path, spec, chains, folder / "sta")
-    print(f"paths: simulating {len(chains)} inverter chains with ngspice", flush=True)
-    measured = spice_chains(kit, spec, netlist, chains, folder / "spice")
+        raise FlowError(f"{liberty_path}: the {what} need {missing}, which it lacks")
+    print(f"paths: timing {len(items)} {what} with OpenSTA", flush=True)
+    arrivals = sta(liberty_path, netlist_path, spec, items, folder / "sta")
+    print(f"paths: simulating {len(items)} {what} with ngspice", flush=True)
+    measured = spice(kit, spec, netlist, items, folder / "spice")
     rows = []
-    for index, chain in enumerate(chains):
+    for index, item in enumerate(items):
         for direction in ("rise", "fall"):
-            rows.append(path_row(chain.name, direction, arrivals[index][direction], measured[(index, direction)],
+            rows.append(path_row(item.name, direction, arrivals[index][direction], measured[(index, direction)],
                                  spec["paths"]["tolerance_pct"]))
     return rows, netlist_path
+
+
+# a register's output into many inverters
+
+@dataclass
+class Fanout:
+    port: str
+    flop: str
+    end: str
+    inverters: int
+    loaded: bool
+
+    @property
+    def name(self):
+        return f"Q into {self.inverters} inverters, the others {'loaded' if self.loaded else 'open'}"
+
+
+def fanout_netlist(spec):
+    """Verilog of the fanout paths of the spec. Each runs from the clock port through clock_inverters inverters
+    into CLK of a flop of its own, whose Q drives fanout inverters. The first of them drives one more inverter
+    into an output port. The others drive one more inverter each in the loaded path and nothing in the open
+    one. Every flop shares the data port, has its held pins tied to their levels and its other outputs open."""
+    inverter, flop = spec["paths"]["chain_cells"]
+    entry = spec["cells"][flop]
+    source, output = specs.inverter_pins(spec, inverter)
+    count = spec["paths"]["fanout"]
+    fanouts = [Fanout(f"out_{number}", f"r_{number}", f"u_{number}_out/{output}", count, loaded)
+               for number, loaded in enumerate((False, True))]
+    ports = [CLOCK_PORT, DATA_PORT] + [f.port for f in fanouts]
+    lines = [f"module {FANOUT_TOP} ({', '.join(ports)});"]
+    lines += [f"  input {port};" for port in ports[:2]] + [f"  output {f.port};" for f in fanouts]
+    inverter_line = lambda name, a, y: f"  {inverter} {name} (.{source}({a}), .{output}({y}));"
+    for number, fanout in enumerate(fanouts):
+        net = CLOCK_PORT
+        for stage in range(1, spec["paths"]["clock_inverters"] + 1):
+            lines += [f"  wire c_{number}_{stage};", inverter_line(f"u_{number}_c{stage}", net, f"c_{number}_{stage}")]
+            net = f"c_{number}_{stage}"
+        q = f"q_{number}"
+        pins = [f".{entry['clock']}({net})", f".{entry['data'][0]}({DATA_PORT})"]
+        pins += [f".{pin}(1'b{level})" for pin, level in entry["held"].items()]
+        pins += [f".{pin}({q if pin == entry['measured'] else ''})" for pin in entry["outputs"]]
+        lines += [f"  wire {q};", f"  {flop} {fanout.flop} ({', '.join(pins)});"]
+        for branch in range(1, count + 1):
+            lines += [f"  wire f_{number}_{branch};", inverter_line(f"u_{number}_f{branch}", q, f"f_{number}_{branch}")]
+            if branch == 1:
+                lines.append(inverter_line(fanout.end.split("/")[0], f"f_{number}_{branch}", fanout.port))
+            elif fanout.loaded:
+                lines += [f"  wire g_{number}_{branch};",
+                          inverter_line(f"u_{number}_g{branch}", f"f_{number}_{branch}", f"g_{number}_{branch}")]
+    lines.append("endmodule")
+    return "\n".join(lines) + "\n", fanouts
+
+
+def sta_fanouts(liberty_path, netlist_path, spec, fanouts, folder):
+    """OpenSTA's arrival, rise and fall, at the output port of each fanout path, from the clock port's edge
+    through the propagated clock."""
+    env = sta_settings("fanout", liberty_path, netlist_path, spec, folder, FANOUT_TOP)
+    env["AMTAIL_DATA"] = DATA_PORT
+    env["AMTAIL_OUTPUT_LOAD"] = deck.number(spec["paths"]["fanout_load_pf"])
+    env["AMTAIL_OUTPUTS"] = " ".join(f"{f.port} {f.end}" for f in fanouts)
+    lines, log = run_tool(sta_command(PATHS_SCRIPT), folder, env, "sta_fanout.log")
+    return read_port_arrivals(lines, log, "AMTAIL_FANOUT", [f.port for f in fanouts])
+
+
+def spice_fanouts(kit, spec, netlist, fanouts, folder):
+    """Time from the clock port's second and third rise to the last rise and the last fall of each output
+    port, which carries a capacitor of fanout_load_pf."""
+    vdd = kit.corner["vdd"]
+    ramp = clock_ramp(kit, spec)
+    instances, names = spice_instances(kit, netlist)
+    for port in [CLOCK_PORT, DATA_PORT] + [f.port for f in fanouts]:
+        if port not in netlist.ports:
+            raise FlowError(f"{netlist.module}: no port {port}")
+    # the clock port crosses its threshold at each time of FANOUT_CLOCK_NS
+    clock = [(0.0, 0.0)]
+    for rise_ns in FANOUT_CLOCK_NS:
+        rise, fall = rise_ns * 1e-9 - 0.5 * ramp, (rise_ns + 1.0) * 1e-9 - 0.5 * ramp
+        clock += [(rise, 0.0), (rise + ramp, vdd), (fall, vdd), (fall + ramp, 0.0)]
+    data_rise, data_fall = ((FANOUT_CLOCK_NS[k] - FANOUT_SETUP_NS) * 1e-9 for k in (1, 2))
+    data = [(0.0, 0.0), (data_rise, 0.0), (data_rise + ramp, vdd), (data_fall, vdd), (data_fall + ramp, 0.0)]
+    load = spec["paths"]["fanout_load_pf"] * 1e-12
+    sources = [f"VCLK {node(CLOCK_PORT, names)} 0 {pwl(clock)}", f"VDATA {node(DATA_PORT, names)} 0 {pwl(data)}"]
+    sources += [f"C{node(f.port, names)} {node(f.port, names)} 0 {deck.number(load)}" for f in fanouts]
+    clock_level = deck.crossing_fraction(kit, True) * vdd
+    measures = []
+    for index, fanout in enumerate(fanouts):
+        for rising, edge in ((True, 2), (False, 3)):
+            direction = "rise" if rising else "fall"
+            measures += span_measures(
+                f"{index}_{direction}", index, direction, edge,
+                (node(CLOCK_PORT, names), clock_level, "rise", edge),
+                (node(fanout.port, names), deck.crossing_fraction(kit, rising, output=True) * vdd, direction, "LAST"))
+    stop = (FANOUT_CLOCK_NS[-1] + FANOUT_TAIL_NS) * 1e-9
+    return simulate_paths(kit, spec, netlist, instances, sources, measures, stop, len(fanouts), folder)
+
+
+def fanout_paths(kit, spec, liberty_path, folder):
+    """Rows of every fanout path, OpenSTA against ngspice."""
+    text, fanouts = fanout_netlist(spec)
+    return netlist_rows(kit, spec, liberty_path, folder, "fanout paths", FANOUT_TOP, text, fanouts, sta_fanouts,
+                        spice_fanouts)
 
 
 def read_paths(lines, count, period, source):
@@ -549,8 +669,8 @@ def path_row(name, direction, sta_ns, spice_ns, tolerance):
 
 
 def timed_paths(kit, spec, liberty_path, folder):
-    """OpenSTA's arrivals against ngspice on the register-to-register paths of the mapped shift register and on
-    the inverter chains into a flop's data pin."""
+    """OpenSTA's arrivals against ngspice on the register-to-register paths of the mapped shift register, on
+    the inverter chains into a flop's data pin and on the fanout paths from a clock port to an output port."""
     folder = Path(folder)
     liberty_path = Path(liberty_path)
     if not liberty_path.is_file():
@@ -586,11 +706,18 @@ def timed_paths(kit, spec, liberty_path, folder):
     rows += chain_rows
     seconds["chains"] = time.monotonic() - clock
 
+    # a register's output into many inverters
+    clock = time.monotonic()
+    fanout_rows, fanout_netlist_path = fanout_paths(kit, spec, liberty_path, folder / "fanout")
+    rows += fanout_rows
+    seconds["fanout"] = time.monotonic() - clock
+
     worst = worst_row(rows)
     return {
         "liberty": str(liberty_path),
         "netlist": str(netlist_path),
         "chain_netlist": str(chain_netlist_path),
+        "fanout_netlist": str(fanout_netlist_path),
         "cells": sorted({i.cell for i in netlist.instances}),
         "yosys_warnings": warnings,
         "rows": rows,

@@ -64,6 +64,8 @@ SCHEMA = {
         "transition_resolution_ps": (float, 0.0, 2.0),
         "capacitance_step_ps": (float, 0.001, 5.0),
         "capacitance_transition_ns": (float, 0.001, 10.0),
+        "capacitance_driver": (str, None, None),
+        "capacitance_stages": (int, 1, 20),
     },
     "paths": {
         "tolerance_pct": (float, 0.1, 100.0),
@@ -72,6 +74,9 @@ SCHEMA = {
         "chain_cells": (list, None, None),
         "chain_inverters": (list, 1, 20),
         "chain_transitions_ns": (list, 0.001, 10.0),
+        "fanout": (int, 1, 64),
+        "fanout_load_pf": (float, 0.0, 1.0),
+        "clock_inverters": (int, 0, 20),
     },
 }
 
@@ -498,6 +503,17 @@ def check_chains(where, spec):
         raise SpecError(f"{where}.chain_inverters: expected whole numbers")
 
 
+def check_driver(where, spec):
+    """The capacitance driver: a logic cell of the spec with one output whose function is not a bare pin. A
+    function that is not a pin or its complement is refused with the kit, by its own key."""
+    driver = spec["arcs"]["capacitance_driver"]
+    entry = spec["cells"].get(driver)
+    if entry is None or entry["kind"] != "logic" or len(entry["functions"]) != 1:
+        raise SpecError(f"{where}: {driver} is not a logic cell of the spec with one output")
+    if re.fullmatch(r"\s*[A-Za-z_]\w*\s*", next(iter(entry["functions"].values()))):
+        raise SpecError(f"{where}: {driver} is not an inverter")
+
+
 def load(path="spec/amtail.toml"):
     path = Path(path)
     if not path.is_file():
@@ -591,6 +607,7 @@ def load(path="spec/amtail.toml"):
         spec["profiles"][name] = profile
 
     check_chains(f"{path}: paths", spec)
+    check_driver(f"{path}: arcs.capacitance_driver", spec)
     contour = spec["contour"]
     if contour["search"] not in SEARCHES:
         raise SpecError(f"{path}: contour.search: {contour['search']!r} is not one of {SEARCHES}")

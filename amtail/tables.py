@@ -5,8 +5,9 @@ import numpy as np
 from .errors import GateError
 
 
-def bilinear(index_1, index_2, values, x, y):
-    """Bilinear interpolation of a table with rows along index_1 and columns along index_2."""
+def bilinear(index_1, index_2, values, x, y, extrapolate=False):
+    """Bilinear interpolation of a table with rows along index_1 and columns along index_2. With extrapolate, a
+    point outside the table takes the plane of its nearest grid cell, as OpenSTA's lookup does."""
     index_1 = np.asarray(index_1, float)
     index_2 = np.asarray(index_2, float)
     values = np.asarray(values, float)
@@ -16,7 +17,9 @@ def bilinear(index_1, index_2, values, x, y):
         raise GateError(f"table of shape {values.shape} does not fit its indices")
     if not np.all(np.isfinite(values)):
         raise GateError("table holds a value that is not finite")
-    if not (index_1[0] <= x <= index_1[-1] and index_2[0] <= y <= index_2[-1]):
+    if not np.isfinite(x) or not np.isfinite(y):
+        raise GateError(f"({x}, {y}) is not a point")
+    if not extrapolate and not (index_1[0] <= x <= index_1[-1] and index_2[0] <= y <= index_2[-1]):
         raise GateError(f"({x}, {y}) lies outside the table")
     i = min(max(int(np.searchsorted(index_1, x, side="right")) - 1, 0), len(index_1) - 2)
     j = min(max(int(np.searchsorted(index_2, y, side="right")) - 1, 0), len(index_2) - 2)

@@ -832,6 +832,11 @@ Each row is a case that failed in the plan or in the built flow, with the fix or
      - high
      - Charge ends at the pin's threshold, and the chains join ``checks:timed_paths``.
      - ``tests/test_paths.py::test_whole_edge_capacitance_misses_the_chains``.
+   * - A3
+     - Chains of four to eight inverters and Q into eight timed up to 14.5% short, as A's threshold charge hands on too fast a slew.
+     - high
+     - Capacitances are fitted to ngspice's arrival over five drivers.
+     - Chain and fanout rows, ``checks:timed_paths``.
 
 Sources
 -------
@@ -881,4 +886,4 @@ Sources
    * - J
      - A review of that repair by one reviewer who was given only the requirements, the plan and the change.
    * - A
-     - Direct runs of the inverter's delay tables between grid points (A1), and timed chains of inverters (A2).
+     - Direct runs of the inverter's delay tables between grid points (A1), timed chains of inverters (A2), and longer chains and a register's output into eight inverters (A3).

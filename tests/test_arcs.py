@@ -11,7 +11,7 @@ from types import SimpleNamespace
 import pytest
 
 from amtail import arcs, ngspice
-from amtail.errors import NgspiceError
+from amtail.errors import AmtailError, NgspiceError
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -223,14 +223,108 @@ def test_garbled_or_missing_lines_fail(lines):
 
 
 @pytest.mark.parametrize("lines", [
-    ["CAP 0 0 3 0.71 3 0.7", "DONE 1"],
-    ["CAP 0 0 3 0.71 3 0.7 1", "DONE 1"],
-    ["CAP 0 0 -4 0.71 3 0.7", "DONE 1"],
-    ["DONE 1"],
+    ["CAP 0 rise 158 0.5", "CAP 0 fall 155 0.6", "CAP 1 rise 158 0.5", "CAP 1 fall 155 x", "DONE 1"],
+    ["CAP 0 rise 158 0.5", "CAP 0 fall 155 0.6", "CAP 1 rise 158 0.5", "DONE 1"],
+    ["CAP 0 rise 158 0.5", "CAP 0 fall 155 0.6", "CAP 1 rise 158 0.5", "CAP 1 up 155 0.6", "DONE 1"],
+    ["CAP 0 rise 158 0.5", "CAP 0 fall 155 0.6", "CAP 1 rise 158 0.5", "CAP 1 rise 158 0.5", "DONE 1"],
+    ["CAP 0 rise 158 0.5", "CAP 0 fall -156 0.6", "CAP 1 rise 158 0.5", "CAP 1 fall 155 0.6", "DONE 1"],
+    ["CAP 0 rise 158 0.5", "CAP 0 fall 155 0.6", "CAP 2 rise 158 0.5", "CAP 1 fall 155 0.6", "DONE 1"],
+    ["CAP 0 rise 158 0.5", "CAP 0 fall 155 0.6", "CAP 1 rise 158 0.5", "CAP 1 fall 155 0.6"],
 ])
-def test_garbled_or_missing_capacitance_fails(lines):
+def test_garbled_or_missing_arrival_fails(lines):
+    good = ["CAP 0 rise 158 0.5", "CAP 0 fall 155 0.6", "CAP 1 rise 158 0.5", "CAP 1 fall 155 0.6", "DONE 1"]
+    arrivals, count = arcs.parse_arrivals(good, ["A", "B"], "test")
+    assert arrivals["A"] == {"rise": pytest.approx(0.1585), "fall": pytest.approx(0.1556)} and count == 1
     with pytest.raises(NgspiceError):
-        arcs.parse_capacitance(lines, ["A", "B"], "test")
+        arcs.parse_arrivals(lines, ["A", "B"], "test")
+
+
+# Input capacitance from the chains
+
+# tables of a made-up inverter, rows by input transition and columns by load, with every corner different
+CHAIN_TABLES = {"index_1": [0.02, 0.1, 0.3], "index_2": [0.001, 0.005, 0.02],
+                "cell_rise": [[0.010, 0.030, 0.100], [0.020, 0.042, 0.115], [0.035, 0.060, 0.140]],
+                "cell_fall": [[0.008, 0.025, 0.090], [0.018, 0.036, 0.104], [0.030, 0.052, 0.125]],
+                "rise_transition": [[0.012, 0.050, 0.190], [0.030, 0.060, 0.200], [0.070, 0.095, 0.230]],
+                "fall_transition": [[0.010, 0.040, 0.160], [0.026, 0.052, 0.170], [0.060, 0.082, 0.200]]}
+
+
+def lookup(name, x, y):
+    """Bilinear interpolation by hand in the cell of CHAIN_TABLES that holds (x, y), or in its nearest cell."""
+    i1, i2, v = CHAIN_TABLES["index_1"], CHAIN_TABLES["index_2"], CHAIN_TABLES[name]
+    i = 0 if x < i1[1] else 1
+    j = 0 if y < i2[1] else 1
+    u = (x - i1[i]) / (i1[i + 1] - i1[i])
+    w = (y - i2[j]) / (i2[j + 1] - i2[j])
+    return ((1 - u) * (1 - w) * v[i][j] + u * (1 - w) * v[i + 1][j] + (1 - u) * w * v[i][j + 1]
+            + u * w * v[i + 1][j + 1])
+
+
+def test_chain_arrival_matches_stage_by_stage_lookup():
+    # two stages into a rising pin: the first output falls into 0.004 pF, the second rises into 0.003 pF
+    loads = [{"rise": 0.002, "fall": 0.004}, {"rise": 0.003, "fall": 0.009}]
+    first = lookup("cell_fall", 0.05, 0.004)
+    slew = lookup("fall_transition", 0.05, 0.004)
+    expected = first + lookup("cell_rise", slew, 0.003)
+    print(f"two stages to a rising pin: {arcs.chain_arrival(CHAIN_TABLES, 0.05, loads, 'rise'):.6f} ns, by hand "
+          f"{expected:.6f} ns")
+    assert arcs.chain_arrival(CHAIN_TABLES, 0.05, loads, "rise") == pytest.approx(expected, rel=1e-12)
+    # three stages into a falling pin take the falling output last, and a slew below the table extrapolates
+    expected = 0.0
+    slew, edge = 0.01, "rise"
+    for load in ({"rise": 0.002, "fall": 0.004}, {"rise": 0.003, "fall": 0.009}, {"rise": 0.002, "fall": 0.004}):
+        edge = "fall" if edge == "rise" else "rise"
+        expected += lookup(f"cell_{edge}", slew, load[edge])
+        slew = lookup(f"{edge}_transition", slew, load[edge])
+    assert edge == "fall"
+    loads = [{"rise": 0.002, "fall": 0.004}, {"rise": 0.003, "fall": 0.009}, {"rise": 0.002, "fall": 0.004}]
+    assert arcs.chain_arrival(CHAIN_TABLES, 0.01, loads, "fall") == pytest.approx(expected, rel=1e-12)
+    assert arcs.chain_arrival(CHAIN_TABLES, 0.01, loads, "rise") != pytest.approx(expected, rel=1e-3)
+
+
+def chain_model(stages, before=None):
+    def model(rise, fall):
+        loads = (before or []) + [{"rise": rise, "fall": fall}] * (stages - len(before or []))
+        return {edge: arcs.chain_arrival(CHAIN_TABLES, 0.1, loads, edge) for edge in ("rise", "fall")}
+    return model
+
+
+def test_fit_recovers_unequal_capacitances_in_both_orders():
+    for rise, fall in ((0.0031, 0.0042), (0.0042, 0.0031)):
+        for model in (chain_model(5), chain_model(3, [{"rise": 0.0033, "fall": 0.0035}] * 2)):
+            fitted = arcs.fit_capacitance(model, model(rise, fall), [0.0002, 0.2])
+            print(f"fitted {fitted['rise_capacitance'] * 1e3:.6f} / {fitted['fall_capacitance'] * 1e3:.6f} fF "
+                  f"for {rise * 1e3} / {fall * 1e3} fF")
+            assert fitted["rise_capacitance"] == pytest.approx(rise, rel=1e-6)
+            assert fitted["fall_capacitance"] == pytest.approx(fall, rel=1e-6)
+
+
+def test_fit_fails_just_past_its_bounds():
+    model = chain_model(5)
+    measured = model(0.0031, 0.0042)
+    assert arcs.fit_capacitance(model, measured, [0.0002, 0.00421])["fall_capacitance"] == pytest.approx(0.0042)
+    with pytest.raises(AmtailError, match="no capacitance"):
+        arcs.fit_capacitance(model, measured, [0.0002, 0.00419])
+    with pytest.raises(AmtailError, match="no capacitance"):
+        arcs.fit_capacitance(model, {"rise": measured["rise"], "fall": float("nan")}, [0.0002, 0.2])
+
+
+def test_capacitances_need_the_driver_for_every_other_cell():
+    spec = {"arcs": {"capacitance_driver": "drv", "capacitance_stages": 2, "capacitance_transition_ns": 0.1},
+            "ranges": {"pin_capacitance_pf": [0.0002, 0.2]}}
+    cells = SimpleNamespace(inputs=["D"])
+    arrivals = {"D": chain_model(2)(0.003, 0.004)}
+    with pytest.raises(AmtailError, match="need the result of drv"):
+        arcs.capacitances(spec, "flop", cells, arrivals, None, None)
+    with pytest.raises(AmtailError, match="fitted on its own tables"):
+        arcs.capacitances(spec, "drv", cells, arrivals, {"arcs": [CHAIN_TABLES]}, {"arcs": [CHAIN_TABLES]})
+    own = arcs.capacitances(spec, "drv", cells, arrivals, {"cell": "drv", "arcs": [CHAIN_TABLES]}, None)
+    assert own["D"]["rise_capacitance"] == pytest.approx(0.003, rel=1e-6)
+    driver = {"cell": "drv", "arcs": [CHAIN_TABLES], "pins": {"A": own["D"]}}
+    pins = arcs.capacitances(spec, "flop", cells, arrivals, None, driver)
+    assert pins["D"]["fall_capacitance"] == pytest.approx(0.004, rel=1e-6)
+    with pytest.raises(AmtailError, match="needs one arc"):
+        arcs.capacitances(spec, "flop", cells, arrivals, None, dict(driver, arcs=[CHAIN_TABLES] * 2))
 
 
 # Simulation against plain decks
@@ -314,58 +408,67 @@ def test_loaded_q_n_speeds_q_beyond_the_kit_tables(kit_and_spec, tmp_path):
     assert abs(table - unloaded) < abs(table - loaded)
 
 
-def driver_delay(kit, spec, folder, load, pin_rises):
-    """Delay in s of an sg13g2_inv_1 driven by a 0.0966 ns ramp into a load, from its input's crossing to the
-    crossing of its output, which the pin under test rises or falls with."""
-    vdd = spec["corner"]["tt"]["vdd"]
-    ramp = 0.0966e-9 / 0.6
-    start, end = (vdd, 0.0) if pin_rises else (0.0, vdd)
-    text = plain_header(kit, spec) + f"""
-VDD vdd 0 {vdd}
-VSS vss 0 0
-VIN in 0 pwl(0 {start} 1n {start} {1e-9 + ramp} {end})
-XDRV pin in vdd vss sg13g2_inv_1
-{load}
-.tran 0.1p 2.5n 0 0.25p
-.meas tran delay trig v(in) val={vdd / 2} {"fall" if pin_rises else "rise"}=1 targ v(pin) val={vdd / 2} {"rise" if pin_rises else "fall"}=1
-.end
-"""
-    return plain_run(kit, folder, text)["delay"]
+# the chain of the capacitance deck into each pin, with the other pins at the deck's levels: clock and data low,
+# reset released
+FITTED = {"A": ("sg13g2_inv_1", "XEND{n} y{n} {pin} vdd vss sg13g2_inv_1\nCY{n} y{n} 0 1f", ".A({pin})"),
+          "D": ("sg13g2_dfrbp_1", "XEND{n} q{n} qn{n} vss {pin} vdd vdd vss sg13g2_dfrbp_1\nCQ{n} q{n} 0 1f\n"
+                "CQN{n} qn{n} 0 1f", ".CLK(1'b0), .D({pin}), .RESET_B(1'b1)"),
+          "CLK": ("sg13g2_dfrbp_1", "XEND{n} q{n} qn{n} {pin} vss vdd vdd vss sg13g2_dfrbp_1\nCQ{n} q{n} 0 1f\n"
+                  "CQN{n} qn{n} 0 1f", ".CLK({pin}), .D(1'b0), .RESET_B(1'b1)"),
+          "RESET_B": ("sg13g2_dfrbp_1", "XEND{n} q{n} qn{n} vss vss {pin} vdd vss sg13g2_dfrbp_1\nCQ{n} q{n} 0 1f\n"
+                      "CQN{n} qn{n} 0 1f", ".CLK(1'b0), .D(1'b0), .RESET_B({pin})")}
 
 
 @pytest.mark.flow
-def test_input_capacitance_gives_a_driver_the_delay_of_the_pin(kit_and_spec, tmp_path):
-    # The capacitor that gives the driver the same delay as the pin, interpolated between two capacitors, must
-    # lie within 5% of the written capacitance of each edge, and rise and fall must keep their order.
-    from amtail import libread
+def test_fitted_capacitance_gives_opensta_the_arrival_of_a_plain_deck(kit_and_spec, tmp_path):
+    # The capacitance deck's arrivals at the end of its chains against a plain deck with trig and targ, and
+    # OpenSTA's arrivals on the written library through the same chains against both.
+    from amtail import deck, paths
     kit, spec = kit_and_spec
     vdd = spec["corner"]["tt"]["vdd"]
+    stages = spec["arcs"]["capacitance_stages"]
+    transition = spec["arcs"]["capacitance_transition_ns"]
     written = ROOT / "build/ci/lib/tt/amtail_tt.lib"
     if not written.is_file():
         pytest.fail(f"{written} is missing; write the Liberty first")
-    library = libread.read(written)
-    # the other pins of the flop at the capacitance deck's levels: clock and data low, reset released
-    loads = {"A": "XDUT y pin vdd vss sg13g2_inv_1\nCY y 0 1f",
-             "D": f"XDUT q q_n clk pin reset_b vdd vss sg13g2_dfrbp_1\nVCLK clk 0 0\nVRST reset_b 0 {vdd}",
-             "CLK": f"XDUT q q_n pin d reset_b vdd vss sg13g2_dfrbp_1\nVD d 0 0\nVRST reset_b 0 {vdd}",
-             "RESET_B": "XDUT q q_n clk d pin vdd vss sg13g2_dfrbp_1\nVCLK clk 0 0\nVD d 0 0"}
-    for cell, pin in (("sg13g2_inv_1", "A"), ("sg13g2_dfrbp_1", "D"), ("sg13g2_dfrbp_1", "CLK"),
-                      ("sg13g2_dfrbp_1", "RESET_B")):
-        group = library.one("cell", cell).one("pin", pin)
-        found = {}
-        for edge in ("rise", "fall"):
-            value = float(group.attributes[f"{edge}_capacitance"]) * 1e-12
-            folder = tmp_path / f"{cell}_{pin}_{edge}"
-            real = driver_delay(kit, spec, folder / "pin", loads[pin], edge == "rise")
-            low, high = 0.7 * value, 1.3 * value
-            at_low = driver_delay(kit, spec, folder / "low", f"CL pin 0 {low}", edge == "rise")
-            at_high = driver_delay(kit, spec, folder / "high", f"CL pin 0 {high}", edge == "rise")
-            equivalent = low + (real - at_low) / (at_high - at_low) * (high - low)
-            found[edge] = (value, equivalent)
-            print(f"{cell} {pin} {edge}: written {value * 1e15:.3f} fF, same driver delay as the pin at "
-                  f"{equivalent * 1e15:.3f} fF")
-            assert abs(value / equivalent - 1) <= 0.05
-        assert (found["rise"][0] > found["fall"][0]) == (found["rise"][1] > found["fall"][1])
+    measured = {}
+    for cell in ("sg13g2_inv_1", "sg13g2_dfrbp_1"):
+        runner = arcs.Runner(kit, spec, cell, "tt", tmp_path / cell)
+        measured.update(runner.chain_arrivals())
+
+    # a plain deck of one chain into each pin, the port rising at 1 ns and falling at 3 ns
+    ramp = deck.ramps(kit, transition)
+    lines, verilog = [], []
+    for n, (pin, (cell, end, connection)) in enumerate(FITTED.items()):
+        for stage in range(1, stages + 1):
+            lines.append(f"X{n}_{stage} c{n}_{stage} c{n}_{stage - 1} vdd vss sg13g2_inv_1")
+            driven = f"in_{n}" if stage == 1 else f"c{n}_{stage - 1}"
+            verilog.append(f"  wire c{n}_{stage};\n  sg13g2_inv_1 u{n}_{stage} (.A({driven}), .Y(c{n}_{stage}));")
+        lines.append(f"VP{n} c{n}_0 0 pwl(0 0 1n 0 {1e-9 + ramp} {vdd} 3n {vdd} {3e-9 + ramp} 0)")
+        lines.append(end.format(n=n, pin=f"c{n}_{stages}"))
+        verilog.append(f"  {cell} e{n} ({connection.format(pin=f'c{n}_{stages}')});")
+        lines.append(f".meas tran up{n} trig v(c{n}_0) val={vdd / 2} fall=1 targ v(c{n}_{stages}) val={vdd / 2} rise=1")
+        lines.append(f".meas tran down{n} trig v(c{n}_0) val={vdd / 2} rise=1 targ v(c{n}_{stages}) val={vdd / 2} fall=1")
+    circuit = [line for line in lines if not line.startswith(".meas")]
+    measures = [line for line in lines if line.startswith(".meas")]
+    plain = plain_run(kit, tmp_path / "plain", plain_header(kit, spec) + f"VDD vdd 0 {vdd}\nVSS vss 0 0\n"
+                      + "\n".join(circuit) + "\n.tran 0.1p 4.5n 0 0.25p\n" + "\n".join(measures) + "\n.end\n")
+
+    # OpenSTA through the same chains
+    ports = [f"in_{n}" for n in range(len(FITTED))]
+    netlist = tmp_path / "fitted.v"
+    netlist.write_text(f"module fitted (clk, {', '.join(ports)});\n  input clk;\n"
+                       + "".join(f"  input {p};\n" for p in ports) + "\n".join(verilog) + "\nendmodule\n")
+    ends = [paths.Chain(f"in_{n}", stages, transition, f"e{n}", pin) for n, pin in enumerate(FITTED)]
+    timed = paths.sta_chains(written, netlist, spec, ends, tmp_path / "sta", "fitted")
+    for n, pin in enumerate(FITTED):
+        for edge, name in (("rise", "up"), ("fall", "down")):
+            direct = plain[f"{name}{n}"] * 1e9
+            print(f"{pin} {edge}: deck {measured[pin][edge] * 1e3:.3f} ps, plain {direct * 1e3:.3f} ps, "
+                  f"OpenSTA {timed[n][edge] * 1e3:.3f} ps")
+            assert measured[pin][edge] == pytest.approx(direct, abs=0.5e-3)
+            assert timed[n][edge] == pytest.approx(measured[pin][edge], abs=0.05e-3)
+        assert abs(measured[pin]["rise"] - measured[pin]["fall"]) > 1e-3
 
 
 @pytest.mark.flow

@@ -77,19 +77,45 @@ def test_spec_loads():
     ('chain_cells = ["sg13g2_inv_1", "sg13g2_dfrbp_1"]', 'chain_cells = ["sg13g2_inv_1", "nokit_dff"]',
      "paths.chain_cells: nokit_dff is not a cell of kind 'flop'"),
     ('functions = {Y = "!A"}', 'functions = {Y = "A"}', "paths.chain_cells: sg13g2_inv_1 is not an inverter"),
-    ("chain_inverters = [2, 3]", "chain_inverters = [2, 2]", "paths.chain_inverters: needs one or more values, each once"),
-    ("chain_inverters = [2, 3]", "chain_inverters = []", "paths.chain_inverters: needs one or more values, each once"),
-    ("chain_inverters = [2, 3]", "chain_inverters = [2, 2.5]", "paths.chain_inverters: expected whole numbers"),
-    ("chain_inverters = [2, 3]", "chain_inverters = [0, 3]", "paths.chain_inverters: 0.0 is outside"),
+    ("chain_inverters = [2, 3, 4, 6, 8]", "chain_inverters = [2, 2]", "paths.chain_inverters: needs one or more values, each once"),
+    ("chain_inverters = [2, 3, 4, 6, 8]", "chain_inverters = []", "paths.chain_inverters: needs one or more values, each once"),
+    ("chain_inverters = [2, 3, 4, 6, 8]", "chain_inverters = [2, 2.5]", "paths.chain_inverters: expected whole numbers"),
+    ("chain_inverters = [2, 3, 4, 6, 8]", "chain_inverters = [0, 3]", "paths.chain_inverters: 0.0 is outside"),
     ("chain_transitions_ns = [0.0966, 0.174]", "chain_transitions_ns = [0.0966, 0.0009]",
      "paths.chain_transitions_ns: 0.0009 is outside"),
     ("chain_transitions_ns = [0.0966, 0.174]", "", "paths.chain_transitions_ns: missing"),
-    ("capacitance_transition_ns = 0.0381", "capacitance_transition_ns = 0.0009", "arcs.capacitance_transition_ns"),
+    ("capacitance_transition_ns = 0.0966", "capacitance_transition_ns = 0.0009", "arcs.capacitance_transition_ns"),
+    ('capacitance_driver = "sg13g2_inv_1"', 'capacitance_driver = "nokit_inv"',
+     "arcs.capacitance_driver: nokit_inv is not a logic cell"),
+    ('capacitance_driver = "sg13g2_inv_1"', 'capacitance_driver = "sg13g2_dfrbp_1"',
+     "arcs.capacitance_driver: sg13g2_dfrbp_1 is not a logic cell"),
+    ('capacitance_driver = "sg13g2_inv_1"', "", "arcs.capacitance_driver: missing"),
+    ("capacitance_stages = 5", "capacitance_stages = 0", "arcs.capacitance_stages: 0 is outside"),
+    ("capacitance_stages = 5", "capacitance_stages = 21", "arcs.capacitance_stages: 21 is outside"),
+    ("capacitance_stages = 5", "capacitance_stages = 5.5", "arcs.capacitance_stages: expected"),
+    ("fanout = 8", "fanout = 0", "paths.fanout: 0 is outside"),
+    ("fanout = 8", "fanout = 65", "paths.fanout: 65 is outside"),
+    ("fanout = 8", "", "paths.fanout: missing"),
+    ("fanout_load_pf = 0.0234", "fanout_load_pf = 1.01", "paths.fanout_load_pf: 1.01 is outside"),
+    ("fanout_load_pf = 0.0234", "fanout_load_pf = -0.001", "paths.fanout_load_pf: -0.001 is outside"),
+    ("clock_inverters = 2", "clock_inverters = 21", "paths.clock_inverters: 21 is outside"),
+    ("clock_inverters = 2", "clock_inverters = -1", "paths.clock_inverters: -1 is outside"),
     ("capacitance_step_ps = 0.25", "capacitance_step_ps = 5.01", "arcs.capacitance_step_ps: 5.01 is outside"),
 ])
 def test_spec_errors_name_the_key(tmp_path, old, new, key):
     with pytest.raises(SpecError, match=key):
         specs.load(edited(tmp_path, old, new))
+
+
+def test_capacitance_driver_that_is_a_buffer_is_refused():
+    import copy
+    spec = copy.deepcopy(specs.load())
+    spec["cells"]["nokit_buf"] = {"kind": "logic", "outputs": ["X"], "functions": {"X": "A"}}
+    spec["arcs"]["capacitance_driver"] = "nokit_buf"
+    with pytest.raises(SpecError, match="arcs.capacitance_driver: nokit_buf is not an inverter"):
+        specs.check_driver("arcs.capacitance_driver", spec)
+    spec["cells"]["nokit_buf"]["functions"] = {"X": "!A"}
+    specs.check_driver("arcs.capacitance_driver", spec)
 
 
 # key: (written value, least, greatest)

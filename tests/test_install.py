@@ -89,8 +89,9 @@ kit = kits.Kit(spec["corner"]["tt"])
 
 # one real ngspice deck from the installed copy
 runner = arcs.Runner(kit, spec, "sg13g2_inv_1", "tt", work / "capacitance", cache=None)
-pins = runner.capacitance()
-print(f"installed: sg13g2_inv_1 input capacitance {pins} in {runner.runs[0]['seconds']} s", flush=True)
+pins = runner.chain_arrivals()
+print(f"installed: arrivals at sg13g2_inv_1 through the capacitance chain {pins} in {runner.runs[0]['seconds']} s",
+      flush=True)
 assert list(pins) == ["A"], pins
 for pin, values in pins.items():
     for name, value in values.items():
@@ -146,7 +147,7 @@ def test_installed_package_runs_its_own_data(installed):
     print(result.stdout, end="", flush=True)
     assert result.returncode == 0, tail(result, 30)
     pins = json.loads(result.stdout.strip().splitlines()[-1])
-    assert pins["A"]["rise_capacitance"] > 0 and pins["A"]["fall_capacitance"] > 0
+    assert pins["A"]["rise"] > 0 and pins["A"]["fall"] > 0
     # the deck ran in the tmp folder from the installed template, nothing was written beside the source
     assert (work / "capacitance").is_dir()
 

@@ -231,3 +231,36 @@ def test_signal_taken_by_a_worker_thread_still_stops_the_run():
     print(f"the run stopped {seconds:.2f} s after it started, 0.5 s of which the worker slept")
     assert job.result is True
     assert seconds < 10
+
+
+def test_every_cell_waits_for_the_capacitance_driver(tmp_path):
+    # The arcs job of every cell but the driver takes the driver's result, and a profile without the driver is
+    # refused before any job runs.
+    import copy
+    from types import SimpleNamespace
+
+    from amtail import jobs
+    from amtail import spec as specs
+    from amtail.flow import Flow
+
+    spec = copy.deepcopy(specs.load())
+    handed = {}
+
+    def characterise(kit, spec, cell, corner, folder, cache, grid, driver):
+        handed[cell] = driver
+        return {"cell": cell}
+
+    stub = SimpleNamespace(characterise=characterise, delay_grid=lambda kit, profile: ([0.0186], [0.001]))
+    flow = Flow(spec, "ci", "tt", tmp_path / "build", cache=False, log=print)
+    found, (_, arc_jobs) = flow.jobs(stub)
+    driver = spec["arcs"]["capacitance_driver"]
+    print(f"arcs jobs in order: {list(arc_jobs)}")
+    assert list(arc_jobs)[0] == driver and len(arc_jobs) == 2
+    assert arc_jobs[driver].after is None
+    assert all(job.after is arc_jobs[driver] for cell, job in arc_jobs.items() if cell != driver)
+    jobs.run_all(list(arc_jobs.values()), 2)
+    assert handed == {driver: None, "sg13g2_dfrbp_1": {"cell": driver}}
+
+    spec["profiles"]["ci"]["combinational"] = []
+    with pytest.raises(AmtailError, match=f"arcs.capacitance_driver: {driver} is not a cell of the profile ci"):
+        Flow(spec, "ci", "tt", tmp_path / "other", cache=False, log=print).jobs(stub)

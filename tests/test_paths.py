@@ -28,12 +28,16 @@ DELAY_LOAD = (0.001, 0.004)
 CELL_RISE = ((0.200, 0.250), (0.240, 0.300))
 CELL_FALL = ((0.180, 0.220), (0.210, 0.270))
 D_CAPACITANCE = 0.002
+CLK_CAPACITANCE = 0.002
 
 # delay and slew tables of test_inv in paths_flop.lib, rows by input transition and columns by load, and its
 # input capacitance by edge
 INV = {"cell_rise": ((0.030, 0.060), (0.045, 0.080)), "rise_transition": ((0.060, 0.120), (0.080, 0.150)),
        "cell_fall": ((0.025, 0.050), (0.040, 0.070)), "fall_transition": ((0.055, 0.100), (0.070, 0.130))}
 A_CAPACITANCE = {"rise": 0.0015, "fall": 0.0025}
+
+# output transition of Q in paths_flop.lib, by edge
+Q_TRANSITION = {"rise": ((0.03, 0.08), (0.03, 0.08)), "fall": ((0.02, 0.06), (0.02, 0.06))}
 
 
 def own_liberty():
@@ -125,8 +129,9 @@ def test_timed_paths_on_the_written_liberty(tmp_path):
     result = paths.timed_paths(kit, spec, liberty, tmp_path)
     chains = {f"{n} inverters from {x:g} ns" for n in spec["paths"]["chain_inverters"]
               for x in spec["paths"]["chain_transitions_ns"]}
-    assert {row["path"] for row in result["rows"]} == {"r0->r1", "r1->r2"} | chains
-    assert len(result["rows"]) == 4 + 2 * len(chains)
+    fanouts = {f"Q into {spec['paths']['fanout']} inverters, the others {kind}" for kind in ("open", "loaded")}
+    assert {row["path"] for row in result["rows"]} == {"r0->r1", "r1->r2"} | chains | fanouts
+    assert len(result["rows"]) == 4 + 2 * len(chains) + 4
     assert result["passed"], f"worst path {result['worst_path']}: {result['worst_error_pct']:+.2f}%"
 
 
@@ -146,7 +151,7 @@ def hand_spec():
     spec = copy.deepcopy(load(SPEC))
     spec["cells"]["test_inv"] = {"kind": "logic", "outputs": ["Y"], "functions": {"Y": "!A"}}
     spec["cells"]["test_dff"] = {"kind": "flop", "clock": "CLK", "data": ["D"], "held": {"RESET_B": 1},
-                                 "outputs": ["Q"]}
+                                 "outputs": ["Q"], "measured": "Q"}
     spec["paths"]["chain_cells"] = ["test_inv", "test_dff"]
     return spec
 
@@ -214,6 +219,17 @@ def test_sta_chain_arrivals_match_a_hand_calculation(tmp_path):
     assert abs(arrivals[0]["rise"] - arrivals[0]["fall"]) > 1e-3
 
 
+def plain_spans(kit, folder):
+    """The up and down spans in ns that the plain deck in folder measures."""
+    shutil.copyfile(kit.spiceinit, folder / ".spiceinit")
+    result = subprocess.run([str(ngspice.executable()), "-b", "plain.sp"], cwd=folder, env=ngspice.environment(),
+                            capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    found = {m.group(1): float(m.group(2)) * 1e9
+             for m in re.finditer(r"^(up|down)\s+=\s+([-+0-9.eE]+)", result.stdout + result.stderr, re.M)}
+    assert set(found) == {"up", "down"}, (result.stdout + result.stderr)[-2000:]
+    return found
+
+
 @pytest.mark.flow
 def test_chain_delay_matches_a_plain_deck(tmp_path):
     spec = load(SPEC)
@@ -245,16 +261,139 @@ XF q qn c n2 vdd vdd vss sg13g2_dfrbp_1
 .meas tran down trig v(p) val={vdd / 2} fall=1 targ v(n2) val={vdd / 2} fall=1
 .end
 """)
-    shutil.copyfile(kit.spiceinit, folder / ".spiceinit")
-    result = subprocess.run([str(ngspice.executable()), "-b", "plain.sp"], cwd=folder, env=ngspice.environment(),
-                            capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    found = {m.group(1): float(m.group(2)) * 1e9
-             for m in re.finditer(r"^(up|down)\s+=\s+([-+0-9.eE]+)", result.stdout + result.stderr, re.M)}
+    found = plain_spans(kit, folder)
     print(f"chain rise {measured[(0, 'rise')] * 1e3:.2f} ps (plain {found['up'] * 1e3:.2f} ps), "
           f"fall {measured[(0, 'fall')] * 1e3:.2f} ps (plain {found['down'] * 1e3:.2f} ps)")
     assert measured[(0, "rise")] == pytest.approx(found["up"], abs=0.5e-3)
     assert measured[(0, "fall")] == pytest.approx(found["down"], abs=0.5e-3)
     assert abs(found["up"] - found["down"]) > 1.5e-3
+
+
+# a register's output into many inverters
+
+def test_fanout_netlist_holds_the_clock_inverters_and_the_inverters_of_q():
+    spec = load(SPEC)
+    count, clocks = spec["paths"]["fanout"], spec["paths"]["clock_inverters"]
+    text, fanouts = paths.fanout_netlist(spec)
+    netlist = paths.parse_netlist(text)
+    assert sorted(netlist.ports) == sorted(["clk", "d"] + [f.port for f in fanouts])
+    assert [f.loaded for f in fanouts] == [False, True]
+    readers = lambda net: [i for i in netlist.instances if i.pins.get("A") == net]
+    for fanout in fanouts:
+        flop = next(i for i in netlist.instances if i.name == fanout.flop)
+        assert flop.pins["D"] == "d" and flop.pins["RESET_B"] == "1'b1" and flop.pins["Q_N"] is None
+        # the clock reaches CLK through its inverters
+        net, seen = flop.pins["CLK"], 0
+        while net != "clk":
+            (driver,) = [i for i in netlist.instances if i.pins.get("Y") == net]
+            net, seen = driver.pins["A"], seen + 1
+        assert seen == clocks
+        # Q drives its inverters, the first leads through one more to the port, the others drive one more each
+        # or nothing
+        branches = readers(flop.pins["Q"])
+        assert len(branches) == count and all(b.cell == "sg13g2_inv_1" for b in branches)
+        end = next(i for i in netlist.instances if i.name == fanout.end.split("/")[0])
+        assert end.pins["Y"] == fanout.port and fanout.end.endswith("/Y")
+        assert end.pins["A"] == branches[0].pins["Y"]
+        for branch in branches[1:]:
+            assert len(readers(branch.pins["Y"])) == (1 if fanout.loaded else 0)
+
+
+def test_garbled_fanout_arrival_fails(tmp_path, monkeypatch):
+    spec = hand_spec()
+    _, fanouts = paths.fanout_netlist(spec)
+    good = ["AMTAIL_FANOUT out_0 u_0_out/Y 0.1 0.2", "AMTAIL_FANOUT out_1 u_1_out/Y 0.1 0.2"]
+    for lines in ([good[0], "AMTAIL_FANOUT out_1 u_1_out/Y 0.1 x"], good[:1], good + good[:1]):
+        monkeypatch.setattr(paths, "run_tool", lambda *args, given=lines: (given + ["AMTAIL_END"], tmp_path / "log"))
+        with pytest.raises(FlowError):
+            paths.sta_fanouts(FLOP, tmp_path / "fanout.v", spec, fanouts, tmp_path)
+
+
+def hand_fanout(spec, q_edge):
+    """Arrival at the fanout path's output port by hand: the clock's inverters, clock to Q into the inverters of
+    Q, and two inverters to the port's load. Loads past the tables' last value extrapolate, as in OpenSTA."""
+    flip = {"rise": "fall", "fall": "rise"}
+    look = lambda table, slew, load: tables.bilinear(DELAY_SLEW, DELAY_LOAD, table, slew, load, extrapolate=True)
+    slew, arrival, edge = spec["paths"]["input_transition_ns"], 0.0, "rise"
+    clocks = spec["paths"]["clock_inverters"]
+    for stage in range(clocks):
+        edge = flip[edge]
+        load = CLK_CAPACITANCE if stage == clocks - 1 else A_CAPACITANCE[edge]
+        arrival += look(INV[f"cell_{edge}"], slew, load)
+        slew = look(INV[f"{edge}_transition"], slew, load)
+    assert edge == "rise"
+    q_load = spec["paths"]["fanout"] * A_CAPACITANCE[q_edge]
+    arrival += look(CELL_RISE if q_edge == "rise" else CELL_FALL, slew, q_load)
+    slew = look(Q_TRANSITION[q_edge], slew, q_load)
+    edge = q_edge
+    for load in (None, spec["paths"]["fanout_load_pf"]):
+        edge = flip[edge]
+        load = A_CAPACITANCE[edge] if load is None else load
+        arrival += look(INV[f"cell_{edge}"], slew, load)
+        slew = look(INV[f"{edge}_transition"], slew, load)
+    assert edge == q_edge
+    return arrival
+
+
+@pytest.mark.flow
+def test_sta_fanout_arrivals_match_a_hand_calculation(tmp_path):
+    print("OpenSTA's arrivals at the fanout paths' ports against interpolation by hand, stage by stage")
+    spec = hand_spec()
+    text, fanouts = paths.fanout_netlist(spec)
+    (tmp_path / "fanout.v").write_text(text)
+    arrivals = paths.sta_fanouts(FLOP, tmp_path / "fanout.v", spec, fanouts, tmp_path / "sta")
+    for fanout, arrival in zip(fanouts, arrivals):
+        for edge in ("rise", "fall"):
+            expected = hand_fanout(spec, edge)
+            print(f"{fanout.name} {edge}: OpenSTA {arrival[edge]:.6f} ns, by hand {expected:.6f} ns")
+            assert arrival[edge] == pytest.approx(expected, abs=2e-6)
+    assert abs(arrivals[0]["rise"] - arrivals[0]["fall"]) > 1e-3
+
+
+@pytest.mark.flow
+def test_fanout_delay_matches_a_plain_deck(tmp_path):
+    spec = load(SPEC)
+    kit = Kit(spec["corner"]["tt"])
+    text, fanouts = paths.fanout_netlist(spec)
+    measured = paths.spice_fanouts(kit, spec, paths.parse_netlist(text), fanouts, tmp_path / "fanout")
+
+    # a plain deck of the open path at a 0.5 ps step: the clock port crosses 50% at 0.5, 2.5 and 4.5 ns, D rises
+    # at 1.75 ns and falls at 3.75 ns, and the output's crossings are timed from the second and the third clock
+    # crossing
+    vdd = kit.corner["vdd"]
+    ramp = deck.ramps(kit, spec["paths"]["input_transition_ns"])
+    clock = " ".join(f"{(t - 0.5 * ramp * 1e9) * 1e-9} 0 {(t - 0.5 * ramp * 1e9) * 1e-9 + ramp} {vdd} "
+                     f"{(t + 1.0 - 0.5 * ramp * 1e9) * 1e-9} {vdd} {(t + 1.0 - 0.5 * ramp * 1e9) * 1e-9 + ramp} 0"
+                     for t in (0.5, 2.5, 4.5))
+    branches = "\n".join(f"XF{k} f{k} q vdd vss sg13g2_inv_1" for k in range(1, 9))
+    folder = tmp_path / "plain"
+    folder.mkdir()
+    (folder / "plain.sp").write_text(f"""* plain fanout
+.lib {kit.model_library} mos_{kit.corner['process']}
+.include {kit.netlist}
+.temp {kit.corner['temp']}
+.options num_threads=1
+VDD vdd 0 {vdd}
+VSS vss 0 0
+VC clk 0 pwl(0 0 {clock})
+VD d 0 pwl(0 0 1.75n 0 {1.75e-9 + ramp} {vdd} 3.75n {vdd} {3.75e-9 + ramp} 0)
+XC1 c1 clk vdd vss sg13g2_inv_1
+XC2 c2 c1 vdd vss sg13g2_inv_1
+XR q qn c2 d vdd vdd vss sg13g2_dfrbp_1
+{branches}
+XO out f1 vdd vss sg13g2_inv_1
+CO out 0 {spec['paths']['fanout_load_pf'] * 1e-12}
+.tran 0.5p 5.5n 0 0.5p
+.meas tran up trig v(clk) val={vdd / 2} rise=2 targ v(out) val={vdd / 2} rise=1 td=2.4n
+.meas tran down trig v(clk) val={vdd / 2} rise=3 targ v(out) val={vdd / 2} fall=1 td=4.4n
+.end
+""")
+    found = plain_spans(kit, folder)
+    print(f"open fanout rise {measured[(0, 'rise')] * 1e3:.2f} ps (plain {found['up'] * 1e3:.2f} ps), "
+          f"fall {measured[(0, 'fall')] * 1e3:.2f} ps (plain {found['down'] * 1e3:.2f} ps)")
+    assert measured[(0, "rise")] == pytest.approx(found["up"], abs=1e-3)
+    assert measured[(0, "fall")] == pytest.approx(found["down"], abs=1e-3)
+    assert abs(found["up"] - found["down"]) > 10e-3
 
 
 def with_capacitances(liberty_text, given):

@@ -1,4 +1,4 @@
-# Register-to-register arrivals and the arrivals at the ends of inverter chains
+# Register-to-register arrivals, the arrivals at the ends of inverter chains and at fanout paths' outputs
 
 source [file join [file dirname [info script]] settings.tcl]
 
@@ -44,6 +44,28 @@ if {$mode eq "chains"} {
         set rise [get_property $found arrival_max_rise]
         set fall [get_property $found arrival_max_fall]
         puts "AMTAIL_CHAIN $port $pin $rise $fall"
+    }
+    puts "AMTAIL_END"
+    exit 0
+}
+
+# fanout: the clock propagates from its port's ramp, the data port has no input delay, and the arrival at the
+# pin that drives each loaded output port is printed as port, pin, rise and fall
+if {$mode eq "fanout"} {
+    set_propagated_clock [get_clocks clk]
+    set_input_transition $transition [get_ports [list $clock_port [setting AMTAIL_DATA]]]
+    set_input_delay 0 -clock clk [get_ports [setting AMTAIL_DATA]]
+    foreach {port pin} [setting AMTAIL_OUTPUTS] {
+        set_load [setting AMTAIL_OUTPUT_LOAD] [get_ports $port]
+        set_output_delay 0 -clock clk [get_ports $port]
+    }
+    # the report updates the timing, as in the chains
+    report_checks -path_delay max -format full -digits 6 -group_path_count 1000 -fields {slew cap input_pin} > $report
+    foreach {port pin} [setting AMTAIL_OUTPUTS] {
+        set found [get_pins $pin]
+        set rise [get_property $found arrival_max_rise]
+        set fall [get_property $found arrival_max_fall]
+        puts "AMTAIL_FANOUT $port $pin $rise $fall"
     }
     puts "AMTAIL_END"
     exit 0

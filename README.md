@@ -94,7 +94,7 @@ One command at a time can use a build folder. Every command holds an `flock` loc
 
 For `sg13g2_dfrbp_1` each library holds an `ff` group with its `next_state` and `clear`, the function of each output, the pin capacitances, `setup_rising` and `hold_rising` groups of D against CLK, and the delay and slew tables of every clock-to-output arc. `sg13g2_inv_1` carries its function, capacitance and delay tables. The arcs of RESET_B stand on the pending list.
 
-An input capacitance is the charge that the pin draws from the start of a ramp of `capacitance_transition_ns` until the pin crosses its delay threshold, divided by the swing to that threshold, so it is the load that the pin presents to its driver's delay. A capacitor of that value gives the driver a shorter output slew than the pin does, because the pin goes on drawing charge after its threshold, so OpenSTA times the stage after such a pin short.
+An input capacitance is the value with which OpenSTA's lookup of the tables of `capacitance_driver`, over a chain of `capacitance_stages` drivers from a ramp of `capacitance_transition_ns`, reaches the pin when ngspice does, for a rising and for a falling pin. Each driver before the last carries the driver's own input, so the driver's capacitance is fitted on every stage at once and every other pin on the last stage alone. A pin goes on drawing charge after its threshold, so a capacitor of the charge up to the threshold gives the driver the pin's delay but too fast a slew, and OpenSTA times every later stage short. The fitted value is larger, so that each driver's delay comes out a little long and the slew it hands on closer to the pin's. The chain of five drivers from 0.0966 ns is not one of the timed paths of `checks:timed_paths`, which judge the fitted values.
 
 The written setup and hold are a joint crossing of the contour near its knee, so they are longer than the independent values (S_ind with the hold relaxed, H_ind with the setup relaxed). A timing tool reads the hold entry at the written setup, and the gates judge the tables the same way.
 
@@ -139,7 +139,7 @@ Every gate prints one figure and one limit, and it passes when the figure is wit
 | OpenSTA's reading of the written setup and hold against the direct values | `checks:sta_constraints` | gap of the value nearest its bound | that value's bound |
 | delay and slew tables between grid points, after the grid gains points | `checks:delay_grid` | interval and cell middles past their own bound, with the step resolution added | 0 |
 | independent setup and hold against the kit's constraint tables | `checks:kit_median` | median error, divided by the kit value or `kit_floor_ps`, whichever is larger in size | `kit_median_pct` |
-| register-to-register arrival of the mapped shift register, and arrival at D from an input port through each chain of `sg13g2_inv_1` in `[paths]`, OpenSTA against ngspice | `checks:timed_paths` | error largest in size | `tolerance_pct` of `[paths]` |
+| register-to-register arrival of the mapped shift register, arrival at D from an input port through each chain of `sg13g2_inv_1` in `[paths]`, and arrival at an output port from the clock port through CLK, Q and the inverters of Q in the fanout paths of `[paths]`, OpenSTA against ngspice | `checks:timed_paths` | error largest in size | `tolerance_pct` of `[paths]` |
 
 The flow exits with 1 when any gate misses, and CI fails with it. None of these keys may stand on the pending list, so the flow also fails when a row of `signoff/pending` starts with one of them. A gate that has no value to judge stops the command with an error.
 
@@ -151,7 +151,7 @@ You can read the written tables of the last run at any point inside the grid wit
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list, `signoff/pending`, which CI prints. That list also names every cell, arc, corner and part of the requirements that is not built yet.
 
-The written setup and hold are named in `[models] differs`, so signoff checks only that the cell works at them. The gates of the bench judge their accuracy. The input capacitances are named there too, because signoff takes the charge of a whole edge over the whole swing, which was 40 to 48% more on A of `sg13g2_inv_1` and CLK of `sg13g2_dfrbp_1` in the six-core CI run of commit 17fd140. The timed chains of `checks:timed_paths` and `tests/test_arcs.py::test_input_capacitance_gives_a_driver_the_delay_of_the_pin` judge them instead.
+The written setup and hold are named in `[models] differs`, so signoff checks only that the cell works at them. The gates of the bench judge their accuracy. The input capacitances are named there too, because signoff takes the charge of a whole edge over the whole swing, while the bench fits each capacitance on a chain of drivers. The timed paths of `checks:timed_paths` and `tests/test_arcs.py::test_fitted_capacitance_gives_opensta_the_arrival_of_a_plain_deck` judge them instead.
 
 ## How the contour is traced
 
