@@ -1,6 +1,6 @@
 # Amtail ci profile across its corners
 
-Made by `amtail publish --profile ci` from the runs of commit 9029b5f; each corner's own report lies beside this file.
+Made by `amtail publish --profile ci` from the runs of commit 11467e6; each corner's own report lies beside this file.
 
 ## The fastest grid point
 
@@ -17,9 +17,9 @@ Made by `amtail publish --profile ci` from the runs of commit 9029b5f; each corn
 
 | corner | worst contour error (ps) | kit median (%) | off-grid gap nearest its bound / bound (ps) | measured spread (ps) | transients a point | converged points | ngspice CPU s: arcs / contour / verify / off-grid checks / testbench / library checks | wall s since the run began | gates missed |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.288 | 6.75 | 1.612 / 2 | 0.264 | 5.00 | 674 | 352 / 866 / 310 / 99 / 176 / 11 | 600 | none |
-| ss | 0.336 | 12.29 | 1.460 / 2 | 0.335 | 5.19 | 141 | 49 / 188 / 122 / 23 / 179 / 11 | 406 | none |
-| ff | 0.287 | 5.51 | 1.339 / 2 | 0.196 | 5.16 | 102 | 49 / 92 / 54 / 8 / 136 / 10 | 302 | none |
+| tt | 0.288 | 6.75 | 1.612 / 2 | 0.264 | 5.00 | 674 | 410 / 1020 / 360 / 125 / 207 / 28 | 699 | none |
+| ss | 0.336 | 12.29 | 1.460 / 2 | 0.335 | 5.19 | 141 | 57 / 228 / 137 / 25 / 188 / 27 | 484 | none |
+| ff | 0.287 | 5.51 | 1.339 / 2 | 0.196 | 5.16 | 102 | 55 / 122 / 70 / 9 / 151 / 28 | 392 | none |
 
 ## Transients a point by source of prediction
 

@@ -43,3 +43,7 @@ These are the runs behind the figures of the Design review, the README and the s
 | 17fd140 | flow run of the working copy that became this commit, six jobs, with a job cache | Every gate passed at every corner. Chains at worst -5.69% at tt, -7.57% at ss (3 inverters from 0.0966 ns, rise) and -3.50% at ff (2 inverters from 0.174 ns, fall); shift register within -1.08% (A2). |
 | 17fd140 | CI runs without a job cache, one on six cores and one on two, side by side | Status 2 in both, six cores 1096 s and two cores 1905 s. The flow's gates and 682 tests passed, and signoff's arcs check failed 6 of 96 items: it compares pin capacitance with the charge of a whole edge over the whole swing, which was 40 to 48% above the written capacitance of A of sg13g2_inv_1 and CLK of sg13g2_dfrbp_1 at every corner (A2). |
 | 9029b5f | CI runs without a job cache, one on six cores and one on two, the two-core run started 13 minutes after the other | Six cores 938 s, two cores 1808 s (`reports/budget.md`). Every gate passed at every corner, 682 tests passed and SIGNOFF PASS with 4 of 4 faults caught in each. The chains lay within -5.69% at tt, -7.57% at ss and -3.50% at ff, and the shift register within -1.08%. The committed reports were published from the six-core run. |
+| f8cd846 | flow run without a job cache, six jobs, and OpenSTA on copies of its libraries with the capacitances replaced | Every gate passed. Timed on its libraries, the chains of four, six and eight inverters and the fanout paths of commit 11467e6 missed 10%: chains of eight -13.04% at tt, -14.50% at ss and -9.91% at ff, the open fanout path -12.75%, -13.31% and -11.79%. The capacitor that gives a probe inverter on the driver's output the arrival of the real pin left -9.39% at ss, the capacitor that crosses the far slew threshold with the pin -9.70% at ss, and A fitted to the delay of each stage of an endless chain two-inverter chains +11.5 to +12.7%. A alone scaled by 1.3 left at worst 5.9 to 7.2% (A3). |
+| 11467e6 | flow run of the working copy that became this commit, without a job cache, six jobs | Every gate passed at every corner. Timed paths at worst +7.31% at tt and +8.08% at ss (2 inverters from 0.174 ns, rise) and -6.45% at ff (Q into 8 inverters, the others open, rise). Chains of eight lay within -3.1% to -0.9%, and from the chains of six and eight each further stage adds about -7.3% at tt, -5.7% at ss and -8.3% at ff of its own delay. A fitted 3.30 / 3.35 fF at tt, 3.28 / 3.21 fF at ss and 3.37 / 3.43 fF at ff (rise / fall), D 1.71 / 1.68, 1.80 / 1.66 and 1.24 / 1.32 fF (A3). |
+| 11467e6 | probe runs of the capacitance deck, fitted on the tables of that flow run | Against a 0.05 ps step, 0.25 ps moved every fitted capacitance of both cells by at most 0.0028 fF at tt, 0.0020 fF at ss and 0.0118 fF at ff (D falling), and 0.5 ps by at most 0.0030 fF. |
+| 11467e6 | CI runs without a job cache, one on six cores and one on two, side by side for the whole six-core run | Six cores 1094 s, two cores 2035 s (`reports/budget.md`). Every gate passed at every corner, 712 tests passed and SIGNOFF PASS with 4 of 4 faults caught in each. The committed reports were published from the six-core run. |

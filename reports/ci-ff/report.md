@@ -1,6 +1,6 @@
 # Amtail run ci-ff
 
-This report was made at the ff corner by `amtail run --profile ci --jobs 6`, which ran the corners tt, ss, ff, at commit 9029b5f on 2026-12-22, with ngspice-45 and the job cache on (0 of 27 contour decks reused). The library is `build/ci/lib/ff/amtail_ff.lib`.
+This report was made at the ff corner by `amtail run --profile ci --jobs 6`, which ran the corners tt, ss, ff, at commit 11467e6 on 2026-12-22, with ngspice-45 and the job cache on (0 of 27 contour decks reused). The library is `build/ci/lib/ff/amtail_ff.lib`.
 
 ## Gates
 
@@ -22,7 +22,7 @@ A gate passes when its figure is within its limit. Where every value has a bound
 | margin cover sg13g2_dfrbp_1/D | 0.342 ps | 0 ps | pass | slack of the least fixed-skew gap of the written tables over 0.21 ps of testbench spread, which must not be negative, over 4 decided gaps: sg13g2_dfrbp_1/D/c0/0.0284_0.0284 hold +0.552 ps |
 | testbench spread sg13g2_dfrbp_1/D | 0.196 ps | 0.21 ps | pass | worst difference of the needed skews over 16 searches at 8 grid points, at sg13g2_dfrbp_1/D/c0/0.0381_0.0186 setup |
 | OpenSTA constraints sg13g2_dfrbp_1/D | 0.000 ps | 2 ps | pass | gap nearest its own bound over 8 points: 0.0381/0.0381 captured 0 hold, bound 5% of the direct value or 2 ps, whichever is larger |
-| timed paths | 3.503 % | 10 % | pass | worst of 12 paths, in size, on 2 inverters from 0.174 ns fall (-3.50%) |
+| timed paths | 6.447 % | 10 % | pass | worst of 28 paths, in size, on Q into 8 inverters, the others open rise (-6.45%) |
 
 ## Contours
 
@@ -161,18 +161,34 @@ Each pair is read from the written tables at an off-grid check point and simulat
 
 | path | edge | OpenSTA (ns) | ngspice (ns) | error (%) | verdict |
 |---|---|---|---|---|---|
-| r0->r1 | rise | 0.1475 | 0.1491 | -1.08 | pass |
+| r0->r1 | rise | 0.1475 | 0.1491 | -1.09 | pass |
 | r0->r1 | fall | 0.1377 | 0.1387 | -0.76 | pass |
-| r1->r2 | rise | 0.1475 | 0.1491 | -1.08 | pass |
+| r1->r2 | rise | 0.1475 | 0.1491 | -1.09 | pass |
 | r1->r2 | fall | 0.1377 | 0.1387 | -0.76 | pass |
-| 2 inverters from 0.0966 ns | rise | 0.0522 | 0.0531 | -1.79 | pass |
-| 2 inverters from 0.0966 ns | fall | 0.0526 | 0.0542 | -2.95 | pass |
-| 2 inverters from 0.174 ns | rise | 0.0650 | 0.0666 | -2.39 | pass |
-| 2 inverters from 0.174 ns | fall | 0.0640 | 0.0663 | -3.50 | pass |
-| 3 inverters from 0.0966 ns | rise | 0.0695 | 0.0719 | -3.29 | pass |
-| 3 inverters from 0.0966 ns | fall | 0.0693 | 0.0717 | -3.37 | pass |
-| 3 inverters from 0.174 ns | rise | 0.0822 | 0.0850 | -3.34 | pass |
-| 3 inverters from 0.174 ns | fall | 0.0837 | 0.0863 | -3.00 | pass |
+| 2 inverters from 0.0966 ns | rise | 0.0551 | 0.0531 | 3.80 | pass |
+| 2 inverters from 0.0966 ns | fall | 0.0554 | 0.0542 | 2.22 | pass |
+| 2 inverters from 0.174 ns | rise | 0.0690 | 0.0666 | 3.60 | pass |
+| 2 inverters from 0.174 ns | fall | 0.0676 | 0.0663 | 1.89 | pass |
+| 3 inverters from 0.0966 ns | rise | 0.0741 | 0.0719 | 3.07 | pass |
+| 3 inverters from 0.0966 ns | fall | 0.0739 | 0.0717 | 3.15 | pass |
+| 3 inverters from 0.174 ns | rise | 0.0879 | 0.0850 | 3.34 | pass |
+| 3 inverters from 0.174 ns | fall | 0.0897 | 0.0863 | 4.01 | pass |
+| 4 inverters from 0.0966 ns | rise | 0.0904 | 0.0886 | 2.09 | pass |
+| 4 inverters from 0.0966 ns | fall | 0.0907 | 0.0899 | 0.89 | pass |
+| 4 inverters from 0.174 ns | rise | 0.1066 | 0.1032 | 3.25 | pass |
+| 4 inverters from 0.174 ns | fall | 0.1050 | 0.1032 | 1.72 | pass |
+| 6 inverters from 0.0966 ns | rise | 0.1225 | 0.1234 | -0.76 | pass |
+| 6 inverters from 0.0966 ns | fall | 0.1228 | 0.1248 | -1.59 | pass |
+| 6 inverters from 0.174 ns | rise | 0.1388 | 0.1381 | 0.49 | pass |
+| 6 inverters from 0.174 ns | fall | 0.1372 | 0.1381 | -0.66 | pass |
+| 8 inverters from 0.0966 ns | rise | 0.1544 | 0.1583 | -2.44 | pass |
+| 8 inverters from 0.0966 ns | fall | 0.1547 | 0.1596 | -3.08 | pass |
+| 8 inverters from 0.174 ns | rise | 0.1707 | 0.1730 | -1.30 | pass |
+| 8 inverters from 0.174 ns | fall | 0.1691 | 0.1729 | -2.22 | pass |
+| Q into 8 inverters, the others open | rise | 0.3122 | 0.3338 | -6.45 | pass |
+| Q into 8 inverters, the others open | fall | 0.2896 | 0.3040 | -4.73 | pass |
+| Q into 8 inverters, the others loaded | rise | 0.3122 | 0.3232 | -3.38 | pass |
+| Q into 8 inverters, the others loaded | fall | 0.2896 | 0.2953 | -1.93 | pass |
 
 ## Sign-off
 
@@ -193,13 +209,13 @@ The constraint median compares the written joint values with the kit's tables, w
 
 | stage | wall seconds (summed over jobs) | ngspice CPU seconds |
 |---|---|---|
-| arcs | 61 | 49 |
-| contour | 92 | 92 |
-| verify | 54 | 54 |
-| library checks | 11 | 10 |
-| off-grid checks | 8 | 8 |
-| testbench | 137 | 136 |
+| arcs | 55 | 55 |
+| contour | 122 | 122 |
+| verify | 71 | 70 |
+| library checks | 28 | 28 |
+| off-grid checks | 9 | 9 |
+| testbench | 152 | 151 |
 
 The wall column adds up the elapsed time of every job of a stage, and the CPU column holds the user and system time of the stage's ngspice processes alone, without Yosys and OpenSTA. A stage whose every deck came from the job cache is marked cached.
 
-The run took 302 s of wall time.
+The run took 392 s of wall time.

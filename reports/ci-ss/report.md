@@ -1,6 +1,6 @@
 # Amtail run ci-ss
 
-This report was made at the ss corner by `amtail run --profile ci --jobs 6`, which ran the corners tt, ss, ff, at commit 9029b5f on 2026-12-22, with ngspice-45 and the job cache on (0 of 34 contour decks reused). The library is `build/ci/lib/ss/amtail_ss.lib`.
+This report was made at the ss corner by `amtail run --profile ci --jobs 6`, which ran the corners tt, ss, ff, at commit 11467e6 on 2026-12-22, with ngspice-45 and the job cache on (0 of 34 contour decks reused). The library is `build/ci/lib/ss/amtail_ss.lib`.
 
 ## Gates
 
@@ -22,7 +22,7 @@ A gate passes when its figure is within its limit. Where every value has a bound
 | margin cover sg13g2_dfrbp_1/D | 0.237 ps | 0 ps | pass | slack of the least fixed-skew gap of the written tables over 0.34 ps of testbench spread, which must not be negative, over 8 decided gaps: sg13g2_dfrbp_1/D/c0/0.0538_0.0736 hold +0.577 ps |
 | testbench spread sg13g2_dfrbp_1/D | 0.335 ps | 0.34 ps | pass | worst difference of the needed skews over 16 searches at 8 grid points, at sg13g2_dfrbp_1/D/c0/0.0381_0.0576 setup |
 | OpenSTA constraints sg13g2_dfrbp_1/D | 0.001 ps | 2.306 ps | pass | gap nearest its own bound over 8 points: 0.0576/0.0966 captured 1 hold, bound 5% of the direct value or 2 ps, whichever is larger |
-| timed paths | 7.575 % | 10 % | pass | worst of 12 paths, in size, on 3 inverters from 0.0966 ns rise (-7.57%) |
+| timed paths | 8.080 % | 10 % | pass | worst of 28 paths, in size, on 2 inverters from 0.174 ns rise (+8.08%) |
 
 ## Contours
 
@@ -183,18 +183,34 @@ Each pair is read from the written tables at an off-grid check point and simulat
 
 | path | edge | OpenSTA (ns) | ngspice (ns) | error (%) | verdict |
 |---|---|---|---|---|---|
-| r0->r1 | rise | 0.3142 | 0.3175 | -1.02 | pass |
-| r0->r1 | fall | 0.2869 | 0.2890 | -0.72 | pass |
-| r1->r2 | rise | 0.3142 | 0.3175 | -1.02 | pass |
-| r1->r2 | fall | 0.2869 | 0.2890 | -0.72 | pass |
-| 2 inverters from 0.0966 ns | rise | 0.0943 | 0.0964 | -2.11 | pass |
-| 2 inverters from 0.0966 ns | fall | 0.0982 | 0.1016 | -3.31 | pass |
-| 2 inverters from 0.174 ns | rise | 0.1221 | 0.1244 | -1.84 | pass |
-| 2 inverters from 0.174 ns | fall | 0.1257 | 0.1294 | -2.85 | pass |
-| 3 inverters from 0.0966 ns | rise | 0.1311 | 0.1419 | -7.57 | pass |
-| 3 inverters from 0.0966 ns | fall | 0.1293 | 0.1390 | -6.97 | pass |
-| 3 inverters from 0.174 ns | rise | 0.1604 | 0.1709 | -6.13 | pass |
-| 3 inverters from 0.174 ns | fall | 0.1581 | 0.1678 | -5.76 | pass |
+| r0->r1 | rise | 0.3168 | 0.3175 | -0.21 | pass |
+| r0->r1 | fall | 0.2888 | 0.2890 | -0.04 | pass |
+| r1->r2 | rise | 0.3168 | 0.3175 | -0.21 | pass |
+| r1->r2 | fall | 0.2888 | 0.2890 | -0.04 | pass |
+| 2 inverters from 0.0966 ns | rise | 0.1038 | 0.0964 | 7.76 | pass |
+| 2 inverters from 0.0966 ns | fall | 0.1073 | 0.1016 | 5.64 | pass |
+| 2 inverters from 0.174 ns | rise | 0.1345 | 0.1244 | 8.08 | pass |
+| 2 inverters from 0.174 ns | fall | 0.1379 | 0.1294 | 6.54 | pass |
+| 3 inverters from 0.0966 ns | rise | 0.1466 | 0.1419 | 3.34 | pass |
+| 3 inverters from 0.0966 ns | fall | 0.1437 | 0.1390 | 3.41 | pass |
+| 3 inverters from 0.174 ns | rise | 0.1792 | 0.1709 | 4.84 | pass |
+| 3 inverters from 0.174 ns | fall | 0.1754 | 0.1678 | 4.53 | pass |
+| 4 inverters from 0.0966 ns | rise | 0.1827 | 0.1795 | 1.75 | pass |
+| 4 inverters from 0.0966 ns | fall | 0.1864 | 0.1848 | 0.87 | pass |
+| 4 inverters from 0.174 ns | rise | 0.2143 | 0.2083 | 2.89 | pass |
+| 4 inverters from 0.174 ns | fall | 0.2190 | 0.2138 | 2.41 | pass |
+| 6 inverters from 0.0966 ns | rise | 0.2614 | 0.2631 | -0.62 | pass |
+| 6 inverters from 0.0966 ns | fall | 0.2652 | 0.2684 | -1.18 | pass |
+| 6 inverters from 0.174 ns | rise | 0.2931 | 0.2919 | 0.43 | pass |
+| 6 inverters from 0.174 ns | fall | 0.2978 | 0.2974 | 0.14 | pass |
+| 8 inverters from 0.0966 ns | rise | 0.3402 | 0.3466 | -1.84 | pass |
+| 8 inverters from 0.0966 ns | fall | 0.3440 | 0.3519 | -2.25 | pass |
+| 8 inverters from 0.174 ns | rise | 0.3719 | 0.3754 | -0.93 | pass |
+| 8 inverters from 0.174 ns | fall | 0.3766 | 0.3809 | -1.14 | pass |
+| Q into 8 inverters, the others open | rise | 0.7305 | 0.7666 | -4.70 | pass |
+| Q into 8 inverters, the others open | fall | 0.6673 | 0.6935 | -3.78 | pass |
+| Q into 8 inverters, the others loaded | rise | 0.7305 | 0.7438 | -1.79 | pass |
+| Q into 8 inverters, the others loaded | fall | 0.6673 | 0.6745 | -1.07 | pass |
 
 ## Sign-off
 
@@ -215,13 +231,13 @@ The constraint median compares the written joint values with the kit's tables, w
 
 | stage | wall seconds (summed over jobs) | ngspice CPU seconds |
 |---|---|---|
-| arcs | 61 | 49 |
-| contour | 189 | 188 |
-| verify | 122 | 122 |
-| library checks | 11 | 11 |
-| off-grid checks | 23 | 23 |
-| testbench | 180 | 179 |
+| arcs | 57 | 57 |
+| contour | 228 | 228 |
+| verify | 137 | 137 |
+| library checks | 27 | 27 |
+| off-grid checks | 25 | 25 |
+| testbench | 189 | 188 |
 
 The wall column adds up the elapsed time of every job of a stage, and the CPU column holds the user and system time of the stage's ngspice processes alone, without Yosys and OpenSTA. A stage whose every deck came from the job cache is marked cached.
 
-The run took 406 s of wall time.
+The run took 484 s of wall time.

@@ -1,6 +1,6 @@
 # Amtail run ci-tt
 
-This report was made at the tt corner by `amtail run --profile ci --jobs 6`, which ran the corners tt, ss, ff, at commit 9029b5f on 2026-12-22, with ngspice-45 and the job cache on (0 of 219 contour decks reused). The library is `build/ci/lib/tt/amtail_tt.lib`.
+This report was made at the tt corner by `amtail run --profile ci --jobs 6`, which ran the corners tt, ss, ff, at commit 11467e6 on 2026-12-22, with ngspice-45 and the job cache on (0 of 219 contour decks reused). The library is `build/ci/lib/tt/amtail_tt.lib`.
 
 ## Gates
 
@@ -24,7 +24,7 @@ A gate passes when its figure is within its limit. Where every value has a bound
 | margin cover sg13g2_dfrbp_1/D | 0.012 ps | 0 ps | pass | slack of the least fixed-skew gap of the written tables over 0.27 ps of testbench spread, which must not be negative, over 36 decided gaps: sg13g2_dfrbp_1/D/c1/0.1545_0.0771 setup +0.282 ps |
 | testbench spread sg13g2_dfrbp_1/D | 0.264 ps | 0.27 ps | pass | worst difference of the needed skews over 16 searches at 8 grid points, at sg13g2_dfrbp_1/D/c0/0.0186_0.0186 setup |
 | OpenSTA constraints sg13g2_dfrbp_1/D | 0.001 ps | 2 ps | pass | gap nearest its own bound over 84 points: 0.0771/0.0966 captured 1 hold, bound 5% of the direct value or 2 ps, whichever is larger |
-| timed paths | 5.693 % | 10 % | pass | worst of 12 paths, in size, on 3 inverters from 0.0966 ns rise (-5.69%) |
+| timed paths | 7.305 % | 10 % | pass | worst of 28 paths, in size, on 2 inverters from 0.174 ns rise (+7.31%) |
 
 ## Contours
 
@@ -611,18 +611,34 @@ Each pair is read from the written tables at an off-grid check point and simulat
 
 | path | edge | OpenSTA (ns) | ngspice (ns) | error (%) | verdict |
 |---|---|---|---|---|---|
-| r0->r1 | rise | 0.2126 | 0.2149 | -1.08 | pass |
-| r0->r1 | fall | 0.1930 | 0.1944 | -0.69 | pass |
-| r1->r2 | rise | 0.2126 | 0.2149 | -1.08 | pass |
-| r1->r2 | fall | 0.1930 | 0.1944 | -0.69 | pass |
-| 2 inverters from 0.0966 ns | rise | 0.0703 | 0.0715 | -1.72 | pass |
-| 2 inverters from 0.0966 ns | fall | 0.0730 | 0.0752 | -2.95 | pass |
-| 2 inverters from 0.174 ns | rise | 0.0897 | 0.0914 | -1.81 | pass |
-| 2 inverters from 0.174 ns | fall | 0.0913 | 0.0943 | -3.24 | pass |
-| 3 inverters from 0.0966 ns | rise | 0.0954 | 0.1012 | -5.69 | pass |
-| 3 inverters from 0.0966 ns | fall | 0.0935 | 0.0988 | -5.39 | pass |
-| 3 inverters from 0.174 ns | rise | 0.1155 | 0.1215 | -4.97 | pass |
-| 3 inverters from 0.174 ns | fall | 0.1143 | 0.1197 | -4.45 | pass |
+| r0->r1 | rise | 0.2138 | 0.2149 | -0.52 | pass |
+| r0->r1 | fall | 0.1941 | 0.1944 | -0.12 | pass |
+| r1->r2 | rise | 0.2138 | 0.2149 | -0.52 | pass |
+| r1->r2 | fall | 0.1941 | 0.1944 | -0.12 | pass |
+| 2 inverters from 0.0966 ns | rise | 0.0767 | 0.0715 | 7.25 | pass |
+| 2 inverters from 0.0966 ns | fall | 0.0791 | 0.0752 | 5.11 | pass |
+| 2 inverters from 0.174 ns | rise | 0.0981 | 0.0914 | 7.31 | pass |
+| 2 inverters from 0.174 ns | fall | 0.0992 | 0.0943 | 5.19 | pass |
+| 3 inverters from 0.0966 ns | rise | 0.1048 | 0.1012 | 3.55 | pass |
+| 3 inverters from 0.0966 ns | fall | 0.1024 | 0.0988 | 3.65 | pass |
+| 3 inverters from 0.174 ns | rise | 0.1271 | 0.1215 | 4.63 | pass |
+| 3 inverters from 0.174 ns | fall | 0.1255 | 0.1197 | 4.86 | pass |
+| 4 inverters from 0.0966 ns | rise | 0.1268 | 0.1244 | 1.97 | pass |
+| 4 inverters from 0.0966 ns | fall | 0.1297 | 0.1284 | 0.99 | pass |
+| 4 inverters from 0.174 ns | rise | 0.1501 | 0.1453 | 3.31 | pass |
+| 4 inverters from 0.174 ns | fall | 0.1522 | 0.1488 | 2.31 | pass |
+| 6 inverters from 0.0966 ns | rise | 0.1758 | 0.1771 | -0.75 | pass |
+| 6 inverters from 0.0966 ns | fall | 0.1787 | 0.1812 | -1.38 | pass |
+| 6 inverters from 0.174 ns | rise | 0.1991 | 0.1980 | 0.53 | pass |
+| 6 inverters from 0.174 ns | fall | 0.2013 | 0.2016 | -0.15 | pass |
+| 8 inverters from 0.0966 ns | rise | 0.2248 | 0.2299 | -2.23 | pass |
+| 8 inverters from 0.0966 ns | fall | 0.2276 | 0.2339 | -2.69 | pass |
+| 8 inverters from 0.174 ns | rise | 0.2481 | 0.2508 | -1.09 | pass |
+| 8 inverters from 0.174 ns | fall | 0.2502 | 0.2543 | -1.61 | pass |
+| Q into 8 inverters, the others open | rise | 0.4723 | 0.5022 | -5.95 | pass |
+| Q into 8 inverters, the others open | fall | 0.4261 | 0.4438 | -4.01 | pass |
+| Q into 8 inverters, the others loaded | rise | 0.4723 | 0.4863 | -2.88 | pass |
+| Q into 8 inverters, the others loaded | fall | 0.4261 | 0.4317 | -1.30 | pass |
 
 ## Sign-off
 
@@ -643,13 +659,13 @@ The constraint median compares the written joint values with the kit's tables, w
 
 | stage | wall seconds (summed over jobs) | ngspice CPU seconds |
 |---|---|---|
-| arcs | 370 | 352 |
-| contour | 894 | 866 |
-| verify | 311 | 310 |
-| library checks | 11 | 11 |
-| off-grid checks | 99 | 99 |
-| testbench | 177 | 176 |
+| arcs | 411 | 410 |
+| contour | 1023 | 1020 |
+| verify | 361 | 360 |
+| library checks | 29 | 28 |
+| off-grid checks | 126 | 125 |
+| testbench | 208 | 207 |
 
 The wall column adds up the elapsed time of every job of a stage, and the CPU column holds the user and system time of the stage's ngspice processes alone, without Yosys and OpenSTA. A stage whose every deck came from the job cache is marked cached.
 
-The run took 600 s of wall time.
+The run took 699 s of wall time.
