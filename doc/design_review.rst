@@ -837,6 +837,11 @@ Each row is a case that failed in the plan or in the built flow, with the fix or
      - high
      - Capacitances are fitted to ngspice's arrival over five drivers.
      - Chain and fanout rows, ``checks:timed_paths``.
+   * - U1
+     - The README named neither the netlist the library describes, which lacks wiring, nor the runt triangle that a short data pulse is.
+     - medium
+     - The first section and Reading the Liberty say both.
+     - None, documents only.
 
 Sources
 -------
@@ -887,3 +892,5 @@ Sources
      - A review of that repair by one reviewer who was given only the requirements, the plan and the change.
    * - A
      - Direct runs of the inverter's delay tables between grid points (A1), timed chains of inverters (A2), and longer chains and a register's output into eight inverters (A3).
+   * - U
+     - A reading of what the README tells a user who applies the libraries.

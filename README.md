@@ -2,7 +2,7 @@
 
 Amtail characterises the sequential cells of the IHP SG13G2 standard-cell library with ngspice and writes Liberty that OpenSTA and Yosys read. For every constrained pin it traces the interdependent setup-hold contour, the set of (setup, hold) skew pairs at which clock-to-output pushes out by the spec's `pushout_pct`. The knee of the contour is where the data window S + H is narrowest. At each table point the written setup and hold lie on the ray at the knee angle of the table's fastest point, pushed out of any dip so that every longer skew also passes, and then moved a measured margin further out along that ray.
 
-Every number in the written library comes from the bench's own ngspice runs on the kit's cell netlists and models. The kit's shipped Liberty gives only the thresholds, units and index grids, and serves as the independent reference for the median comparison.
+Every number in the written library comes from the bench's own ngspice runs on the kit's models and its cell netlists, which are schematic netlists without layout parasitics, so the library describes the cells without their wiring capacitance. The kit's shipped Liberty gives only the thresholds, units and index grids, and serves as the independent reference for the median comparison.
 
 ## Installing
 
@@ -97,6 +97,8 @@ For `sg13g2_dfrbp_1` each library holds an `ff` group with its `next_state` and 
 An input capacitance is the value with which OpenSTA's lookup of the tables of `capacitance_driver`, over a chain of `capacitance_stages` drivers from a ramp of `capacitance_transition_ns`, reaches the pin when ngspice does, for a rising and for a falling pin. Each driver before the last carries the driver's own input, so the driver's capacitance is fitted on every stage at once and every other pin on the last stage alone. A pin goes on drawing charge after its threshold, so a capacitor of the charge up to the threshold gives the driver the pin's delay but too fast a slew, and OpenSTA times every later stage short. The fitted value is larger, so that each driver's delay comes out a little long and the slew it hands on closer to the pin's. The chain of five drivers from 0.0966 ns is not one of the timed paths of `checks:timed_paths`, which judge the fitted values.
 
 The written setup and hold are a joint crossing of the contour near its knee, so they are longer than the independent values (S_ind with the hold relaxed, H_ind with the setup relaxed). A timing tool reads the hold entry at the written setup, and the gates judge the tables the same way.
+
+Where setup plus hold is shorter than the data's full 0 to 100% ramp, the data pulse is a runt triangle, whose two ramps keep the slope of the table's transition and are cut where they meet. The tables hold for that pulse, and a pulse that stops lower needs more setup and hold.
 
 While one output is measured, every output carries the same load (the table's index), as signoff's decks do. The kit's shipped tables follow the case where the other output is unloaded. A loaded Q_N speeds Q of `sg13g2_dfrbp_1`, so its clock-to-Q in this library is shorter than the kit's at the same load. At tt, 0.0186 ns and 23.4 fF, Q rises after 237.15 ps with Q_N at 23.4 fF and after 246.84 ps with Q_N unloaded, against 248.62 ps in the kit's table (`tests/test_arcs.py::test_loaded_q_n_speeds_q_beyond_the_kit_tables`, run at commit eaca4bd).
 
