@@ -7,7 +7,8 @@ from .errors import GateError
 
 def bilinear(index_1, index_2, values, x, y, extrapolate=False):
     """Bilinear interpolation of a table with rows along index_1 and columns along index_2. With extrapolate, a
-    point outside the table takes the plane of its nearest grid cell, as OpenSTA's lookup does."""
+    point outside the table is interpolated from its nearest grid cell, extended past that cell's edges, as
+    OpenSTA's lookup does."""
     index_1 = np.asarray(index_1, float)
     index_2 = np.asarray(index_2, float)
     values = np.asarray(values, float)

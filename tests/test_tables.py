@@ -44,12 +44,12 @@ def test_points_outside_fail(x, y):
         tables.bilinear(INDEX_1, INDEX_2, TABLE, x, y)
 
 
-def test_extrapolation_takes_the_plane_of_the_nearest_cell():
-    # below both axes: the first cell's plane at u = -0.5 and v = -0.25
+def test_extrapolation_extends_the_nearest_cell():
+    # below both axes: the first cell at u = -0.5 and v = -0.25
     u, v = -0.5, -0.25
     expected = (1 - u) * (1 - v) * 1.0 + u * (1 - v) * 3.0 + (1 - u) * v * 2.0 + u * v * 7.0
     assert tables.bilinear(INDEX_1, INDEX_2, TABLE, -0.5, -0.5, extrapolate=True) == pytest.approx(expected)
-    # past both axes: the last cell's plane at u = 1.5 of [1, 3] and v = 1.25 of [2, 6]
+    # past both axes: the last cell at u = 1.5 of [1, 3] and v = 1.25 of [2, 6]
     u, v = 1.5, 1.25
     expected = (1 - u) * (1 - v) * 7.0 + u * (1 - v) * 9.0 + (1 - u) * v * 5.0 + u * v * 13.0
     assert tables.bilinear(INDEX_1, INDEX_2, TABLE, 4.0, 7.0, extrapolate=True) == pytest.approx(expected)
