@@ -331,8 +331,6 @@ class Runner:
 
         instances, loads, measures = [], [], []
         load = decks.number(template["index_2"][0] * kit.load_unit)
-        port_level = lambda rising: decks.number(decks.crossing_fraction(kit, rising) * vdd)
-        pin_level = lambda rising: decks.number(decks.crossing_fraction(kit, rising, output=True) * vdd)
         for number, pin in enumerate(cells.inputs):
             net = "port"
             for stage in range(1, stages + 1):
@@ -354,15 +352,10 @@ class Runner:
             for edge in ("rise", "fall"):
                 pin_rising = edge == "rise"
                 port_rising = pin_rising == (stages % 2 == 0)
-                tag = f"{number}_{edge}"
-                measures += [
-                    f"meas tran s_{tag} when v(port)={port_level(port_rising)} {'rise' if port_rising else 'fall'}=1",
-                    f"meas tran t_{tag} when v({net})={pin_level(pin_rising)} {edge}=1",
-                    f"let x_{tag} = (t_{tag} - s_{tag})*1e12",
-                    f"let xi_{tag} = floor(x_{tag})",
-                    f"let xf_{tag} = x_{tag} - xi_{tag}",
-                    f'echo "CAP {number} {edge} $&xi_{tag} $&xf_{tag}"',
-                ]
+                measures += decks.span_measures(
+                    f"{number}_{edge}", f"CAP {number} {edge}",
+                    ("port", decks.crossing_fraction(kit, port_rising) * vdd, "rise" if port_rising else "fall", 1),
+                    (net, decks.crossing_fraction(kit, pin_rising, output=True) * vdd, edge, 1))
         values = {
             **corner_values(kit, self.spec, self.corner_name, self.cell),
             "SOURCES": "\n".join(sources),
@@ -453,33 +446,28 @@ def capacitances(spec, cell, cells, arrivals, own, driver):
     """Rise and fall capacitance in pF of every input pin: the values with which OpenSTA's lookup of the
     driver's tables, over a chain of capacitance_stages drivers from capacitance_transition_ns, reaches the
     pin when ngspice does. Each driver before the last carries the driver's own input capacitance, so the
-    driver's pin is fitted on every stage at once."""
+    driver's pin is fitted on every stage at once and every other pin on the last stage alone."""
     settings = spec["arcs"]
     stages = settings["capacitance_stages"]
-    transition = settings["capacitance_transition_ns"]
-    bounds = spec["ranges"]["pin_capacitance_pf"]
     if cell == settings["capacitance_driver"]:
         if driver is not None:
             raise AmtailError(f"{cell}: the capacitance driver is fitted on its own tables")
-        tables_of = driver_tables(own)
-        (pin,) = cells.inputs
-        model = lambda rise, fall: {edge: chain_arrival(tables_of, transition,
-                                                        [{"rise": rise, "fall": fall}] * stages, edge)
-                                    for edge in ("rise", "fall")}
-        return {pin: fit_capacitance(model, arrivals[pin], bounds)}
-    if driver is None:
-        raise AmtailError(f"{cell}: its capacitances need the result of {settings['capacitance_driver']}")
-    tables_of = driver_tables(driver)
-    (driver_pin,) = driver["pins"]
-    before = [{"rise": driver["pins"][driver_pin]["rise_capacitance"],
-               "fall": driver["pins"][driver_pin]["fall_capacitance"]}] * (stages - 1)
-    pins = {}
-    for pin in cells.inputs:
-        model = lambda rise, fall: {edge: chain_arrival(tables_of, transition,
-                                                        before + [{"rise": rise, "fall": fall}], edge)
-                                    for edge in ("rise", "fall")}
-        pins[pin] = fit_capacitance(model, arrivals[pin], bounds)
-    return pins
+        tables_of, before = driver_tables(own), None
+    else:
+        if driver is None:
+            raise AmtailError(f"{cell}: its capacitances need the result of {settings['capacitance_driver']}")
+        (driver_pin,) = driver["pins"]
+        fitted = driver["pins"][driver_pin]
+        tables_of = driver_tables(driver)
+        before = [{"rise": fitted["rise_capacitance"], "fall": fitted["fall_capacitance"]}] * (stages - 1)
+
+    def model(rise, fall):
+        pin = {"rise": rise, "fall": fall}
+        loads = [pin] * stages if before is None else before + [pin]
+        return {edge: chain_arrival(tables_of, settings["capacitance_transition_ns"], loads, edge)
+                for edge in ("rise", "fall")}
+
+    return {pin: fit_capacitance(model, arrivals[pin], spec["ranges"]["pin_capacitance_pf"]) for pin in cells.inputs}
 
 
 # Grid refinement

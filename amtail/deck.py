@@ -98,6 +98,21 @@ def ramps(kit, transition):
     return transition * kit.time_unit * header["slew_derate_from_library"] / ((upper - lower) / 100.0)
 
 
+def span_measures(tag, label, start, end):
+    """ngspice lines that echo the label and the time in ps from the start crossing to the end crossing, split
+    so that echo keeps every digit. Each crossing is (node, level, rise or fall, which crossing of that
+    direction)."""
+    lines = []
+    for name, (net, level, sense, which) in (("s", start), ("t", end)):
+        lines.append(f"meas tran {name}_{tag} when v({net})={number(level)} {sense}={which}")
+    return lines + [
+        f"let x_{tag} = (t_{tag} - s_{tag})*1e12",
+        f"let xi_{tag} = floor(x_{tag})",
+        f"let xf_{tag} = x_{tag} - xi_{tag}",
+        f'echo "{label} $&xi_{tag} $&xf_{tag}"',
+    ]
+
+
 def crossing_fraction(kit, rising, output=False):
     prefix = "output" if output else "input"
     if rising:

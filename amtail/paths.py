@@ -307,20 +307,6 @@ def clock_ramp(kit, spec):
     return deck.ramps(kit, spec["paths"]["input_transition_ns"])
 
 
-def span_measures(tag, index, direction, count, start, end):
-    """Time in ps from the start crossing to the end crossing, split so that echo keeps every digit. Each
-    crossing is (node, level, rise or fall, which crossing of that direction)."""
-    lines = []
-    for name, (net, level, sense, number) in (("s", start), ("t", end)):
-        lines.append(f"meas tran {name}_{tag} when v({net})={deck.number(level)} {sense}={number}")
-    return lines + [
-        f"let x_{tag} = (t_{tag} - s_{tag})*1e12",
-        f"let xi_{tag} = floor(x_{tag})",
-        f"let xf_{tag} = x_{tag} - xi_{tag}",
-        f'echo "PATH {index} {direction} {count} $&xi_{tag} $&xf_{tag}"',
-    ]
-
-
 def simulate_paths(kit, spec, netlist, instances, sources, measures, stop, count, folder, max_step=SPICE_MAX_STEP):
     """Run the timed-paths deck and read the delay in ns of each path and direction."""
     period = spec["paths"]["clock_period_ns"] * 1e-9
@@ -383,7 +369,7 @@ def spice_paths(kit, spec, netlist, arrivals, folder):
             count = launch + level[arrival["start"]]
             threshold = deck.crossing_fraction(kit, rising, output=True) * vdd
             direction = "rise" if rising else "fall"
-            measures += span_measures(f"{index}_{direction}", index, direction, count,
+            measures += deck.span_measures(f"{index}_{direction}", f"PATH {index} {direction} {count}",
                                       (node(CLOCK_PORT, names), clock_level, "rise", count),
                                       (net, threshold, direction, 1))
     return simulate_paths(kit, spec, netlist, instances, sources, measures, stop, len(arrivals), folder)
@@ -481,8 +467,8 @@ def spice_chains(kit, spec, netlist, chains, folder):
         for rising in (True, False):
             direction = "rise" if rising else "fall"
             port_rising = rising == (chain.inverters % 2 == 0)
-            measures += span_measures(
-                f"{index}_{direction}", index, direction, 1,
+            measures += deck.span_measures(
+                f"{index}_{direction}", f"PATH {index} {direction} 1",
                 (port, deck.crossing_fraction(kit, port_rising) * vdd, "rise" if port_rising else "fall", 1),
                 (end, deck.crossing_fraction(kit, rising, output=True) * vdd, direction, 1))
     return simulate_paths(kit, spec, netlist, instances, sources, measures, stop, len(chains), folder,
@@ -525,12 +511,13 @@ class Fanout:
     port: str
     flop: str
     end: str
+    output: str
     inverters: int
     loaded: bool
 
     @property
     def name(self):
-        return f"Q into {self.inverters} inverters, the others {'loaded' if self.loaded else 'open'}"
+        return f"{self.output} into {self.inverters} inverters, the others {'loaded' if self.loaded else 'open'}"
 
 
 def fanout_netlist(spec):
@@ -542,7 +529,7 @@ def fanout_netlist(spec):
     entry = spec["cells"][flop]
     source, output = specs.inverter_pins(spec, inverter)
     count = spec["paths"]["fanout"]
-    fanouts = [Fanout(f"out_{number}", f"r_{number}", f"u_{number}_out/{output}", count, loaded)
+    fanouts = [Fanout(f"out_{number}", f"r_{number}", f"u_{number}_out/{output}", entry["measured"], count, loaded)
                for number, loaded in enumerate((False, True))]
     ports = [CLOCK_PORT, DATA_PORT] + [f.port for f in fanouts]
     lines = [f"module {FANOUT_TOP} ({', '.join(ports)});"]
@@ -604,8 +591,8 @@ def spice_fanouts(kit, spec, netlist, fanouts, folder):
     for index, fanout in enumerate(fanouts):
         for rising, edge in ((True, 2), (False, 3)):
             direction = "rise" if rising else "fall"
-            measures += span_measures(
-                f"{index}_{direction}", index, direction, edge,
+            measures += deck.span_measures(
+                f"{index}_{direction}", f"PATH {index} {direction} {edge}",
                 (node(CLOCK_PORT, names), clock_level, "rise", edge),
                 (node(fanout.port, names), deck.crossing_fraction(kit, rising, output=True) * vdd, direction, "LAST"))
     stop = (FANOUT_CLOCK_NS[-1] + FANOUT_TAIL_NS) * 1e-9

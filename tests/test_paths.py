@@ -210,12 +210,17 @@ def test_sta_chain_arrivals_match_a_hand_calculation(tmp_path):
     text, chains = paths.chain_netlist(spec)
     (tmp_path / "chains.v").write_text(text)
     arrivals = paths.sta_chains(FLOP, tmp_path / "chains.v", spec, chains, tmp_path / "sta")
-    for chain, arrival in zip(chains, arrivals):
+    match_by_hand(chains, arrivals, lambda chain, edge: hand_arrival(chain.inverters, chain.transition_ns, edge))
+
+
+def match_by_hand(items, arrivals, by_hand):
+    """Each path's OpenSTA arrival, rise and fall, against by_hand(path, edge). The two edges of the first path
+    differ, so a swapped edge would show."""
+    for item, arrival in zip(items, arrivals):
         for edge in ("rise", "fall"):
-            expected = hand_arrival(chain.inverters, chain.transition_ns, edge)
-            print(f"{chain.name} {edge}: OpenSTA {arrival[edge]:.6f} ns, by hand {expected:.6f} ns")
+            expected = by_hand(item, edge)
+            print(f"{item.name} {edge}: OpenSTA {arrival[edge]:.6f} ns, by hand {expected:.6f} ns")
             assert arrival[edge] == pytest.approx(expected, abs=2e-6)
-    # the two edges of one chain differ, so a swapped edge would show
     assert abs(arrivals[0]["rise"] - arrivals[0]["fall"]) > 1e-3
 
 
@@ -342,12 +347,7 @@ def test_sta_fanout_arrivals_match_a_hand_calculation(tmp_path):
     text, fanouts = paths.fanout_netlist(spec)
     (tmp_path / "fanout.v").write_text(text)
     arrivals = paths.sta_fanouts(FLOP, tmp_path / "fanout.v", spec, fanouts, tmp_path / "sta")
-    for fanout, arrival in zip(fanouts, arrivals):
-        for edge in ("rise", "fall"):
-            expected = hand_fanout(spec, edge)
-            print(f"{fanout.name} {edge}: OpenSTA {arrival[edge]:.6f} ns, by hand {expected:.6f} ns")
-            assert arrival[edge] == pytest.approx(expected, abs=2e-6)
-    assert abs(arrivals[0]["rise"] - arrivals[0]["fall"]) > 1e-3
+    match_by_hand(fanouts, arrivals, lambda fanout, edge: hand_fanout(spec, edge))
 
 
 @pytest.mark.flow

@@ -30,6 +30,16 @@ set_clock_transition $transition [get_clocks clk]
 set_wire_load_mode top
 set_load 0 [get_nets *]
 
+# print the arrival, rise and fall, at each pin of a list of ports and pins, as tag, port, pin, rise and fall
+proc print_arrivals {tag ends} {
+    foreach {port pin} $ends {
+        set found [get_pins $pin]
+        set rise [get_property $found arrival_max_rise]
+        set fall [get_property $found arrival_max_fall]
+        puts "$tag $port $pin $rise $fall"
+    }
+}
+
 # chains: each data port gets its own ramp and no input delay, and the arrival at the pin it drives is
 # printed as port, pin, rise and fall
 if {$mode eq "chains"} {
@@ -39,12 +49,11 @@ if {$mode eq "chains"} {
     }
     # the report updates the timing, without which reading an arrival crashes OpenSTA 3.1.0
     report_checks -path_delay max -format full -digits 6 -group_path_count 1000 -fields {slew cap input_pin} > $report
+    set ends {}
     foreach {port port_transition pin} [setting AMTAIL_CHAINS] {
-        set found [get_pins $pin]
-        set rise [get_property $found arrival_max_rise]
-        set fall [get_property $found arrival_max_fall]
-        puts "AMTAIL_CHAIN $port $pin $rise $fall"
+        lappend ends $port $pin
     }
+    print_arrivals AMTAIL_CHAIN $ends
     puts "AMTAIL_END"
     exit 0
 }
@@ -61,12 +70,7 @@ if {$mode eq "fanout"} {
     }
     # the report updates the timing, as in the chains
     report_checks -path_delay max -format full -digits 6 -group_path_count 1000 -fields {slew cap input_pin} > $report
-    foreach {port pin} [setting AMTAIL_OUTPUTS] {
-        set found [get_pins $pin]
-        set rise [get_property $found arrival_max_rise]
-        set fall [get_property $found arrival_max_fall]
-        puts "AMTAIL_FANOUT $port $pin $rise $fall"
-    }
+    print_arrivals AMTAIL_FANOUT [setting AMTAIL_OUTPUTS]
     puts "AMTAIL_END"
     exit 0
 }
